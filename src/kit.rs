@@ -1,0 +1,120 @@
+// ============================================================================
+// kit.rs : ASAP7 kit paths and the ngspice line conversion
+// ============================================================================
+
+use anyhow::{bail, Context, Result};
+use std::fs;
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug)]
+pub struct Kit {
+    pub pdk_root: PathBuf,
+    pub flow_home: PathBuf,
+}
+
+impl Kit {
+    pub fn from_env() -> Result<Kit> {
+        let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+        let flow_home = std::env::var("FLOW_HOME").context("FLOW_HOME is not set")?;
+        let kit = Kit { pdk_root: pdk_root.into(), flow_home: flow_home.into() };
+        let asap7 = kit.pdk_root.join("asap7");
+        if !asap7.is_dir() {
+            bail!("kit asap7 not found under {}", kit.pdk_root.display());
+        }
+        Ok(kit)
+    }
+
+    pub fn netlist(&self, flavour: &str) -> PathBuf {
+        self.pdk_root.join(format!("asap7/netlist/asap7sc7p5t_28_{flavour}.sp"))
+    }
+
+    pub fn model_card(&self, corner: &str) -> PathBuf {
+        self.pdk_root.join(format!("asap7/models/ngspice/7nm_{}.pm", corner.to_uppercase()))
+    }
+
+    pub fn osdi(&self) -> PathBuf {
+        self.pdk_root.join("asap7/models/osdi/bsimcmg.osdi")
+    }
+
+    pub fn nldm_seq(&self, corner: &str) -> PathBuf {
+        self.flow_home.join(format!(
+            "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{}_nldm_220123.lib",
+            corner.to_uppercase()
+        ))
+    }
+
+    pub fn require(&self, path: &Path) -> Result<()> {
+        if !path.is_file() {
+            bail!("kit file {} is missing", path.display());
+        }
+        Ok(())
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Line conversion for ngspice
+// ----------------------------------------------------------------------------
+
+// The OSDI BSIM-CMG instances must start with N, and W= is dropped because the
+// model takes its width from nfin. Extraction annotations ($X=, $layer=) are
+// removed, and a continuation line left empty by that is dropped.
+pub fn convert_line(line: &str) -> Option<String> {
+    let mut text = match line.find(" $") {
+        Some(at) => line[..at].trim_end().to_string(),
+        None => line.trim_end().to_string(),
+    };
+    if text.starts_with('$') {
+        text.clear();
+    }
+    if text.trim() == "+" || (text.is_empty() && line.starts_with('+')) {
+        return None;
+    }
+    let first = text.chars().next();
+    if matches!(first, Some('M') | Some('m')) {
+        let kept: Vec<&str> = text
+            .split_whitespace()
+            .filter(|field| !field.to_ascii_uppercase().starts_with("W="))
+            .collect();
+        text = format!("N{}", kept.join(" "));
+    }
+    Some(text)
+}
+
+pub fn convert_netlist(source: &Path, target: &Path) -> Result<()> {
+    let text = fs::read_to_string(source)
+        .with_context(|| format!("cannot read kit netlist {}", source.display()))?;
+    let mut out = String::with_capacity(text.len());
+    out.push_str(&format!("* {} converted for ngspice by charge-ledger\n", source.display()));
+    for line in text.lines() {
+        if let Some(converted) = convert_line(line) {
+            out.push_str(&converted);
+            out.push('\n');
+        }
+    }
+    if let Some(parent) = target.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(target, out).with_context(|| format!("cannot write {}", target.display()))?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn device_line_is_renamed_and_loses_width() {
+        let line = "M0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2 $X=0.071 $Y=0.027";
+        assert_eq!(
+            convert_line(line).unwrap(),
+            "NM0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 nfin=2"
+        );
+    }
+
+    #[test]
+    fn annotations_and_bare_continuations_go() {
+        assert_eq!(convert_line("r1 8 25 3.22357 $w=2.2e-08 $l=3.05e-08").unwrap(), "r1 8 25 3.22357");
+        assert!(convert_line("+ $X=0.108 $Y=0.2125 $X2=0.108 $Y2=0.182").is_none());
+        assert_eq!(convert_line("c1 1 vss 0.004f").unwrap(), "c1 1 vss 0.004f");
+    }
+}

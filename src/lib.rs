@@ -1,0 +1,9 @@
+// ============================================================================
+// lib.rs : charge-ledger library root
+// ============================================================================
+
+pub mod kit;
+pub mod netlist;
+pub mod states;
+pub mod ngspice;
+pub mod liberty;
