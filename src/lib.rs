@@ -7,3 +7,7 @@ pub mod netlist;
 pub mod states;
 pub mod ngspice;
 pub mod liberty;
+pub mod bench;
+pub mod setup;
+pub mod ledger;
+pub mod timing;

@@ -1,1 +1,192 @@
-// placeholder
+// ============================================================================
+// ngspice.rs : batch ngspice runs and measure parsing
+// ============================================================================
+
+use anyhow::{anyhow, bail, Context, Result};
+use nom::{
+    bytes::complete::take_while1,
+    character::complete::{char, space0, space1},
+    number::complete::double,
+    sequence::{delimited, tuple},
+    IResult,
+};
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub type Measures = BTreeMap<String, f64>;
+
+#[derive(Clone, Debug)]
+pub struct Runner {
+    pub root: PathBuf,
+    pub osdi: PathBuf,
+}
+
+// ----------------------------------------------------------------------------
+// Output parsing
+// ----------------------------------------------------------------------------
+
+fn measure_line(input: &str) -> IResult<&str, (&str, f64)> {
+    let name = take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_');
+    let (rest, (name, _, value)) =
+        tuple((name, delimited(space1, char('='), space0), double))(input)?;
+    Ok((rest, (name, value)))
+}
+
+fn declared_measures(deck: &str) -> Vec<String> {
+    let mut names = Vec::new();
+    for line in deck.lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() > 2 && fields[0].eq_ignore_ascii_case(".meas") {
+            names.push(fields[2].to_ascii_lowercase());
+        }
+    }
+    names
+}
+
+// Every .meas of the deck must come back with a number. ngspice reports a
+// failed measure as a line ending in "failed!" and keeps going, so the run's
+// exit code alone proves nothing.
+pub fn parse_output(deck_name: &str, deck: &str, output: &str) -> Result<Measures> {
+    let wanted = declared_measures(deck);
+    let mut found = Measures::new();
+    for line in output.lines() {
+        let trimmed = line.trim();
+        if trimmed.contains("failed!") {
+            bail!("{deck_name}: measure failed: {trimmed}");
+        }
+        if trimmed.starts_with("Error") || trimmed.contains("Timestep too small") {
+            bail!("{deck_name}: ngspice error: {trimmed}");
+        }
+        let Some(first) = trimmed.split_whitespace().next() else { continue };
+        if !wanted.iter().any(|name| name == first) {
+            continue;
+        }
+        match measure_line(trimmed) {
+            Ok((_, (name, value))) if value.is_finite() => {
+                found.insert(name.to_string(), value);
+            }
+            _ => bail!("{deck_name}: unparsed measure line: {trimmed}"),
+        }
+    }
+    for name in &wanted {
+        if !found.contains_key(name) {
+            bail!("{deck_name}: measure {name} missing from the output");
+        }
+    }
+    Ok(found)
+}
+
+// ----------------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------------
+
+impl Runner {
+    pub fn new(root: &Path, osdi: &Path) -> Runner {
+        Runner { root: root.to_path_buf(), osdi: osdi.to_path_buf() }
+    }
+
+    pub fn worker_folder(&self) -> Result<PathBuf> {
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let folder = self.root.join(format!("worker{worker}"));
+        fs::create_dir_all(&folder)
+            .with_context(|| format!("cannot make run folder {}", folder.display()))?;
+        let init = format!("set num_threads=1\nosdi {}\n", self.osdi.display());
+        fs::write(folder.join(".spiceinit"), init)?;
+        Ok(folder)
+    }
+
+    pub fn run(&self, deck_name: &str, deck: &str) -> Result<Measures> {
+        let folder = self.worker_folder()?;
+        let deck_path = folder.join(format!("{deck_name}.sp"));
+        fs::write(&deck_path, deck)?;
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg(&deck_path)
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .map_err(|error| anyhow!("{deck_name}: cannot start ngspice: {error}"))?;
+        let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
+        text.push_str(&String::from_utf8_lossy(&output.stderr));
+        fs::write(folder.join(format!("{deck_name}.log")), &text)?;
+        if !output.status.success() {
+            bail!("{deck_name}: ngspice exited with {} (log {})", output.status, folder.display());
+        }
+        parse_output(deck_name, deck, &text)
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Deck templates
+// ----------------------------------------------------------------------------
+
+// Fills {key} fields of a template. A key left without a value, or a value
+// given for no key, is an error so that a template and its caller never drift.
+pub fn fill(template_name: &str, template: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut text = template.to_string();
+    for (key, value) in values {
+        let field = format!("{{{key}}}");
+        if !text.contains(&field) {
+            bail!("template {template_name} has no field {field}");
+        }
+        text = text.replace(&field, value);
+    }
+    if let Some(start) = text.find('{') {
+        let end = text[start..].find('}').map(|at| start + at + 1).unwrap_or(text.len());
+        let field = &text[start..end];
+        if field.len() > 2 && field[1..field.len() - 1].chars().all(|c| c.is_ascii_lowercase() || c == '_') {
+            bail!("template {template_name}: field {field} left unfilled");
+        }
+    }
+    Ok(text)
+}
+
+pub fn template(name: &str) -> Result<String> {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(name);
+    fs::read_to_string(&path).with_context(|| format!("deck template {} missing", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const DECK: &str = "* t\n.meas tran t50 when v(b)=0.5 rise=1\n.meas tran q integ i(v1) from=0 to=2n\n";
+
+    #[test]
+    fn reads_measures() {
+        let out = "t50                 =   1.23447e-09\nq                   =   -7.67456e-13 from=  0.00000e+00 to=  2.00000e-09\n";
+        let found = parse_output("d", DECK, out).unwrap();
+        assert_eq!(found["t50"], 1.23447e-09);
+        assert_eq!(found["q"], -7.67456e-13);
+    }
+
+    #[test]
+    fn failed_measure_is_an_error() {
+        let out = " .meas tran t50 when v(b)=0.5 rise=1 failed!\nq = 1e-13\n";
+        assert!(parse_output("d", DECK, out).unwrap_err().to_string().contains("failed"));
+    }
+
+    #[test]
+    fn missing_or_garbled_measure_is_an_error() {
+        assert!(parse_output("d", DECK, "t50 = 1e-9\n").is_err());
+        assert!(parse_output("d", DECK, "t50 = 1e-9\nq = nonsense\n").is_err());
+        assert!(parse_output("d", DECK, "t50 = 1e-9\nq = 1e-13\nError: singular matrix\n").is_err());
+    }
+
+    #[test]
+    fn fill_checks_both_sides() {
+        assert_eq!(fill("t", "a {x} b", &[("x", "1".into())]).unwrap(), "a 1 b");
+        assert!(fill("t", "a {x} {y}", &[("x", "1".into())]).is_err());
+        assert!(fill("t", "a {x}", &[("x", "1".into()), ("z", "2".into())]).is_err());
+    }
+
+    #[test]
+    fn failing_deck_names_itself() {
+        let runner = Runner::new(&std::env::temp_dir().join("charge-ledger-test-runs"), Path::new("/nonexistent.osdi"));
+        let deck = "* broken\nV1 a 0 1\nR1 a b nonsense\n.meas tran x max v(a)\n.tran 1p 10p\n.end\n";
+        let error = runner.run("broken_deck", deck).unwrap_err().to_string();
+        assert!(error.contains("broken_deck"), "{error}");
+    }
+}

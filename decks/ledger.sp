@@ -1,0 +1,50 @@
+* charge-ledger ledger bench: {title}
+* ----------------------------------------------------------------------------
+* ledger.sp : one state transition with driver, clock buffer and load
+* ----------------------------------------------------------------------------
+.include {model_card}
+.include {kit_netlist}
+.options reltol=1e-4 temp={temp}
+.param vdd={vdd}
+
+* clock buffer inverter, fins set by setup
+.subckt clock_inverter a y vdd vss
+NMN y a vss vss nmos_rvt L=2e-08 nfin={clock_nfin}
+NMP y a vdd vdd pmos_rvt L=2e-08 nfin={clock_pfin}
+.ends
+
+.subckt clock_predriver a y vdd vss
+NMN y a vss vss nmos_rvt L=2e-08 nfin=2
+NMP y a vdd vdd pmos_rvt L=2e-08 nfin=2
+.ends
+
+* supplies, ramped from 0 V
+VCELL  vdd_cell   0  PWL(0 0 100p {vdd})
+VSSC   vss_cell   0  0
+VDATA  vdd_data   0  PWL(0 0 100p {vdd})
+VDPRE  vdd_dpre   0  PWL(0 0 100p {vdd})
+VCLKB  vdd_clock  0  PWL(0 0 100p {vdd})
+VCPRE  vdd_cpre   0  PWL(0 0 100p {vdd})
+
+* data driver
+VDIN   data_in    0  PWL({data_pwl})
+XDPRE  0 vdd_dpre data_in data_mid INVx1_ASAP7_75t_R
+XDRV   0 vdd_data data_mid data_pin INVx2_ASAP7_75t_R
+
+* clock buffer
+VCIN   clock_in   0  PWL({clock_pwl})
+XCPRE  clock_in clock_mid vdd_cpre 0 clock_predriver
+XCBUF  clock_mid clock_pin vdd_clock 0 clock_inverter
+
+* side inputs
+{side_sources}
+
+* cell and load
+{instance}
+VSENSE out out_load 0
+CLOAD  out_load 0 {load}
+
+.tran 1p {stop} 0 1p uic
+
+{measures}
+.end

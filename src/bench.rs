@@ -1,0 +1,267 @@
+// ============================================================================
+// bench.rs : cells, corners, stimulus and ledger deck assembly
+// ============================================================================
+
+use crate::kit::Kit;
+use crate::ngspice::{fill, template};
+use crate::states::{Kind, State, Toggle, Transition};
+use anyhow::{bail, Result};
+use std::path::PathBuf;
+
+// ----------------------------------------------------------------------------
+// Cells and corners
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug)]
+pub struct CellSpec {
+    pub name: &'static str,
+    pub kind: Kind,
+    pub clock: &'static str,
+    pub data: &'static str,
+    pub output: &'static str,
+    pub side: &'static [(&'static str, bool)],
+}
+
+pub const CELLS: &[CellSpec] = &[
+    CellSpec { name: "DFFHQNx1_ASAP7_75t_R", kind: Kind::FlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[] },
+    CellSpec { name: "DFFHQNx2_ASAP7_75t_R", kind: Kind::FlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[] },
+    CellSpec { name: "DHLx1_ASAP7_75t_R", kind: Kind::LatchHigh, clock: "CLK", data: "D", output: "Q", side: &[] },
+    CellSpec { name: "DLLx1_ASAP7_75t_R", kind: Kind::LatchLow, clock: "CLK", data: "D", output: "Q", side: &[] },
+    CellSpec { name: "ICGx1_ASAP7_75t_R", kind: Kind::ClockGate, clock: "CLK", data: "ENA", output: "GCLK", side: &[("SE", false)] },
+    CellSpec { name: "SDFHx1_ASAP7_75t_R", kind: Kind::FlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[("SE", false), ("SI", false)] },
+];
+
+pub fn cell(name: &str) -> Result<CellSpec> {
+    match CELLS.iter().find(|c| c.name == name) {
+        Some(spec) => Ok(*spec),
+        None => bail!("cell {name} is not characterised by charge-ledger"),
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Corner {
+    pub name: &'static str,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+pub fn corner(name: &str) -> Result<Corner> {
+    match name {
+        "tt" => Ok(Corner { name: "tt", vdd: 0.7, temp: 25.0 }),
+        _ => bail!("corner {name} is not set up"),
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Context shared by every deck
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug)]
+pub struct Context {
+    pub kit: Kit,
+    pub corner: Corner,
+    pub build: PathBuf,
+}
+
+impl Context {
+    pub fn kit_netlist(&self) -> PathBuf {
+        self.build.join("kit/asap7sc7p5t_28_R.sp")
+    }
+
+    pub fn common(&self, title: &str) -> Vec<(&'static str, String)> {
+        vec![
+            ("title", title.to_string()),
+            ("model_card", self.kit.model_card(self.corner.name).display().to_string()),
+            ("kit_netlist", self.kit_netlist().display().to_string()),
+            ("temp", format!("{}", self.corner.temp)),
+            ("vdd", format!("{}", self.corner.vdd)),
+        ]
+    }
+}
+
+pub fn instance_line(name: &str, spec: &CellSpec, ports: &[String], nets: &[(&str, &str)]) -> Result<String> {
+    let mut line = format!("X{name}");
+    for port in ports {
+        match nets.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port)) {
+            Some((_, net)) => line.push_str(&format!(" {net}")),
+            None => bail!("{}: port {port} has no net in the bench", spec.name),
+        }
+    }
+    line.push_str(&format!(" {}", spec.name));
+    Ok(line)
+}
+
+// ----------------------------------------------------------------------------
+// Stimulus
+// ----------------------------------------------------------------------------
+
+// A straight ramp whose 10 to 90% time is `slew`, so the full swing takes
+// slew / 0.8. Times are the 50% points.
+pub fn pwl(edges: &[(f64, bool)], slew_ps: f64, vdd: f64) -> String {
+    let full = slew_ps / 0.8;
+    let mut level = false;
+    let mut points = vec![(0.0, 0.0)];
+    for &(time, target) in edges {
+        if target == level {
+            continue;
+        }
+        let (from, to) = if target { (0.0, vdd) } else { (vdd, 0.0) };
+        points.push((time - full / 2.0, from));
+        points.push((time + full / 2.0, to));
+        level = target;
+    }
+    points.iter().map(|(t, v)| format!("{:.4}p {}", t, v)).collect::<Vec<_>>().join(" ")
+}
+
+pub const SUPPLY_RAMP_PS: f64 = 100.0;
+pub const LEDGER_SLEW_PS: f64 = 20.0;
+pub const EVENT_PS: f64 = 1000.0;
+pub const WINDOW_LEAD_PS: f64 = 20.0;
+
+// Edges that leave the cell in `from` just before the event: data to the bit
+// to be stored, clock to the level that captures it, clock back, data to its
+// final level. Edges that move nothing are dropped by pwl().
+pub fn setup_edges(kind: Kind, from: State) -> (Vec<(f64, bool)>, Vec<(f64, bool)>) {
+    let capture_level = kind.transparent_level().unwrap_or(true);
+    let data = vec![(150.0, from.stored), (700.0, from.data)];
+    let mut clock = vec![];
+    if capture_level {
+        clock.push((300.0, true));
+    } else {
+        clock.push((300.0, false));
+    }
+    clock.push((500.0, from.clock));
+    (clock, data)
+}
+
+pub fn event_edges(kind: Kind, transition: &Transition) -> (Vec<(f64, bool)>, Vec<(f64, bool)>) {
+    let (mut clock, mut data) = setup_edges(kind, transition.from);
+    match transition.toggle {
+        Toggle::Clock => clock.push((EVENT_PS, transition.to.clock)),
+        Toggle::Data => data.push((EVENT_PS, transition.to.data)),
+    }
+    (clock, data)
+}
+
+#[derive(Clone, Debug)]
+pub struct Window {
+    pub start_ps: f64,
+    pub lengths_ps: Vec<f64>,
+}
+
+fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
+    let span = format!("from={start}p to={stop}p");
+    [
+        format!(".meas tran q_cell{tag} integ i(VCELL) {span}"),
+        format!(".meas tran q_vss{tag} integ i(VSSC) {span}"),
+        format!(".meas tran q_data{tag} integ i(VDATA) {span}"),
+        format!(".meas tran q_clock{tag} integ i(VCLKB) {span}"),
+        format!(".meas tran e_load{tag} integ par('v(out)*i(VSENSE)') {span}"),
+        format!(".meas tran e_deck{tag} param='-vdd*(q_data{tag}+q_cell{tag}+q_clock{tag})-e_load{tag}'"),
+    ]
+    .join("\n")
+}
+
+pub struct LedgerBench<'a> {
+    pub context: &'a Context,
+    pub spec: CellSpec,
+    pub ports: &'a [String],
+    pub load_farad: f64,
+    pub clock_fins: (u32, u32),
+}
+
+impl LedgerBench<'_> {
+    pub fn deck(&self, transition: &Transition, window: &Window) -> Result<String> {
+        let vdd = self.context.corner.vdd;
+        let (clock, data) = event_edges(self.spec.kind, transition);
+        let longest = window.lengths_ps.iter().cloned().fold(0.0, f64::max);
+        let stop = window.start_ps + longest + 2.0;
+        let mut measures = Vec::new();
+        for (index, length) in window.lengths_ps.iter().enumerate() {
+            let tag = if index == 0 { String::new() } else { format!("_w{index}") };
+            measures.push(energy_measures(&tag, window.start_ps, window.start_ps + length));
+        }
+        let first_stop = window.start_ps + window.lengths_ps[0];
+        let span = format!("from={}p to={first_stop}p", window.start_ps);
+        measures.push(format!(".meas tran i_cell_min min i(VCELL) {span}"));
+        measures.push(format!(".meas tran v_start find v(out) at={}p", window.start_ps));
+        measures.push(format!(".meas tran v_end find v(out) at={first_stop}p"));
+        if transition.output_changes(self.spec.kind) {
+            let (pin, rising) = match transition.toggle {
+                Toggle::Clock => ("clock_pin", transition.to.clock),
+                Toggle::Data => ("data_pin", transition.to.data),
+            };
+            let out_rising = self.spec.kind.output(transition.to);
+            let edge = |r: bool| if r { "rise" } else { "fall" };
+            measures.push(format!(
+                ".meas tran t_event trig v({pin}) val={half} {}=1 td={}p targ v(out) val={half} {}=1 td={}p",
+                edge(rising), window.start_ps, edge(out_rising), window.start_ps, half = vdd / 2.0
+            ));
+        }
+        let mut nets = vec![
+            ("VSS", "vss_cell".to_string()),
+            ("VDD", "vdd_cell".to_string()),
+            (self.spec.clock, "clock_pin".to_string()),
+            (self.spec.data, "data_pin".to_string()),
+            (self.spec.output, "out".to_string()),
+        ];
+        let mut side = Vec::new();
+        for (pin, level) in self.spec.side {
+            let net = format!("side_{}", pin.to_ascii_lowercase());
+            side.push(format!("V{} {net} 0 PWL(0 0 100p {})", pin, if *level { vdd } else { 0.0 }));
+            nets.push((pin, net));
+        }
+        let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
+        let mut values = self.context.common(&format!("{} {} {}", self.spec.name, transition, self.context.corner.name));
+        values.extend([
+            ("clock_nfin", self.clock_fins.0.to_string()),
+            ("clock_pfin", self.clock_fins.1.to_string()),
+            ("data_pwl", pwl(&data, LEDGER_SLEW_PS, vdd)),
+            ("clock_pwl", pwl(&clock, LEDGER_SLEW_PS, vdd)),
+            ("side_sources", side.join("\n")),
+            ("instance", instance_line("DUT", &self.spec, self.ports, &net_refs)?),
+            ("load", format!("{:.6e}", self.load_farad)),
+            ("stop", format!("{stop}p")),
+            ("measures", measures.join("\n")),
+        ]);
+        fill("ledger.sp", &template("ledger.sp")?, &values)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ramp_points_sit_around_the_half_point() {
+        let text = pwl(&[(100.0, true), (300.0, false)], 20.0, 0.7);
+        assert_eq!(text, "0.0000p 0 87.5000p 0 112.5000p 0.7 287.5000p 0.7 312.5000p 0");
+    }
+
+    #[test]
+    fn repeated_levels_add_no_edge() {
+        assert_eq!(pwl(&[(100.0, false), (300.0, false)], 20.0, 0.7), "0.0000p 0");
+    }
+
+    #[test]
+    fn setup_edges_reach_each_legal_state() {
+        use crate::states::{legal_states, Kind};
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
+            for from in legal_states(kind) {
+                let (clock, data) = setup_edges(kind, from);
+                let mut state = State::new(false, false, false);
+                let mut events: Vec<(f64, bool, bool)> = clock.iter().map(|&(t, l)| (t, true, l)).collect();
+                events.extend(data.iter().map(|&(t, l)| (t, false, l)));
+                events.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+                for (_, is_clock, level) in events {
+                    let toggle = if is_clock { Toggle::Clock } else { Toggle::Data };
+                    let current = if is_clock { state.clock } else { state.data };
+                    if current != level {
+                        state = kind.next(state, toggle);
+                    }
+                }
+                assert_eq!(state, from, "{kind:?} {from}");
+            }
+        }
+    }
+}

@@ -1,0 +1,214 @@
+// ============================================================================
+// ledger.rs : per-transition energy, charge, peak current and delay
+// ============================================================================
+
+use crate::bench::{CellSpec, LedgerBench, Window, EVENT_PS, WINDOW_LEAD_PS};
+use crate::ngspice::{Measures, Runner};
+use crate::states::{transitions, State, Transition};
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+
+// Rust sum and the deck's own .meas total must agree to the printed digits
+pub const DECK_TOTAL_TOLERANCE_FJ: f64 = 0.001;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub transition: String,
+    pub output_change: bool,
+    pub e_input: f64,
+    pub e_clock: f64,
+    pub e_internal: f64,
+    pub e_output: f64,
+    pub e_total: f64,
+    pub e_deck: f64,
+    pub q_vdd: f64,
+    pub q_vss: f64,
+    pub i_peak: f64,
+    pub t_event: Option<f64>,
+    pub v_start: f64,
+    pub v_end: f64,
+    pub leak_nw: f64,
+    pub leak_window: f64,
+}
+
+pub fn total(e_input: f64, e_internal: f64, e_clock: f64, e_output: f64) -> f64 {
+    e_input + e_internal + e_clock - e_output
+}
+
+// ----------------------------------------------------------------------------
+// One row from the deck's measures (fJ, fC, uA, ps)
+// ----------------------------------------------------------------------------
+
+pub fn row_from(transition: &Transition, output_change: bool, measures: &Measures, vdd: f64, leak_watt: f64, window_ps: f64) -> Result<Row> {
+    let get = |key: &str| -> Result<f64> {
+        measures.get(key).copied().with_context(|| format!("{transition}: measure {key} missing"))
+    };
+    let e_input = -vdd * get("q_data")? * 1e15;
+    let e_clock = -vdd * get("q_clock")? * 1e15;
+    let e_internal = -vdd * get("q_cell")? * 1e15;
+    let e_output = get("e_load")? * 1e15;
+    let e_deck = get("e_deck")? * 1e15;
+    let e_total = total(e_input, e_internal, e_clock, e_output);
+    if (e_total - e_deck).abs() > DECK_TOTAL_TOLERANCE_FJ {
+        bail!("{transition}: e_total {e_total:.4} fJ differs from the deck's own total {e_deck:.4} fJ");
+    }
+    let t_event = match (output_change, measures.get("t_event")) {
+        (true, Some(value)) => Some(value * 1e12),
+        (true, None) => bail!("{transition}: the output should move but has no delay"),
+        (false, _) => None,
+    };
+    Ok(Row {
+        transition: transition.to_string(),
+        output_change,
+        e_input,
+        e_clock,
+        e_internal,
+        e_output,
+        e_total,
+        e_deck,
+        q_vdd: -get("q_cell")? * 1e15,
+        q_vss: get("q_vss")? * 1e15,
+        i_peak: -get("i_cell_min")? * 1e6,
+        t_event,
+        v_start: get("v_start")?,
+        v_end: get("v_end")?,
+        leak_nw: leak_watt * 1e9,
+        leak_window: leak_watt * window_ps * 1e-12 * 1e15,
+    })
+}
+
+// Largest entry and its index; ties keep the first.
+pub fn largest(values: &[f64]) -> Option<(usize, f64)> {
+    let mut best: Option<(usize, f64)> = None;
+    for (index, &value) in values.iter().enumerate() {
+        if value.is_nan() {
+            return None;
+        }
+        if best.map_or(true, |(_, top)| value > top) {
+            best = Some((index, value));
+        }
+    }
+    best
+}
+
+// ----------------------------------------------------------------------------
+// Whole ledger of a cell
+// ----------------------------------------------------------------------------
+
+pub fn run_ledger(
+    bench: &LedgerBench,
+    runner: &Runner,
+    window_ps: f64,
+    only: Option<&str>,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<Row>> {
+    let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
+    let kind = bench.spec.kind;
+    let mut list = transitions(kind);
+    if let Some(code) = only {
+        list.retain(|t| t.to_string() == code);
+        if list.is_empty() {
+            bail!("{}: no transition {code}", bench.spec.name);
+        }
+    }
+    list.par_iter()
+        .map(|transition| {
+            let deck = bench.deck(transition, &window)?;
+            let name = format!("ledger_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
+            let measures = runner.run(&name, &deck)?;
+            let leak = leakage(&transition.to)?;
+            row_from(transition, transition.output_changes(kind), &measures, bench.context.corner.vdd, leak, window_ps)
+        })
+        .collect()
+}
+
+pub const CSV_HEADER: &str = "transition,output_change,e_input_fj,e_clock_fj,e_internal_fj,e_output_fj,e_total_fj,e_deck_fj,q_vdd_fc,q_vss_fc,i_peak_ua,t_event_ps,leak_nw,leak_window_fj";
+
+pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
+    let mut text = String::from(CSV_HEADER);
+    text.push('\n');
+    for row in rows {
+        let delay = row.t_event.map(|t| format!("{t:.3}")).unwrap_or_default();
+        writeln!(
+            text,
+            "{},{},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.3},{},{:.5},{:.6}",
+            row.transition, row.output_change as u8, row.e_input, row.e_clock, row.e_internal, row.e_output,
+            row.e_total, row.e_deck, row.q_vdd, row.q_vss, row.i_peak, delay, row.leak_nw, row.leak_window
+        )?;
+    }
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+pub fn check_cell(spec: &CellSpec, rows: &[Row]) -> Result<()> {
+    let expected = transitions(spec.kind).len();
+    if rows.len() != expected {
+        bail!("{}: ledger holds {} rows, {} expected", spec.name, rows.len(), expected);
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::states::Kind;
+
+    fn measures(e_load: f64, e_deck: f64) -> Measures {
+        let mut m = Measures::new();
+        m.insert("q_data".into(), -1.0e-15);
+        m.insert("q_clock".into(), -2.0e-15);
+        m.insert("q_cell".into(), -3.0e-15);
+        m.insert("q_vss".into(), 2.5e-15);
+        m.insert("e_load".into(), e_load);
+        m.insert("e_deck".into(), e_deck);
+        m.insert("i_cell_min".into(), -40e-6);
+        m.insert("v_start".into(), 0.0);
+        m.insert("v_end".into(), 0.7);
+        m.insert("t_event".into(), 30e-12);
+        m
+    }
+
+    #[test]
+    fn total_subtracts_output_energy() {
+        let t = Transition::parse("001>100", Kind::FlipFlopRising).unwrap();
+        let e_load = 0.5e-15;
+        let e_deck = 0.7 * 6.0e-15 - e_load;
+        let row = row_from(&t, true, &measures(e_load, e_deck), 0.7, 0.0, 300.0).unwrap();
+        assert!((row.e_total - (4.2 - 0.5)).abs() < 1e-9);
+        assert!((row.i_peak - 40.0).abs() < 1e-9);
+        assert_eq!(row.t_event, Some(30.0));
+    }
+
+    #[test]
+    fn deck_total_mismatch_just_past_tolerance_fails() {
+        let t = Transition::parse("001>100", Kind::FlipFlopRising).unwrap();
+        let inside = 0.7 * 6.0e-15 - 0.5e-15 + 0.0009e-15;
+        assert!(row_from(&t, true, &measures(0.5e-15, inside), 0.7, 0.0, 300.0).is_ok());
+        let outside = 0.7 * 6.0e-15 - 0.5e-15 + 0.0011e-15;
+        assert!(row_from(&t, true, &measures(0.5e-15, outside), 0.7, 0.0, 300.0).is_err());
+    }
+
+    #[test]
+    fn missing_measure_fails() {
+        let t = Transition::parse("001>100", Kind::FlipFlopRising).unwrap();
+        let mut m = measures(0.5e-15, 0.7 * 6.0e-15 - 0.5e-15);
+        m.remove("q_vss");
+        assert!(row_from(&t, true, &m, 0.7, 0.0, 300.0).is_err());
+        m = measures(0.5e-15, 0.7 * 6.0e-15 - 0.5e-15);
+        m.remove("t_event");
+        assert!(row_from(&t, true, &m, 0.7, 0.0, 300.0).is_err());
+    }
+
+    #[test]
+    fn largest_picks_in_both_orders() {
+        assert_eq!(largest(&[12.0, 31.5]), Some((1, 31.5)));
+        assert_eq!(largest(&[31.5, 12.0]), Some((0, 31.5)));
+        assert_eq!(largest(&[]), None);
+        assert_eq!(largest(&[1.0, f64::NAN]), None);
+    }
+}

@@ -1,0 +1,394 @@
+// ============================================================================
+// setup.rs : load, clock buffer and energy window per cell
+// ============================================================================
+
+use crate::bench::{instance_line, pwl, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, WINDOW_LEAD_PS};
+use crate::ngspice::{fill, template, Measures, Runner};
+use crate::states::transitions;
+use anyhow::{bail, Context as _, Result};
+use nom::{
+    bytes::complete::{tag, take_while1},
+    character::complete::{space0, not_line_ending},
+    sequence::{delimited, separated_pair},
+    IResult,
+};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::Path;
+
+pub const WINDOW_STEP_PS: f64 = 100.0;
+pub const WINDOW_CANDIDATES: usize = 20;
+pub const WINDOW_TOLERANCE_FJ: f64 = 0.01;
+pub const SLEW_MATCH: f64 = 0.05;
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CellSetup {
+    pub clock_nfin: u32,
+    pub clock_pfin: u32,
+    pub clock_slew_rise_ps: f64,
+    pub clock_slew_fall_ps: f64,
+    pub window_ps: f64,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Setup {
+    pub corner: String,
+    pub invx1_input_cap_ff: f64,
+    pub load_ff: f64,
+    pub cells: BTreeMap<String, CellSetup>,
+}
+
+// ----------------------------------------------------------------------------
+// Input capacitance by charge over swing
+// ----------------------------------------------------------------------------
+
+pub fn input_cap_deck(context: &Context, title: &str, dut: &str) -> Result<String> {
+    let vdd = context.corner.vdd;
+    let edges = [(300.0, true), (800.0, false)];
+    let mut values = context.common(title);
+    values.extend([
+        ("input_pwl", pwl(&edges, LEDGER_SLEW_PS, vdd)),
+        ("dut", dut.to_string()),
+        ("stop", "1300p".to_string()),
+        ("rise_from", "250".to_string()),
+        ("rise_to", "750".to_string()),
+        ("fall_from", "750".to_string()),
+        ("fall_to", "1250".to_string()),
+    ]);
+    fill("input_cap.sp", &template("input_cap.sp")?, &values)
+}
+
+pub fn charge_over_swing(measures: &Measures, vdd: f64) -> Result<f64> {
+    let rise = measures.get("q_rise").context("q_rise missing")?;
+    let fall = measures.get("q_fall").context("q_fall missing")?;
+    if *rise >= 0.0 || *fall <= 0.0 {
+        bail!("input charge has the wrong sign (rise {rise:e}, fall {fall:e})");
+    }
+    Ok((fall - rise) / 2.0 / vdd)
+}
+
+pub fn invx1_input_cap(context: &Context, runner: &Runner) -> Result<f64> {
+    let dut = "XINV 0 vdd in out INVx1_ASAP7_75t_R";
+    let deck = input_cap_deck(context, "INVx1_ASAP7_75t_R input A", dut)?;
+    let measures = runner.run("input_cap_invx1", &deck)?;
+    charge_over_swing(&measures, context.corner.vdd)
+}
+
+// ----------------------------------------------------------------------------
+// Clock buffer sizing
+// ----------------------------------------------------------------------------
+
+fn clock_buffer_deck(context: &Context, spec: &CellSpec, ports: &[String], fins: (u32, u32), load: f64) -> Result<String> {
+    let vdd = context.corner.vdd;
+    let mut nets = vec![
+        ("VSS", "0".to_string()),
+        ("VDD", "vdd_cell".to_string()),
+        (spec.clock, "clock_pin".to_string()),
+        (spec.data, "data_pin".to_string()),
+        (spec.output, "out".to_string()),
+    ];
+    let mut side = Vec::new();
+    for (pin, level) in spec.side {
+        let net = format!("side_{}", pin.to_ascii_lowercase());
+        side.push(format!("V{pin} {net} 0 {}", if *level { vdd } else { 0.0 }));
+        nets.push((pin, net));
+    }
+    let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
+    let mut values = context.common(&format!("{} nfin {} pfin {}", spec.name, fins.0, fins.1));
+    values.extend([
+        ("clock_nfin", fins.0.to_string()),
+        ("clock_pfin", fins.1.to_string()),
+        ("clock_pwl", pwl(&[(300.0, true), (700.0, false)], LEDGER_SLEW_PS, vdd)),
+        ("side_sources", side.join("\n")),
+        ("instance", instance_line("DUT", spec, ports, &net_refs)?),
+        ("load", format!("{load:.6e}")),
+        ("stop", "1000p".to_string()),
+        ("low", format!("{}", 0.1 * vdd)),
+        ("high", format!("{}", 0.9 * vdd)),
+    ]);
+    fill("clock_buffer.sp", &template("clock_buffer.sp")?, &values)
+}
+
+pub fn slew_mismatch(rise: f64, fall: f64) -> f64 {
+    (rise - fall).abs() / rise.max(fall)
+}
+
+// Least mismatch wins; a tie goes to fewer fins in all.
+pub fn pick_clock_fins(candidates: &[((u32, u32), f64, f64)]) -> Result<((u32, u32), f64, f64)> {
+    let mut best: Option<((u32, u32), f64, f64)> = None;
+    for &(fins, rise, fall) in candidates {
+        let score = slew_mismatch(rise, fall);
+        let better = match best {
+            None => true,
+            Some((best_fins, best_rise, best_fall)) => {
+                let best_score = slew_mismatch(best_rise, best_fall);
+                score < best_score || (score == best_score && fins.0 + fins.1 < best_fins.0 + best_fins.1)
+            }
+        };
+        if better {
+            best = Some((fins, rise, fall));
+        }
+    }
+    match best {
+        Some(found) if slew_mismatch(found.1, found.2) <= SLEW_MATCH => Ok(found),
+        Some(found) => bail!(
+            "no clock buffer meets the slew match: best {:?} at {:.1}%",
+            found.0,
+            100.0 * slew_mismatch(found.1, found.2)
+        ),
+        None => bail!("no clock buffer candidate was simulated"),
+    }
+}
+
+pub fn size_clock_buffer(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load: f64) -> Result<((u32, u32), f64, f64)> {
+    let mut grid = Vec::new();
+    for nfin in 1..=4u32 {
+        for pfin in 1..=5u32 {
+            grid.push((nfin, pfin));
+        }
+    }
+    let results: Vec<((u32, u32), f64, f64)> = grid
+        .par_iter()
+        .map(|&fins| {
+            let deck = clock_buffer_deck(context, spec, ports, fins, load)?;
+            let name = format!("clock_buffer_{}_{}_{}", spec.name, fins.0, fins.1);
+            let measures = runner.run(&name, &deck)?;
+            Ok((fins, measures["slew_rise"] * 1e12, measures["slew_fall"] * 1e12))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    pick_clock_fins(&results).with_context(|| format!("{}: clock buffer sizing", spec.name))
+}
+
+// ----------------------------------------------------------------------------
+// Energy window by doubling
+// ----------------------------------------------------------------------------
+
+pub fn window_lengths() -> Vec<f64> {
+    let mut lengths: Vec<f64> = (1..=WINDOW_CANDIDATES).map(|k| k as f64 * WINDOW_STEP_PS).collect();
+    let doubled: Vec<f64> = lengths.iter().map(|l| 2.0 * l).filter(|l| *l > WINDOW_CANDIDATES as f64 * WINDOW_STEP_PS).collect();
+    lengths.extend(doubled);
+    lengths
+}
+
+pub const WINDOW_FIGURES: [&str; 4] = ["q_cell", "q_data", "q_clock", "e_deck"];
+
+// Energies of one run at window length `length` (fJ), less the final state's
+// leakage over the length, so that a leaky corner still has a window.
+pub fn energies_at(measures: &Measures, lengths: &[f64], length: f64, vdd: f64, leak_watt: f64) -> Result<Vec<f64>> {
+    let index = lengths.iter().position(|l| (*l - length).abs() < 1e-9).context("window length not simulated")?;
+    let tag = if index == 0 { String::new() } else { format!("_w{index}") };
+    let mut values = Vec::new();
+    for figure in WINDOW_FIGURES {
+        let key = format!("{figure}{tag}");
+        let raw = *measures.get(&key).with_context(|| format!("measure {key} missing"))?;
+        let energy = if figure == "e_deck" { raw } else { -vdd * raw };
+        let leak = if figure == "q_cell" || figure == "e_deck" { leak_watt * length * 1e-12 } else { 0.0 };
+        values.push((energy - leak) * 1e15);
+    }
+    Ok(values)
+}
+
+// The least length whose doubling moves no energy of any run by the tolerance.
+pub fn pick_window(runs: &[(Measures, f64)], lengths: &[f64], vdd: f64) -> Result<f64> {
+    for k in 1..=WINDOW_CANDIDATES {
+        let length = k as f64 * WINDOW_STEP_PS;
+        let mut settled = true;
+        for (measures, leak) in runs {
+            let short = energies_at(measures, lengths, length, vdd, *leak)?;
+            let long = energies_at(measures, lengths, 2.0 * length, vdd, *leak)?;
+            if short.iter().zip(&long).any(|(a, b)| (a - b).abs() >= WINDOW_TOLERANCE_FJ) {
+                settled = false;
+                break;
+            }
+        }
+        if settled {
+            return Ok(length);
+        }
+    }
+    bail!("no window up to {} ps settles within {} fJ", WINDOW_CANDIDATES as f64 * WINDOW_STEP_PS, WINDOW_TOLERANCE_FJ)
+}
+
+pub fn window_runs(bench: &LedgerBench, runner: &Runner, leakage: &(dyn Fn(&crate::states::State) -> Result<f64> + Sync)) -> Result<Vec<(Measures, f64)>> {
+    let lengths = window_lengths();
+    let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: lengths };
+    transitions(bench.spec.kind)
+        .par_iter()
+        .map(|transition| {
+            let deck = bench.deck(transition, &window)?;
+            let name = format!("window_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
+            let measures = runner.run(&name, &deck)?;
+            let leak = leakage(&transition.to)?;
+            Ok((measures, leak))
+        })
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Setup file
+// ----------------------------------------------------------------------------
+
+impl Setup {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        let mut text = String::new();
+        text.push_str("# Written by charge-ledger setup; do not edit.\n");
+        text.push_str(&format!("corner             = \"{}\"\n", self.corner));
+        text.push_str(&format!("invx1_input_cap_ff = {:.6}\n", self.invx1_input_cap_ff));
+        text.push_str(&format!("load_ff            = {:.6}\n", self.load_ff));
+        for (name, cell) in &self.cells {
+            text.push_str(&format!("\n[{name}]\n"));
+            text.push_str(&format!("clock_nfin         = {}\n", cell.clock_nfin));
+            text.push_str(&format!("clock_pfin         = {}\n", cell.clock_pfin));
+            text.push_str(&format!("clock_slew_rise_ps = {:.3}\n", cell.clock_slew_rise_ps));
+            text.push_str(&format!("clock_slew_fall_ps = {:.3}\n", cell.clock_slew_fall_ps));
+            text.push_str(&format!("window_ps          = {:.0}\n", cell.window_ps));
+        }
+        if let Some(parent) = path.parent() {
+            fs::create_dir_all(parent)?;
+        }
+        fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+    }
+
+    pub fn read(path: &Path) -> Result<Setup> {
+        let text = fs::read_to_string(path).with_context(|| format!("setup file {} missing; run `charge-ledger setup`", path.display()))?;
+        Setup::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Setup> {
+        let mut setup = Setup::default();
+        let mut section: Option<String> = None;
+        for (number, line) in text.lines().enumerate() {
+            let line = line.trim();
+            if line.is_empty() || line.starts_with('#') {
+                continue;
+            }
+            if let Ok((_, name)) = section_line(line) {
+                setup.cells.insert(name.to_string(), CellSetup::default());
+                section = Some(name.to_string());
+                continue;
+            }
+            let (_, (key, value)) = key_line(line).map_err(|_| anyhow::anyhow!("line {}: cannot read `{line}`", number + 1))?;
+            let value = value.trim();
+            let number_value = || -> Result<f64> {
+                value.parse::<f64>().with_context(|| format!("line {}: {key} is not a number", number + 1))
+            };
+            match (&section, key) {
+                (None, "corner") => setup.corner = value.trim_matches('"').to_string(),
+                (None, "invx1_input_cap_ff") => setup.invx1_input_cap_ff = number_value()?,
+                (None, "load_ff") => setup.load_ff = number_value()?,
+                (Some(name), _) => {
+                    let cell = setup.cells.get_mut(name).unwrap();
+                    match key {
+                        "clock_nfin" => cell.clock_nfin = number_value()? as u32,
+                        "clock_pfin" => cell.clock_pfin = number_value()? as u32,
+                        "clock_slew_rise_ps" => cell.clock_slew_rise_ps = number_value()?,
+                        "clock_slew_fall_ps" => cell.clock_slew_fall_ps = number_value()?,
+                        "window_ps" => cell.window_ps = number_value()?,
+                        _ => bail!("line {}: unknown key {key}", number + 1),
+                    }
+                }
+                _ => bail!("line {}: unknown key {key}", number + 1),
+            }
+        }
+        if setup.load_ff <= 0.0 || setup.corner.is_empty() {
+            bail!("setup has no corner or load");
+        }
+        for (name, cell) in &setup.cells {
+            if cell.clock_nfin == 0 || cell.clock_pfin == 0 || cell.window_ps <= 0.0 {
+                bail!("setup of {name} is incomplete");
+            }
+        }
+        Ok(setup)
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&CellSetup> {
+        self.cells.get(name).with_context(|| format!("setup has no entry for {name}; run `charge-ledger setup --cell {name}`"))
+    }
+}
+
+fn section_line(input: &str) -> IResult<&str, &str> {
+    delimited(tag("["), take_while1(|c: char| c != ']'), tag("]"))(input)
+}
+
+fn key_line(input: &str) -> IResult<&str, (&str, &str)> {
+    separated_pair(
+        take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_'),
+        delimited(space0, tag("="), space0),
+        not_line_ending,
+    )(input)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn clock_pick_takes_least_mismatch_in_either_order() {
+        let a = ((2, 2), 20.0, 21.5);
+        let b = ((2, 3), 20.0, 20.4);
+        assert_eq!(pick_clock_fins(&[a, b]).unwrap().0, (2, 3));
+        assert_eq!(pick_clock_fins(&[b, a]).unwrap().0, (2, 3));
+    }
+
+    #[test]
+    fn clock_pick_fails_just_past_five_percent() {
+        assert!(pick_clock_fins(&[((1, 1), 20.0, 21.0)]).is_ok());
+        assert!(pick_clock_fins(&[((1, 1), 20.0, 21.06)]).is_err());
+        assert!(pick_clock_fins(&[]).is_err());
+    }
+
+    fn run_with(values: &[(f64, f64)]) -> Measures {
+        let lengths = window_lengths();
+        let mut measures = Measures::new();
+        for (index, length) in lengths.iter().enumerate() {
+            let tag = if index == 0 { String::new() } else { format!("_w{index}") };
+            let energy = values.iter().find(|(l, _)| *l >= *length).map(|v| v.1).unwrap_or(values.last().unwrap().1);
+            for figure in WINDOW_FIGURES {
+                let raw = if figure == "e_deck" { energy * 1e-15 } else { -energy * 1e-15 / 0.7 };
+                measures.insert(format!("{figure}{tag}"), raw);
+            }
+        }
+        measures
+    }
+
+    #[test]
+    fn window_is_least_settled_length() {
+        let lengths = window_lengths();
+        let settling = run_with(&[(100.0, 1.0), (200.0, 1.5), (300.0, 1.52), (4000.0, 1.52)]);
+        assert_eq!(pick_window(&[(settling, 0.0)], &lengths, 0.7).unwrap(), 300.0);
+        let inside = run_with(&[(100.0, 1.0), (200.0, 1.0099), (4000.0, 1.0099)]);
+        assert_eq!(pick_window(&[(inside, 0.0)], &lengths, 0.7).unwrap(), 100.0);
+        let past = run_with(&[(100.0, 1.0), (200.0, 1.0101), (4000.0, 1.0101)]);
+        assert_eq!(pick_window(&[(past, 0.0)], &lengths, 0.7).unwrap(), 200.0);
+    }
+
+    #[test]
+    fn leakage_slope_does_not_hold_the_window_open() {
+        // 0.13 fJ per ns of leakage on every figure
+        let lengths = window_lengths();
+        let mut measures = Measures::new();
+        let leak = 0.13e-15 / 1e-9;
+        for (index, length) in lengths.iter().enumerate() {
+            let tag = if index == 0 { String::new() } else { format!("_w{index}") };
+            let energy = 1.0e-15 + leak * length * 1e-12;
+            measures.insert(format!("e_deck{tag}"), energy);
+            measures.insert(format!("q_cell{tag}"), -energy / 0.7);
+            measures.insert(format!("q_data{tag}"), -1e-15);
+            measures.insert(format!("q_clock{tag}"), -1e-15);
+        }
+        assert!(pick_window(&[(measures.clone(), 0.0)], &lengths, 0.7).is_err());
+        assert_eq!(pick_window(&[(measures, leak)], &lengths, 0.7).unwrap(), 100.0);
+    }
+
+    #[test]
+    fn setup_file_round_trip_and_garble() {
+        let mut setup = Setup { corner: "tt".into(), invx1_input_cap_ff: 0.6, load_ff: 2.4, ..Default::default() };
+        setup.cells.insert("DFFHQNx1_ASAP7_75t_R".into(), CellSetup { clock_nfin: 2, clock_pfin: 3, clock_slew_rise_ps: 20.0, clock_slew_fall_ps: 20.5, window_ps: 300.0 });
+        let path = std::env::temp_dir().join("charge-ledger-setup-test.toml");
+        setup.write(&path).unwrap();
+        assert_eq!(Setup::read(&path).unwrap(), setup);
+        assert!(Setup::parse("corner = \"tt\"\nload_ff = two\n").is_err());
+        assert!(Setup::parse("corner = \"tt\"\nload_ff = 2\n[X]\nclock_nfin = 2\n").is_err());
+        assert!(Setup::read(Path::new("/nonexistent/setup.toml")).is_err());
+    }
+}

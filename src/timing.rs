@@ -1,0 +1,456 @@
+// ============================================================================
+// timing.rs : delay, slew and pin capacitance tables from ramp benches
+// ============================================================================
+
+use crate::bench::{instance_line, pwl, CellSpec, Context};
+use crate::ngspice::{fill, template, Measures, Runner};
+use crate::states::Kind;
+use anyhow::{bail, Context as _, Result};
+use nom::{
+    bytes::complete::take_while1,
+    character::complete::{space0, space1},
+    multi::separated_list1,
+    number::complete::double,
+    sequence::preceded,
+    IResult,
+};
+use rayon::prelude::*;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Related {
+    Clock,
+    Data,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arc {
+    pub related: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub cell_rise: Vec<f64>,
+    pub rise_transition: Vec<f64>,
+    pub cell_fall: Vec<f64>,
+    pub fall_transition: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    pub power_pw: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellTiming {
+    pub cell: String,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub arcs: Vec<Arc>,
+    pub caps: Vec<PinCap>,
+    pub leakage: Vec<Leakage>,
+}
+
+// ----------------------------------------------------------------------------
+// Arc stimulus
+// ----------------------------------------------------------------------------
+
+pub struct Plan {
+    pub related: Related,
+    pub timing_type: &'static str,
+    pub timing_sense: &'static str,
+    pub clock: Vec<(f64, bool)>,
+    pub data: Vec<(f64, bool)>,
+    // event time, related pin rising, output rising
+    pub events: [(f64, bool, bool); 2],
+    pub stop: f64,
+}
+
+pub fn arc_plans(kind: Kind, slew_ps: f64) -> Vec<Plan> {
+    let full = slew_ps / 0.8;
+    let gap = 2.0 * full + 600.0;
+    let start = 150.0;
+    match kind.transparent_level() {
+        None => {
+            let first = start + 2.0 * gap;
+            let second = first + 2.0 * gap;
+            vec![Plan {
+                related: Related::Clock,
+                timing_type: "rising_edge",
+                timing_sense: "non_unate",
+                clock: vec![(start + 0.5 * gap, true), (start + gap, false), (first, true), (first + gap, false), (second, true)],
+                data: vec![(start, true), (start + 1.5 * gap, false), (first + 1.5 * gap, true)],
+                events: [(first, true, true), (second, true, false)],
+                stop: second + gap,
+            }]
+        }
+        Some(open) => {
+            let edge_type = if open { "rising_edge" } else { "falling_edge" };
+            let first = start + 2.0 * gap;
+            let second = first + 2.0 * gap;
+            let through_clock = Plan {
+                related: Related::Clock,
+                timing_type: edge_type,
+                timing_sense: "non_unate",
+                clock: vec![(start, open), (start + gap, !open), (first, open), (first + gap, !open), (second, open)],
+                data: vec![(start + 1.5 * gap, true), (first + 1.5 * gap, false)],
+                events: [(first, open, true), (second, open, false)],
+                stop: second + gap,
+            };
+            let through_data = Plan {
+                related: Related::Data,
+                timing_type: "combinational",
+                timing_sense: "positive_unate",
+                clock: vec![(start, open)],
+                data: vec![(start + gap, true), (start + 2.0 * gap, false)],
+                events: [(start + gap, true, true), (start + 2.0 * gap, false, false)],
+                stop: start + 3.0 * gap,
+            };
+            vec![through_clock, through_data]
+        }
+    }
+}
+
+fn edge(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+fn arc_measures(plan: &Plan, slew_ps: f64, vdd: f64) -> String {
+    let full = slew_ps / 0.8;
+    let net = match plan.related {
+        Related::Clock => "clock_pin",
+        Related::Data => "data_pin",
+    };
+    let (half, low, high) = (vdd / 2.0, 0.1 * vdd, 0.9 * vdd);
+    let mut lines = Vec::new();
+    for (time, related_rising, out_rising) in plan.events {
+        let tag = edge(out_rising);
+        let td = format!("td={:.4}p", time - full);
+        let o = edge(out_rising);
+        lines.push(format!(
+            ".meas tran delay_{tag} trig v({net}) val={half} {}=1 {td} targ v(out) val={half} {o}=1 {td}",
+            edge(related_rising)
+        ));
+        let (from, to) = if out_rising { (low, high) } else { (high, low) };
+        lines.push(format!(".meas tran slew_{tag} trig v(out) val={from} {o}=1 {td} targ v(out) val={to} {o}=1 {td}"));
+    }
+    lines.join("\n")
+}
+
+pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, String)>) -> String {
+    let mut lines = Vec::new();
+    for (pin, level) in spec.side {
+        let net = format!("side_{}", pin.to_ascii_lowercase());
+        lines.push(format!("V{pin} {net} 0 PWL(0 0 100p {})", if *level { vdd } else { 0.0 }));
+        nets.push((pin, net));
+    }
+    lines.join("\n")
+}
+
+fn bench_nets(spec: &CellSpec) -> Vec<(&'static str, String)> {
+    vec![
+        ("VSS", "vss_cell".to_string()),
+        ("VDD", "vdd_cell".to_string()),
+        (spec.clock, "clock_pin".to_string()),
+        (spec.data, "data_pin".to_string()),
+        (spec.output, "out".to_string()),
+    ]
+}
+
+pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Plan, slew_ps: f64, load_ff: f64) -> Result<String> {
+    let vdd = context.corner.vdd;
+    let (clock_slew, data_slew) = match plan.related {
+        Related::Clock => (slew_ps, 20.0),
+        Related::Data => (20.0, slew_ps),
+    };
+    let mut nets = bench_nets(spec);
+    let side = side_sources(spec, vdd, &mut nets);
+    let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
+    let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
+    let mut values = context.common(&format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge(true), slew_ps, load_ff));
+    values.extend([
+        ("clock_pwl", pwl(&plan.clock, clock_slew, vdd)),
+        ("data_pwl", pwl(&plan.data, data_slew, vdd)),
+        ("side_sources", side),
+        ("instance", instance_line("DUT", spec, ports, &net_refs)?),
+        ("load", format!("{load_ff}f")),
+        ("stop", format!("{:.1}p", plan.stop)),
+        ("max_step", format!("{max_step:.2}p")),
+        ("measures", arc_measures(plan, slew_ps, vdd)),
+    ]);
+    fill("timing.sp", &template("timing.sp")?, &values)
+}
+
+pub fn run_arcs(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], slews: &[f64], loads: &[f64]) -> Result<Vec<Arc>> {
+    let plans_count = arc_plans(spec.kind, slews[0]).len();
+    let mut arcs = Vec::new();
+    for which in 0..plans_count {
+        let points: Vec<(usize, usize)> = (0..slews.len()).flat_map(|i| (0..loads.len()).map(move |j| (i, j))).collect();
+        let results: Vec<Measures> = points
+            .par_iter()
+            .map(|&(i, j)| {
+                let plan = &arc_plans(spec.kind, slews[i])[which];
+                let deck = arc_deck(context, spec, ports, plan, slews[i], loads[j])?;
+                let name = format!("timing_{}_{}_{}_{}_{}", spec.name, plan.timing_type, plan.timing_sense, i, j);
+                runner.run(&name, &deck)
+            })
+            .collect::<Result<Vec<_>>>()?;
+        let plan = &arc_plans(spec.kind, slews[0])[which];
+        let pick = |key: &str| -> Vec<f64> { results.iter().map(|m| m[key] * 1e12).collect() };
+        let arc = Arc {
+            related: match plan.related {
+                Related::Clock => spec.clock.to_string(),
+                Related::Data => spec.data.to_string(),
+            },
+            timing_type: plan.timing_type.to_string(),
+            timing_sense: plan.timing_sense.to_string(),
+            cell_rise: pick("delay_rise"),
+            rise_transition: pick("slew_rise"),
+            cell_fall: pick("delay_fall"),
+            fall_transition: pick("slew_fall"),
+        };
+        for (name, table) in [("cell_rise", &arc.cell_rise), ("cell_fall", &arc.cell_fall), ("rise_transition", &arc.rise_transition), ("fall_transition", &arc.fall_transition)] {
+            if let Some(bad) = table.iter().find(|v| !(**v > 0.0)) {
+                bail!("{} {} {name}: non-positive value {bad}", spec.name, arc.related);
+            }
+        }
+        arcs.push(arc);
+    }
+    Ok(arcs)
+}
+
+// ----------------------------------------------------------------------------
+// Pin capacitance by charge over swing
+// ----------------------------------------------------------------------------
+
+pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], related: Related) -> Result<PinCap> {
+    let vdd = context.corner.vdd;
+    let (rise_at, fall_at) = (400.0, 900.0);
+    let toggling = vec![(rise_at, true), (fall_at, false)];
+    // the other pin rests where the pin under test does not clock the cell
+    let rest = match (spec.kind.transparent_level(), related) {
+        (None, _) => vec![],
+        (Some(open), Related::Data) => vec![(150.0, !open)],
+        (Some(_), Related::Clock) => vec![],
+    };
+    let (clock, data, source, pin) = match related {
+        Related::Clock => (toggling, rest, "VCLK", spec.clock),
+        Related::Data => (rest, toggling, "VDATA", spec.data),
+    };
+    let mut nets = bench_nets(spec);
+    let side = side_sources(spec, vdd, &mut nets);
+    let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
+    let mut values = context.common(&format!("{} pin {pin}", spec.name));
+    values.extend([
+        ("clock_pwl", pwl(&clock, 20.0, vdd)),
+        ("data_pwl", pwl(&data, 20.0, vdd)),
+        ("side_sources", side),
+        ("instance", instance_line("DUT", spec, ports, &net_refs)?),
+        ("load", "1f".to_string()),
+        ("stop", "1400p".to_string()),
+        ("source", source.to_string()),
+        ("rise_from", format!("{}", rise_at - 50.0)),
+        ("rise_to", format!("{}", fall_at - 50.0)),
+        ("fall_from", format!("{}", fall_at - 50.0)),
+        ("fall_to", "1390".to_string()),
+    ]);
+    let deck = fill("pin_cap.sp", &template("pin_cap.sp")?, &values)?;
+    let measures = runner.run(&format!("pin_cap_{}_{pin}", spec.name), &deck)?;
+    let rise = -measures["q_rise"] / vdd * 1e15;
+    let fall = measures["q_fall"] / vdd * 1e15;
+    if rise <= 0.0 || fall <= 0.0 {
+        bail!("{} pin {pin}: charge over swing has the wrong sign", spec.name);
+    }
+    Ok(PinCap { pin: pin.to_string(), rise, fall })
+}
+
+// ----------------------------------------------------------------------------
+// Stored form
+// ----------------------------------------------------------------------------
+
+fn numbers(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{v:.6}")).collect::<Vec<_>>().join(" ")
+}
+
+impl CellTiming {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        let mut text = format!("# charge-ledger timing of {}, written by `charge-ledger timing`\n", self.cell);
+        writeln!(text, "cell {}", self.cell)?;
+        writeln!(text, "slews {}", numbers(&self.slews))?;
+        writeln!(text, "loads {}", numbers(&self.loads))?;
+        for arc in &self.arcs {
+            writeln!(text, "arc {} {} {}", arc.related, arc.timing_type, arc.timing_sense)?;
+            for (name, table) in [("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition), ("cell_fall", &arc.cell_fall), ("fall_transition", &arc.fall_transition)] {
+                writeln!(text, "table {name} {}", numbers(table))?;
+            }
+        }
+        for cap in &self.caps {
+            writeln!(text, "capacitance {} {:.6} {:.6}", cap.pin, cap.rise, cap.fall)?;
+        }
+        for leak in &self.leakage {
+            writeln!(text, "leakage {} {:.6}", leak.when, leak.power_pw)?;
+        }
+        if let Some(parent) = path.parent() {
+            fs::create_dir_all(parent)?;
+        }
+        fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+    }
+
+    pub fn read(path: &Path) -> Result<CellTiming> {
+        let text = fs::read_to_string(path).with_context(|| format!("timing file {} missing; run `charge-ledger timing`", path.display()))?;
+        CellTiming::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<CellTiming> {
+        let mut timing = CellTiming { cell: String::new(), slews: vec![], loads: vec![], arcs: vec![], caps: vec![], leakage: vec![] };
+        for (number, line) in text.lines().enumerate() {
+            let line = line.trim();
+            if line.is_empty() || line.starts_with('#') {
+                continue;
+            }
+            let garbled = || anyhow::anyhow!("line {}: cannot read `{line}`", number + 1);
+            let (rest, key) = word(line).map_err(|_| garbled())?;
+            let rest = rest.trim();
+            match key {
+                "cell" => timing.cell = rest.to_string(),
+                "slews" => timing.slews = number_list(rest).map_err(|_| garbled())?,
+                "loads" => timing.loads = number_list(rest).map_err(|_| garbled())?,
+                "arc" => {
+                    let fields: Vec<&str> = rest.split_whitespace().collect();
+                    if fields.len() != 3 {
+                        return Err(garbled());
+                    }
+                    timing.arcs.push(Arc {
+                        related: fields[0].into(),
+                        timing_type: fields[1].into(),
+                        timing_sense: fields[2].into(),
+                        cell_rise: vec![],
+                        rise_transition: vec![],
+                        cell_fall: vec![],
+                        fall_transition: vec![],
+                    });
+                }
+                "table" => {
+                    let (values, name) = word(rest).map_err(|_| garbled())?;
+                    let values = number_list(values.trim()).map_err(|_| garbled())?;
+                    let arc = timing.arcs.last_mut().ok_or_else(garbled)?;
+                    match name {
+                        "cell_rise" => arc.cell_rise = values,
+                        "rise_transition" => arc.rise_transition = values,
+                        "cell_fall" => arc.cell_fall = values,
+                        "fall_transition" => arc.fall_transition = values,
+                        _ => return Err(garbled()),
+                    }
+                }
+                "capacitance" => {
+                    let (values, pin) = word(rest).map_err(|_| garbled())?;
+                    match number_list(values.trim()).map_err(|_| garbled())?.as_slice() {
+                        [rise, fall] => timing.caps.push(PinCap { pin: pin.into(), rise: *rise, fall: *fall }),
+                        _ => return Err(garbled()),
+                    }
+                }
+                "leakage" => {
+                    let (when, value) = rest.rsplit_once(' ').ok_or_else(garbled)?;
+                    let power_pw = value.trim().parse::<f64>().map_err(|_| garbled())?;
+                    timing.leakage.push(Leakage { when: when.trim().into(), power_pw });
+                }
+                _ => return Err(garbled()),
+            }
+        }
+        let points = timing.slews.len() * timing.loads.len();
+        if timing.cell.is_empty() || points == 0 || timing.arcs.is_empty() {
+            bail!("timing has no cell, index or arc");
+        }
+        for arc in &timing.arcs {
+            for table in [&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition] {
+                if table.len() != points {
+                    bail!("arc {} {} holds {} values, {} expected", arc.related, arc.timing_type, table.len(), points);
+                }
+            }
+        }
+        Ok(timing)
+    }
+}
+
+fn word(input: &str) -> IResult<&str, &str> {
+    take_while1(|c: char| !c.is_whitespace())(input)
+}
+
+fn number_list(input: &str) -> Result<Vec<f64>> {
+    let parsed: IResult<&str, Vec<f64>> = preceded(space0, separated_list1(space1, double))(input);
+    match parsed {
+        Ok((rest, values)) if rest.trim().is_empty() => Ok(values),
+        _ => bail!("not a list of numbers: {input}"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample() -> CellTiming {
+        CellTiming {
+            cell: "DHLx1_ASAP7_75t_R".into(),
+            slews: vec![5.0, 10.0],
+            loads: vec![0.72, 1.44],
+            arcs: vec![Arc {
+                related: "D".into(),
+                timing_type: "combinational".into(),
+                timing_sense: "positive_unate".into(),
+                cell_rise: vec![1.0, 2.0, 3.0, 4.0],
+                rise_transition: vec![5.0, 6.0, 7.0, 8.0],
+                cell_fall: vec![1.5, 2.5, 3.5, 4.5],
+                fall_transition: vec![5.5, 6.5, 7.5, 8.5],
+            }],
+            caps: vec![PinCap { pin: "D".into(), rise: 0.5, fall: 0.45 }],
+            leakage: vec![Leakage { when: "!CLK&D&Q".into(), power_pw: 190.0 }],
+        }
+    }
+
+    #[test]
+    fn round_trip() {
+        let path = std::env::temp_dir().join("charge-ledger-timing-test.txt");
+        sample().write(&path).unwrap();
+        assert_eq!(CellTiming::read(&path).unwrap(), sample());
+    }
+
+    #[test]
+    fn short_table_and_garble_fail() {
+        let path = std::env::temp_dir().join("charge-ledger-timing-test2.txt");
+        sample().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(CellTiming::parse(&text.replace("table cell_rise 1.000000 2.000000 3.000000 4.000000", "table cell_rise 1 2 3")).is_err());
+        assert!(CellTiming::parse(&text.replace("loads 0.720000", "loads x0.72")).is_err());
+        assert!(CellTiming::parse(&text.replace("capacitance D", "capacity D")).is_err());
+        assert!(CellTiming::read(Path::new("/nonexistent/timing.txt")).is_err());
+    }
+
+    #[test]
+    fn flip_flop_plan_events_follow_the_stored_bit() {
+        use crate::states::{State, Toggle};
+        let plan = &arc_plans(Kind::FlipFlopRising, 80.0)[0];
+        let mut events: Vec<(f64, bool, bool)> = plan.clock.iter().map(|&(t, l)| (t, true, l)).collect();
+        events.extend(plan.data.iter().map(|&(t, l)| (t, false, l)));
+        events.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+        let mut state = State::new(false, false, false);
+        for (time, is_clock, level) in events {
+            let before = Kind::FlipFlopRising.output(state);
+            let toggle = if is_clock { Toggle::Clock } else { Toggle::Data };
+            if (if is_clock { state.clock } else { state.data }) != level {
+                state = Kind::FlipFlopRising.next(state, toggle);
+            }
+            if let Some(&(_, _, out_rising)) = plan.events.iter().find(|e| e.0 == time) {
+                assert_ne!(before, Kind::FlipFlopRising.output(state));
+                assert_eq!(Kind::FlipFlopRising.output(state), out_rising);
+            }
+        }
+    }
+}
