@@ -29,6 +29,6 @@ CLOAD  out 0 {load}
 
 .tran 1p {stop} 0 1p uic
 
-.meas tran slew_rise trig v(clock_pin) val={low} rise=1 targ v(clock_pin) val={high} rise=1
-.meas tran slew_fall trig v(clock_pin) val={high} fall=1 targ v(clock_pin) val={low} fall=1
+.meas tran slew_rise trig v(clock_pin) val={low} rise=1 td=200p targ v(clock_pin) val={high} rise=1 td=200p
+.meas tran slew_fall trig v(clock_pin) val={high} fall=1 td=200p targ v(clock_pin) val={low} fall=1 td=200p
 .end

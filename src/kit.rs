@@ -43,6 +43,10 @@ impl Kit {
         ))
     }
 
+    pub fn lef(&self, flavour: &str) -> PathBuf {
+        self.flow_home.join(format!("platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef"))
+    }
+
     pub fn require(&self, path: &Path) -> Result<()> {
         if !path.is_file() {
             bail!("kit file {} is missing", path.display());

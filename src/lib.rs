@@ -11,3 +11,4 @@ pub mod bench;
 pub mod setup;
 pub mod ledger;
 pub mod timing;
+pub mod leakage;

@@ -1,1 +1,255 @@
-fn main() {}
+// ============================================================================
+// main.rs : charge-ledger command line
+// ============================================================================
+
+use anyhow::{bail, Context as _, Result};
+use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS};
+use charge_ledger::kit::{convert_netlist, Kit};
+use charge_ledger::ledger::{check_cell, run_ledger, write_csv};
+use charge_ledger::netlist::{parse_library, Library};
+use charge_ledger::ngspice::Runner;
+use charge_ledger::setup::{invx1_input_cap, pick_window, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
+use charge_ledger::states::State;
+use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
+use charge_ledger::{leakage, liberty};
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+use std::time::Instant;
+
+#[derive(Parser)]
+#[command(name = "charge-ledger", about = "State-transition energy and Liberty of ASAP7 sequential cells")]
+struct Cli {
+    #[arg(long, default_value = "build", global = true)]
+    build: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Load, clock buffer and energy window per cell
+    Setup {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
+    /// State-transition ledger of one cell
+    Ledger {
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "ngspice")]
+        engine: String,
+        /// one transition only, as 000>100
+        #[arg(long)]
+        only: Option<String>,
+    },
+    /// Delay, slew, capacitance and leakage tables of one cell
+    Timing {
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "ngspice")]
+        engine: String,
+    },
+    /// Liberty of the corner from the stored timing
+    Liberty {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
+    /// Every stage on the default cells at TT
+    All {
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
+}
+
+// Cells whose every stage is built; the rest stand in signoff/pending.
+const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"];
+
+struct Session {
+    context: Context,
+    runner: Runner,
+    library: Library,
+}
+
+impl Session {
+    fn open(build: &PathBuf, corner_name: &str) -> Result<Session> {
+        let kit = Kit::from_env()?;
+        let corner = corner(corner_name)?;
+        std::fs::create_dir_all(build)?;
+        let build = build.canonicalize()?;
+        let context = Context { kit: kit.clone(), corner, build: build.clone() };
+        let source = kit.netlist("R");
+        kit.require(&source)?;
+        kit.require(&kit.model_card(corner_name))?;
+        kit.require(&kit.osdi())?;
+        convert_netlist(&source, &context.kit_netlist())?;
+        let library = parse_library(&source)?;
+        let runner = Runner::new(&build.join("runs"), &kit.osdi());
+        Ok(Session { context, runner, library })
+    }
+
+    fn ports(&self, spec: &CellSpec) -> Result<Vec<String>> {
+        match self.library.subckt(spec.name) {
+            Some(subckt) => Ok(subckt.ports.clone()),
+            None => bail!("cell {} is not in {}", spec.name, self.library.file),
+        }
+    }
+
+    fn setup_path(&self) -> PathBuf {
+        self.context.build.join(format!("setup/{}.toml", self.context.corner.name))
+    }
+
+    fn leakage_of(&self, spec: &CellSpec, state: &State) -> Result<f64> {
+        let ports = self.ports(spec)?;
+        leakage::state_leakage(&self.context, &self.runner, spec, &ports, state).map(|l| l.power_watt())
+    }
+}
+
+fn chosen(cells: &[String]) -> Result<Vec<CellSpec>> {
+    if cells.is_empty() {
+        return Ok(CELLS.iter().copied().filter(|c| BUILT.contains(&c.name)).collect());
+    }
+    cells.iter().map(|name| cell(name)).collect()
+}
+
+// ----------------------------------------------------------------------------
+// Stages
+// ----------------------------------------------------------------------------
+
+fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<Setup> {
+    let context = &session.context;
+    let mut setup = Setup::read(&session.setup_path()).unwrap_or_default();
+    setup.corner = context.corner.name.to_string();
+    let cap = invx1_input_cap(context, &session.runner)?;
+    setup.invx1_input_cap_ff = cap * 1e15;
+    setup.load_ff = 4.0 * setup.invx1_input_cap_ff;
+    println!("setup {}: INVx1 input {:.4} fF, load {:.4} fF", context.corner.name, setup.invx1_input_cap_ff, setup.load_ff);
+    for spec in cells {
+        let ports = session.ports(spec)?;
+        let load = setup.load_ff * 1e-15;
+        let (fins, rise, fall) = size_clock_buffer(context, &session.runner, spec, &ports, load)?;
+        let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins };
+        let leak = |state: &State| session.leakage_of(spec, state);
+        let runs = window_runs(&bench, &session.runner, &leak)?;
+        let window = pick_window(&runs, &window_lengths(), context.corner.vdd)?;
+        println!("setup {}: clock buffer n{} p{} (rise {:.2} ps, fall {:.2} ps), window {} ps", spec.name, fins.0, fins.1, rise, fall, window);
+        setup.cells.insert(
+            spec.name.to_string(),
+            CellSetup { clock_nfin: fins.0, clock_pfin: fins.1, clock_slew_rise_ps: rise, clock_slew_fall_ps: fall, window_ps: window },
+        );
+        setup.write(&session.setup_path())?;
+    }
+    Ok(setup)
+}
+
+fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> Result<()> {
+    let context = &session.context;
+    let setup = Setup::read(&session.setup_path())?;
+    let cell_setup = setup.cell(spec.name)?;
+    let ports = session.ports(spec)?;
+    let bench = LedgerBench {
+        context,
+        spec: *spec,
+        ports: &ports,
+        load_farad: setup.load_ff * 1e-15,
+        clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin),
+    };
+    let leak = |state: &State| session.leakage_of(spec, state);
+    let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, only, &leak)?;
+    if only.is_none() {
+        check_cell(spec, &rows)?;
+    }
+    let path = context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name));
+    write_csv(&path, &rows)?;
+    println!("ledger {}: {} rows in {}", spec.name, rows.len(), path.display());
+    Ok(())
+}
+
+fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
+    let context = &session.context;
+    let header = liberty::header::read_header(&context.kit.nldm_seq(context.corner.name))?;
+    let ports = session.ports(spec)?;
+    let (slews, loads) = (header.delay_template.index_1.clone(), header.delay_template.index_2.clone());
+    let arcs = run_arcs(context, &session.runner, spec, &ports, &slews, &loads)?;
+    let caps = vec![
+        pin_cap(context, &session.runner, spec, &ports, Related::Clock)?,
+        pin_cap(context, &session.runner, spec, &ports, Related::Data)?,
+    ];
+    let leakage = leakage::cell_leakage(&context, &session.runner, spec, &ports)?;
+    let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage };
+    let path = context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name));
+    timing.write(&path)?;
+    println!("timing {}: {} arcs in {}", spec.name, timing.arcs.len(), path.display());
+    Ok(())
+}
+
+fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let corner = corner(corner_name)?;
+    let header = liberty::header::read_header(&kit.nldm_seq(corner_name))?;
+    let mut timings = Vec::new();
+    for spec in cells {
+        let path = build.join(format!("timing/{}/{}.ngspice.txt", corner_name, spec.name));
+        timings.push((*spec, CellTiming::read(&path)?));
+    }
+    let name = format!("charge_ledger_{corner_name}");
+    let text = liberty::write::library(&name, &header, &corner, &timings, &kit.lef("R"))?;
+    let path = build.join(format!("liberty/{corner_name}/{name}.lib"));
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    println!("liberty {corner_name}: {} cells in {}", cells.len(), path.display());
+    Ok(())
+}
+
+fn stage<T>(label: &str, work: impl FnOnce() -> Result<T>) -> Result<T> {
+    let started = Instant::now();
+    let result = work();
+    println!("time {label}: {:.1} s", started.elapsed().as_secs_f64());
+    result
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    match &cli.command {
+        Command::Setup { corner, cells } => {
+            let session = Session::open(&cli.build, corner)?;
+            run_setup(&session, &chosen(cells)?)?;
+        }
+        Command::Ledger { cell: name, corner, engine, only } => {
+            if engine != "ngspice" {
+                bail!("engine {engine} is not built yet; only ngspice is");
+            }
+            let session = Session::open(&cli.build, corner)?;
+            run_ledger_stage(&session, &cell(name)?, only.as_deref())?;
+        }
+        Command::Timing { cell: name, corner, engine } => {
+            if engine != "ngspice" {
+                bail!("engine {engine} is not built yet; only ngspice is");
+            }
+            let session = Session::open(&cli.build, corner)?;
+            run_timing_stage(&session, &cell(name)?)?;
+        }
+        Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,
+        Command::All { cells } => {
+            let cells = chosen(cells)?;
+            for spec in CELLS.iter().filter(|c| !BUILT.contains(&c.name)) {
+                println!("not built yet, listed in signoff/pending: {}", spec.name);
+            }
+            let session = Session::open(&cli.build, "tt")?;
+            stage("setup", || run_setup(&session, &cells))?;
+            for spec in &cells {
+                stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;
+                stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
+            }
+            stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;
+        }
+    }
+    Ok(())
+}

@@ -113,10 +113,16 @@ fn number(input: &str) -> IResult<&str, f64> {
 }
 
 fn word(input: &str) -> IResult<&str, Option<&str>> {
-    let annotation = recognize(pair(char('$'), take_till(|c: char| c.is_ascii_whitespace())));
+    let annotation = recognize(pair(
+        char('$'),
+        take_till(|c: char| c.is_ascii_whitespace()),
+    ));
     preceded(
         multispace0,
-        alt((map(annotation, |_| None), map(take_till1(|c: char| c.is_ascii_whitespace()), Some))),
+        alt((
+            map(annotation, |_| None),
+            map(take_till1(|c: char| c.is_ascii_whitespace()), Some),
+        )),
     )(input)
 }
 
@@ -163,12 +169,17 @@ fn cards<'a>(text: &'a str, file: &str) -> Result<Vec<Card<'a>>> {
             let card = cards
                 .last_mut()
                 .ok_or_else(|| located(file, line, "continuation line with no line before it"))?;
-            words(body, &mut card.words).map_err(|_| located(file, line, "cannot split line into fields"))?;
+            words(body, &mut card.words)
+                .map_err(|_| located(file, line, "cannot split line into fields"))?;
         } else {
             let mut fields = Vec::new();
-            words(body, &mut fields).map_err(|_| located(file, line, "cannot split line into fields"))?;
+            words(body, &mut fields)
+                .map_err(|_| located(file, line, "cannot split line into fields"))?;
             if !fields.is_empty() {
-                cards.push(Card { line, words: fields });
+                cards.push(Card {
+                    line,
+                    words: fields,
+                });
             }
         }
     }
@@ -183,12 +194,23 @@ fn mosfet(card: &Card, file: &str) -> Result<Mosfet> {
     let name = card.words[0];
     let fail = |message: String| located(file, card.line, format!("MOSFET {name} {message}"));
 
-    let positional = card.words[1..].iter().take_while(|field| !field.contains('=')).count();
+    let positional = card.words[1..]
+        .iter()
+        .take_while(|field| !field.contains('='))
+        .count();
     match positional {
-        0..=3 => return Err(fail(format!("has {positional} nodes, needs drain, gate, source and bulk"))),
+        0..=3 => {
+            return Err(fail(format!(
+                "has {positional} nodes, needs drain, gate, source and bulk"
+            )))
+        }
         4 => return Err(fail("has no model".to_string())),
         5 => {}
-        _ => return Err(fail(format!("has {positional} fields before its parameters, expects 5"))),
+        _ => {
+            return Err(fail(format!(
+                "has {positional} fields before its parameters, expects 5"
+            )))
+        }
     }
     let fields = &card.words[1..6];
 
@@ -207,11 +229,15 @@ fn mosfet(card: &Card, file: &str) -> Result<Mosfet> {
 
     let length = length.ok_or_else(|| fail("has no L=".to_string()))?;
     if !(length > 0.0 && length.is_finite()) {
-        return Err(fail(format!("has a gate length {length} that is not positive")));
+        return Err(fail(format!(
+            "has a gate length {length} that is not positive"
+        )));
     }
     let nfin = nfin.ok_or_else(|| fail("has no nfin=".to_string()))?;
     if !(nfin >= 1.0 && nfin.fract() == 0.0 && nfin <= u32::MAX as f64) {
-        return Err(fail(format!("has nfin={nfin}, which is not a positive whole number")));
+        return Err(fail(format!(
+            "has nfin={nfin}, which is not a positive whole number"
+        )));
     }
 
     Ok(Mosfet {
@@ -232,47 +258,83 @@ fn two_terminal(card: &Card, file: &str, kind: &str) -> Result<(String, String, 
         bail!(located(
             file,
             card.line,
-            format!("{kind} {name} has {} fields, expects name, two nodes and a value", card.words.len())
+            format!(
+                "{kind} {name} has {} fields, expects name, two nodes and a value",
+                card.words.len()
+            )
         ));
     }
     let token = card.words[3];
-    let parsed = parse_value(token)
-        .ok_or_else(|| located(file, card.line, format!("{kind} {name} value `{token}` is not a number")))?;
-    Ok((name.to_string(), card.words[1].to_string(), card.words[2].to_string(), parsed))
+    let parsed = parse_value(token).ok_or_else(|| {
+        located(
+            file,
+            card.line,
+            format!("{kind} {name} value `{token}` is not a number"),
+        )
+    })?;
+    Ok((
+        name.to_string(),
+        card.words[1].to_string(),
+        card.words[2].to_string(),
+        parsed,
+    ))
 }
 
 fn instance(card: &Card, file: &str) -> Result<Instance> {
     let name = card.words[0];
     if card.words.len() < 2 {
-        bail!(located(file, card.line, format!("instance {name} names no subckt")));
+        bail!(located(
+            file,
+            card.line,
+            format!("instance {name} names no subckt")
+        ));
     }
     if let Some(token) = card.words.iter().find(|field| field.contains('=')) {
-        bail!(located(file, card.line, format!("instance {name} has a parameter `{token}`, which is not supported")));
+        bail!(located(
+            file,
+            card.line,
+            format!("instance {name} has a parameter `{token}`, which is not supported")
+        ));
     }
     let last = card.words.len() - 1;
     Ok(Instance {
         name: name.to_string(),
-        nodes: card.words[1..last].iter().map(|node| node.to_string()).collect(),
+        nodes: card.words[1..last]
+            .iter()
+            .map(|node| node.to_string())
+            .collect(),
         subckt: card.words[last].to_string(),
         line: card.line,
     })
 }
 
 fn element(card: &Card, file: &str, subckt: &mut Subckt) -> Result<()> {
-    let letter = card.words[0].chars().next().unwrap_or(' ').to_ascii_lowercase();
+    let letter = card.words[0]
+        .chars()
+        .next()
+        .unwrap_or(' ')
+        .to_ascii_lowercase();
     match letter {
         'm' => subckt.mosfets.push(mosfet(card, file)?),
         'r' => {
             let (name, a, b, ohms) = two_terminal(card, file, "resistor")?;
             if !(ohms > 0.0 && ohms.is_finite()) {
-                bail!(located(file, card.line, format!("resistor {name} has {ohms} ohms, must be positive")));
+                bail!(located(
+                    file,
+                    card.line,
+                    format!("resistor {name} has {ohms} ohms, must be positive")
+                ));
             }
             subckt.resistors.push(Resistor { name, a, b, ohms });
         }
         'c' => {
             let (name, a, b, farads) = two_terminal(card, file, "capacitor")?;
             if !(farads >= 0.0 && farads.is_finite()) {
-                bail!(located(file, card.line, format!("capacitor {name} has {farads} F, must not be negative")));
+                bail!(located(
+                    file,
+                    card.line,
+                    format!("capacitor {name} has {farads} F, must not be negative")
+                ));
             }
             subckt.capacitors.push(Capacitor { name, a, b, farads });
         }
@@ -291,21 +353,30 @@ fn element(card: &Card, file: &str, subckt: &mut Subckt) -> Result<()> {
 // ----------------------------------------------------------------------------
 
 pub fn parse_library(path: &Path) -> Result<Library> {
-    let text = fs::read_to_string(path).with_context(|| format!("cannot read netlist {}", path.display()))?;
+    let text = fs::read_to_string(path)
+        .with_context(|| format!("cannot read netlist {}", path.display()))?;
     parse_text(&text, &path.display().to_string())
 }
 
 pub fn parse_text(text: &str, file_label: &str) -> Result<Library> {
     let file = file_label;
-    let mut library = Library { file: file.to_string(), subckts: Vec::new(), index: HashMap::new() };
+    let mut library = Library {
+        file: file.to_string(),
+        subckts: Vec::new(),
+        index: HashMap::new(),
+    };
     let mut open: Option<Subckt> = None;
 
     for card in cards(text, file)? {
         let head = card.words[0];
         if !head.starts_with('.') {
-            let subckt = open
-                .as_mut()
-                .ok_or_else(|| located(file, card.line, format!("element {head} is outside any .subckt")))?;
+            let subckt = open.as_mut().ok_or_else(|| {
+                located(
+                    file,
+                    card.line,
+                    format!("element {head} is outside any .subckt"),
+                )
+            })?;
             element(&card, file, subckt)?;
             continue;
         }
@@ -313,45 +384,69 @@ pub fn parse_text(text: &str, file_label: &str) -> Result<Library> {
         match head.to_ascii_lowercase().as_str() {
             ".subckt" => {
                 if let Some(outer) = &open {
-                    bail!(located(file, card.line, format!("nested .subckt inside {}", outer.name)));
+                    bail!(located(
+                        file,
+                        card.line,
+                        format!("nested .subckt inside {}", outer.name)
+                    ));
                 }
                 let name = *card
                     .words
                     .get(1)
                     .ok_or_else(|| located(file, card.line, ".subckt has no name"))?;
                 if let Some(token) = card.words.iter().find(|field| field.contains('=')) {
-                    bail!(located(file, card.line, format!(".subckt {name} has a parameter `{token}`, which is not supported")));
+                    bail!(located(
+                        file,
+                        card.line,
+                        format!(".subckt {name} has a parameter `{token}`, which is not supported")
+                    ));
                 }
                 open = Some(Subckt {
                     name: name.to_string(),
-                    ports: card.words[2..].iter().map(|port| port.to_string()).collect(),
+                    ports: card.words[2..]
+                        .iter()
+                        .map(|port| port.to_string())
+                        .collect(),
                     line: card.line,
                     ..Subckt::default()
                 });
             }
             ".ends" => {
-                let subckt = open.take().ok_or_else(|| located(file, card.line, ".ends with no open .subckt"))?;
+                let subckt = open
+                    .take()
+                    .ok_or_else(|| located(file, card.line, ".ends with no open .subckt"))?;
                 let key = subckt.name.to_lowercase();
                 if let Some(&earlier) = library.index.get(&key) {
                     bail!(located(
                         file,
                         subckt.line,
-                        format!("subckt {} is defined again (first at line {})", subckt.name, library.subckts[earlier].line)
+                        format!(
+                            "subckt {} is defined again (first at line {})",
+                            subckt.name, library.subckts[earlier].line
+                        )
                     ));
                 }
                 library.index.insert(key, library.subckts.len());
                 library.subckts.push(subckt);
             }
             ".end" => break,
-            _ => bail!(located(file, card.line, format!("control line {head} is not supported"))),
+            _ => bail!(located(
+                file,
+                card.line,
+                format!("control line {head} is not supported")
+            )),
         }
     }
 
     if let Some(subckt) = open {
-        bail!(located(file, subckt.line, format!("subckt {} has no .ends", subckt.name)));
+        bail!(located(
+            file,
+            subckt.line,
+            format!("subckt {} has no .ends", subckt.name)
+        ));
     }
 
-    // Every instance is resolved now so that a broken library fails on load
+    // Instances are resolved on load, so a broken library fails before any cell is flattened.
     for subckt in &library.subckts {
         for placed in &subckt.instances {
             library.resolve(placed)?;
@@ -362,7 +457,9 @@ pub fn parse_text(text: &str, file_label: &str) -> Result<Library> {
 
 impl Library {
     pub fn subckt(&self, name: &str) -> Option<&Subckt> {
-        self.index.get(&name.to_lowercase()).map(|&at| &self.subckts[at])
+        self.index
+            .get(&name.to_lowercase())
+            .map(|&at| &self.subckts[at])
     }
 
     pub fn subckts(&self) -> &[Subckt] {
@@ -371,7 +468,14 @@ impl Library {
 
     fn resolve(&self, placed: &Instance) -> Result<&Subckt> {
         let child = self.subckt(&placed.subckt).ok_or_else(|| {
-            located(&self.file, placed.line, format!("instance {} uses undefined subckt {}", placed.name, placed.subckt))
+            located(
+                &self.file,
+                placed.line,
+                format!(
+                    "instance {} uses undefined subckt {}",
+                    placed.name, placed.subckt
+                ),
+            )
         })?;
         if child.ports.len() != placed.nodes.len() {
             bail!(located(
@@ -391,8 +495,14 @@ impl Library {
     }
 
     pub fn flatten(&self, cell: &str) -> Result<FlatCell> {
-        let top = self.subckt(cell).ok_or_else(|| anyhow!("cell {cell} is not in {}", self.file))?;
-        let mut flat = FlatCell { name: top.name.clone(), ports: top.ports.clone(), ..FlatCell::default() };
+        let top = self
+            .subckt(cell)
+            .ok_or_else(|| anyhow!("cell {cell} is not in {}", self.file))?;
+        let mut flat = FlatCell {
+            name: top.name.clone(),
+            ports: top.ports.clone(),
+            ..FlatCell::default()
+        };
         let bindings: HashMap<String, String> = top
             .ports
             .iter()
@@ -461,7 +571,10 @@ impl Library {
                 bail!(located(
                     &self.file,
                     placed.line,
-                    format!("instance {} places {} inside itself", placed.name, child.name)
+                    format!(
+                        "instance {} places {} inside itself",
+                        placed.name, child.name
+                    )
                 ));
             }
             let inner: HashMap<String, String> = child
@@ -471,7 +584,13 @@ impl Library {
                 .map(|(port, outer)| (port.to_lowercase(), node(outer)))
                 .collect();
             path.push(key);
-            self.expand(child, &format!("{}.", label(&placed.name)), &inner, path, flat)?;
+            self.expand(
+                child,
+                &format!("{}.", label(&placed.name)),
+                &inner,
+                path,
+                flat,
+            )?;
             path.pop();
         }
         Ok(())
@@ -480,8 +599,11 @@ impl Library {
 
 impl FlatCell {
     pub fn geometries(&self) -> Vec<(String, f64)> {
-        let mut pairs: Vec<(String, f64)> =
-            self.mosfets.iter().map(|device| (device.model.clone(), device.length)).collect();
+        let mut pairs: Vec<(String, f64)> = self
+            .mosfets
+            .iter()
+            .map(|device| (device.model.clone(), device.length))
+            .collect();
         pairs.sort_by(|left, right| left.0.cmp(&right.0).then(left.1.total_cmp(&right.1)));
         pairs.dedup();
         pairs
@@ -500,7 +622,8 @@ mod tests {
     use std::time::Instant;
 
     fn kit_file() -> PathBuf {
-        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit netlist tests");
+        let root =
+            std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for the kit netlist tests");
         PathBuf::from(root).join("asap7/netlist/asap7sc7p5t_28_R.sp")
     }
 
@@ -509,7 +632,10 @@ mod tests {
         LIBRARY.get_or_init(|| {
             let start = Instant::now();
             let library = parse_library(&kit_file()).expect("kit netlist must parse");
-            eprintln!("kit netlist parsed in {:.1} ms", start.elapsed().as_secs_f64() * 1e3);
+            eprintln!(
+                "kit netlist parsed in {:.1} ms",
+                start.elapsed().as_secs_f64() * 1e3
+            );
             library
         })
     }
@@ -523,7 +649,8 @@ mod tests {
     #[test]
     fn whole_kit_file_parses() {
         let library = kit();
-        let total = |count: fn(&Subckt) -> usize| library.subckts().iter().map(count).sum::<usize>();
+        let total =
+            |count: fn(&Subckt) -> usize| library.subckts().iter().map(count).sum::<usize>();
         // grep -c '^\.subckt' ; awk '/^M/' | wc -l ; likewise ^r, ^c, ^x
         assert_eq!(library.subckts().len(), 1853);
         assert_eq!(total(|s| s.mosfets.len()), 3813);
@@ -539,25 +666,61 @@ mod tests {
     fn inverter_flattens() {
         let flat = kit().flatten("INVx1_ASAP7_75t_R").unwrap();
         assert_eq!(flat.ports, ["VSS", "VDD", "A", "Y"]);
-        assert_eq!((flat.mosfets.len(), flat.resistors.len(), flat.capacitors.len()), (2, 36, 18));
+        assert_eq!(
+            (
+                flat.mosfets.len(),
+                flat.resistors.len(),
+                flat.capacitors.len()
+            ),
+            (2, 36, 18)
+        );
         let m0 = flat.mosfets.iter().find(|m| m.name == "m0").unwrap();
-        assert_eq!((m0.model.as_str(), m0.length, m0.nfin), ("nmos_rvt", 2e-8, 3));
+        assert_eq!(
+            (m0.model.as_str(), m0.length, m0.nfin),
+            ("nmos_rvt", 2e-8, 3)
+        );
     }
 
     #[test]
     fn flip_flop_flattens() {
         let flat = kit().flatten("DFFHQNx1_ASAP7_75t_R").unwrap();
         assert_eq!(flat.ports, ["VSS", "VDD", "CLK", "D", "QN"]);
-        assert_eq!((flat.mosfets.len(), flat.resistors.len(), flat.capacitors.len()), (24, 386, 400));
+        assert_eq!(
+            (
+                flat.mosfets.len(),
+                flat.resistors.len(),
+                flat.capacitors.len()
+            ),
+            (24, 386, 400)
+        );
 
         let m0 = &flat.mosfets[0];
-        assert_eq!((m0.name.as_str(), m0.drain.as_str(), m0.gate.as_str()), ("m0", "vss", "n_m0_g"));
-        assert_eq!((m0.model.as_str(), m0.length, m0.nfin), ("nmos_rvt", 2e-8, 2));
-        assert_eq!(flat.geometries(), [("nmos_rvt".to_string(), 2e-8), ("pmos_rvt".to_string(), 2e-8)]);
+        assert_eq!(
+            (m0.name.as_str(), m0.drain.as_str(), m0.gate.as_str()),
+            ("m0", "vss", "n_m0_g")
+        );
+        assert_eq!(
+            (m0.model.as_str(), m0.length, m0.nfin),
+            ("nmos_rvt", 2e-8, 2)
+        );
+        assert_eq!(
+            flat.geometries(),
+            [
+                ("nmos_rvt".to_string(), 2e-8),
+                ("pmos_rvt".to_string(), 2e-8)
+            ]
+        );
 
         // r1 8 25 in PM_DFFHQNx1_ASAP7_75t_R%CLK, whose port 8 is bound to N_CLK_8
-        let r1 = flat.resistors.iter().find(|r| r.name == "x_pm_dffhqnx1_asap7_75t_r%clk.r1").unwrap();
-        assert_eq!((r1.a.as_str(), r1.b.as_str()), ("n_clk_8", "x_pm_dffhqnx1_asap7_75t_r%clk.25"));
+        let r1 = flat
+            .resistors
+            .iter()
+            .find(|r| r.name == "x_pm_dffhqnx1_asap7_75t_r%clk.r1")
+            .unwrap();
+        assert_eq!(
+            (r1.a.as_str(), r1.b.as_str()),
+            ("n_clk_8", "x_pm_dffhqnx1_asap7_75t_r%clk.25")
+        );
     }
 
     #[test]
@@ -569,7 +732,10 @@ mod tests {
     #[test]
     fn missing_cell_fails() {
         let text = error_of(kit().flatten("NOCELLx1_ASAP7_75t_R"));
-        assert!(text.contains("NOCELLx1_ASAP7_75t_R") && text.contains("asap7sc7p5t_28_R.sp"), "{text}");
+        assert!(
+            text.contains("NOCELLx1_ASAP7_75t_R") && text.contains("asap7sc7p5t_28_R.sp"),
+            "{text}"
+        );
     }
 
     // Inline netlists
@@ -605,7 +771,10 @@ x_leaf vss IN
         ];
         for (token, expected) in cases {
             let parsed = parse_value(token).unwrap();
-            assert!((parsed - expected).abs() <= 1e-12 * expected.abs(), "{token} gave {parsed}");
+            assert!(
+                (parsed - expected).abs() <= 1e-12 * expected.abs(),
+                "{token} gave {parsed}"
+            );
         }
         for token in ["abc", "1.5x", "f", ""] {
             assert_eq!(parse_value(token), None, "{token}");
@@ -617,8 +786,15 @@ x_leaf vss IN
         let flat = parse_text(PAIR, "pair.sp").unwrap().flatten("top").unwrap();
         assert_eq!(flat.ports, ["VSS", "VDD", "IN", "OUT"]);
         let r1 = &flat.resistors[0];
-        assert_eq!((r1.name.as_str(), r1.a.as_str(), r1.b.as_str(), r1.ohms), ("x_leaf.r1", "in", "x_leaf.5", 2e3));
-        let nodes: Vec<(&str, &str)> = flat.capacitors.iter().map(|c| (c.a.as_str(), c.b.as_str())).collect();
+        assert_eq!(
+            (r1.name.as_str(), r1.a.as_str(), r1.b.as_str(), r1.ohms),
+            ("x_leaf.r1", "in", "x_leaf.5", 2e3)
+        );
+        let nodes: Vec<(&str, &str)> = flat
+            .capacitors
+            .iter()
+            .map(|c| (c.a.as_str(), c.b.as_str()))
+            .collect();
         assert_eq!(nodes, [("x_leaf.5", "vss"), ("out", "0")]);
         assert_eq!(flat.mosfets[0].nfin, 3);
     }
@@ -629,7 +805,10 @@ x_leaf vss IN
         let mut longer = flat.mosfets[0].clone();
         longer.length = 3e-8;
         flat.mosfets.insert(0, longer);
-        let expected = [("nmos_rvt".to_string(), 2e-8), ("nmos_rvt".to_string(), 3e-8)];
+        let expected = [
+            ("nmos_rvt".to_string(), 2e-8),
+            ("nmos_rvt".to_string(), 3e-8),
+        ];
         assert_eq!(flat.geometries(), expected);
         flat.mosfets.reverse();
         assert_eq!(flat.geometries(), expected);
@@ -654,38 +833,23 @@ x_leaf vss IN
     fn undefined_subckt_fails() {
         let text = PAIR.replace("+ Out LEAF", "+ Out NOLEAF");
         let found = error_of(parse_text(&text, "pair.sp"));
-        assert!(found.contains("pair.sp:10:") && found.contains("undefined subckt NOLEAF"), "{found}");
+        assert!(
+            found.contains("pair.sp:10:") && found.contains("undefined subckt NOLEAF"),
+            "{found}"
+        );
     }
 
     #[test]
     fn port_count_mismatch_fails() {
         for (nodes, count) in [("vss IN", 2), ("vss IN Out extra", 4)] {
-            let text = PAIR.replace("x_leaf vss IN", &format!("x_leaf {nodes}")).replace("+ Out LEAF", "+ LEAF");
+            let text = PAIR
+                .replace("x_leaf vss IN", &format!("x_leaf {nodes}"))
+                .replace("+ Out LEAF", "+ LEAF");
             let found = error_of(parse_text(&text, "pair.sp"));
-            assert!(found.contains("pair.sp:10:") && found.contains(&format!("has {count} nodes")), "{found}");
+            assert!(
+                found.contains("pair.sp:10:") && found.contains(&format!("has {count} nodes")),
+                "{found}"
+            );
         }
-    }
-}
-#[cfg(test)]
-mod scratch {
-    #[test]
-    fn scratch_timing() {
-        let path = std::path::PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("asap7/netlist/asap7sc7p5t_28_R.sp");
-        let t = std::time::Instant::now();
-        let text = std::fs::read_to_string(&path).unwrap();
-        eprintln!("read {:?}", t.elapsed());
-        let t = std::time::Instant::now();
-        let n: usize = text.split_whitespace().count();
-        eprintln!("split {:?} {n}", t.elapsed());
-        let t = std::time::Instant::now();
-        let c = super::cards(&text, "x").unwrap();
-        eprintln!("cards {:?} {}", t.elapsed(), c.len());
-        let t = std::time::Instant::now();
-        let mut k = 0usize;
-        for card in &c { for w in &card.words { if super::parse_value(w).is_some() { k += 1; } } }
-        eprintln!("values {:?} {k}", t.elapsed());
-        let t = std::time::Instant::now();
-        super::parse_text(&text, "x").unwrap();
-        eprintln!("parse {:?}", t.elapsed());
     }
 }

@@ -103,7 +103,7 @@ impl Runner {
         fs::write(&deck_path, deck)?;
         let output = Command::new("ngspice")
             .arg("-b")
-            .arg(&deck_path)
+            .arg(format!("{deck_name}.sp"))
             .current_dir(&folder)
             .env("OMP_NUM_THREADS", "1")
             .output()

@@ -18,7 +18,7 @@ use std::fs;
 use std::path::Path;
 
 pub const WINDOW_STEP_PS: f64 = 100.0;
-pub const WINDOW_CANDIDATES: usize = 20;
+pub const WINDOW_CANDIDATES: usize = 8;
 pub const WINDOW_TOLERANCE_FJ: f64 = 0.01;
 pub const SLEW_MATCH: f64 = 0.05;
 

@@ -77,11 +77,11 @@ impl Value {
     }
 }
 
-// Rust also reads "inf" and "nan" as floats, which are pin and cell names here.
+// Rust reads "inf" and "nan" as floats, and those must stay words.
 fn numeric(text: &str) -> Option<f64> {
     let first = text.chars().next()?;
     if first.is_ascii_digit() || matches!(first, '-' | '+' | '.') {
-        text.parse().ok()
+        text.parse().ok().filter(|number: &f64| number.is_finite())
     } else {
         None
     }
@@ -122,9 +122,8 @@ impl Group {
     }
 
     pub fn group(&self, kind: &str, name: &str) -> Result<&Group> {
-        self.find(kind, name).ok_or_else(|| {
-            anyhow!("{}: {} has no {kind} ({name})", self.place(self.line), self.label())
-        })
+        self.find(kind, name)
+            .ok_or_else(|| anyhow!("{}: {} has no {kind} ({name})", self.place(self.line), self.label()))
     }
 
     pub fn attribute(&self, name: &str) -> Option<&Attribute> {
@@ -136,29 +135,27 @@ impl Group {
     }
 
     pub fn require(&self, name: &str) -> Result<&Attribute> {
-        self.attribute(name).ok_or_else(|| {
-            anyhow!("{}: {} has no attribute {name}", self.place(self.line), self.label())
-        })
+        self.attribute(name)
+            .ok_or_else(|| anyhow!("{}: {} has no attribute {name}", self.place(self.line), self.label()))
     }
 
-    fn single(&self, name: &str) -> Result<&Value> {
+    fn single(&self, name: &str) -> Result<(usize, &Value)> {
         let attribute = self.require(name)?;
         match attribute.values.as_slice() {
-            [value] => Ok(value),
+            [value] => Ok((attribute.line, value)),
             _ => bail!("{}: {name} must hold one value", self.place(attribute.line)),
         }
     }
 
     pub fn number(&self, name: &str) -> Result<f64> {
-        let value = self.single(name)?;
-        value.number().ok_or_else(|| {
-            let line = self.require(name).map(|attribute| attribute.line).unwrap_or(self.line);
-            anyhow!("{}: {name} value \"{}\" is not a number", self.place(line), value.text())
-        })
+        let (line, value) = self.single(name)?;
+        value
+            .number()
+            .ok_or_else(|| anyhow!("{}: {name} value \"{}\" is not a number", self.place(line), value.text()))
     }
 
     pub fn text(&self, name: &str) -> Result<String> {
-        Ok(self.single(name)?.text().into_owned())
+        Ok(self.single(name)?.1.text().into_owned())
     }
 
     pub fn numbers(&self, name: &str) -> Result<Vec<f64>> {
@@ -188,8 +185,8 @@ impl Group {
 
 pub fn read_library(path: impl AsRef<Path>) -> Result<Group> {
     let path = path.as_ref();
-    let text = fs::read_to_string(path)
-        .with_context(|| format!("cannot read Liberty file {}", path.display()))?;
+    let text =
+        fs::read_to_string(path).with_context(|| format!("cannot read Liberty file {}", path.display()))?;
     parse_library(&text, &path.display().to_string())
 }
 
@@ -305,9 +302,7 @@ fn unescape(raw: &str) -> Cow<'_, str> {
         }
         let tail = chars.clone().find(|c| !matches!(c, ' ' | '\t' | '\r'));
         match (chars.peek(), tail) {
-            (_, Some('\n')) => {
-                while chars.next() != Some('\n') {}
-            }
+            (_, Some('\n')) => while chars.next() != Some('\n') {},
             (Some('"'), _) => {
                 out.push('"');
                 chars.next();
@@ -333,8 +328,7 @@ fn simple_value(input: &str) -> Parsed<'_, Token<'_>> {
     if input.starts_with('"') {
         return token(input);
     }
-    let (rest, word) =
-        take_till1(|c: char| matches!(c, ';' | ':' | '\n' | '\r' | '{' | '}' | '"'))(input)?;
+    let (rest, word) = take_till1(|c: char| matches!(c, ';' | ':' | '\n' | '\r' | '{' | '}' | '"'))(input)?;
     Ok((rest, Token { text: Cow::Borrowed(word.trim_end()), quoted: false }))
 }
 
@@ -478,10 +472,9 @@ impl<'a> Reader<'a> {
 
 fn related_to(group: &Group, related_pin: &str) -> bool {
     match group.attribute("related_pin") {
-        Some(attribute) => attribute
-            .values
-            .iter()
-            .any(|value| value.text().split_whitespace().any(|pin| pin == related_pin)),
+        Some(attribute) => {
+            attribute.values.iter().any(|value| value.text().split_whitespace().any(|pin| pin == related_pin))
+        }
         None => related_pin.is_empty(),
     }
 }
@@ -497,9 +490,8 @@ fn index_of(table: &Group, template: Option<&Group>, name: &str) -> Result<Vec<f
 }
 
 pub fn table_of(lib: &Group, table: &Group) -> Result<Table> {
-    let template = ["lu_table_template", "power_lut_template"]
-        .iter()
-        .find_map(|kind| lib.find(kind, table.name()));
+    let template =
+        ["lu_table_template", "power_lut_template"].iter().find_map(|kind| lib.find(kind, table.name()));
     let index_1 = index_of(table, template, "index_1")?;
     let index_2 = index_of(table, template, "index_2")?;
     let values = table.table("values")?;
@@ -509,11 +501,7 @@ pub fn table_of(lib: &Group, table: &Group) -> Result<Table> {
     let rows = if index_2.is_empty() { 1 } else { index_1.len() };
     let columns = if index_2.is_empty() { index_1.len().max(1) } else { index_2.len() };
     if values.len() != rows || values.iter().any(|row| row.len() != columns) {
-        bail!(
-            "{}: {} values are not {rows} by {columns} as the index needs",
-            table.place(line),
-            table.kind
-        );
+        bail!("{}: {} values are not {rows} by {columns} as the index needs", table.place(line), table.kind);
     }
     Ok(Table { index_1, index_2, values })
 }
@@ -654,7 +642,10 @@ library (sample) {
     fn garbled_text_names_the_line() {
         let unclosed = SAMPLE.trim_end().trim_end_matches('}');
         let message = error_of(unclosed);
-        assert!(message.contains("garbled.lib:31: file ends inside library (sample) opened at line 3"), "{message}");
+        assert!(
+            message.contains("garbled.lib:31: file ends inside library (sample) opened at line 3"),
+            "{message}"
+        );
         let extra = format!("{SAMPLE}}}\n");
         assert!(error_of(&extra).contains("garbled.lib:33:"), "{}", error_of(&extra));
         let open = SAMPLE.replacen("(1,ff);", "(1,ff)", 1);
@@ -667,11 +658,15 @@ library (sample) {
     #[test]
     fn bad_numbers_and_missing_attributes_fail() {
         let lib = parse_library(&SAMPLE.replacen("\"5, 10\"", "\"5, 1O\"", 1), "bad.lib").unwrap();
-        let bad = format!("{:#}", kit_table(&lib, "DFF", "Q", "CLK", "rising_edge", "cell_rise").unwrap_err());
+        let bad =
+            format!("{:#}", kit_table(&lib, "DFF", "Q", "CLK", "rising_edge", "cell_rise").unwrap_err());
         assert!(bad.contains("bad.lib:10: index_1 entry \"1O\""), "{bad}");
         let short = SAMPLE.replacen("\"3, 4\"", "\"3\"", 1);
         let lib_short = parse_library(&short, "short.lib").unwrap();
-        let shape = format!("{:#}", kit_table(&lib_short, "DFF", "Q", "CLK", "rising_edge", "cell_rise").unwrap_err());
+        let shape = format!(
+            "{:#}",
+            kit_table(&lib_short, "DFF", "Q", "CLK", "rising_edge", "cell_rise").unwrap_err()
+        );
         assert!(shape.contains("short.lib:24: cell_rise values are not 2 by 2"), "{shape}");
         let missing = format!("{:#}", lib.number("nom_process").unwrap_err());
         assert!(missing.contains("bad.lib:3:") && missing.contains("nom_process"), "{missing}");
