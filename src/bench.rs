@@ -118,6 +118,12 @@ pub const LEDGER_SLEW_PS: f64 = 20.0;
 pub const EVENT_PS: f64 = 1000.0;
 pub const WINDOW_LEAD_PS: f64 = 20.0;
 
+// ngspice 45 fails with "timestep too small" at the very last point when the
+// stop time lies a whole number of 1 ps maximum steps after the last source
+// corner. Corners fall on multiples of 1/8 ps, so every stop time is moved
+// off that grid.
+pub const STOP_OFFSET_PS: f64 = 0.37;
+
 // Edges that leave the cell in `from` just before the event: data to the bit
 // to be stored, clock to the level that captures it, clock back, data to its
 // final level. Edges that move nothing are dropped by pwl().
@@ -175,7 +181,7 @@ impl LedgerBench<'_> {
         let vdd = self.context.corner.vdd;
         let (clock, data) = event_edges(self.spec.kind, transition);
         let longest = window.lengths_ps.iter().cloned().fold(0.0, f64::max);
-        let stop = window.start_ps + longest + 2.0;
+        let stop = window.start_ps + longest + 2.0 + STOP_OFFSET_PS;
         let mut measures = Vec::new();
         for (index, length) in window.lengths_ps.iter().enumerate() {
             let tag = if index == 0 { String::new() } else { format!("_w{index}") };
@@ -192,12 +198,14 @@ impl LedgerBench<'_> {
                 Toggle::Data => ("data_pin", transition.to.data),
             };
             let out_rising = self.spec.kind.output(transition.to);
-            let edge = |r: bool| if r { "rise" } else { "fall" };
-            measures.push(format!(
-                ".meas tran t_event trig v({pin}) val={half} {}=1 td={}p targ v(out) val={half} {}=1 td={}p",
-                edge(rising), window.start_ps, edge(out_rising), window.start_ps, half = vdd / 2.0
-            ));
+            measures.push(delay_measure("t_event", pin, rising, out_rising, window.start_ps, vdd));
         }
+        let title = format!("{} {} {}", self.spec.name, transition, self.context.corner.name);
+        self.deck_with(&title, &clock, &data, stop, &measures.join("\n"))
+    }
+
+    pub fn deck_with(&self, title: &str, clock: &[(f64, bool)], data: &[(f64, bool)], stop: f64, measures: &str) -> Result<String> {
+        let vdd = self.context.corner.vdd;
         let mut nets = vec![
             ("VSS", "vss_cell".to_string()),
             ("VDD", "vdd_cell".to_string()),
@@ -212,20 +220,34 @@ impl LedgerBench<'_> {
             nets.push((pin, net));
         }
         let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
-        let mut values = self.context.common(&format!("{} {} {}", self.spec.name, transition, self.context.corner.name));
+        let mut values = self.context.common(title);
         values.extend([
             ("clock_nfin", self.clock_fins.0.to_string()),
             ("clock_pfin", self.clock_fins.1.to_string()),
-            ("data_pwl", pwl(&data, LEDGER_SLEW_PS, vdd)),
-            ("clock_pwl", pwl(&clock, LEDGER_SLEW_PS, vdd)),
+            ("data_pwl", pwl(data, LEDGER_SLEW_PS, vdd)),
+            ("clock_pwl", pwl(clock, LEDGER_SLEW_PS, vdd)),
             ("side_sources", side.join("\n")),
             ("instance", instance_line("DUT", &self.spec, self.ports, &net_refs)?),
             ("load", format!("{:.6e}", self.load_farad)),
             ("stop", format!("{stop}p")),
-            ("measures", measures.join("\n")),
+            ("measures", measures.to_string()),
         ]);
         fill("ledger.sp", &template("ledger.sp")?, &values)
     }
+}
+
+fn edge_word(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+// 50% to 50% from `pin` to the output, both edges counted after `after_ps`
+pub fn delay_measure(name: &str, pin: &str, pin_rising: bool, out_rising: bool, after_ps: f64, vdd: f64) -> String {
+    format!(
+        ".meas tran {name} trig v({pin}) val={half} {}=1 td={after_ps}p targ v(out) val={half} {}=1 td={after_ps}p",
+        edge_word(pin_rising),
+        edge_word(out_rising),
+        half = vdd / 2.0
+    )
 }
 
 #[cfg(test)]

@@ -125,7 +125,7 @@ pub fn run_ledger(
         .collect()
 }
 
-pub const CSV_HEADER: &str = "transition,output_change,e_input_fj,e_clock_fj,e_internal_fj,e_output_fj,e_total_fj,e_deck_fj,q_vdd_fc,q_vss_fc,i_peak_ua,t_event_ps,leak_nw,leak_window_fj";
+pub const CSV_HEADER: &str = "transition,output_change,e_input_fj,e_clock_fj,e_internal_fj,e_output_fj,e_total_fj,e_deck_fj,q_vdd_fc,q_vss_fc,i_peak_ua,t_event_ps,leak_nw,leak_window_fj,v_start,v_end";
 
 pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
     let mut text = String::from(CSV_HEADER);
@@ -134,15 +134,56 @@ pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
         let delay = row.t_event.map(|t| format!("{t:.3}")).unwrap_or_default();
         writeln!(
             text,
-            "{},{},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.3},{},{:.5},{:.6}",
+            "{},{},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.5},{:.3},{},{:.5},{:.6},{:.6},{:.6}",
             row.transition, row.output_change as u8, row.e_input, row.e_clock, row.e_internal, row.e_output,
-            row.e_total, row.e_deck, row.q_vdd, row.q_vss, row.i_peak, delay, row.leak_nw, row.leak_window
+            row.e_total, row.e_deck, row.q_vdd, row.q_vss, row.i_peak, delay, row.leak_nw, row.leak_window,
+            row.v_start, row.v_end
         )?;
     }
     if let Some(parent) = path.parent() {
         fs::create_dir_all(parent)?;
     }
     fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+pub fn read_csv(path: &Path) -> Result<Vec<Row>> {
+    let text = fs::read_to_string(path).with_context(|| format!("ledger {} missing; run `charge-ledger ledger`", path.display()))?;
+    let mut lines = text.lines();
+    if lines.next() != Some(CSV_HEADER) {
+        bail!("{}: header differs from this version's", path.display());
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split(',').collect();
+        let garbled = || anyhow::anyhow!("{} line {}: cannot read `{line}`", path.display(), number + 2);
+        if fields.len() != 16 {
+            return Err(garbled());
+        }
+        let value = |index: usize| fields[index].parse::<f64>().map_err(|_| garbled());
+        rows.push(Row {
+            transition: fields[0].to_string(),
+            output_change: match fields[1] {
+                "1" => true,
+                "0" => false,
+                _ => return Err(garbled()),
+            },
+            e_input: value(2)?,
+            e_clock: value(3)?,
+            e_internal: value(4)?,
+            e_output: value(5)?,
+            e_total: value(6)?,
+            e_deck: value(7)?,
+            q_vdd: value(8)?,
+            q_vss: value(9)?,
+            i_peak: value(10)?,
+            t_event: if fields[11].is_empty() { None } else { Some(value(11)?) },
+            leak_nw: value(12)?,
+            leak_window: value(13)?,
+            v_start: value(14)?,
+            v_end: value(15)?,
+        });
+    }
+    Ok(rows)
 }
 
 pub fn check_cell(spec: &CellSpec, rows: &[Row]) -> Result<()> {
@@ -202,6 +243,21 @@ mod tests {
         m = measures(0.5e-15, 0.7 * 6.0e-15 - 0.5e-15);
         m.remove("t_event");
         assert!(row_from(&t, true, &m, 0.7, 0.0, 300.0).is_err());
+    }
+
+    #[test]
+    fn csv_round_trip_and_garble() {
+        let t = Transition::parse("001>100", Kind::FlipFlopRising).unwrap();
+        let row = row_from(&t, true, &measures(0.5e-15, 0.7 * 6.0e-15 - 0.5e-15), 0.7, 2e-10, 300.0).unwrap();
+        let path = std::env::temp_dir().join("charge-ledger-ledger-test.csv");
+        write_csv(&path, &[row.clone()]).unwrap();
+        let back = read_csv(&path).unwrap();
+        assert_eq!(back[0].transition, "001>100");
+        assert!((back[0].e_total - row.e_total).abs() < 1e-4);
+        let text = fs::read_to_string(&path).unwrap();
+        fs::write(&path, text.replace("001>100,1,", "001>100,2,")).unwrap();
+        assert!(read_csv(&path).is_err());
+        assert!(read_csv(Path::new("/nonexistent/ledger.csv")).is_err());
     }
 
     #[test]

@@ -12,3 +12,5 @@ pub mod setup;
 pub mod ledger;
 pub mod timing;
 pub mod leakage;
+pub mod dq;
+pub mod hand;

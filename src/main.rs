@@ -11,7 +11,10 @@ use charge_ledger::ngspice::Runner;
 use charge_ledger::setup::{invx1_input_cap, pick_window, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
 use charge_ledger::states::State;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
-use charge_ledger::{leakage, liberty};
+use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
+use charge_ledger::ledger::read_csv;
+use charge_ledger::{hand, leakage, liberty};
+use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::time::Instant;
@@ -61,6 +64,21 @@ enum Command {
         corner: String,
         #[arg(long = "cell")]
         cells: Vec<String>,
+    },
+    /// Hand calculations: ideal capacitor bench and output energy
+    Hand {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Ledger entry 000>100 of DFFHQNx1 against a hand-written deck
+    Case {
+        deck: PathBuf,
+        #[arg(long, default_value = "DFFHQNx1_ASAP7_75t_R")]
+        cell: String,
+        #[arg(long, default_value = "000>100")]
+        transition: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
     },
     /// Every stage on the default cells at TT
     All {
@@ -169,7 +187,45 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
     let path = context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name));
     write_csv(&path, &rows)?;
     println!("ledger {}: {} rows in {}", spec.name, rows.len(), path.display());
+    if only.is_none() {
+        let mut text = String::from("data_edge,delay_ps,offset_ps,runs\n");
+        for data_rising in [true, false] {
+            let found: DataToOutput = match spec.kind.transparent_level() {
+                None => flip_flop_minimum(&bench, &session.runner, data_rising)?,
+                Some(_) => latch_transparent(&bench, &session.runner, data_rising)?,
+            };
+            let offset = found.offset_ps.map(|o| format!("{o:.3}")).unwrap_or_default();
+            writeln!(text, "{},{:.3},{offset},{}", if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs)?;
+            println!("ledger {}: D-to-Q, data {}, {:.3} ps (offset {offset} ps, {} runs)", spec.name, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs);
+        }
+        let path = context.build.join(format!("ledger/{}/{}.dq.csv", context.corner.name, spec.name));
+        std::fs::write(&path, text)?;
+    }
     Ok(())
+}
+
+fn run_hand(session: &Session) -> Result<()> {
+    let context = &session.context;
+    hand::ideal_capacitor(context, &session.runner)?;
+    let setup = Setup::read(&session.setup_path())?;
+    for (name, rising, falling) in [("DFFHQNx1_ASAP7_75t_R", "001>100", "010>111"), ("DHLx1_ASAP7_75t_R", "010>111", "111>100")] {
+        let path = context.build.join(format!("ledger/{}/{name}.ngspice.csv", context.corner.name));
+        hand::output_energy(&read_csv(&path)?, setup.load_ff, rising, falling).with_context(|| format!("{name} output energy"))?;
+    }
+    Ok(())
+}
+
+fn run_case(session: &Session, deck: &PathBuf, spec: &CellSpec, transition: &str) -> Result<()> {
+    let context = &session.context;
+    let setup = Setup::read(&session.setup_path())?;
+    let cell_setup = setup.cell(spec.name)?;
+    let ports = session.ports(spec)?;
+    let fins = (cell_setup.clock_nfin, cell_setup.clock_pfin);
+    let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: setup.load_ff * 1e-15, clock_fins: fins };
+    let leak = |state: &State| session.leakage_of(spec, state);
+    let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, Some(transition), &leak)?;
+    let case = hand::run_case(context, &session.runner, deck, setup.load_ff, fins, cell_setup.window_ps)?;
+    hand::compare_case(&rows[0], &case)
 }
 
 fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
@@ -235,6 +291,11 @@ fn main() -> Result<()> {
             }
             let session = Session::open(&cli.build, corner)?;
             run_timing_stage(&session, &cell(name)?)?;
+        }
+        Command::Hand { corner } => run_hand(&Session::open(&cli.build, corner)?)?,
+        Command::Case { deck, cell: name, transition, corner } => {
+            let session = Session::open(&cli.build, corner)?;
+            run_case(&session, deck, &cell(name)?, transition)?;
         }
         Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,
         Command::All { cells } => {

@@ -49,11 +49,23 @@ fn declared_measures(deck: &str) -> Vec<String> {
 // failed measure as a line ending in "failed!" and keeps going, so the run's
 // exit code alone proves nothing.
 pub fn parse_output(deck_name: &str, deck: &str, output: &str) -> Result<Measures> {
+    parse_output_allowing(deck_name, deck, output, &[])
+}
+
+// Measures named in `may_fail` may come back failed, for searches that probe
+// past the point where the cell still works; they are then left out.
+pub fn parse_output_allowing(deck_name: &str, deck: &str, output: &str, may_fail: &[&str]) -> Result<Measures> {
     let wanted = declared_measures(deck);
+    let mut failed: Vec<String> = Vec::new();
     let mut found = Measures::new();
     for line in output.lines() {
         let trimmed = line.trim();
         if trimmed.contains("failed!") {
+            let name = trimmed.split_whitespace().nth(2).unwrap_or("").to_ascii_lowercase();
+            if may_fail.iter().any(|allowed| *allowed == name) {
+                failed.push(name);
+                continue;
+            }
             bail!("{deck_name}: measure failed: {trimmed}");
         }
         if trimmed.starts_with("Error") || trimmed.contains("Timestep too small") {
@@ -71,7 +83,7 @@ pub fn parse_output(deck_name: &str, deck: &str, output: &str) -> Result<Measure
         }
     }
     for name in &wanted {
-        if !found.contains_key(name) {
+        if !found.contains_key(name) && !failed.contains(name) {
             bail!("{deck_name}: measure {name} missing from the output");
         }
     }
@@ -98,6 +110,10 @@ impl Runner {
     }
 
     pub fn run(&self, deck_name: &str, deck: &str) -> Result<Measures> {
+        self.run_allowing(deck_name, deck, &[])
+    }
+
+    pub fn run_allowing(&self, deck_name: &str, deck: &str, may_fail: &[&str]) -> Result<Measures> {
         let folder = self.worker_folder()?;
         let deck_path = folder.join(format!("{deck_name}.sp"));
         fs::write(&deck_path, deck)?;
@@ -114,7 +130,7 @@ impl Runner {
         if !output.status.success() {
             bail!("{deck_name}: ngspice exited with {} (log {})", output.status, folder.display());
         }
-        parse_output(deck_name, deck, &text)
+        parse_output_allowing(deck_name, deck, &text, may_fail)
     }
 }
 
@@ -166,6 +182,14 @@ mod tests {
     fn failed_measure_is_an_error() {
         let out = " .meas tran t50 when v(b)=0.5 rise=1 failed!\nq = 1e-13\n";
         assert!(parse_output("d", DECK, out).unwrap_err().to_string().contains("failed"));
+    }
+
+    #[test]
+    fn listed_measure_may_fail() {
+        let out = " .meas tran t50 when v(b)=0.5 rise=1 failed!\nq = 1e-13\n";
+        let found = parse_output_allowing("d", DECK, out, &["t50"]).unwrap();
+        assert!(!found.contains_key("t50"));
+        assert!(parse_output_allowing("d", DECK, out, &["q"]).is_err());
     }
 
     #[test]

@@ -2,7 +2,7 @@
 // setup.rs : load, clock buffer and energy window per cell
 // ============================================================================
 
-use crate::bench::{instance_line, pwl, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, WINDOW_LEAD_PS};
+use crate::bench::{instance_line, pwl, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::transitions;
 use anyhow::{bail, Context as _, Result};
@@ -50,7 +50,7 @@ pub fn input_cap_deck(context: &Context, title: &str, dut: &str) -> Result<Strin
     values.extend([
         ("input_pwl", pwl(&edges, LEDGER_SLEW_PS, vdd)),
         ("dut", dut.to_string()),
-        ("stop", "1300p".to_string()),
+        ("stop", format!("{}p", 1300.0 + STOP_OFFSET_PS)),
         ("rise_from", "250".to_string()),
         ("rise_to", "750".to_string()),
         ("fall_from", "750".to_string()),
@@ -103,7 +103,7 @@ fn clock_buffer_deck(context: &Context, spec: &CellSpec, ports: &[String], fins:
         ("side_sources", side.join("\n")),
         ("instance", instance_line("DUT", spec, ports, &net_refs)?),
         ("load", format!("{load:.6e}")),
-        ("stop", "1000p".to_string()),
+        ("stop", format!("{}p", 1000.0 + STOP_OFFSET_PS)),
         ("low", format!("{}", 0.1 * vdd)),
         ("high", format!("{}", 0.9 * vdd)),
     ]);

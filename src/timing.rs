@@ -2,7 +2,7 @@
 // timing.rs : delay, slew and pin capacitance tables from ramp benches
 // ============================================================================
 
-use crate::bench::{instance_line, pwl, CellSpec, Context};
+use crate::bench::{instance_line, pwl, CellSpec, Context, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::Kind;
 use anyhow::{bail, Context as _, Result};
@@ -182,7 +182,7 @@ pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Pla
         ("side_sources", side),
         ("instance", instance_line("DUT", spec, ports, &net_refs)?),
         ("load", format!("{load_ff}f")),
-        ("stop", format!("{:.1}p", plan.stop)),
+        ("stop", format!("{:.3}p", plan.stop + STOP_OFFSET_PS)),
         ("max_step", format!("{max_step:.2}p")),
         ("measures", arc_measures(plan, slew_ps, vdd)),
     ]);
@@ -255,7 +255,7 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
         ("side_sources", side),
         ("instance", instance_line("DUT", spec, ports, &net_refs)?),
         ("load", "1f".to_string()),
-        ("stop", "1400p".to_string()),
+        ("stop", format!("{}p", 1400.0 + STOP_OFFSET_PS)),
         ("source", source.to_string()),
         ("rise_from", format!("{}", rise_at - 50.0)),
         ("rise_to", format!("{}", fall_at - 50.0)),

@@ -1,0 +1,96 @@
+..
+   ===========================================================================
+   design_review.rst : review findings and the tests that cover them
+   ===========================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was read by reviewers who had only the request and the plan, each
+working concrete cases through it. The table below keeps each finding, its
+severity, the fix and the test or run that now covers it. A finding whose part
+is not built yet says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1, B1
+     - A window that waits for every node to settle never closes, because
+       stack nodes in DFFHQNx1 drift on leakage for hundreds of nanoseconds.
+     - high
+     - Fixed window per cell and corner, the least multiple of 100 ps whose
+       doubling moves no energy by 0.01 fJ, written into the deck.
+     - ``charge-ledger setup`` runs the doubling on every transition of each
+       cell; unit tests ``window_is_least_settled_length`` and
+       ``leakage_slope_does_not_hold_the_window_open``.
+   * - O2, L1
+     - Leakage read at the end of a transient is several times the settled
+       value.
+     - high
+     - Leakage per state from a DC solution, subtracted as leakage times
+       window from Liberty energies.
+     - ``leakage.rs`` (DC solution per legal state); the ngspice method is
+       described there.
+   * - L1
+     - Stiff extraction RC rings at the femtocoulomb level, so a relative
+       truncation test rejects every step.
+     - medium
+     - Absolute charge tolerance in the solver.
+     - Not built yet (solver).
+   * - O1, L2
+     - Liberty tables had no source beyond one ledger delay.
+     - high
+     - ``timing`` stage with ramp benches on the kit's 7 by 7 index.
+     - ``charge-ledger timing`` and ``signoff run`` (liberty, arcs, reference).
+       Setup and hold are not built yet.
+   * - B3
+     - Setup and hold on the 7 by 7 index need about 34,650 runs.
+     - high
+     - 3 by 3 constraint index, secant search of at most 8 runs.
+     - Not built yet (constraint tables).
+   * - B2
+     - The solver's error adds to ``signoff``'s own bound.
+     - high
+     - Solver figures written to Liberty held to 2% or 1 ps and 2% or
+       0.01 fJ; ngspice writes until the solver is proven.
+     - Every Liberty figure comes from ngspice; the solver is not built yet.
+   * - L3, O4
+     - The state code assumed a high-transparent latch whose output is the
+       stored bit, which misbooks ICGx1 and DLLx1.
+     - high
+     - State is (clock pin, data pin, stored bit); the output pin comes from
+       the cell function; data-only classes hold the clock at the opaque
+       level.
+     - ``states.rs`` tests of all four kinds, ``clock_gate_enabled_rise_moves_gclk``.
+   * - L4, O3
+     - Comparing with the kit's VDD power group alone reads about twice high.
+     - high
+     - Compare with the sum of the VDD and VSS groups.
+     - Not built yet (power groups).
+   * - O5, L5, B4
+     - Doubling a clock-path fin length moves CLK-to-QN past the bound only
+       for M0 and only at light load.
+     - high
+     - Patch names M0; own command at 80 ps and 2.88 fF or less.
+     - Not built yet (fault stands in ``signoff/pending``).
+   * - O5
+     - Invert timing_sense had no unate arc to act on.
+     - medium
+     - DHLx1 D-to-Q arc written as positive_unate.
+     - ``[[fault]]`` entry ``invert_timing_sense``, caught by ``signoff``
+       liberty.
+   * - B5
+     - A 10 mV table with a one-sided derivative at Vds = 0 misses by 13.8%
+       in subthreshold.
+     - medium
+     - Vds axis through zero with 1 mV steps below 50 mV.
+     - Not built yet (device tables).

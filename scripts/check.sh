@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# ============================================================================
+# check.sh : tests, characterisation, tool reads and sign-off
+# ============================================================================
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+step() {
+    local label="$1"
+    shift
+    local started=$SECONDS
+    echo "=== $label"
+    "$@"
+    echo "=== $label: $((SECONDS - started)) s"
+}
+
+step "install"            source scripts/install.sh
+step "unit tests"         cargo test --release --locked
+step "characterisation"   target/release/charge-ledger all
+step "hand calculations"  target/release/charge-ledger hand
+step "hand-written case"  target/release/charge-ledger case tests/cases/dffhqnx1_000_100.sp
+step "OpenSTA and Yosys"  bash sta/run.sh build/liberty/tt/charge_ledger_tt.lib
+step "sign-off"           bash scripts/signoff.sh

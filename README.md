@@ -1,0 +1,43 @@
+# charge-ledger
+
+charge-ledger measures the energy, supply charge and peak supply current of every state transition of the ASAP7 flip-flops, latches and clock gate, and writes Liberty that OpenSTA and Yosys read. It follows the state-transition method of "Activity-Sensitive Flip-Flop and Latch Selection for Reduced Energy" (Heo, Krashinsky and Asanović, ARVLSI 2001). Every figure comes from the project's own ngspice runs on the kit's extracted R-flavour netlists.
+
+## 1. Set-up and use
+
+Two commands do all set-up on a fresh machine of this kind, from the root of a clone.
+
+| Purpose | Command |
+|---|---|
+| Main job on its default (TT, the R cells that are built) | `bash scripts/main.sh` |
+| All tests, the characterisation, tool reads and sign-off | `bash scripts/check.sh` |
+
+CI runs `bash .ci/run`, which prints `signoff/pending` and then runs the second command. The Rust build keeps its cargo home in `.cargo-home` inside the clone. The kit is read from `$PDK_ROOT/asap7` and the kit's NLDM Liberty and LEF from `$FLOW_HOME/platforms/asap7`.
+
+## 2. Tools
+
+The tools below must be on the PATH. None of them is served by a package registry, so `scripts/install.sh` checks for them and stops when one is missing.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with OSDI | every simulation, through the kit's `bsimcmg.osdi` |
+| `signoff` | sign-off of the written Liberty; only a last line `SIGNOFF PASS` is signed off |
+| OpenSTA (`sta`) | reads the Liberty, times the mapped counter, runs `report_power` |
+| Yosys | maps a four-bit counter with `dfflibmap` on the Liberty |
+| Icarus Verilog | simulates the mapped counter against its RTL |
+
+The crate uses clap, nom, rayon and anyhow. nalgebra and faer arrive with the solver.
+
+## 3. Stages
+
+The binary `charge-ledger` has one subcommand per stage. Each writes under `build/`.
+
+| Subcommand | Writes |
+|---|---|
+| `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
+| `ledger --cell CELL` | one row per state transition, in `build/ledger/tt/CELL.ngspice.csv` |
+| `timing --cell CELL` | delay, slew, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
+| `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing |
+| `all` | every stage above on the default cells |
+| `hand`, `case` | own checks against hand calculations and a hand-written deck |
+
+A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
