@@ -94,3 +94,59 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - medium
      - Vds axis through zero with 1 mV steps below 50 mV.
      - Not built yet (device tables).
+
+2. Second review
+----------------
+
+A second reading of the plan raised the cases below, found by reasoning on the
+plan without simulation. Each is entered with what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 1
+     - A 10% clock-to-output push-out has no meaning for a latch, whose
+       output follows D, or for a clock gate, whose output stays low when
+       the enable is blocked, so solver and ngspice can agree on a wrong
+       constraint.
+     - high
+     - Criterion per cell kind: for a latch, D-to-Q growth and the right
+       held value at the closing edge; for the clock gate, delay growth of
+       passed pulses and a GCLK glitch limit for blocked ones.
+     - Not built yet (constraint tables); the rule stands in the pending row
+       ``build:liberty:setup-hold``.
+   * - 2
+     - SE and SI of SDFHx1 and SE of ICGx1 never toggle, so their supply
+       charge has no ledger row and no hidden power.
+     - medium
+     - States over every input pin, the extra toggles in the ledger and as
+       hidden power.
+     - Not built yet; the SDFHx1 and ICGx1 pending rows name it.
+   * - 3
+     - One window opening 20 ps before the 50% point misses the first part
+       of a 320 ps input ramp, so Liberty energies could ship about 25% low.
+     - high
+     - A window per Liberty table point that opens before the ramp starts
+       and closes after the supply charge has settled.
+     - Not built yet (power groups); pending row ``build:liberty:power-window``.
+   * - 4
+     - With 0.13 fJ per ns of leakage, doubling any window adds more than
+       0.01 fJ, so no window length passes.
+     - medium
+     - The doubling test compares energies less the final state's DC
+       leakage times the added time.
+     - ``pick_window`` with ``leakage_slope_does_not_hold_the_window_open``;
+       ``charge-ledger setup`` applies it.
+   * - 5
+     - The stage budgets sum to 57 minutes before constraint runs, pattern
+       runs, installation and tests are counted.
+     - medium
+     - Run times are measured and printed per step by ``.ci/run``; the
+       budget is reworked once the solver exists.
+     - Still open, pending row ``build:budget:ci``.

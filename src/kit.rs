@@ -16,10 +16,18 @@ impl Kit {
     pub fn from_env() -> Result<Kit> {
         let pdk_root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
         let flow_home = std::env::var("FLOW_HOME").context("FLOW_HOME is not set")?;
-        let kit = Kit { pdk_root: pdk_root.into(), flow_home: flow_home.into() };
+        Kit::new(Path::new(&pdk_root), Path::new(&flow_home))
+    }
+
+    pub fn new(pdk_root: &Path, flow_home: &Path) -> Result<Kit> {
+        let kit = Kit { pdk_root: pdk_root.to_path_buf(), flow_home: flow_home.to_path_buf() };
         let asap7 = kit.pdk_root.join("asap7");
         if !asap7.is_dir() {
-            bail!("kit asap7 not found under {}", kit.pdk_root.display());
+            bail!("kit asap7 not found: {} is not a folder", asap7.display());
+        }
+        let platform = kit.flow_home.join("platforms/asap7");
+        if !platform.is_dir() {
+            bail!("flow platform asap7 not found: {} is not a folder", platform.display());
         }
         Ok(kit)
     }
@@ -113,6 +121,20 @@ mod tests {
             convert_line(line).unwrap(),
             "NM0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 nfin=2"
         );
+    }
+
+    #[test]
+    fn wrong_kit_is_named() {
+        let error = Kit::new(Path::new("/tmp/nokit"), Path::new("/tmp")).unwrap_err().to_string();
+        assert!(error.contains("/tmp/nokit/asap7"), "{error}");
+    }
+
+    #[test]
+    fn missing_kit_file_is_named() {
+        let kit = Kit { pdk_root: "/tmp/nokit".into(), flow_home: "/tmp/nokit".into() };
+        let error = kit.require(&kit.netlist("R")).unwrap_err().to_string();
+        assert!(error.contains("asap7sc7p5t_28_R.sp"), "{error}");
+        assert!(convert_netlist(&kit.netlist("R"), Path::new("/tmp/nokit-out.sp")).is_err());
     }
 
     #[test]

@@ -14,3 +14,4 @@ pub mod timing;
 pub mod leakage;
 pub mod dq;
 pub mod hand;
+pub mod report;

@@ -264,6 +264,37 @@ fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> 
     Ok(())
 }
 
+fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<()> {
+    let setup = Setup::read(&build.join(format!("setup/{corner_name}.toml")))?;
+    let mut reports = Vec::new();
+    for spec in cells {
+        let rows = read_csv(&build.join(format!("ledger/{corner_name}/{}.ngspice.csv", spec.name)))?;
+        let dq_path = build.join(format!("ledger/{corner_name}/{}.dq.csv", spec.name));
+        let dq = std::fs::read_to_string(&dq_path).with_context(|| format!("{} missing", dq_path.display()))?;
+        let mut text = String::new();
+        let heading = match spec.kind.transparent_level() {
+            None => "Minimum D-to-Q delay (least over the data arrival time)",
+            Some(_) => "D-to-Q delay while transparent",
+        };
+        for line in dq.lines().skip(1) {
+            let fields: Vec<&str> = line.split(',').collect();
+            if fields.len() != 4 {
+                bail!("{}: cannot read `{line}`", dq_path.display());
+            }
+            let offset = if fields[2].is_empty() { String::new() } else { format!(", data {} ps ahead of the clock", fields[2]) };
+            writeln!(text, "{heading}, data {}: {} ps{offset} ({} runs).\n", fields[0], fields[1], fields[3])?;
+        }
+        reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text });
+    }
+    let command = "charge-ledger all";
+    let text = charge_ledger::report::ledger_report(&setup, &reports, command)?;
+    let path = PathBuf::from(format!("reports/ledger_{corner_name}.md"));
+    std::fs::create_dir_all("reports")?;
+    std::fs::write(&path, text)?;
+    println!("report {}", path.display());
+    Ok(())
+}
+
 fn stage<T>(label: &str, work: impl FnOnce() -> Result<T>) -> Result<T> {
     let started = Instant::now();
     let result = work();
@@ -310,6 +341,7 @@ fn main() -> Result<()> {
                 stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
             }
             stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;
+            stage("report", || run_report(&cli.build, "tt", &cells))?;
         }
     }
     Ok(())

@@ -68,6 +68,13 @@ pub fn parse_output_allowing(deck_name: &str, deck: &str, output: &str, may_fail
             }
             bail!("{deck_name}: measure failed: {trimmed}");
         }
+        if let Some(rest) = trimmed.strip_prefix("Error: measure") {
+            let name = rest.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
+            if may_fail.iter().any(|allowed| *allowed == name) {
+                failed.push(name);
+                continue;
+            }
+        }
         if trimmed.starts_with("Error") || trimmed.contains("Timestep too small") {
             bail!("{deck_name}: ngspice error: {trimmed}");
         }
@@ -189,6 +196,9 @@ mod tests {
         let out = " .meas tran t50 when v(b)=0.5 rise=1 failed!\nq = 1e-13\n";
         let found = parse_output_allowing("d", DECK, out, &["t50"]).unwrap();
         assert!(!found.contains_key("t50"));
+        let out = "Error: measure  t50  trig(TARG) : out of interval\n .meas tran t50 when v(b)=0.5 rise=1 failed!\nq = 1e-13\n";
+        assert!(parse_output_allowing("d", DECK, out, &["t50"]).is_ok());
+        assert!(parse_output("d", DECK, out).is_err());
         assert!(parse_output_allowing("d", DECK, out, &["q"]).is_err());
     }
 
