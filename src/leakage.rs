@@ -2,11 +2,19 @@
 // leakage.rs : DC leakage of each stable state
 // ============================================================================
 
-use crate::bench::{CellSpec, Context};
-use crate::ngspice::Runner;
+use crate::bench::{instance_line, pwl, setup_edges, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::ngspice::{fill, template, Runner};
 use crate::states::{legal_states, Kind, State};
 use crate::timing::Leakage;
-use anyhow::{bail, Result};
+use anyhow::{bail, Context as _, Result};
+use nom::{
+    character::complete::{space0, space1},
+    multi::separated_list1,
+    number::complete::double,
+    sequence::preceded,
+    IResult,
+};
+use std::fs;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct StateLeakage {
@@ -27,18 +35,151 @@ pub fn when(spec: &CellSpec, state: &State) -> String {
     format!("{} & {} & {}", level(spec.clock, state.clock), level(spec.data, state.data), level(spec.output, output))
 }
 
-pub fn state_leakage(_context: &Context, _runner: &Runner, spec: &CellSpec, _ports: &[String], state: &State) -> Result<StateLeakage> {
-    bail!("{} {state}: DC leakage is not built yet", spec.name)
+// ----------------------------------------------------------------------------
+// Last point of the writing transient
+// ----------------------------------------------------------------------------
+
+fn numbers(input: &str) -> IResult<&str, Vec<f64>> {
+    preceded(space0, separated_list1(space1, double))(input)
 }
 
-pub fn cell_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String]) -> Result<Vec<Leakage>> {
-    let mut list = Vec::new();
-    for state in legal_states(spec.kind) {
-        let leak = state_leakage(context, runner, spec, ports, &state)?;
-        list.push(Leakage { when: when(spec, &state), power_pw: leak.power_watt() * 1e12 });
+// wrdata with vector names: a header line of names, then one row per point.
+pub fn last_point(text: &str, source: &str) -> Result<Vec<(String, f64)>> {
+    let mut lines = text.lines().filter(|l| !l.trim().is_empty());
+    let header: Vec<String> = lines.next().with_context(|| format!("{source}: empty state file"))?.split_whitespace().map(str::to_string).collect();
+    let last = lines.last().with_context(|| format!("{source}: state file has no data row"))?;
+    let values = match numbers(last) {
+        Ok((rest, values)) if rest.trim().is_empty() => values,
+        _ => bail!("{source}: cannot read the last row"),
+    };
+    if values.len() != header.len() {
+        bail!("{source}: {} values under {} names", values.len(), header.len());
     }
+    Ok(header.into_iter().zip(values).collect())
+}
+
+pub fn nodesets(point: &[(String, f64)], instance: &str) -> Result<String> {
+    let prefix = format!("{}.", instance.to_ascii_lowercase());
+    let lines: Vec<String> = point
+        .iter()
+        .filter(|(name, _)| name.starts_with(&prefix))
+        .map(|(name, value)| format!(".nodeset v({name})={value:.9e}"))
+        .collect();
+    if lines.is_empty() {
+        bail!("no node of {instance} in the state file");
+    }
+    Ok(lines.join("\n"))
+}
+
+// ----------------------------------------------------------------------------
+// Two runs per state
+// ----------------------------------------------------------------------------
+
+fn nets(spec: &CellSpec) -> Vec<(&'static str, String)> {
+    vec![
+        ("VSS", "vss_cell".to_string()),
+        ("VDD", "vdd_cell".to_string()),
+        (spec.clock, "clock_pin".to_string()),
+        (spec.data, "data_pin".to_string()),
+        (spec.output, "out".to_string()),
+    ]
+}
+
+pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], state: &State) -> Result<StateLeakage> {
+    let vdd = context.corner.vdd;
+    let tag = format!("{}_{}", spec.name, state.code());
+    let level = |high: bool| if high { vdd } else { 0.0 };
+
+    // write the state
+    let (clock, data) = setup_edges(spec.kind, *state);
+    let mut write_nets = nets(spec);
+    let mut side = Vec::new();
+    for (pin, high) in spec.side {
+        let net = format!("side_{}", pin.to_ascii_lowercase());
+        side.push(format!("V{pin} {net} 0 {}", level(*high)));
+        write_nets.push((pin, net));
+    }
+    let refs: Vec<(&str, &str)> = write_nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
+    let instance = instance_line("DUT", spec, ports, &refs)?;
+    let state_file = format!("state_{tag}.txt");
+    let mut values = context.common(&format!("{} state {} {}", spec.name, state, context.corner.name));
+    values.extend([
+        ("clock_pwl", pwl(&clock, LEDGER_SLEW_PS, vdd)),
+        ("data_pwl", pwl(&data, LEDGER_SLEW_PS, vdd)),
+        ("side_sources", side.join("\n")),
+        ("instance", instance.clone()),
+        ("stop", format!("{}p", EVENT_PS + STOP_OFFSET_PS)),
+        ("state_file", state_file.clone()),
+    ]);
+    let deck = fill("state_write.sp", &template("state_write.sp")?, &values)?;
+    runner.run(&format!("state_write_{tag}"), &deck)?;
+    let path = runner.worker_folder()?.join(&state_file);
+    let text = fs::read_to_string(&path).with_context(|| format!("state file {} missing", path.display()))?;
+    let point = last_point(&text, &path.display().to_string())?;
+
+    // DC solution from that point, inputs held and returned through VPINS
+    let mut pins = vec![
+        format!("VCLK clock_pin pin_ref {}", level(state.clock)),
+        format!("VDATA data_pin pin_ref {}", level(state.data)),
+    ];
+    for (pin, high) in spec.side {
+        pins.push(format!("V{pin} side_{} pin_ref {}", pin.to_ascii_lowercase(), level(*high)));
+    }
+    let mut values = context.common(&format!("{} leakage {} {}", spec.name, state, context.corner.name));
+    values.extend([
+        ("pin_sources", pins.join("\n")),
+        ("instance", instance),
+        ("nodesets", nodesets(&point, "xdut")?),
+    ]);
+    let deck = fill("leakage.sp", &template("leakage.sp")?, &values)?;
+    let measures = runner.run(&format!("leakage_{tag}"), &deck)?;
+    let out_high = spec.kind.output(*state);
+    let v_out = measures["v_out"];
+    if (v_out > 0.9 * vdd) != out_high || (v_out < 0.1 * vdd) == out_high {
+        bail!("{} state {state}: the DC solution holds {} at {v_out:.3} V, not the stored state", spec.name, spec.output);
+    }
+    let leak = StateLeakage { vdd, vdd_amp: measures["i_vdd"], vss_amp: measures["i_vss"] };
+    if !(leak.vdd_amp > 0.0 && leak.vss_amp > 0.0) {
+        bail!("{} state {state}: leakage {:e} A from VDD, {:e} A to VSS, not both positive", spec.name, leak.vdd_amp, leak.vss_amp);
+    }
+    Ok(leak)
+}
+
+pub fn cell_leakage(spec: &CellSpec, known: &dyn Fn(&State) -> Result<f64>) -> Result<Vec<Leakage>> {
     if spec.kind == Kind::ClockGate {
         bail!("{}: clock gate leakage states are not built yet", spec.name);
     }
+    let mut list = Vec::new();
+    for state in legal_states(spec.kind) {
+        list.push(Leakage { when: when(spec, &state), power_pw: known(&state)? * 1e12 });
+    }
     Ok(list)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const STATE: &str = " time            clk             xdut.n_1        xdut.n_2        n.xdut.nm0#di   vdd#branch\n \
+                         9.99e-10  0.0 0.7 1.2e-3 0.69 -2.3e-10\n \
+                         1.00037e-09  0.0 0.7 1.1e-3 0.69 -2.2e-10\n";
+
+    #[test]
+    fn last_row_and_cell_nodes_only() {
+        let point = last_point(STATE, "t").unwrap();
+        assert_eq!(point[3], ("xdut.n_2".to_string(), 1.1e-3));
+        let lines = nodesets(&point, "XDUT").unwrap();
+        assert_eq!(lines.lines().count(), 2);
+        assert!(lines.contains(".nodeset v(xdut.n_2)=1.100000000e-3"));
+        assert!(!lines.contains("#di"));
+    }
+
+    #[test]
+    fn garbled_or_empty_state_file_fails() {
+        assert!(last_point("", "t").is_err());
+        assert!(last_point(" time x\n", "t").is_err());
+        assert!(last_point(" time x\n 1e-9 zz\n", "t").is_err());
+        assert!(last_point(" time x\n 1e-9 0.1 0.2\n", "t").is_err());
+        assert!(nodesets(&last_point(" time x\n 1e-9 0.1\n", "t").unwrap(), "xdut").is_err());
+    }
 }

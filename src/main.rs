@@ -9,7 +9,10 @@ use charge_ledger::ledger::{check_cell, run_ledger, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
 use charge_ledger::ngspice::Runner;
 use charge_ledger::setup::{invx1_input_cap, pick_window, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
-use charge_ledger::states::State;
+use charge_ledger::states::{legal_states, State};
+use rayon::prelude::*;
+use std::collections::HashMap;
+use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
@@ -80,6 +83,13 @@ enum Command {
         #[arg(long, default_value = "tt")]
         corner: String,
     },
+    /// Ledger report from the stored ledgers
+    Report {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
     /// Every stage on the default cells at TT
     All {
         #[arg(long = "cell")]
@@ -94,6 +104,7 @@ struct Session {
     context: Context,
     runner: Runner,
     library: Library,
+    leakage: Mutex<HashMap<(String, String), f64>>,
 }
 
 impl Session {
@@ -110,7 +121,7 @@ impl Session {
         convert_netlist(&source, &context.kit_netlist())?;
         let library = parse_library(&source)?;
         let runner = Runner::new(&build.join("runs"), &kit.osdi());
-        Ok(Session { context, runner, library })
+        Ok(Session { context, runner, library, leakage: Mutex::new(HashMap::new()) })
     }
 
     fn ports(&self, spec: &CellSpec) -> Result<Vec<String>> {
@@ -124,9 +135,20 @@ impl Session {
         self.context.build.join(format!("setup/{}.toml", self.context.corner.name))
     }
 
+    // DC leakage power of a state, solved once per session
     fn leakage_of(&self, spec: &CellSpec, state: &State) -> Result<f64> {
+        let key = (spec.name.to_string(), state.code());
+        if let Some(power) = self.leakage.lock().unwrap().get(&key) {
+            return Ok(*power);
+        }
         let ports = self.ports(spec)?;
-        leakage::state_leakage(&self.context, &self.runner, spec, &ports, state).map(|l| l.power_watt())
+        let power = leakage::state_leakage(&self.context, &self.runner, spec, &ports, state)?.power_watt();
+        self.leakage.lock().unwrap().insert(key, power);
+        Ok(power)
+    }
+
+    fn solve_leakage(&self, spec: &CellSpec) -> Result<()> {
+        legal_states(spec.kind).par_iter().map(|state| self.leakage_of(spec, state).map(|_| ())).collect()
     }
 }
 
@@ -153,6 +175,7 @@ fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<Setup> {
         let ports = session.ports(spec)?;
         let load = setup.load_ff * 1e-15;
         let (fins, rise, fall) = size_clock_buffer(context, &session.runner, spec, &ports, load)?;
+        session.solve_leakage(spec)?;
         let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins };
         let leak = |state: &State| session.leakage_of(spec, state);
         let runs = window_runs(&bench, &session.runner, &leak)?;
@@ -179,6 +202,7 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
         load_farad: setup.load_ff * 1e-15,
         clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin),
     };
+    session.solve_leakage(spec)?;
     let leak = |state: &State| session.leakage_of(spec, state);
     let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, only, &leak)?;
     if only.is_none() {
@@ -196,7 +220,8 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
             };
             let offset = found.offset_ps.map(|o| format!("{o:.3}")).unwrap_or_default();
             writeln!(text, "{},{:.3},{offset},{}", if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs)?;
-            println!("ledger {}: D-to-Q, data {}, {:.3} ps (offset {offset} ps, {} runs)", spec.name, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs);
+            let offset = found.offset_ps.map(|o| format!(", data {o:.3} ps ahead")).unwrap_or_default();
+            println!("ledger {}: D-to-Q, data {}, {:.3} ps{offset} ({} runs)", spec.name, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs);
         }
         let path = context.build.join(format!("ledger/{}/{}.dq.csv", context.corner.name, spec.name));
         std::fs::write(&path, text)?;
@@ -238,7 +263,9 @@ fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
         pin_cap(context, &session.runner, spec, &ports, Related::Clock)?,
         pin_cap(context, &session.runner, spec, &ports, Related::Data)?,
     ];
-    let leakage = leakage::cell_leakage(&context, &session.runner, spec, &ports)?;
+    session.solve_leakage(spec)?;
+    let leak = |state: &State| session.leakage_of(spec, state);
+    let leakage = leakage::cell_leakage(spec, &leak)?;
     let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage };
     let path = context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name));
     timing.write(&path)?;
@@ -282,7 +309,8 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<
                 bail!("{}: cannot read `{line}`", dq_path.display());
             }
             let offset = if fields[2].is_empty() { String::new() } else { format!(", data {} ps ahead of the clock", fields[2]) };
-            writeln!(text, "{heading}, data {}: {} ps{offset} ({} runs).\n", fields[0], fields[1], fields[3])?;
+            let runs = if fields[3] == "1" { "one run".to_string() } else { format!("{} runs", fields[3]) };
+            writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[0], fields[1])?;
         }
         reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text });
     }
@@ -328,6 +356,7 @@ fn main() -> Result<()> {
             let session = Session::open(&cli.build, corner)?;
             run_case(&session, deck, &cell(name)?, transition)?;
         }
+        Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?)?,
         Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,
         Command::All { cells } => {
             let cells = chosen(cells)?;

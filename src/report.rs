@@ -53,7 +53,7 @@ pub fn ledger_report(setup: &Setup, cells: &[CellReport], command: &str) -> Resu
         if let Some((at, peak)) = largest(&peaks) {
             writeln!(out, "\nThe largest VDD current is {peak:.1} uA, in {}.", cell.rows[at].transition)?;
         }
-        writeln!(out, "{}", cell.data_to_output)?;
+        write!(out, "{}", cell.data_to_output)?;
     }
     Ok(out)
 }

@@ -1,0 +1,22 @@
+* charge-ledger state writing: {title}
+* ----------------------------------------------------------------------------
+* state_write.sp : ramp-driven transient that leaves the cell in one state
+* ----------------------------------------------------------------------------
+.include {model_card}
+.include {kit_netlist}
+.options reltol=1e-4 temp={temp}
+
+VDD    vdd_cell   0  PWL(0 0 100p {vdd})
+VSS    vss_cell   0  0
+VCLK   clock_pin  0  PWL({clock_pwl})
+VDATA  data_pin   0  PWL({data_pwl})
+{side_sources}
+{instance}
+
+.control
+tran 1p {stop} 0 1p uic
+set wr_vecnames
+set wr_singlescale
+wrdata {state_file} all
+.endc
+.end
