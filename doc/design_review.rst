@@ -38,8 +38,11 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Leakage per state from a DC solution, subtracted as leakage times
        window from Liberty energies.
-     - ``leakage.rs`` (DC solution per legal state); the ngspice method is
-       described there.
+     - ``leakage.rs`` and ``decks/leakage.sp``: one DC point per legal state
+       with every cell node nodeset from a writing transient and the solver's
+       restarts from 0 V turned off, so a solve that leaves the state fails;
+       the stored output level is checked on every solution. ``signoff``
+       arcs compares three states per cell with its own ngspice run.
    * - L1
      - Stiff extraction RC rings at the femtocoulomb level, so a relative
        truncation test rejects every step.

@@ -71,20 +71,31 @@ pub fn output_energy(rows: &[Row], load_ff: f64, rising: &str, falling: &str) ->
 // ----------------------------------------------------------------------------
 
 pub struct CaseFigures {
+    pub e_input: f64,
+    pub e_clock: f64,
+    pub e_internal: f64,
+    pub e_output: f64,
     pub e_total: f64,
     pub q_vdd: f64,
     pub q_vss: f64,
     pub i_peak: f64,
+    pub t_event: Option<f64>,
 }
 
 pub fn case_figures(measures: &Measures, vdd: f64) -> Result<CaseFigures> {
     let get = |key: &str| measures.get(key).copied().with_context(|| format!("case measure {key} missing"));
-    let e_total = -vdd * (get("q_data")? + get("q_cell")? + get("q_clock")?) - get("e_load")?;
+    let (e_input, e_clock, e_internal) = (-vdd * get("q_data")? * 1e15, -vdd * get("q_clock")? * 1e15, -vdd * get("q_cell")? * 1e15);
+    let e_output = get("e_load")? * 1e15;
     Ok(CaseFigures {
-        e_total: e_total * 1e15,
+        e_input,
+        e_clock,
+        e_internal,
+        e_output,
+        e_total: e_input + e_clock + e_internal - e_output,
         q_vdd: -get("q_cell")? * 1e15,
         q_vss: get("q_vss")? * 1e15,
         i_peak: -get("i_cell_min")? * 1e6,
+        t_event: measures.get("t_event").map(|t| t * 1e12),
     })
 }
 
@@ -109,13 +120,24 @@ pub fn run_case(context: &Context, runner: &Runner, deck_path: &Path, load_ff: f
     case_figures(&runner.run(&format!("case_{name}"), &deck)?, context.corner.vdd)
 }
 
+pub const DELAY_LIMIT: (f64, f64) = (0.05, 2.0);
+
 pub fn compare_case(row: &Row, case: &CaseFigures) -> Result<()> {
-    let checks = [
+    let mut checks = vec![
+        ("e_input fJ", row.e_input, case.e_input, ENERGY_LIMIT),
+        ("e_clock fJ", row.e_clock, case.e_clock, ENERGY_LIMIT),
+        ("e_internal fJ", row.e_internal, case.e_internal, ENERGY_LIMIT),
+        ("e_output fJ", row.e_output, case.e_output, ENERGY_LIMIT),
         ("e_total fJ", row.e_total, case.e_total, ENERGY_LIMIT),
         ("q_vdd fC", row.q_vdd, case.q_vdd, CHARGE_LIMIT),
         ("q_vss fC", row.q_vss, case.q_vss, CHARGE_LIMIT),
         ("i_peak uA", row.i_peak, case.i_peak, PEAK_LIMIT),
     ];
+    match (row.t_event, case.t_event) {
+        (Some(ledger), Some(hand)) => checks.push(("t_event ps", ledger, hand, DELAY_LIMIT)),
+        (None, None) => {}
+        _ => bail!("ledger entry {} and the hand-written deck disagree on whether the output moves", row.transition),
+    }
     let mut misses = Vec::new();
     for (name, ledger, hand, limit) in checks {
         let margin = (limit.0 * hand.abs()).max(limit.1);
@@ -169,12 +191,27 @@ mod tests {
         assert!(output_energy(&good[..1], 2.0, "001>100", "010>111").is_err());
     }
 
+    fn case_of(row: &Row) -> CaseFigures {
+        CaseFigures {
+            e_input: row.e_input, e_clock: row.e_clock, e_internal: row.e_internal, e_output: row.e_output,
+            e_total: row.e_total, q_vdd: row.q_vdd, q_vss: row.q_vss, i_peak: row.i_peak, t_event: row.t_event,
+        }
+    }
+
     #[test]
     fn case_mismatch_fails() {
-        let ledger = row("000>100", 0.0, 0.0, 0.0);
-        let mut case = CaseFigures { e_total: 0.0, q_vdd: 1.0, q_vss: 1.0, i_peak: 30.0 };
+        let ledger = row("001>100", 0.6, 0.0, 0.7);
+        let mut case = case_of(&ledger);
         assert!(compare_case(&ledger, &case).is_ok());
         case.i_peak = 32.1;
+        assert!(compare_case(&ledger, &case).is_err());
+        let mut case = case_of(&ledger);
+        case.t_event = Some(22.1);
+        assert!(compare_case(&ledger, &case).is_err());
+        case.t_event = None;
+        assert!(compare_case(&ledger, &case).is_err());
+        let mut case = case_of(&ledger);
+        case.e_output = -0.6;
         assert!(compare_case(&ledger, &case).is_err());
     }
 }

@@ -8,8 +8,8 @@ use charge_ledger::kit::{convert_netlist, Kit};
 use charge_ledger::ledger::{check_cell, run_ledger, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
 use charge_ledger::ngspice::Runner;
-use charge_ledger::setup::{invx1_input_cap, pick_window, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
-use charge_ledger::states::{legal_states, State};
+use charge_ledger::setup::{invx1_input_cap, pick_window, repeat_window_proof, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
+use charge_ledger::states::{legal_states, State, Transition};
 use rayon::prelude::*;
 use std::collections::HashMap;
 use std::sync::Mutex;
@@ -237,6 +237,24 @@ fn run_hand(session: &Session) -> Result<()> {
         let path = context.build.join(format!("ledger/{}/{name}.ngspice.csv", context.corner.name));
         hand::output_energy(&read_csv(&path)?, setup.load_ff, rising, falling).with_context(|| format!("{name} output energy"))?;
     }
+
+    // window doubling repeated on the transitions with the longest stack-node tails
+    let proofs = [("DFFHQNx1_ASAP7_75t_R", "100>000"), ("DFFHQNx1_ASAP7_75t_R", "010>111"), ("DHLx1_ASAP7_75t_R", "100>000")];
+    let moves = proofs
+        .par_iter()
+        .map(|(name, code)| {
+            let spec = cell(name)?;
+            let cell_setup = setup.cell(name)?;
+            let ports = session.ports(&spec)?;
+            let bench = LedgerBench { context, spec, ports: &ports, load_farad: setup.load_ff * 1e-15, clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin) };
+            let transition = Transition::parse(code, spec.kind).with_context(|| format!("{name} has no transition {code}"))?;
+            let leak = session.leakage_of(&spec, &transition.to)?;
+            repeat_window_proof(&bench, &session.runner, &transition, cell_setup.window_ps, leak).map(|moved| (name, code, cell_setup.window_ps, moved))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    for (name, code, window, moved) in moves {
+        println!("hand: {name} {code}, doubling the {window} ps window moves no energy by more than {moved:.5} fJ");
+    }
     Ok(())
 }
 
@@ -312,7 +330,8 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<
             let runs = if fields[3] == "1" { "one run".to_string() } else { format!("{} runs", fields[3]) };
             writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[0], fields[1])?;
         }
-        reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text });
+        let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.ngspice.txt", spec.name)))?;
+        reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });
     }
     let command = "charge-ledger all";
     let text = charge_ledger::report::ledger_report(&setup, &reports, command)?;

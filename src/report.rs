@@ -4,6 +4,7 @@
 
 use crate::ledger::{largest, Row};
 use crate::setup::Setup;
+use crate::timing::Leakage;
 use anyhow::Result;
 use std::fmt::Write as _;
 
@@ -11,6 +12,13 @@ pub struct CellReport {
     pub name: String,
     pub rows: Vec<Row>,
     pub data_to_output: String,
+    pub leakage: Vec<Leakage>,
+}
+
+// three decimals, without a sign on a value that rounds to zero
+fn fixed(value: f64) -> String {
+    let text = format!("{value:.3}");
+    if text == "-0.000" { "0.000".to_string() } else { text }
 }
 
 fn optional(value: Option<f64>) -> String {
@@ -41,10 +49,11 @@ pub fn ledger_report(setup: &Setup, cells: &[CellReport], command: &str) -> Resu
         for row in &cell.rows {
             writeln!(
                 out,
-                "| {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {:.1} | {} | {:.5} |",
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.1} | {} | {:.5} |",
                 row.transition,
                 if row.output_change { "yes" } else { "no" },
-                row.e_input, row.e_clock, row.e_internal, row.e_output, row.e_total, row.q_vdd, row.q_vss, row.i_peak,
+                fixed(row.e_input), fixed(row.e_clock), fixed(row.e_internal), fixed(row.e_output),
+                fixed(row.e_total), fixed(row.q_vdd), fixed(row.q_vss), row.i_peak,
                 optional(row.t_event),
                 row.leak_window
             )?;
@@ -54,6 +63,23 @@ pub fn ledger_report(setup: &Setup, cells: &[CellReport], command: &str) -> Resu
             writeln!(out, "\nThe largest VDD current is {peak:.1} uA, in {}.", cell.rows[at].transition)?;
         }
         write!(out, "{}", cell.data_to_output)?;
+        writeln!(out, "\nLeakage of each stable state, from its DC solution with the inputs held, is given below.\n")?;
+        writeln!(out, "| State | Leakage (pW) |\n|---|---|")?;
+        for leak in &cell.leakage {
+            writeln!(out, "| {} | {:.1} |", leak.when, leak.power_pw)?;
+        }
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rounding_to_zero_drops_the_sign() {
+        assert_eq!(fixed(-0.0002), "0.000");
+        assert_eq!(fixed(-0.0006), "-0.001");
+        assert_eq!(fixed(0.6024), "0.602");
+    }
 }

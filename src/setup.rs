@@ -224,6 +224,24 @@ pub fn window_runs(bench: &LedgerBench, runner: &Runner, leakage: &(dyn Fn(&crat
         .collect()
 }
 
+// Separate run at the chosen length and its double, so the proof does not
+// lean on the sweep that picked the length. Returns the largest move (fJ).
+pub fn repeat_window_proof(bench: &LedgerBench, runner: &Runner, transition: &crate::states::Transition, window_ps: f64, leak_watt: f64) -> Result<f64> {
+    let lengths = vec![window_ps, 2.0 * window_ps];
+    let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: lengths.clone() };
+    let deck = bench.deck(transition, &window)?;
+    let name = format!("window_proof_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
+    let measures = runner.run(&name, &deck)?;
+    let vdd = bench.context.corner.vdd;
+    let short = energies_at(&measures, &lengths, window_ps, vdd, leak_watt)?;
+    let long = energies_at(&measures, &lengths, 2.0 * window_ps, vdd, leak_watt)?;
+    let moved = short.iter().zip(&long).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
+    if moved >= WINDOW_TOLERANCE_FJ {
+        bail!("{} {transition}: doubling the {window_ps} ps window moves an energy by {moved:.4} fJ", bench.spec.name);
+    }
+    Ok(moved)
+}
+
 // ----------------------------------------------------------------------------
 // Setup file
 // ----------------------------------------------------------------------------

@@ -1,0 +1,53 @@
+* hand-written ledger bench: DFFHQNx1_ASAP7_75t_R 000>010 (D rises, clock low, stored 0)
+* ----------------------------------------------------------------------------
+* dffhqnx1_000_010.sp : reference deck for the ledger entry 000>010
+* ----------------------------------------------------------------------------
+* Written without the state-code generator. Stored bit 0 is written by a
+* clock pulse at 300 ps with D low, and the event is D rising at 1000 ps
+* with the clock low. The charge-ledger case command fills the measured
+* set-up values.
+.include {model_card}
+.include {kit_netlist}
+.options reltol=1e-4 temp={temp}
+.param vdd={vdd}
+
+.subckt clock_inverter a y vdd vss
+NMN y a vss vss nmos_rvt L=2e-08 nfin={clock_nfin}
+NMP y a vdd vdd pmos_rvt L=2e-08 nfin={clock_pfin}
+.ends
+
+.subckt clock_predriver a y vdd vss
+NMN y a vss vss nmos_rvt L=2e-08 nfin=2
+NMP y a vdd vdd pmos_rvt L=2e-08 nfin=2
+.ends
+
+VCELL  vdd_cell   0  PWL(0 0 100p {vdd})
+VSSC   vss_cell   0  0
+VDATA  vdd_data   0  PWL(0 0 100p {vdd})
+VDPRE  vdd_dpre   0  PWL(0 0 100p {vdd})
+VCLKB  vdd_clock  0  PWL(0 0 100p {vdd})
+VCPRE  vdd_cpre   0  PWL(0 0 100p {vdd})
+
+* D rises at 1000 ps through the driver
+VDIN   data_in    0  PWL(0 0 987.5p 0 1012.5p {vdd})
+XDPRE  0 vdd_dpre data_in data_mid INVx1_ASAP7_75t_R
+XDRV   0 vdd_data data_mid data_pin INVx2_ASAP7_75t_R
+
+* clock: write pulse only (20 ps, 10 to 90%)
+VCIN   clock_in   0  PWL(0 0 287.5p 0 312.5p {vdd} 487.5p {vdd} 512.5p 0)
+XCPRE  clock_in clock_mid vdd_cpre 0 clock_predriver
+XCBUF  clock_mid clock_pin vdd_clock 0 clock_inverter
+
+XDUT   vss_cell vdd_cell clock_pin data_pin out DFFHQNx1_ASAP7_75t_R
+VSENSE out out_load 0
+CLOAD  out_load 0 {load}
+
+.tran 1p {stop} 0 1p uic
+
+.meas tran q_cell integ i(VCELL) from=980p to={window_end}
+.meas tran q_vss integ i(VSSC) from=980p to={window_end}
+.meas tran q_data integ i(VDATA) from=980p to={window_end}
+.meas tran q_clock integ i(VCLKB) from=980p to={window_end}
+.meas tran e_load integ par('v(out)*i(VSENSE)') from=980p to={window_end}
+.meas tran i_cell_min min i(VCELL) from=980p to={window_end}
+.end

@@ -37,7 +37,17 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `ledger --cell CELL` | one row per state transition, in `build/ledger/tt/CELL.ngspice.csv` |
 | `timing --cell CELL` | delay, slew, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
 | `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing |
+| `report` | `reports/ledger_tt.md` from the stored ledgers |
 | `all` | every stage above on the default cells |
-| `hand`, `case` | own checks against hand calculations and a hand-written deck |
+| `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, repeated window doubling |
+| `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
+
+## 4. Method
+
+Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and CLK through two inverters built from kit devices whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart. The load is four INVx1 input capacitances, measured by charge over swing. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
+
+Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. `decks/leakage.sp` gives the reasons for its tolerances.
+
+Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
