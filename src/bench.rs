@@ -79,6 +79,28 @@ impl Context {
     }
 }
 
+// Bench nets of the cell's pins; side inputs are added by side_sources().
+pub fn cell_nets(spec: &CellSpec) -> Vec<(&'static str, String)> {
+    vec![
+        ("VSS", "vss_cell".to_string()),
+        ("VDD", "vdd_cell".to_string()),
+        (spec.clock, "clock_pin".to_string()),
+        (spec.data, "data_pin".to_string()),
+        (spec.output, "out".to_string()),
+    ]
+}
+
+// Side inputs held by ideal sources that ramp with the supplies
+pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, String)>) -> String {
+    let mut lines = Vec::new();
+    for (pin, level) in spec.side {
+        let net = format!("side_{}", pin.to_ascii_lowercase());
+        lines.push(format!("V{pin} {net} 0 PWL(0 0 100p {})", if *level { vdd } else { 0.0 }));
+        nets.push((pin, net));
+    }
+    lines.join("\n")
+}
+
 pub fn instance_line(name: &str, spec: &CellSpec, ports: &[String], nets: &[(&str, &str)]) -> Result<String> {
     let mut line = format!("X{name}");
     for port in ports {
@@ -206,19 +228,8 @@ impl LedgerBench<'_> {
 
     pub fn deck_with(&self, title: &str, clock: &[(f64, bool)], data: &[(f64, bool)], stop: f64, measures: &str) -> Result<String> {
         let vdd = self.context.corner.vdd;
-        let mut nets = vec![
-            ("VSS", "vss_cell".to_string()),
-            ("VDD", "vdd_cell".to_string()),
-            (self.spec.clock, "clock_pin".to_string()),
-            (self.spec.data, "data_pin".to_string()),
-            (self.spec.output, "out".to_string()),
-        ];
-        let mut side = Vec::new();
-        for (pin, level) in self.spec.side {
-            let net = format!("side_{}", pin.to_ascii_lowercase());
-            side.push(format!("V{} {net} 0 PWL(0 0 100p {})", pin, if *level { vdd } else { 0.0 }));
-            nets.push((pin, net));
-        }
+        let mut nets = cell_nets(&self.spec);
+        let side = side_sources(&self.spec, vdd, &mut nets);
         let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
         let mut values = self.context.common(title);
         values.extend([
@@ -226,7 +237,7 @@ impl LedgerBench<'_> {
             ("clock_pfin", self.clock_fins.1.to_string()),
             ("data_pwl", pwl(data, LEDGER_SLEW_PS, vdd)),
             ("clock_pwl", pwl(clock, LEDGER_SLEW_PS, vdd)),
-            ("side_sources", side.join("\n")),
+            ("side_sources", side),
             ("instance", instance_line("DUT", &self.spec, self.ports, &net_refs)?),
             ("load", format!("{:.6e}", self.load_farad)),
             ("stop", format!("{stop}p")),

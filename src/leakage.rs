@@ -2,7 +2,7 @@
 // leakage.rs : DC leakage of each stable state
 // ============================================================================
 
-use crate::bench::{instance_line, pwl, setup_edges, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, instance_line, pwl, setup_edges, side_sources, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Runner};
 use crate::states::{legal_states, Kind, State};
 use crate::timing::Leakage;
@@ -75,16 +75,6 @@ pub fn nodesets(point: &[(String, f64)], instance: &str) -> Result<String> {
 // Two runs per state
 // ----------------------------------------------------------------------------
 
-fn nets(spec: &CellSpec) -> Vec<(&'static str, String)> {
-    vec![
-        ("VSS", "vss_cell".to_string()),
-        ("VDD", "vdd_cell".to_string()),
-        (spec.clock, "clock_pin".to_string()),
-        (spec.data, "data_pin".to_string()),
-        (spec.output, "out".to_string()),
-    ]
-}
-
 pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], state: &State) -> Result<StateLeakage> {
     let vdd = context.corner.vdd;
     let tag = format!("{}_{}", spec.name, state.code());
@@ -92,13 +82,8 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
 
     // write the state
     let (clock, data) = setup_edges(spec.kind, *state);
-    let mut write_nets = nets(spec);
-    let mut side = Vec::new();
-    for (pin, high) in spec.side {
-        let net = format!("side_{}", pin.to_ascii_lowercase());
-        side.push(format!("V{pin} {net} 0 {}", level(*high)));
-        write_nets.push((pin, net));
-    }
+    let mut write_nets = cell_nets(spec);
+    let side = side_sources(spec, vdd, &mut write_nets);
     let refs: Vec<(&str, &str)> = write_nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let instance = instance_line("DUT", spec, ports, &refs)?;
     let state_file = format!("state_{tag}.txt");
@@ -106,7 +91,7 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     values.extend([
         ("clock_pwl", pwl(&clock, LEDGER_SLEW_PS, vdd)),
         ("data_pwl", pwl(&data, LEDGER_SLEW_PS, vdd)),
-        ("side_sources", side.join("\n")),
+        ("side_sources", side),
         ("instance", instance.clone()),
         ("stop", format!("{}p", EVENT_PS + STOP_OFFSET_PS)),
         ("state_file", state_file.clone()),

@@ -2,7 +2,7 @@
 // setup.rs : load, clock buffer and energy window per cell
 // ============================================================================
 
-use crate::bench::{instance_line, pwl, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::transitions;
 use anyhow::{bail, Context as _, Result};
@@ -81,26 +81,16 @@ pub fn invx1_input_cap(context: &Context, runner: &Runner) -> Result<f64> {
 
 fn clock_buffer_deck(context: &Context, spec: &CellSpec, ports: &[String], fins: (u32, u32), load: f64) -> Result<String> {
     let vdd = context.corner.vdd;
-    let mut nets = vec![
-        ("VSS", "0".to_string()),
-        ("VDD", "vdd_cell".to_string()),
-        (spec.clock, "clock_pin".to_string()),
-        (spec.data, "data_pin".to_string()),
-        (spec.output, "out".to_string()),
-    ];
-    let mut side = Vec::new();
-    for (pin, level) in spec.side {
-        let net = format!("side_{}", pin.to_ascii_lowercase());
-        side.push(format!("V{pin} {net} 0 {}", if *level { vdd } else { 0.0 }));
-        nets.push((pin, net));
-    }
+    let mut nets = cell_nets(spec);
+    nets[0].1 = "0".to_string();
+    let side = side_sources(spec, vdd, &mut nets);
     let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let mut values = context.common(&format!("{} nfin {} pfin {}", spec.name, fins.0, fins.1));
     values.extend([
         ("clock_nfin", fins.0.to_string()),
         ("clock_pfin", fins.1.to_string()),
         ("clock_pwl", pwl(&[(300.0, true), (700.0, false)], LEDGER_SLEW_PS, vdd)),
-        ("side_sources", side.join("\n")),
+        ("side_sources", side),
         ("instance", instance_line("DUT", spec, ports, &net_refs)?),
         ("load", format!("{load:.6e}")),
         ("stop", format!("{}p", 1000.0 + STOP_OFFSET_PS)),

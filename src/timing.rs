@@ -2,7 +2,7 @@
 // timing.rs : delay, slew and pin capacitance tables from ramp benches
 // ============================================================================
 
-use crate::bench::{instance_line, pwl, CellSpec, Context, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::Kind;
 use anyhow::{bail, Context as _, Result};
@@ -145,33 +145,13 @@ fn arc_measures(plan: &Plan, slew_ps: f64, vdd: f64) -> String {
     lines.join("\n")
 }
 
-pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, String)>) -> String {
-    let mut lines = Vec::new();
-    for (pin, level) in spec.side {
-        let net = format!("side_{}", pin.to_ascii_lowercase());
-        lines.push(format!("V{pin} {net} 0 PWL(0 0 100p {})", if *level { vdd } else { 0.0 }));
-        nets.push((pin, net));
-    }
-    lines.join("\n")
-}
-
-fn bench_nets(spec: &CellSpec) -> Vec<(&'static str, String)> {
-    vec![
-        ("VSS", "vss_cell".to_string()),
-        ("VDD", "vdd_cell".to_string()),
-        (spec.clock, "clock_pin".to_string()),
-        (spec.data, "data_pin".to_string()),
-        (spec.output, "out".to_string()),
-    ]
-}
-
 pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Plan, slew_ps: f64, load_ff: f64) -> Result<String> {
     let vdd = context.corner.vdd;
     let (clock_slew, data_slew) = match plan.related {
         Related::Clock => (slew_ps, 20.0),
         Related::Data => (20.0, slew_ps),
     };
-    let mut nets = bench_nets(spec);
+    let mut nets = cell_nets(spec);
     let side = side_sources(spec, vdd, &mut nets);
     let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
@@ -245,7 +225,7 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
         Related::Clock => (toggling, rest, "VCLK", spec.clock),
         Related::Data => (rest, toggling, "VDATA", spec.data),
     };
-    let mut nets = bench_nets(spec);
+    let mut nets = cell_nets(spec);
     let side = side_sources(spec, vdd, &mut nets);
     let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let mut values = context.common(&format!("{} pin {pin}", spec.name));
