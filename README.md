@@ -8,7 +8,7 @@ Two commands do all set-up on a fresh machine of this kind, from the root of a c
 
 | Purpose | Command |
 |---|---|
-| Main job on its default (TT, the R cells that are built) | `bash scripts/main.sh` |
+| Main job on its default, the six R cells at TT (a cell not built yet is named and stands in `signoff/pending`) | `bash scripts/main.sh` |
 | All tests, the characterisation, tool reads and sign-off | `bash scripts/check.sh` |
 
 CI runs `bash .ci/run`, which prints `signoff/pending` and then runs the second command. The Rust build keeps its cargo home in `.cargo-home` inside the clone. The kit is read from `$PDK_ROOT/asap7` and the kit's NLDM Liberty and LEF from `$FLOW_HOME/platforms/asap7`.
