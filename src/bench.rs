@@ -101,7 +101,7 @@ pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, Str
     lines.join("\n")
 }
 
-pub fn instance_line(name: &str, spec: &CellSpec, ports: &[String], nets: &[(&str, &str)]) -> Result<String> {
+pub fn instance_line(name: &str, spec: &CellSpec, ports: &[String], nets: &[(&str, String)]) -> Result<String> {
     let mut line = format!("X{name}");
     for port in ports {
         match nets.iter().find(|(pin, _)| pin.eq_ignore_ascii_case(port)) {
@@ -230,7 +230,6 @@ impl LedgerBench<'_> {
         let vdd = self.context.corner.vdd;
         let mut nets = cell_nets(&self.spec);
         let side = side_sources(&self.spec, vdd, &mut nets);
-        let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
         let mut values = self.context.common(title);
         values.extend([
             ("clock_nfin", self.clock_fins.0.to_string()),
@@ -238,7 +237,7 @@ impl LedgerBench<'_> {
             ("data_pwl", pwl(data, LEDGER_SLEW_PS, vdd)),
             ("clock_pwl", pwl(clock, LEDGER_SLEW_PS, vdd)),
             ("side_sources", side),
-            ("instance", instance_line("DUT", &self.spec, self.ports, &net_refs)?),
+            ("instance", instance_line("DUT", &self.spec, self.ports, &nets)?),
             ("load", format!("{:.6e}", self.load_farad)),
             ("stop", format!("{stop}p")),
             ("measures", measures.to_string()),

@@ -84,8 +84,7 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     let (clock, data) = setup_edges(spec.kind, *state);
     let mut write_nets = cell_nets(spec);
     let side = side_sources(spec, vdd, &mut write_nets);
-    let refs: Vec<(&str, &str)> = write_nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
-    let instance = instance_line("DUT", spec, ports, &refs)?;
+    let instance = instance_line("DUT", spec, ports, &write_nets)?;
     let state_file = format!("state_{tag}.txt");
     let mut values = context.common(&format!("{} state {} {}", spec.name, state, context.corner.name));
     values.extend([

@@ -131,6 +131,17 @@ impl Session {
         }
     }
 
+    fn ledger_bench<'a>(&'a self, spec: &CellSpec, setup: &Setup, ports: &'a [String]) -> Result<LedgerBench<'a>> {
+        let cell_setup = setup.cell(spec.name)?;
+        Ok(LedgerBench {
+            context: &self.context,
+            spec: *spec,
+            ports,
+            load_farad: setup.load_ff * 1e-15,
+            clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin),
+        })
+    }
+
     fn setup_path(&self) -> PathBuf {
         self.context.build.join(format!("setup/{}.toml", self.context.corner.name))
     }
@@ -195,13 +206,7 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
     let setup = Setup::read(&session.setup_path())?;
     let cell_setup = setup.cell(spec.name)?;
     let ports = session.ports(spec)?;
-    let bench = LedgerBench {
-        context,
-        spec: *spec,
-        ports: &ports,
-        load_farad: setup.load_ff * 1e-15,
-        clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin),
-    };
+    let bench = session.ledger_bench(spec, &setup, &ports)?;
     session.solve_leakage(spec)?;
     let leak = |state: &State| session.leakage_of(spec, state);
     let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, only, &leak)?;
@@ -246,7 +251,7 @@ fn run_hand(session: &Session) -> Result<()> {
             let spec = cell(name)?;
             let cell_setup = setup.cell(name)?;
             let ports = session.ports(&spec)?;
-            let bench = LedgerBench { context, spec, ports: &ports, load_farad: setup.load_ff * 1e-15, clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin) };
+            let bench = session.ledger_bench(&spec, &setup, &ports)?;
             let transition = Transition::parse(code, spec.kind).with_context(|| format!("{name} has no transition {code}"))?;
             let leak = session.leakage_of(&spec, &transition.to)?;
             repeat_window_proof(&bench, &session.runner, &transition, cell_setup.window_ps, leak).map(|moved| (name, code, cell_setup.window_ps, moved))
@@ -263,11 +268,10 @@ fn run_case(session: &Session, deck: &PathBuf, spec: &CellSpec, transition: &str
     let setup = Setup::read(&session.setup_path())?;
     let cell_setup = setup.cell(spec.name)?;
     let ports = session.ports(spec)?;
-    let fins = (cell_setup.clock_nfin, cell_setup.clock_pfin);
-    let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: setup.load_ff * 1e-15, clock_fins: fins };
+    let bench = session.ledger_bench(spec, &setup, &ports)?;
     let leak = |state: &State| session.leakage_of(spec, state);
     let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, Some(transition), &leak)?;
-    let case = hand::run_case(context, &session.runner, deck, setup.load_ff, fins, cell_setup.window_ps)?;
+    let case = hand::run_case(context, &session.runner, deck, setup.load_ff, bench.clock_fins, cell_setup.window_ps)?;
     hand::compare_case(&rows[0], &case)
 }
 

@@ -84,14 +84,13 @@ fn clock_buffer_deck(context: &Context, spec: &CellSpec, ports: &[String], fins:
     let mut nets = cell_nets(spec);
     nets[0].1 = "0".to_string();
     let side = side_sources(spec, vdd, &mut nets);
-    let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let mut values = context.common(&format!("{} nfin {} pfin {}", spec.name, fins.0, fins.1));
     values.extend([
         ("clock_nfin", fins.0.to_string()),
         ("clock_pfin", fins.1.to_string()),
         ("clock_pwl", pwl(&[(300.0, true), (700.0, false)], LEDGER_SLEW_PS, vdd)),
         ("side_sources", side),
-        ("instance", instance_line("DUT", spec, ports, &net_refs)?),
+        ("instance", instance_line("DUT", spec, ports, &nets)?),
         ("load", format!("{load:.6e}")),
         ("stop", format!("{}p", 1000.0 + STOP_OFFSET_PS)),
         ("low", format!("{}", 0.1 * vdd)),

@@ -153,14 +153,13 @@ pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Pla
     };
     let mut nets = cell_nets(spec);
     let side = side_sources(spec, vdd, &mut nets);
-    let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
     let mut values = context.common(&format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge(true), slew_ps, load_ff));
     values.extend([
         ("clock_pwl", pwl(&plan.clock, clock_slew, vdd)),
         ("data_pwl", pwl(&plan.data, data_slew, vdd)),
         ("side_sources", side),
-        ("instance", instance_line("DUT", spec, ports, &net_refs)?),
+        ("instance", instance_line("DUT", spec, ports, &nets)?),
         ("load", format!("{load_ff}f")),
         ("stop", format!("{:.3}p", plan.stop + STOP_OFFSET_PS)),
         ("max_step", format!("{max_step:.2}p")),
@@ -227,13 +226,12 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
     };
     let mut nets = cell_nets(spec);
     let side = side_sources(spec, vdd, &mut nets);
-    let net_refs: Vec<(&str, &str)> = nets.iter().map(|(p, n)| (*p, n.as_str())).collect();
     let mut values = context.common(&format!("{} pin {pin}", spec.name));
     values.extend([
         ("clock_pwl", pwl(&clock, 20.0, vdd)),
         ("data_pwl", pwl(&data, 20.0, vdd)),
         ("side_sources", side),
-        ("instance", instance_line("DUT", spec, ports, &net_refs)?),
+        ("instance", instance_line("DUT", spec, ports, &nets)?),
         ("load", "1f".to_string()),
         ("stop", format!("{}p", 1400.0 + STOP_OFFSET_PS)),
         ("source", source.to_string()),
