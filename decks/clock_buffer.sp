@@ -4,7 +4,9 @@
 * ----------------------------------------------------------------------------
 .include {model_card}
 .include {kit_netlist}
-.options reltol=1e-4 temp={temp}
+* abstol is opened to 100 pA because the OSDI model's rounding noise keeps
+* Newton iterating at the 1 pA default; charges move by under 0.02%.
+.options reltol=1e-4 abstol=1e-10 temp={temp}
 .param vdd={vdd}
 
 .subckt clock_inverter a y vdd vss

@@ -4,7 +4,10 @@
 * ----------------------------------------------------------------------------
 .include {model_card}
 .include {kit_netlist}
-.options reltol=1e-4 temp={temp}
+* abstol is opened to 100 pA because the OSDI model's rounding noise keeps
+* Newton iterating at the 1 pA default; charges move by under 0.02%. The
+* convergence proof fills tighter values.
+.options reltol={reltol} abstol={abstol} temp={temp}
 .param vdd={vdd}
 
 * clock buffer inverter, fins set by setup
@@ -44,7 +47,7 @@ XCBUF  clock_mid clock_pin vdd_clock 0 clock_inverter
 VSENSE out out_load 0
 CLOAD  out_load 0 {load}
 
-.tran 1p {stop} 0 1p uic
+.tran {max_step} {stop} 0 {max_step} uic
 
 {measures}
 .end

@@ -190,12 +190,26 @@ fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
     .join("\n")
 }
 
+// Simulator settings of a ledger bench
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Tolerances {
+    pub reltol: f64,
+    pub abstol: f64,
+    pub max_step_ps: f64,
+}
+
+pub const REFERENCE: Tolerances = Tolerances { reltol: 1e-4, abstol: 1e-10, max_step_ps: 1.0 };
+
+// convergence proof: half the step, reltol and abstol at ngspice's tighter values
+pub const TIGHT: Tolerances = Tolerances { reltol: 1e-5, abstol: 1e-12, max_step_ps: 0.5 };
+
 pub struct LedgerBench<'a> {
     pub context: &'a Context,
     pub spec: CellSpec,
     pub ports: &'a [String],
     pub load_farad: f64,
     pub clock_fins: (u32, u32),
+    pub tolerances: Tolerances,
 }
 
 impl LedgerBench<'_> {
@@ -239,6 +253,9 @@ impl LedgerBench<'_> {
             ("side_sources", side),
             ("instance", instance_line("DUT", &self.spec, self.ports, &nets)?),
             ("load", format!("{:.6e}", self.load_farad)),
+            ("reltol", format!("{:e}", self.tolerances.reltol)),
+            ("abstol", format!("{:e}", self.tolerances.abstol)),
+            ("max_step", format!("{}p", self.tolerances.max_step_ps)),
             ("stop", format!("{stop}p")),
             ("measures", measures.to_string()),
         ]);

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use anyhow::{bail, Context as _, Result};
-use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS};
+use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS, REFERENCE};
 use charge_ledger::kit::{convert_netlist, Kit};
 use charge_ledger::ledger::{check_cell, run_ledger, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
@@ -139,6 +139,7 @@ impl Session {
             ports,
             load_farad: setup.load_ff * 1e-15,
             clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin),
+            tolerances: REFERENCE,
         })
     }
 
@@ -187,7 +188,7 @@ fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<Setup> {
         let load = setup.load_ff * 1e-15;
         let (fins, rise, fall) = size_clock_buffer(context, &session.runner, spec, &ports, load)?;
         session.solve_leakage(spec)?;
-        let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins };
+        let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins, tolerances: REFERENCE };
         let leak = |state: &State| session.leakage_of(spec, state);
         let runs = window_runs(&bench, &session.runner, &leak)?;
         let window = pick_window(&runs, &window_lengths(), context.corner.vdd)?;
