@@ -120,13 +120,19 @@ pub fn instance_line(name: &str, spec: &CellSpec, ports: &[String], nets: &[(&st
 // A straight ramp whose 10 to 90% time is `slew`, so the full swing takes
 // slew / 0.8. Times are the 50% points.
 pub fn pwl(edges: &[(f64, bool)], slew_ps: f64, vdd: f64) -> String {
-    let full = slew_ps / 0.8;
+    let edges: Vec<(f64, bool, f64)> = edges.iter().map(|&(time, level)| (time, level, slew_ps)).collect();
+    pwl_slews(&edges, vdd)
+}
+
+// The same with a slew of its own on every edge
+pub fn pwl_slews(edges: &[(f64, bool, f64)], vdd: f64) -> String {
     let mut level = false;
     let mut points = vec![(0.0, 0.0)];
-    for &(time, target) in edges {
+    for &(time, target, slew_ps) in edges {
         if target == level {
             continue;
         }
+        let full = slew_ps / 0.8;
         let (from, to) = if target { (0.0, vdd) } else { (vdd, 0.0) };
         points.push((time - full / 2.0, from));
         points.push((time + full / 2.0, to));
@@ -177,7 +183,7 @@ pub struct Window {
     pub lengths_ps: Vec<f64>,
 }
 
-fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
+pub fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
     let span = format!("from={start}p to={stop}p");
     [
         format!(".meas tran q_cell{tag} integ i(VCELL) {span}"),
@@ -285,6 +291,12 @@ mod tests {
     fn ramp_points_sit_around_the_half_point() {
         let text = pwl(&[(100.0, true), (300.0, false)], 20.0, 0.7);
         assert_eq!(text, "0.0000p 0 87.5000p 0 112.5000p 0.7 287.5000p 0.7 312.5000p 0");
+    }
+
+    #[test]
+    fn each_edge_keeps_its_own_slew() {
+        let text = pwl_slews(&[(100.0, true, 20.0), (300.0, false, 80.0)], 0.7);
+        assert_eq!(text, "0.0000p 0 87.5000p 0 112.5000p 0.7 250.0000p 0.7 350.0000p 0");
     }
 
     #[test]

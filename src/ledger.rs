@@ -105,19 +105,31 @@ pub fn run_ledger(
     only: Option<&str>,
     leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
 ) -> Result<Vec<Row>> {
-    let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
-    let kind = bench.spec.kind;
-    let mut list = transitions(kind);
+    let mut list = transitions(bench.spec.kind);
     if let Some(code) = only {
         list.retain(|t| t.to_string() == code);
         if list.is_empty() {
             bail!("{}: no transition {code}", bench.spec.name);
         }
     }
+    run_rows(bench, runner, window_ps, &list, "ledger", leakage)
+}
+
+// Rows of the listed transitions; `prefix` names the run decks
+pub fn run_rows(
+    bench: &LedgerBench,
+    runner: &Runner,
+    window_ps: f64,
+    list: &[Transition],
+    prefix: &str,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<Row>> {
+    let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
+    let kind = bench.spec.kind;
     list.par_iter()
         .map(|transition| {
             let deck = bench.deck(transition, &window)?;
-            let name = format!("ledger_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
+            let name = format!("{prefix}_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
             let measures = runner.run(&name, &deck)?;
             let leak = leakage(&transition.to)?;
             row_from(transition, transition.output_changes(kind), &measures, bench.context.corner.vdd, leak, window_ps)

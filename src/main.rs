@@ -3,9 +3,9 @@
 // ============================================================================
 
 use anyhow::{bail, Context as _, Result};
-use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS, REFERENCE};
+use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS, REFERENCE, TIGHT};
 use charge_ledger::kit::{convert_netlist, Kit};
-use charge_ledger::ledger::{check_cell, run_ledger, write_csv};
+use charge_ledger::ledger::{check_cell, run_ledger, run_rows, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
 use charge_ledger::ngspice::Runner;
 use charge_ledger::setup::{invx1_input_cap, pick_window, repeat_window_proof, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
@@ -16,7 +16,7 @@ use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
-use charge_ledger::{hand, leakage, liberty};
+use charge_ledger::{converge, hand, leakage, liberty, power};
 use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -67,6 +67,13 @@ enum Command {
         corner: String,
         #[arg(long = "cell")]
         cells: Vec<String>,
+    },
+    /// Ledger figures of the output moves again at half the step and tighter tolerances
+    Converge {
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
     },
     /// Hand calculations: ideal capacitor bench and output energy
     Hand {
@@ -235,6 +242,31 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
     Ok(())
 }
 
+fn run_converge(session: &Session, spec: &CellSpec) -> Result<()> {
+    let context = &session.context;
+    let setup = Setup::read(&session.setup_path())?;
+    let window = setup.cell(spec.name)?.window_ps;
+    let ports = session.ports(spec)?;
+    let mut bench = session.ledger_bench(spec, &setup, &ports)?;
+    bench.tolerances = TIGHT;
+    let leak = |state: &State| session.leakage_of(spec, state);
+    let stored = read_csv(&context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name)))?;
+    let tight = run_rows(&bench, &session.runner, window, &converge::proof_transitions(spec.kind), "converge", &leak)?;
+    let mut found = Vec::new();
+    for row in &tight {
+        let reference = stored.iter().find(|r| r.transition == row.transition).with_context(|| format!("{}: ledger has no row {}", spec.name, row.transition))?;
+        found.extend(converge::movements(reference, row)?);
+    }
+    converge::write_csv(&context.build.join(format!("ledger/{}/{}.converge.csv", context.corner.name, spec.name)), &found)?;
+    if let Some(worst) = converge::worst(&found) {
+        println!(
+            "converge {}: {} rows at {:e} reltol, {:e} A abstol and a {} ps step; largest move {} {} by {:.4} of {:.4} allowed",
+            spec.name, tight.len(), TIGHT.reltol, TIGHT.abstol, TIGHT.max_step_ps, worst.transition, worst.figure, worst.moved(), worst.allowed
+        );
+    }
+    converge::check(spec.name, &found)
+}
+
 fn run_hand(session: &Session) -> Result<()> {
     let context = &session.context;
     hand::ideal_capacitor(context, &session.runner)?;
@@ -279,20 +311,32 @@ fn run_case(session: &Session, deck: &PathBuf, spec: &CellSpec, transition: &str
 fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let context = &session.context;
     let header = liberty::header::read_header(&context.kit.nldm_seq(context.corner.name))?;
+    let setup = Setup::read(&session.setup_path())?;
+    let window = setup.cell(spec.name)?.window_ps;
     let ports = session.ports(spec)?;
+    session.solve_leakage(spec)?;
+    let leak = |state: &State| session.leakage_of(spec, state);
+
+    // delay, slew and internal power on the kit's index
     let (slews, loads) = (header.delay_template.index_1.clone(), header.delay_template.index_2.clone());
-    let arcs = run_arcs(context, &session.runner, spec, &ports, &slews, &loads)?;
+    let arcs = run_arcs(context, &session.runner, spec, &ports, &slews, &loads, window, &leak)?;
+
+    // hidden power on the passive template's index
+    let passive = &header.passive_template.index_1;
+    if *passive != slews {
+        bail!("kit passive power index {passive:?} differs from the delay index {slews:?}");
+    }
+    let hidden = power::run_hidden(context, &session.runner, spec, &ports, &slews, setup.load_ff, window, &leak)?;
+
     let caps = vec![
         pin_cap(context, &session.runner, spec, &ports, Related::Clock)?,
         pin_cap(context, &session.runner, spec, &ports, Related::Data)?,
     ];
-    session.solve_leakage(spec)?;
-    let leak = |state: &State| session.leakage_of(spec, state);
     let leakage = leakage::cell_leakage(spec, &leak)?;
-    let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage };
+    let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage, hidden };
     let path = context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name));
     timing.write(&path)?;
-    println!("timing {}: {} arcs in {}", spec.name, timing.arcs.len(), path.display());
+    println!("timing {}: {} arcs, {} hidden-power groups in {}", spec.name, timing.arcs.len(), timing.hidden.len(), path.display());
     Ok(())
 }
 
@@ -375,6 +419,10 @@ fn main() -> Result<()> {
             let session = Session::open(&cli.build, corner)?;
             run_timing_stage(&session, &cell(name)?)?;
         }
+        Command::Converge { cell: name, corner } => {
+            let session = Session::open(&cli.build, corner)?;
+            run_converge(&session, &cell(name)?)?;
+        }
         Command::Hand { corner } => run_hand(&Session::open(&cli.build, corner)?)?,
         Command::Case { deck, cell: name, transition, corner } => {
             let session = Session::open(&cli.build, corner)?;
@@ -391,6 +439,7 @@ fn main() -> Result<()> {
             stage("setup", || run_setup(&session, &cells))?;
             for spec in &cells {
                 stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;
+                stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;
                 stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
             }
             stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;

@@ -4,7 +4,8 @@
 
 use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
-use crate::states::Kind;
+use crate::power::{charge_measures, check_window, read_charges, Charges, Hidden, WINDOW_OPEN_PS};
+use crate::states::{Kind, State, Toggle};
 use anyhow::{bail, Context as _, Result};
 use nom::{
     bytes::complete::take_while1,
@@ -34,6 +35,8 @@ pub struct Arc {
     pub rise_transition: Vec<f64>,
     pub cell_fall: Vec<f64>,
     pub fall_transition: Vec<f64>,
+    pub rise_charges: Charges,
+    pub fall_charges: Charges,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -57,6 +60,7 @@ pub struct CellTiming {
     pub arcs: Vec<Arc>,
     pub caps: Vec<PinCap>,
     pub leakage: Vec<Leakage>,
+    pub hidden: Vec<Hidden>,
 }
 
 // ----------------------------------------------------------------------------
@@ -74,9 +78,15 @@ pub struct Plan {
     pub stop: f64,
 }
 
-pub fn arc_plans(kind: Kind, slew_ps: f64) -> Vec<Plan> {
+// Edges of one table point. The gap between edges grows with the load
+// because a heavy load's output edge and the energy window after it must end
+// before the next edge starts.
+pub const GAP_PS: f64 = 600.0;
+pub const GAP_PER_FF_PS: f64 = 12.0;
+
+pub fn arc_plans(kind: Kind, slew_ps: f64, load_ff: f64) -> Vec<Plan> {
     let full = slew_ps / 0.8;
-    let gap = 2.0 * full + 600.0;
+    let gap = 2.0 * full + GAP_PS + GAP_PER_FF_PS * load_ff;
     let start = 150.0;
     match kind.transparent_level() {
         None => {
@@ -123,6 +133,63 @@ fn edge(rising: bool) -> &'static str {
     if rising { "rise" } else { "fall" }
 }
 
+// Slews of the clock and data ramps of a plan
+fn plan_slews(plan: &Plan, slew_ps: f64) -> (f64, f64) {
+    match plan.related {
+        Related::Clock => (slew_ps, 20.0),
+        Related::Data => (20.0, slew_ps),
+    }
+}
+
+// Every edge of a plan that moves its pin, in time order, with its full
+// ramp length
+fn plan_moves(plan: &Plan, slew_ps: f64) -> Vec<(f64, Toggle, bool, f64)> {
+    let (clock_slew, data_slew) = plan_slews(plan, slew_ps);
+    let mut moves = Vec::new();
+    for (edges, toggle, full) in [(&plan.clock, Toggle::Clock, clock_slew / 0.8), (&plan.data, Toggle::Data, data_slew / 0.8)] {
+        let mut level = false;
+        for &(time, target) in edges {
+            if target != level {
+                moves.push((time, toggle, target, full));
+                level = target;
+            }
+        }
+    }
+    moves.sort_by(|a, b| a.0.total_cmp(&b.0));
+    moves
+}
+
+// Energy window of each event: it opens before the event's ramp leaves its
+// rail and closes before the next ramp of either pin leaves its rail
+pub fn event_windows(plan: &Plan, slew_ps: f64) -> Vec<(f64, f64)> {
+    let moves = plan_moves(plan, slew_ps);
+    let full = slew_ps / 0.8;
+    plan.events
+        .iter()
+        .map(|&(time, _, _)| {
+            let end = match moves.iter().find(|m| m.0 > time) {
+                Some(&(next, _, _, next_full)) => next - next_full / 2.0 - WINDOW_OPEN_PS,
+                None => plan.stop - WINDOW_OPEN_PS,
+            };
+            (time - full / 2.0 - WINDOW_OPEN_PS, end)
+        })
+        .collect()
+}
+
+// Cell state just after each event, replayed from the cell function. The
+// stored bit before the first capturing edge does not matter to any event.
+pub fn event_states(kind: Kind, plan: &Plan, slew_ps: f64) -> Vec<State> {
+    let mut state = State::new(false, false, false);
+    let mut after = Vec::new();
+    for (time, toggle, _, _) in plan_moves(plan, slew_ps) {
+        state = kind.next(state, toggle);
+        if plan.events.iter().any(|e| e.0 == time) {
+            after.push(state);
+        }
+    }
+    after
+}
+
 fn arc_measures(plan: &Plan, slew_ps: f64, vdd: f64) -> String {
     let full = slew_ps / 0.8;
     let net = match plan.related {
@@ -131,59 +198,113 @@ fn arc_measures(plan: &Plan, slew_ps: f64, vdd: f64) -> String {
     };
     let (half, low, high) = (vdd / 2.0, 0.1 * vdd, 0.9 * vdd);
     let mut lines = Vec::new();
-    for (time, related_rising, out_rising) in plan.events {
-        let tag = edge(out_rising);
+    for ((time, related_rising, out_rising), (start, end)) in plan.events.iter().zip(event_windows(plan, slew_ps)) {
+        let tag = edge(*out_rising);
         let td = format!("td={:.4}p", time - full);
-        let o = edge(out_rising);
+        let o = edge(*out_rising);
         lines.push(format!(
             ".meas tran delay_{tag} trig v({net}) val={half} {}=1 {td} targ v(out) val={half} {o}=1 {td}",
-            edge(related_rising)
+            edge(*related_rising)
         ));
-        let (from, to) = if out_rising { (low, high) } else { (high, low) };
+        let (from, to) = if *out_rising { (low, high) } else { (high, low) };
         lines.push(format!(".meas tran slew_{tag} trig v(out) val={from} {o}=1 {td} targ v(out) val={to} {o}=1 {td}"));
+        lines.push(format!(".meas tran settled_{tag} when v(out)={to} {o}=1 {td}"));
+        lines.push(charge_measures(tag, start, end));
     }
     lines.join("\n")
 }
 
-pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Plan, slew_ps: f64, load_ff: f64) -> Result<String> {
-    let vdd = context.corner.vdd;
-    let (clock_slew, data_slew) = match plan.related {
-        Related::Clock => (slew_ps, 20.0),
-        Related::Data => (20.0, slew_ps),
-    };
+// Deck of the timing template: ideal supplies, ramps from ideal sources and a
+// capacitor load
+#[allow(clippy::too_many_arguments)]
+pub fn ramp_deck(context: &Context, spec: &CellSpec, ports: &[String], title: &str, clock_pwl: &str, data_pwl: &str, load_ff: f64, stop_ps: f64, max_step_ps: f64, measures: &str) -> Result<String> {
     let mut nets = cell_nets(spec);
-    let side = side_sources(spec, vdd, &mut nets);
-    let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
-    let mut values = context.common(&format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge(true), slew_ps, load_ff));
+    let side = side_sources(spec, context.corner.vdd, &mut nets);
+    let mut values = context.common(title);
     values.extend([
-        ("clock_pwl", pwl(&plan.clock, clock_slew, vdd)),
-        ("data_pwl", pwl(&plan.data, data_slew, vdd)),
+        ("clock_pwl", clock_pwl.to_string()),
+        ("data_pwl", data_pwl.to_string()),
         ("side_sources", side),
         ("instance", instance_line("DUT", spec, ports, &nets)?),
         ("load", format!("{load_ff}f")),
-        ("stop", format!("{:.3}p", plan.stop + STOP_OFFSET_PS)),
-        ("max_step", format!("{max_step:.2}p")),
-        ("measures", arc_measures(plan, slew_ps, vdd)),
+        ("stop", format!("{:.3}p", stop_ps + STOP_OFFSET_PS)),
+        ("max_step", format!("{max_step_ps:.2}p")),
+        ("measures", measures.to_string()),
     ]);
     fill("timing.sp", &template("timing.sp")?, &values)
 }
 
-pub fn run_arcs(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], slews: &[f64], loads: &[f64]) -> Result<Vec<Arc>> {
-    let plans_count = arc_plans(spec.kind, slews[0]).len();
+pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Plan, slew_ps: f64, load_ff: f64) -> Result<String> {
+    let vdd = context.corner.vdd;
+    let (clock_slew, data_slew) = plan_slews(plan, slew_ps);
+    let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
+    let title = format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge(true), slew_ps, load_ff);
+    let clock = pwl(&plan.clock, clock_slew, vdd);
+    let data = pwl(&plan.data, data_slew, vdd);
+    ramp_deck(context, spec, ports, &title, &clock, &data, load_ff, plan.stop, max_step, &arc_measures(plan, slew_ps, vdd))
+}
+
+// Table point of one arc run: delays and slews in ps, charges in fC, windows in ps
+struct ArcPoint {
+    delay: [f64; 2],
+    slew: [f64; 2],
+    charges: [(f64, f64, f64); 2],
+}
+
+fn arc_point(spec: &CellSpec, plan: &Plan, slew_ps: f64, load_ff: f64, measures: &Measures, cell_window_ps: f64) -> Result<ArcPoint> {
+    let mut point = ArcPoint { delay: [0.0; 2], slew: [0.0; 2], charges: [(0.0, 0.0, 0.0); 2] };
+    for ((time, _, out_rising), (start, end)) in plan.events.iter().zip(event_windows(plan, slew_ps)) {
+        let tag = edge(*out_rising);
+        let get = |key: String| measures.get(&key).copied().with_context(|| format!("measure {key} missing"));
+        let index = if *out_rising { 0 } else { 1 };
+        point.delay[index] = get(format!("delay_{tag}"))? * 1e12;
+        point.slew[index] = get(format!("slew_{tag}"))? * 1e12;
+        let label = format!("{} {} output {tag} at slew {slew_ps} ps, load {load_ff} fF", spec.name, plan.timing_type);
+        check_window(&label, time + slew_ps / 0.8 / 2.0, Some(get(format!("settled_{tag}"))? * 1e12), end, cell_window_ps)?;
+        let (q_vdd, q_vss) = read_charges(measures, tag)?;
+        point.charges[index] = (q_vdd, q_vss, end - start);
+    }
+    Ok(point)
+}
+
+pub fn run_arcs(
+    context: &Context,
+    runner: &Runner,
+    spec: &CellSpec,
+    ports: &[String],
+    slews: &[f64],
+    loads: &[f64],
+    cell_window_ps: f64,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<Arc>> {
+    let plans_count = arc_plans(spec.kind, slews[0], loads[0]).len();
     let mut arcs = Vec::new();
     for which in 0..plans_count {
         let points: Vec<(usize, usize)> = (0..slews.len()).flat_map(|i| (0..loads.len()).map(move |j| (i, j))).collect();
-        let results: Vec<Measures> = points
+        let results: Vec<ArcPoint> = points
             .par_iter()
             .map(|&(i, j)| {
-                let plan = &arc_plans(spec.kind, slews[i])[which];
+                let plan = &arc_plans(spec.kind, slews[i], loads[j])[which];
                 let deck = arc_deck(context, spec, ports, plan, slews[i], loads[j])?;
                 let name = format!("timing_{}_{}_{}_{}_{}", spec.name, plan.timing_type, plan.timing_sense, i, j);
-                runner.run(&name, &deck)
+                arc_point(spec, plan, slews[i], loads[j], &runner.run(&name, &deck)?, cell_window_ps).with_context(|| name.clone())
             })
             .collect::<Result<Vec<_>>>()?;
-        let plan = &arc_plans(spec.kind, slews[0])[which];
-        let pick = |key: &str| -> Vec<f64> { results.iter().map(|m| m[key] * 1e12).collect() };
+        let plan = &arc_plans(spec.kind, slews[0], loads[0])[which];
+
+        // leakage of the state after each event, the same at every table point
+        let mut charges = Vec::new();
+        for (index, state) in event_states(spec.kind, plan, slews[0]).iter().enumerate() {
+            let mut found = Charges::empty(leakage(state)? * 1e12);
+            for result in &results {
+                let (q_vdd, q_vss, window) = result.charges[index];
+                found.q_vdd.push(q_vdd);
+                found.q_vss.push(q_vss);
+                found.window.push(window);
+            }
+            charges.push(found);
+        }
+        let [rise_charges, fall_charges]: [Charges; 2] = charges.try_into().map_err(|_| anyhow::anyhow!("{}: plan has no two events", spec.name))?;
         let arc = Arc {
             related: match plan.related {
                 Related::Clock => spec.clock.to_string(),
@@ -191,10 +312,12 @@ pub fn run_arcs(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[St
             },
             timing_type: plan.timing_type.to_string(),
             timing_sense: plan.timing_sense.to_string(),
-            cell_rise: pick("delay_rise"),
-            rise_transition: pick("slew_rise"),
-            cell_fall: pick("delay_fall"),
-            fall_transition: pick("slew_fall"),
+            cell_rise: results.iter().map(|r| r.delay[0]).collect(),
+            rise_transition: results.iter().map(|r| r.slew[0]).collect(),
+            cell_fall: results.iter().map(|r| r.delay[1]).collect(),
+            fall_transition: results.iter().map(|r| r.slew[1]).collect(),
+            rise_charges,
+            fall_charges,
         };
         for (name, table) in [("cell_rise", &arc.cell_rise), ("cell_fall", &arc.cell_fall), ("rise_transition", &arc.rise_transition), ("fall_transition", &arc.fall_transition)] {
             if let Some(bad) = table.iter().find(|v| !(**v > 0.0)) {
@@ -258,6 +381,31 @@ fn numbers(values: &[f64]) -> String {
     values.iter().map(|v| format!("{v:.6}")).collect::<Vec<_>>().join(" ")
 }
 
+fn write_charges(text: &mut String, edge: &str, charges: &Charges) -> Result<()> {
+    let prefix = if edge.is_empty() { String::new() } else { format!("{edge} ") };
+    writeln!(text, "leak {prefix}{:.6}", charges.leak_pw)?;
+    for (name, values) in [("q_vdd", &charges.q_vdd), ("q_vss", &charges.q_vss), ("window", &charges.window)] {
+        writeln!(text, "charge {prefix}{name} {}", numbers(values))?;
+    }
+    Ok(())
+}
+
+// Block that the table, charge and leak lines below belong to
+enum Block {
+    None,
+    Arc,
+    Hidden,
+}
+
+fn charges_of<'a>(charges: &'a mut Charges, name: &str) -> Option<&'a mut Vec<f64>> {
+    match name {
+        "q_vdd" => Some(&mut charges.q_vdd),
+        "q_vss" => Some(&mut charges.q_vss),
+        "window" => Some(&mut charges.window),
+        _ => None,
+    }
+}
+
 impl CellTiming {
     pub fn write(&self, path: &Path) -> Result<()> {
         let mut text = format!("# charge-ledger timing of {}, written by `charge-ledger timing`\n", self.cell);
@@ -269,6 +417,12 @@ impl CellTiming {
             for (name, table) in [("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition), ("cell_fall", &arc.cell_fall), ("fall_transition", &arc.fall_transition)] {
                 writeln!(text, "table {name} {}", numbers(table))?;
             }
+            write_charges(&mut text, "rise", &arc.rise_charges)?;
+            write_charges(&mut text, "fall", &arc.fall_charges)?;
+        }
+        for hidden in &self.hidden {
+            writeln!(text, "hidden {} {} {}", hidden.pin, edge(hidden.rising), hidden.when)?;
+            write_charges(&mut text, "", &hidden.charges)?;
         }
         for cap in &self.caps {
             writeln!(text, "capacitance {} {:.6} {:.6}", cap.pin, cap.rise, cap.fall)?;
@@ -288,7 +442,8 @@ impl CellTiming {
     }
 
     pub fn parse(text: &str) -> Result<CellTiming> {
-        let mut timing = CellTiming { cell: String::new(), slews: vec![], loads: vec![], arcs: vec![], caps: vec![], leakage: vec![] };
+        let mut timing = CellTiming { cell: String::new(), slews: vec![], loads: vec![], arcs: vec![], caps: vec![], leakage: vec![], hidden: vec![] };
+        let mut block = Block::None;
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
             if line.is_empty() || line.starts_with('#') {
@@ -314,18 +469,64 @@ impl CellTiming {
                         rise_transition: vec![],
                         cell_fall: vec![],
                         fall_transition: vec![],
+                        rise_charges: Charges::empty(f64::NAN),
+                        fall_charges: Charges::empty(f64::NAN),
                     });
+                    block = Block::Arc;
+                }
+                "hidden" => {
+                    let mut fields = rest.splitn(3, ' ');
+                    let (Some(pin), Some(rising), Some(when)) = (fields.next(), fields.next(), fields.next()) else {
+                        return Err(garbled());
+                    };
+                    let rising = match rising {
+                        "rise" => true,
+                        "fall" => false,
+                        _ => return Err(garbled()),
+                    };
+                    timing.hidden.push(Hidden { pin: pin.into(), when: when.trim().into(), rising, charges: Charges::empty(f64::NAN) });
+                    block = Block::Hidden;
                 }
                 "table" => {
                     let (values, name) = word(rest).map_err(|_| garbled())?;
                     let values = number_list(values.trim()).map_err(|_| garbled())?;
-                    let arc = timing.arcs.last_mut().ok_or_else(garbled)?;
+                    let arc = match block {
+                        Block::Arc => timing.arcs.last_mut().ok_or_else(garbled)?,
+                        _ => return Err(garbled()),
+                    };
                     match name {
                         "cell_rise" => arc.cell_rise = values,
                         "rise_transition" => arc.rise_transition = values,
                         "cell_fall" => arc.cell_fall = values,
                         "fall_transition" => arc.fall_transition = values,
                         _ => return Err(garbled()),
+                    }
+                }
+                "leak" | "charge" => {
+                    let mut rest = rest;
+                    let charges = match block {
+                        Block::Arc => {
+                            let arc = timing.arcs.last_mut().ok_or_else(garbled)?;
+                            let (after, edge_word) = word(rest).map_err(|_| garbled())?;
+                            rest = after.trim();
+                            match edge_word {
+                                "rise" => &mut arc.rise_charges,
+                                "fall" => &mut arc.fall_charges,
+                                _ => return Err(garbled()),
+                            }
+                        }
+                        Block::Hidden => &mut timing.hidden.last_mut().ok_or_else(garbled)?.charges,
+                        Block::None => return Err(garbled()),
+                    };
+                    if key == "leak" {
+                        match number_list(rest).map_err(|_| garbled())?.as_slice() {
+                            [value] => charges.leak_pw = *value,
+                            _ => return Err(garbled()),
+                        }
+                    } else {
+                        let (values, name) = word(rest).map_err(|_| garbled())?;
+                        let values = number_list(values.trim()).map_err(|_| garbled())?;
+                        *charges_of(charges, name).ok_or_else(garbled)? = values;
                     }
                 }
                 "capacitance" => {
@@ -348,11 +549,17 @@ impl CellTiming {
             bail!("timing has no cell, index or arc");
         }
         for arc in &timing.arcs {
+            let label = format!("arc {} {}", arc.related, arc.timing_type);
             for table in [&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition] {
                 if table.len() != points {
-                    bail!("arc {} {} holds {} values, {} expected", arc.related, arc.timing_type, table.len(), points);
+                    bail!("{label} holds {} values, {} expected", table.len(), points);
                 }
             }
+            arc.rise_charges.check(points, &format!("{label} rise"))?;
+            arc.fall_charges.check(points, &format!("{label} fall"))?;
+        }
+        for hidden in &timing.hidden {
+            hidden.charges.check(timing.slews.len(), &format!("hidden {} {} {}", hidden.pin, edge(hidden.rising), hidden.when))?;
         }
         Ok(timing)
     }
@@ -387,9 +594,21 @@ mod tests {
                 rise_transition: vec![5.0, 6.0, 7.0, 8.0],
                 cell_fall: vec![1.5, 2.5, 3.5, 4.5],
                 fall_transition: vec![5.5, 6.5, 7.5, 8.5],
+                rise_charges: charges(4, 1.0),
+                fall_charges: charges(4, 2.0),
             }],
             caps: vec![PinCap { pin: "D".into(), rise: 0.5, fall: 0.45 }],
             leakage: vec![Leakage { when: "!CLK&D&Q".into(), power_pw: 190.0 }],
+            hidden: vec![Hidden { pin: "CLK".into(), when: "!D & !Q".into(), rising: true, charges: charges(2, 3.0) }],
+        }
+    }
+
+    fn charges(points: usize, base: f64) -> Charges {
+        Charges {
+            q_vdd: (0..points).map(|i| base + i as f64).collect(),
+            q_vss: (0..points).map(|i| base + 0.5 * i as f64).collect(),
+            window: vec![450.0; points],
+            leak_pw: 140.0 + base,
         }
     }
 
@@ -412,9 +631,59 @@ mod tests {
     }
 
     #[test]
+    fn charge_lines_are_checked() {
+        let path = std::env::temp_dir().join("charge-ledger-timing-test3.txt");
+        sample().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(text.contains("hidden CLK rise !D & !Q\nleak 143.000000\n"), "{text}");
+        let short = text.replace("charge rise q_vss 1.000000 1.500000 2.000000 2.500000", "charge rise q_vss 1.0 1.5 2.0");
+        assert!(CellTiming::parse(&short).is_err());
+        assert!(CellTiming::parse(&text.replace("charge fall window", "charge fall windows")).is_err());
+        assert!(CellTiming::parse(&text.replace("leak fall 142.000000", "leak fall nan")).is_err());
+        assert!(CellTiming::parse(&text.replace("leak fall 142.000000\n", "")).is_err());
+        assert!(CellTiming::parse(&text.replace("hidden CLK rise", "hidden CLK up")).is_err());
+        assert!(CellTiming::parse(&text.replace("charge q_vdd 3.000000 4.000000", "charge q_vdd 3.000000")).is_err());
+        let orphan = text.replacen("arc D combinational positive_unate\n", "", 1);
+        assert!(CellTiming::parse(&orphan).is_err());
+    }
+
+    #[test]
+    fn windows_close_before_the_next_ramp() {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+            for slew in [5.0, 320.0] {
+                for plan in arc_plans(kind, slew, 46.08) {
+                    let moves = plan_moves(&plan, slew);
+                    for ((time, _, _), (start, end)) in plan.events.iter().zip(event_windows(&plan, slew)) {
+                        assert!((start - (time - slew / 0.8 / 2.0 - 10.0)).abs() < 1e-9);
+                        assert!(end > time + slew / 0.8 / 2.0 + 200.0, "{kind:?} {}", plan.timing_type);
+                        for (other, _, _, full) in &moves {
+                            if other > time {
+                                assert!(end <= other - full / 2.0 - 10.0 + 1e-9);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn rise_event_comes_first_and_states_match_the_output() {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+            for plan in arc_plans(kind, 40.0, 2.88) {
+                assert!(plan.events[0].2 && !plan.events[1].2);
+                assert!(plan.events[0].0 < plan.events[1].0);
+                let states = event_states(kind, &plan, 40.0);
+                assert_eq!(states.len(), 2);
+                assert!(kind.output(states[0]) && !kind.output(states[1]), "{kind:?} {}", plan.timing_type);
+            }
+        }
+    }
+
+    #[test]
     fn flip_flop_plan_events_follow_the_stored_bit() {
         use crate::states::{State, Toggle};
-        let plan = &arc_plans(Kind::FlipFlopRising, 80.0)[0];
+        let plan = &arc_plans(Kind::FlipFlopRising, 80.0, 2.88)[0];
         let mut events: Vec<(f64, bool, bool)> = plan.clock.iter().map(|&(t, l)| (t, true, l)).collect();
         events.extend(plan.data.iter().map(|&(t, l)| (t, false, l)));
         events.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());

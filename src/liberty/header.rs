@@ -9,6 +9,7 @@ use std::path::Path;
 
 pub const DELAY_TEMPLATE: &str = "delay_template_7x7";
 pub const POWER_TEMPLATE: &str = "power_template_7x7";
+pub const PASSIVE_TEMPLATE: &str = "passive_power_template_7x1";
 pub const CONSTRAINT_TEMPLATE: &str = "constraint_template_3x3";
 
 // Setup and hold grid of this project, in ps on both axes. It is not read from
@@ -36,10 +37,11 @@ pub struct VoltageLevels {
 }
 
 #[derive(Clone, Debug, PartialEq)]
+// A one-dimensional template has no variable_2 and an empty index_2
 pub struct Template {
     pub name: String,
     pub variable_1: String,
-    pub variable_2: String,
+    pub variable_2: Option<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
 }
@@ -75,6 +77,7 @@ pub struct Header {
     pub output_voltage: Vec<VoltageLevels>,
     pub delay_template: Template,
     pub power_template: Template,
+    pub passive_template: Template,
 }
 
 pub fn read_header(path: impl AsRef<Path>) -> Result<Header> {
@@ -114,9 +117,23 @@ fn template(lib: &Group, kind: &str, name: &str) -> Result<Template> {
     Ok(Template {
         name: name.to_string(),
         variable_1: group.text("variable_1")?,
-        variable_2: group.text("variable_2")?,
+        variable_2: Some(group.text("variable_2")?),
         index_1: group.numbers("index_1")?,
         index_2: group.numbers("index_2")?,
+    })
+}
+
+fn template_1d(lib: &Group, kind: &str, name: &str) -> Result<Template> {
+    let group = lib.group(kind, name)?;
+    if let Some(second) = group.all("variable_2").next() {
+        bail!("{}: template {name} has a second variable", group.place(second.line));
+    }
+    Ok(Template {
+        name: name.to_string(),
+        variable_1: group.text("variable_1")?,
+        variable_2: None,
+        index_1: group.numbers("index_1")?,
+        index_2: Vec::new(),
     })
 }
 
@@ -206,6 +223,7 @@ impl Header {
             output_voltage: voltage_levels(lib, "output_voltage")?,
             delay_template: template(lib, "lu_table_template", DELAY_TEMPLATE)?,
             power_template: template(lib, "power_lut_template", POWER_TEMPLATE)?,
+            passive_template: template_1d(lib, "power_lut_template", PASSIVE_TEMPLATE)?,
         })
     }
 
@@ -276,7 +294,7 @@ impl Header {
         let constraint = Template {
             name: CONSTRAINT_TEMPLATE.to_string(),
             variable_1: "constrained_pin_transition".to_string(),
-            variable_2: "related_pin_transition".to_string(),
+            variable_2: Some("related_pin_transition".to_string()),
             index_1: constraint_index.clone(),
             index_2: constraint_index,
         };
@@ -284,12 +302,17 @@ impl Header {
             ("lu_table_template", &constraint),
             ("lu_table_template", &self.delay_template),
             ("power_lut_template", &self.power_template),
+            ("power_lut_template", &self.passive_template),
         ] {
             let _ = writeln!(out, "  {kind} ({}) {{", template.name);
             let _ = writeln!(out, "    variable_1 : {};", template.variable_1);
-            let _ = writeln!(out, "    variable_2 : {};", template.variable_2);
+            if let Some(variable_2) = &template.variable_2 {
+                let _ = writeln!(out, "    variable_2 : {variable_2};");
+            }
             let _ = writeln!(out, "    index_1 (\"{}\");", list(&template.index_1));
-            let _ = writeln!(out, "    index_2 (\"{}\");", list(&template.index_2));
+            if template.variable_2.is_some() {
+                let _ = writeln!(out, "    index_2 (\"{}\");", list(&template.index_2));
+            }
             let _ = writeln!(out, "  }}");
         }
 
@@ -342,6 +365,8 @@ mod tests {
         assert_eq!((header.nom_voltage, header.voltage("VDD").unwrap()), (0.7, 0.7));
         assert_eq!(header.slew_derate_from_library, 1.0);
         assert_eq!(header.delay_template.index_2.len(), 7);
+        assert_eq!(header.passive_template.index_1, header.delay_template.index_1);
+        assert!(header.passive_template.variable_2.is_none());
     }
 
     #[test]

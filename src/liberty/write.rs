@@ -3,7 +3,8 @@
 // ============================================================================
 
 use crate::bench::{CellSpec, Corner};
-use crate::liberty::header::Header;
+use crate::liberty::header::{Header, PASSIVE_TEMPLATE, POWER_TEMPLATE};
+use crate::power::{Charges, Hidden};
 use crate::states::Kind;
 use crate::timing::{Arc, CellTiming};
 use anyhow::{bail, Context, Result};
@@ -15,21 +16,87 @@ fn list(values: &[f64]) -> String {
     values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ")
 }
 
+// A table on index_1 by index_2; an empty index_2 makes a one-dimensional table
 fn table(out: &mut String, name: &str, template: &str, slews: &[f64], loads: &[f64], values: &[f64]) -> Result<()> {
-    if values.len() != slews.len() * loads.len() {
+    let columns = loads.len().max(1);
+    if values.len() != slews.len() * columns {
         bail!("{name}: {} values for a {}x{} index", values.len(), slews.len(), loads.len());
     }
     writeln!(out, "        {name} ({template}) {{")?;
     writeln!(out, "          index_1 (\"{}\");", list(slews))?;
-    writeln!(out, "          index_2 (\"{}\");", list(loads))?;
+    if !loads.is_empty() {
+        writeln!(out, "          index_2 (\"{}\");", list(loads))?;
+    }
     writeln!(out, "          values ( \\")?;
-    for (row, chunk) in values.chunks(loads.len()).enumerate() {
-        let line = chunk.iter().map(|v| format!("{v:.4}")).collect::<Vec<_>>().join(", ");
-        let end = if row + 1 == slews.len() { " \\" } else { ", \\" };
+    let rows: Vec<&[f64]> = if loads.is_empty() { vec![values] } else { values.chunks(columns).collect() };
+    for (row, chunk) in rows.iter().enumerate() {
+        let line = chunk.iter().map(|v| format!("{v:.5}")).collect::<Vec<_>>().join(", ");
+        let end = if row + 1 == rows.len() { " \\" } else { ", \\" };
         writeln!(out, "            \"{line}\"{end}")?;
     }
     writeln!(out, "          );")?;
     writeln!(out, "        }}")?;
+    Ok(())
+}
+
+// Liberty energies are in the unit of capacitance times voltage squared
+pub fn energy_unit_fj(header: &Header) -> Result<f64> {
+    let load = &header.capacitive_load_unit;
+    let farad = match load.unit.to_ascii_lowercase().as_str() {
+        "ff" => 1.0,
+        "pf" => 1e3,
+        _ => bail!("capacitive_load_unit {} is not ff or pf", load.unit),
+    };
+    let volt = match header.voltage_unit.as_str() {
+        "1V" => 1.0,
+        "1mV" => 1e-3,
+        other => bail!("voltage_unit {other} is not 1V or 1mV"),
+    };
+    Ok(load.value * farad * volt * volt)
+}
+
+// Internal power of the output, related to one input pin
+fn output_power(out: &mut String, arc: &Arc, slews: &[f64], loads: &[f64], vdd: f64, unit_fj: f64) -> Result<()> {
+    let columns = loads.len();
+    let energies = |charges: &Charges, charged: bool| -> Vec<f64> {
+        (0..charges.len()).map(|point| charges.liberty_fj(point, vdd, if charged { loads[point % columns] } else { 0.0 }) / unit_fj).collect()
+    };
+    writeln!(out, "      internal_power () {{")?;
+    writeln!(out, "        related_pin : \"{}\";", arc.related)?;
+    writeln!(out, "        related_pg_pin : VDD;")?;
+    table(out, "rise_power", POWER_TEMPLATE, slews, loads, &energies(&arc.rise_charges, true))?;
+    table(out, "fall_power", POWER_TEMPLATE, slews, loads, &energies(&arc.fall_charges, false))?;
+    writeln!(out, "      }}")?;
+    Ok(())
+}
+
+// Hidden power of an input pin, one group per condition. An edge that moves
+// the output under a condition has no table there, because its energy is in
+// the output's internal power.
+fn hidden_power(out: &mut String, pin: &str, hidden: &[Hidden], slews: &[f64], vdd: f64, unit_fj: f64) -> Result<()> {
+    let mut conditions: Vec<&str> = Vec::new();
+    for group in hidden.iter().filter(|h| h.pin == pin) {
+        if !conditions.contains(&group.when.as_str()) {
+            conditions.push(&group.when);
+        }
+    }
+    for when in conditions {
+        writeln!(out, "      internal_power () {{")?;
+        writeln!(out, "        when : \"{when}\";")?;
+        writeln!(out, "        related_pg_pin : VDD;")?;
+        for (name, rising) in [("rise_power", true), ("fall_power", false)] {
+            let found: Vec<&Hidden> = hidden.iter().filter(|h| h.pin == pin && h.when == when && h.rising == rising).collect();
+            match found.as_slice() {
+                [] => {}
+                [group] => {
+                    let energies: Vec<f64> = (0..group.charges.len()).map(|point| group.charges.liberty_fj(point, vdd, 0.0) / unit_fj).collect();
+                    table(out, name, PASSIVE_TEMPLATE, slews, &[], &energies)?;
+                }
+                _ => bail!("{pin}: {name} under {when} given {} times", found.len()),
+            }
+        }
+        writeln!(out, "      }}")?;
+    }
     Ok(())
 }
 
@@ -73,7 +140,7 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
 // Cells
 // ----------------------------------------------------------------------------
 
-pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64) -> Result<String> {
+pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64, vdd: f64, unit_fj: f64) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "  cell ({}) {{", spec.name)?;
     writeln!(out, "    area : {area:.4};")?;
@@ -102,6 +169,9 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64) -> R
     for arc in &timing.arcs {
         timing_group(&mut out, arc, &timing.slews, &timing.loads)?;
     }
+    for arc in &timing.arcs {
+        output_power(&mut out, arc, &timing.slews, &timing.loads, vdd, unit_fj)?;
+    }
     writeln!(out, "    }}")?;
 
     // inputs
@@ -116,6 +186,7 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64) -> R
         writeln!(out, "      capacitance : {:.5};", cap.rise.max(cap.fall))?;
         writeln!(out, "      rise_capacitance : {:.5};", cap.rise)?;
         writeln!(out, "      fall_capacitance : {:.5};", cap.fall)?;
+        hidden_power(&mut out, pin, &timing.hidden, &timing.slews, vdd, unit_fj)?;
         writeln!(out, "    }}")?;
     }
 
@@ -143,11 +214,12 @@ pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec,
     let mut out = format!("/* {name}: written by charge-ledger from its own ngspice runs; do not edit. */\n");
     out.push_str(&header.write(name));
     let max_load = header.delay_template.index_2.iter().cloned().fold(0.0, f64::max);
+    let unit_fj = energy_unit_fj(header)?;
     for (spec, timing) in cells {
         if timing.cell != spec.name {
             bail!("timing of {} given for {}", timing.cell, spec.name);
         }
-        out.push_str(&cell(spec, timing, lef_area(lef, spec.name)?, max_load)?);
+        out.push_str(&cell(spec, timing, lef_area(lef, spec.name)?, max_load, corner.vdd, unit_fj)?);
     }
     out.push_str("}\n");
     Ok(out)
@@ -172,6 +244,75 @@ mod tests {
         let mut out = String::new();
         assert!(table(&mut out, "cell_rise", "t", &[1.0, 2.0], &[1.0], &[1.0]).is_err());
         table(&mut out, "cell_rise", "t", &[1.0, 2.0], &[1.0, 3.0], &[1.0, 2.0, 3.0, 4.0]).unwrap();
-        assert!(out.contains("\"1.0000, 2.0000\", \\\n            \"3.0000, 4.0000\" \\"));
+        assert!(out.contains("\"1.00000, 2.00000\", \\\n            \"3.00000, 4.00000\" \\"));
+    }
+
+    #[test]
+    fn one_dimensional_table_has_one_row() {
+        let mut out = String::new();
+        table(&mut out, "fall_power", "p", &[5.0, 10.0, 20.0], &[], &[0.1, 0.2, 0.3]).unwrap();
+        assert!(!out.contains("index_2"));
+        assert!(out.contains("\"0.10000, 0.20000, 0.30000\" \\\n"), "{out}");
+        assert!(table(&mut out, "fall_power", "p", &[5.0, 10.0], &[], &[0.1]).is_err());
+    }
+
+    fn arc_with(rise: Vec<f64>, fall: Vec<f64>) -> Arc {
+        let charges = |q: Vec<f64>| Charges { q_vss: q.clone(), window: vec![500.0; q.len()], q_vdd: q, leak_pw: 100.0 };
+        Arc {
+            related: "CLK".into(),
+            timing_type: "rising_edge".into(),
+            timing_sense: "non_unate".into(),
+            cell_rise: vec![],
+            rise_transition: vec![],
+            cell_fall: vec![],
+            fall_transition: vec![],
+            rise_charges: charges(rise),
+            fall_charges: charges(fall),
+        }
+    }
+
+    // By hand at 0.7 V: a rise drawing 3 fC into 1 fF gives 2.1 - 0.49 fJ and
+    // a fall drawing 1 fC gives 0.7 fJ, each less 100 pW x 500 ps = 5e-5 fJ.
+    #[test]
+    fn output_power_takes_the_load_off_the_rise_only() {
+        let mut out = String::new();
+        output_power(&mut out, &arc_with(vec![3.0], vec![1.0]), &[10.0], &[1.0], 0.7, 1.0).unwrap();
+        let rise = out.find("rise_power").unwrap();
+        let fall = out.find("fall_power").unwrap();
+        assert!(out[rise..fall].contains("\"1.60995\""), "{out}");
+        assert!(out[fall..].contains("\"0.69995\""), "{out}");
+        let mut scaled = String::new();
+        output_power(&mut scaled, &arc_with(vec![3.0], vec![1.0]), &[10.0], &[1.0], 0.7, 1e3).unwrap();
+        assert!(scaled.contains("\"0.00161\""), "{scaled}");
+    }
+
+    #[test]
+    fn energy_unit_follows_the_header() {
+        let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME is not set");
+        let mut header = crate::liberty::header::read_header(format!("{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")).unwrap();
+        assert_eq!(energy_unit_fj(&header).unwrap(), 1.0);
+        header.capacitive_load_unit.unit = "pf".into();
+        assert_eq!(energy_unit_fj(&header).unwrap(), 1e3);
+        header.capacitive_load_unit.unit = "nokit".into();
+        assert!(energy_unit_fj(&header).is_err());
+    }
+
+    #[test]
+    fn hidden_groups_follow_their_conditions() {
+        let charges = |q: f64| Charges { q_vdd: vec![q, q], q_vss: vec![q, q], window: vec![400.0; 2], leak_pw: 150.0 };
+        let hidden = vec![
+            Hidden { pin: "CLK".into(), when: "!D & QN".into(), rising: true, charges: charges(1.0) },
+            Hidden { pin: "CLK".into(), when: "!D & QN".into(), rising: false, charges: charges(2.0) },
+            Hidden { pin: "CLK".into(), when: "D & QN".into(), rising: false, charges: charges(3.0) },
+            Hidden { pin: "D".into(), when: "CLK & QN".into(), rising: true, charges: charges(4.0) },
+        ];
+        let mut out = String::new();
+        hidden_power(&mut out, "CLK", &hidden, &[5.0, 10.0], 0.7, 1.0).unwrap();
+        assert_eq!(out.matches("internal_power").count(), 2);
+        assert_eq!(out.matches("rise_power").count(), 1);
+        assert_eq!(out.matches("fall_power").count(), 2);
+        assert!(!out.contains("CLK & QN"));
+        let twice = [hidden.clone(), hidden[..1].to_vec()].concat();
+        assert!(hidden_power(&mut String::new(), "CLK", &twice, &[5.0, 10.0], 0.7, 1.0).is_err());
     }
 }

@@ -1,0 +1,445 @@
+// ============================================================================
+// power.rs : Liberty internal and hidden power from ramp benches
+// ============================================================================
+
+use crate::bench::{pwl_slews, setup_edges, CellSpec, Context, LEDGER_SLEW_PS};
+use crate::ngspice::{Measures, Runner};
+use crate::states::{transitions, Kind, State, Toggle, Transition};
+use crate::timing::{ramp_deck, Related};
+use anyhow::{bail, Context as _, Result};
+use rayon::prelude::*;
+use std::collections::VecDeque;
+
+// pW times ps in fJ
+const PW_PS_IN_FJ: f64 = 1e-9;
+
+// Energy windows open this long before a ramp leaves its rail
+pub const WINDOW_OPEN_PS: f64 = 10.0;
+
+// First event of a hidden-power walk, after the state-writing edges
+pub const WALK_START_PS: f64 = 1000.0;
+
+// ----------------------------------------------------------------------------
+// Supply charges of one event over a table's points
+// ----------------------------------------------------------------------------
+
+// Charges in fC, windows in ps, leakage of the state after the event in pW
+#[derive(Clone, Debug, PartialEq)]
+pub struct Charges {
+    pub q_vdd: Vec<f64>,
+    pub q_vss: Vec<f64>,
+    pub window: Vec<f64>,
+    pub leak_pw: f64,
+}
+
+impl Charges {
+    pub fn empty(leak_pw: f64) -> Charges {
+        Charges { q_vdd: vec![], q_vss: vec![], window: vec![], leak_pw }
+    }
+
+    pub fn len(&self) -> usize {
+        self.q_vdd.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.q_vdd.is_empty()
+    }
+
+    fn leakage_fj(&self, point: usize) -> f64 {
+        self.leak_pw * self.window[point] * PW_PS_IN_FJ
+    }
+
+    // Liberty's figure: energy drawn from the cell's VDD pin, less leakage
+    // times window, less C V^2 where the cell charges the load
+    pub fn liberty_fj(&self, point: usize, vdd: f64, charged_load_ff: f64) -> f64 {
+        vdd * self.q_vdd[point] - self.leakage_fj(point) - charged_load_ff * vdd * vdd
+    }
+
+    // The kit's convention: half of V times each rail's charge, summed over
+    // both rails, less leakage times window and the load's share
+    pub fn rails_fj(&self, point: usize, vdd: f64, load_ff: f64) -> f64 {
+        vdd * (self.q_vdd[point] + self.q_vss[point]) / 2.0 - self.leakage_fj(point) - load_ff * vdd * vdd / 2.0
+    }
+
+    pub fn check(&self, points: usize, label: &str) -> Result<()> {
+        for (name, values) in [("q_vdd", &self.q_vdd), ("q_vss", &self.q_vss), ("window", &self.window)] {
+            if values.len() != points {
+                bail!("{label}: {name} holds {} values, {points} expected", values.len());
+            }
+            if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+                bail!("{label}: {name} holds {bad}");
+            }
+        }
+        if let Some(short) = self.window.iter().find(|w| **w <= 0.0) {
+            bail!("{label}: window of {short} ps");
+        }
+        if !(self.leak_pw.is_finite() && self.leak_pw > 0.0) {
+            bail!("{label}: leakage {} pW", self.leak_pw);
+        }
+        Ok(())
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Energy window of one event
+// ----------------------------------------------------------------------------
+
+// The window must close at least one cell window after the later of the
+// ramp's end and the output's 90% point, so the tail of the event is inside.
+pub fn check_window(label: &str, ramp_end_ps: f64, output_end_ps: Option<f64>, window_end_ps: f64, cell_window_ps: f64) -> Result<()> {
+    let settled = output_end_ps.map_or(ramp_end_ps, |end| end.max(ramp_end_ps));
+    if window_end_ps < settled + cell_window_ps {
+        bail!(
+            "{label}: energy window closes at {window_end_ps:.1} ps, {:.1} ps after the event settles at {settled:.1} ps, short of the {cell_window_ps} ps cell window",
+            window_end_ps - settled
+        );
+    }
+    Ok(())
+}
+
+pub fn charge_measures(tag: &str, start_ps: f64, end_ps: f64) -> String {
+    let span = format!("from={start_ps:.4}p to={end_ps:.4}p");
+    [
+        format!(".meas tran q_vdd_{tag} integ i(VDD) {span}"),
+        format!(".meas tran q_vss_{tag} integ i(VSS) {span}"),
+    ]
+    .join("\n")
+}
+
+// q_vdd_TAG and q_vss_TAG of a run, as charges drawn from VDD and returned to VSS (fC)
+pub fn read_charges(measures: &Measures, tag: &str) -> Result<(f64, f64)> {
+    let get = |key: String| measures.get(&key).copied().with_context(|| format!("measure {key} missing"));
+    Ok((-get(format!("q_vdd_{tag}"))? * 1e15, get(format!("q_vss_{tag}"))? * 1e15))
+}
+
+// ----------------------------------------------------------------------------
+// Hidden-power walk
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Step {
+    pub transition: Transition,
+    pub measured: bool,
+}
+
+// Transitions that toggle `pin` and leave the output pin where it is
+pub fn hidden_targets(kind: Kind, pin: Toggle) -> Vec<Transition> {
+    transitions(kind).into_iter().filter(|t| t.toggle == pin && !t.output_changes(kind)).collect()
+}
+
+// Shortest path of transitions from `from` to any state in `goals`
+fn path_to(kind: Kind, from: State, goals: &[State]) -> Option<Vec<Transition>> {
+    let all = transitions(kind);
+    let mut queue = VecDeque::from([(from, Vec::new())]);
+    let mut seen = vec![from];
+    while let Some((state, path)) = queue.pop_front() {
+        if goals.contains(&state) {
+            return Some(path);
+        }
+        for transition in all.iter().filter(|t| t.from == state) {
+            if !seen.contains(&transition.to) {
+                seen.push(transition.to);
+                let mut longer = path.clone();
+                longer.push(*transition);
+                queue.push_back((transition.to, longer));
+            }
+        }
+    }
+    None
+}
+
+// A walk through the cell's states that takes every hidden transition of
+// `pin` once, moving between them by the shortest path. Returns the start
+// state and the steps.
+pub fn hidden_walk(kind: Kind, pin: Toggle) -> Result<(State, Vec<Step>)> {
+    let mut left = hidden_targets(kind, pin);
+    let Some(first) = left.first() else {
+        bail!("{kind:?} has no hidden transition on {pin:?}");
+    };
+    let start = first.from;
+    let mut state = start;
+    let mut steps = Vec::new();
+    while !left.is_empty() {
+        if let Some(at) = left.iter().position(|t| t.from == state) {
+            let transition = left.remove(at);
+            steps.push(Step { transition, measured: true });
+            state = transition.to;
+            continue;
+        }
+        let goals: Vec<State> = left.iter().map(|t| t.from).collect();
+        let Some(path) = path_to(kind, state, &goals) else {
+            bail!("{kind:?}: no path from {state} to a hidden transition on {pin:?}");
+        };
+        for transition in path {
+            let measured = match left.iter().position(|t| *t == transition) {
+                Some(at) => {
+                    left.remove(at);
+                    true
+                }
+                None => false,
+            };
+            steps.push(Step { transition, measured });
+            state = transition.to;
+        }
+    }
+    Ok((start, steps))
+}
+
+// Liberty condition of a hidden transition: every other input pin and the
+// output, at the levels before the edge
+pub fn hidden_when(spec: &CellSpec, transition: &Transition) -> String {
+    let level = |name: &str, high: bool| if high { name.to_string() } else { format!("!{name}") };
+    let state = transition.from;
+    let mut terms = Vec::new();
+    match transition.toggle {
+        Toggle::Clock => terms.push(level(spec.data, state.data)),
+        Toggle::Data => terms.push(level(spec.clock, state.clock)),
+    }
+    for (pin, high) in spec.side {
+        terms.push(level(pin, *high));
+    }
+    terms.push(level(spec.output, spec.kind.output(state)));
+    terms.join(" & ")
+}
+
+// ----------------------------------------------------------------------------
+// Hidden-power runs
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Hidden {
+    pub pin: String,
+    pub when: String,
+    pub rising: bool,
+    pub charges: Charges,
+}
+
+// Event times of a walk: each step leaves one cell window and 20 ps after its
+// ramp ends before the next ramp starts. The last time is the end of the walk.
+pub fn walk_times(steps: &[Step], pin: Toggle, slew_ps: f64, cell_window_ps: f64) -> Vec<f64> {
+    let full = |step: &Step| if step.transition.toggle == pin { slew_ps / 0.8 } else { LEDGER_SLEW_PS / 0.8 };
+    let mut times = vec![WALK_START_PS + full(&steps[0]) / 2.0];
+    for (index, step) in steps.iter().enumerate() {
+        let next = steps.get(index + 1).map_or(0.0, |next| full(next) / 2.0);
+        times.push(times[index] + full(step) / 2.0 + cell_window_ps + 2.0 * WINDOW_OPEN_PS + next);
+    }
+    times
+}
+
+struct HiddenRun {
+    slew_index: usize,
+    found: Vec<(Transition, f64, f64, f64)>,
+}
+
+fn hidden_run(
+    context: &Context,
+    runner: &Runner,
+    spec: &CellSpec,
+    ports: &[String],
+    pin: Toggle,
+    slew_ps: f64,
+    load_ff: f64,
+    cell_window_ps: f64,
+    slew_index: usize,
+) -> Result<HiddenRun> {
+    let vdd = context.corner.vdd;
+    let (start, steps) = hidden_walk(spec.kind, pin)?;
+    let times = walk_times(&steps, pin, slew_ps, cell_window_ps);
+    let (clock_setup, data_setup) = setup_edges(spec.kind, start);
+    let mut clock: Vec<(f64, bool, f64)> = clock_setup.iter().map(|&(t, l)| (t, l, LEDGER_SLEW_PS)).collect();
+    let mut data: Vec<(f64, bool, f64)> = data_setup.iter().map(|&(t, l)| (t, l, LEDGER_SLEW_PS)).collect();
+    let mut measures = Vec::new();
+    let mut windows = Vec::new();
+    for (index, step) in steps.iter().enumerate() {
+        let t = &step.transition;
+        let slew = if t.toggle == pin { slew_ps } else { LEDGER_SLEW_PS };
+        match t.toggle {
+            Toggle::Clock => clock.push((times[index], t.to.clock, slew)),
+            Toggle::Data => data.push((times[index], t.to.data, slew)),
+        }
+        if !step.measured {
+            continue;
+        }
+        let next_slew = match steps.get(index + 1) {
+            Some(next) if next.transition.toggle == pin => slew_ps,
+            Some(_) => LEDGER_SLEW_PS,
+            None => 0.0,
+        };
+        let start_ps = times[index] - slew / 0.8 / 2.0 - WINDOW_OPEN_PS;
+        let end_ps = times[index + 1] - next_slew / 0.8 / 2.0 - WINDOW_OPEN_PS;
+        check_window(&format!("{} {t}", spec.name), times[index] + slew / 0.8 / 2.0, None, end_ps, cell_window_ps)?;
+        let tag = format!("s{index}");
+        measures.push(charge_measures(&tag, start_ps, end_ps));
+        measures.push(format!(".meas tran v_start_{tag} find v(out) at={start_ps:.4}p"));
+        measures.push(format!(".meas tran v_end_{tag} find v(out) at={end_ps:.4}p"));
+        windows.push((index, *t, end_ps - start_ps));
+    }
+    let stop = times[steps.len()] + 2.0;
+    let title = format!("{} hidden power {:?} slew {slew_ps}", spec.name, pin);
+    let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
+    let deck = ramp_deck(context, spec, ports, &title, &pwl_slews(&clock, vdd), &pwl_slews(&data, vdd), load_ff, stop, max_step, &measures.join("\n"))?;
+    let pin_name = match pin {
+        Toggle::Clock => spec.clock,
+        Toggle::Data => spec.data,
+    };
+    let measured = runner.run(&format!("hidden_{}_{pin_name}_{slew_index}", spec.name), &deck)?;
+
+    let mut found = Vec::new();
+    for (index, transition, window) in windows {
+        let tag = format!("s{index}");
+        let held = spec.kind.output(transition.from);
+        for point in ["v_start", "v_end"] {
+            let level = measured[&format!("{point}_{tag}")];
+            if (level > vdd / 2.0) != held || (level - if held { vdd } else { 0.0 }).abs() > 0.1 * vdd {
+                bail!("{} {transition} at slew {slew_ps} ps: {} reads {level:.3} V at {point}, not the held level", spec.name, spec.output);
+            }
+        }
+        let (q_vdd, q_vss) = read_charges(&measured, &tag)?;
+        found.push((transition, q_vdd, q_vss, window));
+    }
+    Ok(HiddenRun { slew_index, found })
+}
+
+pub fn run_hidden(
+    context: &Context,
+    runner: &Runner,
+    spec: &CellSpec,
+    ports: &[String],
+    slews: &[f64],
+    load_ff: f64,
+    cell_window_ps: f64,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<Hidden>> {
+    let mut hidden = Vec::new();
+    for (pin, related) in [(Toggle::Clock, Related::Clock), (Toggle::Data, Related::Data)] {
+        let runs: Vec<HiddenRun> = (0..slews.len())
+            .into_par_iter()
+            .map(|index| hidden_run(context, runner, spec, ports, pin, slews[index], load_ff, cell_window_ps, index))
+            .collect::<Result<Vec<_>>>()?;
+        let pin_name = match related {
+            Related::Clock => spec.clock,
+            Related::Data => spec.data,
+        };
+        for target in hidden_targets(spec.kind, pin) {
+            let mut charges = Charges::empty(leakage(&target.to)? * 1e12);
+            for index in 0..slews.len() {
+                let run = runs.iter().find(|r| r.slew_index == index).context("hidden run missing")?;
+                let &(_, q_vdd, q_vss, window) = run
+                    .found
+                    .iter()
+                    .find(|(t, ..)| *t == target)
+                    .with_context(|| format!("{} {target} not measured at slew {}", spec.name, slews[index]))?;
+                charges.q_vdd.push(q_vdd);
+                charges.q_vss.push(q_vss);
+                charges.window.push(window);
+            }
+            let rising = match pin {
+                Toggle::Clock => target.to.clock,
+                Toggle::Data => target.to.data,
+            };
+            hidden.push(Hidden { pin: pin_name.to_string(), when: hidden_when(spec, &target), rising, charges });
+        }
+    }
+    Ok(hidden)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::cell;
+
+    fn charges() -> Charges {
+        Charges { q_vdd: vec![3.0, 40.0], q_vss: vec![1.0, 2.0], window: vec![500.0, 600.0], leak_pw: 200.0 }
+    }
+
+    #[test]
+    fn liberty_energy_by_hand() {
+        // 0.7 V x 40 fC = 28 fJ, less 200 pW x 600 ps = 1.2e-4 fJ, less 46 fF x 0.49 V^2 = 22.54 fJ
+        let energy = charges().liberty_fj(1, 0.7, 46.0);
+        assert!((energy - (28.0 - 1.2e-4 - 22.54)).abs() < 1e-9, "{energy}");
+        assert!((charges().liberty_fj(0, 0.7, 0.0) - (2.1 - 1e-4)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn rails_energy_takes_half_of_each_rail_and_half_the_load() {
+        // 0.7 x (40 + 2) / 2 = 14.7 fJ, less 46 fF x 0.49 / 2 = 11.27 fJ
+        let energy = charges().rails_fj(1, 0.7, 46.0);
+        assert!((energy - (14.7 - 1.2e-4 - 11.27)).abs() < 1e-9, "{energy}");
+    }
+
+    #[test]
+    fn charges_check_rejects_short_garbled_or_empty() {
+        assert!(charges().check(2, "t").is_ok());
+        assert!(charges().check(3, "t").is_err());
+        let mut bad = charges();
+        bad.q_vss[1] = f64::NAN;
+        assert!(bad.check(2, "t").is_err());
+        let mut bad = charges();
+        bad.window[0] = 0.0;
+        assert!(bad.check(2, "t").is_err());
+        let mut bad = charges();
+        bad.leak_pw = 0.0;
+        assert!(bad.check(2, "t").is_err());
+    }
+
+    #[test]
+    fn window_must_outlast_the_later_of_ramp_and_output() {
+        assert!(check_window("t", 100.0, Some(150.0), 350.0, 200.0).is_ok());
+        assert!(check_window("t", 100.0, Some(150.0), 349.9, 200.0).is_err());
+        assert!(check_window("t", 150.0, Some(100.0), 349.9, 200.0).is_err());
+        assert!(check_window("t", 150.0, None, 350.0, 200.0).is_ok());
+    }
+
+    #[test]
+    fn walks_take_every_hidden_transition_once() {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
+            for pin in [Toggle::Clock, Toggle::Data] {
+                let targets = hidden_targets(kind, pin);
+                let (start, steps) = hidden_walk(kind, pin).unwrap();
+                let mut state = start;
+                for step in &steps {
+                    assert_eq!(step.transition.from, state, "{kind:?} {pin:?}");
+                    state = step.transition.to;
+                    if step.measured {
+                        assert!(!step.transition.output_changes(kind));
+                    }
+                }
+                let measured: Vec<Transition> = steps.iter().filter(|s| s.measured).map(|s| s.transition).collect();
+                assert_eq!(measured.len(), targets.len(), "{kind:?} {pin:?}");
+                for target in targets {
+                    assert!(measured.contains(&target), "{kind:?} {target}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn flip_flop_hidden_counts() {
+        assert_eq!(hidden_targets(Kind::FlipFlopRising, Toggle::Clock).len(), 6);
+        assert_eq!(hidden_targets(Kind::FlipFlopRising, Toggle::Data).len(), 8);
+        assert_eq!(hidden_targets(Kind::LatchHigh, Toggle::Clock).len(), 4);
+        assert_eq!(hidden_targets(Kind::LatchHigh, Toggle::Data).len(), 4);
+    }
+
+    #[test]
+    fn when_names_the_other_pins_and_the_output() {
+        let spec = cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let rise = Transition::parse("011>111", Kind::FlipFlopRising).unwrap();
+        assert_eq!(hidden_when(&spec, &rise), "D & !QN");
+        let data = Transition::parse("101>111", Kind::FlipFlopRising).unwrap();
+        assert_eq!(hidden_when(&spec, &data), "CLK & !QN");
+    }
+
+    #[test]
+    fn walk_times_leave_a_window_between_ramps() {
+        let (_, steps) = hidden_walk(Kind::FlipFlopRising, Toggle::Clock).unwrap();
+        let times = walk_times(&steps, Toggle::Clock, 320.0, 200.0);
+        assert_eq!(times.len(), steps.len() + 1);
+        for index in 0..steps.len() {
+            let full = |i: usize| if steps[i].transition.toggle == Toggle::Clock { 400.0 } else { 25.0 };
+            let next = if index + 1 < steps.len() { full(index + 1) / 2.0 } else { 0.0 };
+            let gap = times[index + 1] - next - (times[index] + full(index) / 2.0);
+            assert!((gap - 220.0).abs() < 1e-9, "{gap}");
+        }
+    }
+}

@@ -11,7 +11,7 @@ The bench values below were measured by `charge-ledger setup` in the same run.
 | INVx1 input capacitance (charge over swing) | 0.6147 fF |
 | Load, four INVx1 inputs | 2.4588 fF |
 | DFFHQNx1_ASAP7_75t_R clock buffer, window | n3 p4 fins, rise 4.33 ps, fall 4.46 ps, window 200 ps |
-| DHLx1_ASAP7_75t_R clock buffer, window | n3 p4 fins, rise 4.37 ps, fall 4.44 ps, window 200 ps |
+| DHLx1_ASAP7_75t_R clock buffer, window | n3 p4 fins, rise 4.31 ps, fall 4.44 ps, window 200 ps |
 
 ## 2. DFFHQNx1_ASAP7_75t_R
 
@@ -22,7 +22,7 @@ Energies are in fJ, charges in fC, current in uA and delay in ps, over the energ
 | 000>100 | no | 0.000 | 0.366 | 0.486 | 0.000 | 0.852 | 0.695 | 1.012 | 38.9 | - | 0.00003 |
 | 001>100 | yes | 0.000 | 0.366 | 2.219 | 0.602 | 1.982 | 3.170 | 1.765 | 69.2 | 60.31 | 0.00003 |
 | 010>111 | yes | -0.021 | 0.366 | 0.970 | -0.602 | 1.917 | 1.386 | 3.408 | 46.6 | 60.49 | 0.00003 |
-| 011>111 | no | -0.021 | 0.364 | 0.494 | 0.000 | 0.837 | 0.705 | 1.005 | 42.9 | - | 0.00003 |
+| 011>111 | no | -0.021 | 0.366 | 0.494 | 0.000 | 0.838 | 0.705 | 1.006 | 42.9 | - | 0.00003 |
 | 100>000 | no | 0.000 | -0.069 | 0.725 | 0.000 | 0.656 | 1.036 | 0.723 | 43.6 | - | 0.00003 |
 | 110>010 | no | 0.032 | -0.069 | 0.986 | 0.000 | 0.949 | 1.409 | 1.129 | 50.8 | - | 0.00004 |
 | 101>001 | no | 0.000 | -0.069 | 1.166 | 0.000 | 1.097 | 1.666 | 1.310 | 43.9 | - | 0.00004 |
@@ -30,8 +30,8 @@ Energies are in fJ, charges in fC, current in uA and delay in ps, over the energ
 | 000>010 | no | 0.618 | 0.000 | 0.277 | 0.000 | 0.895 | 0.396 | 0.779 | 24.7 | - | 0.00004 |
 | 100>110 | no | 0.593 | 0.000 | -0.050 | 0.000 | 0.543 | -0.071 | 0.277 | 6.6 | - | 0.00003 |
 | 101>111 | no | 0.562 | 0.000 | -0.083 | 0.000 | 0.480 | -0.118 | 0.186 | 1.8 | - | 0.00003 |
-| 001>011 | no | 0.616 | 0.000 | 0.268 | 0.000 | 0.885 | 0.383 | 0.765 | 25.1 | - | 0.00003 |
-| 010>000 | no | -0.134 | 0.000 | 0.466 | 0.000 | 0.332 | 0.665 | 0.282 | 50.3 | - | 0.00003 |
+| 001>011 | no | 0.617 | 0.000 | 0.268 | 0.000 | 0.885 | 0.383 | 0.765 | 25.1 | - | 0.00003 |
+| 010>000 | no | -0.134 | 0.000 | 0.466 | 0.000 | 0.332 | 0.665 | 0.283 | 50.3 | - | 0.00003 |
 | 110>100 | no | -0.134 | 0.000 | 0.088 | 0.000 | -0.046 | 0.126 | -0.180 | 28.8 | - | 0.00003 |
 | 111>101 | no | -0.134 | 0.000 | 0.099 | 0.000 | -0.035 | 0.141 | -0.180 | 39.4 | - | 0.00003 |
 | 011>001 | no | -0.134 | 0.000 | 0.506 | 0.000 | 0.372 | 0.723 | 0.339 | 50.8 | - | 0.00004 |
@@ -40,19 +40,19 @@ The largest VDD current is 69.2 uA, in 001>100.
 
 Minimum D-to-Q delay (least over the data arrival time), data rise: 75.707 ps, data 16.869 ps ahead of the clock (24 runs).
 
-Minimum D-to-Q delay (least over the data arrival time), data fall: 67.672 ps, data 8.525 ps ahead of the clock (24 runs).
+Minimum D-to-Q delay (least over the data arrival time), data fall: 67.671 ps, data 8.607 ps ahead of the clock (24 runs).
 
 Leakage of each stable state, from its DC solution with the inputs held, is given below.
 
 | State | Leakage (pW) |
 |---|---|
 | !CLK & !D & QN | 163.1 |
-| !CLK & !D & !QN | 190.1 |
-| !CLK & D & QN | 187.3 |
-| !CLK & D & !QN | 174.7 |
-| CLK & !D & QN | 146.2 |
+| !CLK & !D & !QN | 189.9 |
+| !CLK & D & QN | 187.2 |
+| !CLK & D & !QN | 174.8 |
+| CLK & !D & QN | 146.3 |
 | CLK & !D & !QN | 170.6 |
-| CLK & D & QN | 159.7 |
+| CLK & D & QN | 159.6 |
 | CLK & D & !QN | 144.3 |
 
 ## 3. DHLx1_ASAP7_75t_R
@@ -61,10 +61,10 @@ Energies are in fJ, charges in fC, current in uA and delay in ps, over the energ
 
 | Transition | Output moves | e_input | e_clock | e_internal | e_output | e_total | q_vdd | q_vss | i_peak | t_event | leakage x window |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 000>100 | no | 0.000 | 0.364 | 0.373 | 0.000 | 0.737 | 0.533 | 0.864 | 44.8 | - | 0.00003 |
-| 001>100 | yes | 0.000 | 0.364 | 0.950 | -0.602 | 1.916 | 1.357 | 3.365 | 58.6 | 43.12 | 0.00003 |
-| 010>111 | yes | 0.025 | 0.364 | 2.071 | 0.602 | 1.857 | 2.958 | 1.602 | 90.1 | 45.84 | 0.00003 |
-| 011>111 | no | 0.014 | 0.365 | 0.343 | 0.000 | 0.722 | 0.489 | 0.840 | 40.8 | - | 0.00003 |
+| 000>100 | no | 0.000 | 0.365 | 0.373 | 0.000 | 0.739 | 0.533 | 0.866 | 44.8 | - | 0.00003 |
+| 001>100 | yes | 0.000 | 0.365 | 0.950 | -0.602 | 1.918 | 1.358 | 3.367 | 58.6 | 43.11 | 0.00003 |
+| 010>111 | yes | 0.025 | 0.365 | 2.071 | 0.602 | 1.859 | 2.959 | 1.603 | 90.2 | 45.83 | 0.00003 |
+| 011>111 | no | 0.014 | 0.365 | 0.343 | 0.000 | 0.722 | 0.490 | 0.840 | 40.8 | - | 0.00003 |
 | 100>000 | no | 0.000 | -0.069 | 0.572 | 0.000 | 0.503 | 0.818 | 0.488 | 42.8 | - | 0.00003 |
 | 111>011 | no | -0.014 | -0.069 | 0.594 | 0.000 | 0.510 | 0.848 | 0.503 | 44.8 | - | 0.00002 |
 | 000>010 | no | 0.588 | 0.000 | -0.045 | 0.000 | 0.543 | -0.065 | 0.277 | 5.0 | - | 0.00003 |
@@ -74,7 +74,7 @@ Energies are in fJ, charges in fC, current in uA and delay in ps, over the energ
 | 100>111 | yes | 0.613 | 0.000 | 1.707 | 0.602 | 1.718 | 2.438 | 1.095 | 89.4 | 31.01 | 0.00003 |
 | 111>100 | yes | -0.134 | 0.000 | 0.741 | -0.602 | 1.209 | 1.059 | 2.402 | 50.7 | 34.14 | 0.00003 |
 
-The largest VDD current is 90.1 uA, in 010>111.
+The largest VDD current is 90.2 uA, in 010>111.
 
 D-to-Q delay while transparent, data rise: 31.013 ps (one run).
 
