@@ -177,7 +177,7 @@ pub struct Window {
     pub lengths_ps: Vec<f64>,
 }
 
-fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
+pub fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
     let span = format!("from={start}p to={stop}p");
     [
         format!(".meas tran q_cell{tag} integ i(VCELL) {span}"),

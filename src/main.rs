@@ -16,7 +16,7 @@ use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
-use charge_ledger::{hand, leakage, liberty};
+use charge_ledger::{hand, leakage, liberty, patterns};
 use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -80,6 +80,13 @@ enum Command {
         cell: String,
         #[arg(long, default_value = "000>100")]
         transition: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Study's test patterns run whole against the ledger's prediction
+    Patterns {
+        #[arg(long)]
+        cell: String,
         #[arg(long, default_value = "tt")]
         corner: String,
     },
@@ -276,6 +283,33 @@ fn run_case(session: &Session, deck: &PathBuf, spec: &CellSpec, transition: &str
     hand::compare_case(&rows[0], &case)
 }
 
+fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
+    let context = &session.context;
+    let setup = Setup::read(&session.setup_path())?;
+    let cell_setup = setup.cell(spec.name)?;
+    let ports = session.ports(spec)?;
+    let bench = session.ledger_bench(spec, &setup, &ports)?;
+    let folder = context.build.join(format!("ledger/{}", context.corner.name));
+    let rows = read_csv(&folder.join(format!("{}.ngspice.csv", spec.name)))?;
+    session.solve_leakage(spec)?;
+    let leak = |state: &State| session.leakage_of(spec, state);
+    let outcomes = patterns::run_patterns(&bench, &session.runner, &rows, cell_setup.window_ps, &leak)?;
+    for outcome in &outcomes {
+        let result = &outcome.result;
+        println!(
+            "patterns {} test {}: predicted {:.4} fJ, simulated {:.4} fJ, difference {:+.4} of {:.4} allowed, {} ({:.2} ns in {:.1} s)",
+            spec.name, result.test, result.predicted_fj, result.simulated_fj, result.difference(), result.allowed(),
+            result.verdict(), outcome.stop_ps / 1000.0, outcome.seconds
+        );
+    }
+    let results: Vec<_> = outcomes.into_iter().map(|outcome| outcome.result).collect();
+    let path = folder.join(format!("{}.patterns.csv", spec.name));
+    patterns::write_csv(&path, &results)?;
+    println!("patterns {}: {} patterns in {}", spec.name, results.len(), path.display());
+    print!("\n{}", patterns::section(1, spec.name, &results)?);
+    Ok(())
+}
+
 fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let context = &session.context;
     let header = liberty::header::read_header(&context.kit.nldm_seq(context.corner.name))?;
@@ -379,6 +413,10 @@ fn main() -> Result<()> {
         Command::Case { deck, cell: name, transition, corner } => {
             let session = Session::open(&cli.build, corner)?;
             run_case(&session, deck, &cell(name)?, transition)?;
+        }
+        Command::Patterns { cell: name, corner } => {
+            let session = Session::open(&cli.build, corner)?;
+            run_patterns_stage(&session, &cell(name)?)?;
         }
         Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?)?,
         Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,

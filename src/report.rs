@@ -16,7 +16,7 @@ pub struct CellReport {
 }
 
 // three decimals, without a sign on a value that rounds to zero
-fn fixed(value: f64) -> String {
+pub fn fixed(value: f64) -> String {
     let text = format!("{value:.3}");
     if text == "-0.000" { "0.000".to_string() } else { text }
 }

@@ -1,0 +1,816 @@
+// ============================================================================
+// patterns.rs : activity-class patterns against the ledger
+// ============================================================================
+
+use crate::bench::{energy_measures, setup_edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::ledger::{total, Row, DECK_TOTAL_TOLERANCE_FJ};
+use crate::ngspice::{Measures, Runner};
+use crate::report::fixed;
+use crate::states::{transitions, Kind, State, Toggle, Transition};
+use anyhow::{anyhow, bail, Context as _, Result};
+use rayon::prelude::*;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+use std::time::Instant;
+
+pub const PERIOD_PS:       f64 = 1000.0;
+pub const CLOCK_RETURN_PS: f64 = 500.0;
+pub const DATA_ONLY_PS:    [f64; 2] = [250.0, 750.0];
+pub const EARLY_PS:        f64 = 250.0;
+pub const MID_PS:          f64 = 750.0;
+pub const LATE_PS:         f64 = 900.0;
+pub const PULSE_PS:        [f64; 2] = [600.0, 800.0];
+
+// relative, and fJ per transition; the larger applies
+pub const PATTERN_LIMIT:   (f64, f64) = (0.05, 0.1);
+pub const LEVEL_TOLERANCE: f64 = 0.1;
+
+// ----------------------------------------------------------------------------
+// Classes and patterns
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Class {
+    ClockOnly,
+    DataOnly,
+    AllSwitching,
+    NoOutput,
+}
+
+impl Class {
+    pub const ALL: [Class; 4] = [Class::ClockOnly, Class::DataOnly, Class::AllSwitching, Class::NoOutput];
+
+    pub fn key(self) -> &'static str {
+        match self {
+            Class::ClockOnly    => "clock_only",
+            Class::DataOnly     => "data_only",
+            Class::AllSwitching => "all_switching",
+            Class::NoOutput     => "no_output",
+        }
+    }
+
+    pub fn label(self) -> &'static str {
+        match self {
+            Class::ClockOnly    => "clock only",
+            Class::DataOnly     => "data only",
+            Class::AllSwitching => "all switching",
+            Class::NoOutput     => "clock and data, no output",
+        }
+    }
+
+    pub fn from_key(key: &str) -> Option<Class> {
+        Class::ALL.into_iter().find(|class| class.key() == key)
+    }
+
+    pub fn of_test(test: u32) -> Option<Class> {
+        match test {
+            1 | 2 => Some(Class::ClockOnly),
+            3 | 4 => Some(Class::DataOnly),
+            5..=7 => Some(Class::AllSwitching),
+            8 => Some(Class::NoOutput),
+            _ => None,
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Event {
+    pub time_ps: f64,
+    pub toggle: Toggle,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pattern {
+    pub test: u32,
+    pub class: Class,
+    pub start: State,
+    pub cycles: usize,
+    pub events: Vec<Event>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Step {
+    pub time_ps: f64,
+    pub transition: Transition,
+}
+
+fn clock_edges(cycles: usize) -> Vec<Event> {
+    let mut events = Vec::new();
+    for cycle in 0..cycles {
+        let start = cycle as f64 * PERIOD_PS;
+        events.push(Event { time_ps: start, toggle: Toggle::Clock });
+        events.push(Event { time_ps: start + CLOCK_RETURN_PS, toggle: Toggle::Clock });
+    }
+    events
+}
+
+fn data_edges(times: &[f64]) -> Vec<Event> {
+    times.iter().map(|&time_ps| Event { time_ps, toggle: Toggle::Data }).collect()
+}
+
+fn merged(mut events: Vec<Event>, more: Vec<Event>) -> Vec<Event> {
+    events.extend(more);
+    events.sort_by(|a, b| a.time_ps.total_cmp(&b.time_ps));
+    events
+}
+
+// Clock level before the capturing (flip-flop) or opening (latch) edge
+pub fn idle_level(kind: Kind) -> bool {
+    kind.transparent_level().map_or(false, |level| !level)
+}
+
+pub fn patterns(kind: Kind) -> Vec<Pattern> {
+    let idle = idle_level(kind);
+    let mut list = Vec::new();
+
+    // clock only
+    for (test, level) in [(1, false), (2, true)] {
+        let start = State::new(idle, level, level);
+        list.push(Pattern { test, class: Class::ClockOnly, start, cycles: 1, events: clock_edges(1) });
+    }
+
+    // data only, clock held opaque
+    let held = match kind.transparent_level() {
+        None => [(false, false), (true, false)],
+        Some(level) => [(!level, false), (!level, true)],
+    };
+    for (test, (clock, stored)) in [(3, held[0]), (4, held[1])] {
+        let start = State::new(clock, false, stored);
+        list.push(Pattern { test, class: Class::DataOnly, start, cycles: 1, events: data_edges(&DATA_ONLY_PS) });
+    }
+
+    // all switching
+    // A data edge in the opaque phase starts opposite the stored bit, so the
+    // next capturing or opening edge moves the output. A data edge in the
+    // transparent phase moves the output itself, so it starts equal.
+    for (test, offset) in [(5, EARLY_PS), (6, MID_PS), (7, LATE_PS)] {
+        let level = if offset < CLOCK_RETURN_PS { !idle } else { idle };
+        let start = State::new(idle, !kind.is_transparent(level), false);
+        let events = merged(clock_edges(2), data_edges(&[offset, PERIOD_PS + offset]));
+        list.push(Pattern { test, class: Class::AllSwitching, start, cycles: 2, events });
+    }
+
+    // clock and data, no output
+    let events = merged(clock_edges(1), data_edges(&PULSE_PS));
+    list.push(Pattern { test: 8, class: Class::NoOutput, start: State::new(idle, false, false), cycles: 1, events });
+    list
+}
+
+impl Pattern {
+    // Every toggle must be a ledger transition, the pattern must end in its
+    // start state, and its toggles must make its class.
+    pub fn steps(&self, kind: Kind) -> Result<Vec<Step>> {
+        let name = format!("test {}", self.test);
+        if Class::of_test(self.test) != Some(self.class) {
+            bail!("{name}: class {} is not the study's class of this test", self.class.label());
+        }
+        let table = transitions(kind);
+        let end_ps = self.cycles as f64 * PERIOD_PS;
+        let mut state = self.start;
+        let mut steps: Vec<Step> = Vec::new();
+        for event in &self.events {
+            if steps.last().is_some_and(|last| event.time_ps <= last.time_ps) {
+                bail!("{name}: event times must increase");
+            }
+            if !(0.0..end_ps).contains(&event.time_ps) {
+                bail!("{name}: event at {} ps lies outside its {} cycles", event.time_ps, self.cycles);
+            }
+            let Some(transition) = table.iter().find(|t| t.from == state && t.toggle == event.toggle) else {
+                bail!("{name}: a {:?} toggle from {state} is not a transition of {kind:?}", event.toggle);
+            };
+            steps.push(Step { time_ps: event.time_ps, transition: *transition });
+            state = transition.to;
+        }
+        if steps.is_empty() {
+            bail!("{name}: no events");
+        }
+        if state != self.start {
+            bail!("{name}: ends in {state}, not in its start state {}", self.start);
+        }
+        self.check_class(kind, &steps)?;
+        Ok(steps)
+    }
+
+    fn check_class(&self, kind: Kind, steps: &[Step]) -> Result<()> {
+        let mut clock = vec![0; self.cycles];
+        let mut data = vec![0; self.cycles];
+        let mut output = vec![0; self.cycles];
+        for step in steps {
+            let cycle = (step.time_ps / PERIOD_PS) as usize;
+            match step.transition.toggle {
+                Toggle::Clock => clock[cycle] += 1,
+                Toggle::Data => data[cycle] += 1,
+            }
+            if step.transition.output_changes(kind) {
+                output[cycle] += 1;
+            }
+        }
+        let none = |counts: &[usize]| counts.iter().all(|&n| n == 0);
+        let every = |counts: &[usize]| counts.iter().all(|&n| n > 0);
+        let holds = match self.class {
+            Class::ClockOnly => every(&clock) && none(&data) && none(&output),
+            Class::DataOnly => none(&clock) && every(&data) && none(&output),
+            Class::AllSwitching => every(&clock) && every(&data) && every(&output),
+            Class::NoOutput => every(&clock) && every(&data) && none(&output),
+        };
+        if !holds {
+            bail!("test {}: its toggles do not make the {} class on {kind:?}", self.test, self.class.label());
+        }
+        Ok(())
+    }
+}
+
+pub fn sequence(steps: &[Step]) -> String {
+    steps.iter().map(|step| step.transition.to_string()).collect::<Vec<_>>().join(" ")
+}
+
+// ----------------------------------------------------------------------------
+// Prediction from the ledger
+// ----------------------------------------------------------------------------
+
+// Each row less its own leakage times window, plus the leakage of every state
+// over the time the pattern holds it (fJ). The last state is held for one
+// window, which matches the direct run's window.
+pub fn predict(steps: &[Step], rows: &[Row], window_ps: f64, leakage: &(dyn Fn(&State) -> Result<f64> + Sync)) -> Result<f64> {
+    let mut energy = 0.0;
+    for (index, step) in steps.iter().enumerate() {
+        let code = step.transition.to_string();
+        let row = rows.iter().find(|row| row.transition == code).with_context(|| format!("ledger has no row {code}"))?;
+        let held_ps = match steps.get(index + 1) {
+            Some(next) => next.time_ps - step.time_ps,
+            None => window_ps,
+        };
+        energy += row.e_total - row.leak_window + leakage(&step.transition.to)? * held_ps * 1e3;
+    }
+    Ok(energy)
+}
+
+// ----------------------------------------------------------------------------
+// Direct run
+// ----------------------------------------------------------------------------
+
+// The window closes where the last transition's own ledger window would
+// close. Its length is then the last event less the first plus one window,
+// because the lead before the first event and the lead missing after the
+// last are both spent in the start state.
+pub fn window(steps: &[Step], window_ps: f64) -> (f64, f64) {
+    let shift = EVENT_PS - steps[0].time_ps;
+    let last = steps[steps.len() - 1].time_ps + shift;
+    (EVENT_PS - WINDOW_LEAD_PS, last - WINDOW_LEAD_PS + window_ps)
+}
+
+pub fn pattern_deck(bench: &LedgerBench, pattern: &Pattern, steps: &[Step], window_ps: f64) -> Result<String> {
+    let (mut clock, mut data) = setup_edges(bench.spec.kind, pattern.start);
+    let shift = EVENT_PS - steps[0].time_ps;
+    for step in steps {
+        let time = step.time_ps + shift;
+        match step.transition.toggle {
+            Toggle::Clock => clock.push((time, step.transition.to.clock)),
+            Toggle::Data => data.push((time, step.transition.to.data)),
+        }
+    }
+    let (start, stop) = window(steps, window_ps);
+    let measures = [
+        energy_measures("", start, stop),
+        format!(".meas tran v_start find v(out) at={start}p"),
+        format!(".meas tran v_end find v(out) at={stop}p"),
+    ]
+    .join("\n");
+    let title = format!("{} pattern test {} {}", bench.spec.name, pattern.test, bench.context.corner.name);
+    bench.deck_with(&title, &clock, &data, stop + 2.0 + STOP_OFFSET_PS, &measures)
+}
+
+// Pattern energy (fJ); the output must sit at its start level at both ends
+pub fn simulated_energy(name: &str, measures: &Measures, vdd: f64, output_high: bool) -> Result<f64> {
+    let get = |key: &str| measures.get(key).copied().with_context(|| format!("{name}: measure {key} missing"));
+    let e_input = -vdd * get("q_data")? * 1e15;
+    let e_clock = -vdd * get("q_clock")? * 1e15;
+    let e_internal = -vdd * get("q_cell")? * 1e15;
+    let e_total = total(e_input, e_internal, e_clock, get("e_load")? * 1e15);
+    let e_deck = get("e_deck")? * 1e15;
+    if (e_total - e_deck).abs() > DECK_TOTAL_TOLERANCE_FJ {
+        bail!("{name}: e_total {e_total:.4} fJ differs from the deck's own total {e_deck:.4} fJ");
+    }
+    let expected = if output_high { vdd } else { 0.0 };
+    for (key, end) in [("v_start", "start"), ("v_end", "end")] {
+        let level = get(key)?;
+        if !((level - expected).abs() <= LEVEL_TOLERANCE * vdd) {
+            bail!("{name}: output at {level:.3} V at the window's {end}, {expected} V expected from the start state");
+        }
+    }
+    Ok(e_total)
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PatternResult {
+    pub test: u32,
+    pub class: Class,
+    pub sequence: String,
+    pub predicted_fj: f64,
+    pub simulated_fj: f64,
+}
+
+// Energies are kept at the results file's precision, so a result read back
+// equals the one written and gets the same verdict.
+fn rounded(value: f64) -> f64 {
+    (value * 1e5).round() / 1e5
+}
+
+impl PatternResult {
+    pub fn new(test: u32, class: Class, sequence: String, predicted_fj: f64, simulated_fj: f64) -> PatternResult {
+        PatternResult { test, class, sequence, predicted_fj: rounded(predicted_fj), simulated_fj: rounded(simulated_fj) }
+    }
+
+    pub fn transitions(&self) -> usize {
+        self.sequence.split_whitespace().count()
+    }
+
+    pub fn difference(&self) -> f64 {
+        self.simulated_fj - self.predicted_fj
+    }
+
+    pub fn allowed(&self) -> f64 {
+        (PATTERN_LIMIT.0 * self.predicted_fj.abs()).max(PATTERN_LIMIT.1 * self.transitions() as f64)
+    }
+
+    pub fn misses(&self) -> bool {
+        !(self.difference().abs() <= self.allowed())
+    }
+
+    pub fn verdict(&self) -> &'static str {
+        if self.misses() { "miss" } else { "pass" }
+    }
+}
+
+pub struct Outcome {
+    pub result: PatternResult,
+    pub stop_ps: f64,
+    pub seconds: f64,
+}
+
+pub fn run_patterns(
+    bench: &LedgerBench,
+    runner: &Runner,
+    rows: &[Row],
+    window_ps: f64,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<Outcome>> {
+    let kind = bench.spec.kind;
+
+    // plan and predict before any run
+    let mut planned = Vec::new();
+    for pattern in patterns(kind) {
+        let name = format!("{} test {}", bench.spec.name, pattern.test);
+        let steps = pattern.steps(kind).with_context(|| bench.spec.name.to_string())?;
+        let predicted = predict(&steps, rows, window_ps, leakage).with_context(|| name.clone())?;
+        planned.push((name, pattern, steps, predicted));
+    }
+
+    planned
+        .par_iter()
+        .map(|(name, pattern, steps, predicted)| {
+            let started = Instant::now();
+            let deck = pattern_deck(bench, pattern, steps, window_ps)?;
+            let measures = runner.run(&format!("pattern_{}_test{}", bench.spec.name, pattern.test), &deck)?;
+            let simulated = simulated_energy(name, &measures, bench.context.corner.vdd, kind.output(pattern.start))?;
+            Ok(Outcome {
+                result: PatternResult::new(pattern.test, pattern.class, sequence(steps), *predicted, simulated),
+                stop_ps: window(steps, window_ps).1 + 2.0 + STOP_OFFSET_PS,
+                seconds: started.elapsed().as_secs_f64(),
+            })
+        })
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Results file
+// ----------------------------------------------------------------------------
+
+pub const CSV_HEADER: &str = "test,class,sequence,transitions,predicted_fj,simulated_fj,difference_fj,allowed_fj,verdict";
+
+fn csv_line(result: &PatternResult) -> String {
+    format!(
+        "{},{},{},{},{:.5},{:.5},{:.5},{:.5},{}",
+        result.test, result.class.key(), result.sequence, result.transitions(), result.predicted_fj,
+        result.simulated_fj, result.difference(), result.allowed(), result.verdict()
+    )
+}
+
+pub fn write_csv(path: &Path, results: &[PatternResult]) -> Result<()> {
+    let mut text = String::from(CSV_HEADER);
+    text.push('\n');
+    for result in results {
+        text.push_str(&csv_line(result));
+        text.push('\n');
+    }
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent)?;
+    }
+    fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn is_transition_code(code: &str) -> bool {
+    code.split_once('>').is_some_and(|(from, to)| State::parse(from).is_some() && State::parse(to).is_some())
+}
+
+// Each line is rebuilt from its test, class, sequence and energies and must
+// match the file exactly, so an edited difference, limit or verdict fails.
+pub fn read_csv(path: &Path) -> Result<Vec<PatternResult>> {
+    let text = fs::read_to_string(path).with_context(|| format!("pattern results {} missing; run `charge-ledger patterns`", path.display()))?;
+    let mut lines = text.lines();
+    if lines.next() != Some(CSV_HEADER) {
+        bail!("{}: header differs from this version's", path.display());
+    }
+    let mut results = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let garbled = || anyhow!("{} line {}: cannot read `{line}`", path.display(), number + 2);
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 9 {
+            return Err(garbled());
+        }
+        let test: u32 = fields[0].parse().map_err(|_| garbled())?;
+        let class = Class::from_key(fields[1]).ok_or_else(garbled)?;
+        if test as usize != results.len() + 1 || Class::of_test(test) != Some(class) {
+            return Err(garbled());
+        }
+        if fields[2].is_empty() || !fields[2].split(' ').all(is_transition_code) {
+            return Err(garbled());
+        }
+        let energy = |index: usize| match fields[index].parse::<f64>() {
+            Ok(value) if value.is_finite() => Ok(value),
+            _ => Err(garbled()),
+        };
+        let result = PatternResult::new(test, class, fields[2].to_string(), energy(4)?, energy(5)?);
+        if csv_line(&result) != line {
+            bail!("{} line {}: figures disagree with its energies in `{line}`", path.display(), number + 2);
+        }
+        results.push(result);
+    }
+    if results.len() != 8 {
+        bail!("{}: holds {} patterns, 8 expected", path.display(), results.len());
+    }
+    Ok(results)
+}
+
+// ----------------------------------------------------------------------------
+// Report section
+// ----------------------------------------------------------------------------
+
+// signed, without a sign on a value that rounds to zero
+fn signed(value: f64, decimals: usize) -> String {
+    let text = format!("{value:+.decimals$}");
+    if text[1..].chars().all(|c| c == '0' || c == '.') { text[1..].to_string() } else { text }
+}
+
+fn percent(result: &PatternResult) -> String {
+    format!("{}%", signed(100.0 * result.difference() / result.predicted_fj.abs(), 1))
+}
+
+pub fn section(number: usize, cell: &str, results: &[PatternResult]) -> Result<String> {
+    let mut out = String::new();
+    writeln!(out, "## {number}. Activity classes of {cell}\n")?;
+    writeln!(
+        out,
+        "Each test pattern of the study was run whole in ngspice on the ledger bench and compared with the energy predicted from the ledger. \
+         The prediction is the sum of e_total over the pattern's transitions, each less its leakage times window, plus the leakage of every state over the time the pattern holds it. \
+         The direct window opens {WINDOW_LEAD_PS} ps before the first event and closes one window after the last transition's window opens.\n"
+    )?;
+    writeln!(
+        out,
+        "The clock period is {PERIOD_PS} ps. The capturing (flip-flop) or opening (latch) clock edge starts each cycle and the other clock edge follows at {CLOCK_RETURN_PS} ps. \
+         Data edges are placed at {} and {} ps in tests 3 and 4, at {EARLY_PS}, {MID_PS} and {LATE_PS} ps in tests 5, 6 and 7, which run two cycles so that the data returns, and at {} and {} ps in test 8. \
+         A pattern passes when its simulated energy is within {}% of the prediction or {} fJ per transition, whichever is larger.\n",
+        DATA_ONLY_PS[0], DATA_ONLY_PS[1], PULSE_PS[0], PULSE_PS[1], 100.0 * PATTERN_LIMIT.0, PATTERN_LIMIT.1
+    )?;
+    writeln!(out, "The results are given below, with energies in fJ.\n")?;
+    writeln!(out, "| Test | Class | Transitions | Predicted | Simulated | Difference | Allowed | Verdict |")?;
+    writeln!(out, "|---|---|---|---|---|---|---|---|")?;
+    for result in results {
+        writeln!(
+            out,
+            "| {} | {} | {} | {} | {} | {} ({}) | {} | {} |",
+            result.test, result.class.label(), result.sequence, fixed(result.predicted_fj), fixed(result.simulated_fj),
+            signed(result.difference(), 3), percent(result), fixed(result.allowed()), result.verdict()
+        )?;
+    }
+    let misses: Vec<&PatternResult> = results.iter().filter(|result| result.misses()).collect();
+    writeln!(out)?;
+    if misses.is_empty() {
+        writeln!(out, "Every pattern is within its limit.")?;
+    }
+    for miss in misses {
+        writeln!(
+            out,
+            "Test {} ({}) misses by {} fJ ({}) against {} fJ allowed.",
+            miss.test, miss.class.label(), signed(miss.difference(), 3), percent(miss), fixed(miss.allowed())
+        )?;
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::{cell, Context, Corner, REFERENCE};
+    use crate::kit::Kit;
+    use std::path::PathBuf;
+
+    fn sequences(kind: Kind) -> Vec<String> {
+        patterns(kind).iter().map(|pattern| sequence(&pattern.steps(kind).unwrap())).collect()
+    }
+
+    #[test]
+    fn flip_flop_patterns() {
+        let expected = [
+            "000>100 100>000",
+            "011>111 111>011",
+            "000>010 010>000",
+            "100>110 110>100",
+            "010>111 111>101 101>001 001>100 100>110 110>010",
+            "010>111 111>011 011>001 001>100 100>000 000>010",
+            "010>111 111>011 011>001 001>100 100>000 000>010",
+            "000>100 100>000 000>010 010>000",
+        ];
+        assert_eq!(sequences(Kind::FlipFlopRising), expected);
+    }
+
+    #[test]
+    fn high_latch_patterns() {
+        let expected = [
+            "000>100 100>000",
+            "011>111 111>011",
+            "000>010 010>000",
+            "001>011 011>001",
+            "000>100 100>111 111>011 011>111 111>100 100>000",
+            "010>111 111>011 011>001 001>100 100>000 000>010",
+            "010>111 111>011 011>001 001>100 100>000 000>010",
+            "000>100 100>000 000>010 010>000",
+        ];
+        assert_eq!(sequences(Kind::LatchHigh), expected);
+    }
+
+    #[test]
+    fn low_latch_patterns() {
+        let expected = [
+            "100>000 000>100",
+            "111>011 011>111",
+            "100>110 110>100",
+            "101>111 111>101",
+            "100>000 000>011 011>111 111>011 011>000 000>100",
+            "110>011 011>111 111>101 101>000 000>100 100>110",
+            "110>011 011>111 111>101 101>000 000>100 100>110",
+            "100>000 000>100 100>110 110>100",
+        ];
+        assert_eq!(sequences(Kind::LatchLow), expected);
+    }
+
+    #[test]
+    fn toggles_are_ledger_transitions_and_classes_hold() {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+            let table = transitions(kind);
+            let list = patterns(kind);
+            assert_eq!(list.iter().map(|p| p.test).collect::<Vec<_>>(), (1..=8).collect::<Vec<_>>());
+            for pattern in list {
+                let steps = pattern.steps(kind).unwrap();
+                assert!(steps.iter().all(|step| table.contains(&step.transition)), "{kind:?} test {}", pattern.test);
+                assert_eq!(steps[0].transition.from, pattern.start);
+                assert_eq!(steps[steps.len() - 1].transition.to, pattern.start);
+                for cycle in 0..pattern.cycles {
+                    let moves = steps
+                        .iter()
+                        .filter(|s| (s.time_ps / PERIOD_PS) as usize == cycle && s.transition.output_changes(kind))
+                        .count();
+                    match pattern.test {
+                        5..=7 => assert!(moves > 0, "{kind:?} test {} cycle {cycle}", pattern.test),
+                        _ => assert_eq!(moves, 0, "{kind:?} test {}", pattern.test),
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn clock_gate_output_breaks_the_clock_only_class() {
+        let list = patterns(Kind::ClockGate);
+        assert!(list[1].steps(Kind::ClockGate).unwrap_err().to_string().contains("clock only"));
+    }
+
+    #[test]
+    fn broken_patterns_are_refused() {
+        let kind = Kind::FlipFlopRising;
+        let good = patterns(kind)[4].clone();
+        assert!(good.steps(kind).is_ok());
+
+        let mut open = good.clone();
+        open.events.pop();
+        assert!(open.steps(kind).unwrap_err().to_string().contains("start state"));
+
+        let mut wrong_class = patterns(kind)[7].clone();
+        wrong_class.events.retain(|event| event.toggle == Toggle::Data);
+        assert!(wrong_class.steps(kind).unwrap_err().to_string().contains("class"));
+
+        let mut illegal = patterns(Kind::LatchHigh)[2].clone();
+        illegal.start = State::new(true, false, true);
+        assert!(illegal.steps(Kind::LatchHigh).unwrap_err().to_string().contains("not a transition"));
+
+        let mut late = good.clone();
+        late.events[5].time_ps = 2000.0;
+        assert!(late.steps(kind).is_err());
+
+        let mut swapped = good.clone();
+        swapped.events.swap(0, 1);
+        assert!(swapped.steps(kind).is_err());
+
+        let mut renamed = good;
+        renamed.test = 2;
+        assert!(renamed.steps(kind).is_err());
+    }
+
+    fn row(code: &str, e_total: f64, leak_window: f64) -> Row {
+        Row {
+            transition: code.into(), output_change: false, e_input: 0.0, e_clock: 0.0, e_internal: e_total,
+            e_output: 0.0, e_total, e_deck: e_total, q_vdd: 0.0, q_vss: 0.0, i_peak: 0.0, t_event: None,
+            leak_nw: 0.0, leak_window, v_start: 0.7, v_end: 0.7,
+        }
+    }
+
+    // 100 nW in 100, 50 nW in 000
+    fn hand_leakage(state: &State) -> Result<f64> {
+        Ok(if state.clock { 100e-9 } else { 50e-9 })
+    }
+
+    #[test]
+    fn leakage_is_counted_over_the_pattern_time() {
+        let steps = patterns(Kind::FlipFlopRising)[0].steps(Kind::FlipFlopRising).unwrap();
+        let rows = vec![row("000>100", 1.0, 0.02), row("100>000", 0.5, 0.01)];
+
+        // (1.0 - 0.02) + (0.5 - 0.01) + 100 nW x 500 ps + 50 nW x 200 ps
+        let predicted = predict(&steps, &rows, 200.0, &hand_leakage).unwrap();
+        assert!((predicted - (0.98 + 0.49 + 0.05 + 0.01)).abs() < 1e-12, "{predicted}");
+    }
+
+    #[test]
+    fn transition_missing_from_the_ledger_fails() {
+        let steps = patterns(Kind::FlipFlopRising)[0].steps(Kind::FlipFlopRising).unwrap();
+        let rows = vec![row("000>100", 1.0, 0.02)];
+        let error = predict(&steps, &rows, 200.0, &hand_leakage).unwrap_err().to_string();
+        assert!(error.contains("100>000"), "{error}");
+        let failing = |_: &State| -> Result<f64> { bail!("no DC solution") };
+        let rows = vec![row("000>100", 1.0, 0.02), row("100>000", 0.5, 0.01)];
+        assert!(predict(&steps, &rows, 200.0, &failing).is_err());
+    }
+
+    fn result(predicted: f64, simulated: f64, sequence: &str) -> PatternResult {
+        PatternResult::new(1, Class::ClockOnly, sequence.to_string(), predicted, simulated)
+    }
+
+    #[test]
+    fn limit_is_five_percent_or_a_tenth_per_transition() {
+        let two = "000>100 100>000";
+        assert!(!result(10.0, 10.49, two).misses());
+        assert!(result(10.0, 10.51, two).misses());
+        assert!(!result(10.0, 9.51, two).misses());
+        assert!(result(10.0, 9.49, two).misses());
+        assert!(!result(1.0, 1.19, two).misses());
+        assert!(result(1.0, 1.21, two).misses());
+        assert!(result(1.0, 0.79, two).misses());
+        let four = "000>100 100>000 000>010 010>000";
+        assert!(!result(1.0, 1.39, four).misses());
+        assert!(result(1.0, 1.41, four).misses());
+        assert!(result(1.0, f64::NAN, two).misses());
+    }
+
+    fn measures(e_load: f64, e_deck: f64, v_start: f64, v_end: f64) -> Measures {
+        let mut m = Measures::new();
+        m.insert("q_data".into(), -1.0e-15);
+        m.insert("q_clock".into(), -2.0e-15);
+        m.insert("q_cell".into(), -3.0e-15);
+        m.insert("q_vss".into(), 2.5e-15);
+        m.insert("e_load".into(), e_load);
+        m.insert("e_deck".into(), e_deck);
+        m.insert("v_start".into(), v_start);
+        m.insert("v_end".into(), v_end);
+        m
+    }
+
+    #[test]
+    fn simulated_energy_checks_total_and_levels() {
+        let deck = 0.7 * 6.0e-15 - 0.1e-15;
+        let energy = simulated_energy("t", &measures(0.1e-15, deck, 0.7, 0.7), 0.7, true).unwrap();
+        assert!((energy - 4.1).abs() < 1e-9);
+        assert!(simulated_energy("t", &measures(0.1e-15, deck + 0.0011e-15, 0.7, 0.7), 0.7, true).is_err());
+        assert!(simulated_energy("t", &measures(0.1e-15, deck, 0.7, 0.7), 0.7, false).is_err());
+        assert!(simulated_energy("t", &measures(0.1e-15, deck, 0.0, 0.069), 0.7, false).is_ok());
+        let error = simulated_energy("DHLx1 test 7", &measures(0.1e-15, deck, 0.0, 0.071), 0.7, false).unwrap_err().to_string();
+        assert!(error.contains("DHLx1 test 7") && error.contains("end"), "{error}");
+        assert!(simulated_energy("t", &measures(0.1e-15, deck, 0.629, 0.7), 0.7, true).is_err());
+        let mut missing = measures(0.1e-15, deck, 0.7, 0.7);
+        missing.remove("v_end");
+        assert!(simulated_energy("t", &missing, 0.7, true).is_err());
+    }
+
+    #[test]
+    fn direct_window_and_deck() {
+        let kind = Kind::FlipFlopRising;
+        let list = patterns(kind);
+        let steps = list[6].steps(kind).unwrap();
+        assert_eq!(window(&steps, 200.0), (980.0, 3080.0));
+        let data_only = list[2].steps(kind).unwrap();
+        assert_eq!(window(&data_only, 200.0), (980.0, 1680.0));
+
+        let kit = Kit { pdk_root: PathBuf::from("/nokit"), flow_home: PathBuf::from("/nokit") };
+        let context = Context { kit, corner: Corner { name: "tt", vdd: 0.7, temp: 25.0 }, build: PathBuf::from("/nokit/build") };
+        let ports: Vec<String> = ["VSS", "VDD", "CLK", "D", "QN"].iter().map(|p| p.to_string()).collect();
+        let bench = LedgerBench {
+            context: &context, spec: cell("DFFHQNx1_ASAP7_75t_R").unwrap(), ports: &ports,
+            load_farad: 2.4e-15, clock_fins: (3, 4), tolerances: REFERENCE,
+        };
+        let deck = pattern_deck(&bench, &list[6], &steps, 200.0).unwrap();
+        assert!(deck.contains(".meas tran e_deck param="));
+        assert!(deck.contains("integ i(VCELL) from=980p to=3080p"));
+        assert!(deck.contains(".meas tran v_end find v(out) at=3080p"));
+        assert!(deck.contains(".tran 1p 3082.37p"));
+
+        // data falls at 1900 ps and rises at 2900 ps, 50% points
+        assert!(deck.contains("1887.5000p 0.7 1912.5000p 0"));
+        assert!(deck.contains("2887.5000p 0 2912.5000p 0.7"));
+    }
+
+    fn sample() -> Vec<PatternResult> {
+        let kind = Kind::FlipFlopRising;
+        patterns(kind)
+            .iter()
+            .map(|p| {
+                let steps = p.steps(kind).unwrap();
+                let simulated = if p.test == 7 { 6.9 } else { 2.0 + 0.01 * p.test as f64 };
+                PatternResult::new(p.test, p.class, sequence(&steps), 2.0 + 0.013 * p.test as f64, simulated)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn results_file_round_trip_and_garble() {
+        let path = std::env::temp_dir().join("charge-ledger-patterns-test.csv");
+        let results = sample();
+        write_csv(&path, &results).unwrap();
+        assert_eq!(read_csv(&path).unwrap(), results);
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(text.lines().nth(7).unwrap().ends_with(",miss"));
+
+        let garbles = [
+            text.replacen("test,class", "test,kind", 1),
+            text.replacen("7,all_switching", "7,all_toggling", 1),
+            text.replacen("7,all_switching", "6,all_switching", 1),
+            text.replacen("1,clock_only", "1,data_only", 1),
+            text.replacen(",miss", ",pass", 1),
+            text.replacen("000>100 100>000,2,", "000>100 100>000,3,", 1),
+            text.replacen("000>100 100>000,", "000>100 1x0>000,", 1),
+            text.replacen("2.01300", "two", 1),
+            text.replacen("2.01300", "inf", 1),
+            text.replacen("2.01300", "2.01400", 1),
+            text.replacen(",pass\n", ",pass,extra\n", 1),
+            text.lines().take(8).collect::<Vec<_>>().join("\n"),
+            String::new(),
+        ];
+        for garbled in garbles {
+            fs::write(&path, &garbled).unwrap();
+            assert!(read_csv(&path).is_err(), "accepted:\n{garbled}");
+        }
+        assert!(read_csv(Path::new("/nonexistent/DFFHQNx1.patterns.csv")).is_err());
+    }
+
+    #[test]
+    fn section_names_each_miss() {
+        let results = sample();
+        let text = section(4, "DFFHQNx1_ASAP7_75t_R", &results).unwrap();
+        assert!(text.starts_with("## 4. Activity classes of DFFHQNx1_ASAP7_75t_R\n"));
+        assert!(text.contains("| 7 | all switching | 010>111 111>011 011>001 001>100 100>000 000>010 | 2.091 | 6.900 | +4.809 (+230.0%) | 0.600 | miss |"));
+        assert!(text.contains("Test 7 (all switching) misses by +4.809 fJ (+230.0%) against 0.600 fJ allowed."));
+        assert!(!text.contains("Every pattern"));
+        assert!(text.contains("at 250, 750 and 900 ps"));
+
+        let passing: Vec<PatternResult> = results.into_iter().filter(|r| !r.misses()).collect();
+        let text = section(4, "DFFHQNx1_ASAP7_75t_R", &passing).unwrap();
+        assert!(text.contains("Every pattern is within its limit."));
+        assert!(!text.contains("misses by"));
+    }
+
+    #[test]
+    fn zero_carries_no_sign() {
+        assert_eq!(signed(-0.0004, 3), "0.000");
+        assert_eq!(signed(0.0004, 3), "0.000");
+        assert_eq!(signed(-0.0006, 3), "-0.001");
+        assert_eq!(signed(0.04, 1), "0.0");
+        assert_eq!(signed(2.06, 1), "+2.1");
+    }
+
+    #[test]
+    fn class_keys_round_trip() {
+        for class in Class::ALL {
+            assert_eq!(Class::from_key(class.key()), Some(class));
+        }
+        assert_eq!(Class::from_key("nokit"), None);
+        assert_eq!(Class::of_test(9), None);
+    }
+}

@@ -35,6 +35,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 |---|---|
 | `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
 | `ledger --cell CELL` | one row per state transition, in `build/ledger/tt/CELL.ngspice.csv` |
+| `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
 | `timing --cell CELL` | delay, slew, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
 | `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing |
 | `report` | `reports/ledger_tt.md` from the stored ledgers |
