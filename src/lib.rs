@@ -17,3 +17,4 @@ pub mod dq;
 pub mod hand;
 pub mod converge;
 pub mod report;
+pub mod patterns;
