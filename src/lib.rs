@@ -15,3 +15,4 @@ pub mod leakage;
 pub mod dq;
 pub mod hand;
 pub mod report;
+pub mod kitpower;
