@@ -18,3 +18,4 @@ pub mod hand;
 pub mod converge;
 pub mod report;
 pub mod patterns;
+pub mod kitpower;
