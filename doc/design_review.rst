@@ -84,7 +84,9 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        for M0 and only at light load.
      - high
      - Patch names M0; own command at 80 ps and 2.88 fF or less.
-     - Not built yet (fault stands in ``signoff/pending``).
+     - ``[[fault]]`` entry ``fin_length``, caught by ``charge-ledger
+       delay-case`` on ``dffhqnx1_clk_qn.sp`` at 8.3 to 10.2 times the
+       allowed difference.
    * - O5
      - Invert timing_sense had no unate arc to act on.
      - medium

@@ -20,6 +20,7 @@ step "characterisation"   target/release/charge-ledger all
 step "hand calculations"  target/release/charge-ledger hand
 step "hand-written cases" bash -c "target/release/charge-ledger case tests/cases/dffhqnx1_000_100.sp --transition '000>100' \
     && target/release/charge-ledger case tests/cases/dffhqnx1_001_100.sp --transition '001>100' \
-    && target/release/charge-ledger case tests/cases/dffhqnx1_000_010.sp --transition '000>010'"
+    && target/release/charge-ledger case tests/cases/dffhqnx1_000_010.sp --transition '000>010' \
+    && target/release/charge-ledger delay-case tests/cases/dffhqnx1_clk_qn.sp"
 step "OpenSTA and Yosys"  bash sta/run.sh build/liberty/tt/charge_ledger_tt.lib
 step "sign-off"           bash scripts/signoff.sh

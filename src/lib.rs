@@ -14,4 +14,5 @@ pub mod timing;
 pub mod leakage;
 pub mod dq;
 pub mod hand;
+pub mod delay_case;
 pub mod report;

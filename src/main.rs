@@ -16,7 +16,7 @@ use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
-use charge_ledger::{hand, leakage, liberty};
+use charge_ledger::{delay_case, hand, leakage, liberty};
 use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -80,6 +80,20 @@ enum Command {
         cell: String,
         #[arg(long, default_value = "000>100")]
         transition: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Written CLK-to-output delays at an 80 ps clock slew against a hand-written deck
+    DelayCase {
+        deck: PathBuf,
+        /// Liberty to check; the corner's written Liberty when left out
+        #[arg(long)]
+        liberty: Option<PathBuf>,
+        /// Netlist conversion of the deck, run apart from the kit reader
+        #[arg(long, default_value = "tests/cases/convert_netlist.sh")]
+        convert: PathBuf,
+        #[arg(long, default_value = "DFFHQNx1_ASAP7_75t_R")]
+        cell: String,
         #[arg(long, default_value = "tt")]
         corner: String,
     },
@@ -379,6 +393,13 @@ fn main() -> Result<()> {
         Command::Case { deck, cell: name, transition, corner } => {
             let session = Session::open(&cli.build, corner)?;
             run_case(&session, deck, &cell(name)?, transition)?;
+        }
+        Command::DelayCase { deck, liberty, convert, cell: name, corner: corner_name } => {
+            std::fs::create_dir_all(&cli.build)?;
+            let context = Context { kit: Kit::from_env()?, corner: corner(corner_name)?, build: cli.build.canonicalize()? };
+            let written = context.build.join(format!("liberty/{corner_name}/charge_ledger_{corner_name}.lib"));
+            let liberty = liberty.clone().unwrap_or(written);
+            stage("delay-case", || delay_case::run(&context, deck, &liberty, convert, &cell(name)?))?;
         }
         Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?)?,
         Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,

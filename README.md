@@ -41,6 +41,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `all` | every stage above on the default cells |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, repeated window doubling |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
+| `delay-case FILE` | written CLK-to-QN of DFFHQNx1 at an 80 ps clock slew and loads up to 2.88 fF against a hand-written deck on a netlist converted by `tests/cases/convert_netlist.sh` |
 
 ## 4. Method
 
