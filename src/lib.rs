@@ -16,6 +16,7 @@ pub mod leakage;
 pub mod dq;
 pub mod hand;
 pub mod converge;
+pub mod delay_case;
 pub mod report;
 pub mod patterns;
 pub mod kitpower;
