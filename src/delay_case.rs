@@ -100,7 +100,7 @@ pub fn deck_points(deck: &str) -> Result<Vec<DeckPoint>> {
 // ----------------------------------------------------------------------------
 
 pub fn written_delays(lib: &Group, spec: &CellSpec, points: &[DeckPoint]) -> Result<Vec<DelayPoint>> {
-    let timing_type = arc_plans(spec.kind, CASE_SLEW_PS)[0].timing_type;
+    let timing_type = arc_plans(spec.kind, CASE_SLEW_PS, LOAD_CEILING_FF)[0].timing_type;
     let mut found = Vec::new();
     for table_name in TABLES {
         let table = kit_table(lib, spec.name, spec.output, spec.clock, timing_type, table_name)?;
