@@ -204,10 +204,19 @@ pub struct Tolerances {
     pub max_step_ps: f64,
 }
 
-pub const REFERENCE: Tolerances = Tolerances { reltol: 1e-4, abstol: 1e-10, max_step_ps: 1.0 };
+// The VDD current peak of a 20 ps edge is about 3 ps wide, and a 1 ps step
+// reads it 2% low (DHLx1 111>100: 50.70 uA against 51.75 uA at 0.25 ps), so
+// the ledger bench steps at 0.25 ps.
+pub const REFERENCE: Tolerances = Tolerances { reltol: 1e-4, abstol: 1e-10, max_step_ps: 0.25 };
+
+// Delays are read at a crossing and charges are integrals, which a 1 ps step
+// resolves: t_event of DFFHQNx1 moves by 0.02 ps and the energies by under
+// 0.002 fJ between 1 ps and 0.25 ps. The D-to-Q searches and the window
+// sweep of the set-up read no peak, so they step at 1 ps.
+pub const SEARCH: Tolerances = Tolerances { reltol: 1e-4, abstol: 1e-10, max_step_ps: 1.0 };
 
 // convergence proof: half the step, reltol and abstol at ngspice's tighter values
-pub const TIGHT: Tolerances = Tolerances { reltol: 1e-5, abstol: 1e-12, max_step_ps: 0.5 };
+pub const TIGHT: Tolerances = Tolerances { reltol: 1e-5, abstol: 1e-12, max_step_ps: 0.125 };
 
 pub struct LedgerBench<'a> {
     pub context: &'a Context,

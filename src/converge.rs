@@ -104,6 +104,39 @@ pub fn check(cell: &str, found: &[Movement]) -> Result<()> {
     Ok(())
 }
 
+// Report section: the largest movement of each figure over the proof's rows
+pub fn section(number: usize, cells: &[(String, Vec<Movement>)]) -> Result<String> {
+    let mut out = String::new();
+    writeln!(out, "## {number}. Convergence of the ngspice reference
+")?;
+    writeln!(
+        out,
+        "Every transition that moves the output was run again with the step halved to {} ps, reltol tightened to {:e} and abstol returned to {:e} A. \
+         No ledger figure may move by more than {:.0}% of its limit. The largest movement of each figure is given below.\n",
+        crate::bench::TIGHT.max_step_ps, crate::bench::TIGHT.reltol, crate::bench::TIGHT.abstol, 100.0 * SHARE
+    )?;
+    writeln!(out, "| Cell | Figure | Transition | Reference | Tighter run | Moved | Allowed |\n|---|---|---|---|---|---|---|")?;
+    for (cell, found) in cells {
+        check(cell, found)?;
+        let mut figures: Vec<&str> = Vec::new();
+        for movement in found {
+            if !figures.contains(&movement.figure.as_str()) {
+                figures.push(&movement.figure);
+            }
+        }
+        for figure in figures {
+            let of_figure: Vec<Movement> = found.iter().filter(|m| m.figure == figure).cloned().collect();
+            let top = worst(&of_figure).context("no movement")?;
+            writeln!(
+                out,
+                "| {cell} | {figure} | {} | {:.4} | {:.4} | {:.4} | {:.4} |",
+                top.transition, top.reference, top.tight, top.moved(), top.allowed
+            )?;
+        }
+    }
+    Ok(out)
+}
+
 // ----------------------------------------------------------------------------
 // Stored form
 // ----------------------------------------------------------------------------

@@ -2,7 +2,10 @@
 // hand.rs : own checks against hand calculations and hand decks
 // ============================================================================
 
-use crate::bench::{Context, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::bench::{CellSpec, Context, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::kitpower::{kit_groups, Edge};
+use crate::liberty::parse::Group;
+use crate::timing::CellTiming;
 use crate::ledger::Row;
 use crate::ngspice::{fill, Measures, Runner};
 use crate::setup::{charge_over_swing, input_cap_deck};
@@ -122,6 +125,85 @@ pub fn run_case(context: &Context, runner: &Runner, deck_path: &Path, load_ff: f
 
 pub const DELAY_LIMIT: (f64, f64) = (0.05, 2.0);
 
+// ----------------------------------------------------------------------------
+// Load's share of the output internal power
+// ----------------------------------------------------------------------------
+
+// Between the lightest and heaviest load of a row of the table, an output
+// rise draws C V more charge from VDD and an output fall returns C V more
+// to VSS, while the written internal power, which leaves out C V^2, moves by
+// a small part of C V^2 only. A C V^2 taken off twice, off the wrong edge or
+// not at all moves it by the whole C V^2.
+pub const LOAD_SHARE_TOLERANCE: f64 = 0.1;
+
+pub struct LoadShare {
+    pub load_energy_fj: f64,
+    pub vdd_rise_fj: f64,
+    pub vss_fall_fj: f64,
+    pub rise_power_fj: f64,
+    pub fall_power_fj: f64,
+}
+
+impl LoadShare {
+    pub fn check(&self, label: &str) -> Result<()> {
+        let allowed = LOAD_SHARE_TOLERANCE * self.load_energy_fj;
+        let checks = [
+            ("V x VDD charge of the output rise", self.vdd_rise_fj, self.load_energy_fj),
+            ("V x VSS charge of the output fall", self.vss_fall_fj, self.load_energy_fj),
+            ("written rise_power", self.rise_power_fj, 0.0),
+            ("written fall_power", self.fall_power_fj, 0.0),
+        ];
+        let mut misses = Vec::new();
+        for (name, moved, expected) in checks {
+            println!("hand: {label}: {name} moves {moved:.4} fJ with the load, {expected:.4} fJ expected, {allowed:.4} fJ allowed");
+            if !(moved.is_finite() && (moved - expected).abs() <= allowed) {
+                misses.push(name);
+            }
+        }
+        if !misses.is_empty() {
+            bail!("{label}: {} off the hand calculation of the load's C V^2", misses.join(", "));
+        }
+        Ok(())
+    }
+}
+
+// Load's share between the lightest and heaviest load of the clock arc at
+// one slew, from the stored charges and from the written Liberty
+pub fn load_share(spec: &CellSpec, timing: &CellTiming, lib: &Group, vdd: f64, slew: f64) -> Result<LoadShare> {
+    let arc = timing.arcs.iter().find(|a| a.related == spec.clock).with_context(|| format!("{}: no arc from {}", spec.name, spec.clock))?;
+    let row = timing.slews.iter().position(|s| (s - slew).abs() < 1e-9).with_context(|| format!("slew {slew} ps is not on the index"))?;
+    let (light, heavy) = match (timing.loads.first(), timing.loads.last()) {
+        (Some(light), Some(heavy)) if heavy > light => (*light, *heavy),
+        _ => bail!("{}: load index has no two loads", spec.name),
+    };
+    let columns = timing.loads.len();
+    let (first, last) = (row * columns, row * columns + columns - 1);
+    let written = kit_groups(lib, spec.name)?;
+    let moved = |edge: Edge| -> Result<f64> {
+        let group = written
+            .iter()
+            .find(|g| g.pin == spec.output && g.related_pin.as_deref() == Some(spec.clock) && g.edge == edge)
+            .with_context(|| format!("{}: written Liberty has no {} of {} related to {}", spec.name, edge.group(), spec.output, spec.clock))?;
+        Ok(table_point(&group.table, slew, heavy)? - table_point(&group.table, slew, light)?)
+    };
+    Ok(LoadShare {
+        load_energy_fj: (heavy - light) * vdd * vdd,
+        vdd_rise_fj: vdd * (arc.rise_charges.q_vdd[last] - arc.rise_charges.q_vdd[first]),
+        vss_fall_fj: vdd * (arc.fall_charges.q_vss[last] - arc.fall_charges.q_vss[first]),
+        rise_power_fj: moved(Edge::Rise)?,
+        fall_power_fj: moved(Edge::Fall)?,
+    })
+}
+
+// Written table value at an index point, which must be a grid point
+pub fn table_point(table: &crate::liberty::parse::Table, slew: f64, load: f64) -> Result<f64> {
+    let find = |index: &[f64], value: f64| index.iter().position(|v| (v - value).abs() <= 1e-9 * value.abs().max(1.0));
+    let (Some(row), Some(column)) = (find(&table.index_1, slew), find(&table.index_2, load)) else {
+        bail!("slew {slew} and load {load} are not a grid point of the table");
+    };
+    table.values.get(row).and_then(|values| values.get(column)).copied().context("table shorter than its index")
+}
+
 pub fn compare_case(row: &Row, case: &CaseFigures) -> Result<()> {
     let mut checks = vec![
         ("e_input fJ", row.e_input, case.e_input, ENERGY_LIMIT),
@@ -196,6 +278,38 @@ mod tests {
             e_input: row.e_input, e_clock: row.e_clock, e_internal: row.e_internal, e_output: row.e_output,
             e_total: row.e_total, q_vdd: row.q_vdd, q_vss: row.q_vss, i_peak: row.i_peak, t_event: row.t_event,
         }
+    }
+
+    fn share(rise_power: f64, fall_power: f64) -> LoadShare {
+        // 45.36 fF more load at 0.7 V: C V^2 = 22.2264 fJ
+        LoadShare { load_energy_fj: 22.2264, vdd_rise_fj: 22.25, vss_fall_fj: 22.3, rise_power_fj: rise_power, fall_power_fj: fall_power }
+    }
+
+    #[test]
+    fn load_share_catches_a_factor_of_two_and_a_swapped_edge() {
+        assert!(share(0.027, 0.03).check("t").is_ok());
+        // C V^2 taken off twice on the rise
+        assert!(share(0.027 - 22.2264, 0.03).check("t").is_err());
+        // taken off the fall instead of the rise
+        assert!(share(22.25, 0.03 - 22.2264).check("t").is_err());
+        // just past and just inside 10% of C V^2
+        assert!(share(2.2227, 0.0).check("t").is_err());
+        assert!(share(2.2226, 0.0).check("t").is_ok());
+        assert!(share(f64::NAN, 0.0).check("t").is_err());
+        let mut charges = share(0.0, 0.0);
+        charges.vdd_rise_fj = 11.1;
+        assert!(charges.check("t").is_err());
+    }
+
+    #[test]
+    fn table_point_needs_a_grid_point() {
+        let table = crate::liberty::parse::Table { index_1: vec![5.0, 80.0], index_2: vec![0.72, 46.08], values: vec![vec![1.0, 2.0], vec![3.0, 4.0]] };
+        assert_eq!(table_point(&table, 80.0, 0.72).unwrap(), 3.0);
+        assert_eq!(table_point(&table, 80.0, 46.08).unwrap(), 4.0);
+        assert!(table_point(&table, 79.0, 0.72).is_err());
+        assert!(table_point(&table, 80.0, 1.0).is_err());
+        let short = crate::liberty::parse::Table { index_1: vec![5.0, 80.0], index_2: vec![0.72, 46.08], values: vec![vec![1.0, 2.0]] };
+        assert!(table_point(&short, 80.0, 0.72).is_err());
     }
 
     #[test]

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use anyhow::{bail, Context as _, Result};
-use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS, REFERENCE, TIGHT};
+use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS, REFERENCE, SEARCH, TIGHT};
 use charge_ledger::kit::{convert_netlist, Kit};
 use charge_ledger::ledger::{check_cell, run_ledger, run_rows, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
@@ -16,7 +16,7 @@ use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
-use charge_ledger::{converge, delay_case, hand, leakage, liberty, patterns, power};
+use charge_ledger::{converge, delay_case, hand, kitpower, leakage, liberty, patterns, power};
 use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -216,7 +216,7 @@ fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<Setup> {
         let load = setup.load_ff * 1e-15;
         let (fins, rise, fall) = size_clock_buffer(context, &session.runner, spec, &ports, load)?;
         session.solve_leakage(spec)?;
-        let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins, tolerances: REFERENCE };
+        let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins, tolerances: SEARCH };
         let leak = |state: &State| session.leakage_of(spec, state);
         let runs = window_runs(&bench, &session.runner, &leak)?;
         let window = pick_window(&runs, &window_lengths(), context.corner.vdd)?;
@@ -247,11 +247,16 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
     println!("ledger {}: {} rows in {}", spec.name, rows.len(), path.display());
     if only.is_none() {
         let mut text = String::from("data_edge,delay_ps,offset_ps,runs\n");
-        for data_rising in [true, false] {
-            let found: DataToOutput = match spec.kind.transparent_level() {
-                None => flip_flop_minimum(&bench, &session.runner, data_rising)?,
-                Some(_) => latch_transparent(&bench, &session.runner, data_rising)?,
-            };
+        let delay_bench = LedgerBench { tolerances: SEARCH, ..bench };
+        let searches: Vec<DataToOutput> = [true, false]
+            .par_iter()
+            .map(|&data_rising| match spec.kind.transparent_level() {
+                None => flip_flop_minimum(&delay_bench, &session.runner, data_rising),
+                Some(_) => latch_transparent(&delay_bench, &session.runner, data_rising),
+            })
+            .collect::<Result<Vec<_>>>()?;
+        for found in searches {
+            let data_rising = found.data_rising;
             let offset = found.offset_ps.map(|o| format!("{o:.3}")).unwrap_or_default();
             writeln!(text, "{},{:.3},{offset},{}", if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs)?;
             let offset = found.offset_ps.map(|o| format!(", data {o:.3} ps ahead")).unwrap_or_default();
@@ -296,6 +301,12 @@ fn run_hand(session: &Session) -> Result<()> {
         let path = context.build.join(format!("ledger/{}/{name}.ngspice.csv", context.corner.name));
         hand::output_energy(&read_csv(&path)?, setup.load_ff, rising, falling).with_context(|| format!("{name} output energy"))?;
     }
+
+    // load's share of the written internal power, by hand at 80 ps
+    let lib = liberty::parse::read_library(context.build.join(format!("liberty/{0}/charge_ledger_{0}.lib", context.corner.name)))?;
+    let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
+    let timing = CellTiming::read(&context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name)))?;
+    hand::load_share(&spec, &timing, &lib, context.corner.vdd, 80.0)?.check(&format!("{} {}-to-{} at 80 ps", spec.name, spec.clock, spec.output))?;
 
     // window doubling repeated on the transitions with the longest stack-node tails
     let proofs = [("DFFHQNx1_ASAP7_75t_R", "100>000"), ("DFFHQNx1_ASAP7_75t_R", "010>111"), ("DHLx1_ASAP7_75t_R", "100>000")];
@@ -352,7 +363,6 @@ fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let path = folder.join(format!("{}.patterns.csv", spec.name));
     patterns::write_csv(&path, &results)?;
     println!("patterns {}: {} patterns in {}", spec.name, results.len(), path.display());
-    print!("\n{}", patterns::section(1, spec.name, &results)?);
     Ok(())
 }
 
@@ -431,7 +441,42 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<
         reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });
     }
     let command = "charge-ledger all";
-    let text = charge_ledger::report::ledger_report(&setup, &reports, command)?;
+    let mut text = charge_ledger::report::ledger_report(&setup, &reports, command)?;
+    let mut number = cells.len() + 2;
+
+    // activity classes
+    for spec in cells {
+        let results = patterns::read_csv(&build.join(format!("ledger/{corner_name}/{}.patterns.csv", spec.name)))?;
+        write!(text, "\n{}", patterns::section(number, spec.name, &results)?)?;
+        number += 1;
+    }
+
+    // reference convergence
+    let mut proofs = Vec::new();
+    for spec in cells {
+        proofs.push((spec.name.to_string(), converge::read_csv(&build.join(format!("ledger/{corner_name}/{}.converge.csv", spec.name)))?));
+    }
+    write!(text, "\n{}", converge::section(number, &proofs)?)?;
+    number += 1;
+
+    // internal power against the kit
+    let kit = Kit::from_env()?;
+    let vdd = corner(corner_name)?.vdd;
+    let lib = liberty::parse::read_library(kit.nldm_seq(corner_name))?;
+    let mut timings = Vec::new();
+    for spec in cells {
+        timings.push((*spec, CellTiming::read(&build.join(format!("timing/{corner_name}/{}.ngspice.txt", spec.name)))?));
+    }
+    let entries: Vec<kitpower::CellEntries> = timings
+        .iter()
+        .map(|(spec, timing)| kitpower::CellEntries { cell: spec.name.to_string(), entries: power::kit_entries(spec, timing, vdd) })
+        .collect();
+    let summary = kitpower::compare(&lib, &entries)?;
+    println!("report: internal power median against the kit {:.1}%", 100.0 * summary.median);
+    let reason = power::median_reason(&lib, &timings, &summary, vdd)?;
+    write!(text, "\n{}", kitpower::markdown(&summary, number, &reason)?)?;
+    summary.verdict()?;
+
     let path = PathBuf::from(format!("reports/ledger_{corner_name}.md"));
     std::fs::create_dir_all("reports")?;
     std::fs::write(&path, text)?;
@@ -499,6 +544,7 @@ fn main() -> Result<()> {
             for spec in &cells {
                 stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;
                 stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;
+                stage(&format!("patterns {}", spec.name), || run_patterns_stage(&session, spec))?;
                 stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
             }
             stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;

@@ -730,7 +730,7 @@ mod tests {
         assert!(deck.contains(".meas tran e_deck param="));
         assert!(deck.contains("integ i(VCELL) from=980p to=3080p"));
         assert!(deck.contains(".meas tran v_end find v(out) at=3080p"));
-        assert!(deck.contains(".tran 1p 3082.37p"));
+        assert!(deck.contains(".tran 0.25p 3082.37p"));
 
         // data falls at 1900 ps and rises at 2900 ps, 50% points
         assert!(deck.contains("1887.5000p 0.7 1912.5000p 0"));

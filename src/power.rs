@@ -5,7 +5,9 @@
 use crate::bench::{pwl_slews, setup_edges, CellSpec, Context, LEDGER_SLEW_PS};
 use crate::ngspice::{Measures, Runner};
 use crate::states::{transitions, Kind, State, Toggle, Transition};
-use crate::timing::{ramp_deck, Related};
+use crate::kitpower::{kit_point, kit_power, median, rail_split, Edge, PowerEntry, Summary, FLOOR_FJ};
+use crate::liberty::parse::Group;
+use crate::timing::{ramp_deck, CellTiming, Related};
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
 use std::collections::VecDeque;
@@ -343,6 +345,140 @@ pub fn run_hidden(
     Ok(hidden)
 }
 
+// ----------------------------------------------------------------------------
+// Entries for the comparison with the kit
+// ----------------------------------------------------------------------------
+
+// Every written power point in the kit's convention (rails_fj)
+pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64) -> Vec<PowerEntry> {
+    let mut entries = Vec::new();
+    let columns = timing.loads.len();
+    for arc in &timing.arcs {
+        for (edge, charges) in [(Edge::Rise, &arc.rise_charges), (Edge::Fall, &arc.fall_charges)] {
+            for point in 0..charges.len() {
+                let load = timing.loads[point % columns];
+                entries.push(PowerEntry {
+                    pin: spec.output.to_string(),
+                    related_pin: Some(arc.related.clone()),
+                    when: None,
+                    edge,
+                    slew_ps: timing.slews[point / columns],
+                    load_ff: Some(load),
+                    energy_fj: charges.rails_fj(point, vdd, load),
+                });
+            }
+        }
+    }
+    for hidden in &timing.hidden {
+        for point in 0..hidden.charges.len() {
+            entries.push(PowerEntry {
+                pin: hidden.pin.clone(),
+                related_pin: None,
+                when: Some(hidden.when.clone()),
+                edge: if hidden.rising { Edge::Rise } else { Edge::Fall },
+                slew_ps: timing.slews[point],
+                load_ff: None,
+                energy_fj: hidden.charges.rails_fj(point, vdd, 0.0),
+            });
+        }
+    }
+    entries
+}
+
+// Measured reason for the median against the kit: the rail split at one
+// point, the median against the VDD group alone, and the error by slew
+pub fn median_reason(lib: &Group, cells: &[(CellSpec, CellTiming)], summary: &Summary, vdd: f64) -> Result<String> {
+    let Some((spec, timing)) = cells.first() else {
+        bail!("no cell to give a reason from");
+    };
+    let arc = timing.arcs.first().with_context(|| format!("{}: no arc", spec.name))?;
+    let (row, column) = (2.min(timing.slews.len() - 1), 2.min(timing.loads.len() - 1));
+    let point = row * timing.loads.len() + column;
+    let (slew, load) = (timing.slews[row], timing.loads[column]);
+    let charges = &arc.rise_charges;
+    let leak = charges.leak_pw * charges.window[point] * PW_PS_IN_FJ;
+    let own_vdd = (vdd * charges.q_vdd[point] - leak - load * vdd * vdd) / 2.0;
+    let own_vss = (vdd * charges.q_vss[point] - leak) / 2.0;
+    let entry = PowerEntry {
+        pin: spec.output.to_string(),
+        related_pin: Some(arc.related.clone()),
+        when: None,
+        edge: Edge::Rise,
+        slew_ps: slew,
+        load_ff: Some(load),
+        energy_fj: charges.rails_fj(point, vdd, load),
+    };
+    let kit = kit_point(&kit_power(lib, spec.name)?, &entry)?;
+
+    // the same figures against the VDD group alone
+    let mut vdd_alone = Vec::new();
+    for (spec, timing) in cells {
+        let entries = kit_entries(spec, timing, vdd);
+        for split in rail_split(lib, spec.name, &entries)? {
+            if split.kit.vdd_fj.abs() >= FLOOR_FJ {
+                vdd_alone.push((split.entry.energy_fj - split.kit.vdd_fj).abs() / split.kit.vdd_fj.abs());
+            }
+        }
+    }
+    let vdd_median = median(&vdd_alone).context("no output entry to compare with the VDD group")?;
+
+    // signed error of the output groups by input slew
+    let mut by_slew = Vec::new();
+    for slew in &cells[0].1.slews {
+        let errors: Vec<f64> = summary
+            .compared
+            .iter()
+            .filter(|c| c.entry.related_pin.is_some() && c.relative.is_some() && (c.entry.slew_ps - slew).abs() < 1e-9)
+            .map(|c| (c.entry.energy_fj - c.kit_fj) / c.kit_fj.abs())
+            .collect();
+        if let Some(value) = median(&errors) {
+            by_slew.push(format!("{:+.1}% at {slew} ps", 100.0 * value));
+        }
+    }
+
+    // the largest error, split by rail
+    let worst = summary.worst.first().context("no entry compared")?;
+    let (worst_spec, worst_timing) = cells.iter().find(|(spec, _)| spec.name == worst.cell).context("worst entry of no cell")?;
+    let (worst_vdd, worst_vss) = rail_halves(worst_spec, worst_timing, &worst.entry, vdd).context("worst entry has no charges")?;
+    let worst_kit = kit_point(&kit_power(lib, worst_spec.name)?, &worst.entry)?;
+
+    Ok(format!(
+        "The kit books half of V times each rail's charge in each of its two groups. At {slew} ps and {load} fF on the {} rise of {} from {}, \
+         the kit's VDD group holds {:.4} fJ against {:.4} fJ, half of the own VDD energy less the load's C V^2, and its VSS group {:.4} fJ against {:.4} fJ, half of the own VSS energy. \
+         Compared with the VDD group alone, the own figures would read {:.0}% off in the median over the output groups, which is why the sum is used. \
+         By input slew, the median signed error of the output groups is {}. \
+         The largest error, {:.0}% on {}, splits into a VDD group of {:.4} fJ against {:.4} fJ own and a VSS group of {:.4} fJ against {:.4} fJ own. \
+         The kit's tables were made with its PreDriver20.5 input waveform and the own benches use a straight ramp; that difference was not simulated.",
+        spec.output, spec.name, arc.related, kit.vdd_fj, own_vdd, kit.vss_fj, own_vss, 100.0 * vdd_median, by_slew.join(", "),
+        100.0 * worst.relative.unwrap_or(f64::NAN), worst.entry.describe(), worst_kit.vdd_fj, worst_vdd, worst_kit.vss_fj, worst_vss
+    ))
+}
+
+// Half of V times each rail's charge of an entry, less half the leakage and
+// the load's C V^2 on the rail that carries it
+pub fn rail_halves(spec: &CellSpec, timing: &CellTiming, entry: &PowerEntry, vdd: f64) -> Option<(f64, f64)> {
+    let rising = entry.edge == Edge::Rise;
+    let slew = timing.slews.iter().position(|s| (s - entry.slew_ps).abs() < 1e-9)?;
+    let (charges, point, load) = match (&entry.related_pin, &entry.when) {
+        (Some(related), None) if entry.pin == spec.output => {
+            let arc = timing.arcs.iter().find(|a| &a.related == related)?;
+            let load = entry.load_ff?;
+            let column = timing.loads.iter().position(|l| (l - load).abs() < 1e-9)?;
+            (if rising { &arc.rise_charges } else { &arc.fall_charges }, slew * timing.loads.len() + column, load)
+        }
+        (None, Some(when)) => {
+            let hidden = timing.hidden.iter().find(|h| h.pin == entry.pin && &h.when == when && h.rising == rising)?;
+            (&hidden.charges, slew, 0.0)
+        }
+        _ => return None,
+    };
+    let leak = charges.leakage_fj(point);
+    let load_energy = load * vdd * vdd;
+    let vdd_half = (vdd * charges.q_vdd[point] - leak - if rising { load_energy } else { 0.0 }) / 2.0;
+    let vss_half = (vdd * charges.q_vss[point] - leak - if rising { 0.0 } else { load_energy }) / 2.0;
+    Some((vdd_half, vss_half))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -428,6 +564,35 @@ mod tests {
         assert_eq!(hidden_when(&spec, &rise), "D & !QN");
         let data = Transition::parse("101>111", Kind::FlipFlopRising).unwrap();
         assert_eq!(hidden_when(&spec, &data), "CLK & !QN");
+    }
+
+    #[test]
+    fn rail_halves_take_the_load_off_the_charging_rail() {
+        use crate::timing::Arc;
+        let spec = cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let arc = Arc {
+            related: "CLK".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(),
+            cell_rise: vec![], rise_transition: vec![], cell_fall: vec![], fall_transition: vec![],
+            rise_charges: Charges { q_vdd: vec![3.0, 4.0], q_vss: vec![1.5, 1.6], window: vec![500.0; 2], leak_pw: 0.0 },
+            fall_charges: Charges { q_vdd: vec![1.4, 1.5], q_vss: vec![3.1, 4.2], window: vec![500.0; 2], leak_pw: 0.0 },
+        };
+        let timing = CellTiming {
+            cell: spec.name.into(), slews: vec![20.0], loads: vec![1.0, 2.0], arcs: vec![arc],
+            caps: vec![], leakage: vec![], hidden: vec![],
+        };
+        let entry = |edge: Edge, load: f64| PowerEntry {
+            pin: "QN".into(), related_pin: Some("CLK".into()), when: None, edge, slew_ps: 20.0, load_ff: Some(load), energy_fj: 0.0,
+        };
+        // rise at 2 fF: (0.7 x 4.0 - 2 x 0.49) / 2 = 0.91, 0.7 x 1.6 / 2 = 0.56
+        let (vdd, vss) = rail_halves(&spec, &timing, &entry(Edge::Rise, 2.0), 0.7).unwrap();
+        assert!((vdd - 0.91).abs() < 1e-12 && (vss - 0.56).abs() < 1e-12, "{vdd} {vss}");
+        // fall at 1 fF: 0.7 x 1.4 / 2 = 0.49, (0.7 x 3.1 - 0.49) / 2 = 0.84
+        let (vdd, vss) = rail_halves(&spec, &timing, &entry(Edge::Fall, 1.0), 0.7).unwrap();
+        assert!((vdd - 0.49).abs() < 1e-12 && (vss - 0.84).abs() < 1e-12, "{vdd} {vss}");
+        assert!(rail_halves(&spec, &timing, &entry(Edge::Fall, 1.5), 0.7).is_none());
+        let mut other = entry(Edge::Rise, 1.0);
+        other.slew_ps = 40.0;
+        assert!(rail_halves(&spec, &timing, &other, 0.7).is_none());
     }
 
     #[test]

@@ -74,8 +74,7 @@ power()    { sta/sta_run.sh sta/power.tcl "$liberty"; }
 # removes the old netlists first so that later steps cannot pass on stale
 # output.
 failed=0
-# power joins once the Liberty holds internal power (pending build:check:sta-power)
-for step in synth sim read_lib; do
+for step in synth sim read_lib power; do
     status=0
     output=$("$step" 2> "$build/$step.err") || status=$?
     detail=$(printf '%s\n' "$output" | sed -E 's/^[a-z_ ]+: //' | paste -sd ';' | sed 's/;/; /g')

@@ -44,7 +44,7 @@ XDUT   vss_cell vdd_cell clock_pin data_pin out DFFHQNx1_ASAP7_75t_R
 VSENSE out out_load 0
 CLOAD  out_load 0 {load}
 
-.tran 1p {stop} 0 1p uic
+.tran 0.25p {stop} 0 0.25p uic
 
 .meas tran q_cell integ i(VCELL) from=980p to={window_end}
 .meas tran q_vss integ i(VSSC) from=980p to={window_end}

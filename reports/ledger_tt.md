@@ -19,22 +19,22 @@ Energies are in fJ, charges in fC, current in uA and delay in ps, over the energ
 
 | Transition | Output moves | e_input | e_clock | e_internal | e_output | e_total | q_vdd | q_vss | i_peak | t_event | leakage x window |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 000>100 | no | 0.000 | 0.366 | 0.486 | 0.000 | 0.852 | 0.695 | 1.012 | 38.9 | - | 0.00003 |
-| 001>100 | yes | 0.000 | 0.366 | 2.219 | 0.602 | 1.982 | 3.170 | 1.765 | 69.2 | 60.31 | 0.00003 |
-| 010>111 | yes | -0.021 | 0.366 | 0.970 | -0.602 | 1.917 | 1.386 | 3.408 | 46.6 | 60.49 | 0.00003 |
-| 011>111 | no | -0.021 | 0.366 | 0.494 | 0.000 | 0.838 | 0.705 | 1.006 | 42.9 | - | 0.00003 |
-| 100>000 | no | 0.000 | -0.069 | 0.725 | 0.000 | 0.656 | 1.036 | 0.723 | 43.6 | - | 0.00003 |
-| 110>010 | no | 0.032 | -0.069 | 0.986 | 0.000 | 0.949 | 1.409 | 1.129 | 50.8 | - | 0.00004 |
-| 101>001 | no | 0.000 | -0.069 | 1.166 | 0.000 | 1.097 | 1.666 | 1.310 | 43.9 | - | 0.00004 |
-| 111>011 | no | 0.022 | -0.069 | 0.741 | 0.000 | 0.693 | 1.059 | 0.764 | 45.5 | - | 0.00003 |
-| 000>010 | no | 0.618 | 0.000 | 0.277 | 0.000 | 0.895 | 0.396 | 0.779 | 24.7 | - | 0.00004 |
-| 100>110 | no | 0.593 | 0.000 | -0.050 | 0.000 | 0.543 | -0.071 | 0.277 | 6.6 | - | 0.00003 |
-| 101>111 | no | 0.562 | 0.000 | -0.083 | 0.000 | 0.480 | -0.118 | 0.186 | 1.8 | - | 0.00003 |
-| 001>011 | no | 0.617 | 0.000 | 0.268 | 0.000 | 0.885 | 0.383 | 0.765 | 25.1 | - | 0.00003 |
-| 010>000 | no | -0.134 | 0.000 | 0.466 | 0.000 | 0.332 | 0.665 | 0.283 | 50.3 | - | 0.00003 |
-| 110>100 | no | -0.134 | 0.000 | 0.088 | 0.000 | -0.046 | 0.126 | -0.180 | 28.8 | - | 0.00003 |
-| 111>101 | no | -0.134 | 0.000 | 0.099 | 0.000 | -0.035 | 0.141 | -0.180 | 39.4 | - | 0.00003 |
-| 011>001 | no | -0.134 | 0.000 | 0.506 | 0.000 | 0.372 | 0.723 | 0.339 | 50.8 | - | 0.00004 |
+| 000>100 | no | 0.000 | 0.364 | 0.487 | 0.000 | 0.851 | 0.696 | 1.011 | 38.9 | - | 0.00003 |
+| 001>100 | yes | 0.000 | 0.364 | 2.219 | 0.602 | 1.981 | 3.170 | 1.764 | 69.2 | 60.33 | 0.00003 |
+| 010>111 | yes | -0.021 | 0.364 | 0.971 | -0.602 | 1.916 | 1.386 | 3.407 | 46.6 | 60.51 | 0.00003 |
+| 011>111 | no | -0.021 | 0.364 | 0.494 | 0.000 | 0.837 | 0.706 | 1.005 | 43.0 | - | 0.00003 |
+| 100>000 | no | 0.000 | -0.069 | 0.725 | 0.000 | 0.656 | 1.036 | 0.720 | 43.9 | - | 0.00003 |
+| 110>010 | no | 0.032 | -0.069 | 0.986 | 0.000 | 0.949 | 1.409 | 1.126 | 50.8 | - | 0.00004 |
+| 101>001 | no | 0.000 | -0.069 | 1.166 | 0.000 | 1.097 | 1.666 | 1.307 | 44.0 | - | 0.00004 |
+| 111>011 | no | 0.022 | -0.069 | 0.741 | 0.000 | 0.694 | 1.059 | 0.761 | 45.3 | - | 0.00003 |
+| 000>010 | no | 0.618 | 0.000 | 0.277 | 0.000 | 0.896 | 0.396 | 0.780 | 24.5 | - | 0.00004 |
+| 100>110 | no | 0.594 | 0.000 | -0.049 | 0.000 | 0.544 | -0.071 | 0.278 | 7.5 | - | 0.00003 |
+| 101>111 | no | 0.563 | 0.000 | -0.082 | 0.000 | 0.480 | -0.118 | 0.187 | 1.9 | - | 0.00003 |
+| 001>011 | no | 0.617 | 0.000 | 0.269 | 0.000 | 0.886 | 0.384 | 0.766 | 25.0 | - | 0.00003 |
+| 010>000 | no | -0.134 | 0.000 | 0.466 | 0.000 | 0.332 | 0.665 | 0.283 | 50.8 | - | 0.00003 |
+| 110>100 | no | -0.134 | 0.000 | 0.087 | 0.000 | -0.047 | 0.124 | -0.180 | 29.7 | - | 0.00003 |
+| 111>101 | no | -0.134 | 0.000 | 0.098 | 0.000 | -0.036 | 0.140 | -0.181 | 40.2 | - | 0.00003 |
+| 011>001 | no | -0.134 | 0.000 | 0.506 | 0.000 | 0.372 | 0.723 | 0.340 | 51.3 | - | 0.00004 |
 
 The largest VDD current is 69.2 uA, in 001>100.
 
@@ -61,20 +61,20 @@ Energies are in fJ, charges in fC, current in uA and delay in ps, over the energ
 
 | Transition | Output moves | e_input | e_clock | e_internal | e_output | e_total | q_vdd | q_vss | i_peak | t_event | leakage x window |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 000>100 | no | 0.000 | 0.365 | 0.373 | 0.000 | 0.739 | 0.533 | 0.866 | 44.8 | - | 0.00003 |
-| 001>100 | yes | 0.000 | 0.365 | 0.950 | -0.602 | 1.918 | 1.358 | 3.367 | 58.6 | 43.11 | 0.00003 |
-| 010>111 | yes | 0.025 | 0.365 | 2.071 | 0.602 | 1.859 | 2.959 | 1.603 | 90.2 | 45.83 | 0.00003 |
-| 011>111 | no | 0.014 | 0.365 | 0.343 | 0.000 | 0.722 | 0.490 | 0.840 | 40.8 | - | 0.00003 |
-| 100>000 | no | 0.000 | -0.069 | 0.572 | 0.000 | 0.503 | 0.818 | 0.488 | 42.8 | - | 0.00003 |
-| 111>011 | no | -0.014 | -0.069 | 0.594 | 0.000 | 0.510 | 0.848 | 0.503 | 44.8 | - | 0.00002 |
-| 000>010 | no | 0.588 | 0.000 | -0.045 | 0.000 | 0.543 | -0.065 | 0.277 | 5.0 | - | 0.00003 |
-| 001>011 | no | 0.557 | 0.000 | -0.079 | 0.000 | 0.478 | -0.113 | 0.184 | 1.8 | - | 0.00002 |
-| 010>000 | no | -0.134 | 0.000 | 0.084 | 0.000 | -0.050 | 0.120 | -0.178 | 27.8 | - | 0.00003 |
-| 011>001 | no | -0.134 | 0.000 | 0.095 | 0.000 | -0.039 | 0.136 | -0.178 | 39.3 | - | 0.00003 |
-| 100>111 | yes | 0.613 | 0.000 | 1.707 | 0.602 | 1.718 | 2.438 | 1.095 | 89.4 | 31.01 | 0.00003 |
-| 111>100 | yes | -0.134 | 0.000 | 0.741 | -0.602 | 1.209 | 1.059 | 2.402 | 50.7 | 34.14 | 0.00003 |
+| 000>100 | no | 0.000 | 0.363 | 0.374 | 0.000 | 0.737 | 0.534 | 0.865 | 44.6 | - | 0.00003 |
+| 001>100 | yes | 0.000 | 0.363 | 0.951 | -0.602 | 1.917 | 1.358 | 3.366 | 58.4 | 43.13 | 0.00003 |
+| 010>111 | yes | 0.025 | 0.363 | 2.072 | 0.602 | 1.858 | 2.959 | 1.602 | 90.1 | 45.84 | 0.00003 |
+| 011>111 | no | 0.015 | 0.363 | 0.343 | 0.000 | 0.721 | 0.490 | 0.839 | 40.8 | - | 0.00003 |
+| 100>000 | no | 0.000 | -0.069 | 0.573 | 0.000 | 0.503 | 0.818 | 0.486 | 43.2 | - | 0.00003 |
+| 111>011 | no | -0.014 | -0.069 | 0.594 | 0.000 | 0.511 | 0.848 | 0.501 | 44.7 | - | 0.00002 |
+| 000>010 | no | 0.589 | 0.000 | -0.045 | 0.000 | 0.544 | -0.064 | 0.278 | 5.6 | - | 0.00003 |
+| 001>011 | no | 0.557 | 0.000 | -0.078 | 0.000 | 0.479 | -0.112 | 0.185 | 1.8 | - | 0.00002 |
+| 010>000 | no | -0.134 | 0.000 | 0.083 | 0.000 | -0.051 | 0.119 | -0.178 | 28.9 | - | 0.00003 |
+| 011>001 | no | -0.134 | 0.000 | 0.094 | 0.000 | -0.040 | 0.135 | -0.179 | 40.2 | - | 0.00003 |
+| 100>111 | yes | 0.614 | 0.000 | 1.707 | 0.602 | 1.718 | 2.439 | 1.095 | 89.1 | 31.01 | 0.00003 |
+| 111>100 | yes | -0.134 | 0.000 | 0.741 | -0.602 | 1.209 | 1.058 | 2.402 | 51.7 | 34.13 | 0.00003 |
 
-The largest VDD current is 90.2 uA, in 010>111.
+The largest VDD current is 90.1 uA, in 010>111.
 
 D-to-Q delay while transparent, data rise: 31.013 ps (one run).
 
@@ -90,3 +90,123 @@ Leakage of each stable state, from its DC solution with the inputs held, is give
 | !CLK & D & Q | 121.4 |
 | CLK & !D & !Q | 141.0 |
 | CLK & D & Q | 137.6 |
+
+## 4. Activity classes of DFFHQNx1_ASAP7_75t_R
+
+Each test pattern of the study was run whole in ngspice on the ledger bench and compared with the energy predicted from the ledger. The prediction is the sum of e_total over the pattern's transitions, each less its leakage times window, plus the leakage of every state over the time the pattern holds it. The direct window opens 20 ps before the first event and closes one window after the last transition's window opens.
+
+The clock period is 1000 ps. The capturing (flip-flop) or opening (latch) clock edge starts each cycle and the other clock edge follows at 500 ps. Data edges are placed at 250 and 750 ps in tests 3 and 4, at 250, 750 and 900 ps in tests 5, 6 and 7, which run two cycles so that the data returns, and at 600 and 800 ps in test 8. A pattern passes when its simulated energy is within 5% of the prediction or 0.1 fJ per transition, whichever is larger.
+
+The results are given below, with energies in fJ.
+
+| Test | Class | Transitions | Predicted | Simulated | Difference | Allowed | Verdict |
+|---|---|---|---|---|---|---|---|
+| 1 | clock only | 000>100 100>000 | 1.507 | 1.506 | -0.001 (0.0%) | 0.200 | pass |
+| 2 | clock only | 011>111 111>011 | 1.531 | 1.501 | -0.030 (-2.0%) | 0.200 | pass |
+| 3 | data only | 000>010 010>000 | 1.227 | 1.230 | +0.002 (+0.2%) | 0.200 | pass |
+| 4 | data only | 100>110 110>100 | 0.498 | 0.498 | +0.001 (+0.1%) | 0.200 | pass |
+| 5 | all switching | 010>111 111>101 101>001 001>100 100>110 110>010 | 6.452 | 6.466 | +0.014 (+0.2%) | 0.600 | pass |
+| 6 | all switching | 010>111 111>011 011>001 001>100 100>000 000>010 | 6.514 | 6.525 | +0.010 (+0.2%) | 0.600 | pass |
+| 7 | all switching | 010>111 111>011 011>001 001>100 100>000 000>010 | 6.514 | 6.526 | +0.011 (+0.2%) | 0.600 | pass |
+| 8 | clock and data, no output | 000>100 100>000 000>010 010>000 | 2.734 | 2.733 | -0.001 (-0.1%) | 0.400 | pass |
+
+Every pattern is within its limit.
+
+## 5. Activity classes of DHLx1_ASAP7_75t_R
+
+Each test pattern of the study was run whole in ngspice on the ledger bench and compared with the energy predicted from the ledger. The prediction is the sum of e_total over the pattern's transitions, each less its leakage times window, plus the leakage of every state over the time the pattern holds it. The direct window opens 20 ps before the first event and closes one window after the last transition's window opens.
+
+The clock period is 1000 ps. The capturing (flip-flop) or opening (latch) clock edge starts each cycle and the other clock edge follows at 500 ps. Data edges are placed at 250 and 750 ps in tests 3 and 4, at 250, 750 and 900 ps in tests 5, 6 and 7, which run two cycles so that the data returns, and at 600 and 800 ps in test 8. A pattern passes when its simulated energy is within 5% of the prediction or 0.1 fJ per transition, whichever is larger.
+
+The results are given below, with energies in fJ.
+
+| Test | Class | Transitions | Predicted | Simulated | Difference | Allowed | Verdict |
+|---|---|---|---|---|---|---|---|
+| 1 | clock only | 000>100 100>000 | 1.241 | 1.239 | -0.002 (-0.1%) | 0.200 | pass |
+| 2 | clock only | 011>111 111>011 | 1.232 | 1.232 | 0.000 (0.0%) | 0.200 | pass |
+| 3 | data only | 000>010 010>000 | 0.493 | 0.493 | +0.001 (+0.1%) | 0.200 | pass |
+| 4 | data only | 001>011 011>001 | 0.439 | 0.430 | -0.009 (-2.0%) | 0.200 | pass |
+| 5 | all switching | 000>100 100>111 111>011 011>111 111>100 100>000 | 5.400 | 5.435 | +0.035 (+0.7%) | 0.600 | pass |
+| 6 | all switching | 010>111 111>011 011>001 001>100 100>000 000>010 | 5.292 | 5.330 | +0.037 (+0.7%) | 0.600 | pass |
+| 7 | all switching | 010>111 111>011 011>001 001>100 100>000 000>010 | 5.292 | 5.330 | +0.038 (+0.7%) | 0.600 | pass |
+| 8 | clock and data, no output | 000>100 100>000 000>010 010>000 | 1.734 | 1.735 | +0.001 (+0.1%) | 0.400 | pass |
+
+Every pattern is within its limit.
+
+## 6. Convergence of the ngspice reference
+
+Every transition that moves the output was run again with the step halved to 0.125 ps, reltol tightened to 1e-5 and abstol returned to 1e-12 A. No ledger figure may move by more than 20% of its limit. The largest movement of each figure is given below.
+
+| Cell | Figure | Transition | Reference | Tighter run | Moved | Allowed |
+|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | e_input | 001>100 | 0.0000 | 0.0000 | 0.0000 | 0.0200 |
+| DFFHQNx1_ASAP7_75t_R | e_clock | 001>100 | 0.3639 | 0.3639 | 0.0000 | 0.0200 |
+| DFFHQNx1_ASAP7_75t_R | e_internal | 010>111 | 0.9705 | 0.9706 | 0.0001 | 0.0200 |
+| DFFHQNx1_ASAP7_75t_R | e_output | 001>100 | 0.6024 | 0.6024 | 0.0000 | 0.0200 |
+| DFFHQNx1_ASAP7_75t_R | e_total | 010>111 | 1.9161 | 1.9161 | 0.0000 | 0.0200 |
+| DFFHQNx1_ASAP7_75t_R | q_vdd | 010>111 | 1.3865 | 1.3866 | 0.0001 | 0.0300 |
+| DFFHQNx1_ASAP7_75t_R | q_vss | 010>111 | 3.4067 | 3.4068 | 0.0001 | 0.0341 |
+| DFFHQNx1_ASAP7_75t_R | i_peak | 001>100 | 69.1650 | 69.1636 | 0.0014 | 0.6916 |
+| DFFHQNx1_ASAP7_75t_R | t_event | 010>111 | 60.5100 | 60.5112 | 0.0012 | 0.6051 |
+| DHLx1_ASAP7_75t_R | e_input | 111>100 | -0.1342 | -0.1342 | 0.0000 | 0.0200 |
+| DHLx1_ASAP7_75t_R | e_clock | 001>100 | 0.3633 | 0.3633 | 0.0000 | 0.0200 |
+| DHLx1_ASAP7_75t_R | e_internal | 010>111 | 2.0716 | 2.0716 | 0.0000 | 0.0207 |
+| DHLx1_ASAP7_75t_R | e_output | 001>100 | -0.6024 | -0.6024 | 0.0000 | 0.0200 |
+| DHLx1_ASAP7_75t_R | e_total | 010>111 | 1.8577 | 1.8577 | 0.0000 | 0.0200 |
+| DHLx1_ASAP7_75t_R | q_vdd | 100>111 | 2.4389 | 2.4389 | 0.0000 | 0.0300 |
+| DHLx1_ASAP7_75t_R | q_vss | 111>100 | 2.4025 | 2.4025 | 0.0000 | 0.0300 |
+| DHLx1_ASAP7_75t_R | i_peak | 111>100 | 51.7450 | 51.8030 | 0.0580 | 0.5174 |
+| DHLx1_ASAP7_75t_R | t_event | 111>100 | 34.1280 | 34.1275 | 0.0005 | 0.4000 |
+
+## 7. Internal power against the kit
+
+The median relative error of internal power against the sum of the kit's VDD and VSS groups is 2.3% over 448 entries of 2 cells. The limit is 40.0% for every cell and for all cells together, and the check passes.
+
+The kit books half of V times each rail's charge in each of its two groups. At 20 ps and 2.88 fF on the QN rise of DFFHQNx1_ASAP7_75t_R from CLK, the kit's VDD group holds 0.5046 fJ against 0.4996 fJ, half of the own VDD energy less the load's C V^2, and its VSS group 0.6156 fJ against 0.6098 fJ, half of the own VSS energy. Compared with the VDD group alone, the own figures would read 119% off in the median over the output groups, which is why the sum is used. By input slew, the median signed error of the output groups is -1.1% at 5 ps, -1.0% at 10 ps, -1.0% at 20 ps, -1.3% at 40 ps, -1.7% at 80 ps, -2.5% at 160 ps, -3.3% at 320 ps. The largest error, 173% on pin D rise_power when "CLK & QN" at 320 ps, splits into a VDD group of -0.0421 fJ against -0.0254 fJ own and a VSS group of 0.0688 fJ against 0.0983 fJ own. The kit's tables were made with its PreDriver20.5 input waveform and the own benches use a straight ramp; that difference was not simulated.
+
+The median of each cell is given below.
+
+| Cell | Entries | Below floor | Median |
+|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | 196 | 0 | 1.5% |
+| DHLx1_ASAP7_75t_R | 252 | 0 | 2.7% |
+
+The relative error of the entries above the floor is distributed as below.
+
+| Relative error | Entries |
+|---|---|
+| 0 to 10% | 411 |
+| 10 to 20% | 7 |
+| 20 to 40% | 16 |
+| 40 to 80% | 0 |
+| above 80% | 14 |
+
+The median of each group kind is given below.
+
+| Group | Pin | Edge | Entries | Median |
+|---|---|---|---|---|
+| output, related to | CLK | rise | 98 | 1.3% |
+| output, related to | CLK | fall | 98 | 1.0% |
+| output, related to | D | rise | 49 | 2.9% |
+| output, related to | D | fall | 49 | 3.4% |
+| hidden, on | CLK | rise | 28 | 1.3% |
+| hidden, on | CLK | fall | 42 | 1.9% |
+| hidden, on | D | rise | 42 | 15.7% |
+| hidden, on | D | fall | 42 | 6.1% |
+
+The largest errors are listed below.
+
+| Cell | Pin | Related pin | When | Edge | Slew (ps) | Load (fF) | Own (fJ) | Kit sum (fJ) | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | D | - | CLK & QN | rise | 320 | - | 0.0729 | 0.0267 | 173.4% |
+| DFFHQNx1_ASAP7_75t_R | D | - | CLK & QN | rise | 160 | - | 0.0732 | 0.0272 | 168.7% |
+| DFFHQNx1_ASAP7_75t_R | D | - | CLK & QN | rise | 80 | - | 0.0732 | 0.0278 | 163.6% |
+| DHLx1_ASAP7_75t_R | D | - | !CLK & !Q | rise | 320 | - | 0.0741 | 0.0286 | 159.3% |
+| DHLx1_ASAP7_75t_R | D | - | !CLK & !Q | rise | 160 | - | 0.0745 | 0.0292 | 155.3% |
+| DFFHQNx1_ASAP7_75t_R | D | - | CLK & QN | rise | 40 | - | 0.0730 | 0.0293 | 149.1% |
+| DFFHQNx1_ASAP7_75t_R | D | - | CLK & QN | rise | 20 | - | 0.0733 | 0.0298 | 145.7% |
+| DHLx1_ASAP7_75t_R | D | - | !CLK & !Q | rise | 80 | - | 0.0746 | 0.0305 | 144.7% |
+| DFFHQNx1_ASAP7_75t_R | D | - | CLK & QN | rise | 10 | - | 0.0731 | 0.0303 | 141.0% |
+| DHLx1_ASAP7_75t_R | D | - | !CLK & !Q | rise | 40 | - | 0.0745 | 0.0313 | 137.7% |
+
+No entry has a kit sum below the 0.005 fJ floor.
