@@ -65,7 +65,13 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Solver figures written to Liberty held to 2% or 1 ps and 2% or
        0.01 fJ; ngspice writes until the solver is proven.
-     - Every Liberty figure comes from ngspice; the solver is not built yet.
+     - Every Liberty figure, power included, comes from ngspice, and the
+       solver is not built yet. The ledger's own limits (5% or 0.1 fJ,
+       0.15 fC, 2 uA, 2 ps) hold the hand-written cases, and a fifth of them
+       holds the convergence proof of the reference (``charge-ledger
+       converge``). The DHLx1 D-pin hidden energy with the clock low sums to
+       0.037 fJ against 0.044 fJ in ``signoff``'s own run, inside its 1.35
+       band.
    * - L3, O4
      - The state code assumed a high-transparent latch whose output is the
        stored bit, which misbooks ICGx1 and DLLx1.
@@ -78,7 +84,11 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Comparing with the kit's VDD power group alone reads about twice high.
      - high
      - Compare with the sum of the VDD and VSS groups.
-     - Not built yet (power groups).
+     - ``kitpower.rs`` matches every written power point to the kit's VDD
+       plus VSS group of the same pin, related pin, condition and edge.
+       Tests ``case_sum_passes`` and ``case_against_vdd_alone_fails`` on the
+       two-group case (122% against one group). The ledger report gives the
+       median of ``charge-ledger all`` with its measured reason.
    * - O5, L5, B4
      - Doubling a clock-path fin length moves CLK-to-QN past the bound only
        for M0 and only at light load.
@@ -137,9 +147,15 @@ plan without simulation. Each is entered with what became of it.
      - One window opening 20 ps before the 50% point misses the first part
        of a 320 ps input ramp, so Liberty energies could ship about 25% low.
      - high
-     - A window per Liberty table point that opens before the ramp starts
-       and closes after the supply charge has settled.
-     - Not built yet (power groups); pending row ``build:liberty:power-window``.
+     - A window per Liberty table point that opens 10 ps before the ramp
+       leaves its rail and closes 10 ps before the next ramp of the bench,
+       which must be at least one cell window after the later of the ramp's
+       end and the output's 90% point. The edge gap of the timing bench
+       grows by 12 ps per fF of load so that heavy loads meet it.
+     - ``check_window`` stops a run whose window closes early (tests
+       ``window_must_outlast_the_later_of_ramp_and_output``,
+       ``windows_close_before_the_next_ramp``); the hidden-power walks leave
+       one cell window and 20 ps after every ramp.
    * - 4
      - With 0.13 fJ per ns of leakage, doubling any window adds more than
        0.01 fJ, so no window length passes.
@@ -155,3 +171,30 @@ plan without simulation. Each is entered with what became of it.
      - Run times are measured and printed per step by ``.ci/run``; the
        budget is reworked once the solver exists.
      - Still open, pending row ``build:budget:ci``.
+
+3. Findings of the convergence proof
+------------------------------------
+
+The convergence proof of the ngspice reference, run on every transition
+that moves the output, found the case below. The plan's 1 ps step had been
+proven on the solver's peak current only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - The VDD current peak of a 20 ps edge is about 3 ps wide, so ngspice
+       at a 1 ps maximum step reads it low. On DHLx1 111>100 it gives
+       50.70 uA against 51.31 uA at 0.5 ps and 51.75 uA at 0.25 ps, which
+       is more than the fifth of the 5% limit that the proof allows.
+     - medium
+     - The ledger bench steps at 0.25 ps and the proof at 0.125 ps. Delay
+       searches and the window sweep, which read no peak, keep 1 ps.
+     - ``charge-ledger converge`` on both cells in every ``charge-ledger
+       all``; its table is in the ledger report.

@@ -47,6 +47,10 @@ library (charge_ledger_tt) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
     vih : 0.7;
@@ -69,45 +73,45 @@ library (charge_ledger_tt) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 166.9927;
+    cell_leakage_power : 166.9767;
     leakage_power () {
       when : "!CLK & !D & QN";
-      value : 163.1483;
+      value : 163.1077;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & !QN";
-      value : 190.0710;
+      value : 189.9359;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & QN";
-      value : 187.2507;
+      value : 187.1842;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !QN";
-      value : 174.7032;
+      value : 174.7865;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & QN";
-      value : 146.2104;
+      value : 146.3000;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !QN";
-      value : 170.5606;
+      value : 170.5641;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & QN";
-      value : 159.6889;
+      value : 159.6308;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !QN";
-      value : 144.3085;
+      value : 144.3043;
       related_pg_pin : VDD;
     }
     pin (QN) {
@@ -124,52 +128,82 @@ library (charge_ledger_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.8986, 53.9681, 62.1939, 75.8572, 100.1398, 147.0845, 240.3644", \
-            "50.3799, 55.4485, 63.6750, 77.3389, 101.6202, 148.5659, 241.8564", \
-            "53.3796, 58.4483, 66.6749, 80.3384, 104.6205, 151.5654, 244.8725", \
-            "59.0263, 64.0961, 72.3230, 85.9865, 110.2678, 157.2126, 250.5405", \
-            "67.8110, 72.8790, 81.1063, 94.7725, 119.0505, 165.9956, 259.3373", \
-            "80.2970, 85.3489, 93.5740, 107.2493, 131.5201, 178.4480, 271.7960", \
-            "97.4118, 102.4855, 110.7093, 124.3818, 148.6576, 195.5960, 288.9368" \
+            "48.89851, 53.96690, 62.19315, 75.85599, 100.13650, 147.07890, 240.42360", \
+            "50.37982, 55.44836, 63.67430, 77.33765, 101.61770, 148.56010, 241.90510", \
+            "53.37949, 58.44809, 66.67420, 80.33720, 104.61730, 151.55960, 244.90430", \
+            "59.02626, 64.09592, 72.32228, 85.98530, 110.26450, 157.20690, 250.55180", \
+            "67.81093, 72.87884, 81.10563, 94.77139, 119.04850, 165.99030, 259.33350", \
+            "80.29696, 85.34871, 93.57355, 107.24850, 131.51830, 178.44490, 271.78620", \
+            "97.41172, 102.48550, 110.70890, 124.39030, 148.66180, 195.59400, 288.93290" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.4770, 25.5443, 38.1287, 62.2050, 110.9847, 210.6234, 413.0396", \
-            "18.4735, 25.5479, 38.1272, 62.2064, 110.9808, 210.6236, 413.0402", \
-            "18.4721, 25.5396, 38.1297, 62.2031, 110.9842, 210.6241, 413.0393", \
-            "18.4675, 25.5444, 38.1296, 62.2047, 110.9836, 210.6247, 413.0393", \
-            "18.5776, 25.6242, 38.2029, 62.2480, 110.9993, 210.6331, 413.0398", \
-            "18.8995, 25.8795, 38.3694, 62.3773, 111.0586, 210.6424, 413.0337", \
-            "19.3034, 25.9908, 38.4695, 62.3585, 111.0836, 210.6629, 413.0415" \
+            "18.47693, 25.54411, 38.12835, 62.20439, 110.98300, 210.62170, 413.03350", \
+            "18.47351, 25.54765, 38.12684, 62.20583, 110.97930, 210.62170, 413.03440", \
+            "18.47213, 25.53937, 38.12939, 62.20252, 110.98260, 210.62220, 413.03390", \
+            "18.46748, 25.54418, 38.12923, 62.20416, 110.98190, 210.62280, 413.03440", \
+            "18.57756, 25.62402, 38.20264, 62.24758, 110.99870, 210.63200, 413.03490", \
+            "18.89948, 25.87931, 38.36906, 62.36591, 111.05790, 210.64280, 413.03020", \
+            "19.30336, 25.99072, 38.46932, 62.38853, 111.10950, 210.66320, 413.04020" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.1656, 53.6927, 62.4123, 75.3883, 96.9844, 137.0659, 215.7807", \
-            "49.6678, 55.1922, 63.9132, 76.8885, 98.4851, 138.5666, 217.2961", \
-            "52.6854, 58.2115, 66.9328, 79.9083, 101.5056, 141.5873, 220.3383", \
-            "58.4242, 63.9496, 72.6725, 85.6516, 107.2507, 147.3331, 226.1088", \
-            "67.3929, 72.9141, 81.6244, 94.6156, 116.2199, 156.3034, 235.0936", \
-            "80.1590, 85.6575, 94.3460, 107.3858, 129.0097, 169.0939, 247.8889", \
-            "97.9999, 103.4663, 112.1438, 125.1873, 146.8074, 186.9007, 265.7029" \
+            "48.16529, 53.69194, 62.41064, 75.38469, 96.97389, 137.04940, 215.83670", \
+            "49.66749, 55.19169, 63.91161, 76.88555, 98.47503, 138.55050, 217.33760", \
+            "52.68516, 58.21092, 66.93125, 79.90553, 101.49580, 141.57130, 220.35910", \
+            "58.42391, 63.94902, 72.67122, 85.64923, 107.24170, 147.31920, 226.10830", \
+            "67.39276, 72.91380, 81.62360, 94.61415, 116.21710, 156.29380, 235.08410", \
+            "80.13593, 85.66826, 94.37121, 107.38540, 129.00860, 169.09190, 247.87940", \
+            "97.99992, 103.46640, 112.14390, 125.18710, 146.80990, 186.90160, 265.70240" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6576, 26.0794, 36.4058, 55.1986, 92.3294, 168.8583, 326.3521", \
-            "19.6732, 26.0562, 36.4072, 55.2047, 92.3291, 168.8585, 326.3506", \
-            "19.6626, 26.0805, 36.4153, 55.2066, 92.3307, 168.8577, 326.3492", \
-            "19.7092, 26.0915, 36.4342, 55.2219, 92.3378, 168.8619, 326.3483", \
-            "19.7701, 26.2220, 36.4916, 55.2522, 92.3723, 168.8742, 326.3498", \
-            "20.5874, 26.6448, 36.8557, 55.5232, 92.5283, 168.9344, 326.3767", \
-            "20.6306, 26.6983, 36.7270, 55.5332, 92.4579, 168.9228, 326.3743" \
+            "19.65749, 26.07912, 36.40542, 55.19813, 92.32457, 168.84810, 326.33770", \
+            "19.67300, 26.05595, 36.40698, 55.20440, 92.32448, 168.84830, 326.33730", \
+            "19.66246, 26.08037, 36.41503, 55.20622, 92.32600, 168.84740, 326.33740", \
+            "19.70910, 26.09127, 36.43395, 55.22166, 92.33316, 168.85160, 326.33830", \
+            "19.77000, 26.22178, 36.49130, 55.25185, 92.37261, 168.87030, 326.33430", \
+            "20.15426, 26.56719, 36.88093, 55.50455, 92.52830, 168.93460, 326.37090", \
+            "20.63063, 26.69823, 36.72693, 55.53202, 92.42899, 168.92290, 326.37230" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (power_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "1.00600, 1.00929, 1.01477, 1.02184, 1.02869, 1.03377, 1.02456", \
+            "0.99987, 1.00320, 1.00874, 1.01575, 1.02257, 1.02761, 1.01917", \
+            "0.99036, 0.99369, 0.99924, 1.00622, 1.01304, 1.01815, 1.01104", \
+            "0.98275, 0.98608, 0.99162, 0.99861, 1.00541, 1.01038, 1.00565", \
+            "0.98462, 0.98827, 0.99395, 1.00163, 1.00762, 1.01316, 1.01109", \
+            "1.00388, 1.00619, 1.00816, 1.01661, 1.02543, 1.02720, 1.02996", \
+            "1.05359, 1.05954, 1.06453, 1.07226, 1.07423, 1.08188, 1.08422" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "0.96184, 0.96570, 0.97272, 0.97952, 0.98420, 0.98700, 0.98867", \
+            "0.95663, 0.96049, 0.96726, 0.97405, 0.97876, 0.98163, 0.98329", \
+            "0.94796, 0.95171, 0.95854, 0.96533, 0.97006, 0.97286, 0.97453", \
+            "0.93737, 0.94095, 0.94782, 0.95474, 0.95952, 0.96233, 0.96400", \
+            "0.93383, 0.93675, 0.94347, 0.95050, 0.95565, 0.95867, 0.96044", \
+            "0.94623, 0.94860, 0.95556, 0.96442, 0.96993, 0.97209, 0.97443", \
+            "0.99004, 0.99449, 1.00016, 1.00505, 1.01147, 1.01646, 1.01832" \
           );
         }
       }
@@ -182,14 +216,130 @@ library (charge_ledger_tt) {
       capacitance : 0.46982;
       rise_capacitance : 0.46982;
       fall_capacitance : 0.46977;
+      internal_power () {
+        when : "!D & QN";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.48452, 0.47874, 0.46967, 0.46103, 0.46039, 0.47650, 0.52079" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.72129, 0.71471, 0.70616, 0.69860, 0.70006, 0.71758, 0.76974" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & !QN";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.49214, 0.48681, 0.47870, 0.47007, 0.46933, 0.48479, 0.52883" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.73874, 0.73250, 0.72416, 0.71703, 0.71861, 0.73675, 0.78820" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & QN";
+        related_pg_pin : VDD;
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.98384, 0.97725, 0.96709, 0.95654, 0.95552, 0.97870, 1.03195" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D & !QN";
+        related_pg_pin : VDD;
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.13330, 1.12695, 1.11822, 1.11025, 1.10849, 1.12210, 1.17581" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55025;
-      rise_capacitance : 0.54729;
-      fall_capacitance : 0.55025;
+      capacitance : 0.55020;
+      rise_capacitance : 0.54798;
+      fall_capacitance : 0.55020;
+      internal_power () {
+        when : "!CLK & QN";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.27647, 0.27355, 0.27046, 0.26820, 0.27065, 0.28923, 0.34979" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.46390, 0.46165, 0.45797, 0.45581, 0.45940, 0.48343, 0.55414" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK & QN";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-0.04987, -0.04935, -0.04941, -0.04967, -0.04989, -0.05051, -0.05074" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.08644, 0.08590, 0.08523, 0.08488, 0.08478, 0.08477, 0.08470" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CLK & !QN";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-0.08195, -0.08233, -0.08270, -0.08293, -0.08300, -0.08306, -0.08311" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.09811, 0.09891, 0.09773, 0.09726, 0.09683, 0.09718, 0.09698" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK & !QN";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.26719, 0.26431, 0.26120, 0.25912, 0.26201, 0.28170, 0.34379" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.50550, 0.50342, 0.49955, 0.49758, 0.50221, 0.52325, 0.59729" \
+          );
+        }
+      }
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -206,35 +356,35 @@ library (charge_ledger_tt) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 138.1365;
+    cell_leakage_power : 138.1246;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 133.9121;
+      value : 133.9093;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 147.6601;
+      value : 147.6531;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 147.2688;
+      value : 147.2723;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 121.4038;
+      value : 121.3527;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 140.9555;
+      value : 140.9541;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 137.6186;
+      value : 137.6060;
       related_pg_pin : VDD;
     }
     pin (Q) {
@@ -251,52 +401,52 @@ library (charge_ledger_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "36.9388, 40.6884, 47.3175, 59.4380, 82.9602, 129.7507, 223.1923", \
-            "38.4218, 42.1747, 48.8004, 60.9220, 84.4434, 131.2350, 224.6757", \
-            "41.4525, 45.2036, 51.8309, 63.9503, 87.4726, 134.2632, 227.7049", \
-            "47.1010, 50.8552, 57.4822, 69.6012, 93.1210, 139.9106, 233.3525", \
-            "55.5737, 59.3240, 65.9504, 78.0629, 101.5723, 148.3580, 241.7985", \
-            "67.6215, 71.3338, 77.8904, 89.9875, 113.4611, 160.2641, 253.6773", \
-            "83.4447, 87.1536, 93.7299, 105.8273, 129.3244, 176.0973, 269.5240" \
+            "36.93853, 40.68790, 47.31644, 59.43603, 82.95627, 129.74310, 223.17930", \
+            "38.42234, 42.17424, 48.79936, 60.92007, 84.44042, 131.22760, 224.66350", \
+            "41.45226, 45.20311, 51.82983, 63.94845, 87.46891, 134.25600, 227.69240", \
+            "47.10087, 50.85484, 57.48140, 69.59975, 93.11795, 139.90500, 233.34240", \
+            "55.57348, 59.32229, 65.95005, 78.06230, 101.57120, 148.35600, 241.79350", \
+            "67.62159, 71.33392, 77.89069, 89.98581, 113.48620, 160.26630, 253.69780", \
+            "83.44489, 87.15404, 93.72529, 105.85630, 129.32760, 176.10360, 269.53560" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6298, 18.9071, 31.2216, 56.0821, 106.5134, 208.3267, 412.8785", \
-            "12.6168, 18.9318, 31.2319, 56.0894, 106.5118, 208.3256, 412.8780", \
-            "12.6241, 18.9141, 31.2260, 56.0862, 106.5130, 208.3262, 412.8785", \
-            "12.6139, 18.9254, 31.2289, 56.0884, 106.5118, 208.3255, 412.8782", \
-            "12.6853, 19.0002, 31.2656, 56.1166, 106.5265, 208.3259, 412.8782", \
-            "13.2396, 19.2545, 31.5545, 56.2389, 106.5705, 208.3310, 412.8823", \
-            "13.2348, 19.1578, 31.5832, 56.2470, 106.5796, 208.3312, 412.8840" \
+            "12.62975, 18.90710, 31.22158, 56.08207, 106.51350, 208.32540, 412.87470", \
+            "12.61675, 18.93173, 31.23194, 56.08944, 106.51190, 208.32430, 412.87400", \
+            "12.62406, 18.91408, 31.22597, 56.08612, 106.51310, 208.32500, 412.87460", \
+            "12.61387, 18.92535, 31.22890, 56.08837, 106.51200, 208.32430, 412.87430", \
+            "12.68531, 19.00132, 31.26557, 56.11662, 106.52670, 208.32600, 412.87390", \
+            "13.23959, 19.25455, 31.55444, 56.19757, 106.56920, 208.33110, 412.87980", \
+            "13.23478, 19.15801, 31.56743, 56.15035, 106.57960, 208.33140, 412.88180" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "34.4748, 38.1756, 44.2852, 54.9176, 74.8498, 114.2218, 192.7126", \
-            "35.9644, 39.6657, 45.7740, 56.4059, 76.3387, 115.7108, 194.2159", \
-            "38.9612, 42.6603, 48.7698, 59.4023, 79.3356, 118.7076, 197.2332", \
-            "44.4995, 48.1954, 54.3054, 64.9416, 84.8774, 124.2504, 202.7995", \
-            "53.2190, 56.9308, 63.0553, 73.7071, 93.6476, 133.0215, 211.5878", \
-            "65.8798, 69.6080, 75.7898, 86.4640, 106.4003, 145.7827, 224.3544", \
-            "83.6089, 87.4205, 93.6724, 104.4222, 124.4019, 163.8010, 242.3838" \
+            "34.47468, 38.17546, 44.28444, 54.91525, 74.84577, 114.21500, 192.77850", \
+            "35.96431, 39.66540, 45.77328, 56.40459, 76.33526, 115.70400, 194.26790", \
+            "38.96109, 42.66007, 48.76908, 59.40098, 79.33173, 118.70070, 197.26400", \
+            "44.49937, 48.19497, 54.30461, 64.94009, 84.87335, 124.24320, 202.80660", \
+            "53.21892, 56.93001, 63.05436, 73.70547, 93.64438, 133.01260, 211.57690", \
+            "65.88002, 69.60705, 75.78569, 86.45899, 106.39660, 145.77530, 224.33690", \
+            "83.57241, 87.41996, 93.67127, 104.42570, 124.40580, 163.79300, 242.36330" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.8916, 16.9070, 26.4263, 45.3912, 84.0229, 162.6276, 321.2623", \
-            "11.9101, 16.9010, 26.4334, 45.3936, 84.0227, 162.6294, 321.2632", \
-            "11.8810, 16.9113, 26.4314, 45.3920, 84.0202, 162.6282, 321.2627", \
-            "11.8896, 16.9237, 26.4409, 45.3952, 84.0200, 162.6290, 321.2629", \
-            "12.1883, 17.1660, 26.5850, 45.4966, 84.0546, 162.6448, 321.2668", \
-            "13.5083, 17.9764, 26.9530, 45.8239, 84.2433, 162.7113, 321.2863", \
-            "14.1041, 18.5633, 27.7543, 46.1272, 84.3929, 162.7760, 321.3158" \
+            "11.89163, 16.90687, 26.42625, 45.39097, 84.02165, 162.62440, 321.25610", \
+            "11.91010, 16.90088, 26.43330, 45.39345, 84.02136, 162.62610, 321.25690", \
+            "11.88100, 16.91122, 26.43129, 45.39184, 84.01900, 162.62490, 321.25640", \
+            "11.88961, 16.92366, 26.44078, 45.39502, 84.01885, 162.62560, 321.25680", \
+            "12.18824, 17.17531, 26.58485, 45.49642, 84.05437, 162.64270, 321.25970", \
+            "13.50826, 17.97624, 27.01693, 45.81383, 84.24316, 162.71160, 321.28200", \
+            "13.92998, 18.56330, 27.75450, 46.11239, 84.31540, 162.77060, 321.31500" \
           );
         }
       }
@@ -308,52 +458,112 @@ library (charge_ledger_tt) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.9947, 25.7806, 32.4378, 44.5500, 68.0540, 114.8224, 208.1302", \
-            "23.2103, 26.9952, 33.6514, 45.7654, 69.2709, 116.0398, 209.3640", \
-            "25.3453, 29.1245, 35.7829, 47.9018, 71.4118, 118.1840, 211.5358", \
-            "29.4084, 33.2009, 39.8711, 52.0041, 75.5246, 122.3063, 215.6961", \
-            "36.1164, 40.0373, 46.8246, 59.0461, 82.5991, 129.3946, 222.8214", \
-            "45.9863, 50.1516, 57.1401, 69.4622, 93.1017, 139.9565, 233.3994", \
-            "59.2975, 64.0097, 71.4799, 84.0473, 107.7062, 154.5943, 248.1440" \
+            "21.98702, 25.78275, 32.44191, 44.55813, 68.06933, 114.85010, 208.29470", \
+            "23.21155, 26.99653, 33.65625, 45.77491, 69.28872, 116.07200, 209.52000", \
+            "25.34661, 29.12708, 35.78801, 47.91174, 71.43080, 118.21830, 211.67000", \
+            "29.40967, 33.20346, 39.87619, 52.01400, 75.54357, 122.34030, 215.79730", \
+            "36.11770, 40.03985, 46.82963, 59.05617, 82.61806, 129.42980, 222.89480", \
+            "45.98750, 50.15393, 57.15713, 69.47070, 93.11821, 139.98760, 233.45610", \
+            "59.29806, 64.01080, 71.46992, 84.05163, 107.71470, 154.61060, 248.17360" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6325, 18.8865, 31.1941, 56.0650, 106.4884, 208.3211, 412.8789", \
-            "12.6280, 18.8977, 31.1984, 56.0671, 106.4878, 208.3208, 412.8788", \
-            "12.6437, 18.8940, 31.1990, 56.0661, 106.4884, 208.3211, 412.8788", \
-            "12.8156, 19.0596, 31.2907, 56.1090, 106.5029, 208.3254, 412.8800", \
-            "13.8317, 19.8648, 31.9439, 56.5237, 106.7213, 208.4002, 412.8980", \
-            "15.6455, 21.7917, 33.3948, 57.4480, 107.2817, 208.6627, 413.0507", \
-            "19.1975, 24.9258, 35.7859, 59.1022, 108.0958, 209.1005, 413.2776" \
+            "12.63276, 18.88674, 31.19423, 56.06516, 106.48840, 208.31970, 412.87470", \
+            "12.62788, 18.89785, 31.19855, 56.06726, 106.48780, 208.31930, 412.87460", \
+            "12.64367, 18.89390, 31.19928, 56.06634, 106.48850, 208.31970, 412.87470", \
+            "12.81541, 19.05938, 31.29031, 56.10867, 106.50300, 208.32420, 412.87610", \
+            "13.83167, 19.86476, 31.94405, 56.52321, 106.72040, 208.40000, 412.89370", \
+            "15.64526, 21.79093, 33.30666, 57.44810, 107.28140, 208.66260, 413.04810", \
+            "19.19709, 24.92550, 35.73979, 59.10212, 108.09630, 209.09990, 413.27560" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "25.7426, 29.4374, 35.5986, 46.1748, 66.0978, 105.4309, 174.7854", \
-            "26.9394, 30.6335, 36.7951, 47.3723, 67.2960, 106.6370, 176.8437", \
-            "29.1360, 32.8253, 38.9875, 49.5685, 69.4955, 108.8501, 180.5336", \
-            "33.4719, 37.1585, 43.3269, 53.9190, 73.8562, 113.2308, 187.1218", \
-            "40.9204, 44.7662, 51.0935, 61.7804, 81.7525, 121.1493, 197.5612", \
-            "51.8787, 56.0700, 62.7699, 73.7285, 93.8531, 133.3286, 211.4581", \
-            "67.5336, 72.2768, 79.5730, 90.9859, 111.2738, 150.7881, 229.4743" \
+            "25.74321, 29.43805, 35.60081, 46.17921, 66.10484, 105.48660, 183.95320", \
+            "26.94002, 30.63471, 36.79753, 47.37712, 67.30403, 106.68680, 185.16570", \
+            "29.13662, 32.82658, 38.99003, 49.57347, 69.50380, 108.88940, 187.38890", \
+            "33.47254, 37.15968, 43.32931, 53.92377, 73.86398, 113.25650, 191.78740", \
+            "40.92118, 44.76729, 51.09561, 61.78459, 81.76052, 121.16410, 199.73310", \
+            "51.87917, 56.07072, 62.77119, 73.73099, 93.85777, 133.33730, 211.92820", \
+            "67.53381, 72.27687, 79.57309, 90.98618, 111.27440, 150.78920, 229.49620" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "11.8432, 16.9256, 26.4306, 45.3889, 83.9723, 162.5913, 321.3764", \
-            "11.8561, 16.9222, 26.4315, 45.3908, 83.9740, 162.5913, 321.3579", \
-            "11.8549, 16.9362, 26.4384, 45.3919, 83.9732, 162.5905, 321.3321", \
-            "11.9086, 17.0054, 26.4760, 45.4110, 83.9770, 162.5911, 321.3021", \
-            "13.0570, 18.0362, 27.2721, 45.9361, 84.2421, 162.6884, 321.3100", \
-            "15.7286, 19.9023, 29.1315, 47.3054, 85.1758, 163.1697, 321.5199", \
-            "18.4222, 23.3548, 31.9763, 49.5002, 86.5189, 163.9190, 321.8652" \
+            "11.84327, 16.92553, 26.43059, 45.38889, 83.97142, 162.58560, 321.25250", \
+            "11.85609, 16.92209, 26.43141, 45.39085, 83.97321, 162.58580, 321.25260", \
+            "11.85496, 16.93607, 26.43836, 45.39196, 83.97234, 162.58560, 321.25240", \
+            "11.90850, 17.00538, 26.47597, 45.41098, 83.97569, 162.58680, 321.25290", \
+            "13.05702, 18.03612, 27.27194, 45.93598, 84.24233, 162.68580, 321.28100", \
+            "15.72860, 19.90173, 29.13098, 47.30499, 85.17595, 163.16980, 321.50590", \
+            "18.42180, 23.35467, 31.97615, 49.50015, 86.51901, 163.91900, 321.86460" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (power_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "0.85326, 0.85935, 0.86558, 0.87141, 0.87642, 0.87999, 0.87057", \
+            "0.84750, 0.85354, 0.85977, 0.86555, 0.87056, 0.87411, 0.86539", \
+            "0.83991, 0.84598, 0.85219, 0.85794, 0.86290, 0.86654, 0.85908", \
+            "0.83543, 0.84164, 0.84796, 0.85361, 0.85864, 0.86199, 0.85677", \
+            "0.83838, 0.84480, 0.85127, 0.85704, 0.86138, 0.86484, 0.86277", \
+            "0.85665, 0.86113, 0.86918, 0.87526, 0.87796, 0.88126, 0.88207", \
+            "0.92320, 0.92789, 0.93427, 0.94367, 0.94335, 0.94610, 0.94795" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "0.93731, 0.94539, 0.95391, 0.96007, 0.96378, 0.96608, 0.96810", \
+            "0.93164, 0.93967, 0.94809, 0.95423, 0.95792, 0.96034, 0.96228", \
+            "0.92167, 0.92964, 0.93808, 0.94429, 0.94795, 0.95027, 0.95216", \
+            "0.91076, 0.91848, 0.92692, 0.93336, 0.93721, 0.93956, 0.94140", \
+            "0.90657, 0.91384, 0.92247, 0.92956, 0.93388, 0.93667, 0.93861", \
+            "0.92013, 0.92782, 0.93636, 0.95035, 0.94900, 0.95218, 0.95425", \
+            "0.97478, 0.97949, 0.98667, 0.99130, 1.00010, 1.00379, 1.00618" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        related_pg_pin : VDD;
+        rise_power (power_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "0.48692, 0.49490, 0.50304, 0.50923, 0.51314, 0.51543, 0.50636", \
+            "0.48517, 0.49273, 0.50095, 0.50710, 0.51129, 0.51347, 0.50503", \
+            "0.48173, 0.48905, 0.49719, 0.50374, 0.50803, 0.51052, 0.50348", \
+            "0.47675, 0.48344, 0.49138, 0.49846, 0.50355, 0.50660, 0.50180", \
+            "0.47613, 0.48154, 0.48860, 0.49587, 0.50227, 0.50560, 0.50430", \
+            "0.48522, 0.49134, 0.49709, 0.50536, 0.51012, 0.51579, 0.51695", \
+            "0.54785, 0.54627, 0.54867, 0.55408, 0.56224, 0.56565, 0.57233" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "0.69587, 0.70350, 0.71119, 0.71737, 0.72159, 0.72454, 0.72898", \
+            "0.69424, 0.70156, 0.70939, 0.71560, 0.71982, 0.72284, 0.72743", \
+            "0.69019, 0.69721, 0.70498, 0.71140, 0.71584, 0.71898, 0.72382", \
+            "0.68565, 0.69200, 0.69970, 0.70665, 0.71168, 0.71531, 0.72046", \
+            "0.68679, 0.69165, 0.69870, 0.70609, 0.71191, 0.71618, 0.72129", \
+            "0.70819, 0.71169, 0.71736, 0.72439, 0.73100, 0.73612, 0.74074", \
+            "0.77425, 0.77385, 0.77659, 0.78185, 0.78820, 0.79391, 0.79845" \
           );
         }
       }
@@ -363,17 +573,81 @@ library (charge_ledger_tt) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46862;
+      capacitance : 0.46860;
       rise_capacitance : 0.46860;
-      fall_capacitance : 0.46862;
+      fall_capacitance : 0.46860;
+      internal_power () {
+        when : "!D & !Q";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.37159, 0.36583, 0.35722, 0.35018, 0.35189, 0.36796, 0.42155" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.56549, 0.55973, 0.55289, 0.54732, 0.55063, 0.57194, 0.62411" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D & Q";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.34066, 0.33496, 0.32700, 0.32003, 0.32165, 0.33804, 0.38899" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.61850, 0.61235, 0.60475, 0.59946, 0.60327, 0.62429, 0.67698" \
+          );
+        }
+      }
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46280;
-      rise_capacitance : 0.46280;
-      fall_capacitance : 0.43011;
+      capacitance : 0.46258;
+      rise_capacitance : 0.46258;
+      fall_capacitance : 0.42949;
+      internal_power () {
+        when : "!CLK & !Q";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-0.04582, -0.04548, -0.04561, -0.04588, -0.04608, -0.04651, -0.04682" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.08247, 0.08191, 0.08122, 0.08086, 0.08075, 0.08072, 0.08067" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK & Q";
+        related_pg_pin : VDD;
+        rise_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-0.07802, -0.07844, -0.07882, -0.07905, -0.07912, -0.07914, -0.07922" \
+          );
+        }
+        fall_power (passive_power_template_7x1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.09387, 0.09470, 0.09348, 0.09299, 0.09266, 0.09151, 0.09127" \
+          );
+        }
+      }
     }
     latch (IQ, IQN) {
       enable : "CLK";

@@ -34,13 +34,15 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | Subcommand | Writes |
 |---|---|
 | `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
-| `ledger --cell CELL` | one row per state transition, in `build/ledger/tt/CELL.ngspice.csv` |
+| `ledger --cell CELL` | one row per state transition and the D-to-Q delays, in `build/ledger/tt/CELL.ngspice.csv` and `CELL.dq.csv` |
+| `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
 | `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
-| `timing --cell CELL` | delay, slew, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
+| `timing --cell CELL` | delay, slew, internal power, hidden power, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
+| `constraint --cell CELL` | setup and hold tables of D, in `build/timing/tt/CELL.ngspice.constraint.txt` |
 | `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing |
-| `report` | `reports/ledger_tt.md` from the stored ledgers |
+| `report` | `reports/ledger_tt.md` from the stored ledgers, patterns, convergence proof and power tables, with the power median against the kit |
 | `all` | every stage above on the default cells |
-| `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, repeated window doubling |
+| `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
 | `delay-case FILE` | written CLK-to-QN of DFFHQNx1 at an 80 ps clock slew and loads up to 2.88 fF against a hand-written deck on a netlist converted by `tests/cases/convert_netlist.sh` |
 
@@ -50,6 +52,10 @@ Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and 
 
 Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. `decks/leakage.sp` gives the reasons for its tolerances.
 
-Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
+The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps.
+
+Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
+
+The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
