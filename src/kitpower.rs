@@ -981,7 +981,7 @@ mod tests {
         }
     }
 
-    // own figures equal to the VDD plus VSS sums of the case, written out by hand
+    // own figures equal to the VDD plus VSS sums of the case, as literals
     fn case_entries() -> Vec<PowerEntry> {
         let mut entries = Vec::new();
         let output =
