@@ -5,9 +5,9 @@
 use crate::hand::{CHARGE_LIMIT, DELAY_LIMIT, ENERGY_LIMIT, PEAK_LIMIT};
 use crate::ledger::Row;
 use crate::states::{transitions, Kind, Transition};
+use crate::files::{read_csv_lines, read_text, write_text};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
-use std::fs;
 use std::path::Path;
 
 // Share of each ledger limit that the tighter run may move a figure by
@@ -148,25 +148,15 @@ pub fn write_csv(path: &Path, found: &[Movement]) -> Result<()> {
     for m in found {
         writeln!(text, "{},{},{:.6},{:.6},{:.6}", m.transition, m.figure, m.reference, m.tight, m.allowed)?;
     }
-    if let Some(parent) = path.parent() {
-        fs::create_dir_all(parent)?;
-    }
-    fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+    write_text(path, &text)
 }
 
 pub fn read_csv(path: &Path) -> Result<Vec<Movement>> {
-    let text = fs::read_to_string(path).with_context(|| format!("convergence proof {} missing; run `charge-ledger converge`", path.display()))?;
-    let mut lines = text.lines();
-    if lines.next() != Some(HEADER) {
-        bail!("{}: header differs from this version's", path.display());
-    }
+    let text = read_text(path, "convergence proof", "converge")?;
     let mut found = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let garbled = || anyhow::anyhow!("{} line {}: cannot read `{line}`", path.display(), number + 2);
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 5 {
-            return Err(garbled());
-        }
+    for entry in read_csv_lines(path, &text, HEADER, 5)? {
+        let fields = &entry.fields;
+        let garbled = || entry.garbled();
         let value = |index: usize| -> Result<f64> {
             let parsed = fields[index].parse::<f64>().map_err(|_| garbled())?;
             if parsed.is_finite() { Ok(parsed) } else { Err(garbled()) }
@@ -182,6 +172,7 @@ pub fn read_csv(path: &Path) -> Result<Vec<Movement>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
 
     fn row(e_total: f64, i_peak: f64, t_event: Option<f64>) -> Row {
         Row {

@@ -5,10 +5,10 @@
 use crate::bench::{CellSpec, LedgerBench, Window, EVENT_PS, WINDOW_LEAD_PS};
 use crate::ngspice::{Measures, Runner};
 use crate::states::{transitions, State, Transition};
+use crate::files::{read_csv_lines, read_text, write_text};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
-use std::fs;
 use std::path::Path;
 
 // Rust sum and the deck's own .meas total must agree to the printed digits
@@ -152,25 +152,15 @@ pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
             row.v_start, row.v_end
         )?;
     }
-    if let Some(parent) = path.parent() {
-        fs::create_dir_all(parent)?;
-    }
-    fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+    write_text(path, &text)
 }
 
 pub fn read_csv(path: &Path) -> Result<Vec<Row>> {
-    let text = fs::read_to_string(path).with_context(|| format!("ledger {} missing; run `charge-ledger ledger`", path.display()))?;
-    let mut lines = text.lines();
-    if lines.next() != Some(CSV_HEADER) {
-        bail!("{}: header differs from this version's", path.display());
-    }
+    let text = read_text(path, "ledger", "ledger")?;
     let mut rows = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let fields: Vec<&str> = line.split(',').collect();
-        let garbled = || anyhow::anyhow!("{} line {}: cannot read `{line}`", path.display(), number + 2);
-        if fields.len() != 16 {
-            return Err(garbled());
-        }
+    for entry in read_csv_lines(path, &text, CSV_HEADER, 16)? {
+        let fields = &entry.fields;
+        let garbled = || entry.garbled();
         let value = |index: usize| fields[index].parse::<f64>().map_err(|_| garbled());
         rows.push(Row {
             transition: fields[0].to_string(),
@@ -209,6 +199,7 @@ pub fn check_cell(spec: &CellSpec, rows: &[Row]) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
     use crate::states::Kind;
 
     fn measures(e_load: f64, e_deck: f64) -> Measures {

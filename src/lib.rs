@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod kit;
+pub mod files;
 pub mod netlist;
 pub mod states;
 pub mod ngspice;

@@ -7,10 +7,10 @@ use crate::ledger::{total, Row, DECK_TOTAL_TOLERANCE_FJ};
 use crate::ngspice::{Measures, Runner};
 use crate::report::fixed;
 use crate::states::{transitions, Kind, State, Toggle, Transition};
-use anyhow::{anyhow, bail, Context as _, Result};
+use crate::files::{read_csv_lines, read_text, write_text};
+use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
-use std::fs;
 use std::path::Path;
 use std::time::Instant;
 
@@ -404,10 +404,7 @@ pub fn write_csv(path: &Path, results: &[PatternResult]) -> Result<()> {
         text.push_str(&csv_line(result));
         text.push('\n');
     }
-    if let Some(parent) = path.parent() {
-        fs::create_dir_all(parent)?;
-    }
-    fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+    write_text(path, &text)
 }
 
 fn is_transition_code(code: &str) -> bool {
@@ -417,18 +414,11 @@ fn is_transition_code(code: &str) -> bool {
 // Each line is rebuilt from its test, class, sequence and energies and must
 // match the file exactly, so an edited difference, limit or verdict fails.
 pub fn read_csv(path: &Path) -> Result<Vec<PatternResult>> {
-    let text = fs::read_to_string(path).with_context(|| format!("pattern results {} missing; run `charge-ledger patterns`", path.display()))?;
-    let mut lines = text.lines();
-    if lines.next() != Some(CSV_HEADER) {
-        bail!("{}: header differs from this version's", path.display());
-    }
+    let text = read_text(path, "pattern results", "patterns")?;
     let mut results = Vec::new();
-    for (number, line) in lines.enumerate() {
-        let garbled = || anyhow!("{} line {}: cannot read `{line}`", path.display(), number + 2);
-        let fields: Vec<&str> = line.split(',').collect();
-        if fields.len() != 9 {
-            return Err(garbled());
-        }
+    for entry in read_csv_lines(path, &text, CSV_HEADER, 9)? {
+        let (fields, line) = (&entry.fields, entry.text);
+        let garbled = || entry.garbled();
         let test: u32 = fields[0].parse().map_err(|_| garbled())?;
         let class = Class::from_key(fields[1]).ok_or_else(garbled)?;
         if test as usize != results.len() + 1 || Class::of_test(test) != Some(class) {
@@ -443,7 +433,7 @@ pub fn read_csv(path: &Path) -> Result<Vec<PatternResult>> {
         };
         let result = PatternResult::new(test, class, fields[2].to_string(), energy(4)?, energy(5)?);
         if csv_line(&result) != line {
-            bail!("{} line {}: figures disagree with its energies in `{line}`", path.display(), number + 2);
+            bail!("{}: figures disagree with its energies in `{line}`", entry.place);
         }
         results.push(result);
     }
@@ -512,6 +502,7 @@ pub fn section(number: usize, cell: &str, results: &[PatternResult]) -> Result<S
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
     use crate::bench::{cell, Context, Corner, REFERENCE};
     use crate::kit::Kit;
     use std::path::PathBuf;

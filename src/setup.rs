@@ -5,6 +5,7 @@
 use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::transitions;
+use crate::files::write_text;
 use anyhow::{bail, Context as _, Result};
 use nom::{
     bytes::complete::{tag, take_while1},
@@ -250,10 +251,7 @@ impl Setup {
             text.push_str(&format!("clock_slew_fall_ps = {:.3}\n", cell.clock_slew_fall_ps));
             text.push_str(&format!("window_ps          = {:.0}\n", cell.window_ps));
         }
-        if let Some(parent) = path.parent() {
-            fs::create_dir_all(parent)?;
-        }
-        fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+        write_text(path, &text)
     }
 
     pub fn read(path: &Path) -> Result<Setup> {

@@ -6,6 +6,7 @@ use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Contex
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::power::{charge_measures, check_window, read_charges, Charges, Hidden, WINDOW_OPEN_PS};
 use crate::states::{Kind, State, Toggle};
+use crate::files::write_text;
 use anyhow::{bail, Context as _, Result};
 use nom::{
     bytes::complete::take_while1,
@@ -430,10 +431,7 @@ impl CellTiming {
         for leak in &self.leakage {
             writeln!(text, "leakage {} {:.6}", leak.when, leak.power_pw)?;
         }
-        if let Some(parent) = path.parent() {
-            fs::create_dir_all(parent)?;
-        }
-        fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+        write_text(path, &text)
     }
 
     pub fn read(path: &Path) -> Result<CellTiming> {
