@@ -59,7 +59,10 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Setup and hold on the 7 by 7 index need about 34,650 runs.
      - high
      - 3 by 3 constraint index, secant search of at most 8 runs.
-     - Not built yet (constraint tables).
+     - ``charge-ledger constraint`` on DFFHQNx1 (170 runs) and DHLx1 (158
+       runs), no entry above 8 runs with its reference; unit tests
+       ``search_not_converged_within_its_runs_fails`` and
+       ``searches_meet_their_budget_on_recorded_margins``.
    * - B2
      - The solver's error adds to ``signoff``'s own bound.
      - high
@@ -122,8 +125,11 @@ plan without simulation. Each is entered with what became of it.
      - Criterion per cell kind: for a latch, D-to-Q growth and the right
        held value at the closing edge; for the clock gate, delay growth of
        passed pulses and a GCLK glitch limit for blocked ones.
-     - Not built yet (constraint tables); the rule stands in the pending row
-       ``build:liberty:setup-hold``.
+     - ``constraint.rs``: CLK-to-output push-out for the flip-flops, D-to-Q
+       growth and held level at the closing edge for the latches; unit tests
+       ``criteria_follow_the_cell_kind`` and ``latch_runs_close_on_the_right_edge``;
+       ``signoff`` arcs on DFFHQNx1 and DHLx1. The clock gate's criterion is
+       not built and stands in the pending row ``build:liberty:setup-hold``.
    * - 2
      - SE and SI of SDFHx1 and SE of ICGx1 never toggle, so their supply
        charge has no ledger row and no hidden power.

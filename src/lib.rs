@@ -11,6 +11,7 @@ pub mod bench;
 pub mod setup;
 pub mod ledger;
 pub mod timing;
+pub mod constraint;
 pub mod leakage;
 pub mod dq;
 pub mod hand;

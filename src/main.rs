@@ -14,6 +14,7 @@ use rayon::prelude::*;
 use std::collections::HashMap;
 use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
+use charge_ledger::constraint::{run_constraints, stored_path, CellConstraints};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
 use charge_ledger::{hand, leakage, liberty};
@@ -61,7 +62,14 @@ enum Command {
         #[arg(long, default_value = "ngspice")]
         engine: String,
     },
-    /// Liberty of the corner from the stored timing
+    /// Setup and hold tables of the data pin of one cell
+    Constraint {
+        #[arg(long)]
+        cell: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Liberty of the corner from the stored timing and constraints
     Liberty {
         #[arg(long, default_value = "tt")]
         corner: String,
@@ -296,6 +304,29 @@ fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     Ok(())
 }
 
+fn run_constraint_stage(session: &Session, spec: &CellSpec) -> Result<()> {
+    let context = &session.context;
+    // load: the ledger's, four INVx1 input capacitances from the set-up file
+    let setup = Setup::read(&session.setup_path())?;
+    let ports = session.ports(spec)?;
+    let started = Instant::now();
+    let (constraints, core_seconds) = run_constraints(context, &session.runner, spec, &ports, setup.load_ff)?;
+    let path = stored_path(&context.build, context.corner.name, spec.name);
+    constraints.write(&path)?;
+    let runs: Vec<usize> = constraints.tables.iter().flat_map(|t| t.runs.iter().copied()).collect();
+    println!(
+        "constraint {}: {} runs, {:.2} mean and {} most per entry (reference included), {:.0} s wall, {:.0} core-s, in {}",
+        spec.name,
+        constraints.total_runs,
+        runs.iter().sum::<usize>() as f64 / runs.len() as f64,
+        runs.iter().max().copied().unwrap_or(0),
+        started.elapsed().as_secs_f64(),
+        core_seconds,
+        path.display()
+    );
+    Ok(())
+}
+
 fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<()> {
     let kit = Kit::from_env()?;
     let corner = corner(corner_name)?;
@@ -303,7 +334,8 @@ fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> 
     let mut timings = Vec::new();
     for spec in cells {
         let path = build.join(format!("timing/{}/{}.ngspice.txt", corner_name, spec.name));
-        timings.push((*spec, CellTiming::read(&path)?));
+        let constraints = CellConstraints::read(&stored_path(build, corner_name, spec.name))?;
+        timings.push((*spec, CellTiming::read(&path)?, constraints));
     }
     let name = format!("charge_ledger_{corner_name}");
     let text = liberty::write::library(&name, &header, &corner, &timings, &kit.lef("R"))?;
@@ -375,6 +407,10 @@ fn main() -> Result<()> {
             let session = Session::open(&cli.build, corner)?;
             run_timing_stage(&session, &cell(name)?)?;
         }
+        Command::Constraint { cell: name, corner } => {
+            let session = Session::open(&cli.build, corner)?;
+            run_constraint_stage(&session, &cell(name)?)?;
+        }
         Command::Hand { corner } => run_hand(&Session::open(&cli.build, corner)?)?,
         Command::Case { deck, cell: name, transition, corner } => {
             let session = Session::open(&cli.build, corner)?;
@@ -392,6 +428,7 @@ fn main() -> Result<()> {
             for spec in &cells {
                 stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;
                 stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
+                stage(&format!("constraint {}", spec.name), || run_constraint_stage(&session, spec))?;
             }
             stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;
             stage("report", || run_report(&cli.build, "tt", &cells))?;

@@ -3,6 +3,7 @@
 // ============================================================================
 
 use crate::bench::{CellSpec, Corner};
+use crate::constraint::{liberty_groups, CellConstraints};
 use crate::liberty::header::Header;
 use crate::states::Kind;
 use crate::timing::{Arc, CellTiming};
@@ -73,7 +74,7 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
 // Cells
 // ----------------------------------------------------------------------------
 
-pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64) -> Result<String> {
+pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints, time_unit_ps: f64, area: f64, max_load: f64) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "  cell ({}) {{", spec.name)?;
     writeln!(out, "    area : {area:.4};")?;
@@ -116,6 +117,12 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64) -> R
         writeln!(out, "      capacitance : {:.5};", cap.rise.max(cap.fall))?;
         writeln!(out, "      rise_capacitance : {:.5};", cap.rise)?;
         writeln!(out, "      fall_capacitance : {:.5};", cap.fall)?;
+        if !is_clock {
+            if constraints.pin != pin || constraints.related != spec.clock {
+                bail!("{}: constraints of {} against {} given for {pin}", spec.name, constraints.pin, constraints.related);
+            }
+            liberty_groups(&mut out, constraints, time_unit_ps)?;
+        }
         writeln!(out, "    }}")?;
     }
 
@@ -136,18 +143,18 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64) -> R
     Ok(out)
 }
 
-pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec, CellTiming)], lef: &Path) -> Result<String> {
+pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec, CellTiming, CellConstraints)], lef: &Path) -> Result<String> {
     if (header.nom_voltage - corner.vdd).abs() > 1e-9 {
         bail!("kit header voltage {} differs from corner {} ({} V)", header.nom_voltage, corner.name, corner.vdd);
     }
     let mut out = format!("/* {name}: written by charge-ledger from its own ngspice runs; do not edit. */\n");
     out.push_str(&header.write(name));
     let max_load = header.delay_template.index_2.iter().cloned().fold(0.0, f64::max);
-    for (spec, timing) in cells {
-        if timing.cell != spec.name {
-            bail!("timing of {} given for {}", timing.cell, spec.name);
+    for (spec, timing, constraints) in cells {
+        if timing.cell != spec.name || constraints.cell != spec.name {
+            bail!("timing of {} and constraints of {} given for {}", timing.cell, constraints.cell, spec.name);
         }
-        out.push_str(&cell(spec, timing, lef_area(lef, spec.name)?, max_load)?);
+        out.push_str(&cell(spec, timing, constraints, header.time_unit_ps, lef_area(lef, spec.name)?, max_load)?);
     }
     out.push_str("}\n");
     Ok(out)
@@ -165,6 +172,37 @@ mod tests {
         assert!(lef_area(&path, "B_X").is_err());
         assert!(lef_area(&path, "C_X").is_err());
         assert!(lef_area(Path::new("/nonexistent.lef"), "A_X").is_err());
+    }
+
+    #[test]
+    fn constraints_land_in_the_data_pin_only() {
+        use crate::constraint::{Check, ConstraintTable};
+        use crate::timing::{Leakage, PinCap};
+        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let timing = CellTiming {
+            cell: spec.name.into(),
+            slews: vec![5.0],
+            loads: vec![0.72],
+            arcs: vec![],
+            caps: vec![PinCap { pin: "CLK".into(), rise: 0.47, fall: 0.46 }, PinCap { pin: "D".into(), rise: 0.55, fall: 0.54 }],
+            leakage: vec![Leakage { when: "!CLK".into(), power_pw: 160.0 }],
+        };
+        let table = |check, data_rising| ConstraintTable { check, data_rising, values_ps: vec![1.5; 9], runs: vec![5; 9] };
+        let mut constraints = CellConstraints {
+            cell: spec.name.into(),
+            pin: "D".into(),
+            related: "CLK".into(),
+            sampling_rising: true,
+            index_ps: crate::liberty::header::CONSTRAINT_INDEX_PS.to_vec(),
+            tables: vec![table(Check::Setup, true), table(Check::Setup, false), table(Check::Hold, true), table(Check::Hold, false)],
+            total_runs: 170,
+        };
+        let text = cell(&spec, &timing, &constraints, 1.0, 1.0, 46.08).unwrap();
+        let data_pin = &text[text.find("pin (D)").unwrap()..];
+        assert!(data_pin.contains("timing_type : setup_rising;") && data_pin.contains("timing_type : hold_rising;"));
+        assert!(!text[..text.find("pin (D)").unwrap()].contains("_constraint"));
+        constraints.pin = "SI".into();
+        assert!(cell(&spec, &timing, &constraints, 1.0, 1.0, 46.08).is_err());
     }
 
     #[test]

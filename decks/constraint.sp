@@ -1,0 +1,23 @@
+* charge-ledger constraint bench: {title}
+* ----------------------------------------------------------------------------
+* constraint.sp : one data-to-clock offset of a setup or hold search
+* ----------------------------------------------------------------------------
+.include {model_card}
+.include {kit_netlist}
+* abstol is opened to 100 pA because the OSDI model's rounding noise keeps
+* Newton iterating at the 1 pA default; charges move by under 0.02%.
+.options reltol=1e-4 abstol=1e-10 temp={temp}
+.param vdd={vdd}
+
+VDD    vdd_cell   0  PWL(0 0 100p {vdd})
+VSS    vss_cell   0  0
+VCLK   clock_pin  0  PWL({clock_pwl})
+VDATA  data_pin   0  PWL({data_pwl})
+{side_sources}
+{instance}
+CLOAD  out 0 {load}
+
+.tran 1p {stop} 0 {max_step} uic
+
+{measures}
+.end

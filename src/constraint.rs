@@ -1,0 +1,1501 @@
+// ============================================================================
+// constraint.rs : setup and hold of the data pin by secant search
+// ============================================================================
+
+use crate::bench::{cell_nets, instance_line, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
+use crate::ngspice::{fill, template, Measures, Runner};
+use crate::states::{Kind, State};
+use anyhow::{anyhow, bail, Context as _, Result};
+use nom::{
+    bytes::complete::take_while1,
+    character::complete::{digit1, space0, space1},
+    combinator::map_res,
+    multi::separated_list1,
+    number::complete::double,
+    sequence::preceded,
+    IResult,
+};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::time::Instant;
+
+// ----------------------------------------------------------------------------
+// Checks and failure criteria
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Check {
+    Setup,
+    Hold,
+}
+
+pub const CHECKS: [Check; 2] = [Check::Setup, Check::Hold];
+
+impl Check {
+    pub fn word(self) -> &'static str {
+        match self {
+            Check::Setup => "setup",
+            Check::Hold => "hold",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Criterion {
+    // CLK-to-output push-out over a run with the data long settled
+    ClockToOutput,
+    // D-to-Q growth over the transparent D-to-Q
+    DataToOutput,
+    // excursion of the output from the level held at the closing edge
+    HeldLevel,
+}
+
+pub fn criterion(kind: Kind, check: Check) -> Result<Criterion> {
+    match (kind, check) {
+        (Kind::FlipFlopRising, _) => Ok(Criterion::ClockToOutput),
+        (Kind::LatchHigh | Kind::LatchLow, Check::Setup) => Ok(Criterion::DataToOutput),
+        (Kind::LatchHigh | Kind::LatchLow, Check::Hold) => Ok(Criterion::HeldLevel),
+        (Kind::ClockGate, _) => bail!("no {} criterion for a clock gate yet", check.word()),
+    }
+}
+
+// Capturing edge of a flip-flop, closing edge of a latch
+pub fn sampling_edge_rising(kind: Kind) -> bool {
+    kind.transparent_level().is_none_or(|open| !open)
+}
+
+pub fn timing_type(check: Check, sampling_rising: bool) -> String {
+    format!("{}_{}", check.word(), if sampling_rising { "rising" } else { "falling" })
+}
+
+// Outcome of one run: the logarithm of the measured figure over its limit,
+// which passes at zero or below, or a failed run that stored the wrong value
+// or gave no output edge to time.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Outcome {
+    Margin(f64),
+    Failed,
+}
+
+pub const PUSH_OUT_LIMIT: f64 = 0.10;
+pub const HELD_LIMIT: f64 = 0.10;
+
+// Push-out and excursion grow about exponentially as the data edge nears the
+// clock edge, so their logarithm is close to straight in the offset and the
+// secant lands near the limit. Below a hundredth of the limit (or below zero,
+// as a push-out can be) a figure carries no slope, so it is floored there.
+const SLOPE_FLOOR: f64 = 0.01;
+
+impl Outcome {
+    pub fn passes(self) -> bool {
+        matches!(self, Outcome::Margin(margin) if margin <= 0.0)
+    }
+
+    // margin above the floor, usable for a slope
+    fn sloped(self) -> Option<f64> {
+        match self {
+            Outcome::Margin(margin) if margin > SLOPE_FLOOR.ln() + 1e-9 => Some(margin),
+            _ => None,
+        }
+    }
+}
+
+fn margin(share_of_limit: f64) -> Outcome {
+    Outcome::Margin(share_of_limit.max(SLOPE_FLOOR).ln())
+}
+
+pub fn growth(delay_ps: Option<f64>, settled: bool, reference_ps: f64) -> Outcome {
+    match delay_ps {
+        Some(delay) if settled && delay.is_finite() => margin((delay / reference_ps - 1.0) / PUSH_OUT_LIMIT),
+        _ => Outcome::Failed,
+    }
+}
+
+pub fn excursion(excursion_v: f64, settled: bool, vdd: f64) -> Outcome {
+    if settled && excursion_v.is_finite() {
+        margin(excursion_v / vdd / HELD_LIMIT)
+    } else {
+        Outcome::Failed
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Search on the offset
+// ----------------------------------------------------------------------------
+
+pub const SEARCH_RUNS: usize = 8;
+
+// The written value lies within this of the limit. It is a tenth of the 1 ps
+// time step and of the solver's 1 ps bound on constraints. Probes on DFFHQNx1
+// at 0.03 ps steps show the margin moving smoothly, and the limit moving by
+// 0.003 ps when the step is cut to 0.25 ps, so simulator noise does not set
+// the written value.
+pub const RESOLUTION_PS: f64 = 0.1;
+
+// A run aimed at a limit estimate lands this share of the resolution past
+// it, on the side not yet seen, so that the bracket can close on the next run.
+const GUARD: f64 = 0.45;
+// A run placed near one end of the bracket is moved to this share of the
+// resolution from it.
+const SQUEEZE: f64 = 0.9;
+// Until two runs give the slope, a jump from one passing margin covers only
+// this share of the distance to the estimate, because a push-out tail
+// flattens away from the limit and a full jump overshoots into failed
+// captures, which say nothing about the distance.
+const FIRST_JUMP: f64 = 0.7;
+const MIN_DECAY_PS: f64 = 0.05;
+// plateau and nearness
+const FLAT_DECAY_PS: f64 = 20.0;
+const NEAR_MARGIN: f64 = 0.25;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Seed {
+    pub guess_ps: f64,
+    // offset over which the margin falls by one (an e-fold of the figure)
+    pub decay_ps: f64,
+    // expected error of the guess
+    pub spread_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Found {
+    pub offset_ps: f64,
+    pub decay_ps: f64,
+    pub points: Vec<(f64, Outcome)>,
+}
+
+// Highest failing run and lowest passing run
+pub fn ends(points: &[(f64, Outcome)]) -> (Option<(f64, Outcome)>, Option<(f64, Outcome)>) {
+    let mut failing: Option<(f64, Outcome)> = None;
+    let mut passing: Option<(f64, Outcome)> = None;
+    for &(offset, outcome) in points {
+        if outcome.passes() {
+            if passing.is_none_or(|(low, _)| offset < low) {
+                passing = Some((offset, outcome));
+            }
+        } else if failing.is_none_or(|(high, _)| offset > high) {
+            failing = Some((offset, outcome));
+        }
+    }
+    (failing, passing)
+}
+
+// Passing runs on a plateau: floored, or one of two neighbouring passing
+// runs whose margin rises toward the limit by less than one per
+// FLAT_DECAY_PS while both lie further than NEAR_MARGIN from it, as on the
+// push-out plateau of a slow clock edge. Their margins say nothing about the
+// distance to the limit.
+fn plateau(points: &[(f64, Outcome)]) -> Vec<f64> {
+    let mut passing: Vec<(f64, Outcome)> = points.iter().copied().filter(|(_, o)| o.passes()).collect();
+    passing.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut flat: Vec<f64> = passing.iter().filter(|(_, o)| o.sloped().is_none()).map(|p| p.0).collect();
+    for pair in passing.windows(2) {
+        if let [(low, Outcome::Margin(low_margin)), (high, Outcome::Margin(high_margin))] = pair {
+            let gentle = (low_margin - high_margin) * FLAT_DECAY_PS < high - low;
+            if gentle && low_margin.abs() > NEAR_MARGIN && high_margin.abs() > NEAR_MARGIN {
+                flat.extend([*low, *high]);
+            }
+        }
+    }
+    flat
+}
+
+struct Secant {
+    limit: f64,
+    decay: f64,
+    // the nearer run lies further than NEAR_MARGIN from the limit
+    far: bool,
+}
+
+// Secant through the two runs off the plateau whose margins lie nearest the
+// limit, when their margin falls with the offset.
+fn secant(points: &[(f64, Outcome)]) -> Option<Secant> {
+    let flat = plateau(points);
+    let mut sloped: Vec<(f64, f64)> = points.iter().filter(|(x, _)| !flat.contains(x)).filter_map(|&(x, o)| o.sloped().map(|m| (x, m))).collect();
+    sloped.sort_by(|a, b| a.1.abs().total_cmp(&b.1.abs()));
+    match sloped.as_slice() {
+        [(nearest, margin), (other, other_margin), ..] => {
+            let decay = (other - nearest) / (margin - other_margin);
+            (decay > 0.0 && decay.is_finite()).then(|| {
+                let decay = decay.max(MIN_DECAY_PS);
+                Secant { limit: nearest + margin * decay, decay, far: margin.abs() > NEAR_MARGIN }
+            })
+        }
+        _ => None,
+    }
+}
+
+fn flat(points: &[(f64, Outcome)], high: (f64, Outcome)) -> bool {
+    plateau(points).contains(&high.0)
+}
+
+fn doubling(count: u32) -> f64 {
+    2f64.powi(count.clamp(1, 4) as i32 - 1)
+}
+
+// Next offset inside a bracket, by the first that applies: the secant if it
+// lands inside from a run near the limit; Illinois false position if both
+// ends carry a margin and the passing end is not flat; the secant from runs
+// far from the limit, stretched as in jump() from the fourth run on one side;
+// a jump from the one end that carries a slope; bisection. A run that would
+// land next to an end near the limit is moved to just inside the resolution
+// from it, so that a landing on the expected side closes the bracket. Next to
+// an end far from the limit, or next to a failed capture, which says nothing
+// about the distance, the bracket is bisected instead.
+fn inside(points: &[(f64, Outcome)], low: (f64, Outcome), high: (f64, Outcome), decay: f64, weights: [f64; 2], streak: u32) -> f64 {
+    let middle = (low.0 + high.0) / 2.0;
+    let within = |x: f64| x > low.0 && x < high.0;
+    let flat_high = flat(points, high);
+    let last = points.last().map_or(middle, |p| p.0);
+    let estimate = match (secant(points), low.1, high.1) {
+        (Some(line), _, _) if within(line.limit) && !line.far => line.limit,
+        (_, Outcome::Margin(fail), Outcome::Margin(pass)) if !flat_high => {
+            let (fail, pass) = (fail * weights[0], pass * weights[1]);
+            high.0 - pass * (high.0 - low.0) / (pass - fail)
+        }
+        (Some(line), _, _) if within(line.limit) => last + (line.limit - last) * doubling(streak.saturating_sub(2)),
+        (_, Outcome::Margin(fail), _) => low.0 + fail * decay,
+        (_, Outcome::Failed, Outcome::Margin(pass)) if !flat_high => high.0 + pass * decay,
+        _ => middle,
+    };
+    let estimate = if within(estimate) { estimate } else { middle };
+    let near = |outcome: Outcome| matches!(outcome, Outcome::Margin(margin) if margin.abs() <= NEAR_MARGIN);
+    if high.0 - estimate < SQUEEZE * RESOLUTION_PS {
+        if near(high.1) { high.0 - SQUEEZE * RESOLUTION_PS } else { middle }
+    } else if estimate - low.0 < SQUEEZE * RESOLUTION_PS {
+        if near(low.1) { low.0 + SQUEEZE * RESOLUTION_PS } else { middle }
+    } else {
+        estimate
+    }
+}
+
+// Jump from an end of a one-sided run set toward a limit estimate. From the
+// third run on one side, while the runs are still far from the limit, the
+// jump is doubled each time, because a margin that bends toward the limit
+// keeps a plain secant short of it. It goes no further than twice the
+// guess's spread, doubled in the same way.
+fn jump(end: f64, limit: f64, streak: u32, spread: f64, far: bool) -> f64 {
+    let stretch = if far { doubling(streak.saturating_sub(1)) } else { 1.0 };
+    let reach = 2.0 * spread * stretch;
+    end + ((limit - end) * stretch).clamp(-reach, reach)
+}
+
+// offsets in run order with their margins
+pub fn trace(points: &[(f64, Outcome)]) -> String {
+    points
+        .iter()
+        .map(|(x, o)| match o {
+            Outcome::Margin(m) => format!("{x:.3} ({m:+.3})"),
+            Outcome::Failed => format!("{x:.3} (failed)"),
+        })
+        .collect::<Vec<_>>()
+        .join(", ")
+}
+
+fn unsettled(points: &[(f64, Outcome)], runs: usize) -> anyhow::Error {
+    let lowest = points.iter().map(|p| p.0).fold(f64::INFINITY, f64::min);
+    let highest = points.iter().map(|p| p.0).fold(f64::NEG_INFINITY, f64::max);
+    let trace = trace(points);
+    match ends(points) {
+        (_, None) => anyhow!("no passing run among {runs} runs from {lowest:.3} to {highest:.3} ps: {trace}"),
+        (None, _) => anyhow!("no failing run among {runs} runs from {lowest:.3} to {highest:.3} ps: {trace}"),
+        (Some(low), Some(high)) => anyhow!(
+            "not converged within {runs} runs: bracket {:.3} to {:.3} ps is wider than {RESOLUTION_PS} ps: {trace}",
+            low.0,
+            high.0
+        ),
+    }
+}
+
+// Smallest passing offset to within RESOLUTION_PS. Runs pass above the limit
+// and fail below it, for setup and hold alike.
+pub fn search(seed: Seed, runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<Outcome>) -> Result<Found> {
+    let mut points: Vec<(f64, Outcome)> = Vec::new();
+    let mut decay = seed.decay_ps;
+    let mut weights = [1.0, 1.0];
+    let mut last_passed: Option<bool> = None;
+    let (mut failures_in_row, mut passes_in_row, mut spread_steps) = (0u32, 0u32, 0u32);
+    loop {
+        let (failing, passing) = ends(&points);
+        if let (Some(low), Some(high)) = (failing, passing) {
+            if high.0 < low.0 {
+                bail!("run at {:.3} ps passes below a failing run at {:.3} ps", high.0, low.0);
+            }
+            if high.0 - low.0 < RESOLUTION_PS {
+                return Ok(Found { offset_ps: high.0, decay_ps: decay, points });
+            }
+        }
+        if points.len() >= runs {
+            return Err(unsettled(&points, runs));
+        }
+        let line = secant(&points);
+        if let Some(found) = &line {
+            decay = found.decay;
+        }
+        // until two runs give the slope, a jump from one passing margin is damped
+        let damped = |end: (f64, Outcome)| {
+            let margin = end.1.sloped()?;
+            Some((end.0 + margin * decay * if end.1.passes() { FIRST_JUMP } else { 1.0 }, margin.abs() > NEAR_MARGIN))
+        };
+        let estimate = |end: (f64, Outcome)| line.as_ref().map(|l| (l.limit, l.far)).or_else(|| damped(end));
+
+        // next offset; steps by the spread start at half of it and double
+        // while they keep landing on one side
+        let spread_step = seed.spread_ps / 2.0 * doubling(spread_steps + 1);
+        let (next, by_spread) = match (failing, passing) {
+            (None, None) => (seed.guess_ps, false),
+            (Some(low), None) => match estimate(low) {
+                Some((limit, far)) if limit > low.0 => (jump(low.0, limit, failures_in_row, seed.spread_ps, far) + GUARD * RESOLUTION_PS, false),
+                _ => (low.0 + spread_step, true),
+            },
+            (None, Some(high)) => match estimate(high) {
+                Some((limit, far)) if !flat(&points, high) && limit - GUARD * RESOLUTION_PS < high.0 - SQUEEZE * RESOLUTION_PS => {
+                    (jump(high.0, limit, passes_in_row, seed.spread_ps, far) - GUARD * RESOLUTION_PS, false)
+                }
+                _ => (high.0 - spread_step, true),
+            },
+            (Some(low), Some(high)) => (inside(&points, low, high, decay, weights, failures_in_row.max(passes_in_row)), false),
+        };
+        spread_steps = if by_spread { spread_steps + 1 } else { 0 };
+        let outcome = evaluate(next)?;
+        points.push((next, outcome));
+
+        // Illinois weights and run streaks
+        let passed = outcome.passes();
+        if last_passed == Some(passed) {
+            weights[if passed { 0 } else { 1 }] *= 0.5;
+        }
+        weights[if passed { 1 } else { 0 }] = 1.0;
+        last_passed = Some(passed);
+        if passed {
+            failures_in_row = 0;
+            passes_in_row += 1;
+        } else {
+            failures_in_row += 1;
+            passes_in_row = 0;
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Starting points
+// ----------------------------------------------------------------------------
+
+// Starting values from probe runs of DFFHQNx1 and DHLx1 at TT: the
+// constraint at the fastest corner of the index (5 ps on both pins) and its
+// slope against the square root of the data and of the clock slew. Slopes are
+// used only until a second entry along an axis is solved.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Prior {
+    pub first_ps: f64,
+    pub data_slope: f64,
+    pub clock_slope: f64,
+}
+
+pub fn prior(criterion: Criterion, check: Check, data_rising: bool) -> Prior {
+    let (first_ps, data_slope, clock_slope) = match (criterion, check, data_rising) {
+        (Criterion::ClockToOutput, Check::Setup, true) => (9.5, 1.7, -1.35),
+        (Criterion::ClockToOutput, Check::Setup, false) => (1.5, 1.8, -2.6),
+        (Criterion::ClockToOutput, Check::Hold, true) => (-4.0, -1.35, 1.2),
+        (Criterion::ClockToOutput, Check::Hold, false) => (11.5, -1.4, 2.3),
+        (Criterion::DataToOutput, _, true) => (1.5, 2.0, -2.5),
+        (Criterion::DataToOutput, _, false) => (16.0, 1.7, -0.9),
+        (Criterion::HeldLevel, _, true) => (2.5, -1.7, 2.85),
+        (Criterion::HeldLevel, _, false) => (-10.0, -1.8, 1.1),
+    };
+    Prior { first_ps, data_slope, clock_slope }
+}
+
+// Expected error of a guess, used as the first step when a run lands in a
+// failed capture or on a flat stretch of margin. A step from the prior's
+// slope misses by about a quarter of its length in probes, and a line carried
+// on to the 320 ps end of an axis by up to its whole length, because some
+// constraints turn back at slow edges (DHLx1 setup of a falling D against
+// the clock slew).
+const FIRST_DECAY_PS: f64 = 1.5;
+const FIRST_SPREAD_PS: f64 = 3.0;
+const SPREAD_BASE_PS: f64 = 1.0;
+const PRIOR_SPREAD: f64 = 0.25;
+const LINE_SPREAD: f64 = 0.5;
+const PLANE_SPREAD: f64 = 0.05;
+const SEED_LEAD_PS: f64 = 0.5;
+
+// Prediction for entry (i, j) from the entries already solved, and its
+// spread: inside the table, the mean of the steps into it from the left and
+// from above, each carried on from the rows or columns before (a plane next
+// to the first row and column); a line along the first row or column; the
+// prior at (0, 0). The axes are the square roots of the slews, on which the
+// constraints of both kinds are close to straight.
+pub fn predict(index_ps: &[f64], i: usize, j: usize, prior: Prior, solved: &dyn Fn(usize, usize) -> Option<f64>) -> Result<(f64, f64)> {
+    let axis: Vec<f64> = index_ps.iter().map(|s| s.sqrt()).collect();
+    let value = |a: usize, b: usize| solved(a, b).ok_or_else(|| anyhow!("entry ({a}, {b}) is not solved before ({i}, {j})"));
+    let along = |values: &[f64], at: usize, slope: f64| -> (f64, f64) {
+        let step = match at {
+            1 => slope * (axis[1] - axis[0]),
+            _ => (values[at - 1] - values[at - 2]) * (axis[at] - axis[at - 1]) / (axis[at - 1] - axis[at - 2]),
+        };
+        let share = if at == 1 { PRIOR_SPREAD } else { LINE_SPREAD };
+        (values[at - 1] + step, SPREAD_BASE_PS + share * step.abs())
+    };
+    match (i, j) {
+        (0, 0) => Ok((prior.first_ps, FIRST_SPREAD_PS)),
+        (0, _) => Ok(along(&(0..j).map(|b| value(0, b)).collect::<Result<Vec<_>>>()?, j, prior.clock_slope)),
+        (_, 0) => Ok(along(&(0..i).map(|a| value(a, 0)).collect::<Result<Vec<_>>>()?, i, prior.data_slope)),
+        _ => {
+            // increment into (i, j) along one axis, carried on from the two
+            // rows (or columns) before it where there are two, else the plane
+            let carried = |first: f64, second: Option<f64>, at: usize| match second {
+                Some(second) => first + (first - second) * (axis[at] - axis[at - 1]) / (axis[at - 1] - axis[at - 2]),
+                None => first,
+            };
+            let across_step = |row: usize| -> Result<f64> { Ok(value(row, j)? - value(row, j - 1)?) };
+            let down_step = |column: usize| -> Result<f64> { Ok(value(i, column)? - value(i - 1, column)?) };
+            let across = carried(across_step(i - 1)?, if i >= 2 { Some(across_step(i - 2)?) } else { None }, i);
+            let down = carried(down_step(j - 1)?, if j >= 2 { Some(down_step(j - 2)?) } else { None }, j);
+            let (from_left, from_above) = (value(i, j - 1)? + across, value(i - 1, j)? + down);
+            let spread = SPREAD_BASE_PS + 0.5 * (from_left - from_above).abs() + PLANE_SPREAD * (across.abs() + down.abs());
+            Ok(((from_left + from_above) / 2.0, spread))
+        }
+    }
+}
+
+// decay found at the entry before (i, j) along its row, else its column
+fn neighbour_decay(i: usize, j: usize, solved: &dyn Fn(usize, usize) -> Option<(f64, f64)>) -> f64 {
+    let neighbour = if j > 0 { solved(i, j - 1) } else if i > 0 { solved(i - 1, j) } else { None };
+    neighbour.map_or(FIRST_DECAY_PS, |(_, decay)| decay)
+}
+
+// The first run is aimed a little past the prediction, on the passing side,
+// where a run carries a slope.
+pub fn seed(index_ps: &[f64], i: usize, j: usize, prior: Prior, solved: &dyn Fn(usize, usize) -> Option<(f64, f64)>) -> Result<Seed> {
+    let (predicted, spread_ps) = predict(index_ps, i, j, prior, &|a, b| solved(a, b).map(|(v, _)| v))?;
+    Ok(Seed { guess_ps: predicted + SEED_LEAD_PS, decay_ps: neighbour_decay(i, j, solved), spread_ps })
+}
+
+// Setup guess from the hold of the same data edge at the same slews. Setup
+// and hold bound the window in which the cell mis-stores, and that window
+// mostly moves far less with the slews than either bound: in probes, a line
+// carried on to a 320 ps slew missed a setup by up to 11 ps where the window
+// missed it by under 4 ps. DHLx1 with a falling D at 320 ps on CLK is the
+// exception, where both bounds turn back, so the setup's own line still
+// sets the spread.
+pub fn window_seed(index_ps: &[f64], i: usize, j: usize, priors: (Prior, Prior), setup: &dyn Fn(usize, usize) -> Option<(f64, f64)>, hold: &dyn Fn(usize, usize) -> Option<(f64, f64)>) -> Result<Seed> {
+    let (setup_prior, hold_prior) = priors;
+    let window_prior = Prior {
+        first_ps: setup_prior.first_ps + hold_prior.first_ps,
+        data_slope: setup_prior.data_slope + hold_prior.data_slope,
+        clock_slope: setup_prior.clock_slope + hold_prior.clock_slope,
+    };
+    let window = |a: usize, b: usize| Some(setup(a, b)?.0 + hold(a, b)?.0);
+    let (predicted, spread) = predict(index_ps, i, j, window_prior, &window)?;
+    let (own, own_spread) = predict(index_ps, i, j, setup_prior, &|a, b| setup(a, b).map(|(v, _)| v))?;
+    let held = hold(i, j).ok_or_else(|| anyhow!("hold at ({i}, {j}) is not solved before its setup"))?.0;
+    let guess = predicted - held;
+    let spread_ps = spread.max(own_spread).max((own - guess).abs() / 2.0);
+    Ok(Seed { guess_ps: guess + SEED_LEAD_PS, decay_ps: neighbour_decay(i, j, setup), spread_ps })
+}
+
+// ----------------------------------------------------------------------------
+// Benches
+// ----------------------------------------------------------------------------
+
+// Stimulus timeline, ps. Supplies are up at 100 ps, and the stored bit is
+// written with 20 ps edges before the first event edge starts.
+const WRITE_DATA_PS: f64 = 150.0;
+const WRITE_CLOCK_PS: [f64; 2] = [250.0, 350.0];
+const OLD_DATA_PS: f64 = 400.0;
+const FLIP_FLOP_EVENTS_PS: f64 = 470.0;
+const LATCH_OPEN_PS: f64 = 150.0;
+const LATCH_EVENTS_PS: f64 = 250.0;
+const SETTLED_LEAD_PS: f64 = 300.0;
+const SETTLE_PS: f64 = 250.0;
+const MEASURE_LEAD_PS: f64 = 5.0;
+const MAX_STEP_PS: f64 = 1.0;
+
+// (50% time, level reached, 10 to 90% slew)
+type Edge = (f64, bool, f64);
+
+// Straight ramps with a slew of their own per edge; edges that move nothing
+// are dropped.
+pub fn ramps(edges: &[Edge], vdd: f64) -> String {
+    let mut level = false;
+    let mut points = vec![(0.0, 0.0)];
+    for &(time, target, slew) in edges {
+        if target == level {
+            continue;
+        }
+        let full = slew / 0.8;
+        let (from, to) = if target { (0.0, vdd) } else { (vdd, 0.0) };
+        points.push((time - full / 2.0, from));
+        points.push((time + full / 2.0, to));
+        level = target;
+    }
+    points.iter().map(|(t, v)| format!("{t:.4}p {v}")).collect::<Vec<_>>().join(" ")
+}
+
+fn edge_word(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Entry {
+    pub check: Check,
+    pub data_rising: bool,
+    pub data_slew_ps: f64,
+    pub clock_slew_ps: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Run {
+    Reference,
+    Offset(f64),
+}
+
+struct Stimulus {
+    clock: Vec<Edge>,
+    data: Vec<Edge>,
+    stop_ps: f64,
+    measures: Vec<String>,
+}
+
+pub struct ConstraintBench<'a> {
+    pub context: &'a Context,
+    pub runner: &'a Runner,
+    pub spec: CellSpec,
+    pub ports: &'a [String],
+    pub load_ff: f64,
+}
+
+fn delay_measure(vdd: f64, pin: &str, pin_rising: bool, out_rising: bool, after_ps: f64) -> String {
+    format!(
+        ".meas tran delay trig v({pin}) val={half} {}=1 td={after_ps:.4}p targ v(out) val={half} {}=1 td={after_ps:.4}p",
+        edge_word(pin_rising),
+        edge_word(out_rising),
+        half = vdd / 2.0
+    )
+}
+
+fn end_measure(stop_ps: f64) -> String {
+    format!(".meas tran v_end find v(out) at={:.4}p", stop_ps - 1.0)
+}
+
+// Flip-flop: the stored bit is written opposite to the value the run should
+// capture, so the output moves whenever the capture succeeds.
+fn flip_flop(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) {
+    let (data_full, clock_full) = (entry.data_slew_ps / 0.8, entry.clock_slew_ps / 0.8);
+    let new = entry.data_rising;
+    let captured = match entry.check {
+        Check::Setup => new,
+        Check::Hold => !new,
+    };
+    let mut data = vec![(WRITE_DATA_PS, !captured, LEDGER_SLEW_PS)];
+    let mut clock = vec![(WRITE_CLOCK_PS[0], true, LEDGER_SLEW_PS), (WRITE_CLOCK_PS[1], false, LEDGER_SLEW_PS)];
+    let (event, data_end) = match (run, entry.check) {
+        (Run::Reference, _) => {
+            data.push((OLD_DATA_PS, captured, LEDGER_SLEW_PS));
+            ((FLIP_FLOP_EVENTS_PS + clock_full / 2.0).max(OLD_DATA_PS + SETTLED_LEAD_PS), 0.0)
+        }
+        (Run::Offset(offset), Check::Setup) => {
+            let event = FLIP_FLOP_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 + offset);
+            data.push((event - offset, new, entry.data_slew_ps));
+            (event, event - offset + data_full / 2.0)
+        }
+        (Run::Offset(offset), Check::Hold) => {
+            data.push((OLD_DATA_PS, captured, LEDGER_SLEW_PS));
+            let event = FLIP_FLOP_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 - offset);
+            data.push((event + offset, new, entry.data_slew_ps));
+            (event, event + offset + data_full / 2.0)
+        }
+    };
+    clock.push((event, true, entry.clock_slew_ps));
+    let out_high = kind.output(State::new(true, captured, captured));
+    let stop_ps = (event + clock_full / 2.0).max(data_end) + SETTLE_PS;
+    let measures = vec![delay_measure(vdd, "clock_pin", true, out_high, event - clock_full / 2.0 - MEASURE_LEAD_PS), end_measure(stop_ps)];
+    (Stimulus { clock, data, stop_ps, measures }, out_high)
+}
+
+// Latch: opened at the start with the data at its old value; the reference
+// run never closes it.
+fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool) -> (Stimulus, bool) {
+    let (data_full, clock_full) = (entry.data_slew_ps / 0.8, entry.clock_slew_ps / 0.8);
+    let (new, old) = (entry.data_rising, !entry.data_rising);
+    let mut data = vec![(LATCH_OPEN_PS, old, LEDGER_SLEW_PS)];
+    let mut clock = vec![(LATCH_OPEN_PS, open, LEDGER_SLEW_PS)];
+    let (data_edge, event) = match (run, entry.check) {
+        (Run::Reference, _) => (LATCH_EVENTS_PS + data_full / 2.0, None),
+        (Run::Offset(offset), Check::Setup) => {
+            let event = LATCH_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 + offset);
+            (event - offset, Some(event))
+        }
+        (Run::Offset(offset), Check::Hold) => {
+            let event = LATCH_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 - offset);
+            (event + offset, Some(event))
+        }
+    };
+    data.push((data_edge, new, entry.data_slew_ps));
+    let mut last = data_edge + data_full / 2.0;
+    let mut first = data_edge - data_full / 2.0;
+    if let Some(event) = event {
+        clock.push((event, !open, entry.clock_slew_ps));
+        last = last.max(event + clock_full / 2.0);
+        first = first.min(event - clock_full / 2.0);
+    }
+    let stop_ps = last + SETTLE_PS;
+    let kept = match (run, entry.check) {
+        (Run::Offset(_), Check::Hold) => old,
+        _ => new,
+    };
+    let out_high = kind.output(State::new(open, kept, kept));
+    let first_measure = match (run, entry.check) {
+        (Run::Offset(_), Check::Hold) => format!(
+            ".meas tran extreme {} v(out) from={:.4}p to={:.4}p",
+            if out_high { "min" } else { "max" },
+            first - MEASURE_LEAD_PS,
+            stop_ps - 1.0
+        ),
+        _ => delay_measure(vdd, "data_pin", new, out_high, data_edge - data_full / 2.0 - MEASURE_LEAD_PS),
+    };
+    (Stimulus { clock, data, stop_ps, measures: vec![first_measure, end_measure(stop_ps)] }, out_high)
+}
+
+fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) {
+    match kind.transparent_level() {
+        None => flip_flop(kind, vdd, entry, run),
+        Some(open) => latch(kind, vdd, entry, run, open),
+    }
+}
+
+impl ConstraintBench<'_> {
+    fn vdd(&self) -> f64 {
+        self.context.corner.vdd
+    }
+
+    fn deck(&self, title: &str, stimulus: &Stimulus) -> Result<String> {
+        let vdd = self.vdd();
+        let mut nets = cell_nets(&self.spec);
+        let side = side_sources(&self.spec, vdd, &mut nets);
+        let mut values = self.context.common(title);
+        values.extend([
+            ("clock_pwl", ramps(&stimulus.clock, vdd)),
+            ("data_pwl", ramps(&stimulus.data, vdd)),
+            ("side_sources", side),
+            ("instance", instance_line("DUT", &self.spec, self.ports, &nets)?),
+            ("load", format!("{:.6}f", self.load_ff)),
+            ("stop", format!("{:.4}p", stimulus.stop_ps + STOP_OFFSET_PS)),
+            ("max_step", format!("{MAX_STEP_PS}p")),
+            ("measures", stimulus.measures.join("\n")),
+        ]);
+        fill("constraint.sp", &template("constraint.sp")?, &values)
+    }
+
+    fn simulate(&self, entry: &Entry, run: Run) -> Result<(Measures, bool)> {
+        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), entry, run);
+        let edge = edge_word(entry.data_rising);
+        let (label, title) = match run {
+            Run::Reference => ("reference".to_string(), "reference".to_string()),
+            Run::Offset(offset) => (format!("{}", (offset * 1000.0).round() as i64), format!("offset {offset:.4} ps")),
+        };
+        let title = format!("{} {} D {edge} slews {} {} {title}", self.spec.name, entry.check.word(), entry.data_slew_ps, entry.clock_slew_ps);
+        let name = format!(
+            "constraint_{}_{}_{edge}_{}_{}_{label}",
+            self.spec.name,
+            entry.check.word(),
+            entry.data_slew_ps,
+            entry.clock_slew_ps
+        );
+        let deck = self.deck(&title, &stimulus)?;
+        let measures = self.runner.run_allowing(&name, &deck, &["delay"])?;
+        Ok((measures, out_high))
+    }
+
+    fn settled(&self, measures: &Measures, out_high: bool) -> bool {
+        let target = if out_high { self.vdd() } else { 0.0 };
+        (measures["v_end"] - target).abs() <= HELD_LIMIT * self.vdd()
+    }
+
+    // delay in ps of a reference run, which must store its value
+    fn reference(&self, entry: &Entry) -> Result<f64> {
+        let (measures, out_high) = self.simulate(entry, Run::Reference)?;
+        match measures.get("delay") {
+            Some(delay) if self.settled(&measures, out_high) && *delay > 0.0 => Ok(delay * 1e12),
+            _ => bail!("reference run with the data settled did not store its value"),
+        }
+    }
+
+    fn outcome(&self, entry: &Entry, offset: f64, reference_ps: Option<f64>) -> Result<Outcome> {
+        let (measures, out_high) = self.simulate(entry, Run::Offset(offset))?;
+        let settled = self.settled(&measures, out_high);
+        match criterion(self.spec.kind, entry.check)? {
+            Criterion::ClockToOutput | Criterion::DataToOutput => {
+                let reference = reference_ps.context("growth criterion without a reference")?;
+                Ok(growth(measures.get("delay").map(|d| d * 1e12), settled, reference))
+            }
+            Criterion::HeldLevel => {
+                let held = if out_high { self.vdd() } else { 0.0 };
+                Ok(excursion((measures["extreme"] - held).abs(), settled, self.vdd()))
+            }
+        }
+    }
+}
+
+// Reference runs are shared by the entries with the same figure: CLK-to-output
+// depends on the clock slew and the value captured, transparent D-to-Q on the
+// data slew and edge.
+fn reference_key(criterion: Criterion, entry: &Entry) -> Option<(u64, bool)> {
+    match criterion {
+        Criterion::ClockToOutput => Some((entry.clock_slew_ps.to_bits(), entry.data_rising == (entry.check == Check::Setup))),
+        Criterion::DataToOutput => Some((entry.data_slew_ps.to_bits(), entry.data_rising)),
+        Criterion::HeldLevel => None,
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Tables
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintTable {
+    pub check: Check,
+    pub data_rising: bool,
+    // index_1 is the data slew, index_2 the clock slew; row-major, ps
+    pub values_ps: Vec<f64>,
+    // ngspice runs of each entry, its reference run included
+    pub runs: Vec<usize>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellConstraints {
+    pub cell: String,
+    pub pin: String,
+    pub related: String,
+    pub sampling_rising: bool,
+    pub index_ps: Vec<f64>,
+    pub tables: Vec<ConstraintTable>,
+    // distinct ngspice runs of the cell, each shared reference counted once
+    pub total_runs: usize,
+}
+
+impl CellConstraints {
+    pub fn table(&self, check: Check, data_rising: bool) -> Result<&ConstraintTable> {
+        self.tables
+            .iter()
+            .find(|t| t.check == check && t.data_rising == data_rising)
+            .with_context(|| format!("{}: no {} {} table", self.cell, timing_type(check, self.sampling_rising), edge_word(data_rising)))
+    }
+}
+
+// setup then hold, data rising then falling
+const TABLES: [(Check, bool); 4] = [(Check::Setup, true), (Check::Setup, false), (Check::Hold, true), (Check::Hold, false)];
+
+fn hold_table(data_rising: bool) -> usize {
+    if data_rising { 2 } else { 3 }
+}
+
+fn entry(table: usize, index: &[f64], i: usize, j: usize) -> Entry {
+    Entry { check: TABLES[table].0, data_rising: TABLES[table].1, data_slew_ps: index[i], clock_slew_ps: index[j] }
+}
+
+// ngspice runs an entry spends on its reference, which counts in its budget
+fn reference_runs(criterion: Criterion) -> usize {
+    match criterion {
+        Criterion::ClockToOutput | Criterion::DataToOutput => 1,
+        Criterion::HeldLevel => 0,
+    }
+}
+
+type Solved = BTreeMap<(usize, usize, usize), Found>;
+
+// Every entry of the four tables, keyed by (table, i, j). Entries are solved
+// in waves of equal i + j so that each search is seeded from entries already
+// found, holds ahead of setups; within a wave they run in parallel.
+// `search_entry` runs one search from its seed within its run budget.
+fn solve(kind: Kind, index: &[f64], search_entry: &(dyn Fn(usize, &Entry, Seed, usize) -> Result<Found> + Sync)) -> Result<Solved> {
+    let size = index.len();
+    let mut solved = Solved::new();
+    for wave in 0..2 * size - 1 {
+        for check in [Check::Hold, Check::Setup] {
+            let jobs: Vec<(usize, usize, usize)> = (0..TABLES.len())
+                .filter(|&t| TABLES[t].0 == check)
+                .flat_map(|t| (0..size).filter_map(move |i| wave.checked_sub(i).filter(|&j| j < size).map(|j| (t, i, j))))
+                .collect();
+            let known = &solved;
+            let results = jobs
+                .par_iter()
+                .map(|&(t, i, j)| {
+                    let e = entry(t, index, i, j);
+                    let found_in = |table: usize| move |a: usize, b: usize| known.get(&(table, a, b)).map(|f| (f.offset_ps, f.decay_ps));
+                    let own_criterion = criterion(kind, check)?;
+                    let own = prior(own_criterion, check, e.data_rising);
+                    let start = match check {
+                        Check::Hold => seed(index, i, j, own, &found_in(t))?,
+                        Check::Setup => {
+                            let partner = hold_table(e.data_rising);
+                            let priors = (own, prior(criterion(kind, Check::Hold)?, Check::Hold, e.data_rising));
+                            window_seed(index, i, j, priors, &found_in(t), &found_in(partner))?
+                        }
+                    };
+                    let budget = SEARCH_RUNS - reference_runs(own_criterion);
+                    Ok(((t, i, j), search_entry(t, &e, start, budget)?))
+                })
+                .collect::<Result<Vec<_>>>()?;
+            solved.extend(results);
+        }
+    }
+    Ok(solved)
+}
+
+// Setup and hold tables of the data pin on CONSTRAINT_INDEX_PS, and the
+// core-seconds spent in ngspice.
+pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64) -> Result<(CellConstraints, f64)> {
+    let bench = ConstraintBench { context, runner, spec: *spec, ports, load_ff };
+    let index = CONSTRAINT_INDEX_PS.to_vec();
+    let size = index.len();
+    let sampling_rising = sampling_edge_rising(spec.kind);
+    let criteria = TABLES.iter().map(|(check, _)| criterion(spec.kind, *check)).collect::<Result<Vec<_>>>()?;
+    let place = |e: &Entry| {
+        format!(
+            "{} pin {} {} {}, {} slew {} ps, {} slew {} ps",
+            spec.name,
+            spec.data,
+            timing_type(e.check, sampling_rising),
+            edge_word(e.data_rising),
+            spec.data,
+            e.data_slew_ps,
+            spec.clock,
+            e.clock_slew_ps
+        )
+    };
+
+    // shared references
+    let mut wanted: BTreeMap<(u64, bool), Entry> = BTreeMap::new();
+    for t in 0..TABLES.len() {
+        for k in 0..size * size {
+            let e = entry(t, &index, k / size, k % size);
+            if let Some(key) = reference_key(criteria[t], &e) {
+                wanted.entry(key).or_insert(e);
+            }
+        }
+    }
+    let measured = wanted
+        .par_iter()
+        .map(|(key, e)| {
+            let started = Instant::now();
+            let delay = bench.reference(e).with_context(|| place(e))?;
+            Ok((*key, delay, started.elapsed().as_secs_f64()))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let seconds = Mutex::new(measured.iter().map(|m| m.2).sum::<f64>());
+    let references: BTreeMap<(u64, bool), f64> = measured.iter().map(|m| (m.0, m.1)).collect();
+
+    // searches
+    let search_entry = |t: usize, e: &Entry, start: Seed, budget: usize| -> Result<Found> {
+        let reference = reference_key(criteria[t], e).map(|key| references[&key]);
+        let started = Instant::now();
+        let mut evaluate = |offset: f64| bench.outcome(e, offset, reference);
+        let found = search(start, budget, &mut evaluate).with_context(|| place(e))?;
+        *seconds.lock().unwrap() += started.elapsed().as_secs_f64();
+        let runs = found.points.len() + reference_runs(criteria[t]);
+        println!("constraint {}: {:.3} ps in {runs} runs: {}", place(e), found.offset_ps, trace(&found.points));
+        Ok(found)
+    };
+    let solved = solve(spec.kind, &index, &search_entry)?;
+
+    let mut tables = Vec::new();
+    for (t, &(check, data_rising)) in TABLES.iter().enumerate() {
+        let found: Vec<&Found> = (0..size * size).map(|k| &solved[&(t, k / size, k % size)]).collect();
+        tables.push(ConstraintTable {
+            check,
+            data_rising,
+            values_ps: found.iter().map(|f| f.offset_ps).collect(),
+            runs: found.iter().map(|f| f.points.len() + reference_runs(criteria[t])).collect(),
+        });
+    }
+    let total_runs = solved.values().map(|f| f.points.len()).sum::<usize>() + references.len();
+    let constraints = CellConstraints {
+        cell: spec.name.to_string(),
+        pin: spec.data.to_string(),
+        related: spec.clock.to_string(),
+        sampling_rising,
+        index_ps: index,
+        tables,
+        total_runs,
+    };
+    let seconds = seconds.into_inner().unwrap();
+    Ok((constraints, seconds))
+}
+
+// ----------------------------------------------------------------------------
+// Stored form
+// ----------------------------------------------------------------------------
+
+pub fn stored_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join(format!("timing/{corner}/{cell}.ngspice.constraint.txt"))
+}
+
+fn numbers(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{v:.4}")).collect::<Vec<_>>().join(" ")
+}
+
+fn counts(values: &[usize]) -> String {
+    values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(" ")
+}
+
+fn word(input: &str) -> IResult<&str, &str> {
+    preceded(space0, take_while1(|c: char| !c.is_whitespace()))(input)
+}
+
+fn number_list(input: &str) -> Result<Vec<f64>> {
+    let parsed: IResult<&str, Vec<f64>> = preceded(space0, separated_list1(space1, double))(input);
+    match parsed {
+        Ok((rest, values)) if rest.trim().is_empty() => {
+            if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+                bail!("non-finite value {bad}");
+            }
+            Ok(values)
+        }
+        _ => bail!("not a list of numbers: `{}`", input.trim()),
+    }
+}
+
+fn count_list(input: &str) -> Result<Vec<usize>> {
+    let parsed: IResult<&str, Vec<usize>> = preceded(space0, separated_list1(space1, map_res(digit1, str::parse::<usize>)))(input);
+    match parsed {
+        Ok((rest, values)) if rest.trim().is_empty() => Ok(values),
+        _ => bail!("not a list of run counts: `{}`", input.trim()),
+    }
+}
+
+fn parse_timing_type(text: &str) -> Option<(Check, bool)> {
+    let (check, edge) = text.split_once('_')?;
+    let check = CHECKS.into_iter().find(|c| c.word() == check)?;
+    match edge {
+        "rising" => Some((check, true)),
+        "falling" => Some((check, false)),
+        _ => None,
+    }
+}
+
+fn parse_edge(text: &str) -> Option<bool> {
+    match text {
+        "rise" => Some(true),
+        "fall" => Some(false),
+        _ => None,
+    }
+}
+
+impl CellConstraints {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        let mut text = format!("# charge-ledger constraints of {}, written by `charge-ledger constraint`\n", self.cell);
+        writeln!(text, "cell {}", self.cell)?;
+        writeln!(text, "pin {} {}", self.pin, self.related)?;
+        writeln!(text, "index {}", numbers(&self.index_ps))?;
+        writeln!(text, "total_runs {}", self.total_runs)?;
+        for table in &self.tables {
+            let kind = timing_type(table.check, self.sampling_rising);
+            let edge = edge_word(table.data_rising);
+            writeln!(text, "table {kind} {edge} {}", numbers(&table.values_ps))?;
+            writeln!(text, "runs {kind} {edge} {}", counts(&table.runs))?;
+        }
+        if let Some(parent) = path.parent() {
+            fs::create_dir_all(parent)?;
+        }
+        fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+    }
+
+    pub fn read(path: &Path) -> Result<CellConstraints> {
+        let text = fs::read_to_string(path).with_context(|| format!("constraint file {} missing; run `charge-ledger constraint`", path.display()))?;
+        CellConstraints::parse(&text).with_context(|| format!("in {}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<CellConstraints> {
+        let mut cell = None;
+        let mut pins = None;
+        let mut index_ps = None;
+        let mut total_runs = None;
+        let mut sampling: Option<bool> = None;
+        let mut values: BTreeMap<(Check, bool), Vec<f64>> = BTreeMap::new();
+        let mut runs: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
+        for (number, line) in text.lines().enumerate() {
+            let line = line.trim();
+            if line.is_empty() || line.starts_with('#') {
+                continue;
+            }
+            let garbled = |why: &str| anyhow!("line {}: {why}: `{line}`", number + 1);
+            let (rest, key) = word(line).map_err(|_| garbled("no keyword"))?;
+            match key {
+                "cell" => {
+                    let (rest, name) = word(rest).map_err(|_| garbled("no cell name"))?;
+                    if !rest.trim().is_empty() {
+                        return Err(garbled("more than one cell name"));
+                    }
+                    cell = Some(name.to_string());
+                }
+                "pin" => match rest.split_whitespace().collect::<Vec<_>>().as_slice() {
+                    [pin, related] => pins = Some((pin.to_string(), related.to_string())),
+                    _ => return Err(garbled("expected the pin and its related pin")),
+                },
+                "index" => index_ps = Some(number_list(rest).map_err(|e| garbled(&e.to_string()))?),
+                "total_runs" => match count_list(rest).map_err(|e| garbled(&e.to_string()))?.as_slice() {
+                    [count] => total_runs = Some(*count),
+                    _ => return Err(garbled("expected one count")),
+                },
+                "table" | "runs" => {
+                    let (rest, kind) = word(rest).map_err(|_| garbled("no timing type"))?;
+                    let (rest, edge) = word(rest).map_err(|_| garbled("no edge"))?;
+                    let (check, rising) = parse_timing_type(kind).ok_or_else(|| garbled("unknown timing type"))?;
+                    let data_rising = parse_edge(edge).ok_or_else(|| garbled("unknown edge"))?;
+                    if sampling.is_some_and(|s| s != rising) {
+                        return Err(garbled("tables disagree on the clock edge"));
+                    }
+                    sampling = Some(rising);
+                    let slot = (check, data_rising);
+                    let repeated = if key == "table" {
+                        values.insert(slot, number_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some()
+                    } else {
+                        runs.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some()
+                    };
+                    if repeated {
+                        return Err(garbled("repeated"));
+                    }
+                }
+                _ => return Err(garbled("unknown keyword")),
+            }
+        }
+        let cell = cell.context("no cell line")?;
+        let (pin, related) = pins.context("no pin line")?;
+        let index_ps = index_ps.context("no index line")?;
+        let total_runs = total_runs.context("no total_runs line")?;
+        let sampling_rising = sampling.context("no tables")?;
+        let points = index_ps.len() * index_ps.len();
+        let mut tables = Vec::new();
+        for (check, data_rising) in TABLES {
+            let name = format!("{} {}", timing_type(check, sampling_rising), edge_word(data_rising));
+            let table_values = values.remove(&(check, data_rising)).with_context(|| format!("no table {name}"))?;
+            let table_runs = runs.remove(&(check, data_rising)).with_context(|| format!("no runs of {name}"))?;
+            if table_values.len() != points || table_runs.len() != points {
+                bail!("{name} holds {} values and {} run counts, {points} expected", table_values.len(), table_runs.len());
+            }
+            if let Some(bad) = table_runs.iter().find(|&&r| r == 0 || r > SEARCH_RUNS) {
+                bail!("{name}: run count {bad} outside 1 to {SEARCH_RUNS}");
+            }
+            tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs });
+        }
+        Ok(CellConstraints { cell, pin, related, sampling_rising, index_ps, tables, total_runs })
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Liberty timing groups of the data pin
+// ----------------------------------------------------------------------------
+
+fn liberty_list(values: &[f64]) -> String {
+    values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ")
+}
+
+// Setup and hold groups in the kit's form, for the body of the data pin's
+// group. Index and values are written in the library's time unit.
+pub fn liberty_groups(out: &mut String, constraints: &CellConstraints, time_unit_ps: f64) -> Result<()> {
+    if constraints.index_ps != CONSTRAINT_INDEX_PS {
+        bail!("{}: constraint index {:?} differs from the template's {:?} ps", constraints.cell, constraints.index_ps, CONSTRAINT_INDEX_PS);
+    }
+    if time_unit_ps.is_nan() || time_unit_ps <= 0.0 {
+        bail!("time unit of {time_unit_ps} ps");
+    }
+    let index: Vec<f64> = constraints.index_ps.iter().map(|v| v / time_unit_ps).collect();
+    let size = index.len();
+    // four decimals of a picosecond in any unit
+    let decimals = (4.0 + time_unit_ps.log10().round().max(0.0)) as usize;
+    for check in CHECKS {
+        writeln!(out, "      timing () {{")?;
+        writeln!(out, "        related_pin : \"{}\";", constraints.related)?;
+        writeln!(out, "        timing_type : {};", timing_type(check, constraints.sampling_rising))?;
+        for data_rising in [true, false] {
+            let table = constraints.table(check, data_rising)?;
+            if table.values_ps.len() != size * size {
+                bail!("{}: {} values for a {size}x{size} index", constraints.cell, table.values_ps.len());
+            }
+            writeln!(out, "        {}_constraint ({CONSTRAINT_TEMPLATE}) {{", edge_word(data_rising))?;
+            writeln!(out, "          index_1 (\"{}\");", liberty_list(&index))?;
+            writeln!(out, "          index_2 (\"{}\");", liberty_list(&index))?;
+            writeln!(out, "          values ( \\")?;
+            for (row, chunk) in table.values_ps.chunks(size).enumerate() {
+                let line = chunk.iter().map(|v| format!("{:.*}", decimals, v / time_unit_ps)).collect::<Vec<_>>().join(", ");
+                let end = if row + 1 == size { " \\" } else { ", \\" };
+                writeln!(out, "            \"{line}\"{end}")?;
+            }
+            writeln!(out, "          );")?;
+            writeln!(out, "        }}")?;
+        }
+        writeln!(out, "      }}")?;
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // Push-out of a flip-flop-like cell: no capture below limit - gap, and a
+    // figure that falls by e every `decay` ps above it
+    fn model(limit: f64, decay: f64, gap: f64) -> impl FnMut(f64) -> Result<Outcome> {
+        move |offset: f64| {
+            Ok(if offset < limit - gap {
+                Outcome::Failed
+            } else {
+                growth(Some(70.0 * (1.0 + PUSH_OUT_LIMIT * (-(offset - limit) / decay).exp())), true, 70.0)
+            })
+        }
+    }
+
+    #[test]
+    fn push_out_just_past_the_limit_fails_and_just_inside_passes() {
+        assert!(!growth(Some(77.07), true, 70.0).passes());
+        assert!(growth(Some(76.93), true, 70.0).passes());
+        assert!(!growth(None, true, 70.0).passes());
+        assert!(!growth(Some(70.5), false, 70.0).passes());
+        assert!(!growth(Some(f64::NAN), true, 70.0).passes());
+    }
+
+    #[test]
+    fn excursion_just_past_the_limit_fails_and_just_inside_passes() {
+        assert!(!excursion(0.0707, true, 0.7).passes());
+        assert!(excursion(0.0693, true, 0.7).passes());
+        assert!(!excursion(0.001, false, 0.7).passes());
+    }
+
+    #[test]
+    fn margins_below_the_floor_carry_no_slope() {
+        assert_eq!(growth(Some(69.0), true, 70.0), Outcome::Margin(SLOPE_FLOOR.ln()));
+        assert!(growth(Some(69.0), true, 70.0).sloped().is_none());
+        assert!(growth(Some(73.5), true, 70.0).sloped().is_some());
+    }
+
+    #[test]
+    fn search_finds_an_exponential_limit() {
+        for (guess, limit, decay, gap) in [(12.0, 9.4, 2.0, 1.6), (6.0, 9.4, 2.0, 1.6), (-2.0, 1.3, 0.4, 0.3), (20.0, 16.0, 1.0, 0.5)] {
+            let mut evaluate = model(limit, decay, gap);
+            let found = search(Seed { guess_ps: guess, decay_ps: 1.5, spread_ps: 3.0 }, 7, &mut evaluate).unwrap();
+            assert!(found.offset_ps >= limit && found.offset_ps - limit < RESOLUTION_PS, "{found:?}");
+            assert!(found.points.len() <= 6, "{guess} {limit}: {:?}", found.points);
+        }
+    }
+
+    #[test]
+    fn search_not_converged_within_its_runs_fails() {
+        // floored passes and failed captures carry no slope, so only bisection is left
+        let mut evaluate = |offset: f64| Ok(if offset < 0.37 { Outcome::Failed } else { growth(Some(70.0), true, 70.0) });
+        let error = search(Seed { guess_ps: 0.0, decay_ps: 1.5, spread_ps: 3.0 }, 5, &mut evaluate).unwrap_err().to_string();
+        assert!(error.contains("not converged within 5 runs"), "{error}");
+        let found = search(Seed { guess_ps: 0.0, decay_ps: 1.5, spread_ps: 3.0 }, 8, &mut evaluate).unwrap();
+        assert!(found.offset_ps >= 0.37 && found.offset_ps < 0.47, "{found:?}");
+    }
+
+    #[test]
+    fn bracket_without_a_passing_run_fails() {
+        let mut evaluate = |_: f64| Ok(Outcome::Failed);
+        let error = search(Seed { guess_ps: 0.0, decay_ps: 1.5, spread_ps: 3.0 }, SEARCH_RUNS, &mut evaluate).unwrap_err().to_string();
+        assert!(error.contains("no passing run among 8 runs"), "{error}");
+    }
+
+    #[test]
+    fn bracket_without_a_failing_run_fails() {
+        let mut evaluate = |_: f64| Ok(Outcome::Margin(-1.0));
+        let error = search(Seed { guess_ps: 0.0, decay_ps: 1.5, spread_ps: 3.0 }, SEARCH_RUNS, &mut evaluate).unwrap_err().to_string();
+        assert!(error.contains("no failing run among 8 runs"), "{error}");
+    }
+
+    #[test]
+    fn pass_below_a_failure_fails() {
+        let mut evaluate = |offset: f64| Ok(if offset < 1.0 { Outcome::Margin(-1.0) } else { Outcome::Failed });
+        assert!(search(Seed { guess_ps: 0.0, decay_ps: 1.5, spread_ps: 3.0 }, SEARCH_RUNS, &mut evaluate).is_err());
+    }
+
+    #[test]
+    fn ends_are_highest_failing_and_lowest_passing_in_both_orders() {
+        let points = [(1.0, Outcome::Failed), (2.0, Outcome::Margin(0.3)), (5.0, Outcome::Margin(-0.2)), (3.0, Outcome::Margin(-1.0))];
+        let mut reversed = points;
+        reversed.reverse();
+        for list in [&points[..], &reversed[..]] {
+            let (failing, passing) = ends(list);
+            assert_eq!(failing.unwrap().0, 2.0);
+            assert_eq!(passing.unwrap().0, 3.0);
+        }
+    }
+
+    #[test]
+    fn criteria_follow_the_cell_kind() {
+        assert_eq!(criterion(Kind::FlipFlopRising, Check::Hold).unwrap(), Criterion::ClockToOutput);
+        assert_eq!(criterion(Kind::LatchHigh, Check::Setup).unwrap(), Criterion::DataToOutput);
+        assert_eq!(criterion(Kind::LatchLow, Check::Hold).unwrap(), Criterion::HeldLevel);
+        assert!(criterion(Kind::ClockGate, Check::Setup).is_err());
+        assert_eq!(timing_type(Check::Setup, sampling_edge_rising(Kind::LatchHigh)), "setup_falling");
+        assert_eq!(timing_type(Check::Hold, sampling_edge_rising(Kind::LatchLow)), "hold_rising");
+        assert_eq!(timing_type(Check::Hold, sampling_edge_rising(Kind::FlipFlopRising)), "hold_rising");
+    }
+
+    #[test]
+    fn seeds_follow_lines_and_bilinear_tables_in_root_slew() {
+        let index = CONSTRAINT_INDEX_PS;
+        let truth = |i: usize, j: usize| 3.0 + 2.0 * index[i].sqrt() - index[j].sqrt();
+        let solved = |i: usize, j: usize| if i + j <= 2 && !(i == 2 || j == 2) { Some((truth(i, j), 0.5)) } else { None };
+        for (i, j) in [(1, 1), (2, 0), (0, 2)] {
+            let guess = seed(&index, i, j, Prior { first_ps: 0.0, data_slope: 9.0, clock_slope: 9.0 }, &solved).unwrap();
+            assert!((guess.guess_ps - SEED_LEAD_PS - truth(i, j)).abs() < 1e-9, "({i}, {j}) {guess:?}");
+            assert_eq!(guess.decay_ps, 0.5);
+        }
+        let bilinear = |i: usize, j: usize| 3.0 + 2.0 * index[i].sqrt() - index[j].sqrt() + 0.3 * index[i].sqrt() * index[j].sqrt();
+        let all_but_corner = |i: usize, j: usize| (i + j < 4).then(|| (bilinear(i, j), 0.5));
+        let corner = seed(&index, 2, 2, Prior { first_ps: 0.0, data_slope: 0.0, clock_slope: 0.0 }, &all_but_corner).unwrap();
+        assert!((corner.guess_ps - SEED_LEAD_PS - bilinear(2, 2)).abs() < 1e-9, "{corner:?}");
+        let start = Prior { first_ps: 4.0, data_slope: 1.0, clock_slope: -2.0 };
+        let first = seed(&index, 0, 1, start, &|i, j| (i, j).eq(&(0, 0)).then_some((4.0, 2.0))).unwrap();
+        assert!((first.guess_ps - (4.0 - 2.0 * (40f64.sqrt() - 5f64.sqrt()) + SEED_LEAD_PS)).abs() < 1e-9);
+        assert!(seed(&index, 1, 1, start, &|_, _| None).is_err());
+    }
+
+    #[test]
+    fn ramps_keep_their_own_slews() {
+        let text = ramps(&[(100.0, true, 20.0), (300.0, true, 40.0), (500.0, false, 8.0)], 0.7);
+        assert_eq!(text, "0.0000p 0 87.5000p 0 112.5000p 0.7 495.0000p 0.7 505.0000p 0");
+    }
+
+    // Replays the stimulus on the cell function and returns the stored bit
+    // before and after the last clock edge.
+    fn stored_around_event(kind: Kind, entry: &Entry, run: Run) -> (bool, bool, bool) {
+        let (plan, out_high) = stimulus(kind, 0.7, entry, run);
+        let mut events: Vec<(f64, bool, bool)> = plan.clock.iter().map(|&(t, l, _)| (t, true, l)).collect();
+        events.extend(plan.data.iter().map(|&(t, l, _)| (t, false, l)));
+        events.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let last_clock = plan.clock.last().unwrap().0;
+        let mut state = State::new(false, false, false);
+        let mut before = None;
+        for (time, is_clock, level) in events {
+            if is_clock && time == last_clock {
+                before = Some(state.stored);
+            }
+            let current = if is_clock { state.clock } else { state.data };
+            if current != level {
+                state = kind.next(state, if is_clock { crate::states::Toggle::Clock } else { crate::states::Toggle::Data });
+            }
+        }
+        (before.unwrap(), state.stored, out_high)
+    }
+
+    #[test]
+    fn flip_flop_runs_move_the_output_on_a_good_capture() {
+        for check in CHECKS {
+            for data_rising in [true, false] {
+                let entry = Entry { check, data_rising, data_slew_ps: 40.0, clock_slew_ps: 320.0 };
+                let captured = if check == Check::Setup { data_rising } else { !data_rising };
+                for run in [Run::Reference, Run::Offset(60.0)] {
+                    let (before, after, out_high) = stored_around_event(Kind::FlipFlopRising, &entry, run);
+                    assert_eq!((before, after), (!captured, captured), "{check:?} {data_rising} {run:?}");
+                    assert_eq!(out_high, !captured);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn latch_runs_close_on_the_right_edge() {
+        for kind in [Kind::LatchHigh, Kind::LatchLow] {
+            let open = kind.transparent_level().unwrap();
+            for data_rising in [true, false] {
+                let setup = Entry { check: Check::Setup, data_rising, data_slew_ps: 5.0, clock_slew_ps: 40.0 };
+                let (closing, _) = stimulus(kind, 0.7, &setup, Run::Offset(30.0));
+                assert_eq!(closing.clock.last().unwrap().1, !open);
+                assert_eq!(stored_around_event(kind, &setup, Run::Offset(30.0)).1, data_rising);
+                let hold = Entry { check: Check::Hold, ..setup };
+                let (before, after, out_high) = stored_around_event(kind, &hold, Run::Offset(30.0));
+                assert_eq!((before, after, out_high), (!data_rising, !data_rising, !data_rising));
+                let (reference, _) = stimulus(kind, 0.7, &setup, Run::Reference);
+                assert_eq!(reference.clock.last().unwrap().1, open);
+            }
+        }
+    }
+
+    #[test]
+    fn references_are_shared_by_figure() {
+        let entry = |check, data_rising, clock_slew_ps| Entry { check, data_rising, data_slew_ps: 40.0, clock_slew_ps };
+        let key = |kind, e: &Entry| reference_key(criterion(kind, e.check).unwrap(), e);
+        let flop = Kind::FlipFlopRising;
+        assert_eq!(key(flop, &entry(Check::Setup, true, 40.0)), key(flop, &entry(Check::Hold, false, 40.0)));
+        assert_ne!(key(flop, &entry(Check::Setup, true, 40.0)), key(flop, &entry(Check::Setup, false, 40.0)));
+        assert_ne!(key(flop, &entry(Check::Setup, true, 40.0)), key(flop, &entry(Check::Setup, true, 320.0)));
+        assert_eq!(key(Kind::LatchHigh, &entry(Check::Setup, true, 5.0)), key(Kind::LatchHigh, &entry(Check::Setup, true, 320.0)));
+        assert_eq!(key(Kind::LatchHigh, &entry(Check::Hold, true, 5.0)), None);
+    }
+
+    #[test]
+    fn event_edges_follow_the_write_in_every_deck() {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+            let settled = if kind == Kind::FlipFlopRising { OLD_DATA_PS + LEDGER_SLEW_PS / 1.6 } else { LATCH_OPEN_PS + LEDGER_SLEW_PS / 1.6 };
+            for check in CHECKS {
+                for (data_slew_ps, clock_slew_ps) in [(5.0, 5.0), (320.0, 5.0), (5.0, 320.0), (320.0, 320.0)] {
+                    for run in [Run::Reference, Run::Offset(-80.0), Run::Offset(0.0), Run::Offset(80.0)] {
+                        let entry = Entry { check, data_rising: true, data_slew_ps, clock_slew_ps };
+                        let (plan, _) = stimulus(kind, 0.7, &entry, run);
+                        // a reference has no data event on a flip-flop and no clock event on a latch
+                        let events = match (kind, run) {
+                            (Kind::FlipFlopRising, Run::Reference) => vec![&plan.clock],
+                            (_, Run::Reference) => vec![&plan.data],
+                            _ => vec![&plan.clock, &plan.data],
+                        };
+                        for edges in [&plan.clock, &plan.data] {
+                            let times: Vec<f64> = ramps(edges, 0.7).split_whitespace().step_by(2).map(|t| t.trim_end_matches('p').parse().unwrap()).collect();
+                            assert!(times.windows(2).all(|w| w[0] < w[1]), "{kind:?} {check:?} {run:?}: {times:?}");
+                        }
+                        for edges in events {
+                            let (event, _, slew) = *edges.last().unwrap();
+                            assert!(event - slew / 1.6 > settled, "{kind:?} {check:?} {run:?}: event at {event}");
+                            assert!(event + slew / 1.6 < plan.stop_ps - SETTLE_PS + 1e-9);
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    fn sample() -> CellConstraints {
+        let table = |check, data_rising, base: f64| ConstraintTable {
+            check,
+            data_rising,
+            values_ps: (0..9).map(|k| base + k as f64 * 1.25).collect(),
+            runs: vec![5, 6, 4, 5, 5, 7, 8, 5, 6],
+        };
+        CellConstraints {
+            cell: "DHLx1_ASAP7_75t_R".into(),
+            pin: "D".into(),
+            related: "CLK".into(),
+            sampling_rising: false,
+            index_ps: CONSTRAINT_INDEX_PS.to_vec(),
+            tables: vec![table(Check::Setup, true, -3.5), table(Check::Setup, false, 16.0), table(Check::Hold, true, 5.25), table(Check::Hold, false, -12.5)],
+            total_runs: 190,
+        }
+    }
+
+    fn stored_text() -> String {
+        let path = std::env::temp_dir().join(format!("charge-ledger-constraint-{}.txt", std::process::id()));
+        sample().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        fs::remove_file(&path).unwrap();
+        text
+    }
+
+    #[test]
+    fn stored_form_round_trips() {
+        let text = stored_text();
+        assert!(text.starts_with("# charge-ledger constraints of DHLx1_ASAP7_75t_R, written by `charge-ledger constraint`"));
+        assert_eq!(CellConstraints::parse(&text).unwrap(), sample());
+    }
+
+    #[test]
+    fn garbled_or_missing_stored_file_fails() {
+        let text = stored_text();
+        let line = |key: &str| text.lines().find(|l| l.starts_with(key)).unwrap().to_string();
+        let setup = line("table setup_falling rise");
+        let runs = line("runs hold_falling fall");
+        for bad in [
+            text.replace(&setup, &setup.replace("-3.5000", "-3.5x")),
+            text.replace(&setup, &setup.replace("-3.5000", "nan")),
+            text.replace(&setup, &setup.replace("-3.5000", "inf")),
+            text.replace(&setup, &setup.replace(" -3.5000", "")),
+            text.replace(&setup, &format!("{setup} 4.0")),
+            text.replace(&setup, ""),
+            text.replace(&setup, &setup.replace("setup_falling", "setup_rising")),
+            text.replace(&runs, &runs.replace(" 8 ", " 9 ")),
+            text.replace(&runs, &runs.replace(" 8 ", " 8.5 ")),
+            text.replace(&runs, &runs.replace(" 8 ", " ")),
+            text.replace("total_runs 190", "total_runs"),
+            text.replace("pin D CLK", "pin D"),
+            text.replace("cell DHLx1", "cells DHLx1"),
+            format!("{text}{setup}\n"),
+        ] {
+            assert!(CellConstraints::parse(&bad).is_err(), "accepted:\n{bad}");
+        }
+        assert!(CellConstraints::read(Path::new("/nonexistent/constraint.txt")).is_err());
+    }
+
+    #[test]
+    fn liberty_groups_use_the_library_time_unit() {
+        let mut out = String::new();
+        liberty_groups(&mut out, &sample(), 1.0).unwrap();
+        assert_eq!(out.matches("timing () {").count(), 2);
+        assert!(out.contains("        timing_type : setup_falling;\n        rise_constraint (constraint_template_3x3) {\n          index_1 (\"5, 40, 320\");"));
+        assert!(out.contains("            \"-3.5000, -2.2500, -1.0000\", \\\n"));
+        assert!(out.contains("timing_type : hold_falling;"));
+        let mut in_ns = String::new();
+        liberty_groups(&mut in_ns, &sample(), 1000.0).unwrap();
+        assert!(in_ns.contains("index_2 (\"0.005, 0.04, 0.32\");"));
+        assert!(in_ns.contains("\"-0.0035000, -0.0022500, -0.0010000\", \\"));
+        let mut other = sample();
+        other.index_ps = vec![5.0, 40.0, 300.0];
+        assert!(liberty_groups(&mut String::new(), &other, 1.0).is_err());
+        other = sample();
+        other.tables.pop();
+        assert!(liberty_groups(&mut String::new(), &other, 1.0).is_err());
+    }
+
+    // Margin between recorded runs: interpolated between two margins, failed
+    // below the midpoint from a failed capture, carried on past the ends.
+    fn recorded(curve: &[(f64, Option<f64>)], x: f64) -> Outcome {
+        let below = curve.iter().filter(|p| p.0 <= x).last();
+        let above = curve.iter().find(|p| p.0 >= x);
+        let line = |a: (f64, f64), b: (f64, f64)| a.1 + (b.1 - a.1) * (x - a.0) / (b.0 - a.0);
+        let sloped: Vec<(f64, f64)> = curve.iter().filter_map(|&(o, m)| m.map(|m| (o, m))).collect();
+        match (below, above) {
+            (Some(a), Some(b)) => match (a.1, b.1) {
+                _ if a.0 == b.0 => a.1.map_or(Outcome::Failed, Outcome::Margin),
+                (Some(low), Some(high)) => Outcome::Margin(line((a.0, low), (b.0, high))),
+                (None, Some(high)) if x >= (a.0 + b.0) / 2.0 => Outcome::Margin(high),
+                (Some(low), None) => Outcome::Margin(low),
+                _ => Outcome::Failed,
+            },
+            (None, Some(b)) if b.1.is_some() && sloped.len() > 1 => Outcome::Margin(line(sloped[0], sloped[1])),
+            (Some(a), None) if a.1.is_some() && sloped.len() > 1 => {
+                Outcome::Margin(line(sloped[sloped.len() - 2], sloped[sloped.len() - 1]).max(SLOPE_FLOOR.ln()))
+            }
+            _ => Outcome::Failed,
+        }
+    }
+
+    // Replays the searches of both cells on margins recorded from ngspice, in
+    // the order and with the seeds of run_constraints().
+    #[test]
+    fn searches_meet_their_budget_on_recorded_margins() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/constraint_margins.txt");
+        let text = fs::read_to_string(path).unwrap();
+        let mut curves: BTreeMap<(String, String, String, u64, u64), Vec<(f64, Option<f64>)>> = BTreeMap::new();
+        for line in text.lines().filter(|l| !l.starts_with('#')) {
+            let (head, body) = line.split_once(" | ").unwrap();
+            let f: Vec<&str> = head.split_whitespace().collect();
+            let slew = |v: &str| v.parse::<f64>().unwrap().to_bits();
+            let points = body
+                .split_whitespace()
+                .map(|p| {
+                    let (x, m) = p.split_once(':').unwrap();
+                    (x.parse().unwrap(), if m == "F" { None } else { Some(m.parse().unwrap()) })
+                })
+                .collect();
+            curves.insert((f[0].into(), f[1].into(), f[2].into(), slew(f[3]), slew(f[4])), points);
+        }
+        for (cell, kind) in [("DFFHQNx1_ASAP7_75t_R", Kind::FlipFlopRising), ("DHLx1_ASAP7_75t_R", Kind::LatchHigh)] {
+            let search_entry = |_: usize, e: &Entry, start: Seed, budget: usize| {
+                let key = (cell.to_string(), timing_type(e.check, sampling_edge_rising(kind)), edge_word(e.data_rising).to_string(), e.data_slew_ps.to_bits(), e.clock_slew_ps.to_bits());
+                let curve = &curves[&key];
+                search(start, budget, &mut |x| Ok(recorded(curve, x))).with_context(|| format!("{key:?}"))
+            };
+            let solved = solve(kind, &CONSTRAINT_INDEX_PS, &search_entry).unwrap();
+            assert_eq!(solved.len(), 36);
+            let runs: Vec<usize> = solved.iter().map(|((t, _, _), f)| f.points.len() + reference_runs(criterion(kind, TABLES[*t].0).unwrap())).collect();
+            assert!(runs.iter().all(|&r| r <= SEARCH_RUNS), "{cell}: {runs:?}");
+            let mean = runs.iter().sum::<usize>() as f64 / runs.len() as f64;
+            assert!(mean < 6.0, "{cell}: mean of {mean:.2} runs");
+        }
+    }
+}

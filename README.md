@@ -36,7 +36,8 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
 | `ledger --cell CELL` | one row per state transition, in `build/ledger/tt/CELL.ngspice.csv` |
 | `timing --cell CELL` | delay, slew, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
-| `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing |
+| `constraint --cell CELL` | setup and hold tables of D, in `build/timing/tt/CELL.ngspice.constraint.txt` |
+| `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints |
 | `report` | `reports/ledger_tt.md` from the stored ledgers |
 | `all` | every stage above on the default cells |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, repeated window doubling |
@@ -48,6 +49,6 @@ Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and 
 
 Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. `decks/leakage.sp` gives the reasons for its tolerances.
 
-Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
+Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 ngspice runs. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
