@@ -13,6 +13,7 @@ pub mod setup;
 pub mod ledger;
 pub mod timing;
 pub mod power;
+pub mod constraint;
 pub mod leakage;
 pub mod dq;
 pub mod hand;

@@ -3,6 +3,7 @@
 // ============================================================================
 
 use crate::bench::{CellSpec, Corner};
+use crate::constraint::{liberty_groups, CellConstraints};
 use crate::liberty::header::{Header, PASSIVE_TEMPLATE, POWER_TEMPLATE};
 use crate::power::{Charges, Hidden};
 use crate::states::Kind;
@@ -140,7 +141,8 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
 // Cells
 // ----------------------------------------------------------------------------
 
-pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64, vdd: f64, unit_fj: f64) -> Result<String> {
+pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints, header: &Header, area: f64, max_load: f64, vdd: f64) -> Result<String> {
+    let unit_fj = energy_unit_fj(header)?;
     let mut out = String::new();
     writeln!(out, "  cell ({}) {{", spec.name)?;
     writeln!(out, "    area : {area:.4};")?;
@@ -186,6 +188,12 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64, vdd:
         writeln!(out, "      capacitance : {:.5};", cap.rise.max(cap.fall))?;
         writeln!(out, "      rise_capacitance : {:.5};", cap.rise)?;
         writeln!(out, "      fall_capacitance : {:.5};", cap.fall)?;
+        if !is_clock {
+            if constraints.pin != pin || constraints.related != spec.clock {
+                bail!("{}: constraints of {} against {} given for {pin}", spec.name, constraints.pin, constraints.related);
+            }
+            liberty_groups(&mut out, constraints, header.time_unit_ps)?;
+        }
         hidden_power(&mut out, pin, &timing.hidden, &timing.slews, vdd, unit_fj)?;
         writeln!(out, "    }}")?;
     }
@@ -207,19 +215,18 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, area: f64, max_load: f64, vdd:
     Ok(out)
 }
 
-pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec, CellTiming)], lef: &Path) -> Result<String> {
+pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec, CellTiming, CellConstraints)], lef: &Path) -> Result<String> {
     if (header.nom_voltage - corner.vdd).abs() > 1e-9 {
         bail!("kit header voltage {} differs from corner {} ({} V)", header.nom_voltage, corner.name, corner.vdd);
     }
     let mut out = format!("/* {name}: written by charge-ledger from its own ngspice runs; do not edit. */\n");
     out.push_str(&header.write(name));
     let max_load = header.delay_template.index_2.iter().cloned().fold(0.0, f64::max);
-    let unit_fj = energy_unit_fj(header)?;
-    for (spec, timing) in cells {
-        if timing.cell != spec.name {
-            bail!("timing of {} given for {}", timing.cell, spec.name);
+    for (spec, timing, constraints) in cells {
+        if timing.cell != spec.name || constraints.cell != spec.name {
+            bail!("timing of {} and constraints of {} given for {}", timing.cell, constraints.cell, spec.name);
         }
-        out.push_str(&cell(spec, timing, lef_area(lef, spec.name)?, max_load, corner.vdd, unit_fj)?);
+        out.push_str(&cell(spec, timing, constraints, header, lef_area(lef, spec.name)?, max_load, corner.vdd)?);
     }
     out.push_str("}\n");
     Ok(out)
@@ -237,6 +244,39 @@ mod tests {
         assert!(lef_area(&path, "B_X").is_err());
         assert!(lef_area(&path, "C_X").is_err());
         assert!(lef_area(Path::new("/nonexistent.lef"), "A_X").is_err());
+    }
+
+    #[test]
+    fn constraints_land_in_the_data_pin_only() {
+        use crate::constraint::{Check, ConstraintTable};
+        use crate::timing::{Leakage, PinCap};
+        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let timing = CellTiming {
+            cell: spec.name.into(),
+            slews: vec![5.0],
+            loads: vec![0.72],
+            arcs: vec![],
+            caps: vec![PinCap { pin: "CLK".into(), rise: 0.47, fall: 0.46 }, PinCap { pin: "D".into(), rise: 0.55, fall: 0.54 }],
+            leakage: vec![Leakage { when: "!CLK".into(), power_pw: 160.0 }],
+            hidden: vec![],
+        };
+        let header = kit_header();
+        let table = |check, data_rising| ConstraintTable { check, data_rising, values_ps: vec![1.5; 9], runs: vec![5; 9] };
+        let mut constraints = CellConstraints {
+            cell: spec.name.into(),
+            pin: "D".into(),
+            related: "CLK".into(),
+            sampling_rising: true,
+            index_ps: crate::liberty::header::CONSTRAINT_INDEX_PS.to_vec(),
+            tables: vec![table(Check::Setup, true), table(Check::Setup, false), table(Check::Hold, true), table(Check::Hold, false)],
+            total_runs: 170,
+        };
+        let text = cell(&spec, &timing, &constraints, &header, 1.0, 46.08, 0.7).unwrap();
+        let data_pin = &text[text.find("pin (D)").unwrap()..];
+        assert!(data_pin.contains("timing_type : setup_rising;") && data_pin.contains("timing_type : hold_rising;"));
+        assert!(!text[..text.find("pin (D)").unwrap()].contains("_constraint"));
+        constraints.pin = "SI".into();
+        assert!(cell(&spec, &timing, &constraints, &header, 1.0, 46.08, 0.7).is_err());
     }
 
     #[test]
@@ -286,10 +326,14 @@ mod tests {
         assert!(scaled.contains("\"0.00161\""), "{scaled}");
     }
 
+    fn kit_header() -> Header {
+        let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME is not set");
+        crate::liberty::header::read_header(format!("{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")).unwrap()
+    }
+
     #[test]
     fn energy_unit_follows_the_header() {
-        let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME is not set");
-        let mut header = crate::liberty::header::read_header(format!("{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")).unwrap();
+        let mut header = kit_header();
         assert_eq!(energy_unit_fj(&header).unwrap(), 1.0);
         header.capacitive_load_unit.unit = "pf".into();
         assert_eq!(energy_unit_fj(&header).unwrap(), 1e3);
