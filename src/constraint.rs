@@ -1099,6 +1099,38 @@ fn liberty_list(values: &[f64]) -> String {
 
 // Setup and hold groups in the kit's form, for the body of the data pin's
 // group. Index and values are written in the library's time unit.
+// Report section: every table with the runs its entries took
+pub fn section(number: usize, cells: &[CellConstraints]) -> Result<String> {
+    use std::fmt::Write as _;
+    let mut out = String::new();
+    writeln!(out, "## {number}. Setup and hold\n")?;
+    writeln!(
+        out,
+        "Each entry is the passing end of a secant search on the data-to-clock offset, closed to {RESOLUTION_PS} ps within {SEARCH_RUNS} ngspice runs, its reference run included. \
+         Rows are the data slew and columns the clock slew, both in ps, and values are in ps with the runs of each entry in parentheses.\n"
+    )?;
+    for constraints in cells {
+        let index = &constraints.index_ps;
+        let heading: Vec<String> = index.iter().map(|slew| format!("CLK {slew}")).collect();
+        for table in &constraints.tables {
+            let edge = if table.data_rising { "rise" } else { "fall" };
+            writeln!(out, "{} {} of {}, {} {edge}, {} runs in all for the cell:\n", constraints.cell, timing_type(table.check, constraints.sampling_rising), constraints.pin, constraints.pin, constraints.total_runs)?;
+            writeln!(out, "| {} | {} |\n|---|{}", constraints.pin, heading.join(" | "), "---|".repeat(index.len()))?;
+            for (row, slew) in index.iter().enumerate() {
+                let cells: Vec<String> = (0..index.len())
+                    .map(|column| {
+                        let at = row * index.len() + column;
+                        format!("{:.2} ({})", table.values_ps[at], table.runs[at])
+                    })
+                    .collect();
+                writeln!(out, "| {slew} | {} |", cells.join(" | "))?;
+            }
+            writeln!(out)?;
+        }
+    }
+    Ok(out)
+}
+
 pub fn liberty_groups(out: &mut String, constraints: &CellConstraints, time_unit_ps: f64) -> Result<()> {
     if constraints.index_ps != CONSTRAINT_INDEX_PS {
         bail!("{}: constraint index {:?} differs from the template's {:?} ps", constraints.cell, constraints.index_ps, CONSTRAINT_INDEX_PS);

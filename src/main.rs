@@ -17,7 +17,7 @@ use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::constraint::{run_constraints, stored_path, CellConstraints};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
-use charge_ledger::{converge, delay_case, hand, kitpower, leakage, liberty, patterns, power};
+use charge_ledger::{constraint, converge, delay_case, hand, kitpower, leakage, liberty, patterns, power};
 use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -482,6 +482,14 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<
         write!(text, "\n{}", patterns::section(number, spec.name, &results)?)?;
         number += 1;
     }
+
+    // setup and hold
+    let mut constraints = Vec::new();
+    for spec in cells {
+        constraints.push(CellConstraints::read(&stored_path(build, corner_name, spec.name))?);
+    }
+    write!(text, "\n{}", constraint::section(number, &constraints)?)?;
+    number += 1;
 
     // reference convergence
     let mut proofs = Vec::new();

@@ -40,7 +40,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `timing --cell CELL` | delay, slew, internal power, hidden power, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
 | `constraint --cell CELL` | setup and hold tables of D, in `build/timing/tt/CELL.ngspice.constraint.txt` |
 | `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints |
-| `report` | `reports/ledger_tt.md` from the stored ledgers, patterns, convergence proof and power tables, with the power median against the kit |
+| `report` | `reports/ledger_tt.md` from the stored ledgers, patterns, convergence proof, constraints and power tables, with the power median against the kit |
 | `all` | every stage above on the default cells |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |

@@ -133,7 +133,76 @@ The results are given below, with energies in fJ.
 
 Every pattern is within its limit.
 
-## 6. Convergence of the ngspice reference
+## 6. Setup and hold
+
+Each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 ngspice runs, its reference run included. Rows are the data slew and columns the clock slew, both in ps, and values are in ps with the runs of each entry in parentheses.
+
+DFFHQNx1_ASAP7_75t_R setup_rising of D, D rise, 170 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | 9.46 (5) | 2.87 (5) | -13.31 (7) |
+| 40 | 16.61 (5) | 9.33 (5) | -7.28 (5) |
+| 320 | 41.03 (5) | 31.18 (5) | 9.48 (6) |
+
+DFFHQNx1_ASAP7_75t_R setup_rising of D, D fall, 170 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | 1.38 (6) | -9.29 (4) | -47.78 (8) |
+| 40 | 9.08 (5) | -1.55 (5) | -41.32 (6) |
+| 320 | 41.68 (8) | 30.09 (5) | -15.17 (7) |
+
+DFFHQNx1_ASAP7_75t_R hold_rising of D, D rise, 170 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | -3.94 (6) | 1.31 (5) | 15.74 (8) |
+| 40 | -10.16 (6) | -4.61 (5) | 9.93 (6) |
+| 320 | -28.18 (6) | -21.25 (5) | -4.85 (5) |
+
+DFFHQNx1_ASAP7_75t_R hold_rising of D, D fall, 170 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | 11.32 (5) | 21.22 (4) | 55.45 (6) |
+| 40 | 5.20 (5) | 15.35 (5) | 50.42 (4) |
+| 320 | -10.53 (5) | -1.20 (5) | 42.42 (7) |
+
+DHLx1_ASAP7_75t_R setup_falling of D, D rise, 158 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | 1.77 (5) | -8.29 (6) | -47.13 (6) |
+| 40 | 9.67 (5) | -1.11 (5) | -41.41 (3) |
+| 320 | 43.21 (5) | 31.90 (4) | -13.72 (4) |
+
+DHLx1_ASAP7_75t_R setup_falling of D, D fall, 158 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | 15.75 (5) | 11.78 (5) | 21.27 (8) |
+| 40 | 23.36 (4) | 18.43 (5) | 20.98 (7) |
+| 320 | 55.26 (6) | 47.34 (5) | 32.08 (6) |
+
+DHLx1_ASAP7_75t_R hold_falling of D, D rise, 158 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | 2.25 (4) | 12.73 (5) | 51.10 (4) |
+| 40 | -5.28 (5) | 5.48 (4) | 45.24 (4) |
+| 320 | -35.57 (7) | -24.23 (4) | 21.03 (4) |
+
+DHLx1_ASAP7_75t_R hold_falling of D, D fall, 158 runs in all for the cell:
+
+| D | CLK 5 | CLK 40 | CLK 320 |
+|---|---|---|---|
+| 5 | -9.87 (4) | -5.61 (4) | 8.58 (4) |
+| 40 | -17.43 (4) | -12.25 (3) | 1.70 (5) |
+| 320 | -45.54 (5) | -37.58 (3) | -18.81 (3) |
+
+
+## 7. Convergence of the ngspice reference
 
 Every transition that moves the output was run again with the step halved to 0.125 ps, reltol tightened to 1e-5 and abstol returned to 1e-12 A. No ledger figure may move by more than 20% of its limit. The largest movement of each figure is given below.
 
@@ -158,7 +227,7 @@ Every transition that moves the output was run again with the step halved to 0.1
 | DHLx1_ASAP7_75t_R | i_peak | 111>100 | 51.7450 | 51.8030 | 0.0580 | 0.5174 |
 | DHLx1_ASAP7_75t_R | t_event | 111>100 | 34.1280 | 34.1275 | 0.0005 | 0.4000 |
 
-## 7. Internal power against the kit
+## 8. Internal power against the kit
 
 The median relative error of internal power against the sum of the kit's VDD and VSS groups is 2.3% over 448 entries of 2 cells. The limit is 40.0% for every cell and for all cells together, and the check passes.
 
