@@ -53,8 +53,8 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Liberty tables had no source beyond one ledger delay.
      - high
      - ``timing`` stage with ramp benches on the kit's 7 by 7 index.
-     - ``charge-ledger timing`` and ``signoff run`` (liberty, arcs, reference).
-       Setup and hold are not built yet.
+     - ``charge-ledger timing`` and ``charge-ledger constraint``, and
+       ``signoff run`` (liberty, arcs, reference).
    * - B3
      - Setup and hold on the 7 by 7 index need about 34,650 runs.
      - high
@@ -141,7 +141,7 @@ plan without simulation. Each is entered with what became of it.
        growth and held level at the closing edge for the latches; unit tests
        ``criteria_follow_the_cell_kind`` and ``latch_runs_close_on_the_right_edge``;
        ``signoff`` arcs on DFFHQNx1 and DHLx1. The clock gate's criterion is
-       not built and stands in the pending row ``build:liberty:setup-hold``.
+       not built and stands in the ICGx1 pending row.
    * - 2
      - SE and SI of SDFHx1 and SE of ICGx1 never toggle, so their supply
        charge has no ledger row and no hidden power.
