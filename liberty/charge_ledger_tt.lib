@@ -276,6 +276,50 @@ library (charge_ledger_tt) {
       capacitance : 0.55020;
       rise_capacitance : 0.54798;
       fall_capacitance : 0.55020;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "9.4593, 2.8709, -13.3138", \
+            "16.6124, 9.3338, -7.2793", \
+            "41.0327, 31.1766, 9.4829" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "1.3790, -9.2939, -47.7759", \
+            "9.0846, -1.5461, -41.3152", \
+            "41.6752, 30.0906, -15.1721" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "-3.9369, 1.3136, 15.7365", \
+            "-10.1583, -4.6081, 9.9291", \
+            "-28.1806, -21.2542, -4.8475" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "11.3187, 21.2222, 55.4498", \
+            "5.2005, 15.3461, 50.4161", \
+            "-10.5259, -1.1968, 42.4217" \
+          );
+        }
+      }
       internal_power () {
         when : "!CLK & QN";
         related_pg_pin : VDD;
@@ -616,6 +660,50 @@ library (charge_ledger_tt) {
       capacitance : 0.46258;
       rise_capacitance : 0.46258;
       fall_capacitance : 0.42949;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "1.7693, -8.2870, -47.1293", \
+            "9.6702, -1.1085, -41.4061", \
+            "43.2128, 31.9030, -13.7199" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "15.7471, 11.7765, 21.2744", \
+            "23.3606, 18.4303, 20.9833", \
+            "55.2610, 47.3351, 32.0795" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "2.2459, 12.7330, 51.1041", \
+            "-5.2842, 5.4833, 45.2394", \
+            "-35.5694, -24.2267, 21.0261" \
+          );
+        }
+        fall_constraint (constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          index_2 ("5, 40, 320");
+          values ( \
+            "-9.8695, -5.6061, 8.5830", \
+            "-17.4306, -12.2469, 1.6958", \
+            "-45.5412, -37.5817, -18.8097" \
+          );
+        }
+      }
       internal_power () {
         when : "!CLK & !Q";
         related_pg_pin : VDD;
