@@ -310,7 +310,7 @@ fn run_hand(session: &Session) -> Result<()> {
         hand::output_energy(&read_csv(&path)?, setup.load_ff, rising, falling).with_context(|| format!("{name} output energy"))?;
     }
 
-    // load's share of the written internal power, by hand at 80 ps
+    // load's share of the written internal power against a hand calculation at 80 ps
     let lib = liberty::parse::read_library(context.build.join(format!("liberty/{0}/charge_ledger_{0}.lib", context.corner.name)))?;
     let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
     let timing = CellTiming::read(&context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name)))?;

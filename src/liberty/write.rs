@@ -311,7 +311,7 @@ mod tests {
         }
     }
 
-    // By hand at 0.7 V: a rise drawing 3 fC into 1 fF gives 2.1 - 0.49 fJ and
+    // Hand calculation at 0.7 V: a rise drawing 3 fC into 1 fF gives 2.1 - 0.49 fJ and
     // a fall drawing 1 fC gives 0.7 fJ, each less 100 pW x 500 ps = 5e-5 fJ.
     #[test]
     fn output_power_takes_the_load_off_the_rise_only() {
