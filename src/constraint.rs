@@ -2,7 +2,7 @@
 // constraint.rs : setup and hold of the data pin by secant search
 // ============================================================================
 
-use crate::bench::{cell_nets, instance_line, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, instance_line, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::{Kind, State};
@@ -520,24 +520,6 @@ const MAX_STEP_PS: f64 = 1.0;
 // (50% time, level reached, 10 to 90% slew)
 type Edge = (f64, bool, f64);
 
-// Straight ramps with a slew of their own per edge; edges that move nothing
-// are dropped.
-pub fn ramps(edges: &[Edge], vdd: f64) -> String {
-    let mut level = false;
-    let mut points = vec![(0.0, 0.0)];
-    for &(time, target, slew) in edges {
-        if target == level {
-            continue;
-        }
-        let full = slew / 0.8;
-        let (from, to) = if target { (0.0, vdd) } else { (vdd, 0.0) };
-        points.push((time - full / 2.0, from));
-        points.push((time + full / 2.0, to));
-        level = target;
-    }
-    points.iter().map(|(t, v)| format!("{t:.4}p {v}")).collect::<Vec<_>>().join(" ")
-}
-
 fn edge_word(rising: bool) -> &'static str {
     if rising { "rise" } else { "fall" }
 }
@@ -681,8 +663,8 @@ impl ConstraintBench<'_> {
         let side = side_sources(&self.spec, vdd, &mut nets);
         let mut values = self.context.common(title);
         values.extend([
-            ("clock_pwl", ramps(&stimulus.clock, vdd)),
-            ("data_pwl", ramps(&stimulus.data, vdd)),
+            ("clock_pwl", pwl_slews(&stimulus.clock, vdd)),
+            ("data_pwl", pwl_slews(&stimulus.data, vdd)),
             ("side_sources", side),
             ("instance", instance_line("DUT", &self.spec, self.ports, &nets)?),
             ("load", format!("{:.6}f", self.load_ff)),
@@ -1292,7 +1274,7 @@ mod tests {
 
     #[test]
     fn ramps_keep_their_own_slews() {
-        let text = ramps(&[(100.0, true, 20.0), (300.0, true, 40.0), (500.0, false, 8.0)], 0.7);
+        let text = pwl_slews(&[(100.0, true, 20.0), (300.0, true, 40.0), (500.0, false, 8.0)], 0.7);
         assert_eq!(text, "0.0000p 0 87.5000p 0 112.5000p 0.7 495.0000p 0.7 505.0000p 0");
     }
 
@@ -1379,7 +1361,7 @@ mod tests {
                             _ => vec![&plan.clock, &plan.data],
                         };
                         for edges in [&plan.clock, &plan.data] {
-                            let times: Vec<f64> = ramps(edges, 0.7).split_whitespace().step_by(2).map(|t| t.trim_end_matches('p').parse().unwrap()).collect();
+                            let times: Vec<f64> = pwl_slews(edges, 0.7).split_whitespace().step_by(2).map(|t| t.trim_end_matches('p').parse().unwrap()).collect();
                             assert!(times.windows(2).all(|w| w[0] < w[1]), "{kind:?} {check:?} {run:?}: {times:?}");
                         }
                         for edges in events {
