@@ -42,9 +42,19 @@ pub fn total(e_input: f64, e_internal: f64, e_clock: f64, e_output: f64) -> f64 
 // One row from the deck's measures (fJ, fC, uA, ps)
 // ----------------------------------------------------------------------------
 
-pub fn row_from(transition: &Transition, output_change: bool, measures: &Measures, vdd: f64, leak_watt: f64, window_ps: f64) -> Result<Row> {
+// Energies of a ledger-bench run (fJ), the Rust total held to the deck's own
+pub struct Energies {
+    pub e_input: f64,
+    pub e_clock: f64,
+    pub e_internal: f64,
+    pub e_output: f64,
+    pub e_total: f64,
+    pub e_deck: f64,
+}
+
+pub fn energies(label: &str, measures: &Measures, vdd: f64) -> Result<Energies> {
     let get = |key: &str| -> Result<f64> {
-        measures.get(key).copied().with_context(|| format!("{transition}: measure {key} missing"))
+        measures.get(key).copied().with_context(|| format!("{label}: measure {key} missing"))
     };
     let e_input = -vdd * get("q_data")? * 1e15;
     let e_clock = -vdd * get("q_clock")? * 1e15;
@@ -53,8 +63,16 @@ pub fn row_from(transition: &Transition, output_change: bool, measures: &Measure
     let e_deck = get("e_deck")? * 1e15;
     let e_total = total(e_input, e_internal, e_clock, e_output);
     if (e_total - e_deck).abs() > DECK_TOTAL_TOLERANCE_FJ {
-        bail!("{transition}: e_total {e_total:.4} fJ differs from the deck's own total {e_deck:.4} fJ");
+        bail!("{label}: e_total {e_total:.4} fJ differs from the deck's own total {e_deck:.4} fJ");
     }
+    Ok(Energies { e_input, e_clock, e_internal, e_output, e_total, e_deck })
+}
+
+pub fn row_from(transition: &Transition, output_change: bool, measures: &Measures, vdd: f64, leak_watt: f64, window_ps: f64) -> Result<Row> {
+    let get = |key: &str| -> Result<f64> {
+        measures.get(key).copied().with_context(|| format!("{transition}: measure {key} missing"))
+    };
+    let Energies { e_input, e_clock, e_internal, e_output, e_total, e_deck } = energies(&transition.to_string(), measures, vdd)?;
     let t_event = match (output_change, measures.get("t_event")) {
         (true, Some(value)) => Some(value * 1e12),
         (true, None) => bail!("{transition}: the output should move but has no delay"),

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::bench::{energy_measures, setup_edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
-use crate::ledger::{total, Row, DECK_TOTAL_TOLERANCE_FJ};
+use crate::ledger::{energies, Row};
 use crate::ngspice::{Measures, Runner};
 use crate::report::fixed;
 use crate::states::{transitions, Kind, State, Toggle, Transition};
@@ -284,14 +284,7 @@ pub fn pattern_deck(bench: &LedgerBench, pattern: &Pattern, steps: &[Step], wind
 // Pattern energy (fJ); the output must sit at its start level at both ends
 pub fn simulated_energy(name: &str, measures: &Measures, vdd: f64, output_high: bool) -> Result<f64> {
     let get = |key: &str| measures.get(key).copied().with_context(|| format!("{name}: measure {key} missing"));
-    let e_input = -vdd * get("q_data")? * 1e15;
-    let e_clock = -vdd * get("q_clock")? * 1e15;
-    let e_internal = -vdd * get("q_cell")? * 1e15;
-    let e_total = total(e_input, e_internal, e_clock, get("e_load")? * 1e15);
-    let e_deck = get("e_deck")? * 1e15;
-    if (e_total - e_deck).abs() > DECK_TOTAL_TOLERANCE_FJ {
-        bail!("{name}: e_total {e_total:.4} fJ differs from the deck's own total {e_deck:.4} fJ");
-    }
+    let e_total = energies(name, measures, vdd)?.e_total;
     let expected = if output_high { vdd } else { 0.0 };
     for (key, end) in [("v_start", "start"), ("v_end", "end")] {
         let level = get(key)?;
