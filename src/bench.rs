@@ -278,7 +278,7 @@ impl LedgerBench<'_> {
     }
 }
 
-fn edge_word(rising: bool) -> &'static str {
+pub fn edge_word(rising: bool) -> &'static str {
     if rising { "rise" } else { "fall" }
 }
 

@@ -2,7 +2,7 @@
 // constraint.rs : setup and hold of the data pin by secant search
 // ============================================================================
 
-use crate::bench::{cell_nets, instance_line, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, instance_line, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::{Kind, State};
@@ -519,10 +519,6 @@ const MAX_STEP_PS: f64 = 1.0;
 
 // (50% time, level reached, 10 to 90% slew)
 type Edge = (f64, bool, f64);
-
-fn edge_word(rising: bool) -> &'static str {
-    if rising { "rise" } else { "fall" }
-}
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Entry {

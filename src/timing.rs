@@ -2,7 +2,7 @@
 // timing.rs : delay, slew and pin capacitance tables from ramp benches
 // ============================================================================
 
-use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::power::{charge_measures, check_window, read_charges, Charges, Hidden, WINDOW_OPEN_PS};
 use crate::states::{Kind, State, Toggle};
@@ -130,10 +130,6 @@ pub fn arc_plans(kind: Kind, slew_ps: f64, load_ff: f64) -> Vec<Plan> {
     }
 }
 
-fn edge(rising: bool) -> &'static str {
-    if rising { "rise" } else { "fall" }
-}
-
 // Slews of the clock and data ramps of a plan
 fn plan_slews(plan: &Plan, slew_ps: f64) -> (f64, f64) {
     match plan.related {
@@ -200,12 +196,12 @@ fn arc_measures(plan: &Plan, slew_ps: f64, vdd: f64) -> String {
     let (half, low, high) = (vdd / 2.0, 0.1 * vdd, 0.9 * vdd);
     let mut lines = Vec::new();
     for ((time, related_rising, out_rising), (start, end)) in plan.events.iter().zip(event_windows(plan, slew_ps)) {
-        let tag = edge(*out_rising);
+        let tag = edge_word(*out_rising);
         let td = format!("td={:.4}p", time - full);
-        let o = edge(*out_rising);
+        let o = edge_word(*out_rising);
         lines.push(format!(
             ".meas tran delay_{tag} trig v({net}) val={half} {}=1 {td} targ v(out) val={half} {o}=1 {td}",
-            edge(*related_rising)
+            edge_word(*related_rising)
         ));
         let (from, to) = if *out_rising { (low, high) } else { (high, low) };
         lines.push(format!(".meas tran slew_{tag} trig v(out) val={from} {o}=1 {td} targ v(out) val={to} {o}=1 {td}"));
@@ -239,7 +235,7 @@ pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Pla
     let vdd = context.corner.vdd;
     let (clock_slew, data_slew) = plan_slews(plan, slew_ps);
     let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
-    let title = format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge(true), slew_ps, load_ff);
+    let title = format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge_word(true), slew_ps, load_ff);
     let clock = pwl(&plan.clock, clock_slew, vdd);
     let data = pwl(&plan.data, data_slew, vdd);
     ramp_deck(context, spec, ports, &title, &clock, &data, load_ff, plan.stop, max_step, &arc_measures(plan, slew_ps, vdd))
@@ -255,7 +251,7 @@ struct ArcPoint {
 fn arc_point(spec: &CellSpec, plan: &Plan, slew_ps: f64, load_ff: f64, measures: &Measures, cell_window_ps: f64) -> Result<ArcPoint> {
     let mut point = ArcPoint { delay: [0.0; 2], slew: [0.0; 2], charges: [(0.0, 0.0, 0.0); 2] };
     for ((time, _, out_rising), (start, end)) in plan.events.iter().zip(event_windows(plan, slew_ps)) {
-        let tag = edge(*out_rising);
+        let tag = edge_word(*out_rising);
         let get = |key: String| measures.get(&key).copied().with_context(|| format!("measure {key} missing"));
         let index = if *out_rising { 0 } else { 1 };
         point.delay[index] = get(format!("delay_{tag}"))? * 1e12;
@@ -422,7 +418,7 @@ impl CellTiming {
             write_charges(&mut text, "fall", &arc.fall_charges)?;
         }
         for hidden in &self.hidden {
-            writeln!(text, "hidden {} {} {}", hidden.pin, edge(hidden.rising), hidden.when)?;
+            writeln!(text, "hidden {} {} {}", hidden.pin, edge_word(hidden.rising), hidden.when)?;
             write_charges(&mut text, "", &hidden.charges)?;
         }
         for cap in &self.caps {
@@ -557,7 +553,7 @@ impl CellTiming {
             arc.fall_charges.check(points, &format!("{label} fall"))?;
         }
         for hidden in &timing.hidden {
-            hidden.charges.check(timing.slews.len(), &format!("hidden {} {} {}", hidden.pin, edge(hidden.rising), hidden.when))?;
+            hidden.charges.check(timing.slews.len(), &format!("hidden {} {} {}", hidden.pin, edge_word(hidden.rising), hidden.when))?;
         }
         Ok(timing)
     }
