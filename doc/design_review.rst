@@ -110,8 +110,15 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - A 10 mV table with a one-sided derivative at Vds = 0 misses by 13.8%
        in subthreshold.
      - medium
-     - Vds axis through zero with 1 mV steps below 50 mV.
-     - Not built yet (device tables).
+     - Vds axis through zero with 1 mV steps below 50 mV, limit 1% or
+       1 pA per fin.
+     - ``charge-ledger devices`` in every ``charge-ledger all``: 200 drawn
+       biases per device and the centre of every grid cell against direct
+       ngspice, an accuracy gate (reports/devices_tt.md). Unit tests
+       ``subthreshold_at_0p15_volt_with_vds_1_to_5_mv`` on the committed
+       window, and ``ten_millivolt_steps_through_zero_would_miss``, where
+       the same window cut to 10 mV steps misses at Vgs 0.15 V and Vds
+       1.5 mV by 2.3 pA against 1 pA allowed.
 
 2. Second review
 ----------------
@@ -204,3 +211,58 @@ proven on the solver's peak current only.
        searches and the window sweep, which read no peak, keep 1 ps.
      - ``charge-ledger converge`` on both cells in every ``charge-ledger
        all``; its table is in the ledger report.
+
+4. Findings of the device sweep
+-------------------------------
+
+Building the device tables of architecture section 5 found the cases below,
+each shown by an ngspice probe on the kit's TT model card.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - Fin scaling is not exact for qb. The model's qb holds a part of about
+       -7.0e-21 C per device: by op at Vgs -0.5 to 0.7 V, qb of 1 to 4 fins
+       was -6.9999, -7.0014, -7.0029 and -7.0044e-21 C. Three times a
+       one-fin table missed qb of a 3-fin copy by 1.4e-20 C, 4.7 times the
+       1e-21 C per fin limit, at every 3-fin point of the first comparison.
+       Currents, qg, qd and qs scale to the printed digits.
+     - medium
+     - Each table holds a one-fin and a two-fin copy, swept together, and
+       n fins are (2 - n) times the first plus (n - 1) times the second.
+       The part per device is bias independent in that probe, so it carries
+       no current.
+     - 3-fin and 6-fin points of ``charge-ledger devices``; unit test
+       ``three_fins_scale_the_one_fin_table``, where three times the
+       one-fin value holds the current and misses qb.
+   * - D2
+     - The current of a source that drives a terminal carries the Newton
+       residual of its node, up to abstol. At Vgs -0.305 V and Vds
+       -0.315 V the drain source gave 10.74 pA by op and 7.28 pA inside a
+       dc sweep, against the model's ideff of 10.81 pA. A scan of every
+       cell centre against such currents showed 4 NMOS and 5 PMOS misses
+       up to 1.07 times the 1 pA limit, which moved with the sweep order.
+     - medium
+     - Tables and the direct points take the model's own terminal currents
+       ideff and igtot, which agree with the source currents to eight
+       digits at 13 uA and carry no residual.
+     - ``charge-ledger devices``: worst current at the cell centres is 0.28
+       of its limit after the change.
+   * - D3
+     - With abstol below ngspice's 1 pA default the OSDI model's rounding
+       noise defeats Newton at negative Vgs and Vds: at 0.1 pA one Vds
+       segment fell back to gmin and source stepping on 66 points, and the
+       whole sweep ran for over 15 minutes without ending.
+     - medium
+     - The sweep and the direct points use reltol 1e-6, vntol 1 nV and
+       abstol 1 pA, and a point that needs gmin stepping, source stepping
+       or a transient op is an error.
+     - Unit test ``a_rescued_point_is_an_error``; the sweep of every
+       ``charge-ledger all``.

@@ -22,3 +22,7 @@ pub mod delay_case;
 pub mod report;
 pub mod patterns;
 pub mod kitpower;
+pub mod table;
+pub mod devices;
+pub mod device_check;
+pub mod device_sample;

@@ -17,7 +17,7 @@ use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::constraint::{run_constraints, stored_path, CellConstraints};
 use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
-use charge_ledger::{constraint, converge, delay_case, hand, kitpower, leakage, liberty, patterns, power};
+use charge_ledger::{constraint, converge, delay_case, device_check, device_sample, devices, hand, kitpower, leakage, liberty, patterns, power};
 use std::fmt::Write as _;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
@@ -34,6 +34,25 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
+    /// Device tables of every model and gate length of the cells, one ngspice session
+    Sweep {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
+    /// Stored device tables against direct ngspice operating points off the grid
+    Devices {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
+    /// Small table window and direct probes for the unit tests, from the swept tables
+    DeviceSample {
+        #[arg(long, default_value = "tests/cases")]
+        out: PathBuf,
+    },
     /// Load, clock buffer and energy window per cell
     Setup {
         #[arg(long, default_value = "tt")]
@@ -524,6 +543,70 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<
     Ok(())
 }
 
+// Geometries of the named cells (the six of the library when none is named)
+// and of the data driver's inverters, from the nom parser
+fn swept_geometries(session: &Session, cells: &[String]) -> Result<Vec<devices::Geometry>> {
+    let mut names: Vec<&str> = if cells.is_empty() { CELLS.iter().map(|c| c.name).collect() } else { cells.iter().map(|c| cell(c).map(|s| s.name)).collect::<Result<_>>()? };
+    names.extend(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]);
+    devices::geometries(&session.library, &names)
+}
+
+fn run_sweep_stage(session: &Session, cells: &[String]) -> Result<()> {
+    let geometries = swept_geometries(session, cells)?;
+    let started = Instant::now();
+    let written = devices::run_sweep(&session.context, &session.runner, &geometries)?;
+    for path in &written {
+        println!("sweep {}: {}", session.context.corner.name, path.display());
+    }
+    println!("sweep {}: {} geometries in one ngspice session, {:.1} s", session.context.corner.name, written.len(), started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+fn run_devices_stage(session: &Session, cells: &[String]) -> Result<()> {
+    let context = &session.context;
+    let geometries = swept_geometries(session, cells)?;
+    let set = devices::TableSet::load(&devices::table_folder(&context.build, context.corner.name), context.corner.name, &geometries)?;
+    let tables: Vec<&devices::DeviceTable> = set.tables().collect();
+    device_check::check_polarity(context, &tables)?;
+    let mut probes = Vec::new();
+    for table in &tables {
+        for bias in device_check::draw_biases(table.vgs(), table.vds(), device_check::SEED) {
+            probes.push(device_check::Probe { table, bias });
+        }
+    }
+    let direct = device_check::run_probes(context, &session.runner, &format!("device_op_{}", context.corner.name), &probes)?;
+    let mut results = Vec::new();
+    for table in &tables {
+        let mut biases = Vec::new();
+        let mut values = Vec::new();
+        for (probe, value) in probes.iter().zip(&direct) {
+            if std::ptr::eq(probe.table, *table) {
+                biases.push(probe.bias.clone());
+                values.push(*value);
+            }
+        }
+        let errors = device_check::compare(table, &biases, &values)?;
+        for q in 0..devices::QUANTITIES.len() {
+            if let Some(w) = device_check::worst(errors.iter().filter(|e| e.quantity == q)) {
+                println!("devices {}: worst {:.3} of the limit, {}", context.corner.name, w.ratio(), w.describe());
+            }
+        }
+        results.push(device_check::DeviceResult { table: table.label(), errors });
+    }
+    let scans = device_check::centre_scan(context, &session.runner, &tables)?;
+    for scan in &scans {
+        for w in &scan.worst {
+            println!("devices {}: cell centres, worst {:.3} of the limit, {}", context.corner.name, w.ratio(), w.describe());
+        }
+    }
+    let command = format!("charge-ledger devices --corner {}", context.corner.name);
+    let text = device_check::markdown(context.corner.name, &device_check::grid_text(&tables)?, &results, &scans, &command)?;
+    let path = PathBuf::from(format!("reports/devices_{}.md", context.corner.name));
+    charge_ledger::files::write_text(&path, &text)?;
+    println!("devices {}: {} points and {} cell centres in {}", context.corner.name, probes.len(), scans.iter().map(|s| s.points).sum::<usize>(), path.display());
+    device_check::verdict(&results, &scans)
+}
+
 fn stage<T>(label: &str, work: impl FnOnce() -> Result<T>) -> Result<T> {
     let started = Instant::now();
     let result = work();
@@ -534,6 +617,18 @@ fn stage<T>(label: &str, work: impl FnOnce() -> Result<T>) -> Result<T> {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     match &cli.command {
+        Command::Sweep { corner, cells } => {
+            let session = Session::open(&cli.build, corner)?;
+            stage("sweep", || run_sweep_stage(&session, cells))?;
+        }
+        Command::Devices { corner, cells } => {
+            let session = Session::open(&cli.build, corner)?;
+            stage("devices", || run_devices_stage(&session, cells))?;
+        }
+        Command::DeviceSample { out } => {
+            let session = Session::open(&cli.build, "tt")?;
+            device_sample::generate(&session.context, &session.runner, out)?;
+        }
         Command::Setup { corner, cells } => {
             let session = Session::open(&cli.build, corner)?;
             run_setup(&session, &chosen(cells)?)?;
@@ -584,6 +679,8 @@ fn main() -> Result<()> {
                 println!("not built yet, listed in signoff/pending: {}", spec.name);
             }
             let session = Session::open(&cli.build, "tt")?;
+            stage("sweep", || run_sweep_stage(&session, &[]))?;
+            stage("devices", || run_devices_stage(&session, &[]))?;
             stage("setup", || run_setup(&session, &cells))?;
             for spec in &cells {
                 stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;

@@ -97,6 +97,19 @@ pub fn parse_output_allowing(deck_name: &str, deck: &str, output: &str, may_fail
     Ok(found)
 }
 
+// Output of a run that has no measures: an error line, a failed convergence
+// or a step too small is an error naming the deck.
+pub fn check_errors(deck_name: &str, output: &str) -> Result<()> {
+    for line in output.lines() {
+        let trimmed = line.trim();
+        let lower = trimmed.to_ascii_lowercase();
+        if trimmed.starts_with("Error") || lower.contains("timestep too small") || lower.contains("no convergence") || lower.contains("analysis failed") {
+            bail!("{deck_name}: ngspice error: {trimmed}");
+        }
+    }
+    Ok(())
+}
+
 // ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
@@ -121,6 +134,13 @@ impl Runner {
     }
 
     pub fn run_allowing(&self, deck_name: &str, deck: &str, may_fail: &[&str]) -> Result<Measures> {
+        let (_, text) = self.run_text(deck_name, deck)?;
+        parse_output_allowing(deck_name, deck, &text, may_fail)
+    }
+
+    // Runs a deck and returns its run folder and printed output. A failed
+    // exit, an error line or a step too small is an error naming the deck.
+    pub fn run_text(&self, deck_name: &str, deck: &str) -> Result<(PathBuf, String)> {
         let folder = self.worker_folder()?;
         let deck_path = folder.join(format!("{deck_name}.sp"));
         fs::write(&deck_path, deck)?;
@@ -137,7 +157,7 @@ impl Runner {
         if !output.status.success() {
             bail!("{deck_name}: ngspice exited with {} (log {})", output.status, folder.display());
         }
-        parse_output_allowing(deck_name, deck, &text, may_fail)
+        Ok((folder, text))
     }
 }
 
@@ -207,6 +227,14 @@ mod tests {
         assert!(parse_output("d", DECK, "t50 = 1e-9\n").is_err());
         assert!(parse_output("d", DECK, "t50 = 1e-9\nq = nonsense\n").is_err());
         assert!(parse_output("d", DECK, "t50 = 1e-9\nq = 1e-13\nError: singular matrix\n").is_err());
+    }
+
+    #[test]
+    fn error_lines_of_a_plain_run_fail() {
+        assert!(check_errors("d", "No. of Data Rows : 1\nunrecognized parameter (version) - ignored\n").is_ok());
+        assert!(check_errors("d", "Error: no such vector v(x)\n").unwrap_err().to_string().contains("d: ngspice error"));
+        assert!(check_errors("d", "doAnalyses: TRAN:  Timestep too small\n").is_err());
+        assert!(check_errors("d", "Warning: Dc sweep: No convergence\n").is_err());
     }
 
     #[test]

@@ -33,6 +33,9 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 
 | Subcommand | Writes |
 |---|---|
+| `sweep` | one ngspice session over Vgs and Vds for every device model and gate length of the cells, one table each in `build/devices/tt/MODEL_LENGTH.tbl` |
+| `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_tt.md`; a miss fails |
+| `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
 | `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
 | `ledger --cell CELL` | one row per state transition and the D-to-Q delays, in `build/ledger/tt/CELL.ngspice.csv` and `CELL.dq.csv` |
 | `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
@@ -57,5 +60,7 @@ The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI mo
 Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 ngspice runs. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
+
+Device tables are the base of the solver that is still to come. `sweep` takes every model and gate length from the cells' netlists through the nom parser, so a changed gate length gets its own table, and sweeps Vgs from -1 to 1 V by 10 mV and Vds from -1 to 1 V by 10 mV, and by 1 mV between -50 and 50 mV, in device polarity with the bulk on the source. Each table holds the model's drain and gate terminal currents and its charges qg, qd, qs and qb for a one-fin and a two-fin copy, because qb has a part per device that does not scale with the fin count. Lookup is bicubic with slopes from the table and gives the partial derivatives that Newton needs. A table is written under a temporary name and renamed when complete, and a missing, truncated or garbled table is an error naming its file. `devices` holds the tables to 1% or 1 pA per fin for currents and 1% or 1e-21 C per fin for charges.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
