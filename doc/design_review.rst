@@ -47,8 +47,12 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Stiff extraction RC rings at the femtocoulomb level, so a relative
        truncation test rejects every step.
      - medium
-     - Absolute charge tolerance in the solver.
-     - Not built yet (solver).
+     - The solver's truncation test holds each node's charge error per step
+       to 1e-3 of its charge plus an absolute 1e-18 C.
+     - Unit test ``rc_follows_its_exact_response_and_books_c_v`` and
+       ``charge-ledger solver-proof`` in every ``charge-ledger all``, where
+       the DFFHQNx1 001>100 ledger bench runs with its parasitics in 420
+       steps (reports/solver_tt.md).
    * - O1, L2
      - Liberty tables had no source beyond one ledger delay.
      - high
@@ -266,3 +270,40 @@ each shown by an ngspice probe on the kit's TT model card.
        or a transient op is an error.
      - Unit test ``a_rescued_point_is_an_error``; the sweep of every
        ``charge-ledger all``.
+
+5. Findings of the solver
+-------------------------
+
+Building the solver of architecture section 6 found the cases below, each
+seen in ``charge-ledger solver-proof`` runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - The kit's netlists hold 1e-5 ohm resistors. One rounding step of a
+       node voltage near 0.7 V moves their current by about 1e-11 A, above
+       the 1 pA abstol, so Newton on the DFFHQNx1 ledger bench cycled
+       between residuals of +4.3 and -6.8 pA at one node until it gave up.
+     - high
+     - The KCL tolerance of a node adds eight machine epsilons times the sum
+       of conductance times voltage of its resistors.
+     - The DFFHQNx1 ledger transition of ``charge-ledger solver-proof``.
+   * - S2
+     - With the 1 ps cap over the whole 1.2 ns ledger bench the solver took
+       1,202 steps, and the sparse LU of the 504 unknowns takes most of the
+       time of an iteration, so the solver was only 2.2 times faster than
+       ngspice.
+     - high
+     - The cap holds only in the energy window and is 10 ps before it, which
+       leaves 420 steps and moves the window charge by 0.4 aC (3.1702 to
+       3.1706 fC, ngspice 3.1705 fC). The LU
+       still bounds the speed.
+     - Speed table of reports/solver_tt.md; the 35 times of architecture
+       section 11 is not met and stands in ``signoff/pending``.

@@ -453,6 +453,8 @@ pub struct DeviceTable {
     pub path: PathBuf,
     pub header: Header,
     surfaces: Vec<Bicubic>,
+    // set when the fin rule is applied to the nodes for one fin count
+    fins: Option<u32>,
 }
 
 // Currents and charges at one bias with their partial derivatives
@@ -558,7 +560,27 @@ impl DeviceTable {
             .map(|v| Bicubic::new(vgs.clone(), vds.clone(), v))
             .collect::<Result<Vec<_>>>()
             .with_context(|| format!("{name}: table"))?;
-        Ok(DeviceTable { path: path.to_path_buf(), header, surfaces })
+        Ok(DeviceTable { path: path.to_path_buf(), header, surfaces, fins: None })
+    }
+
+    // The same table for one fin count, with the fin rule applied to the
+    // stored nodes. Slopes are linear in the node values, so lookups agree
+    // with the two-copy table while evaluating six patches instead of twelve.
+    pub fn for_fins(&self, nfin: u32) -> Result<DeviceTable> {
+        if self.fins.is_some() || nfin == 0 {
+            bail!("{}: cannot make a {nfin}-fin table from this one", self.label());
+        }
+        let n = nfin as f64;
+        let (vgs, vds) = (self.vgs().to_vec(), self.vds().to_vec());
+        let mut surfaces = Vec::with_capacity(6);
+        for q in 0..6 {
+            let values = (0..vgs.len())
+                .flat_map(|i| (0..vds.len()).map(move |j| (i, j)))
+                .map(|(i, j)| (2.0 - n) * self.surfaces[q].node(i, j) + (n - 1.0) * self.surfaces[6 + q].node(i, j))
+                .collect();
+            surfaces.push(Bicubic::new(vgs.clone(), vds.clone(), values)?);
+        }
+        Ok(DeviceTable { path: self.path.clone(), header: self.header.clone(), surfaces, fins: Some(nfin) })
     }
 
     pub fn vgs(&self) -> &[f64] {
@@ -589,6 +611,19 @@ impl DeviceTable {
         })?;
         if nfin == 0 {
             bail!("device {device} ({}) has no fins", self.label());
+        }
+        if let Some(fins) = self.fins {
+            if nfin != fins {
+                bail!("device {device} ({}) has {nfin} fins, but this table is made for {fins}", self.label());
+            }
+            let mut found = Lookup { value: [0.0; 6], d_vgs: [0.0; 6], d_vds: [0.0; 6] };
+            for (q, surface) in self.surfaces.iter().enumerate() {
+                let Sample { value, d_x, d_y } = surface.at(&place);
+                found.value[q] = value;
+                found.d_vgs[q] = d_x;
+                found.d_vds[q] = d_y;
+            }
+            return Ok(found);
         }
         let n = nfin as f64;
         let weights = [2.0 - n, n - 1.0];
@@ -625,6 +660,8 @@ fn parse_number(text: &str) -> Option<f64> {
 #[derive(Debug)]
 pub struct TableSet {
     tables: Vec<(Geometry, DeviceTable)>,
+    // tables made for one fin count, shared by every circuit of the run
+    made: std::sync::Mutex<Vec<(Geometry, u32, std::sync::Arc<DeviceTable>)>>,
 }
 
 impl TableSet {
@@ -642,7 +679,17 @@ impl TableSet {
             }
             tables.push((geometry.clone(), table));
         }
-        Ok(TableSet { tables })
+        Ok(TableSet { tables, made: std::sync::Mutex::new(Vec::new()) })
+    }
+
+    pub fn for_fins(&self, model: &str, length: f64, nfin: u32) -> Result<std::sync::Arc<DeviceTable>> {
+        let mut made = self.made.lock().map_err(|_| anyhow!("device table cache poisoned"))?;
+        if let Some((_, _, table)) = made.iter().find(|(g, n, _)| *n == nfin && g.same(&model.to_ascii_lowercase(), length)) {
+            return Ok(table.clone());
+        }
+        let table = std::sync::Arc::new(self.get(model, length)?.for_fins(nfin)?);
+        made.push((Geometry { model: model.to_ascii_lowercase(), length }, nfin, table.clone()));
+        Ok(table)
     }
 
     pub fn get(&self, model: &str, length: f64) -> Result<&DeviceTable> {
@@ -757,6 +804,16 @@ mod tests {
         let three = table.lookup("M1", 3, 0.1, 0.1).unwrap();
         assert!((three.value[0] - 3.0 * at.value[0]).abs() < 1e-15);
         assert!((three.value[5] - (3.0 * at.value[5] + 2.0 * 7e-21)).abs() < 1e-30);
+        // the table made for three fins agrees off the grid, value and slopes
+        let made = table.for_fins(3).unwrap();
+        let (a, b) = (table.lookup("M1", 3, 0.137, 0.21).unwrap(), made.lookup("M1", 3, 0.137, 0.21).unwrap());
+        for q in 0..6 {
+            assert!((a.value[q] - b.value[q]).abs() <= 1e-12 * a.value[q].abs().max(1e-30), "{q}");
+            assert!((a.d_vgs[q] - b.d_vgs[q]).abs() <= 1e-9 * a.d_vgs[q].abs().max(1e-30), "{q}");
+            assert!((a.d_vds[q] - b.d_vds[q]).abs() <= 1e-9 * a.d_vds[q].abs().max(1e-30), "{q}");
+        }
+        assert!(made.lookup("M1", 2, 0.1, 0.1).unwrap_err().to_string().contains("made for 3"));
+        assert!(made.for_fins(2).is_err());
         assert!(table.lookup("M1", 0, 0.1, 0.1).unwrap_err().to_string().contains("no fins"));
     }
 

@@ -26,3 +26,4 @@ pub mod table;
 pub mod devices;
 pub mod device_check;
 pub mod device_sample;
+pub mod solver;

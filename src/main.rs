@@ -53,6 +53,13 @@ enum Command {
         #[arg(long, default_value = "tests/cases")]
         out: PathBuf,
     },
+    /// The solver against ngspice on INVx1 and a five-stage chain, with its speed
+    SolverProof {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "tests/cases/solver_points.txt")]
+        points: PathBuf,
+    },
     /// Load, clock buffer and energy window per cell
     Setup {
         #[arg(long, default_value = "tt")]
@@ -607,6 +614,53 @@ fn run_devices_stage(session: &Session, cells: &[String]) -> Result<()> {
     device_check::verdict(&results, &scans)
 }
 
+fn run_solver_proof(session: &Session, points: &std::path::Path) -> Result<()> {
+    use charge_ledger::solver::proof;
+    let context = &session.context;
+    let points = proof::read_points(points)?;
+    let names: Vec<&str> = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"].to_vec();
+    let geometries = devices::geometries(&session.library, &names)?;
+    let tables = devices::TableSet::load(&devices::table_folder(&context.build, context.corner.name), context.corner.name, &geometries)?;
+    let kit = proof::Kit::new(context, &session.runner, &tables, &session.library)?;
+
+    let transfer = kit.transfer(&points.transfer)?;
+    let mut edges = Vec::new();
+    for &(slew, load) in &points.edges {
+        let (figures, solver_seconds, ngspice_seconds) = kit.edge(slew, load)?;
+        println!("solver-proof: INVx1 {slew} ps into {load} fF, solver {solver_seconds:.3} s, ngspice {ngspice_seconds:.3} s");
+        edges.extend(figures);
+    }
+    let (chain, chain_solver, chain_ngspice) = kit.chain(points.chain.0, points.chain.1)?;
+    let hand = kit.hand(points.hand.0, points.hand.1, points.hand.2)?;
+
+    let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
+    let setup = Setup::read(&session.setup_path())?;
+    let ports = session.ports(&spec)?;
+    let bench = session.ledger_bench(&spec, &setup, &ports)?;
+    let transition = Transition::parse("001>100", spec.kind).context("DFFHQNx1 has no transition 001>100")?;
+    let ledger = proof::ledger_transition(&kit, &session.library, &bench, &transition, setup.cell(spec.name)?.window_ps)?;
+
+    let speed = proof::Speed { chain: (chain_solver, chain_ngspice), ledger };
+    let command = format!("charge-ledger solver-proof --corner {}", context.corner.name);
+    let text = proof::markdown(context.corner.name, &command, &transfer, &edges, &chain, &hand, &speed)?;
+    let path = PathBuf::from(format!("reports/solver_{}.md", context.corner.name));
+    charge_ledger::files::write_text(&path, &text)?;
+    for (label, figures) in [("transfer", &transfer), ("edges", &edges), ("chain", &chain)] {
+        if let Some(w) = proof::worst(figures) {
+            println!("solver-proof {label}: worst {:.3} of the limit, {} {}", w.ratio(), w.case, w.name);
+        }
+    }
+    println!("solver-proof: hand {:.4e} C against {:.4e} C", hand.solver, hand.ngspice);
+    println!(
+        "solver-proof: chain {:.1} times faster, DFFHQNx1 001>100 {:.1} times faster ({} steps); {}",
+        chain_ngspice / chain_solver,
+        speed.ledger.ngspice_seconds / speed.ledger.solver_seconds,
+        speed.ledger.steps,
+        path.display()
+    );
+    proof::verdict(&[&transfer, &edges, &chain], &hand)
+}
+
 fn stage<T>(label: &str, work: impl FnOnce() -> Result<T>) -> Result<T> {
     let started = Instant::now();
     let result = work();
@@ -628,6 +682,10 @@ fn main() -> Result<()> {
         Command::DeviceSample { out } => {
             let session = Session::open(&cli.build, "tt")?;
             device_sample::generate(&session.context, &session.runner, out)?;
+        }
+        Command::SolverProof { corner, points } => {
+            let session = Session::open(&cli.build, corner)?;
+            stage("solver-proof", || run_solver_proof(&session, points))?;
         }
         Command::Setup { corner, cells } => {
             let session = Session::open(&cli.build, corner)?;
@@ -682,6 +740,7 @@ fn main() -> Result<()> {
             stage("sweep", || run_sweep_stage(&session, &[]))?;
             stage("devices", || run_devices_stage(&session, &[]))?;
             stage("setup", || run_setup(&session, &cells))?;
+            stage("solver-proof", || run_solver_proof(&session, std::path::Path::new("tests/cases/solver_points.txt")))?;
             for spec in &cells {
                 stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;
                 stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;

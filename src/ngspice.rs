@@ -110,6 +110,21 @@ pub fn check_errors(deck_name: &str, output: &str) -> Result<()> {
     Ok(())
 }
 
+// Values of `print` lines, each name exactly once with a finite number
+pub fn parse_prints(deck_name: &str, output: &str, names: &[String]) -> Result<Vec<f64>> {
+    let mut found: Vec<Option<f64>> = vec![None; names.len()];
+    for line in output.lines() {
+        let trimmed = line.trim();
+        let Some((name, value)) = trimmed.split_once(" = ") else { continue };
+        let Some(at) = names.iter().position(|n| n == name.trim()) else { continue };
+        let value: f64 = value.trim().parse().ok().filter(|v: &f64| v.is_finite()).ok_or_else(|| anyhow!("{deck_name}: unparsed line `{trimmed}`"))?;
+        if found[at].replace(value).is_some() {
+            bail!("{deck_name}: {name} printed twice");
+        }
+    }
+    found.into_iter().zip(names).map(|(value, name)| value.ok_or_else(|| anyhow!("{deck_name}: {name} missing from the output"))).collect()
+}
+
 // ----------------------------------------------------------------------------
 // Runs
 // ----------------------------------------------------------------------------
@@ -235,6 +250,16 @@ mod tests {
         assert!(check_errors("d", "Error: no such vector v(x)\n").unwrap_err().to_string().contains("d: ngspice error"));
         assert!(check_errors("d", "doAnalyses: TRAN:  Timestep too small\n").is_err());
         assert!(check_errors("d", "Warning: Dc sweep: No convergence\n").is_err());
+    }
+
+    #[test]
+    fn printed_values_are_read_strictly() {
+        let names = vec!["v(out0)".to_string(), "v(out1)".to_string()];
+        assert_eq!(parse_prints("d", "v(out0) = 6.9e-01\nv(out1) = 1.2e-03\n", &names).unwrap(), [0.69, 0.0012]);
+        assert!(parse_prints("d", "v(out0) = 6.9e-01\n", &names).unwrap_err().to_string().contains("v(out1) missing"));
+        assert!(parse_prints("d", "v(out0) = 6.9e-01\nv(out1) = 1e-3\nv(out1) = 1e-3\n", &names).unwrap_err().to_string().contains("twice"));
+        assert!(parse_prints("d", "v(out0) = 6.9e-01x\nv(out1) = 1e-3\n", &names).unwrap_err().to_string().contains("unparsed"));
+        assert!(parse_prints("d", "v(out0) = nan\nv(out1) = 1e-3\n", &names).is_err());
     }
 
     #[test]

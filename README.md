@@ -25,7 +25,7 @@ The tools below must be on the PATH. None of them is served by a package registr
 | Yosys | maps a four-bit counter with `dfflibmap` on the Liberty |
 | Icarus Verilog | simulates the mapped counter against its RTL |
 
-The crate uses clap, nom, rayon and anyhow. nalgebra and faer arrive with the solver.
+The crate uses clap, nom, rayon and anyhow, and the solver uses faer and nalgebra. faer gives the sparse LU with a symbolic factorisation that is kept for the whole run, which nalgebra does not have. nalgebra holds the solver's state vectors and checks faer's solutions against a dense LU in the unit tests.
 
 ## 3. Stages
 
@@ -35,6 +35,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 |---|---|
 | `sweep` | one ngspice session over Vgs and Vds for every device model and gate length of the cells, one table each in `build/devices/tt/MODEL_LENGTH.tbl` |
 | `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_tt.md`; a miss fails |
+| `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_tt.md`; a miss fails |
 | `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
 | `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
 | `ledger --cell CELL` | one row per state transition and the D-to-Q delays, in `build/ledger/tt/CELL.ngspice.csv` and `CELL.dq.csv` |
@@ -62,5 +63,7 @@ Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
 Device tables are the base of the solver that is still to come. `sweep` takes every model and gate length from the cells' netlists through the nom parser, so a changed gate length gets its own table, and sweeps Vgs from -1 to 1 V by 10 mV and Vds from -1 to 1 V by 10 mV, and by 1 mV between -50 and 50 mV, in device polarity with the bulk on the source. Each table holds the model's drain and gate terminal currents and its charges qg, qd, qs and qb for a one-fin and a two-fin copy, because qb has a part per device that does not scale with the fin count. Lookup is bicubic with slopes from the table and gives the partial derivatives that Newton needs. A table is written under a temporary name and renamed when complete, and a missing, truncated or garbled table is an error naming its file. `devices` holds the tables to 1% or 1 pA per fin for currents and 1% or 1e-21 C per fin for charges.
+
+The solver (`src/solver/`) assembles a modified nodal analysis of the flattened kit netlist, with resistors, capacitors, DC and piecewise-linear voltage sources and table transistors. Node charges are its state variables, integrated by the trapezoidal rule with a backward-Euler step after every source corner. The step follows a truncation estimate on the charges, held to 1e-3 of each node's charge plus 1e-18 C, and is capped at 1 ps where figures are read and at 10 ps elsewhere. Newton uses reltol 1e-4, vntol 1 uV and abstol 1 pA, widened at a node by the rounding floor of its resistor currents, because the kit's 1e-5 ohm pieces turn one rounding step of a voltage into 1e-11 A. A step that has not converged in 50 iterations is halved, at most 10 times, and then the run fails with the time, the worst node and its residual. Until the solver ledger is proven, it writes nothing that is published.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
