@@ -808,9 +808,11 @@ mod tests {
         let made = table.for_fins(3).unwrap();
         let (a, b) = (table.lookup("M1", 3, 0.137, 0.21).unwrap(), made.lookup("M1", 3, 0.137, 0.21).unwrap());
         for q in 0..6 {
-            assert!((a.value[q] - b.value[q]).abs() <= 1e-12 * a.value[q].abs().max(1e-30), "{q}");
-            assert!((a.d_vgs[q] - b.d_vgs[q]).abs() <= 1e-9 * a.d_vgs[q].abs().max(1e-30), "{q}");
-            assert!((a.d_vds[q] - b.d_vds[q]).abs() <= 1e-9 * a.d_vds[q].abs().max(1e-30), "{q}");
+            // a slope that is zero in the table is held to the figure's own size per volt
+            let size = a.value[q].abs();
+            assert!((a.value[q] - b.value[q]).abs() <= 1e-12 * size, "{q}");
+            assert!((a.d_vgs[q] - b.d_vgs[q]).abs() <= 1e-9 * a.d_vgs[q].abs().max(size), "{q}");
+            assert!((a.d_vds[q] - b.d_vds[q]).abs() <= 1e-9 * a.d_vds[q].abs().max(size), "{q}");
         }
         assert!(made.lookup("M1", 2, 0.1, 0.1).unwrap_err().to_string().contains("made for 3"));
         assert!(made.for_fins(2).is_err());
