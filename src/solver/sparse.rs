@@ -131,7 +131,7 @@ impl SparseSystem {
         lu.solve_in_place_with_conj(Conj::No, MatMut::from_column_major_slice_mut(rhs, n, 1), Par::Seq, stack);
 
         if let Some(i) = rhs.iter().position(|v| !v.is_finite()) {
-            bail!("matrix is singular: unknown {i} of the solution is {}", rhs[i]);
+            bail!("matrix is singular or nearly so: unknown {i} of the solution is {}", rhs[i]);
         }
         Ok(())
     }
@@ -296,9 +296,12 @@ mod tests {
         assert!(error.contains("(0, 2)"), "{error}");
         assert!(system.slot(3, 0).is_err());
         assert!(system.slot(0, 3).is_err());
-        // the diagonal is always there, duplicates share a slot
-        assert!(system.slot(1, 1).is_ok());
-        assert_eq!(system.slot(2, 1).unwrap(), system.slot(2, 1).unwrap());
+        // the diagonal is added and the duplicate (2, 1) takes one slot: six
+        // entries in slots 0 to 5
+        let mut slots: Vec<usize> =
+            [(0, 0), (1, 1), (2, 2), (0, 1), (1, 0), (2, 1)].iter().map(|&(r, c)| system.slot(r, c).unwrap()).collect();
+        slots.sort_unstable();
+        assert_eq!(slots, [0, 1, 2, 3, 4, 5]);
         let error = SparseSystem::new(3, &[(0, 3)]).err().unwrap().to_string();
         assert!(error.contains("(0, 3)"), "{error}");
         assert!(SparseSystem::new(0, &[]).is_err());
