@@ -489,6 +489,7 @@ impl<'a> Engine<'a> {
         let mut step = options.max_step.min(0.1 * breakpoints[0]);
         let start_iterations = self.iterations;
         let (mut halvings_here, mut rejections_here) = (0, 0);
+        let mut previous: Option<(f64, Vec<f64>)> = None;
 
         while time < stop * (1.0 - 1e-12) {
             if trace.accepted + trace.rejected >= options.max_steps {
@@ -513,7 +514,15 @@ impl<'a> Engine<'a> {
 
             let order = if after_break { 1 } else { 2 };
             let (alpha, beta) = if order == 1 { (1.0 / step, 0.0) } else { (2.0 / step, 1.0) };
+            // Newton starts from the line through the last two solutions,
+            // except across a source corner, where the slope changes
             let mut guess = x.clone();
+            if let (false, Some((previous_time, previous))) = (after_break, &previous) {
+                let share = step / (time - previous_time);
+                for (g, (now, before)) in guess.iter_mut().zip(x.iter().zip(previous.iter())) {
+                    *g += share * (now - before);
+                }
+            }
             let mode = Mode::Transient { alpha, beta, charge_old: &charge, current_old: &dynamic };
             match self.newton(&mut guess, time + step, mode) {
                 Err(error) => {
@@ -561,7 +570,7 @@ impl<'a> Engine<'a> {
                 dynamic[n] = alpha * (new_charge[n] - charge[n]) - beta * dynamic[n];
             }
             charge = new_charge;
-            x = guess;
+            previous = Some((time, std::mem::replace(&mut x, guess)));
             time = if landing { breakpoints[next_break] } else { time + step };
             trace.accepted += 1;
             rejections_here = 0;
