@@ -13,10 +13,10 @@ if ! command -v cargo >/dev/null 2>&1; then
 fi
 command -v cargo >/dev/null 2>&1 || { echo "install: no cargo (RUSTUP_HOME=$RUSTUP_HOME)" >&2; exit 1; }
 
-# Debian packages the scripts call
+# Debian packages the scripts call, by command and package
 missing=()
-for tool in gzip rsync gawk; do
-    command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+for pair in gzip:gzip rsync:rsync gawk:gawk iverilog:iverilog; do
+    command -v "${pair%%:*}" >/dev/null 2>&1 || missing+=("${pair#*:}")
 done
 if [ "${#missing[@]}" -gt 0 ]; then
     apt-get update -qq
@@ -24,7 +24,7 @@ if [ "${#missing[@]}" -gt 0 ]; then
 fi
 
 # Machine tools, which no registry serves
-for tool in ngspice yosys sta iverilog signoff; do
+for tool in ngspice yosys sta signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "install: $tool is not on PATH" >&2; exit 1; }
 done
 for path in "${PDK_ROOT:?PDK_ROOT is not set}/asap7" "${FLOW_HOME:?FLOW_HOME is not set}/platforms/asap7"; do

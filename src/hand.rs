@@ -9,6 +9,7 @@ use crate::timing::CellTiming;
 use crate::ledger::Row;
 use crate::ngspice::{fill, Measures, Runner};
 use crate::setup::{charge_over_swing, input_cap_deck};
+use crate::states::{Kind, Transition};
 use anyhow::{bail, Context as _, Result};
 use std::fs;
 use std::path::Path;
@@ -45,18 +46,26 @@ pub fn ideal_capacitor(context: &Context, runner: &Runner) -> Result<f64> {
 }
 
 // ----------------------------------------------------------------------------
-// Output energy against C (v_end^2 - v_start^2) / 2
+// Output energy against C VDD^2 / 2 of the full swing
 // ----------------------------------------------------------------------------
 
 pub fn load_energy(load_ff: f64, v_start: f64, v_end: f64) -> f64 {
     load_ff * (v_end * v_end - v_start * v_start) / 2.0
 }
 
-pub fn output_energy(rows: &[Row], load_ff: f64, rising: &str, falling: &str) -> Result<()> {
+// The swing is the one the transition should make, rail to rail, so a run
+// whose output stops short fails instead of agreeing with its own end voltage
+pub fn output_energy(rows: &[Row], kind: Kind, load_ff: f64, vdd: f64, rising: &str, falling: &str) -> Result<()> {
     for row in rows.iter().filter(|r| r.output_change) {
-        let expected = load_energy(load_ff, row.v_start, row.v_end);
+        let transition = Transition::parse(&row.transition, kind).with_context(|| format!("ledger row {} is no transition of the cell", row.transition))?;
+        let (from, to) = (kind.output(transition.from), kind.output(transition.to));
+        if from == to {
+            bail!("{}: marked as an output change, but the cell's function leaves the output still", row.transition);
+        }
+        let level = |high: bool| if high { vdd } else { 0.0 };
+        let expected = load_energy(load_ff, level(from), level(to));
         if relative_error(row.e_output, expected) > HAND_TOLERANCE {
-            bail!("{}: e_output {:.5} fJ against C(v_end^2 - v_start^2)/2 = {expected:.5} fJ", row.transition, row.e_output);
+            bail!("{}: e_output {:.5} fJ against C VDD^2/2 of the full swing, {expected:.5} fJ", row.transition, row.e_output);
         }
     }
     let find = |code: &str| rows.iter().find(|r| r.transition == code).with_context(|| format!("ledger has no row {code}"));
@@ -64,7 +73,7 @@ pub fn output_energy(rows: &[Row], load_ff: f64, rising: &str, falling: &str) ->
     if !(up.e_output > 0.0 && down.e_output < 0.0) {
         bail!("e_output signs: {rising} {:.4} fJ should be positive, {falling} {:.4} fJ negative", up.e_output, down.e_output);
     }
-    println!("hand: e_output of {} rows within {}% of C(v_end^2 - v_start^2)/2, {rising} {:+.4} fJ, {falling} {:+.4} fJ",
+    println!("hand: e_output of {} rows within {}% of C VDD^2/2 of the full swing, {rising} {:+.4} fJ, {falling} {:+.4} fJ",
         rows.iter().filter(|r| r.output_change).count(), 100.0 * HAND_TOLERANCE, up.e_output, down.e_output);
     Ok(())
 }
@@ -263,14 +272,27 @@ mod tests {
 
     #[test]
     fn output_energy_check_catches_a_factor_of_two_and_a_swapped_sign() {
+        let ff = Kind::FlipFlopRising;
         let good = vec![row("001>100", 0.49, 0.0, 0.7), row("010>111", -0.49, 0.7, 0.0)];
-        assert!(output_energy(&good, 2.0, "001>100", "010>111").is_ok());
+        assert!(output_energy(&good, ff, 2.0, 0.7, "001>100", "010>111").is_ok());
         let doubled = vec![row("001>100", 0.98, 0.0, 0.7), row("010>111", -0.49, 0.7, 0.0)];
-        assert!(output_energy(&doubled, 2.0, "001>100", "010>111").is_err());
+        assert!(output_energy(&doubled, ff, 2.0, 0.7, "001>100", "010>111").is_err());
         let just_past = vec![row("001>100", 0.49 * 1.0101, 0.0, 0.7), row("010>111", -0.49, 0.7, 0.0)];
-        assert!(output_energy(&just_past, 2.0, "001>100", "010>111").is_err());
-        assert!(output_energy(&good, 2.0, "010>111", "001>100").is_err());
-        assert!(output_energy(&good[..1], 2.0, "001>100", "010>111").is_err());
+        assert!(output_energy(&just_past, ff, 2.0, 0.7, "001>100", "010>111").is_err());
+        assert!(output_energy(&good, ff, 2.0, 0.7, "010>111", "001>100").is_err());
+        assert!(output_energy(&good[..1], ff, 2.0, 0.7, "001>100", "010>111").is_err());
+    }
+
+    #[test]
+    fn partial_swing_fails_though_it_matches_its_own_end_voltage() {
+        let ff = Kind::FlipFlopRising;
+        // QN stops at 0.6 V: C v_end^2 / 2 agrees with itself, the full swing does not
+        let short = vec![row("001>100", load_energy(2.0, 0.0, 0.6), 0.0, 0.6), row("010>111", -0.49, 0.7, 0.0)];
+        let error = output_energy(&short, ff, 2.0, 0.7, "001>100", "010>111").unwrap_err().to_string();
+        assert!(error.contains("001>100") && error.contains("full swing"), "{error}");
+        // a row that claims a change the cell cannot make
+        let still = vec![row("000>100", 0.49, 0.0, 0.7), row("001>100", 0.49, 0.0, 0.7), row("010>111", -0.49, 0.7, 0.0)];
+        assert!(output_energy(&still, ff, 2.0, 0.7, "001>100", "010>111").is_err());
     }
 
     fn case_of(row: &Row) -> CaseFigures {

@@ -4,7 +4,7 @@
 
 use crate::bench::{CellSpec, LedgerBench, Window, EVENT_PS, WINDOW_LEAD_PS};
 use crate::ngspice::{Measures, Runner};
-use crate::states::{transitions, State, Transition};
+use crate::states::{transitions, Kind, State, Transition};
 use crate::files::{read_csv_lines, read_text, write_text};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
@@ -98,6 +98,29 @@ pub fn row_from(transition: &Transition, output_change: bool, measures: &Measure
     })
 }
 
+// The output must sit at the from-state's level when the window opens and at
+// the to-state's when it closes, within 10% of VDD, and it must have moved
+// exactly when the transition moves it. A bench that wrote the wrong state
+// fails here instead of publishing its energies.
+pub const LEVEL_SHARE: f64 = 0.1;
+
+pub fn check_levels(transition: &Transition, kind: Kind, row: &Row, vdd: f64) -> Result<()> {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let (start, end) = (level(kind.output(transition.from)), level(kind.output(transition.to)));
+    let limit = LEVEL_SHARE * vdd;
+    if !((row.v_start - start).abs() <= limit) {
+        bail!("{transition}: output at {:.4} V when the window opens, the from-state gives {start} V", row.v_start);
+    }
+    if !((row.v_end - end).abs() <= limit) {
+        bail!("{transition}: output at {:.4} V when the window closes, the to-state gives {end} V", row.v_end);
+    }
+    let moved = (row.v_end - row.v_start).abs() > 0.5 * vdd;
+    if moved != row.output_change || row.output_change != transition.output_changes(kind) {
+        bail!("{transition}: row says output change {}, the run moved it {}", row.output_change, moved);
+    }
+    Ok(())
+}
+
 // Largest entry and its index; ties keep the first.
 pub fn largest(values: &[f64]) -> Option<(usize, f64)> {
     let mut best: Option<(usize, f64)> = None;
@@ -150,7 +173,9 @@ pub fn run_rows(
             let name = format!("{prefix}_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
             let measures = runner.run(&name, &deck)?;
             let leak = leakage(&transition.to)?;
-            row_from(transition, transition.output_changes(kind), &measures, bench.context.corner.vdd, leak, window_ps)
+            let row = row_from(transition, transition.output_changes(kind), &measures, bench.context.corner.vdd, leak, window_ps)?;
+            check_levels(transition, kind, &row, bench.context.corner.vdd)?;
+            Ok(row)
         })
         .collect()
 }
@@ -206,10 +231,19 @@ pub fn read_csv(path: &Path) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+// A whole ledger holds every transition of the cell exactly once
 pub fn check_cell(spec: &CellSpec, rows: &[Row]) -> Result<()> {
-    let expected = transitions(spec.kind).len();
-    if rows.len() != expected {
-        bail!("{}: ledger holds {} rows, {} expected", spec.name, rows.len(), expected);
+    let expected: Vec<String> = transitions(spec.kind).iter().map(|t| t.to_string()).collect();
+    for (k, row) in rows.iter().enumerate() {
+        if !expected.contains(&row.transition) {
+            bail!("{}: ledger row {} is {}, which is no transition of the cell", spec.name, k + 1, row.transition);
+        }
+        if rows[..k].iter().any(|r| r.transition == row.transition) {
+            bail!("{}: ledger holds {} twice", spec.name, row.transition);
+        }
+    }
+    if let Some(missing) = expected.iter().find(|code| !rows.iter().any(|r| &r.transition == *code)) {
+        bail!("{}: ledger holds {} of {} rows, {missing} missing", spec.name, rows.len(), expected.len());
     }
     Ok(())
 }
@@ -279,6 +313,53 @@ mod tests {
         fs::write(&path, text.replace("001>100,1,", "001>100,2,")).unwrap();
         assert!(read_csv(&path).is_err());
         assert!(read_csv(Path::new("/nonexistent/ledger.csv")).is_err());
+    }
+
+    fn level_row(code: &str, v_start: f64, v_end: f64) -> (Transition, Row) {
+        let t = Transition::parse(code, Kind::FlipFlopRising).unwrap();
+        let mut m = measures(0.5e-15, 0.7 * 6.0e-15 - 0.5e-15);
+        m.insert("v_start".into(), v_start);
+        m.insert("v_end".into(), v_end);
+        let row = row_from(&t, t.output_changes(Kind::FlipFlopRising), &m, 0.7, 0.0, 300.0).unwrap();
+        (t, row)
+    }
+
+    #[test]
+    fn output_levels_just_inside_and_past_ten_percent() {
+        // 001>100 captures 0, so QN rises from 0 to VDD
+        let (t, row) = level_row("001>100", 0.069, 0.631);
+        check_levels(&t, Kind::FlipFlopRising, &row, 0.7).unwrap();
+        let (t, row) = level_row("001>100", 0.071, 0.7);
+        assert!(check_levels(&t, Kind::FlipFlopRising, &row, 0.7).unwrap_err().to_string().contains("001>100"));
+        let (t, row) = level_row("001>100", 0.0, 0.629);
+        assert!(check_levels(&t, Kind::FlipFlopRising, &row, 0.7).unwrap_err().to_string().contains("closes"));
+        // a bench that left the cell in the other state
+        let (t, row) = level_row("000>100", 0.7, 0.7);
+        assert!(check_levels(&t, Kind::FlipFlopRising, &row, 0.7).is_ok());
+        let (t, row) = level_row("000>100", 0.0, 0.0);
+        assert!(check_levels(&t, Kind::FlipFlopRising, &row, 0.7).is_err());
+        // the row's flag against the run
+        let (t, mut row) = level_row("001>100", 0.0, 0.7);
+        row.output_change = false;
+        assert!(check_levels(&t, Kind::FlipFlopRising, &row, 0.7).unwrap_err().to_string().contains("output change"));
+    }
+
+    #[test]
+    fn partial_or_doubled_ledgers_fail() {
+        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let rows: Vec<Row> = transitions(spec.kind)
+            .iter()
+            .map(|t| Row { transition: t.to_string(), ..level_row("001>100", 0.0, 0.7).1 })
+            .collect();
+        check_cell(&spec, &rows).unwrap();
+        assert!(check_cell(&spec, &rows[1..]).unwrap_err().to_string().contains("missing"));
+        let mut doubled = rows.clone();
+        doubled[3].transition = doubled[2].transition.clone();
+        assert!(check_cell(&spec, &doubled).unwrap_err().to_string().contains("twice"));
+        let mut unknown = rows.clone();
+        unknown[0].transition = "011>011".into();
+        assert!(check_cell(&spec, &unknown).unwrap_err().to_string().contains("no transition"));
+        assert!(check_cell(&spec, &[]).is_err());
     }
 
     #[test]

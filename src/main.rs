@@ -276,7 +276,12 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
     if only.is_none() {
         check_cell(spec, &rows)?;
     }
-    let path = context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name));
+    // one transition alone goes to a file of its own, never over the whole ledger
+    let file = match only {
+        None => format!("{}.ngspice.csv", spec.name),
+        Some(code) => format!("{}.ngspice.only_{}.csv", spec.name, code.replace('>', "_")),
+    };
+    let path = context.build.join(format!("ledger/{}/{file}", context.corner.name));
     write_csv(&path, &rows)?;
     println!("ledger {}: {} rows in {}", spec.name, rows.len(), path.display());
     if only.is_none() {
@@ -311,6 +316,7 @@ fn run_converge(session: &Session, spec: &CellSpec) -> Result<()> {
     bench.tolerances = TIGHT;
     let leak = |state: &State| session.leakage_of(spec, state);
     let stored = read_csv(&context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name)))?;
+    check_cell(spec, &stored)?;
     let tight = run_rows(&bench, &session.runner, window, &converge::proof_transitions(spec.kind), "converge", &leak)?;
     let mut found = Vec::new();
     for row in &tight {
@@ -333,7 +339,10 @@ fn run_hand(session: &Session) -> Result<()> {
     let setup = Setup::read(&session.setup_path())?;
     for (name, rising, falling) in [("DFFHQNx1_ASAP7_75t_R", "001>100", "010>111"), ("DHLx1_ASAP7_75t_R", "010>111", "111>100")] {
         let path = context.build.join(format!("ledger/{}/{name}.ngspice.csv", context.corner.name));
-        hand::output_energy(&read_csv(&path)?, setup.load_ff, rising, falling).with_context(|| format!("{name} output energy"))?;
+        let spec = cell(name)?;
+        let rows = read_csv(&path)?;
+        check_cell(&spec, &rows)?;
+        hand::output_energy(&rows, spec.kind, setup.load_ff, context.corner.vdd, rising, falling).with_context(|| format!("{name} output energy"))?;
     }
 
     // load's share of the written internal power against a hand calculation at 80 ps
@@ -382,6 +391,7 @@ fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let bench = session.ledger_bench(spec, &setup, &ports)?;
     let folder = context.build.join(format!("ledger/{}", context.corner.name));
     let rows = read_csv(&folder.join(format!("{}.ngspice.csv", spec.name)))?;
+    check_cell(spec, &rows)?;
     session.solve_leakage(spec)?;
     let leak = |state: &State| session.leakage_of(spec, state);
     let outcomes = patterns::run_patterns(&bench, &session.runner, &rows, cell_setup.window_ps, &leak)?;
@@ -474,11 +484,12 @@ fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> 
     Ok(())
 }
 
-fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<()> {
+fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &str) -> Result<()> {
     let setup = Setup::read(&build.join(format!("setup/{corner_name}.toml")))?;
     let mut reports = Vec::new();
     for spec in cells {
         let rows = read_csv(&build.join(format!("ledger/{corner_name}/{}.ngspice.csv", spec.name)))?;
+        check_cell(spec, &rows)?;
         let dq_path = build.join(format!("ledger/{corner_name}/{}.dq.csv", spec.name));
         let dq = std::fs::read_to_string(&dq_path).with_context(|| format!("{} missing", dq_path.display()))?;
         let mut text = String::new();
@@ -498,7 +509,6 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<
         let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.ngspice.txt", spec.name)))?;
         reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });
     }
-    let command = "charge-ledger all";
     let mut text = charge_ledger::report::ledger_report(&setup, &reports, command)?;
     let mut number = cells.len() + 2;
 
@@ -729,7 +739,7 @@ fn main() -> Result<()> {
             let liberty = liberty.clone().unwrap_or(written);
             stage("delay-case", || delay_case::run(&context, deck, &liberty, convert, &cell(name)?))?;
         }
-        Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?)?,
+        Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?, &format!("charge-ledger report --corner {corner}"))?,
         Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,
         Command::All { cells } => {
             let cells = chosen(cells)?;
@@ -749,7 +759,7 @@ fn main() -> Result<()> {
                 stage(&format!("constraint {}", spec.name), || run_constraint_stage(&session, spec))?;
             }
             stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;
-            stage("report", || run_report(&cli.build, "tt", &cells))?;
+            stage("report", || run_report(&cli.build, "tt", &cells, "charge-ledger all"))?;
         }
     }
     Ok(())

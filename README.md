@@ -15,15 +15,16 @@ CI runs `bash .ci/run`, which prints `signoff/pending` and then runs the second 
 
 ## 2. Tools
 
-The tools below must be on the PATH. None of them is served by a package registry, so `scripts/install.sh` checks for them and stops when one is missing.
+The tools below must be on the PATH. `scripts/install.sh` checks for each and stops when one is missing, except those that Debian serves, which it installs.
 
-| Tool | Use |
-|---|---|
-| ngspice 45 with OSDI | every simulation, through the kit's `bsimcmg.osdi` |
-| `signoff` | sign-off of the written Liberty; only a last line `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`) | reads the Liberty, times the mapped counter, runs `report_power` |
-| Yosys | maps a four-bit counter with `dfflibmap` on the Liberty |
-| Icarus Verilog | simulates the mapped counter against its RTL |
+| Tool | Source | Use |
+|---|---|---|
+| ngspice 45 with OSDI | the machine | every simulation, through the kit's `bsimcmg.osdi` |
+| `signoff` | the machine | sign-off of the written Liberty; only a last line `SIGNOFF PASS` is signed off |
+| OpenSTA (`sta`) | the machine | reads the Liberty and runs `report_power` on a one-flop design |
+| Yosys | the machine | maps a four-bit counter with `dfflibmap` on the Liberty |
+| Icarus Verilog | the machine, or Debian's `iverilog` when missing | simulates the mapped counter against its RTL |
+| gzip, rsync, gawk | Debian | unpack the kit's Liberty, copy the locked sign-off files, scripts |
 
 The crate uses clap, nom, rayon and anyhow, and the solver uses faer and nalgebra. faer gives the sparse LU with a symbolic factorisation that is kept for the whole run, which nalgebra does not have. nalgebra holds the solver's state vectors and checks faer's solutions against a dense LU in the unit tests.
 
