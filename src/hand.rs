@@ -213,19 +213,27 @@ pub fn table_point(table: &crate::liberty::parse::Table, slew: f64, load: f64) -
     table.values.get(row).and_then(|values| values.get(column)).copied().context("table shorter than its index")
 }
 
+// The hand-written decks are the generated circuit written out by hand, so
+// the two differ only by the numerical noise of two decks, not by the
+// ledger's limits
+pub const CASE_ENERGY: (f64, f64) = (0.01, 0.005);
+pub const CASE_CHARGE: (f64, f64) = (0.01, 0.005);
+pub const CASE_PEAK: (f64, f64) = (0.01, 0.1);
+pub const CASE_DELAY: (f64, f64) = (0.01, 0.1);
+
 pub fn compare_case(row: &Row, case: &CaseFigures) -> Result<()> {
     let mut checks = vec![
-        ("e_input fJ", row.e_input, case.e_input, ENERGY_LIMIT),
-        ("e_clock fJ", row.e_clock, case.e_clock, ENERGY_LIMIT),
-        ("e_internal fJ", row.e_internal, case.e_internal, ENERGY_LIMIT),
-        ("e_output fJ", row.e_output, case.e_output, ENERGY_LIMIT),
-        ("e_total fJ", row.e_total, case.e_total, ENERGY_LIMIT),
-        ("q_vdd fC", row.q_vdd, case.q_vdd, CHARGE_LIMIT),
-        ("q_vss fC", row.q_vss, case.q_vss, CHARGE_LIMIT),
-        ("i_peak uA", row.i_peak, case.i_peak, PEAK_LIMIT),
+        ("e_input fJ", row.e_input, case.e_input, CASE_ENERGY),
+        ("e_clock fJ", row.e_clock, case.e_clock, CASE_ENERGY),
+        ("e_internal fJ", row.e_internal, case.e_internal, CASE_ENERGY),
+        ("e_output fJ", row.e_output, case.e_output, CASE_ENERGY),
+        ("e_total fJ", row.e_total, case.e_total, CASE_ENERGY),
+        ("q_vdd fC", row.q_vdd, case.q_vdd, CASE_CHARGE),
+        ("q_vss fC", row.q_vss, case.q_vss, CASE_CHARGE),
+        ("i_peak uA", row.i_peak, case.i_peak, CASE_PEAK),
     ];
     match (row.t_event, case.t_event) {
-        (Some(ledger), Some(hand)) => checks.push(("t_event ps", ledger, hand, DELAY_LIMIT)),
+        (Some(ledger), Some(hand)) => checks.push(("t_event ps", ledger, hand, CASE_DELAY)),
         (None, None) => {}
         _ => bail!("ledger entry {} and the hand-written deck disagree on whether the output moves", row.transition),
     }
@@ -254,6 +262,40 @@ mod tests {
         assert!(within(1.099, 1.0, ENERGY_LIMIT));
         assert!(!within(1.101, 1.0, ENERGY_LIMIT));
         assert!(!within(f64::NAN, 1.0, ENERGY_LIMIT));
+    }
+
+    fn case_of(row: &Row) -> CaseFigures {
+        CaseFigures {
+            e_input: row.e_input, e_clock: row.e_clock, e_internal: row.e_internal, e_output: row.e_output,
+            e_total: row.e_total, q_vdd: row.q_vdd, q_vss: row.q_vss, i_peak: row.i_peak, t_event: row.t_event,
+        }
+    }
+
+    #[test]
+    fn case_limits_are_the_noise_of_two_decks() {
+        let ledger = Row { e_input: 0.3, e_clock: 0.36, e_internal: 0.49, e_total: 0.85, ..row("001>100", 0.49, 0.0, 0.7) };
+        assert!(compare_case(&ledger, &case_of(&ledger)).is_ok());
+        // each figure just inside and just past its own limit
+        let moves: [(&str, fn(&mut CaseFigures, f64), f64, f64); 5] = [
+            ("e_clock", |c, d| c.e_clock += d, 0.0049, 0.0051),
+            ("e_internal", |c, d| c.e_internal += d, 0.0049, 0.0051),
+            // 1% of the hand-written deck's value, which the move itself raises
+            ("q_vdd", |c, d| c.q_vdd += d, 0.0099, 0.0103),
+            ("i_peak", |c, d| c.i_peak += d, 0.299, 0.305),
+            ("t_event", |c, d| c.t_event = c.t_event.map(|t| t + d), 0.199, 0.203),
+        ];
+        for (name, apply, inside, past) in moves {
+            let mut case = case_of(&ledger);
+            apply(&mut case, inside);
+            assert!(compare_case(&ledger, &case).is_ok(), "{name} inside");
+            let mut case = case_of(&ledger);
+            apply(&mut case, past);
+            assert!(compare_case(&ledger, &case).map_err(|e| e.to_string()).err().is_some_and(|e| e.contains(name)), "{name} past");
+        }
+        // the ledger's own 0.1 fJ would have let a 0.05 fJ move through
+        let mut case = case_of(&ledger);
+        case.e_total += 0.05;
+        assert!(compare_case(&ledger, &case).is_err());
     }
 
     #[test]
@@ -293,13 +335,6 @@ mod tests {
         // a row that claims a change the cell cannot make
         let still = vec![row("000>100", 0.49, 0.0, 0.7), row("001>100", 0.49, 0.0, 0.7), row("010>111", -0.49, 0.7, 0.0)];
         assert!(output_energy(&still, ff, 2.0, 0.7, "001>100", "010>111").is_err());
-    }
-
-    fn case_of(row: &Row) -> CaseFigures {
-        CaseFigures {
-            e_input: row.e_input, e_clock: row.e_clock, e_internal: row.e_internal, e_output: row.e_output,
-            e_total: row.e_total, q_vdd: row.q_vdd, q_vss: row.q_vss, i_peak: row.i_peak, t_event: row.t_event,
-        }
     }
 
     fn share(rise_power: f64, fall_power: f64) -> LoadShare {
