@@ -1005,6 +1005,16 @@ impl CellConstraints {
             }
             let garbled = |why: &str| anyhow!("line {}: {why}: `{line}`", number + 1);
             let (rest, key) = word(line).map_err(|_| garbled("no keyword"))?;
+            let given = match key {
+                "cell" => cell.is_some(),
+                "pin" => pins.is_some(),
+                "index" => index_ps.is_some(),
+                "total_runs" => total_runs.is_some(),
+                _ => false,
+            };
+            if given {
+                return Err(garbled("repeated"));
+            }
             match key {
                 "cell" => {
                     let (rest, name) = word(rest).map_err(|_| garbled("no cell name"))?;
@@ -1425,6 +1435,9 @@ mod tests {
             text.replace("pin D CLK", "pin D"),
             text.replace("cell DHLx1", "cells DHLx1"),
             format!("{text}{setup}\n"),
+            format!("{text}cell DFFHQNx1\n"),
+            format!("{text}pin D CLK\n"),
+            format!("{text}{}\n", line("index")),
         ] {
             assert!(CellConstraints::parse(&bad).is_err(), "accepted:\n{bad}");
         }

@@ -161,7 +161,14 @@ pub fn read_csv(path: &Path) -> Result<Vec<Movement>> {
             let parsed = fields[index].parse::<f64>().map_err(|_| garbled())?;
             if parsed.is_finite() { Ok(parsed) } else { Err(garbled()) }
         };
-        found.push(Movement { transition: fields[0].into(), figure: fields[1].into(), reference: value(2)?, tight: value(3)?, allowed: value(4)? });
+        let allowed = value(4)?;
+        if !(allowed > 0.0) {
+            return Err(garbled());
+        }
+        if found.iter().any(|m: &Movement| m.transition == fields[0] && m.figure == fields[1]) {
+            bail!("{}: {} {} given twice", entry.place, fields[0], fields[1]);
+        }
+        found.push(Movement { transition: fields[0].into(), figure: fields[1].into(), reference: value(2)?, tight: value(3)?, allowed });
     }
     if found.is_empty() {
         bail!("{}: no figure", path.display());
@@ -232,6 +239,17 @@ mod tests {
         fs::write(&path, format!("{HEADER}\n")).unwrap();
         assert!(read_csv(&path).is_err());
         assert!(read_csv(Path::new("/nonexistent/converge.csv")).is_err());
+        // a repeated figure, an allowed move of zero, NaN
+        let first = text.lines().nth(1).unwrap();
+        fs::write(&path, format!("{text}{first}\n")).unwrap();
+        assert!(read_csv(&path).unwrap_err().to_string().contains("twice"));
+        let fields: Vec<&str> = first.split(',').collect();
+        let zero = format!("{},{},{},{},0", fields[0], fields[1], fields[2], fields[3]);
+        fs::write(&path, format!("{HEADER}\n{zero}\n")).unwrap();
+        assert!(read_csv(&path).is_err());
+        let nan = format!("{},{},NaN,{},{}", fields[0], fields[1], fields[3], fields[4]);
+        fs::write(&path, format!("{HEADER}\n{nan}\n")).unwrap();
+        assert!(read_csv(&path).is_err());
     }
 
     #[test]

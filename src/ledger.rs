@@ -198,13 +198,27 @@ pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
     write_text(path, &text)
 }
 
+// A transition code as the ledger writes it: two 3-bit states joined by '>'
+fn is_code(text: &str) -> bool {
+    let bytes = text.as_bytes();
+    bytes.len() == 7 && bytes[3] == b'>' && bytes.iter().enumerate().all(|(k, b)| k == 3 || *b == b'0' || *b == b'1')
+}
+
 pub fn read_csv(path: &Path) -> Result<Vec<Row>> {
     let text = read_text(path, "ledger", "ledger")?;
-    let mut rows = Vec::new();
+    let mut rows: Vec<Row> = Vec::new();
     for entry in read_csv_lines(path, &text, CSV_HEADER, 16)? {
         let fields = &entry.fields;
         let garbled = || entry.garbled();
-        let value = |index: usize| fields[index].parse::<f64>().map_err(|_| garbled());
+        let value = |index: usize| fields[index].parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(garbled);
+        // a peak, a delay and leakage are never below zero
+        let positive = |index: usize| value(index).and_then(|v| if v >= 0.0 { Ok(v) } else { Err(garbled()) });
+        if !is_code(fields[0]) {
+            return Err(anyhow::anyhow!("{}: `{}` is no transition code", entry.place, fields[0]));
+        }
+        if rows.iter().any(|r| r.transition == fields[0]) {
+            return Err(anyhow::anyhow!("{}: transition {} given twice", entry.place, fields[0]));
+        }
         rows.push(Row {
             transition: fields[0].to_string(),
             output_change: match fields[1] {
@@ -220,13 +234,16 @@ pub fn read_csv(path: &Path) -> Result<Vec<Row>> {
             e_deck: value(7)?,
             q_vdd: value(8)?,
             q_vss: value(9)?,
-            i_peak: value(10)?,
-            t_event: if fields[11].is_empty() { None } else { Some(value(11)?) },
-            leak_nw: value(12)?,
-            leak_window: value(13)?,
+            i_peak: positive(10)?,
+            t_event: if fields[11].is_empty() { None } else { Some(positive(11)?) },
+            leak_nw: positive(12)?,
+            leak_window: positive(13)?,
             v_start: value(14)?,
             v_end: value(15)?,
         });
+    }
+    if rows.is_empty() {
+        bail!("{}: ledger holds no rows", path.display());
     }
     Ok(rows)
 }
@@ -313,6 +330,24 @@ mod tests {
         fs::write(&path, text.replace("001>100,1,", "001>100,2,")).unwrap();
         assert!(read_csv(&path).is_err());
         assert!(read_csv(Path::new("/nonexistent/ledger.csv")).is_err());
+
+        // NaN, infinite, negative where it cannot be, an unknown code, a repeated row, no rows
+        let line = text.lines().nth(1).unwrap().to_string();
+        let fields: Vec<&str> = line.split(',').collect();
+        let with = |index: usize, value: &str| {
+            let mut changed = fields.clone();
+            changed[index] = value;
+            format!("{CSV_HEADER}\n{}\n", changed.join(","))
+        };
+        for (index, value) in [(2, "NaN"), (6, "inf"), (10, "-1.0"), (11, "-3.0"), (12, "-0.1"), (0, "001>1x0"), (0, "0011>100"), (4, "0.5x")] {
+            fs::write(&path, with(index, value)).unwrap();
+            let error = read_csv(&path).unwrap_err().to_string();
+            assert!(error.contains("charge-ledger-ledger-test.csv line 2"), "{index} {value}: {error}");
+        }
+        fs::write(&path, format!("{CSV_HEADER}\n{line}\n{line}\n")).unwrap();
+        assert!(read_csv(&path).unwrap_err().to_string().contains("twice"));
+        fs::write(&path, format!("{CSV_HEADER}\n")).unwrap();
+        assert!(read_csv(&path).unwrap_err().to_string().contains("no rows"));
     }
 
     fn level_row(code: &str, v_start: f64, v_end: f64) -> (Transition, Row) {

@@ -27,22 +27,39 @@ pub struct Runner {
 // Output parsing
 // ----------------------------------------------------------------------------
 
+// A value ends at white space or the line's end ("1.2e-9x" is no number)
 fn measure_line(input: &str) -> IResult<&str, (&str, f64)> {
     let name = take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_');
     let (rest, (name, _, value)) =
         tuple((name, delimited(space1, char('='), space0), double))(input)?;
+    if !(rest.is_empty() || rest.starts_with(|c: char| c.is_ascii_whitespace())) {
+        return Err(nom::Err::Error(nom::error::Error::new(rest, nom::error::ErrorKind::Space)));
+    }
     Ok((rest, (name, value)))
 }
 
-fn declared_measures(deck: &str) -> Vec<String> {
+// The decks write `.meas`; a `.measure` card would be read by ngspice but
+// missed here, so it is refused
+fn declared_measures(deck_name: &str, deck: &str) -> Result<Vec<String>> {
     let mut names = Vec::new();
-    for line in deck.lines() {
+    for (number, line) in deck.lines().enumerate() {
         let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() > 2 && fields[0].eq_ignore_ascii_case(".meas") {
-            names.push(fields[2].to_ascii_lowercase());
+        let Some(first) = fields.first() else { continue };
+        if first.eq_ignore_ascii_case(".measure") {
+            bail!("{deck_name} line {}: `.measure` card; the decks write `.meas`", number + 1);
+        }
+        if first.eq_ignore_ascii_case(".meas") {
+            if fields.len() < 3 {
+                bail!("{deck_name} line {}: `.meas` card without a name", number + 1);
+            }
+            let name = fields[2].to_ascii_lowercase();
+            if names.contains(&name) {
+                bail!("{deck_name} line {}: measure {name} declared twice", number + 1);
+            }
+            names.push(name);
         }
     }
-    names
+    Ok(names)
 }
 
 // Every .meas of the deck must come back with a number. ngspice reports a
@@ -55,7 +72,7 @@ pub fn parse_output(deck_name: &str, deck: &str, output: &str) -> Result<Measure
 // Measures named in `may_fail` may come back failed, for searches that probe
 // past the point where the cell still works; they are then left out.
 pub fn parse_output_allowing(deck_name: &str, deck: &str, output: &str, may_fail: &[&str]) -> Result<Measures> {
-    let wanted = declared_measures(deck);
+    let wanted = declared_measures(deck_name, deck)?;
     let mut failed: Vec<String> = Vec::new();
     let mut found = Measures::new();
     for line in output.lines() {
@@ -84,7 +101,9 @@ pub fn parse_output_allowing(deck_name: &str, deck: &str, output: &str, may_fail
         }
         match measure_line(trimmed) {
             Ok((_, (name, value))) if value.is_finite() => {
-                found.insert(name.to_string(), value);
+                if found.insert(name.to_string(), value).is_some() {
+                    bail!("{deck_name}: measure {name} printed twice");
+                }
             }
             _ => bail!("{deck_name}: unparsed measure line: {trimmed}"),
         }
@@ -191,11 +210,15 @@ pub fn fill(template_name: &str, template: &str, values: &[(&str, String)]) -> R
         }
         text = text.replace(&field, value);
     }
-    if let Some(start) = text.find('{') {
-        let end = text[start..].find('}').map(|at| start + at + 1).unwrap_or(text.len());
-        let field = &text[start..end];
-        if field.len() > 2 && field[1..field.len() - 1].chars().all(|c| c.is_ascii_lowercase() || c == '_') {
-            bail!("template {template_name}: field {field} left unfilled");
+    for (number, line) in text.lines().enumerate() {
+        let mut rest = line;
+        while let Some(start) = rest.find('{') {
+            let end = rest[start..].find('}').map(|at| start + at + 1).unwrap_or(rest.len());
+            let field = &rest[start..end];
+            if field.len() > 2 && field.ends_with('}') && field[1..field.len() - 1].chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
+                bail!("template {template_name} line {}: field {field} left unfilled", number + 1);
+            }
+            rest = &rest[end..];
         }
     }
     Ok(text)
@@ -260,6 +283,28 @@ mod tests {
         assert!(parse_prints("d", "v(out0) = 6.9e-01\nv(out1) = 1e-3\nv(out1) = 1e-3\n", &names).unwrap_err().to_string().contains("twice"));
         assert!(parse_prints("d", "v(out0) = 6.9e-01x\nv(out1) = 1e-3\n", &names).unwrap_err().to_string().contains("unparsed"));
         assert!(parse_prints("d", "v(out0) = nan\nv(out1) = 1e-3\n", &names).is_err());
+    }
+
+    #[test]
+    fn trailing_characters_repeats_and_measure_cards_fail() {
+        let out = "t50 = 1.23e-09x\nq = 1e-13\n";
+        assert!(parse_output("d", DECK, out).unwrap_err().to_string().contains("unparsed"));
+        let out = "t50 = 1.23e-09\nq = 1e-13\nq = 2e-13\n";
+        assert!(parse_output("d", DECK, out).unwrap_err().to_string().contains("twice"));
+        let deck = "* t\n.measure tran t50 when v(b)=0.5 rise=1\n";
+        assert!(parse_output("d", deck, "t50 = 1e-9\n").unwrap_err().to_string().contains("d line 2"));
+        let deck = "* t\n.meas tran t50 when v(b)=0.5 rise=1\n.meas tran t50 max v(b)\n";
+        assert!(parse_output("d", deck, "t50 = 1e-9\n").unwrap_err().to_string().contains("declared twice"));
+    }
+
+    #[test]
+    fn a_field_left_anywhere_fails() {
+        let template = "a {x}\nb {y} c {z}\n.param p={x}\n";
+        assert!(fill("t", template, &[("x", "1".into()), ("y", "2".into()), ("z", "3".into())]).is_ok());
+        let error = fill("t", template, &[("x", "1".into()), ("y", "2".into())]).unwrap_err().to_string();
+        assert!(error.contains("t line 2") && error.contains("{z}"), "{error}");
+        // a filled value that holds braces of its own is no field
+        assert!(fill("t", "a {x}\n", &[("x", "{v(a)*2}".into())]).is_ok());
     }
 
     #[test]

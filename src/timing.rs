@@ -438,6 +438,7 @@ impl CellTiming {
     pub fn parse(text: &str) -> Result<CellTiming> {
         let mut timing = CellTiming { cell: String::new(), slews: vec![], loads: vec![], arcs: vec![], caps: vec![], leakage: vec![], hidden: vec![] };
         let mut block = Block::None;
+        let mut seen: Vec<&str> = Vec::new();
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
             if line.is_empty() || line.starts_with('#') {
@@ -446,7 +447,9 @@ impl CellTiming {
             let garbled = || anyhow::anyhow!("line {}: cannot read `{line}`", number + 1);
             let (rest, key) = word(line).map_err(|_| garbled())?;
             let rest = rest.trim();
+            let twice = || anyhow::anyhow!("line {}: `{line}` repeats an earlier entry", number + 1);
             match key {
+                "cell" | "slews" | "loads" if seen.contains(&key) => return Err(twice()),
                 "cell" => timing.cell = rest.to_string(),
                 "slews" => timing.slews = number_list(rest).map_err(|_| garbled())?,
                 "loads" => timing.loads = number_list(rest).map_err(|_| garbled())?,
@@ -454,6 +457,15 @@ impl CellTiming {
                     let fields: Vec<&str> = rest.split_whitespace().collect();
                     if fields.len() != 3 {
                         return Err(garbled());
+                    }
+                    if !matches!(fields[1], "rising_edge" | "falling_edge" | "combinational") {
+                        bail!("line {}: unknown timing_type {}", number + 1, fields[1]);
+                    }
+                    if !matches!(fields[2], "positive_unate" | "negative_unate" | "non_unate") {
+                        bail!("line {}: unknown timing_sense {}", number + 1, fields[2]);
+                    }
+                    if timing.arcs.iter().any(|a| a.related == fields[0] && a.timing_type == fields[1]) {
+                        return Err(twice());
                     }
                     timing.arcs.push(Arc {
                         related: fields[0].into(),
@@ -478,6 +490,9 @@ impl CellTiming {
                         "fall" => false,
                         _ => return Err(garbled()),
                     };
+                    if timing.hidden.iter().any(|h| h.pin == pin && h.rising == rising && h.when == when.trim()) {
+                        return Err(twice());
+                    }
                     timing.hidden.push(Hidden { pin: pin.into(), when: when.trim().into(), rising, charges: Charges::empty(f64::NAN) });
                     block = Block::Hidden;
                 }
@@ -525,18 +540,25 @@ impl CellTiming {
                 }
                 "capacitance" => {
                     let (values, pin) = word(rest).map_err(|_| garbled())?;
+                    if timing.caps.iter().any(|c| c.pin == pin) {
+                        return Err(twice());
+                    }
                     match number_list(values.trim()).map_err(|_| garbled())?.as_slice() {
-                        [rise, fall] => timing.caps.push(PinCap { pin: pin.into(), rise: *rise, fall: *fall }),
+                        [rise, fall] if *rise > 0.0 && *fall > 0.0 => timing.caps.push(PinCap { pin: pin.into(), rise: *rise, fall: *fall }),
                         _ => return Err(garbled()),
                     }
                 }
                 "leakage" => {
                     let (when, value) = rest.rsplit_once(' ').ok_or_else(garbled)?;
-                    let power_pw = value.trim().parse::<f64>().map_err(|_| garbled())?;
+                    let power_pw = value.trim().parse::<f64>().ok().filter(|v| v.is_finite() && *v >= 0.0).ok_or_else(garbled)?;
+                    if timing.leakage.iter().any(|l| l.when == when.trim()) {
+                        return Err(twice());
+                    }
                     timing.leakage.push(Leakage { when: when.trim().into(), power_pw });
                 }
                 _ => return Err(garbled()),
             }
+            seen.push(key);
         }
         let points = timing.slews.len() * timing.loads.len();
         if timing.cell.is_empty() || points == 0 || timing.arcs.is_empty() {
@@ -566,8 +588,8 @@ fn word(input: &str) -> IResult<&str, &str> {
 fn number_list(input: &str) -> Result<Vec<f64>> {
     let parsed: IResult<&str, Vec<f64>> = preceded(space0, separated_list1(space1, double))(input);
     match parsed {
-        Ok((rest, values)) if rest.trim().is_empty() => Ok(values),
-        _ => bail!("not a list of numbers: {input}"),
+        Ok((rest, values)) if rest.trim().is_empty() && values.iter().all(|v| v.is_finite()) => Ok(values),
+        _ => bail!("not a list of finite numbers: {input}"),
     }
 }
 
@@ -622,6 +644,27 @@ mod tests {
         assert!(CellTiming::parse(&text.replace("loads 0.720000", "loads x0.72")).is_err());
         assert!(CellTiming::parse(&text.replace("capacitance D", "capacity D")).is_err());
         assert!(CellTiming::read(Path::new("/nonexistent/timing.txt")).is_err());
+    }
+
+    #[test]
+    fn unknown_senses_repeats_and_non_finite_values_fail() {
+        let path = std::env::temp_dir().join("charge-ledger-timing-test4.txt");
+        sample().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(CellTiming::parse(&text).is_ok());
+        let error = CellTiming::parse(&text.replace("positive_unate", "positive_unite")).unwrap_err().to_string();
+        assert!(error.contains("unknown timing_sense"), "{error}");
+        assert!(CellTiming::parse(&text.replace("combinational", "sideways")).is_err());
+        assert!(CellTiming::parse(&text.replace("table cell_rise 1.000000", "table cell_rise NaN")).is_err());
+        assert!(CellTiming::parse(&text.replace("table cell_rise 1.000000", "table cell_rise inf")).is_err());
+        let leakage = text.lines().find(|l| l.starts_with("leakage")).unwrap().to_string();
+        assert!(CellTiming::parse(&format!("{text}{leakage}\n")).unwrap_err().to_string().contains("repeats"));
+        assert!(CellTiming::parse(&text.replace(&leakage, &leakage.replace("190.000000", "-190.0"))).is_err());
+        let cap = text.lines().find(|l| l.starts_with("capacitance")).unwrap().to_string();
+        assert!(CellTiming::parse(&format!("{text}{cap}\n")).is_err());
+        assert!(CellTiming::parse(&text.replace(&cap, "capacitance D 0.000000 0.450000")).is_err());
+        let cell = text.lines().find(|l| l.starts_with("cell")).unwrap().to_string();
+        assert!(CellTiming::parse(&format!("{cell}\n{text}")).is_err());
     }
 
     #[test]

@@ -194,7 +194,7 @@ pub fn parse_library(text: &str, source: &str) -> Result<Group> {
     let reader = Reader::new(text, source);
     let outcome = (|| {
         let (rest, _) = blank(text)?;
-        let (rest, library) = match reader.statement(rest) {
+        let (rest, library) = match reader.statement(rest, 1) {
             Ok((rest, Statement::Group(group))) => (rest, group),
             Ok(_) | Err(nom::Err::Error(_)) => return fail(rest, "expected a library group"),
             Err(error) => return Err(error),
@@ -218,6 +218,10 @@ pub fn parse_library(text: &str, source: &str) -> Result<Group> {
 // ----------------------------------------------------------------------------
 // Grammar
 // ----------------------------------------------------------------------------
+
+// Groups recurse, so nesting is limited by count rather than by the stack;
+// the kit's libraries nest five deep
+pub const MAX_DEPTH: usize = 32;
 
 struct Failure<'a> {
     at: &'a str,
@@ -385,7 +389,7 @@ impl<'a> Reader<'a> {
         self.line_starts.partition_point(|start| *start <= offset)
     }
 
-    fn statement(&self, input: &'a str) -> Parsed<'a, Statement> {
+    fn statement(&self, input: &'a str, depth: usize) -> Parsed<'a, Statement> {
         let (rest, name) = identifier(input)?;
         let (rest, _) = blank(rest)?;
         let line = self.line(input);
@@ -432,6 +436,9 @@ impl<'a> Reader<'a> {
         let Some(mut rest) = rest.strip_prefix('{') else {
             return fail(input, format!("attribute {name} does not end with ';'"));
         };
+        if depth > MAX_DEPTH {
+            return fail(input, format!("group {name} is nested deeper than {MAX_DEPTH} levels"));
+        }
 
         // group body
         let mut group = Group {
@@ -450,7 +457,7 @@ impl<'a> Reader<'a> {
             if let Some(after) = after.strip_prefix('}') {
                 return Ok((after, Statement::Group(group)));
             }
-            match self.statement(after) {
+            match self.statement(after, depth + 1) {
                 Ok((after, Statement::Attribute(attribute))) => {
                     group.attributes.push(attribute);
                     rest = after;
@@ -613,6 +620,16 @@ library (sample) {
 
     fn error_of(text: &str) -> String {
         format!("{:#}", parse_library(text, "garbled.lib").unwrap_err())
+    }
+
+    #[test]
+    fn nesting_is_limited_by_count() {
+        let nested = |depth: usize| format!("{}{}", (0..depth).map(|k| format!("g{k} (x) {{ ")).collect::<String>(), "}".repeat(depth));
+        assert!(parse_library(&nested(MAX_DEPTH), "deep.lib").is_ok());
+        let error = parse_library(&nested(MAX_DEPTH + 1), "deep.lib").unwrap_err().to_string();
+        assert!(error.contains("deep.lib:1") && error.contains("nested deeper"), "{error}");
+        // far past the limit it still fails instead of overflowing the stack
+        assert!(parse_library(&nested(200_000), "deep.lib").is_err());
     }
 
     #[test]
