@@ -230,6 +230,9 @@ fn chosen(cells: &[String]) -> Result<Vec<CellSpec>> {
     if cells.is_empty() {
         return Ok(CELLS.iter().copied().filter(|c| BUILT.contains(&c.name)).collect());
     }
+    if let Some((k, name)) = cells.iter().enumerate().find(|(k, name)| cells[..*k].contains(name)) {
+        bail!("cell {name} is named twice (argument {})", k + 1);
+    }
     cells.iter().map(|name| cell(name)).collect()
 }
 

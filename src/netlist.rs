@@ -821,6 +821,9 @@ x_leaf vss IN
             ("M1 a b c d L=2e-08 nfin=2", "pair.sp:3:", "has no model"),
             ("q1 a b c", "pair.sp:3:", "unknown element letter"),
             ("c1 a b\n+ 1f 2f", "pair.sp:3:", "has 5 fields"),
+            ("M1 a b c d nmos_rvt L=2e-08 nfin=2.5", "pair.sp:3:", "not a positive whole number"),
+            ("M1 a b c d nmos_rvt L=2e-08 nfin=0", "pair.sp:3:", "not a positive whole number"),
+            ("M1 a b c d nmos_rvt L=2e-08", "pair.sp:3:", "has no nfin="),
         ];
         for (line, place, message) in cases {
             let text = format!("* header\n.subckt BAD a b c d\n{line}\n.ends\n");
