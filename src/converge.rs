@@ -190,6 +190,24 @@ mod tests {
     }
 
     #[test]
+    fn charge_held_to_a_fifth_of_its_limit() {
+        // q_vss 1.77 fC: a fifth of 5% is 0.0177 fC, under the 0.03 fC floor
+        let find = |found: &[Movement], figure: &str| found.iter().find(|m| m.figure == figure).unwrap().holds();
+        let reference = row(2.0, 70.0, Some(60.0));
+        let mut tight = reference.clone();
+        tight.q_vss += 0.0299;
+        assert!(find(&movements(&reference, &tight).unwrap(), "q_vss"));
+        tight.q_vss = reference.q_vss - 0.0301;
+        assert!(!find(&movements(&reference, &tight).unwrap(), "q_vss"));
+        // q_vdd 3.17 fC: 1% is 0.0317 fC, above the floor
+        let mut tight = reference.clone();
+        tight.q_vdd += 0.0316;
+        assert!(find(&movements(&reference, &tight).unwrap(), "q_vdd"));
+        tight.q_vdd = reference.q_vdd + 0.0318;
+        assert!(!find(&movements(&reference, &tight).unwrap(), "q_vdd"));
+    }
+
+    #[test]
     fn a_fifth_of_each_limit() {
         // e_total 2.0 fJ: 1% is 0.02 fJ, equal to the 0.02 fJ floor
         let found = movements(&row(2.0, 70.0, Some(60.0)), &row(2.0199, 70.0, Some(60.0))).unwrap();

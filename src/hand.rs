@@ -37,12 +37,16 @@ pub fn relative_error(value: f64, reference: f64) -> f64 {
 pub fn ideal_capacitor(context: &Context, runner: &Runner) -> Result<f64> {
     let deck = input_cap_deck(context, "ideal 1.000 fF capacitor", "CTEST in 0 1.000f")?;
     let measured = charge_over_swing(&runner.run("input_cap_ideal", &deck)?, context.corner.vdd)? * 1e15;
-    let error = relative_error(measured, 1.0);
-    println!("hand: charge over swing of 1.000 fF reads {measured:.5} fF ({:.3}%)", 100.0 * error);
-    if error > HAND_TOLERANCE {
-        bail!("capacitance bench reads {measured:.5} fF on 1.000 fF, past {}%", 100.0 * HAND_TOLERANCE);
-    }
+    println!("hand: charge over swing of 1.000 fF reads {measured:.5} fF ({:.3}%)", 100.0 * relative_error(measured, 1.0));
+    capacitor_check(measured)?;
     Ok(measured)
+}
+
+pub fn capacitor_check(measured_ff: f64) -> Result<()> {
+    if !(relative_error(measured_ff, 1.0) <= HAND_TOLERANCE) {
+        bail!("capacitance bench reads {measured_ff:.5} fF on 1.000 fF, past {}%", 100.0 * HAND_TOLERANCE);
+    }
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -296,6 +300,15 @@ mod tests {
         let mut case = case_of(&ledger);
         case.e_total += 0.05;
         assert!(compare_case(&ledger, &case).is_err());
+    }
+
+    #[test]
+    fn ideal_capacitor_just_inside_and_past_one_percent() {
+        assert!(capacitor_check(1.0099).is_ok());
+        assert!(capacitor_check(0.9901).is_ok());
+        assert!(capacitor_check(1.0101).is_err());
+        assert!(capacitor_check(0.9899).is_err());
+        assert!(capacitor_check(f64::NAN).is_err());
     }
 
     #[test]

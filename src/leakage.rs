@@ -117,16 +117,22 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     ]);
     let deck = fill("leakage.sp", &template("leakage.sp")?, &values)?;
     let measures = runner.run(&format!("leakage_{tag}"), &deck)?;
+    let get = |name: &str| measures.get(name).copied().with_context(|| format!("leakage_{tag}: measure {name} missing"));
+    check_solution(spec, state, vdd, get("v_out")?, get("i_vdd")?, get("i_vss")?)
+}
+
+// The solution holds the stored state (output beyond 90% or below 10% of
+// VDD) and draws current from VDD into VSS
+pub fn check_solution(spec: &CellSpec, state: &State, vdd: f64, v_out: f64, vdd_amp: f64, vss_amp: f64) -> Result<StateLeakage> {
     let out_high = spec.kind.output(*state);
-    let v_out = measures["v_out"];
-    if (v_out > 0.9 * vdd) != out_high || (v_out < 0.1 * vdd) == out_high {
+    let held = if out_high { v_out > 0.9 * vdd } else { v_out < 0.1 * vdd };
+    if !held {
         bail!("{} state {state}: the DC solution holds {} at {v_out:.3} V, not the stored state", spec.name, spec.output);
     }
-    let leak = StateLeakage { vdd, vdd_amp: measures["i_vdd"], vss_amp: measures["i_vss"] };
-    if !(leak.vdd_amp > 0.0 && leak.vss_amp > 0.0) {
-        bail!("{} state {state}: leakage {:e} A from VDD, {:e} A to VSS, not both positive", spec.name, leak.vdd_amp, leak.vss_amp);
+    if !(vdd_amp > 0.0 && vss_amp > 0.0) {
+        bail!("{} state {state}: leakage {vdd_amp:e} A from VDD, {vss_amp:e} A to VSS, not both positive", spec.name);
     }
-    Ok(leak)
+    Ok(StateLeakage { vdd, vdd_amp, vss_amp })
 }
 
 pub fn cell_leakage(spec: &CellSpec, known: &dyn Fn(&State) -> Result<f64>) -> Result<Vec<Leakage>> {
@@ -147,6 +153,24 @@ mod tests {
     const STATE: &str = " time            clk             xdut.n_1        xdut.n_2        n.xdut.nm0#di   vdd#branch\n \
                          9.99e-10  0.0 0.7 1.2e-3 0.69 -2.3e-10\n \
                          1.00037e-09  0.0 0.7 1.1e-3 0.69 -2.2e-10\n";
+
+    #[test]
+    fn held_level_and_current_signs_just_past_their_limits() {
+        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        // stored 1: QN low, below 10% of 0.7 V
+        let low = State::parse("001").unwrap();
+        assert!(check_solution(&spec, &low, 0.7, 0.069, 1e-10, 1e-10).is_ok());
+        assert!(check_solution(&spec, &low, 0.7, 0.071, 1e-10, 1e-10).unwrap_err().to_string().contains("not the stored state"));
+        // stored 0: QN high, above 90%
+        let high = State::parse("000").unwrap();
+        assert!(check_solution(&spec, &high, 0.7, 0.631, 1e-10, 1e-10).is_ok());
+        assert!(check_solution(&spec, &high, 0.7, 0.629, 1e-10, 1e-10).is_err());
+        // both currents must be above zero, either may be the one that is not
+        assert!(check_solution(&spec, &high, 0.7, 0.7, 1e-10, -1e-12).unwrap_err().to_string().contains("not both positive"));
+        assert!(check_solution(&spec, &high, 0.7, 0.7, -1e-12, 1e-10).is_err());
+        assert!(check_solution(&spec, &high, 0.7, 0.7, 0.0, 1e-10).is_err());
+        assert!(check_solution(&spec, &high, 0.7, f64::NAN, 1e-10, 1e-10).is_err());
+    }
 
     #[test]
     fn last_row_and_cell_nodes_only() {

@@ -403,5 +403,8 @@ mod tests {
         assert_eq!(largest(&[31.5, 12.0]), Some((0, 31.5)));
         assert_eq!(largest(&[]), None);
         assert_eq!(largest(&[1.0, f64::NAN]), None);
+        // a tie keeps the first of the two, in either place
+        assert_eq!(largest(&[3.0, 7.0, 7.0]), Some((1, 7.0)));
+        assert_eq!(largest(&[7.0, 7.0, 3.0]), Some((0, 7.0)));
     }
 }

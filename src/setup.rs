@@ -225,9 +225,24 @@ pub fn repeat_window_proof(bench: &LedgerBench, runner: &Runner, transition: &cr
     let vdd = bench.context.corner.vdd;
     let short = energies_at(&measures, &lengths, window_ps, vdd, leak_watt)?;
     let long = energies_at(&measures, &lengths, 2.0 * window_ps, vdd, leak_watt)?;
-    let moved = short.iter().zip(&long).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max);
+    doubling_moves(&short, &long).with_context(|| format!("{} {transition}: doubling the {window_ps} ps window", bench.spec.name))
+}
+
+// Largest move of an energy when the window doubles, below WINDOW_TOLERANCE_FJ
+pub fn doubling_moves(short: &[f64], long: &[f64]) -> Result<f64> {
+    if short.len() != long.len() || short.is_empty() {
+        bail!("{} energies against {}", short.len(), long.len());
+    }
+    let mut moved = 0.0f64;
+    for (a, b) in short.iter().zip(long) {
+        let change = (a - b).abs();
+        if !change.is_finite() {
+            bail!("an energy is not finite");
+        }
+        moved = moved.max(change);
+    }
     if moved >= WINDOW_TOLERANCE_FJ {
-        bail!("{} {transition}: doubling the {window_ps} ps window moves an energy by {moved:.4} fJ", bench.spec.name);
+        bail!("an energy moves by {moved:.4} fJ");
     }
     Ok(moved)
 }
@@ -333,6 +348,30 @@ mod tests {
         let b = ((2, 3), 20.0, 20.4);
         assert_eq!(pick_clock_fins(&[a, b]).unwrap().0, (2, 3));
         assert_eq!(pick_clock_fins(&[b, a]).unwrap().0, (2, 3));
+    }
+
+    #[test]
+    fn clock_pick_tie_goes_to_fewer_fins_in_either_order() {
+        // equal mismatch: 20 against 21 ps and 40 against 42 ps
+        let small = ((2, 2), 20.0, 21.0);
+        let large = ((3, 4), 40.0, 42.0);
+        assert_eq!(pick_clock_fins(&[small, large]).unwrap().0, (2, 2));
+        assert_eq!(pick_clock_fins(&[large, small]).unwrap().0, (2, 2));
+        // equal mismatch and equal fins in all: the first stays
+        let other = ((1, 3), 40.0, 42.0);
+        assert_eq!(pick_clock_fins(&[small, other]).unwrap().0, (2, 2));
+        assert_eq!(pick_clock_fins(&[other, small]).unwrap().0, (1, 3));
+    }
+
+    #[test]
+    fn window_doubling_just_inside_and_past_the_tolerance() {
+        let inside = WINDOW_TOLERANCE_FJ * 0.99;
+        let past = WINDOW_TOLERANCE_FJ * 1.01;
+        assert!((doubling_moves(&[1.0, 2.0], &[1.0 + inside, 2.0]).unwrap() - inside).abs() < 1e-12);
+        assert!(doubling_moves(&[1.0, 2.0], &[1.0, 2.0 - past]).is_err());
+        assert!(doubling_moves(&[1.0, 2.0 - past], &[1.0, 2.0]).is_err());
+        assert!(doubling_moves(&[1.0], &[1.0, 2.0]).is_err());
+        assert!(doubling_moves(&[f64::NAN], &[1.0]).is_err());
     }
 
     #[test]

@@ -316,11 +316,7 @@ pub fn run_arcs(
             rise_charges,
             fall_charges,
         };
-        for (name, table) in [("cell_rise", &arc.cell_rise), ("cell_fall", &arc.cell_fall), ("rise_transition", &arc.rise_transition), ("fall_transition", &arc.fall_transition)] {
-            if let Some(bad) = table.iter().find(|v| !(**v > 0.0)) {
-                bail!("{} {} {name}: non-positive value {bad}", spec.name, arc.related);
-            }
-        }
+        check_positive(spec.name, &arc)?;
         arcs.push(arc);
     }
     Ok(arcs)
@@ -581,6 +577,16 @@ impl CellTiming {
     }
 }
 
+// Delays and slews of a written table are above zero, NaN never
+pub fn check_positive(cell: &str, arc: &Arc) -> Result<()> {
+    for (name, table) in [("cell_rise", &arc.cell_rise), ("cell_fall", &arc.cell_fall), ("rise_transition", &arc.rise_transition), ("fall_transition", &arc.fall_transition)] {
+        if let Some(bad) = table.iter().find(|v| !(**v > 0.0)) {
+            bail!("{cell} {} {name}: non-positive value {bad}", arc.related);
+        }
+    }
+    Ok(())
+}
+
 fn word(input: &str) -> IResult<&str, &str> {
     take_while1(|c: char| !c.is_whitespace())(input)
 }
@@ -644,6 +650,21 @@ mod tests {
         assert!(CellTiming::parse(&text.replace("loads 0.720000", "loads x0.72")).is_err());
         assert!(CellTiming::parse(&text.replace("capacitance D", "capacity D")).is_err());
         assert!(CellTiming::read(Path::new("/nonexistent/timing.txt")).is_err());
+    }
+
+    #[test]
+    fn tables_hold_only_positive_values() {
+        let mut arc = sample().arcs[0].clone();
+        check_positive("c", &arc).unwrap();
+        arc.cell_fall[2] = 1e-9;
+        check_positive("c", &arc).unwrap();
+        arc.cell_fall[2] = 0.0;
+        assert!(check_positive("c", &arc).unwrap_err().to_string().contains("cell_fall"));
+        arc.cell_fall[2] = f64::NAN;
+        assert!(check_positive("c", &arc).is_err());
+        let mut arc = sample().arcs[0].clone();
+        arc.rise_transition[0] = -0.1;
+        assert!(check_positive("c", &arc).unwrap_err().to_string().contains("rise_transition"));
     }
 
     #[test]
