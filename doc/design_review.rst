@@ -72,13 +72,13 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Solver figures written to Liberty held to 2% or 1 ps and 2% or
        0.01 fJ; ngspice writes until the solver is proven.
-     - Every Liberty figure, power included, comes from ngspice, and the
-       solver is not built yet. The ledger's own limits (5% or 0.1 fJ,
-       0.15 fC, 2 uA, 2 ps) hold the hand-written cases, and a fifth of them
-       holds the convergence proof of the reference (``charge-ledger
-       converge``). The DHLx1 D-pin hidden energy with the clock low sums to
-       0.037 fJ against 0.044 fJ in ``signoff``'s own run, inside its 1.35
-       band.
+     - Every Liberty figure, power included, comes from ngspice. The solver
+       is proven on INVx1 and a five-stage chain (``charge-ledger
+       solver-proof``) but writes no Liberty yet. The hand-written cases are
+       held to the noise of two decks (1% or 0.005 fJ, 0.005 fC, 0.1 uA,
+       0.1 ps, ``case_limits_are_the_noise_of_two_decks``), and a fifth of
+       the ledger's limits holds the convergence proof of the reference
+       (``charge-ledger converge``).
    * - L3, O4
      - The state code assumed a high-transparent latch whose output is the
        stored bit, which misbooks ICGx1 and DLLx1.

@@ -198,6 +198,14 @@ pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
     write_text(path, &text)
 }
 
+// One transition alone goes to a file of its own, never over the whole ledger
+pub fn file_name(cell: &str, only: Option<&str>) -> String {
+    match only {
+        None => format!("{cell}.ngspice.csv"),
+        Some(code) => format!("{cell}.ngspice.only_{}.csv", code.replace('>', "_")),
+    }
+}
+
 // A transition code as the ledger writes it: two 3-bit states joined by '>'
 fn is_code(text: &str) -> bool {
     let bytes = text.as_bytes();
@@ -377,6 +385,15 @@ mod tests {
         let (t, mut row) = level_row("001>100", 0.0, 0.7);
         row.output_change = false;
         assert!(check_levels(&t, Kind::FlipFlopRising, &row, 0.7).unwrap_err().to_string().contains("output change"));
+    }
+
+    #[test]
+    fn one_transition_never_takes_the_whole_ledger_file() {
+        let whole = file_name("DFFHQNx1_ASAP7_75t_R", None);
+        let one = file_name("DFFHQNx1_ASAP7_75t_R", Some("001>100"));
+        assert_eq!(whole, "DFFHQNx1_ASAP7_75t_R.ngspice.csv");
+        assert_ne!(one, whole);
+        assert_ne!(one, file_name("DFFHQNx1_ASAP7_75t_R", Some("000>100")));
     }
 
     #[test]

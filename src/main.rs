@@ -279,12 +279,7 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
     if only.is_none() {
         check_cell(spec, &rows)?;
     }
-    // one transition alone goes to a file of its own, never over the whole ledger
-    let file = match only {
-        None => format!("{}.ngspice.csv", spec.name),
-        Some(code) => format!("{}.ngspice.only_{}.csv", spec.name, code.replace('>', "_")),
-    };
-    let path = context.build.join(format!("ledger/{}/{file}", context.corner.name));
+    let path = context.build.join(format!("ledger/{}/{}", context.corner.name, charge_ledger::ledger::file_name(spec.name, only)));
     write_csv(&path, &rows)?;
     println!("ledger {}: {} rows in {}", spec.name, rows.len(), path.display());
     if only.is_none() {
