@@ -18,6 +18,10 @@ missing=()
 for pair in gzip:gzip rsync:rsync gawk:gawk iverilog:iverilog; do
     command -v "${pair%%:*}" >/dev/null 2>&1 || missing+=("${pair#*:}")
 done
+if [ "${INSTALL_LIST_MISSING:-}" = 1 ]; then
+    echo "${missing[@]}"
+    exit 0
+fi
 if [ "${#missing[@]}" -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"

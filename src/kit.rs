@@ -137,6 +137,38 @@ mod tests {
         assert!(convert_netlist(&kit.netlist("R"), Path::new("/tmp/nokit-out.sp")).is_err());
     }
 
+    // install.sh lists the Debian packages it would install for the tools
+    // missing from PATH; iverilog is one of them
+    fn listed_missing(with_iverilog: bool) -> String {
+        let bin = std::env::temp_dir().join(format!("charge-ledger-install-{}-{with_iverilog}", std::process::id()));
+        std::fs::create_dir_all(&bin).unwrap();
+        let mut tools = vec!["gzip", "rsync", "gawk", "cargo", "dirname"];
+        if with_iverilog {
+            tools.push("iverilog");
+        }
+        for tool in tools {
+            let stub = bin.join(tool);
+            let body = if tool == "dirname" { "#!/bin/sh\necho \"${1%/*}\"\n" } else { "#!/bin/sh\nexit 0\n" };
+            std::fs::write(&stub, body).unwrap();
+            std::process::Command::new("chmod").arg("+x").arg(&stub).status().unwrap();
+        }
+        let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("scripts/install.sh");
+        let output = std::process::Command::new("/bin/bash")
+            .arg(&script)
+            .env("PATH", &bin)
+            .env("INSTALL_LIST_MISSING", "1")
+            .output()
+            .unwrap();
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        String::from_utf8_lossy(&output.stdout).trim().to_string()
+    }
+
+    #[test]
+    fn install_takes_iverilog_from_debian_when_missing() {
+        assert_eq!(listed_missing(false), "iverilog");
+        assert_eq!(listed_missing(true), "");
+    }
+
     #[test]
     fn annotations_and_bare_continuations_go() {
         assert_eq!(convert_line("r1 8 25 3.22357 $w=2.2e-08 $l=3.05e-08").unwrap(), "r1 8 25 3.22357");
