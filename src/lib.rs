@@ -23,6 +23,7 @@ pub mod report;
 pub mod patterns;
 pub mod kitpower;
 pub mod table;
+pub mod compare;
 pub mod devices;
 pub mod device_check;
 pub mod device_sample;

@@ -27,6 +27,8 @@ pub struct Deck {
     pub measures: Vec<(usize, String)>,
     // node voltages to start the operating point from
     pub nodesets: Vec<(String, f64)>,
+    // file that a control block's `wrdata FILE all` asks for
+    pub write_state: Option<String>,
 }
 
 // What the deck's includes stand for: the kit netlist converted for ngspice
@@ -133,6 +135,8 @@ pub fn read(deck_name: &str, text: &str, sources: &Sources) -> Result<Deck> {
     let mut local: HashMap<String, FlatCell> = HashMap::new();
     let mut open: Option<FlatCell> = None;
     let mut ended = false;
+    let mut control = false;
+    let mut write_state = None;
     let all = cards(text);
     for (index, card) in all.iter().enumerate() {
         if index == 0 && !text.trim_start().starts_with('*') {
@@ -143,6 +147,26 @@ pub fn read(deck_name: &str, text: &str, sources: &Sources) -> Result<Deck> {
         }
         let tokens: Vec<&str> = card.text.split_whitespace().collect();
         let first = tokens[0].to_ascii_lowercase();
+
+        // A control block is read for the few commands the decks use: its
+        // tran, the final state to write, and optran, which only switches off
+        // ngspice's own restarts and has no counterpart in the solver.
+        if control {
+            match first.as_str() {
+                ".endc" => control = false,
+                "tran" => {
+                    if tokens.len() < 3 || analysis.is_some() {
+                        bail!("{deck} line {}: tran needs a step and a stop time, once", card.line);
+                    }
+                    analysis = Some(Analysis::Tran { stop: value(deck, card, tokens[2])?, max_step: None });
+                }
+                "set" if tokens.len() == 2 && matches!(tokens[1], "wr_vecnames" | "wr_singlescale") => {}
+                "wrdata" if tokens.len() == 3 && tokens[2] == "all" => write_state = Some(tokens[1].to_string()),
+                "optran" => {}
+                _ => bail!("{deck} line {}: control command `{}` is not read by the solver", card.line, card.text),
+            }
+            continue;
+        }
 
         // inside a local subckt
         if let Some(cell) = open.as_mut() {
@@ -223,6 +247,7 @@ pub fn read(deck_name: &str, text: &str, sources: &Sources) -> Result<Deck> {
                 }
             }
             ".meas" => measures.push((card.line, card.text.clone())),
+            ".control" => control = true,
             ".end" => ended = true,
             _ => match first.chars().next() {
                 Some('v') if tokens.len() >= 4 => {
@@ -252,11 +277,14 @@ pub fn read(deck_name: &str, text: &str, sources: &Sources) -> Result<Deck> {
     if open.is_some() {
         bail!("{deck}: a .subckt is not closed");
     }
+    if control {
+        bail!("{deck}: a .control block is not closed");
+    }
     if !ended {
         bail!("{deck}: no .end card");
     }
     let analysis = analysis.ok_or_else(|| anyhow!("{deck}: no .tran or .dc card"))?;
-    Ok(Deck { circuit, analysis, params, measures, nodesets })
+    Ok(Deck { circuit, analysis, params, measures, nodesets, write_state })
 }
 
 #[cfg(test)]
@@ -309,6 +337,19 @@ mod tests {
         assert!(read("d", &DECK.replace(".end\n", ""), &s).unwrap_err().to_string().contains(".end"));
         assert!(read("d", &DECK.replace("X1 0 vdd in out", "X1 0 vdd in"), &s).is_err());
         assert!(read("d", &DECK.replace("INVx1_ASAP7_75t_R\nCLOAD", "NOINV\nCLOAD"), &s).is_err());
+    }
+
+    #[test]
+    fn control_blocks_hold_known_commands_only() {
+        let library = parse_text(KIT, "kit.sp").unwrap();
+        let tables = empty_tables();
+        let text = DECK.replace(".tran 0.25p 1.2n 0 0.25p uic\n", ".control\ntran 1p 1n 0 1p uic\nset wr_vecnames\nwrdata state.txt all\n.endc\n");
+        let deck = read("d", &text, &sources(&library, &tables)).unwrap();
+        assert_eq!(deck.analysis, Analysis::Tran { stop: 1e-9, max_step: None });
+        assert_eq!(deck.write_state.as_deref(), Some("state.txt"));
+        let error = read("d", &text.replace("set wr_vecnames", "alter VIN 0.7"), &sources(&library, &tables)).unwrap_err().to_string();
+        assert!(error.contains("d line 12"), "{error}");
+        assert!(read("d", &text.replace(".endc\n", ""), &sources(&library, &tables)).is_err());
     }
 
     #[test]

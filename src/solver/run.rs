@@ -2,6 +2,7 @@
 // run.rs : one deck run on the solver, measures as ngspice prints
 // ============================================================================
 
+use super::circuit::Circuit;
 use super::deck::{read, Analysis, Sources};
 use super::engine::{Engine, Options, Trace};
 use super::meas::{evaluate, windows, Waves};
@@ -9,6 +10,7 @@ use super::waveform::Waveform;
 use anyhow::{anyhow, bail, Context as _, Result};
 use nalgebra::DVector;
 use std::collections::HashMap;
+use std::path::Path;
 
 pub struct Outcome {
     pub measures: HashMap<String, f64>,
@@ -17,12 +19,32 @@ pub struct Outcome {
     pub iterations: usize,
 }
 
-pub fn run_deck(deck_name: &str, text: &str, sources: &Sources, options: Options) -> Result<Outcome> {
+// The final state as `wrdata FILE all` writes it: a header of names, then
+// the values, so the leakage decks read both engines alike
+fn write_state(path: &Path, circuit: &Circuit, trace: &Trace) -> Result<()> {
+    let last = trace.states.last().ok_or_else(|| anyhow!("no point to write"))?;
+    let mut names = vec!["time".to_string()];
+    let mut values = vec![format!("{:e}", trace.times[trace.times.len() - 1])];
+    for (k, node) in circuit.nodes.iter().enumerate().skip(1) {
+        names.push(node.clone());
+        values.push(format!("{:.9e}", last[k - 1]));
+    }
+    for (j, source) in circuit.sources.iter().enumerate() {
+        names.push(format!("{}#branch", source.name.to_ascii_lowercase()));
+        values.push(format!("{:.9e}", last[circuit.nodes.len() - 1 + j]));
+    }
+    std::fs::write(path, format!("{}\n{}\n", names.join(" "), values.join(" "))).with_context(|| format!("cannot write {}", path.display()))
+}
+
+pub fn run_deck(deck_name: &str, text: &str, sources: &Sources, options: Options, folder: &Path) -> Result<Outcome> {
     let mut deck = read(deck_name, text, sources)?;
     let (trace, steps) = match deck.analysis.clone() {
         Analysis::Tran { stop, .. } => {
             let caps = windows(&deck.measures, stop);
             let trace = Engine::new(&deck.circuit, options)?.transient_windows(stop, &caps).with_context(|| format!("{deck_name}: solver"))?;
+            if let Some(file) = &deck.write_state {
+                write_state(&folder.join(file), &deck.circuit, &trace)?;
+            }
             let steps = trace.accepted;
             (trace, steps)
         }
