@@ -16,6 +16,7 @@ step() {
 
 step "install"            source scripts/install.sh
 step "unit tests"         cargo test --release --locked
+step "two jobs at once"   bash tests/two_jobs.sh
 step "characterisation"   target/release/charge-ledger all
 step "hand calculations"  target/release/charge-ledger hand
 step "hand-written cases" bash -c "target/release/charge-ledger case tests/cases/dffhqnx1_000_100.sp --transition '000>100' \

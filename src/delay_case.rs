@@ -202,14 +202,13 @@ pub fn convert_netlist(script: &Path, pdk_root: &Path, target: &Path) -> Result<
     Ok(())
 }
 
-pub fn run(context: &Context, deck_path: &Path, liberty: &Path, script: &Path, spec: &CellSpec) -> Result<()> {
+pub fn run(context: &Context, runner: &Runner, deck_path: &Path, liberty: &Path, script: &Path, spec: &CellSpec) -> Result<()> {
     let lib = read_library(liberty)?;
     let template = fs::read_to_string(deck_path).with_context(|| format!("hand-written deck {} missing", deck_path.display()))?;
     let points = deck_points(&template).with_context(|| format!("in {}", deck_path.display()))?;
     let written = written_delays(&lib, spec, &points)?;
 
-    let folder = context.build.join(format!("runs/delay_case_{}_{}", spec.name, context.corner.name));
-    let netlist = folder.join("asap7sc7p5t_28_R.sp");
+    let netlist = runner.root.join("asap7sc7p5t_28_R.sp");
     convert_netlist(script, &context.kit.pdk_root, &netlist)?;
 
     let values = vec![
@@ -220,7 +219,7 @@ pub fn run(context: &Context, deck_path: &Path, liberty: &Path, script: &Path, s
     ];
     let deck = fill(&deck_path.display().to_string(), &template, &values)?;
     let name = deck_path.file_stem().and_then(|s| s.to_str()).unwrap_or("delay_case");
-    let measures = Runner::new(&folder, &context.kit.osdi()).run(name, &deck)?;
+    let measures = runner.run(name, &deck)?;
     judge(spec, &differences(&written, &measures)?)
 }
 
@@ -333,7 +332,8 @@ mod tests {
         let context = Context { kit, corner: corner("tt").unwrap(), build: std::env::temp_dir().join("charge-ledger-nokit") };
         let deck = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/dffhqnx1_clk_qn.sp");
         let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/convert_netlist.sh");
-        let error = format!("{:#}", run(&context, &deck, Path::new("nokit/charge_ledger_tt.lib"), &script, &dff()).unwrap_err());
+        let runner = Runner::new(&context.build.join("runs"), "delay-case-tt-R", &context.kit.osdi()).unwrap();
+        let error = format!("{:#}", run(&context, &runner, &deck, Path::new("nokit/charge_ledger_tt.lib"), &script, &dff()).unwrap_err());
         assert!(error.contains("nokit/charge_ledger_tt.lib"), "{error}");
     }
 

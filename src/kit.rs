@@ -106,7 +106,13 @@ pub fn convert_netlist(source: &Path, target: &Path) -> Result<()> {
     if let Some(parent) = target.parent() {
         fs::create_dir_all(parent)?;
     }
-    fs::write(target, out).with_context(|| format!("cannot write {}", target.display()))?;
+
+    // Every job converts the netlist when it opens, while other jobs may be
+    // reading it in ngspice, so the new copy is written under a name of this
+    // process and renamed over the old one instead of truncating it.
+    let temporary = target.with_extension(format!("sp.{}.part", std::process::id()));
+    fs::write(&temporary, out).with_context(|| format!("cannot write {}", temporary.display()))?;
+    fs::rename(&temporary, target).with_context(|| format!("cannot rename {} to {}", temporary.display(), target.display()))?;
     Ok(())
 }
 
@@ -167,6 +173,24 @@ mod tests {
     fn install_takes_iverilog_from_debian_when_missing() {
         assert_eq!(listed_missing(false), "iverilog");
         assert_eq!(listed_missing(true), "");
+    }
+
+    #[test]
+    fn conversion_never_rewrites_a_netlist_in_place() {
+        let source = std::env::temp_dir().join(format!("charge-ledger-kit-source-{}.sp", std::process::id()));
+        let target = std::env::temp_dir().join(format!("charge-ledger-kit-target-{}.sp", std::process::id()));
+        fs::write(&source, "M0 d g s b nmos_rvt L=2e-08 W=5.4e-08 nfin=2\n").unwrap();
+        fs::write(&target, "* copy a reader has open\n").unwrap();
+        let mut reader = fs::File::open(&target).unwrap();
+        convert_netlist(&source, &target).unwrap();
+
+        // open reader keeps the old copy whole
+        let mut seen = String::new();
+        std::io::Read::read_to_string(&mut reader, &mut seen).unwrap();
+        assert_eq!(seen, "* copy a reader has open\n");
+        assert!(fs::read_to_string(&target).unwrap().contains("NM0 d g s b nmos_rvt L=2e-08 nfin=2"));
+        let _ = fs::remove_file(&source);
+        let _ = fs::remove_file(&target);
     }
 
     #[test]

@@ -8,7 +8,7 @@ use charge_ledger::kit::{convert_netlist, Kit};
 use charge_ledger::ledger::{check_cell, run_ledger, run_rows, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
 use charge_ledger::ngspice::Runner;
-use charge_ledger::setup::{invx1_input_cap, pick_window, repeat_window_proof, size_clock_buffer, window_lengths, window_runs, CellSetup, Setup};
+use charge_ledger::setup::{invx1_input_cap, pick_window, repeat_window_proof, setup_path, size_clock_buffer, window_lengths, window_runs, Setup};
 use charge_ledger::states::{legal_states, State, Transition};
 use rayon::prelude::*;
 use std::collections::HashMap;
@@ -162,9 +162,12 @@ enum Command {
 // Cells whose every stage is built; the rest stand in signoff/pending.
 const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"];
 
+// Netlist flavour of every job
+const FLAVOUR: &str = "R";
+
 struct Session {
     context: Context,
-    runner: Runner,
+    runs: PathBuf,
     library: Library,
     leakage: Mutex<HashMap<(String, String), f64>>,
 }
@@ -176,14 +179,22 @@ impl Session {
         std::fs::create_dir_all(build)?;
         let build = build.canonicalize()?;
         let context = Context { kit: kit.clone(), corner, build: build.clone() };
-        let source = kit.netlist("R");
+        let source = kit.netlist(FLAVOUR);
         kit.require(&source)?;
         kit.require(&kit.model_card(corner_name))?;
         kit.require(&kit.osdi())?;
         convert_netlist(&source, &context.kit_netlist())?;
         let library = parse_library(&source)?;
-        let runner = Runner::new(&build.join("runs"), &kit.osdi());
-        Ok(Session { context, runner, library, leakage: Mutex::new(HashMap::new()) })
+        Ok(Session { context, runs: build.join("runs"), library, leakage: Mutex::new(HashMap::new()) })
+    }
+
+    // Runs of a cell, or of a stage that serves no one cell, at this corner
+    fn runner(&self, name: &str) -> Result<Runner> {
+        Runner::new(&self.runs, &job(name, self.context.corner.name), &self.context.kit.osdi())
+    }
+
+    fn setup(&self, spec: &CellSpec) -> Result<Setup> {
+        Setup::load(&self.context.build, self.context.corner.name, spec.name)
     }
 
     fn ports(&self, spec: &CellSpec) -> Result<Vec<String>> {
@@ -193,37 +204,37 @@ impl Session {
         }
     }
 
-    fn ledger_bench<'a>(&'a self, spec: &CellSpec, setup: &Setup, ports: &'a [String]) -> Result<LedgerBench<'a>> {
-        let cell_setup = setup.cell(spec.name)?;
-        Ok(LedgerBench {
+    fn ledger_bench<'a>(&'a self, spec: &CellSpec, setup: &Setup, ports: &'a [String]) -> LedgerBench<'a> {
+        LedgerBench {
             context: &self.context,
             spec: *spec,
             ports,
             load_farad: setup.load_ff * 1e-15,
-            clock_fins: (cell_setup.clock_nfin, cell_setup.clock_pfin),
+            clock_fins: (setup.clock_nfin, setup.clock_pfin),
             tolerances: REFERENCE,
-        })
-    }
-
-    fn setup_path(&self) -> PathBuf {
-        self.context.build.join(format!("setup/{}.toml", self.context.corner.name))
+        }
     }
 
     // DC leakage power of a state, solved once per session
-    fn leakage_of(&self, spec: &CellSpec, state: &State) -> Result<f64> {
+    fn leakage_of(&self, runner: &Runner, spec: &CellSpec, state: &State) -> Result<f64> {
         let key = (spec.name.to_string(), state.code());
         if let Some(power) = self.leakage.lock().unwrap().get(&key) {
             return Ok(*power);
         }
         let ports = self.ports(spec)?;
-        let power = leakage::state_leakage(&self.context, &self.runner, spec, &ports, state)?.power_watt();
+        let power = leakage::state_leakage(&self.context, runner, spec, &ports, state)?.power_watt();
         self.leakage.lock().unwrap().insert(key, power);
         Ok(power)
     }
 
-    fn solve_leakage(&self, spec: &CellSpec) -> Result<()> {
-        legal_states(spec.kind).par_iter().map(|state| self.leakage_of(spec, state).map(|_| ())).collect()
+    fn solve_leakage(&self, runner: &Runner, spec: &CellSpec) -> Result<()> {
+        legal_states(spec.kind).par_iter().map(|state| self.leakage_of(runner, spec, state).map(|_| ())).collect()
     }
+}
+
+// Job name of a cell or stage, which names its run folder
+fn job(name: &str, corner: &str) -> String {
+    format!("{name}-{corner}-{FLAVOUR}")
 }
 
 fn chosen(cells: &[String]) -> Result<Vec<CellSpec>> {
@@ -240,42 +251,51 @@ fn chosen(cells: &[String]) -> Result<Vec<CellSpec>> {
 // Stages
 // ----------------------------------------------------------------------------
 
-fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<Setup> {
+// Every cell is measured afresh in its own job, INVx1 included, so that set-up
+// jobs of two cells can run at once and each file holds what its benches used.
+fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<()> {
     let context = &session.context;
-    let mut setup = Setup::read(&session.setup_path()).unwrap_or_default();
-    setup.corner = context.corner.name.to_string();
-    let cap = invx1_input_cap(context, &session.runner)?;
-    setup.invx1_input_cap_ff = cap * 1e15;
-    setup.load_ff = 4.0 * setup.invx1_input_cap_ff;
-    println!("setup {}: INVx1 input {:.4} fF, load {:.4} fF", context.corner.name, setup.invx1_input_cap_ff, setup.load_ff);
     for spec in cells {
+        let runner = session.runner(spec.name)?;
+        let invx1_input_cap_ff = invx1_input_cap(context, &runner)? * 1e15;
+        let load_ff = 4.0 * invx1_input_cap_ff;
+        println!("setup {} {}: INVx1 input {:.4} fF, load {:.4} fF", spec.name, context.corner.name, invx1_input_cap_ff, load_ff);
+
         let ports = session.ports(spec)?;
-        let load = setup.load_ff * 1e-15;
-        let (fins, rise, fall) = size_clock_buffer(context, &session.runner, spec, &ports, load)?;
-        session.solve_leakage(spec)?;
+        let load = load_ff * 1e-15;
+        let (fins, rise, fall) = size_clock_buffer(context, &runner, spec, &ports, load)?;
+        session.solve_leakage(&runner, spec)?;
         let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins, tolerances: SEARCH };
-        let leak = |state: &State| session.leakage_of(spec, state);
-        let runs = window_runs(&bench, &session.runner, &leak)?;
+        let leak = |state: &State| session.leakage_of(&runner, spec, state);
+        let runs = window_runs(&bench, &runner, &leak)?;
         let window = pick_window(&runs, &window_lengths(), context.corner.vdd)?;
         println!("setup {}: clock buffer n{} p{} (rise {:.2} ps, fall {:.2} ps), window {} ps", spec.name, fins.0, fins.1, rise, fall, window);
-        setup.cells.insert(
-            spec.name.to_string(),
-            CellSetup { clock_nfin: fins.0, clock_pfin: fins.1, clock_slew_rise_ps: rise, clock_slew_fall_ps: fall, window_ps: window },
-        );
-        setup.write(&session.setup_path())?;
+
+        let setup = Setup {
+            corner: context.corner.name.to_string(),
+            cell: spec.name.to_string(),
+            invx1_input_cap_ff,
+            load_ff,
+            clock_nfin: fins.0,
+            clock_pfin: fins.1,
+            clock_slew_rise_ps: rise,
+            clock_slew_fall_ps: fall,
+            window_ps: window,
+        };
+        setup.write(&setup_path(&context.build, context.corner.name, spec.name))?;
     }
-    Ok(setup)
+    Ok(())
 }
 
 fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> Result<()> {
     let context = &session.context;
-    let setup = Setup::read(&session.setup_path())?;
-    let cell_setup = setup.cell(spec.name)?;
+    let runner = session.runner(spec.name)?;
+    let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
-    let bench = session.ledger_bench(spec, &setup, &ports)?;
-    session.solve_leakage(spec)?;
-    let leak = |state: &State| session.leakage_of(spec, state);
-    let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, only, &leak)?;
+    let bench = session.ledger_bench(spec, &setup, &ports);
+    session.solve_leakage(&runner, spec)?;
+    let leak = |state: &State| session.leakage_of(&runner, spec, state);
+    let rows = run_ledger(&bench, &runner, setup.window_ps, only, &leak)?;
     if only.is_none() {
         check_cell(spec, &rows)?;
     }
@@ -288,8 +308,8 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
         let searches: Vec<DataToOutput> = [true, false]
             .par_iter()
             .map(|&data_rising| match spec.kind.transparent_level() {
-                None => flip_flop_minimum(&delay_bench, &session.runner, data_rising),
-                Some(_) => latch_transparent(&delay_bench, &session.runner, data_rising),
+                None => flip_flop_minimum(&delay_bench, &runner, data_rising),
+                Some(_) => latch_transparent(&delay_bench, &runner, data_rising),
             })
             .collect::<Result<Vec<_>>>()?;
         for found in searches {
@@ -307,15 +327,15 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
 
 fn run_converge(session: &Session, spec: &CellSpec) -> Result<()> {
     let context = &session.context;
-    let setup = Setup::read(&session.setup_path())?;
-    let window = setup.cell(spec.name)?.window_ps;
+    let runner = session.runner(spec.name)?;
+    let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
-    let mut bench = session.ledger_bench(spec, &setup, &ports)?;
+    let mut bench = session.ledger_bench(spec, &setup, &ports);
     bench.tolerances = TIGHT;
-    let leak = |state: &State| session.leakage_of(spec, state);
+    let leak = |state: &State| session.leakage_of(&runner, spec, state);
     let stored = read_csv(&context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name)))?;
     check_cell(spec, &stored)?;
-    let tight = run_rows(&bench, &session.runner, window, &converge::proof_transitions(spec.kind), "converge", &leak)?;
+    let tight = run_rows(&bench, &runner, setup.window_ps, &converge::proof_transitions(spec.kind), "converge", &leak)?;
     let mut found = Vec::new();
     for row in &tight {
         let reference = stored.iter().find(|r| r.transition == row.transition).with_context(|| format!("{}: ledger has no row {}", spec.name, row.transition))?;
@@ -333,11 +353,12 @@ fn run_converge(session: &Session, spec: &CellSpec) -> Result<()> {
 
 fn run_hand(session: &Session) -> Result<()> {
     let context = &session.context;
-    hand::ideal_capacitor(context, &session.runner)?;
-    let setup = Setup::read(&session.setup_path())?;
+    let runner = session.runner("hand")?;
+    hand::ideal_capacitor(context, &runner)?;
     for (name, rising, falling) in [("DFFHQNx1_ASAP7_75t_R", "001>100", "010>111"), ("DHLx1_ASAP7_75t_R", "010>111", "111>100")] {
         let path = context.build.join(format!("ledger/{}/{name}.ngspice.csv", context.corner.name));
         let spec = cell(name)?;
+        let setup = session.setup(&spec)?;
         let rows = read_csv(&path)?;
         check_cell(&spec, &rows)?;
         hand::output_energy(&rows, spec.kind, setup.load_ff, context.corner.vdd, rising, falling).with_context(|| format!("{name} output energy"))?;
@@ -355,12 +376,12 @@ fn run_hand(session: &Session) -> Result<()> {
         .par_iter()
         .map(|(name, code)| {
             let spec = cell(name)?;
-            let cell_setup = setup.cell(name)?;
+            let setup = session.setup(&spec)?;
             let ports = session.ports(&spec)?;
-            let bench = session.ledger_bench(&spec, &setup, &ports)?;
+            let bench = session.ledger_bench(&spec, &setup, &ports);
             let transition = Transition::parse(code, spec.kind).with_context(|| format!("{name} has no transition {code}"))?;
-            let leak = session.leakage_of(&spec, &transition.to)?;
-            repeat_window_proof(&bench, &session.runner, &transition, cell_setup.window_ps, leak).map(|moved| (name, code, cell_setup.window_ps, moved))
+            let leak = session.leakage_of(&runner, &spec, &transition.to)?;
+            repeat_window_proof(&bench, &runner, &transition, setup.window_ps, leak).map(|moved| (name, code, setup.window_ps, moved))
         })
         .collect::<Result<Vec<_>>>()?;
     for (name, code, window, moved) in moves {
@@ -371,28 +392,28 @@ fn run_hand(session: &Session) -> Result<()> {
 
 fn run_case(session: &Session, deck: &PathBuf, spec: &CellSpec, transition: &str) -> Result<()> {
     let context = &session.context;
-    let setup = Setup::read(&session.setup_path())?;
-    let cell_setup = setup.cell(spec.name)?;
+    let runner = session.runner("case")?;
+    let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
-    let bench = session.ledger_bench(spec, &setup, &ports)?;
-    let leak = |state: &State| session.leakage_of(spec, state);
-    let rows = run_ledger(&bench, &session.runner, cell_setup.window_ps, Some(transition), &leak)?;
-    let case = hand::run_case(context, &session.runner, deck, setup.load_ff, bench.clock_fins, cell_setup.window_ps)?;
+    let bench = session.ledger_bench(spec, &setup, &ports);
+    let leak = |state: &State| session.leakage_of(&runner, spec, state);
+    let rows = run_ledger(&bench, &runner, setup.window_ps, Some(transition), &leak)?;
+    let case = hand::run_case(context, &runner, deck, setup.load_ff, bench.clock_fins, setup.window_ps)?;
     hand::compare_case(&rows[0], &case)
 }
 
 fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let context = &session.context;
-    let setup = Setup::read(&session.setup_path())?;
-    let cell_setup = setup.cell(spec.name)?;
+    let runner = session.runner(spec.name)?;
+    let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
-    let bench = session.ledger_bench(spec, &setup, &ports)?;
+    let bench = session.ledger_bench(spec, &setup, &ports);
     let folder = context.build.join(format!("ledger/{}", context.corner.name));
     let rows = read_csv(&folder.join(format!("{}.ngspice.csv", spec.name)))?;
     check_cell(spec, &rows)?;
-    session.solve_leakage(spec)?;
-    let leak = |state: &State| session.leakage_of(spec, state);
-    let outcomes = patterns::run_patterns(&bench, &session.runner, &rows, cell_setup.window_ps, &leak)?;
+    session.solve_leakage(&runner, spec)?;
+    let leak = |state: &State| session.leakage_of(&runner, spec, state);
+    let outcomes = patterns::run_patterns(&bench, &runner, &rows, setup.window_ps, &leak)?;
     for outcome in &outcomes {
         let result = &outcome.result;
         println!(
@@ -411,26 +432,27 @@ fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
 fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let context = &session.context;
     let header = liberty::header::read_header(&context.kit.nldm_seq(context.corner.name))?;
-    let setup = Setup::read(&session.setup_path())?;
-    let window = setup.cell(spec.name)?.window_ps;
+    let runner = session.runner(spec.name)?;
+    let setup = session.setup(spec)?;
+    let window = setup.window_ps;
     let ports = session.ports(spec)?;
-    session.solve_leakage(spec)?;
-    let leak = |state: &State| session.leakage_of(spec, state);
+    session.solve_leakage(&runner, spec)?;
+    let leak = |state: &State| session.leakage_of(&runner, spec, state);
 
     // delay, slew and internal power on the kit's index
     let (slews, loads) = (header.delay_template.index_1.clone(), header.delay_template.index_2.clone());
-    let arcs = run_arcs(context, &session.runner, spec, &ports, &slews, &loads, window, &leak)?;
+    let arcs = run_arcs(context, &runner, spec, &ports, &slews, &loads, window, &leak)?;
 
     // hidden power on the passive template's index
     let passive = &header.passive_template.index_1;
     if *passive != slews {
         bail!("kit passive power index {passive:?} differs from the delay index {slews:?}");
     }
-    let hidden = power::run_hidden(context, &session.runner, spec, &ports, &slews, setup.load_ff, window, &leak)?;
+    let hidden = power::run_hidden(context, &runner, spec, &ports, &slews, setup.load_ff, window, &leak)?;
 
     let caps = vec![
-        pin_cap(context, &session.runner, spec, &ports, Related::Clock)?,
-        pin_cap(context, &session.runner, spec, &ports, Related::Data)?,
+        pin_cap(context, &runner, spec, &ports, Related::Clock)?,
+        pin_cap(context, &runner, spec, &ports, Related::Data)?,
     ];
     let leakage = leakage::cell_leakage(spec, &leak)?;
     let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage, hidden };
@@ -443,10 +465,11 @@ fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
 fn run_constraint_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     let context = &session.context;
     // load: the ledger's, four INVx1 input capacitances from the set-up file
-    let setup = Setup::read(&session.setup_path())?;
+    let runner = session.runner(spec.name)?;
+    let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
     let started = Instant::now();
-    let (constraints, core_seconds) = run_constraints(context, &session.runner, spec, &ports, setup.load_ff)?;
+    let (constraints, core_seconds) = run_constraints(context, &runner, spec, &ports, setup.load_ff)?;
     let path = stored_path(&context.build, context.corner.name, spec.name);
     constraints.write(&path)?;
     let runs: Vec<usize> = constraints.tables.iter().flat_map(|t| t.runs.iter().copied()).collect();
@@ -483,9 +506,10 @@ fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> 
 }
 
 fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &str) -> Result<()> {
-    let setup = Setup::read(&build.join(format!("setup/{corner_name}.toml")))?;
+    let mut setups = Vec::new();
     let mut reports = Vec::new();
     for spec in cells {
+        setups.push(Setup::load(build, corner_name, spec.name)?);
         let rows = read_csv(&build.join(format!("ledger/{corner_name}/{}.ngspice.csv", spec.name)))?;
         check_cell(spec, &rows)?;
         let dq_path = build.join(format!("ledger/{corner_name}/{}.dq.csv", spec.name));
@@ -507,7 +531,7 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
         let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.ngspice.txt", spec.name)))?;
         reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });
     }
-    let mut text = charge_ledger::report::ledger_report(&setup, &reports, command)?;
+    let mut text = charge_ledger::report::ledger_report(&setups, &reports, command)?;
     let mut number = cells.len() + 2;
 
     // activity classes
@@ -569,7 +593,7 @@ fn swept_geometries(session: &Session, cells: &[String]) -> Result<Vec<devices::
 fn run_sweep_stage(session: &Session, cells: &[String]) -> Result<()> {
     let geometries = swept_geometries(session, cells)?;
     let started = Instant::now();
-    let written = devices::run_sweep(&session.context, &session.runner, &geometries)?;
+    let written = devices::run_sweep(&session.context, &session.runner("sweep")?, &geometries)?;
     for path in &written {
         println!("sweep {}: {}", session.context.corner.name, path.display());
     }
@@ -589,7 +613,8 @@ fn run_devices_stage(session: &Session, cells: &[String]) -> Result<()> {
             probes.push(device_check::Probe { table, bias });
         }
     }
-    let direct = device_check::run_probes(context, &session.runner, &format!("device_op_{}", context.corner.name), &probes)?;
+    let runner = session.runner("devices")?;
+    let direct = device_check::run_probes(context, &runner, &format!("device_op_{}", context.corner.name), &probes)?;
     let mut results = Vec::new();
     for table in &tables {
         let mut biases = Vec::new();
@@ -608,7 +633,7 @@ fn run_devices_stage(session: &Session, cells: &[String]) -> Result<()> {
         }
         results.push(device_check::DeviceResult { table: table.label(), errors });
     }
-    let scans = device_check::centre_scan(context, &session.runner, &tables)?;
+    let scans = device_check::centre_scan(context, &runner, &tables)?;
     for scan in &scans {
         for w in &scan.worst {
             println!("devices {}: cell centres, worst {:.3} of the limit, {}", context.corner.name, w.ratio(), w.describe());
@@ -629,7 +654,8 @@ fn run_solver_proof(session: &Session, points: &std::path::Path) -> Result<()> {
     let names: Vec<&str> = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"].to_vec();
     let geometries = devices::geometries(&session.library, &names)?;
     let tables = devices::TableSet::load(&devices::table_folder(&context.build, context.corner.name), context.corner.name, &geometries)?;
-    let kit = proof::Kit::new(context, &session.runner, &tables, &session.library)?;
+    let runner = session.runner("solver-proof")?;
+    let kit = proof::Kit::new(context, &runner, &tables, &session.library)?;
 
     let transfer = kit.transfer(&points.transfer)?;
     let mut edges = Vec::new();
@@ -642,11 +668,11 @@ fn run_solver_proof(session: &Session, points: &std::path::Path) -> Result<()> {
     let hand = kit.hand(points.hand.0, points.hand.1, points.hand.2)?;
 
     let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
-    let setup = Setup::read(&session.setup_path())?;
+    let setup = session.setup(&spec)?;
     let ports = session.ports(&spec)?;
-    let bench = session.ledger_bench(&spec, &setup, &ports)?;
+    let bench = session.ledger_bench(&spec, &setup, &ports);
     let transition = Transition::parse("001>100", spec.kind).context("DFFHQNx1 has no transition 001>100")?;
-    let ledger = proof::ledger_transition(&kit, &session.library, &bench, &transition, setup.cell(spec.name)?.window_ps)?;
+    let ledger = proof::ledger_transition(&kit, &session.library, &bench, &transition, setup.window_ps)?;
 
     let speed = proof::Speed { chain: (chain_solver, chain_ngspice), ledger };
     let command = format!("charge-ledger solver-proof --corner {}", context.corner.name);
@@ -689,7 +715,7 @@ fn main() -> Result<()> {
         }
         Command::DeviceSample { out } => {
             let session = Session::open(&cli.build, "tt")?;
-            device_sample::generate(&session.context, &session.runner, out)?;
+            device_sample::generate(&session.context, &session.runner("device-sample")?, out)?;
         }
         Command::SolverProof { corner, points } => {
             let session = Session::open(&cli.build, corner)?;
@@ -735,7 +761,8 @@ fn main() -> Result<()> {
             let context = Context { kit: Kit::from_env()?, corner: corner(corner_name)?, build: cli.build.canonicalize()? };
             let written = context.build.join(format!("liberty/{corner_name}/charge_ledger_{corner_name}.lib"));
             let liberty = liberty.clone().unwrap_or(written);
-            stage("delay-case", || delay_case::run(&context, deck, &liberty, convert, &cell(name)?))?;
+            let runner = Runner::new(&context.build.join("runs"), &job("delay-case", corner_name), &context.kit.osdi())?;
+            stage("delay-case", || delay_case::run(&context, &runner, deck, &liberty, convert, &cell(name)?))?;
         }
         Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?, &format!("charge-ledger report --corner {corner}"))?,
         Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,

@@ -10,13 +10,16 @@ use nom::{
     sequence::{delimited, tuple},
     IResult,
 };
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 
 pub type Measures = BTreeMap<String, f64>;
 
+// Runs of one job under build/runs/JOB, one folder a thread
 #[derive(Clone, Debug)]
 pub struct Runner {
     pub root: PathBuf,
@@ -148,14 +151,31 @@ pub fn parse_prints(deck_name: &str, output: &str, names: &[String]) -> Result<V
 // Runs
 // ----------------------------------------------------------------------------
 
+// Folder name of the calling thread, fixed for its life. A thread of a
+// second rayon pool has the index of one in the first, so a name already
+// taken falls back to the counter that every thread outside a pool uses.
+fn worker_name() -> String {
+    static TAKEN: Mutex<BTreeSet<usize>> = Mutex::new(BTreeSet::new());
+    static OUTSIDE: AtomicUsize = AtomicUsize::new(0);
+    thread_local! {
+        static NAME: String = match rayon::current_thread_index() {
+            Some(index) if TAKEN.lock().unwrap().insert(index) => format!("worker{index}"),
+            _ => format!("thread{}", OUTSIDE.fetch_add(1, Ordering::Relaxed)),
+        };
+    }
+    NAME.with(|name| name.clone())
+}
+
 impl Runner {
-    pub fn new(root: &Path, osdi: &Path) -> Runner {
-        Runner { root: root.to_path_buf(), osdi: osdi.to_path_buf() }
+    pub fn new(runs: &Path, job: &str, osdi: &Path) -> Result<Runner> {
+        if job.is_empty() || job.starts_with('.') || job.contains(['/', '\\']) {
+            bail!("job name `{job}` cannot name a folder under {}", runs.display());
+        }
+        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf() })
     }
 
     pub fn worker_folder(&self) -> Result<PathBuf> {
-        let worker = rayon::current_thread_index().unwrap_or(0);
-        let folder = self.root.join(format!("worker{worker}"));
+        let folder = self.root.join(worker_name());
         fs::create_dir_all(&folder)
             .with_context(|| format!("cannot make run folder {}", folder.display()))?;
         let init = format!("set num_threads=1\nosdi {}\n", self.osdi.display());
@@ -316,7 +336,7 @@ mod tests {
 
     #[test]
     fn failing_deck_names_itself() {
-        let runner = Runner::new(&std::env::temp_dir().join("charge-ledger-test-runs"), Path::new("/nonexistent.osdi"));
+        let runner = Runner::new(&std::env::temp_dir().join("charge-ledger-test-runs"), "broken-tt-R", Path::new("/nonexistent.osdi")).unwrap();
         let deck = "* broken\nV1 a 0 1\nR1 a b nonsense\n.meas tran x max v(a)\n.tran 1p 10p\n.end\n";
         let error = runner.run("broken_deck", deck).unwrap_err().to_string();
         assert!(error.contains("broken_deck"), "{error}");

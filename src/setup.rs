@@ -14,30 +14,28 @@ use nom::{
     IResult,
 };
 use rayon::prelude::*;
-use std::collections::BTreeMap;
 use std::fs;
-use std::path::Path;
+use std::io::ErrorKind;
+use std::path::{Path, PathBuf};
 
 pub const WINDOW_STEP_PS: f64 = 100.0;
 pub const WINDOW_CANDIDATES: usize = 8;
 pub const WINDOW_TOLERANCE_FJ: f64 = 0.01;
 pub const SLEW_MATCH: f64 = 0.05;
 
+// Bench of one cell at one corner, with the corner's INVx1 input capacitance
+// and load as that cell's benches used them
 #[derive(Clone, Debug, Default, PartialEq)]
-pub struct CellSetup {
+pub struct Setup {
+    pub corner: String,
+    pub cell: String,
+    pub invx1_input_cap_ff: f64,
+    pub load_ff: f64,
     pub clock_nfin: u32,
     pub clock_pfin: u32,
     pub clock_slew_rise_ps: f64,
     pub clock_slew_fall_ps: f64,
     pub window_ps: f64,
-}
-
-#[derive(Clone, Debug, Default, PartialEq)]
-pub struct Setup {
-    pub corner: String,
-    pub invx1_input_cap_ff: f64,
-    pub load_ff: f64,
-    pub cells: BTreeMap<String, CellSetup>,
 }
 
 // ----------------------------------------------------------------------------
@@ -251,40 +249,61 @@ pub fn doubling_moves(short: &[f64], long: &[f64]) -> Result<f64> {
 // Setup file
 // ----------------------------------------------------------------------------
 
+pub fn setup_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("setup").join(corner).join(format!("{cell}.toml"))
+}
+
+const KEYS: [&str; 9] = [
+    "corner",
+    "cell",
+    "invx1_input_cap_ff",
+    "load_ff",
+    "clock_nfin",
+    "clock_pfin",
+    "clock_slew_rise_ps",
+    "clock_slew_fall_ps",
+    "window_ps",
+];
+
 impl Setup {
     pub fn write(&self, path: &Path) -> Result<()> {
         let mut text = String::new();
         text.push_str("# Written by charge-ledger setup; do not edit.\n");
         text.push_str(&format!("corner             = \"{}\"\n", self.corner));
+        text.push_str(&format!("cell               = \"{}\"\n", self.cell));
         text.push_str(&format!("invx1_input_cap_ff = {:.6}\n", self.invx1_input_cap_ff));
         text.push_str(&format!("load_ff            = {:.6}\n", self.load_ff));
-        for (name, cell) in &self.cells {
-            text.push_str(&format!("\n[{name}]\n"));
-            text.push_str(&format!("clock_nfin         = {}\n", cell.clock_nfin));
-            text.push_str(&format!("clock_pfin         = {}\n", cell.clock_pfin));
-            text.push_str(&format!("clock_slew_rise_ps = {:.3}\n", cell.clock_slew_rise_ps));
-            text.push_str(&format!("clock_slew_fall_ps = {:.3}\n", cell.clock_slew_fall_ps));
-            text.push_str(&format!("window_ps          = {:.0}\n", cell.window_ps));
-        }
+        text.push_str(&format!("clock_nfin         = {}\n", self.clock_nfin));
+        text.push_str(&format!("clock_pfin         = {}\n", self.clock_pfin));
+        text.push_str(&format!("clock_slew_rise_ps = {:.3}\n", self.clock_slew_rise_ps));
+        text.push_str(&format!("clock_slew_fall_ps = {:.3}\n", self.clock_slew_fall_ps));
+        text.push_str(&format!("window_ps          = {:.0}\n", self.window_ps));
         write_text(path, &text)
     }
 
-    pub fn read(path: &Path) -> Result<Setup> {
-        let text = fs::read_to_string(path).with_context(|| format!("setup file {} missing; run `charge-ledger setup`", path.display()))?;
-        Setup::parse(&text).with_context(|| format!("in {}", path.display()))
+    // The set-up of one cell at one corner under `build`
+    pub fn load(build: &Path, corner: &str, cell: &str) -> Result<Setup> {
+        let path = setup_path(build, corner, cell);
+        let text = match fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(error) if error.kind() == ErrorKind::NotFound => {
+                bail!("setup file {} missing; run `charge-ledger setup --cell {cell} --corner {corner}`", path.display())
+            }
+            Err(error) => bail!("cannot read setup file {}: {error}", path.display()),
+        };
+        let setup = Setup::parse(&text).with_context(|| format!("setup file {} cannot be read", path.display()))?;
+        if setup.corner != corner || setup.cell != cell {
+            bail!("setup file {} holds {} at {}, not {cell} at {corner}", path.display(), setup.cell, setup.corner);
+        }
+        Ok(setup)
     }
 
     pub fn parse(text: &str) -> Result<Setup> {
         let mut setup = Setup::default();
-        let mut section: Option<String> = None;
+        let mut seen: Vec<&str> = Vec::new();
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
             if line.is_empty() || line.starts_with('#') {
-                continue;
-            }
-            if let Ok((_, name)) = section_line(line) {
-                setup.cells.insert(name.to_string(), CellSetup::default());
-                section = Some(name.to_string());
                 continue;
             }
             let (_, (key, value)) = key_line(line).map_err(|_| anyhow::anyhow!("line {}: cannot read `{line}`", number + 1))?;
@@ -292,42 +311,37 @@ impl Setup {
             let number_value = || -> Result<f64> {
                 value.parse::<f64>().with_context(|| format!("line {}: {key} is not a number", number + 1))
             };
-            match (&section, key) {
-                (None, "corner") => setup.corner = value.trim_matches('"').to_string(),
-                (None, "invx1_input_cap_ff") => setup.invx1_input_cap_ff = number_value()?,
-                (None, "load_ff") => setup.load_ff = number_value()?,
-                (Some(name), _) => {
-                    let cell = setup.cells.get_mut(name).unwrap();
-                    match key {
-                        "clock_nfin" => cell.clock_nfin = number_value()? as u32,
-                        "clock_pfin" => cell.clock_pfin = number_value()? as u32,
-                        "clock_slew_rise_ps" => cell.clock_slew_rise_ps = number_value()?,
-                        "clock_slew_fall_ps" => cell.clock_slew_fall_ps = number_value()?,
-                        "window_ps" => cell.window_ps = number_value()?,
-                        _ => bail!("line {}: unknown key {key}", number + 1),
-                    }
-                }
+            let fins = || -> Result<u32> {
+                value.parse::<u32>().with_context(|| format!("line {}: {key} is not a fin count", number + 1))
+            };
+            match key {
+                "corner" => setup.corner = value.trim_matches('"').to_string(),
+                "cell" => setup.cell = value.trim_matches('"').to_string(),
+                "invx1_input_cap_ff" => setup.invx1_input_cap_ff = number_value()?,
+                "load_ff" => setup.load_ff = number_value()?,
+                "clock_nfin" => setup.clock_nfin = fins()?,
+                "clock_pfin" => setup.clock_pfin = fins()?,
+                "clock_slew_rise_ps" => setup.clock_slew_rise_ps = number_value()?,
+                "clock_slew_fall_ps" => setup.clock_slew_fall_ps = number_value()?,
+                "window_ps" => setup.window_ps = number_value()?,
                 _ => bail!("line {}: unknown key {key}", number + 1),
             }
-        }
-        if setup.load_ff <= 0.0 || setup.corner.is_empty() {
-            bail!("setup has no corner or load");
-        }
-        for (name, cell) in &setup.cells {
-            if cell.clock_nfin == 0 || cell.clock_pfin == 0 || cell.window_ps <= 0.0 {
-                bail!("setup of {name} is incomplete");
+            if seen.contains(&key) {
+                bail!("line {}: {key} given twice", number + 1);
             }
+            seen.push(key);
+        }
+        if let Some(key) = KEYS.iter().find(|key| !seen.contains(key)) {
+            bail!("{key} missing");
+        }
+        if setup.corner.is_empty() || setup.cell.is_empty() {
+            bail!("corner or cell left empty");
+        }
+        if !(setup.invx1_input_cap_ff > 0.0 && setup.load_ff > 0.0 && setup.window_ps > 0.0) || setup.clock_nfin == 0 || setup.clock_pfin == 0 {
+            bail!("capacitance, load, fins and window must be positive");
         }
         Ok(setup)
     }
-
-    pub fn cell(&self, name: &str) -> Result<&CellSetup> {
-        self.cells.get(name).with_context(|| format!("setup has no entry for {name}; run `charge-ledger setup --cell {name}`"))
-    }
-}
-
-fn section_line(input: &str) -> IResult<&str, &str> {
-    delimited(tag("["), take_while1(|c: char| c != ']'), tag("]"))(input)
 }
 
 fn key_line(input: &str) -> IResult<&str, (&str, &str)> {
@@ -424,15 +438,72 @@ mod tests {
         assert_eq!(pick_window(&[(measures, leak)], &lengths, 0.7).unwrap(), 100.0);
     }
 
+    fn sample(cell: &str, window_ps: f64) -> Setup {
+        Setup {
+            corner: "tt".into(),
+            cell: cell.into(),
+            invx1_input_cap_ff: 0.6147,
+            load_ff: 2.4588,
+            clock_nfin: 3,
+            clock_pfin: 4,
+            clock_slew_rise_ps: 4.33,
+            clock_slew_fall_ps: 4.46,
+            window_ps,
+        }
+    }
+
+    fn fresh_build(name: &str) -> PathBuf {
+        let build = std::env::temp_dir().join(format!("charge-ledger-{name}-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&build);
+        build
+    }
+
     #[test]
     fn setup_file_round_trip_and_garble() {
-        let mut setup = Setup { corner: "tt".into(), invx1_input_cap_ff: 0.6, load_ff: 2.4, ..Default::default() };
-        setup.cells.insert("DFFHQNx1_ASAP7_75t_R".into(), CellSetup { clock_nfin: 2, clock_pfin: 3, clock_slew_rise_ps: 20.0, clock_slew_fall_ps: 20.5, window_ps: 300.0 });
-        let path = std::env::temp_dir().join("charge-ledger-setup-test.toml");
-        setup.write(&path).unwrap();
-        assert_eq!(Setup::read(&path).unwrap(), setup);
-        assert!(Setup::parse("corner = \"tt\"\nload_ff = two\n").is_err());
-        assert!(Setup::parse("corner = \"tt\"\nload_ff = 2\n[X]\nclock_nfin = 2\n").is_err());
-        assert!(Setup::read(Path::new("/nonexistent/setup.toml")).is_err());
+        let build = fresh_build("setup-round-trip");
+        let setup = sample("DFFHQNx1_ASAP7_75t_R", 300.0);
+        setup.write(&setup_path(&build, "tt", &setup.cell)).unwrap();
+        assert_eq!(Setup::load(&build, "tt", &setup.cell).unwrap(), setup);
+
+        let text = fs::read_to_string(setup_path(&build, "tt", &setup.cell)).unwrap();
+        assert!(Setup::parse(&text.replace("window_ps          = 300", "window_ps = long")).is_err());
+        assert!(Setup::parse(&text.replace("clock_pfin         = 4\n", "")).unwrap_err().to_string().contains("clock_pfin missing"));
+        assert!(Setup::parse(&format!("{text}load_ff = 3\n")).unwrap_err().to_string().contains("twice"));
+        assert!(Setup::parse(&format!("{text}[DHLx1_ASAP7_75t_R]\n")).is_err());
+    }
+
+    #[test]
+    fn each_cell_keeps_its_own_file() {
+        let build = fresh_build("setup-cells");
+        let flop = sample("DFFHQNx1_ASAP7_75t_R", 200.0);
+        let latch = sample("DHLx1_ASAP7_75t_R", 300.0);
+        flop.write(&setup_path(&build, "tt", &flop.cell)).unwrap();
+        latch.write(&setup_path(&build, "tt", &latch.cell)).unwrap();
+        assert_eq!(setup_path(&build, "tt", &flop.cell), build.join("setup/tt/DFFHQNx1_ASAP7_75t_R.toml"));
+        assert_eq!(Setup::load(&build, "tt", &flop.cell).unwrap(), flop);
+        assert_eq!(Setup::load(&build, "tt", &latch.cell).unwrap(), latch);
+
+        // a file under another cell's name
+        fs::copy(setup_path(&build, "tt", &flop.cell), setup_path(&build, "tt", "DFFHQNx2_ASAP7_75t_R")).unwrap();
+        let error = format!("{:#}", Setup::load(&build, "tt", "DFFHQNx2_ASAP7_75t_R").unwrap_err());
+        assert!(error.contains("holds DFFHQNx1_ASAP7_75t_R at tt"), "{error}");
+    }
+
+    #[test]
+    fn missing_or_unreadable_setup_is_named() {
+        let build = fresh_build("setup-errors");
+        let cell = "DHLx1_ASAP7_75t_R";
+        let path = setup_path(&build, "tt", cell);
+        let error = format!("{:#}", Setup::load(&build, "tt", cell).unwrap_err());
+        assert!(error.contains(&format!("{} missing; run `charge-ledger setup --cell {cell} --corner tt`", path.display())), "{error}");
+
+        // garbled file, then a folder in its place
+        write_text(&path, "corner = \"tt\"\n[DHLx1_ASAP7_75t_R]\nclock_nfin = 2\n").unwrap();
+        let error = format!("{:#}", Setup::load(&build, "tt", cell).unwrap_err());
+        assert!(error.contains(&path.display().to_string()) && !error.contains("missing"), "{error}");
+        fs::remove_file(&path).unwrap();
+        fs::create_dir_all(&path).unwrap();
+        let error = format!("{:#}", Setup::load(&build, "tt", cell).unwrap_err());
+        assert!(error.contains(&path.display().to_string()) && !error.contains("missing"), "{error}");
     }
 }
