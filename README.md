@@ -38,7 +38,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_tt.md`; a miss fails |
 | `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_tt.md`; a miss fails |
 | `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
-| `setup` | INVx1 input capacitance, load, clock buffer fins and energy window per cell, in `build/setup/tt.toml` |
+| `setup` | INVx1 input capacitance, load, clock buffer fins and energy window, one file per cell in `build/setup/tt/CELL.toml`, which every later stage of that cell reads |
 | `ledger --cell CELL` | one row per state transition and the D-to-Q delays, in `build/ledger/tt/CELL.ngspice.csv` and `CELL.dq.csv` |
 | `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
 | `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
@@ -50,6 +50,15 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
 | `delay-case FILE` | written CLK-to-QN of DFFHQNx1 at an 80 ps clock slew and loads up to 2.88 fF against a hand-written deck on a netlist converted by `tests/cases/convert_netlist.sh` |
+
+Every ngspice run is placed in `build/runs/JOB/WORKER/`. JOB names the cell or the stage, the corner and the flavour (`DFFHQNx1_ASAP7_75t_R-tt-R`), and WORKER is `workerN` for rayon thread N and `threadN` for any thread outside the pool, numbered in the order in which such threads first run a deck. Each worker folder contains its own `.spiceinit`. The jobs of the stages are listed below.
+
+| Subcommand | Job |
+|---|---|
+| `setup`, `ledger`, `converge`, `patterns`, `timing`, `constraint` | `CELL-tt-R` |
+| `sweep`, `devices`, `device-sample`, `solver-proof`, `hand`, `case`, `delay-case` | the subcommand's name, as in `sweep-tt-R` |
+
+A missing set-up file is an error that names the `setup` command to run, and a set-up file that cannot be read, or that holds another cell or corner, is an error naming the file. Jobs of two cells share no file that either writes, apart from the kit netlist in `build/kit/`, which every job converts when it opens and puts in place by a rename, so that a netlist being read by ngspice is never truncated. The jobs of two cells can therefore run at the same time on one build folder. `tests/two_jobs.sh` checks this by running `setup` and then one ledger row of DFFHQNx1 (001>100) and of DHLx1 (010>111) as two jobs at once on a fresh build folder. Each row must equal the row of the same job run alone, and each job's run folder must contain the decks and logs of its own cell only.
 
 ## 4. Method
 
