@@ -1399,8 +1399,11 @@ mod tests {
         }
     }
 
+    // tests run in parallel threads of one process, so each call takes a file of its own
     fn stored_text() -> String {
-        let path = std::env::temp_dir().join(format!("charge-ledger-constraint-{}.txt", std::process::id()));
+        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let path = std::env::temp_dir().join(format!("charge-ledger-constraint-{}-{call}.txt", std::process::id()));
         sample().write(&path).unwrap();
         let text = fs::read_to_string(&path).unwrap();
         fs::remove_file(&path).unwrap();
