@@ -30,7 +30,7 @@ fn limit(figure: &str) -> (f64, f64) {
     match figure {
         "q_vdd" | "q_vss" => CHARGE,
         "i_peak" => PEAK,
-        "t_event" => DELAY,
+        "t_event" | "t_dq" => DELAY,
         "leakage" => LEAKAGE,
         _ => ENERGY,
     }
@@ -64,7 +64,7 @@ impl Entry {
     }
 
     pub fn describe(&self) -> String {
-        let unit = FIGURES.iter().find(|(f, _)| *f == self.figure).map(|(_, u)| *u).unwrap_or("");
+        let unit = FIGURES.iter().find(|(f, _)| *f == self.figure).map(|(_, u)| *u).unwrap_or("ps");
         format!(
             "{} {} {}: solver {:.4} {unit}, ngspice {:.4} {unit}, error {:.4} of {:.4} allowed",
             self.cell, self.transition, self.figure, self.solver, self.ngspice, self.error(), self.allowed()
@@ -115,6 +115,20 @@ pub fn compare_cell(cell: &str, ngspice: &[Row], solver: &[Row]) -> Result<Vec<E
     Ok(entries)
 }
 
+// D-to-Q delays of both engines, by the same labels
+pub fn compare_delays(cell: &str, ngspice: &[(String, f64)], solver: &[(String, f64)]) -> Result<Vec<Entry>> {
+    if ngspice.len() != solver.len() || ngspice.is_empty() {
+        bail!("{cell}: {} D-to-Q delays on ngspice, {} on the solver", ngspice.len(), solver.len());
+    }
+    ngspice
+        .iter()
+        .map(|(label, reference)| {
+            let value = solver.iter().find(|(l, _)| l == label).ok_or_else(|| anyhow!("{cell}: the solver has no {label}"))?.1;
+            Ok(Entry { cell: cell.to_string(), transition: label.clone(), figure: "t_dq", ngspice: *reference, solver: value })
+        })
+        .collect()
+}
+
 // Largest error over allowed; a tie keeps the first
 pub fn worst<'a>(entries: impl IntoIterator<Item = &'a Entry>) -> Option<&'a Entry> {
     let mut best: Option<&Entry> = None;
@@ -157,7 +171,7 @@ pub fn markdown(corner: &str, command: &str, entries: &[Entry], speeds: &[Speed]
     }
     writeln!(out, " Worst |")?;
     writeln!(out, "|---|---:|{}---:|", "---:|".repeat(BINS.len()))?;
-    for (figure, _) in FIGURES {
+    for figure in FIGURES.iter().map(|(f, _)| *f).chain(["t_dq"]) {
         let of: Vec<&Entry> = entries.iter().filter(|e| e.figure == figure).collect();
         if of.is_empty() {
             continue;
@@ -169,7 +183,7 @@ pub fn markdown(corner: &str, command: &str, entries: &[Entry], speeds: &[Speed]
         writeln!(out, " {:.3} |", worst(of.iter().copied()).map(|w| w.ratio()).unwrap_or(0.0))?;
     }
     writeln!(out, "\n## 2. Worst entry of each figure\n")?;
-    for (figure, _) in FIGURES {
+    for figure in FIGURES.iter().map(|(f, _)| *f).chain(["t_dq"]) {
         if let Some(w) = worst(entries.iter().filter(|e| e.figure == figure)) {
             writeln!(out, "- {}", w.describe())?;
         }
@@ -287,6 +301,17 @@ mod tests {
         no_delay[0].t_event = None;
         assert!(compare_cell("C", &ngspice, &no_delay).unwrap_err().to_string().contains("one engine only"));
         assert!(compare_cell("C", &[], &solver).is_err());
+    }
+
+    #[test]
+    fn delays_by_label() {
+        let ngspice = vec![("D-to-Q, data rise".to_string(), 75.7), ("D-to-Q, data fall".to_string(), 67.7)];
+        let solver = vec![("D-to-Q, data fall".to_string(), 67.6), ("D-to-Q, data rise".to_string(), 80.0)];
+        let entries = compare_delays("C", &ngspice, &solver).unwrap();
+        assert_eq!(entries.len(), 2);
+        assert!(entries[0].misses() && !entries[1].misses());
+        assert!(compare_delays("C", &ngspice, &solver[..1]).is_err());
+        assert!(compare_delays("C", &[], &[]).is_err());
     }
 
     #[test]

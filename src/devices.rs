@@ -641,6 +641,27 @@ impl DeviceTable {
         Ok(found)
     }
 
+    // As `terminal`, but a bias beyond the table is taken from the nearest
+    // edge point, extended along its slopes, and flagged. Newton iterates may
+    // pass outside the table on their way; a solution may not.
+    pub fn terminal_extended(&self, device: &str, nfin: u32, vg: f64, vd: f64, vs: f64) -> Result<(Lookup, bool)> {
+        let s = self.header.sign as f64;
+        let (vgs, vds) = (s * (vg - vs), s * (vd - vs));
+        let (g, d) = (self.vgs(), self.vds());
+        let clamped = (vgs.clamp(g[0], g[g.len() - 1]), vds.clamp(d[0], d[d.len() - 1]));
+        if !(vgs.is_finite() && vds.is_finite()) {
+            bail!("device {device} ({}): bias vgs {vgs} V, vds {vds} V is not finite", self.label());
+        }
+        let mut found = self.lookup(device, nfin, clamped.0, clamped.1)?;
+        let outside = clamped != (vgs, vds);
+        if outside {
+            for q in 0..6 {
+                found.value[q] += found.d_vgs[q] * (vgs - clamped.0) + found.d_vds[q] * (vds - clamped.1);
+            }
+        }
+        Ok((Lookup { value: found.value.map(|v| s * v), d_vgs: found.d_vgs, d_vds: found.d_vds }, outside))
+    }
+
     // Terminal voltages as applied, `nfin` fins: currents into drain and gate
     // and the terminal charges, with derivatives by the applied Vgs and Vds
     // (the polarity's sign enters twice in a derivative and cancels)
@@ -815,6 +836,13 @@ mod tests {
             assert!((a.d_vds[q] - b.d_vds[q]).abs() <= 1e-9 * a.d_vds[q].abs().max(size), "{q}");
         }
         assert!(made.lookup("M1", 2, 0.1, 0.1).unwrap_err().to_string().contains("made for 3"));
+        // beyond the table: flagged, continuous at the edge, extended along the slope
+        let (edge, out) = table.terminal_extended("M1", 1, 0.2, 0.3, 0.0).unwrap();
+        assert!(!out);
+        let (beyond, out) = table.terminal_extended("M1", 1, 0.2, 0.31, 0.0).unwrap();
+        assert!(out);
+        assert!((beyond.value[0] - (edge.value[0] + 0.01 * edge.d_vds[0])).abs() < 1e-15);
+        assert!(table.terminal_extended("M1", 1, f64::NAN, 0.3, 0.0).is_err());
         assert!(made.for_fins(2).is_err());
         assert!(table.lookup("M1", 0, 0.1, 0.1).unwrap_err().to_string().contains("no fins"));
     }

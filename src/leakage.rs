@@ -58,11 +58,14 @@ pub fn last_point(text: &str, source: &str) -> Result<Vec<(String, f64)>> {
     Ok(header.into_iter().zip(values).collect())
 }
 
+// Nodesets of the cell's inner nodes and of its output net, which no source
+// holds: a Newton start with the output at 0 V and the cell's inner nodes at
+// their levels throws the solver's biases far outside its tables
 pub fn nodesets(point: &[(String, f64)], instance: &str) -> Result<String> {
     let prefix = format!("{}.", instance.to_ascii_lowercase());
     let lines: Vec<String> = point
         .iter()
-        .filter(|(name, _)| name.starts_with(&prefix))
+        .filter(|(name, _)| name.starts_with(&prefix) || name == "out")
         .map(|(name, value)| format!(".nodeset v({name})={value:.9e}"))
         .collect();
     if lines.is_empty() {

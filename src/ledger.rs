@@ -146,6 +146,17 @@ pub fn run_ledger(
     only: Option<&str>,
     leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
 ) -> Result<Vec<Row>> {
+    Ok(run_ledger_timed(bench, runner, window_ps, only, leakage)?.into_iter().map(|(row, _)| row).collect())
+}
+
+// Rows with the wall time of each bench run (s), on one thread each
+pub fn run_ledger_timed(
+    bench: &LedgerBench,
+    runner: &Runner,
+    window_ps: f64,
+    only: Option<&str>,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<(Row, f64)>> {
     let mut list = transitions(bench.spec.kind);
     if let Some(code) = only {
         list.retain(|t| t.to_string() == code);
@@ -153,7 +164,7 @@ pub fn run_ledger(
             bail!("{}: no transition {code}", bench.spec.name);
         }
     }
-    run_rows(bench, runner, window_ps, &list, "ledger", leakage)
+    rows_timed(bench, runner, window_ps, &list, "ledger", leakage)
 }
 
 // Rows of the listed transitions; `prefix` names the run decks
@@ -165,19 +176,54 @@ pub fn run_rows(
     prefix: &str,
     leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
 ) -> Result<Vec<Row>> {
+    Ok(rows_timed(bench, runner, window_ps, list, prefix, leakage)?.into_iter().map(|(row, _)| row).collect())
+}
+
+fn rows_timed(
+    bench: &LedgerBench,
+    runner: &Runner,
+    window_ps: f64,
+    list: &[Transition],
+    prefix: &str,
+    leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
+) -> Result<Vec<(Row, f64)>> {
     let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
     let kind = bench.spec.kind;
     list.par_iter()
         .map(|transition| {
             let deck = bench.deck(transition, &window)?;
             let name = format!("{prefix}_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
+            let started = std::time::Instant::now();
             let measures = runner.run(&name, &deck)?;
+            let seconds = started.elapsed().as_secs_f64();
             let leak = leakage(&transition.to)?;
             let row = row_from(transition, transition.output_changes(kind), &measures, bench.context.corner.vdd, leak, window_ps)?;
             check_levels(transition, kind, &row, bench.context.corner.vdd)?;
-            Ok(row)
+            Ok((row, seconds))
         })
         .collect()
+}
+
+// Bench times of a ledger run: transition, seconds
+pub fn write_seconds(path: &Path, rows: &[(Row, f64)]) -> Result<()> {
+    let mut text = String::from("transition,seconds\n");
+    for (row, seconds) in rows {
+        writeln!(text, "{},{seconds:.4}", row.transition)?;
+    }
+    write_text(path, &text)
+}
+
+pub fn read_seconds(path: &Path) -> Result<Vec<(String, f64)>> {
+    let text = read_text(path, "bench times", "ledger")?;
+    let mut found = Vec::new();
+    for entry in read_csv_lines(path, &text, "transition,seconds", 2)? {
+        let seconds = entry.fields[1].parse::<f64>().ok().filter(|s| s.is_finite() && *s > 0.0).ok_or_else(|| entry.garbled())?;
+        found.push((entry.fields[0].to_string(), seconds));
+    }
+    if found.is_empty() {
+        bail!("{}: no bench times", path.display());
+    }
+    Ok(found)
 }
 
 pub const CSV_HEADER: &str = "transition,output_change,e_input_fj,e_clock_fj,e_internal_fj,e_output_fj,e_total_fj,e_deck_fj,q_vdd_fc,q_vss_fc,i_peak_ua,t_event_ps,leak_nw,leak_window_fj,v_start,v_end";
@@ -199,10 +245,10 @@ pub fn write_csv(path: &Path, rows: &[Row]) -> Result<()> {
 }
 
 // One transition alone goes to a file of its own, never over the whole ledger
-pub fn file_name(cell: &str, only: Option<&str>) -> String {
+pub fn file_name(cell: &str, engine: &str, only: Option<&str>) -> String {
     match only {
-        None => format!("{cell}.ngspice.csv"),
-        Some(code) => format!("{cell}.ngspice.only_{}.csv", code.replace('>', "_")),
+        None => format!("{cell}.{engine}.csv"),
+        Some(code) => format!("{cell}.{engine}.only_{}.csv", code.replace('>', "_")),
     }
 }
 
@@ -389,11 +435,12 @@ mod tests {
 
     #[test]
     fn one_transition_never_takes_the_whole_ledger_file() {
-        let whole = file_name("DFFHQNx1_ASAP7_75t_R", None);
-        let one = file_name("DFFHQNx1_ASAP7_75t_R", Some("001>100"));
+        let whole = file_name("DFFHQNx1_ASAP7_75t_R", "ngspice", None);
+        let one = file_name("DFFHQNx1_ASAP7_75t_R", "ngspice", Some("001>100"));
         assert_eq!(whole, "DFFHQNx1_ASAP7_75t_R.ngspice.csv");
         assert_ne!(one, whole);
-        assert_ne!(one, file_name("DFFHQNx1_ASAP7_75t_R", Some("000>100")));
+        assert_ne!(one, file_name("DFFHQNx1_ASAP7_75t_R", "ngspice", Some("000>100")));
+        assert_ne!(whole, file_name("DFFHQNx1_ASAP7_75t_R", "solver", None));
     }
 
     #[test]

@@ -79,6 +79,13 @@ enum Command {
         #[arg(long)]
         only: Option<String>,
     },
+    /// Solver ledgers entry by entry against ngspice, with bench times
+    Compare {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
     /// Delay, slew, capacitance and leakage tables of one cell
     Timing {
         #[arg(long)]
@@ -169,7 +176,9 @@ struct Session {
     context: Context,
     runs: PathBuf,
     library: Library,
-    leakage: Mutex<HashMap<(String, String), f64>>,
+    // by engine, cell and state
+    leakage: Mutex<HashMap<(bool, String, String), f64>>,
+    solver: std::sync::OnceLock<std::sync::Arc<charge_ledger::ngspice::Solver>>,
 }
 
 impl Session {
@@ -185,7 +194,35 @@ impl Session {
         kit.require(&kit.osdi())?;
         convert_netlist(&source, &context.kit_netlist())?;
         let library = parse_library(&source)?;
-        Ok(Session { context, runs: build.join("runs"), library, leakage: Mutex::new(HashMap::new()) })
+        Ok(Session { context, runs: build.join("runs"), library, leakage: Mutex::new(HashMap::new()), solver: std::sync::OnceLock::new() })
+    }
+
+    // Device tables of every geometry of the library's cells and drivers,
+    // loaded once for the session's solver runs
+    fn solver(&self) -> Result<std::sync::Arc<charge_ledger::ngspice::Solver>> {
+        if let Some(solver) = self.solver.get() {
+            return Ok(solver.clone());
+        }
+        let geometries = swept_geometries(self, &[])?;
+        let context = &self.context;
+        let tables = devices::TableSet::load(&devices::table_folder(&context.build, context.corner.name), context.corner.name, &geometries)?;
+        let solver = std::sync::Arc::new(charge_ledger::ngspice::Solver {
+            library: self.library.clone(),
+            tables,
+            kit_netlist: context.kit_netlist(),
+            model_card: context.kit.model_card(context.corner.name),
+            options: charge_ledger::solver::engine::SOLVER,
+        });
+        Ok(self.solver.get_or_init(|| solver).clone())
+    }
+
+    // Runs of a cell on the named engine
+    fn engine_runner(&self, name: &str, engine: &str) -> Result<Runner> {
+        match engine {
+            "ngspice" => self.runner(name),
+            "solver" => Ok(self.runner(name)?.on_solver(self.solver()?)),
+            other => bail!("engine {other} is neither ngspice nor solver"),
+        }
     }
 
     // Runs of a cell, or of a stage that serves no one cell, at this corner
@@ -217,7 +254,7 @@ impl Session {
 
     // DC leakage power of a state, solved once per session
     fn leakage_of(&self, runner: &Runner, spec: &CellSpec, state: &State) -> Result<f64> {
-        let key = (spec.name.to_string(), state.code());
+        let key = (runner.solver.is_some(), spec.name.to_string(), state.code());
         if let Some(power) = self.leakage.lock().unwrap().get(&key) {
             return Ok(*power);
         }
@@ -287,21 +324,27 @@ fn run_setup(session: &Session, cells: &[CellSpec]) -> Result<()> {
     Ok(())
 }
 
-fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> Result<()> {
+fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>, engine: &str) -> Result<()> {
     let context = &session.context;
-    let runner = session.runner(spec.name)?;
+    let runner = session.engine_runner(spec.name, engine)?;
     let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
     let bench = session.ledger_bench(spec, &setup, &ports);
     session.solve_leakage(&runner, spec)?;
     let leak = |state: &State| session.leakage_of(&runner, spec, state);
-    let rows = run_ledger(&bench, &runner, setup.window_ps, only, &leak)?;
+    let timed = charge_ledger::ledger::run_ledger_timed(&bench, &runner, setup.window_ps, only, &leak)?;
+    let rows: Vec<_> = timed.iter().map(|(row, _)| row.clone()).collect();
     if only.is_none() {
         check_cell(spec, &rows)?;
     }
-    let path = context.build.join(format!("ledger/{}/{}", context.corner.name, charge_ledger::ledger::file_name(spec.name, only)));
+    let folder = context.build.join(format!("ledger/{}", context.corner.name));
+    let path = folder.join(charge_ledger::ledger::file_name(spec.name, engine, only));
     write_csv(&path, &rows)?;
-    println!("ledger {}: {} rows in {}", spec.name, rows.len(), path.display());
+    let seconds: f64 = timed.iter().map(|(_, s)| s).sum();
+    println!("ledger {} on {engine}: {} rows in {}, {seconds:.2} s of bench time", spec.name, rows.len(), path.display());
+    if only.is_none() {
+        charge_ledger::ledger::write_seconds(&folder.join(format!("{}.{engine}.seconds.csv", spec.name)), &timed)?;
+    }
     if only.is_none() {
         let mut text = String::from("data_edge,delay_ps,offset_ps,runs\n");
         let delay_bench = LedgerBench { tolerances: SEARCH, ..bench };
@@ -319,7 +362,7 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>) -> R
             let offset = found.offset_ps.map(|o| format!(", data {o:.3} ps ahead")).unwrap_or_default();
             println!("ledger {}: D-to-Q, data {}, {:.3} ps{offset} ({} runs)", spec.name, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs);
         }
-        let path = context.build.join(format!("ledger/{}/{}.dq.csv", context.corner.name, spec.name));
+        let path = folder.join(format!("{}.{engine}.dq.csv", spec.name));
         std::fs::write(&path, text)?;
     }
     Ok(())
@@ -505,14 +548,92 @@ fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> 
     Ok(())
 }
 
+// Both engines' ledgers and D-to-Q delays of every cell, compared figure by
+// figure. A cell that misses is left out of the published list and must stand
+// in signoff/pending by name; a published cell that misses fails the run.
+fn run_compare(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &str) -> Result<()> {
+    let folder = build.join(format!("ledger/{corner_name}"));
+    let mut entries = Vec::new();
+    let mut speeds = Vec::new();
+    for spec in cells {
+        let read = |engine: &str| -> Result<Vec<charge_ledger::ledger::Row>> {
+            let rows = read_csv(&folder.join(format!("{}.{engine}.csv", spec.name)))?;
+            check_cell(spec, &rows)?;
+            Ok(rows)
+        };
+        entries.extend(charge_ledger::compare::compare_cell(spec.name, &read("ngspice")?, &read("solver")?)?);
+        entries.extend(charge_ledger::compare::compare_delays(spec.name, &read_dq(&folder, spec, "ngspice")?, &read_dq(&folder, spec, "solver")?)?);
+        let seconds = |engine: &str| -> Result<(usize, f64)> {
+            let found = charge_ledger::ledger::read_seconds(&folder.join(format!("{}.{engine}.seconds.csv", spec.name)))?;
+            Ok((found.len(), found.iter().map(|(_, s)| s).sum()))
+        };
+        let ((benches, ngspice_seconds), (_, solver_seconds)) = (seconds("ngspice")?, seconds("solver")?);
+        println!("compare {}: ngspice {ngspice_seconds:.2} s, solver {solver_seconds:.2} s over {benches} benches, {:.1} times", spec.name, ngspice_seconds / solver_seconds);
+        speeds.push(charge_ledger::compare::Speed { cell: spec.name.to_string(), benches, ngspice_seconds, solver_seconds });
+    }
+    let text = charge_ledger::compare::markdown(corner_name, command, &entries, &speeds)?;
+    let path = PathBuf::from(format!("reports/compare_{corner_name}.md"));
+    charge_ledger::files::write_text(&path, &text)?;
+    let pending = std::fs::read_to_string("signoff/pending").context("signoff/pending missing")?;
+    let mut published = String::new();
+    let mut unlisted = Vec::new();
+    for (cell, missed) in charge_ledger::compare::passing(&entries) {
+        match missed {
+            None => published.push_str(&format!("{cell}\n")),
+            Some(worst) => {
+                println!("compare: {cell} left out, worst {}", worst.describe());
+                if !pending.lines().any(|line| line.starts_with("solver-ledger:") && line.contains(&cell)) {
+                    unlisted.push(worst.describe());
+                }
+            }
+        }
+    }
+    charge_ledger::files::write_text(&folder.join("published.txt"), &published)?;
+    if let Some(worst) = charge_ledger::compare::worst(entries.iter()) {
+        println!("compare: {} figures, worst {:.3} of its limit, {}; {}", entries.len(), worst.ratio(), worst.describe(), path.display());
+    }
+    if !unlisted.is_empty() {
+        bail!("solver ledgers miss and their cells stand in no solver-ledger row of signoff/pending:\n{}", unlisted.join("\n"));
+    }
+    Ok(())
+}
+
+fn read_dq(folder: &std::path::Path, spec: &CellSpec, engine: &str) -> Result<Vec<(String, f64)>> {
+    let path = folder.join(format!("{}.{engine}.dq.csv", spec.name));
+    let text = charge_ledger::files::read_text(&path, "D-to-Q delays", "ledger")?;
+    let mut found = Vec::new();
+    for entry in charge_ledger::files::read_csv_lines(&path, &text, "data_edge,delay_ps,offset_ps,runs", 4)? {
+        let delay = entry.fields[1].parse::<f64>().ok().filter(|d| d.is_finite() && *d > 0.0).ok_or_else(|| entry.garbled())?;
+        found.push((format!("D-to-Q, data {}", entry.fields[0]), delay));
+    }
+    Ok(found)
+}
+
+// The commit of the checkout that runs, for reports that name their run
+fn commit() -> Result<String> {
+    let output = std::process::Command::new("git").args(["rev-parse", "--short", "HEAD"]).output().context("cannot run git")?;
+    if !output.status.success() {
+        bail!("git rev-parse failed: the report must name the commit of its run");
+    }
+    Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
+}
+
 fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &str) -> Result<()> {
     let mut setups = Vec::new();
     let mut reports = Vec::new();
+    let published_path = build.join(format!("ledger/{corner_name}/published.txt"));
+    let published = charge_ledger::files::read_text(&published_path, "list of published solver ledgers", "compare")?;
+    let command = format!("{command}` at commit `{}", commit()?);
+    let command = command.as_str();
     for spec in cells {
         setups.push(Setup::load(build, corner_name, spec.name)?);
-        let rows = read_csv(&build.join(format!("ledger/{corner_name}/{}.ngspice.csv", spec.name)))?;
+        if !published.lines().any(|line| line == spec.name) {
+            println!("report: {} left out, its solver ledger misses (reports/compare_{corner_name}.md)", spec.name);
+            continue;
+        }
+        let rows = read_csv(&build.join(format!("ledger/{corner_name}/{}.solver.csv", spec.name)))?;
         check_cell(spec, &rows)?;
-        let dq_path = build.join(format!("ledger/{corner_name}/{}.dq.csv", spec.name));
+        let dq_path = build.join(format!("ledger/{corner_name}/{}.solver.dq.csv", spec.name));
         let dq = std::fs::read_to_string(&dq_path).with_context(|| format!("{} missing", dq_path.display()))?;
         let mut text = String::new();
         let heading = match spec.kind.transparent_level() {
@@ -726,11 +847,11 @@ fn main() -> Result<()> {
             run_setup(&session, &chosen(cells)?)?;
         }
         Command::Ledger { cell: name, corner, engine, only } => {
-            if engine != "ngspice" {
-                bail!("engine {engine} is not built yet; only ngspice is");
-            }
             let session = Session::open(&cli.build, corner)?;
-            run_ledger_stage(&session, &cell(name)?, only.as_deref())?;
+            run_ledger_stage(&session, &cell(name)?, only.as_deref(), engine)?;
+        }
+        Command::Compare { corner, cells } => {
+            stage("compare", || run_compare(&cli.build, corner, &chosen(cells)?, &format!("charge-ledger compare --corner {corner}")))?;
         }
         Command::Timing { cell: name, corner, engine } => {
             if engine != "ngspice" {
@@ -777,12 +898,14 @@ fn main() -> Result<()> {
             stage("setup", || run_setup(&session, &cells))?;
             stage("solver-proof", || run_solver_proof(&session, std::path::Path::new("tests/cases/solver_points.txt")))?;
             for spec in &cells {
-                stage(&format!("ledger {}", spec.name), || run_ledger_stage(&session, spec, None))?;
+                stage(&format!("ledger {} on ngspice", spec.name), || run_ledger_stage(&session, spec, None, "ngspice"))?;
+                stage(&format!("ledger {} on the solver", spec.name), || run_ledger_stage(&session, spec, None, "solver"))?;
                 stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;
                 stage(&format!("patterns {}", spec.name), || run_patterns_stage(&session, spec))?;
                 stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
                 stage(&format!("constraint {}", spec.name), || run_constraint_stage(&session, spec))?;
             }
+            stage("compare", || run_compare(&cli.build, "tt", &cells, "charge-ledger all"))?;
             stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;
             stage("report", || run_report(&cli.build, "tt", &cells, "charge-ledger all"))?;
         }

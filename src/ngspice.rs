@@ -24,6 +24,36 @@ pub type Measures = BTreeMap<String, f64>;
 pub struct Runner {
     pub root: PathBuf,
     pub osdi: PathBuf,
+    // set when the decks run on the project's solver instead of ngspice
+    pub solver: Option<std::sync::Arc<Solver>>,
+}
+
+// What the solver needs besides the deck text
+#[derive(Debug)]
+pub struct Solver {
+    pub library: crate::netlist::Library,
+    pub tables: crate::devices::TableSet,
+    pub kit_netlist: PathBuf,
+    pub model_card: PathBuf,
+    pub options: crate::solver::engine::Options,
+}
+
+// Measures of a solver run as the ngspice path gives them: every declared
+// measure has a value, unless it failed and is listed in `may_fail`
+pub fn solver_measures(deck_name: &str, deck: &str, found: &std::collections::HashMap<String, f64>, failed: &[(String, String)], may_fail: &[&str]) -> Result<Measures> {
+    let mut measures = Measures::new();
+    for name in declared_measures(deck_name, deck)? {
+        if let Some(value) = found.get(&name) {
+            measures.insert(name, *value);
+        } else if let Some((_, reason)) = failed.iter().find(|(n, _)| *n == name) {
+            if !may_fail.contains(&name.as_str()) {
+                bail!("{deck_name}: measure {name} failed on the solver: {reason}");
+            }
+        } else {
+            bail!("{deck_name}: measure {name} missing from the solver's results");
+        }
+    }
+    Ok(measures)
 }
 
 // ----------------------------------------------------------------------------
@@ -171,7 +201,14 @@ impl Runner {
         if job.is_empty() || job.starts_with('.') || job.contains(['/', '\\']) {
             bail!("job name `{job}` cannot name a folder under {}", runs.display());
         }
-        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf() })
+        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None })
+    }
+
+    // The same runs on the solver, in a job folder of their own
+    pub fn on_solver(&self, solver: std::sync::Arc<Solver>) -> Runner {
+        let mut root = self.root.clone().into_os_string();
+        root.push("-solver");
+        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver) }
     }
 
     pub fn worker_folder(&self) -> Result<PathBuf> {
@@ -188,6 +225,23 @@ impl Runner {
     }
 
     pub fn run_allowing(&self, deck_name: &str, deck: &str, may_fail: &[&str]) -> Result<Measures> {
+        if let Some(solver) = &self.solver {
+            let folder = self.worker_folder()?;
+            fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
+            let sources = crate::solver::deck::Sources { kit_netlist: &solver.kit_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
+            let outcome = crate::solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder)?;
+            let mut log = format!("solver: {} steps, {} Newton iterations\n", outcome.steps, outcome.iterations);
+            let mut names: Vec<&String> = outcome.measures.keys().collect();
+            names.sort();
+            for name in names {
+                log.push_str(&format!("{name} = {:e}\n", outcome.measures[name]));
+            }
+            for (name, reason) in &outcome.failed {
+                log.push_str(&format!("{name} failed: {reason}\n"));
+            }
+            fs::write(folder.join(format!("{deck_name}.solver.log")), log)?;
+            return solver_measures(deck_name, deck, &outcome.measures, &outcome.failed, may_fail);
+        }
         let (_, text) = self.run_text(deck_name, deck)?;
         parse_output_allowing(deck_name, deck, &text, may_fail)
     }
@@ -195,6 +249,9 @@ impl Runner {
     // Runs a deck and returns its run folder and printed output. A failed
     // exit, an error line or a step too small is an error naming the deck.
     pub fn run_text(&self, deck_name: &str, deck: &str) -> Result<(PathBuf, String)> {
+        if self.solver.is_some() {
+            bail!("{deck_name}: runs for ngspice's printed output have no solver counterpart");
+        }
         let folder = self.worker_folder()?;
         let deck_path = folder.join(format!("{deck_name}.sp"));
         fs::write(&deck_path, deck)?;
@@ -325,6 +382,15 @@ mod tests {
         assert!(error.contains("t line 2") && error.contains("{z}"), "{error}");
         // a filled value that holds braces of its own is no field
         assert!(fill("t", "a {x}\n", &[("x", "{v(a)*2}".into())]).is_ok());
+    }
+
+    #[test]
+    fn solver_measures_follow_the_ngspice_rules() {
+        let found = std::collections::HashMap::from([("q".to_string(), 1e-13)]);
+        let failed = vec![("t50".to_string(), "no rising crossing".to_string())];
+        assert!(solver_measures("d", DECK, &found, &failed, &["t50"]).unwrap().contains_key("q"));
+        assert!(solver_measures("d", DECK, &found, &failed, &[]).unwrap_err().to_string().contains("t50 failed"));
+        assert!(solver_measures("d", DECK, &found, &[], &["t50"]).unwrap_err().to_string().contains("missing"));
     }
 
     #[test]

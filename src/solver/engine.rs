@@ -72,6 +72,8 @@ pub struct Engine<'a> {
     charge: Vec<f64>,
     scale: Vec<f64>,
     rounding: Vec<f64>,
+    // first device found beyond its table in the last assembly
+    outside: Option<String>,
     pub iterations: usize,
     pub factorisations: usize,
 }
@@ -176,6 +178,7 @@ impl<'a> Engine<'a> {
             charge: vec![0.0; nodes],
             scale: vec![0.0; unknowns],
             rounding: vec![0.0; unknowns],
+            outside: None,
             iterations: 0,
             factorisations: 0,
         })
@@ -204,6 +207,7 @@ impl<'a> Engine<'a> {
         self.charge.iter_mut().for_each(|v| *v = 0.0);
         self.scale.iter_mut().for_each(|v| *v = 0.0);
         self.rounding.iter_mut().for_each(|v| *v = 0.0);
+        self.outside = None;
         let alpha = match mode {
             Mode::Dc => 0.0,
             Mode::Transient { alpha, .. } => alpha,
@@ -241,7 +245,10 @@ impl<'a> Engine<'a> {
         // table transistors
         for (t, slots) in circuit.transistors.iter().zip(&all.transistors) {
             let (vg, vd, vs) = (Self::voltage(x, t.gate), Self::voltage(x, t.drain), Self::voltage(x, t.source));
-            let found = t.table.terminal(&t.name, t.nfin, vg, vd, vs)?;
+            let (found, outside) = t.table.terminal_extended(&t.name, t.nfin, vg, vd, vs)?;
+            if outside && self.outside.is_none() {
+                self.outside = Some(format!("device {} ({}): bias vg {vg:.4} V, vd {vd:.4} V, vs {vs:.4} V lies outside its table", t.name, t.table.label()));
+            }
             let [id, ig, qg, qd, qs, qb] = found.value;
             self.current(t.drain, id);
             self.current(t.gate, ig);
@@ -365,6 +372,9 @@ impl<'a> Engine<'a> {
                 change.abs() <= self.options.reltol * value.abs().max((value + change).abs()) + floor
             });
             if small && ratio <= 1.0 {
+                if let Some(place) = self.outside.take() {
+                    bail!("solution at {:.6} ps: {place}", time * 1e12);
+                }
                 return Ok(iteration);
             }
             if iteration == self.options.max_iterations {
@@ -682,7 +692,7 @@ mod tests {
         circuit.sources[1].wave = Waveform::Dc(0.5);
         let start = vec![0.15, 0.01, 0.005, 0.0, 0.0];
         let error = Engine::new(&circuit, SOLVER).unwrap().dc(0.0, &start).unwrap_err().to_string();
-        assert!(error.contains("M1") && error.contains("outside the table"), "{error}");
+        assert!(error.contains("M1") && error.contains("outside its table"), "{error}");
     }
 
     #[test]

@@ -51,7 +51,14 @@ pub fn run_deck(deck_name: &str, text: &str, sources: &Sources, options: Options
         Analysis::Dc { source, value } => {
             let index = deck.circuit.source_index(&source).with_context(|| format!("{deck_name}: .dc source"))?;
             deck.circuit.sources[index].wave = Waveform::Dc(value);
+            // nodes held by a grounded source start at its value, so that
+            // Newton does not swing the nodeset cell between 0 V and the rail
             let mut start = vec![0.0; deck.circuit.unknowns()];
+            for source in &deck.circuit.sources {
+                if source.minus == 0 && source.plus != 0 {
+                    start[source.plus - 1] = source.wave.value(0.0);
+                }
+            }
             for (node, volts) in &deck.nodesets {
                 let at = deck.circuit.find(node).map_err(|_| anyhow!("{deck_name}: nodeset on {node}, which the circuit does not hold"))?;
                 if at == 0 {
