@@ -39,6 +39,19 @@ VCIN   clock_in   0  PWL({clock_pwl})
 XCPRE  clock_in clock_mid vdd_cpre 0 clock_predriver
 XCBUF  clock_mid clock_pin vdd_clock 0 clock_inverter
 
+* Unloaded copies of the data driver and the clock buffer on the same
+* stimulus. What the drivers spend on themselves (their own capacitance, and
+* the charge the last stage's gate returns to its supply on a falling edge) is
+* taken off e_input and e_clock, so those hold only what the cell's pins draw.
+VDATA0 vdd_data0  0  PWL(0 0 100p {vdd})
+VDPRE0 vdd_dpre0  0  PWL(0 0 100p {vdd})
+XDPRE0 0 vdd_dpre0 data_in data_mid0 INVx1_ASAP7_75t_R
+XDRV0  0 vdd_data0 data_mid0 data_pin0 INVx2_ASAP7_75t_R
+VCLKB0 vdd_clock0 0  PWL(0 0 100p {vdd})
+VCPRE0 vdd_cpre0  0  PWL(0 0 100p {vdd})
+XCPRE0 clock_in clock_mid0 vdd_cpre0 0 clock_predriver
+XCBUF0 clock_mid0 clock_pin0 vdd_clock0 0 clock_inverter
+
 * side inputs
 {side_sources}
 

@@ -189,9 +189,11 @@ pub fn energy_measures(tag: &str, start: f64, stop: f64) -> String {
         format!(".meas tran q_cell{tag} integ i(VCELL) {span}"),
         format!(".meas tran q_vss{tag} integ i(VSSC) {span}"),
         format!(".meas tran q_data{tag} integ i(VDATA) {span}"),
+        format!(".meas tran q_data0{tag} integ i(VDATA0) {span}"),
         format!(".meas tran q_clock{tag} integ i(VCLKB) {span}"),
+        format!(".meas tran q_clock0{tag} integ i(VCLKB0) {span}"),
         format!(".meas tran e_load{tag} integ par('v(out)*i(VSENSE)') {span}"),
-        format!(".meas tran e_deck{tag} param='-vdd*(q_data{tag}+q_cell{tag}+q_clock{tag})-e_load{tag}'"),
+        format!(".meas tran e_deck{tag} param='-vdd*(q_data{tag}-q_data0{tag}+q_cell{tag}+q_clock{tag}-q_clock0{tag})-e_load{tag}'"),
     ]
     .join("\n")
 }

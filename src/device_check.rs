@@ -8,7 +8,7 @@
 // 1e-21 C per fin for the charges. This is an accuracy gate.
 
 use crate::bench::Context;
-use crate::devices::{centres, check_no_rescue, op_vectors, model_types, round_uv, segments_of, sweep_fillings, DeviceTable, Geometry, Grid, FINS, OPTIONS, QUANTITIES, UNITS};
+use crate::devices::{centres, check_no_rescue, is_current, op_vectors, FIGURES, model_types, round_uv, segments_of, sweep_fillings, DeviceTable, Geometry, Grid, FINS, OPTIONS, QUANTITIES, UNITS};
 use crate::ngspice::{check_errors, fill, template, Runner};
 use anyhow::{anyhow, bail, Context as _, Result};
 use nom::bytes::complete::take_while1;
@@ -114,7 +114,7 @@ pub struct Probe<'a> {
     pub bias: Bias,
 }
 
-fn vector_names(k: usize) -> [String; 6] {
+fn vector_names(k: usize) -> [String; FIGURES] {
     op_vectors(&format!("n{k}"))
 }
 
@@ -147,14 +147,14 @@ fn printed(input: &str) -> IResult<&str, (&str, f64)> {
 
 // Every printed vector exactly once with a finite number, in device polarity
 // and per the probe's fins as the simulator gives them (not per fin)
-pub fn parse_op(deck_name: &str, output: &str, count: usize) -> Result<Vec<[f64; 6]>> {
+pub fn parse_op(deck_name: &str, output: &str, count: usize) -> Result<Vec<[f64; FIGURES]>> {
     let mut wanted: HashMap<String, (usize, usize)> = HashMap::new();
     for k in 0..count {
         for (q, name) in vector_names(k).into_iter().enumerate() {
             wanted.insert(name, (k, q));
         }
     }
-    let mut found: Vec<[Option<f64>; 6]> = vec![[None; 6]; count];
+    let mut found: Vec<[Option<f64>; FIGURES]> = vec![[None; FIGURES]; count];
     for line in output.lines() {
         let trimmed = line.trim();
         let Some(first) = trimmed.split_whitespace().next() else { continue };
@@ -169,8 +169,8 @@ pub fn parse_op(deck_name: &str, output: &str, count: usize) -> Result<Vec<[f64;
     }
     let mut values = Vec::with_capacity(count);
     for (k, row) in found.into_iter().enumerate() {
-        let mut out = [0.0; 6];
-        for q in 0..6 {
+        let mut out = [0.0; FIGURES];
+        for q in 0..FIGURES {
             out[q] = row[q].ok_or_else(|| anyhow!("{deck_name}: {} missing from the output", vector_names(k)[q]))?;
         }
         values.push(out);
@@ -179,7 +179,7 @@ pub fn parse_op(deck_name: &str, output: &str, count: usize) -> Result<Vec<[f64;
 }
 
 // Direct values of each probe in device polarity, all fins of the copy
-pub fn run_probes(context: &Context, runner: &Runner, deck_name: &str, probes: &[Probe]) -> Result<Vec<[f64; 6]>> {
+pub fn run_probes(context: &Context, runner: &Runner, deck_name: &str, probes: &[Probe]) -> Result<Vec<[f64; FIGURES]>> {
     let deck = op_deck(context, deck_name, probes)?;
     let (_, output) = runner.run_text(deck_name, &deck)?;
     check_errors(deck_name, &output)?;
@@ -210,7 +210,7 @@ pub struct PointError {
 }
 
 pub fn floor(quantity: usize) -> f64 {
-    if quantity < 2 {
+    if is_current(quantity) {
         CURRENT_FLOOR
     } else {
         CHARGE_FLOOR
@@ -265,7 +265,7 @@ pub fn worst<'a>(errors: impl IntoIterator<Item = &'a PointError>) -> Option<&'a
     best
 }
 
-pub fn compare(table: &DeviceTable, biases: &[Bias], direct: &[[f64; 6]]) -> Result<Vec<PointError>> {
+pub fn compare(table: &DeviceTable, biases: &[Bias], direct: &[[f64; FIGURES]]) -> Result<Vec<PointError>> {
     if biases.len() != direct.len() {
         bail!("{}: {} biases against {} direct points", table.label(), biases.len(), direct.len());
     }
@@ -273,7 +273,7 @@ pub fn compare(table: &DeviceTable, biases: &[Bias], direct: &[[f64; 6]]) -> Res
     for (bias, values) in biases.iter().zip(direct) {
         let s = table.header.sign as f64;
         let at = table.terminal(&table.label(), bias.nfin, s * bias.vgs, s * bias.vds, 0.0)?;
-        for q in 0..6 {
+        for q in 0..FIGURES {
             errors.push(PointError { device: table.label(), bias: bias.clone(), quantity: q, table: s * at.value[q], direct: values[q] });
         }
     }
@@ -303,7 +303,7 @@ pub fn histogram(errors: &[&PointError]) -> [usize; 6] {
 pub struct CentreResult {
     pub table: String,
     pub points: usize,
-    pub counts: [[usize; 6]; 6],
+    pub counts: [[usize; 6]; FIGURES],
     pub worst: Vec<PointError>,
     pub misses: Vec<PointError>,
 }
@@ -323,14 +323,14 @@ pub fn centre_scan(context: &Context, runner: &Runner, tables: &[&DeviceTable]) 
         if filling.sign != table.header.sign {
             bail!("{}: polarity differs from the model card", table.path.display());
         }
-        let mut result = CentreResult { table: table.label(), points: 0, counts: [[0; 6]; 6], worst: Vec::new(), misses: Vec::new() };
+        let mut result = CentreResult { table: table.label(), points: 0, counts: [[0; 6]; FIGURES], worst: Vec::new(), misses: Vec::new() };
         for (i, &vgs) in filling.vgs.iter().enumerate() {
             for (j, &vds) in filling.vds.iter().enumerate() {
                 let k = i * filling.vds.len() + j;
                 for (copy, &nfin) in FINS.iter().enumerate() {
                     let at = table.lookup(&table.label(), nfin, vgs, vds)?;
-                    for q in 0..6 {
-                        let e = PointError { device: table.label(), bias: Bias { stratum: "cell centre", vgs, vds, nfin }, quantity: q, table: at.value[q], direct: filling.values[6 * copy + q][k] };
+                    for q in 0..FIGURES {
+                        let e = PointError { device: table.label(), bias: Bias { stratum: "cell centre", vgs, vds, nfin }, quantity: q, table: at.value[q], direct: filling.values[FIGURES * copy + q][k] };
                         result.counts[q][histogram(&[&e]).iter().position(|&c| c == 1).unwrap_or(5)] += 1;
                         if e.misses() {
                             result.misses.push(e.clone());
@@ -362,7 +362,7 @@ pub struct DeviceResult {
 pub fn markdown(corner: &str, grid_text: &str, results: &[DeviceResult], scans: &[CentreResult], command: &str) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "# Device tables against direct operating points, {}", corner.to_uppercase())?;
-    writeln!(out, "\nWritten by `{command}` from the tables of `charge-ledger sweep --corner {corner}`. Each table holds a one-fin and a two-fin copy with the bulk on the source, in device polarity, and is read by bicubic interpolation with slopes from the table. The limit is the specification's: 1% or 1 pA per fin for the drain and gate currents, 1% or 1e-21 C per fin for the charges qg, qd, qs and qb. The worst error of every figure must meet it or the run fails.")?;
+    writeln!(out, "\nWritten by `{command}` from the tables of `charge-ledger sweep --corner {corner}`. Each table holds a one-fin and a two-fin copy with the bulk on the source, in device polarity, and is read by bicubic interpolation with slopes from the table. The limit is the specification's: 1% or 1 pA per fin for the drain, gate and drain-to-bulk (GIDL) currents, 1% or 1e-21 C per fin for the charges qg, qd, qs and qb. The worst error of every figure must meet it or the run fails.")?;
     writeln!(out, "\n## 1. Grid\n\n{grid_text}")?;
     writeln!(out, "## 2. Points\n")?;
     let strata: Vec<String> = STRATA.iter().map(|(_, count, words)| format!("{count} {words}")).collect();
@@ -433,7 +433,7 @@ pub fn verdict(results: &[DeviceResult], scans: &[CentreResult]) -> Result<()> {
     let all: Vec<&PointError> = results.iter().flat_map(|r| r.errors.iter()).collect();
     let mut misses: Vec<String> = all.iter().filter(|e| e.misses()).map(|e| e.describe()).collect();
     misses.extend(scans.iter().flat_map(|s| s.misses.iter()).map(|e| format!("{} (cell centre)", e.describe())));
-    let figures = all.len() + scans.iter().map(|s| 6 * s.points).sum::<usize>();
+    let figures = all.len() + scans.iter().map(|s| FIGURES * s.points).sum::<usize>();
     if !misses.is_empty() {
         bail!("device tables miss the limit at {} of {figures} figures:\n{}", misses.len(), misses.join("\n"));
     }
@@ -529,8 +529,8 @@ mod tests {
         let counts = histogram(&[&inside, &past, &tiny]);
         assert_eq!(counts, [1, 0, 0, 0, 1, 1]);
         let results = [DeviceResult { table: "t".into(), errors: vec![past.clone()] }];
-        let scan = || CentreResult { table: "t".into(), points: 1, counts: [[0; 6]; 6], worst: vec![], misses: vec![] };
-        assert!(verdict(&results, &[scan()]).unwrap_err().to_string().contains("1 of 7"));
+        let scan = || CentreResult { table: "t".into(), points: 1, counts: [[0; 6]; FIGURES], worst: vec![], misses: vec![] };
+        assert!(verdict(&results, &[scan()]).unwrap_err().to_string().contains("1 of 8"));
         let fine = [DeviceResult { table: "t".into(), errors: vec![inside.clone()] }];
         assert!(verdict(&fine, &[scan()]).is_ok());
         // a miss at a cell centre fails as well, and so does a missing scan
@@ -560,7 +560,7 @@ mod tests {
 
     #[test]
     fn op_output_is_read_strictly() {
-        let good = "@n0[ideff] = -2.612199115e-06\n@n0[igtot] = -6.4e-14\n@n0[qg] = 1.3e-17\n@n0[qd] = -6.3e-18\n@n0[qs] = -6.9e-18\n@n0[qb] = 1e-21\n";
+        let good = "@n0[ideff] = -2.612199115e-06\n@n0[igtot] = -6.4e-14\n@n0[qg] = 1.3e-17\n@n0[qd] = -6.3e-18\n@n0[qs] = -6.9e-18\n@n0[qb] = 1e-21\n@n0[igidl] = 2e-13\n";
         let values = parse_op("op", good, 1).unwrap();
         assert_eq!(values[0][0], -2.612199115e-06);
         assert!(parse_op("op", &good.replace("@n0[qb] = 1e-21\n", ""), 1).unwrap_err().to_string().contains("@n0[qb] missing"));

@@ -10,7 +10,7 @@
 
 use crate::bench::Context;
 use crate::device_check::{run_probes, Bias, PointError, Probe};
-use crate::devices::{table_folder, table_text, DeviceTable, Filling, Geometry, QUANTITIES};
+use crate::devices::{table_folder, table_text, DeviceTable, Filling, Geometry, FIGURES, QUANTITIES};
 use crate::files::write_text;
 use crate::ngspice::Runner;
 use anyhow::{anyhow, bail, Result};
@@ -34,7 +34,7 @@ fn window(table: &DeviceTable) -> Result<Filling> {
     let inside = |axis: &[f64], (low, high): (f64, f64)| -> Vec<usize> { (0..axis.len()).filter(|&k| axis[k] >= low - 1e-9 && axis[k] <= high + 1e-9).collect() };
     let rows = inside(table.vgs(), WINDOW_VGS);
     let columns = inside(table.vds(), WINDOW_VDS);
-    let values: [Vec<f64>; 12] = std::array::from_fn(|k| rows.iter().flat_map(|&i| columns.iter().map(move |&j| (i, j))).map(|(i, j)| table.node(k / 6, k % 6, i, j)).collect());
+    let values: [Vec<f64>; 2 * FIGURES] = std::array::from_fn(|k| rows.iter().flat_map(|&i| columns.iter().map(move |&j| (i, j))).map(|(i, j)| table.node(k / FIGURES, k % FIGURES, i, j)).collect());
     Filling::from_values(rows.iter().map(|&i| table.vgs()[i]).collect(), columns.iter().map(|&j| table.vds()[j]).collect(), table.header.sign, values)
 }
 
@@ -80,7 +80,7 @@ pub fn generate(context: &Context, runner: &Runner, out: &Path) -> Result<()> {
 pub struct StoredProbe {
     pub model: String,
     pub bias: Bias,
-    pub values: [f64; 6],
+    pub values: [f64; FIGURES],
 }
 
 pub fn read_probes(name: &str, text: &str) -> Result<Vec<StoredProbe>> {
@@ -91,7 +91,7 @@ pub fn read_probes(name: &str, text: &str) -> Result<Vec<StoredProbe>> {
         }
         let fields: Vec<&str> = line.split_whitespace().collect();
         let garbled = || anyhow!("{name} line {}: cannot read `{line}`", number + 1);
-        if fields.len() != 11 {
+        if fields.len() != 5 + FIGURES {
             return Err(garbled());
         }
         let numbers: Vec<f64> = fields[1..].iter().map(|f| f.parse::<f64>().ok().filter(|v| v.is_finite())).collect::<Option<_>>().ok_or_else(garbled)?;
@@ -109,13 +109,13 @@ pub fn read_probes(name: &str, text: &str) -> Result<Vec<StoredProbe>> {
 }
 
 // Table values of a stored probe, device polarity, every fin
-pub fn table_values(table: &DeviceTable, bias: &Bias) -> Result<[f64; 6]> {
+pub fn table_values(table: &DeviceTable, bias: &Bias) -> Result<[f64; FIGURES]> {
     Ok(table.lookup(&table.label(), bias.nfin, bias.vgs, bias.vds)?.value)
 }
 
 pub fn probe_errors(table: &DeviceTable, probe: &StoredProbe) -> Result<Vec<PointError>> {
     let values = table_values(table, &probe.bias)?;
-    Ok((0..6).map(|q| PointError { device: table.label(), bias: probe.bias.clone(), quantity: q, table: values[q], direct: probe.values[q] }).collect())
+    Ok((0..FIGURES).map(|q| PointError { device: table.label(), bias: probe.bias.clone(), quantity: q, table: values[q], direct: probe.values[q] }).collect())
 }
 
 #[cfg(test)]
@@ -194,6 +194,7 @@ mod tests {
             let j = table.vds().iter().position(|&v| (v + 0.004).abs() < 1e-9).unwrap();
             // the same device seen from the other end: vgs' = vgs - vds, vds' = -vds
             let other = table.lookup("M1", 1, 0.154, 0.004).unwrap().value;
+            // GIDL is a drain figure with no source counterpart in the table, so the exchange covers the rest
             let exchanged = [-other[0], other[1], other[2], other[4], other[3], other[5]];
             for q in 0..6 {
                 let e = PointError { device: table.label(), bias: Bias { stratum: "exchange", vgs: 0.15, vds: -0.004, nfin: 1 }, quantity: q, table: exchanged[q], direct: table.node(0, q, i, j) };
@@ -214,10 +215,10 @@ mod tests {
 
     #[test]
     fn probe_file_is_read_strictly() {
-        let good = "nmos_rvt 2e-8 1 0.15 0.0015 1e-9 1e-14 1e-17 -1e-18 -2e-18 3e-21\n";
+        let good = "nmos_rvt 2e-8 1 0.15 0.0015 1e-9 1e-14 1e-17 -1e-18 -2e-18 3e-21 4e-15\n";
         assert_eq!(read_probes("p", good).unwrap().len(), 1);
         assert!(read_probes("p", &good.replace("1e-14", "x")).unwrap_err().to_string().contains("p line 1"));
-        assert!(read_probes("p", &good.replace(" 3e-21", "")).is_err());
+        assert!(read_probes("p", &good.replace(" 4e-15", "")).is_err());
         assert!(read_probes("p", &good.replace("1e-14", "inf")).is_err());
         assert!(read_probes("p", &good.replace(" 1 0.15", " 1.5 0.15")).is_err());
         assert!(read_probes("p", "# only a comment\n").is_err());

@@ -28,8 +28,15 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 // Figures of a device, in file order
-pub const QUANTITIES: [&str; 6] = ["id", "ig", "qg", "qd", "qs", "qb"];
-pub const UNITS: [&str; 6] = ["A", "A", "C", "C", "C", "C"];
+pub const FIGURES: usize = 7;
+pub const QUANTITIES: [&str; FIGURES] = ["id", "ig", "qg", "qd", "qs", "qb", "igidl"];
+pub const UNITS: [&str; FIGURES] = ["A", "A", "C", "C", "C", "C", "A"];
+pub const GIDL: usize = 6;
+
+// Figures that are currents, held to the current floor
+pub fn is_current(quantity: usize) -> bool {
+    UNITS[quantity] == "A"
+}
 
 // Fin counts swept for every geometry. Currents, qg, qd and qs scale with the
 // fin count, but the model's qb holds a part of about -7.0e-21 C per device
@@ -256,8 +263,8 @@ pub struct SweepDeck {
 // sweep, against ideff 10.81 pA, while the source current and ideff agree to
 // eight digits at 13 uA. ideff and igtot are evaluated at the solved bias and
 // carry no residual.
-pub fn op_vectors(device: &str) -> [String; 6] {
-    ["ideff", "igtot", "qg", "qd", "qs", "qb"].map(|name| format!("@{device}[{name}]"))
+pub fn op_vectors(device: &str) -> [String; FIGURES] {
+    ["ideff", "igtot", "qg", "qd", "qs", "qb", "igidl"].map(|name| format!("@{device}[{name}]"))
 }
 
 fn vectors(k: usize) -> String {
@@ -316,7 +323,7 @@ pub struct Filling {
     pub vds: Vec<f64>,
     pub sign: i32,
     // the six figures of the one-fin copy, then those of the two-fin copy
-    pub values: [Vec<f64>; 12],
+    pub values: [Vec<f64>; 2 * FIGURES],
     filled: Vec<bool>,
 }
 
@@ -327,7 +334,7 @@ impl Filling {
     }
 
     // A full grid of values, as a window cut from a stored table
-    pub fn from_values(vgs: Vec<f64>, vds: Vec<f64>, sign: i32, values: [Vec<f64>; 12]) -> Result<Filling> {
+    pub fn from_values(vgs: Vec<f64>, vds: Vec<f64>, sign: i32, values: [Vec<f64>; 2 * FIGURES]) -> Result<Filling> {
         let n = vgs.len() * vds.len();
         if values.iter().any(|v| v.len() != n) {
             bail!("values do not fill a {} by {} grid", vgs.len(), vds.len());
@@ -382,7 +389,7 @@ impl Filling {
 }
 
 // numbers in one wrdata row: scale, v(g), v(d) and six figures per copy
-const ROW: usize = 3 + 6 * FINS.len();
+const ROW: usize = 3 + FIGURES * FINS.len();
 
 fn numbers_line(input: &str) -> IResult<&str, Vec<f64>> {
     preceded(space0, terminated(separated_list1(space1, double), space0))(input)
@@ -460,9 +467,9 @@ pub struct DeviceTable {
 // Currents and charges at one bias with their partial derivatives
 #[derive(Clone, Copy, Debug)]
 pub struct Lookup {
-    pub value: [f64; 6],
-    pub d_vgs: [f64; 6],
-    pub d_vds: [f64; 6],
+    pub value: [f64; FIGURES],
+    pub d_vgs: [f64; FIGURES],
+    pub d_vds: [f64; FIGURES],
 }
 
 fn key_value(input: &str) -> IResult<&str, &str> {
@@ -525,7 +532,7 @@ impl DeviceTable {
         if rows != count as f64 {
             bail!("{name}: `rows {rows}` differs from the {count} points of the axes");
         }
-        let mut values: [Vec<f64>; 12] = std::array::from_fn(|_| Vec::with_capacity(count));
+        let mut values: [Vec<f64>; 2 * FIGURES] = std::array::from_fn(|_| Vec::with_capacity(count));
         let mut read = 0;
         let mut ended = false;
         for (number, line) in lines {
@@ -572,11 +579,11 @@ impl DeviceTable {
         }
         let n = nfin as f64;
         let (vgs, vds) = (self.vgs().to_vec(), self.vds().to_vec());
-        let mut surfaces = Vec::with_capacity(6);
-        for q in 0..6 {
+        let mut surfaces = Vec::with_capacity(FIGURES);
+        for q in 0..FIGURES {
             let values = (0..vgs.len())
                 .flat_map(|i| (0..vds.len()).map(move |j| (i, j)))
-                .map(|(i, j)| (2.0 - n) * self.surfaces[q].node(i, j) + (n - 1.0) * self.surfaces[6 + q].node(i, j))
+                .map(|(i, j)| (2.0 - n) * self.surfaces[q].node(i, j) + (n - 1.0) * self.surfaces[FIGURES + q].node(i, j))
                 .collect();
             surfaces.push(Bicubic::new(vgs.clone(), vds.clone(), values)?);
         }
@@ -597,7 +604,7 @@ impl DeviceTable {
 
     // Stored value of figure q of the copy with FINS[copy] fins at node (i, j)
     pub fn node(&self, copy: usize, q: usize, i: usize, j: usize) -> f64 {
-        self.surfaces[6 * copy + q].node(i, j)
+        self.surfaces[FIGURES * copy + q].node(i, j)
     }
 
     // Device polarity, `nfin` fins. `device` names the instance for errors.
@@ -616,7 +623,7 @@ impl DeviceTable {
             if nfin != fins {
                 bail!("device {device} ({}) has {nfin} fins, but this table is made for {fins}", self.label());
             }
-            let mut found = Lookup { value: [0.0; 6], d_vgs: [0.0; 6], d_vds: [0.0; 6] };
+            let mut found = Lookup { value: [0.0; FIGURES], d_vgs: [0.0; FIGURES], d_vds: [0.0; FIGURES] };
             for (q, surface) in self.surfaces.iter().enumerate() {
                 let Sample { value, d_x, d_y } = surface.at(&place);
                 found.value[q] = value;
@@ -627,9 +634,9 @@ impl DeviceTable {
         }
         let n = nfin as f64;
         let weights = [2.0 - n, n - 1.0];
-        let mut found = Lookup { value: [0.0; 6], d_vgs: [0.0; 6], d_vds: [0.0; 6] };
+        let mut found = Lookup { value: [0.0; FIGURES], d_vgs: [0.0; FIGURES], d_vds: [0.0; FIGURES] };
         for (k, surface) in self.surfaces.iter().enumerate() {
-            let (copy, q) = (k / 6, k % 6);
+            let (copy, q) = (k / FIGURES, k % FIGURES);
             if weights[copy] == 0.0 {
                 continue;
             }
@@ -655,11 +662,41 @@ impl DeviceTable {
         let mut found = self.lookup(device, nfin, clamped.0, clamped.1)?;
         let outside = clamped != (vgs, vds);
         if outside {
-            for q in 0..6 {
+            for q in 0..FIGURES {
                 found.value[q] += found.d_vgs[q] * (vgs - clamped.0) + found.d_vds[q] * (vds - clamped.1);
             }
         }
         Ok((Lookup { value: found.value.map(|v| s * v), d_vgs: found.d_vgs, d_vds: found.d_vds }, outside))
+    }
+
+    // GIDL of terminal x (drain or source), flowing into x and out of the
+    // bulk, with its derivatives by vg and vx (by vb it is minus their sum).
+    // It depends on the gate and x taken against the bulk only, so it is read
+    // from the swept GIDL column with the bulk in the source's place, which
+    // the sweep holds at the bulk's potential.
+    pub fn bulk_leakage(&self, device: &str, nfin: u32, vg: f64, vx: f64, vb: f64) -> Result<(f64, f64, f64, bool)> {
+        let s = self.header.sign as f64;
+        let (vgb, vxb) = (s * (vg - vb), s * (vx - vb));
+        if !(vgb.is_finite() && vxb.is_finite()) {
+            bail!("device {device} ({}): bulk bias is not finite", self.label());
+        }
+        let (g, d) = (self.vgs(), self.vds());
+        let clamped = (vgb.clamp(g[0], g[g.len() - 1]), vxb.clamp(d[0], d[d.len() - 1]));
+        let place = self.surfaces[0].place(clamped.0, clamped.1).ok_or_else(|| anyhow!("device {device}: bulk bias outside the table"))?;
+        let sample = |q: usize| self.surfaces[q].at(&place);
+        let Sample { mut value, d_x, d_y } = match self.fins {
+            Some(_) => sample(GIDL),
+            None => {
+                let n = nfin as f64;
+                let (one, two) = (sample(GIDL), sample(FIGURES + GIDL));
+                Sample { value: (2.0 - n) * one.value + (n - 1.0) * two.value, d_x: (2.0 - n) * one.d_x + (n - 1.0) * two.d_x, d_y: (2.0 - n) * one.d_y + (n - 1.0) * two.d_y }
+            }
+        };
+        let outside = clamped != (vgb, vxb);
+        if outside {
+            value += d_x * (vgb - clamped.0) + d_y * (vxb - clamped.1);
+        }
+        Ok((s * value, d_x, d_y, outside))
     }
 
     // Terminal voltages as applied, `nfin` fins: currents into drain and gate
@@ -796,12 +833,13 @@ mod tests {
                 filling.values[3][k] = -1e-18 * (1.0 + d);
                 filling.values[4][k] = -1e-18 * (2.0 + g);
                 filling.values[5][k] = 1e-21 * (3.0 + g * d);
+                filling.values[GIDL][k] = 1e-12 * (1.0 + d) * (1.0 - g);
                 // the two-fin copy: twice the one-fin figures, but qb with a
                 // part of -7e-21 C per device, as the kit's model has
-                for q in 0..5 {
-                    filling.values[6 + q][k] = 2.0 * filling.values[q][k];
+                for q in 0..FIGURES {
+                    filling.values[FIGURES + q][k] = 2.0 * filling.values[q][k];
                 }
-                filling.values[11][k] = 2.0 * filling.values[5][k] + 7e-21;
+                filling.values[FIGURES + 5][k] = 2.0 * filling.values[5][k] + 7e-21;
                 filling.filled[k] = true;
             }
         }
@@ -828,7 +866,7 @@ mod tests {
         // the table made for three fins agrees off the grid, value and slopes
         let made = table.for_fins(3).unwrap();
         let (a, b) = (table.lookup("M1", 3, 0.137, 0.21).unwrap(), made.lookup("M1", 3, 0.137, 0.21).unwrap());
-        for q in 0..6 {
+        for q in 0..FIGURES {
             // a slope that is zero in the table is held to the figure's own size per volt
             let size = a.value[q].abs();
             assert!((a.value[q] - b.value[q]).abs() <= 1e-12 * size, "{q}");
@@ -907,7 +945,7 @@ mod tests {
         let mut filling = Filling::new(vec![0.0, 0.1, 0.2], vec![-0.1, 0.0, 0.1], -1);
         let header = format!(" v-sweep {}\n", vectors(0));
         let header = header.as_str();
-        let figures = "1e-6 2e-13 3e-17 -1e-17 -2e-17 1e-21 2e-6 4e-13 6e-17 -2e-17 -4e-17 -5e-21";
+        let figures = "1e-6 2e-13 3e-17 -1e-17 -2e-17 1e-21 3e-12 2e-6 4e-13 6e-17 -2e-17 -4e-17 -5e-21 6e-12";
         let row = |g: f64, d: f64| format!("{d} {g} {d} {figures}\n");
         let mut text = header.to_string();
         for g in [0.0, -0.1, -0.2] {
@@ -920,7 +958,8 @@ mod tests {
         // PMOS: ideff of 1e-6 A into the drain is -1e-6 A in device polarity
         assert_eq!(filling.values[0][0], -1e-6);
         assert_eq!(filling.values[2][0], -3e-17);
-        assert_eq!(filling.values[11][0], 5e-21);
+        assert_eq!(filling.values[FIGURES + 5][0], 5e-21);
+        assert_eq!(filling.values[GIDL][0], -3e-12);
         // a repeated row, an off-grid bias, a garbled row and a missing point fail
         let mut again = Filling::new(vec![0.0, 0.1, 0.2], vec![-0.1, 0.0, 0.1], -1);
         let doubled = format!("{header}{}{}", row(0.0, 0.1), row(0.0, 0.1));
@@ -928,7 +967,7 @@ mod tests {
         let mut off = Filling::new(vec![0.0, 0.1, 0.2], vec![-0.1, 0.0, 0.1], -1);
         assert!(off.read_file("f.dat", &format!("{header}{}", row(0.0, 0.05))).unwrap_err().to_string().contains("not on the grid"));
         assert!(off.read_file("f.dat", &format!("{header}0.1 0 0.1 {}\n", figures.replacen("2e-13", "x", 1))).is_err());
-        assert!(off.read_file("f.dat", &format!("{header}0.1 0 0.1 {}\n", figures.replacen(" -5e-21", "", 1))).is_err());
+        assert!(off.read_file("f.dat", &format!("{header}0.1 0 0.1 {}\n", figures.replacen(" 6e-12", "", 1))).is_err());
         assert!(off.read_file("f.dat", header).unwrap_err().to_string().contains("no rows"));
         let mut part = Filling::new(vec![0.0, 0.1, 0.2], vec![-0.1, 0.0, 0.1], 1);
         part.read_file("f.dat", &format!("{header}0.1 0 0.1 {figures}\n")).unwrap();

@@ -83,6 +83,23 @@ pub fn output_energy(rows: &[Row], kind: Kind, load_ff: f64, vdd: f64, rising: &
 }
 
 // ----------------------------------------------------------------------------
+// Data pin energy against C V^2
+// ----------------------------------------------------------------------------
+
+// A data rise draws C V^2 from the driver's supply to charge the pin, once
+// the driver's own share is taken off by its unloaded copy. 10% holds the
+// pin's charge and catches a factor of 2 or the driver's own share left in.
+pub const INPUT_ENERGY_SHARE: f64 = 0.1;
+
+pub fn input_energy(row: &Row, pin_cap_ff: f64, vdd: f64) -> Result<f64> {
+    let expected = pin_cap_ff * vdd * vdd;
+    if !(pin_cap_ff > 0.0) || !(relative_error(row.e_input, expected) <= INPUT_ENERGY_SHARE) {
+        bail!("{}: e_input {:.4} fJ against the pin's {pin_cap_ff:.4} fF times VDD squared, {expected:.4} fJ", row.transition, row.e_input);
+    }
+    Ok(expected)
+}
+
+// ----------------------------------------------------------------------------
 // Hand-written deck against one ledger entry
 // ----------------------------------------------------------------------------
 
@@ -100,7 +117,9 @@ pub struct CaseFigures {
 
 pub fn case_figures(measures: &Measures, vdd: f64) -> Result<CaseFigures> {
     let get = |key: &str| measures.get(key).copied().with_context(|| format!("case measure {key} missing"));
-    let (e_input, e_clock, e_internal) = (-vdd * get("q_data")? * 1e15, -vdd * get("q_clock")? * 1e15, -vdd * get("q_cell")? * 1e15);
+    let e_input = -vdd * (get("q_data")? - get("q_data0")?) * 1e15;
+    let e_clock = -vdd * (get("q_clock")? - get("q_clock0")?) * 1e15;
+    let e_internal = -vdd * get("q_cell")? * 1e15;
     let e_output = get("e_load")? * 1e15;
     Ok(CaseFigures {
         e_input,
@@ -300,6 +319,19 @@ mod tests {
         let mut case = case_of(&ledger);
         case.e_total += 0.05;
         assert!(compare_case(&ledger, &case).is_err());
+    }
+
+    #[test]
+    fn input_energy_against_pin_charge() {
+        // 0.55 fF at 0.7 V: 0.2695 fJ
+        let at = |e_input: f64| Row { e_input, ..row("000>010", 0.0, 0.0, 0.0) };
+        assert!(input_energy(&at(0.280), 0.55, 0.7).is_ok());
+        assert!(input_energy(&at(0.2695 * 1.099), 0.55, 0.7).is_ok());
+        assert!(input_energy(&at(0.2695 * 1.101), 0.55, 0.7).is_err());
+        assert!(input_energy(&at(0.2695 * 0.899), 0.55, 0.7).is_err());
+        // the driver's own share left in doubles it
+        assert!(input_energy(&at(0.618), 0.55, 0.7).is_err());
+        assert!(input_energy(&at(0.28), 0.0, 0.7).is_err());
     }
 
     #[test]

@@ -56,8 +56,9 @@ pub fn energies(label: &str, measures: &Measures, vdd: f64) -> Result<Energies> 
     let get = |key: &str| -> Result<f64> {
         measures.get(key).copied().with_context(|| format!("{label}: measure {key} missing"))
     };
-    let e_input = -vdd * get("q_data")? * 1e15;
-    let e_clock = -vdd * get("q_clock")? * 1e15;
+    // drivers less their unloaded copies
+    let e_input = -vdd * (get("q_data")? - get("q_data0")?) * 1e15;
+    let e_clock = -vdd * (get("q_clock")? - get("q_clock0")?) * 1e15;
     let e_internal = -vdd * get("q_cell")? * 1e15;
     let e_output = get("e_load")? * 1e15;
     let e_deck = get("e_deck")? * 1e15;
@@ -327,8 +328,10 @@ mod tests {
 
     fn measures(e_load: f64, e_deck: f64) -> Measures {
         let mut m = Measures::new();
-        m.insert("q_data".into(), -1.0e-15);
-        m.insert("q_clock".into(), -2.0e-15);
+        m.insert("q_data".into(), -1.5e-15);
+        m.insert("q_data0".into(), -0.5e-15);
+        m.insert("q_clock".into(), -2.25e-15);
+        m.insert("q_clock0".into(), -0.25e-15);
         m.insert("q_cell".into(), -3.0e-15);
         m.insert("q_vss".into(), 2.5e-15);
         m.insert("e_load".into(), e_load);

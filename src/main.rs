@@ -411,6 +411,13 @@ fn run_hand(session: &Session) -> Result<()> {
     let lib = liberty::parse::read_library(context.build.join(format!("liberty/{0}/charge_ledger_{0}.lib", context.corner.name)))?;
     let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
     let timing = CellTiming::read(&context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name)))?;
+
+    // data rise of DFFHQNx1 against the D pin's capacitance times VDD squared
+    let rows = read_csv(&context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name)))?;
+    let row = rows.iter().find(|r| r.transition == "000>010").context("DFFHQNx1 ledger has no 000>010")?;
+    let pin = timing.caps.iter().find(|c| c.pin == spec.data).context("DFFHQNx1 timing has no D capacitance")?;
+    let expected = hand::input_energy(row, pin.rise, context.corner.vdd)?;
+    println!("hand: {} 000>010 e_input {:.4} fJ against D's {:.4} fF times VDD squared, {expected:.4} fJ", spec.name, row.e_input, pin.rise);
     hand::load_share(&spec, &timing, &lib, context.corner.vdd, 80.0)?.check(&format!("{} {}-to-{} at 80 ps", spec.name, spec.clock, spec.output))?;
 
     // window doubling repeated on the transitions with the longest stack-node tails

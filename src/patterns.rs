@@ -667,8 +667,10 @@ mod tests {
 
     fn measures(e_load: f64, e_deck: f64, v_start: f64, v_end: f64) -> Measures {
         let mut m = Measures::new();
-        m.insert("q_data".into(), -1.0e-15);
-        m.insert("q_clock".into(), -2.0e-15);
+        m.insert("q_data".into(), -1.5e-15);
+        m.insert("q_data0".into(), -0.5e-15);
+        m.insert("q_clock".into(), -2.25e-15);
+        m.insert("q_clock0".into(), -0.25e-15);
         m.insert("q_cell".into(), -3.0e-15);
         m.insert("q_vss".into(), 2.5e-15);
         m.insert("e_load".into(), e_load);

@@ -159,7 +159,7 @@ pub fn window_lengths() -> Vec<f64> {
     lengths
 }
 
-pub const WINDOW_FIGURES: [&str; 4] = ["q_cell", "q_data", "q_clock", "e_deck"];
+pub const WINDOW_FIGURES: [&str; 6] = ["q_cell", "q_data", "q_data0", "q_clock", "q_clock0", "e_deck"];
 
 // Energies of one run at window length `length` (fJ), less the final state's
 // leakage over the length, so that a leaky corner still has a window.
@@ -431,8 +431,9 @@ mod tests {
             let energy = 1.0e-15 + leak * length * 1e-12;
             measures.insert(format!("e_deck{tag}"), energy);
             measures.insert(format!("q_cell{tag}"), -energy / 0.7);
-            measures.insert(format!("q_data{tag}"), -1e-15);
-            measures.insert(format!("q_clock{tag}"), -1e-15);
+            for figure in ["q_data", "q_data0", "q_clock", "q_clock0"] {
+                measures.insert(format!("{figure}{tag}"), -1e-15);
+            }
         }
         assert!(pick_window(&[(measures.clone(), 0.0)], &lengths, 0.7).is_err());
         assert_eq!(pick_window(&[(measures, leak)], &lengths, 0.7).unwrap(), 100.0);

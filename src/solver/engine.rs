@@ -4,6 +4,7 @@
 
 use super::circuit::{Circuit, GROUND};
 use super::sparse::SparseSystem;
+use crate::devices::GIDL;
 use anyhow::{anyhow, bail, Error, Result};
 use nalgebra::DVector;
 
@@ -26,15 +27,17 @@ pub struct Options {
 // node's charge error per step to 1e-3 of its charge plus 1e-18 C, because the
 // extraction's 0.5 ohm, 0.001 fF pieces ring at a few 1e-21 C a step under
 // the trapezoidal rule and a relative test alone would reject every step.
-// The step is capped at 1 ps inside the windows where figures are read and
-// at 10 ps elsewhere, where only the truncation test governs it.
+// The step is capped at 0.25 ps inside the windows where figures are read and
+// at 10 ps elsewhere, where only the truncation test governs it. At a 1 ps cap
+// the VDD current peak of DFFHQNx1 111>101 read 37.13 uA against ngspice's
+// 40.23 uA at its own 0.25 ps step.
 pub const SOLVER: Options = Options {
     reltol: 1e-4,
     vntol: 1e-6,
     abstol: 1e-12,
     charge_reltol: 1e-3,
     chgtol: 1e-18,
-    max_step: 1e-12,
+    max_step: 0.25e-12,
     max_step_outside: 10e-12,
     max_iterations: 50,
     max_halvings: 10,
@@ -46,6 +49,18 @@ pub const SOLVER: Options = Options {
 // Stamps
 // ----------------------------------------------------------------------------
 
+fn add(a: [f64; 4], b: [f64; 4]) -> [f64; 4] {
+    [a[0] + b[0], a[1] + b[1], a[2] + b[2], a[3] + b[3]]
+}
+
+fn sub(a: [f64; 4], b: [f64; 4]) -> [f64; 4] {
+    [a[0] - b[0], a[1] - b[1], a[2] - b[2], a[3] - b[3]]
+}
+
+fn neg(a: [f64; 4]) -> [f64; 4] {
+    [-a[0], -a[1], -a[2], -a[3]]
+}
+
 fn var(node: usize) -> Option<usize> {
     (node != GROUND).then(|| node - 1)
 }
@@ -55,8 +70,8 @@ fn var(node: usize) -> Option<usize> {
 struct Slots {
     resistors: Vec<[[Option<usize>; 2]; 2]>,
     capacitors: Vec<[[Option<usize>; 2]; 2]>,
-    // rows drain, gate, source, bulk by columns gate, drain, source
-    transistors: Vec<[[Option<usize>; 3]; 4]>,
+    // rows drain, gate, source, bulk by columns gate, drain, source, bulk
+    transistors: Vec<[[Option<usize>; 4]; 4]>,
     // (plus, branch), (minus, branch), (branch, plus), (branch, minus)
     sources: Vec<[Option<usize>; 4]>,
 }
@@ -113,7 +128,7 @@ impl<'a> Engine<'a> {
         }
         for t in &circuit.transistors {
             for row in [t.drain, t.gate, t.source, t.bulk] {
-                for col in [t.gate, t.drain, t.source] {
+                for col in [t.gate, t.drain, t.source, t.bulk] {
                     if let (Some(r), Some(c)) = (var(row), var(col)) {
                         pattern.push((r, c));
                     }
@@ -145,9 +160,9 @@ impl<'a> Engine<'a> {
             slots.capacitors.push(two(c.a, c.b)?);
         }
         for t in &circuit.transistors {
-            let mut rows = [[None; 3]; 4];
+            let mut rows = [[None; 4]; 4];
             for (i, row) in [t.drain, t.gate, t.source, t.bulk].into_iter().enumerate() {
-                for (k, col) in [t.gate, t.drain, t.source].into_iter().enumerate() {
+                for (k, col) in [t.gate, t.drain, t.source, t.bulk].into_iter().enumerate() {
                     rows[i][k] = slot(row, col)?;
                 }
             }
@@ -244,20 +259,30 @@ impl<'a> Engine<'a> {
 
         // table transistors
         for (t, slots) in circuit.transistors.iter().zip(&all.transistors) {
-            let (vg, vd, vs) = (Self::voltage(x, t.gate), Self::voltage(x, t.drain), Self::voltage(x, t.source));
+            let (vg, vd, vs, vb) = (Self::voltage(x, t.gate), Self::voltage(x, t.drain), Self::voltage(x, t.source), Self::voltage(x, t.bulk));
             let (found, outside) = t.table.terminal_extended(&t.name, t.nfin, vg, vd, vs)?;
-            if outside && self.outside.is_none() {
-                self.outside = Some(format!("device {} ({}): bias vg {vg:.4} V, vd {vd:.4} V, vs {vs:.4} V lies outside its table", t.name, t.table.label()));
+            let (gidl_drain, drain_g, drain_d, drain_out) = t.table.bulk_leakage(&t.name, t.nfin, vg, vd, vb)?;
+            let (gidl_source, source_g, source_s, source_out) = t.table.bulk_leakage(&t.name, t.nfin, vg, vs, vb)?;
+            if (outside || drain_out || source_out) && self.outside.is_none() {
+                self.outside = Some(format!("device {} ({}): bias vg {vg:.4} V, vd {vd:.4} V, vs {vs:.4} V, vb {vb:.4} V lies outside its table", t.name, t.table.label()));
             }
-            let [id, ig, qg, qd, qs, qb] = found.value;
-            self.current(t.drain, id);
+            let [_, ig, qg, qd, qs, qb, _] = found.value;
+
+            // The swept drain current holds GIDL with the bulk on the source;
+            // it is taken out and booked again between drain or source and
+            // the bulk at the device's own bulk bias.
+            let partials = |q: usize| [found.d_vgs[q], found.d_vds[q], -(found.d_vgs[q] + found.d_vds[q]), 0.0];
+            let core = found.value[0] - found.value[GIDL];
+            let (dcore, dig) = (sub(partials(0), partials(GIDL)), partials(1));
+            let ddrain = [drain_g, drain_d, 0.0, -(drain_g + drain_d)];
+            let dsource = [source_g, 0.0, source_s, -(source_g + source_s)];
+            self.current(t.drain, core + gidl_drain);
             self.current(t.gate, ig);
-            self.current(t.source, -(id + ig));
-            let partials = |q: usize| [found.d_vgs[q], found.d_vds[q], -(found.d_vgs[q] + found.d_vds[q])];
-            let (did, dig) = (partials(0), partials(1));
-            let dis = [-(did[0] + dig[0]), -(did[1] + dig[1]), -(did[2] + dig[2])];
-            for (row, derivative) in [(0, did), (1, dig), (2, dis)] {
-                for k in 0..3 {
+            self.current(t.source, -(core + ig) + gidl_source);
+            self.current(t.bulk, -(gidl_drain + gidl_source));
+            let rows = [add(dcore, ddrain), dig, add(neg(add(dcore, dig)), dsource), neg(add(ddrain, dsource))];
+            for (row, derivative) in rows.iter().enumerate() {
+                for k in 0..4 {
                     if let Some(slot) = slots[row][k] {
                         self.system.add(slot, derivative[k]);
                     }
@@ -269,7 +294,7 @@ impl<'a> Engine<'a> {
                 }
                 if alpha > 0.0 {
                     let d = partials(index);
-                    for k in 0..3 {
+                    for k in 0..4 {
                         if let Some(slot) = slots[row][k] {
                             self.system.add(slot, alpha * d[k]);
                         }

@@ -39,6 +39,17 @@ VCIN   clock_in   0  PWL(0 0 287.5p 0 312.5p {vdd} 487.5p {vdd} 512.5p 0 987.5p 
 XCPRE  clock_in clock_mid vdd_cpre 0 clock_predriver
 XCBUF  clock_mid clock_pin vdd_clock 0 clock_inverter
 
+* unloaded copies of both drivers on the same stimulus, whose supply charge
+* is taken off the drivers'
+VDATA0 vdd_data0  0  PWL(0 0 100p {vdd})
+VDPRE0 vdd_dpre0  0  PWL(0 0 100p {vdd})
+XDPRE0 0 vdd_dpre0 data_in data_mid0 INVx1_ASAP7_75t_R
+XDRV0  0 vdd_data0 data_mid0 data_pin0 INVx2_ASAP7_75t_R
+VCLKB0 vdd_clock0 0  PWL(0 0 100p {vdd})
+VCPRE0 vdd_cpre0  0  PWL(0 0 100p {vdd})
+XCPRE0 clock_in clock_mid0 vdd_cpre0 0 clock_predriver
+XCBUF0 clock_mid0 clock_pin0 vdd_clock0 0 clock_inverter
+
 XDUT   vss_cell vdd_cell clock_pin data_pin out DFFHQNx1_ASAP7_75t_R
 VSENSE out out_load 0
 CLOAD  out_load 0 {load}
@@ -48,7 +59,9 @@ CLOAD  out_load 0 {load}
 .meas tran q_cell integ i(VCELL) from=980p to={window_end}
 .meas tran q_vss integ i(VSSC) from=980p to={window_end}
 .meas tran q_data integ i(VDATA) from=980p to={window_end}
+.meas tran q_data0 integ i(VDATA0) from=980p to={window_end}
 .meas tran q_clock integ i(VCLKB) from=980p to={window_end}
+.meas tran q_clock0 integ i(VCLKB0) from=980p to={window_end}
 .meas tran e_load integ par('v(out)*i(VSENSE)') from=980p to={window_end}
 .meas tran i_cell_min min i(VCELL) from=980p to={window_end}
 .end
