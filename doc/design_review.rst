@@ -74,7 +74,10 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        0.01 fJ; ngspice writes until the solver is proven.
      - Every Liberty figure, power included, comes from ngspice. The solver
        is proven on INVx1 and a five-stage chain (``charge-ledger
-       solver-proof``) but writes no Liberty yet. The hand-written cases are
+       solver-proof``) and writes the published ledger, whose every entry
+       ``charge-ledger compare`` holds to the ledger's limits against
+       ngspice (reports/compare_tt.md); it writes no Liberty yet. The
+       hand-written cases are
        held to the noise of two decks (1% or 0.005 fJ, 0.005 fC, 0.1 uA,
        0.1 ps, ``case_limits_are_the_noise_of_two_decks``), and a fifth of
        the ledger's limits holds the convergence proof of the reference
@@ -307,3 +310,41 @@ seen in ``charge-ledger solver-proof`` runs.
        still bounds the speed.
      - Speed table of reports/solver_tt.md; the 35 times of architecture
        section 11 is not met and stands in ``signoff/pending``.
+   * - S3
+     - At a 1 ps step cap in the energy window the solver read the VDD
+       current peak of DFFHQNx1 111>101 as 37.13 uA against ngspice's
+       40.23 uA at 0.25 ps, 1.5 times the 5% or 2 uA limit, in the first
+       ``charge-ledger compare`` of the solver ledger. Every energy and
+       charge met its limit at 1 ps.
+     - high
+     - The solver's cap in the windows that figures are read in is 0.25 ps,
+       as ngspice's; 10 ps stays outside them.
+     - ``charge-ledger compare`` in every ``charge-ledger all``.
+   * - S4
+     - The tables were swept with the bulk on the source, so the model's
+       gate-induced drain leakage flowed out of the source terminal. In a
+       stack the source is not the bulk, so the solver booked GIDL to the
+       wrong node and at the wrong drain-to-bulk bias: by op, GIDL of a
+       2-fin NMOS at Vd 0.6 V, Vg 0.1 V is 6.17 pA with the source at 0.1 V
+       or at 0 V alike, so it depends on the gate and drain against the bulk
+       only. DFFHQNx1's solver leakage read 0.1543 nW in state 011 against
+       ngspice's 0.1748 nW, and 11 of 16 leakage entries missed the 5%.
+     - high
+     - The tables also hold the model's GIDL current. The solver takes it
+       off the swept drain current and books GIDL of the drain and of the
+       source to the bulk, read from the table with the bulk in the source's
+       place.
+     - ``charge-ledger devices`` compares GIDL with the other currents;
+       ``charge-ledger compare`` puts every leakage entry within 0.02 of its
+       limit after the change.
+
+6. Driver subtraction
+---------------------
+
+The ledger's e_input and e_clock are each driver's supply charge less that of
+an unloaded copy of the driver on the same stimulus (architecture section 4),
+in the deck template and so in both engines and the hand-written cases. The
+hand calculation of ``charge-ledger hand`` holds e_input of DFFHQNx1 000>010
+to the D pin's capacitance times VDD squared within 10%, which a factor of 2
+or the driver's own share left in cannot meet (unit test
+``input_energy_against_pin_charge``).

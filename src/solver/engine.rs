@@ -261,8 +261,12 @@ impl<'a> Engine<'a> {
         for (t, slots) in circuit.transistors.iter().zip(&all.transistors) {
             let (vg, vd, vs, vb) = (Self::voltage(x, t.gate), Self::voltage(x, t.drain), Self::voltage(x, t.source), Self::voltage(x, t.bulk));
             let (found, outside) = t.table.terminal_extended(&t.name, t.nfin, vg, vd, vs)?;
-            let (gidl_drain, drain_g, drain_d, drain_out) = t.table.bulk_leakage(&t.name, t.nfin, vg, vd, vb)?;
-            let (gidl_source, source_g, source_s, source_out) = t.table.bulk_leakage(&t.name, t.nfin, vg, vs, vb)?;
+            // with the bulk on the source the table's own bias is the device's
+            let ((gidl_drain, drain_g, drain_d, drain_out), (gidl_source, source_g, source_s, source_out)) = if t.bulk == t.source {
+                ((found.value[GIDL], found.d_vgs[GIDL], found.d_vds[GIDL], false), (0.0, 0.0, 0.0, false))
+            } else {
+                (t.table.bulk_leakage(&t.name, t.nfin, vg, vd, vb)?, t.table.bulk_leakage(&t.name, t.nfin, vg, vs, vb)?)
+            };
             if (outside || drain_out || source_out) && self.outside.is_none() {
                 self.outside = Some(format!("device {} ({}): bias vg {vg:.4} V, vd {vd:.4} V, vs {vs:.4} V, vb {vb:.4} V lies outside its table", t.name, t.table.label()));
             }

@@ -39,13 +39,14 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_tt.md`; a miss fails |
 | `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
 | `setup` | INVx1 input capacitance, load, clock buffer fins and energy window, one file per cell in `build/setup/tt/CELL.toml`, which every later stage of that cell reads |
-| `ledger --cell CELL` | one row per state transition and the D-to-Q delays, in `build/ledger/tt/CELL.ngspice.csv` and `CELL.dq.csv` |
+| `ledger --cell CELL [--engine solver]` | one row per state transition, the D-to-Q delays and the bench times, in `build/ledger/tt/CELL.ENGINE.csv`, `CELL.ENGINE.dq.csv` and `CELL.ENGINE.seconds.csv`; the solver runs the very deck text that ngspice runs |
+| `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
 | `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
 | `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
 | `timing --cell CELL` | delay, slew, internal power, hidden power, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
 | `constraint --cell CELL` | setup and hold tables of D, in `build/timing/tt/CELL.ngspice.constraint.txt` |
 | `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints |
-| `report` | `reports/ledger_tt.md` from the stored ledgers, patterns, convergence proof, constraints and power tables, with the power median against the kit |
+| `report` | `reports/ledger_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
 | `all` | every stage above on the default cells |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
@@ -62,7 +63,7 @@ A missing set-up file is an error that names the `setup` command to run, and a s
 
 ## 4. Method
 
-Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and CLK through two inverters built from kit devices whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart. The load is four INVx1 input capacitances, measured by charge over swing. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
+Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and CLK through two inverters built from kit devices whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four INVx1 input capacitances, measured by charge over swing. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
 
 Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. `decks/leakage.sp` gives the reasons for its tolerances.
 
