@@ -127,7 +127,7 @@ impl<'a> Engine<'a> {
                 }
             }
         }
-        let system = SparseSystem::new(unknowns, &pattern)?;
+        let system = SparseSystem::with_branches(unknowns, &pattern, &(nodes..unknowns).collect::<Vec<_>>())?;
         let slot = |row: usize, col: usize| -> Result<Option<usize>> {
             match (var(row), var(col)) {
                 (Some(r), Some(c)) => Ok(Some(system.slot(r, c)?)),
