@@ -67,11 +67,19 @@ pub struct Subckt {
     pub instances: Vec<Instance>,
 }
 
-#[derive(Clone, Debug)]
+#[derive(Debug)]
 pub struct Library {
     pub file: String,
     subckts: Vec<Subckt>,
     index: HashMap<String, usize>,
+    // cells flattened so far, shared by every bench of the run
+    flattened: std::sync::Mutex<HashMap<String, std::sync::Arc<FlatCell>>>,
+}
+
+impl Clone for Library {
+    fn clone(&self) -> Library {
+        Library { file: self.file.clone(), subckts: self.subckts.clone(), index: self.index.clone(), flattened: std::sync::Mutex::new(HashMap::new()) }
+    }
 }
 
 // Node, device and model names are lowercase and hierarchical ('.' between
@@ -364,6 +372,7 @@ pub fn parse_text(text: &str, file_label: &str) -> Result<Library> {
         file: file.to_string(),
         subckts: Vec::new(),
         index: HashMap::new(),
+        flattened: std::sync::Mutex::new(HashMap::new()),
     };
     let mut open: Option<Subckt> = None;
 
@@ -492,6 +501,17 @@ impl Library {
             ));
         }
         Ok(child)
+    }
+
+    // The flattened cell, made once and then shared
+    pub fn flattened(&self, cell: &str) -> Result<std::sync::Arc<FlatCell>> {
+        let key = cell.to_ascii_lowercase();
+        if let Some(found) = self.flattened.lock().map_err(|_| anyhow!("flattened cells poisoned"))?.get(&key) {
+            return Ok(found.clone());
+        }
+        let flat = std::sync::Arc::new(self.flatten(cell)?);
+        self.flattened.lock().map_err(|_| anyhow!("flattened cells poisoned"))?.insert(key, flat.clone());
+        Ok(flat)
     }
 
     pub fn flatten(&self, cell: &str) -> Result<FlatCell> {

@@ -230,7 +230,7 @@ impl Runner {
             fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
             let sources = crate::solver::deck::Sources { kit_netlist: &solver.kit_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
             let outcome = crate::solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder)?;
-            let mut log = format!("solver: {} steps, {} Newton iterations\n", outcome.steps, outcome.iterations);
+            let mut log = format!("solver: {} steps, {} Newton iterations, {} pivoting LU fallbacks\n", outcome.steps, outcome.iterations, outcome.fallbacks);
             let mut names: Vec<&String> = outcome.measures.keys().collect();
             names.sort();
             for name in names {

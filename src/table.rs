@@ -12,14 +12,13 @@
 
 use anyhow::{bail, Result};
 
+// Each node holds f, df/dx, df/dy and d2f/dxdy together, so a patch reads
+// four contiguous records
 #[derive(Clone, Debug)]
 pub struct Bicubic {
     x: Vec<f64>,
     y: Vec<f64>,
-    f: Vec<f64>,
-    fx: Vec<f64>,
-    fy: Vec<f64>,
-    fxy: Vec<f64>,
+    nodes: Vec<[f64; 4]>,
 }
 
 // Value and its partial derivatives at one point
@@ -36,10 +35,13 @@ pub struct Sample {
 pub struct Place {
     i: usize,
     j: usize,
-    t: f64,
-    u: f64,
     hx: f64,
     hy: f64,
+    // Hermite weights and their slopes in each direction, ready for every surface
+    bt: [f64; 4],
+    dt: [f64; 4],
+    bu: [f64; 4],
+    du: [f64; 4],
 }
 
 pub fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
@@ -123,7 +125,8 @@ impl Bicubic {
                 fxy[i * ny + j] = dd;
             }
         }
-        Ok(Bicubic { x, y, f, fx, fy, fxy })
+        let nodes = (0..nx * ny).map(|k| [f[k], fx[k], fy[k], fxy[k]]).collect();
+        Ok(Bicubic { x, y, nodes })
     }
 
     pub fn x(&self) -> &[f64] {
@@ -136,7 +139,7 @@ impl Bicubic {
 
     // Value at a grid node
     pub fn node(&self, i: usize, j: usize) -> f64 {
-        self.f[i * self.y.len() + j]
+        self.nodes[i * self.y.len() + j][0]
     }
 
     // None when the point lies outside the grid (ends included)
@@ -145,21 +148,21 @@ impl Bicubic {
         let j = interval(&self.y, y)?;
         let hx = self.x[i + 1] - self.x[i];
         let hy = self.y[j + 1] - self.y[j];
-        Some(Place { i, j, t: (x - self.x[i]) / hx, u: (y - self.y[j]) / hy, hx, hy })
+        let (bt, dt) = basis((x - self.x[i]) / hx);
+        let (bu, du) = basis((y - self.y[j]) / hy);
+        Some(Place { i, j, hx, hy, bt, dt, bu, du })
     }
 
     pub fn at(&self, place: &Place) -> Sample {
         let ny = self.y.len();
-        let (bt, dt) = basis(place.t);
-        let (bu, du) = basis(place.u);
+        let (bt, dt, bu, du) = (&place.bt, &place.dt, &place.bu, &place.du);
         let (mut value, mut d_x, mut d_y) = (0.0, 0.0, 0.0);
         for a in 0..2 {
             for b in 0..2 {
-                let k = (place.i + a) * ny + place.j + b;
-                let f = self.f[k];
-                let fx = self.fx[k] * place.hx;
-                let fy = self.fy[k] * place.hy;
-                let fxy = self.fxy[k] * place.hx * place.hy;
+                let [f, fx, fy, fxy] = self.nodes[(place.i + a) * ny + place.j + b];
+                let fx = fx * place.hx;
+                let fy = fy * place.hy;
+                let fxy = fxy * place.hx * place.hy;
                 let (va, sa, vb, sb) = (bt[a], bt[2 + a], bu[b], bu[2 + b]);
                 let (dva, dsa, dvb, dsb) = (dt[a], dt[2 + a], du[b], du[2 + b]);
                 value += f * va * vb + fx * sa * vb + fy * va * sb + fxy * sa * sb;

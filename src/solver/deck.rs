@@ -260,8 +260,8 @@ pub fn read(deck_name: &str, text: &str, sources: &Sources) -> Result<Deck> {
                     let subckt = tokens[tokens.len() - 1];
                     let nodes = &tokens[1..tokens.len() - 1];
                     let flat = match local.get(&subckt.to_ascii_lowercase()) {
-                        Some(cell) => cell.clone(),
-                        None if kit_included => sources.library.flatten(subckt).with_context(|| format!("{deck} line {}", card.line))?,
+                        Some(cell) => std::sync::Arc::new(cell.clone()),
+                        None if kit_included => sources.library.flattened(subckt).with_context(|| format!("{deck} line {}", card.line))?,
                         None => bail!("{deck} line {}: subckt {subckt} is not defined", card.line),
                     };
                     if flat.ports.len() != nodes.len() {

@@ -17,6 +17,8 @@ pub struct Options {
     pub chgtol: f64,
     pub max_step: f64,
     pub max_step_outside: f64,
+    pub current_reltol: f64,
+    pub current_abstol: f64,
     pub max_iterations: usize,
     pub max_halvings: usize,
     pub max_rejections: usize,
@@ -27,18 +29,22 @@ pub struct Options {
 // node's charge error per step to 1e-3 of its charge plus 1e-18 C, because the
 // extraction's 0.5 ohm, 0.001 fF pieces ring at a few 1e-21 C a step under
 // the trapezoidal rule and a relative test alone would reject every step.
-// The step is capped at 0.25 ps inside the windows where figures are read and
-// at 10 ps elsewhere, where only the truncation test governs it. At a 1 ps cap
-// the VDD current peak of DFFHQNx1 111>101 read 37.13 uA against ngspice's
-// 40.23 uA at its own 0.25 ps step.
+// The step is capped at 1 ps inside the windows where figures are read and at
+// 25 ps elsewhere, where the truncation test governs it. Inside the
+// windows the step also keeps the straight line between accepted points
+// within 1e-3 of each source current plus 50 nA, because a peak is read on
+// those points: at the 1 ps cap alone the VDD current peak of DFFHQNx1
+// 111>101 read 37.13 uA against ngspice's 40.23 uA at its own 0.25 ps step.
 pub const SOLVER: Options = Options {
     reltol: 1e-4,
     vntol: 1e-6,
     abstol: 1e-12,
     charge_reltol: 1e-3,
     chgtol: 1e-18,
-    max_step: 0.25e-12,
-    max_step_outside: 10e-12,
+    max_step: 1e-12,
+    max_step_outside: 25e-12,
+    current_reltol: 1e-3,
+    current_abstol: 0.05e-6,
     max_iterations: 50,
     max_halvings: 10,
     max_rejections: 20,
@@ -373,6 +379,11 @@ impl<'a> Engine<'a> {
         worst
     }
 
+    // solves that took faer's pivoting LU instead of the static order
+    pub fn fallbacks(&self) -> usize {
+        self.system.fallbacks()
+    }
+
     pub fn unknown_name(&self, k: usize) -> String {
         if k < self.nodes {
             format!("node {}", self.circuit.nodes[k + 1])
@@ -461,6 +472,7 @@ pub struct Trace {
     pub rejected: usize,
     pub halvings: usize,
     pub iterations: usize,
+    pub fallbacks: usize,
 }
 
 impl Trace {
@@ -529,6 +541,7 @@ impl<'a> Engine<'a> {
         let start_iterations = self.iterations;
         let (mut halvings_here, mut rejections_here) = (0, 0);
         let mut previous: Option<(f64, Vec<f64>)> = None;
+        let mut currents: Vec<(f64, Vec<f64>)> = Vec::new();
 
         while time < stop * (1.0 - 1e-12) {
             if trace.accepted + trace.rejected >= options.max_steps {
@@ -623,8 +636,27 @@ impl<'a> Engine<'a> {
                 history.remove(0);
             }
             step *= grow.max(0.5);
+
+            // source currents: the chord error of a step is h^2 |i''| / 8
+            let branches = &x[self.nodes..];
+            currents.push((time, branches.to_vec()));
+            if currents.len() > 3 {
+                currents.remove(0);
+            }
+            if capped(time) && currents.len() == 3 {
+                let (t0, t1, t2) = (currents[0].0, currents[1].0, currents[2].0);
+                for j in 0..branches.len() {
+                    let (i0, i1, i2) = (currents[0].1[j], currents[1].1[j], currents[2].1[j]);
+                    let second = 2.0 * ((i2 - i1) / (t2 - t1) - (i1 - i0) / (t1 - t0)) / (t2 - t0);
+                    let tolerance = options.current_reltol * i2.abs() + options.current_abstol;
+                    if second.abs() > 0.0 {
+                        step = step.min((8.0 * tolerance / second.abs()).sqrt().max(options.max_step / 64.0));
+                    }
+                }
+            }
         }
         trace.iterations = self.iterations - start_iterations;
+        trace.fallbacks = self.fallbacks();
         Ok(trace)
     }
 }

@@ -17,6 +17,7 @@ pub struct Outcome {
     pub failed: Vec<(String, String)>,
     pub steps: usize,
     pub iterations: usize,
+    pub fallbacks: usize,
 }
 
 // The final state as `wrdata FILE all` writes it: a header of names, then
@@ -37,11 +38,19 @@ fn write_state(path: &Path, circuit: &Circuit, trace: &Trace) -> Result<()> {
 }
 
 pub fn run_deck(deck_name: &str, text: &str, sources: &Sources, options: Options, folder: &Path) -> Result<Outcome> {
+    let started = std::time::Instant::now();
     let mut deck = read(deck_name, text, sources)?;
+    let read_seconds = started.elapsed().as_secs_f64();
     let (trace, steps) = match deck.analysis.clone() {
         Analysis::Tran { stop, .. } => {
-            let caps = windows(&deck.measures, stop);
-            let trace = Engine::new(&deck.circuit, options)?.transient_windows(stop, &caps).with_context(|| format!("{deck_name}: solver"))?;
+            // a run that only writes its final state reads no figure on the way
+            let caps = if deck.measures.is_empty() { Vec::new() } else { windows(&deck.measures, stop) };
+            let mut engine = Engine::new(&deck.circuit, options)?;
+            let built = started.elapsed().as_secs_f64();
+            let trace = engine.transient_windows(stop, &caps).with_context(|| format!("{deck_name}: solver"))?;
+            if std::env::var_os("SOLVER_TIMES").is_some() {
+                eprintln!("{deck_name}: read {read_seconds:.4} s, engine {:.4} s, transient {:.4} s", built - read_seconds, started.elapsed().as_secs_f64() - built);
+            }
             if let Some(file) = &deck.write_state {
                 write_state(&folder.join(file), &deck.circuit, &trace)?;
             }
@@ -70,11 +79,11 @@ pub fn run_deck(deck_name: &str, text: &str, sources: &Sources, options: Options
             let point = engine.dc(0.0, &start).with_context(|| format!("{deck_name}: solver operating point"))?;
             // the point twice, 1 fs apart, so that the measures read it as a run
             let state = DVector::from_vec(point);
-            let trace = Trace { times: vec![0.0, 1e-15], states: vec![state.clone(), state], iterations: engine.iterations, ..Trace::default() };
+            let trace = Trace { times: vec![0.0, 1e-15], states: vec![state.clone(), state], iterations: engine.iterations, fallbacks: engine.fallbacks(), ..Trace::default() };
             (trace, 0)
         }
     };
     let waves = Waves { circuit: &deck.circuit, trace: &trace };
     let (measures, failed) = evaluate(deck_name, &deck.measures, &deck.params, &waves)?;
-    Ok(Outcome { measures, failed, steps, iterations: trace.iterations })
+    Ok(Outcome { measures, failed, steps, iterations: trace.iterations, fallbacks: trace.fallbacks })
 }
