@@ -4,9 +4,11 @@
 
 use super::circuit::Circuit;
 use super::engine::{Engine, SOLVER};
+use super::deck::Sources;
+use super::run::run_deck;
 use super::measure::{crossing, integral, peak, slew};
 use super::waveform::Waveform;
-use crate::bench::{cell_nets, event_edges, pwl, pwl_slews, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::bench::{pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::devices::TableSet;
 use crate::netlist::{FlatCell, Library};
 use crate::ngspice::{fill, parse_output, template, Measures, Runner};
@@ -385,52 +387,26 @@ pub struct LedgerSpeed {
     pub ngspice_q_cell: f64,
     pub steps: usize,
     pub iterations: usize,
-    pub unknowns: usize,
 }
 
-// The ledger bench of decks/ledger.sp built as a solver circuit, from the
-// same stimulus strings
+// One ledger bench of decks/ledger.sp on both engines, timed
 pub fn ledger_transition(kit: &Kit, library: &Library, bench: &LedgerBench, transition: &Transition, window_ps: f64) -> Result<LedgerSpeed> {
-    let vdd = kit.vdd();
     let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
-    let stop = window.start_ps + window_ps + 2.0 + STOP_OFFSET_PS;
     let deck = bench.deck(transition, &window)?;
     let started = Instant::now();
     let (_, output) = bench_run(kit.runner, &deck)?;
     let ngspice_seconds = started.elapsed().as_secs_f64();
     let direct = parse_output("solver_ledger", &deck, &output)?;
 
+    // the very deck text on the solver, measures read by the same cards
     let started = Instant::now();
-    let ramp = Waveform::parse_pwl(&format!("0 0 100p {vdd}"))?;
-    let (clock, data) = event_edges(bench.spec.kind, transition);
-    let mut circuit = Circuit::new();
-    for (name, net) in [("VCELL", "vdd_cell"), ("VDATA", "vdd_data"), ("VDPRE", "vdd_dpre"), ("VCLKB", "vdd_clock"), ("VCPRE", "vdd_cpre")] {
-        circuit.add_source(name, net, "0", ramp.clone())?;
-    }
-    circuit.add_source("VSSC", "vss_cell", "0", Waveform::Dc(0.0))?;
-    circuit.add_source("VDIN", "data_in", "0", Waveform::parse_pwl(&pwl(&data, LEDGER_SLEW_PS, vdd))?)?;
-    circuit.add_cell("xdpre", &library.flatten("INVx1_ASAP7_75t_R")?, &[("VSS", "0"), ("VDD", "vdd_dpre"), ("A", "data_in"), ("Y", "data_mid")], kit.tables)?;
-    circuit.add_cell("xdrv", &library.flatten("INVx2_ASAP7_75t_R")?, &[("VSS", "0"), ("VDD", "vdd_data"), ("A", "data_mid"), ("Y", "data_pin")], kit.tables)?;
-    circuit.add_source("VCIN", "clock_in", "0", Waveform::parse_pwl(&pwl(&clock, LEDGER_SLEW_PS, vdd))?)?;
-    let length = 2e-8;
-    circuit.add_transistor("xcpre.nmn", ["clock_mid", "clock_in", "0", "0"], "nmos_rvt", length, 2, kit.tables)?;
-    circuit.add_transistor("xcpre.nmp", ["clock_mid", "clock_in", "vdd_cpre", "vdd_cpre"], "pmos_rvt", length, 2, kit.tables)?;
-    circuit.add_transistor("xcbuf.nmn", ["clock_pin", "clock_mid", "0", "0"], "nmos_rvt", length, bench.clock_fins.0, kit.tables)?;
-    circuit.add_transistor("xcbuf.nmp", ["clock_pin", "clock_mid", "vdd_clock", "vdd_clock"], "pmos_rvt", length, bench.clock_fins.1, kit.tables)?;
-    if !bench.spec.side.is_empty() {
-        bail!("{}: side inputs are not built in the solver bench yet", bench.spec.name);
-    }
-    let nets = cell_nets(&bench.spec);
-    let pairs: Vec<(&str, &str)> = nets.iter().map(|(pin, net)| (*pin, net.as_str())).collect();
-    circuit.add_cell("xdut", &library.flatten(bench.spec.name)?, &pairs, kit.tables)?;
-    circuit.add_source("VSENSE", "out", "out_load", Waveform::Dc(0.0))?;
-    circuit.add_capacitor("CLOAD", "out_load", "0", bench.load_farad)?;
-    let mut engine = Engine::new(&circuit, SOLVER)?;
-    let trace = engine.transient_windows(stop * 1e-12, &[(window.start_ps * 1e-12, (window.start_ps + window_ps) * 1e-12)])?;
-    let supply = trace.current(&circuit, "VCELL")?;
-    let solver_q_cell = integral(&trace.times, &supply, window.start_ps * 1e-12, (window.start_ps + window_ps) * 1e-12)?;
+    let kit_netlist = kit.context.kit_netlist();
+    let model_card = kit.context.kit.model_card(kit.context.corner.name);
+    let sources = Sources { kit_netlist: &kit_netlist, model_card: &model_card, library, tables: kit.tables };
+    let outcome = run_deck("solver_ledger", &deck, &sources, SOLVER, &kit.runner.worker_folder()?)?;
     let solver_seconds = started.elapsed().as_secs_f64();
-    Ok(LedgerSpeed { solver_seconds, ngspice_seconds, solver_q_cell, ngspice_q_cell: get(&direct, "q_cell")?, steps: trace.accepted, iterations: trace.iterations, unknowns: circuit.unknowns() })
+    let solver_q_cell = *outcome.measures.get("q_cell").ok_or_else(|| anyhow!("solver_ledger: q_cell failed on the solver"))?;
+    Ok(LedgerSpeed { solver_seconds, ngspice_seconds, solver_q_cell, ngspice_q_cell: get(&direct, "q_cell")?, steps: outcome.steps, iterations: outcome.iterations })
 }
 
 fn bench_run(runner: &Runner, deck: &str) -> Result<(std::path::PathBuf, String)> {
@@ -487,7 +463,7 @@ pub fn markdown(corner: &str, command: &str, transfer: &[Figure], edges: &[Figur
     writeln!(out, "|---|---:|---:|---:|")?;
     writeln!(out, "| Five-stage chain | {:.3} s | {:.3} s | {:.1} |", speed.chain.1, speed.chain.0, speed.chain.1 / speed.chain.0)?;
     writeln!(out, "| DFFHQNx1 001>100, ledger bench | {:.3} s | {:.3} s | {:.1} |", ledger.ngspice_seconds, ledger.solver_seconds, ledger.ngspice_seconds / ledger.solver_seconds)?;
-    writeln!(out, "\nngspice runs the ledger bench at its {} ps step. The solver took {} accepted steps and {} Newton iterations on {} unknowns, with its 1 ps cap in the energy window and 10 ps before it. Its VDD charge over the window is {:.4} fC against ngspice's {:.4} fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.", REFERENCE.max_step_ps, ledger.steps, ledger.iterations, ledger.unknowns, -ledger.solver_q_cell * 1e15, -ledger.ngspice_q_cell * 1e15)?;
+    writeln!(out, "\nngspice runs the ledger bench at its {} ps step. The solver ran the same deck text in {} accepted steps and {} Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is {:.4} fC against ngspice's {:.4} fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.", REFERENCE.max_step_ps, ledger.steps, ledger.iterations, -ledger.solver_q_cell * 1e15, -ledger.ngspice_q_cell * 1e15)?;
     Ok(out)
 }
 

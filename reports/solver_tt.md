@@ -25,50 +25,50 @@ Delay and slew are held to 5% or 2 ps, the VDD charge of each output edge to 5% 
 
 | Case | Figure | ngspice | Solver | Error | Allowed | Error / allowed |
 |---|---|---:|---:|---:|---:|---:|
-| 7.3 ps, 0.93 fF | tphl | 7.4529 ps | 7.4422 ps | 0.0108 ps | 2.0000 ps | 0.005 |
-| 7.3 ps, 0.93 fF | tplh | 8.3326 ps | 8.3229 ps | 0.0097 ps | 2.0000 ps | 0.005 |
-| 7.3 ps, 0.93 fF | tf | 8.4465 ps | 8.4587 ps | 0.0122 ps | 2.0000 ps | 0.006 |
-| 7.3 ps, 0.93 fF | tr | 10.7677 ps | 10.8131 ps | 0.0454 ps | 2.0000 ps | 0.023 |
-| 7.3 ps, 0.93 fF | q_vdd fall | -0.0702 fC | -0.0693 fC | 0.0009 fC | 0.1500 fC | 0.006 |
+| 7.3 ps, 0.93 fF | tphl | 7.4529 ps | 7.4573 ps | 0.0044 ps | 2.0000 ps | 0.002 |
+| 7.3 ps, 0.93 fF | tplh | 8.3326 ps | 8.3444 ps | 0.0118 ps | 2.0000 ps | 0.006 |
+| 7.3 ps, 0.93 fF | tf | 8.4465 ps | 8.4981 ps | 0.0517 ps | 2.0000 ps | 0.026 |
+| 7.3 ps, 0.93 fF | tr | 10.7677 ps | 10.7965 ps | 0.0288 ps | 2.0000 ps | 0.014 |
+| 7.3 ps, 0.93 fF | q_vdd fall | -0.0702 fC | -0.0694 fC | 0.0008 fC | 0.1500 fC | 0.006 |
 | 7.3 ps, 0.93 fF | q_vdd rise | 0.9947 fC | 0.9956 fC | 0.0008 fC | 0.1500 fC | 0.005 |
-| 7.3 ps, 0.93 fF | i_peak fall | 0.0988 uA | 0.1109 uA | 0.0122 uA | 2.0000 uA | 0.006 |
-| 7.3 ps, 0.93 fF | i_peak rise | 98.3447 uA | 98.1361 uA | 0.2086 uA | 4.9172 uA | 0.042 |
-| 13.7 ps, 1.37 fF | tphl | 10.9472 ps | 10.9473 ps | 0.0001 ps | 2.0000 ps | 0.000 |
-| 13.7 ps, 1.37 fF | tplh | 12.1581 ps | 12.1569 ps | 0.0012 ps | 2.0000 ps | 0.001 |
-| 13.7 ps, 1.37 fF | tf | 12.0846 ps | 12.1428 ps | 0.0582 ps | 2.0000 ps | 0.029 |
-| 13.7 ps, 1.37 fF | tr | 15.1959 ps | 15.2288 ps | 0.0329 ps | 2.0000 ps | 0.016 |
-| 13.7 ps, 1.37 fF | q_vdd fall | -0.0746 fC | -0.0740 fC | 0.0007 fC | 0.1500 fC | 0.004 |
-| 13.7 ps, 1.37 fF | q_vdd rise | 1.2981 fC | 1.2989 fC | 0.0007 fC | 0.1500 fC | 0.005 |
-| 13.7 ps, 1.37 fF | i_peak fall | 0.0481 uA | 0.0403 uA | 0.0078 uA | 2.0000 uA | 0.004 |
-| 13.7 ps, 1.37 fF | i_peak rise | 91.2045 uA | 91.1974 uA | 0.0071 uA | 4.5602 uA | 0.002 |
-| 27.1 ps, 3.31 fF | tphl | 21.8433 ps | 21.8451 ps | 0.0017 ps | 2.0000 ps | 0.001 |
-| 27.1 ps, 3.31 fF | tplh | 24.4169 ps | 24.4195 ps | 0.0026 ps | 2.0000 ps | 0.001 |
-| 27.1 ps, 3.31 fF | tf | 26.3388 ps | 26.3659 ps | 0.0270 ps | 2.0000 ps | 0.014 |
-| 27.1 ps, 3.31 fF | tr | 33.1085 ps | 33.1292 ps | 0.0207 ps | 2.0000 ps | 0.010 |
-| 27.1 ps, 3.31 fF | q_vdd fall | -0.0711 fC | -0.0706 fC | 0.0005 fC | 0.1500 fC | 0.004 |
-| 27.1 ps, 3.31 fF | q_vdd rise | 2.6600 fC | 2.6608 fC | 0.0008 fC | 0.1500 fC | 0.005 |
-| 27.1 ps, 3.31 fF | i_peak fall | 0.0211 uA | 0.0144 uA | 0.0068 uA | 2.0000 uA | 0.003 |
-| 27.1 ps, 3.31 fF | i_peak rise | 88.9974 uA | 88.9972 uA | 0.0002 uA | 4.4499 uA | 0.000 |
-| 57.3 ps, 6.1 fF | tphl | 40.9253 ps | 40.9287 ps | 0.0034 ps | 2.0463 ps | 0.002 |
-| 57.3 ps, 6.1 fF | tplh | 45.5295 ps | 45.5347 ps | 0.0052 ps | 2.2765 ps | 0.002 |
-| 57.3 ps, 6.1 fF | tf | 48.5838 ps | 48.6041 ps | 0.0204 ps | 2.4292 ps | 0.008 |
-| 57.3 ps, 6.1 fF | tr | 60.4942 ps | 60.5137 ps | 0.0195 ps | 3.0247 ps | 0.006 |
+| 7.3 ps, 0.93 fF | i_peak fall | 0.0988 uA | 0.0012 uA | 0.0975 uA | 2.0000 uA | 0.049 |
+| 7.3 ps, 0.93 fF | i_peak rise | 98.3447 uA | 98.3222 uA | 0.0225 uA | 4.9172 uA | 0.005 |
+| 13.7 ps, 1.37 fF | tphl | 10.9472 ps | 10.9488 ps | 0.0016 ps | 2.0000 ps | 0.001 |
+| 13.7 ps, 1.37 fF | tplh | 12.1581 ps | 12.1620 ps | 0.0039 ps | 2.0000 ps | 0.002 |
+| 13.7 ps, 1.37 fF | tf | 12.0846 ps | 12.1279 ps | 0.0432 ps | 2.0000 ps | 0.022 |
+| 13.7 ps, 1.37 fF | tr | 15.1959 ps | 15.2399 ps | 0.0440 ps | 2.0000 ps | 0.022 |
+| 13.7 ps, 1.37 fF | q_vdd fall | -0.0746 fC | -0.0740 fC | 0.0006 fC | 0.1500 fC | 0.004 |
+| 13.7 ps, 1.37 fF | q_vdd rise | 1.2981 fC | 1.2989 fC | 0.0008 fC | 0.1500 fC | 0.005 |
+| 13.7 ps, 1.37 fF | i_peak fall | 0.0481 uA | 0.0167 uA | 0.0314 uA | 2.0000 uA | 0.016 |
+| 13.7 ps, 1.37 fF | i_peak rise | 91.2045 uA | 91.2023 uA | 0.0022 uA | 4.5602 uA | 0.000 |
+| 27.1 ps, 3.31 fF | tphl | 21.8433 ps | 21.8442 ps | 0.0009 ps | 2.0000 ps | 0.000 |
+| 27.1 ps, 3.31 fF | tplh | 24.4169 ps | 24.4167 ps | 0.0002 ps | 2.0000 ps | 0.000 |
+| 27.1 ps, 3.31 fF | tf | 26.3388 ps | 26.3730 ps | 0.0342 ps | 2.0000 ps | 0.017 |
+| 27.1 ps, 3.31 fF | tr | 33.1085 ps | 33.1280 ps | 0.0195 ps | 2.0000 ps | 0.010 |
+| 27.1 ps, 3.31 fF | q_vdd fall | -0.0711 fC | -0.0705 fC | 0.0006 fC | 0.1500 fC | 0.004 |
+| 27.1 ps, 3.31 fF | q_vdd rise | 2.6600 fC | 2.6606 fC | 0.0006 fC | 0.1500 fC | 0.004 |
+| 27.1 ps, 3.31 fF | i_peak fall | 0.0211 uA | 0.0092 uA | 0.0119 uA | 2.0000 uA | 0.006 |
+| 27.1 ps, 3.31 fF | i_peak rise | 88.9974 uA | 88.9939 uA | 0.0035 uA | 4.4499 uA | 0.001 |
+| 57.3 ps, 6.1 fF | tphl | 40.9253 ps | 40.9284 ps | 0.0030 ps | 2.0463 ps | 0.001 |
+| 57.3 ps, 6.1 fF | tplh | 45.5295 ps | 45.5326 ps | 0.0031 ps | 2.2765 ps | 0.001 |
+| 57.3 ps, 6.1 fF | tf | 48.5838 ps | 48.6056 ps | 0.0219 ps | 2.4292 ps | 0.009 |
+| 57.3 ps, 6.1 fF | tr | 60.4942 ps | 60.5112 ps | 0.0170 ps | 3.0247 ps | 0.006 |
 | 57.3 ps, 6.1 fF | q_vdd fall | -0.0709 fC | -0.0705 fC | 0.0004 fC | 0.1500 fC | 0.002 |
-| 57.3 ps, 6.1 fF | q_vdd rise | 4.6137 fC | 4.6144 fC | 0.0007 fC | 0.2307 fC | 0.003 |
-| 57.3 ps, 6.1 fF | i_peak fall | 0.0094 uA | 0.0050 uA | 0.0045 uA | 2.0000 uA | 0.002 |
-| 57.3 ps, 6.1 fF | i_peak rise | 85.2763 uA | 85.2750 uA | 0.0012 uA | 4.2638 uA | 0.000 |
-| 113 ps, 17.9 fF | tphl | 98.8952 ps | 98.8958 ps | 0.0006 ps | 4.9448 ps | 0.000 |
-| 113 ps, 17.9 fF | tplh | 111.5602 ps | 111.5610 ps | 0.0008 ps | 5.5780 ps | 0.000 |
-| 113 ps, 17.9 fF | tf | 131.5398 ps | 131.5467 ps | 0.0069 ps | 6.5770 ps | 0.001 |
-| 113 ps, 17.9 fF | tr | 165.9744 ps | 165.9812 ps | 0.0068 ps | 8.2987 ps | 0.001 |
+| 57.3 ps, 6.1 fF | q_vdd rise | 4.6137 fC | 4.6143 fC | 0.0006 fC | 0.2307 fC | 0.002 |
+| 57.3 ps, 6.1 fF | i_peak fall | 0.0094 uA | 0.0040 uA | 0.0055 uA | 2.0000 uA | 0.003 |
+| 57.3 ps, 6.1 fF | i_peak rise | 85.2763 uA | 85.2753 uA | 0.0010 uA | 4.2638 uA | 0.000 |
+| 113 ps, 17.9 fF | tphl | 98.8952 ps | 98.8956 ps | 0.0004 ps | 4.9448 ps | 0.000 |
+| 113 ps, 17.9 fF | tplh | 111.5602 ps | 111.5615 ps | 0.0013 ps | 5.5780 ps | 0.000 |
+| 113 ps, 17.9 fF | tf | 131.5398 ps | 131.5476 ps | 0.0078 ps | 6.5770 ps | 0.001 |
+| 113 ps, 17.9 fF | tr | 165.9744 ps | 165.9804 ps | 0.0060 ps | 8.2987 ps | 0.001 |
 | 113 ps, 17.9 fF | q_vdd fall | -0.0616 fC | -0.0615 fC | 0.0002 fC | 0.1500 fC | 0.001 |
 | 113 ps, 17.9 fF | q_vdd rise | 12.8839 fC | 12.8842 fC | 0.0003 fC | 0.6442 fC | 0.000 |
-| 113 ps, 17.9 fF | i_peak fall | 0.0046 uA | 0.0026 uA | 0.0020 uA | 2.0000 uA | 0.001 |
-| 113 ps, 17.9 fF | i_peak rise | 88.4162 uA | 88.4158 uA | 0.0004 uA | 4.4208 uA | 0.000 |
+| 113 ps, 17.9 fF | i_peak fall | 0.0046 uA | 0.0023 uA | 0.0023 uA | 2.0000 uA | 0.001 |
+| 113 ps, 17.9 fF | i_peak rise | 88.4162 uA | 88.4165 uA | 0.0003 uA | 4.4208 uA | 0.000 |
 | 231 ps, 37.4 fF | tphl | 202.8461 ps | 202.8466 ps | 0.0005 ps | 10.1423 ps | 0.000 |
 | 231 ps, 37.4 fF | tplh | 229.0116 ps | 229.0123 ps | 0.0007 ps | 11.4506 ps | 0.000 |
-| 231 ps, 37.4 fF | tf | 272.5994 ps | 272.6027 ps | 0.0033 ps | 13.6300 ps | 0.000 |
-| 231 ps, 37.4 fF | tr | 343.9692 ps | 343.9729 ps | 0.0037 ps | 17.1985 ps | 0.000 |
+| 231 ps, 37.4 fF | tf | 272.5994 ps | 272.6019 ps | 0.0025 ps | 13.6300 ps | 0.000 |
+| 231 ps, 37.4 fF | tr | 343.9692 ps | 343.9720 ps | 0.0028 ps | 17.1985 ps | 0.000 |
 | 231 ps, 37.4 fF | q_vdd fall | -0.0534 fC | -0.0534 fC | 0.0001 fC | 0.1500 fC | 0.001 |
 | 231 ps, 37.4 fF | q_vdd rise | 26.5434 fC | 26.5435 fC | 0.0001 fC | 1.3272 fC | 0.000 |
 | 231 ps, 37.4 fF | i_peak fall | 0.0862 uA | 0.0863 uA | 0.0001 uA | 2.0000 uA | 0.000 |
@@ -80,22 +80,22 @@ Each stage's delay, from its input's 50% point to its output's, and the whole ch
 
 | Case | Figure | ngspice | Solver | Error | Allowed | Error / allowed |
 |---|---|---:|---:|---:|---:|---:|
-| chain, 23 ps, 2.48 fF | stage 1, input rise | 9.4026 ps | 9.3937 ps | 0.0089 ps | 2.0000 ps | 0.004 |
-| chain, 23 ps, 2.48 fF | stage 2, input rise | 6.5905 ps | 6.6303 ps | 0.0398 ps | 2.0000 ps | 0.020 |
-| chain, 23 ps, 2.48 fF | stage 3, input rise | 6.2898 ps | 6.2848 ps | 0.0049 ps | 2.0000 ps | 0.002 |
-| chain, 23 ps, 2.48 fF | stage 4, input rise | 6.4700 ps | 6.4926 ps | 0.0226 ps | 2.0000 ps | 0.011 |
-| chain, 23 ps, 2.48 fF | stage 5, input rise | 13.8176 ps | 13.8065 ps | 0.0111 ps | 2.0000 ps | 0.006 |
-| chain, 23 ps, 2.48 fF | total, input rise | 42.5705 ps | 42.6080 ps | 0.0375 ps | 2.1285 ps | 0.018 |
-| chain, 23 ps, 2.48 fF | stage 1, input fall | 10.3742 ps | 10.3754 ps | 0.0012 ps | 2.0000 ps | 0.001 |
-| chain, 23 ps, 2.48 fF | stage 2, input fall | 6.5198 ps | 6.5251 ps | 0.0053 ps | 2.0000 ps | 0.003 |
-| chain, 23 ps, 2.48 fF | stage 3, input fall | 6.3647 ps | 6.3865 ps | 0.0218 ps | 2.0000 ps | 0.011 |
-| chain, 23 ps, 2.48 fF | stage 4, input fall | 6.3727 ps | 6.3681 ps | 0.0047 ps | 2.0000 ps | 0.002 |
-| chain, 23 ps, 2.48 fF | stage 5, input fall | 15.1264 ps | 15.1321 ps | 0.0057 ps | 2.0000 ps | 0.003 |
-| chain, 23 ps, 2.48 fF | total, input fall | 44.7579 ps | 44.7872 ps | 0.0292 ps | 2.2379 ps | 0.013 |
+| chain, 23 ps, 2.48 fF | stage 1, input rise | 9.4026 ps | 9.3972 ps | 0.0053 ps | 2.0000 ps | 0.003 |
+| chain, 23 ps, 2.48 fF | stage 2, input rise | 6.5905 ps | 6.5954 ps | 0.0049 ps | 2.0000 ps | 0.002 |
+| chain, 23 ps, 2.48 fF | stage 3, input rise | 6.2898 ps | 6.2944 ps | 0.0046 ps | 2.0000 ps | 0.002 |
+| chain, 23 ps, 2.48 fF | stage 4, input rise | 6.4700 ps | 6.4874 ps | 0.0174 ps | 2.0000 ps | 0.009 |
+| chain, 23 ps, 2.48 fF | stage 5, input rise | 13.8176 ps | 13.7984 ps | 0.0192 ps | 2.0000 ps | 0.010 |
+| chain, 23 ps, 2.48 fF | total, input rise | 42.5705 ps | 42.5728 ps | 0.0023 ps | 2.1285 ps | 0.001 |
+| chain, 23 ps, 2.48 fF | stage 1, input fall | 10.3742 ps | 10.3774 ps | 0.0032 ps | 2.0000 ps | 0.002 |
+| chain, 23 ps, 2.48 fF | stage 2, input fall | 6.5198 ps | 6.5106 ps | 0.0092 ps | 2.0000 ps | 0.005 |
+| chain, 23 ps, 2.48 fF | stage 3, input fall | 6.3647 ps | 6.3787 ps | 0.0140 ps | 2.0000 ps | 0.007 |
+| chain, 23 ps, 2.48 fF | stage 4, input fall | 6.3727 ps | 6.3645 ps | 0.0082 ps | 2.0000 ps | 0.004 |
+| chain, 23 ps, 2.48 fF | stage 5, input fall | 15.1264 ps | 15.1317 ps | 0.0053 ps | 2.0000 ps | 0.003 |
+| chain, 23 ps, 2.48 fF | total, input fall | 44.7579 ps | 44.7629 ps | 0.0050 ps | 2.2379 ps | 0.002 |
 
 ## 4. Hand calculation
 
-At 27.1 ps, 3.31 to 13.31 fF, the solver's extra VDD charge of the output rise is 7.0189 fC against the load's growth times VDD of 7.0000 fC, an error of 0.27% where 5% is allowed.
+At 27.1 ps, 3.31 to 13.31 fF, the solver's extra VDD charge of the output rise is 7.0191 fC against the load's growth times VDD of 7.0000 fC, an error of 0.27% where 5% is allowed.
 
 ## 5. Speed
 
@@ -103,7 +103,7 @@ Wall time of one run on one core each, measured in the run that wrote this repor
 
 | Bench | ngspice | Solver | Ratio |
 |---|---:|---:|---:|
-| Five-stage chain | 0.490 s | 0.079 s | 6.2 |
-| DFFHQNx1 001>100, ledger bench | 1.623 s | 0.408 s | 4.0 |
+| Five-stage chain | 0.635 s | 0.048 s | 13.3 |
+| DFFHQNx1 001>100, ledger bench | 2.059 s | 0.120 s | 17.1 |
 
-ngspice runs the ledger bench at its 0.25 ps step. The solver took 420 accepted steps and 1373 Newton iterations on 504 unknowns, with its 1 ps cap in the energy window and 10 ps before it. Its VDD charge over the window is 3.1706 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
+ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 465 accepted steps and 1507 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.1702 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
