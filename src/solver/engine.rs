@@ -396,8 +396,14 @@ impl<'a> Engine<'a> {
     // whose next update would be within reltol and vntol (abstol for branch
     // currents); x is then kept as it is, so the charges of the last assembly
     // are those of x.
+    // In a time step the factors of the first iteration are kept (a chord
+    // step) while each update is less than half the one before, because the
+    // Jacobian moves little within one step and the LU is most of an
+    // iteration's cost. An operating point refactors every iteration.
     fn newton(&mut self, x: &mut [f64], time: f64, mode: Mode) -> Result<usize, Error> {
         let mut update = vec![0.0; x.len()];
+        let mut last_size = f64::INFINITY;
+        let mut chord = false;
         for iteration in 1..=self.options.max_iterations {
             self.assemble(x, time, mode)?;
             self.iterations += 1;
@@ -405,8 +411,17 @@ impl<'a> Engine<'a> {
             for (u, r) in update.iter_mut().zip(&self.residual) {
                 *u = -r;
             }
-            self.system.solve(&mut update)?;
-            self.factorisations += 1;
+            let reused = chord && self.system.solve_again(&mut update)?;
+            if !reused {
+                for (u, r) in update.iter_mut().zip(&self.residual) {
+                    *u = -r;
+                }
+                self.system.solve(&mut update)?;
+                self.factorisations += 1;
+            }
+            let size = update[..self.nodes].iter().fold(0.0f64, |m, v| m.max(v.abs()));
+            chord = matches!(mode, Mode::Transient { .. }) && size < 0.5 * last_size;
+            last_size = size;
             let small = x.iter().zip(&update).enumerate().all(|(k, (value, change))| {
                 let floor = if k < self.nodes { self.options.vntol } else { self.options.abstol };
                 change.abs() <= self.options.reltol * value.abs().max((value + change).abs()) + floor

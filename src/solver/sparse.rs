@@ -37,6 +37,8 @@ pub struct SparseSystem {
     values: Vec<f64>,
     fast: Option<StaticLu>,
     fallbacks: usize,
+    // the last solve left static factors that a later right-hand side can use
+    factors_kept: bool,
     symbolic: SymbolicLu<usize>,
     numeric: NumericLu<usize, f64>,
     // large enough for the numeric factorisation and for the solve
@@ -118,6 +120,7 @@ impl SparseSystem {
             values: vec![0.0; nnz],
             fast: Some(fast),
             fallbacks: 0,
+            factors_kept: false,
             symbolic,
             numeric: NumericLu::new(),
             scratch,
@@ -171,13 +174,30 @@ impl SparseSystem {
             bail!("right-hand side entry {i} is {}", rhs[i]);
         }
 
+        self.factors_kept = false;
         if let Some(fast) = &mut self.fast {
             if fast.factorise(&self.values) && fast.solve(rhs) {
+                self.factors_kept = true;
                 return Ok(());
             }
             self.fallbacks += 1;
         }
         self.solve_pivoting(rhs)
+    }
+
+    // Solution with the factors of the last solve, whatever the values have
+    // become since; false when that solve left no static factors to reuse
+    pub fn solve_again(&mut self, rhs: &mut [f64]) -> Result<bool> {
+        if rhs.len() != self.n {
+            bail!("right-hand side has {} entries for a system of {} unknowns", rhs.len(), self.n);
+        }
+        if !self.factors_kept || rhs.iter().any(|v| !v.is_finite()) {
+            return Ok(false);
+        }
+        match &mut self.fast {
+            Some(fast) => Ok(fast.solve(rhs)),
+            None => Ok(false),
+        }
     }
 
     // faer divides by a zero pivot instead of reporting it, so a singular

@@ -44,5 +44,5 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 32.46 s | 1.67 s | 19.4 |
-| DHLx1_ASAP7_75t_R | 12 | 18.40 s | 0.82 s | 22.5 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 32.46 s | 1.17 s | 27.7 |
+| DHLx1_ASAP7_75t_R | 12 | 18.40 s | 0.79 s | 23.2 |

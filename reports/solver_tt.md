@@ -103,7 +103,7 @@ Wall time of one run on one core each, measured in the run that wrote this repor
 
 | Bench | ngspice | Solver | Ratio |
 |---|---:|---:|---:|
-| Five-stage chain | 0.635 s | 0.048 s | 13.3 |
-| DFFHQNx1 001>100, ledger bench | 2.059 s | 0.120 s | 17.1 |
+| Five-stage chain | 0.523 s | 0.036 s | 14.6 |
+| DFFHQNx1 001>100, ledger bench | 2.140 s | 0.132 s | 16.2 |
 
 ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 465 accepted steps and 1507 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.1702 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
