@@ -1,6 +1,6 @@
 # Solver ledger against ngspice, TT
 
-Written by `charge-ledger compare --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
+Written by `charge-ledger all`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
 
 ## 1. Error over the allowed error
 
@@ -44,5 +44,5 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 32.46 s | 1.17 s | 27.7 |
-| DHLx1_ASAP7_75t_R | 12 | 18.40 s | 0.79 s | 23.2 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 34.90 s | 1.30 s | 26.9 |
+| DHLx1_ASAP7_75t_R | 12 | 18.18 s | 0.52 s | 35.2 |

@@ -27,15 +27,15 @@ Delay and slew are held to 5% or 2 ps, the VDD charge of each output edge to 5% 
 |---|---|---:|---:|---:|---:|---:|
 | 7.3 ps, 0.93 fF | tphl | 7.4529 ps | 7.4573 ps | 0.0044 ps | 2.0000 ps | 0.002 |
 | 7.3 ps, 0.93 fF | tplh | 8.3326 ps | 8.3444 ps | 0.0118 ps | 2.0000 ps | 0.006 |
-| 7.3 ps, 0.93 fF | tf | 8.4465 ps | 8.4981 ps | 0.0517 ps | 2.0000 ps | 0.026 |
-| 7.3 ps, 0.93 fF | tr | 10.7677 ps | 10.7965 ps | 0.0288 ps | 2.0000 ps | 0.014 |
+| 7.3 ps, 0.93 fF | tf | 8.4465 ps | 8.4981 ps | 0.0516 ps | 2.0000 ps | 0.026 |
+| 7.3 ps, 0.93 fF | tr | 10.7677 ps | 10.7964 ps | 0.0287 ps | 2.0000 ps | 0.014 |
 | 7.3 ps, 0.93 fF | q_vdd fall | -0.0702 fC | -0.0694 fC | 0.0008 fC | 0.1500 fC | 0.006 |
 | 7.3 ps, 0.93 fF | q_vdd rise | 0.9947 fC | 0.9956 fC | 0.0008 fC | 0.1500 fC | 0.005 |
 | 7.3 ps, 0.93 fF | i_peak fall | 0.0988 uA | 0.0012 uA | 0.0975 uA | 2.0000 uA | 0.049 |
-| 7.3 ps, 0.93 fF | i_peak rise | 98.3447 uA | 98.3222 uA | 0.0225 uA | 4.9172 uA | 0.005 |
+| 7.3 ps, 0.93 fF | i_peak rise | 98.3447 uA | 98.3223 uA | 0.0225 uA | 4.9172 uA | 0.005 |
 | 13.7 ps, 1.37 fF | tphl | 10.9472 ps | 10.9488 ps | 0.0016 ps | 2.0000 ps | 0.001 |
 | 13.7 ps, 1.37 fF | tplh | 12.1581 ps | 12.1620 ps | 0.0039 ps | 2.0000 ps | 0.002 |
-| 13.7 ps, 1.37 fF | tf | 12.0846 ps | 12.1279 ps | 0.0432 ps | 2.0000 ps | 0.022 |
+| 13.7 ps, 1.37 fF | tf | 12.0846 ps | 12.1278 ps | 0.0432 ps | 2.0000 ps | 0.022 |
 | 13.7 ps, 1.37 fF | tr | 15.1959 ps | 15.2399 ps | 0.0440 ps | 2.0000 ps | 0.022 |
 | 13.7 ps, 1.37 fF | q_vdd fall | -0.0746 fC | -0.0740 fC | 0.0006 fC | 0.1500 fC | 0.004 |
 | 13.7 ps, 1.37 fF | q_vdd rise | 1.2981 fC | 1.2989 fC | 0.0008 fC | 0.1500 fC | 0.005 |
@@ -86,12 +86,12 @@ Each stage's delay, from its input's 50% point to its output's, and the whole ch
 | chain, 23 ps, 2.48 fF | stage 4, input rise | 6.4700 ps | 6.4874 ps | 0.0174 ps | 2.0000 ps | 0.009 |
 | chain, 23 ps, 2.48 fF | stage 5, input rise | 13.8176 ps | 13.7984 ps | 0.0192 ps | 2.0000 ps | 0.010 |
 | chain, 23 ps, 2.48 fF | total, input rise | 42.5705 ps | 42.5728 ps | 0.0023 ps | 2.1285 ps | 0.001 |
-| chain, 23 ps, 2.48 fF | stage 1, input fall | 10.3742 ps | 10.3774 ps | 0.0032 ps | 2.0000 ps | 0.002 |
+| chain, 23 ps, 2.48 fF | stage 1, input fall | 10.3742 ps | 10.3774 ps | 0.0031 ps | 2.0000 ps | 0.002 |
 | chain, 23 ps, 2.48 fF | stage 2, input fall | 6.5198 ps | 6.5106 ps | 0.0092 ps | 2.0000 ps | 0.005 |
-| chain, 23 ps, 2.48 fF | stage 3, input fall | 6.3647 ps | 6.3787 ps | 0.0140 ps | 2.0000 ps | 0.007 |
-| chain, 23 ps, 2.48 fF | stage 4, input fall | 6.3727 ps | 6.3645 ps | 0.0082 ps | 2.0000 ps | 0.004 |
-| chain, 23 ps, 2.48 fF | stage 5, input fall | 15.1264 ps | 15.1317 ps | 0.0053 ps | 2.0000 ps | 0.003 |
-| chain, 23 ps, 2.48 fF | total, input fall | 44.7579 ps | 44.7629 ps | 0.0050 ps | 2.2379 ps | 0.002 |
+| chain, 23 ps, 2.48 fF | stage 3, input fall | 6.3647 ps | 6.3786 ps | 0.0139 ps | 2.0000 ps | 0.007 |
+| chain, 23 ps, 2.48 fF | stage 4, input fall | 6.3727 ps | 6.3646 ps | 0.0082 ps | 2.0000 ps | 0.004 |
+| chain, 23 ps, 2.48 fF | stage 5, input fall | 15.1264 ps | 15.1317 ps | 0.0052 ps | 2.0000 ps | 0.003 |
+| chain, 23 ps, 2.48 fF | total, input fall | 44.7579 ps | 44.7628 ps | 0.0049 ps | 2.2379 ps | 0.002 |
 
 ## 4. Hand calculation
 
@@ -103,7 +103,7 @@ Wall time of one run on one core each, measured in the run that wrote this repor
 
 | Bench | ngspice | Solver | Ratio |
 |---|---:|---:|---:|
-| Five-stage chain | 0.523 s | 0.036 s | 14.6 |
-| DFFHQNx1 001>100, ledger bench | 2.140 s | 0.132 s | 16.2 |
+| Five-stage chain | 0.646 s | 0.043 s | 14.9 |
+| DFFHQNx1 001>100, ledger bench | 2.199 s | 0.161 s | 13.6 |
 
-ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 465 accepted steps and 1507 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.1702 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
+ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 465 accepted steps and 1934 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.1702 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
