@@ -247,12 +247,30 @@ fn doubling(count: u32) -> f64 {
 // from it, so that a landing on the expected side closes the bracket. Next to
 // an end far from the limit, or next to a failed capture, which says nothing
 // about the distance, the bracket is bisected instead.
+// Inverse quadratic interpolation through the three latest runs with usable
+// margins, when they straddle the limit. The margin bends near the limit
+// (DFFHQNx2 hold and DLLx1 setup at 320 ps), and a secant then creeps up on
+// it from one side for several runs.
+fn quadratic(points: &[(f64, Outcome)]) -> Option<f64> {
+    let recent: Vec<(f64, f64)> = points.iter().rev().filter_map(|(x, outcome)| outcome.sloped().map(|m| (*x, m))).take(3).collect();
+    if recent.len() < 3 || !(recent.iter().any(|p| p.1 > 0.0) && recent.iter().any(|p| p.1 <= 0.0)) {
+        return None;
+    }
+    let [(a, fa), (b, fb), (c, fc)] = [recent[0], recent[1], recent[2]];
+    if fa == fb || fa == fc || fb == fc {
+        return None;
+    }
+    let root = a * fb * fc / ((fa - fb) * (fa - fc)) + b * fa * fc / ((fb - fa) * (fb - fc)) + c * fa * fb / ((fc - fa) * (fc - fb));
+    root.is_finite().then_some(root)
+}
+
 fn inside(points: &[(f64, Outcome)], low: (f64, Outcome), high: (f64, Outcome), decay: f64, weights: [f64; 2], streak: u32) -> f64 {
     let middle = (low.0 + high.0) / 2.0;
     let within = |x: f64| x > low.0 && x < high.0;
     let flat_high = flat(points, high);
     let last = points.last().map_or(middle, |p| p.0);
     let estimate = match (secant(points), low.1, high.1) {
+        _ if quadratic(points).is_some_and(within) => quadratic(points).unwrap_or(middle),
         (Some(line), _, _) if within(line.limit) && !line.far => line.limit,
         (_, Outcome::Margin(fail), Outcome::Margin(pass)) if !flat_high => {
             let (fail, pass) = (fail * weights[0], pass * weights[1]);
@@ -1415,6 +1433,21 @@ mod tests {
         let text = stored_text();
         assert!(text.starts_with("# charge-ledger constraints of DHLx1_ASAP7_75t_R, written by `charge-ledger constraint`"));
         assert_eq!(CellConstraints::parse(&text).unwrap(), sample());
+    }
+
+    #[test]
+    fn quadratic_root_of_a_bent_margin() {
+        // margin m(x) = 0.05 (x - 51) (x - 60): root at 51 between runs on both sides
+        let m = |x: f64| 0.05 * (x - 51.0) * (x - 60.0);
+        let points: Vec<(f64, Outcome)> = [48.0, 52.2, 49.9].iter().map(|&x| (x, Outcome::Margin(m(x)))).collect();
+        let root = quadratic(&points).unwrap();
+        assert!((root - 51.0).abs() < 0.1, "{root}");
+        // no change of sign among the three, or two equal margins: no estimate
+        let one_side: Vec<(f64, Outcome)> = [48.0, 49.0, 50.0].iter().map(|&x| (x, Outcome::Margin(m(x)))).collect();
+        assert!(quadratic(&one_side).is_none());
+        let twice = vec![(48.0, Outcome::Margin(0.3)), (49.0, Outcome::Margin(0.3)), (52.0, Outcome::Margin(-0.1))];
+        assert!(quadratic(&twice).is_none());
+        assert!(quadratic(&points[..2]).is_none());
     }
 
     #[test]

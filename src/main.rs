@@ -167,7 +167,7 @@ enum Command {
 }
 
 // Cells whose every stage is built; the rest stand in signoff/pending.
-const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"];
+const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"];
 
 // Netlist flavour of every job
 const FLAVOUR: &str = "R";
@@ -489,8 +489,9 @@ fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     session.solve_leakage(&runner, spec)?;
     let leak = |state: &State| session.leakage_of(&runner, spec, state);
 
-    // delay, slew and internal power on the kit's index
-    let (slews, loads) = (header.delay_template.index_1.clone(), header.delay_template.index_2.clone());
+    // delay, slew and internal power on the kit's index of the cell
+    let kit_library = liberty::parse::read_library(context.kit.nldm_seq(context.corner.name))?;
+    let (slews, loads) = liberty::header::cell_delay_index(&kit_library, spec.name)?;
     let arcs = run_arcs(context, &runner, spec, &ports, &slews, &loads, window, &leak)?;
 
     // hidden power on the passive template's index

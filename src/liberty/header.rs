@@ -80,6 +80,21 @@ pub struct Header {
     pub passive_template: Template,
 }
 
+// Index of the cell's own delay tables in the kit: the first cell_rise of
+// its timing groups. The x2 flip-flop's loads run from 1.44 to 92.16 fF,
+// twice the template's.
+pub fn cell_delay_index(library: &Group, cell: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let found = library.group("cell", cell)?;
+    for pin in found.children("pin") {
+        for timing in pin.children("timing") {
+            if let Some(table) = timing.children("cell_rise").next() {
+                return Ok((table.numbers("index_1")?, table.numbers("index_2")?));
+            }
+        }
+    }
+    bail!("kit cell {cell} has no cell_rise table to take its index from")
+}
+
 pub fn read_header(path: impl AsRef<Path>) -> Result<Header> {
     Header::from_library(&read_library(path)?)
 }
@@ -349,6 +364,17 @@ mod tests {
 
     fn reread(text: &str) -> Result<Header> {
         Header::from_library(&parse_library(&format!("{text}}}\n"), "written.lib")?)
+    }
+
+    #[test]
+    fn cell_index_comes_from_its_own_tables() {
+        let text = "library (k) {\n cell (A) {\n  pin (Q) {\n   timing () {\n    cell_rise (delay_template_7x7) {\n     index_1 (\"5, 10, 20\");\n     index_2 (\"1.44, 2.88, 5.76\");\n     values (\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\");\n    }\n   }\n  }\n }\n cell (B) {\n  pin (Q) { direction : output; }\n }\n}\n";
+        let library = super::super::parse::parse_library(text, "k.lib").unwrap();
+        let (slews, loads) = cell_delay_index(&library, "A").unwrap();
+        assert_eq!(slews, [5.0, 10.0, 20.0]);
+        assert_eq!(loads, [1.44, 2.88, 5.76]);
+        assert!(cell_delay_index(&library, "B").unwrap_err().to_string().contains("no cell_rise"));
+        assert!(cell_delay_index(&library, "C").is_err());
     }
 
     #[test]

@@ -221,11 +221,12 @@ pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec,
     }
     let mut out = format!("/* {name}: written by charge-ledger from its own ngspice runs; do not edit. */\n");
     out.push_str(&header.write(name));
-    let max_load = header.delay_template.index_2.iter().cloned().fold(0.0, f64::max);
     for (spec, timing, constraints) in cells {
         if timing.cell != spec.name || constraints.cell != spec.name {
             bail!("timing of {} and constraints of {} given for {}", timing.cell, constraints.cell, spec.name);
         }
+        // each cell is characterised up to the largest load of its own index
+        let max_load = timing.loads.iter().cloned().fold(0.0, f64::max);
         out.push_str(&cell(spec, timing, constraints, header, lef_area(lef, spec.name)?, max_load, corner.vdd)?);
     }
     out.push_str("}\n");
