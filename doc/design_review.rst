@@ -348,3 +348,43 @@ hand calculation of ``charge-ledger hand`` holds e_input of DFFHQNx1 000>010
 to the D pin's capacitance times VDD squared within 10%, which a factor of 2
 or the driver's own share left in cannot meet (unit test
 ``input_energy_against_pin_charge``).
+
+7. Findings of the added cells
+------------------------------
+
+Running every stage on DFFHQNx2 and DLLx1 found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - N1
+     - The constraint search, tuned on DFFHQNx1 and DHLx1, ran out of its 8
+       runs on DFFHQNx2 hold (fall, 320 ps on both pins) with a bracket of
+       43.284 to 43.390 ps, and on DLLx1 setup (rise, 320 ps data, 5 ps
+       clock) with 50.940 to 51.094 ps. Near the limit the margin bends,
+       and the secant crept up on it from one side for three or four runs.
+     - high
+     - Inside a bracket the next offset is the inverse quadratic
+       interpolation through the three latest runs with usable margins
+       when they straddle the limit; the secant rules stay as they were
+       otherwise. ``charge-ledger constraint`` then took a mean of 5.50 runs
+       on DFFHQNx2, 4.94 on DLLx1, 5.58 on DFFHQNx1 and 4.75 on DHLx1, none
+       above 8, in a probe run on a scratch build folder.
+     - Unit tests ``quadratic_root_of_a_bent_margin`` and
+       ``searches_meet_their_budget_on_recorded_margins``; the constraint
+       stage of every ``charge-ledger all``.
+   * - N2
+     - The kit's DFFHQNx2 tables run from 1.44 to 92.16 fF, twice the
+       template's loads, so the power median check found no kit entry at
+       0.72 fF and stopped.
+     - medium
+     - ``timing`` takes the index of each cell's own kit tables, and the
+       Liberty writes each table's index and the cell's largest load.
+     - Unit test ``cell_index_comes_from_its_own_tables``; ``signoff run``
+       reference on DFFHQNx2.

@@ -479,10 +479,10 @@ fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     Ok(())
 }
 
-fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
+fn run_timing_stage(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
     let context = &session.context;
     let header = liberty::header::read_header(&context.kit.nldm_seq(context.corner.name))?;
-    let runner = session.runner(spec.name)?;
+    let runner = session.engine_runner(spec.name, engine)?;
     let setup = session.setup(spec)?;
     let window = setup.window_ps;
     let ports = session.ports(spec)?;
@@ -507,7 +507,7 @@ fn run_timing_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     ];
     let leakage = leakage::cell_leakage(spec, &leak)?;
     let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage, hidden };
-    let path = context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name));
+    let path = context.build.join(format!("timing/{}/{}.{engine}.txt", context.corner.name, spec.name));
     timing.write(&path)?;
     println!("timing {}: {} arcs, {} hidden-power groups in {}", spec.name, timing.arcs.len(), timing.hidden.len(), path.display());
     Ok(())
@@ -862,11 +862,8 @@ fn main() -> Result<()> {
             stage("compare", || run_compare(&cli.build, corner, &chosen(cells)?, &format!("charge-ledger compare --corner {corner}")))?;
         }
         Command::Timing { cell: name, corner, engine } => {
-            if engine != "ngspice" {
-                bail!("engine {engine} is not built yet; only ngspice is");
-            }
             let session = Session::open(&cli.build, corner)?;
-            run_timing_stage(&session, &cell(name)?)?;
+            stage("timing", || run_timing_stage(&session, &cell(name)?, engine))?;
         }
         Command::Converge { cell: name, corner } => {
             let session = Session::open(&cli.build, corner)?;
@@ -910,7 +907,7 @@ fn main() -> Result<()> {
                 stage(&format!("ledger {} on the solver", spec.name), || run_ledger_stage(&session, spec, None, "solver"))?;
                 stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;
                 stage(&format!("patterns {}", spec.name), || run_patterns_stage(&session, spec))?;
-                stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec))?;
+                stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec, "ngspice"))?;
                 stage(&format!("constraint {}", spec.name), || run_constraint_stage(&session, spec))?;
             }
             stage("compare", || run_compare(&cli.build, "tt", &cells, "charge-ledger all"))?;

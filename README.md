@@ -43,7 +43,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
 | `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
 | `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
-| `timing --cell CELL` | delay, slew, internal power, hidden power, pin capacitance and leakage tables, in `build/timing/tt/CELL.ngspice.txt` |
+| `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/CELL.ENGINE.txt`; the Liberty is still written from ngspice's |
 | `constraint --cell CELL` | setup and hold tables of D, in `build/timing/tt/CELL.ngspice.constraint.txt` |
 | `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints |
 | `report` | `reports/ledger_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
