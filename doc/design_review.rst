@@ -72,12 +72,12 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Solver figures written to Liberty held to 2% or 1 ps and 2% or
        0.01 fJ; ngspice writes until the solver is proven.
-     - Every Liberty figure, power included, comes from ngspice. The solver
-       is proven on INVx1 and a five-stage chain (``charge-ledger
-       solver-proof``) and writes the published ledger, whose every entry
-       ``charge-ledger compare`` holds to the ledger's limits against
-       ngspice (reports/compare_tt.md); it writes no Liberty yet. The
-       hand-written cases are
+     - The solver writes the published ledger, whose every entry
+       ``charge-ledger compare`` holds to the ledger's limits against ngspice
+       (reports/compare_tt.md), and the Liberty tables, which
+       ``charge-ledger timing-sample`` holds to 2% or 1 ps and 2% or 0.01 fJ
+       against ngspice at five points of every cell's index
+       (reports/timing_sample_tt.md). The hand-written cases are
        held to the noise of two decks (1% or 0.005 fJ, 0.005 fC, 0.1 uA,
        0.1 ps, ``case_limits_are_the_noise_of_two_decks``), and a fifth of
        the ledger's limits holds the convergence proof of the reference

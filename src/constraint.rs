@@ -929,8 +929,8 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
 // Stored form
 // ----------------------------------------------------------------------------
 
-pub fn stored_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join(format!("timing/{corner}/{cell}.ngspice.constraint.txt"))
+pub fn stored_path(build: &Path, corner: &str, cell: &str, engine: &str) -> PathBuf {
+    build.join(format!("timing/{corner}/{cell}.{engine}.constraint.txt"))
 }
 
 fn numbers(values: &[f64]) -> String {

@@ -12,6 +12,7 @@ pub mod bench;
 pub mod setup;
 pub mod ledger;
 pub mod timing;
+pub mod timing_sample;
 pub mod power;
 pub mod constraint;
 pub mod leakage;

@@ -92,7 +92,7 @@ enum Command {
         cell: String,
         #[arg(long, default_value = "tt")]
         corner: String,
-        #[arg(long, default_value = "ngspice")]
+        #[arg(long, default_value = "solver")]
         engine: String,
     },
     /// Setup and hold tables of the data pin of one cell
@@ -101,6 +101,15 @@ enum Command {
         cell: String,
         #[arg(long, default_value = "tt")]
         corner: String,
+        #[arg(long, default_value = "solver")]
+        engine: String,
+    },
+    /// Every arc of every cell at five points of its index on both engines
+    TimingSample {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long = "cell")]
+        cells: Vec<String>,
     },
     /// Liberty of the corner from the stored timing and constraints
     Liberty {
@@ -108,6 +117,8 @@ enum Command {
         corner: String,
         #[arg(long = "cell")]
         cells: Vec<String>,
+        #[arg(long, default_value = "solver")]
+        engine: String,
     },
     /// Ledger figures of the output moves again at half the step and tighter tolerances
     Converge {
@@ -171,6 +182,9 @@ const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DHLx1_
 
 // Netlist flavour of every job
 const FLAVOUR: &str = "R";
+
+// Engine of the published Liberty tables; ngspice checks them at a fixed sample
+const LIBERTY_ENGINE: &str = "solver";
 
 struct Session {
     context: Context,
@@ -410,7 +424,7 @@ fn run_hand(session: &Session) -> Result<()> {
     // load's share of the written internal power against a hand calculation at 80 ps
     let lib = liberty::parse::read_library(context.build.join(format!("liberty/{0}/charge_ledger_{0}.lib", context.corner.name)))?;
     let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
-    let timing = CellTiming::read(&context.build.join(format!("timing/{}/{}.ngspice.txt", context.corner.name, spec.name)))?;
+    let timing = CellTiming::read(&context.build.join(format!("timing/{}/{}.{LIBERTY_ENGINE}.txt", context.corner.name, spec.name)))?;
 
     // data rise of DFFHQNx1 against the D pin's capacitance times VDD squared
     let rows = read_csv(&context.build.join(format!("ledger/{}/{}.ngspice.csv", context.corner.name, spec.name)))?;
@@ -513,15 +527,15 @@ fn run_timing_stage(session: &Session, spec: &CellSpec, engine: &str) -> Result<
     Ok(())
 }
 
-fn run_constraint_stage(session: &Session, spec: &CellSpec) -> Result<()> {
+fn run_constraint_stage(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
     let context = &session.context;
     // load: the ledger's, four INVx1 input capacitances from the set-up file
-    let runner = session.runner(spec.name)?;
+    let runner = session.engine_runner(spec.name, engine)?;
     let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
     let started = Instant::now();
     let (constraints, core_seconds) = run_constraints(context, &runner, spec, &ports, setup.load_ff)?;
-    let path = stored_path(&context.build, context.corner.name, spec.name);
+    let path = stored_path(&context.build, context.corner.name, spec.name, engine);
     constraints.write(&path)?;
     let runs: Vec<usize> = constraints.tables.iter().flat_map(|t| t.runs.iter().copied()).collect();
     println!(
@@ -537,14 +551,43 @@ fn run_constraint_stage(session: &Session, spec: &CellSpec) -> Result<()> {
     Ok(())
 }
 
-fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec]) -> Result<()> {
+// Every arc of every cell at the five sample points of its index, on both
+// engines, held to the Liberty limits
+fn run_timing_sample(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
+    let context = &session.context;
+    let kit_library = liberty::parse::read_library(context.kit.nldm_seq(context.corner.name))?;
+    let mut checks = Vec::new();
+    for spec in cells {
+        let (slews, loads) = liberty::header::cell_delay_index(&kit_library, spec.name)?;
+        let setup = session.setup(spec)?;
+        let ports = session.ports(spec)?;
+        let runners = [session.engine_runner(spec.name, "ngspice")?, session.engine_runner(spec.name, "solver")?];
+        for (slew, load, place) in charge_ledger::timing_sample::points(&slews, &loads)? {
+            let mut arcs = Vec::new();
+            for runner in &runners {
+                let leak = |state: &State| session.leakage_of(runner, spec, state);
+                arcs.push(run_arcs(context, runner, spec, &ports, &[slew], &[load], setup.window_ps, &leak)?);
+            }
+            checks.extend(charge_ledger::timing_sample::compare_point(spec.name, slew, load, place, &arcs[0], &arcs[1], context.corner.vdd)?);
+        }
+    }
+    let text = charge_ledger::timing_sample::markdown(context.corner.name, command, &checks)?;
+    let path = PathBuf::from(format!("reports/timing_sample_{}.md", context.corner.name));
+    charge_ledger::files::write_text(&path, &text)?;
+    if let Some(worst) = charge_ledger::timing_sample::worst(checks.iter()) {
+        println!("timing sample: {} figures, worst {:.3} of its limit, {}; {}", checks.len(), worst.ratio(), worst.describe(), path.display());
+    }
+    charge_ledger::timing_sample::verdict(&checks)
+}
+
+fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec], engine: &str) -> Result<()> {
     let kit = Kit::from_env()?;
     let corner = corner(corner_name)?;
     let header = liberty::header::read_header(&kit.nldm_seq(corner_name))?;
     let mut timings = Vec::new();
     for spec in cells {
-        let path = build.join(format!("timing/{}/{}.ngspice.txt", corner_name, spec.name));
-        let constraints = CellConstraints::read(&stored_path(build, corner_name, spec.name))?;
+        let path = build.join(format!("timing/{}/{}.{engine}.txt", corner_name, spec.name));
+        let constraints = CellConstraints::read(&stored_path(build, corner_name, spec.name, engine))?;
         timings.push((*spec, CellTiming::read(&path)?, constraints));
     }
     let name = format!("charge_ledger_{corner_name}");
@@ -657,7 +700,7 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
             let runs = if fields[3] == "1" { "one run".to_string() } else { format!("{} runs", fields[3]) };
             writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[0], fields[1])?;
         }
-        let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.ngspice.txt", spec.name)))?;
+        let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.{LIBERTY_ENGINE}.txt", spec.name)))?;
         reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });
     }
     let mut text = charge_ledger::report::ledger_report(&setups, &reports, command)?;
@@ -673,7 +716,7 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
     // setup and hold
     let mut constraints = Vec::new();
     for spec in cells {
-        constraints.push(CellConstraints::read(&stored_path(build, corner_name, spec.name))?);
+        constraints.push(CellConstraints::read(&stored_path(build, corner_name, spec.name, LIBERTY_ENGINE))?);
     }
     write!(text, "\n{}", constraint::section(number, &constraints)?)?;
     number += 1;
@@ -692,7 +735,7 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
     let lib = liberty::parse::read_library(kit.nldm_seq(corner_name))?;
     let mut timings = Vec::new();
     for spec in cells {
-        timings.push((*spec, CellTiming::read(&build.join(format!("timing/{corner_name}/{}.ngspice.txt", spec.name)))?));
+        timings.push((*spec, CellTiming::read(&build.join(format!("timing/{corner_name}/{}.{LIBERTY_ENGINE}.txt", spec.name)))?));
     }
     let entries: Vec<kitpower::CellEntries> = timings
         .iter()
@@ -858,6 +901,10 @@ fn main() -> Result<()> {
             let session = Session::open(&cli.build, corner)?;
             run_ledger_stage(&session, &cell(name)?, only.as_deref(), engine)?;
         }
+        Command::TimingSample { corner, cells } => {
+            let session = Session::open(&cli.build, corner)?;
+            stage("timing sample", || run_timing_sample(&session, &chosen(cells)?, &format!("charge-ledger timing-sample --corner {corner}")))?;
+        }
         Command::Compare { corner, cells } => {
             stage("compare", || run_compare(&cli.build, corner, &chosen(cells)?, &format!("charge-ledger compare --corner {corner}")))?;
         }
@@ -869,9 +916,9 @@ fn main() -> Result<()> {
             let session = Session::open(&cli.build, corner)?;
             run_converge(&session, &cell(name)?)?;
         }
-        Command::Constraint { cell: name, corner } => {
+        Command::Constraint { cell: name, corner, engine } => {
             let session = Session::open(&cli.build, corner)?;
-            run_constraint_stage(&session, &cell(name)?)?;
+            stage("constraint", || run_constraint_stage(&session, &cell(name)?, engine))?;
         }
         Command::Hand { corner } => run_hand(&Session::open(&cli.build, corner)?)?,
         Command::Case { deck, cell: name, transition, corner } => {
@@ -891,7 +938,7 @@ fn main() -> Result<()> {
             stage("delay-case", || delay_case::run(&context, &runner, deck, &liberty, convert, &cell(name)?))?;
         }
         Command::Report { corner, cells } => run_report(&cli.build, corner, &chosen(cells)?, &format!("charge-ledger report --corner {corner}"))?,
-        Command::Liberty { corner, cells } => run_liberty_stage(&cli.build, corner, &chosen(cells)?)?,
+        Command::Liberty { corner, cells, engine } => run_liberty_stage(&cli.build, corner, &chosen(cells)?, engine)?,
         Command::All { cells } => {
             let cells = chosen(cells)?;
             for spec in CELLS.iter().filter(|c| !BUILT.contains(&c.name)) {
@@ -907,11 +954,12 @@ fn main() -> Result<()> {
                 stage(&format!("ledger {} on the solver", spec.name), || run_ledger_stage(&session, spec, None, "solver"))?;
                 stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;
                 stage(&format!("patterns {}", spec.name), || run_patterns_stage(&session, spec))?;
-                stage(&format!("timing {}", spec.name), || run_timing_stage(&session, spec, "ngspice"))?;
-                stage(&format!("constraint {}", spec.name), || run_constraint_stage(&session, spec))?;
+                stage(&format!("timing {} on the solver", spec.name), || run_timing_stage(&session, spec, LIBERTY_ENGINE))?;
+                stage(&format!("constraint {} on the solver", spec.name), || run_constraint_stage(&session, spec, LIBERTY_ENGINE))?;
             }
             stage("compare", || run_compare(&cli.build, "tt", &cells, "charge-ledger all"))?;
-            stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells))?;
+            stage("timing sample on both engines", || run_timing_sample(&session, &cells, "charge-ledger all"))?;
+            stage("liberty", || run_liberty_stage(&cli.build, "tt", &cells, LIBERTY_ENGINE))?;
             stage("report", || run_report(&cli.build, "tt", &cells, "charge-ledger all"))?;
         }
     }

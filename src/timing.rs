@@ -88,7 +88,9 @@ pub const GAP_PER_FF_PS: f64 = 12.0;
 pub fn arc_plans(kind: Kind, slew_ps: f64, load_ff: f64) -> Vec<Plan> {
     let full = slew_ps / 0.8;
     let gap = 2.0 * full + GAP_PS + GAP_PER_FF_PS * load_ff;
-    let start = 150.0;
+    // a latch's first clock edge uses the table's slew, so it starts late
+    // enough for a 320 ps ramp to begin after 0 s
+    let start = 150.0_f64.max(50.0 + full / 2.0);
     match kind.transparent_level() {
         None => {
             let first = start + 2.0 * gap;
@@ -719,6 +721,19 @@ mod tests {
                                 assert!(end <= other - full / 2.0 - 10.0 + 1e-9);
                             }
                         }
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn every_ramp_starts_after_zero() {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+            for slew in [5.0, 160.0, 320.0] {
+                for plan in arc_plans(kind, slew, 0.72) {
+                    for (time, _, _, full) in plan_moves(&plan, slew) {
+                        assert!(time - full / 2.0 > 0.0, "{kind:?} {} at {slew} ps: ramp from {}", plan.timing_type, time - full / 2.0);
                     }
                 }
             }

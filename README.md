@@ -45,7 +45,8 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
 | `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/CELL.ENGINE.txt`; the Liberty is still written from ngspice's |
 | `constraint --cell CELL` | setup and hold tables of D, in `build/timing/tt/CELL.ngspice.constraint.txt` |
-| `liberty` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints |
+| `timing-sample` | every arc of every cell at five points of its index on both engines, against the Liberty limits, in `reports/timing_sample_tt.md`; a miss fails |
+| `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints of the engine |
 | `report` | `reports/ledger_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
 | `all` | every stage above on the default cells |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling |
@@ -69,7 +70,7 @@ Leakage comes from one DC point per stable state. Every cell node is nodeset fro
 
 The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps.
 
-Liberty delay and slew tables use straight input ramps on the kit's 7 by 7 index, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 ngspice runs. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
+The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at five points of the cell's index, three on the grid and two between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
