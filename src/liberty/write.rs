@@ -219,7 +219,7 @@ pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec,
     if (header.nom_voltage - corner.vdd).abs() > 1e-9 {
         bail!("kit header voltage {} differs from corner {} ({} V)", header.nom_voltage, corner.name, corner.vdd);
     }
-    let mut out = format!("/* {name}: written by charge-ledger from its own ngspice runs; do not edit. */\n");
+    let mut out = format!("/* {name}: written by charge-ledger from its own solver runs, which ngspice checks at a fixed sample; do not edit. */\n");
     out.push_str(&header.write(name));
     for (spec, timing, constraints) in cells {
         if timing.cell != spec.name || constraints.cell != spec.name {

@@ -44,7 +44,7 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 30.37 s | 1.08 s | 28.1 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 32.11 s | 0.98 s | 32.9 |
-| DHLx1_ASAP7_75t_R | 12 | 17.37 s | 0.52 s | 33.2 |
-| DLLx1_ASAP7_75t_R | 12 | 17.88 s | 0.48 s | 37.0 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 32.25 s | 1.21 s | 26.8 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 33.05 s | 1.15 s | 28.8 |
+| DHLx1_ASAP7_75t_R | 12 | 17.31 s | 0.56 s | 30.7 |
+| DLLx1_ASAP7_75t_R | 12 | 16.71 s | 0.52 s | 32.2 |
