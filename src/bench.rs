@@ -28,7 +28,7 @@ pub const CELLS: &[CellSpec] = &[
     CellSpec { name: "DHLx1_ASAP7_75t_R", kind: Kind::LatchHigh, clock: "CLK", data: "D", output: "Q", side: &[] },
     CellSpec { name: "DLLx1_ASAP7_75t_R", kind: Kind::LatchLow, clock: "CLK", data: "D", output: "Q", side: &[] },
     CellSpec { name: "ICGx1_ASAP7_75t_R", kind: Kind::ClockGate, clock: "CLK", data: "ENA", output: "GCLK", side: &[("SE", false)] },
-    CellSpec { name: "SDFHx1_ASAP7_75t_R", kind: Kind::FlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[("SE", false), ("SI", false)] },
+    CellSpec { name: "SDFHx1_ASAP7_75t_R", kind: Kind::ScanFlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[("SE", false), ("SI", false)] },
 ];
 
 pub fn cell(name: &str) -> Result<CellSpec> {
@@ -90,15 +90,44 @@ pub fn cell_nets(spec: &CellSpec) -> Vec<(&'static str, String)> {
     ]
 }
 
-// Side inputs held by ideal sources that ramp with the supplies
-pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, String)>) -> String {
+// How a bench drives one side input: held at a level from the supply ramp
+// on, by an ideal source with its own edges, or through a copy of the data
+// driver (ledger benches only, whose supplies it shares) from such edges
+#[derive(Clone, Debug, PartialEq)]
+pub enum SideDrive {
+    Held(bool),
+    Ideal(String),
+    Driver(String),
+}
+
+// Every side input held at the cell's functional level
+pub fn held_sides(spec: &CellSpec) -> Vec<SideDrive> {
+    spec.side.iter().map(|(_, level)| SideDrive::Held(*level)).collect()
+}
+
+// Side-input sources of a bench, one drive per side pin of the cell
+pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, String)>, drives: &[SideDrive]) -> Result<String> {
+    if drives.len() != spec.side.len() {
+        bail!("{}: {} side drives for {} side pins", spec.name, drives.len(), spec.side.len());
+    }
     let mut lines = Vec::new();
-    for (pin, level) in spec.side {
+    for ((pin, _), drive) in spec.side.iter().zip(drives) {
         let net = format!("side_{}", pin.to_ascii_lowercase());
-        lines.push(format!("V{pin} {net} 0 PWL(0 0 100p {})", if *level { vdd } else { 0.0 }));
+        match drive {
+            SideDrive::Held(level) => lines.push(format!("V{pin} {net} 0 PWL(0 0 100p {})", if *level { vdd } else { 0.0 })),
+            SideDrive::Ideal(points) => lines.push(format!("V{pin} {net} 0 PWL({points})")),
+            SideDrive::Driver(points) => {
+                let (input, mid) = (format!("{net}_in"), format!("{net}_mid"));
+                lines.push(format!("V{pin}IN {input} 0 PWL({points})"));
+                lines.push(format!("X{pin}PRE 0 vdd_dpre {input} {mid} INVx1_ASAP7_75t_R"));
+                lines.push(format!("X{pin}DRV 0 vdd_data {mid} {net} INVx2_ASAP7_75t_R"));
+                lines.push(format!("X{pin}PRE0 0 vdd_dpre0 {input} {mid}0 INVx1_ASAP7_75t_R"));
+                lines.push(format!("X{pin}DRV0 0 vdd_data0 {mid}0 {net}0 INVx2_ASAP7_75t_R"));
+            }
+        }
         nets.push((pin, net));
     }
-    lines.join("\n")
+    Ok(lines.join("\n"))
 }
 
 pub fn instance_line(name: &str, spec: &CellSpec, ports: &[String], nets: &[(&str, String)]) -> Result<String> {
@@ -168,13 +197,78 @@ pub fn setup_edges(kind: Kind, from: State) -> (Vec<(f64, bool)>, Vec<(f64, bool
     (clock, data)
 }
 
-pub fn event_edges(kind: Kind, transition: &Transition) -> (Vec<(f64, bool)>, Vec<(f64, bool)>) {
-    let (mut clock, mut data) = setup_edges(kind, transition.from);
-    match transition.toggle {
-        Toggle::Clock => clock.push((EVENT_PS, transition.to.clock)),
-        Toggle::Data => data.push((EVENT_PS, transition.to.data)),
+// Side inputs take their levels after the writing clock edge has returned
+// and before the data pin does. A flip-flop stores only at a rising edge, and
+// a transparent latch that follows ENA or SE ends on the from-state's legal
+// level whichever of its inputs moves first.
+pub const SIDE_SET_PS: f64 = 600.0;
+
+pub fn side_edges(kind: Kind, from: State) -> Vec<Vec<(f64, bool)>> {
+    (0..kind.sides()).map(|index| vec![(SIDE_SET_PS, from.side_level(index))]).collect()
+}
+
+// Edges of every pin of a ledger bench: clock, data, and each side pin
+#[derive(Clone, Debug, PartialEq)]
+pub struct Edges {
+    pub clock: Vec<(f64, bool)>,
+    pub data: Vec<(f64, bool)>,
+    pub side: Vec<Vec<(f64, bool)>>,
+}
+
+impl Edges {
+    pub fn setup(kind: Kind, from: State) -> Edges {
+        let (clock, data) = setup_edges(kind, from);
+        Edges { clock, data, side: side_edges(kind, from) }
     }
-    (clock, data)
+
+    pub fn push(&mut self, toggle: Toggle, time_ps: f64, level: bool) {
+        match toggle {
+            Toggle::Clock => self.clock.push((time_ps, level)),
+            Toggle::Data => self.data.push((time_ps, level)),
+            Toggle::Side(index) => self.side[index as usize].push((time_ps, level)),
+        }
+    }
+
+    // Side drives at the ledger slew: pins that `driven` holds go through a
+    // copy of the data driver, the rest come from ideal sources
+    pub fn side_drives(&self, driven: &[u8], vdd: f64) -> Vec<SideDrive> {
+        self.side
+            .iter()
+            .enumerate()
+            .map(|(index, edges)| {
+                let points = pwl(edges, LEDGER_SLEW_PS, vdd);
+                if driven.contains(&(index as u8)) {
+                    SideDrive::Driver(points)
+                } else {
+                    SideDrive::Ideal(points)
+                }
+            })
+            .collect()
+    }
+}
+
+pub fn event_edges(kind: Kind, transition: &Transition) -> Edges {
+    let mut edges = Edges::setup(kind, transition.from);
+    edges.push(transition.toggle, EVENT_PS, transition.to.level(transition.toggle));
+    edges
+}
+
+// Net of the pin that a toggle moves
+pub fn toggle_net(toggle: Toggle, spec: &CellSpec) -> String {
+    match toggle {
+        Toggle::Clock => "clock_pin".to_string(),
+        Toggle::Data => "data_pin".to_string(),
+        Toggle::Side(index) => format!("side_{}", spec.side[index as usize].0.to_ascii_lowercase()),
+    }
+}
+
+// Name of the pin that a toggle moves
+pub fn toggle_pin(toggle: Toggle, spec: &CellSpec) -> &'static str {
+    match toggle {
+        Toggle::Clock => spec.clock,
+        Toggle::Data => spec.data,
+        Toggle::Side(index) => spec.side[index as usize].0,
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -232,7 +326,7 @@ pub struct LedgerBench<'a> {
 impl LedgerBench<'_> {
     pub fn deck(&self, transition: &Transition, window: &Window) -> Result<String> {
         let vdd = self.context.corner.vdd;
-        let (clock, data) = event_edges(self.spec.kind, transition);
+        let edges = event_edges(self.spec.kind, transition);
         let longest = window.lengths_ps.iter().cloned().fold(0.0, f64::max);
         let stop = window.start_ps + longest + 2.0 + STOP_OFFSET_PS;
         let mut measures = Vec::new();
@@ -246,21 +340,26 @@ impl LedgerBench<'_> {
         measures.push(format!(".meas tran v_start find v(out) at={}p", window.start_ps));
         measures.push(format!(".meas tran v_end find v(out) at={first_stop}p"));
         if transition.output_changes(self.spec.kind) {
-            let (pin, rising) = match transition.toggle {
-                Toggle::Clock => ("clock_pin", transition.to.clock),
-                Toggle::Data => ("data_pin", transition.to.data),
-            };
+            let pin = toggle_net(transition.toggle, &self.spec);
+            let rising = transition.to.level(transition.toggle);
             let out_rising = self.spec.kind.output(transition.to);
-            measures.push(delay_measure("t_event", pin, rising, out_rising, window.start_ps, vdd));
+            measures.push(delay_measure("t_event", &pin, rising, out_rising, window.start_ps, vdd));
         }
         let title = format!("{} {} {}", self.spec.name, transition, self.context.corner.name);
-        self.deck_with(&title, &clock, &data, stop, &measures.join("\n"))
+        // a toggled side pin goes through a copy of the data driver
+        let driven: Vec<u8> = match transition.toggle {
+            Toggle::Side(index) => vec![index],
+            _ => vec![],
+        };
+        self.deck_with(&title, &edges, &driven, stop, &measures.join("\n"))
     }
 
-    pub fn deck_with(&self, title: &str, clock: &[(f64, bool)], data: &[(f64, bool)], stop: f64, measures: &str) -> Result<String> {
+    // `driven` lists the side pins that go through a copy of the data driver
+    pub fn deck_with(&self, title: &str, edges: &Edges, driven: &[u8], stop: f64, measures: &str) -> Result<String> {
         let vdd = self.context.corner.vdd;
+        let (clock, data) = (&edges.clock, &edges.data);
         let mut nets = cell_nets(&self.spec);
-        let side = side_sources(&self.spec, vdd, &mut nets);
+        let side = side_sources(&self.spec, vdd, &mut nets, &edges.side_drives(driven, vdd))?;
         let mut values = self.context.common(title);
         values.extend([
             ("clock_nfin", self.clock_fins.0.to_string()),
@@ -315,25 +414,53 @@ mod tests {
         assert_eq!(pwl(&[(100.0, false), (300.0, false)], 20.0, 0.7), "0.0000p 0");
     }
 
-    #[test]
-    fn setup_edges_reach_each_legal_state() {
-        use crate::states::{legal_states, Kind};
-        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
-            for from in legal_states(kind) {
-                let (clock, data) = setup_edges(kind, from);
-                let mut state = State::new(false, false, false);
-                let mut events: Vec<(f64, bool, bool)> = clock.iter().map(|&(t, l)| (t, true, l)).collect();
-                events.extend(data.iter().map(|&(t, l)| (t, false, l)));
-                events.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
-                for (_, is_clock, level) in events {
-                    let toggle = if is_clock { Toggle::Clock } else { Toggle::Data };
-                    let current = if is_clock { state.clock } else { state.data };
-                    if current != level {
-                        state = kind.next(state, toggle);
-                    }
-                }
-                assert_eq!(state, from, "{kind:?} {from}");
+    // Replays every edge through the cell function
+    fn replay(kind: Kind, edges: &Edges) -> State {
+        let mut state = State::with_sides(false, false, false, kind.sides());
+        let mut events: Vec<(f64, Toggle, bool)> = edges.clock.iter().map(|&(t, l)| (t, Toggle::Clock, l)).collect();
+        events.extend(edges.data.iter().map(|&(t, l)| (t, Toggle::Data, l)));
+        for (index, side) in edges.side.iter().enumerate() {
+            events.extend(side.iter().map(|&(t, l)| (t, Toggle::Side(index as u8), l)));
+        }
+        events.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+        for (_, toggle, level) in events {
+            if state.level(toggle) != level {
+                state = kind.next(state, toggle);
             }
         }
+        state
+    }
+
+    #[test]
+    fn setup_edges_reach_each_legal_state() {
+        use crate::states::{legal_states, transitions, Kind};
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate, Kind::ScanFlipFlopRising] {
+            for from in legal_states(kind) {
+                // the stored bit is written before the side pins move
+                let edges = Edges::setup(kind, from);
+                assert_eq!(replay(kind, &edges), from, "{kind:?} {from}");
+            }
+            for transition in transitions(kind) {
+                assert_eq!(replay(kind, &event_edges(kind, &transition)), transition.to, "{kind:?} {transition}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_toggled_side_pin_goes_through_a_driver_copy() {
+        let spec = cell("SDFHx1_ASAP7_75t_R").unwrap();
+        let transition = crate::states::Transition::parse("00011>00001", spec.kind).unwrap();
+        let edges = event_edges(spec.kind, &transition);
+        let drives = edges.side_drives(&[0], 0.7);
+        assert!(matches!(drives[0], SideDrive::Driver(_)) && matches!(drives[1], SideDrive::Ideal(_)));
+        let mut nets = cell_nets(&spec);
+        let text = side_sources(&spec, 0.7, &mut nets, &drives).unwrap();
+        // the driver and its unloaded copy sit on the data driver's supplies
+        assert!(text.contains("XSEDRV 0 vdd_data side_se_mid side_se INVx2_ASAP7_75t_R"), "{text}");
+        assert!(text.contains("XSEDRV0 0 vdd_data0 side_se_mid0 side_se0 INVx2_ASAP7_75t_R"), "{text}");
+        // SE rises at the side set-up time and falls at the event
+        assert!(text.contains("VSEIN side_se_in 0 PWL(0.0000p 0 587.5000p 0 612.5000p 0.7 987.5000p 0.7 1012.5000p 0)"), "{text}");
+        assert!(text.contains("VSI side_si 0 PWL(0.0000p 0 587.5000p 0 612.5000p 0.7)"), "{text}");
+        assert!(side_sources(&spec, 0.7, &mut nets, &drives[..1]).is_err());
     }
 }

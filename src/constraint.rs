@@ -2,7 +2,7 @@
 // constraint.rs : setup and hold of the data pin by secant search
 // ============================================================================
 
-use crate::bench::{cell_nets, edge_word, instance_line, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, held_sides, instance_line, SideDrive, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::{Kind, State};
@@ -57,7 +57,7 @@ pub enum Criterion {
 
 pub fn criterion(kind: Kind, check: Check) -> Result<Criterion> {
     match (kind, check) {
-        (Kind::FlipFlopRising, _) => Ok(Criterion::ClockToOutput),
+        (Kind::FlipFlopRising | Kind::ScanFlipFlopRising, _) => Ok(Criterion::ClockToOutput),
         (Kind::LatchHigh | Kind::LatchLow, Check::Setup) => Ok(Criterion::DataToOutput),
         (Kind::LatchHigh | Kind::LatchLow, Check::Hold) => Ok(Criterion::HeldLevel),
         (Kind::ClockGate, _) => bail!("no {} criterion for a clock gate yet", check.word()),
@@ -555,6 +555,7 @@ enum Run {
 struct Stimulus {
     clock: Vec<Edge>,
     data: Vec<Edge>,
+    side: Vec<SideDrive>,
     stop_ps: f64,
     measures: Vec<String>,
 }
@@ -612,7 +613,7 @@ fn flip_flop(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) 
     let out_high = kind.output(State::new(true, captured, captured));
     let stop_ps = (event + clock_full / 2.0).max(data_end) + SETTLE_PS;
     let measures = vec![delay_measure(vdd, "clock_pin", true, out_high, event - clock_full / 2.0 - MEASURE_LEAD_PS), end_measure(stop_ps)];
-    (Stimulus { clock, data, stop_ps, measures }, out_high)
+    (Stimulus { clock, data, side: vec![], stop_ps, measures }, out_high)
 }
 
 // Latch: opened at the start with the data at its old value; the reference
@@ -656,7 +657,7 @@ fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool) -> (Stimulus
         ),
         _ => delay_measure(vdd, "data_pin", new, out_high, data_edge - data_full / 2.0 - MEASURE_LEAD_PS),
     };
-    (Stimulus { clock, data, stop_ps, measures: vec![first_measure, end_measure(stop_ps)] }, out_high)
+    (Stimulus { clock, data, side: vec![], stop_ps, measures: vec![first_measure, end_measure(stop_ps)] }, out_high)
 }
 
 fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) {
@@ -674,7 +675,7 @@ impl ConstraintBench<'_> {
     fn deck(&self, title: &str, stimulus: &Stimulus) -> Result<String> {
         let vdd = self.vdd();
         let mut nets = cell_nets(&self.spec);
-        let side = side_sources(&self.spec, vdd, &mut nets);
+        let side = side_sources(&self.spec, vdd, &mut nets, &stimulus.side)?;
         let mut values = self.context.common(title);
         values.extend([
             ("clock_pwl", pwl_slews(&stimulus.clock, vdd)),
@@ -690,7 +691,8 @@ impl ConstraintBench<'_> {
     }
 
     fn simulate(&self, entry: &Entry, run: Run) -> Result<(Measures, bool)> {
-        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), entry, run);
+        let (mut stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), entry, run);
+        stimulus.side = held_sides(&self.spec);
         let edge = edge_word(entry.data_rising);
         let (label, title) = match run {
             Run::Reference => ("reference".to_string(), "reference".to_string()),

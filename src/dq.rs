@@ -2,13 +2,16 @@
 // dq.rs : minimum D-to-Q delay of flip-flops, D-to-Q of latches
 // ============================================================================
 
-use crate::bench::{delay_measure, LedgerBench, EVENT_PS, STOP_OFFSET_PS};
+use crate::bench::{delay_measure, toggle_net, toggle_pin, Edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS};
+use crate::states::{Kind, State, Toggle};
 use crate::ngspice::Runner;
 use anyhow::{bail, Result};
 use rayon::prelude::*;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct DataToOutput {
+    // the pin that carries the data: D, or SI with SE high
+    pub pin: String,
     pub data_rising: bool,
     pub delay_ps: f64,
     // data edge ahead of the clock edge; none for a transparent latch
@@ -65,21 +68,49 @@ pub fn golden(mut low: f64, mut high: f64, runs: usize, span: f64, eval: &mut dy
     Ok(seen)
 }
 
-fn flip_flop_point(bench: &LedgerBench, runner: &Runner, data_rising: bool, offset: f64) -> Result<Option<f64>> {
+// Pins that carry data: D (with SE low), and SI with SE high on a scan
+// flip-flop, whose SE rises before any data edge
+pub fn data_pins(kind: Kind) -> Vec<Toggle> {
+    match kind {
+        Kind::ScanFlipFlopRising => vec![Toggle::Data, Toggle::Side(1)],
+        _ => vec![Toggle::Data],
+    }
+}
+
+const SCAN_ENABLE_PS: f64 = 100.0;
+
+// Edges of a D-to-Q bench: the clock's, and `pin_edges` on the data pin;
+// a side pin that carries data goes through a copy of the data driver
+fn edges_for(bench: &LedgerBench, pin: Toggle, clock: Vec<(f64, bool)>, pin_edges: Vec<(f64, bool)>) -> (Edges, Vec<u8>) {
+    let mut edges = Edges { clock, data: vec![], side: vec![vec![]; bench.spec.side.len()] };
+    let mut driven = vec![];
+    match pin {
+        Toggle::Side(index) => {
+            edges.side[0] = vec![(SCAN_ENABLE_PS, true)];
+            edges.side[index as usize] = pin_edges;
+            driven.push(index);
+        }
+        _ => edges.data = pin_edges,
+    }
+    (edges, driven)
+}
+
+fn flip_flop_point(bench: &LedgerBench, runner: &Runner, pin: Toggle, data_rising: bool, offset: f64) -> Result<Option<f64>> {
     let vdd = bench.context.corner.vdd;
     let stored = !data_rising;
     let clock = vec![(300.0, true), (500.0, false), (EVENT_PS, true)];
-    let data = vec![(150.0, stored), (EVENT_PS - offset, data_rising)];
-    let out_rising = bench.spec.kind.output(crate::states::State::new(true, data_rising, data_rising));
+    let (edges, driven) = edges_for(bench, pin, clock, vec![(150.0, stored), (EVENT_PS - offset, data_rising)]);
+    let out_rising = bench.spec.kind.output(State::with_sides(true, data_rising, data_rising, bench.spec.kind.sides()));
     let after = EVENT_PS - offset - 100.0;
     let measures = [
-        delay_measure("t_dq", "data_pin", data_rising, out_rising, after, vdd),
+        delay_measure("t_dq", &toggle_net(pin, &bench.spec), data_rising, out_rising, after, vdd),
         format!(".meas tran v_final find v(out) at={}p", EVENT_PS + 400.0),
     ]
     .join("\n");
-    let title = format!("{} D-to-Q {} offset {offset:.3} ps", bench.spec.name, if data_rising { "rise" } else { "fall" });
-    let deck = bench.deck_with(&title, &clock, &data, EVENT_PS + 402.0 + STOP_OFFSET_PS, &measures)?;
-    let name = format!("dq_{}_{}_{}", bench.spec.name, data_rising as u8, (offset * 1000.0).round() as i64);
+    let pin_name = toggle_pin(pin, &bench.spec);
+    let title = format!("{} {pin_name}-to-Q {} offset {offset:.3} ps", bench.spec.name, if data_rising { "rise" } else { "fall" });
+    let deck = bench.deck_with(&title, &edges, &driven, EVENT_PS + 402.0 + STOP_OFFSET_PS, &measures)?;
+    let name = format!("dq_{}_{pin_name}_{}_{}", bench.spec.name, data_rising as u8, (offset * 1000.0).round() as i64);
     let found = runner.run_allowing(&name, &deck, &["t_dq"])?;
     let captured = (found["v_final"] > vdd / 2.0) == out_rising;
     Ok(match found.get("t_dq") {
@@ -88,35 +119,37 @@ fn flip_flop_point(bench: &LedgerBench, runner: &Runner, data_rising: bool, offs
     })
 }
 
-pub fn flip_flop_minimum(bench: &LedgerBench, runner: &Runner, data_rising: bool) -> Result<DataToOutput> {
+pub fn flip_flop_minimum(bench: &LedgerBench, runner: &Runner, pin: Toggle, data_rising: bool) -> Result<DataToOutput> {
     let coarse: Vec<(f64, Option<f64>)> = COARSE_OFFSETS_PS
         .par_iter()
-        .map(|&offset| Ok((offset, flip_flop_point(bench, runner, data_rising, offset)?)))
+        .map(|&offset| Ok((offset, flip_flop_point(bench, runner, pin, data_rising, offset)?)))
         .collect::<Result<Vec<_>>>()?;
     let Some((index, _)) = least(&coarse) else {
         bail!("{}: no data offset captured", bench.spec.name);
     };
     let high = coarse[index.saturating_sub(1)].0;
     let low = coarse[(index + 1).min(coarse.len() - 1)].0;
-    let mut eval = |offset: f64| flip_flop_point(bench, runner, data_rising, offset);
+    let mut eval = |offset: f64| flip_flop_point(bench, runner, pin, data_rising, offset);
     let fine = golden(low, high, GOLDEN_RUNS, GOLDEN_SPAN_PS, &mut eval)?;
     let mut all = coarse;
     all.extend(fine);
     let (best, delay) = least(&all).expect("coarse minimum present");
-    Ok(DataToOutput { data_rising, delay_ps: delay, offset_ps: Some(all[best].0), runs: all.len() })
+    Ok(DataToOutput { pin: toggle_pin(pin, &bench.spec).to_string(), data_rising, delay_ps: delay, offset_ps: Some(all[best].0), runs: all.len() })
 }
 
 pub fn latch_transparent(bench: &LedgerBench, runner: &Runner, data_rising: bool) -> Result<DataToOutput> {
     let vdd = bench.context.corner.vdd;
     let open = bench.spec.kind.transparent_level().expect("latch");
     let clock = vec![(300.0, open)];
-    let data = vec![(150.0, !data_rising), (EVENT_PS, data_rising)];
-    let out_rising = bench.spec.kind.output(crate::states::State::new(open, data_rising, data_rising));
+    let (edges, driven) = edges_for(bench, Toggle::Data, clock, vec![(150.0, !data_rising), (EVENT_PS, data_rising)]);
+    let mut state = State::with_sides(open, data_rising, data_rising, bench.spec.kind.sides());
+    state.stored = bench.spec.kind.input(state);
+    let out_rising = bench.spec.kind.output(state);
     let measures = delay_measure("t_dq", "data_pin", data_rising, out_rising, EVENT_PS - 100.0, vdd);
     let title = format!("{} D-to-Q transparent {}", bench.spec.name, if data_rising { "rise" } else { "fall" });
-    let deck = bench.deck_with(&title, &clock, &data, EVENT_PS + 402.0 + STOP_OFFSET_PS, &measures)?;
+    let deck = bench.deck_with(&title, &edges, &driven, EVENT_PS + 402.0 + STOP_OFFSET_PS, &measures)?;
     let found = runner.run(&format!("dq_{}_{}", bench.spec.name, data_rising as u8), &deck)?;
-    Ok(DataToOutput { data_rising, delay_ps: found["t_dq"] * 1e12, offset_ps: None, runs: 1 })
+    Ok(DataToOutput { pin: bench.spec.data.to_string(), data_rising, delay_ps: found["t_dq"] * 1e12, offset_ps: None, runs: 1 })
 }
 
 #[cfg(test)]

@@ -2,7 +2,7 @@
 // leakage.rs : DC leakage of each stable state
 // ============================================================================
 
-use crate::bench::{cell_nets, instance_line, pwl, setup_edges, side_sources, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, instance_line, pwl, side_sources, Edges, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Runner};
 use crate::states::{legal_states, Kind, State};
 use crate::timing::Leakage;
@@ -32,7 +32,12 @@ impl StateLeakage {
 pub fn when(spec: &CellSpec, state: &State) -> String {
     let level = |name: &str, high: bool| if high { name.to_string() } else { format!("!{name}") };
     let output = spec.kind.output(*state);
-    format!("{} & {} & {}", level(spec.clock, state.clock), level(spec.data, state.data), level(spec.output, output))
+    let mut terms = vec![level(spec.clock, state.clock), level(spec.data, state.data)];
+    for (index, (pin, _)) in spec.side.iter().enumerate() {
+        terms.push(level(pin, state.side_level(index as u8)));
+    }
+    terms.push(level(spec.output, output));
+    terms.join(" & ")
 }
 
 // ----------------------------------------------------------------------------
@@ -84,15 +89,16 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     let level = |high: bool| if high { vdd } else { 0.0 };
 
     // write the state
-    let (clock, data) = setup_edges(spec.kind, *state);
+    let edges = Edges::setup(spec.kind, *state);
+    let (clock, data) = (&edges.clock, &edges.data);
     let mut write_nets = cell_nets(spec);
-    let side = side_sources(spec, vdd, &mut write_nets);
+    let side = side_sources(spec, vdd, &mut write_nets, &edges.side_drives(&[], vdd))?;
     let instance = instance_line("DUT", spec, ports, &write_nets)?;
     let state_file = format!("state_{tag}.txt");
     let mut values = context.common(&format!("{} state {} {}", spec.name, state, context.corner.name));
     values.extend([
-        ("clock_pwl", pwl(&clock, LEDGER_SLEW_PS, vdd)),
-        ("data_pwl", pwl(&data, LEDGER_SLEW_PS, vdd)),
+        ("clock_pwl", pwl(clock, LEDGER_SLEW_PS, vdd)),
+        ("data_pwl", pwl(data, LEDGER_SLEW_PS, vdd)),
         ("side_sources", side),
         ("instance", instance.clone()),
         ("stop", format!("{}p", EVENT_PS + STOP_OFFSET_PS)),
@@ -109,8 +115,8 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
         format!("VCLK clock_pin pin_ref {}", level(state.clock)),
         format!("VDATA data_pin pin_ref {}", level(state.data)),
     ];
-    for (pin, high) in spec.side {
-        pins.push(format!("V{pin} side_{} pin_ref {}", pin.to_ascii_lowercase(), level(*high)));
+    for (index, (pin, _)) in spec.side.iter().enumerate() {
+        pins.push(format!("V{pin} side_{} pin_ref {}", pin.to_ascii_lowercase(), level(state.side_level(index as u8))));
     }
     let mut values = context.common(&format!("{} leakage {} {}", spec.name, state, context.corner.name));
     values.extend([

@@ -254,9 +254,13 @@ pub fn file_name(cell: &str, engine: &str, only: Option<&str>) -> String {
 }
 
 // A transition code as the ledger writes it: two 3-bit states joined by '>'
+// Two state codes of equal length, three bits and up to two side pins
 fn is_code(text: &str) -> bool {
-    let bytes = text.as_bytes();
-    bytes.len() == 7 && bytes[3] == b'>' && bytes.iter().enumerate().all(|(k, b)| k == 3 || *b == b'0' || *b == b'1')
+    let Some((from, to)) = text.split_once('>') else {
+        return false;
+    };
+    let bits = |code: &str| (3..=5).contains(&code.len()) && code.bytes().all(|b| b == b'0' || b == b'1');
+    from.len() == to.len() && bits(from) && bits(to)
 }
 
 pub fn read_csv(path: &Path) -> Result<Vec<Row>> {

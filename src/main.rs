@@ -9,13 +9,13 @@ use charge_ledger::ledger::{check_cell, run_ledger, run_rows, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
 use charge_ledger::ngspice::Runner;
 use charge_ledger::setup::{invx1_input_cap, pick_window, repeat_window_proof, setup_path, size_clock_buffer, window_lengths, window_runs, Setup};
-use charge_ledger::states::{legal_states, State, Transition};
+use charge_ledger::states::{legal_states, State, Toggle, Transition};
 use rayon::prelude::*;
 use std::collections::HashMap;
 use std::sync::Mutex;
 use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
 use charge_ledger::constraint::{run_constraints, stored_path, CellConstraints};
-use charge_ledger::dq::{flip_flop_minimum, latch_transparent, DataToOutput};
+use charge_ledger::dq::{data_pins, flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
 use charge_ledger::{constraint, converge, delay_case, device_check, device_sample, devices, hand, kitpower, leakage, liberty, patterns, power};
 use std::fmt::Write as _;
@@ -360,21 +360,22 @@ fn run_ledger_stage(session: &Session, spec: &CellSpec, only: Option<&str>, engi
         charge_ledger::ledger::write_seconds(&folder.join(format!("{}.{engine}.seconds.csv", spec.name)), &timed)?;
     }
     if only.is_none() {
-        let mut text = String::from("data_edge,delay_ps,offset_ps,runs\n");
+        let mut text = String::from("pin,data_edge,delay_ps,offset_ps,runs\n");
         let delay_bench = LedgerBench { tolerances: SEARCH, ..bench };
-        let searches: Vec<DataToOutput> = [true, false]
+        let searches: Vec<(Toggle, bool)> = data_pins(spec.kind).into_iter().flat_map(|pin| [(pin, true), (pin, false)]).collect();
+        let searches: Vec<DataToOutput> = searches
             .par_iter()
-            .map(|&data_rising| match spec.kind.transparent_level() {
-                None => flip_flop_minimum(&delay_bench, &runner, data_rising),
+            .map(|&(pin, data_rising)| match spec.kind.transparent_level() {
+                None => flip_flop_minimum(&delay_bench, &runner, pin, data_rising),
                 Some(_) => latch_transparent(&delay_bench, &runner, data_rising),
             })
             .collect::<Result<Vec<_>>>()?;
         for found in searches {
             let data_rising = found.data_rising;
             let offset = found.offset_ps.map(|o| format!("{o:.3}")).unwrap_or_default();
-            writeln!(text, "{},{:.3},{offset},{}", if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs)?;
+            writeln!(text, "{},{},{:.3},{offset},{}", found.pin, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs)?;
             let offset = found.offset_ps.map(|o| format!(", data {o:.3} ps ahead")).unwrap_or_default();
-            println!("ledger {}: D-to-Q, data {}, {:.3} ps{offset} ({} runs)", spec.name, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs);
+            println!("ledger {}: {}-to-Q, data {}, {:.3} ps{offset} ({} runs)", spec.name, found.pin, if data_rising { "rise" } else { "fall" }, found.delay_ps, found.runs);
         }
         let path = folder.join(format!("{}.{engine}.dq.csv", spec.name));
         std::fs::write(&path, text)?;
@@ -653,9 +654,12 @@ fn read_dq(folder: &std::path::Path, spec: &CellSpec, engine: &str) -> Result<Ve
     let path = folder.join(format!("{}.{engine}.dq.csv", spec.name));
     let text = charge_ledger::files::read_text(&path, "D-to-Q delays", "ledger")?;
     let mut found = Vec::new();
-    for entry in charge_ledger::files::read_csv_lines(&path, &text, "data_edge,delay_ps,offset_ps,runs", 4)? {
-        let delay = entry.fields[1].parse::<f64>().ok().filter(|d| d.is_finite() && *d > 0.0).ok_or_else(|| entry.garbled())?;
-        found.push((format!("D-to-Q, data {}", entry.fields[0]), delay));
+    for entry in charge_ledger::files::read_csv_lines(&path, &text, "pin,data_edge,delay_ps,offset_ps,runs", 5)? {
+        let delay = entry.fields[2].parse::<f64>().ok().filter(|d| d.is_finite() && *d > 0.0).ok_or_else(|| entry.garbled())?;
+        if !matches!(entry.fields[1], "rise" | "fall") {
+            return Err(entry.garbled());
+        }
+        found.push((format!("{}-to-Q, data {}", entry.fields[0], entry.fields[1]), delay));
     }
     Ok(found)
 }
@@ -687,18 +691,21 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
         let dq_path = build.join(format!("ledger/{corner_name}/{}.solver.dq.csv", spec.name));
         let dq = std::fs::read_to_string(&dq_path).with_context(|| format!("{} missing", dq_path.display()))?;
         let mut text = String::new();
-        let heading = match spec.kind.transparent_level() {
-            None => "Minimum D-to-Q delay (least over the data arrival time)",
-            Some(_) => "D-to-Q delay while transparent",
-        };
         for line in dq.lines().skip(1) {
             let fields: Vec<&str> = line.split(',').collect();
-            if fields.len() != 4 {
+            if fields.len() != 5 {
                 bail!("{}: cannot read `{line}`", dq_path.display());
             }
-            let offset = if fields[2].is_empty() { String::new() } else { format!(", data {} ps ahead of the clock", fields[2]) };
-            let runs = if fields[3] == "1" { "one run".to_string() } else { format!("{} runs", fields[3]) };
-            writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[0], fields[1])?;
+            let pin = fields[0];
+            let heading = match spec.kind.transparent_level() {
+                None if pin == spec.data && spec.kind.sides() > 0 => format!("Minimum {pin}-to-Q delay with SE low (least over the data arrival time)"),
+                None if pin != spec.data => format!("Minimum {pin}-to-Q delay with SE high (least over the data arrival time)"),
+                None => format!("Minimum {pin}-to-Q delay (least over the data arrival time)"),
+                Some(_) => format!("{pin}-to-Q delay while transparent"),
+            };
+            let offset = if fields[3].is_empty() { String::new() } else { format!(", data {} ps ahead of the clock", fields[3]) };
+            let runs = if fields[4] == "1" { "one run".to_string() } else { format!("{} runs", fields[4]) };
+            writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[1], fields[2])?;
         }
         let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.{LIBERTY_ENGINE}.txt", spec.name)))?;
         reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });

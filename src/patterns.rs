@@ -2,7 +2,7 @@
 // patterns.rs : activity-class patterns against the ledger
 // ============================================================================
 
-use crate::bench::{energy_measures, setup_edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::bench::{energy_measures, Edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::ledger::{energies, Row};
 use crate::ngspice::{Measures, Runner};
 use crate::report::fixed;
@@ -126,7 +126,7 @@ pub fn patterns(kind: Kind) -> Vec<Pattern> {
 
     // clock only
     for (test, level) in [(1, false), (2, true)] {
-        let start = State::new(idle, level, level);
+        let start = State::with_sides(idle, level, level, kind.sides());
         list.push(Pattern { test, class: Class::ClockOnly, start, cycles: 1, events: clock_edges(1) });
     }
 
@@ -136,7 +136,7 @@ pub fn patterns(kind: Kind) -> Vec<Pattern> {
         Some(level) => [(!level, false), (!level, true)],
     };
     for (test, (clock, stored)) in [(3, held[0]), (4, held[1])] {
-        let start = State::new(clock, false, stored);
+        let start = State::with_sides(clock, false, stored, kind.sides());
         list.push(Pattern { test, class: Class::DataOnly, start, cycles: 1, events: data_edges(&DATA_ONLY_PS) });
     }
 
@@ -146,14 +146,14 @@ pub fn patterns(kind: Kind) -> Vec<Pattern> {
     // transparent phase moves the output itself, so it starts equal.
     for (test, offset) in [(5, EARLY_PS), (6, MID_PS), (7, LATE_PS)] {
         let level = if offset < CLOCK_RETURN_PS { !idle } else { idle };
-        let start = State::new(idle, !kind.is_transparent(level), false);
+        let start = State::with_sides(idle, !kind.is_transparent(level), false, kind.sides());
         let events = merged(clock_edges(2), data_edges(&[offset, PERIOD_PS + offset]));
         list.push(Pattern { test, class: Class::AllSwitching, start, cycles: 2, events });
     }
 
     // clock and data, no output
     let events = merged(clock_edges(1), data_edges(&PULSE_PS));
-    list.push(Pattern { test: 8, class: Class::NoOutput, start: State::new(idle, false, false), cycles: 1, events });
+    list.push(Pattern { test: 8, class: Class::NoOutput, start: State::with_sides(idle, false, false, kind.sides()), cycles: 1, events });
     list
 }
 
@@ -201,6 +201,7 @@ impl Pattern {
             match step.transition.toggle {
                 Toggle::Clock => clock[cycle] += 1,
                 Toggle::Data => data[cycle] += 1,
+                Toggle::Side(_) => bail!("test {}: the study's patterns toggle no side pin", self.test),
             }
             if step.transition.output_changes(kind) {
                 output[cycle] += 1;
@@ -261,14 +262,11 @@ pub fn window(steps: &[Step], window_ps: f64) -> (f64, f64) {
 }
 
 pub fn pattern_deck(bench: &LedgerBench, pattern: &Pattern, steps: &[Step], window_ps: f64) -> Result<String> {
-    let (mut clock, mut data) = setup_edges(bench.spec.kind, pattern.start);
+    let mut edges = Edges::setup(bench.spec.kind, pattern.start);
     let shift = EVENT_PS - steps[0].time_ps;
     for step in steps {
-        let time = step.time_ps + shift;
-        match step.transition.toggle {
-            Toggle::Clock => clock.push((time, step.transition.to.clock)),
-            Toggle::Data => data.push((time, step.transition.to.data)),
-        }
+        let t = &step.transition;
+        edges.push(t.toggle, step.time_ps + shift, t.to.level(t.toggle));
     }
     let (start, stop) = window(steps, window_ps);
     let measures = [
@@ -278,7 +276,7 @@ pub fn pattern_deck(bench: &LedgerBench, pattern: &Pattern, steps: &[Step], wind
     ]
     .join("\n");
     let title = format!("{} pattern test {} {}", bench.spec.name, pattern.test, bench.context.corner.name);
-    bench.deck_with(&title, &clock, &data, stop + 2.0 + STOP_OFFSET_PS, &measures)
+    bench.deck_with(&title, &edges, &[], stop + 2.0 + STOP_OFFSET_PS, &measures)
 }
 
 // Pattern energy (fJ); the output must sit at its start level at both ends

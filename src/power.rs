@@ -2,12 +2,12 @@
 // power.rs : Liberty internal and hidden power from ramp benches
 // ============================================================================
 
-use crate::bench::{pwl_slews, setup_edges, CellSpec, Context, LEDGER_SLEW_PS};
+use crate::bench::{pwl_slews, toggle_pin, CellSpec, Context, Edges, SideDrive, LEDGER_SLEW_PS};
 use crate::ngspice::{Measures, Runner};
 use crate::states::{transitions, Kind, State, Toggle, Transition};
 use crate::kitpower::{kit_point, kit_power, median, rail_split, Edge, PowerEntry, Summary, FLOOR_FJ};
 use crate::liberty::parse::Group;
-use crate::timing::{ramp_deck, CellTiming, Related};
+use crate::timing::{ramp_deck, CellTiming};
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
 use std::collections::VecDeque;
@@ -193,12 +193,10 @@ pub fn hidden_when(spec: &CellSpec, transition: &Transition) -> String {
     let level = |name: &str, high: bool| if high { name.to_string() } else { format!("!{name}") };
     let state = transition.from;
     let mut terms = Vec::new();
-    match transition.toggle {
-        Toggle::Clock => terms.push(level(spec.data, state.data)),
-        Toggle::Data => terms.push(level(spec.clock, state.clock)),
-    }
-    for (pin, high) in spec.side {
-        terms.push(level(pin, *high));
+    for toggle in spec.kind.toggles() {
+        if toggle != transition.toggle {
+            terms.push(level(toggle_pin(toggle, spec), state.level(toggle)));
+        }
     }
     terms.push(level(spec.output, spec.kind.output(state)));
     terms.join(" & ")
@@ -247,18 +245,22 @@ fn hidden_run(
     let vdd = context.corner.vdd;
     let (start, steps) = hidden_walk(spec.kind, pin)?;
     let times = walk_times(&steps, pin, slew_ps, cell_window_ps);
-    let (clock_setup, data_setup) = setup_edges(spec.kind, start);
-    let mut clock: Vec<(f64, bool, f64)> = clock_setup.iter().map(|&(t, l)| (t, l, LEDGER_SLEW_PS)).collect();
-    let mut data: Vec<(f64, bool, f64)> = data_setup.iter().map(|&(t, l)| (t, l, LEDGER_SLEW_PS)).collect();
+    // edges of the clock, the data pin and each side pin, with their slews
+    let setup = Edges::setup(spec.kind, start);
+    let with_slew = |edges: &[(f64, bool)]| -> Vec<(f64, bool, f64)> { edges.iter().map(|&(t, l)| (t, l, LEDGER_SLEW_PS)).collect() };
+    let mut pins: Vec<Vec<(f64, bool, f64)>> = vec![with_slew(&setup.clock), with_slew(&setup.data)];
+    pins.extend(setup.side.iter().map(|side| with_slew(side)));
     let mut measures = Vec::new();
     let mut windows = Vec::new();
     for (index, step) in steps.iter().enumerate() {
         let t = &step.transition;
         let slew = if t.toggle == pin { slew_ps } else { LEDGER_SLEW_PS };
-        match t.toggle {
-            Toggle::Clock => clock.push((times[index], t.to.clock, slew)),
-            Toggle::Data => data.push((times[index], t.to.data, slew)),
-        }
+        let column = match t.toggle {
+            Toggle::Clock => 0,
+            Toggle::Data => 1,
+            Toggle::Side(side) => 2 + side as usize,
+        };
+        pins[column].push((times[index], t.to.level(t.toggle), slew));
         if !step.measured {
             continue;
         }
@@ -279,11 +281,9 @@ fn hidden_run(
     let stop = times[steps.len()] + 2.0;
     let title = format!("{} hidden power {:?} slew {slew_ps}", spec.name, pin);
     let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
-    let deck = ramp_deck(context, spec, ports, &title, &pwl_slews(&clock, vdd), &pwl_slews(&data, vdd), load_ff, stop, max_step, &measures.join("\n"))?;
-    let pin_name = match pin {
-        Toggle::Clock => spec.clock,
-        Toggle::Data => spec.data,
-    };
+    let sides: Vec<SideDrive> = pins[2..].iter().map(|edges| SideDrive::Ideal(pwl_slews(edges, vdd))).collect();
+    let deck = ramp_deck(context, spec, ports, &title, &pwl_slews(&pins[0], vdd), &pwl_slews(&pins[1], vdd), &sides, load_ff, stop, max_step, &measures.join("\n"))?;
+    let pin_name = toggle_pin(pin, spec);
     let measured = runner.run(&format!("hidden_{}_{pin_name}_{slew_index}", spec.name), &deck)?;
 
     let mut found = Vec::new();
@@ -313,15 +313,12 @@ pub fn run_hidden(
     leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
 ) -> Result<Vec<Hidden>> {
     let mut hidden = Vec::new();
-    for (pin, related) in [(Toggle::Clock, Related::Clock), (Toggle::Data, Related::Data)] {
+    for pin in spec.kind.toggles() {
         let runs: Vec<HiddenRun> = (0..slews.len())
             .into_par_iter()
             .map(|index| hidden_run(context, runner, spec, ports, pin, slews[index], load_ff, cell_window_ps, index))
             .collect::<Result<Vec<_>>>()?;
-        let pin_name = match related {
-            Related::Clock => spec.clock,
-            Related::Data => spec.data,
-        };
+        let pin_name = toggle_pin(pin, spec);
         for target in hidden_targets(spec.kind, pin) {
             let mut charges = Charges::empty(leakage(&target.to)? * 1e12);
             for index in 0..slews.len() {
@@ -335,10 +332,7 @@ pub fn run_hidden(
                 charges.q_vss.push(q_vss);
                 charges.window.push(window);
             }
-            let rising = match pin {
-                Toggle::Clock => target.to.clock,
-                Toggle::Data => target.to.data,
-            };
+            let rising = target.to.level(pin);
             hidden.push(Hidden { pin: pin_name.to_string(), when: hidden_when(spec, &target), rising, charges });
         }
     }

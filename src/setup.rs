@@ -2,7 +2,7 @@
 // setup.rs : load, clock buffer and energy window per cell
 // ============================================================================
 
-use crate::bench::{cell_nets, instance_line, pwl, side_sources, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::bench::{cell_nets, held_sides, instance_line, pwl, side_sources, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::states::transitions;
 use crate::files::write_text;
@@ -82,7 +82,7 @@ fn clock_buffer_deck(context: &Context, spec: &CellSpec, ports: &[String], fins:
     let vdd = context.corner.vdd;
     let mut nets = cell_nets(spec);
     nets[0].1 = "0".to_string();
-    let side = side_sources(spec, vdd, &mut nets);
+    let side = side_sources(spec, vdd, &mut nets, &held_sides(spec))?;
     let mut values = context.common(&format!("{} nfin {} pfin {}", spec.name, fins.0, fins.1));
     values.extend([
         ("clock_nfin", fins.0.to_string()),

@@ -2,7 +2,7 @@
 // timing.rs : delay, slew and pin capacitance tables from ramp benches
 // ============================================================================
 
-use crate::bench::{cell_nets, edge_word, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, held_sides, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::power::{charge_measures, check_window, read_charges, Charges, Hidden, WINDOW_OPEN_PS};
 use crate::states::{Kind, State, Toggle};
@@ -216,9 +216,9 @@ fn arc_measures(plan: &Plan, slew_ps: f64, vdd: f64) -> String {
 // Deck of the timing template: ideal supplies, ramps from ideal sources and a
 // capacitor load
 #[allow(clippy::too_many_arguments)]
-pub fn ramp_deck(context: &Context, spec: &CellSpec, ports: &[String], title: &str, clock_pwl: &str, data_pwl: &str, load_ff: f64, stop_ps: f64, max_step_ps: f64, measures: &str) -> Result<String> {
+pub fn ramp_deck(context: &Context, spec: &CellSpec, ports: &[String], title: &str, clock_pwl: &str, data_pwl: &str, sides: &[SideDrive], load_ff: f64, stop_ps: f64, max_step_ps: f64, measures: &str) -> Result<String> {
     let mut nets = cell_nets(spec);
-    let side = side_sources(spec, context.corner.vdd, &mut nets);
+    let side = side_sources(spec, context.corner.vdd, &mut nets, sides)?;
     let mut values = context.common(title);
     values.extend([
         ("clock_pwl", clock_pwl.to_string()),
@@ -240,7 +240,7 @@ pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Pla
     let title = format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge_word(true), slew_ps, load_ff);
     let clock = pwl(&plan.clock, clock_slew, vdd);
     let data = pwl(&plan.data, data_slew, vdd);
-    ramp_deck(context, spec, ports, &title, &clock, &data, load_ff, plan.stop, max_step, &arc_measures(plan, slew_ps, vdd))
+    ramp_deck(context, spec, ports, &title, &clock, &data, &held_sides(spec), load_ff, plan.stop, max_step, &arc_measures(plan, slew_ps, vdd))
 }
 
 // Table point of one arc run: delays and slews in ps, charges in fC, windows in ps
@@ -343,7 +343,7 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
         Related::Data => (rest, toggling, "VDATA", spec.data),
     };
     let mut nets = cell_nets(spec);
-    let side = side_sources(spec, vdd, &mut nets);
+    let side = side_sources(spec, vdd, &mut nets, &held_sides(spec))?;
     let mut values = context.common(&format!("{} pin {pin}", spec.name));
     values.extend([
         ("clock_pwl", pwl(&clock, 20.0, vdd)),

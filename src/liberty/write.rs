@@ -159,7 +159,7 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints,
 
     // output
     let function = match spec.kind {
-        Kind::FlipFlopRising => "IQN",
+        Kind::FlipFlopRising | Kind::ScanFlipFlopRising => "IQN",
         Kind::LatchHigh | Kind::LatchLow => "IQ",
         Kind::ClockGate => bail!("{}: clock gate Liberty is not built yet", spec.name),
     };
@@ -208,6 +208,16 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints,
         }
         Kind::LatchLow => {
             writeln!(out, "    latch (IQ, IQN) {{\n      enable : \"!{}\";\n      data_in : \"{}\";\n    }}", spec.clock, spec.data)?;
+        }
+        Kind::ScanFlipFlopRising => {
+            let [(enable, _), (scan, _)] = spec.side else {
+                bail!("{}: a scan flip-flop takes SE and SI as its side pins", spec.name);
+            };
+            writeln!(
+                out,
+                "    ff (IQ, IQN) {{\n      clocked_on : \"{}\";\n      next_state : \"({} * !{enable}) + ({enable} * {scan})\";\n    }}",
+                spec.clock, spec.data
+            )?;
         }
         Kind::ClockGate => unreachable!(),
     }
