@@ -7,7 +7,9 @@
 
 * The default vntol and abstol lie below the noise that the OSDI stamps leave
 * on stack nodes and on any branch not at 0 V, so they are never met there.
-* Both are opened to that floor (1 mV, 100 pA).
+* Both are opened to that floor (1 mV, 100 pA). The netlist included is the
+* DC copy, whose sub-milliohm pieces are raised to 1 mohm so that rounding of
+* the node voltages leaves no KCL error as large as the leakage.
 .options temp={temp} klu vntol=1e-3 abstol=1e-10
 
 * supplies
@@ -29,13 +31,13 @@ VPINS  pin_ref    0        0
 * second point to interpolate.
 .dc VSS 0 0 1
 
-* Each current is read on a branch whose node sits at 0 V, because the VDD
-* branch carries up to a tenth of the leakage in rounding noise. The VDD
-* current is therefore taken from the balance of VSS and the inputs.
-.meas dc v_out   max v(out)
-.meas dc i_vss   max i(VSS)
-.meas dc i_pins  max i(VPINS)
-.meas dc i_vdd   param='i_vss+i_pins'
+* The leakage is read on branches whose node sits at 0 V, and the VDD pin's
+* own current must agree with it; a gap is the KCL error of the solution.
+.meas dc v_out     max v(out)
+.meas dc i_vss     max i(VSS)
+.meas dc i_pins    max i(VPINS)
+.meas dc i_vdd     param='i_vss+i_pins'
+.meas dc i_vdd_pin max i(VDD)
 
 * Gmin stepping, source stepping and the transient operating point all start
 * again from 0 V and can settle in the other stored state. All three are

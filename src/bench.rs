@@ -68,6 +68,11 @@ impl Context {
         self.build.join("kit/asap7sc7p5t_28_R.sp")
     }
 
+    // the same with its smallest resistors raised, for DC points
+    pub fn kit_dc_netlist(&self) -> PathBuf {
+        crate::kit::dc_netlist(&self.kit_netlist())
+    }
+
     pub fn common(&self, title: &str) -> Vec<(&'static str, String)> {
         vec![
             ("title", title.to_string()),

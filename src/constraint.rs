@@ -2,10 +2,10 @@
 // constraint.rs : setup and hold of the data pin by secant search
 // ============================================================================
 
-use crate::bench::{cell_nets, edge_word, held_sides, instance_line, SideDrive, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, instance_line, toggle_pin, SideDrive, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
 use crate::ngspice::{fill, template, Measures, Runner};
-use crate::states::{Kind, State};
+use crate::states::{Kind, State, Toggle};
 use anyhow::{anyhow, bail, Context as _, Result};
 use nom::{
     bytes::complete::take_while1,
@@ -167,6 +167,8 @@ pub struct Found {
     pub offset_ps: f64,
     pub decay_ps: f64,
     pub points: Vec<(f64, Outcome)>,
+    // the bracket closed to RESOLUTION_PS
+    pub settled: bool,
 }
 
 // Highest failing run and lowest passing run
@@ -315,6 +317,32 @@ pub fn trace(points: &[(f64, Outcome)]) -> String {
         .join(", ")
 }
 
+// A search that ran out of runs with a bracket still wider than the
+// resolution
+#[derive(Debug)]
+pub struct Unsettled {
+    pub points: Vec<(f64, Outcome)>,
+    pub message: String,
+}
+
+impl std::fmt::Display for Unsettled {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "{}", self.message)
+    }
+}
+
+impl std::error::Error for Unsettled {}
+
+impl Unsettled {
+    // the lowest passing run, an upper bound of the limit
+    pub fn bound(&self, decay_ps: f64) -> Result<Found> {
+        match ends(&self.points) {
+            (Some(_), Some(high)) => Ok(Found { offset_ps: high.0, decay_ps, points: self.points.clone(), settled: false }),
+            _ => bail!("no bracket to bound the limit"),
+        }
+    }
+}
+
 fn unsettled(points: &[(f64, Outcome)], runs: usize) -> anyhow::Error {
     let lowest = points.iter().map(|p| p.0).fold(f64::INFINITY, f64::min);
     let highest = points.iter().map(|p| p.0).fold(f64::NEG_INFINITY, f64::max);
@@ -322,11 +350,10 @@ fn unsettled(points: &[(f64, Outcome)], runs: usize) -> anyhow::Error {
     match ends(points) {
         (_, None) => anyhow!("no passing run among {runs} runs from {lowest:.3} to {highest:.3} ps: {trace}"),
         (None, _) => anyhow!("no failing run among {runs} runs from {lowest:.3} to {highest:.3} ps: {trace}"),
-        (Some(low), Some(high)) => anyhow!(
-            "not converged within {runs} runs: bracket {:.3} to {:.3} ps is wider than {RESOLUTION_PS} ps: {trace}",
-            low.0,
-            high.0
-        ),
+        (Some(low), Some(high)) => anyhow!(Unsettled {
+            points: points.to_vec(),
+            message: format!("not converged within {runs} runs: bracket {:.3} to {:.3} ps is wider than {RESOLUTION_PS} ps: {trace}", low.0, high.0),
+        }),
     }
 }
 
@@ -345,7 +372,7 @@ pub fn search(seed: Seed, runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<O
                 bail!("run at {:.3} ps passes below a failing run at {:.3} ps", high.0, low.0);
             }
             if high.0 - low.0 < RESOLUTION_PS {
-                return Ok(Found { offset_ps: high.0, decay_ps: decay, points });
+                return Ok(Found { offset_ps: high.0, decay_ps: decay, points, settled: true });
             }
         }
         if points.len() >= runs {
@@ -518,6 +545,45 @@ pub fn window_seed(index_ps: &[f64], i: usize, j: usize, priors: (Prior, Prior),
     Ok(Seed { guess_ps: guess + SEED_LEAD_PS, decay_ps: neighbour_decay(i, j, setup), spread_ps })
 }
 
+// Tables of a sibling condition or pin, read by the edge of the stored value
+// that the pin's edge makes under each inversion
+pub struct Hint {
+    pub tables: CellConstraints,
+    pub hint_invert: bool,
+    pub own_invert: bool,
+}
+
+impl Hint {
+    fn value(&self, check: Check, pin_rising: bool, at: usize) -> Option<f64> {
+        let stored_rising = pin_rising != self.own_invert;
+        let table = self.tables.table(check, stored_rising != self.hint_invert).ok()?;
+        table.values_ps.get(at).copied()
+    }
+}
+
+// Until an entry of its own table is solved, a hinted seed takes the
+// sibling's value with this spread; then it carries the neighbours' shift
+// from the sibling.
+const HINT_SPREAD_PS: f64 = 5.0;
+
+pub fn hinted_seed(i: usize, j: usize, hint: &dyn Fn(usize, usize) -> Option<f64>, solved: &dyn Fn(usize, usize) -> Option<(f64, f64)>) -> Option<Seed> {
+    let at = hint(i, j)?;
+    let mut shifts = Vec::new();
+    for (a, b) in [(Some(i), j.checked_sub(1)), (i.checked_sub(1), Some(j))] {
+        if let (Some(a), Some(b)) = (a, b) {
+            if let (Some((own, _)), Some(other)) = (solved(a, b), hint(a, b)) {
+                shifts.push(own - other);
+            }
+        }
+    }
+    let (shift, spread_ps) = match shifts.as_slice() {
+        [] => (0.0, HINT_SPREAD_PS),
+        [one] => (*one, SPREAD_BASE_PS + 0.5 * one.abs()),
+        [first, second, ..] => ((first + second) / 2.0, SPREAD_BASE_PS + 0.5 * (first - second).abs()),
+    };
+    Some(Seed { guess_ps: at + shift + SEED_LEAD_PS, decay_ps: neighbour_decay(i, j, solved), spread_ps })
+}
+
 // ----------------------------------------------------------------------------
 // Benches
 // ----------------------------------------------------------------------------
@@ -546,6 +612,48 @@ pub struct Entry {
     pub clock_slew_ps: f64,
 }
 
+// Levels of the other inputs that let the pin under test reach the storage,
+// and whether the stored value is the pin's level or its inverse (SE of a
+// scan flip-flop with D high and SI low)
+#[derive(Clone, Debug, PartialEq)]
+pub struct Condition {
+    pub pin: Toggle,
+    pub levels: Vec<(Toggle, bool)>,
+    pub invert: bool,
+}
+
+impl Condition {
+    pub fn label(&self, spec: &CellSpec) -> String {
+        let level = |toggle: Toggle, high: bool| format!("{}{}", if high { "" } else { "!" }, toggle_pin(toggle, spec));
+        self.levels.iter().map(|&(toggle, high)| level(toggle, high)).collect::<Vec<_>>().join(" & ")
+    }
+
+    fn level(&self, toggle: Toggle) -> bool {
+        self.levels.iter().find(|(t, _)| *t == toggle).is_some_and(|(_, high)| *high)
+    }
+}
+
+// Pins with setup and hold, each with the side states whose worst entry is
+// written: a select pin is held to both values it selects between
+pub fn constrained_pins(kind: Kind) -> Vec<Toggle> {
+    match kind {
+        Kind::ScanFlipFlopRising => vec![Toggle::Data, Toggle::Side(1), Toggle::Side(0)],
+        _ => vec![Toggle::Data],
+    }
+}
+
+pub fn conditions(kind: Kind, pin: Toggle) -> Result<Vec<Condition>> {
+    let (d, se, si) = (Toggle::Data, Toggle::Side(0), Toggle::Side(1));
+    let make = |levels: Vec<(Toggle, bool)>, invert: bool| Condition { pin, levels, invert };
+    Ok(match (kind, pin) {
+        (Kind::FlipFlopRising | Kind::LatchHigh | Kind::LatchLow, Toggle::Data) => vec![make(vec![], false)],
+        (Kind::ScanFlipFlopRising, Toggle::Data) => vec![make(vec![(se, false), (si, false)], false), make(vec![(se, false), (si, true)], false)],
+        (Kind::ScanFlipFlopRising, Toggle::Side(1)) => vec![make(vec![(d, false), (se, true)], false), make(vec![(d, true), (se, true)], false)],
+        (Kind::ScanFlipFlopRising, Toggle::Side(0)) => vec![make(vec![(d, true), (si, false)], true), make(vec![(d, false), (si, true)], false)],
+        _ => bail!("{kind:?} has no setup or hold on {pin:?}"),
+    })
+}
+
 #[derive(Clone, Copy, Debug, PartialEq)]
 enum Run {
     Reference,
@@ -555,7 +663,6 @@ enum Run {
 struct Stimulus {
     clock: Vec<Edge>,
     data: Vec<Edge>,
-    side: Vec<SideDrive>,
     stop_ps: f64,
     measures: Vec<String>,
 }
@@ -566,6 +673,9 @@ pub struct ConstraintBench<'a> {
     pub spec: CellSpec,
     pub ports: &'a [String],
     pub load_ff: f64,
+    pub condition: Condition,
+    // names the condition in run names
+    pub tag: String,
 }
 
 fn delay_measure(vdd: f64, pin: &str, pin_rising: bool, out_rising: bool, after_ps: f64) -> String {
@@ -613,7 +723,7 @@ fn flip_flop(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) 
     let out_high = kind.output(State::new(true, captured, captured));
     let stop_ps = (event + clock_full / 2.0).max(data_end) + SETTLE_PS;
     let measures = vec![delay_measure(vdd, "clock_pin", true, out_high, event - clock_full / 2.0 - MEASURE_LEAD_PS), end_measure(stop_ps)];
-    (Stimulus { clock, data, side: vec![], stop_ps, measures }, out_high)
+    (Stimulus { clock, data, stop_ps, measures }, out_high)
 }
 
 // Latch: opened at the start with the data at its old value; the reference
@@ -657,7 +767,7 @@ fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool) -> (Stimulus
         ),
         _ => delay_measure(vdd, "data_pin", new, out_high, data_edge - data_full / 2.0 - MEASURE_LEAD_PS),
     };
-    (Stimulus { clock, data, side: vec![], stop_ps, measures: vec![first_measure, end_measure(stop_ps)] }, out_high)
+    (Stimulus { clock, data, stop_ps, measures: vec![first_measure, end_measure(stop_ps)] }, out_high)
 }
 
 fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) {
@@ -672,14 +782,28 @@ impl ConstraintBench<'_> {
         self.context.corner.vdd
     }
 
+    // The stimulus's data edges go to the pin under test, in its own sense;
+    // every other input is held at the condition's level
     fn deck(&self, title: &str, stimulus: &Stimulus) -> Result<String> {
         let vdd = self.vdd();
+        let condition = &self.condition;
+        let pin_edges: Vec<Edge> = stimulus.data.iter().map(|&(t, level, slew)| (t, level != condition.invert, slew)).collect();
+        let held = |high: bool| format!("0 0 100p {}", if high { vdd } else { 0.0 });
+        let mut sides: Vec<SideDrive> = (0..self.spec.side.len()).map(|index| SideDrive::Held(condition.level(Toggle::Side(index as u8)))).collect();
+        let data_pwl = match condition.pin {
+            Toggle::Data => pwl_slews(&pin_edges, vdd),
+            Toggle::Side(index) => {
+                sides[index as usize] = SideDrive::Ideal(pwl_slews(&pin_edges, vdd));
+                held(condition.level(Toggle::Data))
+            }
+            Toggle::Clock => bail!("{}: the clock has no setup or hold of its own", self.spec.name),
+        };
         let mut nets = cell_nets(&self.spec);
-        let side = side_sources(&self.spec, vdd, &mut nets, &stimulus.side)?;
+        let side = side_sources(&self.spec, vdd, &mut nets, &sides)?;
         let mut values = self.context.common(title);
         values.extend([
             ("clock_pwl", pwl_slews(&stimulus.clock, vdd)),
-            ("data_pwl", pwl_slews(&stimulus.data, vdd)),
+            ("data_pwl", data_pwl),
             ("side_sources", side),
             ("instance", instance_line("DUT", &self.spec, self.ports, &nets)?),
             ("load", format!("{:.6}f", self.load_ff)),
@@ -691,17 +815,21 @@ impl ConstraintBench<'_> {
     }
 
     fn simulate(&self, entry: &Entry, run: Run) -> Result<(Measures, bool)> {
-        let (mut stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), entry, run);
-        stimulus.side = held_sides(&self.spec);
+        // the stimulus is built on the stored value, which the pin's edge
+        // moves the other way when the condition inverts it
+        let stored_entry = Entry { data_rising: entry.data_rising != self.condition.invert, ..*entry };
+        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), &stored_entry, run);
         let edge = edge_word(entry.data_rising);
+        let pin = toggle_pin(self.condition.pin, &self.spec);
         let (label, title) = match run {
             Run::Reference => ("reference".to_string(), "reference".to_string()),
             Run::Offset(offset) => (format!("{}", (offset * 1000.0).round() as i64), format!("offset {offset:.4} ps")),
         };
-        let title = format!("{} {} D {edge} slews {} {} {title}", self.spec.name, entry.check.word(), entry.data_slew_ps, entry.clock_slew_ps);
+        let title = format!("{} {} {pin} {edge} {} slews {} {} {title}", self.spec.name, entry.check.word(), self.condition.label(&self.spec), entry.data_slew_ps, entry.clock_slew_ps);
         let name = format!(
-            "constraint_{}_{}_{edge}_{}_{}_{label}",
+            "constraint_{}_{pin}{}_{}_{edge}_{}_{}_{label}",
             self.spec.name,
+            self.tag,
             entry.check.word(),
             entry.data_slew_ps,
             entry.clock_slew_ps
@@ -764,6 +892,9 @@ pub struct ConstraintTable {
     pub values_ps: Vec<f64>,
     // ngspice runs of each entry, its reference run included
     pub runs: Vec<usize>,
+    // entries whose search ran out of runs, held at their lowest passing
+    // run; never stored or written
+    pub open: Vec<bool>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -812,7 +943,11 @@ type Solved = BTreeMap<(usize, usize, usize), Found>;
 // in waves of equal i + j so that each search is seeded from entries already
 // found, holds ahead of setups; within a wave they run in parallel.
 // `search_entry` runs one search from its seed within its run budget.
-fn solve(kind: Kind, index: &[f64], search_entry: &(dyn Fn(usize, &Entry, Seed, usize) -> Result<Found> + Sync)) -> Result<Solved> {
+// `hint` gives a solved value of the same entry on a sibling condition or
+// pin, which seeds the search in place of the priors when present.
+// `invert` says that the pin's edge moves the stored value the other way,
+// and the priors follow the stored value's edge.
+fn solve(kind: Kind, index: &[f64], invert: bool, hint: Option<&Hint>, search_entry: &(dyn Fn(usize, &Entry, Seed, usize) -> Result<Found> + Sync)) -> Result<Solved> {
     let size = index.len();
     let mut solved = Solved::new();
     for wave in 0..2 * size - 1 {
@@ -828,12 +963,15 @@ fn solve(kind: Kind, index: &[f64], search_entry: &(dyn Fn(usize, &Entry, Seed, 
                     let e = entry(t, index, i, j);
                     let found_in = |table: usize| move |a: usize, b: usize| known.get(&(table, a, b)).map(|f| (f.offset_ps, f.decay_ps));
                     let own_criterion = criterion(kind, check)?;
-                    let own = prior(own_criterion, check, e.data_rising);
-                    let start = match check {
-                        Check::Hold => seed(index, i, j, own, &found_in(t))?,
-                        Check::Setup => {
+                    let stored_rising = e.data_rising != invert;
+                    let own = prior(own_criterion, check, stored_rising);
+                    let hinted = hint.and_then(|h| hinted_seed(i, j, &|a, b| h.value(TABLES[t].0, e.data_rising, a * size + b), &found_in(t)));
+                    let start = match (hinted, check) {
+                        (Some(start), _) => start,
+                        (None, Check::Hold) => seed(index, i, j, own, &found_in(t))?,
+                        (None, Check::Setup) => {
                             let partner = hold_table(e.data_rising);
-                            let priors = (own, prior(criterion(kind, Check::Hold)?, Check::Hold, e.data_rising));
+                            let priors = (own, prior(criterion(kind, Check::Hold)?, Check::Hold, stored_rising));
                             window_seed(index, i, j, priors, &found_in(t), &found_in(partner))?
                         }
                     };
@@ -847,22 +985,110 @@ fn solve(kind: Kind, index: &[f64], search_entry: &(dyn Fn(usize, &Entry, Seed, 
     Ok(solved)
 }
 
-// Setup and hold tables of the data pin on CONSTRAINT_INDEX_PS, and the
-// core-seconds spent in ngspice.
-pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64) -> Result<(CellConstraints, f64)> {
-    let bench = ConstraintBench { context, runner, spec: *spec, ports, load_ff };
+// Setup and hold tables of one input pin on CONSTRAINT_INDEX_PS, each entry
+// the largest over the pin's conditions, and the core-seconds spent
+// A condition is seeded from the one before when both pass the pin's level
+// the same way, because the side pins then move a stored value that takes
+// the same path (D with SI low or high, SI with D low or high). The two
+// sides of SE's select switch different devices and differ by up to 20 ps,
+// so each is seeded from the priors.
+pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64, pin: Toggle) -> Result<(CellConstraints, f64)> {
+    let list = conditions(spec.kind, pin)?;
+    let several = list.len() > 1;
+    let mut combined: Option<CellConstraints> = None;
+    let mut hint: Option<(CellConstraints, bool)> = None;
+    let mut seconds = 0.0;
+    for (number, condition) in list.into_iter().enumerate() {
+        let tag = if several { format!("c{number}") } else { String::new() };
+        let own_invert = condition.invert;
+        let bench = ConstraintBench { context, runner, spec: *spec, ports, load_ff, condition, tag };
+        let sibling = hint.take().filter(|(_, hint_invert)| *hint_invert == own_invert).map(|(tables, hint_invert)| Hint { tables, hint_invert, own_invert });
+        let (found, spent) = run_condition(&bench, sibling.as_ref(), several)?;
+        hint = Some((found.clone(), own_invert));
+        seconds += spent;
+        combined = Some(match combined {
+            None => found,
+            Some(before) => larger(&before, &found)?,
+        });
+    }
+    let combined = combined.context("no condition")?;
+    for table in &combined.tables {
+        if let Some(k) = table.open.iter().position(|open| *open) {
+            let size = combined.index_ps.len();
+            bail!(
+                "{} pin {} {} {}, {} slew {} ps, {} slew {} ps: not converged within {SEARCH_RUNS} runs, and no other condition sets the entry",
+                combined.cell,
+                combined.pin,
+                timing_type(table.check, combined.sampling_rising),
+                edge_word(table.data_rising),
+                combined.pin,
+                combined.index_ps[k / size],
+                combined.related,
+                combined.index_ps[k % size]
+            );
+        }
+    }
+    Ok((combined, seconds))
+}
+
+// Entry by entry the larger of two sets of tables of one pin, with the runs
+// of the search that gave it; both count in the total. A search that ran out
+// of runs still bounds its limit from above by its lowest passing run, so
+// where that bound lies at or below the other condition's limit the other
+// sets the entry. Two open entries, or an open one above a settled one,
+// stay open.
+pub fn larger(a: &CellConstraints, b: &CellConstraints) -> Result<CellConstraints> {
+    if a.cell != b.cell || a.pin != b.pin || a.related != b.related || a.sampling_rising != b.sampling_rising || a.index_ps != b.index_ps {
+        bail!("constraints of {} {} and {} {} do not share pin, clock edge and index", a.cell, a.pin, b.cell, b.pin);
+    }
+    let mut tables = Vec::new();
+    for table in &a.tables {
+        let other = b.table(table.check, table.data_rising)?;
+        if other.values_ps.len() != table.values_ps.len() {
+            bail!("{} {}: tables of {} and {} entries", a.cell, a.pin, table.values_ps.len(), other.values_ps.len());
+        }
+        let mut merged = table.clone();
+        for k in 0..table.values_ps.len() {
+            let take_other = match (table.open[k], other.open[k]) {
+                (false, false) => other.values_ps[k] > table.values_ps[k],
+                (true, false) => table.values_ps[k] <= other.values_ps[k],
+                (false, true) => false,
+                (true, true) => true,
+            };
+            let open = match (table.open[k], other.open[k]) {
+                (false, false) => false,
+                (true, false) => table.values_ps[k] > other.values_ps[k],
+                (false, true) => other.values_ps[k] > table.values_ps[k],
+                (true, true) => true,
+            };
+            if take_other {
+                merged.values_ps[k] = other.values_ps[k];
+                merged.runs[k] = other.runs[k];
+            }
+            merged.open[k] = open;
+        }
+        tables.push(merged);
+    }
+    Ok(CellConstraints { tables, total_runs: a.total_runs + b.total_runs, ..a.clone() })
+}
+
+// `several` says that other conditions of the pin may set an entry whose
+// search runs out of runs
+fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>, several: bool) -> Result<(CellConstraints, f64)> {
+    let spec = &bench.spec;
+    let pin = toggle_pin(bench.condition.pin, spec);
+    let condition = bench.condition.label(spec);
+    let condition = if condition.is_empty() { String::new() } else { format!(" with {condition}") };
     let index = CONSTRAINT_INDEX_PS.to_vec();
     let size = index.len();
     let sampling_rising = sampling_edge_rising(spec.kind);
     let criteria = TABLES.iter().map(|(check, _)| criterion(spec.kind, *check)).collect::<Result<Vec<_>>>()?;
     let place = |e: &Entry| {
         format!(
-            "{} pin {} {} {}, {} slew {} ps, {} slew {} ps",
+            "{} pin {pin} {} {}{condition}, {pin} slew {} ps, {} slew {} ps",
             spec.name,
-            spec.data,
             timing_type(e.check, sampling_rising),
             edge_word(e.data_rising),
-            spec.data,
             e.data_slew_ps,
             spec.clock,
             e.clock_slew_ps
@@ -895,13 +1121,20 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
         let reference = reference_key(criteria[t], e).map(|key| references[&key]);
         let started = Instant::now();
         let mut evaluate = |offset: f64| bench.outcome(e, offset, reference);
-        let found = search(start, budget, &mut evaluate).with_context(|| place(e))?;
+        let found = match search(start, budget, &mut evaluate) {
+            Ok(found) => found,
+            Err(error) => match error.downcast_ref::<Unsettled>() {
+                Some(open) if several => open.bound(start.decay_ps).with_context(|| format!("{}: {error}", place(e)))?,
+                _ => return Err(error.context(place(e))),
+            },
+        };
         *seconds.lock().unwrap() += started.elapsed().as_secs_f64();
         let runs = found.points.len() + reference_runs(criteria[t]);
-        println!("constraint {}: {:.3} ps in {runs} runs: {}", place(e), found.offset_ps, trace(&found.points));
+        let state = if found.settled { "" } else { ", open, at or below" };
+        println!("constraint {}: {:.3} ps in {runs} runs{state}: {}", place(e), found.offset_ps, trace(&found.points));
         Ok(found)
     };
-    let solved = solve(spec.kind, &index, &search_entry)?;
+    let solved = solve(spec.kind, &index, bench.condition.invert, hint, &search_entry)?;
 
     let mut tables = Vec::new();
     for (t, &(check, data_rising)) in TABLES.iter().enumerate() {
@@ -911,12 +1144,13 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
             data_rising,
             values_ps: found.iter().map(|f| f.offset_ps).collect(),
             runs: found.iter().map(|f| f.points.len() + reference_runs(criteria[t])).collect(),
+            open: found.iter().map(|f| !f.settled).collect(),
         });
     }
     let total_runs = solved.values().map(|f| f.points.len()).sum::<usize>() + references.len();
     let constraints = CellConstraints {
         cell: spec.name.to_string(),
-        pin: spec.data.to_string(),
+        pin: pin.to_string(),
         related: spec.clock.to_string(),
         sampling_rising,
         index_ps: index,
@@ -933,6 +1167,31 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
 
 pub fn stored_path(build: &Path, corner: &str, cell: &str, engine: &str) -> PathBuf {
     build.join(format!("timing/{corner}/{cell}.{engine}.constraint.txt"))
+}
+
+// The data pin's file keeps the plain name; a side pin's names the pin
+pub fn pin_path(build: &Path, corner: &str, spec: &CellSpec, engine: &str, pin: Toggle) -> PathBuf {
+    match pin {
+        Toggle::Data => stored_path(build, corner, spec.name, engine),
+        _ => build.join(format!("timing/{corner}/{}.{engine}.constraint.{}.txt", spec.name, toggle_pin(pin, spec))),
+    }
+}
+
+// Constraints of every constrained pin of a cell, each read from its file,
+// but for the pins named in `left_out`
+pub fn read_cell(build: &Path, corner: &str, spec: &CellSpec, engine: &str, left_out: &[String]) -> Result<Vec<CellConstraints>> {
+    let mut found = Vec::new();
+    for pin in constrained_pins(spec.kind) {
+        if left_out.iter().any(|name| name == toggle_pin(pin, spec)) {
+            continue;
+        }
+        let constraints = CellConstraints::read(&pin_path(build, corner, spec, engine, pin))?;
+        if constraints.cell != spec.name || constraints.pin != toggle_pin(pin, spec) || constraints.related != spec.clock {
+            bail!("constraints of {} pin {} against {} stand in the file of {} pin {}", constraints.cell, constraints.pin, constraints.related, spec.name, toggle_pin(pin, spec));
+        }
+        found.push(constraints);
+    }
+    Ok(found)
 }
 
 fn numbers(values: &[f64]) -> String {
@@ -988,6 +1247,9 @@ fn parse_edge(text: &str) -> Option<bool> {
 
 impl CellConstraints {
     pub fn write(&self, path: &Path) -> Result<()> {
+        if self.tables.iter().any(|t| t.open.iter().any(|open| *open)) {
+            bail!("{} pin {}: an entry whose search did not converge cannot be stored", self.cell, self.pin);
+        }
         let mut text = format!("# charge-ledger constraints of {}, written by `charge-ledger constraint`\n", self.cell);
         writeln!(text, "cell {}", self.cell)?;
         writeln!(text, "pin {} {}", self.pin, self.related)?;
@@ -1091,7 +1353,8 @@ impl CellConstraints {
             if let Some(bad) = table_runs.iter().find(|&&r| r == 0 || r > SEARCH_RUNS) {
                 bail!("{name}: run count {bad} outside 1 to {SEARCH_RUNS}");
             }
-            tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs });
+            let open = vec![false; table_runs.len()];
+            tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs, open });
         }
         Ok(CellConstraints { cell, pin, related, sampling_rising, index_ps, tables, total_runs })
     }
@@ -1407,6 +1670,7 @@ mod tests {
             data_rising,
             values_ps: (0..9).map(|k| base + k as f64 * 1.25).collect(),
             runs: vec![5, 6, 4, 5, 5, 7, 8, 5, 6],
+            open: vec![false; 9],
         };
         CellConstraints {
             cell: "DHLx1_ASAP7_75t_R".into(),
@@ -1551,12 +1815,147 @@ mod tests {
                 let curve = &curves[&key];
                 search(start, budget, &mut |x| Ok(recorded(curve, x))).with_context(|| format!("{key:?}"))
             };
-            let solved = solve(kind, &CONSTRAINT_INDEX_PS, &search_entry).unwrap();
+            let solved = solve(kind, &CONSTRAINT_INDEX_PS, false, None, &search_entry).unwrap();
             assert_eq!(solved.len(), 36);
             let runs: Vec<usize> = solved.iter().map(|((t, _, _), f)| f.points.len() + reference_runs(criterion(kind, TABLES[*t].0).unwrap())).collect();
             assert!(runs.iter().all(|&r| r <= SEARCH_RUNS), "{cell}: {runs:?}");
             let mean = runs.iter().sum::<usize>() as f64 / runs.len() as f64;
             assert!(mean < 6.0, "{cell}: mean of {mean:.2} runs");
         }
+    }
+
+    // two conditions of one pin: entry 0 of every table set by each in turn
+    fn pair(first: (f64, bool), second: (f64, bool)) -> (CellConstraints, CellConstraints) {
+        let with = |(value, open): (f64, bool)| {
+            let mut c = sample();
+            for table in &mut c.tables {
+                table.values_ps[0] = value;
+                table.open[0] = open;
+                table.runs[0] = if open { 8 } else { 5 };
+            }
+            c
+        };
+        (with(first), with(second))
+    }
+
+    #[test]
+    fn larger_takes_the_greater_limit_in_both_orders() {
+        let (a, b) = pair((-12.4, false), (-12.2, false));
+        for (x, y) in [(&a, &b), (&b, &a)] {
+            let merged = larger(x, y).unwrap();
+            assert_eq!(merged.tables[0].values_ps[0], -12.2);
+            assert!(!merged.tables[0].open[0]);
+            assert_eq!(merged.total_runs, x.total_runs + y.total_runs);
+        }
+        let mut other = sample();
+        other.pin = "SI".into();
+        assert!(larger(&a, &other).is_err());
+    }
+
+    #[test]
+    fn an_open_bound_at_or_below_the_other_limit_is_settled_by_it() {
+        // the open search passed at -51.642, the other condition's limit is -51.239
+        let (open, settled) = pair((-51.642, true), (-51.239, false));
+        for (x, y) in [(&open, &settled), (&settled, &open)] {
+            let merged = larger(x, y).unwrap();
+            assert_eq!(merged.tables[0].values_ps[0], -51.239);
+            assert!(!merged.tables[0].open[0]);
+        }
+        // equal bound: the other limit is the larger or equal, so it stands
+        let (open, settled) = pair((-51.239, true), (-51.239, false));
+        assert!(!larger(&open, &settled).unwrap().tables[0].open[0]);
+        // a bound just above the other limit leaves the entry open, in both orders
+        let (open, settled) = pair((-51.238, true), (-51.239, false));
+        for (x, y) in [(&open, &settled), (&settled, &open)] {
+            assert!(larger(x, y).unwrap().tables[0].open[0]);
+        }
+        let (first, second) = pair((-7.0, true), (-9.0, true));
+        assert!(larger(&first, &second).unwrap().tables[0].open[0]);
+    }
+
+    #[test]
+    fn an_open_entry_is_never_stored() {
+        let (open, _) = pair((-7.0, true), (0.0, false));
+        let path = std::env::temp_dir().join("charge-ledger-open-constraint.txt");
+        assert!(open.write(&path).unwrap_err().to_string().contains("did not converge"));
+        sample().write(&path).unwrap();
+    }
+
+    #[test]
+    fn unsettled_search_bounds_its_limit_by_the_lowest_pass() {
+        let mut evaluate = model(-20.0, 1.5, 0.0);
+        let error = search(Seed { guess_ps: 10.0, decay_ps: 1.5, spread_ps: 1.0 }, 3, &mut evaluate).unwrap_err();
+        let open = error.downcast_ref::<Unsettled>();
+        // three runs from a poor seed reach no failing run, so nothing is bounded
+        assert!(open.is_none(), "{error}");
+        // a bracket wider than the resolution when the runs are spent
+        let points = vec![(-40.2, Outcome::Margin(-2.2)), (-62.8, Outcome::Failed), (-49.8, Outcome::Margin(-0.7)), (-51.8, Outcome::Margin(0.1)), (-51.6, Outcome::Margin(-0.01))];
+        let error = unsettled(&points, 5);
+        let open = error.downcast_ref::<Unsettled>().expect("a bracket is an open search");
+        let bound = open.bound(1.5).unwrap();
+        assert!(!bound.settled);
+        assert_eq!(bound.offset_ps, -51.6);
+        assert!(error.to_string().contains("not converged within 5 runs"));
+        let no_pass = vec![(-62.8, Outcome::Failed)];
+        assert!(unsettled(&no_pass, 1).downcast_ref::<Unsettled>().is_none());
+    }
+
+    #[test]
+    fn scan_pins_hold_the_other_inputs_where_the_pin_reaches_the_master() {
+        let kind = Kind::ScanFlipFlopRising;
+        assert_eq!(constrained_pins(kind), vec![Toggle::Data, Toggle::Side(1), Toggle::Side(0)]);
+        for pin in constrained_pins(kind) {
+            let list = conditions(kind, pin).unwrap();
+            assert_eq!(list.len(), 2);
+            for condition in &list {
+                // the stored value follows the pin, or its inverse, in each condition
+                for level in [false, true] {
+                    let mut state = State::with_sides(false, false, false, 2);
+                    for &(toggle, high) in &condition.levels {
+                        state = if state.level(toggle) != high { kind.next(state, toggle) } else { state };
+                    }
+                    if state.level(pin) != level {
+                        state = kind.next(state, pin);
+                    }
+                    let captured = kind.next(state, Toggle::Clock).stored;
+                    assert_eq!(captured, level != condition.invert, "{pin:?} {:?}", condition.levels);
+                }
+            }
+        }
+        // SE selects between D and SI held apart, one of each sense
+        let select = conditions(kind, Toggle::Side(0)).unwrap();
+        assert!(select[0].invert && !select[1].invert);
+        assert!(conditions(Kind::FlipFlopRising, Toggle::Side(0)).is_err());
+        assert_eq!(conditions(Kind::LatchHigh, Toggle::Data).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn a_hint_is_read_by_the_stored_edge() {
+        let tables = sample();
+        // same sense: the pin's rising table
+        let same = Hint { tables: tables.clone(), hint_invert: false, own_invert: false };
+        assert_eq!(same.value(Check::Setup, true, 0), Some(-3.5));
+        // an inverting condition reads the sibling's other edge
+        let inverted = Hint { tables, hint_invert: false, own_invert: true };
+        assert_eq!(inverted.value(Check::Setup, true, 0), Some(16.0));
+        assert_eq!(inverted.value(Check::Hold, false, 8), Some(5.25 + 8.0 * 1.25));
+        assert_eq!(inverted.value(Check::Hold, false, 9), None);
+    }
+
+    #[test]
+    fn a_hinted_seed_carries_the_shift_of_its_solved_neighbours() {
+        let hint = |a: usize, b: usize| Some(10.0 * a as f64 + b as f64);
+        let first = hinted_seed(0, 0, &hint, &|_, _| None).unwrap();
+        assert_eq!((first.guess_ps, first.spread_ps), (0.0 + SEED_LEAD_PS, HINT_SPREAD_PS));
+        // neighbours solved 2 ps and 4 ps above the hint
+        let solved = |a: usize, b: usize| match (a, b) {
+            (1, 0) => Some((12.0, 1.0)),
+            (0, 1) => Some((5.0, 1.0)),
+            _ => None,
+        };
+        let seed = hinted_seed(1, 1, &hint, &solved).unwrap();
+        assert!((seed.guess_ps - (11.0 + 3.0 + SEED_LEAD_PS)).abs() < 1e-12, "{seed:?}");
+        assert!((seed.spread_ps - (SPREAD_BASE_PS + 1.0)).abs() < 1e-12);
+        assert!(hinted_seed(0, 0, &|_, _| None, &solved).is_none());
     }
 }

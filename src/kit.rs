@@ -92,13 +92,49 @@ pub fn convert_line(line: &str) -> Option<String> {
     Some(text)
 }
 
+// ngspice solves a DC point for absolute node voltages, so at a node with
+// one of the kit's 1e-5 ohm pieces one rounding step of the voltage is
+// 1.5e-11 A of KCL error, as large as the leakage through a floating stack
+// net. SDFHx1's net 14 then sat 9 mV low and its leakage read 5% low in
+// four states. The leakage decks therefore include a copy in which every
+// resistor below this value is raised to it, which moves no node by more
+// than 1e-12 V at leakage currents.
+pub const DC_MIN_OHM: f64 = 1e-3;
+
+// A resistor line with its value raised to DC_MIN_OHM where below it
+pub fn condition_for_dc(line: &str) -> Result<String> {
+    let fields: Vec<&str> = line.split_whitespace().collect();
+    if !matches!(line.chars().next(), Some('r') | Some('R')) || fields.len() < 4 {
+        return Ok(line.to_string());
+    }
+    let value: f64 = fields[3].parse().map_err(|_| anyhow::anyhow!("resistor value `{}` cannot be read: `{line}`", fields[3]))?;
+    if !(value > 0.0 && value.is_finite()) {
+        bail!("resistor of {value} ohm: `{line}`");
+    }
+    if value >= DC_MIN_OHM {
+        return Ok(line.to_string());
+    }
+    let mut raised: Vec<String> = fields.iter().map(|f| f.to_string()).collect();
+    raised[3] = format!("{DC_MIN_OHM:e}");
+    Ok(raised.join(" "))
+}
+
+// Name of the copy that the DC decks include
+pub fn dc_netlist(target: &Path) -> PathBuf {
+    target.with_extension("dc.sp")
+}
+
 pub fn convert_netlist(source: &Path, target: &Path) -> Result<()> {
     let text = fs::read_to_string(source)
         .with_context(|| format!("cannot read kit netlist {}", source.display()))?;
     let mut out = String::with_capacity(text.len());
+    let mut dc = String::with_capacity(text.len());
     out.push_str(&format!("* {} converted for ngspice by charge-ledger\n", source.display()));
+    dc.push_str(&format!("* {} converted for ngspice DC points by charge-ledger, resistors below {DC_MIN_OHM:e} ohm raised to it\n", source.display()));
     for line in text.lines() {
         if let Some(converted) = convert_line(line) {
+            dc.push_str(&condition_for_dc(&converted).with_context(|| format!("in {}", source.display()))?);
+            dc.push('\n');
             out.push_str(&converted);
             out.push('\n');
         }
@@ -110,9 +146,11 @@ pub fn convert_netlist(source: &Path, target: &Path) -> Result<()> {
     // Every job converts the netlist when it opens, while other jobs may be
     // reading it in ngspice, so the new copy is written under a name of this
     // process and renamed over the old one instead of truncating it.
-    let temporary = target.with_extension(format!("sp.{}.part", std::process::id()));
-    fs::write(&temporary, out).with_context(|| format!("cannot write {}", temporary.display()))?;
-    fs::rename(&temporary, target).with_context(|| format!("cannot rename {} to {}", temporary.display(), target.display()))?;
+    for (path, text) in [(target.to_path_buf(), out), (dc_netlist(target), dc)] {
+        let temporary = path.with_extension(format!("sp.{}.part", std::process::id()));
+        fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+        fs::rename(&temporary, &path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
+    }
     Ok(())
 }
 
@@ -127,6 +165,18 @@ mod tests {
             convert_line(line).unwrap(),
             "NM0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 nfin=2"
         );
+    }
+
+    #[test]
+    fn dc_copy_raises_only_the_smallest_resistors() {
+        assert_eq!(condition_for_dc("r17 2 10 1e-05").unwrap(), "r17 2 10 1e-3");
+        assert_eq!(condition_for_dc("r2 14 15 0.00099").unwrap(), "r2 14 15 1e-3");
+        assert_eq!(condition_for_dc("r3 4 14 0.001").unwrap(), "r3 4 14 0.001");
+        assert_eq!(condition_for_dc("r1 16 15 1.92382").unwrap(), "r1 16 15 1.92382");
+        assert_eq!(condition_for_dc("NM0 VSS g s VSS nmos_rvt L=2e-08 nfin=2").unwrap(), "NM0 VSS g s VSS nmos_rvt L=2e-08 nfin=2");
+        assert!(condition_for_dc("r4 1 2 1x").is_err());
+        assert!(condition_for_dc("r5 1 2 -1.0").is_err());
+        assert_eq!(dc_netlist(Path::new("/b/kit/asap7sc7p5t_28_R.sp")), Path::new("/b/kit/asap7sc7p5t_28_R.dc.sp"));
     }
 
     #[test]

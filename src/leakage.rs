@@ -119,6 +119,11 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
         pins.push(format!("V{pin} side_{} pin_ref {}", pin.to_ascii_lowercase(), level(state.side_level(index as u8))));
     }
     let mut values = context.common(&format!("{} leakage {} {}", spec.name, state, context.corner.name));
+    for (key, value) in values.iter_mut() {
+        if *key == "kit_netlist" {
+            *value = context.kit_dc_netlist().display().to_string();
+        }
+    }
     values.extend([
         ("pin_sources", pins.join("\n")),
         ("instance", instance),
@@ -127,7 +132,23 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     let deck = fill("leakage.sp", &template("leakage.sp")?, &values)?;
     let measures = runner.run(&format!("leakage_{tag}"), &deck)?;
     let get = |name: &str| measures.get(name).copied().with_context(|| format!("leakage_{tag}: measure {name} missing"));
-    check_solution(spec, state, vdd, get("v_out")?, get("i_vdd")?, get("i_vss")?)
+    let leakage = check_solution(spec, state, vdd, get("v_out")?, get("i_vdd")?, get("i_vss")?)?;
+    check_balance(&format!("{} state {state}", spec.name), -get("i_vdd_pin")?, leakage.vdd_amp)?;
+    Ok(leakage)
+}
+
+// The VDD pin's own current and the sum of VSS and the inputs must agree.
+// They differ by the KCL error of the solution, which reached 11% of the
+// leakage on SDFHx1 before the DC copy of the netlist and 1.1% after it
+// (DFFHQNx2 state 100).
+pub const BALANCE_LIMIT: f64 = 0.02;
+
+pub fn check_balance(label: &str, vdd_pin_amp: f64, balance_amp: f64) -> Result<()> {
+    let gap = (vdd_pin_amp - balance_amp).abs();
+    if !(gap <= BALANCE_LIMIT * balance_amp.abs()) {
+        bail!("{label}: VDD draws {vdd_pin_amp:e} A against {balance_amp:e} A from VSS and the inputs, a KCL error beyond {}%", BALANCE_LIMIT * 100.0);
+    }
+    Ok(())
 }
 
 // The solution holds the stored state (output beyond 90% or below 10% of
@@ -179,6 +200,15 @@ mod tests {
         assert!(check_solution(&spec, &high, 0.7, 0.7, -1e-12, 1e-10).is_err());
         assert!(check_solution(&spec, &high, 0.7, 0.7, 0.0, 1e-10).is_err());
         assert!(check_solution(&spec, &high, 0.7, f64::NAN, 1e-10, 1e-10).is_err());
+    }
+
+    #[test]
+    fn balance_just_inside_and_past_two_percent_in_both_orders() {
+        assert!(check_balance("s", 1.019e-10, 1.0e-10).is_ok());
+        assert!(check_balance("s", 1.021e-10, 1.0e-10).unwrap_err().to_string().contains("KCL error"));
+        assert!(check_balance("s", 0.981e-10, 1.0e-10).is_ok());
+        assert!(check_balance("s", 0.979e-10, 1.0e-10).is_err());
+        assert!(check_balance("s", f64::NAN, 1.0e-10).is_err());
     }
 
     #[test]

@@ -13,8 +13,8 @@ use charge_ledger::states::{legal_states, State, Toggle, Transition};
 use rayon::prelude::*;
 use std::collections::HashMap;
 use std::sync::Mutex;
-use charge_ledger::timing::{pin_cap, run_arcs, CellTiming, Related};
-use charge_ledger::constraint::{run_constraints, stored_path, CellConstraints};
+use charge_ledger::timing::{pin_cap, run_arcs, CellTiming};
+use charge_ledger::constraint::run_constraints;
 use charge_ledger::dq::{data_pins, flip_flop_minimum, latch_transparent, DataToOutput};
 use charge_ledger::ledger::read_csv;
 use charge_ledger::{constraint, converge, delay_case, device_check, device_sample, devices, hand, kitpower, leakage, liberty, patterns, power};
@@ -104,7 +104,7 @@ enum Command {
         #[arg(long, default_value = "solver")]
         engine: String,
     },
-    /// Every arc of every cell at five points of its index on both engines
+    /// Every arc of every cell at eight points of its index on both engines
     TimingSample {
         #[arg(long, default_value = "tt")]
         corner: String,
@@ -178,7 +178,7 @@ enum Command {
 }
 
 // Cells whose every stage is built; the rest stand in signoff/pending.
-const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"];
+const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"];
 
 // Netlist flavour of every job
 const FLAVOUR: &str = "R";
@@ -224,6 +224,7 @@ impl Session {
             library: self.library.clone(),
             tables,
             kit_netlist: context.kit_netlist(),
+            kit_dc_netlist: context.kit_dc_netlist(),
             model_card: context.kit.model_card(context.corner.name),
             options: charge_ledger::solver::engine::SOLVER,
         });
@@ -516,10 +517,7 @@ fn run_timing_stage(session: &Session, spec: &CellSpec, engine: &str) -> Result<
     }
     let hidden = power::run_hidden(context, &runner, spec, &ports, &slews, setup.load_ff, window, &leak)?;
 
-    let caps = vec![
-        pin_cap(context, &runner, spec, &ports, Related::Clock)?,
-        pin_cap(context, &runner, spec, &ports, Related::Data)?,
-    ];
+    let caps = spec.kind.toggles().into_iter().map(|pin| pin_cap(context, &runner, spec, &ports, pin)).collect::<Result<Vec<_>>>()?;
     let leakage = leakage::cell_leakage(spec, &leak)?;
     let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage, hidden };
     let path = context.build.join(format!("timing/{}/{}.{engine}.txt", context.corner.name, spec.name));
@@ -528,31 +526,58 @@ fn run_timing_stage(session: &Session, spec: &CellSpec, engine: &str) -> Result<
     Ok(())
 }
 
+// Pins of a cell whose setup and hold stand in signoff/pending under
+// `constraint:CELL/PIN`; they are searched on every run and left out of the
+// Liberty while they miss
+fn listed_constraint_misses(spec: &CellSpec) -> Result<Vec<String>> {
+    let pending = std::fs::read_to_string("signoff/pending").context("signoff/pending missing")?;
+    let prefix = format!("constraint:{}/", spec.name);
+    Ok(pending.lines().filter_map(|line| line.strip_prefix(&prefix)).filter_map(|rest| rest.split_whitespace().next()).map(str::to_string).collect())
+}
+
 fn run_constraint_stage(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
     let context = &session.context;
     // load: the ledger's, four INVx1 input capacitances from the set-up file
     let runner = session.engine_runner(spec.name, engine)?;
     let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;
-    let started = Instant::now();
-    let (constraints, core_seconds) = run_constraints(context, &runner, spec, &ports, setup.load_ff)?;
-    let path = stored_path(&context.build, context.corner.name, spec.name, engine);
-    constraints.write(&path)?;
-    let runs: Vec<usize> = constraints.tables.iter().flat_map(|t| t.runs.iter().copied()).collect();
-    println!(
-        "constraint {}: {} runs, {:.2} mean and {} most per entry (reference included), {:.0} s wall, {:.0} core-s, in {}",
-        spec.name,
-        constraints.total_runs,
-        runs.iter().sum::<usize>() as f64 / runs.len() as f64,
-        runs.iter().max().copied().unwrap_or(0),
-        started.elapsed().as_secs_f64(),
-        core_seconds,
-        path.display()
-    );
+    let listed = listed_constraint_misses(spec)?;
+    for pin in constraint::constrained_pins(spec.kind) {
+        let name = charge_ledger::bench::toggle_pin(pin, spec);
+        let path = constraint::pin_path(&context.build, context.corner.name, spec, engine, pin);
+        let started = Instant::now();
+        let (constraints, core_seconds) = match run_constraints(context, &runner, spec, &ports, setup.load_ff, pin) {
+            Ok(found) => found,
+            Err(error) if listed.iter().any(|p| p == name) => {
+                println!("constraint {} pin {name}: left out of the Liberty, listed in signoff/pending: {error:#}", spec.name);
+                if path.exists() {
+                    std::fs::remove_file(&path)?;
+                }
+                continue;
+            }
+            Err(error) => return Err(error),
+        };
+        if listed.iter().any(|p| p == name) {
+            bail!("{} pin {name}: setup and hold now converge; remove its constraint row from signoff/pending", spec.name);
+        }
+        constraints.write(&path)?;
+        let runs: Vec<usize> = constraints.tables.iter().flat_map(|t| t.runs.iter().copied()).collect();
+        println!(
+            "constraint {} pin {}: {} runs, {:.2} mean and {} most per written entry (reference included), {:.0} s wall, {:.0} core-s, in {}",
+            spec.name,
+            constraints.pin,
+            constraints.total_runs,
+            runs.iter().sum::<usize>() as f64 / runs.len() as f64,
+            runs.iter().max().copied().unwrap_or(0),
+            started.elapsed().as_secs_f64(),
+            core_seconds,
+            path.display()
+        );
+    }
     Ok(())
 }
 
-// Every arc of every cell at the five sample points of its index, on both
+// Every arc of every cell at the eight sample points of its index, on both
 // engines, held to the Liberty limits
 fn run_timing_sample(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
     let context = &session.context;
@@ -588,7 +613,7 @@ fn run_liberty_stage(build: &PathBuf, corner_name: &str, cells: &[CellSpec], eng
     let mut timings = Vec::new();
     for spec in cells {
         let path = build.join(format!("timing/{}/{}.{engine}.txt", corner_name, spec.name));
-        let constraints = CellConstraints::read(&stored_path(build, corner_name, spec.name, engine))?;
+        let constraints = constraint::read_cell(build, corner_name, spec, engine, &listed_constraint_misses(spec)?)?;
         timings.push((*spec, CellTiming::read(&path)?, constraints));
     }
     let name = format!("charge_ledger_{corner_name}");
@@ -664,6 +689,26 @@ fn read_dq(folder: &std::path::Path, spec: &CellSpec, engine: &str) -> Result<Ve
     Ok(found)
 }
 
+// How the state codes of a cell with side pins read in the report
+fn codes_note(spec: &CellSpec) -> String {
+    if spec.side.is_empty() {
+        return String::new();
+    }
+    let mut order = vec![spec.clock, spec.data, "IQ"];
+    order.extend(spec.side.iter().map(|(pin, _)| *pin));
+    let study = charge_ledger::states::study_transitions(spec.kind).len();
+    let all = charge_ledger::states::transitions(spec.kind).len();
+    let columns = match spec.kind {
+        charge_ledger::states::Kind::ScanFlipFlopRising => "SE low with SI low and data on D, then SE high with D low and data on SI",
+        _ => "SE low with data on ENA",
+    };
+    format!(
+        "A state code gives {} in that order. The study's {study} columns come first ({columns}), and the other {} transitions toggle a side pin or hold one off its functional level. A toggled side pin is driven through a copy of the data driver, whose charge is in e_input.",
+        order.join(", "),
+        all - study
+    )
+}
+
 // The commit of the checkout that runs, for reports that name their run
 fn commit() -> Result<String> {
     let output = std::process::Command::new("git").args(["rev-parse", "--short", "HEAD"]).output().context("cannot run git")?;
@@ -708,7 +753,8 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
             writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[1], fields[2])?;
         }
         let timing = CellTiming::read(&build.join(format!("timing/{corner_name}/{}.{LIBERTY_ENGINE}.txt", spec.name)))?;
-        reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), rows, data_to_output: text, leakage: timing.leakage });
+        let codes = codes_note(spec);
+        reports.push(charge_ledger::report::CellReport { name: spec.name.to_string(), codes, rows, data_to_output: text, leakage: timing.leakage });
     }
     let mut text = charge_ledger::report::ledger_report(&setups, &reports, command)?;
     let mut number = cells.len() + 2;
@@ -723,7 +769,7 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
     // setup and hold
     let mut constraints = Vec::new();
     for spec in cells {
-        constraints.push(CellConstraints::read(&stored_path(build, corner_name, spec.name, LIBERTY_ENGINE))?);
+        constraints.extend(constraint::read_cell(build, corner_name, spec, LIBERTY_ENGINE, &listed_constraint_misses(spec)?)?);
     }
     write!(text, "\n{}", constraint::section(number, &constraints)?)?;
     number += 1;

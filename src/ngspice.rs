@@ -34,6 +34,7 @@ pub struct Solver {
     pub library: crate::netlist::Library,
     pub tables: crate::devices::TableSet,
     pub kit_netlist: PathBuf,
+    pub kit_dc_netlist: PathBuf,
     pub model_card: PathBuf,
     pub options: crate::solver::engine::Options,
 }
@@ -228,7 +229,7 @@ impl Runner {
         if let Some(solver) = &self.solver {
             let folder = self.worker_folder()?;
             fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
-            let sources = crate::solver::deck::Sources { kit_netlist: &solver.kit_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
+            let sources = crate::solver::deck::Sources { kit_netlist: &solver.kit_netlist, kit_dc_netlist: &solver.kit_dc_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
             let outcome = crate::solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder)?;
             let mut log = format!("solver: {} steps, {} Newton iterations, {} pivoting LU fallbacks\n", outcome.steps, outcome.iterations, outcome.fallbacks);
             let mut names: Vec<&String> = outcome.measures.keys().collect();

@@ -10,6 +10,8 @@ use std::fmt::Write as _;
 
 pub struct CellReport {
     pub name: String,
+    // how the state codes read, for a cell with side pins
+    pub codes: String,
     pub rows: Vec<Row>,
     pub data_to_output: String,
     pub leakage: Vec<Leakage>,
@@ -55,6 +57,9 @@ pub fn ledger_report(setups: &[Setup], cells: &[CellReport], command: &str) -> R
     }
     for (index, cell) in cells.iter().enumerate() {
         writeln!(out, "\n## {}. {}\n", index + 2, cell.name)?;
+        if !cell.codes.is_empty() {
+            writeln!(out, "{}\n", cell.codes)?;
+        }
         writeln!(out, "Energies are in fJ, charges in fC, current in uA and delay in ps, over the energy window. Leakage times window is included in every energy and given in the last column.\n")?;
         writeln!(out, "| Transition | Output moves | e_input | e_clock | e_internal | e_output | e_total | q_vdd | q_vss | i_peak | t_event | leakage x window |")?;
         writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|")?;

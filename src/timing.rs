@@ -2,7 +2,7 @@
 // timing.rs : delay, slew and pin capacitance tables from ramp benches
 // ============================================================================
 
-use crate::bench::{cell_nets, edge_word, held_sides, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, held_sides, toggle_pin, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Measures, Runner};
 use crate::power::{charge_measures, check_window, read_charges, Charges, Hidden, WINDOW_OPEN_PS};
 use crate::states::{Kind, State, Toggle};
@@ -328,22 +328,29 @@ pub fn run_arcs(
 // Pin capacitance by charge over swing
 // ----------------------------------------------------------------------------
 
-pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], related: Related) -> Result<PinCap> {
+// Side pins rest at their functional levels, where a scan flip-flop's mux
+// passes D and a clock gate's latch follows ENA.
+pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], toggle: Toggle) -> Result<PinCap> {
     let vdd = context.corner.vdd;
     let (rise_at, fall_at) = (400.0, 900.0);
     let toggling = vec![(rise_at, true), (fall_at, false)];
-    // the other pin rests where the pin under test does not clock the cell
-    let rest = match (spec.kind.transparent_level(), related) {
-        (None, _) => vec![],
-        (Some(open), Related::Data) => vec![(150.0, !open)],
-        (Some(_), Related::Clock) => vec![],
+    // the clock rests where an input under test does not clock the cell
+    let rest = match (spec.kind.transparent_level(), toggle) {
+        (None, _) | (Some(_), Toggle::Clock) => vec![],
+        (Some(open), _) => vec![(150.0, !open)],
     };
-    let (clock, data, source, pin) = match related {
-        Related::Clock => (toggling, rest, "VCLK", spec.clock),
-        Related::Data => (rest, toggling, "VDATA", spec.data),
+    let pin = toggle_pin(toggle, spec);
+    let mut sides = held_sides(spec);
+    let (clock, data, source) = match toggle {
+        Toggle::Clock => (toggling, rest, "VCLK".to_string()),
+        Toggle::Data => (rest, toggling, "VDATA".to_string()),
+        Toggle::Side(index) => {
+            sides[index as usize] = SideDrive::Ideal(pwl(&toggling, 20.0, vdd));
+            (rest, vec![], format!("V{pin}"))
+        }
     };
     let mut nets = cell_nets(spec);
-    let side = side_sources(spec, vdd, &mut nets, &held_sides(spec))?;
+    let side = side_sources(spec, vdd, &mut nets, &sides)?;
     let mut values = context.common(&format!("{} pin {pin}", spec.name));
     values.extend([
         ("clock_pwl", pwl(&clock, 20.0, vdd)),
@@ -352,7 +359,7 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
         ("instance", instance_line("DUT", spec, ports, &nets)?),
         ("load", "1f".to_string()),
         ("stop", format!("{}p", 1400.0 + STOP_OFFSET_PS)),
-        ("source", source.to_string()),
+        ("source", source),
         ("rise_from", format!("{}", rise_at - 50.0)),
         ("rise_to", format!("{}", fall_at - 50.0)),
         ("fall_from", format!("{}", fall_at - 50.0)),

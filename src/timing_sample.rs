@@ -10,9 +10,10 @@ use std::fmt::Write as _;
 pub const DELAY: (f64, f64) = (0.02, 1.0);
 pub const ENERGY: (f64, f64) = (0.02, 0.01);
 
-// Five points of a cell's index: three on the grid (first, middle and last
-// corner of the diagonal) and two between grid points in both axes, where a
-// table is read by interpolation. Every point gives both output edges.
+// Eight points of a cell's index: five on the grid (the four corners and the
+// middle) and three between grid points in both axes, where a table is read
+// by interpolation. Every point gives both output edges, so five cells give
+// the 40 points of the sample.
 pub fn points(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64, &'static str)>> {
     if slews.len() < 7 || loads.len() < 7 {
         bail!("the sample needs a 7 by 7 index, found {} by {}", slews.len(), loads.len());
@@ -22,8 +23,11 @@ pub fn points(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64, &'static st
         (slews[0], loads[0], "grid"),
         (slews[3], loads[3], "grid"),
         (slews[6], loads[6], "grid"),
+        (slews[6], loads[0], "grid"),
+        (slews[0], loads[6], "grid"),
         (between(slews, 1), between(loads, 1), "between"),
         (between(slews, 4), between(loads, 4), "between"),
+        (between(slews, 5), between(loads, 2), "between"),
     ])
 }
 
@@ -115,7 +119,7 @@ pub fn worst<'a>(checks: impl IntoIterator<Item = &'a Check>) -> Option<&'a Chec
 pub fn markdown(corner: &str, command: &str, checks: &[Check]) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "# Solver Liberty tables against ngspice, {}", corner.to_uppercase())?;
-    writeln!(out, "\nWritten by `{command}`. The Liberty is written from the solver. At five points of each cell's own index, three on the grid and two between grid points in both axes, every arc is run on both engines, and each delay, slew and written energy of both output edges is held to the specification's limits for figures written to Liberty: 2% or 1 ps, and 2% or 0.01 fJ.")?;
+    writeln!(out, "\nWritten by `{command}`. The Liberty is written from the solver. At eight points of each cell's own index, the four corners and the middle of the grid and three points between grid points in both axes, every arc is run on both engines, and each delay, slew and written energy of both output edges is held to the specification's limits for figures written to Liberty: 2% or 1 ps, and 2% or 0.01 fJ.")?;
     writeln!(out, "\n## 1. Worst figure of each cell\n")?;
     writeln!(out, "| Cell | Figures | Worst | Error / allowed |")?;
     writeln!(out, "|---|---:|---|---:|")?;
@@ -196,10 +200,13 @@ mod tests {
         let slews = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
         let loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08];
         let found = points(&slews, &loads).unwrap();
-        assert_eq!(found.len(), 5);
+        assert_eq!(found.len(), 8);
         assert_eq!(found[1], (40.0, 5.76, "grid"));
-        let (s, l, place) = found[3];
+        assert_eq!(found[3], (320.0, 0.72, "grid"));
+        let (s, l, place) = found[5];
         assert!(place == "between" && s > 10.0 && s < 20.0 && l > 1.44 && l < 2.88);
+        let (s, l, place) = found[7];
+        assert!(place == "between" && s > 160.0 && s < 320.0 && l > 2.88 && l < 5.76);
         assert!(points(&slews[..3], &loads).is_err());
     }
 }

@@ -2,11 +2,11 @@
 // write.rs : Liberty cells from stored timing
 // ============================================================================
 
-use crate::bench::{CellSpec, Corner};
+use crate::bench::{toggle_pin, CellSpec, Corner};
 use crate::constraint::{liberty_groups, CellConstraints};
 use crate::liberty::header::{Header, PASSIVE_TEMPLATE, POWER_TEMPLATE};
 use crate::power::{Charges, Hidden};
-use crate::states::Kind;
+use crate::states::{Kind, Toggle};
 use crate::timing::{Arc, CellTiming};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
@@ -141,7 +141,7 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
 // Cells
 // ----------------------------------------------------------------------------
 
-pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints, header: &Header, area: f64, max_load: f64, vdd: f64) -> Result<String> {
+pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &[CellConstraints], header: &Header, area: f64, max_load: f64, vdd: f64) -> Result<String> {
     let unit_fj = energy_unit_fj(header)?;
     let mut out = String::new();
     writeln!(out, "  cell ({}) {{", spec.name)?;
@@ -177,7 +177,7 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints,
     writeln!(out, "    }}")?;
 
     // inputs
-    for (pin, is_clock) in [(spec.clock, true), (spec.data, false)] {
+    for (pin, is_clock) in spec.kind.toggles().into_iter().map(|toggle| (toggle_pin(toggle, spec), toggle == Toggle::Clock)) {
         let cap = timing.caps.iter().find(|c| c.pin == pin).with_context(|| format!("{}: no capacitance for {pin}", spec.name))?;
         writeln!(out, "    pin ({pin}) {{")?;
         writeln!(out, "      direction : input;")?;
@@ -188,11 +188,13 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints,
         writeln!(out, "      capacitance : {:.5};", cap.rise.max(cap.fall))?;
         writeln!(out, "      rise_capacitance : {:.5};", cap.rise)?;
         writeln!(out, "      fall_capacitance : {:.5};", cap.fall)?;
-        if !is_clock {
-            if constraints.pin != pin || constraints.related != spec.clock {
-                bail!("{}: constraints of {} against {} given for {pin}", spec.name, constraints.pin, constraints.related);
+        // a pin whose setup and hold miss is listed in signoff/pending and
+        // written without them
+        if let Some(own) = constraints.iter().find(|c| c.pin == pin) {
+            if is_clock || own.related != spec.clock {
+                bail!("{}: constraints of {pin} against {}", spec.name, own.related);
             }
-            liberty_groups(&mut out, constraints, header.time_unit_ps)?;
+            liberty_groups(&mut out, own, header.time_unit_ps)?;
         }
         hidden_power(&mut out, pin, &timing.hidden, &timing.slews, vdd, unit_fj)?;
         writeln!(out, "    }}")?;
@@ -225,15 +227,18 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &CellConstraints,
     Ok(out)
 }
 
-pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec, CellTiming, CellConstraints)], lef: &Path) -> Result<String> {
+pub fn library(name: &str, header: &Header, corner: &Corner, cells: &[(CellSpec, CellTiming, Vec<CellConstraints>)], lef: &Path) -> Result<String> {
     if (header.nom_voltage - corner.vdd).abs() > 1e-9 {
         bail!("kit header voltage {} differs from corner {} ({} V)", header.nom_voltage, corner.name, corner.vdd);
     }
     let mut out = format!("/* {name}: written by charge-ledger from its own solver runs, which ngspice checks at a fixed sample; do not edit. */\n");
     out.push_str(&header.write(name));
     for (spec, timing, constraints) in cells {
-        if timing.cell != spec.name || constraints.cell != spec.name {
-            bail!("timing of {} and constraints of {} given for {}", timing.cell, constraints.cell, spec.name);
+        if timing.cell != spec.name {
+            bail!("timing of {} given for {}", timing.cell, spec.name);
+        }
+        if let Some(other) = constraints.iter().find(|c| c.cell != spec.name) {
+            bail!("constraints of {} given for {}", other.cell, spec.name);
         }
         // each cell is characterised up to the largest load of its own index
         let max_load = timing.loads.iter().cloned().fold(0.0, f64::max);
@@ -272,7 +277,7 @@ mod tests {
             hidden: vec![],
         };
         let header = kit_header();
-        let table = |check, data_rising| ConstraintTable { check, data_rising, values_ps: vec![1.5; 9], runs: vec![5; 9] };
+        let table = |check, data_rising| ConstraintTable { check, data_rising, values_ps: vec![1.5; 9], runs: vec![5; 9], open: vec![false; 9] };
         let mut constraints = CellConstraints {
             cell: spec.name.into(),
             pin: "D".into(),
@@ -282,12 +287,15 @@ mod tests {
             tables: vec![table(Check::Setup, true), table(Check::Setup, false), table(Check::Hold, true), table(Check::Hold, false)],
             total_runs: 170,
         };
-        let text = cell(&spec, &timing, &constraints, &header, 1.0, 46.08, 0.7).unwrap();
+        let text = cell(&spec, &timing, std::slice::from_ref(&constraints), &header, 1.0, 46.08, 0.7).unwrap();
         let data_pin = &text[text.find("pin (D)").unwrap()..];
         assert!(data_pin.contains("timing_type : setup_rising;") && data_pin.contains("timing_type : hold_rising;"));
         assert!(!text[..text.find("pin (D)").unwrap()].contains("_constraint"));
         constraints.pin = "SI".into();
-        assert!(cell(&spec, &timing, &constraints, &header, 1.0, 46.08, 0.7).is_err());
+        let without = cell(&spec, &timing, std::slice::from_ref(&constraints), &header, 1.0, 46.08, 0.7).unwrap();
+        assert!(!without.contains("_constraint"));
+        constraints.pin = "CLK".into();
+        assert!(cell(&spec, &timing, std::slice::from_ref(&constraints), &header, 1.0, 46.08, 0.7).is_err());
     }
 
     #[test]

@@ -36,6 +36,8 @@ pub struct Deck {
 // is replaced by the device tables
 pub struct Sources<'a> {
     pub kit_netlist: &'a Path,
+    // the copy for DC points, which stands for the same library
+    pub kit_dc_netlist: &'a Path,
     pub model_card: &'a Path,
     pub library: &'a Library,
     pub tables: &'a TableSet,
@@ -199,7 +201,7 @@ pub fn read(deck_name: &str, text: &str, sources: &Sources) -> Result<Deck> {
         match first.as_str() {
             ".include" | ".inc" => {
                 let path = Path::new(tokens.get(1).ok_or_else(|| anyhow!("{deck} line {}: .include without a file", card.line))?.trim_matches('"'));
-                if path == sources.kit_netlist {
+                if path == sources.kit_netlist || path == sources.kit_dc_netlist {
                     kit_included = true;
                 } else if path != sources.model_card {
                     bail!("{deck} line {}: include {} is neither the kit netlist nor the model card", card.line, path.display());
@@ -295,7 +297,7 @@ mod tests {
     const KIT: &str = "* kit\n.subckt INVx1_ASAP7_75t_R VSS VDD A Y\nR1 A a1 10\nC1 Y VSS 0.1f\n.ends\n";
 
     fn sources<'a>(library: &'a Library, tables: &'a TableSet) -> Sources<'a> {
-        Sources { kit_netlist: Path::new("/k/kit.sp"), model_card: Path::new("/k/model.pm"), library, tables }
+        Sources { kit_netlist: Path::new("/k/kit.sp"), kit_dc_netlist: Path::new("/k/kit.dc.sp"), model_card: Path::new("/k/model.pm"), library, tables }
     }
 
     fn empty_tables() -> TableSet {

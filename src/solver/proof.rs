@@ -402,7 +402,8 @@ pub fn ledger_transition(kit: &Kit, library: &Library, bench: &LedgerBench, tran
     let started = Instant::now();
     let kit_netlist = kit.context.kit_netlist();
     let model_card = kit.context.kit.model_card(kit.context.corner.name);
-    let sources = Sources { kit_netlist: &kit_netlist, model_card: &model_card, library, tables: kit.tables };
+    let kit_dc_netlist = kit.context.kit_dc_netlist();
+    let sources = Sources { kit_netlist: &kit_netlist, kit_dc_netlist: &kit_dc_netlist, model_card: &model_card, library, tables: kit.tables };
     let outcome = run_deck("solver_ledger", &deck, &sources, SOLVER, &kit.runner.worker_folder()?)?;
     let solver_seconds = started.elapsed().as_secs_f64();
     let solver_q_cell = *outcome.measures.get("q_cell").ok_or_else(|| anyhow!("solver_ledger: q_cell failed on the solver"))?;
