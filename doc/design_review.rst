@@ -388,3 +388,81 @@ Running every stage on DFFHQNx2 and DLLx1 found the cases below.
        Liberty writes each table's index and the cell's largest load.
      - Unit test ``cell_index_comes_from_its_own_tables``; ``signoff run``
        reference on DFFHQNx2.
+
+8. Findings of the scan flip-flop
+---------------------------------
+
+Running every stage on SDFHx1 over all four of its input pins found the
+cases below. Figures come from probe runs on a scratch build folder at
+commit d5ee3cd and later, each named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S5
+     - The ngspice leakage of SDFHx1 read 1.7 to 5.1% below the solver in
+       the four states with CLK and IQ high (10111: 0.1560 against
+       0.1640 nW, past the 5% limit). ngspice solves a DC point for the
+       node voltages themselves, and at net 14 (NM18 source, NM21 drain,
+       NM22 source) a 1e-5 ohm piece turns one rounding step of 0.68 V
+       into 1.5e-11 A of KCL error, as large as the 1.7 to 2.6e-11 A that
+       flows through the floating net. The net then sat 9 mV low. The
+       deck's own VDD pin drew 0.1727 nW against 0.1560 nW from VSS and the
+       inputs. The solver balances the net, because it solves for the
+       update and books each resistor current into both nodes as one
+       number. Table lookups at ngspice's own node voltages agreed with
+       BSIM-CMG to four digits for the devices in question.
+     - high
+     - The leakage decks include a DC copy of the converted netlist in
+       which every resistor below 1 mohm is raised to 1 mohm (251 pieces),
+       which moves no node by more than 1e-12 V at leakage currents. All 60
+       states of the five cells then converge, the two readings of the
+       supply agree within 1.1%, and the solver agrees with ngspice within
+       0.08% in every state. The VDD pin's own current is now measured,
+       and a gap of more than 2% from VSS and the inputs fails the run.
+     - Unit tests ``dc_copy_raises_only_the_smallest_resistors`` and
+       ``balance_just_inside_and_past_two_percent_in_both_orders``; the
+       leakage column of ``reports/compare_tt.md``.
+   * - S6
+     - A setup or hold of D, SI or SE taken in one side state alone is not
+       the cell's: SE selects between D and SI, and its limits differ by
+       20 to 40 ps between the two selected values.
+     - high
+     - Each pin is searched in two conditions, D with SE low and SI low or
+       high, SI with SE high and D low or high, and SE with D and SI held
+       apart both ways, and each entry takes the larger limit. A
+       condition whose pin moves the stored value the same way as the one
+       before is seeded from it, and the priors follow the stored value's
+       edge where SE inverts it.
+     - Unit tests ``scan_pins_hold_the_other_inputs_where_the_pin_reaches_the_master``,
+       ``larger_takes_the_greater_limit_in_both_orders`` and
+       ``a_hint_is_read_by_the_stored_edge``.
+   * - S7
+     - The 8-run search ran out on D (hold, rising, 320 ps data, 5 ps
+       clock, SI low) with a bracket of -51.848 to -51.642 ps, and on SE at
+       three to five entries, all with D high and SI low.
+     - high
+     - A search that runs out still bounds its limit from above by its
+       lowest passing run, so an entry whose bound lies at or below the
+       other condition's limit is set by that condition (D's entry by
+       -51.239 ps with SI high). SE stays open at 5 ps on both pins (hold,
+       rising) and at 5 ps data and 320 ps clock (setup, falling), where
+       the open condition holds the larger limit. Its setup and hold are
+       left out of the Liberty and stand in ``signoff/pending``.
+     - Unit tests ``an_open_bound_at_or_below_the_other_limit_is_settled_by_it``
+       and ``an_open_entry_is_never_stored``; the constraint stage of
+       every ``charge-ledger all``.
+   * - S8
+     - A toggled side pin driven by an ideal source would book none of its
+       input energy, so SE and SI rows would carry no e_input.
+     - medium
+     - A toggled side pin goes through a copy of the data driver on the
+       data driver's supplies, with an unloaded copy of its own, so e_input
+       holds the pin's draw.
+     - Unit test ``a_toggled_side_pin_goes_through_a_driver_copy``.

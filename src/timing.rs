@@ -233,10 +233,16 @@ pub fn ramp_deck(context: &Context, spec: &CellSpec, ports: &[String], title: &s
     fill("timing.sp", &template("timing.sp")?, &values)
 }
 
+// The output edge into a light load lasts about 10 ps under a 400 ps input
+// ramp. A step of a fortieth of the ramp (4 ps) read DLLx1's rise slew at
+// 320 ps and 0.72 fF as 15.21 ps in ngspice against 14.17 ps at 1 ps and
+// 14.10 ps at 0.25 ps, so arcs step at 1 ps whatever the input slew.
+pub const ARC_MAX_STEP_PS: f64 = 1.0;
+
 pub fn arc_deck(context: &Context, spec: &CellSpec, ports: &[String], plan: &Plan, slew_ps: f64, load_ff: f64) -> Result<String> {
     let vdd = context.corner.vdd;
     let (clock_slew, data_slew) = plan_slews(plan, slew_ps);
-    let max_step = (slew_ps / 40.0).clamp(1.0, 4.0);
+    let max_step = ARC_MAX_STEP_PS;
     let title = format!("{} {} {} slew {} load {}", spec.name, plan.timing_type, edge_word(true), slew_ps, load_ff);
     let clock = pwl(&plan.clock, clock_slew, vdd);
     let data = pwl(&plan.data, data_slew, vdd);
