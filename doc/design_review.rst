@@ -451,10 +451,11 @@ commit d5ee3cd and later, each named in the row.
      - A search that runs out still bounds its limit from above by its
        lowest passing run, so an entry whose bound lies at or below the
        other condition's limit is set by that condition (D's entry by
-       -51.239 ps with SI high). SE stays open at 5 ps on both pins (hold,
-       rising) and at 5 ps data and 320 ps clock (setup, falling), where
-       the open condition holds the larger limit. Its setup and hold are
-       left out of the Liberty and stand in ``signoff/pending``.
+       -51.239 ps with SI high). SE stays open at two entries, hold with a
+       rising SE at 5 ps on both pins (at or below -6.757 ps, against
+       -9.249 ps) and setup with a falling SE at 5 ps on SE and 320 ps on
+       CLK (at or below 12.956 ps, against -42.853 ps). Its setup and hold
+       are left out of the Liberty and stand in ``signoff/pending``.
      - Unit tests ``an_open_bound_at_or_below_the_other_limit_is_settled_by_it``
        and ``an_open_entry_is_never_stored``; the constraint stage of
        every ``charge-ledger all``.

@@ -494,8 +494,36 @@ pub fn literals(when: &str) -> std::result::Result<BTreeMap<String, bool>, Strin
     Ok(found)
 }
 
+// The kit writes some conditions as an OR ('+', '|') of AND terms, as in
+// SDFHx1's "(CLK * D) + (CLK * !D * SI)"; each term is read by literals()
+pub fn terms(when: &str) -> std::result::Result<Vec<BTreeMap<String, bool>>, String> {
+    let mut parts = Vec::new();
+    let mut depth = 0i32;
+    let mut start = 0;
+    for (at, c) in when.char_indices() {
+        match c {
+            '(' => depth += 1,
+            ')' => depth -= 1,
+            '+' | '|' if depth == 0 => {
+                parts.push((start, &when[start..at]));
+                start = at + 1;
+            }
+            _ => {}
+        }
+    }
+    parts.push((start, &when[start..]));
+    parts
+        .into_iter()
+        .map(|(offset, term)| literals(term).map_err(|problem| format!("term {} (from column {}): {problem}", term.trim(), offset + 1)))
+        .collect()
+}
+
 fn implies(entry: &BTreeMap<String, bool>, kit: &BTreeMap<String, bool>) -> bool {
     kit.iter().all(|(name, level)| entry.get(name) == Some(level))
+}
+
+fn implies_any(entry: &BTreeMap<String, bool>, kit: &[BTreeMap<String, bool>]) -> bool {
+    kit.iter().any(|term| implies(entry, term))
 }
 
 fn entry_literals(entry: &PowerEntry) -> Result<BTreeMap<String, bool>> {
@@ -532,11 +560,11 @@ pub fn kit_point(tables: &[KitPower], entry: &PowerEntry) -> Result<KitPoint> {
             continue;
         }
         let kit = match &table.when {
-            Some(when) => literals(when)
+            Some(when) => terms(when)
                 .map_err(|problem| anyhow!("{}: when \"{when}\" {problem}", table.when_place))?,
-            None => BTreeMap::new(),
+            None => vec![BTreeMap::new()],
         };
-        if implies(&wanted, &kit) {
+        if implies_any(&wanted, &kit) {
             if table.is_scalar() {
                 scalar.push(table)
             } else {
@@ -1251,11 +1279,20 @@ mod tests {
     }
 
     #[test]
-    fn kit_or_condition_is_refused() {
-        let pairs = kit_power(kit(), "ICGx1_ASAP7_75t_R").unwrap();
-        let gated = entry("GCLK", Some("CLK"), None, Edge::Fall, 20.0, Some(2.88), 0.5);
-        let message = format!("{:#}", kit_point(&pairs, &gated).unwrap_err());
-        assert!(message.contains("when \"(ENA) + (!ENA * SE)\" operator '+'"), "{message}");
+    fn kit_or_condition_matches_any_term() {
+        let either = terms("(CLK * D) + (CLK * !D * SI)").unwrap();
+        assert_eq!(either.len(), 2);
+        assert!(implies_any(&literals("CLK & D & SE & !SI & QN").unwrap(), &either));
+        assert!(implies_any(&literals("CLK & !D & SE & SI & QN").unwrap(), &either));
+        assert!(!implies_any(&literals("CLK & !D & SE & !SI & QN").unwrap(), &either));
+        assert!(!implies_any(&literals("!CLK & D & SE & SI & QN").unwrap(), &either));
+        assert_eq!(terms("(ENA) | (!ENA * SE)").unwrap().len(), 2);
+        assert!(terms("(D * QN) +").unwrap_err().contains("names no pin"));
+        assert!(terms("D + (SE ^ SI)").unwrap_err().contains("operator '^'"));
+        // the kit's SDFHx1 SE rise under CLK with D high is one table
+        let pairs = kit_power(kit(), "SDFHx1_ASAP7_75t_R").unwrap();
+        let select = entry("SE", None, Some("CLK & D & !SI & QN"), Edge::Rise, 20.0, None, 0.5);
+        assert!(kit_point(&pairs, &select).is_ok());
     }
 
     // ------------------------------------------------------------------------
