@@ -454,8 +454,9 @@ commit d5ee3cd and later, each named in the row.
        -51.239 ps with SI high). SE stays open at two entries, hold with a
        rising SE at 5 ps on both pins (at or below -6.757 ps, against
        -9.249 ps) and setup with a falling SE at 5 ps on SE and 320 ps on
-       CLK (at or below 12.956 ps, against -42.853 ps). Its setup and hold
-       are left out of the Liberty and stand in ``signoff/pending``.
+       CLK (at or below 12.956 ps, against -42.853 ps). The two tables that
+       hold them are left out of the Liberty, SE's other two are written,
+       and the pin stands in ``signoff/pending``.
      - Unit tests ``an_open_bound_at_or_below_the_other_limit_is_settled_by_it``
        and ``an_open_entry_is_never_stored``; the constraint stage of
        every ``charge-ledger all``.
@@ -467,3 +468,70 @@ commit d5ee3cd and later, each named in the row.
        data driver's supplies, with an unloaded copy of its own, so e_input
        holds the pin's draw.
      - Unit test ``a_toggled_side_pin_goes_through_a_driver_copy``.
+
+9. Findings of the clock gate
+-----------------------------
+
+Running every stage on ICGx1 over CLK, ENA and SE found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - G1
+     - The kit books GCLK's rise from CLK only as a scalar on GCLK and puts
+       its energy under CLK's own pin, which has no load axis, so the power
+       median has no kit table to hold those entries to, and the kit's
+       conditions on GCLK are ORs ("(ENA) + (!ENA * SE)") that the reader
+       refused.
+     - medium
+     - A kit condition is read as an OR of AND terms, and an entry matches
+       a table when its own condition implies one term. GCLK's arcs are
+       matched under the condition they are measured in (ENA high, SE
+       low). An entry whose only kit table is a scalar is counted and
+       named in the report, not compared.
+     - Unit tests ``kit_or_condition_matches_any_term`` and
+       ``clock_gate_entries_find_one_kit_table_each``.
+   * - G2
+     - OpenSTA infers a gated-clock check only where the enable reaches
+       the gated clock through a combinational arc. ICGx1 has no ENA to
+       GCLK arc, so ``report_check_types -clock_gating_setup`` finds no
+       path, and a script that relied on it would pass on nothing.
+     - medium
+     - ``sta/gated.tcl`` takes the library setup and hold of ENA against
+       CLK, which OpenSTA labels a clock gating-check end-point when the
+       cell carries ``clock_gating_integrated_cell``, and fails when that
+       label, a register's clock through GCLK or any slack is missing or
+       negative.
+     - ``bash sta/run.sh`` step ``gated``.
+   * - G3
+     - The study's activity classes hold the output still under a
+       clock-only pattern, which an enabled clock gate breaks by function,
+       and its all-switching class needs the output to move on data
+       edges, which GCLK never does.
+     - low
+     - No pattern set is run on the clock gate, and ``signoff/pending``
+       lists it.
+     - ``charge-ledger patterns`` refuses the clock gate.
+   * - G4
+     - A blocked pulse gives no slope to search on: GCLK's peak steps from
+       millivolts to a whole pulse within a fraction of a picosecond, so
+       the setup of a falling ENA or SE and the hold of a rising one can
+       only bisect, and with seeds from their neighbours up to 22 ps off,
+       four ENA entries and two SE entries, all with a 320 ps edge, ran
+       out of their 8 runs. The solver's tables agreed with ngspice on all
+       72 entries within 1.0 ps in a probe run on a scratch build folder.
+     - high
+     - A table with an entry that no search closes is left out of the
+       stored constraints and the Liberty, and the pin stands in
+       ``signoff/pending`` with the entries. The enabling setup and the
+       enabled hold of ENA and SE converge and are written, and OpenSTA
+       takes them as the gating check at ENA.
+     - Unit tests ``clock_gate_figures_just_past_their_limits_fail_and_just_inside_pass``
+       and ``an_open_entry_is_never_stored``; the constraint stage of
+       every ``charge-ledger all``.

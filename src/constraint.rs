@@ -53,14 +53,26 @@ pub enum Criterion {
     DataToOutput,
     // excursion of the output from the level held at the closing edge
     HeldLevel,
+    // clock gate enabled by the edge: CLK-to-GCLK growth of the passed pulse
+    PulseDelay,
+    // clock gate disabled at the closing edge: GCLK's rise off ground. It
+    // jumps from a few mV to a whole pulse within a fraction of a ps, so
+    // these searches mostly bisect.
+    PulseBlocked,
+    // clock gate enabled at the closing edge: GCLK's dip below VDD
+    PulseWhole,
 }
 
-pub fn criterion(kind: Kind, check: Check) -> Result<Criterion> {
-    match (kind, check) {
-        (Kind::FlipFlopRising | Kind::ScanFlipFlopRising, _) => Ok(Criterion::ClockToOutput),
-        (Kind::LatchHigh | Kind::LatchLow, Check::Setup) => Ok(Criterion::DataToOutput),
-        (Kind::LatchHigh | Kind::LatchLow, Check::Hold) => Ok(Criterion::HeldLevel),
-        (Kind::ClockGate, _) => bail!("no {} criterion for a clock gate yet", check.word()),
+// `stored_rising` is the edge of the value the latch takes, which for a
+// clock gate says whether the edge enables or disables the pulse
+pub fn criterion(kind: Kind, check: Check, stored_rising: bool) -> Result<Criterion> {
+    match (kind, check, stored_rising) {
+        (Kind::FlipFlopRising | Kind::ScanFlipFlopRising, _, _) => Ok(Criterion::ClockToOutput),
+        (Kind::LatchHigh | Kind::LatchLow, Check::Setup, _) => Ok(Criterion::DataToOutput),
+        (Kind::LatchHigh | Kind::LatchLow, Check::Hold, _) => Ok(Criterion::HeldLevel),
+        (Kind::ClockGate, Check::Setup, true) => Ok(Criterion::PulseDelay),
+        (Kind::ClockGate, Check::Setup, false) | (Kind::ClockGate, Check::Hold, true) => Ok(Criterion::PulseBlocked),
+        (Kind::ClockGate, Check::Hold, false) => Ok(Criterion::PulseWhole),
     }
 }
 
@@ -434,7 +446,10 @@ pub fn search(seed: Seed, runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<O
 // Starting values from probe runs of DFFHQNx1 and DHLx1 at TT: the
 // constraint at the fastest corner of the index (5 ps on both pins) and its
 // slope against the square root of the data and of the clock slew. Slopes are
-// used only until a second entry along an axis is solved.
+// used only until a second entry along an axis is solved. The clock gate's
+// come from solver probes of ICGx1 at TT, the mean of ENA and SE, which lie
+// within 0.5 ps of each other at 5 ps. Both pins reach the storage node some
+// 30 ps later than CLK closes it, so both holds are negative.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Prior {
     pub first_ps: f64,
@@ -452,6 +467,10 @@ pub fn prior(criterion: Criterion, check: Check, data_rising: bool) -> Prior {
         (Criterion::DataToOutput, _, false) => (16.0, 1.7, -0.9),
         (Criterion::HeldLevel, _, true) => (2.5, -1.7, 2.85),
         (Criterion::HeldLevel, _, false) => (-10.0, -1.8, 1.1),
+        (Criterion::PulseDelay, _, _) => (36.0, 2.27, 1.87),
+        (Criterion::PulseBlocked, Check::Setup, _) => (32.65, 2.1, -0.9),
+        (Criterion::PulseBlocked, Check::Hold, _) => (-30.9, -2.25, -2.0),
+        (Criterion::PulseWhole, _, _) => (-27.9, -2.1, 0.58),
     };
     Prior { first_ps, data_slope, clock_slope }
 }
@@ -596,10 +615,16 @@ const OLD_DATA_PS: f64 = 400.0;
 const FLIP_FLOP_EVENTS_PS: f64 = 470.0;
 const LATCH_OPEN_PS: f64 = 150.0;
 const LATCH_EVENTS_PS: f64 = 250.0;
+const GATE_EVENTS_PS: f64 = 470.0;
 const SETTLED_LEAD_PS: f64 = 300.0;
 const SETTLE_PS: f64 = 250.0;
 const MEASURE_LEAD_PS: f64 = 5.0;
 const MAX_STEP_PS: f64 = 1.0;
+
+// A passed GCLK pulse counts as risen at this share of VDD. The dip window
+// opens at the reference's CLK-to-risen time, because one opened at GCLK's
+// 50% crossing would read the rest of its own rise as a dip.
+const RISEN_SHARE: f64 = 0.99;
 
 // (50% time, level reached, 10 to 90% slew)
 type Edge = (f64, bool, f64);
@@ -638,6 +663,7 @@ impl Condition {
 pub fn constrained_pins(kind: Kind) -> Vec<Toggle> {
     match kind {
         Kind::ScanFlipFlopRising => vec![Toggle::Data, Toggle::Side(1), Toggle::Side(0)],
+        Kind::ClockGate => vec![Toggle::Data, Toggle::Side(0)],
         _ => vec![Toggle::Data],
     }
 }
@@ -650,6 +676,8 @@ pub fn conditions(kind: Kind, pin: Toggle) -> Result<Vec<Condition>> {
         (Kind::ScanFlipFlopRising, Toggle::Data) => vec![make(vec![(se, false), (si, false)], false), make(vec![(se, false), (si, true)], false)],
         (Kind::ScanFlipFlopRising, Toggle::Side(1)) => vec![make(vec![(d, false), (se, true)], false), make(vec![(d, true), (se, true)], false)],
         (Kind::ScanFlipFlopRising, Toggle::Side(0)) => vec![make(vec![(d, true), (si, false)], true), make(vec![(d, false), (si, true)], false)],
+        (Kind::ClockGate, Toggle::Data) => vec![make(vec![(se, false)], false)],
+        (Kind::ClockGate, Toggle::Side(0)) => vec![make(vec![(d, false)], false)],
         _ => bail!("{kind:?} has no setup or hold on {pin:?}"),
     })
 }
@@ -770,10 +798,69 @@ fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool) -> (Stimulus
     (Stimulus { clock, data, stop_ps, measures: vec![first_measure, end_measure(stop_ps)] }, out_high)
 }
 
-fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) {
-    match kind.transparent_level() {
-        None => flip_flop(kind, vdd, entry, run),
-        Some(open) => latch(kind, vdd, entry, run, open),
+// Clock gate: the pin is set to its level before the run's edge while the
+// latch is open, so that a first clock pulse shows it on GCLK, and the
+// rising edge of a second pulse closes the latch. That pulse stays high
+// until the pin has settled. The end level is read before CLK falls,
+// because GCLK is low after every pulse. A reference enables the pulse long
+// before its edge and gives the CLK-to-GCLK delay and the CLK-to-risen
+// time; the pulse-whole runs open their dip window at the latter.
+fn clock_gate(vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Stimulus, bool)> {
+    let (data_full, clock_full) = (entry.data_slew_ps / 0.8, entry.clock_slew_ps / 0.8);
+    let new = entry.data_rising;
+    let mut data = vec![(WRITE_DATA_PS, !new, LEDGER_SLEW_PS)];
+    let mut clock = vec![(WRITE_CLOCK_PS[0], true, LEDGER_SLEW_PS), (WRITE_CLOCK_PS[1], false, LEDGER_SLEW_PS)];
+    let (event, data_end, out_high) = match (run, entry.check) {
+        (Run::Reference, _) => {
+            data.push((OLD_DATA_PS, true, LEDGER_SLEW_PS));
+            ((GATE_EVENTS_PS + clock_full / 2.0).max(OLD_DATA_PS + SETTLED_LEAD_PS), 0.0, true)
+        }
+        (Run::Offset(offset), Check::Setup) => {
+            let event = GATE_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 + offset);
+            data.push((event - offset, new, entry.data_slew_ps));
+            (event, event - offset + data_full / 2.0, new)
+        }
+        (Run::Offset(offset), Check::Hold) => {
+            let event = GATE_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 - offset);
+            data.push((event + offset, new, entry.data_slew_ps));
+            (event, event + offset + data_full / 2.0, !new)
+        }
+    };
+
+    // event pulse
+    let fall_start = (event + clock_full / 2.0).max(data_end) + SETTLE_PS;
+    clock.push((event, true, entry.clock_slew_ps));
+    clock.push((fall_start + clock_full / 2.0, false, entry.clock_slew_ps));
+    let stop_ps = fall_start + clock_full + MEASURE_LEAD_PS;
+
+    // measures
+    let rise_start = event - clock_full / 2.0 - MEASURE_LEAD_PS;
+    let delay = delay_measure(vdd, "clock_pin", true, true, rise_start);
+    let mut measures = match (run, entry.check, new) {
+        (Run::Reference, _, _) => vec![
+            delay,
+            format!(
+                ".meas tran risen trig v(clock_pin) val={} rise=1 td={rise_start:.4}p targ v(out) val={} rise=1 td={rise_start:.4}p",
+                vdd / 2.0,
+                RISEN_SHARE * vdd
+            ),
+        ],
+        (_, Check::Setup, true) => vec![delay],
+        (_, Check::Hold, false) => {
+            let risen = risen_ps.context("pulse-whole run without the reference's CLK-to-risen time")?;
+            vec![format!(".meas tran extreme min v(out) from={:.4}p to={fall_start:.4}p", event + risen)]
+        }
+        _ => vec![format!(".meas tran extreme max v(out) from={rise_start:.4}p to={fall_start:.4}p")],
+    };
+    measures.push(format!(".meas tran v_end find v(out) at={:.4}p", fall_start - 1.0));
+    Ok((Stimulus { clock, data, stop_ps, measures }, out_high))
+}
+
+fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Stimulus, bool)> {
+    match (kind, kind.transparent_level()) {
+        (Kind::ClockGate, _) => clock_gate(vdd, entry, run, risen_ps),
+        (_, None) => Ok(flip_flop(kind, vdd, entry, run)),
+        (_, Some(open)) => Ok(latch(kind, vdd, entry, run, open)),
     }
 }
 
@@ -814,11 +901,18 @@ impl ConstraintBench<'_> {
         fill("constraint.sp", &template("constraint.sp")?, &values)
     }
 
-    fn simulate(&self, entry: &Entry, run: Run) -> Result<(Measures, bool)> {
-        // the stimulus is built on the stored value, which the pin's edge
-        // moves the other way when the condition inverts it
-        let stored_entry = Entry { data_rising: entry.data_rising != self.condition.invert, ..*entry };
-        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), &stored_entry, run);
+    // the stimulus is built on the stored value, which the pin's edge
+    // moves the other way when the condition inverts it
+    fn stored(&self, entry: &Entry) -> Entry {
+        Entry { data_rising: entry.data_rising != self.condition.invert, ..*entry }
+    }
+
+    fn criterion(&self, entry: &Entry) -> Result<Criterion> {
+        criterion(self.spec.kind, entry.check, self.stored(entry).data_rising)
+    }
+
+    fn simulate(&self, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Measures, bool)> {
+        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), &self.stored(entry), run, risen_ps)?;
         let edge = edge_word(entry.data_rising);
         let pin = toggle_pin(self.condition.pin, &self.spec);
         let (label, title) = match run {
@@ -839,44 +933,62 @@ impl ConstraintBench<'_> {
         Ok((measures, out_high))
     }
 
-    fn settled(&self, measures: &Measures, out_high: bool) -> bool {
-        let target = if out_high { self.vdd() } else { 0.0 };
-        (measures["v_end"] - target).abs() <= HELD_LIMIT * self.vdd()
-    }
-
-    // delay in ps of a reference run, which must store its value
+    // figure in ps of a reference run, which must store its value: the
+    // delay, or the CLK-to-risen time of a passed clock-gate pulse
     fn reference(&self, entry: &Entry) -> Result<f64> {
-        let (measures, out_high) = self.simulate(entry, Run::Reference)?;
-        match measures.get("delay") {
-            Some(delay) if self.settled(&measures, out_high) && *delay > 0.0 => Ok(delay * 1e12),
+        let figure = match self.criterion(entry)? {
+            Criterion::PulseWhole => "risen",
+            _ => "delay",
+        };
+        let (measures, out_high) = self.simulate(entry, Run::Reference, None)?;
+        match measures.get(figure) {
+            Some(value) if settled(&measures, out_high, self.vdd())? && *value > 0.0 => Ok(value * 1e12),
             _ => bail!("reference run with the data settled did not store its value"),
         }
     }
 
     fn outcome(&self, entry: &Entry, offset: f64, reference_ps: Option<f64>) -> Result<Outcome> {
-        let (measures, out_high) = self.simulate(entry, Run::Offset(offset))?;
-        let settled = self.settled(&measures, out_high);
-        match criterion(self.spec.kind, entry.check)? {
-            Criterion::ClockToOutput | Criterion::DataToOutput => {
-                let reference = reference_ps.context("growth criterion without a reference")?;
-                Ok(growth(measures.get("delay").map(|d| d * 1e12), settled, reference))
-            }
-            Criterion::HeldLevel => {
-                let held = if out_high { self.vdd() } else { 0.0 };
-                Ok(excursion((measures["extreme"] - held).abs(), settled, self.vdd()))
-            }
+        let criterion = self.criterion(entry)?;
+        let risen_ps = if criterion == Criterion::PulseWhole { reference_ps } else { None };
+        let (measures, out_high) = self.simulate(entry, Run::Offset(offset), risen_ps)?;
+        judge(criterion, &measures, out_high, self.vdd(), reference_ps)
+    }
+}
+
+// The output ends the run, or a clock-gate pulse, at the level stored
+fn settled(measures: &Measures, out_high: bool, vdd: f64) -> Result<bool> {
+    let end = measures.get("v_end").context("no v_end measure")?;
+    let target = if out_high { vdd } else { 0.0 };
+    Ok((end - target).abs() <= HELD_LIMIT * vdd)
+}
+
+fn judge(criterion: Criterion, measures: &Measures, out_high: bool, vdd: f64, reference_ps: Option<f64>) -> Result<Outcome> {
+    let settled = settled(measures, out_high, vdd)?;
+    match criterion {
+        Criterion::ClockToOutput | Criterion::DataToOutput | Criterion::PulseDelay => {
+            let reference = reference_ps.context("growth criterion without a reference")?;
+            Ok(growth(measures.get("delay").map(|d| d * 1e12), settled, reference))
+        }
+        Criterion::HeldLevel | Criterion::PulseBlocked | Criterion::PulseWhole => {
+            let extreme = measures.get("extreme").context("no extreme measure")?;
+            let held = if out_high { vdd } else { 0.0 };
+            Ok(excursion((extreme - held).abs(), settled, vdd))
         }
     }
 }
 
 // Reference runs are shared by the entries with the same figure: CLK-to-output
 // depends on the clock slew and the value captured, transparent D-to-Q on the
-// data slew and edge.
+// data slew and edge, and a clock gate's passed pulse on the clock slew. The
+// delay and the CLK-to-risen time of a clock gate are read from runs of
+// their own.
 fn reference_key(criterion: Criterion, entry: &Entry) -> Option<(u64, bool)> {
     match criterion {
         Criterion::ClockToOutput => Some((entry.clock_slew_ps.to_bits(), entry.data_rising == (entry.check == Check::Setup))),
         Criterion::DataToOutput => Some((entry.data_slew_ps.to_bits(), entry.data_rising)),
-        Criterion::HeldLevel => None,
+        Criterion::PulseDelay => Some((entry.clock_slew_ps.to_bits(), true)),
+        Criterion::PulseWhole => Some((entry.clock_slew_ps.to_bits(), false)),
+        Criterion::HeldLevel | Criterion::PulseBlocked => None,
     }
 }
 
@@ -932,8 +1044,8 @@ fn entry(table: usize, index: &[f64], i: usize, j: usize) -> Entry {
 // ngspice runs an entry spends on its reference, which counts in its budget
 fn reference_runs(criterion: Criterion) -> usize {
     match criterion {
-        Criterion::ClockToOutput | Criterion::DataToOutput => 1,
-        Criterion::HeldLevel => 0,
+        Criterion::ClockToOutput | Criterion::DataToOutput | Criterion::PulseDelay | Criterion::PulseWhole => 1,
+        Criterion::HeldLevel | Criterion::PulseBlocked => 0,
     }
 }
 
@@ -962,8 +1074,8 @@ fn solve(kind: Kind, index: &[f64], invert: bool, hint: Option<&Hint>, search_en
                 .map(|&(t, i, j)| {
                     let e = entry(t, index, i, j);
                     let found_in = |table: usize| move |a: usize, b: usize| known.get(&(table, a, b)).map(|f| (f.offset_ps, f.decay_ps));
-                    let own_criterion = criterion(kind, check)?;
                     let stored_rising = e.data_rising != invert;
+                    let own_criterion = criterion(kind, check, stored_rising)?;
                     let own = prior(own_criterion, check, stored_rising);
                     let hinted = hint.and_then(|h| hinted_seed(i, j, &|a, b| h.value(TABLES[t].0, e.data_rising, a * size + b), &found_in(t)));
                     let start = match (hinted, check) {
@@ -971,7 +1083,7 @@ fn solve(kind: Kind, index: &[f64], invert: bool, hint: Option<&Hint>, search_en
                         (None, Check::Hold) => seed(index, i, j, own, &found_in(t))?,
                         (None, Check::Setup) => {
                             let partner = hold_table(e.data_rising);
-                            let priors = (own, prior(criterion(kind, Check::Hold)?, Check::Hold, stored_rising));
+                            let priors = (own, prior(criterion(kind, Check::Hold, stored_rising)?, Check::Hold, stored_rising));
                             window_seed(index, i, j, priors, &found_in(t), &found_in(partner))?
                         }
                     };
@@ -1003,7 +1115,7 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
         let own_invert = condition.invert;
         let bench = ConstraintBench { context, runner, spec: *spec, ports, load_ff, condition, tag };
         let sibling = hint.take().filter(|(_, hint_invert)| *hint_invert == own_invert).map(|(tables, hint_invert)| Hint { tables, hint_invert, own_invert });
-        let (found, spent) = run_condition(&bench, sibling.as_ref(), several)?;
+        let (found, spent) = run_condition(&bench, sibling.as_ref())?;
         hint = Some((found.clone(), own_invert));
         seconds += spent;
         combined = Some(match combined {
@@ -1011,24 +1123,37 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
             Some(before) => larger(&before, &found)?,
         });
     }
-    let combined = combined.context("no condition")?;
-    for table in &combined.tables {
-        if let Some(k) = table.open.iter().position(|open| *open) {
-            let size = combined.index_ps.len();
-            bail!(
-                "{} pin {} {} {}, {} slew {} ps, {} slew {} ps: not converged within {SEARCH_RUNS} runs, and no other condition sets the entry",
-                combined.cell,
-                combined.pin,
-                timing_type(table.check, combined.sampling_rising),
-                edge_word(table.data_rising),
-                combined.pin,
-                combined.index_ps[k / size],
-                combined.related,
-                combined.index_ps[k % size]
-            );
+    Ok((combined.context("no condition")?, seconds))
+}
+
+impl CellConstraints {
+    // Entries that stay open after every condition, one line each
+    pub fn open_entries(&self) -> Vec<String> {
+        let size = self.index_ps.len();
+        let mut found = Vec::new();
+        for table in &self.tables {
+            for (k, value) in table.values_ps.iter().enumerate().filter(|(k, _)| table.open[*k]) {
+                found.push(format!(
+                    "{} {} {}, {} slew {} ps, {} slew {} ps, at or below {value:.3} ps",
+                    self.pin,
+                    timing_type(table.check, self.sampling_rising),
+                    edge_word(table.data_rising),
+                    self.pin,
+                    self.index_ps[k / size],
+                    self.related,
+                    self.index_ps[k % size]
+                ));
+            }
         }
+        found
     }
-    Ok((combined, seconds))
+
+    // The tables whose every entry converged; a table with an open entry is
+    // left out of the store and the Liberty
+    pub fn settled(&self) -> CellConstraints {
+        let tables = self.tables.iter().filter(|t| !t.open.iter().any(|open| *open)).cloned().collect();
+        CellConstraints { tables, ..self.clone() }
+    }
 }
 
 // Entry by entry the larger of two sets of tables of one pin, with the runs
@@ -1072,9 +1197,9 @@ pub fn larger(a: &CellConstraints, b: &CellConstraints) -> Result<CellConstraint
     Ok(CellConstraints { tables, total_runs: a.total_runs + b.total_runs, ..a.clone() })
 }
 
-// `several` says that other conditions of the pin may set an entry whose
-// search runs out of runs
-fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>, several: bool) -> Result<(CellConstraints, f64)> {
+// A search that runs out of runs leaves its entry open at its lowest passing
+// run, for another condition to settle or for the table to be left out
+fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>) -> Result<(CellConstraints, f64)> {
     let spec = &bench.spec;
     let pin = toggle_pin(bench.condition.pin, spec);
     let condition = bench.condition.label(spec);
@@ -1082,7 +1207,7 @@ fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>, several: bool) ->
     let index = CONSTRAINT_INDEX_PS.to_vec();
     let size = index.len();
     let sampling_rising = sampling_edge_rising(spec.kind);
-    let criteria = TABLES.iter().map(|(check, _)| criterion(spec.kind, *check)).collect::<Result<Vec<_>>>()?;
+    let criteria = TABLES.iter().map(|&(check, data_rising)| criterion(spec.kind, check, data_rising != bench.condition.invert)).collect::<Result<Vec<_>>>()?;
     let place = |e: &Entry| {
         format!(
             "{} pin {pin} {} {}{condition}, {pin} slew {} ps, {} slew {} ps",
@@ -1124,7 +1249,7 @@ fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>, several: bool) ->
         let found = match search(start, budget, &mut evaluate) {
             Ok(found) => found,
             Err(error) => match error.downcast_ref::<Unsettled>() {
-                Some(open) if several => open.bound(start.decay_ps).with_context(|| format!("{}: {error}", place(e)))?,
+                Some(open) => open.bound(start.decay_ps).with_context(|| format!("{}: {error}", place(e)))?,
                 _ => return Err(error.context(place(e))),
             },
         };
@@ -1177,15 +1302,16 @@ pub fn pin_path(build: &Path, corner: &str, spec: &CellSpec, engine: &str, pin: 
     }
 }
 
-// Constraints of every constrained pin of a cell, each read from its file,
-// but for the pins named in `left_out`
+// Constraints of every constrained pin of a cell, each read from its file; a
+// pin named in `left_out` may have none
 pub fn read_cell(build: &Path, corner: &str, spec: &CellSpec, engine: &str, left_out: &[String]) -> Result<Vec<CellConstraints>> {
     let mut found = Vec::new();
     for pin in constrained_pins(spec.kind) {
-        if left_out.iter().any(|name| name == toggle_pin(pin, spec)) {
+        let path = pin_path(build, corner, spec, engine, pin);
+        if !path.exists() && left_out.iter().any(|name| name == toggle_pin(pin, spec)) {
             continue;
         }
-        let constraints = CellConstraints::read(&pin_path(build, corner, spec, engine, pin))?;
+        let constraints = CellConstraints::read(&path)?;
         if constraints.cell != spec.name || constraints.pin != toggle_pin(pin, spec) || constraints.related != spec.clock {
             bail!("constraints of {} pin {} against {} stand in the file of {} pin {}", constraints.cell, constraints.pin, constraints.related, spec.name, toggle_pin(pin, spec));
         }
@@ -1250,6 +1376,9 @@ impl CellConstraints {
         if self.tables.iter().any(|t| t.open.iter().any(|open| *open)) {
             bail!("{} pin {}: an entry whose search did not converge cannot be stored", self.cell, self.pin);
         }
+        if self.tables.is_empty() {
+            bail!("{} pin {}: no table to store", self.cell, self.pin);
+        }
         let mut text = format!("# charge-ledger constraints of {}, written by `charge-ledger constraint`\n", self.cell);
         writeln!(text, "cell {}", self.cell)?;
         writeln!(text, "pin {} {}", self.pin, self.related)?;
@@ -1260,6 +1389,11 @@ impl CellConstraints {
             let edge = edge_word(table.data_rising);
             writeln!(text, "table {kind} {edge} {}", numbers(&table.values_ps))?;
             writeln!(text, "runs {kind} {edge} {}", counts(&table.runs))?;
+        }
+        for (check, data_rising) in TABLES {
+            if !self.tables.iter().any(|t| t.check == check && t.data_rising == data_rising) {
+                writeln!(text, "left_out {} {}", timing_type(check, self.sampling_rising), edge_word(data_rising))?;
+            }
         }
         if let Some(parent) = path.parent() {
             fs::create_dir_all(parent)?;
@@ -1280,6 +1414,7 @@ impl CellConstraints {
         let mut sampling: Option<bool> = None;
         let mut values: BTreeMap<(Check, bool), Vec<f64>> = BTreeMap::new();
         let mut runs: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
+        let mut left_out: Vec<(Check, bool)> = Vec::new();
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
             if line.is_empty() || line.starts_with('#') {
@@ -1314,6 +1449,17 @@ impl CellConstraints {
                     [count] => total_runs = Some(*count),
                     _ => return Err(garbled("expected one count")),
                 },
+                "left_out" => {
+                    let (rest, kind) = word(rest).map_err(|_| garbled("no timing type"))?;
+                    let (rest, edge) = word(rest).map_err(|_| garbled("no edge"))?;
+                    let (check, rising) = parse_timing_type(kind).ok_or_else(|| garbled("unknown timing type"))?;
+                    let data_rising = parse_edge(edge).ok_or_else(|| garbled("unknown edge"))?;
+                    if !rest.trim().is_empty() || sampling.is_some_and(|s| s != rising) || left_out.contains(&(check, data_rising)) {
+                        return Err(garbled("left_out takes one table once"));
+                    }
+                    sampling = Some(rising);
+                    left_out.push((check, data_rising));
+                }
                 "table" | "runs" => {
                     let (rest, kind) = word(rest).map_err(|_| garbled("no timing type"))?;
                     let (rest, edge) = word(rest).map_err(|_| garbled("no edge"))?;
@@ -1345,6 +1491,12 @@ impl CellConstraints {
         let mut tables = Vec::new();
         for (check, data_rising) in TABLES {
             let name = format!("{} {}", timing_type(check, sampling_rising), edge_word(data_rising));
+            if left_out.contains(&(check, data_rising)) {
+                if values.contains_key(&(check, data_rising)) || runs.contains_key(&(check, data_rising)) {
+                    bail!("{name} is given and left out");
+                }
+                continue;
+            }
             let table_values = values.remove(&(check, data_rising)).with_context(|| format!("no table {name}"))?;
             let table_runs = runs.remove(&(check, data_rising)).with_context(|| format!("no runs of {name}"))?;
             if table_values.len() != points || table_runs.len() != points {
@@ -1355,6 +1507,9 @@ impl CellConstraints {
             }
             let open = vec![false; table_runs.len()];
             tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs, open });
+        }
+        if tables.is_empty() {
+            bail!("every table is left out");
         }
         Ok(CellConstraints { cell, pin, related, sampling_rising, index_ps, tables, total_runs })
     }
@@ -1414,10 +1569,14 @@ pub fn liberty_groups(out: &mut String, constraints: &CellConstraints, time_unit
     // four decimals of a picosecond in any unit
     let decimals = (4.0 + time_unit_ps.log10().round().max(0.0)) as usize;
     for check in CHECKS {
+        let edges: Vec<bool> = [true, false].into_iter().filter(|rising| constraints.table(check, *rising).is_ok()).collect();
+        if edges.is_empty() {
+            continue;
+        }
         writeln!(out, "      timing () {{")?;
         writeln!(out, "        related_pin : \"{}\";", constraints.related)?;
         writeln!(out, "        timing_type : {};", timing_type(check, constraints.sampling_rising))?;
-        for data_rising in [true, false] {
+        for data_rising in edges {
             let table = constraints.table(check, data_rising)?;
             if table.values_ps.len() != size * size {
                 bail!("{}: {} values for a {size}x{size} index", constraints.cell, table.values_ps.len());
@@ -1532,10 +1691,14 @@ mod tests {
 
     #[test]
     fn criteria_follow_the_cell_kind() {
-        assert_eq!(criterion(Kind::FlipFlopRising, Check::Hold).unwrap(), Criterion::ClockToOutput);
-        assert_eq!(criterion(Kind::LatchHigh, Check::Setup).unwrap(), Criterion::DataToOutput);
-        assert_eq!(criterion(Kind::LatchLow, Check::Hold).unwrap(), Criterion::HeldLevel);
-        assert!(criterion(Kind::ClockGate, Check::Setup).is_err());
+        assert_eq!(criterion(Kind::FlipFlopRising, Check::Hold, true).unwrap(), Criterion::ClockToOutput);
+        assert_eq!(criterion(Kind::LatchHigh, Check::Setup, false).unwrap(), Criterion::DataToOutput);
+        assert_eq!(criterion(Kind::LatchLow, Check::Hold, true).unwrap(), Criterion::HeldLevel);
+        assert_eq!(criterion(Kind::ClockGate, Check::Setup, true).unwrap(), Criterion::PulseDelay);
+        assert_eq!(criterion(Kind::ClockGate, Check::Setup, false).unwrap(), Criterion::PulseBlocked);
+        assert_eq!(criterion(Kind::ClockGate, Check::Hold, true).unwrap(), Criterion::PulseBlocked);
+        assert_eq!(criterion(Kind::ClockGate, Check::Hold, false).unwrap(), Criterion::PulseWhole);
+        assert_eq!(timing_type(Check::Setup, sampling_edge_rising(Kind::ClockGate)), "setup_rising");
         assert_eq!(timing_type(Check::Setup, sampling_edge_rising(Kind::LatchHigh)), "setup_falling");
         assert_eq!(timing_type(Check::Hold, sampling_edge_rising(Kind::LatchLow)), "hold_rising");
         assert_eq!(timing_type(Check::Hold, sampling_edge_rising(Kind::FlipFlopRising)), "hold_rising");
@@ -1570,7 +1733,7 @@ mod tests {
     // Replays the stimulus on the cell function and returns the stored bit
     // before and after the last clock edge.
     fn stored_around_event(kind: Kind, entry: &Entry, run: Run) -> (bool, bool, bool) {
-        let (plan, out_high) = stimulus(kind, 0.7, entry, run);
+        let (plan, out_high) = stimulus(kind, 0.7, entry, run, None).unwrap();
         let mut events: Vec<(f64, bool, bool)> = plan.clock.iter().map(|&(t, l, _)| (t, true, l)).collect();
         events.extend(plan.data.iter().map(|&(t, l, _)| (t, false, l)));
         events.sort_by(|a, b| a.0.total_cmp(&b.0));
@@ -1610,13 +1773,13 @@ mod tests {
             let open = kind.transparent_level().unwrap();
             for data_rising in [true, false] {
                 let setup = Entry { check: Check::Setup, data_rising, data_slew_ps: 5.0, clock_slew_ps: 40.0 };
-                let (closing, _) = stimulus(kind, 0.7, &setup, Run::Offset(30.0));
+                let (closing, _) = stimulus(kind, 0.7, &setup, Run::Offset(30.0), None).unwrap();
                 assert_eq!(closing.clock.last().unwrap().1, !open);
                 assert_eq!(stored_around_event(kind, &setup, Run::Offset(30.0)).1, data_rising);
                 let hold = Entry { check: Check::Hold, ..setup };
                 let (before, after, out_high) = stored_around_event(kind, &hold, Run::Offset(30.0));
                 assert_eq!((before, after, out_high), (!data_rising, !data_rising, !data_rising));
-                let (reference, _) = stimulus(kind, 0.7, &setup, Run::Reference);
+                let (reference, _) = stimulus(kind, 0.7, &setup, Run::Reference, None).unwrap();
                 assert_eq!(reference.clock.last().unwrap().1, open);
             }
         }
@@ -1625,7 +1788,7 @@ mod tests {
     #[test]
     fn references_are_shared_by_figure() {
         let entry = |check, data_rising, clock_slew_ps| Entry { check, data_rising, data_slew_ps: 40.0, clock_slew_ps };
-        let key = |kind, e: &Entry| reference_key(criterion(kind, e.check).unwrap(), e);
+        let key = |kind, e: &Entry| reference_key(criterion(kind, e.check, e.data_rising).unwrap(), e);
         let flop = Kind::FlipFlopRising;
         assert_eq!(key(flop, &entry(Check::Setup, true, 40.0)), key(flop, &entry(Check::Hold, false, 40.0)));
         assert_ne!(key(flop, &entry(Check::Setup, true, 40.0)), key(flop, &entry(Check::Setup, false, 40.0)));
@@ -1642,7 +1805,7 @@ mod tests {
                 for (data_slew_ps, clock_slew_ps) in [(5.0, 5.0), (320.0, 5.0), (5.0, 320.0), (320.0, 320.0)] {
                     for run in [Run::Reference, Run::Offset(-80.0), Run::Offset(0.0), Run::Offset(80.0)] {
                         let entry = Entry { check, data_rising: true, data_slew_ps, clock_slew_ps };
-                        let (plan, _) = stimulus(kind, 0.7, &entry, run);
+                        let (plan, _) = stimulus(kind, 0.7, &entry, run, None).unwrap();
                         // a reference has no data event on a flip-flop and no clock event on a latch
                         let events = match (kind, run) {
                             (Kind::FlipFlopRising, Run::Reference) => vec![&plan.clock],
@@ -1761,9 +1924,12 @@ mod tests {
         let mut other = sample();
         other.index_ps = vec![5.0, 40.0, 300.0];
         assert!(liberty_groups(&mut String::new(), &other, 1.0).is_err());
+        // a table left out drops its edge only
         other = sample();
         other.tables.pop();
-        assert!(liberty_groups(&mut String::new(), &other, 1.0).is_err());
+        let mut out = String::new();
+        liberty_groups(&mut out, &other, 1.0).unwrap();
+        assert_eq!((out.matches("fall_constraint").count(), out.matches("rise_constraint").count()), (1, 2));
     }
 
     // Margin between recorded runs: interpolated between two margins, failed
@@ -1817,7 +1983,7 @@ mod tests {
             };
             let solved = solve(kind, &CONSTRAINT_INDEX_PS, false, None, &search_entry).unwrap();
             assert_eq!(solved.len(), 36);
-            let runs: Vec<usize> = solved.iter().map(|((t, _, _), f)| f.points.len() + reference_runs(criterion(kind, TABLES[*t].0).unwrap())).collect();
+            let runs: Vec<usize> = solved.iter().map(|((t, _, _), f)| f.points.len() + reference_runs(criterion(kind, TABLES[*t].0, TABLES[*t].1).unwrap())).collect();
             assert!(runs.iter().all(|&r| r <= SEARCH_RUNS), "{cell}: {runs:?}");
             let mean = runs.iter().sum::<usize>() as f64 / runs.len() as f64;
             assert!(mean < 6.0, "{cell}: mean of {mean:.2} runs");
@@ -1930,6 +2096,136 @@ mod tests {
     }
 
     #[test]
+    fn clock_gate_pins_hold_the_other_input_low_where_the_pin_reaches_the_latch() {
+        let kind = Kind::ClockGate;
+        assert_eq!(constrained_pins(kind), vec![Toggle::Data, Toggle::Side(0)]);
+        for pin in constrained_pins(kind) {
+            let list = conditions(kind, pin).unwrap();
+            assert_eq!(list.len(), 1);
+            let condition = &list[0];
+            assert!(!condition.invert);
+            assert_eq!(condition.levels.len(), 1);
+            assert!(condition.levels.iter().all(|&(toggle, high)| toggle != pin && !high));
+            for level in [false, true] {
+                // latch open with CLK low, then closed by the rising edge
+                let mut state = State::with_sides(false, false, false, 1);
+                for &(toggle, high) in &condition.levels {
+                    state = if state.level(toggle) != high { kind.next(state, toggle) } else { state };
+                }
+                if state.level(pin) != level {
+                    state = kind.next(state, pin);
+                }
+                let closed = kind.next(state, Toggle::Clock);
+                assert_eq!((closed.stored, kind.output(closed)), (level, level), "{pin:?} {level}");
+                // a change after the edge leaves the pulse as it was
+                let moved = kind.next(closed, pin);
+                assert_eq!(kind.output(moved), level, "{pin:?} {level}");
+            }
+        }
+    }
+
+    fn measured(values: &[(&str, f64)]) -> Measures {
+        values.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    #[test]
+    fn clock_gate_figures_just_past_their_limits_fail_and_just_inside_pass() {
+        let vdd = 0.7;
+        // growth of a passed pulse over a 20 ps reference
+        let passed = |delay_ps: f64| judge(Criterion::PulseDelay, &measured(&[("delay", delay_ps * 1e-12), ("v_end", vdd)]), true, vdd, Some(20.0)).unwrap();
+        assert!(!passed(22.02).passes());
+        assert!(passed(21.98).passes());
+        // GCLK off ground in a blocked pulse
+        let blocked = |peak: f64| judge(Criterion::PulseBlocked, &measured(&[("extreme", peak), ("v_end", 0.0)]), false, vdd, None).unwrap();
+        assert!(!blocked(0.0707).passes());
+        assert!(blocked(0.0693).passes());
+        // dip of a whole pulse below VDD
+        let whole = |low: f64| judge(Criterion::PulseWhole, &measured(&[("extreme", low), ("v_end", vdd)]), true, vdd, Some(54.0)).unwrap();
+        assert!(!whole(vdd - 0.0707).passes());
+        assert!(whole(vdd - 0.0693).passes());
+    }
+
+    #[test]
+    fn a_clock_gate_pulse_on_the_wrong_side_of_the_latch_fails() {
+        let vdd = 0.7;
+        let judged = |criterion, values: &[(&str, f64)], out_high, reference| judge(criterion, &measured(values), out_high, vdd, reference);
+        // pulse blocked, or no GCLK edge to time, where it should pass
+        assert_eq!(judged(Criterion::PulseDelay, &[("delay", 20e-12), ("v_end", 0.01)], true, Some(20.0)).unwrap(), Outcome::Failed);
+        assert_eq!(judged(Criterion::PulseDelay, &[("v_end", 0.0)], true, Some(20.0)).unwrap(), Outcome::Failed);
+        // pulse passed where it should be blocked
+        assert_eq!(judged(Criterion::PulseBlocked, &[("extreme", vdd), ("v_end", vdd)], false, None).unwrap(), Outcome::Failed);
+        // pulse cut short
+        assert_eq!(judged(Criterion::PulseWhole, &[("extreme", 0.0), ("v_end", 0.0)], true, Some(54.0)).unwrap(), Outcome::Failed);
+        // a missing measure or reference is an error
+        assert!(judged(Criterion::PulseBlocked, &[("v_end", 0.0)], false, None).is_err());
+        assert!(judged(Criterion::PulseDelay, &[("delay", 20e-12)], true, Some(20.0)).is_err());
+        assert!(judged(Criterion::PulseDelay, &[("delay", 20e-12), ("v_end", vdd)], true, None).is_err());
+    }
+
+    // GCLK during the write pulse and the event pulse, replayed on the cell
+    // function in the order of the edges' midpoints
+    fn gate_pulses(entry: &Entry, run: Run) -> (bool, bool, bool) {
+        let kind = Kind::ClockGate;
+        let (plan, out_high) = stimulus(kind, 0.7, entry, run, Some(60.0)).unwrap();
+        let mut events: Vec<(f64, Toggle, bool)> = plan.clock.iter().map(|&(t, l, _)| (t, Toggle::Clock, l)).collect();
+        events.extend(plan.data.iter().map(|&(t, l, _)| (t, Toggle::Data, l)));
+        events.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let mut state = State::with_sides(false, false, false, 1);
+        let mut pulses = Vec::new();
+        for (_, toggle, level) in events {
+            if state.level(toggle) != level {
+                state = kind.next(state, toggle);
+                if toggle == Toggle::Clock && level {
+                    pulses.push(kind.output(state));
+                }
+            }
+        }
+        assert_eq!(pulses.len(), 2);
+        (pulses[0], pulses[1], out_high)
+    }
+
+    #[test]
+    fn clock_gate_runs_show_the_old_level_then_the_closing_one() {
+        for check in CHECKS {
+            for data_rising in [true, false] {
+                let entry = Entry { check, data_rising, data_slew_ps: 40.0, clock_slew_ps: 320.0 };
+                let closing = if check == Check::Setup { data_rising } else { !data_rising };
+                assert_eq!(gate_pulses(&entry, Run::Offset(150.0)), (!data_rising, closing, closing), "{check:?} {data_rising}");
+                assert_eq!(gate_pulses(&entry, Run::Reference), (!data_rising, true, true));
+            }
+        }
+        // the dip window opens at the reference's CLK-to-risen time
+        let whole = Entry { check: Check::Hold, data_rising: false, data_slew_ps: 5.0, clock_slew_ps: 5.0 };
+        assert!(stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), None).is_err());
+        let (plan, _) = stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), Some(54.0)).unwrap();
+        let event = plan.clock[2].0;
+        assert!(plan.measures[0].starts_with(&format!(".meas tran extreme min v(out) from={:.4}p", event + 54.0)), "{:?}", plan.measures);
+    }
+
+    #[test]
+    fn clock_gate_ramps_start_after_zero_at_320_ps() {
+        let write_end = WRITE_CLOCK_PS[1] + LEDGER_SLEW_PS / 1.6;
+        for check in CHECKS {
+            for data_rising in [true, false] {
+                for run in [Run::Reference, Run::Offset(-150.0), Run::Offset(0.0), Run::Offset(150.0)] {
+                    let entry = Entry { check, data_rising, data_slew_ps: 320.0, clock_slew_ps: 320.0 };
+                    let (plan, _) = stimulus(Kind::ClockGate, 0.7, &entry, run, Some(150.0)).unwrap();
+                    for edges in [&plan.clock, &plan.data] {
+                        assert!(edges.iter().all(|&(time, _, slew)| time - slew / 1.6 > 0.0), "{check:?} {run:?}: {edges:?}");
+                        let times: Vec<f64> = pwl_slews(edges, 0.7).split_whitespace().step_by(2).map(|t| t.trim_end_matches('p').parse().unwrap()).collect();
+                        assert!(times.windows(2).all(|w| w[0] < w[1]), "{check:?} {run:?}: {times:?}");
+                    }
+                    // event edges after the write pulse, and done before the stop
+                    for &(time, _, slew) in plan.clock.iter().skip(2).chain(plan.data.iter().skip(1)) {
+                        assert!(time - slew / 1.6 > write_end, "{check:?} {run:?}: edge at {time}");
+                        assert!(time + slew / 1.6 < plan.stop_ps);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
     fn a_hint_is_read_by_the_stored_edge() {
         let tables = sample();
         // same sense: the pin's rising table
@@ -1957,5 +2253,45 @@ mod tests {
         assert!((seed.guess_ps - (11.0 + 3.0 + SEED_LEAD_PS)).abs() < 1e-12, "{seed:?}");
         assert!((seed.spread_ps - (SPREAD_BASE_PS + 1.0)).abs() < 1e-12);
         assert!(hinted_seed(0, 0, &|_, _| None, &solved).is_none());
+    }
+
+    #[test]
+    fn a_table_with_an_open_entry_is_left_out_and_named() {
+        let (open, _) = pair((-7.0, true), (0.0, false));
+        assert_eq!(open.open_entries().len(), 4);
+        assert!(open.open_entries()[0].contains("at or below -7.000 ps"));
+        assert!(open.settled().tables.is_empty());
+        let mut one = sample();
+        one.tables[2].open[4] = true;
+        let settled = one.settled();
+        assert_eq!(settled.tables.len(), 3);
+        assert!(settled.table(Check::Hold, true).is_err());
+
+        // the stored form names the table left out, and a reader holds it to that
+        let path = std::env::temp_dir().join("charge-ledger-left-out.txt");
+        settled.write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        assert!(text.contains("left_out hold_falling rise"), "{text}");
+        assert_eq!(CellConstraints::parse(&text).unwrap().tables.len(), 3);
+        assert!(CellConstraints::parse(&text.replace("left_out hold_falling rise\n", "")).unwrap_err().to_string().contains("no table"));
+        let doubled = format!("{text}left_out setup_falling rise\n");
+        assert!(CellConstraints::parse(&doubled).unwrap_err().to_string().contains("given and left out"));
+        let garbled = text.replace("left_out hold_falling rise", "left_out hold_falling rise fall");
+        assert!(CellConstraints::parse(&garbled).is_err());
+        let mut none = settled.clone();
+        none.tables.clear();
+        assert!(none.write(&path).is_err());
+
+        // the Liberty carries the edges that are left
+        let mut out = String::new();
+        liberty_groups(&mut out, &settled, 1.0).unwrap();
+        assert_eq!(out.matches("hold_falling").count(), 1);
+        assert_eq!(out.matches("fall_constraint").count(), 2);
+        assert_eq!(out.matches("rise_constraint").count(), 1);
+        let mut setup_only = settled.clone();
+        setup_only.tables.retain(|t| t.check == Check::Setup);
+        let mut out = String::new();
+        liberty_groups(&mut out, &setup_only, 1.0).unwrap();
+        assert!(!out.contains("hold_falling"));
     }
 }

@@ -69,10 +69,13 @@ pub fn golden(mut low: f64, mut high: f64, runs: usize, span: f64, eval: &mut dy
 }
 
 // Pins that carry data: D (with SE low), and SI with SE high on a scan
-// flip-flop, whose SE rises before any data edge
+// flip-flop, whose SE rises before any data edge, on every kind but the clock
+// gate
+// flip-flop, and none on the clock gate, whose output follows the clock only
 pub fn data_pins(kind: Kind) -> Vec<Toggle> {
     match kind {
         Kind::ScanFlipFlopRising => vec![Toggle::Data, Toggle::Side(1)],
+        Kind::ClockGate => vec![],
         _ => vec![Toggle::Data],
     }
 }

@@ -552,6 +552,13 @@ fn list(values: &[f64]) -> String {
 // output pin, and every entry names an index point that a scalar lacks. An
 // entry that reaches only scalar tables fails and names them.
 pub fn kit_point(tables: &[KitPower], entry: &PowerEntry) -> Result<KitPoint> {
+    let (indexed, scalar) = candidates(tables, entry)?;
+    kit_point_of(&indexed, &scalar, entry)
+}
+
+// Tables whose pin, related pin, edge and condition fit the entry, indexed
+// and scalar apart
+fn candidates<'a>(tables: &'a [KitPower], entry: &PowerEntry) -> Result<(Vec<&'a KitPower>, Vec<&'a KitPower>)> {
     let wanted = entry_literals(entry)?;
     let mut indexed = Vec::new();
     let mut scalar = Vec::new();
@@ -572,8 +579,11 @@ pub fn kit_point(tables: &[KitPower], entry: &PowerEntry) -> Result<KitPoint> {
             }
         }
     }
+    Ok((indexed, scalar))
+}
 
-    let table = match indexed.as_slice() {
+fn kit_point_of(indexed: &[&KitPower], scalar: &[&KitPower], entry: &PowerEntry) -> Result<KitPoint> {
+    let table = match indexed {
         [table] => *table,
         [] if !scalar.is_empty() => {
             let places: Vec<&str> = scalar.iter().map(|table| table.places[0].as_str()).collect();
@@ -686,6 +696,8 @@ pub struct KindMedian {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Summary {
     pub compared: Vec<Compared>,
+    // entries whose only kit table is a scalar, which are not compared
+    pub scalar_only: usize,
     pub cells: Vec<CellMedian>,
     pub median: f64,
     pub below_floor: usize,
@@ -719,6 +731,7 @@ pub fn bin(relative: f64) -> usize {
 
 pub fn compare(lib: &Group, cells: &[CellEntries]) -> Result<Summary> {
     let mut compared = Vec::new();
+    let mut scalar_only = 0;
     for cell in cells {
         let tables = kit_power(lib, &cell.cell)?;
         let mut seen = HashSet::new();
@@ -738,11 +751,21 @@ pub fn compare(lib: &Group, cells: &[CellEntries]) -> Result<Summary> {
             if !seen.insert(key) {
                 bail!("cell {}: entry {} is given twice", cell.cell, entry.describe());
             }
-            let kit = kit_point(&tables, entry).with_context(context)?;
+            // The kit books the clock gate's GCLK rise as a scalar on the
+            // output and its energy under CLK's own pin, which has no load
+            // axis, so such an entry has no table to be held to.
+            let (indexed, scalar) = candidates(&tables, entry).with_context(context)?;
+            if indexed.is_empty() && !scalar.is_empty() {
+                scalar_only += 1;
+                continue;
+            }
+            let kit = kit_point_of(&indexed, &scalar, entry).with_context(context)?;
             compared.push(Compared::new(&cell.cell, entry, kit.sum_fj));
         }
     }
-    summarise(compared)
+    let mut summary = summarise(compared)?;
+    summary.scalar_only = scalar_only;
+    Ok(summary)
 }
 
 pub fn summarise(compared: Vec<Compared>) -> Result<Summary> {
@@ -782,7 +805,7 @@ pub fn summarise(compared: Vec<Compared>) -> Result<Summary> {
     ranked.sort_by(|a, b| b.0.total_cmp(&a.0));
     let worst = ranked.into_iter().take(WORST_COUNT).map(|(_, item)| item.clone()).collect();
 
-    Ok(Summary { below_floor: compared.len() - errors.len(), compared, cells, median, worst })
+    Ok(Summary { below_floor: compared.len() - errors.len(), compared, cells, median, worst, scalar_only: 0 })
 }
 
 impl Summary {
@@ -943,6 +966,13 @@ pub fn markdown(summary: &Summary, section: usize, reason: &str) -> Result<Strin
                 writeln!(out, "{}", entry_row(item, false))?;
             }
         }
+    }
+    if summary.scalar_only > 0 {
+        writeln!(
+            out,
+            "\n{} entries are not compared, because the kit's only table for them is a scalar: it books the clock gate's GCLK rise on CLK's own pin, which has no load axis.",
+            summary.scalar_only
+        )?;
     }
     Ok(out)
 }
@@ -1293,6 +1323,32 @@ mod tests {
         let pairs = kit_power(kit(), "SDFHx1_ASAP7_75t_R").unwrap();
         let select = entry("SE", None, Some("CLK & D & !SI & QN"), Edge::Rise, 20.0, None, 0.5);
         assert!(kit_point(&pairs, &select).is_ok());
+    }
+
+    #[test]
+    fn clock_gate_entries_find_one_kit_table_each() {
+        let pairs = kit_power(kit(), "ICGx1_ASAP7_75t_R").unwrap();
+        for (pin, related, when, load) in [
+            ("CLK", None, "!ENA & !SE & !GCLK", None),
+            ("ENA", None, "CLK & !SE & GCLK", None),
+            ("ENA", None, "!CLK & SE & !GCLK", None),
+            ("SE", None, "CLK & !ENA & !GCLK", None),
+        ] {
+            let found = entry(pin, related, Some(when), Edge::Rise, 20.0, load, 0.5);
+            assert!(kit_point(&pairs, &found).is_ok(), "{pin} {when}: {:#}", kit_point(&pairs, &found).unwrap_err());
+        }
+        // the kit books GCLK's fall on GCLK and its rise as a scalar only
+        let fall = entry("GCLK", Some("CLK"), Some("ENA & !SE"), Edge::Fall, 20.0, Some(2.88), 0.5);
+        assert!(kit_point(&pairs, &fall).is_ok());
+        let rise = entry("GCLK", Some("CLK"), Some("ENA & !SE"), Edge::Rise, 20.0, Some(2.88), 0.5);
+        let (indexed, scalar) = candidates(&pairs, &rise).unwrap();
+        assert!(indexed.is_empty() && !scalar.is_empty());
+        let cells = [CellEntries { cell: "ICGx1_ASAP7_75t_R".into(), entries: vec![rise, fall] }];
+        let summary = compare(kit(), &cells).unwrap();
+        assert_eq!((summary.compared.len(), summary.scalar_only), (1, 1));
+        // an output arc without its enabling condition matches no kit table
+        let bare = entry("GCLK", Some("CLK"), None, Edge::Fall, 20.0, Some(2.88), 0.5);
+        assert!(kit_point(&pairs, &bare).is_err());
     }
 
     // ------------------------------------------------------------------------

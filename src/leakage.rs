@@ -4,7 +4,7 @@
 
 use crate::bench::{cell_nets, instance_line, pwl, side_sources, Edges, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::ngspice::{fill, template, Runner};
-use crate::states::{legal_states, Kind, State};
+use crate::states::{legal_states, State};
 use crate::timing::Leakage;
 use anyhow::{bail, Context as _, Result};
 use nom::{
@@ -166,9 +166,6 @@ pub fn check_solution(spec: &CellSpec, state: &State, vdd: f64, v_out: f64, vdd_
 }
 
 pub fn cell_leakage(spec: &CellSpec, known: &dyn Fn(&State) -> Result<f64>) -> Result<Vec<Leakage>> {
-    if spec.kind == Kind::ClockGate {
-        bail!("{}: clock gate leakage states are not built yet", spec.name);
-    }
     let mut list = Vec::new();
     for state in legal_states(spec.kind) {
         list.push(Leakage { when: when(spec, &state), power_pw: known(&state)? * 1e12 });

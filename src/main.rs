@@ -178,7 +178,7 @@ enum Command {
 }
 
 // Cells whose every stage is built; the rest stand in signoff/pending.
-const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"];
+const BUILT: &[&str] = &["DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"];
 
 // Netlist flavour of every job
 const FLAVOUR: &str = "R";
@@ -468,7 +468,16 @@ fn run_case(session: &Session, deck: &PathBuf, spec: &CellSpec, transition: &str
     hand::compare_case(&rows[0], &case)
 }
 
+// The study's activity classes hold the output still under a clock-only
+// pattern, which an enabled clock gate does not, so the clock gate has none
+fn has_patterns(spec: &CellSpec) -> bool {
+    spec.kind != charge_ledger::states::Kind::ClockGate
+}
+
 fn run_patterns_stage(session: &Session, spec: &CellSpec) -> Result<()> {
+    if !has_patterns(spec) {
+        bail!("{}: the study's activity classes are not defined for a clock gate; signoff/pending lists it", spec.name);
+    }
     let context = &session.context;
     let runner = session.runner(spec.name)?;
     let setup = session.setup(spec)?;
@@ -546,9 +555,10 @@ fn run_constraint_stage(session: &Session, spec: &CellSpec, engine: &str) -> Res
         let name = charge_ledger::bench::toggle_pin(pin, spec);
         let path = constraint::pin_path(&context.build, context.corner.name, spec, engine, pin);
         let started = Instant::now();
-        let (constraints, core_seconds) = match run_constraints(context, &runner, spec, &ports, setup.load_ff, pin) {
+        let is_listed = listed.iter().any(|p| p == name);
+        let (found, core_seconds) = match run_constraints(context, &runner, spec, &ports, setup.load_ff, pin) {
             Ok(found) => found,
-            Err(error) if listed.iter().any(|p| p == name) => {
+            Err(error) if is_listed => {
                 println!("constraint {} pin {name}: left out of the Liberty, listed in signoff/pending: {error:#}", spec.name);
                 if path.exists() {
                     std::fs::remove_file(&path)?;
@@ -557,8 +567,29 @@ fn run_constraint_stage(session: &Session, spec: &CellSpec, engine: &str) -> Res
             }
             Err(error) => return Err(error),
         };
-        if listed.iter().any(|p| p == name) {
-            bail!("{} pin {name}: setup and hold now converge; remove its constraint row from signoff/pending", spec.name);
+
+        // a table with an entry that no search closed is left out
+        let open = found.open_entries();
+        match (open.is_empty(), is_listed) {
+            (true, true) => bail!("{} pin {name}: setup and hold now converge; remove its constraint row from signoff/pending", spec.name),
+            (false, false) => bail!(
+                "{} pin {name}: entries not converged within {} runs, and no constraint:{}/{name} row in signoff/pending:\n{}",
+                spec.name,
+                constraint::SEARCH_RUNS,
+                spec.name,
+                open.join("\n")
+            ),
+            _ => {}
+        }
+        for entry in &open {
+            println!("constraint {}: open, its table left out of the Liberty: {entry}", spec.name);
+        }
+        let constraints = found.settled();
+        if constraints.tables.is_empty() {
+            if path.exists() {
+                std::fs::remove_file(&path)?;
+            }
+            continue;
         }
         constraints.write(&path)?;
         let runs: Vec<usize> = constraints.tables.iter().flat_map(|t| t.runs.iter().copied()).collect();
@@ -588,14 +619,19 @@ fn run_timing_sample(session: &Session, cells: &[CellSpec], command: &str) -> Re
         let setup = session.setup(spec)?;
         let ports = session.ports(spec)?;
         let runners = [session.engine_runner(spec.name, "ngspice")?, session.engine_runner(spec.name, "solver")?];
-        for (slew, load, place) in charge_ledger::timing_sample::points(&slews, &loads)? {
-            let mut arcs = Vec::new();
-            for runner in &runners {
-                let leak = |state: &State| session.leakage_of(runner, spec, state);
-                arcs.push(run_arcs(context, runner, spec, &ports, &[slew], &[load], setup.window_ps, &leak)?);
-            }
-            checks.extend(charge_ledger::timing_sample::compare_point(spec.name, slew, load, place, &arcs[0], &arcs[1], context.corner.vdd)?);
-        }
+        // points run side by side, each in its worker's own folder
+        let found = charge_ledger::timing_sample::points(&slews, &loads)?
+            .into_par_iter()
+            .map(|(slew, load, place)| {
+                let mut arcs = Vec::new();
+                for runner in &runners {
+                    let leak = |state: &State| session.leakage_of(runner, spec, state);
+                    arcs.push(run_arcs(context, runner, spec, &ports, &[slew], &[load], setup.window_ps, &leak)?);
+                }
+                charge_ledger::timing_sample::compare_point(spec.name, slew, load, place, &arcs[0], &arcs[1], context.corner.vdd)
+            })
+            .collect::<Result<Vec<_>>>()?;
+        checks.extend(found.into_iter().flatten());
     }
     let text = charge_ledger::timing_sample::markdown(context.corner.name, command, &checks)?;
     let path = PathBuf::from(format!("reports/timing_sample_{}.md", context.corner.name));
@@ -639,7 +675,10 @@ fn run_compare(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: 
             Ok(rows)
         };
         entries.extend(charge_ledger::compare::compare_cell(spec.name, &read("ngspice")?, &read("solver")?)?);
-        entries.extend(charge_ledger::compare::compare_delays(spec.name, &read_dq(&folder, spec, "ngspice")?, &read_dq(&folder, spec, "solver")?)?);
+        let (ngspice_dq, solver_dq) = (read_dq(&folder, spec, "ngspice")?, read_dq(&folder, spec, "solver")?);
+        if !data_pins(spec.kind).is_empty() {
+            entries.extend(charge_ledger::compare::compare_delays(spec.name, &ngspice_dq, &solver_dq)?);
+        }
         let seconds = |engine: &str| -> Result<(usize, f64)> {
             let found = charge_ledger::ledger::read_seconds(&folder.join(format!("{}.{engine}.seconds.csv", spec.name)))?;
             Ok((found.len(), found.iter().map(|(_, s)| s).sum()))
@@ -685,6 +724,10 @@ fn read_dq(folder: &std::path::Path, spec: &CellSpec, engine: &str) -> Result<Ve
             return Err(entry.garbled());
         }
         found.push((format!("{}-to-Q, data {}", entry.fields[0], entry.fields[1]), delay));
+    }
+    let expected = 2 * data_pins(spec.kind).len();
+    if found.len() != expected {
+        bail!("{}: {} D-to-Q delays, {expected} expected", path.display(), found.len());
     }
     Ok(found)
 }
@@ -760,7 +803,7 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
     let mut number = cells.len() + 2;
 
     // activity classes
-    for spec in cells {
+    for spec in cells.iter().filter(|spec| has_patterns(spec)) {
         let results = patterns::read_csv(&build.join(format!("ledger/{corner_name}/{}.patterns.csv", spec.name)))?;
         write!(text, "\n{}", patterns::section(number, spec.name, &results)?)?;
         number += 1;
@@ -1011,7 +1054,15 @@ fn main() -> Result<()> {
                 stage(&format!("ledger {} on ngspice", spec.name), || run_ledger_stage(&session, spec, None, "ngspice"))?;
                 stage(&format!("ledger {} on the solver", spec.name), || run_ledger_stage(&session, spec, None, "solver"))?;
                 stage(&format!("converge {}", spec.name), || run_converge(&session, spec))?;
-                stage(&format!("patterns {}", spec.name), || run_patterns_stage(&session, spec))?;
+                if has_patterns(spec) {
+                    stage(&format!("patterns {}", spec.name), || run_patterns_stage(&session, spec))?;
+                } else {
+                    let pending = std::fs::read_to_string("signoff/pending").context("signoff/pending missing")?;
+                    if !pending.lines().any(|line| line.starts_with(&format!("patterns:{} ", spec.name))) {
+                        bail!("{}: no pattern set, and no patterns:{} row in signoff/pending", spec.name, spec.name);
+                    }
+                    println!("patterns {}: not built, listed in signoff/pending", spec.name);
+                }
                 stage(&format!("timing {} on the solver", spec.name), || run_timing_stage(&session, spec, LIBERTY_ENGINE))?;
                 stage(&format!("constraint {} on the solver", spec.name), || run_constraint_stage(&session, spec, LIBERTY_ENGINE))?;
             }

@@ -347,6 +347,12 @@ pub fn run_hidden(
 pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64) -> Vec<PowerEntry> {
     let mut entries = Vec::new();
     let columns = timing.loads.len();
+    // the clock gate's output arcs are measured enabled by ENA with SE low,
+    // and the kit splits them by the enabling condition
+    let arc_when = match (spec.kind, spec.side) {
+        (Kind::ClockGate, [(test, _)]) => Some(format!("{} & !{test}", spec.data)),
+        _ => None,
+    };
     for arc in &timing.arcs {
         for (edge, charges) in [(Edge::Rise, &arc.rise_charges), (Edge::Fall, &arc.fall_charges)] {
             for point in 0..charges.len() {
@@ -354,7 +360,7 @@ pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64) -> Vec<PowerE
                 entries.push(PowerEntry {
                     pin: spec.output.to_string(),
                     related_pin: Some(arc.related.clone()),
-                    when: None,
+                    when: arc_when.clone(),
                     edge,
                     slew_ps: timing.slews[point / columns],
                     load_ff: Some(load),

@@ -91,6 +91,21 @@ pub fn arc_plans(kind: Kind, slew_ps: f64, load_ff: f64) -> Vec<Plan> {
     // a latch's first clock edge uses the table's slew, so it starts late
     // enough for a 320 ps ramp to begin after 0 s
     let start = 150.0_f64.max(50.0 + full / 2.0);
+    if kind == Kind::ClockGate {
+        // ENA rises while the clock is low and the latch passes it, so every
+        // clock edge after it moves GCLK
+        let first = start + 2.0 * gap;
+        let second = first + gap;
+        return vec![Plan {
+            related: Related::Clock,
+            timing_type: "combinational",
+            timing_sense: "positive_unate",
+            clock: vec![(start, true), (start + gap, false), (first, true), (second, false)],
+            data: vec![(start + 1.5 * gap, true)],
+            events: [(first, true, true), (second, false, false)],
+            stop: second + gap,
+        }];
+    }
     match kind.transparent_level() {
         None => {
             let first = start + 2.0 * gap;
@@ -178,7 +193,7 @@ pub fn event_windows(plan: &Plan, slew_ps: f64) -> Vec<(f64, f64)> {
 // Cell state just after each event, replayed from the cell function. The
 // stored bit before the first capturing edge does not matter to any event.
 pub fn event_states(kind: Kind, plan: &Plan, slew_ps: f64) -> Vec<State> {
-    let mut state = State::new(false, false, false);
+    let mut state = State::with_sides(false, false, false, kind.sides());
     let mut after = Vec::new();
     for (time, toggle, _, _) in plan_moves(plan, slew_ps) {
         state = kind.next(state, toggle);
@@ -722,7 +737,7 @@ mod tests {
 
     #[test]
     fn windows_close_before_the_next_ramp() {
-        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
             for slew in [5.0, 320.0] {
                 for plan in arc_plans(kind, slew, 46.08) {
                     let moves = plan_moves(&plan, slew);
@@ -742,7 +757,7 @@ mod tests {
 
     #[test]
     fn every_ramp_starts_after_zero() {
-        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
             for slew in [5.0, 160.0, 320.0] {
                 for plan in arc_plans(kind, slew, 0.72) {
                     for (time, _, _, full) in plan_moves(&plan, slew) {
@@ -755,7 +770,7 @@ mod tests {
 
     #[test]
     fn rise_event_comes_first_and_states_match_the_output() {
-        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
+        for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
             for plan in arc_plans(kind, 40.0, 2.88) {
                 assert!(plan.events[0].2 && !plan.events[1].2);
                 assert!(plan.events[0].0 < plan.events[1].0);

@@ -146,6 +146,9 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &[CellConstraints
     let mut out = String::new();
     writeln!(out, "  cell ({}) {{", spec.name)?;
     writeln!(out, "    area : {area:.4};")?;
+    if spec.kind == Kind::ClockGate {
+        writeln!(out, "    clock_gating_integrated_cell : latch_posedge_precontrol;")?;
+    }
     writeln!(out, "    pg_pin (VDD) {{\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }}")?;
     writeln!(out, "    pg_pin (VSS) {{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }}")?;
     if timing.leakage.is_empty() {
@@ -158,14 +161,16 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &[CellConstraints
     }
 
     // output
-    let function = match spec.kind {
-        Kind::FlipFlopRising | Kind::ScanFlipFlopRising => "IQN",
-        Kind::LatchHigh | Kind::LatchLow => "IQ",
-        Kind::ClockGate => bail!("{}: clock gate Liberty is not built yet", spec.name),
-    };
     writeln!(out, "    pin ({}) {{", spec.output)?;
     writeln!(out, "      direction : output;")?;
-    writeln!(out, "      function : \"{function}\";")?;
+    match spec.kind {
+        Kind::FlipFlopRising | Kind::ScanFlipFlopRising => writeln!(out, "      function : \"IQN\";")?,
+        Kind::LatchHigh | Kind::LatchLow => writeln!(out, "      function : \"IQ\";")?,
+        Kind::ClockGate => {
+            writeln!(out, "      clock_gate_out_pin : true;")?;
+            writeln!(out, "      state_function : \"{} & IQ\";", spec.clock)?;
+        }
+    }
     writeln!(out, "      related_power_pin : VDD;\n      related_ground_pin : VSS;")?;
     writeln!(out, "      max_capacitance : {max_load};")?;
     for arc in &timing.arcs {
@@ -183,6 +188,10 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &[CellConstraints
         writeln!(out, "      direction : input;")?;
         if is_clock {
             writeln!(out, "      clock : true;")?;
+        }
+        if spec.kind == Kind::ClockGate {
+            let role = if is_clock { "clock_gate_clock_pin" } else if pin == spec.data { "clock_gate_enable_pin" } else { "clock_gate_test_pin" };
+            writeln!(out, "      {role} : true;")?;
         }
         writeln!(out, "      related_power_pin : VDD;\n      related_ground_pin : VSS;")?;
         writeln!(out, "      capacitance : {:.5};", cap.rise.max(cap.fall))?;
@@ -221,7 +230,20 @@ pub fn cell(spec: &CellSpec, timing: &CellTiming, constraints: &[CellConstraints
                 spec.clock, spec.data
             )?;
         }
-        Kind::ClockGate => unreachable!(),
+        Kind::ClockGate => {
+            // the latch is transparent while the clock is low and takes ENA or SE
+            let [(test, _)] = spec.side else {
+                bail!("{}: a clock gate takes SE as its one side pin", spec.name);
+            };
+            writeln!(out, "    statetable (\"{} {} {test}\", \"IQ\") {{", spec.clock, spec.data)?;
+            writeln!(out, "      table : \"L L L : - : L, \\")?;
+            writeln!(out, "               L L H : - : H, \\")?;
+            writeln!(out, "               L H L : - : H, \\")?;
+            writeln!(out, "               L H H : - : H, \\")?;
+            writeln!(out, "               H - - : - : N\";")?;
+            writeln!(out, "    }}")?;
+            writeln!(out, "    pin (IQ) {{\n      direction : internal;\n      internal_node : \"IQ\";\n    }}")?;
+        }
     }
     writeln!(out, "  }}")?;
     Ok(out)

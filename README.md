@@ -21,7 +21,7 @@ The tools below must be on the PATH. `scripts/install.sh` checks for each and st
 |---|---|---|
 | ngspice 45 with OSDI | the machine | every simulation, through the kit's `bsimcmg.osdi` |
 | `signoff` | the machine | sign-off of the written Liberty; only a last line `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`) | the machine | reads the Liberty and runs `report_power` on a one-flop design |
+| OpenSTA (`sta`) | the machine | reads the Liberty, runs `report_power` on a one-flop design and times two flip-flops clocked through ICGx1, with the gating check at ENA |
 | Yosys | the machine | maps a four-bit counter with `dfflibmap` on the Liberty |
 | Icarus Verilog | the machine, or Debian's `iverilog` when missing | simulates the mapped counter against its RTL |
 | gzip, rsync, gawk | Debian | unpack the kit's Liberty, copy the locked sign-off files, scripts |
@@ -42,7 +42,7 @@ The binary `charge-ledger` has one subcommand per stage. Each writes under `buil
 | `ledger --cell CELL [--engine solver]` | one row per state transition over every input pin, the D-to-Q delays (and SI-to-Q with SE high) and the bench times, in `build/ledger/tt/CELL.ENGINE.csv`, `CELL.ENGINE.dq.csv` and `CELL.ENGINE.seconds.csv`; the solver runs the very deck text that ngspice runs |
 | `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
 | `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
-| `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv` |
+| `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv`; none on the clock gate |
 | `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/CELL.ENGINE.txt` |
 | `constraint --cell CELL [--engine solver]` | setup and hold tables of D, and of SI and SE on the scan flip-flop, in `build/timing/tt/CELL.ENGINE.constraint.txt` and `CELL.ENGINE.constraint.PIN.txt`; a pin that misses must stand in `signoff/pending` as `constraint:CELL/PIN` |
 | `timing-sample` | every arc of every cell at eight points of its index on both engines, against the Liberty limits, in `reports/timing_sample_tt.md`; a miss fails |
@@ -66,13 +66,13 @@ A missing set-up file is an error that names the `setup` command to run, and a s
 
 Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and CLK through two inverters built from kit devices whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four INVx1 input capacitances, measured by charge over swing. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
 
-Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high.
+Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high. ICGx1 has 12 states and 36 transitions over CLK, ENA and SE. Its output GCLK follows CLK while the latch holds a 1, so it has no D-to-Q delay, and the study's activity classes, which hold the output still under a clock-only pattern, are not run on it.
 
 Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. The leakage decks include a DC copy of the converted netlist in which every resistor below 1 mohm is raised to 1 mohm. ngspice solves for absolute node voltages, and at a 1e-5 ohm piece one rounding step is a KCL error as large as the leakage through a floating stack net, which read SDFHx1's leakage 5% low. The VDD pin's current must agree with the sum of VSS and the inputs within 2%. `decks/leakage.sp` gives the reasons for its tolerances.
 
 The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps.
 
-The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is written only where another condition's limit lies at or above that bound. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
+The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole (no dip beyond 10% of VDD) or a blocked one low. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
