@@ -648,16 +648,20 @@ pub struct RailSplit {
     pub kit: KitPoint,
 }
 
+// Output entries with their kit rails; an entry whose only kit table is a
+// scalar is passed over, as compare() passes it
 pub fn rail_split(lib: &Group, cell: &str, entries: &[PowerEntry]) -> Result<Vec<RailSplit>> {
     let tables = kit_power(lib, cell)?;
-    entries
-        .iter()
-        .filter(|entry| entry.related_pin.is_some())
-        .map(|entry| {
-            let kit = kit_point(&tables, entry).with_context(|| format!("cell {cell}"))?;
-            Ok(RailSplit { entry: entry.clone(), kit })
-        })
-        .collect()
+    let mut found = Vec::new();
+    for entry in entries.iter().filter(|entry| entry.related_pin.is_some()) {
+        let (indexed, scalar) = candidates(&tables, entry).with_context(|| format!("cell {cell}"))?;
+        if indexed.is_empty() && !scalar.is_empty() {
+            continue;
+        }
+        let kit = kit_point_of(&indexed, &scalar, entry).with_context(|| format!("cell {cell}"))?;
+        found.push(RailSplit { entry: entry.clone(), kit });
+    }
+    Ok(found)
 }
 
 // ----------------------------------------------------------------------------
@@ -1346,6 +1350,7 @@ mod tests {
         let cells = [CellEntries { cell: "ICGx1_ASAP7_75t_R".into(), entries: vec![rise, fall] }];
         let summary = compare(kit(), &cells).unwrap();
         assert_eq!((summary.compared.len(), summary.scalar_only), (1, 1));
+        assert_eq!(rail_split(kit(), "ICGx1_ASAP7_75t_R", &cells[0].entries).unwrap().len(), 1);
         // an output arc without its enabling condition matches no kit table
         let bare = entry("GCLK", Some("CLK"), None, Edge::Fall, 20.0, Some(2.88), 0.5);
         assert!(kit_point(&pairs, &bare).is_err());
