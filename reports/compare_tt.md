@@ -8,31 +8,31 @@ The table gives, per figure, how many entries of all cells fall in each bin.
 
 | Figure | Entries | below 0.01 | 0.01 to 0.05 | 0.05 to 0.1 | 0.1 to 0.5 | 0.5 to 1 | above 1 (miss) | Worst |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| e_input | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.004 |
-| e_clock | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.002 |
-| e_internal | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.004 |
-| e_output | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.001 |
-| e_total | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.004 |
-| q_vdd | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.004 |
-| q_vss | 56 | 56 | 0 | 0 | 0 | 0 | 0 | 0.004 |
-| i_peak | 56 | 23 | 29 | 4 | 0 | 0 | 0 | 0.075 |
-| t_event | 12 | 12 | 0 | 0 | 0 | 0 | 0 | 0.005 |
-| leakage | 56 | 39 | 17 | 0 | 0 | 0 | 0 | 0.022 |
-| t_dq | 8 | 8 | 0 | 0 | 0 | 0 | 0 | 0.003 |
+| e_input | 220 | 220 | 0 | 0 | 0 | 0 | 0 | 0.008 |
+| e_clock | 220 | 220 | 0 | 0 | 0 | 0 | 0 | 0.002 |
+| e_internal | 220 | 215 | 5 | 0 | 0 | 0 | 0 | 0.013 |
+| e_output | 220 | 220 | 0 | 0 | 0 | 0 | 0 | 0.003 |
+| e_total | 220 | 218 | 2 | 0 | 0 | 0 | 0 | 0.011 |
+| q_vdd | 220 | 216 | 4 | 0 | 0 | 0 | 0 | 0.012 |
+| q_vss | 220 | 220 | 0 | 0 | 0 | 0 | 0 | 0.009 |
+| i_peak | 220 | 129 | 79 | 11 | 1 | 0 | 0 | 0.138 |
+| t_event | 27 | 27 | 0 | 0 | 0 | 0 | 0 | 0.005 |
+| leakage | 220 | 177 | 43 | 0 | 0 | 0 | 0 | 0.016 |
+| t_dq | 12 | 12 | 0 | 0 | 0 | 0 | 0 | 0.005 |
 
 ## 2. Worst entry of each figure
 
-- DLLx1_ASAP7_75t_R 000>011 e_input: solver 0.2783 fJ, ngspice 0.2787 fJ, error 0.0004 of 0.1000 allowed
-- DFFHQNx2_ASAP7_75t_R 010>111 e_clock: solver 0.2374 fJ, ngspice 0.2372 fJ, error 0.0002 of 0.1000 allowed
-- DHLx1_ASAP7_75t_R 001>011 e_internal: solver -0.0780 fJ, ngspice -0.0784 fJ, error 0.0004 of 0.1000 allowed
-- DHLx1_ASAP7_75t_R 010>111 e_output: solver 0.6024 fJ, ngspice 0.6024 fJ, error 0.0001 of 0.1000 allowed
-- DFFHQNx1_ASAP7_75t_R 111>011 e_total: solver 0.7699 fJ, ngspice 0.7702 fJ, error 0.0004 of 0.1000 allowed
-- DFFHQNx2_ASAP7_75t_R 101>111 q_vdd: solver -0.1170 fC, ngspice -0.1177 fC, error 0.0006 of 0.1500 allowed
-- DFFHQNx1_ASAP7_75t_R 010>000 q_vss: solver 0.2838 fC, ngspice 0.2831 fC, error 0.0007 of 0.1500 allowed
-- DFFHQNx1_ASAP7_75t_R 010>000 i_peak: solver 51.0320 uA, ngspice 50.8420 uA, error 0.1900 of 2.5421 allowed
+- SDFHx1_ASAP7_75t_R 11000>11001 e_input: solver 0.2276 fJ, ngspice 0.2284 fJ, error 0.0008 of 0.1000 allowed
+- ICGx1_ASAP7_75t_R 0111>1111 e_clock: solver 1.0463 fJ, ngspice 1.0466 fJ, error 0.0002 of 0.1000 allowed
+- ICGx1_ASAP7_75t_R 0000>1000 e_internal: solver -0.2444 fJ, ngspice -0.2431 fJ, error 0.0013 of 0.1000 allowed
+- ICGx1_ASAP7_75t_R 1110>0110 e_output: solver -0.6027 fJ, ngspice -0.6024 fJ, error 0.0003 of 0.1000 allowed
+- ICGx1_ASAP7_75t_R 0000>1000 e_total: solver 0.5674 fJ, ngspice 0.5685 fJ, error 0.0011 of 0.1000 allowed
+- ICGx1_ASAP7_75t_R 0000>1000 q_vdd: solver -0.3491 fC, ngspice -0.3473 fC, error 0.0018 of 0.1500 allowed
+- ICGx1_ASAP7_75t_R 0000>1000 q_vss: solver 0.7861 fC, ngspice 0.7875 fC, error 0.0014 of 0.1500 allowed
+- SDFHx1_ASAP7_75t_R 11000>10000 i_peak: solver 13.4780 uA, ngspice 13.2010 uA, error 0.2770 of 2.0000 allowed
 - DHLx1_ASAP7_75t_R 010>111 t_event: solver 45.8570 ps, ngspice 45.8450 ps, error 0.0120 of 2.2923 allowed
-- DLLx1_ASAP7_75t_R 110>011 leakage: solver 0.1384 nW, ngspice 0.1383 nW, error 0.0002 of 0.0069 allowed
-- DFFHQNx2_ASAP7_75t_R D-to-Q, data rise t_dq: solver 80.5330 ps, ngspice 80.5200 ps, error 0.0130 of 4.0260 allowed
+- DLLx1_ASAP7_75t_R 110>011 leakage: solver 0.1384 nW, ngspice 0.1383 nW, error 0.0001 of 0.0069 allowed
+- SDFHx1_ASAP7_75t_R D-to-Q, data rise t_dq: solver 90.3720 ps, ngspice 90.3940 ps, error 0.0220 of 4.5197 allowed
 
 ## 3. Misses
 
@@ -44,7 +44,9 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 32.25 s | 1.21 s | 26.8 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 33.05 s | 1.15 s | 28.8 |
-| DHLx1_ASAP7_75t_R | 12 | 17.31 s | 0.56 s | 30.7 |
-| DLLx1_ASAP7_75t_R | 12 | 16.71 s | 0.52 s | 32.2 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 29.61 s | 0.92 s | 32.1 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 30.40 s | 1.00 s | 30.5 |
+| DHLx1_ASAP7_75t_R | 12 | 16.73 s | 0.52 s | 32.4 |
+| DLLx1_ASAP7_75t_R | 12 | 16.25 s | 0.44 s | 36.6 |
+| ICGx1_ASAP7_75t_R | 36 | 68.55 s | 1.97 s | 34.7 |
+| SDFHx1_ASAP7_75t_R | 128 | 338.84 s | 10.74 s | 31.6 |
