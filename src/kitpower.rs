@@ -582,6 +582,18 @@ fn candidates<'a>(tables: &'a [KitPower], entry: &PowerEntry) -> Result<(Vec<&'a
     Ok((indexed, scalar))
 }
 
+// The kit point of an entry, or none where the kit's only table is a scalar.
+// The kit books the clock gate's GCLK rise as a scalar on the output and its
+// energy under CLK's own pin, which has no load axis, so such an entry has no
+// table to be held to.
+fn indexed_point(tables: &[KitPower], entry: &PowerEntry) -> Result<Option<KitPoint>> {
+    let (indexed, scalar) = candidates(tables, entry)?;
+    if indexed.is_empty() && !scalar.is_empty() {
+        return Ok(None);
+    }
+    kit_point_of(&indexed, &scalar, entry).map(Some)
+}
+
 fn kit_point_of(indexed: &[&KitPower], scalar: &[&KitPower], entry: &PowerEntry) -> Result<KitPoint> {
     let table = match indexed {
         [table] => *table,
@@ -654,12 +666,9 @@ pub fn rail_split(lib: &Group, cell: &str, entries: &[PowerEntry]) -> Result<Vec
     let tables = kit_power(lib, cell)?;
     let mut found = Vec::new();
     for entry in entries.iter().filter(|entry| entry.related_pin.is_some()) {
-        let (indexed, scalar) = candidates(&tables, entry).with_context(|| format!("cell {cell}"))?;
-        if indexed.is_empty() && !scalar.is_empty() {
-            continue;
+        if let Some(kit) = indexed_point(&tables, entry).with_context(|| format!("cell {cell}"))? {
+            found.push(RailSplit { entry: entry.clone(), kit });
         }
-        let kit = kit_point_of(&indexed, &scalar, entry).with_context(|| format!("cell {cell}"))?;
-        found.push(RailSplit { entry: entry.clone(), kit });
     }
     Ok(found)
 }
@@ -755,16 +764,10 @@ pub fn compare(lib: &Group, cells: &[CellEntries]) -> Result<Summary> {
             if !seen.insert(key) {
                 bail!("cell {}: entry {} is given twice", cell.cell, entry.describe());
             }
-            // The kit books the clock gate's GCLK rise as a scalar on the
-            // output and its energy under CLK's own pin, which has no load
-            // axis, so such an entry has no table to be held to.
-            let (indexed, scalar) = candidates(&tables, entry).with_context(context)?;
-            if indexed.is_empty() && !scalar.is_empty() {
-                scalar_only += 1;
-                continue;
+            match indexed_point(&tables, entry).with_context(context)? {
+                Some(kit) => compared.push(Compared::new(&cell.cell, entry, kit.sum_fj)),
+                None => scalar_only += 1,
             }
-            let kit = kit_point_of(&indexed, &scalar, entry).with_context(context)?;
-            compared.push(Compared::new(&cell.cell, entry, kit.sum_fj));
         }
     }
     let mut summary = summarise(compared)?;
