@@ -1553,6 +1553,14 @@ pub fn section(number: usize, cells: &[CellConstraints]) -> Result<String> {
             }
             writeln!(out)?;
         }
+        let missing: Vec<String> = TABLES
+            .iter()
+            .filter(|(check, rising)| constraints.table(*check, *rising).is_err())
+            .map(|(check, rising)| format!("{} {}", timing_type(*check, constraints.sampling_rising), edge_word(*rising)))
+            .collect();
+        if !missing.is_empty() {
+            writeln!(out, "{} {}: {} left out of the Liberty, because an entry did not converge; signoff/pending gives the entries.\n", constraints.cell, constraints.pin, missing.join(" and "))?;
+        }
     }
     Ok(out)
 }
@@ -2266,6 +2274,9 @@ mod tests {
         let settled = one.settled();
         assert_eq!(settled.tables.len(), 3);
         assert!(settled.table(Check::Hold, true).is_err());
+        let report = section(12, std::slice::from_ref(&settled)).unwrap();
+        assert!(report.contains("DHLx1_ASAP7_75t_R D: hold_falling rise left out of the Liberty"), "{report}");
+        assert!(!section(12, &[sample()]).unwrap().contains("left out"));
 
         // the stored form names the table left out, and a reader holds it to that
         let path = std::env::temp_dir().join("charge-ledger-left-out.txt");

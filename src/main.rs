@@ -815,9 +815,12 @@ fn run_report(build: &PathBuf, corner_name: &str, cells: &[CellSpec], command: &
         constraints.extend(constraint::read_cell(build, corner_name, spec, LIBERTY_ENGINE, &listed_constraint_misses(spec)?)?);
     }
     write!(text, "\n{}", constraint::section(number, &constraints)?)?;
+    // a listed pin with no stored table at all
     for spec in cells {
         for pin in listed_constraint_misses(spec)? {
-            writeln!(text, "The setup and hold of {} pin {pin} are left out of the Liberty, because their searches miss; signoff/pending gives the entries.\n", spec.name)?;
+            if !constraints.iter().any(|c| c.cell == spec.name && c.pin == pin) {
+                writeln!(text, "The setup and hold of {} pin {pin} are left out of the Liberty, because their searches miss; signoff/pending gives the entries.\n", spec.name)?;
+            }
         }
     }
     number += 1;
