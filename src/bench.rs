@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::kit::Kit;
-use crate::ngspice::{fill, template};
+use crate::templates::{fill, template};
 use crate::states::{Kind, State, Toggle, Transition};
 use anyhow::{bail, Result};
 use std::path::PathBuf;

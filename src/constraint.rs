@@ -4,7 +4,8 @@
 
 use crate::bench::{cell_nets, edge_word, instance_line, toggle_pin, SideDrive, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
-use crate::ngspice::{fill, template, Measures, Runner};
+use crate::engine::{Measures, Runner};
+use crate::templates::{fill, template};
 use crate::states::{Kind, State, Toggle};
 use anyhow::{anyhow, bail, Context as _, Result};
 use nom::{

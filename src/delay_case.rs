@@ -5,7 +5,8 @@
 use crate::bench::{CellSpec, Context};
 use crate::hand::within;
 use crate::liberty::parse::{kit_table, read_library, Group};
-use crate::ngspice::{fill, Measures, Runner};
+use crate::engine::{Measures, Runner};
+use crate::templates::fill;
 use crate::timing::arc_plans;
 use anyhow::{bail, Context as _, Result};
 use std::fs;

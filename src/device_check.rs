@@ -8,8 +8,11 @@
 // 1e-21 C per fin for the charges. This is an accuracy gate.
 
 use crate::bench::Context;
-use crate::devices::{centres, check_no_rescue, is_current, op_vectors, FIGURES, model_types, round_uv, segments_of, sweep_fillings, DeviceTable, Geometry, Grid, FINS, OPTIONS, QUANTITIES, UNITS};
-use crate::ngspice::{check_errors, fill, template, Runner};
+use crate::sweep::sweep_fillings;
+use crate::devices::{centres, check_no_rescue, is_current, op_vectors, FIGURES, model_types, round_uv, segments_of, DeviceTable, Geometry, Grid, FINS, OPTIONS, QUANTITIES, UNITS};
+use crate::engine::Runner;
+use crate::ngspice::check_errors;
+use crate::templates::{fill, template};
 use anyhow::{anyhow, bail, Context as _, Result};
 use nom::bytes::complete::take_while1;
 use nom::character::complete::{char, space0};

@@ -12,7 +12,7 @@ use crate::bench::Context;
 use crate::device_check::{run_probes, Bias, PointError, Probe};
 use crate::devices::{table_folder, table_text, DeviceTable, Filling, Geometry, FIGURES, QUANTITIES};
 use crate::files::write_text;
-use crate::ngspice::Runner;
+use crate::engine::Runner;
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
 use std::path::Path;

@@ -10,9 +10,8 @@
 // returns the drain and gate currents and the four terminal charges with their
 // partial derivatives, per fin.
 
-use crate::bench::Context;
 use crate::netlist::{parse_value, Library};
-use crate::ngspice::{check_errors, fill, template, Runner};
+use crate::templates::template;
 use crate::table::{check_axis, Bicubic, Sample};
 use anyhow::{anyhow, bail, Context as _, Result};
 use nom::bytes::complete::take_while1;
@@ -181,7 +180,7 @@ impl Segment {
     }
 
     // the same points in the other polarity
-    fn mirrored(&self) -> Segment {
+    pub fn mirrored(&self) -> Segment {
         Segment { start: -self.stop, stop: -self.start, step: self.step }
     }
 }
@@ -250,12 +249,6 @@ fn index_of(axis: &[f64], value: f64) -> Option<usize> {
 // Sweep deck and its output
 // ----------------------------------------------------------------------------
 
-pub struct SweepDeck {
-    pub text: String,
-    // per output file: the device index it holds
-    pub files: Vec<(String, usize)>,
-}
-
 // The drain and gate currents are the model's own terminal currents, ideff
 // and igtot, not the currents of the sources. A source current carries the
 // Newton residual of its node, up to abstol: a probe at Vgs -0.305 V and Vds
@@ -267,7 +260,8 @@ pub fn op_vectors(device: &str) -> [String; FIGURES] {
     ["ideff", "igtot", "qg", "qd", "qs", "qb", "igidl"].map(|name| format!("@{device}[{name}]"))
 }
 
-fn vectors(k: usize) -> String {
+// Columns of one device in a sweep file
+pub fn vectors(k: usize) -> String {
     let mut names = vec![format!("v(g{k})"), format!("v(d{k})")];
     for fins in FINS {
         names.extend(op_vectors(&format!("n{k}_{fins}")));
@@ -275,45 +269,7 @@ fn vectors(k: usize) -> String {
     names.join(" ")
 }
 
-pub fn sweep_deck(context: &Context, geometries: &[Geometry], types: &HashMap<String, i32>, grid: &Grid) -> Result<SweepDeck> {
-    let mut devices = String::new();
-    let mut sweeps = String::new();
-    let mut files = Vec::new();
-    let all: Vec<String> = (0..geometries.len()).map(vectors).collect();
-    writeln!(sweeps, "save {}", all.join(" "))?;
-    for (k, geometry) in geometries.iter().enumerate() {
-        let sign = polarity(types, geometry)?;
-        writeln!(devices, "* device {k}: {}", geometry.label())?;
-        writeln!(devices, "vd{k} d{k} 0 0\nvg{k} g{k} 0 0")?;
-        for fins in FINS {
-            writeln!(devices, "n{k}_{fins} d{k} g{k} 0 0 {} L={:e} nfin={fins}", geometry.model, geometry.length)?;
-        }
-        writeln!(sweeps, "* {}", geometry.label())?;
-        for (a, gate) in grid.vgs.iter().enumerate() {
-            for (b, drain) in grid.vds.iter().enumerate() {
-                let (gate, drain) = if sign > 0 { (*gate, *drain) } else { (gate.mirrored(), drain.mirrored()) };
-                let file = format!("sweep_{k}_{a}_{b}.dat");
-                writeln!(
-                    sweeps,
-                    "dc vd{k} {} {} {} vg{k} {} {} {}\nwrdata {file} {}",
-                    drain.start, drain.stop, drain.step, gate.start, gate.stop, gate.step, vectors(k)
-                )?;
-                files.push((file, k));
-            }
-        }
-    }
-    let values = [
-        ("title", format!("corner {}", context.corner.name)),
-        ("model_card", context.kit.model_card(context.corner.name).display().to_string()),
-        ("options", OPTIONS.to_string()),
-        ("temp", format!("{}", context.corner.temp)),
-        ("devices", devices),
-        ("sweeps", sweeps),
-    ];
-    Ok(SweepDeck { text: fill("sweep.sp", &template("sweep.sp")?, &values)?, files })
-}
-
-fn polarity(types: &HashMap<String, i32>, geometry: &Geometry) -> Result<i32> {
+pub fn polarity(types: &HashMap<String, i32>, geometry: &Geometry) -> Result<i32> {
     types.get(&geometry.model.to_ascii_lowercase()).copied().ok_or_else(|| anyhow!("model {} has no .model card in the corner's model file", geometry.model))
 }
 
@@ -769,51 +725,6 @@ impl TableSet {
 
 pub fn table_folder(build: &Path, corner: &str) -> PathBuf {
     build.join("devices").join(corner)
-}
-
-// ----------------------------------------------------------------------------
-// Sweep
-// ----------------------------------------------------------------------------
-
-pub fn corner_types(context: &Context) -> Result<HashMap<String, i32>> {
-    let card = context.kit.model_card(context.corner.name);
-    model_types(&card.display().to_string(), &fs::read_to_string(&card).with_context(|| format!("cannot read {}", card.display()))?)
-}
-
-// One ngspice session over the grid for every geometry, each filled whole
-pub fn sweep_fillings(context: &Context, runner: &Runner, deck_name: &str, geometries: &[Geometry], grid: &Grid) -> Result<Vec<Filling>> {
-    let types = corner_types(context)?;
-    let deck = sweep_deck(context, geometries, &types, grid)?;
-    let (folder, output) = runner.run_text(deck_name, &deck.text)?;
-    check_errors(deck_name, &output)?;
-    check_no_rescue(deck_name, &output)?;
-    let (vgs, vds) = (axis_points(&grid.vgs)?, axis_points(&grid.vds)?);
-    let mut fillings = Vec::new();
-    for (k, geometry) in geometries.iter().enumerate() {
-        let mut filling = Filling::new(vgs.clone(), vds.clone(), polarity(&types, geometry)?);
-        for (file, _) in deck.files.iter().filter(|(_, device)| *device == k) {
-            let path = folder.join(file);
-            let text = fs::read_to_string(&path).with_context(|| format!("{deck_name}: wrote no {}", path.display()))?;
-            filling.read_file(&path.display().to_string(), &text)?;
-            fs::remove_file(&path)?;
-        }
-        filling.check_complete(&geometry.label())?;
-        fillings.push(filling);
-    }
-    Ok(fillings)
-}
-
-pub fn run_sweep(context: &Context, runner: &Runner, geometries: &[Geometry]) -> Result<Vec<PathBuf>> {
-    let fillings = sweep_fillings(context, runner, &format!("sweep_{}", context.corner.name), geometries, &grid())?;
-    let mut written = Vec::new();
-    for (geometry, filling) in geometries.iter().zip(&fillings) {
-        let sign = filling.sign;
-        let header = Header { corner: context.corner.name.to_string(), model: geometry.model.clone(), length: geometry.length, sign };
-        let path = table_folder(&context.build, context.corner.name).join(geometry.file_name());
-        write_table(&path, &table_text(&header, filling, &format!("`charge-ledger sweep --corner {}`", context.corner.name))?)?;
-        written.push(path);
-    }
-    Ok(written)
 }
 
 #[cfg(test)]

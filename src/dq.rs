@@ -4,7 +4,7 @@
 
 use crate::bench::{delay_measure, toggle_net, toggle_pin, Edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS};
 use crate::states::{Kind, State, Toggle};
-use crate::ngspice::Runner;
+use crate::engine::Runner;
 use anyhow::{bail, Result};
 use rayon::prelude::*;
 

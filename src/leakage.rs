@@ -3,7 +3,8 @@
 // ============================================================================
 
 use crate::bench::{cell_nets, instance_line, pwl, side_sources, Edges, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
-use crate::ngspice::{fill, template, Runner};
+use crate::engine::Runner;
+use crate::templates::{fill, template};
 use crate::states::{legal_states, State};
 use crate::timing::Leakage;
 use anyhow::{bail, Context as _, Result};

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::bench::{CellSpec, LedgerBench, Window, EVENT_PS, WINDOW_LEAD_PS};
-use crate::ngspice::{Measures, Runner};
+use crate::engine::{Measures, Runner};
 use crate::states::{transitions, Kind, State, Transition};
 use crate::files::{read_csv_lines, read_text, write_text};
 use anyhow::{bail, Context, Result};

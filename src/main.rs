@@ -7,7 +7,7 @@ use charge_ledger::bench::{cell, corner, CellSpec, Context, LedgerBench, CELLS, 
 use charge_ledger::kit::{convert_netlist, Kit};
 use charge_ledger::ledger::{check_cell, run_ledger, run_rows, write_csv};
 use charge_ledger::netlist::{parse_library, Library};
-use charge_ledger::ngspice::Runner;
+use charge_ledger::engine::Runner;
 use charge_ledger::setup::{invx1_input_cap, pick_window, repeat_window_proof, setup_path, size_clock_buffer, window_lengths, window_runs, Setup};
 use charge_ledger::states::{legal_states, State, Toggle, Transition};
 use rayon::prelude::*;
@@ -192,7 +192,7 @@ struct Session {
     library: Library,
     // by engine, cell and state
     leakage: Mutex<HashMap<(bool, String, String), f64>>,
-    solver: std::sync::OnceLock<std::sync::Arc<charge_ledger::ngspice::Solver>>,
+    solver: std::sync::OnceLock<std::sync::Arc<charge_ledger::engine::Solver>>,
 }
 
 impl Session {
@@ -213,14 +213,14 @@ impl Session {
 
     // Device tables of every geometry of the library's cells and drivers,
     // loaded once for the session's solver runs
-    fn solver(&self) -> Result<std::sync::Arc<charge_ledger::ngspice::Solver>> {
+    fn solver(&self) -> Result<std::sync::Arc<charge_ledger::engine::Solver>> {
         if let Some(solver) = self.solver.get() {
             return Ok(solver.clone());
         }
         let geometries = swept_geometries(self, &[])?;
         let context = &self.context;
         let tables = devices::TableSet::load(&devices::table_folder(&context.build, context.corner.name), context.corner.name, &geometries)?;
-        let solver = std::sync::Arc::new(charge_ledger::ngspice::Solver {
+        let solver = std::sync::Arc::new(charge_ledger::engine::Solver {
             library: self.library.clone(),
             tables,
             kit_netlist: context.kit_netlist(),
@@ -869,7 +869,7 @@ fn swept_geometries(session: &Session, cells: &[String]) -> Result<Vec<devices::
 fn run_sweep_stage(session: &Session, cells: &[String]) -> Result<()> {
     let geometries = swept_geometries(session, cells)?;
     let started = Instant::now();
-    let written = devices::run_sweep(&session.context, &session.runner("sweep")?, &geometries)?;
+    let written = charge_ledger::sweep::run_sweep(&session.context, &session.runner("sweep")?, &geometries)?;
     for path in &written {
         println!("sweep {}: {}", session.context.corner.name, path.display());
     }

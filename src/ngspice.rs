@@ -2,7 +2,7 @@
 // ngspice.rs : batch ngspice runs and measure parsing
 // ============================================================================
 
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 use nom::{
     bytes::complete::take_while1,
     character::complete::{char, space0, space1},
@@ -10,52 +10,12 @@ use nom::{
     sequence::{delimited, tuple},
     IResult,
 };
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 
 pub type Measures = BTreeMap<String, f64>;
-
-// Runs of one job under build/runs/JOB, one folder a thread
-#[derive(Clone, Debug)]
-pub struct Runner {
-    pub root: PathBuf,
-    pub osdi: PathBuf,
-    // set when the decks run on the project's solver instead of ngspice
-    pub solver: Option<std::sync::Arc<Solver>>,
-}
-
-// What the solver needs besides the deck text
-#[derive(Debug)]
-pub struct Solver {
-    pub library: crate::netlist::Library,
-    pub tables: crate::devices::TableSet,
-    pub kit_netlist: PathBuf,
-    pub kit_dc_netlist: PathBuf,
-    pub model_card: PathBuf,
-    pub options: crate::solver::engine::Options,
-}
-
-// Measures of a solver run as the ngspice path gives them: every declared
-// measure has a value, unless it failed and is listed in `may_fail`
-pub fn solver_measures(deck_name: &str, deck: &str, found: &std::collections::HashMap<String, f64>, failed: &[(String, String)], may_fail: &[&str]) -> Result<Measures> {
-    let mut measures = Measures::new();
-    for name in declared_measures(deck_name, deck)? {
-        if let Some(value) = found.get(&name) {
-            measures.insert(name, *value);
-        } else if let Some((_, reason)) = failed.iter().find(|(n, _)| *n == name) {
-            if !may_fail.contains(&name.as_str()) {
-                bail!("{deck_name}: measure {name} failed on the solver: {reason}");
-            }
-        } else {
-            bail!("{deck_name}: measure {name} missing from the solver's results");
-        }
-    }
-    Ok(measures)
-}
 
 // ----------------------------------------------------------------------------
 // Output parsing
@@ -74,7 +34,7 @@ fn measure_line(input: &str) -> IResult<&str, (&str, f64)> {
 
 // The decks write `.meas`; a `.measure` card would be read by ngspice but
 // missed here, so it is refused
-fn declared_measures(deck_name: &str, deck: &str) -> Result<Vec<String>> {
+pub fn declared_measures(deck_name: &str, deck: &str) -> Result<Vec<String>> {
     let mut names = Vec::new();
     for (number, line) in deck.lines().enumerate() {
         let fields: Vec<&str> = line.split_whitespace().collect();
@@ -179,132 +139,32 @@ pub fn parse_prints(deck_name: &str, output: &str, names: &[String]) -> Result<V
 }
 
 // ----------------------------------------------------------------------------
-// Runs
+// Batch runs
 // ----------------------------------------------------------------------------
 
-// Folder name of the calling thread, fixed for its life. A thread of a
-// second rayon pool has the index of one in the first, so a name already
-// taken falls back to the counter that every thread outside a pool uses.
-fn worker_name() -> String {
-    static TAKEN: Mutex<BTreeSet<usize>> = Mutex::new(BTreeSet::new());
-    static OUTSIDE: AtomicUsize = AtomicUsize::new(0);
-    thread_local! {
-        static NAME: String = match rayon::current_thread_index() {
-            Some(index) if TAKEN.lock().unwrap().insert(index) => format!("worker{index}"),
-            _ => format!("thread{}", OUTSIDE.fetch_add(1, Ordering::Relaxed)),
-        };
-    }
-    NAME.with(|name| name.clone())
+// One thread a run, and the kit's compiled BSIM-CMG
+pub fn spiceinit(osdi: &Path) -> String {
+    format!("set num_threads=1\nosdi {}\n", osdi.display())
 }
 
-impl Runner {
-    pub fn new(runs: &Path, job: &str, osdi: &Path) -> Result<Runner> {
-        if job.is_empty() || job.starts_with('.') || job.contains(['/', '\\']) {
-            bail!("job name `{job}` cannot name a folder under {}", runs.display());
-        }
-        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None })
-    }
-
-    // The same runs on the solver, in a job folder of their own
-    pub fn on_solver(&self, solver: std::sync::Arc<Solver>) -> Runner {
-        let mut root = self.root.clone().into_os_string();
-        root.push("-solver");
-        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver) }
-    }
-
-    pub fn worker_folder(&self) -> Result<PathBuf> {
-        let folder = self.root.join(worker_name());
-        fs::create_dir_all(&folder)
-            .with_context(|| format!("cannot make run folder {}", folder.display()))?;
-        let init = format!("set num_threads=1\nosdi {}\n", self.osdi.display());
-        fs::write(folder.join(".spiceinit"), init)?;
-        Ok(folder)
-    }
-
-    pub fn run(&self, deck_name: &str, deck: &str) -> Result<Measures> {
-        self.run_allowing(deck_name, deck, &[])
-    }
-
-    pub fn run_allowing(&self, deck_name: &str, deck: &str, may_fail: &[&str]) -> Result<Measures> {
-        if let Some(solver) = &self.solver {
-            let folder = self.worker_folder()?;
-            fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
-            let sources = crate::solver::deck::Sources { kit_netlist: &solver.kit_netlist, kit_dc_netlist: &solver.kit_dc_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
-            let outcome = crate::solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder)?;
-            let mut log = format!("solver: {} steps, {} Newton iterations, {} pivoting LU fallbacks\n", outcome.steps, outcome.iterations, outcome.fallbacks);
-            let mut names: Vec<&String> = outcome.measures.keys().collect();
-            names.sort();
-            for name in names {
-                log.push_str(&format!("{name} = {:e}\n", outcome.measures[name]));
-            }
-            for (name, reason) in &outcome.failed {
-                log.push_str(&format!("{name} failed: {reason}\n"));
-            }
-            fs::write(folder.join(format!("{deck_name}.solver.log")), log)?;
-            return solver_measures(deck_name, deck, &outcome.measures, &outcome.failed, may_fail);
-        }
-        let (_, text) = self.run_text(deck_name, deck)?;
-        parse_output_allowing(deck_name, deck, &text, may_fail)
-    }
-
-    // Runs a deck and returns its run folder and printed output. A failed
-    // exit, an error line or a step too small is an error naming the deck.
-    pub fn run_text(&self, deck_name: &str, deck: &str) -> Result<(PathBuf, String)> {
-        if self.solver.is_some() {
-            bail!("{deck_name}: runs for ngspice's printed output have no solver counterpart");
-        }
-        let folder = self.worker_folder()?;
-        let deck_path = folder.join(format!("{deck_name}.sp"));
-        fs::write(&deck_path, deck)?;
-        let output = Command::new("ngspice")
-            .arg("-b")
-            .arg(format!("{deck_name}.sp"))
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .map_err(|error| anyhow!("{deck_name}: cannot start ngspice: {error}"))?;
-        let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
-        text.push_str(&String::from_utf8_lossy(&output.stderr));
-        fs::write(folder.join(format!("{deck_name}.log")), &text)?;
-        if !output.status.success() {
-            bail!("{deck_name}: ngspice exited with {} (log {})", output.status, folder.display());
-        }
-        Ok((folder, text))
-    }
-}
-
-// ----------------------------------------------------------------------------
-// Deck templates
-// ----------------------------------------------------------------------------
-
-// Fills {key} fields of a template. A key left without a value, or a value
-// given for no key, is an error so that a template and its caller never drift.
-pub fn fill(template_name: &str, template: &str, values: &[(&str, String)]) -> Result<String> {
-    let mut text = template.to_string();
-    for (key, value) in values {
-        let field = format!("{{{key}}}");
-        if !text.contains(&field) {
-            bail!("template {template_name} has no field {field}");
-        }
-        text = text.replace(&field, value);
-    }
-    for (number, line) in text.lines().enumerate() {
-        let mut rest = line;
-        while let Some(start) = rest.find('{') {
-            let end = rest[start..].find('}').map(|at| start + at + 1).unwrap_or(rest.len());
-            let field = &rest[start..end];
-            if field.len() > 2 && field.ends_with('}') && field[1..field.len() - 1].chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
-                bail!("template {template_name} line {}: field {field} left unfilled", number + 1);
-            }
-            rest = &rest[end..];
-        }
+// Runs a deck in its run folder and returns the printed output. A failed
+// exit is an error naming the deck and the folder.
+pub fn run_batch(folder: &Path, deck_name: &str, deck: &str) -> Result<String> {
+    fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(format!("{deck_name}.sp"))
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|error| anyhow!("{deck_name}: cannot start ngspice: {error}"))?;
+    let mut text = String::from_utf8_lossy(&output.stdout).into_owned();
+    text.push_str(&String::from_utf8_lossy(&output.stderr));
+    fs::write(folder.join(format!("{deck_name}.log")), &text)?;
+    if !output.status.success() {
+        bail!("{deck_name}: ngspice exited with {} (log {})", output.status, folder.display());
     }
     Ok(text)
-}
-
-pub fn template(name: &str) -> Result<String> {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(name);
-    fs::read_to_string(&path).with_context(|| format!("deck template {} missing", path.display()))
 }
 
 #[cfg(test)]
@@ -373,39 +233,5 @@ mod tests {
         assert!(parse_output("d", deck, "t50 = 1e-9\n").unwrap_err().to_string().contains("d line 2"));
         let deck = "* t\n.meas tran t50 when v(b)=0.5 rise=1\n.meas tran t50 max v(b)\n";
         assert!(parse_output("d", deck, "t50 = 1e-9\n").unwrap_err().to_string().contains("declared twice"));
-    }
-
-    #[test]
-    fn a_field_left_anywhere_fails() {
-        let template = "a {x}\nb {y} c {z}\n.param p={x}\n";
-        assert!(fill("t", template, &[("x", "1".into()), ("y", "2".into()), ("z", "3".into())]).is_ok());
-        let error = fill("t", template, &[("x", "1".into()), ("y", "2".into())]).unwrap_err().to_string();
-        assert!(error.contains("t line 2") && error.contains("{z}"), "{error}");
-        // a filled value that holds braces of its own is no field
-        assert!(fill("t", "a {x}\n", &[("x", "{v(a)*2}".into())]).is_ok());
-    }
-
-    #[test]
-    fn solver_measures_follow_the_ngspice_rules() {
-        let found = std::collections::HashMap::from([("q".to_string(), 1e-13)]);
-        let failed = vec![("t50".to_string(), "no rising crossing".to_string())];
-        assert!(solver_measures("d", DECK, &found, &failed, &["t50"]).unwrap().contains_key("q"));
-        assert!(solver_measures("d", DECK, &found, &failed, &[]).unwrap_err().to_string().contains("t50 failed"));
-        assert!(solver_measures("d", DECK, &found, &[], &["t50"]).unwrap_err().to_string().contains("missing"));
-    }
-
-    #[test]
-    fn fill_checks_both_sides() {
-        assert_eq!(fill("t", "a {x} b", &[("x", "1".into())]).unwrap(), "a 1 b");
-        assert!(fill("t", "a {x} {y}", &[("x", "1".into())]).is_err());
-        assert!(fill("t", "a {x}", &[("x", "1".into()), ("z", "2".into())]).is_err());
-    }
-
-    #[test]
-    fn failing_deck_names_itself() {
-        let runner = Runner::new(&std::env::temp_dir().join("charge-ledger-test-runs"), "broken-tt-R", Path::new("/nonexistent.osdi")).unwrap();
-        let deck = "* broken\nV1 a 0 1\nR1 a b nonsense\n.meas tran x max v(a)\n.tran 1p 10p\n.end\n";
-        let error = runner.run("broken_deck", deck).unwrap_err().to_string();
-        assert!(error.contains("broken_deck"), "{error}");
     }
 }

@@ -4,7 +4,7 @@
 
 use crate::bench::{energy_measures, Edges, LedgerBench, EVENT_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::ledger::{energies, Row};
-use crate::ngspice::{Measures, Runner};
+use crate::engine::{Measures, Runner};
 use crate::report::fixed;
 use crate::states::{transitions, Kind, State, Toggle, Transition};
 use crate::files::{read_csv_lines, read_text, write_text};

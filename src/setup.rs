@@ -3,7 +3,8 @@
 // ============================================================================
 
 use crate::bench::{cell_nets, held_sides, instance_line, pwl, side_sources, CellSpec, Context, LedgerBench, Window, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS, WINDOW_LEAD_PS};
-use crate::ngspice::{fill, template, Measures, Runner};
+use crate::engine::{Measures, Runner};
+use crate::templates::{fill, template};
 use crate::states::transitions;
 use crate::files::write_text;
 use anyhow::{bail, Context as _, Result};

@@ -3,8 +3,8 @@
 // ============================================================================
 
 use crate::bench::{cell_nets, edge_word, held_sides, toggle_pin, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
-use crate::ngspice::{fill, template, Measures, Runner};
-use crate::power::{charge_measures, check_window, read_charges, Charges, Hidden, WINDOW_OPEN_PS};
+use crate::engine::{Measures, Runner};
+use crate::templates::{fill, template};
 use crate::states::{Kind, State, Toggle};
 use crate::files::write_text;
 use anyhow::{bail, Context as _, Result};
@@ -20,6 +20,118 @@ use rayon::prelude::*;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
+
+// pW times ps in fJ
+pub const PW_PS_IN_FJ: f64 = 1e-9;
+
+// Energy windows open this long before a ramp leaves its rail
+pub const WINDOW_OPEN_PS: f64 = 10.0;
+
+// ----------------------------------------------------------------------------
+// Supply charges of one event over a table's points
+// ----------------------------------------------------------------------------
+
+// Charges in fC, windows in ps, leakage of the state after the event in pW
+#[derive(Clone, Debug, PartialEq)]
+pub struct Charges {
+    pub q_vdd: Vec<f64>,
+    pub q_vss: Vec<f64>,
+    pub window: Vec<f64>,
+    pub leak_pw: f64,
+}
+
+impl Charges {
+    pub fn empty(leak_pw: f64) -> Charges {
+        Charges { q_vdd: vec![], q_vss: vec![], window: vec![], leak_pw }
+    }
+
+    pub fn len(&self) -> usize {
+        self.q_vdd.len()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.q_vdd.is_empty()
+    }
+
+    pub fn leakage_fj(&self, point: usize) -> f64 {
+        self.leak_pw * self.window[point] * PW_PS_IN_FJ
+    }
+
+    // Liberty's figure: energy drawn from the cell's VDD pin, less leakage
+    // times window, less C V^2 where the cell charges the load
+    pub fn liberty_fj(&self, point: usize, vdd: f64, charged_load_ff: f64) -> f64 {
+        vdd * self.q_vdd[point] - self.leakage_fj(point) - charged_load_ff * vdd * vdd
+    }
+
+    // The kit's convention: half of V times each rail's charge, summed over
+    // both rails, less leakage times window and the load's share
+    pub fn rails_fj(&self, point: usize, vdd: f64, load_ff: f64) -> f64 {
+        vdd * (self.q_vdd[point] + self.q_vss[point]) / 2.0 - self.leakage_fj(point) - load_ff * vdd * vdd / 2.0
+    }
+
+    pub fn check(&self, points: usize, label: &str) -> Result<()> {
+        for (name, values) in [("q_vdd", &self.q_vdd), ("q_vss", &self.q_vss), ("window", &self.window)] {
+            if values.len() != points {
+                bail!("{label}: {name} holds {} values, {points} expected", values.len());
+            }
+            if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+                bail!("{label}: {name} holds {bad}");
+            }
+        }
+        if let Some(short) = self.window.iter().find(|w| **w <= 0.0) {
+            bail!("{label}: window of {short} ps");
+        }
+        if !(self.leak_pw.is_finite() && self.leak_pw > 0.0) {
+            bail!("{label}: leakage {} pW", self.leak_pw);
+        }
+        Ok(())
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Energy window of one event
+// ----------------------------------------------------------------------------
+
+// The window must close at least one cell window after the later of the
+// ramp's end and the output's 90% point, so the tail of the event is inside.
+pub fn check_window(label: &str, ramp_end_ps: f64, output_end_ps: Option<f64>, window_end_ps: f64, cell_window_ps: f64) -> Result<()> {
+    let settled = output_end_ps.map_or(ramp_end_ps, |end| end.max(ramp_end_ps));
+    if window_end_ps < settled + cell_window_ps {
+        bail!(
+            "{label}: energy window closes at {window_end_ps:.1} ps, {:.1} ps after the event settles at {settled:.1} ps, short of the {cell_window_ps} ps cell window",
+            window_end_ps - settled
+        );
+    }
+    Ok(())
+}
+
+pub fn charge_measures(tag: &str, start_ps: f64, end_ps: f64) -> String {
+    let span = format!("from={start_ps:.4}p to={end_ps:.4}p");
+    [
+        format!(".meas tran q_vdd_{tag} integ i(VDD) {span}"),
+        format!(".meas tran q_vss_{tag} integ i(VSS) {span}"),
+    ]
+    .join("\n")
+}
+
+// q_vdd_TAG and q_vss_TAG of a run, as charges drawn from VDD and returned to VSS (fC)
+pub fn read_charges(measures: &Measures, tag: &str) -> Result<(f64, f64)> {
+    let get = |key: String| measures.get(&key).copied().with_context(|| format!("measure {key} missing"));
+    Ok((-get(format!("q_vdd_{tag}"))? * 1e15, get(format!("q_vss_{tag}"))? * 1e15))
+}
+
+// Hidden power of one pin, edge and condition
+#[derive(Clone, Debug, PartialEq)]
+pub struct Hidden {
+    pub pin: String,
+    pub when: String,
+    pub rising: bool,
+    pub charges: Charges,
+}
+
+// ----------------------------------------------------------------------------
+// Timing tables of a cell
+// ----------------------------------------------------------------------------
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Related {

@@ -3,7 +3,8 @@
 // ============================================================================
 
 use charge_ledger::kit::Kit;
-use charge_ledger::ngspice::{parse_output, Runner};
+use charge_ledger::engine::Runner;
+use charge_ledger::ngspice::parse_output;
 use rayon::prelude::*;
 use std::collections::BTreeSet;
 use std::fs;

@@ -5,7 +5,7 @@
 use crate::bench::{toggle_pin, CellSpec, Corner};
 use crate::constraint::{liberty_groups, CellConstraints};
 use crate::liberty::header::{Header, PASSIVE_TEMPLATE, POWER_TEMPLATE};
-use crate::power::{Charges, Hidden};
+use crate::timing::{Charges, Hidden};
 use crate::states::{Kind, Toggle};
 use crate::timing::{Arc, CellTiming};
 use anyhow::{bail, Context, Result};

@@ -1,0 +1,154 @@
+// ============================================================================
+// engine.rs : deck runs on ngspice or on the solver
+// ============================================================================
+
+use crate::devices::TableSet;
+use crate::netlist::Library;
+use crate::ngspice;
+use crate::solver;
+use anyhow::{bail, Context as _, Result};
+use std::collections::{BTreeSet, HashMap};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::{Arc, Mutex};
+
+pub use crate::ngspice::Measures;
+
+// Runs of one job under build/runs/JOB, one folder a thread
+#[derive(Clone, Debug)]
+pub struct Runner {
+    pub root: PathBuf,
+    pub osdi: PathBuf,
+    // set when the decks run on the project's solver instead of ngspice
+    pub solver: Option<Arc<Solver>>,
+}
+
+// What the solver needs besides the deck text
+#[derive(Debug)]
+pub struct Solver {
+    pub library: Library,
+    pub tables: TableSet,
+    pub kit_netlist: PathBuf,
+    pub kit_dc_netlist: PathBuf,
+    pub model_card: PathBuf,
+    pub options: solver::engine::Options,
+}
+
+// Measures of a solver run as the ngspice path gives them: every declared
+// measure has a value, unless it failed and is listed in `may_fail`
+pub fn solver_measures(deck_name: &str, deck: &str, found: &HashMap<String, f64>, failed: &[(String, String)], may_fail: &[&str]) -> Result<Measures> {
+    let mut measures = Measures::new();
+    for name in ngspice::declared_measures(deck_name, deck)? {
+        if let Some(value) = found.get(&name) {
+            measures.insert(name, *value);
+        } else if let Some((_, reason)) = failed.iter().find(|(n, _)| *n == name) {
+            if !may_fail.contains(&name.as_str()) {
+                bail!("{deck_name}: measure {name} failed on the solver: {reason}");
+            }
+        } else {
+            bail!("{deck_name}: measure {name} missing from the solver's results");
+        }
+    }
+    Ok(measures)
+}
+
+// Folder name of the calling thread, fixed for its life. A thread of a
+// second rayon pool has the index of one in the first, so a name already
+// taken falls back to the counter that every thread outside a pool uses.
+fn worker_name() -> String {
+    static TAKEN: Mutex<BTreeSet<usize>> = Mutex::new(BTreeSet::new());
+    static OUTSIDE: AtomicUsize = AtomicUsize::new(0);
+    thread_local! {
+        static NAME: String = match rayon::current_thread_index() {
+            Some(index) if TAKEN.lock().unwrap().insert(index) => format!("worker{index}"),
+            _ => format!("thread{}", OUTSIDE.fetch_add(1, Ordering::Relaxed)),
+        };
+    }
+    NAME.with(|name| name.clone())
+}
+
+impl Runner {
+    pub fn new(runs: &Path, job: &str, osdi: &Path) -> Result<Runner> {
+        if job.is_empty() || job.starts_with('.') || job.contains(['/', '\\']) {
+            bail!("job name `{job}` cannot name a folder under {}", runs.display());
+        }
+        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None })
+    }
+
+    // The same runs on the solver, in a job folder of their own
+    pub fn on_solver(&self, solver: Arc<Solver>) -> Runner {
+        let mut root = self.root.clone().into_os_string();
+        root.push("-solver");
+        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver) }
+    }
+
+    pub fn worker_folder(&self) -> Result<PathBuf> {
+        let folder = self.root.join(worker_name());
+        fs::create_dir_all(&folder).with_context(|| format!("cannot make run folder {}", folder.display()))?;
+        fs::write(folder.join(".spiceinit"), ngspice::spiceinit(&self.osdi))?;
+        Ok(folder)
+    }
+
+    pub fn run(&self, deck_name: &str, deck: &str) -> Result<Measures> {
+        self.run_allowing(deck_name, deck, &[])
+    }
+
+    pub fn run_allowing(&self, deck_name: &str, deck: &str, may_fail: &[&str]) -> Result<Measures> {
+        let Some(solver) = &self.solver else {
+            let (_, text) = self.run_text(deck_name, deck)?;
+            return ngspice::parse_output_allowing(deck_name, deck, &text, may_fail);
+        };
+        let folder = self.worker_folder()?;
+        fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
+        let sources = solver::deck::Sources { kit_netlist: &solver.kit_netlist, kit_dc_netlist: &solver.kit_dc_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
+        let outcome = solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder)?;
+
+        // log in the form of ngspice's printed measures
+        let mut log = format!("solver: {} steps, {} Newton iterations, {} pivoting LU fallbacks\n", outcome.steps, outcome.iterations, outcome.fallbacks);
+        let mut names: Vec<&String> = outcome.measures.keys().collect();
+        names.sort();
+        for name in names {
+            log.push_str(&format!("{name} = {:e}\n", outcome.measures[name]));
+        }
+        for (name, reason) in &outcome.failed {
+            log.push_str(&format!("{name} failed: {reason}\n"));
+        }
+        fs::write(folder.join(format!("{deck_name}.solver.log")), log)?;
+        solver_measures(deck_name, deck, &outcome.measures, &outcome.failed, may_fail)
+    }
+
+    // Runs a deck in ngspice and returns its run folder and printed output
+    pub fn run_text(&self, deck_name: &str, deck: &str) -> Result<(PathBuf, String)> {
+        if self.solver.is_some() {
+            bail!("{deck_name}: runs for ngspice's printed output have no solver counterpart");
+        }
+        let folder = self.worker_folder()?;
+        let text = ngspice::run_batch(&folder, deck_name, deck)?;
+        Ok((folder, text))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const DECK: &str = "* t\n.meas tran t50 when v(b)=0.5 rise=1\n.meas tran q integ i(v1) from=0 to=2n\n";
+
+    #[test]
+    fn solver_measures_follow_the_ngspice_rules() {
+        let found = HashMap::from([("q".to_string(), 1e-13)]);
+        let failed = vec![("t50".to_string(), "no rising crossing".to_string())];
+        assert!(solver_measures("d", DECK, &found, &failed, &["t50"]).unwrap().contains_key("q"));
+        assert!(solver_measures("d", DECK, &found, &failed, &[]).unwrap_err().to_string().contains("t50 failed"));
+        assert!(solver_measures("d", DECK, &found, &[], &["t50"]).unwrap_err().to_string().contains("missing"));
+    }
+
+    #[test]
+    fn failing_deck_names_itself() {
+        let runner = Runner::new(&std::env::temp_dir().join("charge-ledger-test-runs"), "broken-tt-R", Path::new("/nonexistent.osdi")).unwrap();
+        let deck = "* broken\nV1 a 0 1\nR1 a b nonsense\n.meas tran x max v(a)\n.tran 1p 10p\n.end\n";
+        let error = runner.run("broken_deck", deck).unwrap_err().to_string();
+        assert!(error.contains("broken_deck"), "{error}");
+    }
+}
