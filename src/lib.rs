@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod kit;
+pub mod corners;
 pub mod files;
 pub mod netlist;
 pub mod states;

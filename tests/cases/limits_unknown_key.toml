@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# limits_unknown_key.toml : limits with a key the reader does not know
+# ----------------------------------------------------------------------------
+# Sign-off values of R with a model card key added to corner tt.
+
+kind = "models"
+kit  = "asap7"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 0.7
+temp    = 25
+model   = "7nm_TT.pm"
+
+[[corner]]
+name    = "ff"
+process = "ff"
+vdd     = 0.77
+temp    = 0
+
+[[corner]]
+name    = "ss"
+process = "ss"
+vdd     = 0.63
+temp    = 100
+
+[library]
+cells = [
+    "DFFHQNx1_ASAP7_75t_R",
+    "DFFHQNx2_ASAP7_75t_R",
+    "DHLx1_ASAP7_75t_R",
+    "DLLx1_ASAP7_75t_R",
+    "ICGx1_ASAP7_75t_R",
+    "SDFHx1_ASAP7_75t_R",
+]
