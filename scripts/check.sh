@@ -16,6 +16,7 @@ step() {
 
 step "install"            source scripts/install.sh
 step "unit tests"         cargo test --release --locked
+step "pending-list gates" bash tests/pending_gates.sh
 step "two jobs at once"   bash tests/two_jobs.sh
 step "characterisation"   target/release/charge-ledger all
 step "hand calculations"  target/release/charge-ledger hand
@@ -23,5 +24,5 @@ step "hand-written cases" bash -c "target/release/charge-ledger case tests/cases
     && target/release/charge-ledger case tests/cases/dffhqnx1_001_100.sp --transition '001>100' \
     && target/release/charge-ledger case tests/cases/dffhqnx1_000_010.sp --transition '000>010' \
     && target/release/charge-ledger delay-case tests/cases/dffhqnx1_clk_qn.sp"
-step "OpenSTA and Yosys"  bash sta/run.sh build/liberty/tt/charge_ledger_tt.lib
+step "OpenSTA and Yosys"  bash sta/run.sh build/liberty/tt/charge_ledger_R_tt.lib
 step "sign-off"           bash scripts/signoff.sh

@@ -2,6 +2,7 @@
 // bench.rs : cells, corners, stimulus and ledger deck assembly
 // ============================================================================
 
+use crate::corners::{Corner, Flavour};
 use crate::kit::Kit;
 use crate::templates::{fill, template};
 use crate::states::{Kind, State, Toggle, Transition};
@@ -38,20 +39,6 @@ pub fn cell(name: &str) -> Result<CellSpec> {
     }
 }
 
-#[derive(Clone, Debug)]
-pub struct Corner {
-    pub name: &'static str,
-    pub vdd: f64,
-    pub temp: f64,
-}
-
-pub fn corner(name: &str) -> Result<Corner> {
-    match name {
-        "tt" => Ok(Corner { name: "tt", vdd: 0.7, temp: 25.0 }),
-        _ => bail!("corner {name} is not set up"),
-    }
-}
-
 // ----------------------------------------------------------------------------
 // Context shared by every deck
 // ----------------------------------------------------------------------------
@@ -60,17 +47,23 @@ pub fn corner(name: &str) -> Result<Corner> {
 pub struct Context {
     pub kit: Kit,
     pub corner: Corner,
+    pub flavour: Flavour,
     pub build: PathBuf,
 }
 
 impl Context {
     pub fn kit_netlist(&self) -> PathBuf {
-        self.build.join("kit/asap7sc7p5t_28_R.sp")
+        self.build.join(format!("kit/asap7sc7p5t_28_{}.sp", self.flavour.name()))
     }
 
     // the same with its smallest resistors raised, for DC points
     pub fn kit_dc_netlist(&self) -> PathBuf {
         crate::kit::dc_netlist(&self.kit_netlist())
+    }
+
+    // kit SEQ NLDM library of the flavour and corner
+    pub fn seq_library(&self) -> PathBuf {
+        crate::corners::seq_library(&self.kit, self.flavour, self.corner.name)
     }
 
     pub fn common(&self, title: &str) -> Vec<(&'static str, String)> {

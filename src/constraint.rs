@@ -1291,24 +1291,24 @@ fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>) -> Result<(CellCo
 // Stored form
 // ----------------------------------------------------------------------------
 
-pub fn stored_path(build: &Path, corner: &str, cell: &str, engine: &str) -> PathBuf {
-    build.join(format!("timing/{corner}/{cell}.{engine}.constraint.txt"))
+pub fn stored_path(folder: &Path, cell: &str, engine: &str) -> PathBuf {
+    folder.join(format!("{cell}.{engine}.constraint.txt"))
 }
 
 // The data pin's file keeps the plain name; a side pin's names the pin
-pub fn pin_path(build: &Path, corner: &str, spec: &CellSpec, engine: &str, pin: Toggle) -> PathBuf {
+pub fn pin_path(folder: &Path, spec: &CellSpec, engine: &str, pin: Toggle) -> PathBuf {
     match pin {
-        Toggle::Data => stored_path(build, corner, spec.name, engine),
-        _ => build.join(format!("timing/{corner}/{}.{engine}.constraint.{}.txt", spec.name, toggle_pin(pin, spec))),
+        Toggle::Data => stored_path(folder, spec.name, engine),
+        _ => folder.join(format!("{}.{engine}.constraint.{}.txt", spec.name, toggle_pin(pin, spec))),
     }
 }
 
 // Constraints of every constrained pin of a cell, each read from its file; a
 // pin named in `left_out` may have none
-pub fn read_cell(build: &Path, corner: &str, spec: &CellSpec, engine: &str, left_out: &[String]) -> Result<Vec<CellConstraints>> {
+pub fn read_cell(folder: &Path, spec: &CellSpec, engine: &str, left_out: &[String]) -> Result<Vec<CellConstraints>> {
     let mut found = Vec::new();
     for pin in constrained_pins(spec.kind) {
-        let path = pin_path(build, corner, spec, engine, pin);
+        let path = pin_path(folder, spec, engine, pin);
         if !path.exists() && left_out.iter().any(|name| name == toggle_pin(pin, spec)) {
             continue;
         }

@@ -227,7 +227,8 @@ pub fn run(context: &Context, runner: &Runner, deck_path: &Path, liberty: &Path,
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::bench::{cell, corner};
+    use crate::bench::cell;
+    use crate::corners::{Corner, Flavour};
     use crate::kit::Kit;
     use crate::liberty::parse::parse_library;
 
@@ -330,7 +331,7 @@ mod tests {
     #[test]
     fn missing_liberty_fails() {
         let kit = Kit { pdk_root: "/tmp/nokit".into(), flow_home: "/tmp/nokit".into() };
-        let context = Context { kit, corner: corner("tt").unwrap(), build: std::env::temp_dir().join("charge-ledger-nokit") };
+        let context = Context { kit, corner: Corner { name: "tt", vdd: 0.7, temp: 25.0 }, flavour: Flavour::R, build: std::env::temp_dir().join("charge-ledger-nokit") };
         let deck = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/dffhqnx1_clk_qn.sp");
         let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/convert_netlist.sh");
         let runner = Runner::new(&context.build.join("runs"), "delay-case-tt-R", &context.kit.osdi()).unwrap();

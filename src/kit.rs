@@ -44,13 +44,6 @@ impl Kit {
         self.pdk_root.join("asap7/models/osdi/bsimcmg.osdi")
     }
 
-    pub fn nldm_seq(&self, corner: &str) -> PathBuf {
-        self.flow_home.join(format!(
-            "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{}_nldm_220123.lib",
-            corner.to_uppercase()
-        ))
-    }
-
     pub fn lef(&self, flavour: &str) -> PathBuf {
         self.flow_home.join(format!("platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef"))
     }

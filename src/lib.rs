@@ -33,3 +33,5 @@ pub mod sweep;
 pub mod device_check;
 pub mod device_sample;
 pub mod solver;
+pub mod session;
+pub mod stages;

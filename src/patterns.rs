@@ -494,7 +494,8 @@ pub fn section(number: usize, cell: &str, results: &[PatternResult]) -> Result<S
 mod tests {
     use super::*;
     use std::fs;
-    use crate::bench::{cell, Context, Corner, REFERENCE};
+    use crate::bench::{cell, Context, REFERENCE};
+    use crate::corners::{Corner, Flavour};
     use crate::kit::Kit;
     use std::path::PathBuf;
 
@@ -704,7 +705,7 @@ mod tests {
         assert_eq!(window(&data_only, 200.0), (980.0, 1680.0));
 
         let kit = Kit { pdk_root: PathBuf::from("/nokit"), flow_home: PathBuf::from("/nokit") };
-        let context = Context { kit, corner: Corner { name: "tt", vdd: 0.7, temp: 25.0 }, build: PathBuf::from("/nokit/build") };
+        let context = Context { kit, corner: Corner { name: "tt", vdd: 0.7, temp: 25.0 }, flavour: Flavour::R, build: PathBuf::from("/nokit/build") };
         let ports: Vec<String> = ["VSS", "VDD", "CLK", "D", "QN"].iter().map(|p| p.to_string()).collect();
         let bench = LedgerBench {
             context: &context, spec: cell("DFFHQNx1_ASAP7_75t_R").unwrap(), ports: &ports,

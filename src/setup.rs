@@ -29,6 +29,7 @@ pub const SLEW_MATCH: f64 = 0.05;
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Setup {
     pub corner: String,
+    pub flavour: String,
     pub cell: String,
     pub invx1_input_cap_ff: f64,
     pub load_ff: f64,
@@ -250,12 +251,13 @@ pub fn doubling_moves(short: &[f64], long: &[f64]) -> Result<f64> {
 // Setup file
 // ----------------------------------------------------------------------------
 
-pub fn setup_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("setup").join(corner).join(format!("{cell}.toml"))
+pub fn setup_path(build: &Path, corner: &str, flavour: &str, cell: &str) -> PathBuf {
+    build.join("setup").join(corner).join(flavour).join(format!("{cell}.toml"))
 }
 
-const KEYS: [&str; 9] = [
+const KEYS: [&str; 10] = [
     "corner",
+    "flavour",
     "cell",
     "invx1_input_cap_ff",
     "load_ff",
@@ -271,6 +273,7 @@ impl Setup {
         let mut text = String::new();
         text.push_str("# Written by charge-ledger setup; do not edit.\n");
         text.push_str(&format!("corner             = \"{}\"\n", self.corner));
+        text.push_str(&format!("flavour            = \"{}\"\n", self.flavour));
         text.push_str(&format!("cell               = \"{}\"\n", self.cell));
         text.push_str(&format!("invx1_input_cap_ff = {:.6}\n", self.invx1_input_cap_ff));
         text.push_str(&format!("load_ff            = {:.6}\n", self.load_ff));
@@ -282,19 +285,19 @@ impl Setup {
         write_text(path, &text)
     }
 
-    // The set-up of one cell at one corner under `build`
-    pub fn load(build: &Path, corner: &str, cell: &str) -> Result<Setup> {
-        let path = setup_path(build, corner, cell);
+    // The set-up of one cell at one corner and flavour under `build`
+    pub fn load(build: &Path, corner: &str, flavour: &str, cell: &str) -> Result<Setup> {
+        let path = setup_path(build, corner, flavour, cell);
         let text = match fs::read_to_string(&path) {
             Ok(text) => text,
             Err(error) if error.kind() == ErrorKind::NotFound => {
-                bail!("setup file {} missing; run `charge-ledger setup --cell {cell} --corner {corner}`", path.display())
+                bail!("setup file {} missing; run `charge-ledger setup --cell {cell} --corner {corner} --flavour {flavour}`", path.display())
             }
             Err(error) => bail!("cannot read setup file {}: {error}", path.display()),
         };
         let setup = Setup::parse(&text).with_context(|| format!("setup file {} cannot be read", path.display()))?;
-        if setup.corner != corner || setup.cell != cell {
-            bail!("setup file {} holds {} at {}, not {cell} at {corner}", path.display(), setup.cell, setup.corner);
+        if setup.corner != corner || setup.flavour != flavour || setup.cell != cell {
+            bail!("setup file {} holds {} at {} {}, not {cell} at {corner} {flavour}", path.display(), setup.cell, setup.corner, setup.flavour);
         }
         Ok(setup)
     }
@@ -317,6 +320,7 @@ impl Setup {
             };
             match key {
                 "corner" => setup.corner = value.trim_matches('"').to_string(),
+                "flavour" => setup.flavour = value.trim_matches('"').to_string(),
                 "cell" => setup.cell = value.trim_matches('"').to_string(),
                 "invx1_input_cap_ff" => setup.invx1_input_cap_ff = number_value()?,
                 "load_ff" => setup.load_ff = number_value()?,
@@ -335,8 +339,8 @@ impl Setup {
         if let Some(key) = KEYS.iter().find(|key| !seen.contains(key)) {
             bail!("{key} missing");
         }
-        if setup.corner.is_empty() || setup.cell.is_empty() {
-            bail!("corner or cell left empty");
+        if setup.corner.is_empty() || setup.flavour.is_empty() || setup.cell.is_empty() {
+            bail!("corner, flavour or cell left empty");
         }
         if !(setup.invx1_input_cap_ff > 0.0 && setup.load_ff > 0.0 && setup.window_ps > 0.0) || setup.clock_nfin == 0 || setup.clock_pfin == 0 {
             bail!("capacitance, load, fins and window must be positive");
@@ -443,6 +447,7 @@ mod tests {
     fn sample(cell: &str, window_ps: f64) -> Setup {
         Setup {
             corner: "tt".into(),
+            flavour: "R".into(),
             cell: cell.into(),
             invx1_input_cap_ff: 0.6147,
             load_ff: 2.4588,
@@ -464,10 +469,10 @@ mod tests {
     fn setup_file_round_trip_and_garble() {
         let build = fresh_build("setup-round-trip");
         let setup = sample("DFFHQNx1_ASAP7_75t_R", 300.0);
-        setup.write(&setup_path(&build, "tt", &setup.cell)).unwrap();
-        assert_eq!(Setup::load(&build, "tt", &setup.cell).unwrap(), setup);
+        setup.write(&setup_path(&build, "tt", "R", &setup.cell)).unwrap();
+        assert_eq!(Setup::load(&build, "tt", "R", &setup.cell).unwrap(), setup);
 
-        let text = fs::read_to_string(setup_path(&build, "tt", &setup.cell)).unwrap();
+        let text = fs::read_to_string(setup_path(&build, "tt", "R", &setup.cell)).unwrap();
         assert!(Setup::parse(&text.replace("window_ps          = 300", "window_ps = long")).is_err());
         assert!(Setup::parse(&text.replace("clock_pfin         = 4\n", "")).unwrap_err().to_string().contains("clock_pfin missing"));
         assert!(Setup::parse(&format!("{text}load_ff = 3\n")).unwrap_err().to_string().contains("twice"));
@@ -479,33 +484,33 @@ mod tests {
         let build = fresh_build("setup-cells");
         let flop = sample("DFFHQNx1_ASAP7_75t_R", 200.0);
         let latch = sample("DHLx1_ASAP7_75t_R", 300.0);
-        flop.write(&setup_path(&build, "tt", &flop.cell)).unwrap();
-        latch.write(&setup_path(&build, "tt", &latch.cell)).unwrap();
-        assert_eq!(setup_path(&build, "tt", &flop.cell), build.join("setup/tt/DFFHQNx1_ASAP7_75t_R.toml"));
-        assert_eq!(Setup::load(&build, "tt", &flop.cell).unwrap(), flop);
-        assert_eq!(Setup::load(&build, "tt", &latch.cell).unwrap(), latch);
+        flop.write(&setup_path(&build, "tt", "R", &flop.cell)).unwrap();
+        latch.write(&setup_path(&build, "tt", "R", &latch.cell)).unwrap();
+        assert_eq!(setup_path(&build, "tt", "R", &flop.cell), build.join("setup/tt/R/DFFHQNx1_ASAP7_75t_R.toml"));
+        assert_eq!(Setup::load(&build, "tt", "R", &flop.cell).unwrap(), flop);
+        assert_eq!(Setup::load(&build, "tt", "R", &latch.cell).unwrap(), latch);
 
         // a file under another cell's name
-        fs::copy(setup_path(&build, "tt", &flop.cell), setup_path(&build, "tt", "DFFHQNx2_ASAP7_75t_R")).unwrap();
-        let error = format!("{:#}", Setup::load(&build, "tt", "DFFHQNx2_ASAP7_75t_R").unwrap_err());
-        assert!(error.contains("holds DFFHQNx1_ASAP7_75t_R at tt"), "{error}");
+        fs::copy(setup_path(&build, "tt", "R", &flop.cell), setup_path(&build, "tt", "R", "DFFHQNx2_ASAP7_75t_R")).unwrap();
+        let error = format!("{:#}", Setup::load(&build, "tt", "R", "DFFHQNx2_ASAP7_75t_R").unwrap_err());
+        assert!(error.contains("holds DFFHQNx1_ASAP7_75t_R at tt R"), "{error}");
     }
 
     #[test]
     fn missing_or_unreadable_setup_is_named() {
         let build = fresh_build("setup-errors");
         let cell = "DHLx1_ASAP7_75t_R";
-        let path = setup_path(&build, "tt", cell);
-        let error = format!("{:#}", Setup::load(&build, "tt", cell).unwrap_err());
-        assert!(error.contains(&format!("{} missing; run `charge-ledger setup --cell {cell} --corner tt`", path.display())), "{error}");
+        let path = setup_path(&build, "tt", "R", cell);
+        let error = format!("{:#}", Setup::load(&build, "tt", "R", cell).unwrap_err());
+        assert!(error.contains(&format!("{} missing; run `charge-ledger setup --cell {cell} --corner tt --flavour R`", path.display())), "{error}");
 
         // garbled file, then a folder in its place
         write_text(&path, "corner = \"tt\"\n[DHLx1_ASAP7_75t_R]\nclock_nfin = 2\n").unwrap();
-        let error = format!("{:#}", Setup::load(&build, "tt", cell).unwrap_err());
+        let error = format!("{:#}", Setup::load(&build, "tt", "R", cell).unwrap_err());
         assert!(error.contains(&path.display().to_string()) && !error.contains("missing"), "{error}");
         fs::remove_file(&path).unwrap();
         fs::create_dir_all(&path).unwrap();
-        let error = format!("{:#}", Setup::load(&build, "tt", cell).unwrap_err());
+        let error = format!("{:#}", Setup::load(&build, "tt", "R", cell).unwrap_err());
         assert!(error.contains(&path.display().to_string()) && !error.contains("missing"), "{error}");
     }
 }

@@ -499,7 +499,6 @@ fn check(sources: &Sources) -> Result<(), String> {
 // ============================================================================
 
 #[test]
-#[ignore = "import cycles of the refactor in progress"]
 fn source_files_import_no_cycle() {
     let src = Path::new(env!("CARGO_MANIFEST_DIR")).join("src");
     let sources = read_sources(&src).unwrap_or_else(|e| panic!("{e}"));

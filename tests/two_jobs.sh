@@ -34,12 +34,15 @@ together() {
 }
 
 only_file() {
-    echo "$build/ledger/tt/$1.ngspice.only_${2/>/_}.csv"
+    echo "$build/ledger/tt/R/$1.ngspice.only_${2/>/_}.csv"
 }
 
 # ============================================================================
 # Both jobs at once
 # ============================================================================
+
+# device tables for the window doubling, which runs on the solver
+"$binary" --build "$build" sweep > "$build/sweep.out" 2>&1 || { cat "$build/sweep.out" >&2; echo "two_jobs: sweep failed" >&2; exit 1; }
 
 together setup "" ""
 together ledger "--only $flop_code" "--only $latch_code"
@@ -50,10 +53,10 @@ together ledger "--only $flop_code" "--only $latch_code"
 
 # set-up files
 for cell in $flop $latch; do
-    file="$build/setup/tt/$cell.toml"
+    file="$build/setup/tt/R/$cell.toml"
     grep -q "^cell *= *\"$cell\"$" "$file" 2>/dev/null || fail "$file missing or not of $cell"
 done
-[ ! -e "$build/setup/tt.toml" ] || fail "a corner-wide set-up file was written"
+[ ! -e "$build/setup/tt.toml" ] && [ ! -e "$build/setup/tt/R.toml" ] || fail "a corner-wide set-up file was written"
 
 # one row each, of its own transition
 for pair in "$flop $flop_code" "$latch $latch_code"; do
@@ -66,14 +69,16 @@ done
 
 # run folders, one a job, each naming its own cell only
 jobs=$(ls "$build/runs" | tr '\n' ' ')
-[ "$jobs" = "$flop-tt-R $latch-tt-R " ] || fail "run folders are '$jobs'"
+[ "$jobs" = "$flop-tt-R $flop-tt-R-solver $latch-tt-R $latch-tt-R-solver sweep-tt-R " ] || fail "run folders are '$jobs'"
 for pair in "$flop $latch $flop_code" "$latch $flop $latch_code"; do
     read -r cell other code <<< "$pair"
     folder="$build/runs/$cell-tt-R"
     [ -d "$folder" ] || { fail "$folder missing"; continue; }
-    if grep -rqil "$other" "$folder"; then
-        fail "$folder holds files of $other: $(grep -ril "$other" "$folder" | head -3 | tr '\n' ' ')"
-    fi
+    for job in "$folder" "$folder-solver"; do
+        if grep -rqil "$other" "$job"; then
+            fail "$job holds files of $other: $(grep -ril "$other" "$job" | head -3 | tr '\n' ' ')"
+        fi
+    done
     ls "$folder"/*/"ledger_${cell}_${code/>/_}.sp" > /dev/null 2>&1 || fail "$folder holds no ledger deck of $code"
     for deck in "$folder"/*/*.sp; do
         [ -f "${deck%.sp}.log" ] || fail "$deck has no log beside it"

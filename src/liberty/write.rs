@@ -2,7 +2,8 @@
 // write.rs : Liberty cells from stored timing
 // ============================================================================
 
-use crate::bench::{toggle_pin, CellSpec, Corner};
+use crate::bench::{toggle_pin, CellSpec};
+use crate::corners::Corner;
 use crate::constraint::{liberty_groups, CellConstraints};
 use crate::liberty::header::{Header, PASSIVE_TEMPLATE, POWER_TEMPLATE};
 use crate::timing::{Charges, Hidden};

@@ -7,7 +7,6 @@ pub mod deck;
 pub mod engine;
 pub mod meas;
 pub mod measure;
-pub mod proof;
 pub mod run;
 pub mod sparse;
 pub mod waveform;

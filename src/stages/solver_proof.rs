@@ -1,20 +1,21 @@
 // ============================================================================
-// proof.rs : solver against ngspice on INVx1 and a five-stage chain
+// solver_proof.rs : solver against ngspice on INVx1 and a chain
 // ============================================================================
 
-use super::circuit::Circuit;
-use super::engine::{Engine, SOLVER};
-use super::deck::Sources;
-use super::run::run_deck;
-use super::measure::{crossing, integral, peak, slew};
-use super::waveform::Waveform;
-use crate::bench::{pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
-use crate::devices::TableSet;
-use crate::netlist::{FlatCell, Library};
+use crate::bench::{cell, pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::devices::{geometries, table_folder, TableSet};
 use crate::engine::{Measures, Runner};
+use crate::netlist::{FlatCell, Library};
 use crate::ngspice::parse_output;
-use crate::templates::{fill, template};
+use crate::session::Session;
+use crate::solver::circuit::Circuit;
+use crate::solver::deck::Sources;
+use crate::solver::engine::{Engine, SOLVER};
+use crate::solver::measure::{crossing, integral, peak, slew};
+use crate::solver::run::run_deck;
+use crate::solver::waveform::Waveform;
 use crate::states::Transition;
+use crate::templates::{fill, template};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -485,6 +486,58 @@ pub fn verdict(groups: &[&[Figure]], hand: &Figure) -> Result<()> {
         bail!("solver misses its limits:\n{}", misses.join("\n"));
     }
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Stage
+// ----------------------------------------------------------------------------
+
+pub fn run(session: &Session, points: &Path) -> Result<()> {
+    let context = &session.context;
+    let points = read_points(points)?;
+    let names: Vec<&str> = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"].to_vec();
+    let geometries = geometries(&session.library, &names)?;
+    let tables = TableSet::load(&table_folder(&context.build, session.corner()), session.corner(), &geometries)?;
+    let runner = session.runner("solver-proof")?;
+    let kit = Kit::new(context, &runner, &tables, &session.library)?;
+
+    let transfer = kit.transfer(&points.transfer)?;
+    let mut edges = Vec::new();
+    for &(slew, load) in &points.edges {
+        let (figures, solver_seconds, ngspice_seconds) = kit.edge(slew, load)?;
+        println!("solver-proof: INVx1 {slew} ps into {load} fF, solver {solver_seconds:.3} s, ngspice {ngspice_seconds:.3} s");
+        edges.extend(figures);
+    }
+    let (chain, chain_solver, chain_ngspice) = kit.chain(points.chain.0, points.chain.1)?;
+    let hand = kit.hand(points.hand.0, points.hand.1, points.hand.2)?;
+
+    // DFFHQNx1 ledger bench on both engines
+    let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
+    let setup = session.setup(&spec)?;
+    let ports = session.ports(&spec)?;
+    let bench = session.ledger_bench(&spec, &setup, &ports);
+    let transition = Transition::parse("001>100", spec.kind).context("DFFHQNx1 has no transition 001>100")?;
+    let ledger = ledger_transition(&kit, &session.library, &bench, &transition, setup.window_ps)?;
+
+    let speed = Speed { chain: (chain_solver, chain_ngspice), ledger };
+    let command = format!("charge-ledger solver-proof --corner {} --flavour {}", session.corner(), session.flavour());
+    let text = markdown(session.corner(), &command, &transfer, &edges, &chain, &hand, &speed)?;
+    let path = session.report_path("solver");
+    crate::files::write_text(&path, &text)?;
+    for (label, figures) in [("transfer", &transfer), ("edges", &edges), ("chain", &chain)] {
+        if let Some(w) = worst(figures) {
+            println!("solver-proof {label}: worst {:.3} of the limit, {} {}", w.ratio(), w.case, w.name);
+        }
+    }
+    println!("solver-proof: hand {:.4e} C against {:.4e} C", hand.solver, hand.ngspice);
+    println!(
+        "solver-proof: chain {:.1} times faster, DFFHQNx1 001>100 {:.1} times faster ({} steps); {}",
+        chain_ngspice / chain_solver,
+        speed.ledger.ngspice_seconds / speed.ledger.solver_seconds,
+        speed.ledger.steps,
+        path.display()
+    );
+    verdict(&[&transfer, &edges, &chain], &hand)
 }
 
 #[cfg(test)]

@@ -1,0 +1,51 @@
+// ============================================================================
+// setup.rs : load, clock buffer and energy window of each cell
+// ============================================================================
+
+use crate::bench::{CellSpec, LedgerBench, SEARCH};
+use crate::session::Session;
+use crate::setup::{invx1_input_cap, pick_window, setup_path, size_clock_buffer, window_lengths, window_runs, Setup};
+use crate::states::State;
+use anyhow::Result;
+
+// Every cell is measured afresh in its own job, INVx1 included, so that set-up
+// jobs of two cells can run at once and each file holds what its benches used.
+// The load and the clock buffer come from ngspice. The window doubling runs
+// every transition at nine lengths, so it runs on the solver.
+pub fn run(session: &Session, cells: &[CellSpec]) -> Result<()> {
+    let context = &session.context;
+    for spec in cells {
+        let runner = session.runner(spec.name)?;
+        let invx1_input_cap_ff = invx1_input_cap(context, &runner)? * 1e15;
+        let load_ff = 4.0 * invx1_input_cap_ff;
+        println!("setup {} {} {}: INVx1 input {:.4} fF, load {:.4} fF", spec.name, session.corner(), session.flavour(), invx1_input_cap_ff, load_ff);
+
+        let ports = session.ports(spec)?;
+        let load = load_ff * 1e-15;
+        let (fins, rise, fall) = size_clock_buffer(context, &runner, spec, &ports, load)?;
+
+        // window on the solver
+        let solver = session.engine_runner(spec.name, "solver")?;
+        session.solve_leakage(&solver, spec)?;
+        let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins, tolerances: SEARCH };
+        let leak = |state: &State| session.leakage_of(&solver, spec, state);
+        let runs = window_runs(&bench, &solver, &leak)?;
+        let window = pick_window(&runs, &window_lengths(), context.corner.vdd)?;
+        println!("setup {}: clock buffer n{} p{} (rise {:.2} ps, fall {:.2} ps), window {} ps", spec.name, fins.0, fins.1, rise, fall, window);
+
+        let setup = Setup {
+            corner: session.corner().to_string(),
+            flavour: session.flavour().to_string(),
+            cell: spec.name.to_string(),
+            invx1_input_cap_ff,
+            load_ff,
+            clock_nfin: fins.0,
+            clock_pfin: fins.1,
+            clock_slew_rise_ps: rise,
+            clock_slew_fall_ps: fall,
+            window_ps: window,
+        };
+        setup.write(&setup_path(&context.build, session.corner(), session.flavour(), spec.name))?;
+    }
+    Ok(())
+}
