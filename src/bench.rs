@@ -309,8 +309,11 @@ pub const REFERENCE: Tolerances = Tolerances { reltol: 1e-4, abstol: 1e-10, max_
 // sweep of the set-up read no peak, so they step at 1 ps.
 pub const SEARCH: Tolerances = Tolerances { reltol: 1e-4, abstol: 1e-10, max_step_ps: 1.0 };
 
-// convergence proof: half the step, reltol and abstol at ngspice's tighter values
-pub const TIGHT: Tolerances = Tolerances { reltol: 1e-5, abstol: 1e-12, max_step_ps: 0.125 };
+// Convergence proof: every tolerance one decade tighter. abstol stops at
+// 10 pA, because at ngspice's 1 pA default the OSDI model's rounding noise
+// keeps Newton iterating on SDFHx1 (667 s a bench against 38 s at 10 pA, with
+// the same charges to five digits).
+pub const TIGHT: Tolerances = Tolerances { reltol: 1e-5, abstol: 1e-11, max_step_ps: 0.125 };
 
 pub struct LedgerBench<'a> {
     pub context: &'a Context,

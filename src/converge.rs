@@ -111,7 +111,7 @@ pub fn section(number: usize, cells: &[(String, Vec<Movement>)]) -> Result<Strin
 ")?;
     writeln!(
         out,
-        "Every transition that moves the output was run again with the step halved to {} ps, reltol tightened to {:e} and abstol returned to {:e} A. \
+        "Every transition that moves the output was run again with the step halved to {} ps, reltol tightened to {:e} and abstol to {:e} A. \
          No ledger figure may move by more than {:.0}% of its limit. The largest movement of each figure is given below.\n",
         crate::bench::TIGHT.max_step_ps, crate::bench::TIGHT.reltol, crate::bench::TIGHT.abstol, 100.0 * SHARE
     )?;
