@@ -29,8 +29,10 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - high
      - Fixed window per cell and corner, the least multiple of 100 ps whose
        doubling moves no energy by 0.01 fJ, written into the deck.
-     - ``charge-ledger setup`` runs the doubling on every transition of each
-       cell; unit tests ``window_is_least_settled_length`` and
+     - ``charge-ledger setup`` runs the doubling on the solver on every
+       transition of each cell, and ``charge-ledger hand`` repeats it on
+       ngspice for DFFHQNx1 100>000 and 010>111 and DHLx1 100>000; unit
+       tests ``window_is_least_settled_length`` and
        ``leakage_slope_does_not_hold_the_window_open``.
    * - O2, L1
      - Leakage read at the end of a transient is several times the settled
@@ -52,7 +54,7 @@ is not built yet says so, and its part stands in ``signoff/pending``.
      - Unit test ``rc_follows_its_exact_response_and_books_c_v`` and
        ``charge-ledger solver-proof`` in every ``charge-ledger all``, where
        the DFFHQNx1 001>100 ledger bench runs with its parasitics in 420
-       steps (reports/solver_tt.md).
+       steps (reports/solver_R_tt.md).
    * - O1, L2
      - Liberty tables had no source beyond one ledger delay.
      - high
@@ -74,10 +76,10 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        0.01 fJ; ngspice writes until the solver is proven.
      - The solver writes the published ledger, whose every entry
        ``charge-ledger compare`` holds to the ledger's limits against ngspice
-       (reports/compare_tt.md), and the Liberty tables, which
+       (reports/compare_R_tt.md), and the Liberty tables, which
        ``charge-ledger timing-sample`` holds to 2% or 1 ps and 2% or 0.01 fJ
        against ngspice at five points of every cell's index
-       (reports/timing_sample_tt.md). The hand-written cases are
+       (reports/timing_sample_R_tt.md). The hand-written cases are
        held to the noise of two decks (1% or 0.005 fJ, 0.005 fC, 0.1 uA,
        0.1 ps, ``case_limits_are_the_noise_of_two_decks``), and a fifth of
        the ledger's limits holds the convergence proof of the reference
@@ -208,7 +210,7 @@ proven on the solver's peak current only.
      - Severity
      - Fix
      - Covering test or run
-   * - C1
+   * - V1
      - The VDD current peak of a 20 ps edge is about 3 ps wide, so ngspice
        at a 1 ps maximum step reads it low. On DHLx1 111>100 it gives
        50.70 uA against 51.31 uA at 0.5 ps and 51.75 uA at 0.25 ps, which
@@ -308,7 +310,7 @@ seen in ``charge-ledger solver-proof`` runs.
        leaves 420 steps and moves the window charge by 0.4 aC (3.1702 to
        3.1706 fC, ngspice 3.1705 fC). The LU
        still bounds the speed.
-     - Speed table of reports/solver_tt.md; the 35 times of architecture
+     - Speed table of reports/solver_R_tt.md; the 35 times of architecture
        section 11 is not met and stands in ``signoff/pending``.
    * - S3
      - At a 1 ps step cap in the energy window the solver read the VDD
@@ -428,7 +430,7 @@ commit d5ee3cd and later, each named in the row.
        and a gap of more than 2% from VSS and the inputs fails the run.
      - Unit tests ``dc_copy_raises_only_the_smallest_resistors`` and
        ``balance_just_inside_and_past_two_percent_in_both_orders``; the
-       leakage column of ``reports/compare_tt.md``.
+       leakage column of ``reports/compare_R_tt.md``.
    * - S6
      - A setup or hold of D, SI or SE taken in one side state alone is not
        the cell's: SE selects between D and SI, and its limits differ by
@@ -535,3 +537,89 @@ Running every stage on ICGx1 over CLK, ENA and SE found the cases below.
      - Unit tests ``clock_gate_figures_just_past_their_limits_fail_and_just_inside_pass``
        and ``an_open_entry_is_never_stored``; the constraint stage of
        every ``charge-ledger all``.
+
+10. Review of the plan for corners, flavours and selection
+----------------------------------------------------------
+
+The plan for the L and SL flavours, the FF and SS corners and the selection
+report was read by one reviewer with the request and the plan, who probed
+Yosys, OpenSTA and ``signoff`` on the kit and the flow's gcd design. The
+findings are listed below. A part that is not built yet stands in
+``signoff/pending`` under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - The budget added up to 120 minutes on two cores, its fixed items
+       alone to 53, and nine libraries of solver work (about 1,700
+       core-seconds each on the slower host) could not fit a 60-minute CI
+       at any solver speed.
+     - high
+     - Every library is written afresh in CI with ngspice on a fixed
+       sample, and on every entry only at R and TT. Budgets are set in
+       core-seconds of the developers' host, sign-off faults run once, and
+       the solver's work per library is held to 300 core-seconds, which
+       needs the solver at 100 times ngspice and constraint searches
+       started from their neighbours. The set-up's window doubling runs on
+       the solver, the convergence proof runs one decade tighter at abstol
+       10 pA instead of 1 pA, and ``charge-ledger all`` runs the cells of
+       a library side by side.
+     - CI step times printed by ``.ci/run``, with the 2-core time and the
+       host's ngspice time for a DFFHQNx1 ledger bench in the row
+       ``build:budget:ci`` of ``signoff/pending``. The solver's speed
+       stands in ``build:budget:solver-speed`` until every cell meets 100
+       times.
+   * - C2
+     - The unsized gcd netlist misses its 310 ps period at every corner
+       (worst setup slack -140 ps at FF, -317 ps at TT, -639 ps at SS), so
+       admitting a candidate only at a slack of zero or more admits none.
+     - high
+     - A candidate is admitted where no endpoint's slack falls below its
+       slack with DFFHQNx1 in R at the same corner. An empty admitted set
+       is an error.
+     - The selection stage, not built yet (``build:next:select``): a test
+       of an empty admitted set, and the selection report.
+   * - C3
+     - The kit's Verilog models carry no delays, so every register-fed D
+       changes at the clock edge in the VCD, while the ledger prices a D
+       edge at 1.034 fJ with the clock low and 0.305 fJ with it high. A
+       replay at the same times could not catch it and breaks hold.
+     - high
+     - Each D edge is placed at its clock edge plus its OpenSTA arrival,
+       clock first at one instant. A replay edge inside setup or hold is a
+       timing error.
+     - The selection stage, not built yet (``build:next:select``): a test
+       with D arriving in the clock's low phase.
+   * - C4
+     - A flavour configuration with no library at any corner ends SIGNOFF
+       FAIL ("no [[corner]] has a lib"), which present rows of its corners
+       do not cover.
+     - medium
+     - Until a flavour has a corner, its configuration stands in
+       ``signoff/pending`` on its logic, liberty, arcs and reference run
+       rows, which gives SIGNOFF OPEN, and CI runs it all the same. Only
+       such a run row of arcs or reference may stand on the list.
+     - CI's sign-off of ``signoff/charge_ledger_l.toml`` and
+       ``signoff/charge_ledger_sl.toml`` in ``scripts/signoff.sh``;
+       ``tests/pending_gates.sh``; unit tests
+       ``a_library_not_built_names_its_pending_rows`` and
+       ``pending_list_holds_every_library_not_built``.
+   * - C5
+     - In gcd the mapped netlist folds the enable multiplexer into D, so a
+       flop behind a clock gate would see its data input change with the
+       clock held, which the recorded D does not show, and the gate's ENA
+       toggles are not recorded. The gated candidate came out underpriced.
+     - medium
+     - The RTL enable and multiplexer data input are kept by name and
+       recorded. GCLK is derived from the clock and the latched enable, and
+       the gated flop is decomposed on (GCLK, data input, stored bit).
+     - The selection stage, not built yet (``build:next:select``): a
+       selection test on a hand-written gated trace.
+

@@ -281,6 +281,14 @@ mod tests {
         }
     }
 
+    // the locked R library holds the cells that charge-ledger characterises
+    #[test]
+    fn locked_cells_are_the_library() {
+        let locked = corners::read_locked(&corners::limits_path(Flavour::R)).unwrap();
+        let names: Vec<&str> = CELLS.iter().map(|spec| spec.name).collect();
+        assert_eq!(locked.cells, names);
+    }
+
     #[test]
     fn wrong_names_fail_before_the_kit_is_read() {
         let build = std::env::temp_dir().join(format!("charge-ledger-session-{}", std::process::id()));

@@ -494,6 +494,13 @@ mod tests {
         fs::copy(setup_path(&build, "tt", "R", &flop.cell), setup_path(&build, "tt", "R", "DFFHQNx2_ASAP7_75t_R")).unwrap();
         let error = format!("{:#}", Setup::load(&build, "tt", "R", "DFFHQNx2_ASAP7_75t_R").unwrap_err());
         assert!(error.contains("holds DFFHQNx1_ASAP7_75t_R at tt R"), "{error}");
+
+        // a file of the R flavour under the L flavour's folder
+        let path = setup_path(&build, "tt", "L", &flop.cell);
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::copy(setup_path(&build, "tt", "R", &flop.cell), &path).unwrap();
+        let error = format!("{:#}", Setup::load(&build, "tt", "L", &flop.cell).unwrap_err());
+        assert!(error.contains("not DFFHQNx1_ASAP7_75t_R at tt L"), "{error}");
     }
 
     #[test]

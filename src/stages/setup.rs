@@ -11,7 +11,7 @@ use anyhow::Result;
 // Every cell is measured afresh in its own job, INVx1 included, so that set-up
 // jobs of two cells can run at once and each file holds what its benches used.
 // The load and the clock buffer come from ngspice. The window doubling runs
-// every transition at nine lengths, so it runs on the solver.
+// every transition at twelve lengths, so it runs on the solver.
 pub fn run(session: &Session, cells: &[CellSpec]) -> Result<()> {
     let context = &session.context;
     for spec in cells {

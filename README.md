@@ -8,10 +8,10 @@ Two commands do all set-up on a fresh machine of this kind, from the root of a c
 
 | Purpose | Command |
 |---|---|
-| Main job on its default, the six R cells at TT (a cell not built yet is named and stands in `signoff/pending`) | `bash scripts/main.sh` |
+| Main job on its default, the six cells of every flavour and corner built so far (today the R flavour at TT; a library not built yet stands in `signoff/pending`) | `bash scripts/main.sh` |
 | All tests, the characterisation, tool reads and sign-off | `bash scripts/check.sh` |
 
-CI runs `bash .ci/run`, which prints `signoff/pending` and then runs the second command. The Rust build keeps its cargo home in `.cargo-home` inside the clone. The kit is read from `$PDK_ROOT/asap7` and the kit's NLDM Liberty and LEF from `$FLOW_HOME/platforms/asap7`.
+CI runs `bash .ci/run`, which prints `signoff/pending`, fails when an accuracy gate stands on it, and then runs the second command. The Rust build keeps its cargo home in `.cargo-home` inside the clone. The kit is read from `$PDK_ROOT/asap7` and the kit's NLDM Liberty and LEF from `$FLOW_HOME/platforms/asap7`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` of its run is signed off.
 
 ## 2. Tools
 
@@ -30,37 +30,41 @@ The crate uses clap, nom, rayon and anyhow, and the solver uses faer and nalgebr
 
 ## 3. Stages
 
-The binary `charge-ledger` has one subcommand per stage. Each writes under `build/`.
+The binary `charge-ledger` has one subcommand per stage. Each stage runs one library, a flavour (`--flavour R`, `L` or `SL`) at a corner (`--corner tt`, `ff` or `ss`), and writes under `build/` in folders that name both. The defaults are R and tt. The table below gives the paths of the R flavour at TT.
 
 | Subcommand | Writes |
 |---|---|
 | `sweep` | one ngspice session over Vgs and Vds for every device model and gate length of the cells, one table each in `build/devices/tt/MODEL_LENGTH.tbl` |
 | `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_tt.md`; a miss fails |
-| `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_tt.md`; a miss fails |
+| `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_R_tt.md`; a miss fails |
 | `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
-| `setup` | INVx1 input capacitance, load, clock buffer fins and energy window, one file per cell in `build/setup/tt/CELL.toml`, which every later stage of that cell reads |
-| `ledger --cell CELL [--engine solver]` | one row per state transition over every input pin, the D-to-Q delays (and SI-to-Q with SE high) and the bench times, in `build/ledger/tt/CELL.ENGINE.csv`, `CELL.ENGINE.dq.csv` and `CELL.ENGINE.seconds.csv`; the solver runs the very deck text that ngspice runs |
-| `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
-| `converge --cell CELL` | the output-moving ledger rows again at half the step, reltol 1e-5 and abstol 1 pA, each figure held to a fifth of its limit, in `build/ledger/tt/CELL.converge.csv` |
-| `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/CELL.patterns.csv`; none on the clock gate |
-| `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/CELL.ENGINE.txt` |
-| `constraint --cell CELL [--engine solver]` | setup and hold tables of D, and of SI and SE on the scan flip-flop, in `build/timing/tt/CELL.ENGINE.constraint.txt` and `CELL.ENGINE.constraint.PIN.txt`; a pin that misses must stand in `signoff/pending` as `constraint:CELL/PIN` |
-| `timing-sample` | every arc of every cell at eight points of its index on both engines, against the Liberty limits, in `reports/timing_sample_tt.md`; a miss fails |
-| `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_tt.lib` from the stored timing and constraints of the engine |
-| `report` | `reports/ledger_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
-| `all` | every stage above on the default cells |
-| `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling |
+| `setup` | INVx1 input capacitance, load and clock buffer fins on ngspice, and the energy window on the solver, one file per cell in `build/setup/tt/R/CELL.toml`, which every later stage of that cell reads |
+| `ledger --cell CELL [--engine solver]` | one row per state transition over every input pin, the D-to-Q delays (and SI-to-Q with SE high) and the bench times, in `build/ledger/tt/R/CELL.ENGINE.csv`, `CELL.ENGINE.dq.csv` and `CELL.ENGINE.seconds.csv`; the solver runs the very deck text that ngspice runs |
+| `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_R_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
+| `converge --cell CELL` | the output-moving ledger rows again with every tolerance one decade tighter (half the step, reltol 1e-5, abstol 10 pA), each figure held to a fifth of its limit, in `build/ledger/tt/R/CELL.converge.csv` |
+| `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/R/CELL.patterns.csv`; none on the clock gate |
+| `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/R/CELL.ENGINE.txt` |
+| `constraint --cell CELL [--engine solver]` | setup and hold tables of D, and of SI and SE on the scan flip-flop, in `build/timing/tt/R/CELL.ENGINE.constraint.txt` and `CELL.ENGINE.constraint.PIN.txt`; a pin that misses must stand in `signoff/pending` as `constraint:CELL/PIN` |
+| `timing-sample` | every arc of every cell at eight points of its index on both engines, against the Liberty limits, in `reports/timing_sample_R_tt.md`; a miss fails |
+| `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_R_tt.lib` from the stored timing and constraints of the engine |
+| `report` | `reports/ledger_R_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
+| `all [--corner C]... [--flavour F]...` | every stage above on every library built so far, or on those named |
+| `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling on ngspice |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
 | `delay-case FILE` | written CLK-to-QN of DFFHQNx1 at an 80 ps clock slew and loads up to 2.88 fF against a hand-written deck on a netlist converted by `tests/cases/convert_netlist.sh` |
 
-Every ngspice run is placed in `build/runs/JOB/WORKER/`. JOB names the cell or the stage, the corner and the flavour (`DFFHQNx1_ASAP7_75t_R-tt-R`), and WORKER is `workerN` for rayon thread N and `threadN` for any thread outside the pool, numbered in the order in which such threads first run a deck. Each worker folder contains its own `.spiceinit`. The jobs of the stages are listed below.
+The supply and temperature of a library are read from the header of the kit's SEQ NLDM library of its flavour and corner (`nom_voltage`, `nom_temperature`) and must equal the corner of the locked sign-off file of the flavour (`signoff/charge_ledger.limits.toml` for R, `charge_ledger_l` and `charge_ledger_sl` for L and SL), or the stage stops with an error naming both files and both values. A library that is not built yet stops every stage with an error that names its rows in `signoff/pending`: `NAME:liberty:CORNER/present` for a corner of a flavour that has one written, and the four run rows of its configuration for a flavour with none. The device sweep of a corner serves every flavour.
+
+`all` runs the cells of a library side by side on the rayon pool, and within each cell the ngspice reference (ledger, convergence proof, patterns) beside the solver's published tables (ledger, timing, constraints), so that a long run of one cell never leaves a core idle. `devices` runs beside the set-up, and `solver-proof` beside the cells.
+
+Every ngspice run is placed in `build/runs/JOB/WORKER/`. JOB names the cell or the stage, the corner and the flavour (`DFFHQNx1_ASAP7_75t_R-tt-R`), with `-solver` added for solver runs, and WORKER is `workerN` for rayon thread N and `threadN` for any thread outside the pool, numbered in the order in which such threads first run a deck. Each worker folder contains its own `.spiceinit`. The jobs of the stages are listed below.
 
 | Subcommand | Job |
 |---|---|
 | `setup`, `ledger`, `converge`, `patterns`, `timing`, `constraint` | `CELL-tt-R` |
 | `sweep`, `devices`, `device-sample`, `solver-proof`, `hand`, `case`, `delay-case` | the subcommand's name, as in `sweep-tt-R` |
 
-A missing set-up file is an error that names the `setup` command to run, and a set-up file that cannot be read, or that holds another cell or corner, is an error naming the file. Jobs of two cells share no file that either writes, apart from the kit netlist in `build/kit/`, which every job converts when it opens and puts in place by a rename, so that a netlist being read by ngspice is never truncated. The jobs of two cells can therefore run at the same time on one build folder. `tests/two_jobs.sh` checks this by running `setup` and then one ledger row of DFFHQNx1 (001>100) and of DHLx1 (010>111) as two jobs at once on a fresh build folder. Each row must equal the row of the same job run alone, and each job's run folder must contain the decks and logs of its own cell only.
+A missing set-up file is an error that names the `setup` command to run, and a set-up file that cannot be read, or that holds another cell, corner or flavour, is an error naming the file. Jobs of two cells share no file that either writes, apart from the kit netlist in `build/kit/`, which every job converts when it opens and puts in place by a rename, so that a netlist being read by ngspice is never truncated. The jobs of two cells can therefore run at the same time on one build folder. `tests/two_jobs.sh` checks this by running `sweep` once and then `setup` and one ledger row of DFFHQNx1 (001>100) and of DHLx1 (010>111) as two jobs at once on a fresh build folder. Each row must equal the row of the same job run alone, and each job's run folders must contain the decks and logs of its own cell only.
 
 ## 4. Method
 
@@ -70,9 +74,9 @@ Cells with side pins are characterised over every input pin. A state is then the
 
 Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. The leakage decks include a DC copy of the converted netlist in which every resistor below 1 mohm is raised to 1 mohm. ngspice solves for absolute node voltages, and at a 1e-5 ohm piece one rounding step is a KCL error as large as the leakage through a floating stack net, which read SDFHx1's leakage 5% low. The VDD pin's current must agree with the sum of VSS and the inputs within 2%. `decks/leakage.sp` gives the reasons for its tolerances.
 
-The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps.
+The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps. The window sweep runs every transition of a cell at twelve lengths on the solver, whose ledger figures `compare` holds to ngspice entry by entry, and `hand` repeats the doubling on ngspice for the transitions with the longest stack-node tails.
 
-The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole (no dip beyond 10% of VDD) or a blocked one low. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ RVT NLDM library at run time, and cell areas from the kit's LEF.
+The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_R_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole (no dip beyond 10% of VDD) or a blocked one low. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ NLDM library of the flavour and corner at run time, and cell areas from the kit's LEF.
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
@@ -81,3 +85,26 @@ Device tables are the base of the solver. `sweep` takes every model and gate len
 The solver (`src/solver/`) reads the very deck text that ngspice runs: its circuit cards with the nom parser, the kit netlist from the kit's own file, the device tables in place of the model card, and its `.meas` cards, which it evaluates on its own accepted points, so both engines hand the same measures to the same Rust code. It assembles a modified nodal analysis with node charges as state variables, integrated by the trapezoidal rule with a backward-Euler step after every source corner. The step follows a truncation estimate on the charges, held to 1e-3 of each node's charge plus 1e-18 C, and is capped at 25 ps where no figure is read. Where figures are read it is capped at 1 ps and also keeps each source current's chord within 1e-3 plus 50 nA, so that the VDD current peak is sampled as finely as ngspice's 0.25 ps step samples it. Newton uses reltol 1e-4, vntol 1 uV and abstol 1 pA, widened at a node by the rounding floor of its resistor currents, because the kit's 1e-5 ohm pieces turn one rounding step of a voltage into 1e-11 A. The sparse LU keeps one fill-reducing order for the whole run and pivots on the diagonal, with a voltage source's branch paired with its node, and falls back to faer's pivoting LU when a pivot is small. GIDL is taken off the swept drain current and booked between drain or source and the bulk at the device's own bulk bias. A step that has not converged in 50 iterations is halved, at most 10 times, and then the run fails with the time, the worst node and its residual.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
+
+## 5. Source layout
+
+The source is laid out by stage, so that each stage is read in one place. The table below lists the folders.
+
+| Path | Contents |
+|---|---|
+| `src/main.rs` | the command line, which opens a session and calls one stage function |
+| `src/session.rs` | corner, flavour, paths, set-up files and the leakage and solver caches of one library, and the list of libraries built |
+| `src/stages/` | one file per stage, each a function from a session to its files |
+| `src/engine.rs` | the runner that takes a deck text to ngspice or to the solver and returns its measures, the one file that knows both |
+| `src/ngspice.rs`, `src/solver/` | the two engines, which do not import each other |
+| `src/` (rest) | kit, netlist, device tables and sweep, bench and deck templates, states, and the measurement code that the stages share |
+| `decks/` | SPICE deck templates |
+| `sta/` | Tcl for OpenSTA, the Yosys script and the counter RTL |
+| `signoff/` | one configuration per flavour, the locked limits files and `pending` |
+| `liberty/`, `reports/` | the committed Liberty sample and short reports |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, files from elsewhere, fault patches |
+
+No two files of `src/` import each other, directly or through other files. `tests/imports.rs` builds the import graph of every file from its `use` lines and inline crate paths, test modules included, and fails on any cycle with the chain of lines that closes it.
+
+Sign-off runs one configuration per flavour: `signoff/charge_ledger.toml` (R), `charge_ledger_l.toml` and `charge_ledger_sl.toml`. Each includes its locked limits file, which holds the cells and the three corners, and adds the `lib` of each corner once it is written. The locked files are copied in from the shared lock with `rsync -rl --exclude pending`. A configuration with no lib at any corner stands in `signoff/pending` on its logic, liberty, arcs and reference run rows and ends SIGNOFF OPEN, and `scripts/pending_gates.sh` lets an arcs or reference row stand only there.
+
