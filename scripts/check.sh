@@ -20,6 +20,10 @@ step "pending-list gates" bash tests/pending_gates.sh
 step "two jobs at once"   bash tests/two_jobs.sh
 step "characterisation"   target/release/charge-ledger all
 step "hand calculations"  target/release/charge-ledger hand
+
+# The host's speed, so that budget figures of two hosts can be compared
+bench_times=build/ledger/tt/R/DFFHQNx1_ASAP7_75t_R.ngspice.seconds.csv
+awk -F, 'NR > 1 { sum += $2; count++ } END { if (count == 0) exit 1; printf "=== host: ngspice DFFHQNx1 ledger bench %.2f s, mean of %d benches\n", sum / count, count }' "$bench_times"
 step "hand-written cases" bash -c "target/release/charge-ledger case tests/cases/dffhqnx1_000_100.sp --transition '000>100' \
     && target/release/charge-ledger case tests/cases/dffhqnx1_001_100.sp --transition '001>100' \
     && target/release/charge-ledger case tests/cases/dffhqnx1_000_010.sp --transition '000>010' \

@@ -179,20 +179,24 @@ pub fn energies_at(measures: &Measures, lengths: &[f64], length: f64, vdd: f64, 
     Ok(values)
 }
 
+// Largest move of any energy of any run when the length doubles (fJ)
+pub fn largest_move(runs: &[(Measures, f64)], lengths: &[f64], length: f64, vdd: f64) -> Result<f64> {
+    let mut moved = 0.0f64;
+    for (measures, leak) in runs {
+        let short = energies_at(measures, lengths, length, vdd, *leak)?;
+        let long = energies_at(measures, lengths, 2.0 * length, vdd, *leak)?;
+        for (a, b) in short.iter().zip(&long) {
+            moved = moved.max((a - b).abs());
+        }
+    }
+    Ok(moved)
+}
+
 // The least length whose doubling moves no energy of any run by the tolerance.
 pub fn pick_window(runs: &[(Measures, f64)], lengths: &[f64], vdd: f64) -> Result<f64> {
     for k in 1..=WINDOW_CANDIDATES {
         let length = k as f64 * WINDOW_STEP_PS;
-        let mut settled = true;
-        for (measures, leak) in runs {
-            let short = energies_at(measures, lengths, length, vdd, *leak)?;
-            let long = energies_at(measures, lengths, 2.0 * length, vdd, *leak)?;
-            if short.iter().zip(&long).any(|(a, b)| (a - b).abs() >= WINDOW_TOLERANCE_FJ) {
-                settled = false;
-                break;
-            }
-        }
-        if settled {
+        if largest_move(runs, lengths, length, vdd)? < WINDOW_TOLERANCE_FJ {
             return Ok(length);
         }
     }
@@ -423,6 +427,16 @@ mod tests {
         assert_eq!(pick_window(&[(inside, 0.0)], &lengths, 0.7).unwrap(), 100.0);
         let past = run_with(&[(100.0, 1.0), (200.0, 1.0101), (4000.0, 1.0101)]);
         assert_eq!(pick_window(&[(past, 0.0)], &lengths, 0.7).unwrap(), 200.0);
+    }
+
+    #[test]
+    fn largest_move_in_both_orders() {
+        let lengths = window_lengths();
+        let small = run_with(&[(100.0, 1.0), (200.0, 1.004), (4000.0, 1.004)]);
+        let large = run_with(&[(100.0, 1.0), (200.0, 1.03), (4000.0, 1.03)]);
+        let ab = largest_move(&[(small.clone(), 0.0), (large.clone(), 0.0)], &lengths, 100.0, 0.7).unwrap();
+        let ba = largest_move(&[(large, 0.0), (small, 0.0)], &lengths, 100.0, 0.7).unwrap();
+        assert!((ab - 0.03).abs() < 1e-9 && (ba - 0.03).abs() < 1e-9, "{ab} {ba}");
     }
 
     #[test]

@@ -4,7 +4,7 @@
 
 use crate::bench::{CellSpec, LedgerBench, SEARCH};
 use crate::session::Session;
-use crate::setup::{invx1_input_cap, pick_window, setup_path, size_clock_buffer, window_lengths, window_runs, Setup};
+use crate::setup::{invx1_input_cap, largest_move, pick_window, setup_path, size_clock_buffer, window_lengths, window_runs, Setup, WINDOW_STEP_PS};
 use crate::states::State;
 use anyhow::Result;
 
@@ -30,8 +30,14 @@ pub fn run(session: &Session, cells: &[CellSpec]) -> Result<()> {
         let bench = LedgerBench { context, spec: *spec, ports: &ports, load_farad: load, clock_fins: fins, tolerances: SEARCH };
         let leak = |state: &State| session.leakage_of(&solver, spec, state);
         let runs = window_runs(&bench, &solver, &leak)?;
-        let window = pick_window(&runs, &window_lengths(), context.corner.vdd)?;
-        println!("setup {}: clock buffer n{} p{} (rise {:.2} ps, fall {:.2} ps), window {} ps", spec.name, fins.0, fins.1, rise, fall, window);
+        let lengths = window_lengths();
+        let window = pick_window(&runs, &lengths, context.corner.vdd)?;
+        let settled = largest_move(&runs, &lengths, window, context.corner.vdd)?;
+        let shorter = if window > WINDOW_STEP_PS { format!(", {:.4} fJ at {} ps", largest_move(&runs, &lengths, window - WINDOW_STEP_PS, context.corner.vdd)?, window - WINDOW_STEP_PS) } else { String::new() };
+        println!(
+            "setup {}: clock buffer n{} p{} (rise {:.2} ps, fall {:.2} ps), window {} ps, whose doubling moves an energy by {:.4} fJ at most{shorter}",
+            spec.name, fins.0, fins.1, rise, fall, window, settled
+        );
 
         let setup = Setup {
             corner: session.corner().to_string(),
