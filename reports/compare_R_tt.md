@@ -44,9 +44,9 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 29.61 s | 0.92 s | 32.1 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 30.40 s | 1.00 s | 30.5 |
-| DHLx1_ASAP7_75t_R | 12 | 16.73 s | 0.52 s | 32.4 |
-| DLLx1_ASAP7_75t_R | 12 | 16.25 s | 0.44 s | 36.6 |
-| ICGx1_ASAP7_75t_R | 36 | 68.55 s | 1.97 s | 34.7 |
-| SDFHx1_ASAP7_75t_R | 128 | 338.84 s | 10.74 s | 31.6 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 88.47 s | 4.95 s | 17.9 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 128.68 s | 3.66 s | 35.2 |
+| DHLx1_ASAP7_75t_R | 12 | 46.23 s | 2.10 s | 22.1 |
+| DLLx1_ASAP7_75t_R | 12 | 47.09 s | 1.56 s | 30.3 |
+| ICGx1_ASAP7_75t_R | 36 | 274.70 s | 10.17 s | 27.0 |
+| SDFHx1_ASAP7_75t_R | 128 | 1080.42 s | 48.20 s | 22.4 |

@@ -1,6 +1,6 @@
 # Solver against ngspice, TT
 
-Written by `charge-ledger solver-proof --corner tt`. The solver reads the kit's INVx1 with its parasitics through the nom parser and the device tables of `charge-ledger sweep`. ngspice runs the same bench from `decks/inverter.sp` on the converted kit netlist at reltol 1e-4, abstol 1e-10 A and a 0.25 ps step. The solver runs charge-based trapezoidal integration with reltol 1e-4, vntol 1e-6 V, abstol 1e-12 A, a charge tolerance of 1e-3 of each node's charge plus 1e-18 C a step, and a 1 ps step cap. The points are fixed in `tests/cases/solver_points.txt`. The ten input biases of the transfer curve lie off the 10 mV grid of the device tables, six of them within 60 mV of the switching point. The six slew and load pairs each lie between two points of the kit's 7 by 7 index on both axes and on no ledger, constraint or hidden-power grid, and two of them, with the chain's point, repeat the points of the throwaway prototype of the method. Every figure is an accuracy gate, and a miss fails the run.
+Written by `charge-ledger solver-proof --corner tt --flavour R`. The solver reads the kit's INVx1 with its parasitics through the nom parser and the device tables of `charge-ledger sweep`. ngspice runs the same bench from `decks/inverter.sp` on the converted kit netlist at reltol 1e-4, abstol 1e-10 A and a 0.25 ps step. The solver runs charge-based trapezoidal integration with reltol 1e-4, vntol 1e-6 V, abstol 1e-12 A, a charge tolerance of 1e-3 of each node's charge plus 1e-18 C a step, and a 1 ps step cap. The points are fixed in `tests/cases/solver_points.txt`. The ten input biases of the transfer curve lie off the 10 mV grid of the device tables, six of them within 60 mV of the switching point. The six slew and load pairs each lie between two points of the kit's 7 by 7 index on both axes and on no ledger, constraint or hidden-power grid, and two of them, with the chain's point, repeat the points of the throwaway prototype of the method. Every figure is an accuracy gate, and a miss fails the run.
 
 ## 1. Transfer curve
 
@@ -103,7 +103,7 @@ Wall time of one run on one core each, measured in the run that wrote this repor
 
 | Bench | ngspice | Solver | Ratio |
 |---|---:|---:|---:|
-| Five-stage chain | 0.471 s | 0.032 s | 14.9 |
-| DFFHQNx1 001>100, ledger bench | 1.924 s | 0.112 s | 17.2 |
+| Five-stage chain | 1.610 s | 0.138 s | 11.7 |
+| DFFHQNx1 001>100, ledger bench | 5.786 s | 0.418 s | 13.8 |
 
 ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 465 accepted steps and 1934 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.1702 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
