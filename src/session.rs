@@ -183,9 +183,8 @@ impl Session {
         if let Some(solver) = self.solver.get() {
             return Ok(solver.clone());
         }
-        let geometries = self.swept_geometries(&[])?;
+        let tables = self.tables(&self.swept_geometries(&[])?)?;
         let context = &self.context;
-        let tables = TableSet::load(&devices::table_folder(&context.build, self.corner()), self.corner(), &geometries)?;
         let solver = Arc::new(Solver {
             library: self.library.clone(),
             tables,
@@ -195,6 +194,11 @@ impl Session {
             options: crate::solver::engine::SOLVER,
         });
         Ok(self.solver.get_or_init(|| solver).clone())
+    }
+
+    // Device tables of the corner for the given geometries, from `sweep`
+    pub fn tables(&self, geometries: &[Geometry]) -> Result<TableSet> {
+        TableSet::load(&devices::table_folder(&self.context.build, self.corner()), self.corner(), geometries)
     }
 
     // Geometries of the named cells (every cell of the library when none is

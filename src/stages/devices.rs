@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::device_check::{centre_scan, check_polarity, compare, draw_biases, grid_text, markdown, run_probes, verdict, worst, DeviceResult, Probe, SEED};
-use crate::devices::{table_folder, DeviceTable, TableSet, QUANTITIES};
+use crate::devices::{DeviceTable, QUANTITIES};
 use crate::session::Session;
 use anyhow::Result;
 use std::path::PathBuf;
@@ -12,7 +12,7 @@ pub fn run(session: &Session, cells: &[String]) -> Result<()> {
     let context = &session.context;
     let corner = session.corner();
     let geometries = session.swept_geometries(cells)?;
-    let set = TableSet::load(&table_folder(&context.build, corner), corner, &geometries)?;
+    let set = session.tables(&geometries)?;
     let tables: Vec<&DeviceTable> = set.tables().collect();
     check_polarity(context, &tables)?;
 

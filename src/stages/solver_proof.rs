@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::bench::{cell, pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
-use crate::devices::{geometries, table_folder, TableSet};
+use crate::devices::{geometries, TableSet};
 use crate::engine::{Measures, Runner};
 use crate::netlist::{FlatCell, Library};
 use crate::ngspice::parse_output;
@@ -497,7 +497,7 @@ pub fn run(session: &Session, points: &Path) -> Result<()> {
     let points = read_points(points)?;
     let names: Vec<&str> = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"].to_vec();
     let geometries = geometries(&session.library, &names)?;
-    let tables = TableSet::load(&table_folder(&context.build, session.corner()), session.corner(), &geometries)?;
+    let tables = session.tables(&geometries)?;
     let runner = session.runner("solver-proof")?;
     let kit = Kit::new(context, &runner, &tables, &session.library)?;
 
