@@ -29,4 +29,5 @@ step "hand-written cases" bash -c "target/release/charge-ledger case tests/cases
     && target/release/charge-ledger case tests/cases/dffhqnx1_000_010.sp --transition '000>010' \
     && target/release/charge-ledger delay-case tests/cases/dffhqnx1_clk_qn.sp"
 step "OpenSTA and Yosys"  bash sta/run.sh build/liberty/tt/charge_ledger_R_tt.lib
+step "STA power"          target/release/charge-ledger sta-power
 step "sign-off"           bash scripts/signoff.sh

@@ -25,6 +25,8 @@ pub mod converge;
 pub mod delay_case;
 pub mod report;
 pub mod patterns;
+pub mod sta;
+pub mod sta_power;
 pub mod kitpower;
 pub mod table;
 pub mod compare;

@@ -162,6 +162,11 @@ enum Command {
         #[arg(long, default_value = "DFFHQNx1_ASAP7_75t_R")]
         cell: String,
     },
+    /// OpenSTA power of a one-flop design against a hand calculation and ngspice
+    StaPower {
+        #[command(flatten)]
+        library: Library,
+    },
     /// Ledger report from the stored ledgers
     Report {
         #[command(flatten)]
@@ -211,6 +216,7 @@ fn main() -> Result<()> {
         Command::DelayCase { deck, library, liberty, convert, cell: name } => {
             timed("delay-case", || stages::case::delays(&open(build, library)?, deck, liberty.as_deref(), convert, &cell(name)?))
         }
+        Command::StaPower { library } => timed("sta-power", || stages::sta_power::run(&open(build, library)?, &named("sta-power", library))),
         Command::Report { library, cells } => stages::report::run(&open(build, library)?, &chosen(cells)?, &named("report", library)),
         Command::All { cells, corners, flavours } => stages::all::run(build, &chosen(cells)?, corners, flavours),
     }

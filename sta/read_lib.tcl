@@ -63,8 +63,8 @@ foreach flop $flops {
 }
 
 # ---- timing ----------------------------------------------------------------
-# The Liberty has no setup or hold arcs yet, so no register path has an end
-# point. Slack is checked with the timed-path work, which stands in pending.
+# The worst register path is not yet held to a transistor-level run; it
+# stands in signoff/pending as build:check:timed-path.
 create_clock -name clk -period $period [get_ports clk]
 report_checks -path_delay min_max
 puts [format "read_lib: counter linked, %d flops" [llength $flops]]

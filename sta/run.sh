@@ -66,7 +66,6 @@ synth() {
 
 sim()      { sta/sim.sh; }
 read_lib() { sta/sta_run.sh sta/read_lib.tcl "$liberty"; }
-power()    { sta/sta_run.sh sta/power.tcl "$liberty"; }
 gated()    { sta/sta_run.sh sta/gated.tcl "$liberty"; }
 
 # ---- run -------------------------------------------------------------------
@@ -75,7 +74,7 @@ gated()    { sta/sta_run.sh sta/gated.tcl "$liberty"; }
 # removes the old netlists first so that later steps cannot pass on stale
 # output.
 failed=0
-for step in synth sim read_lib power gated; do
+for step in synth sim read_lib gated; do
     status=0
     output=$("$step" 2> "$build/$step.err") || status=$?
     detail=$(printf '%s\n' "$output" | sed -E 's/^[a-z_ ]+: //' | paste -sd ';' | sed 's/;/; /g')

@@ -1,3 +1,4 @@
 pub mod header;
+pub mod lookup;
 pub mod parse;
 pub mod write;

@@ -15,6 +15,7 @@ pub mod patterns;
 pub mod report;
 pub mod setup;
 pub mod solver_proof;
+pub mod sta_power;
 pub mod sweep;
 pub mod timing;
 pub mod timing_sample;

@@ -21,7 +21,7 @@ The tools below must be on the PATH. `scripts/install.sh` checks for each and st
 |---|---|---|
 | ngspice 45 with OSDI | the machine | every simulation, through the kit's `bsimcmg.osdi` |
 | `signoff` | the machine | sign-off of the written Liberty; only a last line `SIGNOFF PASS` is signed off |
-| OpenSTA (`sta`) | the machine | reads the Liberty, runs `report_power` on a one-flop design and times two flip-flops clocked through ICGx1, with the gating check at ENA |
+| OpenSTA (`sta`) | the machine | reads the Liberty, times and powers a one-flop design at two data activities and times two flip-flops clocked through ICGx1, with the gating check at ENA |
 | Yosys | the machine | maps a four-bit counter with `dfflibmap` on the Liberty |
 | Icarus Verilog | the machine, or Debian's `iverilog` when missing | simulates the mapped counter against its RTL |
 | gzip, rsync, gawk | Debian | unpack the kit's Liberty, copy the locked sign-off files, scripts |
@@ -49,6 +49,7 @@ The binary `charge-ledger` has one subcommand per stage. Each stage runs one lib
 | `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_R_tt.lib` from the stored timing and constraints of the engine |
 | `report` | `reports/ledger_R_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
 | `all [--corner C]... [--flavour F]...` | every stage above on every library built so far, or on those named |
+| `sta-power` | OpenSTA's power of one DFFHQNx1 at D activities of 0.1 and 0.5 against a hand calculation from the Liberty and against a 20-cycle ngspice run of the ledger bench, in `reports/sta_power_R_tt.md`; a miss fails |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling on ngspice |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
 | `delay-case FILE` | written CLK-to-QN of DFFHQNx1 at an 80 ps clock slew and loads up to 2.88 fF against a hand-written deck on a netlist converted by `tests/cases/convert_netlist.sh` |
@@ -62,7 +63,7 @@ Every ngspice run is placed in `build/runs/JOB/WORKER/`. JOB names the cell or t
 | Subcommand | Job |
 |---|---|
 | `setup`, `ledger`, `converge`, `patterns`, `timing`, `constraint` | `CELL-tt-R` |
-| `sweep`, `devices`, `device-sample`, `solver-proof`, `hand`, `case`, `delay-case` | the subcommand's name, as in `sweep-tt-R` |
+| `sweep`, `devices`, `device-sample`, `solver-proof`, `hand`, `case`, `delay-case`, `sta-power` | the subcommand's name, as in `sweep-tt-R` |
 
 A missing set-up file is an error that names the `setup` command to run, and a set-up file that cannot be read, or that holds another cell, corner or flavour, is an error naming the file. Jobs of two cells share no file that either writes, apart from the kit netlist in `build/kit/`, which every job converts when it opens and puts in place by a rename, so that a netlist being read by ngspice is never truncated. The jobs of two cells can therefore run at the same time on one build folder. `tests/two_jobs.sh` checks this by running `sweep` once and then `setup` and one ledger row of DFFHQNx1 (001>100) and of DHLx1 (010>111) as two jobs at once on a fresh build folder. Each row must equal the row of the same job run alone, and each job's run folders must contain the decks and logs of its own cell only.
 
@@ -79,6 +80,8 @@ The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI mo
 The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_R_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole (no dip beyond 10% of VDD) or a blocked one low. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ NLDM library of the flavour and corner at run time, and cell areas from the kit's LEF.
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
+
+OpenSTA's power of the written Liberty is checked on a one-flop design, a DFFHQNx1 with D from an input port and QN on an output port loaded with the ledger's load, at a 500 ps clock. `sta-power` runs two cases, with D toggling in 0.1 and in 0.5 of the cycles of a fixed-seed draw of 20 cycles, each D edge three quarters into its cycle, where the clock is low. Each case is run whole in ngspice on the ledger bench at a 1 ps step, which gives the slews at the cell's pins and the energy per cycle, the energy drawn from the cell's VDD pin less C V^2 for each rise of QN. `sta/power.tcl` is given those slews, the load, D's activity and its duty, and runs `report_power`. Its internal and leakage power must agree within 1% with a hand calculation from the Liberty, which reads every group at the design's slew and load and weights each edge by half its pin's transition density and the probability of its condition, with each pin taken apart from the others as OpenSTA takes them. Its internal plus leakage power times the period must agree with the ngspice energy per cycle within 10%. The report also sums the Liberty over the exact trace of each case, which splits the difference into the tool's statistics and the Liberty against ngspice.
 
 Device tables are the base of the solver. `sweep` takes every model and gate length from the cells' netlists through the nom parser, so a changed gate length gets its own table, and sweeps Vgs from -1 to 1 V by 10 mV and Vds from -1 to 1 V by 10 mV, and by 1 mV between -50 and 50 mV, in device polarity with the bulk on the source. Each table holds the model's drain and gate terminal currents and its charges qg, qd, qs and qb for a one-fin and a two-fin copy, because qb has a part per device that does not scale with the fin count. Lookup is bicubic with slopes from the table and gives the partial derivatives that Newton needs. A table is written under a temporary name and renamed when complete, and a missing, truncated or garbled table is an error naming its file. `devices` holds the tables to 1% or 1 pA per fin for currents and 1% or 1e-21 C per fin for charges.
 
