@@ -565,7 +565,7 @@ pub fn relative(value: f64, reference: f64) -> f64 {
 }
 
 pub fn within(value: f64, reference: f64, limit: f64) -> bool {
-    value.is_finite() && reference.is_finite() && reference != 0.0 && relative(value, reference).abs() <= limit
+    crate::hand::within(value, reference, (limit, 0.0))
 }
 
 #[cfg(test)]
