@@ -623,3 +623,50 @@ findings are listed below. A part that is not built yet stands in
      - The selection stage, not built yet (``build:next:select``): a
        selection test on a hand-written gated trace.
 
+
+11. Findings of the STA checks
+------------------------------
+
+Building the one-flop power check and a first timed-path check on the
+mapped counter found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - OpenSTA takes every pin of a ``when`` apart from the others and
+       averages each group's rise and fall energy. With D moving in the
+       clock's low phase the falling clock never sees D apart from the
+       stored bit, yet OpenSTA books a share of CLK's fall_power under
+       ``D & QN`` and ``!D & !QN``. At a D activity of 0.5 its power reads
+       5.7% above the Liberty summed over the same 20-cycle trace, and a
+       rise and fall swapped within one group would not move it at all,
+       so the 10% ngspice limit cannot catch such a swap.
+     - low
+     - The report sums the Liberty over the exact trace as well and splits
+       the difference into the tool's statistics and the Liberty against
+       ngspice (within 0.4% in both cases). The swap stays outside what
+       the 10% limit can see.
+     - ``charge-ledger sta-power`` and ``reports/sta_power_R_tt.md``; unit
+       test ``trace_prices_each_event_from_its_state``.
+   * - S2
+     - On a max path OpenSTA takes every load pin at the top of the kit's
+       capacitance range. On the counter's worst path OA21x2's A2 is
+       loaded with its A1 high and draws 0.349 fF by charge over swing,
+       against the 0.585 fF that OpenSTA uses. OpenSTA's arrival at the
+       capture pin is 148.8 ps against 134.1 ps in ngspice on the path's
+       kit cells (11.0%, limit 10%), and 129.3 ps for the same path on
+       OpenSTA's min analysis. Given OpenSTA's own loads as capacitors,
+       the four stages sum to 150.2 ps in ngspice.
+     - high
+     - None in this change. The limit is the specification's and is not
+       widened, so the timed-path check is not part of CI and
+       ``build:check:timed-path`` stays in ``signoff/pending``.
+     - Probe runs of the timed-path check and of the OA21x2 pin charge at
+       TT, described in this finding.

@@ -44,9 +44,9 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 88.47 s | 4.95 s | 17.9 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 128.68 s | 3.66 s | 35.2 |
-| DHLx1_ASAP7_75t_R | 12 | 46.23 s | 2.10 s | 22.1 |
-| DLLx1_ASAP7_75t_R | 12 | 47.09 s | 1.56 s | 30.3 |
-| ICGx1_ASAP7_75t_R | 36 | 274.70 s | 10.17 s | 27.0 |
-| SDFHx1_ASAP7_75t_R | 128 | 1080.42 s | 48.20 s | 22.4 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 140.90 s | 5.53 s | 25.5 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 147.97 s | 4.45 s | 33.2 |
+| DHLx1_ASAP7_75t_R | 12 | 77.23 s | 2.68 s | 28.8 |
+| DLLx1_ASAP7_75t_R | 12 | 77.97 s | 3.09 s | 25.3 |
+| ICGx1_ASAP7_75t_R | 36 | 304.86 s | 11.77 s | 25.9 |
+| SDFHx1_ASAP7_75t_R | 128 | 1827.04 s | 52.87 s | 34.6 |
