@@ -12,7 +12,7 @@ use crate::sta_power::*;
 use anyhow::{bail, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::time::Instant;
 
 pub const SCRIPT: &str = "sta/power.tcl";
@@ -109,7 +109,7 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
     let mut misses = Vec::new();
     for case in &cases {
         for (figure, sta, reference, limit) in case.checks() {
-            let verdict = if within(sta, reference, limit) { "pass" } else { "miss" };
+            let verdict = verdict(sta, reference, limit);
             println!(
                 "sta-power {}: {figure} OpenSTA {sta:.6} against {reference:.6}, {:+.2}% of {:.0}% allowed, {verdict}",
                 case.label(),
@@ -124,7 +124,7 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
     }
 
     let path = session.report_path("sta_power");
-    write_text(&path, &report(&cases, command, &commit()?, &liberty, &setup.load_ff)?)?;
+    write_text(&path, &report(&cases, command, &commit()?, &liberty, setup.load_ff)?)?;
     println!("sta-power: report in {}", path.display());
     if !misses.is_empty() {
         bail!("sta-power misses its limit on {}", misses.join(", "));
@@ -132,7 +132,7 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
     Ok(())
 }
 
-fn run_sta(liberty: &Path, design: &Design, log: &PathBuf) -> Result<StaFigures> {
+fn run_sta(liberty: &Path, design: &Design, log: &Path) -> Result<StaFigures> {
     let environment = [
         ("STA_LIBERTY", liberty.display().to_string()),
         ("STA_PERIOD", format!("{}", design.period_ps)),
@@ -170,7 +170,7 @@ fn verdict(value: f64, reference: f64, limit: f64) -> &'static str {
     if within(value, reference, limit) { "pass" } else { "miss" }
 }
 
-fn report(cases: &[Case], command: &str, commit: &str, liberty: &Path, load_ff: &f64) -> Result<String> {
+fn report(cases: &[Case], command: &str, commit: &str, liberty: &Path, load_ff: f64) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "# OpenSTA power of one {CELL}\n")?;
     writeln!(
