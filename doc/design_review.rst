@@ -517,9 +517,13 @@ Running every stage on ICGx1 over CLK, ENA and SE found the cases below.
        and its all-switching class needs the output to move on data
        edges, which GCLK never does.
      - low
-     - No pattern set is run on the clock gate, and ``signoff/pending``
-       lists it.
-     - ``charge-ledger patterns`` refuses the clock gate.
+     - The clock gate has classes of its own with SE held low: clock only
+       with the gate enabled and disabled, ENA toggling with CLK held low
+       and high, and ENA with CLK so that GCLK pulses come and go. Each is
+       held to the pattern limit of architecture section 7.
+     - ``charge-ledger patterns --cell ICGx1_ASAP7_75t_R``; unit tests
+       ``clock_gate_class_breaks_are_refused`` and
+       ``clock_gate_output_breaks_the_clock_only_class``.
    * - G4
      - A blocked pulse gives no slope to search on: GCLK's peak steps from
        millivolts to a whole pulse within a fraction of a picosecond, so

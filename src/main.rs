@@ -141,7 +141,7 @@ enum Command {
         #[arg(long, default_value = "000>100")]
         transition: String,
     },
-    /// Study's test patterns run whole against the ledger's prediction
+    /// Activity-class patterns run whole against the ledger's prediction
     Patterns {
         #[command(flatten)]
         library: Library,

@@ -36,26 +36,45 @@ pub enum Class {
     DataOnly,
     AllSwitching,
     NoOutput,
+    // clock gate, SE held low
+    ClockEnabled,
+    ClockDisabled,
+    EnableClockLow,
+    EnableClockHigh,
+    EnableAndClock,
 }
 
 impl Class {
-    pub const ALL: [Class; 4] = [Class::ClockOnly, Class::DataOnly, Class::AllSwitching, Class::NoOutput];
+    pub const ALL: [Class; 9] = [
+        Class::ClockOnly, Class::DataOnly, Class::AllSwitching, Class::NoOutput,
+        Class::ClockEnabled, Class::ClockDisabled, Class::EnableClockLow, Class::EnableClockHigh, Class::EnableAndClock,
+    ];
 
     pub fn key(self) -> &'static str {
         match self {
-            Class::ClockOnly    => "clock_only",
-            Class::DataOnly     => "data_only",
-            Class::AllSwitching => "all_switching",
-            Class::NoOutput     => "no_output",
+            Class::ClockOnly       => "clock_only",
+            Class::DataOnly        => "data_only",
+            Class::AllSwitching    => "all_switching",
+            Class::NoOutput        => "no_output",
+            Class::ClockEnabled    => "clock_enabled",
+            Class::ClockDisabled   => "clock_disabled",
+            Class::EnableClockLow  => "enable_clock_low",
+            Class::EnableClockHigh => "enable_clock_high",
+            Class::EnableAndClock  => "enable_and_clock",
         }
     }
 
     pub fn label(self) -> &'static str {
         match self {
-            Class::ClockOnly    => "clock only",
-            Class::DataOnly     => "data only",
-            Class::AllSwitching => "all switching",
-            Class::NoOutput     => "clock and data, no output",
+            Class::ClockOnly       => "clock only",
+            Class::DataOnly        => "data only",
+            Class::AllSwitching    => "all switching",
+            Class::NoOutput        => "clock and data, no output",
+            Class::ClockEnabled    => "clock only, gate enabled (GCLK toggles)",
+            Class::ClockDisabled   => "clock only, gate disabled (GCLK low)",
+            Class::EnableClockLow  => "ENA only, CLK low (latch transparent)",
+            Class::EnableClockHigh => "ENA only, CLK high (latch opaque)",
+            Class::EnableAndClock  => "ENA and CLK (GCLK pulses come and go)",
         }
     }
 
@@ -63,12 +82,18 @@ impl Class {
         Class::ALL.into_iter().find(|class| class.key() == key)
     }
 
-    pub fn of_test(test: u32) -> Option<Class> {
-        match test {
-            1 | 2 => Some(Class::ClockOnly),
-            3 | 4 => Some(Class::DataOnly),
-            5..=7 => Some(Class::AllSwitching),
-            8 => Some(Class::NoOutput),
+    pub fn of_test(kind: Kind, test: u32) -> Option<Class> {
+        match (kind, test) {
+            (Kind::ClockGate, 1) => Some(Class::ClockEnabled),
+            (Kind::ClockGate, 2) => Some(Class::ClockDisabled),
+            (Kind::ClockGate, 3) => Some(Class::EnableClockLow),
+            (Kind::ClockGate, 4 | 5) => Some(Class::EnableClockHigh),
+            (Kind::ClockGate, 6 | 7) => Some(Class::EnableAndClock),
+            (Kind::ClockGate, _) => None,
+            (_, 1 | 2) => Some(Class::ClockOnly),
+            (_, 3 | 4) => Some(Class::DataOnly),
+            (_, 5..=7) => Some(Class::AllSwitching),
+            (_, 8) => Some(Class::NoOutput),
             _ => None,
         }
     }
@@ -121,6 +146,14 @@ pub fn idle_level(kind: Kind) -> bool {
 }
 
 pub fn patterns(kind: Kind) -> Vec<Pattern> {
+    match kind {
+        Kind::ClockGate => clock_gate_patterns(),
+        _ => study_patterns(kind),
+    }
+}
+
+// The study's eight tests
+pub fn study_patterns(kind: Kind) -> Vec<Pattern> {
     let idle = idle_level(kind);
     let mut list = Vec::new();
 
@@ -157,14 +190,40 @@ pub fn patterns(kind: Kind) -> Vec<Pattern> {
     list
 }
 
+// The clock gate's own classes, SE held low. Each cycle starts with the
+// rising CLK edge, where the latch closes, so CLK is low at both ends.
+pub fn clock_gate_patterns() -> Vec<Pattern> {
+    let kind = Kind::ClockGate;
+    let state = |clock, enable, stored| State::with_sides(clock, enable, stored, kind.sides());
+    let mut list = Vec::new();
+
+    // clock only
+    list.push(Pattern { test: 1, class: Class::ClockEnabled, start: state(false, true, true), cycles: 1, events: clock_edges(1) });
+    list.push(Pattern { test: 2, class: Class::ClockDisabled, start: state(false, false, false), cycles: 1, events: clock_edges(1) });
+
+    // ENA only, CLK held low or high
+    list.push(Pattern { test: 3, class: Class::EnableClockLow, start: state(false, false, false), cycles: 1, events: data_edges(&DATA_ONLY_PS) });
+    for (test, stored) in [(4, false), (5, true)] {
+        list.push(Pattern { test, class: Class::EnableClockHigh, start: state(true, false, stored), cycles: 1, events: data_edges(&DATA_ONLY_PS) });
+    }
+
+    // ENA and CLK
+    // ENA rises in the first cycle and falls in the second, so the first
+    // clock pulse is blocked and the second passes. In test 6 ENA moves in
+    // the low phase and the transparent latch follows it at once; in test 7
+    // it moves in the high phase and the latch takes it at the falling edge.
+    for (test, offset) in [(6, MID_PS), (7, EARLY_PS)] {
+        let events = merged(clock_edges(2), data_edges(&[offset, PERIOD_PS + offset]));
+        list.push(Pattern { test, class: Class::EnableAndClock, start: state(false, false, false), cycles: 2, events });
+    }
+    list
+}
+
 impl Pattern {
     // Every toggle must be a ledger transition, the pattern must end in its
     // start state, and its toggles must make its class.
     pub fn steps(&self, kind: Kind) -> Result<Vec<Step>> {
         let name = format!("test {}", self.test);
-        if Class::of_test(self.test) != Some(self.class) {
-            bail!("{name}: class {} is not the study's class of this test", self.class.label());
-        }
         let table = transitions(kind);
         let end_ps = self.cycles as f64 * PERIOD_PS;
         let mut state = self.start;
@@ -189,6 +248,9 @@ impl Pattern {
             bail!("{name}: ends in {state}, not in its start state {}", self.start);
         }
         self.check_class(kind, &steps)?;
+        if Class::of_test(kind, self.test) != Some(self.class) {
+            bail!("{name}: class {} is not the class of this test on {kind:?}", self.class.label());
+        }
         Ok(steps)
     }
 
@@ -201,7 +263,7 @@ impl Pattern {
             match step.transition.toggle {
                 Toggle::Clock => clock[cycle] += 1,
                 Toggle::Data => data[cycle] += 1,
-                Toggle::Side(_) => bail!("test {}: the study's patterns toggle no side pin", self.test),
+                Toggle::Side(_) => bail!("test {}: patterns toggle no side pin", self.test),
             }
             if step.transition.output_changes(kind) {
                 output[cycle] += 1;
@@ -209,11 +271,18 @@ impl Pattern {
         }
         let none = |counts: &[usize]| counts.iter().all(|&n| n == 0);
         let every = |counts: &[usize]| counts.iter().all(|&n| n > 0);
+        let some = |counts: &[usize]| !none(counts) && !every(counts);
+        let clock_low = !self.start.clock;
         let holds = match self.class {
             Class::ClockOnly => every(&clock) && none(&data) && none(&output),
             Class::DataOnly => none(&clock) && every(&data) && none(&output),
             Class::AllSwitching => every(&clock) && every(&data) && every(&output),
             Class::NoOutput => every(&clock) && every(&data) && none(&output),
+            Class::ClockEnabled => every(&clock) && none(&data) && every(&output),
+            Class::ClockDisabled => every(&clock) && none(&data) && none(&output),
+            Class::EnableClockLow => none(&clock) && every(&data) && none(&output) && clock_low,
+            Class::EnableClockHigh => none(&clock) && every(&data) && none(&output) && !clock_low,
+            Class::EnableAndClock => every(&clock) && every(&data) && some(&output),
         };
         if !holds {
             bail!("test {}: its toggles do not make the {} class on {kind:?}", self.test, self.class.label());
@@ -404,7 +473,7 @@ fn is_transition_code(code: &str) -> bool {
 
 // Each line is rebuilt from its test, class, sequence and energies and must
 // match the file exactly, so an edited difference, limit or verdict fails.
-pub fn read_csv(path: &Path) -> Result<Vec<PatternResult>> {
+pub fn read_csv(path: &Path, kind: Kind) -> Result<Vec<PatternResult>> {
     let text = read_text(path, "pattern results", "patterns")?;
     let mut results = Vec::new();
     for entry in read_csv_lines(path, &text, CSV_HEADER, 9)? {
@@ -412,7 +481,7 @@ pub fn read_csv(path: &Path) -> Result<Vec<PatternResult>> {
         let garbled = || entry.garbled();
         let test: u32 = fields[0].parse().map_err(|_| garbled())?;
         let class = Class::from_key(fields[1]).ok_or_else(garbled)?;
-        if test as usize != results.len() + 1 || Class::of_test(test) != Some(class) {
+        if test as usize != results.len() + 1 || Class::of_test(kind, test) != Some(class) {
             return Err(garbled());
         }
         if fields[2].is_empty() || !fields[2].split(' ').all(is_transition_code) {
@@ -428,8 +497,9 @@ pub fn read_csv(path: &Path) -> Result<Vec<PatternResult>> {
         }
         results.push(result);
     }
-    if results.len() != 8 {
-        bail!("{}: holds {} patterns, 8 expected", path.display(), results.len());
+    let expected = patterns(kind).len();
+    if results.len() != expected {
+        bail!("{}: holds {} patterns, {expected} expected", path.display(), results.len());
     }
     Ok(results)
 }
@@ -448,22 +518,41 @@ fn percent(result: &PatternResult) -> String {
     format!("{}%", signed(100.0 * result.difference() / result.predicted_fj.abs(), 1))
 }
 
-pub fn section(number: usize, cell: &str, results: &[PatternResult]) -> Result<String> {
+pub fn section(number: usize, cell: &str, kind: Kind, results: &[PatternResult]) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "## {number}. Activity classes of {cell}\n")?;
+    let subject = match kind {
+        Kind::ClockGate => "Each pattern of the clock gate's own activity classes",
+        _ => "Each test pattern of the study",
+    };
     writeln!(
         out,
-        "Each test pattern of the study was run whole in ngspice on the ledger bench and compared with the energy predicted from the ledger. \
+        "{subject} was run whole in ngspice on the ledger bench and compared with the energy predicted from the ledger. \
          The prediction is the sum of e_total over the pattern's transitions, each less its leakage times window, plus the leakage of every state over the time the pattern holds it. \
          The direct window opens {WINDOW_LEAD_PS} ps before the first event and closes one window after the last transition's window opens.\n"
     )?;
-    writeln!(
-        out,
-        "The clock period is {PERIOD_PS} ps. The capturing (flip-flop) or opening (latch) clock edge starts each cycle and the other clock edge follows at {CLOCK_RETURN_PS} ps. \
-         Data edges are placed at {} and {} ps in tests 3 and 4, at {EARLY_PS}, {MID_PS} and {LATE_PS} ps in tests 5, 6 and 7, which run two cycles so that the data returns, and at {} and {} ps in test 8. \
-         A pattern passes when its simulated energy is within {}% of the prediction or {} fJ per transition, whichever is larger.\n",
-        DATA_ONLY_PS[0], DATA_ONLY_PS[1], PULSE_PS[0], PULSE_PS[1], 100.0 * PATTERN_LIMIT.0, PATTERN_LIMIT.1
-    )?;
+    let limit = format!(
+        "A pattern passes when its simulated energy is within {}% of the prediction or {} fJ per transition, whichever is larger.",
+        100.0 * PATTERN_LIMIT.0, PATTERN_LIMIT.1
+    );
+    match kind {
+        Kind::ClockGate => writeln!(
+            out,
+            "The clock period is {PERIOD_PS} ps and SE is held low. The rising CLK edge starts each cycle and CLK falls at {CLOCK_RETURN_PS} ps. \
+             ENA is held high in test 1 and low in test 2. \
+             ENA edges are placed at {} and {} ps in tests 3, 4 and 5, with CLK held low in test 3 and high in tests 4 and 5 (the latch holding 0 and 1). \
+             Tests 6 and 7 run two cycles, with ENA rising in the first and falling in the second, at {MID_PS} ps (CLK low) in test 6 and at {EARLY_PS} ps (CLK high) in test 7, \
+             so that the first clock pulse is blocked and the second passes. {limit}\n",
+            DATA_ONLY_PS[0], DATA_ONLY_PS[1]
+        )?,
+        _ => writeln!(
+            out,
+            "The clock period is {PERIOD_PS} ps. The capturing (flip-flop) or opening (latch) clock edge starts each cycle and the other clock edge follows at {CLOCK_RETURN_PS} ps. \
+             Data edges are placed at {} and {} ps in tests 3 and 4, at {EARLY_PS}, {MID_PS} and {LATE_PS} ps in tests 5, 6 and 7, which run two cycles so that the data returns, and at {} and {} ps in test 8. \
+             {limit}\n",
+            DATA_ONLY_PS[0], DATA_ONLY_PS[1], PULSE_PS[0], PULSE_PS[1]
+        )?,
+    }
     writeln!(out, "The results are given below, with energies in fJ.\n")?;
     writeln!(out, "| Test | Class | Transitions | Predicted | Simulated | Difference | Allowed | Verdict |")?;
     writeln!(out, "|---|---|---|---|---|---|---|---|")?;
@@ -495,6 +584,7 @@ mod tests {
     use super::*;
     use std::fs;
     use crate::bench::{cell, Context, REFERENCE};
+    use crate::states::study_transitions;
     use crate::corners::{Corner, Flavour};
     use crate::kit::Kit;
     use std::path::PathBuf;
@@ -575,8 +665,143 @@ mod tests {
 
     #[test]
     fn clock_gate_output_breaks_the_clock_only_class() {
-        let list = patterns(Kind::ClockGate);
-        assert!(list[1].steps(Kind::ClockGate).unwrap_err().to_string().contains("clock only"));
+        let list = study_patterns(Kind::ClockGate);
+        let error = list[1].steps(Kind::ClockGate).unwrap_err().to_string();
+        assert!(error.contains("do not make the clock only class"), "{error}");
+    }
+
+    #[test]
+    fn clock_gate_patterns() {
+        let expected = [
+            "0110>1110 1110>0110",
+            "0000>1000 1000>0000",
+            "0000>0110 0110>0000",
+            "1000>1100 1100>1000",
+            "1010>1110 1110>1010",
+            "0000>1000 1000>0000 0000>0110 0110>1110 1110>0110 0110>0000",
+            "0000>1000 1000>1100 1100>0110 0110>1110 1110>1010 1010>0000",
+        ];
+        assert_eq!(sequences(Kind::ClockGate), expected);
+    }
+
+    #[test]
+    fn clock_gate_patterns_walk_the_ledger_with_se_low() {
+        let kind = Kind::ClockGate;
+        let table = transitions(kind);
+        let mut used = Vec::new();
+        for pattern in patterns(kind) {
+            assert_eq!(Class::of_test(kind, pattern.test), Some(pattern.class));
+            for step in pattern.steps(kind).unwrap() {
+                assert!(table.contains(&step.transition) && step.transition.in_study(kind), "test {} {}", pattern.test, step.transition);
+                used.push(step.transition);
+            }
+        }
+        // between them the patterns take every SE-low column
+        assert!(study_transitions(kind).iter().all(|column| used.contains(column)));
+    }
+
+    #[test]
+    fn clock_gate_class_breaks_are_refused() {
+        let kind = Kind::ClockGate;
+        let list = patterns(kind);
+        let refused = |pattern: &Pattern, words: &str| {
+            let error = pattern.steps(kind).unwrap_err().to_string();
+            assert!(error.contains(words), "{error}");
+        };
+
+        // GCLK moves in the disabled class, or stays low in the enabled one
+        let mut moving = list[1].clone();
+        moving.start = State::parse("0110").unwrap();
+        refused(&moving, "gate disabled");
+        let mut still = list[0].clone();
+        still.start = State::parse("0000").unwrap();
+        refused(&still, "gate enabled");
+
+        // ENA only at the other clock level
+        let mut high = list[2].clone();
+        high.start = State::parse("1000").unwrap();
+        refused(&high, "CLK low");
+        let mut low = list[3].clone();
+        low.start = State::parse("0000").unwrap();
+        refused(&low, "CLK high");
+
+        // ENA and CLK with a pulse in every cycle, or in none
+        let every = Pattern { start: State::parse("0110").unwrap(), cycles: 1, events: merged(clock_edges(1), data_edges(&[250.0, 750.0])), ..list[5].clone() };
+        refused(&every, "come and go");
+        let none = Pattern { cycles: 1, events: merged(clock_edges(1), data_edges(&[250.0, 400.0])), ..list[5].clone() };
+        refused(&none, "come and go");
+
+        // a side pin, a test number of another class, a study class
+        let mut side = list[2].clone();
+        for event in &mut side.events {
+            event.toggle = Toggle::Side(0);
+        }
+        refused(&side, "side pin");
+        let mut renamed = list[0].clone();
+        renamed.test = 2;
+        refused(&renamed, "not the class of this test");
+        let mut study = list[0].clone();
+        study.class = Class::NoOutput;
+        assert!(study.steps(kind).is_err());
+    }
+
+    // 100 nW with CLK high, 60 nW with CLK low and the latch holding 1, 40 nW otherwise
+    fn gate_leakage(state: &State) -> Result<f64> {
+        Ok(if state.clock { 100e-9 } else if state.stored { 60e-9 } else { 40e-9 })
+    }
+
+    #[test]
+    fn clock_gate_prediction_on_a_hand_table() {
+        let kind = Kind::ClockGate;
+        let steps = patterns(kind)[5].steps(kind).unwrap();
+        let mut rows = vec![
+            row("0000>1000", 0.5, 0.01),
+            row("1000>0000", 0.6, 0.01),
+            row("0000>0110", 0.9, 0.02),
+            row("0110>1110", 1.7, 0.02),
+            row("1110>0110", 1.6, 0.03),
+            row("0110>0000", 0.8, 0.01),
+        ];
+
+        // 6.1 - 0.1 of rows, then 1000 for 500 ps, 0000 for 250, 0110 for 250,
+        // 1110 for 500, 0110 for 250 and 0000 for one 200 ps window
+        let leakage = 0.05 + 0.01 + 0.015 + 0.05 + 0.015 + 0.008;
+        let predicted = predict(&steps, &rows, 200.0, &gate_leakage).unwrap();
+        assert!((predicted - (6.0 + leakage)).abs() < 1e-12, "{predicted}");
+
+        rows.remove(4);
+        let error = predict(&steps, &rows, 200.0, &gate_leakage).unwrap_err().to_string();
+        assert!(error.contains("1110>0110"), "{error}");
+    }
+
+    #[test]
+    fn clock_gate_results_file_and_section() {
+        let kind = Kind::ClockGate;
+        let path = std::env::temp_dir().join("charge-ledger-patterns-gate-test.csv");
+        let results: Vec<PatternResult> = patterns(kind)
+            .iter()
+            .map(|p| PatternResult::new(p.test, p.class, sequence(&p.steps(kind).unwrap()), 1.0 + 0.1 * p.test as f64, 1.0 + 0.1 * p.test as f64 + 0.01))
+            .collect();
+        write_csv(&path, &results).unwrap();
+        assert_eq!(read_csv(&path, kind).unwrap(), results);
+        assert!(read_csv(&path, Kind::FlipFlopRising).is_err());
+        let text = fs::read_to_string(&path).unwrap();
+        for garbled in [
+            text.replacen("1,clock_enabled", "1,clock_disabled", 1),
+            text.replacen("2,clock_disabled", "2,clock_only", 1),
+            text.lines().take(7).collect::<Vec<_>>().join("\n"),
+        ] {
+            fs::write(&path, &garbled).unwrap();
+            assert!(read_csv(&path, kind).is_err(), "accepted:\n{garbled}");
+        }
+        write_csv(&path, &sample()).unwrap();
+        assert!(read_csv(&path, kind).is_err());
+
+        let text = section(13, "ICGx1_ASAP7_75t_R", kind, &results).unwrap();
+        assert!(text.contains("clock gate's own activity classes"));
+        assert!(text.contains("| 2 | clock only, gate disabled (GCLK low) | 0000>1000 1000>0000 | 1.200 | 1.210 |"), "{text}");
+        assert!(text.contains("at 750 ps (CLK low) in test 6 and at 250 ps (CLK high) in test 7"));
+        assert!(text.contains("Every pattern is within its limit."));
     }
 
     #[test]
@@ -739,7 +964,7 @@ mod tests {
         let path = std::env::temp_dir().join("charge-ledger-patterns-test.csv");
         let results = sample();
         write_csv(&path, &results).unwrap();
-        assert_eq!(read_csv(&path).unwrap(), results);
+        assert_eq!(read_csv(&path, Kind::FlipFlopRising).unwrap(), results);
         let text = fs::read_to_string(&path).unwrap();
         assert!(text.lines().nth(7).unwrap().ends_with(",miss"));
 
@@ -760,15 +985,15 @@ mod tests {
         ];
         for garbled in garbles {
             fs::write(&path, &garbled).unwrap();
-            assert!(read_csv(&path).is_err(), "accepted:\n{garbled}");
+            assert!(read_csv(&path, Kind::FlipFlopRising).is_err(), "accepted:\n{garbled}");
         }
-        assert!(read_csv(Path::new("/nonexistent/DFFHQNx1.patterns.csv")).is_err());
+        assert!(read_csv(Path::new("/nonexistent/DFFHQNx1.patterns.csv"), Kind::FlipFlopRising).is_err());
     }
 
     #[test]
     fn section_names_each_miss() {
         let results = sample();
-        let text = section(4, "DFFHQNx1_ASAP7_75t_R", &results).unwrap();
+        let text = section(4, "DFFHQNx1_ASAP7_75t_R", Kind::FlipFlopRising, &results).unwrap();
         assert!(text.starts_with("## 4. Activity classes of DFFHQNx1_ASAP7_75t_R\n"));
         assert!(text.contains("| 7 | all switching | 010>111 111>011 011>001 001>100 100>000 000>010 | 2.091 | 6.900 | +4.809 (+230.0%) | 0.600 | miss |"));
         assert!(text.contains("Test 7 (all switching) misses by +4.809 fJ (+230.0%) against 0.600 fJ allowed."));
@@ -776,7 +1001,7 @@ mod tests {
         assert!(text.contains("at 250, 750 and 900 ps"));
 
         let passing: Vec<PatternResult> = results.into_iter().filter(|r| !r.misses()).collect();
-        let text = section(4, "DFFHQNx1_ASAP7_75t_R", &passing).unwrap();
+        let text = section(4, "DFFHQNx1_ASAP7_75t_R", Kind::FlipFlopRising, &passing).unwrap();
         assert!(text.contains("Every pattern is within its limit."));
         assert!(!text.contains("misses by"));
     }
@@ -796,6 +1021,7 @@ mod tests {
             assert_eq!(Class::from_key(class.key()), Some(class));
         }
         assert_eq!(Class::from_key("nokit"), None);
-        assert_eq!(Class::of_test(9), None);
+        assert_eq!(Class::of_test(Kind::FlipFlopRising, 9), None);
+        assert_eq!(Class::of_test(Kind::ClockGate, 8), None);
     }
 }

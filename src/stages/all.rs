@@ -38,12 +38,7 @@ fn cell_chains(session: &Session, spec: &CellSpec) -> Result<()> {
     let reference = || -> Result<()> {
         timed(&format!("ledger {} on ngspice", spec.name), || ledger::run(session, spec, None, "ngspice"))?;
         timed(&format!("converge {}", spec.name), || converge::run(session, spec))?;
-        if patterns::has_patterns(spec) {
-            timed(&format!("patterns {}", spec.name), || patterns::run(session, spec))?;
-        } else {
-            patterns::require_listed(spec)?;
-            println!("patterns {}: not built, listed in signoff/pending", spec.name);
-        }
+        timed(&format!("patterns {}", spec.name), || patterns::run(session, spec))?;
         Ok(())
     };
     let published = || -> Result<()> {

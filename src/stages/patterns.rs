@@ -1,32 +1,15 @@
 // ============================================================================
-// patterns.rs : the study's activity classes against the ledger
+// patterns.rs : activity classes against the ledger
 // ============================================================================
 
 use crate::bench::CellSpec;
 use crate::ledger::{check_cell, read_csv};
 use crate::patterns::{run_patterns, write_csv};
-use crate::session::{pending_text, Session};
-use crate::states::{Kind, State};
-use anyhow::{bail, Result};
-
-// The study's activity classes hold the output still under a clock-only
-// pattern, which an enabled clock gate does not, so the clock gate has none
-pub fn has_patterns(spec: &CellSpec) -> bool {
-    spec.kind != Kind::ClockGate
-}
-
-// A cell without a pattern set must stand in signoff/pending
-pub fn require_listed(spec: &CellSpec) -> Result<()> {
-    if !pending_text()?.lines().any(|line| line.starts_with(&format!("patterns:{} ", spec.name))) {
-        bail!("{}: no pattern set, and no patterns:{} row in signoff/pending", spec.name, spec.name);
-    }
-    Ok(())
-}
+use crate::session::Session;
+use crate::states::State;
+use anyhow::Result;
 
 pub fn run(session: &Session, spec: &CellSpec) -> Result<()> {
-    if !has_patterns(spec) {
-        bail!("{}: the study's activity classes are not defined for a clock gate; signoff/pending lists it", spec.name);
-    }
     let runner = session.runner(spec.name)?;
     let setup = session.setup(spec)?;
     let ports = session.ports(spec)?;

@@ -13,7 +13,6 @@ use crate::patterns;
 use crate::power::{kit_entries, median_reason};
 use crate::report::{ledger_report, CellReport};
 use crate::session::{commit, listed_constraint_misses, Session, LIBERTY_ENGINE};
-use crate::stages::patterns::has_patterns;
 use crate::states::{study_transitions, transitions, Kind};
 use crate::timing::CellTiming;
 use anyhow::{bail, Context as _, Result};
@@ -85,9 +84,9 @@ pub fn run(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
     let mut number = cells.len() + 2;
 
     // activity classes
-    for spec in cells.iter().filter(|spec| has_patterns(spec)) {
-        let results = patterns::read_csv(&folder.join(format!("{}.patterns.csv", spec.name)))?;
-        write!(text, "\n{}", patterns::section(number, spec.name, &results)?)?;
+    for spec in cells {
+        let results = patterns::read_csv(&folder.join(format!("{}.patterns.csv", spec.name)), spec.kind)?;
+        write!(text, "\n{}", patterns::section(number, spec.name, spec.kind, &results)?)?;
         number += 1;
     }
 

@@ -42,7 +42,7 @@ The binary `charge-ledger` has one subcommand per stage. Each stage runs one lib
 | `ledger --cell CELL [--engine solver]` | one row per state transition over every input pin, the D-to-Q delays (and SI-to-Q with SE high) and the bench times, in `build/ledger/tt/R/CELL.ENGINE.csv`, `CELL.ENGINE.dq.csv` and `CELL.ENGINE.seconds.csv`; the solver runs the very deck text that ngspice runs |
 | `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_R_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
 | `converge --cell CELL` | the output-moving ledger rows again with every tolerance one decade tighter (half the step, reltol 1e-5, abstol 10 pA), each figure held to a fifth of its limit, in `build/ledger/tt/R/CELL.converge.csv` |
-| `patterns --cell CELL` | the study's eight test patterns run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/R/CELL.patterns.csv`; none on the clock gate |
+| `patterns --cell CELL` | the study's eight test patterns, or the clock gate's seven of its own classes, run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/R/CELL.patterns.csv` |
 | `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/R/CELL.ENGINE.txt` |
 | `constraint --cell CELL [--engine solver]` | setup and hold tables of D, and of SI and SE on the scan flip-flop, in `build/timing/tt/R/CELL.ENGINE.constraint.txt` and `CELL.ENGINE.constraint.PIN.txt`; a pin that misses must stand in `signoff/pending` as `constraint:CELL/PIN` |
 | `timing-sample` | every arc of every cell at eight points of its index on both engines, against the Liberty limits, in `reports/timing_sample_R_tt.md`; a miss fails |
@@ -71,7 +71,7 @@ A missing set-up file is an error that names the `setup` command to run, and a s
 
 Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and CLK through two inverters built from kit devices whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four INVx1 input capacitances, measured by charge over swing. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
 
-Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high. ICGx1 has 12 states and 36 transitions over CLK, ENA and SE. Its output GCLK follows CLK while the latch holds a 1, so it has no D-to-Q delay, and the study's activity classes, which hold the output still under a clock-only pattern, are not run on it.
+Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high. ICGx1 has 12 states and 36 transitions over CLK, ENA and SE. Its output GCLK follows CLK while the latch holds a 1, so it has no D-to-Q delay. The study's activity classes hold the output still under a clock-only pattern, which an enabled gate does not, so the clock gate is run on classes of its own with SE held low: clock only with the gate enabled (GCLK toggles) and disabled (GCLK low), ENA toggling with CLK held low and with CLK held high, and ENA with CLK so that GCLK pulses come and go.
 
 Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. The leakage decks include a DC copy of the converted netlist in which every resistor below 1 mohm is raised to 1 mohm. ngspice solves for absolute node voltages, and at a 1e-5 ohm piece one rounding step is a KCL error as large as the leakage through a floating stack net, which read SDFHx1's leakage 5% low. The VDD pin's current must agree with the sum of VSS and the inputs within 2%. `decks/leakage.sp` gives the reasons for its tolerances.
 
