@@ -143,9 +143,14 @@ pub fn worst<'a>(entries: impl IntoIterator<Item = &'a Entry>) -> Option<&'a Ent
 pub const BINS: [(f64, &str); 6] = [(0.01, "below 0.01"), (0.05, "0.01 to 0.05"), (0.1, "0.05 to 0.1"), (0.5, "0.1 to 0.5"), (1.0, "0.5 to 1"), (f64::INFINITY, "above 1 (miss)")];
 
 pub fn histogram<'a>(entries: impl IntoIterator<Item = &'a Entry>) -> [usize; 6] {
+    histogram_of(entries.into_iter().map(Entry::ratio))
+}
+
+// Counts of error-over-allowed ratios in BINS; a ratio that is not a number
+// counts as a miss
+pub fn histogram_of(ratios: impl IntoIterator<Item = f64>) -> [usize; 6] {
     let mut counts = [0; 6];
-    for e in entries {
-        let r = e.ratio();
+    for r in ratios {
         let bin = if r.is_nan() { 5 } else { BINS.iter().position(|(top, _)| r < *top || (*top == 1.0 && r <= 1.0)).unwrap_or(5) };
         counts[bin] += 1;
     }

@@ -3,6 +3,7 @@
 // ============================================================================
 
 use crate::bench::{cell_nets, edge_word, instance_line, toggle_pin, SideDrive, pwl_slews, side_sources, CellSpec, Context, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+pub use crate::liberty::header::KIT_INDEX_PS;
 use crate::liberty::header::{CONSTRAINT_INDEX_PS, CONSTRAINT_TEMPLATE};
 use crate::engine::{Measures, Runner};
 use crate::templates::{fill, template};
@@ -482,7 +483,7 @@ pub fn prior(criterion: Criterion, check: Check, data_rising: bool) -> Prior {
 // on to the 320 ps end of an axis by up to its whole length, because some
 // constraints turn back at slow edges (DHLx1 setup of a falling D against
 // the clock slew).
-const FIRST_DECAY_PS: f64 = 1.5;
+pub const FIRST_DECAY_PS: f64 = 1.5;
 const FIRST_SPREAD_PS: f64 = 3.0;
 const SPREAD_BASE_PS: f64 = 1.0;
 const PRIOR_SPREAD: f64 = 0.25;
@@ -1098,33 +1099,318 @@ fn solve(kind: Kind, index: &[f64], invert: bool, hint: Option<&Hint>, search_en
     Ok(solved)
 }
 
-// Setup and hold tables of one input pin on CONSTRAINT_INDEX_PS, each entry
-// the largest over the pin's conditions, and the core-seconds spent
+// ----------------------------------------------------------------------------
+// Searches of one condition
+// ----------------------------------------------------------------------------
+
+// One condition's bench with the runs it has made. Entries and references
+// are kept while the index grows, so that no entry is searched twice.
+pub struct Searcher<'a> {
+    pub bench: ConstraintBench<'a>,
+    references: Mutex<BTreeMap<(u64, bool), f64>>,
+    entries: Mutex<BTreeMap<(usize, u64, u64), Found>>,
+    search_runs: Mutex<usize>,
+    seconds: Mutex<f64>,
+}
+
+fn entry_key(table: usize, e: &Entry) -> (usize, u64, u64) {
+    (table, e.data_slew_ps.to_bits(), e.clock_slew_ps.to_bits())
+}
+
+fn table_of(e: &Entry) -> usize {
+    TABLES.iter().position(|&(check, rising)| check == e.check && rising == e.data_rising).unwrap_or(0)
+}
+
+impl<'a> Searcher<'a> {
+    pub fn new(bench: ConstraintBench<'a>) -> Searcher<'a> {
+        Searcher { bench, references: Mutex::new(BTreeMap::new()), entries: Mutex::new(BTreeMap::new()), search_runs: Mutex::new(0), seconds: Mutex::new(0.0) }
+    }
+
+    fn place(&self, e: &Entry) -> String {
+        let spec = &self.bench.spec;
+        let pin = toggle_pin(self.bench.condition.pin, spec);
+        let condition = self.bench.condition.label(spec);
+        let condition = if condition.is_empty() { String::new() } else { format!(" with {condition}") };
+        format!(
+            "{} pin {pin} {} {}{condition}, {pin} slew {} ps, {} slew {} ps",
+            spec.name,
+            timing_type(e.check, sampling_edge_rising(spec.kind)),
+            edge_word(e.data_rising),
+            e.data_slew_ps,
+            spec.clock,
+            e.clock_slew_ps
+        )
+    }
+
+    // Reference figure of an entry, run once per key. Two workers that ask
+    // for one key at once may both run it; the first stored is kept.
+    fn reference(&self, e: &Entry) -> Result<Option<f64>> {
+        let Some(key) = reference_key(self.bench.criterion(e)?, e) else {
+            return Ok(None);
+        };
+        if let Some(value) = self.references.lock().unwrap().get(&key) {
+            return Ok(Some(*value));
+        }
+        let started = Instant::now();
+        let value = self.bench.reference(e).with_context(|| self.place(e))?;
+        *self.seconds.lock().unwrap() += started.elapsed().as_secs_f64();
+        Ok(Some(*self.references.lock().unwrap().entry(key).or_insert(value)))
+    }
+
+    // One search from its seed within `budget` runs. A search that runs out
+    // of runs leaves its figure open at its lowest passing run.
+    pub fn search(&self, e: &Entry, start: Seed, budget: usize) -> Result<Found> {
+        let reference = self.reference(e)?;
+        let started = Instant::now();
+        let mut evaluate = |offset: f64| self.bench.outcome(e, offset, reference);
+        let found = match search(start, budget, &mut evaluate) {
+            Ok(found) => found,
+            Err(error) => match error.downcast_ref::<Unsettled>() {
+                Some(open) => open.bound(start.decay_ps).with_context(|| format!("{}: {error}", self.place(e)))?,
+                _ => return Err(error.context(self.place(e))),
+            },
+        };
+        *self.seconds.lock().unwrap() += started.elapsed().as_secs_f64();
+        *self.search_runs.lock().unwrap() += found.points.len();
+        Ok(found)
+    }
+
+    pub fn budget(&self, e: &Entry) -> Result<usize> {
+        Ok(SEARCH_RUNS - reference_runs(self.bench.criterion(e)?))
+    }
+
+    // a table entry, searched once however often the index is solved
+    fn entry(&self, table: usize, e: &Entry, start: Seed, budget: usize) -> Result<Found> {
+        if let Some(found) = self.entries.lock().unwrap().get(&entry_key(table, e)) {
+            return Ok(found.clone());
+        }
+        let found = self.search(e, start, budget)?;
+        let runs = found.points.len() + reference_runs(self.bench.criterion(e)?);
+        let state = if found.settled { "" } else { ", open, at or below" };
+        println!("constraint {}: {:.3} ps in {runs} runs{state}: {}", self.place(e), found.offset_ps, trace(&found.points));
+        self.entries.lock().unwrap().insert(entry_key(table, e), found.clone());
+        Ok(found)
+    }
+
+    // distinct runs: every search and each shared reference once
+    pub fn runs(&self) -> usize {
+        *self.search_runs.lock().unwrap() + self.references.lock().unwrap().len()
+    }
+
+    pub fn seconds(&self) -> f64 {
+        *self.seconds.lock().unwrap()
+    }
+
+    pub fn found(&self, e: &Entry) -> Option<Found> {
+        self.entries.lock().unwrap().get(&entry_key(table_of(e), e)).cloned()
+    }
+}
+
+// The four tables of one condition on `index`
+fn run_condition(searcher: &Searcher, hint: Option<&Hint>, index: &[f64]) -> Result<CellConstraints> {
+    let bench = &searcher.bench;
+    let spec = &bench.spec;
+    let pin = toggle_pin(bench.condition.pin, spec);
+    let size = index.len();
+    let criteria = TABLES.iter().map(|&(check, data_rising)| criterion(spec.kind, check, data_rising != bench.condition.invert)).collect::<Result<Vec<_>>>()?;
+
+    // shared references first, side by side
+    let mut wanted: BTreeMap<(u64, bool), Entry> = BTreeMap::new();
+    for t in 0..TABLES.len() {
+        for k in 0..size * size {
+            let e = entry(t, index, k / size, k % size);
+            if let Some(key) = reference_key(criteria[t], &e) {
+                wanted.entry(key).or_insert(e);
+            }
+        }
+    }
+    wanted.par_iter().map(|(_, e)| searcher.reference(e).map(|_| ())).collect::<Result<Vec<_>>>()?;
+
+    let search_entry = |t: usize, e: &Entry, start: Seed, budget: usize| searcher.entry(t, e, start, budget);
+    let solved = solve(spec.kind, index, bench.condition.invert, hint, &search_entry)?;
+    let mut tables = Vec::new();
+    for (t, &(check, data_rising)) in TABLES.iter().enumerate() {
+        let found: Vec<&Found> = (0..size * size).map(|k| &solved[&(t, k / size, k % size)]).collect();
+        tables.push(ConstraintTable {
+            check,
+            data_rising,
+            values_ps: found.iter().map(|f| f.offset_ps).collect(),
+            runs: found.iter().map(|f| f.points.len() + reference_runs(criteria[t])).collect(),
+            open: found.iter().map(|f| !f.settled).collect(),
+        });
+    }
+    Ok(CellConstraints {
+        cell: spec.name.to_string(),
+        pin: pin.to_string(),
+        related: spec.clock.to_string(),
+        sampling_rising: sampling_edge_rising(spec.kind),
+        index_ps: index.to_vec(),
+        tables,
+        total_runs: searcher.runs(),
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Index refinement
+// ----------------------------------------------------------------------------
+
+// Between grid points a table is read by bilinear interpolation in the
+// slews, while the constraints are close to straight in their square roots.
+// The written table must hold 5% or 2 ps against ngspice there, and the
+// solver's own figures 2% or 1 ps, so an interval whose interpolation
+// misses the solver's direct search at its middle by more than the
+// difference, 3% or 1 ps, is split at a point of the kit's index.
+pub const REFINE_BOUND: (f64, f64) = (0.03, 1.0);
+
+// The kit point inside (low, high) nearest its arithmetic middle, where a
+// chord of a square-root curve departs furthest from it
+pub fn split_point(low: f64, high: f64) -> Option<f64> {
+    let middle = (low + high) / 2.0;
+    KIT_INDEX_PS.iter().copied().filter(|&p| p > low && p < high).min_by(|a, b| (a - middle).abs().total_cmp(&(b - middle).abs()))
+}
+
+// Bilinear value of a row-major square table at (data, clock) slews,
+// extended past the ends as STA tools do
+pub fn interpolate(index: &[f64], values: &[f64], data_ps: f64, clock_ps: f64) -> Result<f64> {
+    use crate::liberty::parse::Table;
+    let size = index.len();
+    if values.len() != size * size {
+        bail!("{} values for a {size} by {size} index", values.len());
+    }
+    let table = Table { index_1: index.to_vec(), index_2: index.to_vec(), values: values.chunks(size).map(|row| row.to_vec()).collect() };
+    crate::liberty::lookup::lookup(&table, data_ps, Some(clock_ps))
+}
+
+pub fn within_bound(written: f64, direct: f64, bound: (f64, f64)) -> bool {
+    (written - direct).abs() <= (bound.0 * direct.abs()).max(bound.1)
+}
+
+// An entry of a finer index against the coarser table's interpolation
+#[derive(Clone, Debug, PartialEq)]
+pub struct Probe {
+    pub check: Check,
+    pub data_rising: bool,
+    pub data_slew_ps: f64,
+    pub clock_slew_ps: f64,
+    pub interpolated_ps: f64,
+    pub direct_ps: f64,
+}
+
+impl Probe {
+    pub fn passes(&self) -> bool {
+        within_bound(self.interpolated_ps, self.direct_ps, REFINE_BOUND)
+    }
+}
+
+// Seed of a search that another engine has closed at `value_ps`
+pub fn near_seed(value_ps: f64, decay_ps: f64) -> Seed {
+    Seed { guess_ps: value_ps + SEED_LEAD_PS, decay_ps, spread_ps: SPREAD_BASE_PS }
+}
+
+// Seed of a search at an arbitrary point from one condition's solved table
+pub fn point_seed(table: &ConstraintTable, index: &[f64], data_ps: f64, clock_ps: f64, decay_ps: f64) -> Result<Seed> {
+    let value = interpolate(index, &table.values_ps, data_ps, clock_ps)?;
+    let size = index.len();
+    let at = |slew: f64| index[..size - 1].iter().rposition(|&p| p <= slew).unwrap_or(0);
+    let (i, j) = (at(data_ps), at(clock_ps));
+    let corners = [table.values_ps[i * size + j], table.values_ps[i * size + j + 1], table.values_ps[(i + 1) * size + j], table.values_ps[(i + 1) * size + j + 1]];
+    let range = corners.iter().fold(f64::NEG_INFINITY, |a, &b| a.max(b)) - corners.iter().fold(f64::INFINITY, |a, &b| a.min(b));
+    Ok(Seed { guess_ps: value + SEED_LEAD_PS, decay_ps, spread_ps: SPREAD_BASE_PS + 0.25 * range })
+}
+
+pub struct PinConstraints {
+    // the largest over the conditions, as written
+    pub merged: CellConstraints,
+    pub conditions: Vec<CellConstraints>,
+    pub probes: Vec<Probe>,
+    pub seconds: f64,
+}
+
+// Setup and hold tables of one input pin, each entry the largest over the
+// pin's conditions. The index starts at CONSTRAINT_INDEX_PS. Each pass
+// solves the tables again with the kit point nearest the middle of every
+// interval added, and holds the new entries against the coarser table's
+// interpolation, so the finer entries are the probes between the coarser
+// grid points. While any misses REFINE_BOUND, the next pass splits again;
+// the finest index solved is written.
 // A condition is seeded from the one before when both pass the pin's level
 // the same way, because the side pins then move a stored value that takes
 // the same path (D with SI low or high, SI with D low or high). The two
 // sides of SE's select switch different devices and differ by up to 20 ps,
 // so each is seeded from the priors.
-pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64, pin: Toggle) -> Result<(CellConstraints, f64)> {
+pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64, pin: Toggle) -> Result<PinConstraints> {
     let list = conditions(spec.kind, pin)?;
     let several = list.len() > 1;
-    let mut combined: Option<CellConstraints> = None;
-    let mut hint: Option<(CellConstraints, bool)> = None;
-    let mut seconds = 0.0;
-    for (number, condition) in list.into_iter().enumerate() {
-        let tag = if several { format!("c{number}") } else { String::new() };
-        let own_invert = condition.invert;
-        let bench = ConstraintBench { context, runner, spec: *spec, ports, load_ff, condition, tag };
-        let sibling = hint.take().filter(|(_, hint_invert)| *hint_invert == own_invert).map(|(tables, hint_invert)| Hint { tables, hint_invert, own_invert });
-        let (found, spent) = run_condition(&bench, sibling.as_ref())?;
-        hint = Some((found.clone(), own_invert));
-        seconds += spent;
-        combined = Some(match combined {
-            None => found,
-            Some(before) => larger(&before, &found)?,
-        });
+    let searchers: Vec<Searcher> = list
+        .into_iter()
+        .enumerate()
+        .map(|(number, condition)| {
+            let tag = if several { format!("c{number}") } else { String::new() };
+            Searcher::new(ConstraintBench { context, runner, spec: *spec, ports, load_ff, condition, tag })
+        })
+        .collect();
+    let solve_all = |index: &[f64]| -> Result<(CellConstraints, Vec<CellConstraints>)> {
+        let mut per_condition: Vec<CellConstraints> = Vec::new();
+        let mut hint: Option<(CellConstraints, bool)> = None;
+        for searcher in &searchers {
+            let own_invert = searcher.bench.condition.invert;
+            let sibling = hint.take().filter(|(_, hint_invert)| *hint_invert == own_invert).map(|(tables, hint_invert)| Hint { tables, hint_invert, own_invert });
+            let found = run_condition(searcher, sibling.as_ref(), index)?;
+            hint = Some((found.clone(), own_invert));
+            per_condition.push(found);
+        }
+        let mut merged = per_condition[0].clone();
+        for other in &per_condition[1..] {
+            merged = larger(&merged, other)?;
+        }
+        merged.total_runs = searchers.iter().map(Searcher::runs).sum();
+        Ok((merged, per_condition))
+    };
+
+    let mut index = CONSTRAINT_INDEX_PS.to_vec();
+    let (mut merged, mut per_condition) = solve_all(&index)?;
+    let mut probes = Vec::new();
+    loop {
+        let mut finer: Vec<f64> = index.iter().copied().chain(index.windows(2).filter_map(|pair| split_point(pair[0], pair[1]))).collect();
+        finer.sort_by(f64::total_cmp);
+        if finer.len() == index.len() {
+            break;
+        }
+        let (finer_merged, finer_conditions) = solve_all(&finer)?;
+        let found = level_probes(&merged, &finer_merged)?;
+        let misses = found.iter().filter(|p| !p.passes()).count();
+        println!("constraint {} pin {}: {} entries of the {:?} ps index against the {:?} ps tables, {misses} past 3% or 1 ps", spec.name, toggle_pin(pin, spec), found.len(), finer, index);
+        probes.extend(found);
+        (index, merged, per_condition) = (finer, finer_merged, finer_conditions);
+        if misses == 0 {
+            break;
+        }
     }
-    Ok((combined.context("no condition")?, seconds))
+    let seconds = searchers.iter().map(Searcher::seconds).sum();
+    Ok(PinConstraints { merged, conditions: per_condition, probes, seconds })
+}
+
+// Entries of the finer tables that the coarser index does not hold, against
+// the coarser tables' interpolation there
+pub fn level_probes(coarse: &CellConstraints, fine: &CellConstraints) -> Result<Vec<Probe>> {
+    let size = fine.index_ps.len();
+    let mut probes = Vec::new();
+    for table in &coarse.tables {
+        let finer = fine.table(table.check, table.data_rising)?;
+        if finer.values_ps.len() != size * size {
+            bail!("{}: {} values for a {size} by {size} index", fine.cell, finer.values_ps.len());
+        }
+        for (i, &data_ps) in fine.index_ps.iter().enumerate() {
+            for (j, &clock_ps) in fine.index_ps.iter().enumerate() {
+                if coarse.index_ps.contains(&data_ps) && coarse.index_ps.contains(&clock_ps) {
+                    continue;
+                }
+                let interpolated_ps = interpolate(&coarse.index_ps, &table.values_ps, data_ps, clock_ps)?;
+                probes.push(Probe { check: table.check, data_rising: table.data_rising, data_slew_ps: data_ps, clock_slew_ps: clock_ps, interpolated_ps, direct_ps: finer.values_ps[i * size + j] });
+            }
+        }
+    }
+    Ok(probes)
 }
 
 impl CellConstraints {
@@ -1198,95 +1484,6 @@ pub fn larger(a: &CellConstraints, b: &CellConstraints) -> Result<CellConstraint
     Ok(CellConstraints { tables, total_runs: a.total_runs + b.total_runs, ..a.clone() })
 }
 
-// A search that runs out of runs leaves its entry open at its lowest passing
-// run, for another condition to settle or for the table to be left out
-fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>) -> Result<(CellConstraints, f64)> {
-    let spec = &bench.spec;
-    let pin = toggle_pin(bench.condition.pin, spec);
-    let condition = bench.condition.label(spec);
-    let condition = if condition.is_empty() { String::new() } else { format!(" with {condition}") };
-    let index = CONSTRAINT_INDEX_PS.to_vec();
-    let size = index.len();
-    let sampling_rising = sampling_edge_rising(spec.kind);
-    let criteria = TABLES.iter().map(|&(check, data_rising)| criterion(spec.kind, check, data_rising != bench.condition.invert)).collect::<Result<Vec<_>>>()?;
-    let place = |e: &Entry| {
-        format!(
-            "{} pin {pin} {} {}{condition}, {pin} slew {} ps, {} slew {} ps",
-            spec.name,
-            timing_type(e.check, sampling_rising),
-            edge_word(e.data_rising),
-            e.data_slew_ps,
-            spec.clock,
-            e.clock_slew_ps
-        )
-    };
-
-    // shared references
-    let mut wanted: BTreeMap<(u64, bool), Entry> = BTreeMap::new();
-    for t in 0..TABLES.len() {
-        for k in 0..size * size {
-            let e = entry(t, &index, k / size, k % size);
-            if let Some(key) = reference_key(criteria[t], &e) {
-                wanted.entry(key).or_insert(e);
-            }
-        }
-    }
-    let measured = wanted
-        .par_iter()
-        .map(|(key, e)| {
-            let started = Instant::now();
-            let delay = bench.reference(e).with_context(|| place(e))?;
-            Ok((*key, delay, started.elapsed().as_secs_f64()))
-        })
-        .collect::<Result<Vec<_>>>()?;
-    let seconds = Mutex::new(measured.iter().map(|m| m.2).sum::<f64>());
-    let references: BTreeMap<(u64, bool), f64> = measured.iter().map(|m| (m.0, m.1)).collect();
-
-    // searches
-    let search_entry = |t: usize, e: &Entry, start: Seed, budget: usize| -> Result<Found> {
-        let reference = reference_key(criteria[t], e).map(|key| references[&key]);
-        let started = Instant::now();
-        let mut evaluate = |offset: f64| bench.outcome(e, offset, reference);
-        let found = match search(start, budget, &mut evaluate) {
-            Ok(found) => found,
-            Err(error) => match error.downcast_ref::<Unsettled>() {
-                Some(open) => open.bound(start.decay_ps).with_context(|| format!("{}: {error}", place(e)))?,
-                _ => return Err(error.context(place(e))),
-            },
-        };
-        *seconds.lock().unwrap() += started.elapsed().as_secs_f64();
-        let runs = found.points.len() + reference_runs(criteria[t]);
-        let state = if found.settled { "" } else { ", open, at or below" };
-        println!("constraint {}: {:.3} ps in {runs} runs{state}: {}", place(e), found.offset_ps, trace(&found.points));
-        Ok(found)
-    };
-    let solved = solve(spec.kind, &index, bench.condition.invert, hint, &search_entry)?;
-
-    let mut tables = Vec::new();
-    for (t, &(check, data_rising)) in TABLES.iter().enumerate() {
-        let found: Vec<&Found> = (0..size * size).map(|k| &solved[&(t, k / size, k % size)]).collect();
-        tables.push(ConstraintTable {
-            check,
-            data_rising,
-            values_ps: found.iter().map(|f| f.offset_ps).collect(),
-            runs: found.iter().map(|f| f.points.len() + reference_runs(criteria[t])).collect(),
-            open: found.iter().map(|f| !f.settled).collect(),
-        });
-    }
-    let total_runs = solved.values().map(|f| f.points.len()).sum::<usize>() + references.len();
-    let constraints = CellConstraints {
-        cell: spec.name.to_string(),
-        pin: pin.to_string(),
-        related: spec.clock.to_string(),
-        sampling_rising,
-        index_ps: index,
-        tables,
-        total_runs,
-    };
-    let seconds = seconds.into_inner().unwrap();
-    Ok((constraints, seconds))
-}
-
 // ----------------------------------------------------------------------------
 // Stored form
 // ----------------------------------------------------------------------------
@@ -1301,6 +1498,11 @@ pub fn pin_path(folder: &Path, spec: &CellSpec, engine: &str, pin: Toggle) -> Pa
         Toggle::Data => stored_path(folder, spec.name, engine),
         _ => folder.join(format!("{}.{engine}.constraint.{}.txt", spec.name, toggle_pin(pin, spec))),
     }
+}
+
+// One condition's own tables, kept where a pin has several
+pub fn condition_path(folder: &Path, spec: &CellSpec, engine: &str, pin: Toggle, number: usize) -> PathBuf {
+    folder.join(format!("{}.{engine}.constraint.{}.c{number}.txt", spec.name, toggle_pin(pin, spec)))
 }
 
 // Constraints of every constrained pin of a cell, each read from its file; a
@@ -1520,6 +1722,15 @@ impl CellConstraints {
 // Liberty timing groups of the data pin
 // ----------------------------------------------------------------------------
 
+// A written index runs over the kit's points from its first to its last
+pub fn check_index(index_ps: &[f64]) -> Result<()> {
+    let ends = (index_ps.first(), index_ps.last());
+    if ends != (KIT_INDEX_PS.first(), KIT_INDEX_PS.last()) || index_ps.windows(2).any(|pair| !(pair[1] > pair[0])) || index_ps.iter().any(|p| !KIT_INDEX_PS.contains(p)) {
+        bail!("constraint index {index_ps:?} ps is not a rising subset of {KIT_INDEX_PS:?} ps with both ends");
+    }
+    Ok(())
+}
+
 fn liberty_list(values: &[f64]) -> String {
     values.iter().map(|v| format!("{v}")).collect::<Vec<_>>().join(", ")
 }
@@ -1567,9 +1778,7 @@ pub fn section(number: usize, cells: &[CellConstraints]) -> Result<String> {
 }
 
 pub fn liberty_groups(out: &mut String, constraints: &CellConstraints, time_unit_ps: f64) -> Result<()> {
-    if constraints.index_ps != CONSTRAINT_INDEX_PS {
-        bail!("{}: constraint index {:?} differs from the template's {:?} ps", constraints.cell, constraints.index_ps, CONSTRAINT_INDEX_PS);
-    }
+    check_index(&constraints.index_ps).with_context(|| format!("{} pin {}", constraints.cell, constraints.pin))?;
     if time_unit_ps.is_nan() || time_unit_ps <= 0.0 {
         bail!("time unit of {time_unit_ps} ps");
     }
@@ -1621,6 +1830,98 @@ mod tests {
                 growth(Some(70.0 * (1.0 + PUSH_OUT_LIMIT * (-(offset - limit) / decay).exp())), true, 70.0)
             })
         }
+    }
+
+    #[test]
+    fn split_points_lie_inside_nearest_the_middle() {
+        assert_eq!(split_point(5.0, 40.0), Some(20.0));
+        assert_eq!(split_point(40.0, 320.0), Some(160.0));
+        assert_eq!(split_point(20.0, 40.0), None);
+        assert_eq!(split_point(5.0, 20.0), Some(10.0));
+    }
+
+    #[test]
+    fn finer_entries_are_held_to_the_coarser_interpolation() {
+        let tables = |index: &[f64], value: &dyn Fn(f64, f64) -> f64| CellConstraints {
+            cell: "C".into(),
+            pin: "D".into(),
+            related: "CLK".into(),
+            sampling_rising: true,
+            index_ps: index.to_vec(),
+            tables: TABLES
+                .iter()
+                .map(|&(check, data_rising)| ConstraintTable {
+                    check,
+                    data_rising,
+                    values_ps: index.iter().flat_map(|&d| index.iter().map(move |&c| value(d, c))).collect(),
+                    runs: vec![5; index.len() * index.len()],
+                    open: vec![false; index.len() * index.len()],
+                })
+                .collect(),
+            total_runs: 0,
+        };
+        let plane = |d: f64, c: f64| 3.0 + 0.05 * d - 0.1 * c;
+        let coarse = tables(&CONSTRAINT_INDEX_PS, &plane);
+        let finer = [5.0, 20.0, 40.0, 160.0, 320.0];
+        let probes = level_probes(&coarse, &tables(&finer, &plane)).unwrap();
+        assert_eq!(probes.len(), 4 * 16);
+        assert!(probes.iter().all(Probe::passes));
+
+        // a square-root bend of 60 ps across the index misses between grid points
+        let bent = |d: f64, c: f64| plane(d, c) + 60.0 * (d / 320.0).sqrt();
+        let probes = level_probes(&tables(&CONSTRAINT_INDEX_PS, &bent), &tables(&finer, &bent)).unwrap();
+        assert!(probes.iter().any(|p| !p.passes() && p.data_slew_ps == 20.0));
+        assert!(probes.iter().filter(|p| p.data_slew_ps == 40.0 || p.data_slew_ps == 5.0 || p.data_slew_ps == 320.0).all(Probe::passes));
+        let mut short = tables(&finer, &plane);
+        short.tables[2].values_ps.pop();
+        assert!(level_probes(&coarse, &short).is_err());
+    }
+
+    #[test]
+    fn written_index_is_a_subset_of_the_kit_with_both_ends() {
+        assert!(check_index(&[5.0, 40.0, 320.0]).is_ok());
+        assert!(check_index(&KIT_INDEX_PS).is_ok());
+        assert!(check_index(&[5.0, 40.0, 160.0]).is_err());
+        assert!(check_index(&[5.0, 30.0, 320.0]).is_err());
+        assert!(check_index(&[5.0, 160.0, 40.0, 320.0]).is_err());
+        assert!(check_index(&[]).is_err());
+    }
+
+    #[test]
+    fn probe_bound_just_inside_and_past() {
+        let probe = |interpolated_ps: f64, direct_ps: f64| Probe { check: Check::Setup, data_rising: true, data_slew_ps: 14.1, clock_slew_ps: 113.1, interpolated_ps, direct_ps };
+        assert!(probe(10.99, 10.0).passes());
+        assert!(!probe(11.01, 10.0).passes());
+        assert!(probe(-51.4, -50.0).passes());
+        assert!(!probe(-51.6, -50.0).passes());
+        assert!(!probe(f64::NAN, -50.0).passes());
+    }
+
+    #[test]
+    fn interpolation_off_the_grid_and_in_the_last_interval() {
+        // every entry differs; value = data + 10 * clock + data * clock / 100
+        let index = [5.0, 40.0, 320.0];
+        let exact = |d: f64, c: f64| d + 10.0 * c + d * c / 100.0;
+        let values: Vec<f64> = index.iter().flat_map(|&d| index.iter().map(move |&c| exact(d, c))).collect();
+        for (d, c) in [(20.0, 10.0), (200.0, 250.0), (7.0, 300.0), (40.0, 100.0)] {
+            let found = interpolate(&index, &values, d, c).unwrap();
+            assert!((found - exact(d, c)).abs() < 1e-9, "{d} {c}: {found}");
+        }
+        assert!(interpolate(&index, &values[..8], 20.0, 10.0).is_err());
+        assert!(interpolate(&index, &values, f64::NAN, 10.0).is_err());
+    }
+
+    #[test]
+    fn seeds_near_a_closed_search_and_from_a_table() {
+        let near = near_seed(12.0, 0.8);
+        assert!(near.guess_ps > 12.0 && near.guess_ps < 13.0 && near.decay_ps == 0.8 && near.spread_ps <= 1.0);
+        let index = [5.0, 40.0, 320.0];
+        let table = ConstraintTable { check: Check::Hold, data_rising: false, values_ps: vec![1.0, 2.0, 4.0, 3.0, 5.0, 9.0, 6.0, 10.0, 30.0], runs: vec![5; 9], open: vec![false; 9] };
+        let seed = point_seed(&table, &index, 200.0, 250.0, 1.5).unwrap();
+        let value = interpolate(&index, &table.values_ps, 200.0, 250.0).unwrap();
+        assert!((seed.guess_ps - value - 0.5).abs() < 1e-12);
+        // the cell's corners span 5 to 30 ps
+        assert!((seed.spread_ps - (1.0 + 0.25 * 25.0)).abs() < 1e-12);
     }
 
     #[test]
@@ -1923,7 +2224,7 @@ mod tests {
         let mut out = String::new();
         liberty_groups(&mut out, &sample(), 1.0).unwrap();
         assert_eq!(out.matches("timing () {").count(), 2);
-        assert!(out.contains("        timing_type : setup_falling;\n        rise_constraint (constraint_template_3x3) {\n          index_1 (\"5, 40, 320\");"));
+        assert!(out.contains("        timing_type : setup_falling;\n        rise_constraint (constraint_template_7x7) {\n          index_1 (\"5, 40, 320\");"));
         assert!(out.contains("            \"-3.5000, -2.2500, -1.0000\", \\\n"));
         assert!(out.contains("timing_type : hold_falling;"));
         let mut in_ns = String::new();

@@ -2,6 +2,7 @@
 // timing_sample.rs : solver Liberty tables against ngspice at fixed points
 // ============================================================================
 
+use crate::compare::{histogram_of, BINS};
 use crate::timing::Arc;
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
@@ -31,33 +32,40 @@ pub fn points(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64, &'static st
     ])
 }
 
+// Limits of the constraint sample: a written entry and a direct search
+// between grid points against ngspice's same search, and the written
+// table's interpolation against ngspice between grid points
+pub const CONSTRAINT: (f64, f64) = (0.02, 1.0);
+pub const BETWEEN: (f64, f64) = (0.05, 2.0);
+
+// Two fixed points between grid points in both axes, (data, clock) in ps.
+// They lie a third of the way (in the logarithm) between points of the
+// kit's index, so no index that the tables can gain holds them, and no
+// probe of the refinement, which sits at geometric middles, lands on them.
+pub const BETWEEN_POINTS_PS: [(f64, f64); 2] = [(6.2996, 253.9842), (100.7937, 15.8740)];
+
 #[derive(Clone, Debug)]
 pub struct Check {
     pub cell: String,
     pub arc: String,
     pub figure: &'static str,
-    pub slew: f64,
-    pub load: f64,
+    pub at: String,
     pub place: &'static str,
     pub ngspice: f64,
-    pub solver: f64,
+    // the solver's figure, or the written Liberty's where `source` says so
+    pub ours: f64,
+    pub source: &'static str,
+    pub limit: (f64, f64),
+    pub unit: &'static str,
 }
 
 impl Check {
-    fn limit(&self) -> (f64, f64) {
-        if self.figure.ends_with("power") {
-            ENERGY
-        } else {
-            DELAY
-        }
-    }
-
     pub fn error(&self) -> f64 {
-        (self.solver - self.ngspice).abs()
+        (self.ours - self.ngspice).abs()
     }
 
     pub fn allowed(&self) -> f64 {
-        let (share, floor) = self.limit();
+        let (share, floor) = self.limit;
         (share * self.ngspice.abs()).max(floor)
     }
 
@@ -70,10 +78,10 @@ impl Check {
     }
 
     pub fn describe(&self) -> String {
-        let unit = if self.figure.ends_with("power") { "fJ" } else { "ps" };
+        let unit = self.unit;
         format!(
-            "{} {} {} at {} ps, {} fF ({}): solver {:.4} {unit}, ngspice {:.4} {unit}, error {:.4} of {:.4} allowed",
-            self.cell, self.arc, self.figure, self.slew, self.load, self.place, self.solver, self.ngspice, self.error(), self.allowed()
+            "{} {} {} at {} ({}): {} {:.4} {unit}, ngspice {:.4} {unit}, error {:.4} of {:.4} allowed",
+            self.cell, self.arc, self.figure, self.at, self.place, self.source, self.ours, self.ngspice, self.error(), self.allowed()
         )
     }
 }
@@ -100,10 +108,93 @@ pub fn compare_point(cell: &str, slew: f64, load: f64, place: &'static str, ngsp
             ("fall_power", a.fall_charges.liberty_fj(0, vdd, 0.0), b.fall_charges.liberty_fj(0, vdd, 0.0)),
         ];
         for (figure, ngspice, solver) in figures {
-            checks.push(Check { cell: cell.to_string(), arc: arc.clone(), figure, slew, load, place, ngspice, solver });
+            let (limit, unit) = if figure.ends_with("power") { (ENERGY, "fJ") } else { (DELAY, "ps") };
+            checks.push(Check { cell: cell.to_string(), arc: arc.clone(), figure, at: format!("{slew} ps, {load} fF"), place, ngspice, ours: solver, source: "solver", limit, unit });
         }
     }
     Ok(checks)
+}
+
+// Points of one constraint table: its four corners, its middle entry and
+// the fixed points between grid points, as (data, clock, place, grid entry)
+pub fn constraint_points(index: &[f64]) -> Result<Vec<(f64, f64, &'static str, Option<(usize, usize)>)>> {
+    let size = index.len();
+    if size < 3 {
+        bail!("a constraint table of {size} points a side has no middle entry");
+    }
+    let last = size - 1;
+    let mut found: Vec<(f64, f64, &'static str, Option<(usize, usize)>)> = [(0, 0), (0, last), (last, 0), (last, last)]
+        .into_iter()
+        .map(|(i, j)| (index[i], index[j], "corner", Some((i, j))))
+        .collect();
+    found.push((index[size / 2], index[size / 2], "middle", Some((size / 2, size / 2))));
+    for (data, clock) in BETWEEN_POINTS_PS {
+        if index.iter().any(|&p| p == data || p == clock) || data < index[0] || data > index[last] || clock < index[0] || clock > index[last] {
+            bail!("between point ({data}, {clock}) ps is not between grid points of {index:?}");
+        }
+        found.push((data, clock, "between", None));
+    }
+    Ok(found)
+}
+
+// Figures of one constraint table at one sample point: the written value
+// (at a grid point the entry, between them the interpolation), the
+// solver's and ngspice's searches, each the largest over the conditions
+pub struct ConstraintPoint {
+    pub cell: String,
+    pub table: String,
+    pub check: &'static str,
+    pub data_ps: f64,
+    pub clock_ps: f64,
+    pub place: &'static str,
+    pub written: f64,
+    pub solver: f64,
+    pub ngspice: f64,
+}
+
+pub fn constraint_checks(point: &ConstraintPoint) -> Vec<Check> {
+    let at = format!("{:.4} ps, {:.4} ps", point.data_ps, point.clock_ps);
+    let check = |figure: &'static str, ours: f64, source: &'static str, limit: (f64, f64)| Check {
+        cell: point.cell.clone(),
+        arc: point.table.clone(),
+        figure,
+        at: at.clone(),
+        place: point.place,
+        ngspice: point.ngspice,
+        ours,
+        source,
+        limit,
+        unit: "ps",
+    };
+    if point.place == "between" {
+        vec![check(point.check, point.solver, "solver", CONSTRAINT), check(between_figure(point.check), point.written, "Liberty", BETWEEN)]
+    } else {
+        vec![check(point.check, point.written, "Liberty", CONSTRAINT)]
+    }
+}
+
+fn between_figure(check: &str) -> &'static str {
+    if check == "setup" {
+        "setup between"
+    } else {
+        "hold between"
+    }
+}
+
+// One hidden-power group at one slew on both engines, as written
+pub fn hidden_check(cell: &str, group: &str, slew: f64, place: &'static str, ngspice_fj: f64, solver_fj: f64) -> Check {
+    Check {
+        cell: cell.to_string(),
+        arc: group.to_string(),
+        figure: "hidden_power",
+        at: format!("{slew} ps"),
+        place,
+        ngspice: ngspice_fj,
+        ours: solver_fj,
+        source: "solver",
+        limit: ENERGY,
+        unit: "fJ",
+    }
 }
 
 pub fn worst<'a>(checks: impl IntoIterator<Item = &'a Check>) -> Option<&'a Check> {
@@ -116,11 +207,45 @@ pub fn worst<'a>(checks: impl IntoIterator<Item = &'a Check>) -> Option<&'a Chec
     best
 }
 
+pub const FIGURES: [&str; 11] = [
+    "cell_rise",
+    "rise_transition",
+    "cell_fall",
+    "fall_transition",
+    "rise_power",
+    "fall_power",
+    "hidden_power",
+    "setup",
+    "hold",
+    "setup between",
+    "hold between",
+];
+
 pub fn markdown(corner: &str, command: &str, checks: &[Check]) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "# Solver Liberty tables against ngspice, {}", corner.to_uppercase())?;
-    writeln!(out, "\nWritten by `{command}`. The Liberty is written from the solver. At eight points of each cell's own index, the four corners and the middle of the grid and three points between grid points in both axes, every arc is run on both engines, and each delay, slew and written energy of both output edges is held to the specification's limits for figures written to Liberty: 2% or 1 ps, and 2% or 0.01 fJ.")?;
-    writeln!(out, "\n## 1. Worst figure of each cell\n")?;
+    writeln!(out, "\nWritten by `{command}`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.")?;
+
+    writeln!(out, "\n## 1. Error over the allowed error\n\nThe table gives, per figure, how many points of all cells fall in each bin.\n")?;
+    write!(out, "| Figure | Points |")?;
+    for (_, label) in BINS {
+        write!(out, " {label} |")?;
+    }
+    writeln!(out, " Worst |")?;
+    writeln!(out, "|---|---:|{}---:|", "---:|".repeat(BINS.len()))?;
+    for figure in FIGURES {
+        let of: Vec<&Check> = checks.iter().filter(|c| c.figure == figure).collect();
+        if of.is_empty() {
+            continue;
+        }
+        write!(out, "| {figure} | {} |", of.len())?;
+        for count in histogram_of(of.iter().map(|c| c.ratio())) {
+            write!(out, " {count} |")?;
+        }
+        writeln!(out, " {:.3} |", worst(of.iter().copied()).map_or(0.0, Check::ratio))?;
+    }
+
+    writeln!(out, "\n## 2. Worst figure of each cell\n")?;
     writeln!(out, "| Cell | Figures | Worst | Error / allowed |")?;
     writeln!(out, "|---|---:|---|---:|")?;
     let mut cells: Vec<&str> = Vec::new();
@@ -132,15 +257,34 @@ pub fn markdown(corner: &str, command: &str, checks: &[Check]) -> Result<String>
     for cell in cells {
         let of: Vec<&Check> = checks.iter().filter(|c| c.cell == cell).collect();
         let w = worst(of.iter().copied()).ok_or_else(|| anyhow!("{cell}: no figures"))?;
-        writeln!(out, "| {cell} | {} | {} {} at {} ps, {} fF | {:.3} |", of.len(), w.arc, w.figure, w.slew, w.load, w.ratio())?;
+        writeln!(out, "| {cell} | {} | {} {} at {} | {:.3} |", of.len(), w.arc, w.figure, w.at, w.ratio())?;
     }
-    writeln!(out, "\n## 2. Worst figure of each kind\n")?;
-    for figure in ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"] {
+
+    writeln!(out, "\n## 3. Worst figure of each kind\n")?;
+    for figure in FIGURES {
         if let Some(w) = worst(checks.iter().filter(|c| c.figure == figure)) {
             writeln!(out, "- {}", w.describe())?;
         }
     }
-    writeln!(out, "\n## 3. Misses\n")?;
+
+    writeln!(out, "\n## 4. Constraint tables between grid points\n\nThe table gives, for every written setup and hold table, the larger error of its interpolated value against ngspice's direct search at the two points between grid points, and the solver's direct search against ngspice's at the same points.\n")?;
+    writeln!(out, "| Cell | Table | Interpolated, ps | Of allowed | Solver, ps | Of allowed |")?;
+    writeln!(out, "|---|---|---:|---:|---:|---:|")?;
+    let mut tables: Vec<(&str, &str)> = Vec::new();
+    for c in checks.iter().filter(|c| c.figure.ends_with("between")) {
+        if !tables.contains(&(c.cell.as_str(), c.arc.as_str())) {
+            tables.push((&c.cell, &c.arc));
+        }
+    }
+    for (cell, table) in tables {
+        let of = |between: bool| worst(checks.iter().filter(|c| c.cell == cell && c.arc == table && c.place == "between" && c.figure.ends_with("between") == between));
+        let (Some(interpolated), Some(solver)) = (of(true), of(false)) else {
+            bail!("{cell} {table}: a between point has no figure");
+        };
+        writeln!(out, "| {cell} | {table} | {:.3} | {:.3} | {:.3} | {:.3} |", interpolated.error(), interpolated.ratio(), solver.error(), solver.ratio())?;
+    }
+
+    writeln!(out, "\n## 5. Misses\n")?;
     let misses: Vec<&Check> = checks.iter().filter(|c| c.misses()).collect();
     if misses.is_empty() {
         writeln!(out, "None.")?;
@@ -167,7 +311,12 @@ mod tests {
     use super::*;
 
     fn check(figure: &'static str, ngspice: f64, solver: f64) -> Check {
-        Check { cell: "C".into(), arc: "CLK rising_edge".into(), figure, slew: 5.0, load: 0.72, place: "grid", ngspice, solver }
+        let (limit, unit) = if figure.ends_with("power") { (ENERGY, "fJ") } else { (DELAY, "ps") };
+        Check { cell: "C".into(), arc: "CLK rising_edge".into(), figure, at: "5 ps, 0.72 fF".into(), place: "grid", ngspice, ours: solver, source: "solver", limit, unit }
+    }
+
+    fn point(place: &'static str, written: f64, solver: f64, ngspice: f64) -> ConstraintPoint {
+        ConstraintPoint { cell: "C".into(), table: "D setup_rising rise".into(), check: "setup", data_ps: 6.3, clock_ps: 254.0, place, written, solver, ngspice }
     }
 
     #[test]
@@ -186,13 +335,68 @@ mod tests {
     }
 
     #[test]
+    fn hidden_power_limits() {
+        assert!(!hidden_check("C", "D rise when CLK", 5.0, "smallest", 0.039, 0.0489).misses());
+        assert!(hidden_check("C", "D rise when CLK", 5.0, "smallest", 0.039, 0.0491).misses());
+        assert!(!hidden_check("C", "D rise when CLK", 320.0, "largest", 1.0, 0.9801).misses());
+        assert!(hidden_check("C", "D rise when CLK", 320.0, "largest", 1.0, 0.9799).misses());
+    }
+
+    #[test]
+    fn constraint_limits_on_the_grid_and_between() {
+        // on the grid only the written entry, 2% or 1 ps
+        let grid = constraint_checks(&point("corner", 10.99, 0.0, 10.0));
+        assert_eq!(grid.len(), 1);
+        assert!(!grid[0].misses() && grid[0].source == "Liberty");
+        assert!(constraint_checks(&point("middle", 11.01, 0.0, 10.0))[0].misses());
+        assert!(!constraint_checks(&point("corner", -81.6, 0.0, -80.0))[0].misses());
+        assert!(constraint_checks(&point("corner", -81.7, 0.0, -80.0))[0].misses());
+        // between, the solver's search at 2% or 1 ps and the interpolation at 5% or 2 ps
+        let between = constraint_checks(&point("between", 11.99, 10.99, 10.0));
+        assert_eq!(between.iter().map(|c| c.figure).collect::<Vec<_>>(), ["setup", "setup between"]);
+        assert!(between.iter().all(|c| !c.misses()));
+        let past = constraint_checks(&point("between", 12.01, 11.01, 10.0));
+        assert!(past.iter().all(Check::misses));
+        assert!(!constraint_checks(&point("between", 52.4, 50.0, 50.0))[1].misses());
+        assert!(constraint_checks(&point("between", 52.6, 50.0, 50.0))[1].misses());
+        assert!(constraint_checks(&point("between", f64::NAN, 50.0, 50.0))[1].misses());
+    }
+
+    #[test]
     fn worst_in_both_orders_and_the_verdict() {
         let (a, b) = (check("cell_rise", 40.0, 40.5), check("cell_rise", 40.0, 40.2));
-        assert_eq!(worst([&a, &b]).unwrap().solver, 40.5);
-        assert_eq!(worst([&b, &a]).unwrap().solver, 40.5);
+        assert_eq!(worst([&a, &b]).unwrap().ours, 40.5);
+        assert_eq!(worst([&b, &a]).unwrap().ours, 40.5);
         assert!(verdict(&[a.clone(), b.clone()]).is_ok());
         assert!(verdict(&[a, check("cell_fall", 40.0, 41.5)]).unwrap_err().to_string().contains("cell_fall"));
         assert!(verdict(&[]).is_err());
+    }
+
+    #[test]
+    fn report_gives_each_table_its_worst_between_point_in_both_orders() {
+        let near = constraint_checks(&point("between", 10.5, 10.2, 10.0));
+        let far = constraint_checks(&point("between", 11.5, 10.1, 10.0));
+        for order in [[near.clone(), far.clone()].concat(), [far, near].concat()] {
+            let text = markdown("tt", "test", &order).unwrap();
+            assert!(text.contains("| C | D setup_rising rise | 1.500 | 0.750 | 0.200 | 0.200 |"), "{text}");
+            assert!(text.contains("| setup between | 2 |"), "{text}");
+        }
+    }
+
+    #[test]
+    fn constraint_points_on_any_index() {
+        let found = constraint_points(&[5.0, 40.0, 320.0]).unwrap();
+        assert_eq!(found.len(), 7);
+        assert_eq!(found[3], (320.0, 320.0, "corner", Some((2, 2))));
+        assert_eq!(found[4], (40.0, 40.0, "middle", Some((1, 1))));
+        let wide = constraint_points(&[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]).unwrap();
+        assert_eq!(wide[4], (40.0, 40.0, "middle", Some((3, 3))));
+        for (data, clock, place, grid) in &wide[5..] {
+            assert!(*place == "between" && grid.is_none());
+            assert!(!crate::constraint::KIT_INDEX_PS.contains(data) && !crate::constraint::KIT_INDEX_PS.contains(clock));
+        }
+        assert!(constraint_points(&[5.0, 320.0]).is_err());
+        assert!(constraint_points(&[10.0, 40.0, 80.0]).is_err());
     }
 
     #[test]

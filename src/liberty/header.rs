@@ -10,11 +10,16 @@ use std::path::Path;
 pub const DELAY_TEMPLATE: &str = "delay_template_7x7";
 pub const POWER_TEMPLATE: &str = "power_template_7x7";
 pub const PASSIVE_TEMPLATE: &str = "passive_power_template_7x1";
-pub const CONSTRAINT_TEMPLATE: &str = "constraint_template_3x3";
+pub const CONSTRAINT_TEMPLATE: &str = "constraint_template_7x7";
 
-// Setup and hold grid of this project, in ps on both axes. It is not read from
-// the kit, and is converted to the kit's time unit when written.
+// First setup and hold grid of every pin, in ps on both axes, which gains
+// points of the kit's index where the tables need them. The template holds
+// the kit's whole index and every table its own. Both are converted to the
+// kit's time unit when written.
 pub const CONSTRAINT_INDEX_PS: [f64; 3] = [5.0, 40.0, 320.0];
+
+// Slews of the kit's own constraint tables, on both axes
+pub const KIT_INDEX_PS: [f64; 7] = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0];
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct LoadUnit {
@@ -256,7 +261,7 @@ impl Header {
         let mut out = String::new();
         let list = |values: &[f64]| values.iter().map(f64::to_string).collect::<Vec<_>>().join(", ");
         let constraint_index: Vec<f64> =
-            CONSTRAINT_INDEX_PS.iter().map(|ps| ps / self.time_unit_ps).collect();
+            KIT_INDEX_PS.iter().map(|ps| ps / self.time_unit_ps).collect();
 
         // units
         let _ = writeln!(out, "library ({library_name}) {{");
@@ -405,8 +410,8 @@ mod tests {
 
         let written = parse_library(&format!("{text}}}\n"), "written.lib").unwrap();
         let constraint = written.group("lu_table_template", CONSTRAINT_TEMPLATE).unwrap();
-        assert_eq!(constraint.numbers("index_1").unwrap(), [5.0, 40.0, 320.0]);
-        assert_eq!(constraint.numbers("index_2").unwrap(), [5.0, 40.0, 320.0]);
+        assert_eq!(constraint.numbers("index_1").unwrap(), KIT_INDEX_PS);
+        assert_eq!(constraint.numbers("index_2").unwrap(), KIT_INDEX_PS);
     }
 
     #[test]

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::bench::{toggle_pin, CellSpec};
-use crate::constraint::{constrained_pins, pin_path, run_constraints, SEARCH_RUNS};
+use crate::constraint::{condition_path, constrained_pins, pin_path, run_constraints, SEARCH_RUNS};
 use crate::session::{listed_constraint_misses, Session};
 use anyhow::{bail, Result};
 use std::time::Instant;
@@ -20,7 +20,7 @@ pub fn run(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
         let path = pin_path(&session.timing_folder(), spec, engine, pin);
         let started = Instant::now();
         let is_listed = listed.iter().any(|p| p == name);
-        let (found, core_seconds) = match run_constraints(context, &runner, spec, &ports, setup.load_ff, pin) {
+        let pin_constraints = match run_constraints(context, &runner, spec, &ports, setup.load_ff, pin) {
             Ok(found) => found,
             Err(error) if is_listed => {
                 println!("constraint {} pin {name}: left out of the Liberty, listed in signoff/pending: {error:#}", spec.name);
@@ -31,6 +31,30 @@ pub fn run(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
             }
             Err(error) => return Err(error),
         };
+
+        let (found, core_seconds) = (&pin_constraints.merged, pin_constraints.seconds);
+
+        // each condition's own tables seed the searches of the timing sample
+        if pin_constraints.conditions.len() > 1 {
+            for (number, condition) in pin_constraints.conditions.iter().enumerate() {
+                let settled = condition.settled();
+                let path = condition_path(&session.timing_folder(), spec, engine, pin, number);
+                if settled.tables.is_empty() {
+                    if path.exists() {
+                        std::fs::remove_file(&path)?;
+                    }
+                } else {
+                    settled.write(&path)?;
+                }
+            }
+        }
+        let misses = pin_constraints.probes.iter().filter(|p| !p.passes()).count();
+        println!(
+            "constraint {} pin {name}: index {:?} ps, {} probes between grid points, {misses} past 3% or 1 ps of the interpolated table",
+            spec.name,
+            found.index_ps,
+            pin_constraints.probes.len()
+        );
 
         // a table with an entry that no search closed is left out
         let open = found.open_entries();
