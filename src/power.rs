@@ -10,13 +10,12 @@ use crate::liberty::parse::Group;
 use crate::timing::{charge_measures, check_window, ramp_deck, read_charges, CellTiming, Charges, Hidden, PW_PS_IN_FJ, WINDOW_OPEN_PS};
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
-use std::collections::VecDeque;
 
 // First event of a hidden-power walk, after the state-writing edges
 pub const WALK_START_PS: f64 = 1000.0;
 
 // ----------------------------------------------------------------------------
-// Hidden-power walk
+// Hidden transitions
 // ----------------------------------------------------------------------------
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -28,64 +27,6 @@ pub struct Step {
 // Transitions that toggle `pin` and leave the output pin where it is
 pub fn hidden_targets(kind: Kind, pin: Toggle) -> Vec<Transition> {
     transitions(kind).into_iter().filter(|t| t.toggle == pin && !t.output_changes(kind)).collect()
-}
-
-// Shortest path of transitions from `from` to any state in `goals`
-fn path_to(kind: Kind, from: State, goals: &[State]) -> Option<Vec<Transition>> {
-    let all = transitions(kind);
-    let mut queue = VecDeque::from([(from, Vec::new())]);
-    let mut seen = vec![from];
-    while let Some((state, path)) = queue.pop_front() {
-        if goals.contains(&state) {
-            return Some(path);
-        }
-        for transition in all.iter().filter(|t| t.from == state) {
-            if !seen.contains(&transition.to) {
-                seen.push(transition.to);
-                let mut longer = path.clone();
-                longer.push(*transition);
-                queue.push_back((transition.to, longer));
-            }
-        }
-    }
-    None
-}
-
-// A walk through the cell's states that takes every hidden transition of
-// `pin` once, moving between them by the shortest path. Returns the start
-// state and the steps.
-pub fn hidden_walk(kind: Kind, pin: Toggle) -> Result<(State, Vec<Step>)> {
-    let mut left = hidden_targets(kind, pin);
-    let Some(first) = left.first() else {
-        bail!("{kind:?} has no hidden transition on {pin:?}");
-    };
-    let start = first.from;
-    let mut state = start;
-    let mut steps = Vec::new();
-    while !left.is_empty() {
-        if let Some(at) = left.iter().position(|t| t.from == state) {
-            let transition = left.remove(at);
-            steps.push(Step { transition, measured: true });
-            state = transition.to;
-            continue;
-        }
-        let goals: Vec<State> = left.iter().map(|t| t.from).collect();
-        let Some(path) = path_to(kind, state, &goals) else {
-            bail!("{kind:?}: no path from {state} to a hidden transition on {pin:?}");
-        };
-        for transition in path {
-            let measured = match left.iter().position(|t| *t == transition) {
-                Some(at) => {
-                    left.remove(at);
-                    true
-                }
-                None => false,
-            };
-            steps.push(Step { transition, measured });
-            state = transition.to;
-        }
-    }
-    Ok((start, steps))
 }
 
 // Liberty condition of a hidden transition: every other input pin and the
@@ -106,6 +47,15 @@ pub fn hidden_when(spec: &CellSpec, transition: &Transition) -> String {
 // ----------------------------------------------------------------------------
 // Hidden-power runs
 // ----------------------------------------------------------------------------
+
+// Every hidden transition gets a bench of its own, with its from-state
+// written by the set-up edges, rather than a step of the walk. Stack nodes
+// that float while the latch is opaque keep the charge left by the walk's
+// previous steps, which moved ICGx1's ENA fall under CLK & !SE & GCLK from
+// 0.385 to 0.352 fJ.
+pub fn target_bench(target: Transition) -> (State, Vec<Step>) {
+    (target.from, vec![Step { transition: target, measured: true }])
+}
 
 // Event times of a walk: each step leaves one cell window and 20 ps after its
 // ramp ends before the next ramp starts. The last time is the end of the walk.
@@ -130,13 +80,14 @@ fn hidden_run(
     spec: &CellSpec,
     ports: &[String],
     pin: Toggle,
+    target: Transition,
     slew_ps: f64,
     load_ff: f64,
     cell_window_ps: f64,
     slew_index: usize,
 ) -> Result<HiddenRun> {
     let vdd = context.corner.vdd;
-    let (start, steps) = hidden_walk(spec.kind, pin)?;
+    let (start, steps) = target_bench(target);
     let times = walk_times(&steps, pin, slew_ps, cell_window_ps);
     // edges of the clock, the data pin and each side pin, with their slews
     let setup = Edges::setup(spec.kind, start);
@@ -177,7 +128,7 @@ fn hidden_run(
     let sides: Vec<SideDrive> = pins[2..].iter().map(|edges| SideDrive::Ideal(pwl_slews(edges, vdd))).collect();
     let deck = ramp_deck(context, spec, ports, &title, &pwl_slews(&pins[0], vdd), &pwl_slews(&pins[1], vdd), &sides, load_ff, stop, max_step, &measures.join("\n"))?;
     let pin_name = toggle_pin(pin, spec);
-    let measured = runner.run(&format!("hidden_{}_{pin_name}_{slew_index}", spec.name), &deck)?;
+    let measured = runner.run(&format!("hidden_{}_{pin_name}_{}_{slew_index}", spec.name, target.to_string().replace('>', "_")), &deck)?;
 
     let mut found = Vec::new();
     for (index, transition, window) in windows {
@@ -207,18 +158,20 @@ pub fn run_hidden(
 ) -> Result<Vec<Hidden>> {
     let mut hidden = Vec::new();
     for pin in spec.kind.toggles() {
-        let runs: Vec<HiddenRun> = (0..slews.len())
+        let targets = hidden_targets(spec.kind, pin);
+        let jobs: Vec<(Transition, usize)> = targets.iter().flat_map(|&t| (0..slews.len()).map(move |index| (t, index))).collect();
+        let runs: Vec<HiddenRun> = jobs
             .into_par_iter()
-            .map(|index| hidden_run(context, runner, spec, ports, pin, slews[index], load_ff, cell_window_ps, index))
+            .map(|(target, index)| hidden_run(context, runner, spec, ports, pin, target, slews[index], load_ff, cell_window_ps, index))
             .collect::<Result<Vec<_>>>()?;
         let pin_name = toggle_pin(pin, spec);
-        for target in hidden_targets(spec.kind, pin) {
+        for target in targets {
             let mut charges = Charges::empty(leakage(&target.to)? * 1e12);
             for index in 0..slews.len() {
-                let run = runs.iter().find(|r| r.slew_index == index).context("hidden run missing")?;
-                let &(_, q_vdd, q_vss, window) = run
-                    .found
+                let &(_, q_vdd, q_vss, window) = runs
                     .iter()
+                    .filter(|r| r.slew_index == index)
+                    .flat_map(|r| r.found.iter())
                     .find(|(t, ..)| *t == target)
                     .with_context(|| format!("{} {target} not measured at slew {}", spec.name, slews[index]))?;
                 charges.q_vdd.push(q_vdd);
@@ -420,23 +373,14 @@ mod tests {
     }
 
     #[test]
-    fn walks_take_every_hidden_transition_once() {
+    fn every_hidden_transition_has_its_own_bench() {
         for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow, Kind::ClockGate] {
-            for pin in [Toggle::Clock, Toggle::Data] {
-                let targets = hidden_targets(kind, pin);
-                let (start, steps) = hidden_walk(kind, pin).unwrap();
-                let mut state = start;
-                for step in &steps {
-                    assert_eq!(step.transition.from, state, "{kind:?} {pin:?}");
-                    state = step.transition.to;
-                    if step.measured {
-                        assert!(!step.transition.output_changes(kind));
-                    }
-                }
-                let measured: Vec<Transition> = steps.iter().filter(|s| s.measured).map(|s| s.transition).collect();
-                assert_eq!(measured.len(), targets.len(), "{kind:?} {pin:?}");
-                for target in targets {
-                    assert!(measured.contains(&target), "{kind:?} {target}");
+            for pin in kind.toggles() {
+                for target in hidden_targets(kind, pin) {
+                    assert!(!target.output_changes(kind), "{kind:?} {target}");
+                    let (start, steps) = target_bench(target);
+                    assert_eq!(start, target.from);
+                    assert_eq!(steps, vec![Step { transition: target, measured: true }]);
                 }
             }
         }
@@ -490,7 +434,9 @@ mod tests {
 
     #[test]
     fn walk_times_leave_a_window_between_ramps() {
-        let (_, steps) = hidden_walk(Kind::FlipFlopRising, Toggle::Clock).unwrap();
+        let clock = hidden_targets(Kind::FlipFlopRising, Toggle::Clock);
+        let data = hidden_targets(Kind::FlipFlopRising, Toggle::Data);
+        let steps: Vec<Step> = [clock[0], data[0], clock[1]].iter().map(|&transition| Step { transition, measured: true }).collect();
         let times = walk_times(&steps, Toggle::Clock, 320.0, 200.0);
         assert_eq!(times.len(), steps.len() + 1);
         for index in 0..steps.len() {
