@@ -48,11 +48,11 @@ pub fn hidden_when(spec: &CellSpec, transition: &Transition) -> String {
 // Hidden-power runs
 // ----------------------------------------------------------------------------
 
-// Every hidden transition gets a bench of its own, with its from-state
-// written by the set-up edges, rather than a step of the walk. Stack nodes
-// that float while the latch is opaque keep the charge left by the walk's
-// previous steps, which moved ICGx1's ENA fall under CLK & !SE & GCLK from
-// 0.385 to 0.352 fJ.
+// Each hidden transition runs on a bench of its own, its from-state written
+// by the set-up edges as in the ledger. Stack nodes that float while the
+// latch is opaque keep whatever charge the edges before left on them, and a
+// chain of hidden steps in one bench read ICGx1's ENA fall under
+// CLK & !SE & GCLK at 0.352 fJ against 0.385 fJ from a written state.
 pub fn target_bench(target: Transition) -> (State, Vec<Step>) {
     (target.from, vec![Step { transition: target, measured: true }])
 }
