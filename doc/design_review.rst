@@ -674,3 +674,59 @@ mapped counter found the cases below.
        ``build:check:timed-path`` stays in ``signoff/pending``.
      - Probe runs of the timed-path check and of the OA21x2 pin charge at
        TT, described in this finding.
+
+12. Findings of the constraint and hidden-power samples
+-------------------------------------------------------
+
+Holding the setup, hold and hidden-power tables to ngspice, and running the
+clock gate's own activity classes, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - The 3 by 3 setup and hold index (5, 40 and 320 ps) is read by
+       bilinear interpolation in the slews, while the constraints are close
+       to straight in their square roots. Against DFFHQNx1's entries on the
+       kit's 7 by 7 index, the 3 by 3 table missed by up to 6.5 ps (hold of
+       a falling D at 320 ps on D and 160 ps on CLK), and a 5 by 5 table
+       (5, 20, 40, 160 and 320 ps) still by up to 2.2 ps.
+     - high
+     - The index is split at the kit's points while the entries of the
+       finer index miss the coarser table's interpolation by more than 3%
+       or 1 ps, the room left between the 5% or 2 ps bound against ngspice
+       and the 2% or 1 ps bound between the engines.
+     - Unit test ``finer_entries_are_held_to_the_coarser_interpolation``;
+       ``charge-ledger timing-sample`` at two fixed points between grid
+       points of every written table.
+   * - T2
+     - The hidden-power walk chained every hidden transition of a pin in
+       one bench. Stack nodes that float while a latch is opaque kept the
+       charge of the steps before, so ICGx1's ENA fall under
+       CLK & !SE & GCLK drew 0.352 fJ in the walk and 0.385 fJ from a state
+       written by the clock, and both of the clock gate's enable groups
+       read about 8% low.
+     - medium
+     - Every hidden transition runs on a bench of its own, its from-state
+       written by the set-up edges as in the ledger.
+     - Hand-written benches in ``tests/cases/hidden/`` and
+       ``reports/hidden_power_R_tt.md``; unit test
+       ``every_hidden_transition_has_its_own_bench``.
+   * - T3
+     - The clock gate's ENA fall with CLK high and the latch holding a 1
+       costs 0.413 fJ in the ledger, whose bench raised ENA while the latch
+       was transparent, and 0.345 fJ in a pattern that raises ENA while the
+       latch is opaque. The node between the latch's stacked pull-down
+       devices sits at 0.533 V after the first history and at -0.122 V
+       after the second, so the state code does not fix that node.
+     - low
+     - None. The pattern (test 5) lies 9.9% below its prediction, within
+       the pattern limit of 0.1 fJ per transition, and the difference is a
+       limit of the state-transition method on this cell.
+     - ``charge-ledger patterns --cell ICGx1_ASAP7_75t_R``, test 5.
