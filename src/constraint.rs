@@ -58,7 +58,7 @@ pub enum Criterion {
     PulseDelay,
     // clock gate disabled at the closing edge: GCLK's rise off ground. It
     // jumps from a few mV to a whole pulse within a fraction of a ps, so
-    // these searches mostly bisect.
+    // these searches bisect.
     PulseBlocked,
     // clock gate enabled at the closing edge: GCLK's dip below VDD
     PulseWhole,
@@ -75,6 +75,11 @@ pub fn criterion(kind: Kind, check: Check, stored_rising: bool) -> Result<Criter
         (Kind::ClockGate, Check::Setup, false) | (Kind::ClockGate, Check::Hold, true) => Ok(Criterion::PulseBlocked),
         (Kind::ClockGate, Check::Hold, false) => Ok(Criterion::PulseWhole),
     }
+}
+
+// figures that step from pass to fail, searched by bisection()
+pub fn steps(criterion: Criterion) -> bool {
+    criterion == Criterion::PulseBlocked
 }
 
 // Capturing edge of a flip-flop, closing edge of a latch
@@ -182,6 +187,8 @@ pub struct Found {
     pub points: Vec<(f64, Outcome)>,
     // the bracket closed to RESOLUTION_PS
     pub settled: bool,
+    // runs the search was allowed
+    pub budget: usize,
 }
 
 // Highest failing run and lowest passing run
@@ -335,6 +342,7 @@ pub fn trace(points: &[(f64, Outcome)]) -> String {
 #[derive(Debug)]
 pub struct Unsettled {
     pub points: Vec<(f64, Outcome)>,
+    pub budget: usize,
     pub message: String,
 }
 
@@ -350,7 +358,7 @@ impl Unsettled {
     // the lowest passing run, an upper bound of the limit
     pub fn bound(&self, decay_ps: f64) -> Result<Found> {
         match ends(&self.points) {
-            (Some(_), Some(high)) => Ok(Found { offset_ps: high.0, decay_ps, points: self.points.clone(), settled: false }),
+            (Some(_), Some(high)) => Ok(Found { offset_ps: high.0, decay_ps, points: self.points.clone(), settled: false, budget: self.budget }),
             _ => bail!("no bracket to bound the limit"),
         }
     }
@@ -365,14 +373,40 @@ fn unsettled(points: &[(f64, Outcome)], runs: usize) -> anyhow::Error {
         (None, _) => anyhow!("no failing run among {runs} runs from {lowest:.3} to {highest:.3} ps: {trace}"),
         (Some(low), Some(high)) => anyhow!(Unsettled {
             points: points.to_vec(),
+            budget: runs,
             message: format!("not converged within {runs} runs: bracket {:.3} to {:.3} ps is wider than {RESOLUTION_PS} ps: {trace}", low.0, high.0),
         }),
     }
 }
 
+// Bisection runs that close a bracket of this width. A bracket closes below
+// RESOLUTION_PS, so one halved to exactly the resolution takes one run more
+// than ceil(log2(W / 0.1 ps)).
+pub fn bisection_runs(width_ps: f64) -> usize {
+    let mut runs = 0;
+    while width_ps / 2f64.powi(runs) >= RESOLUTION_PS {
+        runs += 1;
+    }
+    runs as usize
+}
+
 // Smallest passing offset to within RESOLUTION_PS. Runs pass above the limit
 // and fail below it, for setup and hold alike.
 pub fn search(seed: Seed, runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<Outcome>) -> Result<Found> {
+    searching(seed, runs, false, evaluate)
+}
+
+// Search on a figure that steps from pass to fail within a fraction of a
+// ps, so that no run carries a slope. Up to `bracket_runs` runs find a
+// bracket as in search(), then bisection closes it in bisection_runs() of
+// the bracket's width.
+pub fn bisection(seed: Seed, bracket_runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<Outcome>) -> Result<Found> {
+    searching(seed, bracket_runs, true, evaluate)
+}
+
+fn searching(seed: Seed, runs: usize, bisect: bool, evaluate: &mut dyn FnMut(f64) -> Result<Outcome>) -> Result<Found> {
+    let mut budget = runs;
+    let mut bracketed = false;
     let mut points: Vec<(f64, Outcome)> = Vec::new();
     let mut decay = seed.decay_ps;
     let mut weights = [1.0, 1.0];
@@ -385,11 +419,15 @@ pub fn search(seed: Seed, runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<O
                 bail!("run at {:.3} ps passes below a failing run at {:.3} ps", high.0, low.0);
             }
             if high.0 - low.0 < RESOLUTION_PS {
-                return Ok(Found { offset_ps: high.0, decay_ps: decay, points, settled: true });
+                return Ok(Found { offset_ps: high.0, decay_ps: decay, points, settled: true, budget });
+            }
+            if bisect && !bracketed {
+                bracketed = true;
+                budget = points.len() + bisection_runs(high.0 - low.0);
             }
         }
-        if points.len() >= runs {
-            return Err(unsettled(&points, runs));
+        if points.len() >= budget {
+            return Err(unsettled(&points, budget));
         }
         let line = secant(&points);
         if let Some(found) = &line {
@@ -417,6 +455,7 @@ pub fn search(seed: Seed, runs: usize, evaluate: &mut dyn FnMut(f64) -> Result<O
                 }
                 _ => (high.0 - spread_step, true),
             },
+            (Some(low), Some(high)) if bisect => ((low.0 + high.0) / 2.0, false),
             (Some(low), Some(high)) => (inside(&points, low, high, decay, weights, failures_in_row.max(passes_in_row)), false),
         };
         spread_steps = if by_spread { spread_steps + 1 } else { 0 };
@@ -456,6 +495,16 @@ pub struct Prior {
     pub first_ps: f64,
     pub data_slope: f64,
     pub clock_slope: f64,
+}
+
+impl Prior {
+    fn with_lead(self, lead_ps: f64, check: Check) -> Prior {
+        let first_ps = match check {
+            Check::Setup => self.first_ps + lead_ps,
+            Check::Hold => self.first_ps - lead_ps,
+        };
+        Prior { first_ps, ..self }
+    }
 }
 
 pub fn prior(criterion: Criterion, check: Check, data_rising: bool) -> Prior {
@@ -646,6 +695,9 @@ pub struct Condition {
     pub pin: Toggle,
     pub levels: Vec<(Toggle, bool)>,
     pub invert: bool,
+    // how much later than D the pin reaches the storage, which moves the
+    // priors' setup up and hold down by as much
+    pub lead_ps: f64,
 }
 
 impl Condition {
@@ -671,12 +723,18 @@ pub fn constrained_pins(kind: Kind) -> Vec<Toggle> {
 
 pub fn conditions(kind: Kind, pin: Toggle) -> Result<Vec<Condition>> {
     let (d, se, si) = (Toggle::Data, Toggle::Side(0), Toggle::Side(1));
-    let make = |levels: Vec<(Toggle, bool)>, invert: bool| Condition { pin, levels, invert };
+    let make = |levels: Vec<(Toggle, bool)>, invert: bool| Condition { pin, levels, invert, lead_ps: 0.0 };
+    let leading = |condition: Condition, lead_ps: f64| Condition { lead_ps, ..condition };
     Ok(match (kind, pin) {
         (Kind::FlipFlopRising | Kind::LatchHigh | Kind::LatchLow, Toggle::Data) => vec![make(vec![], false)],
         (Kind::ScanFlipFlopRising, Toggle::Data) => vec![make(vec![(se, false), (si, false)], false), make(vec![(se, false), (si, true)], false)],
         (Kind::ScanFlipFlopRising, Toggle::Side(1)) => vec![make(vec![(d, false), (se, true)], false), make(vec![(d, true), (se, true)], false)],
-        (Kind::ScanFlipFlopRising, Toggle::Side(0)) => vec![make(vec![(d, true), (si, false)], true), make(vec![(d, false), (si, true)], false)],
+        // SE's limits at 5 ps lie 19 to 28 ps past D's priors with D high and
+        // SI low, and 4 to 8 ps with D low and SI high (solver, TT). Seeded
+        // from D's priors alone, the first condition's hold started 19 ps above
+        // its limit, where SE's own edge pushes CLK-to-QN out by 1 to 3% with
+        // no slope toward the limit, and ran out of runs.
+        (Kind::ScanFlipFlopRising, Toggle::Side(0)) => vec![leading(make(vec![(d, true), (si, false)], true), 24.0), leading(make(vec![(d, false), (si, true)], false), 6.0)],
         (Kind::ClockGate, Toggle::Data) => vec![make(vec![(se, false)], false)],
         (Kind::ClockGate, Toggle::Side(0)) => vec![make(vec![(d, false)], false)],
         _ => bail!("{kind:?} has no setup or hold on {pin:?}"),
@@ -1005,6 +1063,8 @@ pub struct ConstraintTable {
     pub values_ps: Vec<f64>,
     // ngspice runs of each entry, its reference run included
     pub runs: Vec<usize>,
+    // runs each entry was allowed, SEARCH_RUNS unless bisected
+    pub budget: Vec<usize>,
     // entries whose search ran out of runs, held at their lowest passing
     // run; never stored or written
     pub open: Vec<bool>,
@@ -1059,8 +1119,8 @@ type Solved = BTreeMap<(usize, usize, usize), Found>;
 // `hint` gives a solved value of the same entry on a sibling condition or
 // pin, which seeds the search in place of the priors when present.
 // `invert` says that the pin's edge moves the stored value the other way,
-// and the priors follow the stored value's edge.
-fn solve(kind: Kind, index: &[f64], invert: bool, hint: Option<&Hint>, search_entry: &(dyn Fn(usize, &Entry, Seed, usize) -> Result<Found> + Sync)) -> Result<Solved> {
+// and the priors follow the stored value's edge, moved by `lead_ps`.
+fn solve(kind: Kind, index: &[f64], invert: bool, lead_ps: f64, hint: Option<&Hint>, search_entry: &(dyn Fn(usize, &Entry, Seed, usize) -> Result<Found> + Sync)) -> Result<Solved> {
     let size = index.len();
     let mut solved = Solved::new();
     for wave in 0..2 * size - 1 {
@@ -1077,14 +1137,14 @@ fn solve(kind: Kind, index: &[f64], invert: bool, hint: Option<&Hint>, search_en
                     let found_in = |table: usize| move |a: usize, b: usize| known.get(&(table, a, b)).map(|f| (f.offset_ps, f.decay_ps));
                     let stored_rising = e.data_rising != invert;
                     let own_criterion = criterion(kind, check, stored_rising)?;
-                    let own = prior(own_criterion, check, stored_rising);
+                    let own = prior(own_criterion, check, stored_rising).with_lead(lead_ps, check);
                     let hinted = hint.and_then(|h| hinted_seed(i, j, &|a, b| h.value(TABLES[t].0, e.data_rising, a * size + b), &found_in(t)));
                     let start = match (hinted, check) {
                         (Some(start), _) => start,
                         (None, Check::Hold) => seed(index, i, j, own, &found_in(t))?,
                         (None, Check::Setup) => {
                             let partner = hold_table(e.data_rising);
-                            let priors = (own, prior(criterion(kind, Check::Hold, stored_rising)?, Check::Hold, stored_rising));
+                            let priors = (own, prior(criterion(kind, Check::Hold, stored_rising)?, Check::Hold, stored_rising).with_lead(lead_ps, Check::Hold));
                             window_seed(index, i, j, priors, &found_in(t), &found_in(partner))?
                         }
                     };
@@ -1190,6 +1250,7 @@ pub fn larger(a: &CellConstraints, b: &CellConstraints) -> Result<CellConstraint
             if take_other {
                 merged.values_ps[k] = other.values_ps[k];
                 merged.runs[k] = other.runs[k];
+                merged.budget[k] = other.budget[k];
             }
             merged.open[k] = open;
         }
@@ -1247,7 +1308,8 @@ fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>) -> Result<(CellCo
         let reference = reference_key(criteria[t], e).map(|key| references[&key]);
         let started = Instant::now();
         let mut evaluate = |offset: f64| bench.outcome(e, offset, reference);
-        let found = match search(start, budget, &mut evaluate) {
+        let searched = if steps(criteria[t]) { bisection(start, budget, &mut evaluate) } else { search(start, budget, &mut evaluate) };
+        let found = match searched {
             Ok(found) => found,
             Err(error) => match error.downcast_ref::<Unsettled>() {
                 Some(open) => open.bound(start.decay_ps).with_context(|| format!("{}: {error}", place(e)))?,
@@ -1256,11 +1318,12 @@ fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>) -> Result<(CellCo
         };
         *seconds.lock().unwrap() += started.elapsed().as_secs_f64();
         let runs = found.points.len() + reference_runs(criteria[t]);
+        let allowed = found.budget + reference_runs(criteria[t]);
         let state = if found.settled { "" } else { ", open, at or below" };
-        println!("constraint {}: {:.3} ps in {runs} runs{state}: {}", place(e), found.offset_ps, trace(&found.points));
+        println!("constraint {}: {:.3} ps in {runs} of {allowed} runs{state}: {}", place(e), found.offset_ps, trace(&found.points));
         Ok(found)
     };
-    let solved = solve(spec.kind, &index, bench.condition.invert, hint, &search_entry)?;
+    let solved = solve(spec.kind, &index, bench.condition.invert, bench.condition.lead_ps, hint, &search_entry)?;
 
     let mut tables = Vec::new();
     for (t, &(check, data_rising)) in TABLES.iter().enumerate() {
@@ -1270,6 +1333,7 @@ fn run_condition(bench: &ConstraintBench, hint: Option<&Hint>) -> Result<(CellCo
             data_rising,
             values_ps: found.iter().map(|f| f.offset_ps).collect(),
             runs: found.iter().map(|f| f.points.len() + reference_runs(criteria[t])).collect(),
+            budget: found.iter().map(|f| f.budget + reference_runs(criteria[t])).collect(),
             open: found.iter().map(|f| !f.settled).collect(),
         });
     }
@@ -1390,6 +1454,9 @@ impl CellConstraints {
             let edge = edge_word(table.data_rising);
             writeln!(text, "table {kind} {edge} {}", numbers(&table.values_ps))?;
             writeln!(text, "runs {kind} {edge} {}", counts(&table.runs))?;
+            if table.budget.iter().any(|&allowed| allowed != SEARCH_RUNS) {
+                writeln!(text, "budget {kind} {edge} {}", counts(&table.budget))?;
+            }
         }
         for (check, data_rising) in TABLES {
             if !self.tables.iter().any(|t| t.check == check && t.data_rising == data_rising) {
@@ -1415,6 +1482,7 @@ impl CellConstraints {
         let mut sampling: Option<bool> = None;
         let mut values: BTreeMap<(Check, bool), Vec<f64>> = BTreeMap::new();
         let mut runs: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
+        let mut budgets: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
         let mut left_out: Vec<(Check, bool)> = Vec::new();
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
@@ -1461,7 +1529,7 @@ impl CellConstraints {
                     sampling = Some(rising);
                     left_out.push((check, data_rising));
                 }
-                "table" | "runs" => {
+                "table" | "runs" | "budget" => {
                     let (rest, kind) = word(rest).map_err(|_| garbled("no timing type"))?;
                     let (rest, edge) = word(rest).map_err(|_| garbled("no edge"))?;
                     let (check, rising) = parse_timing_type(kind).ok_or_else(|| garbled("unknown timing type"))?;
@@ -1471,10 +1539,10 @@ impl CellConstraints {
                     }
                     sampling = Some(rising);
                     let slot = (check, data_rising);
-                    let repeated = if key == "table" {
-                        values.insert(slot, number_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some()
-                    } else {
-                        runs.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some()
+                    let repeated = match key {
+                        "table" => values.insert(slot, number_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
+                        "runs" => runs.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
+                        _ => budgets.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
                     };
                     if repeated {
                         return Err(garbled("repeated"));
@@ -1493,7 +1561,7 @@ impl CellConstraints {
         for (check, data_rising) in TABLES {
             let name = format!("{} {}", timing_type(check, sampling_rising), edge_word(data_rising));
             if left_out.contains(&(check, data_rising)) {
-                if values.contains_key(&(check, data_rising)) || runs.contains_key(&(check, data_rising)) {
+                if values.contains_key(&(check, data_rising)) || runs.contains_key(&(check, data_rising)) || budgets.contains_key(&(check, data_rising)) {
                     bail!("{name} is given and left out");
                 }
                 continue;
@@ -1503,11 +1571,16 @@ impl CellConstraints {
             if table_values.len() != points || table_runs.len() != points {
                 bail!("{name} holds {} values and {} run counts, {points} expected", table_values.len(), table_runs.len());
             }
-            if let Some(bad) = table_runs.iter().find(|&&r| r == 0 || r > SEARCH_RUNS) {
-                bail!("{name}: run count {bad} outside 1 to {SEARCH_RUNS}");
+            // a bisected table states each entry's budget, the others take SEARCH_RUNS
+            let budget = budgets.remove(&(check, data_rising)).unwrap_or_else(|| vec![SEARCH_RUNS; points]);
+            if budget.len() != points {
+                bail!("{name} holds {} run budgets, {points} expected", budget.len());
+            }
+            if let Some((used, allowed)) = table_runs.iter().zip(&budget).find(|(&used, &allowed)| used == 0 || used > allowed) {
+                bail!("{name}: run count {used} outside 1 to {allowed}");
             }
             let open = vec![false; table_runs.len()];
-            tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs, open });
+            tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs, budget, open });
         }
         if tables.is_empty() {
             bail!("every table is left out");
@@ -1534,20 +1607,29 @@ pub fn section(number: usize, cells: &[CellConstraints]) -> Result<String> {
     writeln!(
         out,
         "Each entry is the passing end of a secant search on the data-to-clock offset, closed to {RESOLUTION_PS} ps within {SEARCH_RUNS} ngspice runs, its reference run included. \
-         Rows are the data slew and columns the clock slew, both in ps, and values are in ps with the runs of each entry in parentheses.\n"
+         Rows are the data slew and columns the clock slew, both in ps, and values are in ps with the runs of each entry in parentheses. \
+         Where the figure steps from pass to fail (the clock gate's blocked pulse), no run carries a slope and the search bisects. \
+         Such an entry may take the runs that found its bracket plus the bisection runs that close a bracket of width W, ceil(log2(W / {RESOLUTION_PS} ps)), \
+         and its runs are given over that budget.\n"
     )?;
     for constraints in cells {
         let index = &constraints.index_ps;
         let heading: Vec<String> = index.iter().map(|slew| format!("CLK {slew}")).collect();
         for table in &constraints.tables {
             let edge = if table.data_rising { "rise" } else { "fall" };
-            writeln!(out, "{} {} of {}, {} {edge}, {} runs in all for the cell:\n", constraints.cell, timing_type(table.check, constraints.sampling_rising), constraints.pin, constraints.pin, constraints.total_runs)?;
+            let bisected = table.budget.iter().any(|&allowed| allowed != SEARCH_RUNS);
+            let how = if bisected { ", bisected, runs over budget" } else { "" };
+            writeln!(out, "{} {} of {}, {} {edge}, {} runs in all for the cell{how}:\n", constraints.cell, timing_type(table.check, constraints.sampling_rising), constraints.pin, constraints.pin, constraints.total_runs)?;
             writeln!(out, "| {} | {} |\n|---|{}", constraints.pin, heading.join(" | "), "---|".repeat(index.len()))?;
             for (row, slew) in index.iter().enumerate() {
                 let cells: Vec<String> = (0..index.len())
                     .map(|column| {
                         let at = row * index.len() + column;
-                        format!("{:.2} ({})", table.values_ps[at], table.runs[at])
+                        if bisected {
+                            format!("{:.2} ({}/{})", table.values_ps[at], table.runs[at], table.budget[at])
+                        } else {
+                            format!("{:.2} ({})", table.values_ps[at], table.runs[at])
+                        }
                     })
                     .collect();
                 writeln!(out, "| {slew} | {} |", cells.join(" | "))?;
@@ -1664,6 +1746,46 @@ mod tests {
         assert!(error.contains("not converged within 5 runs"), "{error}");
         let found = search(Seed { guess_ps: 0.0, decay_ps: 1.5, spread_ps: 3.0 }, 8, &mut evaluate).unwrap();
         assert!(found.offset_ps >= 0.37 && found.offset_ps < 0.47, "{found:?}");
+    }
+
+    #[test]
+    fn a_bracket_just_past_a_power_of_two_of_the_resolution_takes_one_more_bisection() {
+        assert_eq!(bisection_runs(0.05), 0);
+        assert_eq!(bisection_runs(0.799), 3);
+        assert_eq!(bisection_runs(0.801), 4);
+        assert_eq!(bisection_runs(25.6 - 1e-6), 8);
+        assert_eq!(bisection_runs(25.6 + 1e-6), 9);
+        // halved to exactly the resolution, a bracket is still open
+        assert_eq!(bisection_runs(0.8), 4);
+    }
+
+    // blocked pulse: millivolts on GCLK above the limit, a whole pulse below it
+    fn step(limit: f64) -> impl FnMut(f64) -> Result<Outcome> {
+        move |offset: f64| Ok(if offset < limit { Outcome::Failed } else { excursion(0.004, true, 0.7) })
+    }
+
+    #[test]
+    fn a_stepping_search_closes_within_its_bisection_budget() {
+        for (guess, limit) in [(-61.369, -83.42), (32.979, 32.33), (73.964, 73.11), (29.288, 28.77)] {
+            let seed = Seed { guess_ps: guess, decay_ps: 1.5, spread_ps: 3.0 };
+            let found = bisection(seed, SEARCH_RUNS, &mut step(limit)).unwrap();
+            assert!(found.settled && found.offset_ps >= limit && found.offset_ps - limit < RESOLUTION_PS, "{found:?}");
+            let first = (1..=found.points.len()).find(|&n| matches!(ends(&found.points[..n]), (Some(_), Some(_)))).unwrap();
+            let (Some(low), Some(high)) = ends(&found.points[..first]) else { unreachable!() };
+            assert!(first <= SEARCH_RUNS);
+            assert_eq!(found.budget, first + bisection_runs(high.0 - low.0), "{found:?}");
+            assert!(found.points.len() <= found.budget);
+        }
+    }
+
+    #[test]
+    fn a_stepping_search_without_a_bracket_in_its_runs_fails() {
+        let seed = Seed { guess_ps: -61.369, decay_ps: 1.5, spread_ps: 3.0 };
+        let error = bisection(seed, SEARCH_RUNS, &mut step(-500.0)).unwrap_err();
+        assert!(error.downcast_ref::<Unsettled>().is_none());
+        assert!(error.to_string().contains("no failing run among 8 runs"), "{error}");
+        let error = bisection(seed, 3, &mut step(-83.42)).unwrap_err().to_string();
+        assert!(error.contains("no failing run among 3 runs"), "{error}");
     }
 
     #[test]
@@ -1842,6 +1964,7 @@ mod tests {
             data_rising,
             values_ps: (0..9).map(|k| base + k as f64 * 1.25).collect(),
             runs: vec![5, 6, 4, 5, 5, 7, 8, 5, 6],
+            budget: vec![SEARCH_RUNS; 9],
             open: vec![false; 9],
         };
         CellConstraints {
@@ -1870,7 +1993,54 @@ mod tests {
     fn stored_form_round_trips() {
         let text = stored_text();
         assert!(text.starts_with("# charge-ledger constraints of DHLx1_ASAP7_75t_R, written by `charge-ledger constraint`"));
+        assert!(!text.contains("budget"));
         assert_eq!(CellConstraints::parse(&text).unwrap(), sample());
+    }
+
+    fn bisected() -> CellConstraints {
+        let mut tables = sample();
+        tables.tables[2].runs = vec![10, 12, 9, 11, 10, 12, 13, 9, 11];
+        tables.tables[2].budget = vec![10, 12, 10, 11, 11, 13, 13, 9, 12];
+        tables
+    }
+
+    #[test]
+    fn a_bisected_table_keeps_its_budget_in_store_and_report() {
+        let path = std::env::temp_dir().join(format!("charge-ledger-bisected-{}.txt", std::process::id()));
+        bisected().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        fs::remove_file(&path).unwrap();
+        assert!(text.contains("budget hold_falling rise 10 12 10 11 11 13 13 9 12\n"), "{text}");
+        assert_eq!(CellConstraints::parse(&text).unwrap(), bisected());
+        let line = text.lines().find(|l| l.starts_with("budget")).unwrap().to_string();
+        for bad in [
+            text.replace(&line, &line.replace(" 13 13 ", " 13 12 ")),
+            text.replace(&line, &line.replace(" 9 12", " 9")),
+            text.replace(&line, &line.replace(" 9 12", " 9 1x")),
+            text.replace(&line, ""),
+            format!("{text}{line}\n"),
+            format!("{text}budget setup_falling rise 4 4 4 4 4 4 4 4 4\n"),
+        ] {
+            assert!(CellConstraints::parse(&bad).is_err(), "accepted:\n{bad}");
+        }
+        let report = section(12, &[bisected()]).unwrap();
+        assert!(report.contains("hold_falling of D, D rise, 190 runs in all for the cell, bisected, runs over budget:"), "{report}");
+        assert!(report.contains("| 5 | 5.25 (10/10) | 6.50 (12/12) | 7.75 (9/10) |"), "{report}");
+        assert!(report.contains("| 5 | -3.50 (5) | -2.25 (6) | -1.00 (4) |"), "{report}");
+    }
+
+    #[test]
+    fn the_scan_select_seeds_carry_its_lead_over_the_data_pin() {
+        let kind = Kind::ScanFlipFlopRising;
+        let leads: Vec<f64> = conditions(kind, Toggle::Side(0)).unwrap().iter().map(|c| c.lead_ps).collect();
+        assert_eq!(leads, vec![24.0, 6.0]);
+        for pin in [Toggle::Data, Toggle::Side(1)] {
+            assert!(conditions(kind, pin).unwrap().iter().all(|c| c.lead_ps == 0.0));
+        }
+        let start = prior(Criterion::ClockToOutput, Check::Hold, false);
+        assert_eq!(start.with_lead(24.0, Check::Hold).first_ps, start.first_ps - 24.0);
+        assert_eq!(start.with_lead(24.0, Check::Setup).first_ps, start.first_ps + 24.0);
+        assert_eq!(start.with_lead(24.0, Check::Hold).data_slope, start.data_slope);
     }
 
     #[test]
@@ -1990,7 +2160,7 @@ mod tests {
                 let curve = &curves[&key];
                 search(start, budget, &mut |x| Ok(recorded(curve, x))).with_context(|| format!("{key:?}"))
             };
-            let solved = solve(kind, &CONSTRAINT_INDEX_PS, false, None, &search_entry).unwrap();
+            let solved = solve(kind, &CONSTRAINT_INDEX_PS, false, 0.0, None, &search_entry).unwrap();
             assert_eq!(solved.len(), 36);
             let runs: Vec<usize> = solved.iter().map(|((t, _, _), f)| f.points.len() + reference_runs(criterion(kind, TABLES[*t].0, TABLES[*t].1).unwrap())).collect();
             assert!(runs.iter().all(|&r| r <= SEARCH_RUNS), "{cell}: {runs:?}");
@@ -2015,10 +2185,12 @@ mod tests {
 
     #[test]
     fn larger_takes_the_greater_limit_in_both_orders() {
-        let (a, b) = pair((-12.4, false), (-12.2, false));
+        let (a, mut b) = pair((-12.4, false), (-12.2, false));
+        b.tables[0].budget[0] = 13;
         for (x, y) in [(&a, &b), (&b, &a)] {
             let merged = larger(x, y).unwrap();
             assert_eq!(merged.tables[0].values_ps[0], -12.2);
+            assert_eq!(merged.tables[0].budget[0], 13);
             assert!(!merged.tables[0].open[0]);
             assert_eq!(merged.total_runs, x.total_runs + y.total_runs);
         }

@@ -300,7 +300,7 @@ mod tests {
             hidden: vec![],
         };
         let header = kit_header();
-        let table = |check, data_rising| ConstraintTable { check, data_rising, values_ps: vec![1.5; 9], runs: vec![5; 9], open: vec![false; 9] };
+        let table = |check, data_rising| ConstraintTable { check, data_rising, values_ps: vec![1.5; 9], runs: vec![5; 9], budget: vec![8; 9], open: vec![false; 9] };
         let mut constraints = CellConstraints {
             cell: spec.name.into(),
             pin: "D".into(),

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::bench::{toggle_pin, CellSpec};
-use crate::constraint::{constrained_pins, pin_path, run_constraints, SEARCH_RUNS};
+use crate::constraint::{constrained_pins, pin_path, run_constraints};
 use crate::session::{listed_constraint_misses, Session};
 use anyhow::{bail, Result};
 use std::time::Instant;
@@ -37,7 +37,7 @@ pub fn run(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
         match (open.is_empty(), is_listed) {
             (true, true) => bail!("{} pin {name}: setup and hold now converge; remove its constraint row from signoff/pending", spec.name),
             (false, false) => bail!(
-                "{} pin {name}: entries not converged within {SEARCH_RUNS} runs, and no constraint:{}/{name} row in signoff/pending:\n{}",
+                "{} pin {name}: entries not converged within their run budget, and no constraint:{}/{name} row in signoff/pending:\n{}",
                 spec.name,
                 spec.name,
                 open.join("\n")

@@ -77,7 +77,7 @@ Leakage comes from one DC point per stable state. Every cell node is nodeset fro
 
 The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps. The window sweep runs every transition of a cell at twelve lengths on the solver, whose ledger figures `compare` holds to ngspice entry by entry, and `hand` repeats the doubling on ngspice for the transitions with the longest stack-node tails.
 
-The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_R_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole (no dip beyond 10% of VDD) or a blocked one low. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ NLDM library of the flavour and corner at run time, and cell areas from the kit's LEF.
+The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` runs every arc of every cell on both engines at eight points of the cell's index, the four corners and the middle of the grid and three points between grid points, and holds each delay and slew to 2% or 1 ps and each written energy to 2% or 0.01 fJ, in `reports/timing_sample_R_tt.md`; a miss fails the run. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per input pin and slew, which walks through the cell's states and takes every transition of that pin that leaves the output still, each under a `when` condition on the other pins and the output. Setup and hold use a 3 by 3 index (5, 40 and 320 ps on D and CLK) and the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Where the figure steps from pass to fail (the clock gate's blocked pulse), no run carries a slope and the search bisects, so such an entry may take the runs that found its bracket plus ceil(log2(W / 0.1 ps)) bisection runs from the bracket width W. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole (no dip beyond 10% of VDD) or a blocked one low. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ NLDM library of the flavour and corner at run time, and cell areas from the kit's LEF.
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
