@@ -1579,6 +1579,9 @@ pub fn read_cell(folder: &Path, spec: &CellSpec, engine: &str, left_out: &[Strin
             continue;
         }
         let constraints = CellConstraints::read(&path)?;
+        if constraints.tables.iter().any(|t| t.open.iter().any(|open| *open)) {
+            bail!("{} holds an open entry, which no written table may", path.display());
+        }
         if constraints.cell != spec.name || constraints.pin != toggle_pin(pin, spec) || constraints.related != spec.clock {
             bail!("constraints of {} pin {} against {} stand in the file of {} pin {}", constraints.cell, constraints.pin, constraints.related, spec.name, toggle_pin(pin, spec));
         }
@@ -1643,6 +1646,17 @@ impl CellConstraints {
         if self.tables.iter().any(|t| t.open.iter().any(|open| *open)) {
             bail!("{} pin {}: an entry whose search did not converge cannot be stored", self.cell, self.pin);
         }
+        self.write_text(path)
+    }
+
+    // One condition's tables, open entries at their bounds and named on
+    // `open` lines. They seed the searches of the timing sample and are
+    // never written to Liberty.
+    pub fn write_condition(&self, path: &Path) -> Result<()> {
+        self.write_text(path)
+    }
+
+    fn write_text(&self, path: &Path) -> Result<()> {
         if self.tables.is_empty() {
             bail!("{} pin {}: no table to store", self.cell, self.pin);
         }
@@ -1658,6 +1672,10 @@ impl CellConstraints {
             writeln!(text, "runs {kind} {edge} {}", counts(&table.runs))?;
             if table.budget.iter().any(|&allowed| allowed != SEARCH_RUNS) {
                 writeln!(text, "budget {kind} {edge} {}", counts(&table.budget))?;
+            }
+            let open: Vec<usize> = (0..table.open.len()).filter(|&k| table.open[k]).collect();
+            if !open.is_empty() {
+                writeln!(text, "open {kind} {edge} {}", counts(&open))?;
             }
         }
         for (check, data_rising) in TABLES {
@@ -1685,6 +1703,7 @@ impl CellConstraints {
         let mut values: BTreeMap<(Check, bool), Vec<f64>> = BTreeMap::new();
         let mut runs: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
         let mut budgets: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
+        let mut opens: BTreeMap<(Check, bool), Vec<usize>> = BTreeMap::new();
         let mut left_out: Vec<(Check, bool)> = Vec::new();
         for (number, line) in text.lines().enumerate() {
             let line = line.trim();
@@ -1731,7 +1750,7 @@ impl CellConstraints {
                     sampling = Some(rising);
                     left_out.push((check, data_rising));
                 }
-                "table" | "runs" | "budget" => {
+                "table" | "runs" | "budget" | "open" => {
                     let (rest, kind) = word(rest).map_err(|_| garbled("no timing type"))?;
                     let (rest, edge) = word(rest).map_err(|_| garbled("no edge"))?;
                     let (check, rising) = parse_timing_type(kind).ok_or_else(|| garbled("unknown timing type"))?;
@@ -1744,6 +1763,7 @@ impl CellConstraints {
                     let repeated = match key {
                         "table" => values.insert(slot, number_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
                         "runs" => runs.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
+                        "open" => opens.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
                         _ => budgets.insert(slot, count_list(rest).map_err(|e| garbled(&e.to_string()))?).is_some(),
                     };
                     if repeated {
@@ -1763,7 +1783,7 @@ impl CellConstraints {
         for (check, data_rising) in TABLES {
             let name = format!("{} {}", timing_type(check, sampling_rising), edge_word(data_rising));
             if left_out.contains(&(check, data_rising)) {
-                if values.contains_key(&(check, data_rising)) || runs.contains_key(&(check, data_rising)) || budgets.contains_key(&(check, data_rising)) {
+                if values.contains_key(&(check, data_rising)) || runs.contains_key(&(check, data_rising)) || budgets.contains_key(&(check, data_rising)) || opens.contains_key(&(check, data_rising)) {
                     bail!("{name} is given and left out");
                 }
                 continue;
@@ -1781,7 +1801,10 @@ impl CellConstraints {
             if let Some((used, allowed)) = table_runs.iter().zip(&budget).find(|(&used, &allowed)| used == 0 || used > allowed) {
                 bail!("{name}: run count {used} outside 1 to {allowed}");
             }
-            let open = vec![false; table_runs.len()];
+            let mut open = vec![false; table_runs.len()];
+            for k in opens.remove(&(check, data_rising)).unwrap_or_default() {
+                *open.get_mut(k).with_context(|| format!("{name}: open entry {k} of {points}"))? = true;
+            }
             tables.push(ConstraintTable { check, data_rising, values_ps: table_values, runs: table_runs, budget, open });
         }
         if tables.is_empty() {
@@ -1862,6 +1885,9 @@ pub fn section(number: usize, cells: &[CellConstraints]) -> Result<String> {
 
 pub fn liberty_groups(out: &mut String, constraints: &CellConstraints, time_unit_ps: f64) -> Result<()> {
     check_index(&constraints.index_ps).with_context(|| format!("{} pin {}", constraints.cell, constraints.pin))?;
+    if constraints.tables.iter().any(|t| t.open.iter().any(|open| *open)) {
+        bail!("{} pin {}: an open entry cannot be written to Liberty", constraints.cell, constraints.pin);
+    }
     if time_unit_ps.is_nan() || time_unit_ps <= 0.0 {
         bail!("time unit of {time_unit_ps} ps");
     }
@@ -2521,6 +2547,25 @@ mod tests {
         }
         let (first, second) = pair((-7.0, true), (-9.0, true));
         assert!(larger(&first, &second).unwrap().tables[0].open[0]);
+    }
+
+    #[test]
+    fn a_condition_keeps_its_open_entries_for_the_sample_only() {
+        let mut condition = sample();
+        condition.tables[3].open[5] = true;
+        condition.tables[3].open[7] = true;
+        let path = std::env::temp_dir().join(format!("charge-ledger-condition-{}.txt", std::process::id()));
+        condition.write_condition(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        fs::remove_file(&path).unwrap();
+        assert!(text.contains("open hold_falling fall 5 7\n"), "{text}");
+        assert_eq!(CellConstraints::parse(&text).unwrap(), condition);
+        for bad in [text.replace("open hold_falling fall 5 7", "open hold_falling fall 5 9"), text.replace("open hold_falling fall 5 7", "open hold_falling fall 5 x"), format!("{text}open hold_falling fall 1\n")] {
+            assert!(CellConstraints::parse(&bad).is_err(), "accepted:\n{bad}");
+        }
+        let mut header = String::new();
+        assert!(liberty_groups(&mut header, &condition, 1.0).is_err());
+        assert!(condition.write(&path).is_err());
     }
 
     #[test]

@@ -152,6 +152,24 @@ pub struct ConstraintPoint {
     pub ngspice: f64,
 }
 
+// The largest figure over a pin's conditions, each as (value, closed). A
+// search that did not close bounds its limit from above, and stands only
+// where that bound lies at or below a closed condition's figure, as in the
+// merge of the tables themselves.
+pub fn largest_settled(found: &[(f64, bool)]) -> Result<f64> {
+    if let Some(bad) = found.iter().find(|f| !f.0.is_finite()) {
+        bail!("a condition's figure is {}", bad.0);
+    }
+    let largest = found.iter().filter(|f| f.1).map(|f| f.0).fold(f64::NEG_INFINITY, f64::max);
+    if largest == f64::NEG_INFINITY {
+        bail!("no condition's search closed");
+    }
+    if let Some(open) = found.iter().find(|f| !f.1 && f.0 > largest) {
+        bail!("an open search bounds its limit at {:.3} ps, above the closed {largest:.3} ps", open.0);
+    }
+    Ok(largest)
+}
+
 pub fn constraint_checks(point: &ConstraintPoint) -> Vec<Check> {
     let at = format!("{:.4} ps, {:.4} ps", point.data_ps, point.clock_ps);
     let check = |figure: &'static str, ours: f64, source: &'static str, limit: (f64, f64)| Check {
@@ -360,6 +378,19 @@ mod tests {
         assert!(!constraint_checks(&point("between", 52.4, 50.0, 50.0))[1].misses());
         assert!(constraint_checks(&point("between", 52.6, 50.0, 50.0))[1].misses());
         assert!(constraint_checks(&point("between", f64::NAN, 50.0, 50.0))[1].misses());
+    }
+
+    #[test]
+    fn largest_over_conditions_in_both_orders() {
+        assert_eq!(largest_settled(&[(-18.5, true), (-20.0, true)]).unwrap(), -18.5);
+        assert_eq!(largest_settled(&[(-20.0, true), (-18.5, true)]).unwrap(), -18.5);
+        // an open bound at or below the closed figure stands, above it fails
+        assert_eq!(largest_settled(&[(-81.6, false), (-18.5, true)]).unwrap(), -18.5);
+        assert_eq!(largest_settled(&[(-18.5, true), (-18.5, false)]).unwrap(), -18.5);
+        assert!(largest_settled(&[(-18.4, false), (-18.5, true)]).is_err());
+        assert!(largest_settled(&[(-18.5, false)]).is_err());
+        assert!(largest_settled(&[]).is_err());
+        assert!(largest_settled(&[(f64::NAN, true), (1.0, true)]).is_err());
     }
 
     #[test]

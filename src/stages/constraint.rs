@@ -37,15 +37,7 @@ pub fn run(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
         // each condition's own tables seed the searches of the timing sample
         if pin_constraints.conditions.len() > 1 {
             for (number, condition) in pin_constraints.conditions.iter().enumerate() {
-                let settled = condition.settled();
-                let path = condition_path(&session.timing_folder(), spec, engine, pin, number);
-                if settled.tables.is_empty() {
-                    if path.exists() {
-                        std::fs::remove_file(&path)?;
-                    }
-                } else {
-                    settled.write(&path)?;
-                }
+                condition.write_condition(&condition_path(&session.timing_folder(), spec, engine, pin, number))?;
             }
         }
         let misses = pin_constraints.probes.iter().filter(|p| !p.passes()).count();

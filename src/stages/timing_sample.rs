@@ -10,7 +10,7 @@ use crate::power::run_hidden;
 use crate::session::{listed_constraint_misses, Session, LIBERTY_ENGINE};
 use crate::states::State;
 use crate::timing::{run_arcs, CellTiming};
-use crate::timing_sample::{compare_point, constraint_checks, constraint_points, hidden_check, markdown, points, verdict, worst, Check, ConstraintPoint};
+use crate::timing_sample::{compare_point, constraint_checks, constraint_points, hidden_check, largest_settled, markdown, points, verdict, worst, Check, ConstraintPoint};
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
 
@@ -91,8 +91,8 @@ fn hidden_sample(session: &Session, spec: &CellSpec, slews: &[f64]) -> Result<Ve
 
 // Every written setup and hold table at its sample points. Each condition of
 // the pin is searched on the solver from its own table, and on ngspice from
-// the solver's answer; the figure is the largest over the conditions, as the
-// table's entries are.
+// the solver's answer. The figure is the largest over the conditions, as
+// the table's entries are.
 fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
     let context = &session.context;
     let setup = session.setup(spec)?;
@@ -127,7 +127,7 @@ fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
             .par_iter()
             .map(|&(table, (data_ps, clock_ps, place, grid))| {
                 let e = Entry { check: table.check, data_rising: table.data_rising, data_slew_ps: data_ps, clock_slew_ps: clock_ps };
-                let (mut solver, mut ngspice) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+                let (mut solver, mut ngspice) = (Vec::new(), Vec::new());
                 for (number, [on_solver, on_ngspice]) in searchers.iter().enumerate() {
                     let (seed_index, seed_table) = match own[number].table(table.check, table.data_rising) {
                         Ok(found) => (&own[number].index_ps, found),
@@ -136,14 +136,12 @@ fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
                     let start = point_seed(seed_table, seed_index, data_ps, clock_ps, FIRST_DECAY_PS)?;
                     let first = on_solver.search(&e, start, on_solver.budget(&e)?)?;
                     let second = on_ngspice.search(&e, near_seed(first.offset_ps, first.decay_ps), on_ngspice.budget(&e)?)?;
-                    for (engine, found) in [("solver", &first), ("ngspice", &second)] {
-                        if !found.settled {
-                            bail!("{} pin {} {:?} at {data_ps} ps, {clock_ps} ps: the {engine} search did not close", spec.name, merged.pin, e);
-                        }
-                    }
-                    solver = solver.max(first.offset_ps);
-                    ngspice = ngspice.max(second.offset_ps);
+                    solver.push((first.offset_ps, first.settled));
+                    ngspice.push((second.offset_ps, second.settled));
                 }
+                let place_of = |engine: &str| format!("{} pin {} {:?} at {data_ps} ps, {clock_ps} ps on {engine}", spec.name, merged.pin, e);
+                let solver = largest_settled(&solver).with_context(|| place_of("the solver"))?;
+                let ngspice = largest_settled(&ngspice).with_context(|| place_of("ngspice"))?;
                 let size = merged.index_ps.len();
                 let written = match grid {
                     Some((i, j)) => table.values_ps[i * size + j],
