@@ -44,9 +44,9 @@ Wall time of the ledger benches, each on one core, summed per cell in the run th
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 140.90 s | 5.53 s | 25.5 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 147.97 s | 4.45 s | 33.2 |
-| DHLx1_ASAP7_75t_R | 12 | 77.23 s | 2.68 s | 28.8 |
-| DLLx1_ASAP7_75t_R | 12 | 77.97 s | 3.09 s | 25.3 |
-| ICGx1_ASAP7_75t_R | 36 | 304.86 s | 11.77 s | 25.9 |
-| SDFHx1_ASAP7_75t_R | 128 | 1827.04 s | 52.87 s | 34.6 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 109.31 s | 7.94 s | 13.8 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 207.31 s | 7.08 s | 29.3 |
+| DHLx1_ASAP7_75t_R | 12 | 112.23 s | 4.69 s | 23.9 |
+| DLLx1_ASAP7_75t_R | 12 | 105.80 s | 4.34 s | 24.4 |
+| ICGx1_ASAP7_75t_R | 36 | 465.07 s | 17.17 s | 27.1 |
+| SDFHx1_ASAP7_75t_R | 128 | 1825.22 s | 94.22 s | 19.4 |

@@ -1,6 +1,6 @@
 # OpenSTA power of one DFFHQNx1_ASAP7_75t_R
 
-Written by `charge-ledger sta-power --corner tt --flavour R` at commit fd7c5dc from the Liberty charge_ledger_R_tt.lib that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.
+Written by `charge-ledger sta-power --corner tt --flavour R` at commit 2be3e3e from the Liberty charge_ledger_R_tt.lib that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.
 
 ## 1. Design
 
@@ -8,8 +8,8 @@ The design holds one DFFHQNx1_ASAP7_75t_R, with D from an input port and QN on a
 
 | Case | D toggles in 20 cycles | D duty | CLK slew, rise and fall (ps) | D slew, rise and fall (ps) | Setup slack (ps) | Hold slack (ps) |
 |---|---|---|---|---|---|---|
-| activity 0.1 | 2 | 0.250 | 4.326, 4.461 | 6.325, 5.793 | 115.18 | 364.02 |
-| activity 0.5 | 10 | 0.450 | 4.326, 4.461 | 6.315, 5.780 | 115.18 | 364.02 |
+| activity 0.1 | 2 | 0.250 | 4.326, 4.461 | 6.325, 5.793 | 115.09 | 364.12 |
+| activity 0.5 | 10 | 0.450 | 4.326, 4.461 | 6.315, 5.780 | 115.09 | 364.12 |
 
 ## 2. Hand calculation from the Liberty
 
@@ -22,21 +22,21 @@ Terms at activity 0.1.
 | QN | none | rise | 4.326 | 2.4588 | 1.01480 | 0.10000 | 0.101480 |
 | QN | none | fall | 4.461 | 2.4588 | 0.97191 | 0.10000 | 0.097191 |
 | CLK | !D & QN | rise | 4.326 |  | 0.48614 | 1.12500 | 0.546904 |
-| CLK | !D & QN | fall | 4.461 |  | 0.72311 | 1.12500 | 0.813498 |
-| CLK | D & !QN | rise | 4.326 |  | 0.49358 | 0.12500 | 0.061697 |
-| CLK | D & !QN | fall | 4.461 |  | 0.74053 | 0.12500 | 0.092566 |
-| CLK | D & QN | fall | 4.461 |  | 0.98577 | 0.37500 | 0.369662 |
-| CLK | !D & !QN | fall | 4.461 |  | 1.13510 | 0.37500 | 0.425663 |
+| CLK | !D & QN | fall | 4.461 |  | 0.72433 | 1.12500 | 0.814869 |
+| CLK | D & !QN | rise | 4.326 |  | 0.49349 | 0.12500 | 0.061686 |
+| CLK | D & !QN | fall | 4.461 |  | 0.74011 | 0.12500 | 0.092514 |
+| CLK | D & QN | fall | 4.461 |  | 0.98586 | 0.37500 | 0.369696 |
+| CLK | !D & !QN | fall | 4.461 |  | 1.16617 | 0.37500 | 0.437315 |
 | D | !CLK & QN | rise | 6.325 |  | 0.27680 | 0.03750 | 0.010380 |
-| D | !CLK & QN | fall | 5.793 |  | 0.46503 | 0.03750 | 0.017439 |
-| D | CLK & QN | rise | 6.325 |  | -0.04838 | 0.03750 | -0.001814 |
-| D | CLK & QN | fall | 5.793 |  | 0.08729 | 0.03750 | 0.003273 |
-| D | CLK & !QN | rise | 6.325 |  | -0.08114 | 0.01250 | -0.001014 |
-| D | CLK & !QN | fall | 5.793 |  | 0.09949 | 0.01250 | 0.001244 |
-| D | !CLK & !QN | rise | 6.325 |  | 0.26753 | 0.01250 | 0.003344 |
-| D | !CLK & !QN | fall | 5.793 |  | 0.50657 | 0.01250 | 0.006332 |
+| D | !CLK & QN | fall | 5.793 |  | 0.46585 | 0.03750 | 0.017470 |
+| D | CLK & QN | rise | 6.325 |  | -0.04877 | 0.03750 | -0.001829 |
+| D | CLK & QN | fall | 5.793 |  | 0.08775 | 0.03750 | 0.003291 |
+| D | CLK & !QN | rise | 6.325 |  | -0.07986 | 0.01250 | -0.000998 |
+| D | CLK & !QN | fall | 5.793 |  | 0.09827 | 0.01250 | 0.001228 |
+| D | !CLK & !QN | rise | 6.325 |  | 0.26794 | 0.01250 | 0.003349 |
+| D | !CLK & !QN | fall | 5.793 |  | 0.50614 | 0.01250 | 0.006327 |
 
-The terms sum to 2.547846 uW of internal power, and the leakage to 163.3400 pW.
+The terms sum to 2.560873 uW of internal power, and the leakage to 163.3400 pW.
 
 Terms at activity 0.5.
 
@@ -45,21 +45,21 @@ Terms at activity 0.5.
 | QN | none | rise | 4.326 | 2.4588 | 1.01480 | 0.50000 | 0.507400 |
 | QN | none | fall | 4.461 | 2.4588 | 0.97191 | 0.50000 | 0.485957 |
 | CLK | !D & QN | rise | 4.326 |  | 0.48614 | 0.60500 | 0.294113 |
-| CLK | !D & QN | fall | 4.461 |  | 0.72311 | 0.60500 | 0.437481 |
-| CLK | D & !QN | rise | 4.326 |  | 0.49358 | 0.40500 | 0.199899 |
-| CLK | D & !QN | fall | 4.461 |  | 0.74053 | 0.40500 | 0.299914 |
-| CLK | D & QN | fall | 4.461 |  | 0.98577 | 0.49500 | 0.487954 |
-| CLK | !D & !QN | fall | 4.461 |  | 1.13510 | 0.49500 | 0.561875 |
+| CLK | !D & QN | fall | 4.461 |  | 0.72433 | 0.60500 | 0.438219 |
+| CLK | D & !QN | rise | 4.326 |  | 0.49349 | 0.40500 | 0.199862 |
+| CLK | D & !QN | fall | 4.461 |  | 0.74011 | 0.40500 | 0.299746 |
+| CLK | D & QN | fall | 4.461 |  | 0.98586 | 0.49500 | 0.487999 |
+| CLK | !D & !QN | fall | 4.461 |  | 1.16617 | 0.49500 | 0.577256 |
 | D | !CLK & QN | rise | 6.315 |  | 0.27681 | 0.13750 | 0.038061 |
-| D | !CLK & QN | fall | 5.780 |  | 0.46504 | 0.13750 | 0.063943 |
-| D | CLK & QN | rise | 6.315 |  | -0.04838 | 0.13750 | -0.006652 |
-| D | CLK & QN | fall | 5.780 |  | 0.08729 | 0.13750 | 0.012002 |
-| D | CLK & !QN | rise | 6.315 |  | -0.08114 | 0.11250 | -0.009128 |
-| D | CLK & !QN | fall | 5.780 |  | 0.09950 | 0.11250 | 0.011193 |
-| D | !CLK & !QN | rise | 6.315 |  | 0.26754 | 0.11250 | 0.030098 |
-| D | !CLK & !QN | fall | 5.780 |  | 0.50658 | 0.11250 | 0.056990 |
+| D | !CLK & QN | fall | 5.780 |  | 0.46586 | 0.13750 | 0.064056 |
+| D | CLK & QN | rise | 6.315 |  | -0.04877 | 0.13750 | -0.006705 |
+| D | CLK & QN | fall | 5.780 |  | 0.08775 | 0.13750 | 0.012066 |
+| D | CLK & !QN | rise | 6.315 |  | -0.07986 | 0.11250 | -0.008984 |
+| D | CLK & !QN | fall | 5.780 |  | 0.09827 | 0.11250 | 0.011055 |
+| D | !CLK & !QN | rise | 6.315 |  | 0.26794 | 0.11250 | 0.030144 |
+| D | !CLK & !QN | fall | 5.780 |  | 0.50615 | 0.11250 | 0.056941 |
 
-The terms sum to 3.471101 uW of internal power, and the leakage to 166.6784 pW.
+The terms sum to 3.487186 uW of internal power, and the leakage to 166.6784 pW.
 
 ## 3. OpenSTA against the hand calculation and ngspice
 
@@ -67,15 +67,15 @@ OpenSTA's internal and leakage power of the flop are held to the hand calculatio
 
 | Case | Figure | OpenSTA | Reference | Reference from | Error | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
-| activity 0.1 | internal power (uW) | 2.547845 | 2.547846 | hand calculation | 0.00% | 1% | pass |
+| activity 0.1 | internal power (uW) | 2.560873 | 2.560873 | hand calculation | 0.00% | 1% | pass |
 | activity 0.1 | leakage power (pW) | 163.340036 | 163.340022 | hand calculation | 0.00% | 1% | pass |
-| activity 0.1 | internal plus leakage, fJ a cycle | 1.274004 | 1.300264 | ngspice | -2.02% | 10% | pass |
-| activity 0.5 | internal power (uW) | 3.471101 | 3.471101 | hand calculation | 0.00% | 1% | pass |
+| activity 0.1 | internal plus leakage, fJ a cycle | 1.280518 | 1.300264 | ngspice | -1.52% | 10% | pass |
+| activity 0.5 | internal power (uW) | 3.487186 | 3.487186 | hand calculation | 0.00% | 1% | pass |
 | activity 0.5 | leakage power (pW) | 166.678352 | 166.678351 | hand calculation | 0.00% | 1% | pass |
-| activity 0.5 | internal plus leakage, fJ a cycle | 1.735634 | 1.637109 | ngspice | +6.02% | 10% | pass |
+| activity 0.5 | internal plus leakage, fJ a cycle | 1.743676 | 1.637109 | ngspice | +6.51% | 10% | pass |
 
-At activity 0.1 the ngspice run drew 27.2101 fJ from the cell's VDD pin, QN rose once (C V^2 of 1.2048 fJ taken off), and the run took 14.9 s.
-At activity 0.5 the ngspice run drew 37.5615 fJ from the cell's VDD pin, QN rose 4 times (C V^2 of 4.8193 fJ taken off), and the run took 14.3 s.
+At activity 0.1 the ngspice run drew 27.2101 fJ from the cell's VDD pin, QN rose once (C V^2 of 1.2048 fJ taken off), and the run took 21.3 s.
+At activity 0.5 the ngspice run drew 37.5615 fJ from the cell's VDD pin, QN rose 4 times (C V^2 of 4.8193 fJ taken off), and the run took 20.2 s.
 
 ## 4. What makes up the difference
 
@@ -83,12 +83,12 @@ The Liberty was also summed over the exact trace of each case. Every edge is pri
 
 | Case | Part | OpenSTA's model | Liberty over the trace | Difference |
 |---|---|---|---|---|
-| activity 0.1 | CLK hidden power | 1.1550 | 1.1665 | -0.0115 |
-| activity 0.1 | D hidden power | 0.0196 | 0.0392 | -0.0196 |
+| activity 0.1 | CLK hidden power | 1.1615 | 1.1673 | -0.0058 |
+| activity 0.1 | D hidden power | 0.0196 | 0.0391 | -0.0195 |
 | activity 0.1 | QN internal power | 0.0993 | 0.0993 | -0.0000 |
 | activity 0.1 | leakage | 0.0001 | 0.0001 | +0.0000 |
-| activity 0.5 | CLK hidden power | 1.1406 | 0.9998 | +0.1408 |
-| activity 0.5 | D hidden power | 0.0983 | 0.1958 | -0.0976 |
+| activity 0.5 | CLK hidden power | 1.1486 | 1.0003 | +0.1483 |
+| activity 0.5 | D hidden power | 0.0983 | 0.1957 | -0.0974 |
 | activity 0.5 | QN internal power | 0.4967 | 0.4460 | +0.0507 |
 | activity 0.5 | leakage | 0.0001 | 0.0001 | +0.0000 |
 
@@ -96,5 +96,5 @@ The totals are compared with ngspice below in fJ per cycle.
 
 | Case | OpenSTA | Liberty over the trace | ngspice | OpenSTA less trace | Trace less ngspice |
 |---|---|---|---|---|---|
-| activity 0.1 | 1.2740 | 1.3051 | 1.3003 | -0.0311 (-2.4%) | +0.0048 (+0.4%) |
-| activity 0.5 | 1.7356 | 1.6417 | 1.6371 | +0.0939 (+5.7%) | +0.0046 (+0.3%) |
+| activity 0.1 | 1.2805 | 1.3058 | 1.3003 | -0.0253 (-1.9%) | +0.0056 (+0.4%) |
+| activity 0.5 | 1.7437 | 1.6421 | 1.6371 | +0.1016 (+6.2%) | +0.0050 (+0.3%) |

@@ -1,19 +1,37 @@
 # Solver Liberty tables against ngspice, TT
 
-Written by `charge-ledger all`. The Liberty is written from the solver. At eight points of each cell's own index, the four corners and the middle of the grid and three points between grid points in both axes, every arc is run on both engines, and each delay, slew and written energy of both output edges is held to the specification's limits for figures written to Liberty: 2% or 1 ps, and 2% or 0.01 fJ.
+Written by `charge-ledger all`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
 
-## 1. Worst figure of each cell
+## 1. Error over the allowed error
+
+The table gives, per figure, how many points of all cells fall in each bin.
+
+| Figure | Points | below 0.01 | 0.01 to 0.05 | 0.05 to 0.1 | 0.1 to 0.5 | 0.5 to 1 | above 1 (miss) | Worst |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| cell_rise | 64 | 57 | 7 | 0 | 0 | 0 | 0 | 0.022 |
+| rise_transition | 64 | 52 | 12 | 0 | 0 | 0 | 0 | 0.041 |
+| cell_fall | 64 | 57 | 7 | 0 | 0 | 0 | 0 | 0.022 |
+| fall_transition | 64 | 55 | 9 | 0 | 0 | 0 | 0 | 0.036 |
+| rise_power | 64 | 19 | 34 | 5 | 6 | 0 | 0 | 0.177 |
+| fall_power | 64 | 30 | 26 | 1 | 7 | 0 | 0 | 0.199 |
+| hidden_power | 579 | 140 | 218 | 153 | 67 | 1 | 0 | 0.602 |
+| setup | 126 | 20 | 45 | 24 | 29 | 8 | 0 | 0.724 |
+| hold | 126 | 22 | 50 | 22 | 27 | 5 | 0 | 0.755 |
+| setup between | 36 | 0 | 1 | 1 | 30 | 4 | 0 | 0.541 |
+| hold between | 36 | 0 | 0 | 2 | 34 | 0 | 0 | 0.378 |
+
+## 2. Worst figure of each cell
 
 | Cell | Figures | Worst | Error / allowed |
 |---|---:|---|---:|
-| DFFHQNx1_ASAP7_75t_R | 48 | CLK rising_edge fall_power at 5 ps, 0.72 fF | 0.037 |
-| DFFHQNx2_ASAP7_75t_R | 48 | CLK rising_edge rise_power at 226.27416997969522 ps, 8.145870119269027 fF | 0.044 |
-| DHLx1_ASAP7_75t_R | 96 | D combinational rise_power at 5 ps, 46.08 fF | 0.177 |
-| DLLx1_ASAP7_75t_R | 96 | D combinational rise_power at 5 ps, 46.08 fF | 0.153 |
-| ICGx1_ASAP7_75t_R | 48 | CLK combinational fall_power at 5 ps, 46.08 fF | 0.199 |
-| SDFHx1_ASAP7_75t_R | 48 | CLK rising_edge fall_power at 5 ps, 46.08 fF | 0.041 |
+| DFFHQNx1_ASAP7_75t_R | 126 | D hold_rising rise hold at 320.0000 ps, 5.0000 ps | 0.614 |
+| DFFHQNx2_ASAP7_75t_R | 126 | D setup_rising fall setup at 320.0000 ps, 5.0000 ps | 0.504 |
+| DHLx1_ASAP7_75t_R | 156 | D setup_falling rise setup between at 6.2996 ps, 253.9842 ps | 0.526 |
+| DLLx1_ASAP7_75t_R | 156 | D setup_rising fall setup between at 6.2996 ps, 253.9842 ps | 0.541 |
+| ICGx1_ASAP7_75t_R | 207 | SE hold_rising fall hold at 320.0000 ps, 320.0000 ps | 0.755 |
+| SDFHx1_ASAP7_75t_R | 516 | SE setup_rising rise setup at 100.7937 ps, 15.8740 ps | 0.724 |
 
-## 2. Worst figure of each kind
+## 3. Worst figure of each kind
 
 - DLLx1_ASAP7_75t_R CLK falling_edge cell_rise at 5 ps, 0.72 fF (grid): solver 29.4292 ps, ngspice 29.4068 ps, error 0.0224 of 1.0000 allowed
 - DHLx1_ASAP7_75t_R CLK rising_edge rise_transition at 320 ps, 0.72 fF (grid): solver 12.5547 ps, ngspice 12.5960 ps, error 0.0413 of 1.0000 allowed
@@ -21,7 +39,55 @@ Written by `charge-ledger all`. The Liberty is written from the solver. At eight
 - DHLx1_ASAP7_75t_R CLK rising_edge fall_transition at 320 ps, 0.72 fF (grid): solver 13.0339 ps, ngspice 13.0696 ps, error 0.0357 of 1.0000 allowed
 - DHLx1_ASAP7_75t_R D combinational rise_power at 5 ps, 46.08 fF (grid): solver 0.5081 fJ, ngspice 0.5064 fJ, error 0.0018 of 0.0101 allowed
 - ICGx1_ASAP7_75t_R CLK combinational fall_power at 5 ps, 46.08 fF (grid): solver 1.0656 fJ, ngspice 1.0614 fJ, error 0.0042 of 0.0212 allowed
+- SDFHx1_ASAP7_75t_R SE rise when !CLK & D & !SI & !QN hidden_power at 320 ps (largest): solver 0.6935 fJ, ngspice 0.7020 fJ, error 0.0085 of 0.0140 allowed
+- SDFHx1_ASAP7_75t_R SE setup_rising rise setup at 100.7937 ps, 15.8740 ps (between): solver 46.1890 ps, ngspice 46.9134 ps, error 0.7243 of 1.0000 allowed
+- ICGx1_ASAP7_75t_R SE hold_rising fall hold at 320.0000 ps, 320.0000 ps (corner): Liberty -60.9830 ps, ngspice -61.9180 ps, error 0.9350 of 1.2384 allowed
+- DLLx1_ASAP7_75t_R D setup_rising fall setup between at 6.2996 ps, 253.9842 ps (between): Liberty -30.0056 ps, ngspice -31.0870 ps, error 1.0814 of 2.0000 allowed
+- SDFHx1_ASAP7_75t_R SE hold_rising rise hold between at 6.2996 ps, 253.9842 ps (between): Liberty 30.0148 ps, ngspice 30.7713 ps, error 0.7564 of 2.0000 allowed
 
-## 3. Misses
+## 4. Constraint tables between grid points
+
+The table gives, for every written setup and hold table, the larger error of its interpolated value against ngspice's direct search at the two points between grid points, and the solver's direct search against ngspice's at the same points.
+
+| Cell | Table | Interpolated, ps | Of allowed | Solver, ps | Of allowed |
+|---|---|---:|---:|---:|---:|
+| DFFHQNx1_ASAP7_75t_R | D setup_rising rise | 0.388 | 0.194 | 0.130 | 0.130 |
+| DFFHQNx1_ASAP7_75t_R | D setup_rising fall | 0.848 | 0.409 | 0.078 | 0.078 |
+| DFFHQNx1_ASAP7_75t_R | D hold_rising rise | 0.318 | 0.159 | 0.126 | 0.126 |
+| DFFHQNx1_ASAP7_75t_R | D hold_rising fall | 0.695 | 0.280 | 0.029 | 0.029 |
+| DFFHQNx2_ASAP7_75t_R | D setup_rising rise | 0.388 | 0.194 | 0.119 | 0.119 |
+| DFFHQNx2_ASAP7_75t_R | D setup_rising fall | 0.876 | 0.426 | 0.077 | 0.077 |
+| DFFHQNx2_ASAP7_75t_R | D hold_rising rise | 0.305 | 0.152 | 0.144 | 0.144 |
+| DFFHQNx2_ASAP7_75t_R | D hold_rising fall | 0.709 | 0.284 | 0.040 | 0.040 |
+| DHLx1_ASAP7_75t_R | D setup_falling rise | 1.074 | 0.526 | 0.417 | 0.417 |
+| DHLx1_ASAP7_75t_R | D setup_falling fall | 0.269 | 0.134 | 0.026 | 0.026 |
+| DHLx1_ASAP7_75t_R | D hold_falling rise | 0.772 | 0.346 | 0.029 | 0.029 |
+| DHLx1_ASAP7_75t_R | D hold_falling fall | 0.241 | 0.120 | 0.006 | 0.006 |
+| DLLx1_ASAP7_75t_R | D setup_rising rise | 0.326 | 0.163 | 0.060 | 0.060 |
+| DLLx1_ASAP7_75t_R | D setup_rising fall | 1.081 | 0.541 | 0.236 | 0.236 |
+| DLLx1_ASAP7_75t_R | D hold_rising rise | 0.234 | 0.117 | 0.016 | 0.016 |
+| DLLx1_ASAP7_75t_R | D hold_rising fall | 0.660 | 0.330 | 0.043 | 0.043 |
+| ICGx1_ASAP7_75t_R | ENA setup_rising rise | 1.127 | 0.258 | 0.331 | 0.295 |
+| ICGx1_ASAP7_75t_R | ENA setup_rising fall | 0.802 | 0.305 | 0.372 | 0.354 |
+| ICGx1_ASAP7_75t_R | ENA hold_rising rise | 0.737 | 0.287 | 0.381 | 0.371 |
+| ICGx1_ASAP7_75t_R | ENA hold_rising fall | 0.732 | 0.301 | 0.304 | 0.304 |
+| ICGx1_ASAP7_75t_R | SE setup_rising rise | 1.125 | 0.256 | 0.500 | 0.431 |
+| ICGx1_ASAP7_75t_R | SE setup_rising fall | 0.726 | 0.295 | 0.436 | 0.436 |
+| ICGx1_ASAP7_75t_R | SE hold_rising rise | 1.135 | 0.290 | 0.576 | 0.541 |
+| ICGx1_ASAP7_75t_R | SE hold_rising fall | 0.581 | 0.257 | 0.221 | 0.221 |
+| SDFHx1_ASAP7_75t_R | D setup_rising rise | 0.492 | 0.246 | 0.206 | 0.206 |
+| SDFHx1_ASAP7_75t_R | D setup_rising fall | 1.011 | 0.505 | 0.467 | 0.467 |
+| SDFHx1_ASAP7_75t_R | D hold_rising rise | 0.503 | 0.252 | 0.244 | 0.244 |
+| SDFHx1_ASAP7_75t_R | D hold_rising fall | 0.720 | 0.338 | 0.230 | 0.230 |
+| SDFHx1_ASAP7_75t_R | SI setup_rising rise | 0.507 | 0.253 | 0.164 | 0.164 |
+| SDFHx1_ASAP7_75t_R | SI setup_rising fall | 1.020 | 0.510 | 0.624 | 0.624 |
+| SDFHx1_ASAP7_75t_R | SI hold_rising rise | 0.478 | 0.239 | 0.207 | 0.207 |
+| SDFHx1_ASAP7_75t_R | SI hold_rising fall | 0.747 | 0.332 | 0.069 | 0.069 |
+| SDFHx1_ASAP7_75t_R | SE setup_rising rise | 0.997 | 0.425 | 0.724 | 0.724 |
+| SDFHx1_ASAP7_75t_R | SE setup_rising fall | 0.900 | 0.308 | 0.752 | 0.644 |
+| SDFHx1_ASAP7_75t_R | SE hold_rising rise | 0.756 | 0.378 | 0.092 | 0.092 |
+| SDFHx1_ASAP7_75t_R | SE hold_rising fall | 0.763 | 0.331 | 0.189 | 0.189 |
+
+## 5. Misses
 
 None.
