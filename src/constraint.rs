@@ -1177,10 +1177,6 @@ fn entry_key(table: usize, e: &Entry) -> (usize, u64, u64) {
     (table, e.data_slew_ps.to_bits(), e.clock_slew_ps.to_bits())
 }
 
-fn table_of(e: &Entry) -> usize {
-    TABLES.iter().position(|&(check, rising)| check == e.check && rising == e.data_rising).unwrap_or(0)
-}
-
 impl<'a> Searcher<'a> {
     pub fn new(bench: ConstraintBench<'a>) -> Searcher<'a> {
         Searcher { bench, references: Mutex::new(BTreeMap::new()), entries: Mutex::new(BTreeMap::new()), search_runs: Mutex::new(0), seconds: Mutex::new(0.0) }
@@ -1261,10 +1257,6 @@ impl<'a> Searcher<'a> {
 
     pub fn seconds(&self) -> f64 {
         *self.seconds.lock().unwrap()
-    }
-
-    pub fn found(&self, e: &Entry) -> Option<Found> {
-        self.entries.lock().unwrap().get(&entry_key(table_of(e), e)).cloned()
     }
 }
 

@@ -42,7 +42,7 @@ pub fn run(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
         }
         let misses = pin_constraints.probes.iter().filter(|p| !p.passes()).count();
         println!(
-            "constraint {} pin {name}: index {:?} ps, {} probes between grid points, {misses} past 3% or 1 ps of the interpolated table",
+            "constraint {} pin {name}: index {:?} ps; {} entries of finer indexes held to the coarser tables, {misses} past 3% or 1 ps",
             spec.name,
             found.index_ps,
             pin_constraints.probes.len()
