@@ -1111,6 +1111,11 @@ fn reference_runs(criterion: Criterion) -> usize {
     }
 }
 
+// runs a search may take besides its reference
+fn search_budget(criterion: Criterion) -> usize {
+    SEARCH_RUNS - reference_runs(criterion)
+}
+
 type Solved = BTreeMap<(usize, usize, usize), Found>;
 
 // Every entry of the four tables, keyed by (table, i, j). Entries are solved
@@ -1149,7 +1154,7 @@ fn solve(kind: Kind, index: &[f64], invert: bool, lead_ps: f64, hint: Option<&Hi
                             window_seed(index, i, j, priors, &found_in(t), &found_in(partner))?
                         }
                     };
-                    let budget = SEARCH_RUNS - reference_runs(own_criterion);
+                    let budget = search_budget(own_criterion);
                     Ok(((t, i, j), search_entry(t, &e, start, budget)?))
                 })
                 .collect::<Result<Vec<_>>>()?;
@@ -1233,7 +1238,7 @@ impl<'a> Searcher<'a> {
     }
 
     pub fn budget(&self, e: &Entry) -> Result<usize> {
-        Ok(SEARCH_RUNS - reference_runs(self.bench.criterion(e)?))
+        Ok(search_budget(self.bench.criterion(e)?))
     }
 
     // a table entry, searched once however often the index is solved

@@ -21,7 +21,6 @@ pub const WALK_START_PS: f64 = 1000.0;
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Step {
     pub transition: Transition,
-    pub measured: bool,
 }
 
 // Transitions that toggle `pin` and leave the output pin where it is
@@ -54,7 +53,7 @@ pub fn hidden_when(spec: &CellSpec, transition: &Transition) -> String {
 // chain of hidden steps in one bench read ICGx1's ENA fall under
 // CLK & !SE & GCLK at 0.352 fJ against 0.385 fJ from a written state.
 pub fn target_bench(target: Transition) -> (State, Vec<Step>) {
-    (target.from, vec![Step { transition: target, measured: true }])
+    (target.from, vec![Step { transition: target }])
 }
 
 // Event times of a walk: each step leaves one cell window and 20 ps after its
@@ -105,9 +104,6 @@ fn hidden_run(
             Toggle::Side(side) => 2 + side as usize,
         };
         pins[column].push((times[index], t.to.level(t.toggle), slew));
-        if !step.measured {
-            continue;
-        }
         let next_slew = match steps.get(index + 1) {
             Some(next) if next.transition.toggle == pin => slew_ps,
             Some(_) => LEDGER_SLEW_PS,
@@ -380,7 +376,7 @@ mod tests {
                     assert!(!target.output_changes(kind), "{kind:?} {target}");
                     let (start, steps) = target_bench(target);
                     assert_eq!(start, target.from);
-                    assert_eq!(steps, vec![Step { transition: target, measured: true }]);
+                    assert_eq!(steps, vec![Step { transition: target }]);
                 }
             }
         }
@@ -436,7 +432,7 @@ mod tests {
     fn walk_times_leave_a_window_between_ramps() {
         let clock = hidden_targets(Kind::FlipFlopRising, Toggle::Clock);
         let data = hidden_targets(Kind::FlipFlopRising, Toggle::Data);
-        let steps: Vec<Step> = [clock[0], data[0], clock[1]].iter().map(|&transition| Step { transition, measured: true }).collect();
+        let steps: Vec<Step> = [clock[0], data[0], clock[1]].iter().map(|&transition| Step { transition }).collect();
         let times = walk_times(&steps, Toggle::Clock, 320.0, 200.0);
         assert_eq!(times.len(), steps.len() + 1);
         for index in 0..steps.len() {

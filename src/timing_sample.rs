@@ -40,8 +40,7 @@ pub const BETWEEN: (f64, f64) = (0.05, 2.0);
 
 // Two fixed points between grid points in both axes, (data, clock) in ps.
 // They lie a third of the way (in the logarithm) between points of the
-// kit's index, so no index that the tables can gain holds them, and no
-// probe of the refinement, which sits at geometric middles, lands on them.
+// kit's index, so no index that the tables can gain holds them.
 pub const BETWEEN_POINTS_PS: [(f64, f64); 2] = [(6.2996, 253.9842), (100.7937, 15.8740)];
 
 #[derive(Clone, Debug)]

@@ -2,8 +2,8 @@
 // timing_sample.rs : Liberty tables of both engines at sample points
 // ============================================================================
 
-use crate::bench::{toggle_pin, CellSpec};
-use crate::constraint::{condition_path, conditions, constrained_pins, interpolate, near_seed, point_seed, read_cell, CellConstraints, ConstraintBench, ConstraintTable, Entry, Searcher, FIRST_DECAY_PS};
+use crate::bench::{edge_word, toggle_pin, CellSpec};
+use crate::constraint::{condition_path, conditions, constrained_pins, interpolate, near_seed, point_seed, read_cell, timing_type, CellConstraints, ConstraintBench, ConstraintTable, Entry, Searcher, FIRST_DECAY_PS};
 use crate::liberty::header::cell_delay_index;
 use crate::liberty::parse::read_library;
 use crate::power::run_hidden;
@@ -79,7 +79,7 @@ fn hidden_sample(session: &Session, spec: &CellSpec, slews: &[f64]) -> Result<Ve
             .iter()
             .find(|h| h.pin == group.pin && h.when == group.when && h.rising == group.rising)
             .with_context(|| format!("{}: hidden power of {} when {} is not written", spec.name, group.pin, group.when))?;
-        let label = format!("{} {} when {}", group.pin, if group.rising { "rise" } else { "fall" }, group.when);
+        let label = format!("{} {} when {}", group.pin, edge_word(group.rising), group.when);
         for (point, &k) in chosen.iter().enumerate() {
             let ngspice = group.charges.liberty_fj(point, vdd, 0.0);
             let solver = ours.charges.liberty_fj(k, vdd, 0.0);
@@ -149,7 +149,7 @@ fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
                 };
                 Ok(ConstraintPoint {
                     cell: spec.name.to_string(),
-                    table: format!("{} {} {}", merged.pin, crate::constraint::timing_type(table.check, merged.sampling_rising), if table.data_rising { "rise" } else { "fall" }),
+                    table: format!("{} {} {}", merged.pin, timing_type(table.check, merged.sampling_rising), edge_word(table.data_rising)),
                     check: table.check.word(),
                     data_ps,
                     clock_ps,
