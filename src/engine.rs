@@ -5,12 +5,13 @@
 use crate::devices::TableSet;
 use crate::netlist::Library;
 use crate::ngspice;
+use crate::reference::Reference;
 use crate::solver;
 use anyhow::{bail, Context as _, Result};
 use std::collections::{BTreeSet, HashMap};
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
 use std::sync::{Arc, Mutex};
 
 pub use crate::ngspice::Measures;
@@ -22,6 +23,9 @@ pub struct Runner {
     pub osdi: PathBuf,
     // set when the decks run on the project's solver instead of ngspice
     pub solver: Option<Arc<Solver>>,
+    // set when ngspice decks are recorded in, or served from, a library's
+    // committed reference
+    pub reference: Option<Arc<Reference>>,
 }
 
 // What the solver needs besides the deck text
@@ -53,6 +57,18 @@ pub fn solver_measures(deck_name: &str, deck: &str, found: &HashMap<String, f64>
     Ok(measures)
 }
 
+// Core-seconds of every solver run of the process, for the budget of a
+// library's solver work
+static SOLVER_NANOS: AtomicU64 = AtomicU64::new(0);
+
+pub fn add_solver_seconds(seconds: f64) {
+    SOLVER_NANOS.fetch_add((seconds * 1e9) as u64, Ordering::Relaxed);
+}
+
+pub fn solver_seconds() -> f64 {
+    SOLVER_NANOS.load(Ordering::Relaxed) as f64 * 1e-9
+}
+
 // Folder name of the calling thread, fixed for its life. A thread of a
 // second rayon pool has the index of one in the first, so a name already
 // taken falls back to the counter that every thread outside a pool uses.
@@ -73,14 +89,30 @@ impl Runner {
         if job.is_empty() || job.starts_with('.') || job.contains(['/', '\\']) {
             bail!("job name `{job}` cannot name a folder under {}", runs.display());
         }
-        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None })
+        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None, reference: None })
     }
 
     // The same runs on the solver, in a job folder of their own
     pub fn on_solver(&self, solver: Arc<Solver>) -> Runner {
         let mut root = self.root.clone().into_os_string();
         root.push("-solver");
-        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver) }
+        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver), reference: None }
+    }
+
+    // The same runs recorded in, or served from, a committed reference
+    pub fn with_reference(mut self, reference: Option<Arc<Reference>>) -> Runner {
+        if self.solver.is_none() {
+            self.reference = reference;
+        }
+        self
+    }
+
+    // Whether a deck of this name is served from the reference, not run
+    pub fn serves(&self, deck_name: &str) -> Result<bool> {
+        match &self.reference {
+            Some(reference) if self.solver.is_none() => reference.serves(deck_name),
+            _ => Ok(false),
+        }
     }
 
     pub fn worker_folder(&self) -> Result<PathBuf> {
@@ -96,9 +128,16 @@ impl Runner {
 
     pub fn run_allowing(&self, deck_name: &str, deck: &str, may_fail: &[&str]) -> Result<Measures> {
         let Some(solver) = &self.solver else {
-            let (_, text) = self.run_text(deck_name, deck)?;
-            return ngspice::parse_output_allowing(deck_name, deck, &text, may_fail);
+            let live = || -> Result<Measures> {
+                let (_, text) = self.run_text(deck_name, deck)?;
+                ngspice::parse_output_allowing(deck_name, deck, &text, may_fail)
+            };
+            return match &self.reference {
+                Some(reference) => reference.run(deck_name, deck, may_fail, &live),
+                None => live(),
+            };
         };
+        let started = std::time::Instant::now();
         let folder = self.worker_folder()?;
         fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
         let sources = solver::deck::Sources { kit_netlist: &solver.kit_netlist, kit_dc_netlist: &solver.kit_dc_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
@@ -115,6 +154,7 @@ impl Runner {
             log.push_str(&format!("{name} failed: {reason}\n"));
         }
         fs::write(folder.join(format!("{deck_name}.solver.log")), log)?;
+        add_solver_seconds(started.elapsed().as_secs_f64());
         solver_measures(deck_name, deck, &outcome.measures, &outcome.failed, may_fail)
     }
 

@@ -106,10 +106,22 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
         ("state_file", state_file.clone()),
     ]);
     let deck = fill("state_write.sp", &template("state_write.sp")?, &values)?;
-    runner.run(&format!("state_write_{tag}"), &deck)?;
-    let path = runner.worker_folder()?.join(&state_file);
-    let text = fs::read_to_string(&path).with_context(|| format!("state file {} missing", path.display()))?;
-    let point = last_point(&text, &path.display().to_string())?;
+    let (write_name, leakage_name) = (format!("state_write_{tag}"), format!("leakage_{tag}"));
+    runner.run(&write_name, &deck)?;
+
+    // A run served from the committed reference writes no state file, and
+    // its nodesets are left out of the deck's digest
+    let served = runner.serves(&write_name)?;
+    if served != runner.serves(&leakage_name)? {
+        bail!("{write_name} and {leakage_name} must both run or both be served from the reference");
+    }
+    let nodeset_lines = if served {
+        String::new()
+    } else {
+        let path = runner.worker_folder()?.join(&state_file);
+        let text = fs::read_to_string(&path).with_context(|| format!("state file {} missing", path.display()))?;
+        nodesets(&last_point(&text, &path.display().to_string())?, "xdut")?
+    };
 
     // DC solution from that point, inputs held and returned through VPINS
     let mut pins = vec![
@@ -128,11 +140,11 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     values.extend([
         ("pin_sources", pins.join("\n")),
         ("instance", instance),
-        ("nodesets", nodesets(&point, "xdut")?),
+        ("nodesets", nodeset_lines),
     ]);
     let deck = fill("leakage.sp", &template("leakage.sp")?, &values)?;
-    let measures = runner.run(&format!("leakage_{tag}"), &deck)?;
-    let get = |name: &str| measures.get(name).copied().with_context(|| format!("leakage_{tag}: measure {name} missing"));
+    let measures = runner.run(&leakage_name, &deck)?;
+    let get = |name: &str| measures.get(name).copied().with_context(|| format!("{leakage_name}: measure {name} missing"));
     let leakage = check_solution(spec, state, vdd, get("v_out")?, get("i_vdd")?, get("i_vss")?)?;
     check_balance(&format!("{} state {state}", spec.name), -get("i_vdd_pin")?, leakage.vdd_amp)?;
     Ok(leakage)

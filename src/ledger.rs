@@ -150,14 +150,15 @@ pub fn run_ledger(
     Ok(run_ledger_timed(bench, runner, window_ps, only, leakage)?.into_iter().map(|(row, _)| row).collect())
 }
 
-// Rows with the wall time of each bench run (s), on one thread each
+// Rows with the wall time of each bench run (s), on one thread each; a row
+// served from the committed reference has no time
 pub fn run_ledger_timed(
     bench: &LedgerBench,
     runner: &Runner,
     window_ps: f64,
     only: Option<&str>,
     leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
-) -> Result<Vec<(Row, f64)>> {
+) -> Result<Vec<(Row, Option<f64>)>> {
     let mut list = transitions(bench.spec.kind);
     if let Some(code) = only {
         list.retain(|t| t.to_string() == code);
@@ -187,16 +188,17 @@ fn rows_timed(
     list: &[Transition],
     prefix: &str,
     leakage: &(dyn Fn(&State) -> Result<f64> + Sync),
-) -> Result<Vec<(Row, f64)>> {
+) -> Result<Vec<(Row, Option<f64>)>> {
     let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
     let kind = bench.spec.kind;
     list.par_iter()
         .map(|transition| {
             let deck = bench.deck(transition, &window)?;
             let name = format!("{prefix}_{}_{}", bench.spec.name, transition.to_string().replace('>', "_"));
+            let served = runner.serves(&name)?;
             let started = std::time::Instant::now();
             let measures = runner.run(&name, &deck)?;
-            let seconds = started.elapsed().as_secs_f64();
+            let seconds = (!served).then(|| started.elapsed().as_secs_f64());
             let leak = leakage(&transition.to)?;
             let row = row_from(transition, transition.output_changes(kind), &measures, bench.context.corner.vdd, leak, window_ps)?;
             check_levels(transition, kind, &row, bench.context.corner.vdd)?;
@@ -205,11 +207,13 @@ fn rows_timed(
         .collect()
 }
 
-// Bench times of a ledger run: transition, seconds
-pub fn write_seconds(path: &Path, rows: &[(Row, f64)]) -> Result<()> {
+// Bench times of a ledger run: transition, seconds, for the benches that ran
+pub fn write_seconds(path: &Path, rows: &[(Row, Option<f64>)]) -> Result<()> {
     let mut text = String::from("transition,seconds\n");
     for (row, seconds) in rows {
-        writeln!(text, "{},{seconds:.4}", row.transition)?;
+        if let Some(seconds) = seconds {
+            writeln!(text, "{},{seconds:.4}", row.transition)?;
+        }
     }
     write_text(path, &text)
 }

@@ -9,6 +9,7 @@ pub mod netlist;
 pub mod states;
 pub mod templates;
 pub mod ngspice;
+pub mod reference;
 pub mod engine;
 pub mod liberty;
 pub mod bench;

@@ -182,6 +182,10 @@ enum Command {
         corners: Vec<String>,
         #[arg(long = "flavour")]
         flavours: Vec<String>,
+        /// full runs every ngspice deck and writes the reference of each
+        /// library; committed serves the committed reference
+        #[arg(long, default_value = "committed")]
+        reference: String,
     },
 }
 
@@ -202,7 +206,7 @@ fn main() -> Result<()> {
         Command::Devices { library, cells } => timed("devices", || stages::devices::run(&open(build, library)?, cells)),
         Command::DeviceSample { library, out } => stages::devices::sample(&open(build, library)?, out),
         Command::SolverProof { library, points } => timed("solver-proof", || stages::solver_proof::run(&open(build, library)?, points)),
-        Command::Setup { library, cells } => stages::setup::run(&open(build, library)?, &chosen(cells)?),
+        Command::Setup { library, cells } => stages::setup::run(&open(build, library)?, &chosen(cells)?).map(|_| ()),
         Command::Ledger { library, cell: name, engine, only } => stages::ledger::run(&open(build, library)?, &cell(name)?, only.as_deref(), engine),
         Command::Compare { library, cells } => timed("compare", || stages::compare::run(&open(build, library)?, &chosen(cells)?, &named("compare", library))),
         Command::Timing { library, cell: name, engine } => timed("timing", || stages::timing::run(&open(build, library)?, &cell(name)?, engine)),
@@ -218,6 +222,6 @@ fn main() -> Result<()> {
         }
         Command::StaPower { library } => timed("sta-power", || stages::sta_power::run(&open(build, library)?, &named("sta-power", library))),
         Command::Report { library, cells } => stages::report::run(&open(build, library)?, &chosen(cells)?, &named("report", library)),
-        Command::All { cells, corners, flavours } => stages::all::run(build, &chosen(cells)?, corners, flavours),
+        Command::All { cells, corners, flavours, reference } => stages::all::run(build, &chosen(cells)?, corners, flavours, reference),
     }
 }

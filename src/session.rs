@@ -9,6 +9,7 @@ use crate::engine::{Runner, Solver};
 use crate::kit::{convert_netlist, Kit};
 use crate::leakage;
 use crate::netlist::{parse_library, Library};
+use crate::reference::Reference;
 use crate::setup::Setup;
 use crate::states::{legal_states, State};
 use anyhow::{bail, Context as _, Result};
@@ -97,6 +98,9 @@ pub struct Session {
     // by engine, cell and state
     leakage: Mutex<HashMap<(bool, String, String), f64>>,
     solver: OnceLock<Arc<Solver>>,
+    // the library's committed ngspice reference, recorded or served; None
+    // runs every ngspice deck
+    pub reference: Option<Arc<Reference>>,
 }
 
 impl Session {
@@ -115,7 +119,7 @@ impl Session {
         kit.require(&kit.osdi())?;
         convert_netlist(&source, &context.kit_netlist())?;
         let library = parse_library(&source)?;
-        Ok(Session { context, runs: build.join("runs"), library, leakage: Mutex::new(HashMap::new()), solver: OnceLock::new() })
+        Ok(Session { context, runs: build.join("runs"), library, leakage: Mutex::new(HashMap::new()), solver: OnceLock::new(), reference: None })
     }
 
     pub fn corner(&self) -> &'static str {
@@ -166,7 +170,7 @@ impl Session {
 
     // Runs of a cell, or of a stage that serves no one cell
     pub fn runner(&self, name: &str) -> Result<Runner> {
-        Runner::new(&self.runs, &self.job(name), &self.context.kit.osdi())
+        Ok(Runner::new(&self.runs, &self.job(name), &self.context.kit.osdi())?.with_reference(self.reference.clone()))
     }
 
     pub fn engine_runner(&self, name: &str, engine: &str) -> Result<Runner> {
@@ -221,6 +225,26 @@ impl Session {
         match self.library.subckt(spec.name) {
             Some(subckt) => Ok(subckt.ports.clone()),
             None => bail!("cell {} is not in {}", spec.name, self.library.file),
+        }
+    }
+
+    // The sentence of a report that says where its ngspice figures come
+    // from, placed before its first section
+    pub fn name_ngspice_source(&self, text: &str) -> String {
+        let folder = format!("{}/{}_{}", crate::reference::FOLDER, self.flavour(), self.corner());
+        let sentence = match self.reference.as_deref() {
+            None => "The ngspice figures come from runs of this command.".to_string(),
+            Some(reference) => match (&reference.mode, &reference.made_by) {
+                (crate::reference::Mode::Replay, Some(made)) => format!(
+                    "The ngspice figures are served from the committed reference in `{folder}`, made by `{}` at commit {} on a host whose ngspice DFFHQNx1 ledger bench took {:.2} s, after each deck of this run was held to its row by digest. The decks that `{}` lists ran on ngspice again in this run (reports/reference_{}_{}.md).",
+                    made.command, made.commit, made.bench_seconds, crate::reference::SAMPLE, self.flavour(), self.corner()
+                ),
+                _ => format!("The ngspice figures come from runs of this command, which wrote them to the reference in `{folder}`."),
+            },
+        };
+        match text.find("\n## ") {
+            Some(at) => format!("{}\n{sentence}\n{}", &text[..at], &text[at..]),
+            None => format!("{text}\n{sentence}\n"),
         }
     }
 

@@ -252,6 +252,49 @@ pub fn doubling_moves(short: &[f64], long: &[f64]) -> Result<f64> {
 }
 
 // ----------------------------------------------------------------------------
+// The solver's set-up against ngspice's
+// ----------------------------------------------------------------------------
+
+// Architecture section 7: the INVx1 input capacitance within 2% or 0.01 fF,
+// the clock's rise and fall slew within 2% or 1 ps, the same fin counts and
+// the same window
+pub const SETUP_CAP: (f64, f64) = (0.02, 0.01);
+pub const SETUP_SLEW: (f64, f64) = (0.02, 1.0);
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SetupCheck {
+    pub cell: String,
+    pub committed: Setup,
+    pub solver: Setup,
+    // largest error as a fraction of its limit
+    pub worst: f64,
+}
+
+pub fn check_setup(committed: &Setup, solver: &Setup) -> Result<SetupCheck> {
+    let cell = &committed.cell;
+    let fraction = |a: f64, b: f64, (relative, absolute): (f64, f64)| (a - b).abs() / (relative * a.abs()).max(absolute);
+    let figures = [
+        ("INVx1 input capacitance", fraction(committed.invx1_input_cap_ff, solver.invx1_input_cap_ff, SETUP_CAP)),
+        ("clock rise slew", fraction(committed.clock_slew_rise_ps, solver.clock_slew_rise_ps, SETUP_SLEW)),
+        ("clock fall slew", fraction(committed.clock_slew_fall_ps, solver.clock_slew_fall_ps, SETUP_SLEW)),
+    ];
+    let mut worst = 0.0f64;
+    for (figure, found) in figures {
+        if !(found <= 1.0) {
+            bail!("{cell}: the solver's {figure} misses the committed set-up at {found:.2} of its limit");
+        }
+        worst = worst.max(found);
+    }
+    if (committed.clock_nfin, committed.clock_pfin) != (solver.clock_nfin, solver.clock_pfin) {
+        bail!("{cell}: the solver sizes the clock buffer n{} p{} against the committed n{} p{}", solver.clock_nfin, solver.clock_pfin, committed.clock_nfin, committed.clock_pfin);
+    }
+    if committed.window_ps != solver.window_ps {
+        bail!("{cell}: the solver's window is {} ps against the committed {} ps", solver.window_ps, committed.window_ps);
+    }
+    Ok(SetupCheck { cell: cell.clone(), committed: committed.clone(), solver: solver.clone(), worst })
+}
+
+// ----------------------------------------------------------------------------
 // Setup file
 // ----------------------------------------------------------------------------
 

@@ -2,13 +2,19 @@
 // all.rs : every stage of the chosen libraries
 // ============================================================================
 
-use crate::bench::CellSpec;
+use crate::bench::{CellSpec, CELLS};
 use crate::corners::{Flavour, CORNER_NAMES};
-use crate::session::{require_built, Session, BUILT, LIBERTY_ENGINE};
+use crate::engine::solver_seconds;
+use crate::files::write_text;
+use crate::reference::{facts as reference_facts, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
+use crate::session::{commit, require_built, Session, BUILT, LIBERTY_ENGINE};
+use crate::setup::SetupCheck;
 use crate::stages::{compare, constraint, converge, devices, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
-use anyhow::Result;
+use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
+use std::fmt::Write as _;
 use std::path::Path;
+use std::sync::Arc;
 
 pub const SOLVER_POINTS: &str = "tests/cases/solver_points.txt";
 
@@ -51,29 +57,120 @@ fn cell_chains(session: &Session, spec: &CellSpec) -> Result<()> {
     reference.and(published)
 }
 
-pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[String]) -> Result<()> {
+// The command line as the reference tables and the reports name it
+fn command_line() -> String {
+    let mut words = vec!["charge-ledger".to_string()];
+    words.extend(std::env::args().skip(1));
+    words.join(" ")
+}
+
+// `reference` is "full" to run every ngspice deck and write the library's
+// reference, or "committed" to serve the committed one
+pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[String], reference: &str) -> Result<()> {
+    let full = match reference {
+        "full" => true,
+        "committed" => false,
+        other => bail!("--reference {other}: give full or committed"),
+    };
+    if full && cells.len() != CELLS.len() {
+        bail!("`all --reference full` runs every cell, because its tables replace the whole reference of each library");
+    }
+    let command = command_line();
     for (flavour, corner) in libraries(corners, flavours)? {
-        let session = Session::open(build, corner, flavour.name())?;
-        let command = "charge-ledger all";
+        let mut session = Session::open(build, corner, flavour.name())?;
+        let library = format!("{}_{corner}", flavour.name());
+        let folder = Path::new(REFERENCE_FOLDER).join(&library);
+        let renew = renew_command(corner, flavour.name());
+        let facts = reference_facts(&session.context.kit.osdi())?;
+        let served = if full {
+            Reference::record(&library, &folder, &renew, facts)
+        } else {
+            let sample = std::fs::read_to_string(SAMPLE).with_context(|| format!("{SAMPLE} missing"))?;
+            let served = Reference::replay(&library, &folder, &renew, facts, &sample, SAMPLE)?;
+            println!("reference {library}: served from {}, made by `{}` at commit {}", folder.display(), served.made_by.as_ref().map(|m| m.command.as_str()).unwrap_or_default(), served.made_by.as_ref().map(|m| m.commit.as_str()).unwrap_or_default());
+            served
+        };
+        session.reference = Some(Arc::new(served));
+        let session = session;
+        let solver_before = solver_seconds();
+        let started = std::time::Instant::now();
+
         timed("sweep", || sweep::run(&session, &[]))?;
         let (checked, set_up) = rayon::join(
             || timed("devices", || devices::run(&session, &[])),
             || timed("setup", || cells.par_iter().map(|spec| setup::run(&session, std::slice::from_ref(spec))).collect::<Result<Vec<_>>>()),
         );
         checked?;
-        set_up?;
+        let setup_checks: Vec<SetupCheck> = set_up?.into_iter().flatten().collect();
         let (proof, chains) = rayon::join(
             || timed("solver-proof", || solver_proof::run(&session, Path::new(SOLVER_POINTS))),
             || cells.par_iter().map(|spec| cell_chains(&session, spec)).collect::<Result<Vec<_>>>(),
         );
         proof?;
         chains?;
-        timed("compare", || compare::run(&session, cells, command))?;
-        timed("timing sample on both engines", || timing_sample::run(&session, cells, command))?;
+        timed("compare", || compare::run(&session, cells, &command))?;
+        timed("timing sample on both engines", || timing_sample::run(&session, cells, &command))?;
         timed("liberty", || liberty::run(&session, cells, LIBERTY_ENGINE))?;
-        timed("report", || report::run(&session, cells, command))?;
+        timed("report", || report::run(&session, cells, &command))?;
+
+        let reference = session.reference.as_deref().context("the session lost its reference")?;
+        if full {
+            let written = reference.write(&commit()?, &command)?;
+            println!("reference {library}: {} rows in {} tables under {}", reference.rows_recorded(), written.len(), folder.display());
+        } else {
+            let names: Vec<&str> = cells.iter().map(|spec| spec.name).collect();
+            reference.check_sample_ran(&names)?;
+        }
+        let solver_core_seconds = solver_seconds() - solver_before;
+        let text = reference_report(&session, reference, &setup_checks, &command, solver_core_seconds, started.elapsed().as_secs_f64())?;
+        write_text(&session.report_path("reference"), &text)?;
+        println!("solver work of {library}: {solver_core_seconds:.0} core-seconds");
     }
     Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Report of the reference in use
+// ----------------------------------------------------------------------------
+
+pub fn reference_report(session: &Session, reference: &Reference, setups: &[SetupCheck], command: &str, solver_core_seconds: f64, wall_seconds: f64) -> Result<String> {
+    let mut out = String::new();
+    let library = &reference.library;
+    writeln!(out, "# ngspice reference of {library} and its sample")?;
+    writeln!(out, "\nWritten by `{command}` at commit {}. Generated; do not edit.", commit()?)?;
+    match (&reference.mode, &reference.made_by) {
+        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the library and wrote them to `{}`. No sample was run again, because every deck ran.", reference.folder.display())?,
+        (Mode::Replay, Some(made)) => {
+            writeln!(out, "\nThe ngspice figures of this run are served from `{}`. The tables were made by `{}` at commit {}, on a host whose ngspice DFFHQNx1 ledger bench took {:.2} s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.", reference.folder.display(), made.command, made.commit, made.bench_seconds)?;
+            writeln!(out, "\n| Simulator fact | Committed and found |\n|---|---|")?;
+            writeln!(out, "| ngspice | {} |", made.facts.ngspice)?;
+            writeln!(out, "| OSDI model, SHA-256 | `{}` |", made.facts.osdi)?;
+            writeln!(out, "| `.spiceinit`, SHA-256 | `{}` |", made.facts.spiceinit)?;
+            let runs = reference.sampled();
+            writeln!(out, "\n## 1. Sample run again on ngspice\n\nEach deck of `{SAMPLE}` for {library} ran again on ngspice. Every measure it prints must equal its reference row within one hundredth of the limit of the figure that it feeds (section 7 of the architecture). The last column gives the largest move as a fraction of that hundredth.\n")?;
+            writeln!(out, "| Deck | Table | ngspice time | Largest move | Measure |\n|---|---|---:|---:|---|")?;
+            for run in &runs {
+                writeln!(out, "| {} | {} | {:.2} s | {:.3} | {} |", run.name, run.table, run.seconds, run.fraction, run.measure)?;
+            }
+            if let Some((deck, difference)) = reference.workers.lock().unwrap().clone() {
+                writeln!(out, "\nTwo more runs of {deck}, each on a thread and run folder of its own, differ by at most {difference:e} of a measure's value (largest relative difference of any measure).")?;
+            }
+        }
+        (Mode::Replay, None) => bail!("the served reference of {library} has no header"),
+    }
+    writeln!(out, "\n## 2. Bench set-up on the solver\n\nThe solver measures the INVx1 input capacitance and sizes the clock buffer itself. It is held to the set-up of the ngspice reference within 2% or 0.01 fF and 2% or 1 ps, with the same fin counts and window. The last column gives the largest error over its limit.\n")?;
+    writeln!(out, "| Cell | INVx1 input, ngspice | solver | Clock rise, ngspice | solver | Clock fall, ngspice | solver | Fins | Window | Worst |\n|---|---:|---:|---:|---:|---:|---:|---|---:|---:|")?;
+    for check in setups {
+        let (c, s) = (&check.committed, &check.solver);
+        writeln!(
+            out,
+            "| {} | {:.4} fF | {:.4} fF | {:.2} ps | {:.2} ps | {:.2} ps | {:.2} ps | n{} p{} | {} ps | {:.3} |",
+            check.cell, c.invx1_input_cap_ff, s.invx1_input_cap_ff, c.clock_slew_rise_ps, s.clock_slew_rise_ps, c.clock_slew_fall_ps, s.clock_slew_fall_ps, c.clock_nfin, c.clock_pfin, c.window_ps, check.worst
+        )?;
+    }
+    writeln!(out, "\n## 3. Solver work\n\nThe solver's runs of this library took {solver_core_seconds:.0} core-seconds, summed over every solver run of every stage, in {wall_seconds:.0} s of wall time on {} workers.", rayon::current_num_threads())?;
+    let _ = session;
+    Ok(out)
 }
 
 #[cfg(test)]

@@ -8,7 +8,7 @@ use crate::dq::data_pins;
 use crate::files::{read_csv_lines, read_text, write_text};
 use crate::ledger::{check_cell, read_csv, read_seconds, Row};
 use crate::session::{pending_text, Session};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context as _, Result};
 use std::path::Path;
 
 // Both engines' ledgers and D-to-Q delays of every cell, compared figure by
@@ -29,15 +29,21 @@ pub fn run(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
         if !data_pins(spec.kind).is_empty() {
             entries.extend(compare_delays(spec.name, &ngspice_dq, &solver_dq)?);
         }
-        let seconds = |engine: &str| -> Result<(usize, f64)> {
-            let found = read_seconds(&folder.join(format!("{}.{engine}.seconds.csv", spec.name)))?;
-            Ok((found.len(), found.iter().map(|(_, s)| s).sum()))
-        };
-        let ((benches, ngspice_seconds), (_, solver_seconds)) = (seconds("ngspice")?, seconds("solver")?);
+        // the benches that ngspice ran in this run (all of them when the
+        // reference is made, the sample's otherwise) against the solver's
+        // runs of the same transitions
+        let seconds = |engine: &str| read_seconds(&folder.join(format!("{}.{engine}.seconds.csv", spec.name)));
+        let (ngspice, solver) = (seconds("ngspice")?, seconds("solver")?);
+        let benches = ngspice.len();
+        let ngspice_seconds: f64 = ngspice.iter().map(|(_, s)| s).sum();
+        let solver_seconds = ngspice
+            .iter()
+            .map(|(transition, _)| solver.iter().find(|(t, _)| t == transition).map(|(_, s)| *s).with_context(|| format!("{}: the solver has no bench time of {transition}", spec.name)))
+            .sum::<Result<f64>>()?;
         println!("compare {}: ngspice {ngspice_seconds:.2} s, solver {solver_seconds:.2} s over {benches} benches, {:.1} times", spec.name, ngspice_seconds / solver_seconds);
         speeds.push(Speed { cell: spec.name.to_string(), benches, ngspice_seconds, solver_seconds });
     }
-    let text = markdown(session.corner(), command, &entries, &speeds)?;
+    let text = session.name_ngspice_source(&markdown(session.corner(), command, &entries, &speeds)?);
     let path = session.report_path("compare");
     write_text(&path, &text)?;
 

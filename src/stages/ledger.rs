@@ -26,8 +26,11 @@ pub fn run(session: &Session, spec: &CellSpec, only: Option<&str>, engine: &str)
     let folder = session.ledger_folder();
     let path = folder.join(file_name(spec.name, engine, only));
     write_csv(&path, &rows)?;
-    let seconds: f64 = timed.iter().map(|(_, s)| s).sum();
-    println!("ledger {} on {engine}: {} rows in {}, {seconds:.2} s of bench time", spec.name, rows.len(), path.display());
+    let ran: Vec<f64> = timed.iter().filter_map(|(_, s)| *s).collect();
+    let seconds: f64 = ran.iter().sum();
+    let served = rows.len() - ran.len();
+    let served = if served > 0 { format!(", {served} served from the committed reference") } else { String::new() };
+    println!("ledger {} on {engine}: {} rows in {}, {seconds:.2} s of bench time over {} benches{served}", spec.name, rows.len(), path.display(), ran.len());
     if only.is_some() {
         return Ok(());
     }

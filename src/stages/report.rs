@@ -80,7 +80,7 @@ pub fn run(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
         let timing = CellTiming::read(&session.timing_path(spec, LIBERTY_ENGINE))?;
         reports.push(CellReport { name: spec.name.to_string(), codes: codes_note(spec), rows, data_to_output: text, leakage: timing.leakage });
     }
-    let mut text = ledger_report(&setups, &reports, &command, &compare_report)?;
+    let mut text = session.name_ngspice_source(&ledger_report(&setups, &reports, &command, &compare_report)?);
     let mut number = cells.len() + 2;
 
     // activity classes

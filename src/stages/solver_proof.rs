@@ -6,7 +6,6 @@ use crate::bench::{cell, pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFE
 use crate::devices::{geometries, TableSet};
 use crate::engine::{Measures, Runner};
 use crate::netlist::{FlatCell, Library};
-use crate::ngspice::parse_output;
 use crate::session::Session;
 use crate::solver::circuit::Circuit;
 use crate::solver::deck::Sources;
@@ -255,6 +254,7 @@ impl<'a> Kit<'a> {
         let circuit = self.chain_circuit(Waveform::parse_pwl(&input)?, 1, load_ff * 1e-15)?;
         let trace = Engine::new(&circuit, SOLVER)?.transient(stop * 1e-12)?;
         let solver_seconds = started.elapsed().as_secs_f64();
+        crate::engine::add_solver_seconds(solver_seconds);
         let (times, vin, vout, supply) = (&trace.times, trace.voltage(&circuit, "in")?, trace.voltage(&circuit, "out")?, trace.current(&circuit, "VDD")?);
         let ps = 1e-12;
         let tin_rise = crossing(times, &vin, h, true, 0.0)?;
@@ -311,6 +311,7 @@ impl<'a> Kit<'a> {
         let circuit = self.chain_circuit(Waveform::parse_pwl(&input)?, STAGES, load_ff * 1e-15)?;
         let trace = Engine::new(&circuit, SOLVER)?.transient(stop * 1e-12)?;
         let solver_seconds = started.elapsed().as_secs_f64();
+        crate::engine::add_solver_seconds(solver_seconds);
         let times = &trace.times;
         let waves: Vec<Vec<f64>> = (0..=STAGES).map(|k| trace.voltage(&circuit, &stage_net(k, STAGES))).collect::<Result<_>>()?;
         let mut figures = Vec::new();
@@ -396,10 +397,14 @@ pub struct LedgerSpeed {
 pub fn ledger_transition(kit: &Kit, library: &Library, bench: &LedgerBench, transition: &Transition, window_ps: f64) -> Result<LedgerSpeed> {
     let window = Window { start_ps: EVENT_PS - WINDOW_LEAD_PS, lengths_ps: vec![window_ps] };
     let deck = bench.deck(transition, &window)?;
+    // a bench served from the committed reference has no time of its own,
+    // so the sample must list this deck
+    if kit.runner.serves("solver_ledger")? {
+        bail!("solver_ledger: the speed bench must run on ngspice, so the reference sample must list it");
+    }
     let started = Instant::now();
-    let (_, output) = bench_run(kit.runner, &deck)?;
+    let direct = kit.runner.run("solver_ledger", &deck)?;
     let ngspice_seconds = started.elapsed().as_secs_f64();
-    let direct = parse_output("solver_ledger", &deck, &output)?;
 
     // the very deck text on the solver, measures read by the same cards
     let started = Instant::now();
@@ -409,12 +414,9 @@ pub fn ledger_transition(kit: &Kit, library: &Library, bench: &LedgerBench, tran
     let sources = Sources { kit_netlist: &kit_netlist, kit_dc_netlist: &kit_dc_netlist, model_card: &model_card, library, tables: kit.tables };
     let outcome = run_deck("solver_ledger", &deck, &sources, SOLVER, &kit.runner.worker_folder()?)?;
     let solver_seconds = started.elapsed().as_secs_f64();
+    crate::engine::add_solver_seconds(solver_seconds);
     let solver_q_cell = *outcome.measures.get("q_cell").ok_or_else(|| anyhow!("solver_ledger: q_cell failed on the solver"))?;
     Ok(LedgerSpeed { solver_seconds, ngspice_seconds, solver_q_cell, ngspice_q_cell: get(&direct, "q_cell")?, steps: outcome.steps, iterations: outcome.iterations })
-}
-
-fn bench_run(runner: &Runner, deck: &str) -> Result<(std::path::PathBuf, String)> {
-    runner.run_text("solver_ledger", deck)
 }
 
 // ----------------------------------------------------------------------------

@@ -43,7 +43,7 @@ pub fn run(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
         checks.extend(hidden_sample(session, spec, &slews)?);
         checks.extend(constraint_sample(session, spec)?);
     }
-    let text = markdown(session.corner(), command, &checks)?;
+    let text = session.name_ngspice_source(&markdown(session.corner(), command, &checks)?);
     let path = session.report_path("timing_sample");
     crate::files::write_text(&path, &text)?;
     if let Some(worst) = worst(checks.iter()) {
@@ -135,7 +135,15 @@ fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
                     };
                     let start = point_seed(seed_table, seed_index, data_ps, clock_ps, FIRST_DECAY_PS)?;
                     let first = on_solver.search(&e, start, on_solver.budget(&e)?)?;
-                    let second = on_ngspice.search(&e, near_seed(first.offset_ps, first.decay_ps), on_ngspice.budget(&e)?)?;
+                    // ngspice starts from the solver's answer; a served
+                    // reference gives the start of its own run, so that the
+                    // same points are built again whatever the solver finds
+                    let key = format!("{}:{}:{number}:{}:{}:{data_ps}:{clock_ps}", spec.name, merged.pin, e.check.word(), edge_word(e.data_rising));
+                    let (guess_ps, decay_ps) = match &session.reference {
+                        Some(reference) => reference.seed(&key, first.offset_ps, first.decay_ps)?,
+                        None => (first.offset_ps, first.decay_ps),
+                    };
+                    let second = on_ngspice.search(&e, near_seed(guess_ps, decay_ps), on_ngspice.budget(&e)?)?;
                     solver.push((first.offset_ps, first.settled));
                     ngspice.push((second.offset_ps, second.settled));
                 }

@@ -1,0 +1,695 @@
+// ============================================================================
+// reference.rs : the committed ngspice reference of a library
+// ============================================================================
+//
+// `all --reference full` runs every ngspice deck of a library and writes the
+// measures of each, with the digest of its deck text and of the files that
+// the deck includes, to small tables under tests/cases/reference/LIBRARY/.
+// Every other `all` builds the same decks, checks each digest against its
+// row and takes the row's measures in place of a run, except for the decks
+// of tests/cases/reference/sample.txt, which ngspice runs again and which
+// must give their row's measures within one hundredth of their limit.
+
+use crate::files::write_text;
+use crate::ngspice::{self, Measures};
+use anyhow::{anyhow, bail, Context as _, Result};
+use sha2::{Digest, Sha256};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+use std::time::Instant;
+
+pub const FOLDER: &str = "tests/cases/reference";
+pub const SAMPLE: &str = "tests/cases/reference/sample.txt";
+
+// Tables of a library, by the prefix of the names of the decks they hold
+pub const TABLES: [(&str, &str); 13] = [
+    ("input_cap_invx1", "setup"),
+    ("clock_buffer_", "setup"),
+    ("ledger_", "ledger"),
+    ("dq_", "dq"),
+    ("state_write_", "leakage"),
+    ("leakage_", "leakage"),
+    ("converge_", "converge"),
+    ("pattern_", "patterns"),
+    ("timing_", "timing"),
+    ("pin_cap_", "timing"),
+    ("hidden_", "hidden"),
+    ("constraint_", "constraint"),
+    ("solver_ledger", "proof"),
+];
+
+// Decks that are no ledger bench run on ngspice on every landing: the
+// device sweep and its check, and the solver proof's INVx1 and chain
+pub const LIVE: [&str; 6] = ["sweep_", "device_op_", "centres_", "solver_transfer", "solver_edge", "solver_chain"];
+
+pub fn table_names() -> Vec<&'static str> {
+    let mut names: Vec<&'static str> = TABLES.iter().map(|(_, table)| *table).collect();
+    names.dedup();
+    names
+}
+
+// The table of a deck, or None for a deck that always runs on ngspice
+pub fn table_of(deck_name: &str) -> Result<Option<&'static str>> {
+    if LIVE.iter().any(|prefix| deck_name.starts_with(prefix)) {
+        return Ok(None);
+    }
+    match TABLES.iter().find(|(prefix, _)| deck_name.starts_with(prefix)) {
+        Some((_, table)) => Ok(Some(table)),
+        None => bail!("deck {deck_name} belongs to no table of the ngspice reference; name its table in src/reference.rs"),
+    }
+}
+
+// The command that renews the reference of a library
+pub fn renew_command(corner: &str, flavour: &str) -> String {
+    format!("charge-ledger all --reference full --corner {corner} --flavour {flavour}")
+}
+
+// ----------------------------------------------------------------------------
+// Digests
+// ----------------------------------------------------------------------------
+
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    let mut text = String::with_capacity(64);
+    for byte in Sha256::digest(bytes) {
+        write!(text, "{byte:02x}").unwrap();
+    }
+    text
+}
+
+// The deck text whose digest a row holds: each include names its file
+// without its folder, blank lines go, and `.nodeset` lines go, because they
+// carry the last point of the run that wrote the state, ngspice's own result,
+// whose deck has a row of its own. Returns the text and the included paths.
+pub fn digest_text(deck: &str) -> Result<(String, Vec<PathBuf>)> {
+    let mut text = String::new();
+    let mut includes = Vec::new();
+    for line in deck.lines() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.to_ascii_lowercase().starts_with(".nodeset") {
+            continue;
+        }
+        let lower = trimmed.to_ascii_lowercase();
+        if lower.starts_with(".include") || lower.starts_with(".lib ") {
+            let mut words = trimmed.split_whitespace();
+            let card = words.next().unwrap_or_default();
+            let path = words.next().with_context(|| format!("deck line `{trimmed}` names no file"))?;
+            let path = PathBuf::from(path.trim_matches(|c| c == '"' || c == '\''));
+            let name = path.file_name().and_then(|n| n.to_str()).with_context(|| format!("deck line `{trimmed}` names no file"))?.to_string();
+            let rest: Vec<&str> = words.collect();
+            writeln!(text, "{card} {name} {}", rest.join(" ")).unwrap();
+            includes.push(path);
+            continue;
+        }
+        writeln!(text, "{line}").unwrap();
+    }
+    Ok((text, includes))
+}
+
+// ----------------------------------------------------------------------------
+// Facts of the simulator that every table's header holds
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Facts {
+    pub ngspice: String,
+    pub osdi: String,
+    pub spiceinit: String,
+}
+
+// The version line of `ngspice -v`, as "ngspice-45 : Circuit level ..."
+pub fn ngspice_version() -> Result<String> {
+    let output = Command::new("ngspice").arg("-v").output().map_err(|error| anyhow!("cannot start ngspice for its version: {error}"))?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    version_line(&text)
+}
+
+pub fn version_line(text: &str) -> Result<String> {
+    let line = text.lines().find(|line| line.contains("ngspice-")).context("ngspice -v printed no version line")?;
+    Ok(line.trim_start_matches(['*', ' ']).trim().to_string())
+}
+
+pub fn facts(osdi: &Path) -> Result<Facts> {
+    let model = fs::read(osdi).with_context(|| format!("OSDI model {} missing", osdi.display()))?;
+    Ok(Facts { ngspice: ngspice_version()?, osdi: sha256_hex(&model), spiceinit: sha256_hex(ngspice::spiceinit(osdi).as_bytes()) })
+}
+
+// ----------------------------------------------------------------------------
+// Tables
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Header {
+    pub library: String,
+    pub table: String,
+    pub commit: String,
+    pub command: String,
+    // the host's ngspice time of a DFFHQNx1 ledger bench in the run, s
+    pub bench_seconds: f64,
+    pub facts: Facts,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub name: String,
+    pub deck: String,
+    pub includes: String,
+    pub measures: Measures,
+}
+
+// A search on ngspice that starts from another engine's answer keeps the
+// start of its reference run, so that its recorded points are run again
+#[derive(Clone, Debug, PartialEq)]
+pub struct Seed {
+    pub key: String,
+    pub guess_ps: f64,
+    pub decay_ps: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub header: Header,
+    pub rows: Vec<Row>,
+    pub seeds: Vec<Seed>,
+    // figures of the run that are no deck's measure, as the set-up's window
+    pub values: Vec<(String, f64)>,
+}
+
+const HEADER_KEYS: [&str; 9] = ["library", "table", "commit", "command", "bench", "ngspice", "osdi", "spiceinit", "rows"];
+
+impl Table {
+    pub fn path(folder: &Path, table: &str) -> PathBuf {
+        folder.join(format!("{table}.txt"))
+    }
+
+    pub fn text(&self) -> String {
+        let h = &self.header;
+        let mut out = String::new();
+        writeln!(out, "# ngspice reference of library {}, table {}.", h.library, h.table).unwrap();
+        writeln!(out, "# Generated by `{}`; do not edit. Each row is one deck: its name, the", h.command).unwrap();
+        writeln!(out, "# SHA-256 of its text (includes by file name, no blank or .nodeset lines),").unwrap();
+        writeln!(out, "# the SHA-256 of the files it includes, and the measures ngspice printed.").unwrap();
+        writeln!(out, "library {}", h.library).unwrap();
+        writeln!(out, "table {}", h.table).unwrap();
+        writeln!(out, "commit {}", h.commit).unwrap();
+        writeln!(out, "command {}", h.command).unwrap();
+        writeln!(out, "bench {:.3}", h.bench_seconds).unwrap();
+        writeln!(out, "ngspice {}", h.facts.ngspice).unwrap();
+        writeln!(out, "osdi {}", h.facts.osdi).unwrap();
+        writeln!(out, "spiceinit {}", h.facts.spiceinit).unwrap();
+        writeln!(out, "rows {}", self.rows.len() + self.seeds.len() + self.values.len()).unwrap();
+        for row in &self.rows {
+            write!(out, "row {} {} {}", row.name, row.deck, row.includes).unwrap();
+            for (name, value) in &row.measures {
+                write!(out, " {name}={value:e}").unwrap();
+            }
+            out.push('\n');
+        }
+        for seed in &self.seeds {
+            writeln!(out, "seed {} {:e} {:e}", seed.key, seed.guess_ps, seed.decay_ps).unwrap();
+        }
+        for (key, value) in &self.values {
+            writeln!(out, "value {key} {value:e}").unwrap();
+        }
+        out.push_str("end\n");
+        out
+    }
+
+    // Strict: every line is read, and a table cut short or garbled fails
+    pub fn parse(text: &str, source: &str) -> Result<Table> {
+        let mut lines = text.lines().enumerate().filter(|(_, line)| !line.starts_with('#') && !line.trim().is_empty());
+        let mut values = Vec::new();
+        for key in HEADER_KEYS {
+            let (number, line) = lines.next().with_context(|| format!("{source}: cut short before its `{key}` line"))?;
+            let value = line.strip_prefix(key).and_then(|rest| rest.strip_prefix(' ')).with_context(|| format!("{source} line {}: `{key}` expected", number + 1))?;
+            values.push((number, value.trim().to_string()));
+        }
+        let number_of = |k: usize| values[k].0 + 1;
+        let bench_seconds: f64 = values[4].1.parse().ok().filter(|s: &f64| s.is_finite() && *s > 0.0).with_context(|| format!("{source} line {}: bench time `{}` unreadable", number_of(4), values[4].1))?;
+        let count: usize = values[8].1.parse().with_context(|| format!("{source} line {}: row count `{}` unreadable", number_of(8), values[8].1))?;
+        for (k, digest) in [(6, &values[6].1), (7, &values[7].1)] {
+            if !is_digest(digest) {
+                bail!("{source} line {}: `{digest}` is no SHA-256 digest", number_of(k));
+            }
+        }
+        let header = Header {
+            library: values[0].1.clone(),
+            table: values[1].1.clone(),
+            commit: values[2].1.clone(),
+            command: values[3].1.clone(),
+            bench_seconds,
+            facts: Facts { ngspice: values[5].1.clone(), osdi: values[6].1.clone(), spiceinit: values[7].1.clone() },
+        };
+        let (mut rows, mut seeds, mut values, mut ended) = (Vec::new(), Vec::new(), Vec::new(), false);
+        for (number, line) in lines {
+            let place = || format!("{source} line {}", number + 1);
+            if ended {
+                bail!("{}: text after `end`", place());
+            }
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.first().copied() {
+                Some("row") if words.len() >= 4 && is_digest(words[2]) && is_digest(words[3]) => {
+                    let mut measures = Measures::new();
+                    for word in &words[4..] {
+                        let (name, value) = word.split_once('=').with_context(|| format!("{}: measure `{word}` unreadable", place()))?;
+                        let value: f64 = value.parse().ok().filter(|v: &f64| v.is_finite()).with_context(|| format!("{}: measure `{word}` unreadable", place()))?;
+                        if name.is_empty() || measures.insert(name.to_string(), value).is_some() {
+                            bail!("{}: measure `{word}` unreadable or given twice", place());
+                        }
+                    }
+                    rows.push(Row { name: words[1].to_string(), deck: words[2].to_string(), includes: words[3].to_string(), measures });
+                }
+                Some("seed") if words.len() == 4 => {
+                    let number = |word: &str| word.parse::<f64>().ok().filter(|v| v.is_finite()).with_context(|| format!("{}: seed `{line}` unreadable", place()));
+                    seeds.push(Seed { key: words[1].to_string(), guess_ps: number(words[2])?, decay_ps: number(words[3])? });
+                }
+                Some("value") if words.len() == 3 => {
+                    let value = words[2].parse::<f64>().ok().filter(|v| v.is_finite()).with_context(|| format!("{}: value `{line}` unreadable", place()))?;
+                    values.push((words[1].to_string(), value));
+                }
+                Some("end") if words.len() == 1 => ended = true,
+                _ => bail!("{}: cannot read `{line}`", place()),
+            }
+        }
+        if !ended {
+            bail!("{source}: cut short, no `end` line");
+        }
+        let found = rows.len() + seeds.len() + values.len();
+        if found != count {
+            bail!("{source}: {found} rows where its header gives {count}");
+        }
+        Ok(Table { header, rows, seeds, values })
+    }
+}
+
+fn is_digest(word: &str) -> bool {
+    word.len() == 64 && word.bytes().all(|b| b.is_ascii_hexdigit() && !b.is_ascii_uppercase())
+}
+
+// ----------------------------------------------------------------------------
+// Sample runs: the limit that a figure run again is held to
+// ----------------------------------------------------------------------------
+
+// (relative, absolute in SI units) limit of a measure, by the table that holds
+// it and the kind of figure that its name gives. The tables of Liberty figures
+// take the Liberty limits, the others the ledger's.
+pub fn measure_limit(table: &str, measure: &str) -> Result<(f64, f64)> {
+    let liberty = matches!(table, "timing" | "hidden" | "constraint");
+    let starts = |prefixes: &[&str]| prefixes.iter().any(|p| measure.starts_with(p));
+    let limit = if starts(&["e_"]) {
+        if liberty { (0.02, 0.01e-15) } else { (0.05, 0.1e-15) }
+    } else if starts(&["q_"]) {
+        if table == "setup" { (0.02, 0.01e-15 * 0.7) } else if liberty { (0.02, 0.01e-15) } else { (0.05, 0.15e-15) }
+    } else if starts(&["i_"]) {
+        if table == "leakage" { (0.05, 0.0) } else { (0.05, 2e-6) }
+    } else if starts(&["v_", "extreme"]) {
+        (0.05, 2e-3)
+    } else if starts(&["t_", "delay", "slew", "settled", "risen"]) {
+        if liberty || table == "setup" { (0.02, 1e-12) } else { (0.05, 2e-12) }
+    } else {
+        bail!("measure {measure} of table {table} has no limit for a sample run; give it one in src/reference.rs");
+    };
+    Ok(limit)
+}
+
+// Largest move of a measure run again, as a fraction of one hundredth of its
+// limit, and the measure that makes it. A measure missing on either side fails.
+pub fn sample_move(table: &str, deck_name: &str, reference: &Measures, again: &Measures) -> Result<(f64, String)> {
+    let names: BTreeSet<&String> = reference.keys().chain(again.keys()).collect();
+    let mut worst = (0.0f64, String::new());
+    for name in names {
+        let (Some(a), Some(b)) = (reference.get(name), again.get(name)) else {
+            bail!("deck {deck_name}: measure {name} is in only one of the reference row and the run again");
+        };
+        let (relative, absolute) = measure_limit(table, name)?;
+        let allowed = (relative * a.abs()).max(absolute) / 100.0;
+        let fraction = if allowed > 0.0 { (a - b).abs() / allowed } else if a == b { 0.0 } else { f64::INFINITY };
+        if worst.1.is_empty() || fraction > worst.0 {
+            worst = (fraction, name.clone());
+        }
+    }
+    Ok(worst)
+}
+
+// Largest relative difference of two runs of one deck
+pub fn relative_difference(a: &Measures, b: &Measures) -> Result<f64> {
+    if a.len() != b.len() || a.keys().any(|k| !b.contains_key(k)) {
+        bail!("two runs of one deck gave different measures");
+    }
+    Ok(a.iter().map(|(k, x)| { let y = b[k]; if x == &y { 0.0 } else { (x - y).abs() / x.abs().max(y.abs()) } }).fold(0.0, f64::max))
+}
+
+// ----------------------------------------------------------------------------
+// The sample list
+// ----------------------------------------------------------------------------
+
+// Rows of sample.txt for one library: LIBRARY DECK_NAME, then a remark
+pub fn sample_rows(text: &str, source: &str, library: &str) -> Result<Vec<String>> {
+    let mut found = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.split('#').next().unwrap_or_default().trim();
+        if line.is_empty() {
+            continue;
+        }
+        let mut words = line.split_whitespace();
+        let (Some(lib), Some(name)) = (words.next(), words.next()) else {
+            bail!("{source} line {}: `{line}` is not LIBRARY DECK", number + 1);
+        };
+        if words.next().is_some() {
+            bail!("{source} line {}: `{line}` has more than LIBRARY DECK; a remark follows `#`", number + 1);
+        }
+        if lib == library {
+            if found.iter().any(|n| n == name) {
+                bail!("{source} line {}: deck {name} is listed twice", number + 1);
+            }
+            found.push(name.to_string());
+        }
+    }
+    Ok(found)
+}
+
+// ----------------------------------------------------------------------------
+// The reference of one library, recorded or served
+// ----------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Mode {
+    // every deck runs on ngspice and its row is kept for the tables
+    Record,
+    // every deck is served from its row, the sample's decks run again
+    Replay,
+}
+
+// One deck of the sample run again
+#[derive(Clone, Debug)]
+pub struct SampleRun {
+    pub name: String,
+    pub table: String,
+    pub seconds: f64,
+    // largest move as a fraction of one hundredth of its limit, and its measure
+    pub fraction: f64,
+    pub measure: String,
+}
+
+pub struct Reference {
+    pub mode: Mode,
+    pub library: String,
+    pub folder: PathBuf,
+    pub renew: String,
+    pub facts: Facts,
+    // served rows by deck name, and seeds by key
+    rows: HashMap<String, Vec<(&'static str, Row)>>,
+    seeds: HashMap<String, Seed>,
+    values: HashMap<(String, String), f64>,
+    sample: BTreeSet<String>,
+    // the header of the committed tables, when served
+    pub made_by: Option<Header>,
+    recorded: Mutex<BTreeMap<(&'static str, String, String, String), Measures>>,
+    recorded_seeds: Mutex<BTreeMap<String, Seed>>,
+    recorded_values: Mutex<BTreeMap<(String, String), f64>>,
+    bench_seconds: Mutex<Vec<f64>>,
+    sampled: Mutex<Vec<SampleRun>>,
+    pub workers: Mutex<Option<(String, f64)>>,
+    include_digests: Mutex<HashMap<PathBuf, String>>,
+}
+
+impl std::fmt::Debug for Reference {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(f, "Reference({:?} {} from {})", self.mode, self.library, self.folder.display())
+    }
+}
+
+impl Reference {
+    fn empty(mode: Mode, library: &str, folder: &Path, renew: &str, facts: Facts) -> Reference {
+        Reference {
+            mode,
+            library: library.to_string(),
+            folder: folder.to_path_buf(),
+            renew: renew.to_string(),
+            facts,
+            rows: HashMap::new(),
+            seeds: HashMap::new(),
+            values: HashMap::new(),
+            sample: BTreeSet::new(),
+            made_by: None,
+            recorded: Mutex::new(BTreeMap::new()),
+            recorded_seeds: Mutex::new(BTreeMap::new()),
+            recorded_values: Mutex::new(BTreeMap::new()),
+            bench_seconds: Mutex::new(Vec::new()),
+            sampled: Mutex::new(Vec::new()),
+            workers: Mutex::new(None),
+            include_digests: Mutex::new(HashMap::new()),
+        }
+    }
+
+    pub fn record(library: &str, folder: &Path, renew: &str, facts: Facts) -> Reference {
+        Reference::empty(Mode::Record, library, folder, renew, facts)
+    }
+
+    // The committed tables of a library, checked against this machine's
+    // ngspice, OSDI model and .spiceinit before any deck is served
+    pub fn replay(library: &str, folder: &Path, renew: &str, facts: Facts, sample_text: &str, sample_source: &str) -> Result<Reference> {
+        let mut reference = Reference::empty(Mode::Replay, library, folder, renew, facts);
+        let mut made_by: Option<Header> = None;
+        for table in table_names() {
+            let path = Table::path(folder, table);
+            let text = fs::read_to_string(&path).with_context(|| format!("reference table {} missing; renew the reference with `{renew}`", path.display()))?;
+            let parsed = Table::parse(&text, &path.display().to_string())?;
+            let header = &parsed.header;
+            if header.library != library || header.table != table {
+                bail!("{} holds table {} of library {}, not {table} of {library}", path.display(), header.table, header.library);
+            }
+            check_facts(&header.facts, &reference.facts, &path, renew)?;
+            match &made_by {
+                Some(first) if (&first.commit, &first.command) != (&header.commit, &header.command) => {
+                    bail!("{} comes from commit {} and the other tables from {}; renew the whole reference with `{renew}`", path.display(), header.commit, first.commit)
+                }
+                Some(_) => {}
+                None => made_by = Some(header.clone()),
+            }
+            for row in parsed.rows {
+                reference.rows.entry(row.name.clone()).or_default().push((table, row));
+            }
+            for seed in parsed.seeds {
+                reference.seeds.insert(seed.key.clone(), seed);
+            }
+            for (key, value) in parsed.values {
+                reference.values.insert((table.to_string(), key), value);
+            }
+        }
+        reference.made_by = made_by;
+        for name in sample_rows(sample_text, sample_source, library)? {
+            if !reference.rows.contains_key(&name) {
+                bail!("{sample_source}: deck {name} of {library} has no row in the reference");
+            }
+            reference.sample.insert(name);
+        }
+        if reference.sample.is_empty() {
+            bail!("{sample_source} lists no deck of {library}");
+        }
+        Ok(reference)
+    }
+
+    fn include_digest(&self, paths: &[PathBuf]) -> Result<String> {
+        let mut all = String::new();
+        for path in paths {
+            let known = self.include_digests.lock().unwrap().get(path).cloned();
+            let digest = match known {
+                Some(digest) => digest,
+                None => {
+                    let bytes = fs::read(path).with_context(|| format!("included file {} missing", path.display()))?;
+                    let digest = sha256_hex(&bytes);
+                    self.include_digests.lock().unwrap().insert(path.clone(), digest.clone());
+                    digest
+                }
+            };
+            writeln!(all, "{} {digest}", path.file_name().and_then(|n| n.to_str()).unwrap_or_default()).unwrap();
+        }
+        Ok(sha256_hex(all.as_bytes()))
+    }
+
+    pub fn digests(&self, deck: &str) -> Result<(String, String)> {
+        let (text, includes) = digest_text(deck)?;
+        Ok((sha256_hex(text.as_bytes()), self.include_digest(&includes)?))
+    }
+
+    // Whether a deck is served from its row rather than run
+    pub fn serves(&self, deck_name: &str) -> Result<bool> {
+        Ok(self.mode == Mode::Replay && table_of(deck_name)?.is_some() && !self.sample.contains(deck_name))
+    }
+
+    // The row of a deck, found by name and digests
+    pub fn find(&self, deck_name: &str, deck: &str, includes: &str) -> Result<&Row> {
+        let table = table_of(deck_name)?.unwrap_or("none");
+        let path = Table::path(&self.folder, table);
+        let Some(rows) = self.rows.get(deck_name) else {
+            bail!("deck {deck_name} has no row in {}; renew the reference with `{}`", path.display(), self.renew);
+        };
+        if let Some((_, row)) = rows.iter().find(|(_, row)| row.deck == deck && row.includes == includes) {
+            return Ok(row);
+        }
+        if rows.iter().any(|(_, row)| row.deck == deck) {
+            bail!("deck {deck_name}: the files it includes differ from its row in {} (digest {includes}); renew the reference with `{}`", path.display(), self.renew);
+        }
+        bail!(
+            "deck {deck_name} differs from its row in {} (deck digest {deck}, the row's {}); renew the reference with `{}`",
+            path.display(),
+            rows.iter().map(|(_, row)| row.deck.as_str()).collect::<Vec<_>>().join(", "),
+            self.renew
+        )
+    }
+
+    // A deck of the library: run and kept (record), or served from its row
+    // after its digests are checked, and run again when the sample lists it
+    pub fn run(&self, deck_name: &str, deck: &str, may_fail: &[&str], live: &(dyn Fn() -> Result<Measures> + Sync)) -> Result<Measures> {
+        let Some(table) = table_of(deck_name)? else {
+            return live();
+        };
+        let (deck_digest, include_digest) = self.digests(deck)?;
+        match self.mode {
+            Mode::Record => {
+                let started = Instant::now();
+                let measures = live()?;
+                if deck_name.starts_with("ledger_DFFHQNx1_") {
+                    self.bench_seconds.lock().unwrap().push(started.elapsed().as_secs_f64());
+                }
+                let key = (table, deck_name.to_string(), deck_digest, include_digest);
+                let mut recorded = self.recorded.lock().unwrap();
+                if let Some(earlier) = recorded.get(&key) {
+                    if earlier != &measures {
+                        bail!("deck {deck_name} ran twice with different measures");
+                    }
+                }
+                recorded.insert(key, measures.clone());
+                Ok(measures)
+            }
+            Mode::Replay => {
+                let row = self.find(deck_name, &deck_digest, &include_digest)?;
+                for name in ngspice::declared_measures(deck_name, deck)? {
+                    if !row.measures.contains_key(&name) && !may_fail.contains(&name.as_str()) {
+                        bail!("deck {deck_name}: measure {name} failed in the reference run");
+                    }
+                }
+                if self.sample.contains(deck_name) {
+                    let started = Instant::now();
+                    let again = live()?;
+                    let seconds = started.elapsed().as_secs_f64();
+                    let (fraction, measure) = sample_move(table, deck_name, &row.measures, &again)?;
+                    self.sampled.lock().unwrap().push(SampleRun { name: deck_name.to_string(), table: table.to_string(), seconds, fraction, measure: measure.clone() });
+                    if !(fraction <= 1.0) {
+                        bail!("deck {deck_name} run again moves {measure} by {fraction:.2} times one hundredth of its limit from its reference row; renew the reference with `{}`", self.renew);
+                    }
+                    if self.workers.lock().unwrap().is_none() && table == "ledger" {
+                        let (a, b) = std::thread::scope(|scope| {
+                            let first = scope.spawn(|| live());
+                            let second = scope.spawn(|| live());
+                            (first.join(), second.join())
+                        });
+                        let (a, b) = (a.map_err(|_| anyhow!("deck {deck_name}: a run on its own worker panicked"))??, b.map_err(|_| anyhow!("deck {deck_name}: a run on its own worker panicked"))??);
+                        *self.workers.lock().unwrap() = Some((deck_name.to_string(), relative_difference(&a, &b)?));
+                    }
+                }
+                Ok(row.measures.clone())
+            }
+        }
+    }
+
+    // The start of a search that another engine's answer seeds: kept when
+    // recording, and read back when served so that the same points run
+    pub fn seed(&self, key: &str, guess_ps: f64, decay_ps: f64) -> Result<(f64, f64)> {
+        match self.mode {
+            Mode::Record => {
+                self.recorded_seeds.lock().unwrap().insert(key.to_string(), Seed { key: key.to_string(), guess_ps, decay_ps });
+                Ok((guess_ps, decay_ps))
+            }
+            Mode::Replay => match self.seeds.get(key) {
+                Some(seed) => Ok((seed.guess_ps, seed.decay_ps)),
+                None => bail!("search {key} has no seed in {}; renew the reference with `{}`", Table::path(&self.folder, "constraint").display(), self.renew),
+            },
+        }
+    }
+
+    // A figure of the run that no deck gives: kept when recording, and the
+    // committed one when served
+    pub fn value(&self, table: &str, key: &str, computed: f64) -> Result<f64> {
+        match self.mode {
+            Mode::Record => {
+                self.recorded_values.lock().unwrap().insert((table.to_string(), key.to_string()), computed);
+                Ok(computed)
+            }
+            Mode::Replay => match self.values.get(&(table.to_string(), key.to_string())) {
+                Some(value) => Ok(*value),
+                None => bail!("{key} has no value in {}; renew the reference with `{}`", Table::path(&self.folder, table).display(), self.renew),
+            },
+        }
+    }
+
+    pub fn sampled(&self) -> Vec<SampleRun> {
+        let mut runs = self.sampled.lock().unwrap().clone();
+        runs.sort_by(|a, b| a.name.cmp(&b.name));
+        runs
+    }
+
+    // Every deck of the sample must have run again, but for the decks of
+    // cells that this run left out
+    pub fn check_sample_ran(&self, cells: &[&str]) -> Result<()> {
+        let ran: BTreeSet<String> = self.sampled.lock().unwrap().iter().map(|run| run.name.clone()).collect();
+        let of_run = |name: &str| !name.contains("_ASAP7_") || cells.iter().any(|cell| name.contains(cell));
+        let missed: Vec<&String> = self.sample.iter().filter(|name| of_run(name) && !ran.contains(*name)).collect();
+        if !missed.is_empty() {
+            bail!("the sample of {} lists decks that no stage built: {}", self.library, missed.iter().map(|n| n.as_str()).collect::<Vec<_>>().join(", "));
+        }
+        Ok(())
+    }
+
+    // The recorded tables, one file each
+    pub fn write(&self, commit: &str, command: &str) -> Result<Vec<PathBuf>> {
+        let benches = self.bench_seconds.lock().unwrap().clone();
+        if benches.is_empty() {
+            bail!("the reference run of {} ran no DFFHQNx1 ledger bench, so it cannot give the host's bench time", self.library);
+        }
+        let bench_seconds = benches.iter().sum::<f64>() / benches.len() as f64;
+        let recorded = self.recorded.lock().unwrap();
+        let seeds = self.recorded_seeds.lock().unwrap();
+        let values = self.recorded_values.lock().unwrap();
+        let mut written = Vec::new();
+        for table in table_names() {
+            let rows: Vec<Row> = recorded
+                .iter()
+                .filter(|((t, ..), _)| *t == table)
+                .map(|((_, name, deck, includes), measures)| Row { name: name.clone(), deck: deck.clone(), includes: includes.clone(), measures: measures.clone() })
+                .collect();
+            let seeds: Vec<Seed> = if table == "constraint" { seeds.values().cloned().collect() } else { Vec::new() };
+            let values: Vec<(String, f64)> = values.iter().filter(|((t, _), _)| t == table).map(|((_, key), value)| (key.clone(), *value)).collect();
+            if rows.is_empty() {
+                bail!("the reference run of {} ran no deck of table {table}", self.library);
+            }
+            let header = Header { library: self.library.clone(), table: table.to_string(), commit: commit.to_string(), command: command.to_string(), bench_seconds, facts: self.facts.clone() };
+            let path = Table::path(&self.folder, table);
+            write_text(&path, &Table { header, rows, seeds, values }.text())?;
+            written.push(path);
+        }
+        Ok(written)
+    }
+
+    pub fn rows_recorded(&self) -> usize {
+        self.recorded.lock().unwrap().len()
+    }
+}
+
+// The machine's ngspice, OSDI model and .spiceinit against a table's header
+pub fn check_facts(committed: &Facts, here: &Facts, path: &Path, renew: &str) -> Result<()> {
+    if committed.ngspice != here.ngspice {
+        bail!("{}: made with `{}`, but ngspice here is `{}`; renew the reference with `{renew}`", path.display(), committed.ngspice, here.ngspice);
+    }
+    if committed.osdi != here.osdi {
+        bail!("{}: the OSDI model (bsimcmg.osdi) has changed since the reference run (SHA-256 {} there, {} here); renew the reference with `{renew}`", path.display(), committed.osdi, here.osdi);
+    }
+    if committed.spiceinit != here.spiceinit {
+        bail!("{}: the .spiceinit text has changed since the reference run (SHA-256 {} there, {} here); renew the reference with `{renew}`", path.display(), committed.spiceinit, here.spiceinit);
+    }
+    Ok(())
+}
