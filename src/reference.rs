@@ -693,3 +693,264 @@ pub fn check_facts(committed: &Facts, here: &Facts, path: &Path, renew: &str) ->
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const OSDI: &str = "aaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaa";
+    const INIT: &str = "bbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbb";
+
+    fn facts() -> Facts {
+        Facts { ngspice: "ngspice-45 : Circuit level simulation program".into(), osdi: OSDI.into(), spiceinit: INIT.into() }
+    }
+
+    fn header(table: &str) -> Header {
+        Header { library: "R_tt".into(), table: table.into(), commit: "c06b947".into(), command: "charge-ledger all --reference full".into(), bench_seconds: 6.83, facts: facts() }
+    }
+
+    fn folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("charge-ledger-reference-{name}-{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    // An included file, and a deck that includes it
+    fn deck(folder: &Path, body: &str) -> String {
+        let include = folder.join("cell.sp");
+        if !include.exists() {
+            fs::write(&include, ".subckt cell a y\n.ends\n").unwrap();
+        }
+        format!("* bench\n.include {}\n{body}\n.meas tran e_deck param='1'\n.meas tran q_cell integ i(V1)\n.end\n", include.display())
+    }
+
+    fn measures(pairs: &[(&str, f64)]) -> Measures {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    // Every table of a library, with `rows` in their tables
+    fn write_tables(folder: &Path, rows: &[Row], facts: &Facts) {
+        for table in table_names() {
+            let own: Vec<Row> = rows.iter().filter(|row| table_of(&row.name).unwrap() == Some(table)).cloned().collect();
+            let seeds = if table == "constraint" { vec![Seed { key: "DFFHQNx1:D:0:setup:rising:5:5".into(), guess_ps: 12.5, decay_ps: 3.0 }] } else { Vec::new() };
+            let values = if table == "setup" { vec![("window_ps:DFFHQNx1_ASAP7_75t_R".to_string(), 400.0)] } else { Vec::new() };
+            let header = Header { facts: facts.clone(), ..header(table) };
+            fs::write(Table::path(folder, table), Table { header, rows: own, seeds, values }.text()).unwrap();
+        }
+    }
+
+    fn row_of(folder: &Path, name: &str, deck_text: &str, pairs: &[(&str, f64)]) -> Row {
+        let probe = Reference::record("R_tt", folder, "renew", facts());
+        let (deck, includes) = probe.digests(deck_text).unwrap();
+        Row { name: name.into(), deck, includes, measures: measures(pairs) }
+    }
+
+    fn served(folder: &Path, sample: &str) -> Result<Reference> {
+        Reference::replay("R_tt", folder, &renew_command("tt", "R"), facts(), sample, "sample.txt")
+    }
+
+    const LEDGER: &str = "ledger_DFFHQNx1_ASAP7_75t_R_000_100";
+    const SAMPLED: &str = "R_tt ledger_DFFHQNx1_ASAP7_75t_R_000_100  # output-moving column\n";
+
+    fn never() -> Result<Measures> {
+        bail!("a served deck ran")
+    }
+
+    #[test]
+    fn table_text_round_trips_and_is_read_strictly() {
+        let row = Row { name: LEDGER.into(), deck: OSDI.into(), includes: INIT.into(), measures: measures(&[("e_deck", 1.25e-15), ("q_cell", -3.5e-15)]) };
+        let table = Table { header: header("ledger"), rows: vec![row], seeds: vec![Seed { key: "k".into(), guess_ps: 1.5, decay_ps: 2.0 }], values: vec![("window_ps:X".into(), 400.0)] };
+        let text = table.text();
+        assert_eq!(Table::parse(&text, "t").unwrap(), table);
+
+        let cut = text.replace("end\n", "");
+        assert!(Table::parse(&cut, "t").unwrap_err().to_string().contains("cut short"));
+        let short = text.replace("seed k 1.5e0 2e0\n", "");
+        assert!(Table::parse(&short, "t").unwrap_err().to_string().contains("2 rows where its header gives 3"));
+        let garbled = text.replace("e_deck=1.25e-15", "e_deck=1.25e-15x");
+        assert!(Table::parse(&garbled, "t").unwrap_err().to_string().contains("line 14"));
+        let bad_digest = text.replace(&format!("osdi {OSDI}"), "osdi 12ab");
+        assert!(Table::parse(&bad_digest, "t").unwrap_err().to_string().contains("no SHA-256"));
+        let no_bench = text.replace("bench 6.830\n", "");
+        assert!(Table::parse(&no_bench, "t").unwrap_err().to_string().contains("`bench` expected"));
+        assert!(Table::parse(&format!("{text}row x\n"), "t").unwrap_err().to_string().contains("after `end`"));
+        assert!(Table::parse("", "t").unwrap_err().to_string().contains("cut short"));
+    }
+
+    #[test]
+    fn digest_leaves_out_folders_blank_lines_and_nodesets() {
+        let a = "* d\n.include /one/build/kit/R.sp\n\nR1 a 0 1\n.nodeset v(xdut.n1)=0.7\n";
+        let b = "* d\n.include /two/kit/R.sp\nR1 a 0 1\n";
+        assert_eq!(digest_text(a).unwrap().0, digest_text(b).unwrap().0);
+        assert_eq!(digest_text(a).unwrap().1, vec![PathBuf::from("/one/build/kit/R.sp")]);
+        assert_ne!(digest_text(a).unwrap().0, digest_text("* d\n.include /two/kit/R.sp\nR1 a 0 2\n").unwrap().0);
+        assert!(digest_text("* d\n.include\n").is_err());
+        assert_eq!(sha256_hex(b"abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+    }
+
+    #[test]
+    fn version_line_is_read_from_ngspice_v() {
+        let printed = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU\n";
+        assert_eq!(version_line(printed).unwrap(), "ngspice-45 : Circuit level simulation program");
+        assert!(version_line("no version here\n").is_err());
+    }
+
+    #[test]
+    fn every_deck_has_a_table_or_runs_live() {
+        assert_eq!(table_of(LEDGER).unwrap(), Some("ledger"));
+        assert_eq!(table_of("leakage_DFFHQNx1_ASAP7_75t_R_010").unwrap(), Some("leakage"));
+        assert_eq!(table_of("solver_chain").unwrap(), None);
+        assert!(table_of("mystery_deck").unwrap_err().to_string().contains("no table"));
+    }
+
+    #[test]
+    fn a_served_deck_gives_its_row_and_a_changed_or_missing_one_fails() {
+        let folder = folder("served");
+        let text = deck(&folder, "V1 a 0 0.7");
+        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
+        let reference = served(&folder, &format!("R_tt {LEDGER}_sampled_elsewhere\n")).unwrap_err();
+        assert!(reference.to_string().contains("has no row"), "{reference}");
+        let sample = "R_tt ledger_DFFHQNx1_ASAP7_75t_R_other\n";
+        let rows = [row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)]), row_of(&folder, "ledger_DFFHQNx1_ASAP7_75t_R_other", &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])];
+        write_tables(&folder, &rows, &facts());
+        let reference = served(&folder, sample).unwrap();
+        assert_eq!(reference.run(LEDGER, &text, &[], &never).unwrap()["e_deck"], 1e-15);
+        assert_eq!(reference.value("setup", "window_ps:DFFHQNx1_ASAP7_75t_R", 100.0).unwrap(), 400.0);
+        assert_eq!(reference.seed("DFFHQNx1:D:0:setup:rising:5:5", 0.0, 0.0).unwrap(), (12.5, 3.0));
+        assert!(reference.seed("DFFHQNx1:D:0:hold:rising:5:5", 0.0, 0.0).unwrap_err().to_string().contains("no seed"));
+
+        // no row for the deck
+        let error = reference.run("ledger_DFFHQNx1_ASAP7_75t_R_000_010", &text, &[], &never).unwrap_err().to_string();
+        assert!(error.contains("has no row") && error.contains("charge-ledger all --reference full --corner tt --flavour R"), "{error}");
+
+        // a file it includes changes
+        fs::write(folder.join("cell.sp"), ".subckt cell a y b\n.ends\n").unwrap();
+        let moved = served(&folder, sample).unwrap();
+        let error = moved.run(LEDGER, &text, &[], &never).unwrap_err().to_string();
+        assert!(error.contains("the files it includes differ"), "{error}");
+    }
+
+    #[test]
+    fn a_template_line_patched_on_a_copy_fails_naming_its_row() {
+        let folder = folder("patched");
+        let template = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/ledger.sp")).unwrap();
+        let text = template.replace("{model_card}", &folder.join("cell.sp").display().to_string()).replace("{kit_netlist}", &folder.join("cell.sp").display().to_string());
+        let text = deck(&folder, "") + &text;
+        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
+        let reference = served(&folder, "R_tt ledger_DFFHQNx1_ASAP7_75t_R_000_100\n").unwrap();
+        let patched = text.replacen("VSSC   vss_cell   0  0", "VSSC   vss_cell   0  0.01", 1);
+        assert_ne!(patched, text);
+        let error = reference.run(LEDGER, &patched, &[], &never).unwrap_err().to_string();
+        assert!(error.contains(&format!("deck {LEDGER} differs from its row in")) && error.contains("ledger.txt") && error.contains("--reference full"), "{error}");
+    }
+
+    #[test]
+    fn a_searched_row_whose_recorded_point_changes_fails() {
+        // a D-to-Q search's points, each a deck of its own
+        let folder = folder("searched");
+        let point = |offset: &str| deck(&folder, &format!("VD d 0 PWL(0 0 {offset}p 0.7)"));
+        let names = ["dq_DFFHQNx1_ASAP7_75t_R_D_1_16819", "dq_DFFHQNx1_ASAP7_75t_R_D_1_20000"];
+        let rows = [
+            row_of(&folder, names[0], &point("983.181"), &[("t_dq", 4.1e-11)]),
+            row_of(&folder, names[1], &point("980.000"), &[("t_dq", 4.0e-11)]),
+            row_of(&folder, LEDGER, &point("1"), &[("e_deck", 1e-15)]),
+        ];
+        write_tables(&folder, &rows, &facts());
+        let reference = served(&folder, SAMPLED).unwrap();
+        assert!(reference.run(names[0], &point("983.181"), &["e_deck", "q_cell"], &never).is_ok());
+        let error = reference.run(names[1], &point("980.001"), &["e_deck", "q_cell"], &never).unwrap_err().to_string();
+        assert!(error.contains(&format!("deck {} differs from its row", names[1])), "{error}");
+    }
+
+    #[test]
+    fn a_changed_osdi_model_or_ngspice_version_fails_naming_the_file() {
+        let folder = folder("facts");
+        let text = deck(&folder, "V1 a 0 0.7");
+        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
+        let renew = renew_command("tt", "R");
+        let osdi = Facts { osdi: "c".repeat(64), ..facts() };
+        let error = Reference::replay("R_tt", &folder, &renew, osdi, SAMPLED, "s").unwrap_err().to_string();
+        assert!(error.contains("OSDI model") && error.contains(".txt"), "{error}");
+        let version = Facts { ngspice: "ngspice-46 : Circuit level simulation program".into(), ..facts() };
+        let error = Reference::replay("R_tt", &folder, &renew, version, SAMPLED, "s").unwrap_err().to_string();
+        assert!(error.contains("ngspice here is `ngspice-46"), "{error}");
+        let init = Facts { spiceinit: "d".repeat(64), ..facts() };
+        assert!(Reference::replay("R_tt", &folder, &renew, init, SAMPLED, "s").unwrap_err().to_string().contains(".spiceinit"));
+        assert!(Reference::replay("L_tt", &folder, &renew, facts(), SAMPLED, "s").unwrap_err().to_string().contains("not setup of L_tt"));
+    }
+
+    #[test]
+    fn a_missing_table_fails_naming_the_renew_command() {
+        let folder = folder("missing");
+        let text = deck(&folder, "V1 a 0 0.7");
+        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
+        fs::remove_file(Table::path(&folder, "hidden")).unwrap();
+        let error = served(&folder, SAMPLED).unwrap_err().to_string();
+        assert!(error.contains("hidden.txt missing") && error.contains("--reference full"), "{error}");
+    }
+
+    #[test]
+    fn a_sample_run_just_past_one_hundredth_of_its_limit_fails() {
+        let folder = folder("sample");
+        let text = deck(&folder, "V1 a 0 0.7");
+        // e_deck 10 fJ: 5% is 0.5 fJ, a hundredth of it 0.005 fJ; q_cell 1 fC
+        // under the 0.15 fC floor: a hundredth is 0.0015 fC
+        let pairs = [("e_deck", 10e-15), ("q_cell", -1e-15)];
+        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &pairs)], &facts());
+        let reference = served(&folder, SAMPLED).unwrap();
+        let inside = || Ok(measures(&[("e_deck", 10.0049e-15), ("q_cell", -1e-15)]));
+        assert_eq!(reference.run(LEDGER, &text, &[], &inside).unwrap()["e_deck"], 10e-15);
+        let runs = reference.sampled();
+        assert!((runs[0].fraction - 0.98).abs() < 1e-6 && runs[0].measure == "e_deck", "{runs:?}");
+        assert_eq!(reference.workers.lock().unwrap().clone(), Some((LEDGER.to_string(), 0.0)));
+        let past = || Ok(measures(&[("e_deck", 10.0051e-15), ("q_cell", -1e-15)]));
+        assert!(reference.run(LEDGER, &text, &[], &past).unwrap_err().to_string().contains("1.02 times one hundredth"));
+        let charge = || Ok(measures(&[("e_deck", 10e-15), ("q_cell", -1.0016e-15)]));
+        assert!(reference.run(LEDGER, &text, &[], &charge).unwrap_err().to_string().contains("q_cell"));
+        let short = || Ok(measures(&[("e_deck", 10e-15)]));
+        assert!(reference.run(LEDGER, &text, &[], &short).unwrap_err().to_string().contains("only one of"));
+    }
+
+    #[test]
+    fn the_largest_move_is_found_in_both_orders() {
+        let reference = measures(&[("e_a", 10e-15), ("e_b", 10e-15)]);
+        let a_moves = measures(&[("e_a", 10.004e-15), ("e_b", 10.002e-15)]);
+        let b_moves = measures(&[("e_a", 10.002e-15), ("e_b", 10.004e-15)]);
+        assert_eq!(sample_move("ledger", "d", &reference, &a_moves).unwrap().1, "e_a");
+        assert_eq!(sample_move("ledger", "d", &reference, &b_moves).unwrap().1, "e_b");
+        assert!((sample_move("ledger", "d", &reference, &b_moves).unwrap().0 - 0.8).abs() < 1e-6);
+        // Liberty tables take the Liberty limits: 2% or 1 ps
+        let delay = measures(&[("delay_rise", 20e-12)]);
+        assert!((sample_move("timing", "d", &delay, &measures(&[("delay_rise", 20.009e-12)])).unwrap().0 - 0.9).abs() < 1e-6);
+        assert!(sample_move("timing", "d", &measures(&[("mystery", 1.0)]), &measures(&[("mystery", 1.0)])).unwrap_err().to_string().contains("no limit"));
+    }
+
+    #[test]
+    fn sample_rows_are_read_strictly_and_must_all_run() {
+        assert_eq!(sample_rows("# c\nR_tt a  # x\nL_tt b\n\n", "s", "R_tt").unwrap(), ["a"]);
+        assert!(sample_rows("R_tt a b\n", "s", "R_tt").unwrap_err().to_string().contains("s line 1"));
+        assert!(sample_rows("R_tt\n", "s", "R_tt").is_err());
+        assert!(sample_rows("R_tt a\nR_tt a\n", "s", "R_tt").unwrap_err().to_string().contains("twice"));
+
+        let folder = folder("ran");
+        let text = deck(&folder, "V1 a 0 0.7");
+        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
+        let reference = served(&folder, SAMPLED).unwrap();
+        assert!(reference.check_sample_ran(&["DHLx1_ASAP7_75t_R"]).is_ok());
+        assert!(reference.check_sample_ran(&["DFFHQNx1_ASAP7_75t_R"]).unwrap_err().to_string().contains(LEDGER));
+        assert!(served(&folder, "L_tt x\n").unwrap_err().to_string().contains("lists no deck"));
+    }
+
+    #[test]
+    fn recording_writes_every_table_and_refuses_a_deck_that_moves() {
+        let folder = folder("record");
+        let reference = Reference::record("R_tt", &folder, "renew", facts());
+        let text = deck(&folder, "V1 a 0 0.7");
+        let once = || Ok(measures(&[("e_deck", 1e-15), ("q_cell", -2e-15)]));
+        reference.run(LEDGER, &text, &[], &once).unwrap();
+        assert!(reference.write("c06b947", "charge-ledger all --reference full").unwrap_err().to_string().contains("ran no deck of table setup"));
+        let moved = || Ok(measures(&[("e_deck", 1.1e-15), ("q_cell", -2e-15)]));
+        assert!(reference.run(LEDGER, &text, &[], &moved).unwrap_err().to_string().contains("twice with different measures"));
+    }
+}

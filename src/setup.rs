@@ -104,29 +104,20 @@ pub fn slew_mismatch(rise: f64, fall: f64) -> f64 {
     (rise - fall).abs() / rise.max(fall)
 }
 
-// Least mismatch wins; a tie goes to fewer fins in all.
+// The fewest fins in all whose rise and fall slew agree within SLEW_MATCH;
+// among equal totals the least mismatch, then fewer N fins. Least mismatch
+// alone is no stable pick: DHLx1's n3 p4 and n4 p5 both agree within 5%,
+// 1.9 points apart on ngspice and 0.02 points apart, in the other order, on
+// the solver, whose set-up must give the same fins (design review T4).
 pub fn pick_clock_fins(candidates: &[((u32, u32), f64, f64)]) -> Result<((u32, u32), f64, f64)> {
-    let mut best: Option<((u32, u32), f64, f64)> = None;
-    for &(fins, rise, fall) in candidates {
-        let score = slew_mismatch(rise, fall);
-        let better = match best {
-            None => true,
-            Some((best_fins, best_rise, best_fall)) => {
-                let best_score = slew_mismatch(best_rise, best_fall);
-                score < best_score || (score == best_score && fins.0 + fins.1 < best_fins.0 + best_fins.1)
-            }
-        };
-        if better {
-            best = Some((fins, rise, fall));
-        }
+    let total = |c: &((u32, u32), f64, f64)| c.0 .0 + c.0 .1;
+    let mismatch = |c: &((u32, u32), f64, f64)| slew_mismatch(c.1, c.2);
+    let passing = candidates.iter().filter(|c| mismatch(c) <= SLEW_MATCH);
+    if let Some(found) = passing.min_by(|a, b| total(a).cmp(&total(b)).then(mismatch(a).total_cmp(&mismatch(b))).then(a.0 .0.cmp(&b.0 .0))) {
+        return Ok(*found);
     }
-    match best {
-        Some(found) if slew_mismatch(found.1, found.2) <= SLEW_MATCH => Ok(found),
-        Some(found) => bail!(
-            "no clock buffer meets the slew match: best {:?} at {:.1}%",
-            found.0,
-            100.0 * slew_mismatch(found.1, found.2)
-        ),
+    match candidates.iter().min_by(|a, b| mismatch(a).total_cmp(&mismatch(b))) {
+        Some(found) => bail!("no clock buffer meets the slew match: best {:?} at {:.1}%", found.0, 100.0 * mismatch(found)),
         None => bail!("no clock buffer candidate was simulated"),
     }
 }
@@ -409,24 +400,30 @@ mod tests {
     use super::*;
 
     #[test]
-    fn clock_pick_takes_least_mismatch_in_either_order() {
-        let a = ((2, 2), 20.0, 21.5);
-        let b = ((2, 3), 20.0, 20.4);
-        assert_eq!(pick_clock_fins(&[a, b]).unwrap().0, (2, 3));
-        assert_eq!(pick_clock_fins(&[b, a]).unwrap().0, (2, 3));
+    fn clock_pick_takes_fewest_fins_within_the_match_in_either_order() {
+        // DHLx1 on ngspice: n3 p4 at 2.9%, n4 p5 at 4.7%
+        let small = ((3, 4), 4.314, 4.442);
+        let large = ((4, 5), 4.176, 3.979);
+        assert_eq!(pick_clock_fins(&[small, large]).unwrap().0, (3, 4));
+        assert_eq!(pick_clock_fins(&[large, small]).unwrap().0, (3, 4));
+        // fewer fins win over a smaller mismatch, and a miss of 5% is no pick
+        let close = ((4, 5), 20.0, 20.1);
+        let fewer = ((3, 4), 20.0, 20.9);
+        let cheap = ((1, 1), 20.0, 21.1);
+        assert_eq!(pick_clock_fins(&[close, fewer, cheap]).unwrap().0, (3, 4));
+        assert_eq!(pick_clock_fins(&[cheap, fewer, close]).unwrap().0, (3, 4));
     }
 
     #[test]
-    fn clock_pick_tie_goes_to_fewer_fins_in_either_order() {
-        // equal mismatch: 20 against 21 ps and 40 against 42 ps
-        let small = ((2, 2), 20.0, 21.0);
-        let large = ((3, 4), 40.0, 42.0);
-        assert_eq!(pick_clock_fins(&[small, large]).unwrap().0, (2, 2));
-        assert_eq!(pick_clock_fins(&[large, small]).unwrap().0, (2, 2));
-        // equal mismatch and equal fins in all: the first stays
-        let other = ((1, 3), 40.0, 42.0);
-        assert_eq!(pick_clock_fins(&[small, other]).unwrap().0, (2, 2));
-        assert_eq!(pick_clock_fins(&[other, small]).unwrap().0, (1, 3));
+    fn clock_pick_of_equal_fins_takes_least_mismatch_then_fewer_n_fins() {
+        let a = ((3, 4), 20.0, 20.9);
+        let b = ((2, 5), 20.0, 20.4);
+        assert_eq!(pick_clock_fins(&[a, b]).unwrap().0, (2, 5));
+        assert_eq!(pick_clock_fins(&[b, a]).unwrap().0, (2, 5));
+        let c = ((4, 3), 40.0, 40.8);
+        let d = ((3, 4), 20.0, 20.4);
+        assert_eq!(pick_clock_fins(&[c, d]).unwrap().0, (3, 4));
+        assert_eq!(pick_clock_fins(&[d, c]).unwrap().0, (3, 4));
     }
 
     #[test]
@@ -576,5 +573,29 @@ mod tests {
         fs::create_dir_all(&path).unwrap();
         let error = format!("{:#}", Setup::load(&build, "tt", "R", cell).unwrap_err());
         assert!(error.contains(&path.display().to_string()) && !error.contains("missing"), "{error}");
+    }
+
+    #[test]
+    fn solver_setup_just_inside_and_past_its_limits() {
+        let committed = Setup { invx1_input_cap_ff: 0.6145, clock_slew_rise_ps: 20.0, clock_slew_fall_ps: 60.0, ..sample("DFFHQNx1_ASAP7_75t_R", 400.0) };
+        let moved = |f: &dyn Fn(&mut Setup)| {
+            let mut solver = committed.clone();
+            f(&mut solver);
+            check_setup(&committed, &solver)
+        };
+        // 2% of 0.6145 fF is 0.01229 fF, above the 0.01 fF floor
+        assert!(moved(&|s| s.invx1_input_cap_ff = 0.6145 + 0.01228).is_ok());
+        assert!(moved(&|s| s.invx1_input_cap_ff = 0.6145 - 0.01230).unwrap_err().to_string().contains("INVx1 input capacitance"));
+        // 1 ps floor on the 20 ps rise, 2% (1.2 ps) on the 60 ps fall
+        assert!(moved(&|s| s.clock_slew_rise_ps = 20.99).is_ok());
+        assert!(moved(&|s| s.clock_slew_rise_ps = 18.99).unwrap_err().to_string().contains("rise slew"));
+        assert!(moved(&|s| s.clock_slew_fall_ps = 61.19).is_ok());
+        assert!(moved(&|s| s.clock_slew_fall_ps = 61.21).unwrap_err().to_string().contains("fall slew"));
+        assert!(moved(&|s| s.clock_pfin += 1).unwrap_err().to_string().contains("sizes the clock buffer"));
+        assert!(moved(&|s| s.window_ps = 500.0).unwrap_err().to_string().contains("window"));
+        let worst = moved(&|s| { s.clock_slew_rise_ps = 20.5; s.clock_slew_fall_ps = 60.3 }).unwrap().worst;
+        assert!((worst - 0.5).abs() < 1e-9, "{worst}");
+        let worst = moved(&|s| { s.clock_slew_rise_ps = 20.25; s.clock_slew_fall_ps = 60.6 }).unwrap().worst;
+        assert!((worst - 0.5).abs() < 1e-9, "{worst}");
     }
 }
