@@ -730,3 +730,101 @@ clock gate's own activity classes, found the cases below.
        the pattern limit of 0.1 fJ per transition, and the difference is a
        limit of the state-transition method on this cell.
      - ``charge-ledger patterns --cell ICGx1_ASAP7_75t_R``, test 5.
+
+13. Review of the committed reference
+-------------------------------------
+
+The change that commits each library's ngspice reference and holds CI to it
+(architecture sections 1, 3, 7, 11 and 12) was read by one reviewer with the
+request and the plan, who ran short ngspice probes of DFFHQNx1 010>111 and
+INVx1 at R, L and SL. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - G1
+     - The budget lines mixed 2-core wall seconds with core-seconds and the
+       measured host with the slowest one. Recomputed for nine libraries on
+       the slowest host, CI took 71 to 78 minutes with the solver and set-up
+       targets met, and 122 to 129 minutes with the code of that time.
+     - high
+     - Every budget line is for nine libraries in core-seconds of the
+       slowest host. The ngspice side of the Liberty sample joins the
+       reference and only a fixed sample runs again. ``charge-ledger all``
+       prints the solver's core-seconds of each library, held to 220.
+     - CI step times printed by ``.ci/run``; the solver's core-seconds
+       printed by ``charge-ledger all`` and given in
+       ``reports/reference_R_tt.md``; the rows ``build:budget:ci`` and
+       ``build:budget:solver-speed`` of ``signoff/pending``.
+   * - G2
+     - A D-to-Q minimum or a setup or hold time comes from a search whose
+       decks depend on ngspice's own results, so no one deck digest stands
+       for it, and the solver's search takes another path.
+     - medium
+     - Every point of a search is a deck with a row of its own, which CI
+       builds again and holds to its digest, and the solver is judged on
+       the searched value. The searches of ``timing-sample`` that start from
+       the solver's answer keep the start of the reference run as a seed,
+       so CI builds the same points whatever the solver finds.
+     - Unit test ``a_searched_row_whose_recorded_point_changes_fails``.
+   * - G3
+     - The OSDI model and the ``.spiceinit`` are loaded outside the deck
+       and ngspice's version was recorded nowhere, so a new model or
+       simulator would leave every digest matching while the tables moved,
+       and read as a solver miss.
+     - medium
+     - Each table's header holds ngspice's version line and the SHA-256 of
+       the OSDI model and of the ``.spiceinit`` text, which ``all`` checks
+       before any deck is served, naming the table. The sample holds one
+       state's leakage and one side-pin column.
+     - Unit test
+       ``a_changed_osdi_model_or_ngspice_version_fails_naming_the_file``;
+       ``tests/cases/reference/sample.txt``.
+   * - G4
+     - The INVx1 capacitance was once written to one file per corner,
+       which three flavours set up at once would overwrite (0.6145, 0.6387
+       and 0.6608 fF at TT).
+     - medium
+     - The capacitance is written in each cell's set-up file under corner
+       and flavour, as the code does.
+     - Not written yet: the test that sets up two flavours of one corner at
+       once comes with the first second flavour (the L and SL flavours).
+
+14. Findings of the committed reference
+---------------------------------------
+
+Building the committed reference and the solver's own set-up found the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - K1
+     - The clock buffer took the fins whose rise and fall slew at the
+       cell's pin differ least. On DHLx1, n3 p4 and n4 p5 both agree within
+       5%, at 2.9% and 4.7% on ngspice but at 1.75% and 1.73% on the
+       solver, so the solver's set-up sized the buffer n4 p5 against
+       ngspice's n3 p4 and the set-up check failed.
+     - medium
+     - The buffer takes the fewest fins in all whose slews agree within
+       5%, then the least mismatch. Every cell keeps n3 p4 on both engines
+       (2.0 to 3.3% on ngspice, 1.2 to 2.2% on the solver), and the next
+       smaller buffers miss 5% by far (n2 p3 at 9.7% on DHLx1), so no deck
+       moved.
+     - Unit tests
+       ``clock_pick_takes_fewest_fins_within_the_match_in_either_order``,
+       ``clock_pick_of_equal_fins_takes_least_mismatch_then_fewer_n_fins``
+       and ``solver_setup_just_inside_and_past_its_limits``; the set-up
+       table of ``reports/reference_R_tt.md``.

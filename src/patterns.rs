@@ -443,6 +443,25 @@ pub fn run_patterns(
         .collect()
 }
 
+// The same patterns predicted from another ledger, the solver's published
+// one, against the direct ngspice runs of `results`
+pub fn predict_again(kind: Kind, results: &[PatternResult], rows: &[Row], window_ps: f64, leakage: &(dyn Fn(&State) -> Result<f64> + Sync)) -> Result<Vec<PatternResult>> {
+    let planned = patterns(kind);
+    if planned.len() != results.len() {
+        bail!("{} pattern results where the cell has {} patterns", results.len(), planned.len());
+    }
+    let mut again = Vec::new();
+    for (pattern, result) in planned.iter().zip(results) {
+        let steps = pattern.steps(kind)?;
+        if pattern.test != result.test || sequence(&steps) != result.sequence {
+            bail!("pattern result of test {} does not hold test {}'s sequence", result.test, pattern.test);
+        }
+        let predicted = predict(&steps, rows, window_ps, leakage).with_context(|| format!("test {}", pattern.test))?;
+        again.push(PatternResult::new(pattern.test, pattern.class, result.sequence.clone(), predicted, result.simulated_fj));
+    }
+    Ok(again)
+}
+
 // ----------------------------------------------------------------------------
 // Results file
 // ----------------------------------------------------------------------------
@@ -516,6 +535,19 @@ fn signed(value: f64, decimals: usize) -> String {
 
 fn percent(result: &PatternResult) -> String {
     format!("{}%", signed(100.0 * result.difference() / result.predicted_fj.abs(), 1))
+}
+
+// The section with a second table: the same direct runs against the
+// prediction from the solver's published ledger
+pub fn section_with_solver(number: usize, cell: &str, kind: Kind, results: &[PatternResult], solver: &[PatternResult]) -> Result<String> {
+    let mut out = section(number, cell, kind, results)?;
+    writeln!(out, "\nThe published ledger is the solver's, so each direct run is also held to the prediction from the solver's ledger at the same limit, and a miss fails the run.\n")?;
+    writeln!(out, "| Test | Predicted from the solver | Simulated | Difference | Allowed | Verdict |")?;
+    writeln!(out, "|---|---|---|---|---|---|")?;
+    for result in solver {
+        writeln!(out, "| {} | {} | {} | {} ({}) | {} | {} |", result.test, fixed(result.predicted_fj), fixed(result.simulated_fj), signed(result.difference(), 3), percent(result), fixed(result.allowed()), result.verdict())?;
+    }
+    Ok(out)
 }
 
 pub fn section(number: usize, cell: &str, kind: Kind, results: &[PatternResult]) -> Result<String> {
@@ -856,6 +888,27 @@ mod tests {
         // (1.0 - 0.02) + (0.5 - 0.01) + 100 nW x 500 ps + 50 nW x 200 ps
         let predicted = predict(&steps, &rows, 200.0, &hand_leakage).unwrap();
         assert!((predicted - (0.98 + 0.49 + 0.05 + 0.01)).abs() < 1e-12, "{predicted}");
+    }
+
+    #[test]
+    fn solver_sums_keep_the_direct_runs_and_refuse_another_sequence() {
+        let kind = Kind::FlipFlopRising;
+        let rows: Vec<Row> = crate::states::transitions(kind).iter().map(|t| row(&t.to_string(), 1.0, 0.0)).collect();
+        let none = |_: &State| -> Result<f64> { Ok(0.0) };
+        let direct: Vec<PatternResult> = patterns(kind).iter().map(|p| PatternResult::new(p.test, p.class, sequence(&p.steps(kind).unwrap()), 9.0, 2.5)).collect();
+        let again = predict_again(kind, &direct, &rows, 200.0, &none).unwrap();
+        // each transition costs 1 fJ, so a pattern predicts its count
+        for (a, d) in again.iter().zip(&direct) {
+            assert_eq!(a.predicted_fj, a.transitions() as f64);
+            assert_eq!(a.simulated_fj, d.simulated_fj);
+        }
+        let text = section_with_solver(4, "DFFHQNx1_ASAP7_75t_R", kind, &direct, &again).unwrap();
+        assert!(text.contains("| 1 | 2.000 | 2.500 | +0.500 (+25.0%) | 0.200 | miss |"), "{text}");
+        let mut other = direct.clone();
+        other[2].sequence = other[3].sequence.clone();
+        assert!(predict_again(kind, &other, &rows, 200.0, &none).unwrap_err().to_string().contains("does not hold"));
+        assert!(predict_again(kind, &direct[1..], &rows, 200.0, &none).is_err());
+        assert!(predict_again(kind, &direct, &rows[1..], 200.0, &none).is_err());
     }
 
     #[test]

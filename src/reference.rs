@@ -346,8 +346,10 @@ pub fn relative_difference(a: &Measures, b: &Measures) -> Result<f64> {
 // The sample list
 // ----------------------------------------------------------------------------
 
-// Rows of sample.txt for one library: LIBRARY DECK_NAME, then a remark
-pub fn sample_rows(text: &str, source: &str, library: &str) -> Result<Vec<String>> {
+// Rows of sample.txt for one library: LIBRARY DECK_NAME, and the start of
+// the deck's digest where decks of one name differ (the eight points of an
+// arc in `timing-sample`), then a remark after `#`
+pub fn sample_rows(text: &str, source: &str, library: &str) -> Result<Vec<(String, Option<String>)>> {
     let mut found = Vec::new();
     for (number, line) in text.lines().enumerate() {
         let line = line.split('#').next().unwrap_or_default().trim();
@@ -358,14 +360,20 @@ pub fn sample_rows(text: &str, source: &str, library: &str) -> Result<Vec<String
         let (Some(lib), Some(name)) = (words.next(), words.next()) else {
             bail!("{source} line {}: `{line}` is not LIBRARY DECK", number + 1);
         };
+        let digest = words.next().map(str::to_string);
+        if let Some(start) = &digest {
+            if start.len() < 8 || start.len() > 64 || !start.bytes().all(|b| b.is_ascii_hexdigit() && !b.is_ascii_uppercase()) {
+                bail!("{source} line {}: `{start}` is not the start of a SHA-256 digest", number + 1);
+            }
+        }
         if words.next().is_some() {
-            bail!("{source} line {}: `{line}` has more than LIBRARY DECK; a remark follows `#`", number + 1);
+            bail!("{source} line {}: `{line}` has more than LIBRARY DECK DIGEST; a remark follows `#`", number + 1);
         }
         if lib == library {
-            if found.iter().any(|n| n == name) {
+            if found.iter().any(|(n, _)| n == name) {
                 bail!("{source} line {}: deck {name} is listed twice", number + 1);
             }
-            found.push(name.to_string());
+            found.push((name.to_string(), digest));
         }
     }
     Ok(found)
@@ -404,7 +412,8 @@ pub struct Reference {
     rows: HashMap<String, Vec<(&'static str, Row)>>,
     seeds: HashMap<String, Seed>,
     values: HashMap<(String, String), f64>,
-    sample: BTreeSet<String>,
+    // deck names run again, with the start of the digest where one is given
+    sample: BTreeMap<String, Option<String>>,
     // the header of the committed tables, when served
     pub made_by: Option<Header>,
     recorded: Mutex<BTreeMap<(&'static str, String, String, String), Measures>>,
@@ -433,7 +442,7 @@ impl Reference {
             rows: HashMap::new(),
             seeds: HashMap::new(),
             values: HashMap::new(),
-            sample: BTreeSet::new(),
+            sample: BTreeMap::new(),
             made_by: None,
             recorded: Mutex::new(BTreeMap::new()),
             recorded_seeds: Mutex::new(BTreeMap::new()),
@@ -481,11 +490,15 @@ impl Reference {
             }
         }
         reference.made_by = made_by;
-        for name in sample_rows(sample_text, sample_source, library)? {
-            if !reference.rows.contains_key(&name) {
+        for (name, digest) in sample_rows(sample_text, sample_source, library)? {
+            let Some(rows) = reference.rows.get(&name) else {
                 bail!("{sample_source}: deck {name} of {library} has no row in the reference");
+            };
+            let matching = rows.iter().filter(|(_, row)| digest.as_ref().is_none_or(|start| row.deck.starts_with(start.as_str()))).count();
+            if matching == 0 || (digest.is_some() && matching > 1) {
+                bail!("{sample_source}: deck {name} of {library} with digest {} matches {matching} rows of the reference, not one", digest.as_deref().unwrap_or("(any)"));
             }
-            reference.sample.insert(name);
+            reference.sample.insert(name, digest);
         }
         if reference.sample.is_empty() {
             bail!("{sample_source} lists no deck of {library}");
@@ -518,7 +531,7 @@ impl Reference {
 
     // Whether a deck is served from its row rather than run
     pub fn serves(&self, deck_name: &str) -> Result<bool> {
-        Ok(self.mode == Mode::Replay && table_of(deck_name)?.is_some() && !self.sample.contains(deck_name))
+        Ok(self.mode == Mode::Replay && table_of(deck_name)?.is_some() && !self.sample.contains_key(deck_name))
     }
 
     // The row of a deck, found by name and digests
@@ -573,7 +586,12 @@ impl Reference {
                         bail!("deck {deck_name}: measure {name} failed in the reference run");
                     }
                 }
-                if self.sample.contains(deck_name) {
+                let sampled = match self.sample.get(deck_name) {
+                    Some(Some(start)) => deck_digest.starts_with(start.as_str()),
+                    Some(None) => true,
+                    None => false,
+                };
+                if sampled {
                     let started = Instant::now();
                     let again = live()?;
                     let seconds = started.elapsed().as_secs_f64();
@@ -582,7 +600,7 @@ impl Reference {
                     if !(fraction <= 1.0) {
                         bail!("deck {deck_name} run again moves {measure} by {fraction:.2} times one hundredth of its limit from its reference row; renew the reference with `{}`", self.renew);
                     }
-                    if self.workers.lock().unwrap().is_none() && table == "ledger" {
+                    if self.workers.lock().unwrap().is_none() && deck_name.starts_with("ledger_DFFHQNx1_") {
                         let (a, b) = std::thread::scope(|scope| {
                             let first = scope.spawn(|| live());
                             let second = scope.spawn(|| live());
@@ -638,7 +656,7 @@ impl Reference {
     pub fn check_sample_ran(&self, cells: &[&str]) -> Result<()> {
         let ran: BTreeSet<String> = self.sampled.lock().unwrap().iter().map(|run| run.name.clone()).collect();
         let of_run = |name: &str| !name.contains("_ASAP7_") || cells.iter().any(|cell| name.contains(cell));
-        let missed: Vec<&String> = self.sample.iter().filter(|name| of_run(name) && !ran.contains(*name)).collect();
+        let missed: Vec<&String> = self.sample.keys().filter(|name| of_run(name) && !ran.contains(*name)).collect();
         if !missed.is_empty() {
             bail!("the sample of {} lists decks that no stage built: {}", self.library, missed.iter().map(|n| n.as_str()).collect::<Vec<_>>().join(", "));
         }
@@ -928,8 +946,9 @@ mod tests {
 
     #[test]
     fn sample_rows_are_read_strictly_and_must_all_run() {
-        assert_eq!(sample_rows("# c\nR_tt a  # x\nL_tt b\n\n", "s", "R_tt").unwrap(), ["a"]);
+        assert_eq!(sample_rows("# c\nR_tt a  # x\nL_tt b\nR_tt c 0123abcd\n\n", "s", "R_tt").unwrap(), [("a".to_string(), None), ("c".to_string(), Some("0123abcd".to_string()))]);
         assert!(sample_rows("R_tt a b\n", "s", "R_tt").unwrap_err().to_string().contains("s line 1"));
+        assert!(sample_rows("R_tt a 0123abcd x\n", "s", "R_tt").unwrap_err().to_string().contains("s line 1"));
         assert!(sample_rows("R_tt\n", "s", "R_tt").is_err());
         assert!(sample_rows("R_tt a\nR_tt a\n", "s", "R_tt").unwrap_err().to_string().contains("twice"));
 
@@ -952,5 +971,22 @@ mod tests {
         assert!(reference.write("c06b947", "charge-ledger all --reference full").unwrap_err().to_string().contains("ran no deck of table setup"));
         let moved = || Ok(measures(&[("e_deck", 1.1e-15), ("q_cell", -2e-15)]));
         assert!(reference.run(LEDGER, &text, &[], &moved).unwrap_err().to_string().contains("twice with different measures"));
+    }
+
+    #[test]
+    fn a_sample_row_with_a_digest_runs_only_that_deck_of_its_name() {
+        // the eight points of an arc in the timing sample share one name
+        let folder = folder("points");
+        let name = "timing_DFFHQNx1_ASAP7_75t_R_rising_edge_non_unate_0_0";
+        let point = |load: &str| deck(&folder, &format!("CLOAD out 0 {load}f"));
+        let rows = [row_of(&folder, name, &point("0.72"), &[("delay_rise", 2e-11)]), row_of(&folder, name, &point("46.08"), &[("delay_rise", 6e-11)]), row_of(&folder, LEDGER, &point("1"), &[("e_deck", 1e-15)])];
+        write_tables(&folder, &rows, &facts());
+        let start = &rows[1].deck[..12];
+        let reference = served(&folder, &format!("R_tt {name} {start}\n")).unwrap();
+        let again = || Ok(measures(&[("delay_rise", 6e-11)]));
+        assert_eq!(reference.run(name, &point("0.72"), &["e_deck", "q_cell"], &never).unwrap()["delay_rise"], 2e-11);
+        assert_eq!(reference.run(name, &point("46.08"), &["e_deck", "q_cell"], &again).unwrap()["delay_rise"], 6e-11);
+        assert_eq!(reference.sampled().len(), 1);
+        assert!(served(&folder, &format!("R_tt {name} ffffffff\n")).unwrap_err().to_string().contains("matches 0 rows"));
     }
 }

@@ -108,7 +108,7 @@ pub fn slew_mismatch(rise: f64, fall: f64) -> f64 {
 // among equal totals the least mismatch, then fewer N fins. Least mismatch
 // alone is no stable pick: DHLx1's n3 p4 and n4 p5 both agree within 5%,
 // 1.9 points apart on ngspice and 0.02 points apart, in the other order, on
-// the solver, whose set-up must give the same fins (design review T4).
+// the solver, whose set-up must give the same fins (design review K1).
 pub fn pick_clock_fins(candidates: &[((u32, u32), f64, f64)]) -> Result<((u32, u32), f64, f64)> {
     let total = |c: &((u32, u32), f64, f64)| c.0 .0 + c.0 .1;
     let mismatch = |c: &((u32, u32), f64, f64)| slew_mismatch(c.1, c.2);

@@ -108,6 +108,7 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
         );
         proof?;
         chains?;
+        timed("pattern sums of the solver's ledger", || cells.par_iter().map(|spec| patterns::solver_sums(&session, spec)).collect::<Result<Vec<_>>>())?;
         timed("compare", || compare::run(&session, cells, &command))?;
         timed("timing sample on both engines", || timing_sample::run(&session, cells, &command))?;
         timed("liberty", || liberty::run(&session, cells, LIBERTY_ENGINE))?;

@@ -86,7 +86,8 @@ pub fn run(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
     // activity classes
     for spec in cells {
         let results = patterns::read_csv(&folder.join(format!("{}.patterns.csv", spec.name)), spec.kind)?;
-        write!(text, "\n{}", patterns::section(number, spec.name, spec.kind, &results)?)?;
+        let solver = patterns::read_csv(&folder.join(format!("{}.patterns.solver.csv", spec.name)), spec.kind).map_err(|error| error.context("the solver's pattern sums are written by `charge-ledger all`"))?;
+        write!(text, "\n{}", patterns::section_with_solver(number, spec.name, spec.kind, &results, &solver)?)?;
         number += 1;
     }
 

@@ -1,6 +1,6 @@
 # charge-ledger
 
-charge-ledger measures the energy, supply charge and peak supply current of every state transition of the ASAP7 flip-flops, latches and clock gate, and writes Liberty that OpenSTA and Yosys read. It follows the state-transition method of "Activity-Sensitive Flip-Flop and Latch Selection for Reduced Energy" (Heo, Krashinsky and Asanović, ARVLSI 2001). Every figure comes from the project's own runs on the kit's extracted R-flavour netlists, made by its table-model solver and held to ngspice runs of the same decks, entry by entry for the ledger and at a fixed sample for the Liberty.
+charge-ledger measures the energy, supply charge and peak supply current of every state transition of the ASAP7 flip-flops, latches and clock gate, and writes Liberty that OpenSTA and Yosys read. It follows the state-transition method of "Activity-Sensitive Flip-Flop and Latch Selection for Reduced Energy" (Heo, Krashinsky and Asanović, ARVLSI 2001). Every figure comes from the project's own runs on the kit's extracted R-flavour netlists, made by its table-model solver and held to ngspice runs of the same decks. Those ngspice runs form a committed reference of each library (`tests/cases/reference/`), run in full once and held to today's decks by digest, and a fixed sample of it runs on ngspice again on every landing.
 
 ## 1. Set-up and use
 
@@ -38,17 +38,17 @@ The binary `charge-ledger` has one subcommand per stage. Each stage runs one lib
 | `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_tt.md`; a miss fails |
 | `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_R_tt.md`; a miss fails |
 | `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
-| `setup` | INVx1 input capacitance, load and clock buffer fins on ngspice, and the energy window on the solver, one file per cell in `build/setup/tt/R/CELL.toml`, which every later stage of that cell reads |
+| `setup` | INVx1 input capacitance, load and clock buffer fins on ngspice, and the energy window on the solver, one file per cell in `build/setup/tt/R/CELL.toml`, which every later stage of that cell reads; under `all` the solver also measures the capacitance and sizes the clock buffer itself, held to ngspice's set-up within 2% or 0.01 fF and 2% or 1 ps with the same fins and window |
 | `ledger --cell CELL [--engine solver]` | one row per state transition over every input pin, the D-to-Q delays (and SI-to-Q with SE high) and the bench times, in `build/ledger/tt/R/CELL.ENGINE.csv`, `CELL.ENGINE.dq.csv` and `CELL.ENGINE.seconds.csv`; the solver runs the very deck text that ngspice runs |
-| `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the bench times, in `reports/compare_R_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
+| `compare` | every figure of every entry of both engines against the specification's limits, with histograms, misses and the times of the benches that ngspice ran against the solver's on the same transitions, in `reports/compare_R_tt.md`; a cell that misses is left out of the published ledger and must stand in `signoff/pending` |
 | `converge --cell CELL` | the output-moving ledger rows again with every tolerance one decade tighter (half the step, reltol 1e-5, abstol 10 pA), each figure held to a fifth of its limit, in `build/ledger/tt/R/CELL.converge.csv` |
-| `patterns --cell CELL` | the study's eight test patterns, or the clock gate's seven of its own classes, run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/R/CELL.patterns.csv` |
+| `patterns --cell CELL` | the study's eight test patterns, or the clock gate's seven of its own classes, run whole in ngspice against the sum of their ledger rows, in `build/ledger/tt/R/CELL.patterns.csv`; under `all` each is also held to the sum of the solver's published ledger, in `CELL.patterns.solver.csv`, and a miss fails |
 | `timing --cell CELL [--engine solver]` | delay, slew, internal power, hidden power, pin capacitance and leakage tables on the index of the cell's own kit tables, in `build/timing/tt/R/CELL.ENGINE.txt` |
 | `constraint --cell CELL [--engine solver]` | setup and hold tables of D, and of SI and SE on the scan flip-flop, in `build/timing/tt/R/CELL.ENGINE.constraint.txt` and `CELL.ENGINE.constraint.PIN.txt`; a pin that misses must stand in `signoff/pending` as `constraint:CELL/PIN` |
 | `timing-sample` | every arc of every cell at eight points of its index on both engines, every hidden-power group at three slews on ngspice, and every written setup and hold table at seven points on both engines, against the Liberty limits, in `reports/timing_sample_R_tt.md`; a miss fails |
 | `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_R_tt.lib` from the stored timing and constraints of the engine |
 | `report` | `reports/ledger_R_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
-| `all [--corner C]... [--flavour F]...` | every stage above on every library built so far, or on those named |
+| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far, or on those named, with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library |
 | `sta-power` | OpenSTA's power of one DFFHQNx1 at D activities of 0.1 and 0.5 against a hand calculation from the Liberty and against a 20-cycle ngspice run of the ledger bench, in `reports/sta_power_R_tt.md`; a miss fails |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling on ngspice |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
@@ -87,6 +87,8 @@ Device tables are the base of the solver. `sweep` takes every model and gate len
 
 The solver (`src/solver/`) reads the very deck text that ngspice runs: its circuit cards with the nom parser, the kit netlist from the kit's own file, the device tables in place of the model card, and its `.meas` cards, which it evaluates on its own accepted points, so both engines hand the same measures to the same Rust code. It assembles a modified nodal analysis with node charges as state variables, integrated by the trapezoidal rule with a backward-Euler step after every source corner. The step follows a truncation estimate on the charges, held to 1e-3 of each node's charge plus 1e-18 C, and is capped at 25 ps where no figure is read. Where figures are read it is capped at 1 ps and also keeps each source current's chord within 1e-3 plus 50 nA, so that the VDD current peak is sampled as finely as ngspice's 0.25 ps step samples it. Newton uses reltol 1e-4, vntol 1 uV and abstol 1 pA, widened at a node by the rounding floor of its resistor currents, because the kit's 1e-5 ohm pieces turn one rounding step of a voltage into 1e-11 A. The sparse LU keeps one fill-reducing order for the whole run and pivots on the diagonal, with a voltage source's branch paired with its node, and falls back to faer's pivoting LU when a pivot is small. GIDL is taken off the swept drain current and booked between drain or source and the bulk at the device's own bulk bias. A step that has not converged in 50 iterations is halved, at most 10 times, and then the run fails with the time, the worst node and its residual.
 
+The ngspice side of every check is a committed reference. `all --reference full` runs on ngspice every deck of a library: the set-up's INVx1 capacitance and clock buffer sizing, every ledger entry, the leakage of every state, every D-to-Q search, the convergence proof, the activity-class patterns and the ngspice side of `timing-sample`. It writes one small table per kind under `tests/cases/reference/R_tt/` (setup, ledger, dq, leakage, converge, patterns, timing, hidden, constraint and proof). Each table's header holds the commit and command of the run, the host's ngspice time for a DFFHQNx1 ledger bench, ngspice's version line and the SHA-256 of the OSDI model and of the `.spiceinit` text. Each row is one deck: its name, the SHA-256 of its text with every include named by its file name alone and with blank and `.nodeset` lines left out, the SHA-256 of the files it includes, and the measures that ngspice printed. A search's points are decks of their own, so a searched figure is held by every point that ngspice ran, and the constraint searches of `timing-sample`, which start from the solver's answer, keep the start of the reference run as a `seed` line. The set-up's window, which the solver chooses, is kept as a `value` line. Every other `all` first holds this machine's ngspice version, OSDI model and `.spiceinit` to each header, and a change fails naming the table. It then builds every deck of the run as before, and a deck whose digest differs from its row, or that has no row, fails naming the row and the command that renews the reference, `charge-ledger all --reference full --corner tt --flavour R`. A matching row's measures take the place of the run, so `compare`, the convergence proof, the patterns and `timing-sample` hold the solver to the reference at the same limits, on every entry and every landing. The decks listed in `tests/cases/reference/sample.txt` run on ngspice again, and every measure must equal its row within one hundredth of the limit of the figure it feeds. The sample holds, for each library, one output-moving ledger column of each cell, a clock-only, a data-only and a side-pin column, one state's leakage, one pattern, one point of each Liberty figure kind and the solver proof's ledger bench. One DFFHQNx1 bench of the sample runs twice more, each on a thread and run folder of its own, and the report gives how far the two differ. `reports/reference_R_tt.md` names the reference, its sample's moves and the solver's set-up against ngspice's. A change that moves any deck, the set-up or the simulator must renew the reference of every library it moves in the same change.
+
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## 5. Source layout
@@ -99,13 +101,14 @@ The source is laid out by stage, so that each stage is read in one place. The ta
 | `src/session.rs` | corner, flavour, paths, set-up files and the leakage and solver caches of one library, and the list of libraries built |
 | `src/stages/` | one file per stage, each a function from a session to its files |
 | `src/engine.rs` | the runner that takes a deck text to ngspice or to the solver and returns its measures, the one file that knows both |
+| `src/reference.rs` | the committed ngspice reference: its tables, digests, the serving of rows and the sample run again |
 | `src/ngspice.rs`, `src/solver/` | the two engines, which do not import each other |
 | `src/` (rest) | kit, netlist, device tables and sweep, bench and deck templates, states, and the measurement code that the stages share |
 | `decks/` | SPICE deck templates |
 | `sta/` | Tcl for OpenSTA, the Yosys script and the counter RTL |
 | `signoff/` | one configuration per flavour, the locked limits files and `pending` |
 | `liberty/`, `reports/` | the committed Liberty sample and short reports |
-| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs, files from elsewhere, fault patches |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | own inputs (the ngspice reference of each library and its sample in `tests/cases/reference/`), files from elsewhere, fault patches |
 
 No two files of `src/` import each other, directly or through other files. `tests/imports.rs` builds the import graph of every file from its `use` lines and inline crate paths, test modules included, and fails on any cycle with the chain of lines that closes it.
 
