@@ -757,7 +757,8 @@ INVx1 at R, L and SL. The findings are listed below.
      - Every budget line is for nine libraries in core-seconds of the
        slowest host. The ngspice side of the Liberty sample joins the
        reference and only a fixed sample runs again. ``charge-ledger all``
-       prints the solver's core-seconds of each library, held to 220.
+       prints the solver's core-seconds of each library, which the budget
+       row holds against the line of 220.
      - CI step times printed by ``.ci/run``; the solver's core-seconds
        printed by ``charge-ledger all`` and given in
        ``reports/reference_R_tt.md``; the rows ``build:budget:ci`` and
@@ -820,7 +821,7 @@ below.
      - medium
      - The buffer takes the fewest fins in all whose slews agree within
        5%, then the least mismatch. Every cell keeps n3 p4 on both engines
-       (2.0 to 3.3% on ngspice, 1.2 to 2.2% on the solver), and the next
+       (0.4 to 3.3% on ngspice, 0.4 to 2.2% on the solver), and the next
        smaller buffers miss 5% by far (n2 p3 at 9.7% on DHLx1), so no deck
        moved.
      - Unit tests
@@ -828,3 +829,22 @@ below.
        ``clock_pick_of_equal_fins_takes_least_mismatch_then_fewer_n_fins``
        and ``solver_setup_just_inside_and_past_its_limits``; the set-up
        table of ``reports/reference_R_tt.md``.
+   * - K2
+     - The constraint sample's middle point was the middle of each table's
+       own index, which the solver refines. An index split otherwise by a
+       solver change would move that point and leave ngspice decks with no
+       reference row.
+     - low
+     - The middle point is 40 ps on both axes, the middle of the starting
+       index, which every split keeps.
+     - Unit test ``constraint_points_on_any_index``.
+   * - K3
+     - A leakage deck sets its nodes from the last point of the run that
+       wrote the state, which is ngspice's own result, so its ``.nodeset``
+       lines are left out of its digest. A change to which nodes are set
+       would leave every digest matching.
+     - low
+     - None in the digest. The writing run's deck is held by its own row,
+       the leakage figure must still land in the named state, and the
+       sample's leakage deck runs again on ngspice with its nodesets.
+     - ``tests/cases/reference/sample.txt`` (DHLx1 state 010).

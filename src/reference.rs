@@ -1,14 +1,6 @@
 // ============================================================================
-// reference.rs : the committed ngspice reference of a library
+// reference.rs : committed ngspice reference of a library
 // ============================================================================
-//
-// `all --reference full` runs every ngspice deck of a library and writes the
-// measures of each, with the digest of its deck text and of the files that
-// the deck includes, to small tables under tests/cases/reference/LIBRARY/.
-// Every other `all` builds the same decks, checks each digest against its
-// row and takes the row's measures in place of a run, except for the decks
-// of tests/cases/reference/sample.txt, which ngspice runs again and which
-// must give their row's measures within one hundredth of their limit.
 
 use crate::files::write_text;
 use crate::ngspice::{self, Measures};
@@ -25,10 +17,11 @@ use std::time::Instant;
 pub const FOLDER: &str = "tests/cases/reference";
 pub const SAMPLE: &str = "tests/cases/reference/sample.txt";
 
-// Tables of a library, by the prefix of the names of the decks they hold
-pub const TABLES: [(&str, &str); 13] = [
+// Tables by deck name prefix
+pub const TABLES: [(&str, &str); 14] = [
     ("input_cap_invx1", "setup"),
     ("clock_buffer_", "setup"),
+    ("window_", "setup"),
     ("ledger_", "ledger"),
     ("dq_", "dq"),
     ("state_write_", "leakage"),
@@ -42,8 +35,7 @@ pub const TABLES: [(&str, &str); 13] = [
     ("solver_ledger", "proof"),
 ];
 
-// Decks that are no ledger bench run on ngspice on every landing: the
-// device sweep and its check, and the solver proof's INVx1 and chain
+// Always run: device sweep and check, INVx1 and chain of the solver proof
 pub const LIVE: [&str; 6] = ["sweep_", "device_op_", "centres_", "solver_transfer", "solver_edge", "solver_chain"];
 
 pub fn table_names() -> Vec<&'static str> {
@@ -52,7 +44,6 @@ pub fn table_names() -> Vec<&'static str> {
     names
 }
 
-// The table of a deck, or None for a deck that always runs on ngspice
 pub fn table_of(deck_name: &str) -> Result<Option<&'static str>> {
     if LIVE.iter().any(|prefix| deck_name.starts_with(prefix)) {
         return Ok(None);
@@ -63,7 +54,6 @@ pub fn table_of(deck_name: &str) -> Result<Option<&'static str>> {
     }
 }
 
-// The command that renews the reference of a library
 pub fn renew_command(corner: &str, flavour: &str) -> String {
     format!("charge-ledger all --reference full --corner {corner} --flavour {flavour}")
 }
@@ -80,10 +70,9 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
     text
 }
 
-// The deck text whose digest a row holds: each include names its file
-// without its folder, blank lines go, and `.nodeset` lines go, because they
-// carry the last point of the run that wrote the state, ngspice's own result,
-// whose deck has a row of its own. Returns the text and the included paths.
+// Includes are named by file alone, so that no build or run folder enters a
+// digest. `.nodeset` lines carry the last point of the run that wrote the
+// state, which is ngspice's own result and not served, so they are left out.
 pub fn digest_text(deck: &str) -> Result<(String, Vec<PathBuf>)> {
     let mut text = String::new();
     let mut includes = Vec::new();
@@ -120,7 +109,7 @@ pub struct Facts {
     pub spiceinit: String,
 }
 
-// The version line of `ngspice -v`, as "ngspice-45 : Circuit level ..."
+// Version line of `ngspice -v`
 pub fn ngspice_version() -> Result<String> {
     let output = Command::new("ngspice").arg("-v").output().map_err(|error| anyhow!("cannot start ngspice for its version: {error}"))?;
     let text = String::from_utf8_lossy(&output.stdout);
@@ -132,9 +121,13 @@ pub fn version_line(text: &str) -> Result<String> {
     Ok(line.trim_start_matches(['*', ' ']).trim().to_string())
 }
 
+// The .spiceinit names the OSDI model by file alone here, so that the kit's
+// place on a host does not enter its digest; the model's own digest stands
+// beside it.
 pub fn facts(osdi: &Path) -> Result<Facts> {
     let model = fs::read(osdi).with_context(|| format!("OSDI model {} missing", osdi.display()))?;
-    Ok(Facts { ngspice: ngspice_version()?, osdi: sha256_hex(&model), spiceinit: sha256_hex(ngspice::spiceinit(osdi).as_bytes()) })
+    let name = osdi.file_name().with_context(|| format!("OSDI model {} has no file name", osdi.display()))?;
+    Ok(Facts { ngspice: ngspice_version()?, osdi: sha256_hex(&model), spiceinit: sha256_hex(ngspice::spiceinit(Path::new(name)).as_bytes()) })
 }
 
 // ----------------------------------------------------------------------------
@@ -174,8 +167,6 @@ pub struct Table {
     pub header: Header,
     pub rows: Vec<Row>,
     pub seeds: Vec<Seed>,
-    // figures of the run that are no deck's measure, as the set-up's window
-    pub values: Vec<(String, f64)>,
 }
 
 const HEADER_KEYS: [&str; 9] = ["library", "table", "commit", "command", "bench", "ngspice", "osdi", "spiceinit", "rows"];
@@ -200,7 +191,7 @@ impl Table {
         writeln!(out, "ngspice {}", h.facts.ngspice).unwrap();
         writeln!(out, "osdi {}", h.facts.osdi).unwrap();
         writeln!(out, "spiceinit {}", h.facts.spiceinit).unwrap();
-        writeln!(out, "rows {}", self.rows.len() + self.seeds.len() + self.values.len()).unwrap();
+        writeln!(out, "rows {}", self.rows.len() + self.seeds.len()).unwrap();
         for row in &self.rows {
             write!(out, "row {} {} {}", row.name, row.deck, row.includes).unwrap();
             for (name, value) in &row.measures {
@@ -210,9 +201,6 @@ impl Table {
         }
         for seed in &self.seeds {
             writeln!(out, "seed {} {:e} {:e}", seed.key, seed.guess_ps, seed.decay_ps).unwrap();
-        }
-        for (key, value) in &self.values {
-            writeln!(out, "value {key} {value:e}").unwrap();
         }
         out.push_str("end\n");
         out
@@ -243,7 +231,7 @@ impl Table {
             bench_seconds,
             facts: Facts { ngspice: values[5].1.clone(), osdi: values[6].1.clone(), spiceinit: values[7].1.clone() },
         };
-        let (mut rows, mut seeds, mut values, mut ended) = (Vec::new(), Vec::new(), Vec::new(), false);
+        let (mut rows, mut seeds, mut ended) = (Vec::new(), Vec::new(), false);
         for (number, line) in lines {
             let place = || format!("{source} line {}", number + 1);
             if ended {
@@ -266,10 +254,6 @@ impl Table {
                     let number = |word: &str| word.parse::<f64>().ok().filter(|v| v.is_finite()).with_context(|| format!("{}: seed `{line}` unreadable", place()));
                     seeds.push(Seed { key: words[1].to_string(), guess_ps: number(words[2])?, decay_ps: number(words[3])? });
                 }
-                Some("value") if words.len() == 3 => {
-                    let value = words[2].parse::<f64>().ok().filter(|v| v.is_finite()).with_context(|| format!("{}: value `{line}` unreadable", place()))?;
-                    values.push((words[1].to_string(), value));
-                }
                 Some("end") if words.len() == 1 => ended = true,
                 _ => bail!("{}: cannot read `{line}`", place()),
             }
@@ -277,11 +261,11 @@ impl Table {
         if !ended {
             bail!("{source}: cut short, no `end` line");
         }
-        let found = rows.len() + seeds.len() + values.len();
+        let found = rows.len() + seeds.len();
         if found != count {
             bail!("{source}: {found} rows where its header gives {count}");
         }
-        Ok(Table { header, rows, seeds, values })
+        Ok(Table { header, rows, seeds })
     }
 }
 
@@ -293,16 +277,17 @@ fn is_digest(word: &str) -> bool {
 // Sample runs: the limit that a figure run again is held to
 // ----------------------------------------------------------------------------
 
-// (relative, absolute in SI units) limit of a measure, by the table that holds
-// it and the kind of figure that its name gives. The tables of Liberty figures
-// take the Liberty limits, the others the ledger's.
-pub fn measure_limit(table: &str, measure: &str) -> Result<(f64, f64)> {
+// Limit of a measure as (relative, absolute in SI units), by its table and
+// the figure its name gives. Liberty tables take the Liberty limits, the
+// set-up its own, the others the ledger's. A charge feeding an energy or a
+// capacitance takes that figure's floor over the supply.
+pub fn measure_limit(table: &str, measure: &str, vdd: f64) -> Result<(f64, f64)> {
     let liberty = matches!(table, "timing" | "hidden" | "constraint");
     let starts = |prefixes: &[&str]| prefixes.iter().any(|p| measure.starts_with(p));
     let limit = if starts(&["e_"]) {
         if liberty { (0.02, 0.01e-15) } else { (0.05, 0.1e-15) }
     } else if starts(&["q_"]) {
-        if table == "setup" { (0.02, 0.01e-15 * 0.7) } else if liberty { (0.02, 0.01e-15) } else { (0.05, 0.15e-15) }
+        if table == "setup" { (0.02, 0.01e-15 * vdd) } else if liberty { (0.02, 0.01e-15 / vdd) } else { (0.05, 0.15e-15) }
     } else if starts(&["i_"]) {
         if table == "leakage" { (0.05, 0.0) } else { (0.05, 2e-6) }
     } else if starts(&["v_", "extreme"]) {
@@ -315,16 +300,15 @@ pub fn measure_limit(table: &str, measure: &str) -> Result<(f64, f64)> {
     Ok(limit)
 }
 
-// Largest move of a measure run again, as a fraction of one hundredth of its
-// limit, and the measure that makes it. A measure missing on either side fails.
-pub fn sample_move(table: &str, deck_name: &str, reference: &Measures, again: &Measures) -> Result<(f64, String)> {
+// Largest move over one hundredth of the limit, and its measure
+pub fn sample_move(table: &str, deck_name: &str, vdd: f64, reference: &Measures, again: &Measures) -> Result<(f64, String)> {
     let names: BTreeSet<&String> = reference.keys().chain(again.keys()).collect();
     let mut worst = (0.0f64, String::new());
     for name in names {
         let (Some(a), Some(b)) = (reference.get(name), again.get(name)) else {
             bail!("deck {deck_name}: measure {name} is in only one of the reference row and the run again");
         };
-        let (relative, absolute) = measure_limit(table, name)?;
+        let (relative, absolute) = measure_limit(table, name, vdd)?;
         let allowed = (relative * a.abs()).max(absolute) / 100.0;
         let fraction = if allowed > 0.0 { (a - b).abs() / allowed } else if a == b { 0.0 } else { f64::INFINITY };
         if worst.1.is_empty() || fraction > worst.0 {
@@ -334,7 +318,7 @@ pub fn sample_move(table: &str, deck_name: &str, reference: &Measures, again: &M
     Ok(worst)
 }
 
-// Largest relative difference of two runs of one deck
+// Largest relative difference of two runs
 pub fn relative_difference(a: &Measures, b: &Measures) -> Result<f64> {
     if a.len() != b.len() || a.keys().any(|k| !b.contains_key(k)) {
         bail!("two runs of one deck gave different measures");
@@ -405,22 +389,23 @@ pub struct SampleRun {
 pub struct Reference {
     pub mode: Mode,
     pub library: String,
+    pub vdd: f64,
     pub folder: PathBuf,
     pub renew: String,
     pub facts: Facts,
     // served rows by deck name, and seeds by key
     rows: HashMap<String, Vec<(&'static str, Row)>>,
     seeds: HashMap<String, Seed>,
-    values: HashMap<(String, String), f64>,
     // deck names run again, with the start of the digest where one is given
     sample: BTreeMap<String, Option<String>>,
     // the header of the committed tables, when served
     pub made_by: Option<Header>,
     recorded: Mutex<BTreeMap<(&'static str, String, String, String), Measures>>,
     recorded_seeds: Mutex<BTreeMap<String, Seed>>,
-    recorded_values: Mutex<BTreeMap<(String, String), f64>>,
     bench_seconds: Mutex<Vec<f64>>,
     sampled: Mutex<Vec<SampleRun>>,
+    // the first DFFHQNx1 ledger deck of the sample, run twice more at the end
+    workers_deck: Mutex<Option<(String, String)>>,
     pub workers: Mutex<Option<(String, f64)>>,
     include_digests: Mutex<HashMap<PathBuf, String>>,
 }
@@ -432,36 +417,35 @@ impl std::fmt::Debug for Reference {
 }
 
 impl Reference {
-    fn empty(mode: Mode, library: &str, folder: &Path, renew: &str, facts: Facts) -> Reference {
+    fn empty(mode: Mode, library: &str, vdd: f64, folder: &Path, renew: &str, facts: Facts) -> Reference {
         Reference {
             mode,
             library: library.to_string(),
+            vdd,
             folder: folder.to_path_buf(),
             renew: renew.to_string(),
             facts,
             rows: HashMap::new(),
             seeds: HashMap::new(),
-            values: HashMap::new(),
             sample: BTreeMap::new(),
             made_by: None,
             recorded: Mutex::new(BTreeMap::new()),
             recorded_seeds: Mutex::new(BTreeMap::new()),
-            recorded_values: Mutex::new(BTreeMap::new()),
             bench_seconds: Mutex::new(Vec::new()),
             sampled: Mutex::new(Vec::new()),
+            workers_deck: Mutex::new(None),
             workers: Mutex::new(None),
             include_digests: Mutex::new(HashMap::new()),
         }
     }
 
-    pub fn record(library: &str, folder: &Path, renew: &str, facts: Facts) -> Reference {
-        Reference::empty(Mode::Record, library, folder, renew, facts)
+    pub fn record(library: &str, vdd: f64, folder: &Path, renew: &str, facts: Facts) -> Reference {
+        Reference::empty(Mode::Record, library, vdd, folder, renew, facts)
     }
 
-    // The committed tables of a library, checked against this machine's
-    // ngspice, OSDI model and .spiceinit before any deck is served
-    pub fn replay(library: &str, folder: &Path, renew: &str, facts: Facts, sample_text: &str, sample_source: &str) -> Result<Reference> {
-        let mut reference = Reference::empty(Mode::Replay, library, folder, renew, facts);
+    // Simulator facts are checked before any deck is served
+    pub fn replay(library: &str, vdd: f64, folder: &Path, renew: &str, facts: Facts, sample_text: &str, sample_source: &str) -> Result<Reference> {
+        let mut reference = Reference::empty(Mode::Replay, library, vdd, folder, renew, facts);
         let mut made_by: Option<Header> = None;
         for table in table_names() {
             let path = Table::path(folder, table);
@@ -485,15 +469,17 @@ impl Reference {
             for seed in parsed.seeds {
                 reference.seeds.insert(seed.key.clone(), seed);
             }
-            for (key, value) in parsed.values {
-                reference.values.insert((table.to_string(), key), value);
-            }
         }
         reference.made_by = made_by;
         for (name, digest) in sample_rows(sample_text, sample_source, library)? {
             let Some(rows) = reference.rows.get(&name) else {
                 bail!("{sample_source}: deck {name} of {library} has no row in the reference");
             };
+            // a stage asks by name whether a deck runs, so only decks that
+            // are never asked may be picked by digest
+            if digest.is_some() && !matches!(table_of(&name)?, Some("timing" | "hidden" | "constraint")) {
+                bail!("{sample_source}: deck {name} may not be picked by digest, because its stage asks by name whether it runs");
+            }
             let matching = rows.iter().filter(|(_, row)| digest.as_ref().is_none_or(|start| row.deck.starts_with(start.as_str()))).count();
             if matching == 0 || (digest.is_some() && matching > 1) {
                 bail!("{sample_source}: deck {name} of {library} with digest {} matches {matching} rows of the reference, not one", digest.as_deref().unwrap_or("(any)"));
@@ -529,12 +515,10 @@ impl Reference {
         Ok((sha256_hex(text.as_bytes()), self.include_digest(&includes)?))
     }
 
-    // Whether a deck is served from its row rather than run
     pub fn serves(&self, deck_name: &str) -> Result<bool> {
         Ok(self.mode == Mode::Replay && table_of(deck_name)?.is_some() && !self.sample.contains_key(deck_name))
     }
 
-    // The row of a deck, found by name and digests
     pub fn find(&self, deck_name: &str, deck: &str, includes: &str) -> Result<&Row> {
         let table = table_of(deck_name)?.unwrap_or("none");
         let path = Table::path(&self.folder, table);
@@ -555,8 +539,6 @@ impl Reference {
         )
     }
 
-    // A deck of the library: run and kept (record), or served from its row
-    // after its digests are checked, and run again when the sample lists it
     pub fn run(&self, deck_name: &str, deck: &str, may_fail: &[&str], live: &(dyn Fn() -> Result<Measures> + Sync)) -> Result<Measures> {
         let Some(table) = table_of(deck_name)? else {
             return live();
@@ -595,19 +577,13 @@ impl Reference {
                     let started = Instant::now();
                     let again = live()?;
                     let seconds = started.elapsed().as_secs_f64();
-                    let (fraction, measure) = sample_move(table, deck_name, &row.measures, &again)?;
+                    let (fraction, measure) = sample_move(table, deck_name, self.vdd, &row.measures, &again)?;
                     self.sampled.lock().unwrap().push(SampleRun { name: deck_name.to_string(), table: table.to_string(), seconds, fraction, measure: measure.clone() });
                     if !(fraction <= 1.0) {
                         bail!("deck {deck_name} run again moves {measure} by {fraction:.2} times one hundredth of its limit from its reference row; renew the reference with `{}`", self.renew);
                     }
-                    if self.workers.lock().unwrap().is_none() && deck_name.starts_with("ledger_DFFHQNx1_") {
-                        let (a, b) = std::thread::scope(|scope| {
-                            let first = scope.spawn(|| live());
-                            let second = scope.spawn(|| live());
-                            (first.join(), second.join())
-                        });
-                        let (a, b) = (a.map_err(|_| anyhow!("deck {deck_name}: a run on its own worker panicked"))??, b.map_err(|_| anyhow!("deck {deck_name}: a run on its own worker panicked"))??);
-                        *self.workers.lock().unwrap() = Some((deck_name.to_string(), relative_difference(&a, &b)?));
+                    if deck_name.starts_with("ledger_DFFHQNx1_") {
+                        self.workers_deck.lock().unwrap().get_or_insert_with(|| (deck_name.to_string(), deck.to_string()));
                     }
                 }
                 Ok(row.measures.clone())
@@ -630,19 +606,9 @@ impl Reference {
         }
     }
 
-    // A figure of the run that no deck gives: kept when recording, and the
-    // committed one when served
-    pub fn value(&self, table: &str, key: &str, computed: f64) -> Result<f64> {
-        match self.mode {
-            Mode::Record => {
-                self.recorded_values.lock().unwrap().insert((table.to_string(), key.to_string()), computed);
-                Ok(computed)
-            }
-            Mode::Replay => match self.values.get(&(table.to_string(), key.to_string())) {
-                Some(value) => Ok(*value),
-                None => bail!("{key} has no value in {}; renew the reference with `{}`", Table::path(&self.folder, table).display(), self.renew),
-            },
-        }
+    // The deck that `all` runs twice more, on two workers, once the sample is done
+    pub fn workers_deck(&self) -> Option<(String, String)> {
+        self.workers_deck.lock().unwrap().clone()
     }
 
     pub fn sampled(&self) -> Vec<SampleRun> {
@@ -672,7 +638,6 @@ impl Reference {
         let bench_seconds = benches.iter().sum::<f64>() / benches.len() as f64;
         let recorded = self.recorded.lock().unwrap();
         let seeds = self.recorded_seeds.lock().unwrap();
-        let values = self.recorded_values.lock().unwrap();
         let mut written = Vec::new();
         for table in table_names() {
             let rows: Vec<Row> = recorded
@@ -681,13 +646,12 @@ impl Reference {
                 .map(|((_, name, deck, includes), measures)| Row { name: name.clone(), deck: deck.clone(), includes: includes.clone(), measures: measures.clone() })
                 .collect();
             let seeds: Vec<Seed> = if table == "constraint" { seeds.values().cloned().collect() } else { Vec::new() };
-            let values: Vec<(String, f64)> = values.iter().filter(|((t, _), _)| t == table).map(|((_, key), value)| (key.clone(), *value)).collect();
             if rows.is_empty() {
                 bail!("the reference run of {} ran no deck of table {table}", self.library);
             }
             let header = Header { library: self.library.clone(), table: table.to_string(), commit: commit.to_string(), command: command.to_string(), bench_seconds, facts: self.facts.clone() };
             let path = Table::path(&self.folder, table);
-            write_text(&path, &Table { header, rows, seeds, values }.text())?;
+            write_text(&path, &Table { header, rows, seeds }.text())?;
             written.push(path);
         }
         Ok(written)
@@ -752,20 +716,19 @@ mod tests {
         for table in table_names() {
             let own: Vec<Row> = rows.iter().filter(|row| table_of(&row.name).unwrap() == Some(table)).cloned().collect();
             let seeds = if table == "constraint" { vec![Seed { key: "DFFHQNx1:D:0:setup:rising:5:5".into(), guess_ps: 12.5, decay_ps: 3.0 }] } else { Vec::new() };
-            let values = if table == "setup" { vec![("window_ps:DFFHQNx1_ASAP7_75t_R".to_string(), 400.0)] } else { Vec::new() };
             let header = Header { facts: facts.clone(), ..header(table) };
-            fs::write(Table::path(folder, table), Table { header, rows: own, seeds, values }.text()).unwrap();
+            fs::write(Table::path(folder, table), Table { header, rows: own, seeds }.text()).unwrap();
         }
     }
 
     fn row_of(folder: &Path, name: &str, deck_text: &str, pairs: &[(&str, f64)]) -> Row {
-        let probe = Reference::record("R_tt", folder, "renew", facts());
+        let probe = Reference::record("R_tt", 0.7, folder, "renew", facts());
         let (deck, includes) = probe.digests(deck_text).unwrap();
         Row { name: name.into(), deck, includes, measures: measures(pairs) }
     }
 
     fn served(folder: &Path, sample: &str) -> Result<Reference> {
-        Reference::replay("R_tt", folder, &renew_command("tt", "R"), facts(), sample, "sample.txt")
+        Reference::replay("R_tt", 0.7, folder, &renew_command("tt", "R"), facts(), sample, "sample.txt")
     }
 
     const LEDGER: &str = "ledger_DFFHQNx1_ASAP7_75t_R_000_100";
@@ -778,14 +741,14 @@ mod tests {
     #[test]
     fn table_text_round_trips_and_is_read_strictly() {
         let row = Row { name: LEDGER.into(), deck: OSDI.into(), includes: INIT.into(), measures: measures(&[("e_deck", 1.25e-15), ("q_cell", -3.5e-15)]) };
-        let table = Table { header: header("ledger"), rows: vec![row], seeds: vec![Seed { key: "k".into(), guess_ps: 1.5, decay_ps: 2.0 }], values: vec![("window_ps:X".into(), 400.0)] };
+        let table = Table { header: header("ledger"), rows: vec![row], seeds: vec![Seed { key: "k".into(), guess_ps: 1.5, decay_ps: 2.0 }] };
         let text = table.text();
         assert_eq!(Table::parse(&text, "t").unwrap(), table);
 
         let cut = text.replace("end\n", "");
         assert!(Table::parse(&cut, "t").unwrap_err().to_string().contains("cut short"));
         let short = text.replace("seed k 1.5e0 2e0\n", "");
-        assert!(Table::parse(&short, "t").unwrap_err().to_string().contains("2 rows where its header gives 3"));
+        assert!(Table::parse(&short, "t").unwrap_err().to_string().contains("1 rows where its header gives 2"));
         let garbled = text.replace("e_deck=1.25e-15", "e_deck=1.25e-15x");
         assert!(Table::parse(&garbled, "t").unwrap_err().to_string().contains("line 14"));
         let bad_digest = text.replace(&format!("osdi {OSDI}"), "osdi 12ab");
@@ -834,7 +797,6 @@ mod tests {
         write_tables(&folder, &rows, &facts());
         let reference = served(&folder, sample).unwrap();
         assert_eq!(reference.run(LEDGER, &text, &[], &never).unwrap()["e_deck"], 1e-15);
-        assert_eq!(reference.value("setup", "window_ps:DFFHQNx1_ASAP7_75t_R", 100.0).unwrap(), 400.0);
         assert_eq!(reference.seed("DFFHQNx1:D:0:setup:rising:5:5", 0.0, 0.0).unwrap(), (12.5, 3.0));
         assert!(reference.seed("DFFHQNx1:D:0:hold:rising:5:5", 0.0, 0.0).unwrap_err().to_string().contains("no seed"));
 
@@ -852,14 +814,27 @@ mod tests {
     #[test]
     fn a_template_line_patched_on_a_copy_fails_naming_its_row() {
         let folder = folder("patched");
-        let template = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/ledger.sp")).unwrap();
-        let text = template.replace("{model_card}", &folder.join("cell.sp").display().to_string()).replace("{kit_netlist}", &folder.join("cell.sp").display().to_string());
-        let text = deck(&folder, "") + &text;
-        write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
+        let include = folder.join("cell.sp");
+        fs::write(&include, ".subckt cell a y\n.ends\n").unwrap();
+        let original = fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/ledger.sp")).unwrap();
+
+        // every field of the template, the two includes on a file of the test
+        let mut fields: Vec<String> = Vec::new();
+        for piece in original.split('{').skip(1) {
+            let name = piece.split('}').next().unwrap();
+            if !name.is_empty() && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') && !fields.iter().any(|f| f == name) {
+                fields.push(name.to_string());
+            }
+        }
+        let values: Vec<(&str, String)> = fields.iter().map(|f| (f.as_str(), if f == "model_card" || f == "kit_netlist" { include.display().to_string() } else { "1".to_string() })).collect();
+        let filled = |template: &str| crate::templates::fill("ledger.sp", template, &values).unwrap();
+
+        // the patch: one line of a copy of the template
+        let copy = original.replacen("VSSC   vss_cell   0  0", "VSSC   vss_cell   0  0.01", 1);
+        assert_ne!(copy, original);
+        write_tables(&folder, &[row_of(&folder, LEDGER, &filled(&original), &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
         let reference = served(&folder, "R_tt ledger_DFFHQNx1_ASAP7_75t_R_000_100\n").unwrap();
-        let patched = text.replacen("VSSC   vss_cell   0  0", "VSSC   vss_cell   0  0.01", 1);
-        assert_ne!(patched, text);
-        let error = reference.run(LEDGER, &patched, &[], &never).unwrap_err().to_string();
+        let error = reference.run(LEDGER, &filled(&copy), &[], &never).unwrap_err().to_string();
         assert!(error.contains(&format!("deck {LEDGER} differs from its row in")) && error.contains("ledger.txt") && error.contains("--reference full"), "{error}");
     }
 
@@ -888,14 +863,14 @@ mod tests {
         write_tables(&folder, &[row_of(&folder, LEDGER, &text, &[("e_deck", 1e-15), ("q_cell", -2e-15)])], &facts());
         let renew = renew_command("tt", "R");
         let osdi = Facts { osdi: "c".repeat(64), ..facts() };
-        let error = Reference::replay("R_tt", &folder, &renew, osdi, SAMPLED, "s").unwrap_err().to_string();
+        let error = Reference::replay("R_tt", 0.7, &folder, &renew, osdi, SAMPLED, "s").unwrap_err().to_string();
         assert!(error.contains("OSDI model") && error.contains(".txt"), "{error}");
         let version = Facts { ngspice: "ngspice-46 : Circuit level simulation program".into(), ..facts() };
-        let error = Reference::replay("R_tt", &folder, &renew, version, SAMPLED, "s").unwrap_err().to_string();
+        let error = Reference::replay("R_tt", 0.7, &folder, &renew, version, SAMPLED, "s").unwrap_err().to_string();
         assert!(error.contains("ngspice here is `ngspice-46"), "{error}");
         let init = Facts { spiceinit: "d".repeat(64), ..facts() };
-        assert!(Reference::replay("R_tt", &folder, &renew, init, SAMPLED, "s").unwrap_err().to_string().contains(".spiceinit"));
-        assert!(Reference::replay("L_tt", &folder, &renew, facts(), SAMPLED, "s").unwrap_err().to_string().contains("not setup of L_tt"));
+        assert!(Reference::replay("R_tt", 0.7, &folder, &renew, init, SAMPLED, "s").unwrap_err().to_string().contains(".spiceinit"));
+        assert!(Reference::replay("L_tt", 0.7, &folder, &renew, facts(), SAMPLED, "s").unwrap_err().to_string().contains("not setup of L_tt"));
     }
 
     #[test]
@@ -921,7 +896,7 @@ mod tests {
         assert_eq!(reference.run(LEDGER, &text, &[], &inside).unwrap()["e_deck"], 10e-15);
         let runs = reference.sampled();
         assert!((runs[0].fraction - 0.98).abs() < 1e-6 && runs[0].measure == "e_deck", "{runs:?}");
-        assert_eq!(reference.workers.lock().unwrap().clone(), Some((LEDGER.to_string(), 0.0)));
+        assert_eq!(reference.workers_deck().map(|(name, _)| name), Some(LEDGER.to_string()));
         let past = || Ok(measures(&[("e_deck", 10.0051e-15), ("q_cell", -1e-15)]));
         assert!(reference.run(LEDGER, &text, &[], &past).unwrap_err().to_string().contains("1.02 times one hundredth"));
         let charge = || Ok(measures(&[("e_deck", 10e-15), ("q_cell", -1.0016e-15)]));
@@ -935,13 +910,55 @@ mod tests {
         let reference = measures(&[("e_a", 10e-15), ("e_b", 10e-15)]);
         let a_moves = measures(&[("e_a", 10.004e-15), ("e_b", 10.002e-15)]);
         let b_moves = measures(&[("e_a", 10.002e-15), ("e_b", 10.004e-15)]);
-        assert_eq!(sample_move("ledger", "d", &reference, &a_moves).unwrap().1, "e_a");
-        assert_eq!(sample_move("ledger", "d", &reference, &b_moves).unwrap().1, "e_b");
-        assert!((sample_move("ledger", "d", &reference, &b_moves).unwrap().0 - 0.8).abs() < 1e-6);
-        // Liberty tables take the Liberty limits: 2% or 1 ps
-        let delay = measures(&[("delay_rise", 20e-12)]);
-        assert!((sample_move("timing", "d", &delay, &measures(&[("delay_rise", 20.009e-12)])).unwrap().0 - 0.9).abs() < 1e-6);
-        assert!(sample_move("timing", "d", &measures(&[("mystery", 1.0)]), &measures(&[("mystery", 1.0)])).unwrap_err().to_string().contains("no limit"));
+        assert_eq!(sample_move("ledger", "d", 0.7, &reference, &a_moves).unwrap().1, "e_a");
+        assert_eq!(sample_move("ledger", "d", 0.7, &reference, &b_moves).unwrap().1, "e_b");
+        assert!((sample_move("ledger", "d", 0.7, &reference, &b_moves).unwrap().0 - 0.8).abs() < 1e-6);
+        assert!(sample_move("timing", "d", 0.7, &measures(&[("mystery", 1.0)]), &measures(&[("mystery", 1.0)])).unwrap_err().to_string().contains("no limit"));
+    }
+
+    // (table, measure, reference value, allowed move in SI units)
+    const HUNDREDTHS: [(&str, &str, f64, f64); 8] = [
+        // Liberty delay: 1 ps floor over 2% of 20 ps, then 2% of 100 ps
+        ("timing", "delay_rise", 20e-12, 0.01e-12),
+        ("constraint", "delay", 100e-12, 0.02e-12),
+        // Liberty charge: 0.01 fJ over 0.7 V, a hundredth of it
+        ("hidden", "q_vdd_s", 0.1e-15, 0.01e-15 / 0.7 / 100.0),
+        // leakage: 5% and no floor
+        ("leakage", "i_vdd", 1e-9, 0.05e-9 / 100.0),
+        // D-to-Q: 5% or 2 ps
+        ("dq", "t_dq", 30e-12, 0.02e-12),
+        // INVx1 capacitance: 2% or 0.01 fF, as charge at 0.7 V
+        ("setup", "q_rise", -0.1e-15, 0.01e-15 * 0.7 / 100.0),
+        ("setup", "slew_rise", 4.3e-12, 0.01e-12),
+        // a voltage: 5% or 2 mV
+        ("converge", "v_end", 0.0, 0.02e-3),
+    ];
+
+    #[test]
+    fn every_limit_kind_fails_just_past_one_hundredth() {
+        for (table, measure, value, allowed) in HUNDREDTHS {
+            let reference = measures(&[(measure, value)]);
+            for sign in [1.0, -1.0] {
+                let inside = measures(&[(measure, value + sign * 0.99 * allowed)]);
+                let past = measures(&[(measure, value + sign * 1.01 * allowed)]);
+                let fraction = |again: &Measures| sample_move(table, "d", 0.7, &reference, again).unwrap().0;
+                assert!(fraction(&inside) <= 1.0, "{table} {measure} inside: {}", fraction(&inside));
+                assert!(fraction(&past) > 1.0, "{table} {measure} past: {}", fraction(&past));
+            }
+        }
+    }
+
+    #[test]
+    fn two_runs_differ_by_their_largest_relative_difference_in_both_orders() {
+        let a = measures(&[("e_a", 1.0), ("e_b", 2.0)]);
+        let b = measures(&[("e_a", 1.01), ("e_b", 2.0)]);
+        let c = measures(&[("e_a", 1.0), ("e_b", 2.04)]);
+        assert!((relative_difference(&a, &b).unwrap() - 0.01 / 1.01).abs() < 1e-12);
+        assert!((relative_difference(&b, &a).unwrap() - 0.01 / 1.01).abs() < 1e-12);
+        assert!((relative_difference(&a, &c).unwrap() - 0.04 / 2.04).abs() < 1e-12);
+        assert!((relative_difference(&c, &a).unwrap() - 0.04 / 2.04).abs() < 1e-12);
+        assert_eq!(relative_difference(&a, &a).unwrap(), 0.0);
+        assert!(relative_difference(&a, &measures(&[("e_a", 1.0)])).is_err());
     }
 
     #[test]
@@ -964,7 +981,7 @@ mod tests {
     #[test]
     fn recording_writes_every_table_and_refuses_a_deck_that_moves() {
         let folder = folder("record");
-        let reference = Reference::record("R_tt", &folder, "renew", facts());
+        let reference = Reference::record("R_tt", 0.7, &folder, "renew", facts());
         let text = deck(&folder, "V1 a 0 0.7");
         let once = || Ok(measures(&[("e_deck", 1e-15), ("q_cell", -2e-15)]));
         reference.run(LEDGER, &text, &[], &once).unwrap();
@@ -981,6 +998,7 @@ mod tests {
         let point = |load: &str| deck(&folder, &format!("CLOAD out 0 {load}f"));
         let rows = [row_of(&folder, name, &point("0.72"), &[("delay_rise", 2e-11)]), row_of(&folder, name, &point("46.08"), &[("delay_rise", 6e-11)]), row_of(&folder, LEDGER, &point("1"), &[("e_deck", 1e-15)])];
         write_tables(&folder, &rows, &facts());
+        assert!(served(&folder, &format!("R_tt {LEDGER} {}\n", &rows[2].deck[..12])).unwrap_err().to_string().contains("may not be picked by digest"));
         let start = &rows[1].deck[..12];
         let reference = served(&folder, &format!("R_tt {name} {start}\n")).unwrap();
         let again = || Ok(measures(&[("delay_rise", 6e-11)]));

@@ -107,7 +107,7 @@ pub fn slew_mismatch(rise: f64, fall: f64) -> f64 {
 // The fewest fins in all whose rise and fall slew agree within SLEW_MATCH;
 // among equal totals the least mismatch, then fewer N fins. Least mismatch
 // alone is no stable pick: DHLx1's n3 p4 and n4 p5 both agree within 5%,
-// 1.9 points apart on ngspice and 0.02 points apart, in the other order, on
+// 1.8 points apart on ngspice and 0.02 points apart, in the other order, on
 // the solver, whose set-up must give the same fins (design review K1).
 pub fn pick_clock_fins(candidates: &[((u32, u32), f64, f64)]) -> Result<((u32, u32), f64, f64)> {
     let total = |c: &((u32, u32), f64, f64)| c.0 .0 + c.0 .1;
@@ -246,9 +246,7 @@ pub fn doubling_moves(short: &[f64], long: &[f64]) -> Result<f64> {
 // The solver's set-up against ngspice's
 // ----------------------------------------------------------------------------
 
-// Architecture section 7: the INVx1 input capacitance within 2% or 0.01 fF,
-// the clock's rise and fall slew within 2% or 1 ps, the same fin counts and
-// the same window
+// Solver's set-up against ngspice's
 pub const SETUP_CAP: (f64, f64) = (0.02, 0.01);
 pub const SETUP_SLEW: (f64, f64) = (0.02, 1.0);
 
@@ -440,8 +438,11 @@ mod tests {
     #[test]
     fn clock_pick_fails_just_past_five_percent() {
         assert!(pick_clock_fins(&[((1, 1), 20.0, 21.0)]).is_ok());
-        assert!(pick_clock_fins(&[((1, 1), 20.0, 21.06)]).is_err());
-        assert!(pick_clock_fins(&[]).is_err());
+        let error = pick_clock_fins(&[((1, 1), 20.0, 21.06), ((2, 2), 20.0, 22.0)]).unwrap_err().to_string();
+        assert!(error.contains("no clock buffer meets the slew match: best (1, 1) at 5.0%"), "{error}");
+        let error = pick_clock_fins(&[((2, 2), 20.0, 22.0), ((1, 1), 21.06, 20.0)]).unwrap_err().to_string();
+        assert!(error.contains("best (1, 1)"), "{error}");
+        assert!(pick_clock_fins(&[]).unwrap_err().to_string().contains("no clock buffer candidate"));
     }
 
     fn run_with(values: &[(f64, f64)]) -> Measures {

@@ -4,7 +4,7 @@
 
 use crate::compare::{histogram_of, BINS};
 use crate::timing::Arc;
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context as _, Result};
 use std::fmt::Write as _;
 
 // Limits of architecture section 7 for figures written to Liberty
@@ -116,6 +116,8 @@ pub fn compare_point(cell: &str, slew: f64, load: f64, place: &'static str, ngsp
 
 // Points of one constraint table: its four corners, its middle entry and
 // the fixed points between grid points, as (data, clock, place, grid entry)
+pub const MIDDLE_PS: f64 = 40.0;
+
 pub fn constraint_points(index: &[f64]) -> Result<Vec<(f64, f64, &'static str, Option<(usize, usize)>)>> {
     let size = index.len();
     if size < 3 {
@@ -126,7 +128,10 @@ pub fn constraint_points(index: &[f64]) -> Result<Vec<(f64, f64, &'static str, O
         .into_iter()
         .map(|(i, j)| (index[i], index[j], "corner", Some((i, j))))
         .collect();
-    found.push((index[size / 2], index[size / 2], "middle", Some((size / 2, size / 2))));
+    // the starting index's middle, which every split keeps, so that the
+    // points do not move when the solver refines the index
+    let middle = index.iter().position(|&p| p == MIDDLE_PS).with_context(|| format!("index {index:?} lacks the {MIDDLE_PS} ps middle"))?;
+    found.push((MIDDLE_PS, MIDDLE_PS, "middle", Some((middle, middle))));
     for (data, clock) in BETWEEN_POINTS_PS {
         if index.iter().any(|&p| p == data || p == clock) || data < index[0] || data > index[last] || clock < index[0] || clock > index[last] {
             bail!("between point ({data}, {clock}) ps is not between grid points of {index:?}");
@@ -419,6 +424,9 @@ mod tests {
         assert_eq!(found.len(), 7);
         assert_eq!(found[3], (320.0, 320.0, "corner", Some((2, 2))));
         assert_eq!(found[4], (40.0, 40.0, "middle", Some((1, 1))));
+        let uneven = constraint_points(&[5.0, 10.0, 40.0, 320.0]).unwrap();
+        assert_eq!(uneven[4], (40.0, 40.0, "middle", Some((2, 2))));
+        assert!(constraint_points(&[5.0, 20.0, 80.0, 320.0]).unwrap_err().to_string().contains("40 ps middle"));
         let wide = constraint_points(&[5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]).unwrap();
         assert_eq!(wide[4], (40.0, 40.0, "middle", Some((3, 3))));
         for (data, clock, place, grid) in &wide[5..] {

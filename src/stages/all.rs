@@ -6,7 +6,8 @@ use crate::bench::{CellSpec, CELLS};
 use crate::corners::{Flavour, CORNER_NAMES};
 use crate::engine::solver_seconds;
 use crate::files::write_text;
-use crate::reference::{facts as reference_facts, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
+use crate::engine::Runner;
+use crate::reference::{facts as reference_facts, relative_difference, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
 use crate::session::{commit, require_built, Session, BUILT, LIBERTY_ENGINE};
 use crate::setup::SetupCheck;
 use crate::stages::{compare, constraint, converge, devices, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
@@ -82,11 +83,12 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
         let folder = Path::new(REFERENCE_FOLDER).join(&library);
         let renew = renew_command(corner, flavour.name());
         let facts = reference_facts(&session.context.kit.osdi())?;
+        let vdd = session.context.corner.vdd;
         let served = if full {
-            Reference::record(&library, &folder, &renew, facts)
+            Reference::record(&library, vdd, &folder, &renew, facts)
         } else {
             let sample = std::fs::read_to_string(SAMPLE).with_context(|| format!("{SAMPLE} missing"))?;
-            let served = Reference::replay(&library, &folder, &renew, facts, &sample, SAMPLE)?;
+            let served = Reference::replay(&library, vdd, &folder, &renew, facts, &sample, SAMPLE)?;
             println!("reference {library}: served from {}, made by `{}` at commit {}", folder.display(), served.made_by.as_ref().map(|m| m.command.as_str()).unwrap_or_default(), served.made_by.as_ref().map(|m| m.commit.as_str()).unwrap_or_default());
             served
         };
@@ -121,12 +123,31 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
         } else {
             let names: Vec<&str> = cells.iter().map(|spec| spec.name).collect();
             reference.check_sample_ran(&names)?;
+            two_workers(&session, reference)?;
         }
         let solver_core_seconds = solver_seconds() - solver_before;
-        let text = reference_report(&session, reference, &setup_checks, &command, solver_core_seconds, started.elapsed().as_secs_f64())?;
+        let text = reference_report(reference, &setup_checks, &command, solver_core_seconds, started.elapsed().as_secs_f64())?;
         write_text(&session.report_path("reference"), &text)?;
         println!("solver work of {library}: {solver_core_seconds:.0} core-seconds");
     }
+    Ok(())
+}
+
+// One sampled DFFHQNx1 bench twice more, at once, each on a thread and run
+// folder of its own, to show how far two workers' runs of one deck differ
+fn two_workers(session: &Session, reference: &Reference) -> Result<()> {
+    let (name, deck) = reference.workers_deck().context("the sample ran no DFFHQNx1 ledger bench")?;
+    let runner = Runner::new(&session.runs, &session.job("reference-workers"), &session.context.kit.osdi())?;
+    let (first, second) = std::thread::scope(|scope| {
+        let first = scope.spawn(|| runner.run(&name, &deck));
+        let second = scope.spawn(|| runner.run(&name, &deck));
+        (first.join(), second.join())
+    });
+    let panicked = || anyhow::anyhow!("{name}: a run on its own worker panicked");
+    let (first, second) = (first.map_err(|_| panicked())??, second.map_err(|_| panicked())??);
+    let difference = relative_difference(&first, &second)?;
+    println!("reference: two runs of {name} on two workers differ by {difference:e} at most");
+    *reference.workers.lock().unwrap() = Some((name, difference));
     Ok(())
 }
 
@@ -134,7 +155,7 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
 // Report of the reference in use
 // ----------------------------------------------------------------------------
 
-pub fn reference_report(session: &Session, reference: &Reference, setups: &[SetupCheck], command: &str, solver_core_seconds: f64, wall_seconds: f64) -> Result<String> {
+pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &str, solver_core_seconds: f64, wall_seconds: f64) -> Result<String> {
     let mut out = String::new();
     let library = &reference.library;
     writeln!(out, "# ngspice reference of {library} and its sample")?;
@@ -159,18 +180,27 @@ pub fn reference_report(session: &Session, reference: &Reference, setups: &[Setu
         }
         (Mode::Replay, None) => bail!("the served reference of {library} has no header"),
     }
-    writeln!(out, "\n## 2. Bench set-up on the solver\n\nThe solver measures the INVx1 input capacitance and sizes the clock buffer itself. It is held to the set-up of the ngspice reference within 2% or 0.01 fF and 2% or 1 ps, with the same fin counts and window. The last column gives the largest error over its limit.\n")?;
+    writeln!(out, "\n## 2. Bench set-up on the solver\n\nThe solver measures the INVx1 input capacitance, sizes the clock buffer and doubles the window itself. It is held to the set-up of the ngspice reference within 2% or 0.01 fF and 2% or 1 ps, with the same fin counts and window. The last column gives the largest error over its limit.\n")?;
     writeln!(out, "| Cell | INVx1 input, ngspice | solver | Clock rise, ngspice | solver | Clock fall, ngspice | solver | Fins | Window | Worst |\n|---|---:|---:|---:|---:|---:|---:|---|---:|---:|")?;
     for check in setups {
-        let (c, s) = (&check.committed, &check.solver);
+        let (ngspice, solver) = (&check.committed, &check.solver);
         writeln!(
             out,
             "| {} | {:.4} fF | {:.4} fF | {:.2} ps | {:.2} ps | {:.2} ps | {:.2} ps | n{} p{} | {} ps | {:.3} |",
-            check.cell, c.invx1_input_cap_ff, s.invx1_input_cap_ff, c.clock_slew_rise_ps, s.clock_slew_rise_ps, c.clock_slew_fall_ps, s.clock_slew_fall_ps, c.clock_nfin, c.clock_pfin, c.window_ps, check.worst
+            check.cell,
+            ngspice.invx1_input_cap_ff,
+            solver.invx1_input_cap_ff,
+            ngspice.clock_slew_rise_ps,
+            solver.clock_slew_rise_ps,
+            ngspice.clock_slew_fall_ps,
+            solver.clock_slew_fall_ps,
+            ngspice.clock_nfin,
+            ngspice.clock_pfin,
+            ngspice.window_ps,
+            check.worst
         )?;
     }
     writeln!(out, "\n## 3. Solver work\n\nThe solver's runs of this library took {solver_core_seconds:.0} core-seconds, summed over every solver run of every stage, in {wall_seconds:.0} s of wall time on {} workers.", rayon::current_num_threads())?;
-    let _ = session;
     Ok(out)
 }
 

@@ -208,8 +208,10 @@ impl<'a> Kit<'a> {
         let mut x = vec![0.0; circuit.unknowns()];
         for (k, v) in biases.iter().enumerate() {
             circuit.sources[input].wave = Waveform::Dc(*v);
+            let started = Instant::now();
             let mut engine = Engine::new(&circuit, SOLVER)?;
             x = engine.dc(0.0, &x).with_context(|| format!("transfer at {v} V"))?;
+            crate::engine::add_solver_seconds(started.elapsed().as_secs_f64());
             figures.push(figure(&format!("Vin {v} V"), "Vout", "transfer", x[out - 1], direct[k])?);
         }
         Ok(figures)
@@ -340,8 +342,10 @@ impl<'a> Kit<'a> {
         for load in [light_ff, heavy_ff] {
             let (_, fall, stop, input) = self.stimulus(slew_ps, heavy_ff);
             let full = slew_ps / 0.8;
+            let started = Instant::now();
             let circuit = self.chain_circuit(Waveform::parse_pwl(&input)?, 1, load * 1e-15)?;
             let trace = Engine::new(&circuit, SOLVER)?.transient(stop * 1e-12)?;
+            crate::engine::add_solver_seconds(started.elapsed().as_secs_f64());
             let supply = trace.current(&circuit, "VDD")?;
             charges.push(-integral(&trace.times, &supply, (fall - full / 2.0 - 10.0) * 1e-12, (stop - STOP_OFFSET_PS) * 1e-12)?);
         }

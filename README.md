@@ -87,7 +87,24 @@ Device tables are the base of the solver. `sweep` takes every model and gate len
 
 The solver (`src/solver/`) reads the very deck text that ngspice runs: its circuit cards with the nom parser, the kit netlist from the kit's own file, the device tables in place of the model card, and its `.meas` cards, which it evaluates on its own accepted points, so both engines hand the same measures to the same Rust code. It assembles a modified nodal analysis with node charges as state variables, integrated by the trapezoidal rule with a backward-Euler step after every source corner. The step follows a truncation estimate on the charges, held to 1e-3 of each node's charge plus 1e-18 C, and is capped at 25 ps where no figure is read. Where figures are read it is capped at 1 ps and also keeps each source current's chord within 1e-3 plus 50 nA, so that the VDD current peak is sampled as finely as ngspice's 0.25 ps step samples it. Newton uses reltol 1e-4, vntol 1 uV and abstol 1 pA, widened at a node by the rounding floor of its resistor currents, because the kit's 1e-5 ohm pieces turn one rounding step of a voltage into 1e-11 A. The sparse LU keeps one fill-reducing order for the whole run and pivots on the diagonal, with a voltage source's branch paired with its node, and falls back to faer's pivoting LU when a pivot is small. GIDL is taken off the swept drain current and booked between drain or source and the bulk at the device's own bulk bias. A step that has not converged in 50 iterations is halved, at most 10 times, and then the run fails with the time, the worst node and its residual.
 
-The ngspice side of every check is a committed reference. `all --reference full` runs on ngspice every deck of a library: the set-up's INVx1 capacitance and clock buffer sizing, every ledger entry, the leakage of every state, every D-to-Q search, the convergence proof, the activity-class patterns and the ngspice side of `timing-sample`. It writes one small table per kind under `tests/cases/reference/R_tt/` (setup, ledger, dq, leakage, converge, patterns, timing, hidden, constraint and proof). Each table's header holds the commit and command of the run, the host's ngspice time for a DFFHQNx1 ledger bench, ngspice's version line and the SHA-256 of the OSDI model and of the `.spiceinit` text. Each row is one deck: its name, the SHA-256 of its text with every include named by its file name alone and with blank and `.nodeset` lines left out, the SHA-256 of the files it includes, and the measures that ngspice printed. A search's points are decks of their own, so a searched figure is held by every point that ngspice ran, and the constraint searches of `timing-sample`, which start from the solver's answer, keep the start of the reference run as a `seed` line. The set-up's window, which the solver chooses, is kept as a `value` line. Every other `all` first holds this machine's ngspice version, OSDI model and `.spiceinit` to each header, and a change fails naming the table. It then builds every deck of the run as before, and a deck whose digest differs from its row, or that has no row, fails naming the row and the command that renews the reference, `charge-ledger all --reference full --corner tt --flavour R`. A matching row's measures take the place of the run, so `compare`, the convergence proof, the patterns and `timing-sample` hold the solver to the reference at the same limits, on every entry and every landing. The decks listed in `tests/cases/reference/sample.txt` run on ngspice again, and every measure must equal its row within one hundredth of the limit of the figure it feeds. The sample holds, for each library, one output-moving ledger column of each cell, a clock-only, a data-only and a side-pin column, one state's leakage, one pattern, one point of each Liberty figure kind and the solver proof's ledger bench. One DFFHQNx1 bench of the sample runs twice more, each on a thread and run folder of its own, and the report gives how far the two differ. `reports/reference_R_tt.md` names the reference, its sample's moves and the solver's set-up against ngspice's. A change that moves any deck, the set-up or the simulator must renew the reference of every library it moves in the same change.
+The ngspice side of every check is a committed reference. `all --reference full` runs every ngspice deck of a library and writes one small table per kind under `tests/cases/reference/R_tt/`, as listed below.
+
+| Table | Decks |
+|---|---|
+| `setup` | INVx1 input capacitance, clock buffer candidates and the window doubling of every transition |
+| `ledger` | every ledger entry |
+| `dq` | every point of every D-to-Q search |
+| `leakage` | the transient that writes each state and its DC point |
+| `converge` | the convergence proof of every row whose output moves |
+| `patterns` | every activity-class pattern |
+| `timing`, `hidden`, `constraint` | the ngspice side of `timing-sample`, every point of its searches included |
+| `proof` | the solver proof's DFFHQNx1 ledger bench |
+
+Each table's header holds the commit and command of the run, the host's ngspice time for a DFFHQNx1 ledger bench, ngspice's version line and the SHA-256 of the OSDI model and of the `.spiceinit` text, in which the model is named by its file alone. Each row is one deck: its name, the SHA-256 of its text with every include named by its file alone and with blank and `.nodeset` lines left out, the SHA-256 of the files it includes, and the measures that ngspice printed. A search's points are decks of their own, so a searched figure is held by every point that ngspice ran. The constraint searches of `timing-sample` start from the solver's answer, so each keeps the start of the reference run as a `seed` line, and CI builds the same points whatever the solver finds.
+
+Every other `all` first holds this machine's ngspice version, OSDI model and `.spiceinit` to each header, and a change fails naming the table. It then builds every deck of the run as before. A deck whose digest differs from its row, or that has no row, fails naming the row and the command that renews the reference, `charge-ledger all --reference full --corner tt --flavour R`. A matching row's measures take the place of the run, so `compare`, the convergence proof, the patterns and `timing-sample` hold the solver to the reference at the same limits on every landing. The solver repeats the set-up and must give the same fins and window, with the capacitance within 2% or 0.01 fF and the clock slews within 2% or 1 ps.
+
+The decks listed in `tests/cases/reference/sample.txt` run on ngspice again, and every measure must equal its row within one hundredth of the limit of the figure it feeds. For each library the sample holds one output-moving ledger column of each cell, a clock-only, a data-only and a side-pin column, one state's leakage, one pattern, one point of each Liberty figure kind and the solver proof's ledger bench. One DFFHQNx1 bench of the sample then runs twice more at once, each on a thread and run folder of its own. `reports/reference_R_tt.md` names the reference and gives the sample's moves, the difference of the two runs and the solver's set-up against ngspice's. A change that moves any deck, the set-up or the simulator must renew the reference of every library it moves in the same change.
 
 A committed copy of the Liberty is kept in `liberty/`, and short reports in `reports/`. What is not built or not met yet is listed in `signoff/pending`.
 
