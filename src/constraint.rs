@@ -1042,6 +1042,17 @@ fn judge(criterion: Criterion, measures: &Measures, out_high: bool, vdd: f64, re
 // data slew and edge, and a clock gate's passed pulse on the clock slew. The
 // delay and the CLK-to-risen time of a clock gate are read from runs of
 // their own.
+// The first entry of each reference key, in the order given
+fn first_of_each_key(entries: &[Entry], criterion: impl Fn(&Entry) -> Result<Criterion>) -> Result<Vec<Entry>> {
+    let mut wanted: BTreeMap<(u64, bool), Entry> = BTreeMap::new();
+    for e in entries {
+        if let Some(key) = reference_key(criterion(e)?, e) {
+            wanted.entry(key).or_insert(*e);
+        }
+    }
+    Ok(wanted.into_values().collect())
+}
+
 fn reference_key(criterion: Criterion, entry: &Entry) -> Option<(u64, bool)> {
     match criterion {
         Criterion::ClockToOutput => Some((entry.clock_slew_ps.to_bits(), entry.data_rising == (entry.check == Check::Setup))),
@@ -1235,6 +1246,14 @@ impl<'a> Searcher<'a> {
         *self.seconds.lock().unwrap() += started.elapsed().as_secs_f64();
         *self.search_runs.lock().unwrap() += found.points.len();
         Ok(found)
+    }
+
+    // The shared reference runs of `entries`, each built from the first entry
+    // of its key in the order given. Left to the searches, the first worker
+    // to ask would build it, and the deck would change from run to run.
+    pub fn prepare_references(&self, entries: &[Entry]) -> Result<()> {
+        let wanted = first_of_each_key(entries, |e| self.bench.criterion(e))?;
+        wanted.par_iter().map(|e| self.reference(e).map(|_| ())).collect()
     }
 
     pub fn budget(&self, e: &Entry) -> Result<usize> {
@@ -2252,6 +2271,18 @@ mod tests {
         assert_ne!(key(flop, &entry(Check::Setup, true, 40.0)), key(flop, &entry(Check::Setup, true, 320.0)));
         assert_eq!(key(Kind::LatchHigh, &entry(Check::Setup, true, 5.0)), key(Kind::LatchHigh, &entry(Check::Setup, true, 320.0)));
         assert_eq!(key(Kind::LatchHigh, &entry(Check::Hold, true, 5.0)), None);
+    }
+
+    #[test]
+    fn a_shared_reference_is_built_from_the_first_entry_of_its_key() {
+        let flop = |e: &Entry| criterion(Kind::FlipFlopRising, e.check, e.data_rising);
+        let setup = Entry { check: Check::Setup, data_rising: true, data_slew_ps: 5.0, clock_slew_ps: 40.0 };
+        let hold = Entry { check: Check::Hold, data_rising: false, data_slew_ps: 320.0, clock_slew_ps: 40.0 };
+        let other = Entry { clock_slew_ps: 320.0, ..setup };
+        assert_eq!(first_of_each_key(&[setup, hold, other], flop).unwrap(), [setup, other]);
+        assert_eq!(first_of_each_key(&[hold, setup, other], flop).unwrap(), [hold, other]);
+        let latch = |e: &Entry| criterion(Kind::LatchHigh, e.check, e.data_rising);
+        assert!(first_of_each_key(&[Entry { check: Check::Hold, ..setup }], latch).unwrap().is_empty());
     }
 
     #[test]

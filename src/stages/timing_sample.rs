@@ -123,6 +123,12 @@ fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
         let sample_points = constraint_points(&merged.index_ps)?;
         let jobs: Vec<(&ConstraintTable, (f64, f64, &'static str, Option<(usize, usize)>))> =
             merged.tables.iter().flat_map(|table| sample_points.iter().map(move |point| (table, *point))).collect();
+        let entries: Vec<Entry> = jobs.iter().map(|&(table, (data_ps, clock_ps, ..))| Entry { check: table.check, data_rising: table.data_rising, data_slew_ps: data_ps, clock_slew_ps: clock_ps }).collect();
+        for pair in &searchers {
+            for searcher in pair {
+                searcher.prepare_references(&entries)?;
+            }
+        }
         let found = jobs
             .par_iter()
             .map(|&(table, (data_ps, clock_ps, place, grid))| {
