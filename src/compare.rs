@@ -201,7 +201,7 @@ pub fn markdown(corner: &str, command: &str, entries: &[Entry], speeds: &[Speed]
     for m in misses {
         writeln!(out, "- {}", m.describe())?;
     }
-    writeln!(out, "\n## 4. Speed\n\nWall time of the ledger benches, each on one core, summed per cell in the run that wrote this report.\n")?;
+    writeln!(out, "\n## 4. Speed\n\nWall time of the ledger benches that ngspice ran in the run that wrote this report, each on one core, against the solver's runs of the same transitions, summed per cell. Where the ngspice figures are served from the committed reference, these are the benches of its sample.\n")?;
     writeln!(out, "| Cell | Benches | ngspice | Solver | Ratio |")?;
     writeln!(out, "|---|---:|---:|---:|---:|")?;
     for s in speeds {

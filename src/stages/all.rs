@@ -172,10 +172,13 @@ pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &
             writeln!(out, "\n## 1. Sample run again on ngspice\n\nEach deck of `{SAMPLE}` for {library} ran again on ngspice. Every measure it prints must equal its reference row within one hundredth of the limit of the figure that it feeds (section 7 of the architecture). The last column gives the largest move as a fraction of that hundredth.\n")?;
             writeln!(out, "| Deck | Table | ngspice time | Largest move | Measure |\n|---|---|---:|---:|---|")?;
             for run in &runs {
-                writeln!(out, "| {} | {} | {:.2} s | {:.3} | {} |", run.name, run.table, run.seconds, run.fraction, run.measure)?;
+                let measure = if run.measure.is_empty() { "(no measure)" } else { run.measure.as_str() };
+                writeln!(out, "| {} | {} | {:.2} s | {:.3} | {measure} |", run.name, run.table, run.seconds, run.fraction)?;
             }
-            if let Some((deck, difference)) = reference.workers.lock().unwrap().clone() {
-                writeln!(out, "\nTwo more runs of {deck}, each on a thread and run folder of its own, differ by at most {difference:e} of a measure's value (largest relative difference of any measure).")?;
+            match reference.workers.lock().unwrap().clone() {
+                Some((deck, difference)) if difference == 0.0 => writeln!(out, "\nTwo more runs of {deck} at once, each on a thread and run folder of its own, gave the same value of every measure.")?,
+                Some((deck, difference)) => writeln!(out, "\nTwo more runs of {deck} at once, each on a thread and run folder of its own, differ by at most {difference:.2e} of a measure's value.")?,
+                None => bail!("the report of {library} has no two-worker runs"),
             }
         }
         (Mode::Replay, None) => bail!("the served reference of {library} has no header"),
