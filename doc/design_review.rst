@@ -848,3 +848,17 @@ below.
        the leakage figure must still land in the named state, and the
        sample's leakage deck runs again on ngspice with its nodesets.
      - ``tests/cases/reference/sample.txt`` (DHLx1 state 010).
+   * - K4
+     - The searches of the constraint sample share each reference run
+       (the CLK-to-QN with the data long settled) among the entries of one
+       clock slew and edge, and the first worker to ask built it from its
+       own entry. A served run then built another entry's reference deck
+       and found no row (DFFHQNx1 hold of a rising D at 100.8 ps and
+       15.87 ps).
+     - medium
+     - The sample builds every shared reference before its searches, each
+       from the first entry of its key in the order of its points, as the
+       constraint stage already did.
+     - Unit test
+       ``a_shared_reference_is_built_from_the_first_entry_of_its_key``; the
+       clean-clone CI run that serves the reference.
