@@ -2,6 +2,8 @@
 
 Written by `charge-ledger all`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
 
+The ngspice figures are served from the committed reference in `tests/cases/reference/R_tt`, made by `charge-ledger all --reference full` at commit 45a6fb3 on a host whose ngspice DFFHQNx1 ledger bench took 8.19 s, after each deck of this run was held to its row by digest. The decks that `tests/cases/reference/sample.txt` lists ran on ngspice again in this run (reports/reference_R_tt.md).
+
 ## 1. Error over the allowed error
 
 The table gives, per figure, how many entries of all cells fall in each bin.
@@ -40,13 +42,13 @@ None.
 
 ## 4. Speed
 
-Wall time of the ledger benches, each on one core, summed per cell in the run that wrote this report.
+Wall time of the ledger benches that ngspice ran in the run that wrote this report, each on one core, against the solver's runs of the same transitions, summed per cell. Where the ngspice figures are served from the committed reference, these are the benches of its sample.
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 109.31 s | 7.94 s | 13.8 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 207.31 s | 7.08 s | 29.3 |
-| DHLx1_ASAP7_75t_R | 12 | 112.23 s | 4.69 s | 23.9 |
-| DLLx1_ASAP7_75t_R | 12 | 105.80 s | 4.34 s | 24.4 |
-| ICGx1_ASAP7_75t_R | 36 | 465.07 s | 17.17 s | 27.1 |
-| SDFHx1_ASAP7_75t_R | 128 | 1825.22 s | 94.22 s | 19.4 |
+| DFFHQNx1_ASAP7_75t_R | 3 | 25.53 s | 1.01 s | 25.3 |
+| DFFHQNx2_ASAP7_75t_R | 1 | 9.59 s | 0.33 s | 28.9 |
+| DHLx1_ASAP7_75t_R | 1 | 6.12 s | 0.21 s | 28.7 |
+| DLLx1_ASAP7_75t_R | 1 | 5.85 s | 0.20 s | 28.7 |
+| ICGx1_ASAP7_75t_R | 1 | 9.29 s | 0.28 s | 33.7 |
+| SDFHx1_ASAP7_75t_R | 2 | 23.75 s | 0.72 s | 32.8 |

@@ -1,6 +1,6 @@
 # OpenSTA power of one DFFHQNx1_ASAP7_75t_R
 
-Written by `charge-ledger sta-power --corner tt --flavour R` at commit 2be3e3e from the Liberty charge_ledger_R_tt.lib that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.
+Written by `charge-ledger sta-power --corner tt --flavour R` at commit caf7995 from the Liberty charge_ledger_R_tt.lib that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.
 
 ## 1. Design
 
@@ -74,8 +74,8 @@ OpenSTA's internal and leakage power of the flop are held to the hand calculatio
 | activity 0.5 | leakage power (pW) | 166.678352 | 166.678351 | hand calculation | 0.00% | 1% | pass |
 | activity 0.5 | internal plus leakage, fJ a cycle | 1.743676 | 1.637109 | ngspice | +6.51% | 10% | pass |
 
-At activity 0.1 the ngspice run drew 27.2101 fJ from the cell's VDD pin, QN rose once (C V^2 of 1.2048 fJ taken off), and the run took 21.3 s.
-At activity 0.5 the ngspice run drew 37.5615 fJ from the cell's VDD pin, QN rose 4 times (C V^2 of 4.8193 fJ taken off), and the run took 20.2 s.
+At activity 0.1 the ngspice run drew 27.2101 fJ from the cell's VDD pin, QN rose once (C V^2 of 1.2048 fJ taken off), and the run took 19.0 s.
+At activity 0.5 the ngspice run drew 37.5615 fJ from the cell's VDD pin, QN rose 4 times (C V^2 of 4.8193 fJ taken off), and the run took 22.1 s.
 
 ## 4. What makes up the difference
 
