@@ -1293,16 +1293,8 @@ fn run_condition(searcher: &Searcher, hint: Option<&Hint>, index: &[f64]) -> Res
     let criteria = TABLES.iter().map(|&(check, data_rising)| criterion(spec.kind, check, data_rising != bench.condition.invert)).collect::<Result<Vec<_>>>()?;
 
     // shared references first, side by side
-    let mut wanted: BTreeMap<(u64, bool), Entry> = BTreeMap::new();
-    for t in 0..TABLES.len() {
-        for k in 0..size * size {
-            let e = entry(t, index, k / size, k % size);
-            if let Some(key) = reference_key(criteria[t], &e) {
-                wanted.entry(key).or_insert(e);
-            }
-        }
-    }
-    wanted.par_iter().map(|(_, e)| searcher.reference(e).map(|_| ())).collect::<Result<Vec<_>>>()?;
+    let entries: Vec<Entry> = (0..TABLES.len()).flat_map(|t| (0..size * size).map(move |k| entry(t, index, k / size, k % size))).collect();
+    searcher.prepare_references(&entries)?;
 
     let search_entry = |t: usize, e: &Entry, start: Seed, budget: usize| searcher.entry(t, e, start, budget);
     let solved = solve(spec.kind, index, bench.condition.invert, bench.condition.lead_ps, hint, &search_entry)?;
