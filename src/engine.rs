@@ -8,7 +8,7 @@ use crate::ngspice;
 use crate::reference::Reference;
 use crate::solver;
 use anyhow::{bail, Context as _, Result};
-use std::collections::{BTreeSet, HashMap};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
@@ -26,6 +26,8 @@ pub struct Runner {
     // set when ngspice decks are recorded in, or served from, a library's
     // committed reference
     pub reference: Option<Arc<Reference>>,
+    // solver runs may go on from the thread's previous run
+    pub resume: bool,
 }
 
 // What the solver needs besides the deck text
@@ -58,15 +60,60 @@ pub fn solver_measures(deck_name: &str, deck: &str, found: &HashMap<String, f64>
 }
 
 // Core-seconds of every solver run of the process, for the budget of a
-// library's solver work
+// library's solver work, in all and by kind of deck
 static SOLVER_NANOS: AtomicU64 = AtomicU64::new(0);
+static SOLVER_KINDS: Mutex<BTreeMap<String, Work>> = Mutex::new(BTreeMap::new());
 
-pub fn add_solver_seconds(seconds: f64) {
+// Solver work of one kind of deck: runs, core-seconds, accepted steps and
+// Newton iterations
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Work {
+    pub runs: usize,
+    pub seconds: f64,
+    pub steps: usize,
+    pub iterations: usize,
+}
+
+// Kind of a deck: the words of its name before the cell, as `timing` of
+// timing_DFFHQNx1_ASAP7_75t_R_rising_edge_non_unate_0_0 or `state_write` of
+// state_write_DHLx1_ASAP7_75t_R_010; a name without a cell is its own kind
+// up to its first underscore
+pub fn deck_kind(deck_name: &str) -> String {
+    let words: Vec<&str> = deck_name.split('_').collect();
+    match words.iter().position(|word| *word == "ASAP7") {
+        Some(at) if at >= 2 => words[..at - 1].join("_"),
+        _ => words[0].to_string(),
+    }
+}
+
+pub fn add_solver_work(kind: &str, seconds: f64, steps: usize, iterations: usize) {
     SOLVER_NANOS.fetch_add((seconds * 1e9) as u64, Ordering::Relaxed);
+    let mut kinds = SOLVER_KINDS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let work = kinds.entry(kind.to_string()).or_default();
+    work.runs += 1;
+    work.seconds += seconds;
+    work.steps += steps;
+    work.iterations += iterations;
 }
 
 pub fn solver_seconds() -> f64 {
     SOLVER_NANOS.load(Ordering::Relaxed) as f64 * 1e-9
+}
+
+// Work by kind since the process began
+pub fn solver_kinds() -> BTreeMap<String, Work> {
+    SOLVER_KINDS.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).clone()
+}
+
+// Work by kind between two readings of solver_kinds
+pub fn kinds_since(before: &BTreeMap<String, Work>, now: &BTreeMap<String, Work>) -> Vec<(String, Work)> {
+    now.iter()
+        .filter_map(|(kind, work)| {
+            let old = before.get(kind).copied().unwrap_or_default();
+            let runs = work.runs - old.runs;
+            (runs > 0).then(|| (kind.clone(), Work { runs, seconds: work.seconds - old.seconds, steps: work.steps - old.steps, iterations: work.iterations - old.iterations }))
+        })
+        .collect()
 }
 
 // Folder name of the calling thread, fixed for its life. A thread of a
@@ -89,14 +136,20 @@ impl Runner {
         if job.is_empty() || job.starts_with('.') || job.contains(['/', '\\']) {
             bail!("job name `{job}` cannot name a folder under {}", runs.display());
         }
-        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None, reference: None })
+        Ok(Runner { root: runs.join(job), osdi: osdi.to_path_buf(), solver: None, reference: None, resume: true })
     }
 
     // The same runs on the solver, in a job folder of their own
     pub fn on_solver(&self, solver: Arc<Solver>) -> Runner {
         let mut root = self.root.clone().into_os_string();
         root.push("-solver");
-        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver), reference: None }
+        Runner { root: PathBuf::from(root), osdi: self.osdi.clone(), solver: Some(solver), reference: None, resume: true }
+    }
+
+    // The same runs, each solver run from zero, for benches whose time is
+    // compared with ngspice's
+    pub fn from_zero(&self) -> Runner {
+        Runner { resume: false, ..self.clone() }
     }
 
     // The same runs recorded in, or served from, a committed reference
@@ -141,10 +194,13 @@ impl Runner {
         let folder = self.worker_folder()?;
         fs::write(folder.join(format!("{deck_name}.sp")), deck)?;
         let sources = solver::deck::Sources { kit_netlist: &solver.kit_netlist, kit_dc_netlist: &solver.kit_dc_netlist, model_card: &solver.model_card, library: &solver.library, tables: &solver.tables };
-        let outcome = solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder)?;
+        let outcome = solver::run::run_deck(deck_name, deck, &sources, solver.options, &folder, self.resume)?;
 
         // log in the form of ngspice's printed measures
         let mut log = format!("solver: {} steps, {} Newton iterations, {} pivoting LU fallbacks\n", outcome.steps, outcome.iterations, outcome.fallbacks);
+        if outcome.resumed_steps > 0 {
+            log.push_str(&format!("solver: the first {} steps and {} iterations taken over from the thread's previous run\n", outcome.resumed_steps, outcome.resumed_iterations));
+        }
         let mut names: Vec<&String> = outcome.measures.keys().collect();
         names.sort();
         for name in names {
@@ -154,7 +210,7 @@ impl Runner {
             log.push_str(&format!("{name} failed: {reason}\n"));
         }
         fs::write(folder.join(format!("{deck_name}.solver.log")), log)?;
-        add_solver_seconds(started.elapsed().as_secs_f64());
+        add_solver_work(&deck_kind(deck_name), started.elapsed().as_secs_f64(), outcome.steps - outcome.resumed_steps, outcome.iterations - outcome.resumed_iterations);
         solver_measures(deck_name, deck, &outcome.measures, &outcome.failed, may_fail)
     }
 
@@ -182,6 +238,27 @@ mod tests {
         assert!(solver_measures("d", DECK, &found, &failed, &["t50"]).unwrap().contains_key("q"));
         assert!(solver_measures("d", DECK, &found, &failed, &[]).unwrap_err().to_string().contains("t50 failed"));
         assert!(solver_measures("d", DECK, &found, &[], &["t50"]).unwrap_err().to_string().contains("missing"));
+    }
+
+    #[test]
+    fn deck_kinds_are_the_words_before_the_cell() {
+        assert_eq!(deck_kind("timing_DFFHQNx1_ASAP7_75t_R_rising_edge_non_unate_0_0"), "timing");
+        assert_eq!(deck_kind("state_write_DHLx1_ASAP7_75t_L_010"), "state_write");
+        assert_eq!(deck_kind("solver_ledger"), "solver");
+        assert_eq!(deck_kind("DFFHQNx1_ASAP7_75t_R_x"), "DFFHQNx1");
+        assert_eq!(deck_kind(""), "");
+    }
+
+    #[test]
+    fn work_since_counts_only_new_runs() {
+        let before = BTreeMap::from([("a".to_string(), Work { runs: 2, seconds: 1.0, steps: 10, iterations: 30 })]);
+        let now = BTreeMap::from([
+            ("a".to_string(), Work { runs: 5, seconds: 4.0, steps: 40, iterations: 90 }),
+            ("b".to_string(), Work { runs: 1, seconds: 0.5, steps: 7, iterations: 9 }),
+            ("c".to_string(), Work::default()),
+        ]);
+        let since = kinds_since(&before, &now);
+        assert_eq!(since, vec![("a".to_string(), Work { runs: 3, seconds: 3.0, steps: 30, iterations: 60 }), ("b".to_string(), Work { runs: 1, seconds: 0.5, steps: 7, iterations: 9 })]);
     }
 
     #[test]

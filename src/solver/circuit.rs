@@ -175,6 +175,24 @@ impl Circuit {
         self.nodes.len() - 1 + self.sources.len()
     }
 
+    // Same nodes, elements and values, source waveforms aside
+    pub fn same_elements(&self, other: &Circuit) -> bool {
+        let resistor = |a: &Resistor, b: &Resistor| a.name == b.name && a.a == b.a && a.b == b.b && a.conductance == b.conductance;
+        let capacitor = |a: &Capacitor, b: &Capacitor| a.name == b.name && a.a == b.a && a.b == b.b && a.farads == b.farads;
+        let source = |a: &Source, b: &Source| a.name == b.name && a.plus == b.plus && a.minus == b.minus;
+        let transistor = |a: &Transistor, b: &Transistor| {
+            a.name == b.name && [a.drain, a.gate, a.source, a.bulk] == [b.drain, b.gate, b.source, b.bulk] && a.nfin == b.nfin && Arc::ptr_eq(&a.table, &b.table)
+        };
+        fn all<T>(a: &[T], b: &[T], same: impl Fn(&T, &T) -> bool) -> bool {
+            a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same(x, y))
+        }
+        self.nodes == other.nodes
+            && all(&self.resistors, &other.resistors, resistor)
+            && all(&self.capacitors, &other.capacitors, capacitor)
+            && all(&self.sources, &other.sources, source)
+            && all(&self.transistors, &other.transistors, transistor)
+    }
+
     pub fn breakpoints(&self, stop: f64) -> Vec<f64> {
         let mut times: Vec<f64> = self.sources.iter().flat_map(|s| s.wave.corners()).filter(|&t| t > 0.0 && t < stop).collect();
         times.push(stop);

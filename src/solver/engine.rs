@@ -8,7 +8,7 @@ use crate::devices::GIDL;
 use anyhow::{anyhow, bail, Error, Result};
 use nalgebra::DVector;
 
-#[derive(Clone, Copy, Debug)]
+#[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Options {
     pub reltol: f64,
     pub vntol: f64,
@@ -506,6 +506,36 @@ impl Trace {
     }
 }
 
+// State of a run on a breakpoint that it landed on. A later run whose
+// circuit, sources, breakpoints and capped windows agree up to that time
+// goes on from here and gives the same trace, bit for bit, as from zero.
+#[derive(Clone, Debug)]
+pub struct Checkpoint {
+    pub time: f64,
+    points: usize,
+    charge: Vec<f64>,
+    dynamic: Vec<f64>,
+    history: Vec<(f64, Vec<f64>)>,
+    previous: Option<(f64, Vec<f64>)>,
+    currents: Vec<(f64, Vec<f64>)>,
+    step: f64,
+    accepted: usize,
+    rejected: usize,
+    halvings: usize,
+    iterations: usize,
+    fallbacks: usize,
+}
+
+impl Checkpoint {
+    pub fn accepted(&self) -> usize {
+        self.accepted
+    }
+
+    pub fn iterations(&self) -> usize {
+        self.iterations
+    }
+}
+
 // Divided difference of highest order over (times, values), values per node
 fn divided_difference(times: &[f64], values: &[&[f64]], node: usize) -> f64 {
     let mut table: Vec<f64> = values.iter().map(|v| v[node]).collect();
@@ -525,8 +555,11 @@ impl<'a> Engine<'a> {
 
     // Figures are read only within `windows` (start, end in s)
     pub fn transient_windows(&mut self, stop: f64, windows: &[(f64, f64)]) -> Result<Trace> {
-        let options = self.options;
-        let unknowns = self.circuit.unknowns();
+        Ok(self.transient_from(stop, windows, None)?.0)
+    }
+
+    // Breakpoints of a run: source corners, window edges and the stop
+    pub fn breakpoints(&self, stop: f64, windows: &[(f64, f64)]) -> Result<Vec<f64>> {
         let mut breakpoints = self.circuit.breakpoints(stop);
         for &(from, to) in windows {
             if !(from >= 0.0 && from < to) {
@@ -536,27 +569,70 @@ impl<'a> Engine<'a> {
         }
         breakpoints.sort_by(f64::total_cmp);
         breakpoints.dedup_by(|a, b| (*a - *b).abs() < 1e-18);
+        Ok(breakpoints)
+    }
+
+    // As transient_windows, going on from `start` (the trace of an earlier run,
+    // its checkpoints and the one to go on from) when given, and with the
+    // checkpoint of every breakpoint that the run landed on
+    pub fn transient_from(&mut self, stop: f64, windows: &[(f64, f64)], start: Option<(&Trace, &[Checkpoint], &Checkpoint)>) -> Result<(Trace, Vec<Checkpoint>)> {
+        let options = self.options;
+        let unknowns = self.circuit.unknowns();
+        let breakpoints = self.breakpoints(stop, windows)?;
         let capped = |time: f64| windows.iter().any(|&(from, to)| time >= from * (1.0 - 1e-12) && time < to * (1.0 - 1e-12));
-        let mut x = self.dc(0.0, &vec![0.0; unknowns])?;
-        self.assemble(&x, 0.0, Mode::Dc)?;
-        let mut charge = self.charge.clone();
-        let mut dynamic = vec![0.0; self.nodes];
-        let mut trace = Trace::default();
-        trace.times.push(0.0);
-        trace.states.push(DVector::from_vec(x.clone()));
+        let mut checkpoints = Vec::new();
 
         // last accepted charges, for the truncation estimate. They run on
         // through breakpoints: the kink of a source corner then reads as a
         // large divided difference and keeps the steps after it short.
-        let mut history: Vec<(f64, Vec<f64>)> = vec![(0.0, charge.clone())];
-        let mut time = 0.0;
+        let (mut x, mut charge, mut dynamic, mut trace, mut history, mut time, mut step, mut previous, mut currents, iterations_before, fallbacks_before);
+        match start {
+            None => {
+                x = self.dc(0.0, &vec![0.0; unknowns])?;
+                self.assemble(&x, 0.0, Mode::Dc)?;
+                charge = self.charge.clone();
+                dynamic = vec![0.0; self.nodes];
+                trace = Trace::default();
+                trace.times.push(0.0);
+                trace.states.push(DVector::from_vec(x.clone()));
+                history = vec![(0.0, charge.clone())];
+                time = 0.0;
+                step = options.max_step.min(0.1 * breakpoints[0]);
+                previous = None;
+                currents = Vec::new();
+                iterations_before = 0;
+                fallbacks_before = 0;
+            }
+            Some((earlier, earlier_checkpoints, at)) => {
+                if at.points == 0 || at.points > earlier.times.len() || earlier.times[at.points - 1] != at.time || at.charge.len() != self.nodes || earlier.states[0].len() != unknowns {
+                    bail!("checkpoint at {:.6} ps does not belong to the trace or the circuit it is used with", at.time * 1e12);
+                }
+                trace = Trace {
+                    times: earlier.times[..at.points].to_vec(),
+                    states: earlier.states[..at.points].to_vec(),
+                    accepted: at.accepted,
+                    rejected: at.rejected,
+                    halvings: at.halvings,
+                    iterations: 0,
+                    fallbacks: 0,
+                };
+                x = trace.states[at.points - 1].as_slice().to_vec();
+                charge = at.charge.clone();
+                dynamic = at.dynamic.clone();
+                history = at.history.clone();
+                time = at.time;
+                step = at.step;
+                previous = at.previous.clone();
+                currents = at.currents.clone();
+                iterations_before = at.iterations;
+                fallbacks_before = at.fallbacks;
+                checkpoints.extend(earlier_checkpoints.iter().take_while(|earlier| earlier.time <= at.time).cloned());
+            }
+        }
+        let start_iterations = self.iterations;
         let mut next_break = 0;
         let mut after_break = true;
-        let mut step = options.max_step.min(0.1 * breakpoints[0]);
-        let start_iterations = self.iterations;
         let (mut halvings_here, mut rejections_here) = (0, 0);
-        let mut previous: Option<(f64, Vec<f64>)> = None;
-        let mut currents: Vec<(f64, Vec<f64>)> = Vec::new();
 
         while time < stop * (1.0 - 1e-12) {
             if trace.accepted + trace.rejected >= options.max_steps {
@@ -669,10 +745,28 @@ impl<'a> Engine<'a> {
                     }
                 }
             }
+
+            if landing {
+                checkpoints.push(Checkpoint {
+                    time,
+                    points: trace.times.len(),
+                    charge: charge.clone(),
+                    dynamic: dynamic.clone(),
+                    history: history.clone(),
+                    previous: previous.clone(),
+                    currents: currents.clone(),
+                    step,
+                    accepted: trace.accepted,
+                    rejected: trace.rejected,
+                    halvings: trace.halvings,
+                    iterations: iterations_before + self.iterations - start_iterations,
+                    fallbacks: fallbacks_before + self.fallbacks(),
+                });
+            }
         }
-        trace.iterations = self.iterations - start_iterations;
-        trace.fallbacks = self.fallbacks();
-        Ok(trace)
+        trace.iterations = iterations_before + self.iterations - start_iterations;
+        trace.fallbacks = fallbacks_before + self.fallbacks();
+        Ok((trace, checkpoints))
     }
 }
 

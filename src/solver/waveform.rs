@@ -64,6 +64,30 @@ impl Waveform {
         }
     }
 
+    // Whether the two give the same value, computed the same way, at every
+    // time from zero to `until`
+    pub fn same_until(&self, other: &Waveform, until: f64) -> bool {
+        match (self, other) {
+            (Waveform::Dc(a), Waveform::Dc(b)) => a == b,
+            (Waveform::Pwl(a), Waveform::Pwl(b)) => {
+                let (reached_a, reached_b) = (a.partition_point(|&(t, _)| t <= until), b.partition_point(|&(t, _)| t <= until));
+                if a[..reached_a] != b[..reached_b] {
+                    return false;
+                }
+                if reached_a == 0 {
+                    return a[0].1 == b[0].1;
+                }
+
+                // the segment across `until`: a flat one holds its value
+                // exactly, a sloped one needs the same far corner
+                let last = a[reached_a - 1].1;
+                let flat = |corners: &[(f64, f64)], reached: usize| corners.get(reached).map_or(true, |&(_, value)| value == last);
+                a.get(reached_a) == b.get(reached_b) || (flat(a, reached_a) && flat(b, reached_b))
+            }
+            _ => false,
+        }
+    }
+
     pub fn corners(&self) -> Vec<f64> {
         match self {
             Waveform::Dc(_) => Vec::new(),
@@ -75,6 +99,26 @@ impl Waveform {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn same_until_a_time() {
+        let base = Waveform::pwl(vec![(0.0, 0.0), (1e-10, 0.0), (2e-10, 0.7), (5e-10, 0.7), (6e-10, 0.0)]).unwrap();
+        let later = Waveform::pwl(vec![(0.0, 0.0), (1e-10, 0.0), (2e-10, 0.7), (5.5e-10, 0.7), (6.5e-10, 0.0)]).unwrap();
+        assert!(base.same_until(&later, 4e-10) && later.same_until(&base, 4e-10));
+        assert!(!base.same_until(&later, 5.2e-10) && !later.same_until(&base, 5.2e-10));
+
+        // a sloped segment across the time needs the same far corner
+        let steeper = Waveform::pwl(vec![(0.0, 0.0), (1e-10, 0.0), (1.9e-10, 0.7), (5e-10, 0.7)]).unwrap();
+        assert!(!base.same_until(&steeper, 1.5e-10) && base.same_until(&steeper, 0.9e-10));
+
+        // before the first corner the first value holds
+        let held = Waveform::pwl(vec![(3e-10, 0.0), (4e-10, 0.7)]).unwrap();
+        let other = Waveform::pwl(vec![(3.5e-10, 0.0), (4e-10, 0.7)]).unwrap();
+        assert!(held.same_until(&other, 2e-10) && !held.same_until(&other, 3.2e-10));
+        assert!(!held.same_until(&Waveform::pwl(vec![(3e-10, 0.1)]).unwrap(), 2e-10));
+        assert!(Waveform::Dc(0.7).same_until(&Waveform::Dc(0.7), 1.0) && !Waveform::Dc(0.7).same_until(&Waveform::Dc(0.6), 0.0));
+        assert!(!Waveform::Dc(0.0).same_until(&base, 1e-11));
+    }
 
     #[test]
     fn values_between_and_beyond_corners() {

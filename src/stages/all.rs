@@ -4,7 +4,7 @@
 
 use crate::bench::{CellSpec, CELLS};
 use crate::corners::{Flavour, CORNER_NAMES};
-use crate::engine::solver_seconds;
+use crate::engine::{kinds_since, solver_kinds, solver_seconds, Work};
 use crate::files::write_text;
 use crate::engine::Runner;
 use crate::reference::{facts as reference_facts, relative_difference, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
@@ -95,6 +95,7 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
         session.reference = Some(Arc::new(served));
         let session = session;
         let solver_before = solver_seconds();
+        let kinds_before = solver_kinds();
         let started = std::time::Instant::now();
 
         timed("sweep", || sweep::run(&session, &[]))?;
@@ -126,8 +127,12 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
             two_workers(&session, reference)?;
         }
         let solver_core_seconds = solver_seconds() - solver_before;
-        let text = reference_report(reference, &setup_checks, &command, solver_core_seconds, started.elapsed().as_secs_f64())?;
+        let kinds = kinds_since(&kinds_before, &solver_kinds());
+        let text = reference_report(reference, &setup_checks, &command, solver_core_seconds, &kinds, started.elapsed().as_secs_f64())?;
         write_text(&session.report_path("reference"), &text)?;
+        for (kind, work) in &kinds {
+            println!("solver work of {library}, {kind} decks: {} runs, {:.0} core-seconds, {} steps, {} Newton iterations", work.runs, work.seconds, work.steps, work.iterations);
+        }
         println!("solver work of {library}: {solver_core_seconds:.0} core-seconds");
     }
     Ok(())
@@ -155,7 +160,7 @@ fn two_workers(session: &Session, reference: &Reference) -> Result<()> {
 // Report of the reference in use
 // ----------------------------------------------------------------------------
 
-pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &str, solver_core_seconds: f64, wall_seconds: f64) -> Result<String> {
+pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &str, solver_core_seconds: f64, kinds: &[(String, Work)], wall_seconds: f64) -> Result<String> {
     let mut out = String::new();
     let library = &reference.library;
     writeln!(out, "# ngspice reference of {library} and its sample")?;
@@ -203,7 +208,23 @@ pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &
             check.worst
         )?;
     }
-    writeln!(out, "\n## 3. Solver work\n\nThe solver's runs of this library took {solver_core_seconds:.0} core-seconds, summed over every solver run of every stage, in {wall_seconds:.0} s of wall time on {} workers.", rayon::current_num_threads())?;
+    writeln!(out, "\n## 3. Solver work\n\nThe solver's runs of this library took {solver_core_seconds:.0} core-seconds, summed over every solver run of every stage, in {wall_seconds:.0} s of wall time on {} workers. By kind of deck (the words of its name before the cell):\n", rayon::current_num_threads())?;
+    writeln!(out, "| Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |\n|---|---:|---:|---:|---:|---:|---:|")?;
+    let mut sorted = kinds.to_vec();
+    sorted.sort_by(|a, b| b.1.seconds.total_cmp(&a.1.seconds).then_with(|| a.0.cmp(&b.0)));
+    for (kind, work) in &sorted {
+        let per_step = |value: f64| if work.steps > 0 { format!("{value:.2}") } else { "-".to_string() };
+        writeln!(
+            out,
+            "| {kind} | {} | {:.0} | {:.1}% | {:.0} | {} | {} |",
+            work.runs,
+            work.seconds,
+            100.0 * work.seconds / solver_core_seconds.max(f64::MIN_POSITIVE),
+            work.steps as f64 / work.runs as f64,
+            per_step(work.iterations as f64 / work.steps as f64),
+            per_step(1e3 * work.seconds / work.steps as f64)
+        )?;
+    }
     Ok(out)
 }
 

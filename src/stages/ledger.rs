@@ -18,7 +18,7 @@ pub fn run(session: &Session, spec: &CellSpec, only: Option<&str>, engine: &str)
     let bench = session.ledger_bench(spec, &setup, &ports);
     session.solve_leakage(&runner, spec)?;
     let leak = |state: &State| session.leakage_of(&runner, spec, state);
-    let timed = run_ledger_timed(&bench, &runner, setup.window_ps, only, &leak)?;
+    let timed = run_ledger_timed(&bench, &runner.from_zero(), setup.window_ps, only, &leak)?;
     let rows: Vec<_> = timed.iter().map(|(row, _)| row.clone()).collect();
     if only.is_none() {
         check_cell(spec, &rows)?;

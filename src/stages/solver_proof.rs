@@ -211,7 +211,7 @@ impl<'a> Kit<'a> {
             let started = Instant::now();
             let mut engine = Engine::new(&circuit, SOLVER)?;
             x = engine.dc(0.0, &x).with_context(|| format!("transfer at {v} V"))?;
-            crate::engine::add_solver_seconds(started.elapsed().as_secs_f64());
+            crate::engine::add_solver_work("solver_proof", started.elapsed().as_secs_f64(), 0, engine.iterations);
             figures.push(figure(&format!("Vin {v} V"), "Vout", "transfer", x[out - 1], direct[k])?);
         }
         Ok(figures)
@@ -256,7 +256,7 @@ impl<'a> Kit<'a> {
         let circuit = self.chain_circuit(Waveform::parse_pwl(&input)?, 1, load_ff * 1e-15)?;
         let trace = Engine::new(&circuit, SOLVER)?.transient(stop * 1e-12)?;
         let solver_seconds = started.elapsed().as_secs_f64();
-        crate::engine::add_solver_seconds(solver_seconds);
+        crate::engine::add_solver_work("solver_proof", solver_seconds, trace.accepted, trace.iterations);
         let (times, vin, vout, supply) = (&trace.times, trace.voltage(&circuit, "in")?, trace.voltage(&circuit, "out")?, trace.current(&circuit, "VDD")?);
         let ps = 1e-12;
         let tin_rise = crossing(times, &vin, h, true, 0.0)?;
@@ -313,7 +313,7 @@ impl<'a> Kit<'a> {
         let circuit = self.chain_circuit(Waveform::parse_pwl(&input)?, STAGES, load_ff * 1e-15)?;
         let trace = Engine::new(&circuit, SOLVER)?.transient(stop * 1e-12)?;
         let solver_seconds = started.elapsed().as_secs_f64();
-        crate::engine::add_solver_seconds(solver_seconds);
+        crate::engine::add_solver_work("solver_proof", solver_seconds, trace.accepted, trace.iterations);
         let times = &trace.times;
         let waves: Vec<Vec<f64>> = (0..=STAGES).map(|k| trace.voltage(&circuit, &stage_net(k, STAGES))).collect::<Result<_>>()?;
         let mut figures = Vec::new();
@@ -345,7 +345,7 @@ impl<'a> Kit<'a> {
             let started = Instant::now();
             let circuit = self.chain_circuit(Waveform::parse_pwl(&input)?, 1, load * 1e-15)?;
             let trace = Engine::new(&circuit, SOLVER)?.transient(stop * 1e-12)?;
-            crate::engine::add_solver_seconds(started.elapsed().as_secs_f64());
+            crate::engine::add_solver_work("solver_proof", started.elapsed().as_secs_f64(), trace.accepted, trace.iterations);
             let supply = trace.current(&circuit, "VDD")?;
             charges.push(-integral(&trace.times, &supply, (fall - full / 2.0 - 10.0) * 1e-12, (stop - STOP_OFFSET_PS) * 1e-12)?);
         }
@@ -416,9 +416,9 @@ pub fn ledger_transition(kit: &Kit, library: &Library, bench: &LedgerBench, tran
     let model_card = kit.context.kit.model_card(kit.context.corner.name);
     let kit_dc_netlist = kit.context.kit_dc_netlist();
     let sources = Sources { kit_netlist: &kit_netlist, kit_dc_netlist: &kit_dc_netlist, model_card: &model_card, library, tables: kit.tables };
-    let outcome = run_deck("solver_ledger", &deck, &sources, SOLVER, &kit.runner.worker_folder()?)?;
+    let outcome = run_deck("solver_ledger", &deck, &sources, SOLVER, &kit.runner.worker_folder()?, false)?;
     let solver_seconds = started.elapsed().as_secs_f64();
-    crate::engine::add_solver_seconds(solver_seconds);
+    crate::engine::add_solver_work("solver_proof", solver_seconds, outcome.steps, outcome.iterations);
     let solver_q_cell = *outcome.measures.get("q_cell").ok_or_else(|| anyhow!("solver_ledger: q_cell failed on the solver"))?;
     Ok(LedgerSpeed { solver_seconds, ngspice_seconds, solver_q_cell, ngspice_q_cell: get(&direct, "q_cell")?, steps: outcome.steps, iterations: outcome.iterations })
 }
