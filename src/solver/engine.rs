@@ -3,6 +3,7 @@
 // ============================================================================
 
 use super::circuit::{Circuit, GROUND};
+use super::measure::{nth_crossing, Edge};
 use super::sparse::SparseSystem;
 use crate::devices::GIDL;
 use anyhow::{anyhow, bail, Error, Result};
@@ -506,6 +507,26 @@ impl Trace {
     }
 }
 
+// A stretch whose step is capped. A window with crossings ends once every
+// one of them has happened, because the measure that reads them needs no
+// later point and the points before are those of a window to its end.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Window {
+    pub from: f64,
+    pub to: f64,
+    pub until: Vec<Crossing>,
+}
+
+// The count-th crossing of a level by a node voltage after a time
+#[derive(Clone, Debug, PartialEq)]
+pub struct Crossing {
+    pub node: String,
+    pub level: f64,
+    pub edge: Edge,
+    pub count: usize,
+    pub after: f64,
+}
+
 // State of a run on a breakpoint that it landed on. A later run whose
 // circuit, sources, breakpoints and capped windows agree up to that time
 // goes on from here and gives the same trace, bit for bit, as from zero.
@@ -524,6 +545,8 @@ pub struct Checkpoint {
     halvings: usize,
     iterations: usize,
     fallbacks: usize,
+    // time at which each window ended on its crossings
+    ended: Vec<Option<f64>>,
 }
 
 impl Checkpoint {
@@ -555,13 +578,14 @@ impl<'a> Engine<'a> {
 
     // Figures are read only within `windows` (start, end in s)
     pub fn transient_windows(&mut self, stop: f64, windows: &[(f64, f64)]) -> Result<Trace> {
-        Ok(self.transient_from(stop, windows, None)?.0)
+        let windows: Vec<Window> = windows.iter().map(|&(from, to)| Window { from, to, until: Vec::new() }).collect();
+        Ok(self.transient_from(stop, &windows, None)?.0)
     }
 
     // Breakpoints of a run: source corners, window edges and the stop
-    pub fn breakpoints(&self, stop: f64, windows: &[(f64, f64)]) -> Result<Vec<f64>> {
+    pub fn breakpoints(&self, stop: f64, windows: &[Window]) -> Result<Vec<f64>> {
         let mut breakpoints = self.circuit.breakpoints(stop);
-        for &(from, to) in windows {
+        for &Window { from, to, .. } in windows {
             if !(from >= 0.0 && from < to) {
                 bail!("window {from} to {to} s is empty or before zero");
             }
@@ -575,11 +599,18 @@ impl<'a> Engine<'a> {
     // As transient_windows, going on from `start` (the trace of an earlier run,
     // its checkpoints and the one to go on from) when given, and with the
     // checkpoint of every breakpoint that the run landed on
-    pub fn transient_from(&mut self, stop: f64, windows: &[(f64, f64)], start: Option<(&Trace, &[Checkpoint], &Checkpoint)>) -> Result<(Trace, Vec<Checkpoint>)> {
+    pub fn transient_from(&mut self, stop: f64, windows: &[Window], start: Option<(&Trace, &[Checkpoint], &Checkpoint)>) -> Result<(Trace, Vec<Checkpoint>)> {
         let options = self.options;
         let unknowns = self.circuit.unknowns();
         let breakpoints = self.breakpoints(stop, windows)?;
-        let capped = |time: f64| windows.iter().any(|&(from, to)| time >= from * (1.0 - 1e-12) && time < to * (1.0 - 1e-12));
+        let watched: Vec<Vec<(Option<usize>, &Crossing)>> = windows
+            .iter()
+            .map(|window| window.until.iter().map(|crossing| Ok((var(self.circuit.find(&crossing.node)?), crossing))).collect::<Result<Vec<_>>>())
+            .collect::<Result<_>>()?;
+        let mut ended: Vec<Option<f64>> = vec![None; windows.len()];
+        let capped = |time: f64, ended: &[Option<f64>]| {
+            windows.iter().zip(ended).any(|(window, end)| time >= window.from * (1.0 - 1e-12) && time < end.unwrap_or(window.to) * (1.0 - 1e-12))
+        };
         let mut checkpoints = Vec::new();
 
         // last accepted charges, for the truncation estimate. They run on
@@ -626,6 +657,10 @@ impl<'a> Engine<'a> {
                 currents = at.currents.clone();
                 iterations_before = at.iterations;
                 fallbacks_before = at.fallbacks;
+                if at.ended.len() != windows.len() {
+                    bail!("checkpoint at {:.6} ps holds {} windows for {}", at.time * 1e12, at.ended.len(), windows.len());
+                }
+                ended.clone_from(&at.ended);
                 checkpoints.extend(earlier_checkpoints.iter().take_while(|earlier| earlier.time <= at.time).cloned());
             }
         }
@@ -645,7 +680,7 @@ impl<'a> Engine<'a> {
             if after_break {
                 step = step.min(0.1 * gap);
             }
-            step = step.min(if capped(time) { options.max_step } else { options.max_step_outside });
+            step = step.min(if capped(time, &ended) { options.max_step } else { options.max_step_outside });
             let mut landing = false;
             if step >= gap * (1.0 - 1e-9) {
                 step = gap;
@@ -734,7 +769,7 @@ impl<'a> Engine<'a> {
             if currents.len() > 3 {
                 currents.remove(0);
             }
-            if capped(time) && currents.len() == 3 {
+            if capped(time, &ended) && currents.len() == 3 {
                 let (t0, t1, t2) = (currents[0].0, currents[1].0, currents[2].0);
                 for j in 0..branches.len() {
                     let (i0, i1, i2) = (currents[0].1[j], currents[1].1[j], currents[2].1[j]);
@@ -743,6 +778,16 @@ impl<'a> Engine<'a> {
                     if second.abs() > 0.0 {
                         step = step.min((8.0 * tolerance / second.abs()).sqrt().max(options.max_step / 64.0));
                     }
+                }
+            }
+
+            // windows whose crossings have all happened end here
+            for (window, (end, crossings)) in windows.iter().zip(ended.iter_mut().zip(&watched)) {
+                if end.is_none() && !crossings.is_empty() && time >= window.from && crossings.iter().all(|&(unknown, crossing)| {
+                    let values: Vec<f64> = trace.states.iter().map(|state| unknown.map_or(0.0, |k| state[k])).collect();
+                    nth_crossing(&trace.times, &values, crossing.level, crossing.edge, crossing.count, crossing.after).is_ok()
+                }) {
+                    *end = Some(time);
                 }
             }
 
@@ -761,6 +806,7 @@ impl<'a> Engine<'a> {
                     halvings: trace.halvings,
                     iterations: iterations_before + self.iterations - start_iterations,
                     fallbacks: fallbacks_before + self.fallbacks(),
+                    ended: ended.clone(),
                 });
             }
         }
@@ -863,6 +909,34 @@ mod tests {
         let start = vec![0.15, 0.01, 0.005, 0.0, 0.0];
         let error = Engine::new(&circuit, SOLVER).unwrap().dc(0.0, &start).unwrap_err().to_string();
         assert!(error.contains("M1") && error.contains("outside its table"), "{error}");
+    }
+
+    #[test]
+    fn window_ends_once_its_crossings_have_happened() {
+        let circuit = rc();
+        let plain = [Window { from: 0.0, to: 40e-12, until: Vec::new() }];
+        let rising = |level: f64| Crossing { node: "out".into(), level, edge: Edge::Rise, count: 1, after: 5e-12 };
+        let run = |windows: &[Window]| Engine::new(&circuit, SOLVER).unwrap().transient_from(40e-12, windows, None).unwrap().0;
+        let capped = run(&plain);
+        let ended = run(&[Window { until: vec![rising(0.5)], ..plain[0].clone() }]);
+
+        // the same points up to the crossing, fewer after it
+        let crossing = nth_crossing(&capped.times, &capped.voltage(&circuit, "out").unwrap(), 0.5, Edge::Rise, 1, 5e-12).unwrap();
+        let shared = capped.times.iter().take_while(|&&t| t <= crossing).count() + 1;
+        assert!(crossing > 15e-12 && crossing < 20e-12, "{crossing}");
+        assert_eq!(capped.times[..shared], ended.times[..shared]);
+        assert_eq!(capped.states[..shared], ended.states[..shared]);
+        assert!(ended.times.len() + 10 < capped.times.len(), "{} against {}", ended.times.len(), capped.times.len());
+
+        // a crossing that never comes, or one of two, keeps the cap
+        let never = run(&[Window { until: vec![rising(2.0)], ..plain[0].clone() }]);
+        let one_of_two = run(&[Window { until: vec![rising(0.5), rising(2.0)], ..plain[0].clone() }]);
+        assert_eq!(never.times, capped.times);
+        assert_eq!(one_of_two.times, capped.times);
+
+        // a node the circuit does not hold is an error
+        let lost = Engine::new(&circuit, SOLVER).unwrap().transient_from(40e-12, &[Window { until: vec![Crossing { node: "nowhere".into(), ..rising(0.5) }], ..plain[0].clone() }], None);
+        assert!(lost.unwrap_err().to_string().contains("nowhere"));
     }
 
     #[test]

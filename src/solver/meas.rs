@@ -4,7 +4,8 @@
 
 use super::circuit::Circuit;
 use super::engine::Trace;
-use super::measure::{crossing, integral};
+use super::engine::{Crossing, Window};
+use super::measure::{self, integral, Edge};
 use crate::netlist::parse_value;
 use anyhow::{anyhow, bail, Result};
 use std::collections::HashMap;
@@ -60,29 +61,7 @@ fn get<'a>(pairs: &'a [(String, String)], key: &str) -> Option<&'a str> {
 // N-th crossing of `level` after `after` in the direction that `edge` names
 fn nth_crossing(times: &[f64], values: &[f64], level: f64, edge: &str, count: &str, after: f64) -> Result<f64> {
     let count = count.parse::<usize>().map_err(|_| anyhow!("crossing count `{count}` is no whole number"))?;
-    if count == 0 {
-        bail!("crossing count is zero");
-    }
-    let mut from = after;
-    let mut found = 0.0;
-    for _ in 0..count {
-        found = match edge {
-            "rise" => crossing(times, values, level, true, from)?,
-            "fall" => crossing(times, values, level, false, from)?,
-            "cross" => {
-                let up = crossing(times, values, level, true, from).ok();
-                let down = crossing(times, values, level, false, from).ok();
-                match (up, down) {
-                    (Some(a), Some(b)) => a.min(b),
-                    (Some(a), None) | (None, Some(a)) => a,
-                    _ => bail!("no crossing of {level} after {:.3} ps", from * 1e12),
-                }
-            }
-            other => bail!("edge `{other}` is not rise, fall or cross"),
-        };
-        from = found + 1e-18;
-    }
-    Ok(found)
+    measure::nth_crossing(times, values, level, Edge::parse(edge)?, count, after)
 }
 
 // One side of a trig/targ pair: v(x) val=.. rise=N [td=..]
@@ -260,29 +239,57 @@ fn value_at(times: &[f64], values: &[f64], t: f64) -> f64 {
 // Times the figures are read at, where the step cap holds: integrals and
 // extremes over their windows, finds just before their point, crossings
 // from their delay on
-pub fn windows(cards: &[(usize, String)], stop: f64) -> Vec<(f64, f64)> {
+pub fn windows(cards: &[(usize, String)], stop: f64) -> Vec<Window> {
     let mut found = Vec::new();
     for (_, text) in cards {
         let words: Vec<&str> = text.split_whitespace().collect();
         let pairs: Vec<(String, String)> = words.iter().filter_map(|w| w.split_once('=').map(|(k, v)| (k.to_ascii_lowercase(), v.to_string()))).collect();
         let pick = |key: &str| get(&pairs, key).and_then(|v| number(v).ok());
         let kind = words.get(3).map(|k| k.to_ascii_lowercase()).unwrap_or_default();
+        let plain = |from: f64, to: f64| Window { from, to, until: Vec::new() };
         match kind.as_str() {
-            "integ" | "min" | "max" | "avg" => found.push((pick("from").unwrap_or(0.0), pick("to").unwrap_or(stop))),
+            "integ" | "min" | "max" | "avg" => found.push(plain(pick("from").unwrap_or(0.0), pick("to").unwrap_or(stop))),
             "find" => {
                 if let Some(at) = pick("at") {
-                    found.push(((at - 20e-12).max(0.0), (at + 1e-12).min(stop)));
+                    found.push(plain((at - 20e-12).max(0.0), (at + 1e-12).min(stop)));
                 }
             }
-            "trig" | "when" => found.push((pick("td").unwrap_or(0.0), stop)),
+            "trig" | "when" => found.push(Window { from: pick("td").unwrap_or(0.0), to: stop, until: crossings(&words).unwrap_or_default() }),
             _ => {}
         }
     }
-    found.retain(|(a, b)| a < b);
+    found.retain(|window| window.from < window.to);
     if found.is_empty() {
-        found.push((0.0, stop));
+        found.push(Window { from: 0.0, to: stop, until: Vec::new() });
     }
     found
+}
+
+// The crossings that a trig/targ or when card reads, each of one node's
+// voltage; None where a side reads anything else, so its window runs on
+fn crossings(words: &[&str]) -> Option<Vec<Crossing>> {
+    let side = |probe: &str, rest: &[&str], level: Option<&str>| -> Option<Crossing> {
+        let node = probe.to_ascii_lowercase().strip_prefix("v(")?.strip_suffix(')')?.to_string();
+        let pairs = options(rest).ok()?;
+        let level = number(level.or_else(|| get(&pairs, "val"))?).ok()?;
+        let after = match get(&pairs, "td") {
+            Some(text) => number(text).ok()?,
+            None => 0.0,
+        };
+        let (edge, count) = pairs.iter().find(|(k, _)| matches!(k.as_str(), "rise" | "fall" | "cross"))?;
+        Some(Crossing { node, level, edge: Edge::parse(edge).ok()?, count: count.parse().ok().filter(|&n: &usize| n > 0)?, after })
+    };
+    match words.get(3)?.to_ascii_lowercase().as_str() {
+        "trig" => {
+            let split = words.iter().position(|w| w.eq_ignore_ascii_case("targ"))?;
+            Some(vec![side(words.get(4)?, &words[5..split], None)?, side(words.get(split + 1)?, &words[split + 2..], None)?])
+        }
+        "when" => {
+            let (probe, level) = words.get(4)?.split_once('=')?;
+            Some(vec![side(probe, &words[5..], Some(level))?])
+        }
+        _ => None,
+    }
 }
 
 #[cfg(test)]
@@ -368,9 +375,21 @@ mod tests {
 
     #[test]
     fn step_cap_windows_follow_the_measures() {
-        let found = windows(&cards(&[".meas tran q integ i(V) from=980p to=1180p", ".meas tran t trig v(a) val=0.35 rise=1 td=980p targ v(b) val=0.35 fall=1 td=980p", ".meas tran v find v(out) at=1180p"]), 1.4e-9);
-        assert!(found.contains(&(980e-12, 1180e-12)));
-        assert!(found.contains(&(980e-12, 1.4e-9)));
-        assert_eq!(windows(&[], 1e-9), [(0.0, 1e-9)]);
+        let found = windows(&cards(&[".meas tran q integ i(V) from=980p to=1180p", ".meas tran t trig v(a) val=0.35 rise=1 td=980p targ v(b) val=0.35 fall=2 td=1n", ".meas tran v find v(out) at=1180p"]), 1.4e-9);
+        let spans: Vec<(f64, f64)> = found.iter().map(|w| (w.from, w.to)).collect();
+        assert!(spans.contains(&(980e-12, 1180e-12)) && spans.contains(&(980e-12, 1.4e-9)));
+        assert!(spans.iter().any(|&(from, to)| (from - 1160e-12).abs() < 1e-21 && (to - 1181e-12).abs() < 1e-21));
+        let trig = found.iter().find(|w| !w.until.is_empty()).unwrap();
+        assert_eq!(trig.until, [Crossing { node: "a".into(), level: 0.35, edge: Edge::Rise, count: 1, after: 980e-12 }, Crossing { node: "b".into(), level: 0.35, edge: Edge::Fall, count: 2, after: 1e-9 }]);
+        assert_eq!(found.iter().filter(|w| !w.until.is_empty()).count(), 1);
+
+        let when = windows(&cards(&[".meas tran s when v(out)=0.63 rise=1 td=5p"]), 1e-9);
+        assert_eq!(when[0].until, [Crossing { node: "out".into(), level: 0.63, edge: Edge::Rise, count: 1, after: 5e-12 }]);
+
+        // a side that reads a current, or no count, keeps its window to the stop
+        let current = windows(&cards(&[".meas tran t trig i(VDD) val=1e-6 rise=1 targ v(b) val=0.35 fall=1"]), 1e-9);
+        let countless = windows(&cards(&[".meas tran t trig v(a) val=0.35 td=1p targ v(b) val=0.35 fall=1"]), 1e-9);
+        assert!(current[0].until.is_empty() && countless[0].until.is_empty() && current[0].to == 1e-9);
+        assert_eq!(windows(&[], 1e-9), [Window { from: 0.0, to: 1e-9, until: Vec::new() }]);
     }
 }

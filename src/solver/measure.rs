@@ -26,6 +26,50 @@ pub fn crossing(times: &[f64], values: &[f64], level: f64, rising: bool, after: 
     Err(anyhow!("no {} crossing of {level} after {:.3} ps", if rising { "rising" } else { "falling" }, after * 1e12))
 }
 
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Edge {
+    Rise,
+    Fall,
+    Cross,
+}
+
+impl Edge {
+    pub fn parse(word: &str) -> Result<Edge> {
+        match word {
+            "rise" => Ok(Edge::Rise),
+            "fall" => Ok(Edge::Fall),
+            "cross" => Ok(Edge::Cross),
+            other => bail!("edge `{other}` is not rise, fall or cross"),
+        }
+    }
+}
+
+// The `count`-th crossing of `level` after `after` in the direction of `edge`
+pub fn nth_crossing(times: &[f64], values: &[f64], level: f64, edge: Edge, count: usize, after: f64) -> Result<f64> {
+    if count == 0 {
+        bail!("crossing count is zero");
+    }
+    let mut from = after;
+    let mut found = 0.0;
+    for _ in 0..count {
+        found = match edge {
+            Edge::Rise => crossing(times, values, level, true, from)?,
+            Edge::Fall => crossing(times, values, level, false, from)?,
+            Edge::Cross => {
+                let up = crossing(times, values, level, true, from).ok();
+                let down = crossing(times, values, level, false, from).ok();
+                match (up, down) {
+                    (Some(a), Some(b)) => a.min(b),
+                    (Some(a), None) | (None, Some(a)) => a,
+                    _ => bail!("no crossing of {level} after {:.3} ps", from * 1e12),
+                }
+            }
+        };
+        from = found + 1e-18;
+    }
+    Ok(found)
+}
+
 // 10 to 90% transition time of an edge between 0 and `vdd`
 pub fn slew(times: &[f64], values: &[f64], vdd: f64, rising: bool, after: f64) -> Result<f64> {
     let (first, second) = if rising { (0.1, 0.9) } else { (0.9, 0.1) };

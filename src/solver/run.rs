@@ -4,7 +4,7 @@
 
 use super::circuit::Circuit;
 use super::deck::{read, Analysis, Sources};
-use super::engine::{Checkpoint, Engine, Options, Trace};
+use super::engine::{Checkpoint, Engine, Options, Trace, Window};
 use super::meas::{evaluate, windows, Waves};
 use super::waveform::Waveform;
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -35,7 +35,7 @@ pub struct Outcome {
 struct Earlier {
     circuit: Circuit,
     options: Options,
-    windows: Vec<(f64, f64)>,
+    windows: Vec<Window>,
     breakpoints: Vec<f64>,
     trace: Trace,
     checkpoints: Vec<Checkpoint>,
@@ -45,16 +45,18 @@ thread_local! {
     static EARLIER: RefCell<Option<Earlier>> = const { RefCell::new(None) };
 }
 
-// Whether a time lies in a capped window, as the transient judges it
-fn capped(windows: &[(f64, f64)], time: f64) -> bool {
-    windows.iter().any(|&(from, to)| time >= from * (1.0 - 1e-12) && time < to * (1.0 - 1e-12))
+// Whether a time lies in a capped window before any end on its crossings
+fn capped(windows: &[Window], time: f64) -> bool {
+    windows.iter().any(|window| time >= window.from * (1.0 - 1e-12) && time < window.to * (1.0 - 1e-12))
 }
 
-// Capped stretches from zero to `until`, merged, and whether `until` is capped
-fn capped_until(windows: &[(f64, f64)], until: f64) -> (Vec<(f64, f64)>, bool) {
+// Capped stretches from zero to `until`, merged, and whether `until` is
+// capped, before any window ends on its crossings. Those ends come from the
+// trace itself, so two runs that agree up to a time also end alike there.
+fn capped_until(windows: &[Window], until: f64) -> (Vec<(f64, f64)>, bool) {
     let mut stretches: Vec<(f64, f64)> = windows
         .iter()
-        .map(|&(from, to)| (from * (1.0 - 1e-12), (to * (1.0 - 1e-12)).min(until)))
+        .map(|window| (window.from * (1.0 - 1e-12), (window.to * (1.0 - 1e-12)).min(until)))
         .filter(|&(from, to)| from < to)
         .collect();
     stretches.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
@@ -69,8 +71,9 @@ fn capped_until(windows: &[(f64, f64)], until: f64) -> (Vec<(f64, f64)>, bool) {
 }
 
 // The latest checkpoint of `earlier` that a run of `circuit` can go on from
-fn resumable<'a>(earlier: &'a Earlier, circuit: &Circuit, options: Options, windows: &[(f64, f64)], breakpoints: &[f64]) -> Option<&'a Checkpoint> {
-    if earlier.options != options || !earlier.circuit.same_elements(circuit) {
+fn resumable<'a>(earlier: &'a Earlier, circuit: &Circuit, options: Options, windows: &[Window], breakpoints: &[f64]) -> Option<&'a Checkpoint> {
+    let same_crossings = earlier.windows.len() == windows.len() && earlier.windows.iter().zip(windows).all(|(then, now)| then.until == now.until);
+    if earlier.options != options || !same_crossings || !earlier.circuit.same_elements(circuit) {
         return None;
     }
     earlier.checkpoints.iter().rev().find(|checkpoint| {
@@ -85,7 +88,7 @@ fn resumable<'a>(earlier: &'a Earlier, circuit: &Circuit, options: Options, wind
 
 // Transient of a deck's circuit, going on from the thread's previous run
 // where it can, with the steps and iterations taken over
-fn transient(circuit: &Circuit, options: Options, stop: f64, windows: &[(f64, f64)], resume: bool) -> Result<(Trace, usize, usize)> {
+fn transient(circuit: &Circuit, options: Options, stop: f64, windows: &[Window], resume: bool) -> Result<(Trace, usize, usize)> {
     let mut engine = Engine::new(circuit, options)?;
     let breakpoints = engine.breakpoints(stop, windows)?;
     EARLIER.with(|cell| {
@@ -201,10 +204,16 @@ mod tests {
         circuit
     }
 
-    const WINDOWS: [(f64, f64); 2] = [(5e-12, 30e-12), (45e-12, 80e-12)];
+    fn windows() -> Vec<Window> {
+        spans(&[(5e-12, 30e-12), (45e-12, 80e-12)])
+    }
+
+    fn spans(spans: &[(f64, f64)]) -> Vec<Window> {
+        spans.iter().map(|&(from, to)| Window { from, to, until: Vec::new() }).collect()
+    }
 
     fn fresh(circuit: &Circuit) -> Trace {
-        Engine::new(circuit, SOLVER).unwrap().transient_windows(90e-12, &WINDOWS).unwrap()
+        Engine::new(circuit, SOLVER).unwrap().transient_windows(90e-12, &[(5e-12, 30e-12), (45e-12, 80e-12)]).unwrap()
     }
 
     fn same(a: &Trace, b: &Trace) -> bool {
@@ -214,19 +223,19 @@ mod tests {
     #[test]
     fn resumed_run_equals_a_run_from_zero() {
         let first = rc(50e-12, 1e3);
-        let (trace, taken, _) = transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
+        let (trace, taken, _) = transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
         assert_eq!(taken, 0);
         assert!(same(&trace, &fresh(&first)));
 
         // the last edge moves later, so the run goes on from its old corner
         let second = rc(55e-12, 1e3);
-        let (trace, taken, iterations) = transient(&second, SOLVER, 90e-12, &WINDOWS, true).unwrap();
+        let (trace, taken, iterations) = transient(&second, SOLVER, 90e-12, &windows(), true).unwrap();
         assert!(taken > 10 && iterations > taken, "{taken} steps, {iterations} iterations");
         assert!(same(&trace, &fresh(&second)));
 
         // and earlier again, from a checkpoint that the first run left
         let third = rc(47e-12, 1e3);
-        let (trace, taken, _) = transient(&third, SOLVER, 90e-12, &WINDOWS, true).unwrap();
+        let (trace, taken, _) = transient(&third, SOLVER, 90e-12, &windows(), true).unwrap();
         assert!(taken > 10, "{taken}");
         assert!(same(&trace, &fresh(&third)));
     }
@@ -234,42 +243,42 @@ mod tests {
     #[test]
     fn run_from_zero_when_asked_or_when_anything_before_differs() {
         let first = rc(50e-12, 1e3);
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
-        assert_eq!(transient(&rc(55e-12, 1e3), SOLVER, 90e-12, &WINDOWS, false).unwrap().1, 0);
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
+        assert_eq!(transient(&rc(55e-12, 1e3), SOLVER, 90e-12, &windows(), false).unwrap().1, 0);
 
         // another element value, other options, other windows before the edge
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
-        assert_eq!(transient(&rc(55e-12, 1.001e3), SOLVER, 90e-12, &WINDOWS, true).unwrap().1, 0);
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
+        assert_eq!(transient(&rc(55e-12, 1.001e3), SOLVER, 90e-12, &windows(), true).unwrap().1, 0);
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
         let tighter = Options { reltol: 1e-5, ..SOLVER };
-        assert_eq!(transient(&rc(55e-12, 1e3), tighter, 90e-12, &WINDOWS, true).unwrap().1, 0);
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
-        let moved = [(6e-12, 30e-12), (45e-12, 80e-12)];
+        assert_eq!(transient(&rc(55e-12, 1e3), tighter, 90e-12, &windows(), true).unwrap().1, 0);
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
+        let moved = spans(&[(6e-12, 30e-12), (45e-12, 80e-12)]);
         assert_eq!(transient(&rc(55e-12, 1e3), SOLVER, 90e-12, &moved, true).unwrap().1, 0);
     }
 
     #[test]
     fn latest_fitting_checkpoint_is_taken() {
         let first = rc(50e-12, 1e3);
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
-        let near = transient(&rc(55e-12, 1e3), SOLVER, 90e-12, &WINDOWS, true).unwrap().1;
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
-        let far = transient(&rc(35e-12, 1e3), SOLVER, 90e-12, &WINDOWS, true).unwrap().1;
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
+        let near = transient(&rc(55e-12, 1e3), SOLVER, 90e-12, &windows(), true).unwrap().1;
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
+        let far = transient(&rc(35e-12, 1e3), SOLVER, 90e-12, &windows(), true).unwrap().1;
         assert!(near > far && far > 0, "{near} against {far}");
 
         // a window that ends later moves only the checkpoints after 30 ps
-        transient(&first, SOLVER, 90e-12, &WINDOWS, true).unwrap();
-        let longer = [(5e-12, 30e-12), (45e-12, 85e-12)];
+        transient(&first, SOLVER, 90e-12, &windows(), true).unwrap();
+        let longer = spans(&[(5e-12, 30e-12), (45e-12, 85e-12)]);
         let taken = transient(&rc(55e-12, 1e3), SOLVER, 90e-12, &longer, true).unwrap().1;
         assert_eq!(taken, near);
     }
 
     #[test]
     fn capped_stretches_merge_and_stop_at_the_checkpoint() {
-        let (stretches, at_end) = capped_until(&[(40e-12, 80e-12), (5e-12, 30e-12), (25e-12, 35e-12)], 50e-12);
+        let (stretches, at_end) = capped_until(&spans(&[(40e-12, 80e-12), (5e-12, 30e-12), (25e-12, 35e-12)]), 50e-12);
         assert_eq!(stretches.len(), 2);
         assert!((stretches[0].1 - 35e-12 * (1.0 - 1e-12)).abs() < 1e-24 && stretches[1].1 == 50e-12);
         assert!(at_end);
-        assert!(!capped_until(&[(5e-12, 30e-12)], 50e-12).1);
+        assert!(!capped_until(&spans(&[(5e-12, 30e-12)]), 50e-12).1);
     }
 }
