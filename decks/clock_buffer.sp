@@ -10,13 +10,13 @@
 .param vdd={vdd}
 
 .subckt clock_inverter a y vdd vss
-NMN y a vss vss nmos_rvt L=2e-08 nfin={clock_nfin}
-NMP y a vdd vdd pmos_rvt L=2e-08 nfin={clock_pfin}
+NMN y a vss vss {nmos} L=2e-08 nfin={clock_nfin}
+NMP y a vdd vdd {pmos} L=2e-08 nfin={clock_pfin}
 .ends
 
 .subckt clock_predriver a y vdd vss
-NMN y a vss vss nmos_rvt L=2e-08 nfin=2
-NMP y a vdd vdd pmos_rvt L=2e-08 nfin=2
+NMN y a vss vss {nmos} L=2e-08 nfin=2
+NMP y a vdd vdd {pmos} L=2e-08 nfin=2
 .ends
 
 VDD    vdd_cell  0  PWL(0 0 100p {vdd})

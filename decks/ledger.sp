@@ -12,13 +12,13 @@
 
 * clock buffer inverter, fins set by setup
 .subckt clock_inverter a y vdd vss
-NMN y a vss vss nmos_rvt L=2e-08 nfin={clock_nfin}
-NMP y a vdd vdd pmos_rvt L=2e-08 nfin={clock_pfin}
+NMN y a vss vss {nmos} L=2e-08 nfin={clock_nfin}
+NMP y a vdd vdd {pmos} L=2e-08 nfin={clock_pfin}
 .ends
 
 .subckt clock_predriver a y vdd vss
-NMN y a vss vss nmos_rvt L=2e-08 nfin=2
-NMP y a vdd vdd pmos_rvt L=2e-08 nfin=2
+NMN y a vss vss {nmos} L=2e-08 nfin=2
+NMP y a vdd vdd {pmos} L=2e-08 nfin=2
 .ends
 
 * supplies, ramped from 0 V
@@ -31,8 +31,8 @@ VCPRE  vdd_cpre   0  PWL(0 0 100p {vdd})
 
 * data driver
 VDIN   data_in    0  PWL({data_pwl})
-XDPRE  0 vdd_dpre data_in data_mid INVx1_ASAP7_75t_R
-XDRV   0 vdd_data data_mid data_pin INVx2_ASAP7_75t_R
+XDPRE  0 vdd_dpre data_in data_mid {invx1}
+XDRV   0 vdd_data data_mid data_pin {invx2}
 
 * clock buffer
 VCIN   clock_in   0  PWL({clock_pwl})
@@ -45,8 +45,8 @@ XCBUF  clock_mid clock_pin vdd_clock 0 clock_inverter
 * taken off e_input and e_clock, so those hold only what the cell's pins draw.
 VDATA0 vdd_data0  0  PWL(0 0 100p {vdd})
 VDPRE0 vdd_dpre0  0  PWL(0 0 100p {vdd})
-XDPRE0 0 vdd_dpre0 data_in data_mid0 INVx1_ASAP7_75t_R
-XDRV0  0 vdd_data0 data_mid0 data_pin0 INVx2_ASAP7_75t_R
+XDPRE0 0 vdd_dpre0 data_in data_mid0 {invx1}
+XDRV0  0 vdd_data0 data_mid0 data_pin0 {invx2}
 VCLKB0 vdd_clock0 0  PWL(0 0 100p {vdd})
 VCPRE0 vdd_cpre0  0  PWL(0 0 100p {vdd})
 XCPRE0 clock_in clock_mid0 vdd_cpre0 0 clock_predriver

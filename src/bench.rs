@@ -8,6 +8,7 @@ use crate::templates::{fill, template};
 use crate::states::{Kind, State, Toggle, Transition};
 use anyhow::{bail, Result};
 use std::path::PathBuf;
+use std::sync::OnceLock;
 
 // ----------------------------------------------------------------------------
 // Cells and corners
@@ -16,6 +17,8 @@ use std::path::PathBuf;
 #[derive(Clone, Copy, Debug)]
 pub struct CellSpec {
     pub name: &'static str,
+    pub base: &'static str,
+    pub flavour: Flavour,
     pub kind: Kind,
     pub clock: &'static str,
     pub data: &'static str,
@@ -23,19 +26,53 @@ pub struct CellSpec {
     pub side: &'static [(&'static str, bool)],
 }
 
-pub const CELLS: &[CellSpec] = &[
-    CellSpec { name: "DFFHQNx1_ASAP7_75t_R", kind: Kind::FlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[] },
-    CellSpec { name: "DFFHQNx2_ASAP7_75t_R", kind: Kind::FlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[] },
-    CellSpec { name: "DHLx1_ASAP7_75t_R", kind: Kind::LatchHigh, clock: "CLK", data: "D", output: "Q", side: &[] },
-    CellSpec { name: "DLLx1_ASAP7_75t_R", kind: Kind::LatchLow, clock: "CLK", data: "D", output: "Q", side: &[] },
-    CellSpec { name: "ICGx1_ASAP7_75t_R", kind: Kind::ClockGate, clock: "CLK", data: "ENA", output: "GCLK", side: &[("SE", false)] },
-    CellSpec { name: "SDFHx1_ASAP7_75t_R", kind: Kind::ScanFlipFlopRising, clock: "CLK", data: "D", output: "QN", side: &[("SE", false), ("SI", false)] },
+struct Base {
+    name: &'static str,
+    kind: Kind,
+    clock: &'static str,
+    data: &'static str,
+    output: &'static str,
+    side: &'static [(&'static str, bool)],
+}
+
+const BASES: &[Base] = &[
+    Base { name: "DFFHQNx1", kind: Kind::FlipFlopRising,     clock: "CLK", data: "D",   output: "QN",   side: &[] },
+    Base { name: "DFFHQNx2", kind: Kind::FlipFlopRising,     clock: "CLK", data: "D",   output: "QN",   side: &[] },
+    Base { name: "DHLx1",    kind: Kind::LatchHigh,          clock: "CLK", data: "D",   output: "Q",    side: &[] },
+    Base { name: "DLLx1",    kind: Kind::LatchLow,           clock: "CLK", data: "D",   output: "Q",    side: &[] },
+    Base { name: "ICGx1",    kind: Kind::ClockGate,          clock: "CLK", data: "ENA", output: "GCLK", side: &[("SE", false)] },
+    Base { name: "SDFHx1",   kind: Kind::ScanFlipFlopRising, clock: "CLK", data: "D",   output: "QN",   side: &[("SE", false), ("SI", false)] },
 ];
 
-pub fn cell(name: &str) -> Result<CellSpec> {
-    match CELLS.iter().find(|c| c.name == name) {
+// The cells of one flavour, named with its suffix. Each table is made once
+// and kept for the life of the process, because every stage holds cell
+// names as &'static str.
+pub fn cells(flavour: Flavour) -> &'static [CellSpec] {
+    static TABLES: [OnceLock<Vec<CellSpec>>; 3] = [OnceLock::new(), OnceLock::new(), OnceLock::new()];
+    let index = Flavour::ALL.iter().position(|known| *known == flavour).expect("every flavour is in Flavour::ALL");
+    TABLES[index].get_or_init(|| {
+        BASES
+            .iter()
+            .map(|base| CellSpec {
+                name: Box::leak(flavour.cell(base.name).into_boxed_str()),
+                base: base.name,
+                flavour,
+                kind: base.kind,
+                clock: base.clock,
+                data: base.data,
+                output: base.output,
+                side: base.side,
+            })
+            .collect()
+    })
+}
+
+// A cell of the flavour by its full name (DFFHQNx1_ASAP7_75t_L) or its base
+// name (DFFHQNx1)
+pub fn cell(flavour: Flavour, name: &str) -> Result<CellSpec> {
+    match cells(flavour).iter().find(|c| c.name == name || c.base == name) {
         Some(spec) => Ok(*spec),
-        None => bail!("cell {name} is not characterised by charge-ledger"),
+        None => bail!("cell {name} is not characterised by charge-ledger in flavour {}, whose cells end in {}", flavour.name(), flavour.suffix()),
     }
 }
 
@@ -64,6 +101,11 @@ impl Context {
     // kit SEQ NLDM library of the flavour and corner
     pub fn seq_library(&self) -> PathBuf {
         crate::corners::seq_library(&self.kit, self.flavour, self.corner.name)
+    }
+
+    // Transistor models of the flavour, for the clock buffer
+    pub fn device_fields(&self) -> Vec<(&'static str, String)> {
+        vec![("nmos", self.flavour.nmos().to_string()), ("pmos", self.flavour.pmos().to_string())]
     }
 
     pub fn common(&self, title: &str) -> Vec<(&'static str, String)> {
@@ -117,10 +159,11 @@ pub fn side_sources(spec: &CellSpec, vdd: f64, nets: &mut Vec<(&'static str, Str
             SideDrive::Driver(points) => {
                 let (input, mid) = (format!("{net}_in"), format!("{net}_mid"));
                 lines.push(format!("V{pin}IN {input} 0 PWL({points})"));
-                lines.push(format!("X{pin}PRE 0 vdd_dpre {input} {mid} INVx1_ASAP7_75t_R"));
-                lines.push(format!("X{pin}DRV 0 vdd_data {mid} {net} INVx2_ASAP7_75t_R"));
-                lines.push(format!("X{pin}PRE0 0 vdd_dpre0 {input} {mid}0 INVx1_ASAP7_75t_R"));
-                lines.push(format!("X{pin}DRV0 0 vdd_data0 {mid}0 {net}0 INVx2_ASAP7_75t_R"));
+                let (first, second) = (spec.flavour.cell("INVx1"), spec.flavour.cell("INVx2"));
+                lines.push(format!("X{pin}PRE 0 vdd_dpre {input} {mid} {first}"));
+                lines.push(format!("X{pin}DRV 0 vdd_data {mid} {net} {second}"));
+                lines.push(format!("X{pin}PRE0 0 vdd_dpre0 {input} {mid}0 {first}"));
+                lines.push(format!("X{pin}DRV0 0 vdd_data0 {mid}0 {net}0 {second}"));
             }
         }
         nets.push((pin, net));
@@ -362,7 +405,10 @@ impl LedgerBench<'_> {
         let mut nets = cell_nets(&self.spec);
         let side = side_sources(&self.spec, vdd, &mut nets, &edges.side_drives(driven, vdd))?;
         let mut values = self.context.common(title);
+        values.extend(self.context.device_fields());
         values.extend([
+            ("invx1", self.context.flavour.cell("INVx1")),
+            ("invx2", self.context.flavour.cell("INVx2")),
             ("clock_nfin", self.clock_fins.0.to_string()),
             ("clock_pfin", self.clock_fins.1.to_string()),
             ("data_pwl", pwl(data, LEDGER_SLEW_PS, vdd)),
@@ -449,7 +495,7 @@ mod tests {
 
     #[test]
     fn a_toggled_side_pin_goes_through_a_driver_copy() {
-        let spec = cell("SDFHx1_ASAP7_75t_R").unwrap();
+        let spec = cell(Flavour::R, "SDFHx1_ASAP7_75t_R").unwrap();
         let transition = crate::states::Transition::parse("00011>00001", spec.kind).unwrap();
         let edges = event_edges(spec.kind, &transition);
         let drives = edges.side_drives(&[0], 0.7);

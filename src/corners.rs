@@ -59,6 +59,27 @@ impl Flavour {
         }
     }
 
+    // Kit cell of the flavour, as INVx1_ASAP7_75t_L
+    pub fn cell(self, base: &str) -> String {
+        format!("{base}{}", self.suffix())
+    }
+
+    pub fn nmos(self) -> &'static str {
+        match self {
+            Flavour::R => "nmos_rvt",
+            Flavour::L => "nmos_lvt",
+            Flavour::SL => "nmos_slvt",
+        }
+    }
+
+    pub fn pmos(self) -> &'static str {
+        match self {
+            Flavour::R => "pmos_rvt",
+            Flavour::L => "pmos_lvt",
+            Flavour::SL => "pmos_slvt",
+        }
+    }
+
     pub fn threshold(self) -> &'static str {
         match self {
             Flavour::R => "RVT",

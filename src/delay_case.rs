@@ -263,7 +263,7 @@ mod tests {
 "#;
 
     fn dff() -> CellSpec {
-        cell("DFFHQNx1_ASAP7_75t_R").unwrap()
+        cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap()
     }
 
     fn written(text: &str, deck: &str) -> Result<Vec<DelayPoint>> {

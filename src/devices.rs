@@ -10,6 +10,7 @@
 // returns the drain and gate currents and the four terminal charges with their
 // partial derivatives, per fin.
 
+use crate::corners::Flavour;
 use crate::netlist::{parse_value, Library};
 use crate::templates::template;
 use crate::table::{check_axis, Bicubic, Sample};
@@ -124,15 +125,17 @@ pub fn deck_geometries(template_name: &str, text: &str) -> Result<Vec<Geometry>>
 }
 
 // Every model and gate length of the given kit cells, flattened by the nom
-// parser, and of the clock buffer template, sorted by model then length
-pub fn geometries(library: &Library, cells: &[&str]) -> Result<Vec<Geometry>> {
+// parser, and of the clock buffer template with the flavour's devices, sorted
+// by model then length
+pub fn geometries(library: &Library, cells: &[&str], flavour: Flavour) -> Result<Vec<Geometry>> {
     let mut found = Vec::new();
     for cell in cells {
         for (model, length) in library.flatten(cell)?.geometries() {
             push_geometry(&mut found, &model, length);
         }
     }
-    for geometry in deck_geometries("clock_buffer.sp", &template("clock_buffer.sp")?)? {
+    let buffer = template("clock_buffer.sp")?.replace("{nmos}", flavour.nmos()).replace("{pmos}", flavour.pmos());
+    for geometry in deck_geometries("clock_buffer.sp", &buffer)? {
         push_geometry(&mut found, &geometry.model, geometry.length);
     }
     found.sort_by(|a, b| a.model.cmp(&b.model).then(a.length.total_cmp(&b.length)));

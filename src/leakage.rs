@@ -196,7 +196,7 @@ mod tests {
 
     #[test]
     fn held_level_and_current_signs_just_past_their_limits() {
-        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let spec = crate::bench::cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap();
         // stored 1: QN low, below 10% of 0.7 V
         let low = State::parse("001").unwrap();
         assert!(check_solution(&spec, &low, 0.7, 0.069, 1e-10, 1e-10).is_ok());

@@ -456,7 +456,7 @@ mod tests {
 
     #[test]
     fn partial_or_doubled_ledgers_fail() {
-        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let spec = crate::bench::cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap();
         let rows: Vec<Row> = transitions(spec.kind)
             .iter()
             .map(|t| Row { transition: t.to_string(), ..level_row("001>100", 0.0, 0.7).1 })

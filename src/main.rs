@@ -3,8 +3,7 @@
 // ============================================================================
 
 use anyhow::Result;
-use charge_ledger::bench::cell;
-use charge_ledger::session::{chosen, Session};
+use charge_ledger::session::Session;
 use charge_ledger::stages::{self, timed};
 use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
@@ -136,7 +135,8 @@ enum Command {
         deck: PathBuf,
         #[command(flatten)]
         library: Library,
-        #[arg(long, default_value = "DFFHQNx1_ASAP7_75t_R")]
+        /// full or base name, as DFFHQNx1
+        #[arg(long, default_value = "DFFHQNx1")]
         cell: String,
         #[arg(long, default_value = "000>100")]
         transition: String,
@@ -159,7 +159,8 @@ enum Command {
         /// Netlist conversion of the deck, run apart from the kit reader
         #[arg(long, default_value = "tests/cases/convert_netlist.sh")]
         convert: PathBuf,
-        #[arg(long, default_value = "DFFHQNx1_ASAP7_75t_R")]
+        /// full or base name, as DFFHQNx1
+        #[arg(long, default_value = "DFFHQNx1")]
         cell: String,
     },
     /// OpenSTA power of a one-flop design against a hand calculation and ngspice
@@ -206,22 +207,56 @@ fn main() -> Result<()> {
         Command::Devices { library, cells } => timed("devices", || stages::devices::run(&open(build, library)?, cells)),
         Command::DeviceSample { library, out } => stages::devices::sample(&open(build, library)?, out),
         Command::SolverProof { library, points } => timed("solver-proof", || stages::solver_proof::run(&open(build, library)?, points)),
-        Command::Setup { library, cells } => stages::setup::run(&open(build, library)?, &chosen(cells)?).map(|_| ()),
-        Command::Ledger { library, cell: name, engine, only } => stages::ledger::run(&open(build, library)?, &cell(name)?, only.as_deref(), engine),
-        Command::Compare { library, cells } => timed("compare", || stages::compare::run(&open(build, library)?, &chosen(cells)?, &named("compare", library))),
-        Command::Timing { library, cell: name, engine } => timed("timing", || stages::timing::run(&open(build, library)?, &cell(name)?, engine)),
-        Command::Constraint { library, cell: name, engine } => timed("constraint", || stages::constraint::run(&open(build, library)?, &cell(name)?, engine)),
-        Command::TimingSample { library, cells } => timed("timing sample", || stages::timing_sample::run(&open(build, library)?, &chosen(cells)?, &named("timing-sample", library))),
-        Command::Liberty { library, cells, engine } => stages::liberty::run(&open(build, library)?, &chosen(cells)?, engine),
-        Command::Converge { library, cell: name } => stages::converge::run(&open(build, library)?, &cell(name)?),
-        Command::Hand { library } => stages::hand::run(&open(build, library)?),
-        Command::Case { deck, library, cell: name, transition } => stages::case::ledger_entry(&open(build, library)?, deck, &cell(name)?, transition),
-        Command::Patterns { library, cell: name } => stages::patterns::run(&open(build, library)?, &cell(name)?),
-        Command::DelayCase { deck, library, liberty, convert, cell: name } => {
-            timed("delay-case", || stages::case::delays(&open(build, library)?, deck, liberty.as_deref(), convert, &cell(name)?))
+        Command::Setup { library, cells } => {
+            let session = open(build, library)?;
+            stages::setup::run(&session, &session.chosen(cells)?).map(|_| ())
         }
+        Command::Ledger { library, cell, engine, only } => {
+            let session = open(build, library)?;
+            stages::ledger::run(&session, &session.cell(cell)?, only.as_deref(), engine)
+        }
+        Command::Compare { library, cells } => timed("compare", || {
+            let session = open(build, library)?;
+            stages::compare::run(&session, &session.chosen(cells)?, &named("compare", library))
+        }),
+        Command::Timing { library, cell, engine } => timed("timing", || {
+            let session = open(build, library)?;
+            stages::timing::run(&session, &session.cell(cell)?, engine)
+        }),
+        Command::Constraint { library, cell, engine } => timed("constraint", || {
+            let session = open(build, library)?;
+            stages::constraint::run(&session, &session.cell(cell)?, engine)
+        }),
+        Command::TimingSample { library, cells } => timed("timing sample", || {
+            let session = open(build, library)?;
+            stages::timing_sample::run(&session, &session.chosen(cells)?, &named("timing-sample", library))
+        }),
+        Command::Liberty { library, cells, engine } => {
+            let session = open(build, library)?;
+            stages::liberty::run(&session, &session.chosen(cells)?, engine)
+        }
+        Command::Converge { library, cell } => {
+            let session = open(build, library)?;
+            stages::converge::run(&session, &session.cell(cell)?)
+        }
+        Command::Hand { library } => stages::hand::run(&open(build, library)?),
+        Command::Case { deck, library, cell, transition } => {
+            let session = open(build, library)?;
+            stages::case::ledger_entry(&session, deck, &session.cell(cell)?, transition)
+        }
+        Command::Patterns { library, cell } => {
+            let session = open(build, library)?;
+            stages::patterns::run(&session, &session.cell(cell)?)
+        }
+        Command::DelayCase { deck, library, liberty, convert, cell } => timed("delay-case", || {
+            let session = open(build, library)?;
+            stages::case::delays(&session, deck, liberty.as_deref(), convert, &session.cell(cell)?)
+        }),
         Command::StaPower { library } => timed("sta-power", || stages::sta_power::run(&open(build, library)?, &named("sta-power", library))),
-        Command::Report { library, cells } => stages::report::run(&open(build, library)?, &chosen(cells)?, &named("report", library)),
-        Command::All { cells, corners, flavours, reference } => stages::all::run(build, &chosen(cells)?, corners, flavours, reference),
+        Command::Report { library, cells } => {
+            let session = open(build, library)?;
+            stages::report::run(&session, &session.chosen(cells)?, &named("report", library))
+        }
+        Command::All { cells, corners, flavours, reference } => stages::all::run(build, cells, corners, flavours, reference),
     }
 }

@@ -392,7 +392,7 @@ mod tests {
 
     #[test]
     fn when_names_the_other_pins_and_the_output() {
-        let spec = cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let spec = cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap();
         let rise = Transition::parse("011>111", Kind::FlipFlopRising).unwrap();
         assert_eq!(hidden_when(&spec, &rise), "D & !QN");
         let data = Transition::parse("101>111", Kind::FlipFlopRising).unwrap();
@@ -402,7 +402,7 @@ mod tests {
     #[test]
     fn rail_halves_take_the_load_off_the_charging_rail() {
         use crate::timing::Arc;
-        let spec = cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let spec = cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap();
         let arc = Arc {
             related: "CLK".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(),
             cell_rise: vec![], rise_transition: vec![], cell_fall: vec![], fall_transition: vec![],

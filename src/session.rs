@@ -2,7 +2,7 @@
 // session.rs : one job's corner, flavour, paths and caches
 // ============================================================================
 
-use crate::bench::{cell, CellSpec, Context, LedgerBench, CELLS, REFERENCE};
+use crate::bench::{cell, cells, CellSpec, Context, LedgerBench, REFERENCE};
 use crate::corners::{self, corner_name, Flavour};
 use crate::devices::{self, Geometry, TableSet};
 use crate::engine::{Runner, Solver};
@@ -19,7 +19,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex, OnceLock};
 
 // Libraries whose every stage is built, as (flavour, corner)
-pub const BUILT: &[(Flavour, &str)] = &[(Flavour::R, "tt")];
+pub const BUILT: &[(Flavour, &str)] = &[(Flavour::R, "tt"), (Flavour::L, "tt"), (Flavour::SL, "tt")];
 
 // Engine of the published Liberty tables; ngspice checks them at a fixed sample
 pub const LIBERTY_ENGINE: &str = "solver";
@@ -67,15 +67,16 @@ pub fn listed_constraint_misses(spec: &CellSpec) -> Result<Vec<String>> {
     Ok(pending.lines().filter_map(|line| line.strip_prefix(&prefix)).filter_map(|rest| rest.split_whitespace().next()).map(str::to_string).collect())
 }
 
-// The named cells, or every cell of the library when none is named
-pub fn chosen(cells: &[String]) -> Result<Vec<CellSpec>> {
-    if cells.is_empty() {
-        return Ok(CELLS.to_vec());
+// The named cells of the flavour, or all of its cells when none is named
+pub fn chosen(flavour: Flavour, names: &[String]) -> Result<Vec<CellSpec>> {
+    if names.is_empty() {
+        return Ok(cells(flavour).to_vec());
     }
-    if let Some((k, name)) = cells.iter().enumerate().find(|(k, name)| cells[..*k].contains(name)) {
-        bail!("cell {name} is named twice (argument {})", k + 1);
+    let found: Vec<CellSpec> = names.iter().map(|name| cell(flavour, name)).collect::<Result<_>>()?;
+    if let Some((k, spec)) = found.iter().enumerate().find(|(k, spec)| found[..*k].iter().any(|other| other.name == spec.name)) {
+        bail!("cell {} is named twice (argument {})", spec.name, k + 1);
     }
-    cells.iter().map(|name| cell(name)).collect()
+    Ok(found)
 }
 
 // The commit of the checkout that runs, for reports that name their run
@@ -128,6 +129,15 @@ impl Session {
 
     pub fn flavour(&self) -> &'static str {
         self.context.flavour.name()
+    }
+
+    // A cell of the session's flavour, by full or base name
+    pub fn cell(&self, name: &str) -> Result<CellSpec> {
+        cell(self.context.flavour, name)
+    }
+
+    pub fn chosen(&self, names: &[String]) -> Result<Vec<CellSpec>> {
+        chosen(self.context.flavour, names)
     }
 
     // ------------------------------------------------------------------------
@@ -206,11 +216,14 @@ impl Session {
     }
 
     // Geometries of the named cells (every cell of the library when none is
-    // named) and of the data driver's inverters, from the nom parser
-    pub fn swept_geometries(&self, cells: &[String]) -> Result<Vec<Geometry>> {
-        let mut names: Vec<&str> = if cells.is_empty() { CELLS.iter().map(|c| c.name).collect() } else { cells.iter().map(|c| cell(c).map(|s| s.name)).collect::<Result<_>>()? };
-        names.extend(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]);
-        devices::geometries(&self.library, &names)
+    // named), of the data driver's inverters and of the clock buffer, from
+    // the nom parser
+    pub fn swept_geometries(&self, names: &[String]) -> Result<Vec<Geometry>> {
+        let flavour = self.context.flavour;
+        let drivers = [flavour.cell("INVx1"), flavour.cell("INVx2")];
+        let mut found: Vec<&str> = self.chosen(names)?.iter().map(|spec| spec.name).collect();
+        found.extend(drivers.iter().map(String::as_str));
+        devices::geometries(&self.library, &found, flavour)
     }
 
     // ------------------------------------------------------------------------
@@ -285,11 +298,10 @@ mod tests {
         assert!(require_built(Flavour::R, "tt").is_ok());
         let error = require_built(Flavour::R, "ff").unwrap_err().to_string();
         assert!(error.contains("charge_ledger:liberty:ff/present"), "{error}");
-        let error = require_built(Flavour::L, "tt").unwrap_err().to_string();
-        for check in ["logic", "liberty", "arcs", "reference"] {
-            assert!(error.contains(&format!("charge_ledger_l:{check}:run")), "{error}");
-        }
-        assert!(require_built(Flavour::SL, "ss").unwrap_err().to_string().contains("charge_ledger_sl:arcs:run"));
+        assert!(require_built(Flavour::L, "tt").is_ok() && require_built(Flavour::SL, "tt").is_ok());
+        let error = require_built(Flavour::L, "ff").unwrap_err().to_string();
+        assert!(error.contains("flavour L at corner ff") && error.contains("charge_ledger_l:liberty:ff/present"), "{error}");
+        assert!(require_built(Flavour::SL, "ss").unwrap_err().to_string().contains("charge_ledger_sl:liberty:ss/present"));
     }
 
     // every library not built stands in the committed pending list
@@ -309,12 +321,14 @@ mod tests {
         }
     }
 
-    // the locked R library holds the cells that charge-ledger characterises
+    // each locked library holds the cells that charge-ledger characterises
     #[test]
     fn locked_cells_are_the_library() {
-        let locked = corners::read_locked(&corners::limits_path(Flavour::R)).unwrap();
-        let names: Vec<&str> = CELLS.iter().map(|spec| spec.name).collect();
-        assert_eq!(locked.cells, names);
+        for flavour in Flavour::ALL {
+            let locked = corners::read_locked(&corners::limits_path(flavour)).unwrap();
+            let names: Vec<&str> = cells(flavour).iter().map(|spec| spec.name).collect();
+            assert_eq!(locked.cells, names, "{}", flavour.name());
+        }
     }
 
     #[test]

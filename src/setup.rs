@@ -70,8 +70,8 @@ pub fn charge_over_swing(measures: &Measures, vdd: f64) -> Result<f64> {
 }
 
 pub fn invx1_input_cap(context: &Context, runner: &Runner) -> Result<f64> {
-    let dut = "XINV 0 vdd in out INVx1_ASAP7_75t_R";
-    let deck = input_cap_deck(context, "INVx1_ASAP7_75t_R input A", dut)?;
+    let inverter = context.flavour.cell("INVx1");
+    let deck = input_cap_deck(context, &format!("{inverter} input A"), &format!("XINV 0 vdd in out {inverter}"))?;
     let measures = runner.run("input_cap_invx1", &deck)?;
     charge_over_swing(&measures, context.corner.vdd)
 }
@@ -86,6 +86,7 @@ fn clock_buffer_deck(context: &Context, spec: &CellSpec, ports: &[String], fins:
     nets[0].1 = "0".to_string();
     let side = side_sources(spec, vdd, &mut nets, &held_sides(spec))?;
     let mut values = context.common(&format!("{} nfin {} pfin {}", spec.name, fins.0, fins.1));
+    values.extend(context.device_fields());
     values.extend([
         ("clock_nfin", fins.0.to_string()),
         ("clock_pfin", fins.1.to_string()),

@@ -289,7 +289,7 @@ mod tests {
     fn constraints_land_in_the_data_pin_only() {
         use crate::constraint::{Check, ConstraintTable};
         use crate::timing::{Leakage, PinCap};
-        let spec = crate::bench::cell("DFFHQNx1_ASAP7_75t_R").unwrap();
+        let spec = crate::bench::cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap();
         let timing = CellTiming {
             cell: spec.name.into(),
             slews: vec![5.0],

@@ -2,13 +2,13 @@
 // all.rs : every stage of the chosen libraries
 // ============================================================================
 
-use crate::bench::{CellSpec, CELLS};
+use crate::bench::{self, CellSpec};
 use crate::corners::{Flavour, CORNER_NAMES};
 use crate::engine::solver_seconds;
 use crate::files::write_text;
 use crate::engine::Runner;
 use crate::reference::{facts as reference_facts, relative_difference, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
-use crate::session::{commit, require_built, Session, BUILT, LIBERTY_ENGINE};
+use crate::session::{chosen, commit, require_built, Session, BUILT, LIBERTY_ENGINE};
 use crate::setup::SetupCheck;
 use crate::stages::{compare, constraint, converge, devices, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
 use anyhow::{bail, Context as _, Result};
@@ -66,18 +66,24 @@ fn command_line() -> String {
 }
 
 // `reference` is "full" to run every ngspice deck and write the library's
-// reference, or "committed" to serve the committed one
-pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[String], reference: &str) -> Result<()> {
+// reference, or "committed" to serve the committed one. Cells are named by
+// full or base name, and each library takes its own flavour's.
+pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[String], reference: &str) -> Result<()> {
     let full = match reference {
         "full" => true,
         "committed" => false,
         other => bail!("--reference {other}: give full or committed"),
     };
-    if full && cells.len() != CELLS.len() {
-        bail!("`all --reference full` runs every cell, because its tables replace the whole reference of each library");
-    }
     let command = command_line();
+    let mut jobs = Vec::new();
     for (flavour, corner) in libraries(corners, flavours)? {
+        jobs.push((flavour, corner, chosen(flavour, names)?));
+    }
+    for (flavour, corner, cells) in jobs {
+        let cells = cells.as_slice();
+        if full && cells.len() != bench::cells(flavour).len() {
+            bail!("`all --reference full` runs every cell, because its tables replace the whole reference of each library");
+        }
         let mut session = Session::open(build, corner, flavour.name())?;
         let library = format!("{}_{corner}", flavour.name());
         let folder = Path::new(REFERENCE_FOLDER).join(&library);
@@ -222,7 +228,7 @@ mod tests {
         let error = libraries(&["ff".into()], &["R".into()]).unwrap_err().to_string();
         assert!(error.contains("charge_ledger:liberty:ff/present"), "{error}");
         let error = libraries(&[], &["SL".into()]).unwrap_err().to_string();
-        assert!(error.contains("charge_ledger_sl:logic:run"), "{error}");
+        assert!(error.contains("charge_ledger_sl:liberty:ff/present"), "{error}");
         assert!(libraries(&["xx".into()], &[]).is_err());
     }
 }

@@ -2,7 +2,6 @@
 // hand.rs : hand calculations against the stored results
 // ============================================================================
 
-use crate::bench::cell;
 use crate::hand::{ideal_capacitor, input_energy, load_share, output_energy};
 use crate::ledger::{check_cell, read_csv};
 use crate::liberty::parse::read_library;
@@ -19,17 +18,17 @@ pub fn run(session: &Session) -> Result<()> {
     let folder = session.ledger_folder();
     let runner = session.runner("hand")?;
     ideal_capacitor(context, &runner)?;
-    for (name, rising, falling) in [("DFFHQNx1_ASAP7_75t_R", "001>100", "010>111"), ("DHLx1_ASAP7_75t_R", "010>111", "111>100")] {
-        let spec = cell(name)?;
+    for (base, rising, falling) in [("DFFHQNx1", "001>100", "010>111"), ("DHLx1", "010>111", "111>100")] {
+        let spec = session.cell(base)?;
         let setup = session.setup(&spec)?;
-        let rows = read_csv(&folder.join(format!("{name}.ngspice.csv")))?;
+        let rows = read_csv(&folder.join(format!("{}.ngspice.csv", spec.name)))?;
         check_cell(&spec, &rows)?;
-        output_energy(&rows, spec.kind, setup.load_ff, vdd, rising, falling).with_context(|| format!("{name} output energy"))?;
+        output_energy(&rows, spec.kind, setup.load_ff, vdd, rising, falling).with_context(|| format!("{} output energy", spec.name))?;
     }
 
     // load's share of the written internal power against a hand calculation at 80 ps
     let lib = read_library(session.liberty_path())?;
-    let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
+    let spec = session.cell("DFFHQNx1")?;
     let timing = CellTiming::read(&session.timing_path(&spec, LIBERTY_ENGINE))?;
 
     // data rise of DFFHQNx1 against the D pin's capacitance times VDD squared
@@ -42,11 +41,12 @@ pub fn run(session: &Session) -> Result<()> {
 
     // window doubling repeated on ngspice, on the transitions with the
     // longest stack-node tails, against the length that setup picked
-    let proofs = [("DFFHQNx1_ASAP7_75t_R", "100>000"), ("DFFHQNx1_ASAP7_75t_R", "010>111"), ("DHLx1_ASAP7_75t_R", "100>000")];
+    let proofs = [("DFFHQNx1", "100>000"), ("DFFHQNx1", "010>111"), ("DHLx1", "100>000")];
     let moves = proofs
         .par_iter()
-        .map(|(name, code)| {
-            let spec = cell(name)?;
+        .map(|(base, code)| {
+            let spec = session.cell(base)?;
+            let name = spec.name;
             let setup = session.setup(&spec)?;
             let ports = session.ports(&spec)?;
             let bench = session.ledger_bench(&spec, &setup, &ports);

@@ -2,7 +2,7 @@
 // solver_proof.rs : solver against ngspice on INVx1 and a chain
 // ============================================================================
 
-use crate::bench::{cell, pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
+use crate::bench::{pwl_slews, Context, LedgerBench, Window, EVENT_PS, REFERENCE, STOP_OFFSET_PS, WINDOW_LEAD_PS};
 use crate::devices::{geometries, TableSet};
 use crate::engine::{Measures, Runner};
 use crate::netlist::{FlatCell, Library};
@@ -146,11 +146,14 @@ pub struct Kit<'a> {
     pub runner: &'a Runner,
     pub tables: &'a TableSet,
     pub inverter: FlatCell,
+    // the flavour's INVx1, as the decks name it
+    pub inverter_name: String,
 }
 
 impl<'a> Kit<'a> {
     pub fn new(context: &'a Context, runner: &'a Runner, tables: &'a TableSet, library: &Library) -> Result<Kit<'a>> {
-        Ok(Kit { context, runner, tables, inverter: library.flatten("INVx1_ASAP7_75t_R")? })
+        let inverter_name = context.flavour.cell("INVx1");
+        Ok(Kit { context, runner, tables, inverter: library.flatten(&inverter_name)?, inverter_name })
     }
 
     fn vdd(&self) -> f64 {
@@ -192,7 +195,7 @@ impl<'a> Kit<'a> {
         let mut prints = Vec::new();
         for (k, v) in biases.iter().enumerate() {
             writeln!(inputs, "VIN{k} in{k} 0 {v}")?;
-            writeln!(stages, "X{k} 0 vdd in{k} out{k} INVx1_ASAP7_75t_R")?;
+            writeln!(stages, "X{k} 0 vdd in{k} out{k} {}", self.inverter_name)?;
             prints.push(format!("v(out{k})"));
         }
         let analysis = format!(".control\nset numdgt=10\nop\nprint {}\n.endc", prints.join(" "));
@@ -247,7 +250,7 @@ impl<'a> Kit<'a> {
         .join("\n");
         let analysis = format!(".tran {0}p {stop}p 0 {0}p", REFERENCE.max_step_ps);
         let title = format!("INVx1 edge, {slew_ps} ps into {load_ff} fF");
-        let deck = self.deck(&title, &format!("VIN in 0 PWL({input})"), "X1 0 vdd in out INVx1_ASAP7_75t_R", &format!("CLOAD out 0 {load_ff}f"), &analysis, &measures)?;
+        let deck = self.deck(&title, &format!("VIN in 0 PWL({input})"), &format!("X1 0 vdd in out {}", self.inverter_name), &format!("CLOAD out 0 {load_ff}f"), &analysis, &measures)?;
         let started = Instant::now();
         let direct = self.runner.run("solver_edge", &deck)?;
         let ngspice_seconds = started.elapsed().as_secs_f64();
@@ -284,7 +287,7 @@ impl<'a> Kit<'a> {
         let (_, _, stop, input) = self.stimulus(slew_ps, load_ff);
         let mut stages = String::new();
         for k in 1..=STAGES {
-            writeln!(stages, "X{k} 0 vdd {} {} INVx1_ASAP7_75t_R", stage_net(k - 1, STAGES), stage_net(k, STAGES))?;
+            writeln!(stages, "X{k} 0 vdd {} {} {}", stage_net(k - 1, STAGES), stage_net(k, STAGES), self.inverter_name)?;
         }
         let mut measures = Vec::new();
         for (edge, input_rising) in [("a", true), ("b", false)] {
@@ -501,8 +504,9 @@ pub fn verdict(groups: &[&[Figure]], hand: &Figure) -> Result<()> {
 pub fn run(session: &Session, points: &Path) -> Result<()> {
     let context = &session.context;
     let points = read_points(points)?;
-    let names: Vec<&str> = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"].to_vec();
-    let geometries = geometries(&session.library, &names)?;
+    let flavour = context.flavour;
+    let names = [flavour.cell("INVx1"), flavour.cell("INVx2"), flavour.cell("DFFHQNx1")];
+    let geometries = geometries(&session.library, &names.iter().map(String::as_str).collect::<Vec<_>>(), flavour)?;
     let tables = session.tables(&geometries)?;
     let runner = session.runner("solver-proof")?;
     let kit = Kit::new(context, &runner, &tables, &session.library)?;
@@ -518,7 +522,7 @@ pub fn run(session: &Session, points: &Path) -> Result<()> {
     let hand = kit.hand(points.hand.0, points.hand.1, points.hand.2)?;
 
     // DFFHQNx1 ledger bench on both engines
-    let spec = cell("DFFHQNx1_ASAP7_75t_R")?;
+    let spec = session.cell("DFFHQNx1")?;
     let setup = session.setup(&spec)?;
     let ports = session.ports(&spec)?;
     let bench = session.ledger_bench(&spec, &setup, &ports);

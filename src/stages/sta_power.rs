@@ -2,7 +2,7 @@
 // sta_power.rs : one-flop OpenSTA power against hand and ngspice
 // ============================================================================
 
-use crate::bench::{cell, SEARCH};
+use crate::bench::SEARCH;
 use crate::files::write_text;
 use crate::kitpower::{kit_groups, Edge};
 use crate::liberty::parse::read_library;
@@ -55,7 +55,7 @@ impl Case {
 }
 
 pub fn run(session: &Session, command: &str) -> Result<()> {
-    let spec = cell(CELL)?;
+    let spec = session.cell(CELL)?;
     let setup = session.setup(&spec)?;
     let ports = session.ports(&spec)?;
     // Energies are integrals and no peak is read, so the runs step at 1 ps
