@@ -123,7 +123,7 @@ is not built yet says so, and its part stands in ``signoff/pending``.
        1 pA per fin.
      - ``charge-ledger devices`` in every ``charge-ledger all``: 200 drawn
        biases per device and the centre of every grid cell against direct
-       ngspice, an accuracy gate (reports/devices_tt.md). Unit tests
+       ngspice, an accuracy gate (reports/devices_R_tt.md). Unit tests
        ``subthreshold_at_0p15_volt_with_vds_1_to_5_mv`` on the committed
        window, and ``ten_millivolt_steps_through_zero_would_miss``, where
        the same window cut to 10 mV steps misses at Vgs 0.15 V and Vds

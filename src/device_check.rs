@@ -362,10 +362,10 @@ pub struct DeviceResult {
     pub errors: Vec<PointError>,
 }
 
-pub fn markdown(corner: &str, grid_text: &str, results: &[DeviceResult], scans: &[CentreResult], command: &str) -> Result<String> {
+pub fn markdown(corner: &str, flavour: &str, grid_text: &str, results: &[DeviceResult], scans: &[CentreResult], command: &str) -> Result<String> {
     let mut out = String::new();
-    writeln!(out, "# Device tables against direct operating points, {}", corner.to_uppercase())?;
-    writeln!(out, "\nWritten by `{command}` from the tables of `charge-ledger sweep --corner {corner}`. Each table holds a one-fin and a two-fin copy with the bulk on the source, in device polarity, and is read by bicubic interpolation with slopes from the table. The limit is the specification's: 1% or 1 pA per fin for the drain, gate and drain-to-bulk (GIDL) currents, 1% or 1e-21 C per fin for the charges qg, qd, qs and qb. The worst error of every figure must meet it or the run fails.")?;
+    writeln!(out, "# Device tables of the {flavour} flavour against direct operating points, {}", corner.to_uppercase())?;
+    writeln!(out, "\nWritten by `{command}` from the tables of `charge-ledger sweep --corner {corner} --flavour {flavour}`. Each table holds a one-fin and a two-fin copy with the bulk on the source, in device polarity, and is read by bicubic interpolation with slopes from the table. The limit is the specification's: 1% or 1 pA per fin for the drain, gate and drain-to-bulk (GIDL) currents, 1% or 1e-21 C per fin for the charges qg, qd, qs and qb. The worst error of every figure must meet it or the run fails.")?;
     writeln!(out, "\n## 1. Grid\n\n{grid_text}")?;
     writeln!(out, "## 2. Points\n")?;
     let strata: Vec<String> = STRATA.iter().map(|(_, count, words)| format!("{count} {words}")).collect();

@@ -6,7 +6,6 @@ use crate::device_check::{centre_scan, check_polarity, compare, draw_biases, gri
 use crate::devices::{DeviceTable, QUANTITIES};
 use crate::session::Session;
 use anyhow::Result;
-use std::path::PathBuf;
 
 pub fn run(session: &Session, cells: &[String]) -> Result<()> {
     let context = &session.context;
@@ -51,9 +50,9 @@ pub fn run(session: &Session, cells: &[String]) -> Result<()> {
             println!("devices {corner}: cell centres, worst {:.3} of the limit, {}", w.ratio(), w.describe());
         }
     }
-    let command = format!("charge-ledger devices --corner {corner}");
-    let text = markdown(corner, &grid_text(&tables)?, &results, &scans, &command)?;
-    let path = PathBuf::from(format!("reports/devices_{corner}.md"));
+    let command = format!("charge-ledger devices --corner {corner} --flavour {}", session.flavour());
+    let text = markdown(corner, session.flavour(), &grid_text(&tables)?, &results, &scans, &command)?;
+    let path = session.report_path("devices");
     crate::files::write_text(&path, &text)?;
     println!("devices {corner}: {} points and {} cell centres in {}", probes.len(), scans.iter().map(|s| s.points).sum::<usize>(), path.display());
     verdict(&results, &scans)
