@@ -13,7 +13,7 @@ use crate::states::{State, Toggle};
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::collections::BTreeMap;
 
-pub const CELL: &str = "DFFHQNx1_ASAP7_75t_R";
+pub const CELL: &str = "DFFHQNx1";
 pub const PERIOD_PS: f64 = 500.0;
 pub const CYCLES: usize = 20;
 pub const ACTIVITIES: [f64; 2] = [0.1, 0.5];
@@ -28,6 +28,32 @@ pub const HAND_LIMIT: f64 = 0.01;
 pub const SIMULATION_LIMIT: f64 = 0.10;
 
 const LEVEL_TOLERANCE: f64 = 0.1;
+
+// ----------------------------------------------------------------------------
+// Design
+// ----------------------------------------------------------------------------
+
+// Verilog of the one-flop design on the flavour's flop, for OpenSTA
+pub fn one_flop(cell: &str) -> String {
+    format!(
+        r"// one_flop.v : one {cell} for the power check, written by charge-ledger sta-power
+
+module one_flop (
+    input  wire clk,
+    input  wire d,
+    output wire qn
+);
+
+    {cell} flop (
+        .CLK (clk),
+        .D   (d),
+        .QN  (qn)
+    );
+
+endmodule
+"
+    )
+}
 
 // ----------------------------------------------------------------------------
 // Stimulus
@@ -412,7 +438,7 @@ pub fn hand_terms(groups: &[KitGroup], design: &Design) -> Result<Vec<Term>> {
         terms.push(Term { pin: group.pin.clone(), when: group.when.clone(), edge: group.edge, slew_ps, load_ff, energy_fj, rate_per_ns });
     }
     if !terms.iter().any(|term| term.pin == "QN") {
-        bail!("{CELL} has no internal power on QN");
+        bail!("the flop has no internal power on QN");
     }
     Ok(terms)
 }
@@ -571,6 +597,8 @@ pub fn within(value: f64, reference: f64, limit: f64) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
     use crate::liberty::parse::parse_library;
     use crate::kitpower::kit_groups;
 
@@ -683,7 +711,7 @@ mod tests {
 
     fn small() -> (Vec<KitGroup>, Leakage) {
         let lib = parse_library(SMALL, "small.lib").unwrap();
-        (kit_groups(&lib, CELL).unwrap(), leakage_groups(&lib, CELL).unwrap())
+        (kit_groups(&lib, FLOP).unwrap(), leakage_groups(&lib, FLOP).unwrap())
     }
 
     // Hand calculation at one point, written out term by term
@@ -729,12 +757,12 @@ mod tests {
         let text = SMALL.replacen("internal_power () { related_pin : \"CLK\";", "internal_power () { related_pin : \"D\";", 1);
         let lib = parse_library(&text, "small.lib").unwrap();
         let design = Design { period_ps: 500.0, activity: 0.1, duty: 0.5, clock_slew_ps: (5.0, 5.0), data_slew_ps: (5.0, 5.0), load_ff: 2.0 };
-        assert!(hand_terms(&kit_groups(&lib, CELL).unwrap(), &design).is_err());
+        assert!(hand_terms(&kit_groups(&lib, FLOP).unwrap(), &design).is_err());
         let text = SMALL.replacen("when : \"!D & QN\"", "when : \"!D & SE\"", 1);
         let lib = parse_library(&text, "small.lib").unwrap();
-        assert!(hand_terms(&kit_groups(&lib, CELL).unwrap(), &design).is_err());
+        assert!(hand_terms(&kit_groups(&lib, FLOP).unwrap(), &design).is_err());
         let text = SMALL.replacen("leakage_power_unit : \"1pW\";", "leakage_power_unit : \"1mW\";", 1);
-        assert!(leakage_groups(&parse_library(&text, "small.lib").unwrap(), CELL).is_err());
+        assert!(leakage_groups(&parse_library(&text, "small.lib").unwrap(), FLOP).is_err());
     }
 
     #[test]

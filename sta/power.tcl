@@ -6,8 +6,8 @@
 # value below from its ngspice run of the same stimulus. Times are in ps and
 # loads in fF, the units of the Liberty under test.
 
-foreach name {STA_LIBERTY STA_PERIOD STA_ACTIVITY STA_DUTY STA_CLOCK_RISE
-              STA_CLOCK_FALL STA_DATA_RISE STA_DATA_FALL STA_LOAD} {
+foreach name {STA_LIBERTY STA_NETLIST STA_PERIOD STA_ACTIVITY STA_DUTY
+              STA_CLOCK_RISE STA_CLOCK_FALL STA_DATA_RISE STA_DATA_FALL STA_LOAD} {
     if {![info exists ::env($name)]} {
         error "$name is not set"
     }
@@ -27,7 +27,7 @@ if {abs([sta::unit_scale time] / 1e-12 - 1) > 1e-6} {
 if {abs([sta::unit_scale capacitance] / 1e-15 - 1) > 1e-6} {
     error "capacitance unit of $library is not 1fF"
 }
-read_verilog sta/one_flop.v
+read_verilog $::env(STA_NETLIST)
 link_design one_flop
 
 # ---- constraints -----------------------------------------------------------

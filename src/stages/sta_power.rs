@@ -66,11 +66,14 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
     let vdd = session.context.corner.vdd;
     let liberty = session.liberty_path();
     let lib = read_library(&liberty)?;
-    let groups = kit_groups(&lib, CELL)?;
-    let leakage = leakage_groups(&lib, CELL)?;
+    let groups = kit_groups(&lib, spec.name)?;
+    let leakage = leakage_groups(&lib, spec.name)?;
     if !Path::new(SCRIPT).is_file() {
         bail!("{SCRIPT} missing; run from the repository root");
     }
+    let folder = session.context.build.join("sta").join(format!("{}_{}", session.flavour(), session.corner()));
+    let netlist = folder.join("one_flop.v");
+    write_text(&netlist, &one_flop(spec.name))?;
 
     // ngspice, both cases at once
     let simulated = ACTIVITIES
@@ -97,7 +100,7 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
             data_slew_ps: simulated.data_slew_ps,
             load_ff: setup.load_ff,
         };
-        let sta = run_sta(&liberty, &design, &session.context.build.join(format!("sta/power_{}.log", stimulus.activity)))?;
+        let sta = run_sta(&liberty, &netlist, &design, &folder.join(format!("power_{}.log", stimulus.activity)))?;
         let terms = hand_terms(&groups, &design)?;
         let hand_internal_uw = terms.iter().map(Term::power_uw).sum();
         let hand_leakage_pw = hand_leakage_pw(&leakage, &design)?;
@@ -124,7 +127,7 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
     }
 
     let path = session.report_path("sta_power");
-    write_text(&path, &report(&cases, command, &commit()?, &liberty, setup.load_ff)?)?;
+    write_text(&path, &report(spec.name, &cases, command, &commit()?, &liberty, setup.load_ff)?)?;
     println!("sta-power: report in {}", path.display());
     if !misses.is_empty() {
         bail!("sta-power misses its limit on {}", misses.join(", "));
@@ -132,9 +135,10 @@ pub fn run(session: &Session, command: &str) -> Result<()> {
     Ok(())
 }
 
-fn run_sta(liberty: &Path, design: &Design, log: &Path) -> Result<StaFigures> {
+fn run_sta(liberty: &Path, netlist: &Path, design: &Design, log: &Path) -> Result<StaFigures> {
     let environment = [
         ("STA_LIBERTY", liberty.display().to_string()),
+        ("STA_NETLIST", netlist.display().to_string()),
         ("STA_PERIOD", format!("{}", design.period_ps)),
         ("STA_ACTIVITY", format!("{}", design.activity)),
         ("STA_DUTY", format!("{:.9}", design.duty)),
@@ -170,9 +174,9 @@ fn verdict(value: f64, reference: f64, limit: f64) -> &'static str {
     if within(value, reference, limit) { "pass" } else { "miss" }
 }
 
-fn report(cases: &[Case], command: &str, commit: &str, liberty: &Path, load_ff: f64) -> Result<String> {
+fn report(cell: &str, cases: &[Case], command: &str, commit: &str, liberty: &Path, load_ff: f64) -> Result<String> {
     let mut out = String::new();
-    writeln!(out, "# OpenSTA power of one {CELL}\n")?;
+    writeln!(out, "# OpenSTA power of one {cell}\n")?;
     writeln!(
         out,
         "Written by `{command}` at commit {commit} from the Liberty {} that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.\n",
@@ -183,7 +187,7 @@ fn report(cases: &[Case], command: &str, commit: &str, liberty: &Path, load_ff: 
     writeln!(out, "## 1. Design\n")?;
     writeln!(
         out,
-        "The design holds one {CELL}, with D from an input port and QN on an output port loaded with {load_ff:.4} fF, the ledger's load. \
+        "The design holds one {cell}, with D from an input port and QN on an output port loaded with {load_ff:.4} fF, the ledger's load. \
          The clock period is {PERIOD_PS} ps. D toggles in a fixed-seed draw of whole cycles, exactly the activity times {CYCLES} of them, \
          and moves three quarters into its cycle, in the clock's low phase. \
          OpenSTA is given the slews that ngspice measured at the cell's pins (10 to 90%), D's activity and its duty over the run. The two cases are listed below.\n"
