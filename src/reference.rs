@@ -393,6 +393,9 @@ pub struct Reference {
     pub folder: PathBuf,
     pub renew: String,
     pub facts: Facts,
+    // whether a recording run writes its tables at the end; a run of some
+    // cells of the library writes none
+    pub writes_tables: bool,
     // served rows by deck name, and seeds by key
     rows: HashMap<String, Vec<(&'static str, Row)>>,
     seeds: HashMap<String, Seed>,
@@ -425,6 +428,7 @@ impl Reference {
             folder: folder.to_path_buf(),
             renew: renew.to_string(),
             facts,
+            writes_tables: mode == Mode::Record,
             rows: HashMap::new(),
             seeds: HashMap::new(),
             sample: BTreeMap::new(),
@@ -631,6 +635,9 @@ impl Reference {
 
     // The recorded tables, one file each
     pub fn write(&self, commit: &str, command: &str) -> Result<Vec<PathBuf>> {
+        if !self.writes_tables {
+            bail!("the run of {} covers only some cells, and its tables would replace the whole reference", self.library);
+        }
         let benches = self.bench_seconds.lock().unwrap().clone();
         if benches.is_empty() {
             bail!("the reference run of {} ran no DFFHQNx1 ledger bench, so it cannot give the host's bench time", self.library);
@@ -988,6 +995,13 @@ mod tests {
         assert!(reference.write("c06b947", "charge-ledger all --reference full").unwrap_err().to_string().contains("ran no deck of table setup"));
         let moved = || Ok(measures(&[("e_deck", 1.1e-15), ("q_cell", -2e-15)]));
         assert!(reference.run(LEDGER, &text, &[], &moved).unwrap_err().to_string().contains("twice with different measures"));
+
+        // a run of some cells writes nothing
+        let mut some_cells = Reference::record("R_tt", 0.7, &folder, "renew", facts());
+        some_cells.writes_tables = false;
+        some_cells.run(LEDGER, &text, &[], &once).unwrap();
+        assert!(some_cells.write("c06b947", "charge-ledger all --reference full").unwrap_err().to_string().contains("only some cells"));
+        assert!(!Table::path(&folder, "ledger").exists());
     }
 
     #[test]

@@ -252,7 +252,8 @@ impl Session {
                     "The ngspice figures are served from the committed reference in `{folder}`, made by `{}` at commit {} on a host whose ngspice DFFHQNx1 ledger bench took {:.2} s, after each deck of this run was held to its row by digest. The decks that `{}` lists ran on ngspice again in this run (reports/reference_{}_{}.md).",
                     made.command, made.commit, made.bench_seconds, crate::reference::SAMPLE, self.flavour(), self.corner()
                 ),
-                _ => format!("The ngspice figures come from runs of this command, which wrote them to the reference in `{folder}`."),
+                _ if reference.writes_tables => format!("The ngspice figures come from runs of this command, which wrote them to the reference in `{folder}`."),
+                _ => "The ngspice figures come from runs of this command, which wrote no reference, because it ran only some cells of the library.".to_string(),
             },
         };
         match text.find("\n## ") {

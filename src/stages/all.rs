@@ -81,9 +81,6 @@ pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[Strin
     }
     for (flavour, corner, cells) in jobs {
         let cells = cells.as_slice();
-        if full && cells.len() != bench::cells(flavour).len() {
-            bail!("`all --reference full` runs every cell, because its tables replace the whole reference of each library");
-        }
         let mut session = Session::open(build, corner, flavour.name())?;
         let library = format!("{}_{corner}", flavour.name());
         let folder = Path::new(REFERENCE_FOLDER).join(&library);
@@ -91,7 +88,11 @@ pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[Strin
         let facts = reference_facts(&session.context.kit.osdi())?;
         let vdd = session.context.corner.vdd;
         let served = if full {
-            Reference::record(&library, vdd, &folder, &renew, facts)
+            // A full run of some cells runs their decks on ngspice but writes
+            // no reference, because its tables replace the whole committed one.
+            let mut recorded = Reference::record(&library, vdd, &folder, &renew, facts);
+            recorded.writes_tables = cells.len() == bench::cells(flavour).len();
+            recorded
         } else {
             let sample = std::fs::read_to_string(SAMPLE).with_context(|| format!("{SAMPLE} missing"))?;
             let served = Reference::replay(&library, vdd, &folder, &renew, facts, &sample, SAMPLE)?;
@@ -123,9 +124,11 @@ pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[Strin
         timed("report", || report::run(&session, cells, &command))?;
 
         let reference = session.reference.as_deref().context("the session lost its reference")?;
-        if full {
+        if full && reference.writes_tables {
             let written = reference.write(&commit()?, &command)?;
             println!("reference {library}: {} rows in {} tables under {}", reference.rows_recorded(), written.len(), folder.display());
+        } else if full {
+            println!("reference {library}: {} rows of {} cells ran on ngspice and were not written, because the reference holds every cell", reference.rows_recorded(), cells.len());
         } else {
             let names: Vec<&str> = cells.iter().map(|spec| spec.name).collect();
             reference.check_sample_ran(&names)?;
@@ -167,7 +170,8 @@ pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &
     writeln!(out, "# ngspice reference of {library} and its sample")?;
     writeln!(out, "\nWritten by `{command}` at commit {}. Generated; do not edit.", commit()?)?;
     match (&reference.mode, &reference.made_by) {
-        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the library and wrote them to `{}`. No sample was run again, because every deck ran.", reference.folder.display())?,
+        (Mode::Record, _) if reference.writes_tables => writeln!(out, "\nThis run ran every ngspice deck of the library and wrote them to `{}`. No sample was run again, because every deck ran.", reference.folder.display())?,
+        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the cells below on ngspice and wrote no reference, because `{}` holds every cell of the library.", reference.folder.display())?,
         (Mode::Replay, Some(made)) => {
             writeln!(out, "\nThe ngspice figures of this run are served from `{}`. The tables were made by `{}` at commit {}, on a host whose ngspice DFFHQNx1 ledger bench took {:.2} s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.", reference.folder.display(), made.command, made.commit, made.bench_seconds)?;
             writeln!(out, "\n| Simulator fact | Committed and found |\n|---|---|")?;
