@@ -1,6 +1,6 @@
 # charge-ledger
 
-charge-ledger measures the energy, supply charge and peak supply current of every state transition of the ASAP7 flip-flops, latches and clock gate, and writes Liberty that OpenSTA and Yosys read. It follows the state-transition method of "Activity-Sensitive Flip-Flop and Latch Selection for Reduced Energy" (Heo, Krashinsky and Asanović, ARVLSI 2001). Every figure comes from the project's own runs on the kit's extracted R-flavour netlists, made by its table-model solver and held to ngspice runs of the same decks. Those ngspice runs form a committed reference of each library (`tests/cases/reference/`), run in full once and held to today's decks by digest, and a fixed sample of it runs on ngspice again on every landing.
+charge-ledger measures the energy, supply charge and peak supply current of every state transition of the ASAP7 flip-flops, latches and clock gate, and writes Liberty that OpenSTA and Yosys read. It follows the state-transition method of "Activity-Sensitive Flip-Flop and Latch Selection for Reduced Energy" (Heo, Krashinsky and Asanović, ARVLSI 2001). Every figure comes from the project's own runs on the kit's extracted netlists of each flavour, made by its table-model solver and held to ngspice runs of the same decks. Those ngspice runs form a committed reference of each library (`tests/cases/reference/`), run in full once and held to today's decks by digest, and a fixed sample of it runs on ngspice again on every landing.
 
 ## 1. Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do all set-up on a fresh machine of this kind, from the root of a c
 
 | Purpose | Command |
 |---|---|
-| Main job on its default, the six cells of every flavour and corner built so far (today the R flavour at TT; a library not built yet stands in `signoff/pending`) | `bash scripts/main.sh` |
+| Main job on its default, the six cells of every flavour and corner built so far (today the R, L and SL flavours at TT; a library not built yet stands in `signoff/pending`) | `bash scripts/main.sh` |
 | All tests, the characterisation, tool reads and sign-off | `bash scripts/check.sh` |
 
 CI runs `bash .ci/run`, which prints `signoff/pending`, fails when an accuracy gate stands on it, and then runs the second command. The Rust build keeps its cargo home in `.cargo-home` inside the clone. The kit is read from `$PDK_ROOT/asap7` and the kit's NLDM Liberty and LEF from `$FLOW_HOME/platforms/asap7`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` of its run is signed off.
@@ -30,12 +30,12 @@ The crate uses clap, nom, rayon and anyhow, and the solver uses faer and nalgebr
 
 ## 3. Stages
 
-The binary `charge-ledger` has one subcommand per stage. Each stage runs one library, a flavour (`--flavour R`, `L` or `SL`) at a corner (`--corner tt`, `ff` or `ss`), and writes under `build/` in folders that name both. The defaults are R and tt. The table below gives the paths of the R flavour at TT.
+The binary `charge-ledger` has one subcommand per stage. Each stage runs one library, a flavour (`--flavour R`, `L` or `SL`) at a corner (`--corner tt`, `ff` or `ss`), and writes under `build/` in folders that name both. The defaults are R and tt. A cell is named by its full name (`DFFHQNx1_ASAP7_75t_L`) or by its base name (`DFFHQNx1`), which takes the suffix of the library's flavour, and a cell of another flavour is an error. The table below gives the paths of the R flavour at TT.
 
 | Subcommand | Writes |
 |---|---|
 | `sweep` | one ngspice session over Vgs and Vds for every device model and gate length of the cells, one table each in `build/devices/tt/MODEL_LENGTH.tbl` |
-| `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_tt.md`; a miss fails |
+| `devices` | the tables against direct ngspice operating points at 200 drawn biases per device and at the centre of every grid cell, in `reports/devices_R_tt.md`; a miss fails |
 | `solver-proof` | the solver against ngspice on INVx1 and a five-stage chain (transfer curve, delay, slew, supply charge and peak current at the points of `tests/cases/solver_points.txt`), a hand calculation of the load's charge and the speed of both engines, in `reports/solver_R_tt.md`; a miss fails |
 | `device-sample` | the committed table window and direct probes of `tests/cases/` that the unit tests read |
 | `setup` | INVx1 input capacitance, load and clock buffer fins on ngspice, and the energy window on the solver, one file per cell in `build/setup/tt/R/CELL.toml`, which every later stage of that cell reads; under `all` the solver also measures the capacitance and sizes the clock buffer itself, held to ngspice's set-up within 2% or 0.01 fF and 2% or 1 ps with the same fins and window |
@@ -48,13 +48,13 @@ The binary `charge-ledger` has one subcommand per stage. Each stage runs one lib
 | `timing-sample` | every arc of every cell at eight points of its index on both engines, every hidden-power group at three slews on ngspice, and every written setup and hold table at seven points on both engines, against the Liberty limits, in `reports/timing_sample_R_tt.md`; a miss fails |
 | `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_R_tt.lib` from the stored timing and constraints of the engine |
 | `report` | `reports/ledger_R_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
-| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far, or on those named, with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library |
+| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far, or on those named, with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`, which happens only when every cell of the library ran; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library |
 | `sta-power` | OpenSTA's power of one DFFHQNx1 at D activities of 0.1 and 0.5 against a hand calculation from the Liberty and against a 20-cycle ngspice run of the ledger bench, in `reports/sta_power_R_tt.md`; a miss fails |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling on ngspice |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
 | `delay-case FILE` | written CLK-to-QN of DFFHQNx1 at an 80 ps clock slew and loads up to 2.88 fF against a hand-written deck on a netlist converted by `tests/cases/convert_netlist.sh` |
 
-The supply and temperature of a library are read from the header of the kit's SEQ NLDM library of its flavour and corner (`nom_voltage`, `nom_temperature`) and must equal the corner of the locked sign-off file of the flavour (`signoff/charge_ledger.limits.toml` for R, `charge_ledger_l` and `charge_ledger_sl` for L and SL), or the stage stops with an error naming both files and both values. A library that is not built yet stops every stage with an error that names its rows in `signoff/pending`: `NAME:liberty:CORNER/present` for a corner of a flavour that has one written, and the four run rows of its configuration for a flavour with none. The device sweep of a corner serves every flavour.
+The supply and temperature of a library are read from the header of the kit's SEQ NLDM library of its flavour and corner (`nom_voltage`, `nom_temperature`) and must equal the corner of the locked sign-off file of the flavour (`signoff/charge_ledger.limits.toml` for R, `charge_ledger_l` and `charge_ledger_sl` for L and SL), or the stage stops with an error naming both files and both values. A library that is not built yet stops every stage with an error that names its rows in `signoff/pending`: `NAME:liberty:CORNER/present` for a corner of a flavour that has one written, and the four run rows of its configuration for a flavour with none. The sweep of a library covers the models of its flavour's cells, drivers and clock buffer. Its tables go to the corner's folder, one file per model and gate length, so the sweeps of two flavours write no common file.
 
 `all` runs the cells of a library side by side on the rayon pool, and within each cell the ngspice reference (ledger, convergence proof, patterns) beside the solver's published tables (ledger, timing, constraints), so that a long run of one cell never leaves a core idle. `devices` runs beside the set-up, and `solver-proof` beside the cells.
 
@@ -69,7 +69,7 @@ A missing set-up file is an error that names the `setup` command to run, and a s
 
 ## 4. Method
 
-Each ledger bench drives D through a kit INVx1 and INVx2 from a 20 ps ramp, and CLK through two inverters built from kit devices whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four INVx1 input capacitances, measured by charge over swing. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
+Each ledger bench drives D through the kit's INVx1 and INVx2 of the library's flavour from a 20 ps ramp, and CLK through two inverters built from the flavour's kit devices (nmos_rvt and pmos_rvt for R, nmos_lvt and pmos_lvt for L, nmos_slvt and pmos_slvt for SL), whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four input capacitances of the flavour's INVx1, measured by charge over swing in every set-up job. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
 
 Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high. ICGx1 has 12 states and 36 transitions over CLK, ENA and SE. Its output GCLK follows CLK while the latch holds a 1, so it has no D-to-Q delay. The study's activity classes hold the output still under a clock-only pattern, which an enabled gate does not, so the clock gate is run on classes of its own with SE held low: clock only with the gate enabled (GCLK toggles) and disabled (GCLK low), ENA toggling with CLK held low and with CLK held high, and ENA with CLK so that GCLK pulses come and go.
 
@@ -81,7 +81,7 @@ The Liberty tables are written from the solver, which runs the same timing and c
 
 The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
 
-OpenSTA's power of the written Liberty is checked on a one-flop design, a DFFHQNx1 with D from an input port and QN on an output port loaded with the ledger's load, at a 500 ps clock. `sta-power` runs two cases, with D toggling in 0.1 and in 0.5 of the cycles of a fixed-seed draw of 20 cycles, each D edge three quarters into its cycle, where the clock is low. Each case is run whole in ngspice on the ledger bench at a 1 ps step, which gives the slews at the cell's pins and the energy per cycle, the energy drawn from the cell's VDD pin less C V^2 for each rise of QN. `sta/power.tcl` is given those slews, the load, D's activity and its duty, and runs `report_power`. Its internal and leakage power must agree within 1% with a hand calculation from the Liberty, which reads every group at the design's slew and load and weights each edge by half its pin's transition density and the probability of its condition, with each pin taken apart from the others as OpenSTA takes them. Its internal plus leakage power times the period must agree with the ngspice energy per cycle within 10%. The report also sums the Liberty over the exact trace of each case, which splits the difference into the tool's statistics and the Liberty against ngspice.
+OpenSTA's power of the written Liberty is checked on a one-flop design, the flavour's DFFHQNx1 with D from an input port and QN on an output port loaded with the ledger's load, at a 500 ps clock. `sta-power` runs two cases, with D toggling in 0.1 and in 0.5 of the cycles of a fixed-seed draw of 20 cycles, each D edge three quarters into its cycle, where the clock is low. Each case is run whole in ngspice on the ledger bench at a 1 ps step, which gives the slews at the cell's pins and the energy per cycle, the energy drawn from the cell's VDD pin less C V^2 for each rise of QN. `sta/power.tcl` is given the design's netlist, which the stage writes to `build/sta/FLAVOUR_CORNER/one_flop.v`, those slews, the load, D's activity and its duty, and runs `report_power`. Its internal and leakage power must agree within 1% with a hand calculation from the Liberty, which reads every group at the design's slew and load and weights each edge by half its pin's transition density and the probability of its condition, with each pin taken apart from the others as OpenSTA takes them. Its internal plus leakage power times the period must agree with the ngspice energy per cycle within 10%. The report also sums the Liberty over the exact trace of each case, which splits the difference into the tool's statistics and the Liberty against ngspice.
 
 Device tables are the base of the solver. `sweep` takes every model and gate length from the cells' netlists through the nom parser, so a changed gate length gets its own table, and sweeps Vgs from -1 to 1 V by 10 mV and Vds from -1 to 1 V by 10 mV, and by 1 mV between -50 and 50 mV, in device polarity with the bulk on the source. Each table holds the model's drain and gate terminal currents and its charges qg, qd, qs and qb for a one-fin and a two-fin copy, because qb has a part per device that does not scale with the fin count. Lookup is bicubic with slopes from the table and gives the partial derivatives that Newton needs. A table is written under a temporary name and renamed when complete, and a missing, truncated or garbled table is an error naming its file. `devices` holds the tables to 1% or 1 pA per fin for currents and 1% or 1e-21 C per fin for charges.
 
