@@ -794,8 +794,9 @@ INVx1 at R, L and SL. The findings are listed below.
      - medium
      - The capacitance is written in each cell's set-up file under corner
        and flavour, as the code does.
-     - Not written yet: the test that sets up two flavours of one corner at
-       once comes with the first second flavour (the L and SL flavours).
+     - Test ``two_flavours_of_one_corner_keep_their_own_set_up`` in
+       ``tests/flavours.rs``, which sets up R and L at TT at once on one
+       build folder.
 
 14. Findings of the committed reference
 ---------------------------------------
