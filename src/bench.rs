@@ -494,6 +494,36 @@ mod tests {
     }
 
     #[test]
+    fn each_flavour_names_its_own_cells() {
+        for flavour in Flavour::ALL {
+            let names: Vec<&str> = cells(flavour).iter().map(|spec| spec.name).collect();
+            assert_eq!(names.len(), 6);
+            assert!(names.iter().all(|name| name.ends_with(flavour.suffix())), "{names:?}");
+            assert!(cells(flavour).iter().all(|spec| spec.flavour == flavour));
+        }
+        assert_eq!(cell(Flavour::L, "DFFHQNx1").unwrap().name, "DFFHQNx1_ASAP7_75t_L");
+        assert_eq!(cell(Flavour::SL, "ICGx1_ASAP7_75t_SL").unwrap().base, "ICGx1");
+        let error = cell(Flavour::L, "DFFHQNx1_ASAP7_75t_R").unwrap_err().to_string();
+        assert!(error.contains("flavour L") && error.contains("_ASAP7_75t_L"), "{error}");
+    }
+
+    // SL bench: the flavour's drivers and devices, nothing of R
+    #[test]
+    fn a_ledger_deck_holds_only_its_own_flavour() {
+        let kit = Kit { pdk_root: PathBuf::from("/nokit"), flow_home: PathBuf::from("/nokit") };
+        let context = Context { kit, corner: Corner { name: "tt", vdd: 0.7, temp: 25.0 }, flavour: Flavour::SL, build: PathBuf::from("/nokit/build") };
+        let spec = cell(Flavour::SL, "SDFHx1").unwrap();
+        let ports: Vec<String> = ["VSS", "VDD", "CLK", "D", "SE", "SI", "QN"].iter().map(|p| p.to_string()).collect();
+        let bench = LedgerBench { context: &context, spec, ports: &ports, load_farad: 2.6e-15, clock_fins: (3, 4), tolerances: REFERENCE };
+        let transition = Transition::parse("00000>00001", spec.kind).unwrap();
+        let deck = bench.deck(&transition, &Window { start_ps: 980.0, lengths_ps: vec![200.0] }).unwrap();
+        for part in ["XDPRE  0 vdd_dpre data_in data_mid INVx1_ASAP7_75t_SL", "XDRV0  0 vdd_data0 data_mid0 data_pin0 INVx2_ASAP7_75t_SL", "XSIDRV 0 vdd_data side_si_mid side_si INVx2_ASAP7_75t_SL", "NMN y a vss vss nmos_slvt L=2e-08 nfin=3", "NMP y a vdd vdd pmos_slvt L=2e-08 nfin=2", "asap7sc7p5t_28_SL.sp", "SDFHx1_ASAP7_75t_SL"] {
+            assert!(deck.contains(part), "no `{part}` in\n{deck}");
+        }
+        assert!(!deck.contains("_R") && !deck.contains("rvt") && !deck.contains("_L "), "{deck}");
+    }
+
+    #[test]
     fn a_toggled_side_pin_goes_through_a_driver_copy() {
         let spec = cell(Flavour::R, "SDFHx1_ASAP7_75t_R").unwrap();
         let transition = crate::states::Transition::parse("00011>00001", spec.kind).unwrap();

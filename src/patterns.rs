@@ -986,7 +986,7 @@ mod tests {
         let context = Context { kit, corner: Corner { name: "tt", vdd: 0.7, temp: 25.0 }, flavour: Flavour::R, build: PathBuf::from("/nokit/build") };
         let ports: Vec<String> = ["VSS", "VDD", "CLK", "D", "QN"].iter().map(|p| p.to_string()).collect();
         let bench = LedgerBench {
-            context: &context, spec: cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap(), ports: &ports,
+            context: &context, spec: cell(Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap(), ports: &ports,
             load_farad: 2.4e-15, clock_fins: (3, 4), tolerances: REFERENCE,
         };
         let deck = pattern_deck(&bench, &list[6], &steps, 200.0).unwrap();
