@@ -597,10 +597,10 @@ pub fn within(value: f64, reference: f64, limit: f64) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
     use crate::liberty::parse::parse_library;
     use crate::kitpower::kit_groups;
+
+    const FLOP: &str = "DFFHQNx1_ASAP7_75t_R";
 
     #[test]
     fn stimulus_has_the_activity_and_is_fixed() {

@@ -65,7 +65,7 @@ Every ngspice run is placed in `build/runs/JOB/WORKER/`. JOB names the cell or t
 | `setup`, `ledger`, `converge`, `patterns`, `timing`, `constraint` | `CELL-tt-R` |
 | `sweep`, `devices`, `device-sample`, `solver-proof`, `hand`, `case`, `delay-case`, `sta-power` | the subcommand's name, as in `sweep-tt-R` |
 
-A missing set-up file is an error that names the `setup` command to run, and a set-up file that cannot be read, or that holds another cell, corner or flavour, is an error naming the file. Jobs of two cells share no file that either writes, apart from the kit netlist in `build/kit/`, which every job converts when it opens and puts in place by a rename, so that a netlist being read by ngspice is never truncated. The jobs of two cells can therefore run at the same time on one build folder. `tests/two_jobs.sh` checks this by running `sweep` once and then `setup` and one ledger row of DFFHQNx1 (001>100) and of DHLx1 (010>111) as two jobs at once on a fresh build folder. Each row must equal the row of the same job run alone, and each job's run folders must contain the decks and logs of its own cell only.
+A missing set-up file is an error that names the `setup` command to run, and a set-up file that cannot be read, or that holds another cell, corner or flavour, is an error naming the file. Jobs of two cells share no file that either writes, apart from the kit netlist in `build/kit/`, which every job converts when it opens and puts in place by a rename, so that a netlist being read by ngspice is never truncated. The jobs of two cells can therefore run at the same time on one build folder. `tests/two_jobs.sh` checks this by running `sweep` once and then `setup` and one ledger row of DFFHQNx1 (001>100) and of DHLx1 (010>111) as two jobs at once on a fresh build folder. Each row must equal the row of the same job run alone, and each job's run folders must contain the decks and logs of its own cell only. Two flavours of one corner share no written file either. The unit test `two_flavours_of_one_corner_keep_their_own_set_up` (`tests/flavours.rs`) opens R and L at TT at once on one build folder, measures each flavour's INVx1 input capacitance on ngspice, writes both set-up files and builds a ledger deck from each. Each capacitance must be that of its own INVx1 (0.6147 fF for R, 0.6386 fF for L, within 0.2%), and each deck, set-up file and run folder must name its own flavour's cells, devices and netlist only.
 
 ## 4. Method
 
