@@ -171,7 +171,7 @@ pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &
     writeln!(out, "\nWritten by `{command}` at commit {}. Generated; do not edit.", commit()?)?;
     match (&reference.mode, &reference.made_by) {
         (Mode::Record, _) if reference.writes_tables => writeln!(out, "\nThis run ran every ngspice deck of the library and wrote them to `{}`. No sample was run again, because every deck ran.", reference.folder.display())?,
-        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the cells below on ngspice and wrote no reference, because `{}` holds every cell of the library.", reference.folder.display())?,
+        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the cells below and wrote no reference, because a reference in `{}` holds every cell of the library.", reference.folder.display())?,
         (Mode::Replay, Some(made)) => {
             writeln!(out, "\nThe ngspice figures of this run are served from `{}`. The tables were made by `{}` at commit {}, on a host whose ngspice DFFHQNx1 ledger bench took {:.2} s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.", reference.folder.display(), made.command, made.commit, made.bench_seconds)?;
             writeln!(out, "\n| Simulator fact | Committed and found |\n|---|---|")?;
