@@ -2,13 +2,13 @@
 // all.rs : every stage of the chosen libraries
 // ============================================================================
 
-use crate::bench::{CellSpec, CELLS};
+use crate::bench::{self, CellSpec};
 use crate::corners::{Flavour, CORNER_NAMES};
 use crate::engine::{kinds_since, solver_kinds, solver_seconds, Work};
 use crate::files::write_text;
 use crate::engine::Runner;
 use crate::reference::{facts as reference_facts, relative_difference, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
-use crate::session::{commit, require_built, Session, BUILT, LIBERTY_ENGINE};
+use crate::session::{chosen, commit, require_built, Session, BUILT, LIBERTY_ENGINE};
 use crate::setup::SetupCheck;
 use crate::stages::{compare, constraint, converge, devices, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
 use anyhow::{bail, Context as _, Result};
@@ -66,18 +66,21 @@ fn command_line() -> String {
 }
 
 // `reference` is "full" to run every ngspice deck and write the library's
-// reference, or "committed" to serve the committed one
-pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[String], reference: &str) -> Result<()> {
+// reference, or "committed" to serve the committed one. Cells are named by
+// full or base name, and each library takes its own flavour's.
+pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[String], reference: &str) -> Result<()> {
     let full = match reference {
         "full" => true,
         "committed" => false,
         other => bail!("--reference {other}: give full or committed"),
     };
-    if full && cells.len() != CELLS.len() {
-        bail!("`all --reference full` runs every cell, because its tables replace the whole reference of each library");
-    }
     let command = command_line();
+    let mut jobs = Vec::new();
     for (flavour, corner) in libraries(corners, flavours)? {
+        jobs.push((flavour, corner, chosen(flavour, names)?));
+    }
+    for (flavour, corner, cells) in jobs {
+        let cells = cells.as_slice();
         let mut session = Session::open(build, corner, flavour.name())?;
         let library = format!("{}_{corner}", flavour.name());
         let folder = Path::new(REFERENCE_FOLDER).join(&library);
@@ -85,7 +88,11 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
         let facts = reference_facts(&session.context.kit.osdi())?;
         let vdd = session.context.corner.vdd;
         let served = if full {
-            Reference::record(&library, vdd, &folder, &renew, facts)
+            // A full run of some cells runs their decks on ngspice but writes
+            // no reference, because its tables replace the whole committed one.
+            let mut recorded = Reference::record(&library, vdd, &folder, &renew, facts);
+            recorded.writes_tables = cells.len() == bench::cells(flavour).len();
+            recorded
         } else {
             let sample = std::fs::read_to_string(SAMPLE).with_context(|| format!("{SAMPLE} missing"))?;
             let served = Reference::replay(&library, vdd, &folder, &renew, facts, &sample, SAMPLE)?;
@@ -118,9 +125,11 @@ pub fn run(build: &Path, cells: &[CellSpec], corners: &[String], flavours: &[Str
         timed("report", || report::run(&session, cells, &command))?;
 
         let reference = session.reference.as_deref().context("the session lost its reference")?;
-        if full {
+        if full && reference.writes_tables {
             let written = reference.write(&commit()?, &command)?;
             println!("reference {library}: {} rows in {} tables under {}", reference.rows_recorded(), written.len(), folder.display());
+        } else if full {
+            println!("reference {library}: {} rows of {} cells ran on ngspice and were not written, because the reference holds every cell", reference.rows_recorded(), cells.len());
         } else {
             let names: Vec<&str> = cells.iter().map(|spec| spec.name).collect();
             reference.check_sample_ran(&names)?;
@@ -166,7 +175,8 @@ pub fn reference_report(reference: &Reference, setups: &[SetupCheck], command: &
     writeln!(out, "# ngspice reference of {library} and its sample")?;
     writeln!(out, "\nWritten by `{command}` at commit {}. Generated; do not edit.", commit()?)?;
     match (&reference.mode, &reference.made_by) {
-        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the library and wrote them to `{}`. No sample was run again, because every deck ran.", reference.folder.display())?,
+        (Mode::Record, _) if reference.writes_tables => writeln!(out, "\nThis run ran every ngspice deck of the library and wrote them to `{}`. No sample was run again, because every deck ran.", reference.folder.display())?,
+        (Mode::Record, _) => writeln!(out, "\nThis run ran every ngspice deck of the cells below and wrote no reference, because a reference in `{}` holds every cell of the library.", reference.folder.display())?,
         (Mode::Replay, Some(made)) => {
             writeln!(out, "\nThe ngspice figures of this run are served from `{}`. The tables were made by `{}` at commit {}, on a host whose ngspice DFFHQNx1 ledger bench took {:.2} s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.", reference.folder.display(), made.command, made.commit, made.bench_seconds)?;
             writeln!(out, "\n| Simulator fact | Committed and found |\n|---|---|")?;
@@ -243,7 +253,7 @@ mod tests {
         let error = libraries(&["ff".into()], &["R".into()]).unwrap_err().to_string();
         assert!(error.contains("charge_ledger:liberty:ff/present"), "{error}");
         let error = libraries(&[], &["SL".into()]).unwrap_err().to_string();
-        assert!(error.contains("charge_ledger_sl:logic:run"), "{error}");
+        assert!(error.contains("charge_ledger_sl:liberty:ff/present"), "{error}");
         assert!(libraries(&["xx".into()], &[]).is_err());
     }
 }
