@@ -21,6 +21,11 @@ use std::sync::{Arc, Mutex, OnceLock};
 // Libraries whose every stage is built, as (flavour, corner)
 pub const BUILT: &[(Flavour, &str)] = &[(Flavour::R, "tt"), (Flavour::L, "tt"), (Flavour::SL, "tt")];
 
+// Libraries that `all` writes unless others are named, and so CI writes and
+// signs off. L and SL at TT run when named; CI leaves them out until the
+// solver's work of three libraries fits its time on two cores.
+pub const WRITTEN: &[(Flavour, &str)] = &[(Flavour::R, "tt")];
+
 // Engine of the published Liberty tables; ngspice checks them at a fixed sample
 pub const LIBERTY_ENGINE: &str = "solver";
 
@@ -35,7 +40,7 @@ pub const PENDING: &str = "signoff/pending";
 // fails a configuration without any lib outright.
 pub fn pending_rows(flavour: Flavour, corner: &str) -> Vec<String> {
     let name = flavour.configuration();
-    if BUILT.iter().any(|(built, _)| *built == flavour) {
+    if WRITTEN.iter().any(|(written, _)| *written == flavour) {
         vec![format!("{name}:liberty:{corner}/present")]
     } else {
         ["logic", "liberty", "arcs", "reference"].iter().map(|check| format!("{name}:{check}:run")).collect()
@@ -301,8 +306,8 @@ mod tests {
         assert!(error.contains("charge_ledger:liberty:ff/present"), "{error}");
         assert!(require_built(Flavour::L, "tt").is_ok() && require_built(Flavour::SL, "tt").is_ok());
         let error = require_built(Flavour::L, "ff").unwrap_err().to_string();
-        assert!(error.contains("flavour L at corner ff") && error.contains("charge_ledger_l:liberty:ff/present"), "{error}");
-        assert!(require_built(Flavour::SL, "ss").unwrap_err().to_string().contains("charge_ledger_sl:liberty:ss/present"));
+        assert!(error.contains("flavour L at corner ff") && error.contains("charge_ledger_l:logic:run") && error.contains("charge_ledger_l:reference:run"), "{error}");
+        assert!(require_built(Flavour::SL, "ss").unwrap_err().to_string().contains("charge_ledger_sl:liberty:run"));
     }
 
     // every library not built stands in the committed pending list
@@ -312,7 +317,7 @@ mod tests {
         let keys: Vec<&str> = pending.lines().filter(|line| !line.trim_start().starts_with('#')).filter_map(|line| line.split_whitespace().next()).collect();
         for flavour in Flavour::ALL {
             for corner in corners::CORNER_NAMES {
-                if BUILT.contains(&(flavour, corner)) {
+                if WRITTEN.contains(&(flavour, corner)) {
                     continue;
                 }
                 for row in pending_rows(flavour, corner) {

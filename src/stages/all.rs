@@ -8,7 +8,7 @@ use crate::engine::{kinds_since, solver_kinds, solver_seconds, Work};
 use crate::files::write_text;
 use crate::engine::Runner;
 use crate::reference::{facts as reference_facts, relative_difference, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
-use crate::session::{chosen, commit, require_built, Session, BUILT, LIBERTY_ENGINE};
+use crate::session::{chosen, commit, require_built, Session, LIBERTY_ENGINE, WRITTEN};
 use crate::setup::SetupCheck;
 use crate::stages::{compare, constraint, converge, devices, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
 use anyhow::{bail, Context as _, Result};
@@ -19,15 +19,16 @@ use std::sync::Arc;
 
 pub const SOLVER_POINTS: &str = "tests/cases/solver_points.txt";
 
-// Libraries as (flavour, corner). With neither named, every library built so
-// far; a library named that is not built is an error naming its pending rows.
+// Libraries as (flavour, corner). With neither named, every library written
+// by default; a library named that is not built is an error naming its
+// pending rows.
 pub fn libraries(corners: &[String], flavours: &[String]) -> Result<Vec<(Flavour, &'static str)>> {
     let corner_names: Vec<&'static str> = if corners.is_empty() { CORNER_NAMES.to_vec() } else { corners.iter().map(|c| crate::corners::corner_name(c)).collect::<Result<_>>()? };
     let flavour_names: Vec<Flavour> = if flavours.is_empty() { Flavour::ALL.to_vec() } else { flavours.iter().map(|f| Flavour::parse(f)).collect::<Result<_>>()? };
     let mut found = Vec::new();
     for flavour in flavour_names {
         for corner in &corner_names {
-            if corners.is_empty() && flavours.is_empty() && !BUILT.contains(&(flavour, *corner)) {
+            if corners.is_empty() && flavours.is_empty() && !WRITTEN.contains(&(flavour, *corner)) {
                 continue;
             }
             require_built(flavour, corner)?;
@@ -244,7 +245,7 @@ mod tests {
 
     #[test]
     fn default_libraries_are_the_built_ones() {
-        assert_eq!(libraries(&[], &[]).unwrap(), BUILT.to_vec());
+        assert_eq!(libraries(&[], &[]).unwrap(), WRITTEN.to_vec());
         assert_eq!(libraries(&["tt".into()], &["R".into()]).unwrap(), vec![(Flavour::R, "tt")]);
     }
 
@@ -253,7 +254,7 @@ mod tests {
         let error = libraries(&["ff".into()], &["R".into()]).unwrap_err().to_string();
         assert!(error.contains("charge_ledger:liberty:ff/present"), "{error}");
         let error = libraries(&[], &["SL".into()]).unwrap_err().to_string();
-        assert!(error.contains("charge_ledger_sl:liberty:ff/present"), "{error}");
+        assert!(error.contains("flavour SL at corner ff") && error.contains("charge_ledger_sl:liberty:run"), "{error}");
         assert!(libraries(&["xx".into()], &[]).is_err());
     }
 }
