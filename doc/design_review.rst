@@ -863,3 +863,68 @@ below.
      - Unit test
        ``a_shared_reference_is_built_from_the_first_entry_of_its_key``; the
        clean-clone CI run that serves the reference.
+
+15. Findings of the solver speed work
+-------------------------------------
+
+The solver's work of R at TT was measured by kind of deck in the clean-clone
+CI run of commit b7056e5 (eight workers, host bench 9.65 s): 4,871
+core-seconds, of which the constraint searches took 67%, the Liberty timing
+runs 12%, the window doubling of the set-up 7%, hidden power 6% and the
+ledger benches 2%. The cases below came out of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - The runs of one setup or hold search differ only in the data edge
+       that the search moves, yet each ran its power-up and the edges that
+       write the stored state again, about a quarter of its steps.
+     - medium
+     - A run goes on from the last breakpoint up to which the previous run
+       of its thread had the same circuit, options, source values,
+       breakpoints and windows. The trace is the one that the run would
+       have had from zero, bit for bit, so no figure moves. Ledger benches
+       and the speed bench of the solver proof start from zero, because
+       their times are set against ngspice's.
+     - Unit tests ``resumed_run_equals_a_run_from_zero``,
+       ``run_from_zero_when_asked_or_when_anything_before_differs``,
+       ``latest_fitting_checkpoint_is_taken`` and ``same_until_a_time``;
+       the clean-clone CI run of b7056e5, whose Liberty equals the
+       committed sample.
+   * - S2
+     - A trig, targ or when card capped the step at 1 ps from its ``td`` to
+       the end of the run. A setup or hold run reads its CLK-to-output
+       crossing about 100 ps after the clock edge and then ran some 250 ps
+       more at 1 ps to read the settled output. A probe that took the cap
+       off these windows altogether moved CLK-to-QN by up to 5.8 ps near
+       the limit, because the latch's regeneration needs the short step.
+     - medium
+     - The window keeps its cap until every crossing that its card reads
+       has happened and ends at the next accepted point. Every point up to
+       the crossing is that of a capped run, so delays, slews and D-to-Q
+       minimums read on those points do not move. Figures read after the
+       ended window (the settled output of a constraint run, the second
+       edge of a timing run) move, by 37 nV, by 0.04% of a delay and by
+       0.02% of an internal energy in the probe of 86 decks.
+     - Unit tests ``window_ends_once_its_crossings_have_happened`` and
+       ``step_cap_windows_follow_the_measures``; ``compare`` and
+       ``timing-sample`` hold the moved figures to ngspice in CI.
+   * - S3
+     - Two changes that looked cheaper per Newton iteration showed no
+       measurable gain: the Jacobian of the resistors, capacitors and
+       sources stamped once per run instead of per iteration, and the LU's
+       scatter loop without bounds checks. On 16 constraint decks on one
+       core of the shared host their median times were 1.05 and 1.03 of
+       the old, within a spread of 0.82 to 1.34.
+     - low
+     - Neither is kept. The factorisation and triangular solves take about
+       a third of a run's time, the assembly and the device tables another
+       third, so no single part sets the speed.
+     - Profile of the solver on the 86 probe decks.

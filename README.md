@@ -8,7 +8,7 @@ Two commands do all set-up on a fresh machine of this kind, from the root of a c
 
 | Purpose | Command |
 |---|---|
-| Main job on its default, the six cells of every flavour and corner built so far (today the R, L and SL flavours at TT; a library not built yet stands in `signoff/pending`) | `bash scripts/main.sh` |
+| Main job on its default, the six cells of every flavour and corner built so far (today the R flavour at TT; a library not built yet stands in `signoff/pending`) | `bash scripts/main.sh` |
 | All tests, the characterisation, tool reads and sign-off | `bash scripts/check.sh` |
 
 CI runs `bash .ci/run`, which prints `signoff/pending`, fails when an accuracy gate stands on it, and then runs the second command. The Rust build keeps its cargo home in `.cargo-home` inside the clone. The kit is read from `$PDK_ROOT/asap7` and the kit's NLDM Liberty and LEF from `$FLOW_HOME/platforms/asap7`. `signoff` is the project's sign-off, and only a last line `SIGNOFF PASS` of its run is signed off.
@@ -48,7 +48,7 @@ The binary `charge-ledger` has one subcommand per stage. Each stage runs one lib
 | `timing-sample` | every arc of every cell at eight points of its index on both engines, every hidden-power group at three slews on ngspice, and every written setup and hold table at seven points on both engines, against the Liberty limits, in `reports/timing_sample_R_tt.md`; a miss fails |
 | `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_R_tt.lib` from the stored timing and constraints of the engine |
 | `report` | `reports/ledger_R_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
-| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far, or on those named, with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`, which happens only when every cell of the library ran; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library |
+| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far (R at TT), or on those named (L and SL at TT also run when named, section 4), with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`, which happens only when every cell of the library ran; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library |
 | `sta-power` | OpenSTA's power of one DFFHQNx1 at D activities of 0.1 and 0.5 against a hand calculation from the Liberty and against a 20-cycle ngspice run of the ledger bench, in `reports/sta_power_R_tt.md`; a miss fails |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling on ngspice |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
@@ -85,7 +85,7 @@ OpenSTA's power of the written Liberty is checked on a one-flop design, the flav
 
 Device tables are the base of the solver. `sweep` takes every model and gate length from the cells' netlists through the nom parser, so a changed gate length gets its own table, and sweeps Vgs from -1 to 1 V by 10 mV and Vds from -1 to 1 V by 10 mV, and by 1 mV between -50 and 50 mV, in device polarity with the bulk on the source. Each table holds the model's drain and gate terminal currents and its charges qg, qd, qs and qb for a one-fin and a two-fin copy, because qb has a part per device that does not scale with the fin count. Lookup is bicubic with slopes from the table and gives the partial derivatives that Newton needs. A table is written under a temporary name and renamed when complete, and a missing, truncated or garbled table is an error naming its file. `devices` holds the tables to 1% or 1 pA per fin for currents and 1% or 1e-21 C per fin for charges.
 
-The solver (`src/solver/`) reads the very deck text that ngspice runs: its circuit cards with the nom parser, the kit netlist from the kit's own file, the device tables in place of the model card, and its `.meas` cards, which it evaluates on its own accepted points, so both engines hand the same measures to the same Rust code. It assembles a modified nodal analysis with node charges as state variables, integrated by the trapezoidal rule with a backward-Euler step after every source corner. The step follows a truncation estimate on the charges, held to 1e-3 of each node's charge plus 1e-18 C, and is capped at 25 ps where no figure is read. Where figures are read it is capped at 1 ps and also keeps each source current's chord within 1e-3 plus 50 nA, so that the VDD current peak is sampled as finely as ngspice's 0.25 ps step samples it. Newton uses reltol 1e-4, vntol 1 uV and abstol 1 pA, widened at a node by the rounding floor of its resistor currents, because the kit's 1e-5 ohm pieces turn one rounding step of a voltage into 1e-11 A. The sparse LU keeps one fill-reducing order for the whole run and pivots on the diagonal, with a voltage source's branch paired with its node, and falls back to faer's pivoting LU when a pivot is small. GIDL is taken off the swept drain current and booked between drain or source and the bulk at the device's own bulk bias. A step that has not converged in 50 iterations is halved, at most 10 times, and then the run fails with the time, the worst node and its residual.
+The solver (`src/solver/`) reads the very deck text that ngspice runs: its circuit cards with the nom parser, the kit netlist from the kit's own file, the device tables in place of the model card, and its `.meas` cards, which it evaluates on its own accepted points, so both engines hand the same measures to the same Rust code. It assembles a modified nodal analysis with node charges as state variables, integrated by the trapezoidal rule with a backward-Euler step after every source corner. The step follows a truncation estimate on the charges, held to 1e-3 of each node's charge plus 1e-18 C, and is capped at 25 ps where no figure is read. Where figures are read it is capped at 1 ps and also keeps each source current's chord within 1e-3 plus 50 nA, so that the VDD current peak is sampled as finely as ngspice's 0.25 ps step samples it. Newton uses reltol 1e-4, vntol 1 uV and abstol 1 pA, widened at a node by the rounding floor of its resistor currents, because the kit's 1e-5 ohm pieces turn one rounding step of a voltage into 1e-11 A. The sparse LU keeps one fill-reducing order for the whole run and pivots on the diagonal, with a voltage source's branch paired with its node, and falls back to faer's pivoting LU when a pivot is small. GIDL is taken off the swept drain current and booked between drain or source and the bulk at the device's own bulk bias. A step that has not converged in 50 iterations is halved, at most 10 times, and then the run fails with the time, the worst node and its residual. A trig, targ or when window ends its 1 ps cap at the first accepted point after every crossing that its card reads, because a crossing is interpolated on the points around it and the points before are those of a window to the end. The runs of one search differ only after the edge that they move, so each run goes on from the last breakpoint up to which the previous run on its thread had the same circuit, options, sources, breakpoints and windows, and its trace is then the one it would have had from zero, bit for bit. Ledger benches and the solver proof's speed bench always start from zero, because their times are set against ngspice's. `all` prints the solver's work by kind of deck (runs, core-seconds, steps and Newton iterations), and `reports/reference_R_tt.md` gives it as a table.
 
 The ngspice side of every check is a committed reference. `all --reference full` runs every ngspice deck of a library and writes one small table per kind under `tests/cases/reference/R_tt/`, as listed below.
 
