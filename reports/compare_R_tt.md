@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 3 | 25.53 s | 1.01 s | 25.3 |
-| DFFHQNx2_ASAP7_75t_R | 1 | 9.59 s | 0.33 s | 28.9 |
-| DHLx1_ASAP7_75t_R | 1 | 6.12 s | 0.21 s | 28.7 |
-| DLLx1_ASAP7_75t_R | 1 | 5.85 s | 0.20 s | 28.7 |
-| ICGx1_ASAP7_75t_R | 1 | 9.29 s | 0.28 s | 33.7 |
-| SDFHx1_ASAP7_75t_R | 2 | 23.75 s | 0.72 s | 32.8 |
+| DFFHQNx1_ASAP7_75t_R | 3 | 30.16 s | 1.08 s | 27.9 |
+| DFFHQNx2_ASAP7_75t_R | 1 | 9.16 s | 0.37 s | 24.7 |
+| DHLx1_ASAP7_75t_R | 1 | 7.75 s | 0.31 s | 25.4 |
+| DLLx1_ASAP7_75t_R | 1 | 7.80 s | 0.23 s | 34.2 |
+| ICGx1_ASAP7_75t_R | 1 | 10.66 s | 0.60 s | 17.7 |
+| SDFHx1_ASAP7_75t_R | 2 | 30.76 s | 1.01 s | 30.4 |

@@ -1,6 +1,6 @@
-# Device tables against direct operating points, TT
+# Device tables of the R flavour against direct operating points, TT
 
-Written by `charge-ledger devices --corner tt` from the tables of `charge-ledger sweep --corner tt`. Each table holds a one-fin and a two-fin copy with the bulk on the source, in device polarity, and is read by bicubic interpolation with slopes from the table. The limit is the specification's: 1% or 1 pA per fin for the drain, gate and drain-to-bulk (GIDL) currents, 1% or 1e-21 C per fin for the charges qg, qd, qs and qb. The worst error of every figure must meet it or the run fails.
+Written by `charge-ledger devices --corner tt --flavour R` from the tables of `charge-ledger sweep --corner tt --flavour R`. Each table holds a one-fin and a two-fin copy with the bulk on the source, in device polarity, and is read by bicubic interpolation with slopes from the table. The limit is the specification's: 1% or 1 pA per fin for the drain, gate and drain-to-bulk (GIDL) currents, 1% or 1e-21 C per fin for the charges qg, qd, qs and qb. The worst error of every figure must meet it or the run fails.
 
 ## 1. Grid
 

@@ -1,6 +1,6 @@
 # OpenSTA power of one DFFHQNx1_ASAP7_75t_R
 
-Written by `charge-ledger sta-power --corner tt --flavour R` at commit caf7995 from the Liberty charge_ledger_R_tt.lib that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.
+Written by `charge-ledger sta-power --corner tt --flavour R` at commit 07a6e10 from the Liberty charge_ledger_R_tt.lib that the same build wrote. OpenSTA ran sta/power.tcl, and ngspice ran the ledger bench of the cell.
 
 ## 1. Design
 
@@ -20,7 +20,7 @@ Terms at activity 0.1.
 | Pin | Condition | Edge | Slew (ps) | Load (fF) | Energy (fJ) | Rate (per ns) | Power (uW) |
 |---|---|---|---|---|---|---|---|
 | QN | none | rise | 4.326 | 2.4588 | 1.01480 | 0.10000 | 0.101480 |
-| QN | none | fall | 4.461 | 2.4588 | 0.97191 | 0.10000 | 0.097191 |
+| QN | none | fall | 4.461 | 2.4588 | 0.97182 | 0.10000 | 0.097182 |
 | CLK | !D & QN | rise | 4.326 |  | 0.48614 | 1.12500 | 0.546904 |
 | CLK | !D & QN | fall | 4.461 |  | 0.72433 | 1.12500 | 0.814869 |
 | CLK | D & !QN | rise | 4.326 |  | 0.49349 | 0.12500 | 0.061686 |
@@ -36,14 +36,14 @@ Terms at activity 0.1.
 | D | !CLK & !QN | rise | 6.325 |  | 0.26794 | 0.01250 | 0.003349 |
 | D | !CLK & !QN | fall | 5.793 |  | 0.50614 | 0.01250 | 0.006327 |
 
-The terms sum to 2.560873 uW of internal power, and the leakage to 163.3400 pW.
+The terms sum to 2.560864 uW of internal power, and the leakage to 163.3400 pW.
 
 Terms at activity 0.5.
 
 | Pin | Condition | Edge | Slew (ps) | Load (fF) | Energy (fJ) | Rate (per ns) | Power (uW) |
 |---|---|---|---|---|---|---|---|
 | QN | none | rise | 4.326 | 2.4588 | 1.01480 | 0.50000 | 0.507400 |
-| QN | none | fall | 4.461 | 2.4588 | 0.97191 | 0.50000 | 0.485957 |
+| QN | none | fall | 4.461 | 2.4588 | 0.97182 | 0.50000 | 0.485909 |
 | CLK | !D & QN | rise | 4.326 |  | 0.48614 | 0.60500 | 0.294113 |
 | CLK | !D & QN | fall | 4.461 |  | 0.72433 | 0.60500 | 0.438219 |
 | CLK | D & !QN | rise | 4.326 |  | 0.49349 | 0.40500 | 0.199862 |
@@ -59,7 +59,7 @@ Terms at activity 0.5.
 | D | !CLK & !QN | rise | 6.315 |  | 0.26794 | 0.11250 | 0.030144 |
 | D | !CLK & !QN | fall | 5.780 |  | 0.50615 | 0.11250 | 0.056941 |
 
-The terms sum to 3.487186 uW of internal power, and the leakage to 166.6784 pW.
+The terms sum to 3.487138 uW of internal power, and the leakage to 166.6784 pW.
 
 ## 3. OpenSTA against the hand calculation and ngspice
 
@@ -67,15 +67,15 @@ OpenSTA's internal and leakage power of the flop are held to the hand calculatio
 
 | Case | Figure | OpenSTA | Reference | Reference from | Error | Limit | Verdict |
 |---|---|---|---|---|---|---|---|
-| activity 0.1 | internal power (uW) | 2.560873 | 2.560873 | hand calculation | 0.00% | 1% | pass |
+| activity 0.1 | internal power (uW) | 2.560864 | 2.560864 | hand calculation | 0.00% | 1% | pass |
 | activity 0.1 | leakage power (pW) | 163.340036 | 163.340022 | hand calculation | 0.00% | 1% | pass |
-| activity 0.1 | internal plus leakage, fJ a cycle | 1.280518 | 1.300264 | ngspice | -1.52% | 10% | pass |
-| activity 0.5 | internal power (uW) | 3.487186 | 3.487186 | hand calculation | 0.00% | 1% | pass |
+| activity 0.1 | internal plus leakage, fJ a cycle | 1.280513 | 1.300264 | ngspice | -1.52% | 10% | pass |
+| activity 0.5 | internal power (uW) | 3.487138 | 3.487138 | hand calculation | 0.00% | 1% | pass |
 | activity 0.5 | leakage power (pW) | 166.678352 | 166.678351 | hand calculation | 0.00% | 1% | pass |
-| activity 0.5 | internal plus leakage, fJ a cycle | 1.743676 | 1.637109 | ngspice | +6.51% | 10% | pass |
+| activity 0.5 | internal plus leakage, fJ a cycle | 1.743652 | 1.637109 | ngspice | +6.51% | 10% | pass |
 
-At activity 0.1 the ngspice run drew 27.2101 fJ from the cell's VDD pin, QN rose once (C V^2 of 1.2048 fJ taken off), and the run took 19.0 s.
-At activity 0.5 the ngspice run drew 37.5615 fJ from the cell's VDD pin, QN rose 4 times (C V^2 of 4.8193 fJ taken off), and the run took 22.1 s.
+At activity 0.1 the ngspice run drew 27.2101 fJ from the cell's VDD pin, QN rose once (C V^2 of 1.2048 fJ taken off), and the run took 14.6 s.
+At activity 0.5 the ngspice run drew 37.5615 fJ from the cell's VDD pin, QN rose 4 times (C V^2 of 4.8193 fJ taken off), and the run took 14.3 s.
 
 ## 4. What makes up the difference
 
@@ -97,4 +97,4 @@ The totals are compared with ngspice below in fJ per cycle.
 | Case | OpenSTA | Liberty over the trace | ngspice | OpenSTA less trace | Trace less ngspice |
 |---|---|---|---|---|---|
 | activity 0.1 | 1.2805 | 1.3058 | 1.3003 | -0.0253 (-1.9%) | +0.0056 (+0.4%) |
-| activity 0.5 | 1.7437 | 1.6421 | 1.6371 | +0.1016 (+6.2%) | +0.0050 (+0.3%) |
+| activity 0.5 | 1.7437 | 1.6420 | 1.6371 | +0.1016 (+6.2%) | +0.0049 (+0.3%) |

@@ -12,10 +12,10 @@ The table gives, per figure, how many points of all cells fall in each bin.
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | cell_rise | 64 | 57 | 7 | 0 | 0 | 0 | 0 | 0.022 |
 | rise_transition | 64 | 52 | 12 | 0 | 0 | 0 | 0 | 0.041 |
-| cell_fall | 64 | 57 | 7 | 0 | 0 | 0 | 0 | 0.022 |
-| fall_transition | 64 | 55 | 9 | 0 | 0 | 0 | 0 | 0.036 |
+| cell_fall | 64 | 53 | 11 | 0 | 0 | 0 | 0 | 0.018 |
+| fall_transition | 64 | 52 | 12 | 0 | 0 | 0 | 0 | 0.036 |
 | rise_power | 64 | 19 | 34 | 5 | 6 | 0 | 0 | 0.177 |
-| fall_power | 64 | 30 | 26 | 1 | 7 | 0 | 0 | 0.199 |
+| fall_power | 64 | 32 | 25 | 0 | 7 | 0 | 0 | 0.199 |
 | hidden_power | 579 | 140 | 218 | 153 | 67 | 1 | 0 | 0.602 |
 | setup | 126 | 20 | 45 | 24 | 29 | 8 | 0 | 0.724 |
 | hold | 126 | 22 | 50 | 22 | 27 | 5 | 0 | 0.755 |
@@ -37,8 +37,8 @@ The table gives, per figure, how many points of all cells fall in each bin.
 
 - DLLx1_ASAP7_75t_R CLK falling_edge cell_rise at 5 ps, 0.72 fF (grid): solver 29.4292 ps, ngspice 29.4068 ps, error 0.0224 of 1.0000 allowed
 - DHLx1_ASAP7_75t_R CLK rising_edge rise_transition at 320 ps, 0.72 fF (grid): solver 12.5547 ps, ngspice 12.5960 ps, error 0.0413 of 1.0000 allowed
-- SDFHx1_ASAP7_75t_R CLK rising_edge cell_fall at 5 ps, 0.72 fF (grid): solver 50.0642 ps, ngspice 50.0418 ps, error 0.0224 of 1.0008 allowed
-- DHLx1_ASAP7_75t_R CLK rising_edge fall_transition at 320 ps, 0.72 fF (grid): solver 13.0339 ps, ngspice 13.0696 ps, error 0.0357 of 1.0000 allowed
+- DLLx1_ASAP7_75t_R D combinational cell_fall at 5 ps, 0.72 fF (grid): solver 25.8476 ps, ngspice 25.8295 ps, error 0.0181 of 1.0000 allowed
+- DLLx1_ASAP7_75t_R D combinational fall_transition at 5 ps, 0.72 fF (grid): solver 11.8518 ps, ngspice 11.8873 ps, error 0.0355 of 1.0000 allowed
 - DHLx1_ASAP7_75t_R D combinational rise_power at 5 ps, 46.08 fF (grid): solver 0.5081 fJ, ngspice 0.5064 fJ, error 0.0018 of 0.0101 allowed
 - ICGx1_ASAP7_75t_R CLK combinational fall_power at 5 ps, 46.08 fF (grid): solver 1.0656 fJ, ngspice 1.0614 fJ, error 0.0042 of 0.0212 allowed
 - SDFHx1_ASAP7_75t_R SE rise when !CLK & D & !SI & !QN hidden_power at 320 ps (largest): solver 0.6935 fJ, ngspice 0.7020 fJ, error 0.0085 of 0.0140 allowed
