@@ -10,7 +10,7 @@ use crate::engine::Runner;
 use crate::reference::{facts as reference_facts, relative_difference, renew_command, Mode, Reference, FOLDER as REFERENCE_FOLDER, SAMPLE};
 use crate::session::{chosen, commit, require_built, Session, LIBERTY_ENGINE, WRITTEN};
 use crate::setup::SetupCheck;
-use crate::stages::{compare, constraint, converge, devices, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
+use crate::stages::{compare, constraint, converge, devices, flavours, ledger, liberty, patterns, report, setup, solver_proof, sweep, timing, timing_sample, timed};
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
@@ -76,6 +76,7 @@ pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[Strin
         other => bail!("--reference {other}: give full or committed"),
     };
     let command = command_line();
+    let mut costs = Vec::new();
     let mut jobs = Vec::new();
     for (flavour, corner) in libraries(corners, flavours)? {
         jobs.push((flavour, corner, chosen(flavour, names)?));
@@ -124,6 +125,7 @@ pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[Strin
         timed("timing sample on both engines", || timing_sample::run(&session, cells, &command))?;
         timed("liberty", || liberty::run(&session, cells, LIBERTY_ENGINE))?;
         timed("report", || report::run(&session, cells, &command))?;
+        costs.push(flavours::library_cost(&session, cells)?);
 
         let reference = session.reference.as_deref().context("the session lost its reference")?;
         if full && reference.writes_tables {
@@ -144,6 +146,15 @@ pub fn run(build: &Path, names: &[String], corners: &[String], flavours: &[Strin
             println!("solver work of {library}, {kind} decks: {} runs, {:.0} core-seconds, {} steps, {} Newton iterations", work.runs, work.seconds, work.steps, work.iterations);
         }
         println!("solver work of {library}: {solver_core_seconds:.0} core-seconds");
+    }
+
+    // what a faster flavour costs, at each corner run
+    let mut corners_run: Vec<String> = costs.iter().map(|cost| cost.corner.clone()).collect();
+    corners_run.sort();
+    corners_run.dedup();
+    for corner in corners_run {
+        let text = flavours::report(&corner, &costs, &command, &commit()?)?;
+        write_text(Path::new(&format!("reports/flavours_{corner}.md")), &text)?;
     }
     Ok(())
 }

@@ -8,6 +8,7 @@ pub mod compare;
 pub mod constraint;
 pub mod converge;
 pub mod devices;
+pub mod flavours;
 pub mod hand;
 pub mod ledger;
 pub mod liberty;

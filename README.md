@@ -48,7 +48,7 @@ The binary `charge-ledger` has one subcommand per stage. Each stage runs one lib
 | `timing-sample` | every arc of every cell at eight points of its index on both engines, every hidden-power group at three slews on ngspice, and every written setup and hold table at seven points on both engines, against the Liberty limits, in `reports/timing_sample_R_tt.md`; a miss fails |
 | `liberty [--engine solver]` | `build/liberty/tt/charge_ledger_R_tt.lib` from the stored timing and constraints of the engine |
 | `report` | `reports/ledger_R_tt.md` from the solver ledgers that `compare` publishes and from the patterns, convergence proof, constraints and power tables, with the power median against the kit, naming its command and commit |
-| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far (R at TT), or on those named (L and SL at TT also run when named, section 4), with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`, which happens only when every cell of the library ran; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library |
+| `all [--corner C]... [--flavour F]... [--reference full]` | every stage above on every library built so far (R at TT), or on those named (L and SL at TT also run when named, section 4), with the ngspice figures served from the committed reference (section 4); `--reference full` runs every ngspice deck instead and writes the reference of each library to `tests/cases/reference/FLAVOUR_CORNER/`, which happens only when every cell of the library ran; both write `reports/reference_R_tt.md` and print the solver's core-seconds of each library, and `reports/flavours_tt.md` sets the flavours that the run wrote side by side: for each cell the mean e_total and event-to-output delay of its output-moving study columns and the mean leakage of its states |
 | `sta-power` | OpenSTA's power of one DFFHQNx1 at D activities of 0.1 and 0.5 against a hand calculation from the Liberty and against a 20-cycle ngspice run of the ledger bench, in `reports/sta_power_R_tt.md`; a miss fails |
 | `hand` | ideal 1 fF capacitor bench, output energy against C V^2 / 2, the load's share of the written internal power, repeated window doubling on ngspice |
 | `case FILE` | ledger entry 000>100 of DFFHQNx1 against the hand-written deck in `tests/cases/` |
