@@ -3,6 +3,7 @@
 // ============================================================================
 
 use crate::bench::{cell_nets, instance_line, pwl, side_sources, Edges, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
+use crate::corners::Flavour;
 use crate::engine::Runner;
 use crate::templates::{fill, template};
 use crate::states::{legal_states, State};
@@ -45,6 +46,21 @@ pub fn when(spec: &CellSpec, state: &State) -> String {
 // Last point of the writing transient
 // ----------------------------------------------------------------------------
 
+// SL holds the written state 2 ns longer before its last point is read.
+// SLVT stack nodes between two off devices settle over tens of ns, and from
+// the 1 ns point Newton swings n_15_1 of DFFHQNx1 state 000 (0.288 V, DC
+// 0.026 V) below ground and never converges. From 0.237 V at 3 ns it does.
+// R and L keep the stop time of their committed reference.
+pub const SL_HOLD_PS: f64 = 2000.0;
+
+pub fn write_stop_ps(flavour: Flavour) -> f64 {
+    let hold = match flavour {
+        Flavour::R | Flavour::L => 0.0,
+        Flavour::SL => SL_HOLD_PS,
+    };
+    EVENT_PS + hold + STOP_OFFSET_PS
+}
+
 fn numbers(input: &str) -> IResult<&str, Vec<f64>> {
     preceded(space0, separated_list1(space1, double))(input)
 }
@@ -64,14 +80,36 @@ pub fn last_point(text: &str, source: &str) -> Result<Vec<(String, f64)>> {
     Ok(header.into_iter().zip(values).collect())
 }
 
+// SL nodes that end the write between 10% and 90% of VDD get no nodeset.
+// They are stack nodes, and ngspice solves them first with every other node
+// held. Set at their written level, they sent Newton on SDFHx1 state 10000
+// to 1e15 V.
+pub fn free_band(flavour: Flavour, vdd: f64) -> Option<(f64, f64)> {
+    match flavour {
+        Flavour::R | Flavour::L => None,
+        Flavour::SL => Some((0.1 * vdd, 0.9 * vdd)),
+    }
+}
+
+// A transient that ngspice gave up part way still leaves rows behind, so the
+// last one must lie at the stop time
+pub fn check_ends_at(point: &[(String, f64)], stop_ps: f64, source: &str) -> Result<()> {
+    let time = point.iter().find(|(name, _)| name == "time").map(|(_, value)| *value).with_context(|| format!("{source}: no time column"))?;
+    if !((time * 1e12 - stop_ps).abs() <= 1.0) {
+        bail!("{source}: last row at {:.3} ps, not at the stop time {stop_ps:.3} ps", time * 1e12);
+    }
+    Ok(())
+}
+
 // Nodesets of the cell's inner nodes and of its output net, which no source
 // holds: a Newton start with the output at 0 V and the cell's inner nodes at
 // their levels throws the solver's biases far outside its tables
-pub fn nodesets(point: &[(String, f64)], instance: &str) -> Result<String> {
+pub fn nodesets(point: &[(String, f64)], instance: &str, free: Option<(f64, f64)>) -> Result<String> {
     let prefix = format!("{}.", instance.to_ascii_lowercase());
+    let held = |value: f64| free.map_or(true, |(low, high)| !(value > low && value < high));
     let lines: Vec<String> = point
         .iter()
-        .filter(|(name, _)| name.starts_with(&prefix) || name == "out")
+        .filter(|(name, value)| (name.starts_with(&prefix) || name == "out") && held(*value))
         .map(|(name, value)| format!(".nodeset v({name})={value:.9e}"))
         .collect();
     if lines.is_empty() {
@@ -102,7 +140,7 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
         ("data_pwl", pwl(data, LEDGER_SLEW_PS, vdd)),
         ("side_sources", side),
         ("instance", instance.clone()),
-        ("stop", format!("{}p", EVENT_PS + STOP_OFFSET_PS)),
+        ("stop", format!("{}p", write_stop_ps(context.flavour))),
         ("state_file", state_file.clone()),
     ]);
     let deck = fill("state_write.sp", &template("state_write.sp")?, &values)?;
@@ -120,7 +158,10 @@ pub fn state_leakage(context: &Context, runner: &Runner, spec: &CellSpec, ports:
     } else {
         let path = runner.worker_folder()?.join(&state_file);
         let text = fs::read_to_string(&path).with_context(|| format!("state file {} missing", path.display()))?;
-        nodesets(&last_point(&text, &path.display().to_string())?, "xdut")?
+        let source = path.display().to_string();
+        let point = last_point(&text, &source)?;
+        check_ends_at(&point, write_stop_ps(context.flavour), &source)?;
+        nodesets(&point, "xdut", free_band(context.flavour, vdd))?
     };
 
     // DC solution from that point, inputs held and returned through VPINS
@@ -225,10 +266,57 @@ mod tests {
     fn last_row_and_cell_nodes_only() {
         let point = last_point(STATE, "t").unwrap();
         assert_eq!(point[3], ("xdut.n_2".to_string(), 1.1e-3));
-        let lines = nodesets(&point, "XDUT").unwrap();
+        let lines = nodesets(&point, "XDUT", None).unwrap();
         assert_eq!(lines.lines().count(), 2);
         assert!(lines.contains(".nodeset v(xdut.n_2)=1.100000000e-3"));
         assert!(!lines.contains("#di"));
+    }
+
+    #[test]
+    fn only_sl_holds_its_state_longer() {
+        assert_eq!(format!("{}p", write_stop_ps(Flavour::R)), "1000.37p");
+        assert_eq!(format!("{}p", write_stop_ps(Flavour::L)), "1000.37p");
+        assert_eq!(format!("{}p", write_stop_ps(Flavour::SL)), "3000.37p");
+    }
+
+    #[test]
+    fn sl_leaves_mid_rail_nodes_free() {
+        assert_eq!(free_band(Flavour::R, 0.7), None);
+        assert_eq!(free_band(Flavour::L, 0.7), None);
+        let band = free_band(Flavour::SL, 0.7);
+        let point = vec![
+            ("xdut.low".to_string(), 0.069),
+            ("xdut.stack".to_string(), 0.071),
+            ("xdut.top".to_string(), 0.629),
+            ("xdut.high".to_string(), 0.631),
+            ("out".to_string(), 0.7),
+        ];
+        let lines = nodesets(&point, "xdut", band).unwrap();
+        assert_eq!(lines.lines().count(), 3);
+        assert!(lines.contains("v(xdut.low)") && lines.contains("v(xdut.high)") && lines.contains("v(out)"));
+        assert!(!lines.contains("stack") && !lines.contains("top"));
+        assert_eq!(nodesets(&point, "xdut", None).unwrap().lines().count(), 5);
+
+        // a state with every node mid-rail holds nothing, so it fails
+        let floating = vec![("xdut.a".to_string(), 0.35), ("out".to_string(), 0.3)];
+        assert!(nodesets(&floating, "xdut", band).is_err());
+    }
+
+    #[test]
+    fn state_file_must_end_at_the_stop_time() {
+        let point = last_point(STATE, "t").unwrap();
+        assert!(check_ends_at(&point, 1000.37, "t").is_ok());
+        assert!(check_ends_at(&point, 1001.36, "t").is_ok());
+        assert!(check_ends_at(&point, 1001.38, "t").unwrap_err().to_string().contains("not at the stop time"));
+        assert!(check_ends_at(&point, 3000.37, "t").is_err());
+
+        // a run given up at 66 ps, and a file without its time column
+        let early = last_point(" time out\n 6.6472e-11 0.25\n", "t").unwrap();
+        assert!(check_ends_at(&early, 1000.37, "t").is_err());
+        let untimed = last_point(" clk out\n 1.00037e-09 0.7\n", "t").unwrap();
+        assert!(check_ends_at(&untimed, 1000.37, "t").unwrap_err().to_string().contains("no time column"));
+        let garbled = vec![("time".to_string(), f64::NAN)];
+        assert!(check_ends_at(&garbled, 1000.37, "t").is_err());
     }
 
     #[test]
@@ -237,6 +325,6 @@ mod tests {
         assert!(last_point(" time x\n", "t").is_err());
         assert!(last_point(" time x\n 1e-9 zz\n", "t").is_err());
         assert!(last_point(" time x\n 1e-9 0.1 0.2\n", "t").is_err());
-        assert!(nodesets(&last_point(" time x\n 1e-9 0.1\n", "t").unwrap(), "xdut").is_err());
+        assert!(nodesets(&last_point(" time x\n 1e-9 0.1\n", "t").unwrap(), "xdut", None).is_err());
     }
 }
