@@ -73,7 +73,7 @@ Each ledger bench drives D through the kit's INVx1 and INVx2 of the library's fl
 
 Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high. ICGx1 has 12 states and 36 transitions over CLK, ENA and SE. Its output GCLK follows CLK while the latch holds a 1, so it has no D-to-Q delay. The study's activity classes hold the output still under a clock-only pattern, which an enabled gate does not, so the clock gate is run on classes of its own with SE held low: clock only with the gate enabled (GCLK toggles) and disabled (GCLK low), ENA toggling with CLK held low and with CLK held high, and ENA with CLK so that GCLK pulses come and go.
 
-Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. The leakage decks include a DC copy of the converted netlist in which every resistor below 1 mohm is raised to 1 mohm. ngspice solves for absolute node voltages, and at a 1e-5 ohm piece one rounding step is a KCL error as large as the leakage through a floating stack net, which read SDFHx1's leakage 5% low. The VDD pin's current must agree with the sum of VSS and the inputs within 2%. `decks/leakage.sp` gives the reasons for its tolerances.
+Leakage comes from one DC point per stable state. Every cell node is nodeset from the last point of a transient that wrote the state, and ngspice's restarts from 0 V are turned off, so a solve that drops the state fails instead of landing in the other one. The writing transient stops at 1000.37 ps for R and L and at 3000.37 ps for SL. The stack nodes of SLVT cells between two off devices are still far from their DC level at 1000 ps (0.288 V against 0.026 V on DFFHQNx1 state 000), and a Newton solve from there does not converge. SL nodes that end the write between 10% and 90% of VDD also get no nodeset, so that ngspice solves them first with every other node held. With them set, SDFHx1 state 10000 diverged even from the 3000 ps point. The state file must end at the stop time, because ngspice leaves rows behind from a transient that it gave up. The leakage decks include a DC copy of the converted netlist in which every resistor below 1 mohm is raised to 1 mohm. ngspice solves for absolute node voltages, and at a 1e-5 ohm piece one rounding step is a KCL error as large as the leakage through a floating stack net, which read SDFHx1's leakage 5% low. The VDD pin's current must agree with the sum of VSS and the inputs within 2%. `decks/leakage.sp` gives the reasons for its tolerances.
 
 The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI model's rounding noise keeps Newton iterating, and use reltol 1e-4. The ledger bench steps at 0.25 ps, because its VDD current peak is about 3 ps wide and a 1 ps step reads it 2% low. The D-to-Q searches and the window sweep of `setup`, which read no peak, step at 1 ps. The window sweep runs every transition of a cell at twelve lengths on the solver, whose ledger figures `compare` holds to ngspice entry by entry, and `hand` repeats the doubling on ngspice for the transitions with the longest stack-node tails.
 
