@@ -1,0 +1,37 @@
+# ngspice reference of L_tt and its sample
+
+Written by `charge-ledger all --flavour L --corner tt --reference full` at commit cdb0e86. Generated; do not edit.
+
+This run ran every ngspice deck of the library and wrote them to `tests/cases/reference/L_tt`. No sample was run again, because every deck ran.
+
+## 2. Bench set-up on the solver
+
+The solver measures the INVx1 input capacitance, sizes the clock buffer and doubles the window itself. It is held to the set-up of the ngspice reference within 2% or 0.01 fF and 2% or 1 ps, with the same fin counts and window. The last column gives the largest error over its limit.
+
+| Cell | INVx1 input, ngspice | solver | Clock rise, ngspice | solver | Clock fall, ngspice | solver | Fins | Window | Worst |
+|---|---:|---:|---:|---:|---:|---:|---|---:|---:|
+| DFFHQNx1_ASAP7_75t_L | 0.6386 fF | 0.6383 fF | 4.28 ps | 4.05 ps | 4.24 ps | 4.15 ps | n3 p4 | 200 ps | 0.228 |
+| DFFHQNx2_ASAP7_75t_L | 0.6386 fF | 0.6383 fF | 4.28 ps | 4.05 ps | 4.24 ps | 4.16 ps | n3 p4 | 200 ps | 0.228 |
+| DHLx1_ASAP7_75t_L | 0.6386 fF | 0.6383 fF | 4.28 ps | 4.05 ps | 4.21 ps | 4.14 ps | n3 p4 | 100 ps | 0.228 |
+| DLLx1_ASAP7_75t_L | 0.6386 fF | 0.6383 fF | 4.34 ps | 4.12 ps | 4.27 ps | 4.18 ps | n3 p4 | 100 ps | 0.213 |
+| ICGx1_ASAP7_75t_L | 0.6386 fF | 0.6383 fF | 12.04 ps | 11.99 ps | 12.54 ps | 12.53 ps | n3 p4 | 100 ps | 0.056 |
+| SDFHx1_ASAP7_75t_L | 0.6386 fF | 0.6383 fF | 4.27 ps | 4.03 ps | 4.23 ps | 4.15 ps | n3 p4 | 200 ps | 0.238 |
+
+## 3. Solver work
+
+The solver's runs of this library took 3210 core-seconds, summed over every solver run of every stage, in 3068 s of wall time on 4 workers. By kind of deck (the words of its name before the cell):
+
+| Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
+|---|---:|---:|---:|---:|---:|---:|
+| constraint | 11294 | 2018 | 62.9% | 324 | 3.25 | 0.55 |
+| timing | 456 | 343 | 10.7% | 2463 | 2.32 | 0.31 |
+| window | 220 | 302 | 9.4% | 2628 | 2.15 | 0.52 |
+| ledger | 220 | 168 | 5.2% | 1294 | 2.54 | 0.59 |
+| hidden | 1351 | 162 | 5.1% | 354 | 2.24 | 0.34 |
+| dq | 196 | 162 | 5.1% | 1144 | 2.70 | 0.72 |
+| clock_buffer | 120 | 44 | 1.4% | 811 | 2.46 | 0.45 |
+| state_write | 72 | 4 | 0.1% | 78 | 5.23 | 0.79 |
+| pin_cap | 15 | 4 | 0.1% | 1109 | 2.21 | 0.27 |
+| solver_proof | 20 | 1 | 0.0% | 829 | 2.06 | 0.06 |
+| leakage | 72 | 1 | 0.0% | 0 | - | - |
+| input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.05 |
