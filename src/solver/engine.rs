@@ -517,6 +517,14 @@ pub struct Window {
     pub until: Vec<Crossing>,
 }
 
+impl Window {
+    // Whether the step at `time` is capped, the window having ended at `end`
+    // if its crossings have all happened
+    pub fn caps(&self, time: f64, end: Option<f64>) -> bool {
+        time >= self.from * (1.0 - 1e-12) && time < end.unwrap_or(self.to) * (1.0 - 1e-12)
+    }
+}
+
 // The count-th crossing of a level by a node voltage after a time
 #[derive(Clone, Debug, PartialEq)]
 pub struct Crossing {
@@ -608,9 +616,7 @@ impl<'a> Engine<'a> {
             .map(|window| window.until.iter().map(|crossing| Ok((var(self.circuit.find(&crossing.node)?), crossing))).collect::<Result<Vec<_>>>())
             .collect::<Result<_>>()?;
         let mut ended: Vec<Option<f64>> = vec![None; windows.len()];
-        let capped = |time: f64, ended: &[Option<f64>]| {
-            windows.iter().zip(ended).any(|(window, end)| time >= window.from * (1.0 - 1e-12) && time < end.unwrap_or(window.to) * (1.0 - 1e-12))
-        };
+        let capped = |time: f64, ended: &[Option<f64>]| windows.iter().zip(ended).any(|(window, end)| window.caps(time, *end));
         let mut checkpoints = Vec::new();
 
         // last accepted charges, for the truncation estimate. They run on

@@ -45,11 +45,6 @@ thread_local! {
     static EARLIER: RefCell<Option<Earlier>> = const { RefCell::new(None) };
 }
 
-// Whether a time lies in a capped window before any end on its crossings
-fn capped(windows: &[Window], time: f64) -> bool {
-    windows.iter().any(|window| time >= window.from * (1.0 - 1e-12) && time < window.to * (1.0 - 1e-12))
-}
-
 // Capped stretches from zero to `until`, merged, and whether `until` is
 // capped, before any window ends on its crossings. Those ends come from the
 // trace itself, so two runs that agree up to a time also end alike there.
@@ -67,7 +62,7 @@ fn capped_until(windows: &[Window], until: f64) -> (Vec<(f64, f64)>, bool) {
             _ => merged.push((from, to)),
         }
     }
-    (merged, capped(windows, until))
+    (merged, windows.iter().any(|window| window.caps(until, None)))
 }
 
 // The latest checkpoint of `earlier` that a run of `circuit` can go on from
@@ -79,8 +74,9 @@ fn resumable<'a>(earlier: &'a Earlier, circuit: &Circuit, options: Options, wind
     earlier.checkpoints.iter().rev().find(|checkpoint| {
         let until = checkpoint.time;
         let before = |times: &[f64]| times.iter().copied().take_while(|&t| t <= until).collect::<Vec<f64>>();
-        before(breakpoints) == before(&earlier.breakpoints)
-            && before(breakpoints).last() == Some(&until)
+        let now = before(breakpoints);
+        now == before(&earlier.breakpoints)
+            && now.last() == Some(&until)
             && circuit.sources.iter().zip(&earlier.circuit.sources).all(|(now, then)| now.wave.same_until(&then.wave, until))
             && capped_until(windows, until) == capped_until(&earlier.windows, until)
     })

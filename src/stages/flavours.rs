@@ -6,7 +6,7 @@ use crate::bench::CellSpec;
 use crate::corners::Flavour;
 use crate::ledger::{read_csv, Row};
 use crate::session::{Session, LIBERTY_ENGINE};
-use crate::states::Kind;
+use crate::states::Transition;
 use crate::timing::CellTiming;
 use anyhow::{bail, Result};
 use std::fmt::Write as _;
@@ -30,7 +30,13 @@ pub struct LibraryCost {
 
 // Means over the output-moving study columns and over the states
 pub fn cell_cost(spec: &CellSpec, rows: &[Row], timing: &CellTiming) -> Result<CellCost> {
-    let moving: Vec<&Row> = rows.iter().filter(|row| row.output_change && in_study(spec.kind, &row.transition)).collect();
+    let mut moving: Vec<&Row> = Vec::new();
+    for row in rows.iter().filter(|row| row.output_change) {
+        let transition = Transition::parse(&row.transition, spec.kind).ok_or_else(|| anyhow::anyhow!("{}: ledger row {} is no transition of the cell", spec.name, row.transition))?;
+        if transition.in_study(spec.kind) {
+            moving.push(row);
+        }
+    }
     if moving.is_empty() {
         bail!("{}: no output-moving study column in its ledger", spec.name);
     }
@@ -42,10 +48,6 @@ pub fn cell_cost(spec: &CellSpec, rows: &[Row], timing: &CellTiming) -> Result<C
     let totals: Vec<f64> = moving.iter().map(|row| row.e_total).collect();
     let leakages: Vec<f64> = timing.leakage.iter().map(|state| state.power_pw * 1e-3).collect();
     Ok(CellCost { base: spec.base.to_string(), columns: moving.len(), e_total_fj: mean(&totals), delay_ps: mean(&delays), leakage_nw: mean(&leakages) })
-}
-
-fn in_study(kind: Kind, transition: &str) -> bool {
-    crate::states::study_transitions(kind).iter().any(|t| t.to_string() == transition)
 }
 
 // The published solver ledger and the written timing of every cell
@@ -135,6 +137,7 @@ mod tests {
         assert!(cell_cost(&spec, &rows[1..2], &timing(&[100.0])).is_err());
         assert!(cell_cost(&spec, &[row("001>100", true, 1.9, None)], &timing(&[100.0])).is_err());
         assert!(cell_cost(&spec, &rows, &timing(&[])).is_err());
+        assert!(cell_cost(&spec, &[row("001>1x0", true, 1.9, Some(60.0))], &timing(&[100.0])).unwrap_err().to_string().contains("no transition"));
     }
 
     #[test]
