@@ -28,6 +28,7 @@ step "hand-written cases" bash -c "target/release/charge-ledger case tests/cases
     && target/release/charge-ledger case tests/cases/dffhqnx1_001_100.sp --transition '001>100' \
     && target/release/charge-ledger case tests/cases/dffhqnx1_000_010.sp --transition '000>010' \
     && target/release/charge-ledger delay-case tests/cases/dffhqnx1_clk_qn.sp"
+step "probes"             target/release/charge-ledger probe tests/cases/probes.txt
 step "OpenSTA and Yosys"  bash sta/run.sh build/liberty/tt/charge_ledger_R_tt.lib
 step "STA power"          target/release/charge-ledger sta-power
 step "sign-off"           bash scripts/signoff.sh

@@ -26,6 +26,7 @@ pub mod converge;
 pub mod delay_case;
 pub mod report;
 pub mod patterns;
+pub mod probe;
 pub mod sta;
 pub mod sta_power;
 pub mod kitpower;

@@ -163,6 +163,13 @@ enum Command {
         #[arg(long, default_value = "DFFHQNx1")]
         cell: String,
     },
+    /// Probe rows: written figures held to their own rule by direct ngspice runs
+    Probe {
+        #[arg(default_value = "tests/cases/probes.txt")]
+        file: PathBuf,
+        #[command(flatten)]
+        library: Library,
+    },
     /// OpenSTA power of a one-flop design against a hand calculation and ngspice
     StaPower {
         #[command(flatten)]
@@ -252,6 +259,7 @@ fn main() -> Result<()> {
             let session = open(build, library)?;
             stages::case::delays(&session, deck, liberty.as_deref(), convert, &session.cell(cell)?)
         }),
+        Command::Probe { file, library } => timed("probe", || stages::probe::run(&open(build, library)?, file)),
         Command::StaPower { library } => timed("sta-power", || stages::sta_power::run(&open(build, library)?, &named("sta-power", library))),
         Command::Report { library, cells } => {
             let session = open(build, library)?;

@@ -13,6 +13,7 @@ pub mod hand;
 pub mod ledger;
 pub mod liberty;
 pub mod patterns;
+pub mod probe;
 pub mod report;
 pub mod setup;
 pub mod solver_proof;

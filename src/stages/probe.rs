@@ -1,0 +1,47 @@
+// ============================================================================
+// probe.rs : the probe rows of tests/cases/probes.txt on ngspice
+// ============================================================================
+
+use crate::bench::toggle_pin;
+use crate::constraint::{conditions, constrained_pins, sampling_edge_rising, timing_type, Check, ConstraintBench, Entry};
+use crate::liberty::parse::read_library;
+use crate::probe::{parse, push_out, verdict, written_constraint, Measured, Probe, Row};
+use crate::session::Session;
+use anyhow::{bail, Context as _, Result};
+use rayon::prelude::*;
+use std::fs;
+use std::path::Path;
+
+pub fn run(session: &Session, file: &Path) -> Result<()> {
+    let text = fs::read_to_string(file).with_context(|| format!("probe file {} missing", file.display()))?;
+    let rows = parse(&text, &file.display().to_string())?;
+    let lib = read_library(session.liberty_path())?;
+    let results = rows
+        .par_iter()
+        .map(|row| measure(session, &lib, row).with_context(|| format!("{}:{}: {}", file.display(), row.line, row.text)).map(|m| (row.clone(), m)))
+        .collect::<Result<Vec<_>>>()?;
+    verdict(&results)
+}
+
+fn measure(session: &Session, lib: &crate::liberty::parse::Group, row: &Row) -> Result<Measured> {
+    match &row.probe {
+        Probe::GateHoldPushOut { cell, pin, pin_slew_ps, clock_slew_ps } => {
+            let spec = session.cell(cell)?;
+            let toggle = constrained_pins(spec.kind).into_iter().find(|&p| toggle_pin(p, &spec) == pin).with_context(|| format!("{} has no constrained pin {pin}", spec.name))?;
+            // the condition that lets the pin reach the latch (SE low for ENA, ENA low for SE)
+            let condition = match conditions(spec.kind, toggle)?.as_slice() {
+                [one] => one.clone(),
+                list => bail!("{} pin {pin} has {} conditions, and a probe takes one", spec.name, list.len()),
+            };
+            let kind = timing_type(Check::Hold, sampling_edge_rising(spec.kind));
+            let written = written_constraint(lib, spec.name, pin, spec.clock, &kind, false, *pin_slew_ps, *clock_slew_ps)?;
+            let setup = session.setup(&spec)?;
+            let ports = session.ports(&spec)?;
+            let runner = session.runner(&format!("probe_{}_{pin}", spec.name))?;
+            let bench = ConstraintBench { context: &session.context, runner: &runner, spec, ports: &ports, load_ff: setup.load_ff, condition, tag: "_probe".to_string() };
+            let entry = Entry { check: Check::Hold, data_rising: false, data_slew_ps: *pin_slew_ps, clock_slew_ps: *clock_slew_ps };
+            let (settled_ps, at_entry_ps) = bench.gate_delays(&entry, written)?;
+            push_out(settled_ps, at_entry_ps, written)
+        }
+    }
+}
