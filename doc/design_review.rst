@@ -928,3 +928,25 @@ ledger benches 2%. The cases below came out of that work.
        a third of a run's time, the assembly and the device tables another
        third, so no single part sets the speed.
      - Profile of the solver on the 86 probe decks.
+
+16. Findings filed against written figures
+------------------------------------------
+
+Each finding below has rows of its own in ``tests/cases/probes.txt``, which
+``charge-ledger probe`` runs on ngspice against the written Liberty in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - ICGx1's hold of a falling ENA or SE was 3.0 to 5.1 ps optimistic: a
+       pulse 17 ps late passed, because only GCLK's dip was bounded.
+     - high
+     - The pulse's CLK-to-GCLK growth is also held to 10%.
+     - ``gate-hold-push-out`` probe rows.

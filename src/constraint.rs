@@ -61,7 +61,8 @@ pub enum Criterion {
     // jumps from a few mV to a whole pulse within a fraction of a ps, so
     // these searches bisect.
     PulseBlocked,
-    // clock gate enabled at the closing edge: GCLK's dip below VDD
+    // clock gate enabled at the closing edge: GCLK's dip below VDD and the
+    // CLK-to-GCLK growth of the pulse, whichever is worse
     PulseWhole,
 }
 
@@ -140,6 +141,14 @@ pub fn excursion(excursion_v: f64, settled: bool, vdd: f64) -> Outcome {
         margin(excursion_v / vdd / HELD_LIMIT)
     } else {
         Outcome::Failed
+    }
+}
+
+// The worse of two figures of one run; a failed run fails both
+pub fn worse(one: Outcome, other: Outcome) -> Outcome {
+    match (one, other) {
+        (Outcome::Margin(a), Outcome::Margin(b)) => Outcome::Margin(a.max(b)),
+        _ => Outcome::Failed,
     }
 }
 
@@ -521,7 +530,7 @@ pub fn prior(criterion: Criterion, check: Check, data_rising: bool) -> Prior {
         (Criterion::PulseDelay, _, _) => (36.0, 2.27, 1.87),
         (Criterion::PulseBlocked, Check::Setup, _) => (32.65, 2.1, -0.9),
         (Criterion::PulseBlocked, Check::Hold, _) => (-30.9, -2.25, -2.0),
-        (Criterion::PulseWhole, _, _) => (-27.9, -2.1, 0.58),
+        (Criterion::PulseWhole, _, _) => (-22.6, -2.1, 0.58),
     };
     Prior { first_ps, data_slope, clock_slope }
 }
@@ -864,7 +873,8 @@ fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool) -> (Stimulus
 // until the pin has settled. The end level is read before CLK falls,
 // because GCLK is low after every pulse. A reference enables the pulse long
 // before its edge and gives the CLK-to-GCLK delay and the CLK-to-risen
-// time; the pulse-whole runs open their dip window at the latter.
+// time. A pulse-whole run opens its dip window at the latter and also reads
+// its own CLK-to-GCLK delay, whose growth over the former it is held to.
 fn clock_gate(vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Stimulus, bool)> {
     let (data_full, clock_full) = (entry.data_slew_ps / 0.8, entry.clock_slew_ps / 0.8);
     let new = entry.data_rising;
@@ -908,7 +918,7 @@ fn clock_gate(vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Resul
         (_, Check::Setup, true) => vec![delay],
         (_, Check::Hold, false) => {
             let risen = risen_ps.context("pulse-whole run without the reference's CLK-to-risen time")?;
-            vec![format!(".meas tran extreme min v(out) from={:.4}p to={fall_start:.4}p", event + risen)]
+            vec![delay, format!(".meas tran extreme min v(out) from={:.4}p to={fall_start:.4}p", event + risen)]
         }
         _ => vec![format!(".meas tran extreme max v(out) from={rise_start:.4}p to={fall_start:.4}p")],
     };
@@ -1022,25 +1032,22 @@ impl ConstraintBench<'_> {
         Ok((settled_ps, measures.get("delay").map(|d| d * 1e12)))
     }
 
-    // figure in ps of a reference run, which must store its value: the
-    // delay, or the CLK-to-risen time of a passed clock-gate pulse
-    fn reference(&self, entry: &Entry) -> Result<f64> {
-        let figure = match self.criterion(entry)? {
-            Criterion::PulseWhole => "risen",
-            _ => "delay",
-        };
+    // figures of a reference run, which must store its value
+    fn reference(&self, entry: &Entry) -> Result<Settled> {
+        let whole = self.criterion(entry)? == Criterion::PulseWhole;
         let (measures, out_high) = self.simulate(entry, Run::Reference, None)?;
-        match measures.get(figure) {
-            Some(value) if settled(&measures, out_high, self.vdd())? && *value > 0.0 => Ok(value * 1e12),
+        let positive = |name: &str| measures.get(name).filter(|value| **value > 0.0).map(|value| value * 1e12);
+        match (settled(&measures, out_high, self.vdd())?, positive("delay"), positive("risen")) {
+            (true, Some(delay_ps), risen_ps) if risen_ps.is_some() || !whole => Ok(Settled { delay_ps, risen_ps: risen_ps.filter(|_| whole) }),
             _ => bail!("reference run with the data settled did not store its value"),
         }
     }
 
-    fn outcome(&self, entry: &Entry, offset: f64, reference_ps: Option<f64>) -> Result<Outcome> {
+    fn outcome(&self, entry: &Entry, offset: f64, reference: Option<Settled>) -> Result<Outcome> {
         let criterion = self.criterion(entry)?;
-        let risen_ps = if criterion == Criterion::PulseWhole { reference_ps } else { None };
+        let risen_ps = if criterion == Criterion::PulseWhole { reference.and_then(|r| r.risen_ps) } else { None };
         let (measures, out_high) = self.simulate(entry, Run::Offset(offset), risen_ps)?;
-        judge(criterion, &measures, out_high, self.vdd(), reference_ps)
+        judge(criterion, &measures, out_high, self.vdd(), reference.map(|r| r.delay_ps))
     }
 }
 
@@ -1053,17 +1060,29 @@ fn settled(measures: &Measures, out_high: bool, vdd: f64) -> Result<bool> {
 
 fn judge(criterion: Criterion, measures: &Measures, out_high: bool, vdd: f64, reference_ps: Option<f64>) -> Result<Outcome> {
     let settled = settled(measures, out_high, vdd)?;
+    let grown = || -> Result<Outcome> {
+        let reference = reference_ps.context("growth criterion without a reference")?;
+        Ok(growth(measures.get("delay").map(|d| d * 1e12), settled, reference))
+    };
+    let moved = || -> Result<Outcome> {
+        let extreme = measures.get("extreme").context("no extreme measure")?;
+        let held = if out_high { vdd } else { 0.0 };
+        Ok(excursion((extreme - held).abs(), settled, vdd))
+    };
     match criterion {
-        Criterion::ClockToOutput | Criterion::DataToOutput | Criterion::PulseDelay => {
-            let reference = reference_ps.context("growth criterion without a reference")?;
-            Ok(growth(measures.get("delay").map(|d| d * 1e12), settled, reference))
-        }
-        Criterion::HeldLevel | Criterion::PulseBlocked | Criterion::PulseWhole => {
-            let extreme = measures.get("extreme").context("no extreme measure")?;
-            let held = if out_high { vdd } else { 0.0 };
-            Ok(excursion((extreme - held).abs(), settled, vdd))
-        }
+        Criterion::ClockToOutput | Criterion::DataToOutput | Criterion::PulseDelay => grown(),
+        Criterion::HeldLevel | Criterion::PulseBlocked => moved(),
+        Criterion::PulseWhole => Ok(worse(moved()?, grown()?)),
     }
+}
+
+// Figures of a run with the data long settled, shared by the entries of one
+// reference key: its delay, and for a clock gate's passed pulse the
+// CLK-to-risen time that opens the dip window
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Settled {
+    pub delay_ps: f64,
+    pub risen_ps: Option<f64>,
 }
 
 // Reference runs are shared by the entries with the same figure: CLK-to-output
@@ -1212,7 +1231,7 @@ fn solve(kind: Kind, index: &[f64], invert: bool, lead_ps: f64, hint: Option<&Hi
 // are kept while the index grows, so that no entry is searched twice.
 pub struct Searcher<'a> {
     pub bench: ConstraintBench<'a>,
-    references: Mutex<BTreeMap<(u64, bool), f64>>,
+    references: Mutex<BTreeMap<(u64, bool), Settled>>,
     entries: Mutex<BTreeMap<(usize, u64, u64), Found>>,
     search_runs: Mutex<usize>,
     seconds: Mutex<f64>,
@@ -1245,7 +1264,7 @@ impl<'a> Searcher<'a> {
 
     // Reference figure of an entry, run once per key. Two workers that ask
     // for one key at once may both run it; the first stored is kept.
-    fn reference(&self, e: &Entry) -> Result<Option<f64>> {
+    fn reference(&self, e: &Entry) -> Result<Option<Settled>> {
         let Some(key) = reference_key(self.bench.criterion(e)?, e) else {
             return Ok(None);
         };
@@ -2717,10 +2736,29 @@ mod tests {
         let blocked = |peak: f64| judge(Criterion::PulseBlocked, &measured(&[("extreme", peak), ("v_end", 0.0)]), false, vdd, None).unwrap();
         assert!(!blocked(0.0707).passes());
         assert!(blocked(0.0693).passes());
-        // dip of a whole pulse below VDD
-        let whole = |low: f64| judge(Criterion::PulseWhole, &measured(&[("extreme", low), ("v_end", vdd)]), true, vdd, Some(54.0)).unwrap();
-        assert!(!whole(vdd - 0.0707).passes());
-        assert!(whole(vdd - 0.0693).passes());
+        // dip of a whole pulse below VDD, and its CLK-to-GCLK growth over a
+        // 20 ps reference
+        let whole = |low: f64, delay_ps: f64| judge(Criterion::PulseWhole, &measured(&[("extreme", low), ("delay", delay_ps * 1e-12), ("v_end", vdd)]), true, vdd, Some(20.0)).unwrap();
+        assert!(!whole(vdd - 0.0707, 20.0).passes());
+        assert!(whole(vdd - 0.0693, 20.0).passes());
+        assert!(!whole(vdd, 22.02).passes());
+        assert!(whole(vdd, 21.98).passes());
+    }
+
+    #[test]
+    fn a_whole_pulse_is_held_to_the_worse_of_its_dip_and_its_growth() {
+        let vdd = 0.7;
+        let whole = |low: f64, delay_ps: f64| judge(Criterion::PulseWhole, &measured(&[("extreme", low), ("delay", delay_ps * 1e-12), ("v_end", vdd)]), true, vdd, Some(20.0)).unwrap();
+        // dip at 0.9 of its limit and growth at 0.5 of its limit, then the other way round
+        let near = |outcome: Outcome, share: f64| matches!(outcome, Outcome::Margin(m) if (m - share.ln()).abs() < 1e-9);
+        assert!(near(whole(vdd - 0.063, 21.0), 0.9));
+        assert!(near(whole(vdd - 0.035, 21.8), 0.9));
+        assert!(near(worse(Outcome::Margin(-1.0), Outcome::Margin(-2.0)), (-1.0f64).exp()));
+        assert!(near(worse(Outcome::Margin(-2.0), Outcome::Margin(-1.0)), (-1.0f64).exp()));
+        assert_eq!(worse(Outcome::Failed, Outcome::Margin(-2.0)), Outcome::Failed);
+        assert_eq!(worse(Outcome::Margin(-2.0), Outcome::Failed), Outcome::Failed);
+        // a pulse that passes late fails though GCLK never dips after it rose
+        assert!(!whole(vdd, 37.7).passes());
     }
 
     #[test]
@@ -2732,8 +2770,12 @@ mod tests {
         assert_eq!(judged(Criterion::PulseDelay, &[("v_end", 0.0)], true, Some(20.0)).unwrap(), Outcome::Failed);
         // pulse passed where it should be blocked
         assert_eq!(judged(Criterion::PulseBlocked, &[("extreme", vdd), ("v_end", vdd)], false, None).unwrap(), Outcome::Failed);
-        // pulse cut short
-        assert_eq!(judged(Criterion::PulseWhole, &[("extreme", 0.0), ("v_end", 0.0)], true, Some(54.0)).unwrap(), Outcome::Failed);
+        // pulse cut short, or blocked where it should pass
+        assert_eq!(judged(Criterion::PulseWhole, &[("extreme", 0.0), ("delay", 20e-12), ("v_end", 0.0)], true, Some(20.0)).unwrap(), Outcome::Failed);
+        assert_eq!(judged(Criterion::PulseWhole, &[("extreme", 0.0), ("v_end", vdd)], true, Some(20.0)).unwrap(), Outcome::Failed);
+        // a whole pulse without its dip measure or its reference is an error
+        assert!(judged(Criterion::PulseWhole, &[("delay", 20e-12), ("v_end", vdd)], true, Some(20.0)).is_err());
+        assert!(judged(Criterion::PulseWhole, &[("extreme", vdd), ("delay", 20e-12), ("v_end", vdd)], true, None).is_err());
         // a missing measure or reference is an error
         assert!(judged(Criterion::PulseBlocked, &[("v_end", 0.0)], false, None).is_err());
         assert!(judged(Criterion::PulseDelay, &[("delay", 20e-12)], true, Some(20.0)).is_err());
@@ -2772,12 +2814,15 @@ mod tests {
                 assert_eq!(gate_pulses(&entry, Run::Reference), (!data_rising, true, true));
             }
         }
-        // the dip window opens at the reference's CLK-to-risen time
+        // the dip window opens at the reference's CLK-to-risen time, and the
+        // run reads its own CLK-to-GCLK delay from the event pulse's rise
         let whole = Entry { check: Check::Hold, data_rising: false, data_slew_ps: 5.0, clock_slew_ps: 5.0 };
         assert!(stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), None).is_err());
         let (plan, _) = stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), Some(54.0)).unwrap();
         let event = plan.clock[2].0;
-        assert!(plan.measures[0].starts_with(&format!(".meas tran extreme min v(out) from={:.4}p", event + 54.0)), "{:?}", plan.measures);
+        assert!(plan.measures.iter().any(|m| m.starts_with(&format!(".meas tran extreme min v(out) from={:.4}p", event + 54.0))), "{:?}", plan.measures);
+        let delay = format!(".meas tran delay trig v(clock_pin) val=0.35 rise=1 td={:.4}p targ v(out) val=0.35 rise=1", event - 5.0 / 0.8 / 2.0 - MEASURE_LEAD_PS);
+        assert!(plan.measures.iter().any(|m| m.starts_with(&delay)), "{:?}", plan.measures);
     }
 
     #[test]

@@ -37,7 +37,7 @@ fn measure(session: &Session, lib: &crate::liberty::parse::Group, row: &Row) -> 
             let written = written_constraint(lib, spec.name, pin, spec.clock, &kind, false, *pin_slew_ps, *clock_slew_ps)?;
             let setup = session.setup(&spec)?;
             let ports = session.ports(&spec)?;
-            let runner = session.runner(&format!("probe_{}_{pin}", spec.name))?;
+            let runner = session.runner("probe")?;
             let bench = ConstraintBench { context: &session.context, runner: &runner, spec, ports: &ports, load_ff: setup.load_ff, condition, tag: "_probe".to_string() };
             let entry = Entry { check: Check::Hold, data_rising: false, data_slew_ps: *pin_slew_ps, clock_slew_ps: *clock_slew_ps };
             let (settled_ps, at_entry_ps) = bench.gate_delays(&entry, written)?;
