@@ -1,6 +1,6 @@
 # Solver ledger against ngspice, TT
 
-Written by `charge-ledger all --flavour L --corner tt --reference full`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
 
 The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/L_tt`.
 
@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_L | 16 | 97.29 s | 6.82 s | 14.3 |
-| DFFHQNx2_ASAP7_75t_L | 16 | 102.10 s | 7.85 s | 13.0 |
-| DHLx1_ASAP7_75t_L | 12 | 55.64 s | 5.30 s | 10.5 |
-| DLLx1_ASAP7_75t_L | 12 | 49.70 s | 3.94 s | 12.6 |
-| ICGx1_ASAP7_75t_L | 36 | 251.14 s | 18.99 s | 13.2 |
-| SDFHx1_ASAP7_75t_L | 128 | 1151.96 s | 125.56 s | 9.2 |
+| DFFHQNx1_ASAP7_75t_L | 16 | 52.29 s | 3.32 s | 15.7 |
+| DFFHQNx2_ASAP7_75t_L | 16 | 55.38 s | 3.59 s | 15.4 |
+| DHLx1_ASAP7_75t_L | 12 | 28.66 s | 1.81 s | 15.8 |
+| DLLx1_ASAP7_75t_L | 12 | 27.49 s | 1.62 s | 16.9 |
+| ICGx1_ASAP7_75t_L | 36 | 126.12 s | 8.46 s | 14.9 |
+| SDFHx1_ASAP7_75t_L | 128 | 636.06 s | 49.22 s | 12.9 |

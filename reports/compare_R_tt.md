@@ -1,8 +1,8 @@
 # Solver ledger against ngspice, TT
 
-Written by `charge-ledger all`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
 
-The ngspice figures are served from the committed reference in `tests/cases/reference/R_tt`, made by `charge-ledger all --reference full` at commit 45a6fb3 on a host whose ngspice DFFHQNx1 ledger bench took 8.19 s, after each deck of this run was held to its row by digest. The decks that `tests/cases/reference/sample.txt` lists ran on ngspice again in this run (reports/reference_R_tt.md).
+The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/R_tt`.
 
 ## 1. Error over the allowed error
 
@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 3 | 30.16 s | 1.08 s | 27.9 |
-| DFFHQNx2_ASAP7_75t_R | 1 | 9.16 s | 0.37 s | 24.7 |
-| DHLx1_ASAP7_75t_R | 1 | 7.75 s | 0.31 s | 25.4 |
-| DLLx1_ASAP7_75t_R | 1 | 7.80 s | 0.23 s | 34.2 |
-| ICGx1_ASAP7_75t_R | 1 | 10.66 s | 0.60 s | 17.7 |
-| SDFHx1_ASAP7_75t_R | 2 | 30.76 s | 1.01 s | 30.4 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 54.05 s | 1.64 s | 32.9 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 56.41 s | 1.99 s | 28.4 |
+| DHLx1_ASAP7_75t_R | 12 | 31.32 s | 1.15 s | 27.3 |
+| DLLx1_ASAP7_75t_R | 12 | 31.19 s | 0.86 s | 36.4 |
+| ICGx1_ASAP7_75t_R | 36 | 122.97 s | 4.37 s | 28.1 |
+| SDFHx1_ASAP7_75t_R | 128 | 610.69 s | 20.64 s | 29.6 |

@@ -1,39 +1,8 @@
 # ngspice reference of L_tt and its sample
 
-Written by `charge-ledger all --flavour R --flavour L --corner tt` at commit b7f58e1. Generated; do not edit.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit e1bca23. Generated; do not edit.
 
-The ngspice figures of this run are served from `tests/cases/reference/L_tt`. The tables were made by `charge-ledger all --flavour L --corner tt --reference full` at commit cdb0e86, on a host whose ngspice DFFHQNx1 ledger bench took 6.08 s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.
-
-| Simulator fact | Committed and found |
-|---|---|
-| ngspice | ngspice-45 : Circuit level simulation program |
-| OSDI model, SHA-256 | `d52829f4432c26169b6e7fc3b6daf551d31c13e1aed57c40d775f4f400a8f431` |
-| `.spiceinit`, SHA-256 | `7d0ad7f65c9bf5e1276dd5c7ba645418ea764a2cad3ec472e9699545ad99dc33` |
-
-## 1. Sample run again on ngspice
-
-Each deck of `tests/cases/reference/sample.txt` for L_tt ran again on ngspice. Every measure it prints must equal its reference row within one hundredth of the limit of the figure that it feeds (section 7 of the architecture). The last column gives the largest move as a fraction of that hundredth.
-
-| Deck | Table | ngspice time | Largest move | Measure |
-|---|---|---:|---:|---|
-| constraint_DFFHQNx1_ASAP7_75t_L_D_sample_hold_fall_100.7937_15.874_8071 | constraint | 1.37 s | 0.000 | delay |
-| hidden_DFFHQNx1_ASAP7_75t_L_CLK_000_100_1 | hidden | 1.57 s | 0.000 | q_vdd_s0 |
-| leakage_DHLx1_ASAP7_75t_L_010 | leakage | 0.50 s | 0.000 | i_pins |
-| ledger_DFFHQNx1_ASAP7_75t_L_000_010 | ledger | 7.39 s | 0.000 | e_deck |
-| ledger_DFFHQNx1_ASAP7_75t_L_000_100 | ledger | 8.34 s | 0.000 | e_deck |
-| ledger_DFFHQNx1_ASAP7_75t_L_010_111 | ledger | 7.05 s | 0.000 | e_deck |
-| ledger_DFFHQNx2_ASAP7_75t_L_001_100 | ledger | 8.62 s | 0.000 | e_deck |
-| ledger_DHLx1_ASAP7_75t_L_100_111 | ledger | 5.08 s | 0.000 | e_deck |
-| ledger_DLLx1_ASAP7_75t_L_000_011 | ledger | 5.33 s | 0.000 | e_deck |
-| ledger_ICGx1_ASAP7_75t_L_0110_1110 | ledger | 8.45 s | 0.000 | e_deck |
-| ledger_SDFHx1_ASAP7_75t_L_00000_00001 | ledger | 8.68 s | 0.000 | e_deck |
-| ledger_SDFHx1_ASAP7_75t_L_01000_11100 | ledger | 12.32 s | 0.000 | e_deck |
-| pattern_DLLx1_ASAP7_75t_L_test1 | patterns | 7.02 s | 0.000 | e_deck |
-| solver_ledger | proof | 8.19 s | 0.000 | e_deck |
-| state_write_DHLx1_ASAP7_75t_L_010 | leakage | 1.75 s | 0.000 | (no measure) |
-| timing_DHLx1_ASAP7_75t_L_combinational_positive_unate_0_0 | timing | 2.65 s | 0.000 | delay_fall |
-
-Two more runs of ledger_DFFHQNx1_ASAP7_75t_L_000_100 at once, each on a thread and run folder of its own, gave the same value of every measure.
+This run ran every ngspice deck of the library and wrote them to `tests/cases/reference/L_tt`. No sample was run again, because every deck ran.
 
 ## 2. Bench set-up on the solver
 
@@ -50,19 +19,19 @@ The solver measures the INVx1 input capacitance, sizes the clock buffer and doub
 
 ## 3. Solver work
 
-The solver's runs of this library took 4482 core-seconds, summed over every solver run of every stage, in 795 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
+The solver's runs of this library took 1465 core-seconds, summed over every solver run of every stage, in 849 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
 
 | Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
 |---|---:|---:|---:|---:|---:|---:|
-| constraint | 11294 | 2780 | 62.0% | 327 | 3.28 | 0.75 |
-| timing | 456 | 489 | 10.9% | 2463 | 2.32 | 0.43 |
-| window | 220 | 439 | 9.8% | 2630 | 2.15 | 0.76 |
-| hidden | 1351 | 305 | 6.8% | 365 | 2.32 | 0.62 |
-| dq | 196 | 205 | 4.6% | 1144 | 2.70 | 0.92 |
-| ledger | 220 | 162 | 3.6% | 1294 | 2.54 | 0.57 |
-| clock_buffer | 120 | 87 | 1.9% | 811 | 2.46 | 0.89 |
-| pin_cap | 15 | 7 | 0.1% | 1109 | 2.21 | 0.40 |
-| state_write | 72 | 7 | 0.1% | 88 | 5.46 | 1.03 |
-| solver_proof | 20 | 1 | 0.0% | 829 | 2.06 | 0.08 |
-| leakage | 72 | 1 | 0.0% | 0 | - | - |
-| input | 6 | 1 | 0.0% | 1082 | 2.12 | 0.11 |
+| constraint | 11314 | 954 | 65.1% | 333 | 3.27 | 0.25 |
+| timing | 456 | 149 | 10.2% | 2463 | 2.32 | 0.13 |
+| window | 220 | 117 | 8.0% | 2634 | 2.16 | 0.20 |
+| hidden | 1351 | 89 | 6.1% | 359 | 2.28 | 0.18 |
+| ledger | 220 | 68 | 4.6% | 1294 | 2.54 | 0.24 |
+| dq | 196 | 64 | 4.4% | 1144 | 2.70 | 0.29 |
+| clock_buffer | 120 | 18 | 1.2% | 811 | 2.46 | 0.18 |
+| state_write | 72 | 2 | 0.2% | 86 | 5.34 | 0.36 |
+| pin_cap | 15 | 2 | 0.1% | 1109 | 2.21 | 0.12 |
+| solver_proof | 20 | 0 | 0.0% | 829 | 2.06 | 0.02 |
+| leakage | 72 | 0 | 0.0% | 0 | - | - |
+| input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.02 |

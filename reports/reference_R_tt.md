@@ -1,39 +1,8 @@
 # ngspice reference of R_tt and its sample
 
-Written by `charge-ledger all` at commit 07a6e10. Generated; do not edit.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit e1bca23. Generated; do not edit.
 
-The ngspice figures of this run are served from `tests/cases/reference/R_tt`. The tables were made by `charge-ledger all --reference full` at commit 45a6fb3, on a host whose ngspice DFFHQNx1 ledger bench took 8.19 s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.
-
-| Simulator fact | Committed and found |
-|---|---|
-| ngspice | ngspice-45 : Circuit level simulation program |
-| OSDI model, SHA-256 | `d52829f4432c26169b6e7fc3b6daf551d31c13e1aed57c40d775f4f400a8f431` |
-| `.spiceinit`, SHA-256 | `7d0ad7f65c9bf5e1276dd5c7ba645418ea764a2cad3ec472e9699545ad99dc33` |
-
-## 1. Sample run again on ngspice
-
-Each deck of `tests/cases/reference/sample.txt` for R_tt ran again on ngspice. Every measure it prints must equal its reference row within one hundredth of the limit of the figure that it feeds (section 7 of the architecture). The last column gives the largest move as a fraction of that hundredth.
-
-| Deck | Table | ngspice time | Largest move | Measure |
-|---|---|---:|---:|---|
-| constraint_DFFHQNx1_ASAP7_75t_R_D_sample_hold_fall_100.7937_15.874_3043 | constraint | 1.12 s | 0.000 | delay |
-| hidden_DFFHQNx1_ASAP7_75t_R_CLK_000_100_1 | hidden | 1.88 s | 0.000 | q_vdd_s0 |
-| leakage_DHLx1_ASAP7_75t_R_010 | leakage | 0.50 s | 0.000 | i_pins |
-| ledger_DFFHQNx1_ASAP7_75t_R_000_010 | ledger | 10.70 s | 0.000 | e_deck |
-| ledger_DFFHQNx1_ASAP7_75t_R_000_100 | ledger | 10.10 s | 0.000 | e_deck |
-| ledger_DFFHQNx1_ASAP7_75t_R_010_111 | ledger | 9.36 s | 0.000 | e_deck |
-| ledger_DFFHQNx2_ASAP7_75t_R_001_100 | ledger | 9.16 s | 0.000 | e_deck |
-| ledger_DHLx1_ASAP7_75t_R_100_111 | ledger | 7.75 s | 0.000 | e_deck |
-| ledger_DLLx1_ASAP7_75t_R_000_011 | ledger | 7.80 s | 0.000 | e_deck |
-| ledger_ICGx1_ASAP7_75t_R_0110_1110 | ledger | 10.66 s | 0.000 | e_deck |
-| ledger_SDFHx1_ASAP7_75t_R_00000_00001 | ledger | 17.92 s | 0.000 | e_deck |
-| ledger_SDFHx1_ASAP7_75t_R_01000_11100 | ledger | 12.84 s | 0.000 | e_deck |
-| pattern_DLLx1_ASAP7_75t_R_test1 | patterns | 6.51 s | 0.000 | e_deck |
-| solver_ledger | proof | 10.50 s | 0.000 | e_deck |
-| state_write_DHLx1_ASAP7_75t_R_010 | leakage | 1.57 s | 0.000 | (no measure) |
-| timing_DHLx1_ASAP7_75t_R_combinational_positive_unate_0_0 | timing | 2.63 s | 0.000 | delay_fall |
-
-Two more runs of ledger_DFFHQNx1_ASAP7_75t_R_000_100 at once, each on a thread and run folder of its own, gave the same value of every measure.
+This run ran every ngspice deck of the library and wrote them to `tests/cases/reference/R_tt`. No sample was run again, because every deck ran.
 
 ## 2. Bench set-up on the solver
 
@@ -50,19 +19,19 @@ The solver measures the INVx1 input capacitance, sizes the clock buffer and doub
 
 ## 3. Solver work
 
-The solver's runs of this library took 4741 core-seconds, summed over every solver run of every stage, in 865 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
+The solver's runs of this library took 1363 core-seconds, summed over every solver run of every stage, in 868 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
 
 | Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
 |---|---:|---:|---:|---:|---:|---:|
-| constraint | 11684 | 3013 | 63.5% | 337 | 3.36 | 0.76 |
-| timing | 456 | 695 | 14.7% | 2431 | 2.34 | 0.63 |
-| hidden | 1351 | 327 | 6.9% | 386 | 2.34 | 0.63 |
-| window | 220 | 304 | 6.4% | 1788 | 2.23 | 0.77 |
-| dq | 197 | 181 | 3.8% | 647 | 3.29 | 1.42 |
-| ledger | 220 | 106 | 2.2% | 423 | 3.76 | 1.14 |
-| clock_buffer | 120 | 96 | 2.0% | 804 | 2.48 | 1.00 |
-| state_write | 72 | 8 | 0.2% | 81 | 5.57 | 1.36 |
-| pin_cap | 15 | 8 | 0.2% | 1195 | 2.22 | 0.43 |
-| solver_proof | 20 | 2 | 0.0% | 830 | 2.06 | 0.09 |
-| leakage | 72 | 1 | 0.0% | 0 | - | - |
-| input | 6 | 0 | 0.0% | 1080 | 2.12 | 0.07 |
+| constraint | 11696 | 939 | 68.9% | 343 | 3.35 | 0.23 |
+| timing | 456 | 159 | 11.6% | 2431 | 2.34 | 0.14 |
+| hidden | 1351 | 88 | 6.5% | 373 | 2.25 | 0.17 |
+| window | 220 | 79 | 5.8% | 1789 | 2.23 | 0.20 |
+| dq | 197 | 46 | 3.3% | 647 | 3.29 | 0.36 |
+| ledger | 220 | 31 | 2.2% | 423 | 3.76 | 0.33 |
+| clock_buffer | 120 | 17 | 1.3% | 804 | 2.48 | 0.18 |
+| pin_cap | 15 | 2 | 0.2% | 1195 | 2.22 | 0.12 |
+| state_write | 72 | 2 | 0.2% | 84 | 5.65 | 0.35 |
+| solver_proof | 20 | 0 | 0.0% | 830 | 2.06 | 0.03 |
+| leakage | 72 | 0 | 0.0% | 0 | - | - |
+| input | 6 | 0 | 0.0% | 1080 | 2.12 | 0.02 |

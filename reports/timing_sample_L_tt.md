@@ -1,6 +1,6 @@
 # Solver Liberty tables against ngspice, TT
 
-Written by `charge-ledger all --flavour L --corner tt --reference full`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
 
 The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/L_tt`.
 
@@ -17,10 +17,10 @@ The table gives, per figure, how many points of all cells fall in each bin.
 | rise_power | 64 | 33 | 22 | 4 | 5 | 0 | 0 | 0.169 |
 | fall_power | 64 | 30 | 28 | 1 | 5 | 0 | 0 | 0.202 |
 | hidden_power | 579 | 129 | 243 | 138 | 69 | 0 | 0 | 0.390 |
-| setup | 84 | 14 | 42 | 9 | 16 | 3 | 0 | 0.585 |
-| hold | 98 | 21 | 47 | 9 | 16 | 5 | 0 | 0.827 |
-| setup between | 24 | 0 | 5 | 2 | 17 | 0 | 0 | 0.405 |
-| hold between | 28 | 0 | 6 | 6 | 16 | 0 | 0 | 0.377 |
+| setup | 84 | 14 | 41 | 10 | 16 | 3 | 0 | 0.585 |
+| hold | 98 | 25 | 51 | 11 | 8 | 3 | 0 | 0.827 |
+| setup between | 24 | 2 | 3 | 2 | 17 | 0 | 0 | 0.405 |
+| hold between | 28 | 0 | 8 | 5 | 15 | 0 | 0 | 0.377 |
 
 ## 2. Worst figure of each cell
 
@@ -65,13 +65,13 @@ The table gives, for every written setup and hold table, the larger error of its
 | DLLx1_ASAP7_75t_L | D hold_rising rise | 0.094 | 0.047 | 0.005 | 0.005 |
 | DLLx1_ASAP7_75t_L | D hold_rising fall | 0.422 | 0.211 | 0.024 | 0.024 |
 | ICGx1_ASAP7_75t_L | ENA setup_rising rise | 0.663 | 0.331 | 0.270 | 0.270 |
-| ICGx1_ASAP7_75t_L | ENA setup_rising fall | 0.511 | 0.243 | 0.336 | 0.336 |
+| ICGx1_ASAP7_75t_L | ENA setup_rising fall | 0.584 | 0.278 | 0.406 | 0.406 |
 | ICGx1_ASAP7_75t_L | ENA hold_rising rise | 0.754 | 0.377 | 0.465 | 0.465 |
-| ICGx1_ASAP7_75t_L | ENA hold_rising fall | 0.589 | 0.291 | 0.331 | 0.331 |
+| ICGx1_ASAP7_75t_L | ENA hold_rising fall | 0.457 | 0.228 | 0.204 | 0.204 |
 | ICGx1_ASAP7_75t_L | SE setup_rising rise | 0.554 | 0.265 | 0.438 | 0.438 |
-| ICGx1_ASAP7_75t_L | SE setup_rising fall | 0.469 | 0.234 | 0.423 | 0.423 |
+| ICGx1_ASAP7_75t_L | SE setup_rising fall | 0.470 | 0.235 | 0.425 | 0.425 |
 | ICGx1_ASAP7_75t_L | SE hold_rising rise | 0.894 | 0.303 | 0.413 | 0.413 |
-| ICGx1_ASAP7_75t_L | SE hold_rising fall | 0.555 | 0.277 | 0.548 | 0.548 |
+| ICGx1_ASAP7_75t_L | SE hold_rising fall | 0.413 | 0.207 | 0.197 | 0.197 |
 | SDFHx1_ASAP7_75t_L | D setup_rising fall | 0.697 | 0.349 | 0.056 | 0.056 |
 | SDFHx1_ASAP7_75t_L | D hold_rising fall | 0.445 | 0.223 | 0.045 | 0.045 |
 | SDFHx1_ASAP7_75t_L | SI setup_rising rise | 0.251 | 0.126 | 0.039 | 0.039 |

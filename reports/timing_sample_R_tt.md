@@ -1,8 +1,8 @@
 # Solver Liberty tables against ngspice, TT
 
-Written by `charge-ledger all`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
 
-The ngspice figures are served from the committed reference in `tests/cases/reference/R_tt`, made by `charge-ledger all --reference full` at commit 45a6fb3 on a host whose ngspice DFFHQNx1 ledger bench took 8.19 s, after each deck of this run was held to its row by digest. The decks that `tests/cases/reference/sample.txt` lists ran on ngspice again in this run (reports/reference_R_tt.md).
+The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/R_tt`.
 
 ## 1. Error over the allowed error
 
@@ -17,10 +17,10 @@ The table gives, per figure, how many points of all cells fall in each bin.
 | rise_power | 64 | 19 | 34 | 5 | 6 | 0 | 0 | 0.177 |
 | fall_power | 64 | 32 | 25 | 0 | 7 | 0 | 0 | 0.199 |
 | hidden_power | 579 | 140 | 218 | 153 | 67 | 1 | 0 | 0.602 |
-| setup | 126 | 20 | 45 | 24 | 29 | 8 | 0 | 0.724 |
-| hold | 126 | 22 | 50 | 22 | 27 | 5 | 0 | 0.755 |
-| setup between | 36 | 0 | 1 | 1 | 30 | 4 | 0 | 0.541 |
-| hold between | 36 | 0 | 0 | 2 | 34 | 0 | 0 | 0.378 |
+| setup | 126 | 21 | 46 | 22 | 29 | 8 | 0 | 0.724 |
+| hold | 126 | 26 | 49 | 25 | 20 | 6 | 0 | 0.729 |
+| setup between | 36 | 0 | 2 | 0 | 30 | 4 | 0 | 0.541 |
+| hold between | 36 | 0 | 1 | 1 | 34 | 0 | 0 | 0.438 |
 
 ## 2. Worst figure of each cell
 
@@ -30,7 +30,7 @@ The table gives, per figure, how many points of all cells fall in each bin.
 | DFFHQNx2_ASAP7_75t_R | 126 | D setup_rising fall setup at 320.0000 ps, 5.0000 ps | 0.504 |
 | DHLx1_ASAP7_75t_R | 156 | D setup_falling rise setup between at 6.2996 ps, 253.9842 ps | 0.526 |
 | DLLx1_ASAP7_75t_R | 156 | D setup_rising fall setup between at 6.2996 ps, 253.9842 ps | 0.541 |
-| ICGx1_ASAP7_75t_R | 207 | SE hold_rising fall hold at 320.0000 ps, 320.0000 ps | 0.755 |
+| ICGx1_ASAP7_75t_R | 207 | SE hold_rising fall hold at 320.0000 ps, 5.0000 ps | 0.729 |
 | SDFHx1_ASAP7_75t_R | 516 | SE setup_rising rise setup at 100.7937 ps, 15.8740 ps | 0.724 |
 
 ## 3. Worst figure of each kind
@@ -43,9 +43,9 @@ The table gives, per figure, how many points of all cells fall in each bin.
 - ICGx1_ASAP7_75t_R CLK combinational fall_power at 5 ps, 46.08 fF (grid): solver 1.0656 fJ, ngspice 1.0614 fJ, error 0.0042 of 0.0212 allowed
 - SDFHx1_ASAP7_75t_R SE rise when !CLK & D & !SI & !QN hidden_power at 320 ps (largest): solver 0.6935 fJ, ngspice 0.7020 fJ, error 0.0085 of 0.0140 allowed
 - SDFHx1_ASAP7_75t_R SE setup_rising rise setup at 100.7937 ps, 15.8740 ps (between): solver 46.1890 ps, ngspice 46.9134 ps, error 0.7243 of 1.0000 allowed
-- ICGx1_ASAP7_75t_R SE hold_rising fall hold at 320.0000 ps, 320.0000 ps (corner): Liberty -60.9830 ps, ngspice -61.9180 ps, error 0.9350 of 1.2384 allowed
+- ICGx1_ASAP7_75t_R SE hold_rising fall hold at 320.0000 ps, 5.0000 ps (corner): Liberty -62.1348 ps, ngspice -63.0537 ps, error 0.9189 of 1.2611 allowed
 - DLLx1_ASAP7_75t_R D setup_rising fall setup between at 6.2996 ps, 253.9842 ps (between): Liberty -30.0056 ps, ngspice -31.0870 ps, error 1.0814 of 2.0000 allowed
-- SDFHx1_ASAP7_75t_R SE hold_rising rise hold between at 6.2996 ps, 253.9842 ps (between): Liberty 30.0148 ps, ngspice 30.7713 ps, error 0.7564 of 2.0000 allowed
+- ICGx1_ASAP7_75t_R SE hold_rising fall hold between at 100.7937 ps, 15.8740 ps (between): Liberty -39.3372 ps, ngspice -40.2176 ps, error 0.8804 of 2.0109 allowed
 
 ## 4. Constraint tables between grid points
 
@@ -70,13 +70,13 @@ The table gives, for every written setup and hold table, the larger error of its
 | DLLx1_ASAP7_75t_R | D hold_rising rise | 0.234 | 0.117 | 0.016 | 0.016 |
 | DLLx1_ASAP7_75t_R | D hold_rising fall | 0.660 | 0.330 | 0.043 | 0.043 |
 | ICGx1_ASAP7_75t_R | ENA setup_rising rise | 1.127 | 0.258 | 0.331 | 0.295 |
-| ICGx1_ASAP7_75t_R | ENA setup_rising fall | 0.802 | 0.305 | 0.372 | 0.354 |
+| ICGx1_ASAP7_75t_R | ENA setup_rising fall | 0.803 | 0.305 | 0.372 | 0.354 |
 | ICGx1_ASAP7_75t_R | ENA hold_rising rise | 0.737 | 0.287 | 0.381 | 0.371 |
-| ICGx1_ASAP7_75t_R | ENA hold_rising fall | 0.732 | 0.301 | 0.304 | 0.304 |
+| ICGx1_ASAP7_75t_R | ENA hold_rising fall | 0.938 | 0.431 | 0.613 | 0.613 |
 | ICGx1_ASAP7_75t_R | SE setup_rising rise | 1.125 | 0.256 | 0.500 | 0.431 |
-| ICGx1_ASAP7_75t_R | SE setup_rising fall | 0.726 | 0.295 | 0.436 | 0.436 |
+| ICGx1_ASAP7_75t_R | SE setup_rising fall | 0.706 | 0.287 | 0.347 | 0.347 |
 | ICGx1_ASAP7_75t_R | SE hold_rising rise | 1.135 | 0.290 | 0.576 | 0.541 |
-| ICGx1_ASAP7_75t_R | SE hold_rising fall | 0.581 | 0.257 | 0.221 | 0.221 |
+| ICGx1_ASAP7_75t_R | SE hold_rising fall | 0.880 | 0.438 | 0.334 | 0.334 |
 | SDFHx1_ASAP7_75t_R | D setup_rising rise | 0.492 | 0.246 | 0.206 | 0.206 |
 | SDFHx1_ASAP7_75t_R | D setup_rising fall | 1.011 | 0.505 | 0.467 | 0.467 |
 | SDFHx1_ASAP7_75t_R | D hold_rising rise | 0.503 | 0.252 | 0.244 | 0.244 |
