@@ -673,8 +673,23 @@ const WRITE_DATA_PS: f64 = 150.0;
 const WRITE_CLOCK_PS: [f64; 2] = [250.0, 350.0];
 const OLD_DATA_PS: f64 = 400.0;
 const FLIP_FLOP_EVENTS_PS: f64 = 470.0;
-const LATCH_OPEN_PS: f64 = 150.0;
-const LATCH_EVENTS_PS: f64 = 250.0;
+
+// Clock edges of a latch bench before its event edges: the latch opens at
+// `open_ps` with the data at its old level, closes and opens again at the
+// two times of `cycle_ps` where one is given, and the event ramps start at
+// `events_ps`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct LatchTimeline {
+    pub open_ps: f64,
+    pub cycle_ps: Option<(f64, f64)>,
+    pub events_ps: f64,
+}
+
+// the latch benches of the tables
+pub const LATCH_TIMELINE: LatchTimeline = LatchTimeline { open_ps: 150.0, cycle_ps: None, events_ps: 250.0 };
+// the probe's latch bench: one close at 400 ps and a reopening at 600 ps,
+// with the event ramps from 900 ps
+pub const PROBE_LATCH_TIMELINE: LatchTimeline = LatchTimeline { open_ps: 150.0, cycle_ps: Some((400.0, 600.0)), events_ps: 900.0 };
 const GATE_EVENTS_PS: f64 = 470.0;
 const SETTLED_LEAD_PS: f64 = 300.0;
 const SETTLE_PS: f64 = 250.0;
@@ -773,6 +788,7 @@ pub struct ConstraintBench<'a> {
     pub condition: Condition,
     // names the condition in run names
     pub tag: String,
+    pub latch: LatchTimeline,
 }
 
 fn delay_measure(vdd: f64, pin: &str, pin_rising: bool, out_rising: bool, after_ps: f64) -> String {
@@ -825,19 +841,24 @@ fn flip_flop(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) 
 
 // Latch: opened at the start with the data at its old value; the reference
 // run never closes it.
-fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool) -> (Stimulus, bool) {
+fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool, timeline: &LatchTimeline) -> (Stimulus, bool) {
     let (data_full, clock_full) = (entry.data_slew_ps / 0.8, entry.clock_slew_ps / 0.8);
     let (new, old) = (entry.data_rising, !entry.data_rising);
-    let mut data = vec![(LATCH_OPEN_PS, old, LEDGER_SLEW_PS)];
-    let mut clock = vec![(LATCH_OPEN_PS, open, LEDGER_SLEW_PS)];
+    let events_ps = timeline.events_ps;
+    let mut data = vec![(timeline.open_ps, old, LEDGER_SLEW_PS)];
+    let mut clock = vec![(timeline.open_ps, open, LEDGER_SLEW_PS)];
+    if let Some((close_ps, reopen_ps)) = timeline.cycle_ps {
+        clock.push((close_ps, !open, LEDGER_SLEW_PS));
+        clock.push((reopen_ps, open, LEDGER_SLEW_PS));
+    }
     let (data_edge, event) = match (run, entry.check) {
-        (Run::Reference, _) => (LATCH_EVENTS_PS + data_full / 2.0, None),
+        (Run::Reference, _) => (events_ps + data_full / 2.0, None),
         (Run::Offset(offset), Check::Setup) => {
-            let event = LATCH_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 + offset);
+            let event = events_ps + (clock_full / 2.0).max(data_full / 2.0 + offset);
             (event - offset, Some(event))
         }
         (Run::Offset(offset), Check::Hold) => {
-            let event = LATCH_EVENTS_PS + (clock_full / 2.0).max(data_full / 2.0 - offset);
+            let event = events_ps + (clock_full / 2.0).max(data_full / 2.0 - offset);
             (event + offset, Some(event))
         }
     };
@@ -926,11 +947,11 @@ fn clock_gate(vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Resul
     Ok((Stimulus { clock, data, stop_ps, measures }, out_high))
 }
 
-fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Stimulus, bool)> {
+fn stimulus(kind: Kind, vdd: f64, entry: &Entry, run: Run, risen_ps: Option<f64>, timeline: &LatchTimeline) -> Result<(Stimulus, bool)> {
     match (kind, kind.transparent_level()) {
         (Kind::ClockGate, _) => clock_gate(vdd, entry, run, risen_ps),
         (_, None) => Ok(flip_flop(kind, vdd, entry, run)),
-        (_, Some(open)) => Ok(latch(kind, vdd, entry, run, open)),
+        (_, Some(open)) => Ok(latch(kind, vdd, entry, run, open, timeline)),
     }
 }
 
@@ -982,7 +1003,7 @@ impl ConstraintBench<'_> {
     }
 
     fn simulate(&self, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Measures, bool)> {
-        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), &self.stored(entry), run, risen_ps)?;
+        let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), &self.stored(entry), run, risen_ps, &self.latch)?;
         Ok((self.run_stimulus(entry, run, &stimulus)?, out_high))
     }
 
@@ -1019,7 +1040,7 @@ impl ConstraintBench<'_> {
         let figure = |name: &str| settled.get(name).map(|v| v * 1e12).with_context(|| format!("{}: settled run without a {name} measure", self.spec.name));
         let (settled_ps, risen_ps) = (figure("delay")?, figure("risen")?);
         let run = Run::Offset(offset);
-        let (mut stimulus, _) = stimulus(self.spec.kind, vdd, &self.stored(entry), run, Some(risen_ps))?;
+        let (mut stimulus, _) = stimulus(self.spec.kind, vdd, &self.stored(entry), run, Some(risen_ps), &self.latch)?;
         if !stimulus.measures.iter().any(|m| m.starts_with(".meas tran delay ")) {
             // the third clock edge is the event pulse's rise, its time the 50% point
             let &(event, rising, slew) = stimulus.clock.get(2).context("clock gate stimulus without an event pulse")?;
@@ -1465,7 +1486,7 @@ pub fn run_constraints(context: &Context, runner: &Runner, spec: &CellSpec, port
         .enumerate()
         .map(|(number, condition)| {
             let tag = if several { format!("c{number}") } else { String::new() };
-            Searcher::new(ConstraintBench { context, runner, spec: *spec, ports, load_ff, condition, tag })
+            Searcher::new(ConstraintBench { context, runner, spec: *spec, ports, load_ff, condition, tag, latch: LATCH_TIMELINE })
         })
         .collect();
     let solve_all = |index: &[f64]| -> Result<(CellConstraints, Vec<CellConstraints>)> {
@@ -2249,7 +2270,7 @@ mod tests {
     // Replays the stimulus on the cell function and returns the stored bit
     // before and after the last clock edge.
     fn stored_around_event(kind: Kind, entry: &Entry, run: Run) -> (bool, bool, bool) {
-        let (plan, out_high) = stimulus(kind, 0.7, entry, run, None).unwrap();
+        let (plan, out_high) = stimulus(kind, 0.7, entry, run, None, &LATCH_TIMELINE).unwrap();
         let mut events: Vec<(f64, bool, bool)> = plan.clock.iter().map(|&(t, l, _)| (t, true, l)).collect();
         events.extend(plan.data.iter().map(|&(t, l, _)| (t, false, l)));
         events.sort_by(|a, b| a.0.total_cmp(&b.0));
@@ -2289,14 +2310,33 @@ mod tests {
             let open = kind.transparent_level().unwrap();
             for data_rising in [true, false] {
                 let setup = Entry { check: Check::Setup, data_rising, data_slew_ps: 5.0, clock_slew_ps: 40.0 };
-                let (closing, _) = stimulus(kind, 0.7, &setup, Run::Offset(30.0), None).unwrap();
+                let (closing, _) = stimulus(kind, 0.7, &setup, Run::Offset(30.0), None, &LATCH_TIMELINE).unwrap();
                 assert_eq!(closing.clock.last().unwrap().1, !open);
                 assert_eq!(stored_around_event(kind, &setup, Run::Offset(30.0)).1, data_rising);
                 let hold = Entry { check: Check::Hold, ..setup };
                 let (before, after, out_high) = stored_around_event(kind, &hold, Run::Offset(30.0));
                 assert_eq!((before, after, out_high), (!data_rising, !data_rising, !data_rising));
-                let (reference, _) = stimulus(kind, 0.7, &setup, Run::Reference, None).unwrap();
+                let (reference, _) = stimulus(kind, 0.7, &setup, Run::Reference, None, &LATCH_TIMELINE).unwrap();
                 assert_eq!(reference.clock.last().unwrap().1, open);
+            }
+        }
+    }
+
+    #[test]
+    fn a_cycled_latch_closes_and_opens_again_before_its_events() {
+        for kind in [Kind::LatchHigh, Kind::LatchLow] {
+            let open = kind.transparent_level().unwrap();
+            for run in [Run::Reference, Run::Offset(30.0), Run::Offset(-30.0)] {
+                let entry = Entry { check: Check::Setup, data_rising: false, data_slew_ps: 320.0, clock_slew_ps: 320.0 };
+                let (plan, _) = stimulus(kind, 0.7, &entry, run, None, &PROBE_LATCH_TIMELINE).unwrap();
+                let levels: Vec<bool> = plan.clock.iter().map(|&(_, level, _)| level).collect();
+                let expected = if run == Run::Reference { vec![open, !open, open] } else { vec![open, !open, open, !open] };
+                assert_eq!(levels, expected, "{kind:?} {run:?}");
+                assert_eq!((plan.clock[1].0, plan.clock[2].0), (400.0, 600.0));
+                // every event ramp starts after the reopening edge has ended
+                for &(time, _, slew) in plan.clock.iter().skip(3).chain(plan.data.iter().skip(1)) {
+                    assert!(time - slew / 1.6 >= PROBE_LATCH_TIMELINE.events_ps - 1e-9 && PROBE_LATCH_TIMELINE.events_ps > 600.0 + LEDGER_SLEW_PS / 1.6, "{kind:?} {run:?}: {time}");
+                }
             }
         }
     }
@@ -2328,12 +2368,13 @@ mod tests {
     #[test]
     fn event_edges_follow_the_write_in_every_deck() {
         for kind in [Kind::FlipFlopRising, Kind::LatchHigh, Kind::LatchLow] {
-            let settled = if kind == Kind::FlipFlopRising { OLD_DATA_PS + LEDGER_SLEW_PS / 1.6 } else { LATCH_OPEN_PS + LEDGER_SLEW_PS / 1.6 };
+            let last_latch_edge = LATCH_TIMELINE.cycle_ps.map_or(LATCH_TIMELINE.open_ps, |(_, reopen_ps)| reopen_ps);
+            let settled = if kind == Kind::FlipFlopRising { OLD_DATA_PS + LEDGER_SLEW_PS / 1.6 } else { last_latch_edge + LEDGER_SLEW_PS / 1.6 };
             for check in CHECKS {
                 for (data_slew_ps, clock_slew_ps) in [(5.0, 5.0), (320.0, 5.0), (5.0, 320.0), (320.0, 320.0)] {
                     for run in [Run::Reference, Run::Offset(-80.0), Run::Offset(0.0), Run::Offset(80.0)] {
                         let entry = Entry { check, data_rising: true, data_slew_ps, clock_slew_ps };
-                        let (plan, _) = stimulus(kind, 0.7, &entry, run, None).unwrap();
+                        let (plan, _) = stimulus(kind, 0.7, &entry, run, None, &LATCH_TIMELINE).unwrap();
                         // a reference has no data event on a flip-flop and no clock event on a latch
                         let events = match (kind, run) {
                             (Kind::FlipFlopRising, Run::Reference) => vec![&plan.clock],
@@ -2786,7 +2827,7 @@ mod tests {
     // function in the order of the edges' midpoints
     fn gate_pulses(entry: &Entry, run: Run) -> (bool, bool, bool) {
         let kind = Kind::ClockGate;
-        let (plan, out_high) = stimulus(kind, 0.7, entry, run, Some(60.0)).unwrap();
+        let (plan, out_high) = stimulus(kind, 0.7, entry, run, Some(60.0), &LATCH_TIMELINE).unwrap();
         let mut events: Vec<(f64, Toggle, bool)> = plan.clock.iter().map(|&(t, l, _)| (t, Toggle::Clock, l)).collect();
         events.extend(plan.data.iter().map(|&(t, l, _)| (t, Toggle::Data, l)));
         events.sort_by(|a, b| a.0.total_cmp(&b.0));
@@ -2817,8 +2858,8 @@ mod tests {
         // the dip window opens at the reference's CLK-to-risen time, and the
         // run reads its own CLK-to-GCLK delay from the event pulse's rise
         let whole = Entry { check: Check::Hold, data_rising: false, data_slew_ps: 5.0, clock_slew_ps: 5.0 };
-        assert!(stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), None).is_err());
-        let (plan, _) = stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), Some(54.0)).unwrap();
+        assert!(stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), None, &LATCH_TIMELINE).is_err());
+        let (plan, _) = stimulus(Kind::ClockGate, 0.7, &whole, Run::Offset(-20.0), Some(54.0), &LATCH_TIMELINE).unwrap();
         let event = plan.clock[2].0;
         assert!(plan.measures.iter().any(|m| m.starts_with(&format!(".meas tran extreme min v(out) from={:.4}p", event + 54.0))), "{:?}", plan.measures);
         let delay = format!(".meas tran delay trig v(clock_pin) val=0.35 rise=1 td={:.4}p targ v(out) val=0.35 rise=1", event - 5.0 / 0.8 / 2.0 - MEASURE_LEAD_PS);
@@ -2832,7 +2873,7 @@ mod tests {
             for data_rising in [true, false] {
                 for run in [Run::Reference, Run::Offset(-150.0), Run::Offset(0.0), Run::Offset(150.0)] {
                     let entry = Entry { check, data_rising, data_slew_ps: 320.0, clock_slew_ps: 320.0 };
-                    let (plan, _) = stimulus(Kind::ClockGate, 0.7, &entry, run, Some(150.0)).unwrap();
+                    let (plan, _) = stimulus(Kind::ClockGate, 0.7, &entry, run, Some(150.0), &LATCH_TIMELINE).unwrap();
                     for edges in [&plan.clock, &plan.data] {
                         assert!(edges.iter().all(|&(time, _, slew)| time - slew / 1.6 > 0.0), "{check:?} {run:?}: {edges:?}");
                         let times: Vec<f64> = pwl_slews(edges, 0.7).split_whitespace().step_by(2).map(|t| t.trim_end_matches('p').parse().unwrap()).collect();

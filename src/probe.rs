@@ -9,6 +9,7 @@
 // changed with the change that mends it.
 
 use crate::constraint::PUSH_OUT_LIMIT;
+use crate::timing_sample::BETWEEN;
 use crate::liberty::lookup::lookup;
 use crate::liberty::parse::{table_of, Group};
 use anyhow::{bail, Context as _, Result};
@@ -25,6 +26,10 @@ pub enum Probe {
     // written hold entry, and the enabled pulse's CLK-to-GCLK delay may grow
     // by at most PUSH_OUT_LIMIT over a run with the pin long settled.
     GateHoldPushOut { cell: String, pin: String, pin_slew_ps: f64, clock_slew_ps: f64 },
+    // A latch's setup searched on ngspice on a bench whose latch closes and
+    // opens again before the tested edge, as in any clocked use, held to the
+    // written entry within the request's 5% or 2 ps.
+    LatchSetupSearch { cell: String, pin: String, rising: bool, pin_slew_ps: f64, clock_slew_ps: f64 },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -65,6 +70,14 @@ pub fn parse(text: &str, source: &str) -> Result<Vec<Row>> {
                 clock_slew_ps: slew(clock_slew, &place)?,
             },
             ["gate-hold-push-out", ..] => bail!("{place}: gate-hold-push-out takes cell, pin, fall, pin slew and clock slew"),
+            ["latch-setup-search", cell, pin, edge @ ("rise" | "fall"), pin_slew, clock_slew] => Probe::LatchSetupSearch {
+                cell: cell.to_string(),
+                pin: pin.to_string(),
+                rising: *edge == "rise",
+                pin_slew_ps: slew(pin_slew, &place)?,
+                clock_slew_ps: slew(clock_slew, &place)?,
+            },
+            ["latch-setup-search", ..] => bail!("{place}: latch-setup-search takes cell, pin, rise or fall, pin slew and clock slew"),
             [kind, ..] => bail!("{place}: no probe kind {kind}"),
             [] => bail!("{place}: a row names a probe kind"),
         };
@@ -107,6 +120,21 @@ pub fn push_out(settled_ps: f64, at_entry_ps: Option<f64>, written_ps: f64) -> R
         }
         Some(delay) => bail!("CLK-to-GCLK delay {delay} is not a number"),
         None => Measured { figure: format!("at the written {written_ps:.3} ps GCLK has no rising edge"), passes: false },
+    })
+}
+
+// A written entry against ngspice's direct search at the same point, within
+// the request's 5% or 2 ps of the latter
+pub fn agreement(written_ps: f64, searched_ps: f64) -> Result<Measured> {
+    if !(written_ps.is_finite() && searched_ps.is_finite()) {
+        bail!("written {written_ps} ps or searched {searched_ps} ps is not a number");
+    }
+    let (share, floor_ps) = BETWEEN;
+    let allowed = (share * searched_ps.abs()).max(floor_ps);
+    let error = (written_ps - searched_ps).abs();
+    Ok(Measured {
+        figure: format!("written {written_ps:.3} ps against {searched_ps:.3} ps searched on ngspice, {error:.3} ps off, {allowed:.3} ps allowed"),
+        passes: error <= allowed,
     })
 }
 
@@ -183,6 +211,8 @@ mod tests {
             "gate-hold-push-out ICGx1 ENA fall five 5 pass",
             "gate-hold-push-out ICGx1 ENA fall 5 -5 pass",
             "gate-hold-push-out ICGx1 ENA fall 5 pass",
+            "latch-setup-search DLLx1 D fall 5 pass",
+            "latch-setup-search DLLx1 D down 5 5 pass",
             "other ICGx1 pass",
             "pass",
         ] {
@@ -191,6 +221,26 @@ mod tests {
         // a file with no row is an error, not a pass
         assert!(parse("# nothing\n", "t").is_err());
         assert!(parse("", "t").is_err());
+    }
+
+    #[test]
+    fn latch_rows_parse() {
+        let rows = parse("latch-setup-search DLLx1_ASAP7_75t_R D fall 5 320 miss\n", "t").unwrap();
+        assert_eq!(rows[0].probe, Probe::LatchSetupSearch { cell: "DLLx1_ASAP7_75t_R".into(), pin: "D".into(), rising: false, pin_slew_ps: 5.0, clock_slew_ps: 320.0 });
+    }
+
+    #[test]
+    fn agreement_just_past_its_limit_misses_and_just_inside_passes() {
+        // the 2 ps floor below 40 ps, 5% above it, on either side
+        assert!(agreement(5.25 + 1.999, 5.25).unwrap().passes);
+        assert!(!agreement(5.25 - 2.001, 5.25).unwrap().passes);
+        assert!(agreement(-100.0 + 4.999, -100.0).unwrap().passes);
+        assert!(!agreement(-100.0 - 5.001, -100.0).unwrap().passes);
+        // the hand figures: 5.25 ps written against 8.81 ps searched
+        let late = agreement(5.25, 8.81).unwrap();
+        assert!(!late.passes && late.figure.contains("3.560 ps off"), "{}", late.figure);
+        assert!(agreement(f64::NAN, 8.81).is_err());
+        assert!(agreement(5.25, f64::INFINITY).is_err());
     }
 
     #[test]

@@ -3,9 +3,9 @@
 // ============================================================================
 
 use crate::bench::toggle_pin;
-use crate::constraint::{conditions, constrained_pins, sampling_edge_rising, timing_type, Check, ConstraintBench, Entry};
+use crate::constraint::{conditions, constrained_pins, near_seed, sampling_edge_rising, timing_type, Check, ConstraintBench, Entry, Searcher, FIRST_DECAY_PS, LATCH_TIMELINE, PROBE_LATCH_TIMELINE};
 use crate::liberty::parse::read_library;
-use crate::probe::{parse, push_out, verdict, written_constraint, Measured, Probe, Row};
+use crate::probe::{agreement, parse, push_out, verdict, written_constraint, Measured, Probe, Row};
 use crate::session::Session;
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
@@ -38,10 +38,34 @@ fn measure(session: &Session, lib: &crate::liberty::parse::Group, row: &Row) -> 
             let setup = session.setup(&spec)?;
             let ports = session.ports(&spec)?;
             let runner = session.runner("probe")?;
-            let bench = ConstraintBench { context: &session.context, runner: &runner, spec, ports: &ports, load_ff: setup.load_ff, condition, tag: "_probe".to_string() };
+            let bench = ConstraintBench { context: &session.context, runner: &runner, spec, ports: &ports, load_ff: setup.load_ff, condition, tag: "_probe".to_string(), latch: LATCH_TIMELINE };
             let entry = Entry { check: Check::Hold, data_rising: false, data_slew_ps: *pin_slew_ps, clock_slew_ps: *clock_slew_ps };
             let (settled_ps, at_entry_ps) = bench.gate_delays(&entry, written)?;
             push_out(settled_ps, at_entry_ps, written)
+        }
+        Probe::LatchSetupSearch { cell, pin, rising, pin_slew_ps, clock_slew_ps } => {
+            let spec = session.cell(cell)?;
+            if spec.kind.transparent_level().is_none() {
+                bail!("{} is not a latch", spec.name);
+            }
+            let toggle = constrained_pins(spec.kind).into_iter().find(|&p| toggle_pin(p, &spec) == pin).with_context(|| format!("{} has no constrained pin {pin}", spec.name))?;
+            let condition = match conditions(spec.kind, toggle)?.as_slice() {
+                [one] => one.clone(),
+                list => bail!("{} pin {pin} has {} conditions, and a probe takes one", spec.name, list.len()),
+            };
+            let kind = timing_type(Check::Setup, sampling_edge_rising(spec.kind));
+            let written = written_constraint(lib, spec.name, pin, spec.clock, &kind, *rising, *pin_slew_ps, *clock_slew_ps)?;
+            let setup = session.setup(&spec)?;
+            let ports = session.ports(&spec)?;
+            let runner = session.runner("probe")?;
+            let bench = ConstraintBench { context: &session.context, runner: &runner, spec, ports: &ports, load_ff: setup.load_ff, condition, tag: "_probe_cycled".to_string(), latch: PROBE_LATCH_TIMELINE };
+            let entry = Entry { check: Check::Setup, data_rising: *rising, data_slew_ps: *pin_slew_ps, clock_slew_ps: *clock_slew_ps };
+            let searcher = Searcher::new(bench);
+            let found = searcher.search(&entry, near_seed(written, FIRST_DECAY_PS), searcher.budget(&entry)?)?;
+            if !found.settled {
+                bail!("the ngspice search did not close within its {} runs; it passes at {:.3} ps", found.budget, found.offset_ps);
+            }
+            agreement(written, found.offset_ps)
         }
     }
 }

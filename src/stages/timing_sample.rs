@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::bench::{edge_word, toggle_pin, CellSpec};
-use crate::constraint::{condition_path, conditions, constrained_pins, interpolate, near_seed, point_seed, read_cell, timing_type, CellConstraints, ConstraintBench, ConstraintTable, Entry, Searcher, FIRST_DECAY_PS};
+use crate::constraint::{LATCH_TIMELINE, condition_path, conditions, constrained_pins, interpolate, near_seed, point_seed, read_cell, timing_type, CellConstraints, ConstraintBench, ConstraintTable, Entry, Searcher, FIRST_DECAY_PS};
 use crate::liberty::header::cell_delay_index;
 use crate::liberty::parse::read_library;
 use crate::power::run_hidden;
@@ -117,7 +117,7 @@ fn constraint_sample(session: &Session, spec: &CellSpec) -> Result<Vec<Check>> {
             .enumerate()
             .map(|(number, condition)| {
                 let tag = if several { format!("_sample_c{number}") } else { "_sample".to_string() };
-                [0, 1].map(|k| Searcher::new(ConstraintBench { context, runner: &runners[k], spec: *spec, ports: &ports, load_ff: setup.load_ff, condition: condition.clone(), tag: tag.clone() }))
+                [0, 1].map(|k| Searcher::new(ConstraintBench { context, runner: &runners[k], spec: *spec, ports: &ports, load_ff: setup.load_ff, condition: condition.clone(), tag: tag.clone(), latch: LATCH_TIMELINE }))
             })
             .collect();
         let sample_points = constraint_points(&merged.index_ps)?;
