@@ -950,3 +950,9 @@ Each finding below has rows of its own in ``tests/cases/probes.txt``, which
      - high
      - The pulse's CLK-to-GCLK growth is also held to 10%.
      - ``gate-hold-push-out`` probe rows.
+   * - F2
+     - DLLx1's setup of a falling D was 3.4 to 3.6 ps optimistic: the
+       bench's tested edge was the latch's first close since power-up.
+     - high
+     - Latch benches close and reopen the latch before the tested edge.
+     - ``latch-setup-search`` probe rows.

@@ -685,8 +685,11 @@ pub struct LatchTimeline {
     pub events_ps: f64,
 }
 
-// the latch benches of the tables
-pub const LATCH_TIMELINE: LatchTimeline = LatchTimeline { open_ps: 150.0, cycle_ps: None, events_ps: 250.0 };
+// The latch benches of the tables close the latch once and open it again
+// before the events, because a node that floats while the latch is open
+// keeps the charge of the last closed phase, and a latch that has never
+// been closed starts its tested edge from its power-up charge instead.
+pub const LATCH_TIMELINE: LatchTimeline = LatchTimeline { open_ps: 150.0, cycle_ps: Some((250.0, 350.0)), events_ps: 500.0 };
 // the probe's latch bench: one close at 400 ps and a reopening at 600 ps,
 // with the event ramps from 900 ps
 pub const PROBE_LATCH_TIMELINE: LatchTimeline = LatchTimeline { open_ps: 150.0, cycle_ps: Some((400.0, 600.0)), events_ps: 900.0 };
