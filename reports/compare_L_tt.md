@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_L | 16 | 52.29 s | 3.32 s | 15.7 |
-| DFFHQNx2_ASAP7_75t_L | 16 | 55.38 s | 3.59 s | 15.4 |
-| DHLx1_ASAP7_75t_L | 12 | 28.66 s | 1.81 s | 15.8 |
-| DLLx1_ASAP7_75t_L | 12 | 27.49 s | 1.62 s | 16.9 |
-| ICGx1_ASAP7_75t_L | 36 | 126.12 s | 8.46 s | 14.9 |
-| SDFHx1_ASAP7_75t_L | 128 | 636.06 s | 49.22 s | 12.9 |
+| DFFHQNx1_ASAP7_75t_L | 16 | 53.94 s | 3.15 s | 17.1 |
+| DFFHQNx2_ASAP7_75t_L | 16 | 55.79 s | 3.67 s | 15.2 |
+| DHLx1_ASAP7_75t_L | 12 | 27.78 s | 1.58 s | 17.6 |
+| DLLx1_ASAP7_75t_L | 12 | 28.41 s | 1.54 s | 18.4 |
+| ICGx1_ASAP7_75t_L | 36 | 120.96 s | 8.13 s | 14.9 |
+| SDFHx1_ASAP7_75t_L | 128 | 601.24 s | 48.87 s | 12.3 |

@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 54.05 s | 1.64 s | 32.9 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 56.41 s | 1.99 s | 28.4 |
-| DHLx1_ASAP7_75t_R | 12 | 31.32 s | 1.15 s | 27.3 |
-| DLLx1_ASAP7_75t_R | 12 | 31.19 s | 0.86 s | 36.4 |
-| ICGx1_ASAP7_75t_R | 36 | 122.97 s | 4.37 s | 28.1 |
-| SDFHx1_ASAP7_75t_R | 128 | 610.69 s | 20.64 s | 29.6 |
+| DFFHQNx1_ASAP7_75t_R | 16 | 57.78 s | 2.31 s | 25.0 |
+| DFFHQNx2_ASAP7_75t_R | 16 | 61.81 s | 1.71 s | 36.1 |
+| DHLx1_ASAP7_75t_R | 12 | 32.32 s | 1.09 s | 29.7 |
+| DLLx1_ASAP7_75t_R | 12 | 34.04 s | 1.22 s | 27.9 |
+| ICGx1_ASAP7_75t_R | 36 | 144.82 s | 3.87 s | 37.4 |
+| SDFHx1_ASAP7_75t_R | 128 | 708.73 s | 23.19 s | 30.6 |

@@ -1,6 +1,6 @@
 # ngspice reference of L_tt and its sample
 
-Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit e1bca23. Generated; do not edit.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82. Generated; do not edit.
 
 This run ran every ngspice deck of the library and wrote them to `tests/cases/reference/L_tt`. No sample was run again, because every deck ran.
 
@@ -19,19 +19,19 @@ The solver measures the INVx1 input capacitance, sizes the clock buffer and doub
 
 ## 3. Solver work
 
-The solver's runs of this library took 1465 core-seconds, summed over every solver run of every stage, in 849 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
+The solver's runs of this library took 1235 core-seconds, summed over every solver run of every stage, in 952 s of wall time on 6 workers. By kind of deck (the words of its name before the cell):
 
 | Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
 |---|---:|---:|---:|---:|---:|---:|
-| constraint | 11314 | 954 | 65.1% | 333 | 3.27 | 0.25 |
-| timing | 456 | 149 | 10.2% | 2463 | 2.32 | 0.13 |
-| window | 220 | 117 | 8.0% | 2634 | 2.16 | 0.20 |
-| hidden | 1351 | 89 | 6.1% | 359 | 2.28 | 0.18 |
-| ledger | 220 | 68 | 4.6% | 1294 | 2.54 | 0.24 |
-| dq | 196 | 64 | 4.4% | 1144 | 2.70 | 0.29 |
-| clock_buffer | 120 | 18 | 1.2% | 811 | 2.46 | 0.18 |
-| state_write | 72 | 2 | 0.2% | 86 | 5.34 | 0.36 |
-| pin_cap | 15 | 2 | 0.1% | 1109 | 2.21 | 0.12 |
+| constraint | 11319 | 776 | 62.9% | 335 | 3.28 | 0.20 |
+| timing | 456 | 134 | 10.9% | 2463 | 2.32 | 0.12 |
+| window | 220 | 108 | 8.7% | 2630 | 2.15 | 0.19 |
+| hidden | 1351 | 70 | 5.7% | 355 | 2.25 | 0.15 |
+| ledger | 220 | 67 | 5.4% | 1294 | 2.54 | 0.23 |
+| dq | 196 | 59 | 4.7% | 1144 | 2.70 | 0.26 |
+| clock_buffer | 120 | 15 | 1.2% | 811 | 2.46 | 0.16 |
+| state_write | 72 | 2 | 0.2% | 85 | 5.37 | 0.32 |
+| pin_cap | 15 | 2 | 0.2% | 1109 | 2.21 | 0.11 |
 | solver_proof | 20 | 0 | 0.0% | 829 | 2.06 | 0.02 |
 | leakage | 72 | 0 | 0.0% | 0 | - | - |
-| input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.02 |
+| input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.01 |

@@ -1,6 +1,6 @@
 # ngspice reference of R_tt and its sample
 
-Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit e1bca23. Generated; do not edit.
+Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82. Generated; do not edit.
 
 This run ran every ngspice deck of the library and wrote them to `tests/cases/reference/R_tt`. No sample was run again, because every deck ran.
 
@@ -19,19 +19,19 @@ The solver measures the INVx1 input capacitance, sizes the clock buffer and doub
 
 ## 3. Solver work
 
-The solver's runs of this library took 1363 core-seconds, summed over every solver run of every stage, in 868 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
+The solver's runs of this library took 1394 core-seconds, summed over every solver run of every stage, in 1102 s of wall time on 6 workers. By kind of deck (the words of its name before the cell):
 
 | Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
 |---|---:|---:|---:|---:|---:|---:|
-| constraint | 11696 | 939 | 68.9% | 343 | 3.35 | 0.23 |
-| timing | 456 | 159 | 11.6% | 2431 | 2.34 | 0.14 |
-| hidden | 1351 | 88 | 6.5% | 373 | 2.25 | 0.17 |
-| window | 220 | 79 | 5.8% | 1789 | 2.23 | 0.20 |
+| constraint | 11691 | 950 | 68.2% | 345 | 3.36 | 0.24 |
+| timing | 456 | 169 | 12.1% | 2431 | 2.34 | 0.15 |
+| hidden | 1351 | 95 | 6.8% | 375 | 2.27 | 0.19 |
+| window | 220 | 79 | 5.7% | 1787 | 2.22 | 0.20 |
 | dq | 197 | 46 | 3.3% | 647 | 3.29 | 0.36 |
-| ledger | 220 | 31 | 2.2% | 423 | 3.76 | 0.33 |
-| clock_buffer | 120 | 17 | 1.3% | 804 | 2.48 | 0.18 |
+| ledger | 220 | 33 | 2.4% | 423 | 3.76 | 0.36 |
+| clock_buffer | 120 | 16 | 1.1% | 804 | 2.48 | 0.16 |
 | pin_cap | 15 | 2 | 0.2% | 1195 | 2.22 | 0.12 |
-| state_write | 72 | 2 | 0.2% | 84 | 5.65 | 0.35 |
+| state_write | 72 | 2 | 0.2% | 81 | 5.58 | 0.37 |
 | solver_proof | 20 | 0 | 0.0% | 830 | 2.06 | 0.03 |
 | leakage | 72 | 0 | 0.0% | 0 | - | - |
 | input | 6 | 0 | 0.0% | 1080 | 2.12 | 0.02 |

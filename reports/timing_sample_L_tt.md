@@ -17,9 +17,9 @@ The table gives, per figure, how many points of all cells fall in each bin.
 | rise_power | 64 | 33 | 22 | 4 | 5 | 0 | 0 | 0.169 |
 | fall_power | 64 | 30 | 28 | 1 | 5 | 0 | 0 | 0.202 |
 | hidden_power | 579 | 129 | 243 | 138 | 69 | 0 | 0 | 0.390 |
-| setup | 84 | 14 | 41 | 10 | 16 | 3 | 0 | 0.585 |
-| hold | 98 | 25 | 51 | 11 | 8 | 3 | 0 | 0.827 |
-| setup between | 24 | 2 | 3 | 2 | 17 | 0 | 0 | 0.405 |
+| setup | 84 | 15 | 39 | 11 | 15 | 4 | 0 | 0.585 |
+| hold | 98 | 25 | 52 | 10 | 8 | 3 | 0 | 0.827 |
+| setup between | 24 | 2 | 3 | 3 | 16 | 0 | 0 | 0.437 |
 | hold between | 28 | 0 | 8 | 5 | 15 | 0 | 0 | 0.377 |
 
 ## 2. Worst figure of each cell
@@ -28,8 +28,8 @@ The table gives, per figure, how many points of all cells fall in each bin.
 |---|---:|---|---:|
 | DFFHQNx1_ASAP7_75t_L | 108 | CLK fall when !D & !QN hidden_power at 320 ps | 0.388 |
 | DFFHQNx2_ASAP7_75t_L | 108 | CLK fall when !D & !QN hidden_power at 320 ps | 0.390 |
-| DHLx1_ASAP7_75t_L | 156 | D setup_falling rise setup between at 6.2996 ps, 253.9842 ps | 0.342 |
-| DLLx1_ASAP7_75t_L | 147 | D setup_rising fall setup at 6.2996 ps, 253.9842 ps | 0.457 |
+| DHLx1_ASAP7_75t_L | 156 | D setup_falling rise setup between at 6.2996 ps, 253.9842 ps | 0.361 |
+| DLLx1_ASAP7_75t_L | 147 | D setup_rising fall setup at 5.0000 ps, 320.0000 ps | 0.514 |
 | ICGx1_ASAP7_75t_L | 207 | ENA hold_rising rise hold at 320.0000 ps, 5.0000 ps | 0.827 |
 | SDFHx1_ASAP7_75t_L | 471 | SE hold_rising rise hold at 320.0000 ps, 5.0000 ps | 0.528 |
 
@@ -44,7 +44,7 @@ The table gives, per figure, how many points of all cells fall in each bin.
 - DFFHQNx2_ASAP7_75t_L CLK fall when !D & !QN hidden_power at 320 ps (largest): solver 1.5935 fJ, ngspice 1.6061 fJ, error 0.0125 of 0.0321 allowed
 - ICGx1_ASAP7_75t_L ENA setup_rising rise setup at 320.0000 ps, 5.0000 ps (corner): Liberty 42.0136 ps, ngspice 42.5988 ps, error 0.5852 of 1.0000 allowed
 - ICGx1_ASAP7_75t_L ENA hold_rising rise hold at 320.0000 ps, 5.0000 ps (corner): Liberty -37.8890 ps, ngspice -38.7163 ps, error 0.8273 of 1.0000 allowed
-- DLLx1_ASAP7_75t_L D setup_rising fall setup between at 6.2996 ps, 253.9842 ps (between): Liberty -15.3430 ps, ngspice -16.1523 ps, error 0.8093 of 2.0000 allowed
+- DLLx1_ASAP7_75t_L D setup_rising fall setup between at 6.2996 ps, 253.9842 ps (between): Liberty -14.5745 ps, ngspice -15.4476 ps, error 0.8731 of 2.0000 allowed
 - ICGx1_ASAP7_75t_L ENA hold_rising rise hold between at 100.7937 ps, 15.8740 ps (between): Liberty -35.7810 ps, ngspice -36.5349 ps, error 0.7539 of 2.0000 allowed
 
 ## 4. Constraint tables between grid points
@@ -57,13 +57,13 @@ The table gives, for every written setup and hold table, the larger error of its
 | DFFHQNx1_ASAP7_75t_L | D hold_rising fall | 0.428 | 0.214 | 0.050 | 0.050 |
 | DFFHQNx2_ASAP7_75t_L | D setup_rising rise | 0.226 | 0.113 | 0.026 | 0.026 |
 | DFFHQNx2_ASAP7_75t_L | D hold_rising fall | 0.373 | 0.186 | 0.064 | 0.064 |
-| DHLx1_ASAP7_75t_L | D setup_falling rise | 0.684 | 0.342 | 0.287 | 0.287 |
-| DHLx1_ASAP7_75t_L | D setup_falling fall | 0.171 | 0.085 | 0.037 | 0.037 |
-| DHLx1_ASAP7_75t_L | D hold_falling rise | 0.420 | 0.210 | 0.041 | 0.041 |
-| DHLx1_ASAP7_75t_L | D hold_falling fall | 0.108 | 0.054 | 0.005 | 0.005 |
-| DLLx1_ASAP7_75t_L | D setup_rising fall | 0.809 | 0.405 | 0.457 | 0.457 |
+| DHLx1_ASAP7_75t_L | D setup_falling rise | 0.722 | 0.361 | 0.133 | 0.133 |
+| DHLx1_ASAP7_75t_L | D setup_falling fall | 0.170 | 0.085 | 0.039 | 0.039 |
+| DHLx1_ASAP7_75t_L | D hold_falling rise | 0.442 | 0.221 | 0.037 | 0.037 |
+| DHLx1_ASAP7_75t_L | D hold_falling fall | 0.106 | 0.053 | 0.005 | 0.005 |
+| DLLx1_ASAP7_75t_L | D setup_rising fall | 0.873 | 0.437 | 0.297 | 0.297 |
 | DLLx1_ASAP7_75t_L | D hold_rising rise | 0.094 | 0.047 | 0.005 | 0.005 |
-| DLLx1_ASAP7_75t_L | D hold_rising fall | 0.422 | 0.211 | 0.024 | 0.024 |
+| DLLx1_ASAP7_75t_L | D hold_rising fall | 0.452 | 0.226 | 0.016 | 0.016 |
 | ICGx1_ASAP7_75t_L | ENA setup_rising rise | 0.663 | 0.331 | 0.270 | 0.270 |
 | ICGx1_ASAP7_75t_L | ENA setup_rising fall | 0.584 | 0.278 | 0.406 | 0.406 |
 | ICGx1_ASAP7_75t_L | ENA hold_rising rise | 0.754 | 0.377 | 0.465 | 0.465 |

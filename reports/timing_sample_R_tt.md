@@ -17,9 +17,9 @@ The table gives, per figure, how many points of all cells fall in each bin.
 | rise_power | 64 | 19 | 34 | 5 | 6 | 0 | 0 | 0.177 |
 | fall_power | 64 | 32 | 25 | 0 | 7 | 0 | 0 | 0.199 |
 | hidden_power | 579 | 140 | 218 | 153 | 67 | 1 | 0 | 0.602 |
-| setup | 126 | 21 | 46 | 22 | 29 | 8 | 0 | 0.724 |
-| hold | 126 | 26 | 49 | 25 | 20 | 6 | 0 | 0.729 |
-| setup between | 36 | 0 | 2 | 0 | 30 | 4 | 0 | 0.541 |
+| setup | 126 | 20 | 46 | 24 | 28 | 8 | 0 | 0.724 |
+| hold | 126 | 25 | 52 | 23 | 20 | 6 | 0 | 0.729 |
+| setup between | 36 | 0 | 2 | 1 | 29 | 4 | 0 | 0.545 |
 | hold between | 36 | 0 | 1 | 1 | 34 | 0 | 0 | 0.438 |
 
 ## 2. Worst figure of each cell
@@ -28,8 +28,8 @@ The table gives, per figure, how many points of all cells fall in each bin.
 |---|---:|---|---:|
 | DFFHQNx1_ASAP7_75t_R | 126 | D hold_rising rise hold at 320.0000 ps, 5.0000 ps | 0.614 |
 | DFFHQNx2_ASAP7_75t_R | 126 | D setup_rising fall setup at 320.0000 ps, 5.0000 ps | 0.504 |
-| DHLx1_ASAP7_75t_R | 156 | D setup_falling rise setup between at 6.2996 ps, 253.9842 ps | 0.526 |
-| DLLx1_ASAP7_75t_R | 156 | D setup_rising fall setup between at 6.2996 ps, 253.9842 ps | 0.541 |
+| DHLx1_ASAP7_75t_R | 156 | D setup_falling rise setup between at 6.2996 ps, 253.9842 ps | 0.545 |
+| DLLx1_ASAP7_75t_R | 156 | D setup_rising fall setup between at 6.2996 ps, 253.9842 ps | 0.520 |
 | ICGx1_ASAP7_75t_R | 207 | SE hold_rising fall hold at 320.0000 ps, 5.0000 ps | 0.729 |
 | SDFHx1_ASAP7_75t_R | 516 | SE setup_rising rise setup at 100.7937 ps, 15.8740 ps | 0.724 |
 
@@ -44,7 +44,7 @@ The table gives, per figure, how many points of all cells fall in each bin.
 - SDFHx1_ASAP7_75t_R SE rise when !CLK & D & !SI & !QN hidden_power at 320 ps (largest): solver 0.6935 fJ, ngspice 0.7020 fJ, error 0.0085 of 0.0140 allowed
 - SDFHx1_ASAP7_75t_R SE setup_rising rise setup at 100.7937 ps, 15.8740 ps (between): solver 46.1890 ps, ngspice 46.9134 ps, error 0.7243 of 1.0000 allowed
 - ICGx1_ASAP7_75t_R SE hold_rising fall hold at 320.0000 ps, 5.0000 ps (corner): Liberty -62.1348 ps, ngspice -63.0537 ps, error 0.9189 of 1.2611 allowed
-- DLLx1_ASAP7_75t_R D setup_rising fall setup between at 6.2996 ps, 253.9842 ps (between): Liberty -30.0056 ps, ngspice -31.0870 ps, error 1.0814 of 2.0000 allowed
+- DHLx1_ASAP7_75t_R D setup_falling rise setup between at 6.2996 ps, 253.9842 ps (between): Liberty -39.6881 ps, ngspice -40.7990 ps, error 1.1109 of 2.0399 allowed
 - ICGx1_ASAP7_75t_R SE hold_rising fall hold between at 100.7937 ps, 15.8740 ps (between): Liberty -39.3372 ps, ngspice -40.2176 ps, error 0.8804 of 2.0109 allowed
 
 ## 4. Constraint tables between grid points
@@ -61,14 +61,14 @@ The table gives, for every written setup and hold table, the larger error of its
 | DFFHQNx2_ASAP7_75t_R | D setup_rising fall | 0.876 | 0.426 | 0.077 | 0.077 |
 | DFFHQNx2_ASAP7_75t_R | D hold_rising rise | 0.305 | 0.152 | 0.144 | 0.144 |
 | DFFHQNx2_ASAP7_75t_R | D hold_rising fall | 0.709 | 0.284 | 0.040 | 0.040 |
-| DHLx1_ASAP7_75t_R | D setup_falling rise | 1.074 | 0.526 | 0.417 | 0.417 |
-| DHLx1_ASAP7_75t_R | D setup_falling fall | 0.269 | 0.134 | 0.026 | 0.026 |
-| DHLx1_ASAP7_75t_R | D hold_falling rise | 0.772 | 0.346 | 0.029 | 0.029 |
-| DHLx1_ASAP7_75t_R | D hold_falling fall | 0.241 | 0.120 | 0.006 | 0.006 |
-| DLLx1_ASAP7_75t_R | D setup_rising rise | 0.326 | 0.163 | 0.060 | 0.060 |
-| DLLx1_ASAP7_75t_R | D setup_rising fall | 1.081 | 0.541 | 0.236 | 0.236 |
-| DLLx1_ASAP7_75t_R | D hold_rising rise | 0.234 | 0.117 | 0.016 | 0.016 |
-| DLLx1_ASAP7_75t_R | D hold_rising fall | 0.660 | 0.330 | 0.043 | 0.043 |
+| DHLx1_ASAP7_75t_R | D setup_falling rise | 1.111 | 0.545 | 0.379 | 0.379 |
+| DHLx1_ASAP7_75t_R | D setup_falling fall | 0.270 | 0.135 | 0.032 | 0.032 |
+| DHLx1_ASAP7_75t_R | D hold_falling rise | 0.766 | 0.343 | 0.036 | 0.036 |
+| DHLx1_ASAP7_75t_R | D hold_falling fall | 0.236 | 0.118 | 0.000 | 0.000 |
+| DLLx1_ASAP7_75t_R | D setup_rising rise | 0.292 | 0.146 | 0.063 | 0.063 |
+| DLLx1_ASAP7_75t_R | D setup_rising fall | 1.040 | 0.520 | 0.375 | 0.375 |
+| DLLx1_ASAP7_75t_R | D hold_rising rise | 0.237 | 0.119 | 0.019 | 0.019 |
+| DLLx1_ASAP7_75t_R | D hold_rising fall | 0.691 | 0.346 | 0.055 | 0.055 |
 | ICGx1_ASAP7_75t_R | ENA setup_rising rise | 1.127 | 0.258 | 0.331 | 0.295 |
 | ICGx1_ASAP7_75t_R | ENA setup_rising fall | 0.803 | 0.305 | 0.372 | 0.354 |
 | ICGx1_ASAP7_75t_R | ENA hold_rising rise | 0.737 | 0.287 | 0.381 | 0.371 |
