@@ -30,6 +30,12 @@ pub enum Probe {
     // opens again before the tested edge, as in any clocked use, held to the
     // written entry within the request's 5% or 2 ps.
     LatchSetupSearch { cell: String, pin: String, rising: bool, pin_slew_ps: f64, clock_slew_ps: f64 },
+    // A pin's capacitance by charge over swing on ngspice: its rise from the
+    // state of the code (the pin low) and its fall from the state that the
+    // rise leaves, each from a 20 ps ramp on an ideal source with the
+    // ledger's load on the output, held to the written rise_capacitance and
+    // fall_capacitance within the request's 5%.
+    PinCapacitance { cell: String, pin: String, state: String },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -77,6 +83,8 @@ pub fn parse(text: &str, source: &str) -> Result<Vec<Row>> {
                 pin_slew_ps: slew(pin_slew, &place)?,
                 clock_slew_ps: slew(clock_slew, &place)?,
             },
+            ["pin-capacitance", cell, pin, state] => Probe::PinCapacitance { cell: cell.to_string(), pin: pin.to_string(), state: state.to_string() },
+            ["pin-capacitance", ..] => bail!("{place}: pin-capacitance takes cell, pin and the state code before the rise"),
             ["latch-setup-search", ..] => bail!("{place}: latch-setup-search takes cell, pin, rise or fall, pin slew and clock slew"),
             [kind, ..] => bail!("{place}: no probe kind {kind}"),
             [] => bail!("{place}: a row names a probe kind"),
@@ -136,6 +144,30 @@ pub fn agreement(written_ps: f64, searched_ps: f64) -> Result<Measured> {
         figure: format!("written {written_ps:.3} ps against {searched_ps:.3} ps searched on ngspice, {error:.3} ps off, {allowed:.3} ps allowed"),
         passes: error <= allowed,
     })
+}
+
+// Written rise and fall capacitance against the charge over swing of each
+// edge, within the request's 5% of the latter
+pub const CAPACITANCE_SHARE: f64 = 0.05;
+
+pub fn capacitance(written_ff: (f64, f64), measured_ff: (f64, f64)) -> Result<Measured> {
+    let mut figures = Vec::new();
+    let mut passes = true;
+    for (edge, written, measured) in [("rise", written_ff.0, measured_ff.0), ("fall", written_ff.1, measured_ff.1)] {
+        if !(written.is_finite() && written > 0.0 && measured.is_finite() && measured > 0.0) {
+            bail!("{edge} capacitance written {written} fF or measured {measured} fF is not a positive number");
+        }
+        let error = written / measured - 1.0;
+        passes &= error.abs() <= CAPACITANCE_SHARE;
+        figures.push(format!("{edge} written {written:.4} fF against {measured:.4} fF, {:+.1}%", 100.0 * error));
+    }
+    Ok(Measured { figure: format!("{} (limit {:.0}%)", figures.join(", "), 100.0 * CAPACITANCE_SHARE), passes })
+}
+
+// The written rise_capacitance and fall_capacitance of a pin
+pub fn written_capacitance(lib: &Group, cell: &str, pin: &str) -> Result<(f64, f64)> {
+    let pin_group = lib.group("cell", cell)?.group("pin", pin)?;
+    Ok((pin_group.number("rise_capacitance")?, pin_group.number("fall_capacitance")?))
 }
 
 // A written setup or hold entry at (pin slew, clock slew), interpolated on
@@ -227,6 +259,30 @@ mod tests {
     fn latch_rows_parse() {
         let rows = parse("latch-setup-search DLLx1_ASAP7_75t_R D fall 5 320 miss\n", "t").unwrap();
         assert_eq!(rows[0].probe, Probe::LatchSetupSearch { cell: "DLLx1_ASAP7_75t_R".into(), pin: "D".into(), rising: false, pin_slew_ps: 5.0, clock_slew_ps: 320.0 });
+    }
+
+    #[test]
+    fn capacitance_rows_parse_and_their_figures_hold_both_edges() {
+        let rows = parse("pin-capacitance ICGx1_ASAP7_75t_R CLK 0110 miss\n", "t").unwrap();
+        assert_eq!(rows[0].probe, Probe::PinCapacitance { cell: "ICGx1_ASAP7_75t_R".into(), pin: "CLK".into(), state: "0110".into() });
+        assert!(parse("pin-capacitance ICGx1_ASAP7_75t_R CLK miss", "t").is_err());
+        // just inside and just past 5% on each edge, each way
+        assert!(capacitance((1.0499, 0.9501), (1.0, 1.0)).unwrap().passes);
+        assert!(!capacitance((1.0501, 1.0), (1.0, 1.0)).unwrap().passes);
+        assert!(!capacitance((1.0, 0.9499), (1.0, 1.0)).unwrap().passes);
+        // the hand figures for ICGx1 CLK: 1.625 fF written against 2.110 fF is 23% low
+        let low = capacitance((1.625, 1.627), (2.110, 2.113)).unwrap();
+        assert!(!low.passes && low.figure.contains("-23.0%"), "{}", low.figure);
+        assert!(capacitance((0.0, 1.0), (1.0, 1.0)).is_err());
+        assert!(capacitance((1.0, 1.0), (1.0, f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn written_capacitance_is_read_from_the_pin() {
+        let lib = parse_library("library (t) {\n cell (G) { pin (CLK) { direction : input; rise_capacitance : 1.5; fall_capacitance : 1.25; } pin (D) { capacitance : 1.0; } }\n}\n", "t").unwrap();
+        assert_eq!(written_capacitance(&lib, "G", "CLK").unwrap(), (1.5, 1.25));
+        assert!(written_capacitance(&lib, "G", "D").is_err());
+        assert!(written_capacitance(&lib, "G", "SE").is_err());
     }
 
     #[test]

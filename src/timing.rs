@@ -2,10 +2,10 @@
 // timing.rs : delay, slew and pin capacitance tables from ramp benches
 // ============================================================================
 
-use crate::bench::{cell_nets, edge_word, held_sides, toggle_pin, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, STOP_OFFSET_PS};
+use crate::bench::{cell_nets, edge_word, event_edges, held_sides, toggle_pin, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::engine::{Measures, Runner};
 use crate::templates::{fill, template};
-use crate::states::{Kind, State, Toggle};
+use crate::states::{Kind, State, Toggle, Transition};
 use crate::files::write_text;
 use anyhow::{bail, Context as _, Result};
 use nom::{
@@ -506,6 +506,55 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
         bail!("{} pin {pin}: charge over swing has the wrong sign", spec.name);
     }
     Ok(PinCap { pin: pin.to_string(), rise, fall })
+}
+
+// Charge over swing of one edge of a pin. The ledger's writing edges put the
+// cell in the transition's from-state, every pin on an ideal source at the
+// ledger slew and the output on `load_ff`, and the pin's source charge is
+// integrated from 50 ps before the event edge to 450 ps after it. fF, and
+// positive for either edge.
+pub const EDGE_CAP_LEAD_PS: f64 = 50.0;
+pub const EDGE_CAP_TAIL_PS: f64 = 450.0;
+
+pub fn edge_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64, transition: &Transition) -> Result<f64> {
+    let vdd = context.corner.vdd;
+    let toggle = transition.toggle;
+    let pin = toggle_pin(toggle, spec);
+    let rising = transition.to.level(toggle);
+    if transition.from.level(toggle) == rising {
+        bail!("{} pin {pin}: transition {} does not move the pin", spec.name, transition.from.code());
+    }
+    let edges = event_edges(spec.kind, transition);
+    let sides: Vec<SideDrive> = edges.side.iter().map(|side| SideDrive::Ideal(pwl(side, LEDGER_SLEW_PS, vdd))).collect();
+    let source = match toggle {
+        Toggle::Clock => "VCLK".to_string(),
+        Toggle::Data => "VDATA".to_string(),
+        Toggle::Side(_) => format!("V{pin}"),
+    };
+    let mut nets = cell_nets(spec);
+    let side = side_sources(spec, vdd, &mut nets, &sides)?;
+    let edge = edge_word(rising);
+    let mut values = context.common(&format!("{} pin {pin} {edge} from {}", spec.name, transition.from.code()));
+    values.extend([
+        ("clock_pwl", pwl(&edges.clock, LEDGER_SLEW_PS, vdd)),
+        ("data_pwl", pwl(&edges.data, LEDGER_SLEW_PS, vdd)),
+        ("side_sources", side),
+        ("instance", instance_line("DUT", spec, ports, &nets)?),
+        ("load", format!("{load_ff:.6}f")),
+        ("stop", format!("{}p", EVENT_PS + EDGE_CAP_TAIL_PS + 50.0 + STOP_OFFSET_PS)),
+        ("source", source),
+        ("from", format!("{}", EVENT_PS - EDGE_CAP_LEAD_PS)),
+        ("to", format!("{}", EVENT_PS + EDGE_CAP_TAIL_PS)),
+    ]);
+    let deck = fill("pin_cap_edge.sp", &template("pin_cap_edge.sp")?, &values)?;
+    let measures = runner.run(&format!("pin_cap_{}_{pin}_{edge}_{}", spec.name, transition.from.code()), &deck)?;
+    let charge = *measures.get("q_edge").context("no q_edge measure")?;
+    // a source delivers negative current into the circuit while it charges the pin
+    let cap = if rising { -charge } else { charge } / vdd * 1e15;
+    if !(cap.is_finite() && cap > 0.0) {
+        bail!("{} pin {pin} {edge} from {}: charge over swing {cap} fF is not positive", spec.name, transition.from.code());
+    }
+    Ok(cap)
 }
 
 // ----------------------------------------------------------------------------

@@ -5,7 +5,9 @@
 use crate::bench::toggle_pin;
 use crate::constraint::{conditions, constrained_pins, near_seed, sampling_edge_rising, timing_type, Check, ConstraintBench, Entry, Searcher, FIRST_DECAY_PS, LATCH_TIMELINE, PROBE_LATCH_TIMELINE};
 use crate::liberty::parse::read_library;
-use crate::probe::{agreement, parse, push_out, verdict, written_constraint, Measured, Probe, Row};
+use crate::probe::{agreement, capacitance, parse, push_out, verdict, written_capacitance, written_constraint, Measured, Probe, Row};
+use crate::states::{State, Transition};
+use crate::timing::edge_cap;
 use crate::session::Session;
 use anyhow::{bail, Context as _, Result};
 use rayon::prelude::*;
@@ -66,6 +68,24 @@ fn measure(session: &Session, lib: &crate::liberty::parse::Group, row: &Row) -> 
                 bail!("the ngspice search did not close within its {} runs; it passes at {:.3} ps", found.budget, found.offset_ps);
             }
             agreement(written, found.offset_ps)
+        }
+        Probe::PinCapacitance { cell, pin, state } => {
+            let spec = session.cell(cell)?;
+            let toggle = spec.kind.toggles().into_iter().find(|&p| toggle_pin(p, &spec) == pin).with_context(|| format!("{} has no input pin {pin}", spec.name))?;
+            let from = State::parse(state).filter(|s| s.sides == spec.kind.sides() && spec.kind.legal(*s)).with_context(|| format!("{state} is not a legal state code of {}", spec.name))?;
+            if from.level(toggle) {
+                bail!("{pin} is high in {state}, and the row's state is the one before its rise");
+            }
+            let rise = Transition { from, to: spec.kind.next(from, toggle), toggle };
+            let fall = Transition { from: rise.to, to: spec.kind.next(rise.to, toggle), toggle };
+            let setup = session.setup(&spec)?;
+            let ports = session.ports(&spec)?;
+            let runner = session.runner("probe")?;
+            let measured = (
+                edge_cap(&session.context, &runner, &spec, &ports, setup.load_ff, &rise)?,
+                edge_cap(&session.context, &runner, &spec, &ports, setup.load_ff, &fall)?,
+            );
+            capacitance(written_capacitance(lib, spec.name, pin)?, measured)
         }
     }
 }
