@@ -956,3 +956,10 @@ Each finding below has rows of its own in ``tests/cases/probes.txt``, which
      - high
      - Latch benches close and reopen the latch before the tested edge.
      - ``latch-setup-search`` probe rows.
+   * - F3
+     - Pin capacitance was 10 to 31% low on ICGx1 CLK, SDFHx1 SI and the
+       latches' D: each pin was measured in one state where its edge moved
+       nothing.
+     - high
+     - The largest charge over swing over the pin's states is written.
+     - ``pin-capacitance`` probe rows.

@@ -5,7 +5,7 @@
 use crate::bench::{cell_nets, edge_word, event_edges, held_sides, toggle_pin, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::engine::{Measures, Runner};
 use crate::templates::{fill, template};
-use crate::states::{Kind, State, Toggle, Transition};
+use crate::states::{transitions, Kind, State, Toggle, Transition};
 use crate::files::write_text;
 use anyhow::{bail, Context as _, Result};
 use nom::{
@@ -461,51 +461,25 @@ pub fn run_arcs(
 // Pin capacitance by charge over swing
 // ----------------------------------------------------------------------------
 
-// Side pins rest at their functional levels, where a scan flip-flop's mux
-// passes D and a clock gate's latch follows ENA.
-pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], toggle: Toggle) -> Result<PinCap> {
-    let vdd = context.corner.vdd;
-    let (rise_at, fall_at) = (400.0, 900.0);
-    let toggling = vec![(rise_at, true), (fall_at, false)];
-    // the clock rests where an input under test does not clock the cell
-    let rest = match (spec.kind.transparent_level(), toggle) {
-        (None, _) | (Some(_), Toggle::Clock) => vec![],
-        (Some(open), _) => vec![(150.0, !open)],
-    };
+// A pin's rise and fall capacitance: the largest charge over swing of each
+// edge over every state of the other pins and the stored bit, those where
+// the edge moves the output included, as the field reads one capacitance
+// per pin and edge
+pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[String], load_ff: f64, toggle: Toggle) -> Result<PinCap> {
     let pin = toggle_pin(toggle, spec);
-    let mut sides = held_sides(spec);
-    let (clock, data, source) = match toggle {
-        Toggle::Clock => (toggling, rest, "VCLK".to_string()),
-        Toggle::Data => (rest, toggling, "VDATA".to_string()),
-        Toggle::Side(index) => {
-            sides[index as usize] = SideDrive::Ideal(pwl(&toggling, 20.0, vdd));
-            (rest, vec![], format!("V{pin}"))
-        }
-    };
-    let mut nets = cell_nets(spec);
-    let side = side_sources(spec, vdd, &mut nets, &sides)?;
-    let mut values = context.common(&format!("{} pin {pin}", spec.name));
-    values.extend([
-        ("clock_pwl", pwl(&clock, 20.0, vdd)),
-        ("data_pwl", pwl(&data, 20.0, vdd)),
-        ("side_sources", side),
-        ("instance", instance_line("DUT", spec, ports, &nets)?),
-        ("load", "1f".to_string()),
-        ("stop", format!("{}p", 1400.0 + STOP_OFFSET_PS)),
-        ("source", source),
-        ("rise_from", format!("{}", rise_at - 50.0)),
-        ("rise_to", format!("{}", fall_at - 50.0)),
-        ("fall_from", format!("{}", fall_at - 50.0)),
-        ("fall_to", "1390".to_string()),
-    ]);
-    let deck = fill("pin_cap.sp", &template("pin_cap.sp")?, &values)?;
-    let measures = runner.run(&format!("pin_cap_{}_{pin}", spec.name), &deck)?;
-    let rise = -measures["q_rise"] / vdd * 1e15;
-    let fall = measures["q_fall"] / vdd * 1e15;
-    if rise <= 0.0 || fall <= 0.0 {
-        bail!("{} pin {pin}: charge over swing has the wrong sign", spec.name);
-    }
+    let moves: Vec<Transition> = transitions(spec.kind).into_iter().filter(|t| t.toggle == toggle).collect();
+    let edges = moves
+        .par_iter()
+        .map(|t| edge_cap(context, runner, spec, ports, load_ff, t).map(|cap| (t.to.level(toggle), cap)))
+        .collect::<Result<Vec<_>>>()?;
+    let (rise, fall) = largest_per_edge(&edges).with_context(|| format!("{} pin {pin}: no rise or no fall among its transitions", spec.name))?;
     Ok(PinCap { pin: pin.to_string(), rise, fall })
+}
+
+// The largest figure of the rising and of the falling edges
+pub fn largest_per_edge(edges: &[(bool, f64)]) -> Option<(f64, f64)> {
+    let largest = |rising: bool| edges.iter().filter(|(r, _)| *r == rising).map(|(_, v)| *v).fold(None, |best: Option<f64>, v| Some(best.map_or(v, |b| b.max(v))));
+    Some((largest(true)?, largest(false)?))
 }
 
 // Charge over swing of one edge of a pin. The ledger's writing edges put the
@@ -793,6 +767,17 @@ fn number_list(input: &str) -> Result<Vec<f64>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn pin_capacitance_is_the_largest_of_each_edge() {
+        // unequal values, largest first and largest last, on either edge
+        assert_eq!(largest_per_edge(&[(true, 0.5), (false, 0.4), (true, 0.3), (false, 0.6)]), Some((0.5, 0.6)));
+        assert_eq!(largest_per_edge(&[(true, 0.3), (false, 0.6), (true, 0.5), (false, 0.4)]), Some((0.5, 0.6)));
+        // a pin with no rise or no fall among its transitions has no figure
+        assert_eq!(largest_per_edge(&[(true, 0.5)]), None);
+        assert_eq!(largest_per_edge(&[(false, 0.5)]), None);
+        assert_eq!(largest_per_edge(&[]), None);
+    }
 
     fn sample() -> CellTiming {
         CellTiming {

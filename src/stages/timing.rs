@@ -34,7 +34,7 @@ pub fn run(session: &Session, spec: &CellSpec, engine: &str) -> Result<()> {
     }
     let hidden = run_hidden(context, &runner, spec, &ports, &slews, setup.load_ff, window, &leak)?;
 
-    let caps = spec.kind.toggles().into_iter().map(|pin| pin_cap(context, &runner, spec, &ports, pin)).collect::<Result<Vec<_>>>()?;
+    let caps = spec.kind.toggles().into_iter().map(|pin| pin_cap(context, &runner, spec, &ports, setup.load_ff, pin)).collect::<Result<Vec<_>>>()?;
     let leakage = cell_leakage(spec, &leak)?;
     let timing = CellTiming { cell: spec.name.to_string(), slews, loads, arcs, caps, leakage, hidden };
     let path = session.timing_path(spec, engine);

@@ -1,24 +1,0 @@
-* charge-ledger pin capacitance: {title}
-* ----------------------------------------------------------------------------
-* pin_cap.sp : charge over swing of one cell input
-* ----------------------------------------------------------------------------
-.include {model_card}
-.include {kit_netlist}
-* abstol is opened to 100 pA because the OSDI model's rounding noise keeps
-* Newton iterating at the 1 pA default; charges move by under 0.02%.
-.options reltol=1e-4 abstol=1e-10 temp={temp}
-.param vdd={vdd}
-
-VDD    vdd_cell   0  PWL(0 0 100p {vdd})
-VSS    vss_cell   0  0
-VCLK   clock_pin  0  PWL({clock_pwl})
-VDATA  data_pin   0  PWL({data_pwl})
-{side_sources}
-{instance}
-CLOAD  out 0 {load}
-
-.tran 1p {stop} 0 1p uic
-
-.meas tran q_rise integ i({source}) from={rise_from}p to={rise_to}p
-.meas tran q_fall integ i({source}) from={fall_from}p to={fall_to}p
-.end
