@@ -1,8 +1,8 @@
 # Solver ledger against ngspice, TT
 
-Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
+Written by `charge-ledger all --flavour R --flavour L --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
 
-The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/L_tt`.
+The ngspice figures are served from the committed reference in `tests/cases/reference/L_tt`, made by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82 on a host whose ngspice DFFHQNx1 ledger bench took 3.37 s, after each deck of this run was held to its row by digest. The decks that `tests/cases/reference/sample.txt` lists ran on ngspice again in this run (reports/reference_L_tt.md).
 
 ## 1. Error over the allowed error
 
@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_L | 16 | 53.94 s | 3.15 s | 17.1 |
-| DFFHQNx2_ASAP7_75t_L | 16 | 55.79 s | 3.67 s | 15.2 |
-| DHLx1_ASAP7_75t_L | 12 | 27.78 s | 1.58 s | 17.6 |
-| DLLx1_ASAP7_75t_L | 12 | 28.41 s | 1.54 s | 18.4 |
-| ICGx1_ASAP7_75t_L | 36 | 120.96 s | 8.13 s | 14.9 |
-| SDFHx1_ASAP7_75t_L | 128 | 601.24 s | 48.87 s | 12.3 |
+| DFFHQNx1_ASAP7_75t_L | 3 | 10.25 s | 0.89 s | 11.5 |
+| DFFHQNx2_ASAP7_75t_L | 1 | 4.40 s | 0.17 s | 25.6 |
+| DHLx1_ASAP7_75t_L | 1 | 3.48 s | 0.39 s | 9.0 |
+| DLLx1_ASAP7_75t_L | 1 | 2.25 s | 0.37 s | 6.0 |
+| ICGx1_ASAP7_75t_L | 1 | 2.99 s | 0.08 s | 37.3 |
+| SDFHx1_ASAP7_75t_L | 2 | 9.56 s | 0.97 s | 9.9 |

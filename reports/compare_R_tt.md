@@ -1,8 +1,8 @@
 # Solver ledger against ngspice, TT
 
-Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
+Written by `charge-ledger all --flavour R --flavour L --corner tt`. Every figure of every ledger entry of the solver is held against the ngspice run of the same deck text, to the specification's limits: energies 5% or 0.1 fJ, charges 5% or 0.15 fC, the VDD current peak 5% or 2 uA, delays 5% or 2 ps and leakage per state 5%. A cell whose solver ledger misses is left out of the published ledger.
 
-The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/R_tt`.
+The ngspice figures are served from the committed reference in `tests/cases/reference/R_tt`, made by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82 on a host whose ngspice DFFHQNx1 ledger bench took 3.61 s, after each deck of this run was held to its row by digest. The decks that `tests/cases/reference/sample.txt` lists ran on ngspice again in this run (reports/reference_R_tt.md).
 
 ## 1. Error over the allowed error
 
@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 16 | 57.78 s | 2.31 s | 25.0 |
-| DFFHQNx2_ASAP7_75t_R | 16 | 61.81 s | 1.71 s | 36.1 |
-| DHLx1_ASAP7_75t_R | 12 | 32.32 s | 1.09 s | 29.7 |
-| DLLx1_ASAP7_75t_R | 12 | 34.04 s | 1.22 s | 27.9 |
-| ICGx1_ASAP7_75t_R | 36 | 144.82 s | 3.87 s | 37.4 |
-| SDFHx1_ASAP7_75t_R | 128 | 708.73 s | 23.19 s | 30.6 |
+| DFFHQNx1_ASAP7_75t_R | 3 | 10.54 s | 0.35 s | 29.8 |
+| DFFHQNx2_ASAP7_75t_R | 1 | 3.90 s | 0.15 s | 26.9 |
+| DHLx1_ASAP7_75t_R | 1 | 2.78 s | 0.07 s | 38.3 |
+| DLLx1_ASAP7_75t_R | 1 | 2.67 s | 0.06 s | 44.3 |
+| ICGx1_ASAP7_75t_R | 1 | 3.35 s | 0.10 s | 34.0 |
+| SDFHx1_ASAP7_75t_R | 2 | 9.59 s | 0.30 s | 32.4 |

@@ -1,8 +1,39 @@
 # ngspice reference of L_tt and its sample
 
-Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82. Generated; do not edit.
+Written by `charge-ledger all --flavour R --flavour L --corner tt` at commit bc48213. Generated; do not edit.
 
-This run ran every ngspice deck of the library and wrote them to `tests/cases/reference/L_tt`. No sample was run again, because every deck ran.
+The ngspice figures of this run are served from `tests/cases/reference/L_tt`. The tables were made by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82, on a host whose ngspice DFFHQNx1 ledger bench took 3.37 s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.
+
+| Simulator fact | Committed and found |
+|---|---|
+| ngspice | ngspice-45 : Circuit level simulation program |
+| OSDI model, SHA-256 | `d52829f4432c26169b6e7fc3b6daf551d31c13e1aed57c40d775f4f400a8f431` |
+| `.spiceinit`, SHA-256 | `7d0ad7f65c9bf5e1276dd5c7ba645418ea764a2cad3ec472e9699545ad99dc33` |
+
+## 1. Sample run again on ngspice
+
+Each deck of `tests/cases/reference/sample.txt` for L_tt ran again on ngspice. Every measure it prints must equal its reference row within one hundredth of the limit of the figure that it feeds (section 7 of the architecture). The last column gives the largest move as a fraction of that hundredth.
+
+| Deck | Table | ngspice time | Largest move | Measure |
+|---|---|---:|---:|---|
+| constraint_DFFHQNx1_ASAP7_75t_L_D_sample_hold_fall_100.7937_15.874_8071 | constraint | 0.56 s | 0.000 | delay |
+| hidden_DFFHQNx1_ASAP7_75t_L_CLK_000_100_1 | hidden | 0.68 s | 0.000 | q_vdd_s0 |
+| leakage_DHLx1_ASAP7_75t_L_010 | leakage | 0.27 s | 0.000 | i_pins |
+| ledger_DFFHQNx1_ASAP7_75t_L_000_010 | ledger | 3.36 s | 0.000 | e_deck |
+| ledger_DFFHQNx1_ASAP7_75t_L_000_100 | ledger | 3.31 s | 0.000 | e_deck |
+| ledger_DFFHQNx1_ASAP7_75t_L_010_111 | ledger | 3.58 s | 0.000 | e_deck |
+| ledger_DFFHQNx2_ASAP7_75t_L_001_100 | ledger | 4.40 s | 0.000 | e_deck |
+| ledger_DHLx1_ASAP7_75t_L_100_111 | ledger | 3.48 s | 0.000 | e_deck |
+| ledger_DLLx1_ASAP7_75t_L_000_011 | ledger | 2.25 s | 0.000 | e_deck |
+| ledger_ICGx1_ASAP7_75t_L_0110_1110 | ledger | 2.99 s | 0.000 | e_deck |
+| ledger_SDFHx1_ASAP7_75t_L_00000_00001 | ledger | 5.07 s | 0.000 | e_deck |
+| ledger_SDFHx1_ASAP7_75t_L_01000_11100 | ledger | 4.49 s | 0.000 | e_deck |
+| pattern_DLLx1_ASAP7_75t_L_test1 | patterns | 3.41 s | 0.000 | e_deck |
+| solver_ledger | proof | 3.48 s | 0.000 | e_deck |
+| state_write_DHLx1_ASAP7_75t_L_010 | leakage | 0.58 s | 0.000 | (no measure) |
+| timing_DHLx1_ASAP7_75t_L_combinational_positive_unate_0_0 | timing | 1.07 s | 0.000 | delay_fall |
+
+Two more runs of ledger_DFFHQNx1_ASAP7_75t_L_000_100 at once, each on a thread and run folder of its own, gave the same value of every measure.
 
 ## 2. Bench set-up on the solver
 
@@ -19,19 +50,19 @@ The solver measures the INVx1 input capacitance, sizes the clock buffer and doub
 
 ## 3. Solver work
 
-The solver's runs of this library took 1235 core-seconds, summed over every solver run of every stage, in 952 s of wall time on 6 workers. By kind of deck (the words of its name before the cell):
+The solver's runs of this library took 1333 core-seconds, summed over every solver run of every stage, in 254 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
 
 | Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
 |---|---:|---:|---:|---:|---:|---:|
-| constraint | 11319 | 776 | 62.9% | 335 | 3.28 | 0.20 |
-| timing | 456 | 134 | 10.9% | 2463 | 2.32 | 0.12 |
-| window | 220 | 108 | 8.7% | 2630 | 2.15 | 0.19 |
-| hidden | 1351 | 70 | 5.7% | 355 | 2.25 | 0.15 |
-| ledger | 220 | 67 | 5.4% | 1294 | 2.54 | 0.23 |
-| dq | 196 | 59 | 4.7% | 1144 | 2.70 | 0.26 |
-| clock_buffer | 120 | 15 | 1.2% | 811 | 2.46 | 0.16 |
-| state_write | 72 | 2 | 0.2% | 85 | 5.37 | 0.32 |
-| pin_cap | 15 | 2 | 0.2% | 1109 | 2.21 | 0.11 |
+| constraint | 11319 | 787 | 59.0% | 337 | 3.30 | 0.21 |
+| timing | 456 | 159 | 11.9% | 2463 | 2.32 | 0.14 |
+| window | 220 | 115 | 8.6% | 2631 | 2.15 | 0.20 |
+| hidden | 1351 | 89 | 6.7% | 361 | 2.29 | 0.18 |
+| ledger | 220 | 72 | 5.4% | 1294 | 2.54 | 0.25 |
+| dq | 196 | 66 | 5.0% | 1144 | 2.70 | 0.30 |
+| pin_cap | 220 | 24 | 1.8% | 615 | 2.58 | 0.17 |
+| clock_buffer | 120 | 19 | 1.4% | 811 | 2.46 | 0.19 |
+| state_write | 72 | 2 | 0.1% | 83 | 5.33 | 0.30 |
 | solver_proof | 20 | 0 | 0.0% | 829 | 2.06 | 0.02 |
 | leakage | 72 | 0 | 0.0% | 0 | - | - |
-| input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.01 |
+| input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.02 |

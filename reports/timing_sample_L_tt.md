@@ -1,8 +1,8 @@
 # Solver Liberty tables against ngspice, TT
 
-Written by `charge-ledger all --reference full --flavour R --flavour L --corner tt`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
+Written by `charge-ledger all --flavour R --flavour L --corner tt`. The Liberty is written from the solver, and this sample holds it to ngspice at the specification's limits for figures written to Liberty. Every arc is run on both engines at eight points of its cell's index (the four corners and the middle of the grid, and three points between grid points in both axes), and each delay and slew is held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes, each figure the largest over the pin's side conditions. Entries and the solver's direct searches between grid points are held to ngspice within 2% or 1 ps, and at the points between grid points the table's bilinear interpolation is held to ngspice's direct search within 5% or 2 ps. Every figure is an accuracy gate, and a miss fails the run.
 
-The ngspice figures come from runs of this command, which wrote them to the reference in `tests/cases/reference/L_tt`.
+The ngspice figures are served from the committed reference in `tests/cases/reference/L_tt`, made by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82 on a host whose ngspice DFFHQNx1 ledger bench took 3.37 s, after each deck of this run was held to its row by digest. The decks that `tests/cases/reference/sample.txt` lists ran on ngspice again in this run (reports/reference_L_tt.md).
 
 ## 1. Error over the allowed error
 
