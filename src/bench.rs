@@ -211,6 +211,11 @@ pub fn pwl_slews(edges: &[(f64, bool, f64)], vdd: f64) -> String {
     points.iter().map(|(t, v)| format!("{:.4}p {}", t, v)).collect::<Vec<_>>().join(" ")
 }
 
+// NMOS and PMOS fins of the clock buffer's first inverter, the
+// `clock_predriver` of the ledger and clock buffer decks; `setup` sizes the
+// second
+pub const CLOCK_PREDRIVER_FINS: (u32, u32) = (2, 2);
+
 pub const SUPPLY_RAMP_PS: f64 = 100.0;
 pub const LEDGER_SLEW_PS: f64 = 20.0;
 pub const EVENT_PS: f64 = 1000.0;
@@ -443,6 +448,17 @@ pub fn delay_measure(name: &str, pin: &str, pin_rising: bool, out_rising: bool, 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_clock_predriver_of_every_deck_has_the_fins_that_reports_give() {
+        let fins = format!("nfin={}\nNMP y a vdd vdd {{pmos}} L=2e-08 nfin={}\n", CLOCK_PREDRIVER_FINS.0, CLOCK_PREDRIVER_FINS.1);
+        for deck in ["ledger.sp", "clock_buffer.sp"] {
+            let text = crate::templates::template(deck).unwrap();
+            let body = text.split(".subckt clock_predriver").nth(1).unwrap_or_else(|| panic!("{deck} has no clock_predriver"));
+            let body = body.split(".ends").next().unwrap();
+            assert!(body.contains(&fins), "{deck}: {body}");
+        }
+    }
 
     #[test]
     fn ramp_points_sit_around_the_half_point() {

@@ -14,7 +14,8 @@ pub struct DataToOutput {
     pub pin: String,
     pub data_rising: bool,
     pub delay_ps: f64,
-    // data edge ahead of the clock edge; none for a transparent latch
+    // data edge ahead of the clock edge at the sources, before the data
+    // driver and the clock buffer; none for a transparent latch
     pub offset_ps: Option<f64>,
     pub runs: usize,
 }

@@ -899,36 +899,46 @@ const ENTRY_HEADING: &str =
 
 // The reason paragraph is measured elsewhere and passed in, because the
 // report must give one with the median.
-pub fn markdown(summary: &Summary, section: usize, reason: &str) -> Result<String> {
+// `written` is the same comparison with the entries booked as the written
+// groups book them
+pub fn markdown(summary: &Summary, written: &Summary, section: usize, reason: &str) -> Result<String> {
     if reason.trim().is_empty() {
         bail!("the internal power section needs a measured reason for the median");
     }
     let limit = percent(MEDIAN_LIMIT);
     let verdict = if summary.passed() { "passes" } else { "fails" };
+    if written.compared.len() != summary.compared.len() || written.cells.len() != summary.cells.len() {
+        bail!("the written groups were compared over {} entries of {} cells, the rail-averaged booking over {} of {}", written.compared.len(), written.cells.len(), summary.compared.len(), summary.cells.len());
+    }
     let kit_count = summary.compared.len() - summary.below_floor;
     let mut out = String::new();
 
     writeln!(out, "## {section}. Internal power against the kit\n")?;
     writeln!(
         out,
-        "The median relative error of internal power against the sum of the kit's VDD and VSS groups is {} over {} of {}. The limit is {limit} for every cell and for all cells together, and the check {verdict}.\n",
+        "The median relative error of internal power in the kit's rail-averaged booking, V (q_vdd + q_vss) / 2 less leakage times window and C V^2 / 2 of the load, against the sum of the kit's VDD and VSS groups is {} over {} of {}. The limit is {limit} for every cell and for all cells together, and the check {verdict}. This median is not the written groups' agreement with the kit, because the written groups book V q_vdd less leakage times window and, where the cell charges the load, C V^2. Read against the same kit sums over the same entries, the written groups' median relative error is {}, and per cell as below; it is reported, not held to the limit.\n",
         percent(summary.median),
         counted(kit_count, "entry", "entries"),
-        counted(summary.cells.len(), "cell", "cells")
+        counted(summary.cells.len(), "cell", "cells"),
+        percent(written.median)
     )?;
     writeln!(out, "{}\n", reason.trim())?;
 
     // cells
-    writeln!(out, "The median of each cell is given below.\n")?;
-    writeln!(out, "| Cell | Entries | Below floor | Median |\n|---|---|---|---|")?;
-    for cell in &summary.cells {
+    writeln!(out, "The median of each cell is given below, rail-averaged and as written.\n")?;
+    writeln!(out, "| Cell | Entries | Below floor | Median | Median of the written groups |\n|---|---|---|---|---|")?;
+    for (cell, as_written) in summary.cells.iter().zip(&written.cells) {
+        if cell.cell != as_written.cell {
+            bail!("cells out of order between the bookings: {} and {}", cell.cell, as_written.cell);
+        }
         writeln!(
             out,
-            "| {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} |",
             cell.cell,
             cell.entries,
             cell.below_floor,
-            percent(cell.median)
+            percent(cell.median),
+            percent(as_written.median)
         )?;
     }
 
@@ -1558,9 +1568,16 @@ mod tests {
         let mut cells = case_cells();
         cells[0].entries[8].energy_fj = 0.031 * 1.5;
         let summary = compare(&lib, &cells).unwrap();
-        let text = markdown(&summary, 5, "The measured reason.").unwrap();
+        // the written booking of the same entries, with one entry 30% off
+        let mut as_written = case_cells();
+        as_written[0].entries[0].energy_fj *= 1.3;
+        let written = compare(&lib, &as_written).unwrap();
+        let text = markdown(&summary, &written, 5, "The measured reason.").unwrap();
         assert!(text.starts_with("## 5. Internal power against the kit\n"), "{text}");
-        assert!(text.contains("is 0.0% over 12 entries of 1 cell. The limit is 40.0%"), "{text}");
+        assert!(text.contains("is 0.0% over 12 entries of 1 cell."), "{text}");
+        assert!(text.contains("The limit is 40.0% for every cell and for all cells together, and the check passes."), "{text}");
+        assert!(text.contains("the written groups' median relative error is 0.0%, and per cell as below; it is reported, not held to the limit."), "{text}");
+        assert!(text.contains("| Cell | Entries | Below floor | Median | Median of the written groups |"), "{text}");
         assert!(text.contains("\nThe measured reason.\n"), "{text}");
         assert!(text.contains("| 0 to 10% | 11 |") && text.contains("| 40 to 80% | 1 |"), "{text}");
         assert!(text.contains("| output, related to | CLK | rise | 4 | 0.0% |"), "{text}");
@@ -1570,11 +1587,23 @@ mod tests {
             "{text}"
         );
         assert!(text.contains("No entry has a kit sum below"), "{text}");
-        assert!(markdown(&summary, 5, "  ").is_err());
+        assert!(markdown(&summary, &written, 5, "  ").is_err());
+        // a written booking over other entries or cells cannot stand beside it
+        let fewer = summarise(written.compared[1..].to_vec()).unwrap();
+        assert!(markdown(&summary, &fewer, 5, "Reason.").is_err());
+        // a written booking 50% off is reported beside a passing check, per cell too
+        let mut far = case_cells();
+        for entry in far[0].entries.iter_mut() {
+            entry.energy_fj *= 1.5;
+        }
+        let far = compare(&lib, &far).unwrap();
+        let text = markdown(&summary, &far, 5, "Reason.").unwrap();
+        assert!(text.contains("and the check passes.") && text.contains("the written groups' median relative error is 50.0%"), "{text}");
+        assert!(text.contains("| 0.0% | 50.0% |"), "{text}");
 
         let floored =
             summarise(vec![compared("A_nokit", 1.1, 1.0), compared("A_nokit", 0.5, 0.004)]).unwrap();
-        let text = markdown(&floored, 2, "Reason.").unwrap();
+        let text = markdown(&floored, &floored, 2, "Reason.").unwrap();
         assert!(text.contains("One entry is left out of the medians"), "{text}");
         assert!(text.contains("| A_nokit | D | - | CLK | rise | 10 | - | 0.5000 | 0.0040 |\n"), "{text}");
     }

@@ -185,8 +185,19 @@ pub fn run_hidden(
 // Entries for the comparison with the kit
 // ----------------------------------------------------------------------------
 
-// Every written power point in the kit's convention (rails_fj)
-pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64) -> Vec<PowerEntry> {
+// How an entry books a power event: as the kit does, half of V times each
+// rail's charge over both rails, less leakage times window and C V^2 / 2 of
+// the load (rails_fj); or as the written groups do, V times the VDD pin's
+// charge, less leakage times window and C V^2 where the cell charges the
+// load (liberty_fj)
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Booking {
+    Rails,
+    Written,
+}
+
+// Every written power point, booked as asked
+pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64, booking: Booking) -> Vec<PowerEntry> {
     let mut entries = Vec::new();
     let columns = timing.loads.len();
     // the clock gate's output arcs are measured enabled by ENA with SE low,
@@ -206,7 +217,11 @@ pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64) -> Vec<PowerE
                     edge,
                     slew_ps: timing.slews[point / columns],
                     load_ff: Some(load),
-                    energy_fj: charges.rails_fj(point, vdd, load),
+                    energy_fj: match (booking, edge) {
+                        (Booking::Rails, _) => charges.rails_fj(point, vdd, load),
+                        (Booking::Written, Edge::Rise) => charges.liberty_fj(point, vdd, load),
+                        (Booking::Written, Edge::Fall) => charges.liberty_fj(point, vdd, 0.0),
+                    },
                 });
             }
         }
@@ -220,7 +235,10 @@ pub fn kit_entries(spec: &CellSpec, timing: &CellTiming, vdd: f64) -> Vec<PowerE
                 edge: if hidden.rising { Edge::Rise } else { Edge::Fall },
                 slew_ps: timing.slews[point],
                 load_ff: None,
-                energy_fj: hidden.charges.rails_fj(point, vdd, 0.0),
+                energy_fj: match booking {
+                    Booking::Rails => hidden.charges.rails_fj(point, vdd, 0.0),
+                    Booking::Written => hidden.charges.liberty_fj(point, vdd, 0.0),
+                },
             });
         }
     }
@@ -255,7 +273,7 @@ pub fn median_reason(lib: &Group, cells: &[(CellSpec, CellTiming)], summary: &Su
     // the same figures against the VDD group alone
     let mut vdd_alone = Vec::new();
     for (spec, timing) in cells {
-        let entries = kit_entries(spec, timing, vdd);
+        let entries = kit_entries(spec, timing, vdd, Booking::Rails);
         for split in rail_split(lib, spec.name, &entries)? {
             if split.kit.vdd_fj.abs() >= FLOOR_FJ {
                 vdd_alone.push((split.entry.energy_fj - split.kit.vdd_fj).abs() / split.kit.vdd_fj.abs());
@@ -397,6 +415,27 @@ mod tests {
         assert_eq!(hidden_when(&spec, &rise), "D & !QN");
         let data = Transition::parse("101>111", Kind::FlipFlopRising).unwrap();
         assert_eq!(hidden_when(&spec, &data), "CLK & !QN");
+    }
+
+    #[test]
+    fn entries_are_booked_rail_averaged_or_as_written() {
+        use crate::timing::Arc;
+        let spec = cell(crate::corners::Flavour::R, "DFFHQNx1_ASAP7_75t_R").unwrap();
+        let arc = Arc {
+            related: "CLK".into(), timing_type: "rising_edge".into(), timing_sense: "non_unate".into(),
+            cell_rise: vec![], rise_transition: vec![], cell_fall: vec![], fall_transition: vec![],
+            rise_charges: Charges { q_vdd: vec![3.0], q_vss: vec![1.5], window: vec![500.0], leak_pw: 0.0 },
+            fall_charges: Charges { q_vdd: vec![1.4], q_vss: vec![2.9], window: vec![500.0], leak_pw: 0.0 },
+        };
+        let timing = CellTiming { cell: spec.name.into(), slews: vec![20.0], loads: vec![2.0], arcs: vec![arc], caps: vec![], leakage: vec![], hidden: vec![] };
+        let energies = |booking| kit_entries(&spec, &timing, 0.7, booking).iter().map(|e| (e.edge, e.energy_fj)).collect::<Vec<_>>();
+        let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+        // rail-averaged: rise 0.7 x (3.0 + 1.5) / 2 - 2 x 0.49 / 2 = 1.085, fall 0.7 x (1.4 + 2.9) / 2 - 0.49 = 1.015
+        let rails = energies(Booking::Rails);
+        assert!(rails[0].0 == Edge::Rise && near(rails[0].1, 1.085) && rails[1].0 == Edge::Fall && near(rails[1].1, 1.015), "{rails:?}");
+        // as written: rise 0.7 x 3.0 - 2 x 0.49 = 1.12, fall 0.7 x 1.4 = 0.98, the load off the rise only
+        let written = energies(Booking::Written);
+        assert!(near(written[0].1, 1.12) && near(written[1].1, 0.98), "{written:?}");
     }
 
     #[test]

@@ -32,9 +32,9 @@ pub enum Probe {
     LatchSetupSearch { cell: String, pin: String, rising: bool, pin_slew_ps: f64, clock_slew_ps: f64 },
     // A pin's capacitance by charge over swing on ngspice: its rise from the
     // state of the code (the pin low) and its fall from the state that the
-    // rise leaves, each from a 20 ps ramp on an ideal source with the
-    // ledger's load on the output, held to the written rise_capacitance and
-    // fall_capacitance within the request's 5%.
+    // rise leaves, each from a 20 ps (10 to 90%) ramp on an ideal source
+    // with the ledger's load on the output, held to the written
+    // rise_capacitance and fall_capacitance within the request's 5%.
     PinCapacitance { cell: String, pin: String, state: String },
 }
 

@@ -2,6 +2,7 @@
 // report.rs : short ledger report of a corner
 // ============================================================================
 
+use crate::bench::CLOCK_PREDRIVER_FINS;
 use crate::ledger::{largest, Row};
 use crate::setup::Setup;
 use crate::timing::Leakage;
@@ -51,8 +52,8 @@ pub fn ledger_report(setups: &[Setup], cells: &[CellReport], command: &str, comp
     for setup in setups {
         writeln!(
             out,
-            "| {} clock buffer, window | n{} p{} fins, rise {:.2} ps, fall {:.2} ps, window {:.0} ps |",
-            setup.cell, setup.clock_nfin, setup.clock_pfin, setup.clock_slew_rise_ps, setup.clock_slew_fall_ps, setup.window_ps
+            "| {} clock buffer, window | first inverter n{} p{} fins, second n{} p{} fins, rise {:.2} ps, fall {:.2} ps, window {:.0} ps |",
+            setup.cell, CLOCK_PREDRIVER_FINS.0, CLOCK_PREDRIVER_FINS.1, setup.clock_nfin, setup.clock_pfin, setup.clock_slew_rise_ps, setup.clock_slew_fall_ps, setup.window_ps
         )?;
     }
     for (index, cell) in cells.iter().enumerate() {
@@ -110,7 +111,7 @@ mod tests {
         let latch = Setup { cell: "DHLx1_ASAP7_75t_R".into(), window_ps: 300.0, ..flop.clone() };
         let text = ledger_report(&[flop.clone(), latch.clone()], &[], "t", "reports/compare_R_tt.md").unwrap();
         assert!(text.contains("| Load, four INVx1 inputs | 2.4588 fF |"));
-        assert!(text.contains("| DHLx1_ASAP7_75t_R clock buffer, window | n3 p4 fins, rise 4.33 ps, fall 4.46 ps, window 300 ps |"));
+        assert!(text.contains("| DHLx1_ASAP7_75t_R clock buffer, window | first inverter n2 p2 fins, second n3 p4 fins, rise 4.33 ps, fall 4.46 ps, window 300 ps |"), "{text}");
 
         let moved = Setup { load_ff: 2.46, ..latch };
         assert!(ledger_report(&[flop, moved], &[], "t", "reports/compare_R_tt.md").unwrap_err().to_string().contains("set-ups differ"));

@@ -10,7 +10,7 @@ use crate::kitpower::{compare, markdown, CellEntries};
 use crate::ledger::{check_cell, read_csv};
 use crate::liberty::parse::read_library;
 use crate::patterns;
-use crate::power::{kit_entries, median_reason};
+use crate::power::{kit_entries, median_reason, Booking};
 use crate::report::{ledger_report, CellReport};
 use crate::session::{commit, listed_constraint_misses, Session, LIBERTY_ENGINE};
 use crate::states::{study_transitions, transitions, Kind};
@@ -54,7 +54,7 @@ fn data_to_output(spec: &CellSpec, path: &std::path::Path) -> Result<String> {
             None => format!("Minimum {pin}-to-Q delay (least over the data arrival time)"),
             Some(_) => format!("{pin}-to-Q delay while transparent"),
         };
-        let offset = if fields[3].is_empty() { String::new() } else { format!(", data {} ps ahead of the clock", fields[3]) };
+        let offset = if fields[3].is_empty() { String::new() } else { format!(", data {} ps ahead of the clock at the sources", fields[3]) };
         let runs = if fields[4] == "1" { "one run".to_string() } else { format!("{} runs", fields[4]) };
         writeln!(text, "\n{heading}, data {}: {} ps{offset} ({runs}).", fields[1], fields[2])?;
     }
@@ -123,11 +123,14 @@ pub fn run(session: &Session, cells: &[CellSpec], command: &str) -> Result<()> {
     for spec in cells {
         timings.push((*spec, CellTiming::read(&session.timing_path(spec, LIBERTY_ENGINE))?));
     }
-    let entries: Vec<CellEntries> = timings.iter().map(|(spec, timing)| CellEntries { cell: spec.name.to_string(), entries: kit_entries(spec, timing, vdd) }).collect();
-    let summary = compare(&lib, &entries)?;
-    println!("report: internal power median against the kit {:.1}%", 100.0 * summary.median);
+    let booked = |booking: Booking| -> Result<_> {
+        let entries: Vec<CellEntries> = timings.iter().map(|(spec, timing)| CellEntries { cell: spec.name.to_string(), entries: kit_entries(spec, timing, vdd, booking) }).collect();
+        compare(&lib, &entries)
+    };
+    let (summary, written) = (booked(Booking::Rails)?, booked(Booking::Written)?);
+    println!("report: internal power median against the kit {:.1}% rail-averaged, {:.1}% as written", 100.0 * summary.median, 100.0 * written.median);
     let reason = median_reason(&lib, &timings, &summary, vdd)?;
-    write!(text, "\n{}", markdown(&summary, number, &reason)?)?;
+    write!(text, "\n{}", markdown(&summary, &written, number, &reason)?)?;
     summary.verdict()?;
 
     let path = session.report_path("ledger");

@@ -70,7 +70,7 @@ A missing set-up file is an error that names the `setup` command to run, and a s
 
 ## 4. Method
 
-Each ledger bench drives D through the kit's INVx1 and INVx2 of the library's flavour from a 20 ps ramp, and CLK through two inverters built from the flavour's kit devices (nmos_rvt and pmos_rvt for R, nmos_lvt and pmos_lvt for L, nmos_slvt and pmos_slvt for SL), whose fins `setup` chooses so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four input capacitances of the flavour's INVx1, measured by charge over swing in every set-up job. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
+Each ledger bench drives D through the kit's INVx1 and INVx2 of the library's flavour from a 20 ps (10 to 90%) ramp, and CLK through two inverters built from the flavour's kit devices (nmos_rvt and pmos_rvt for R, nmos_lvt and pmos_lvt for L, nmos_slvt and pmos_slvt for SL). The first inverter has 2 NMOS and 2 PMOS fins, and `setup` chooses the second's fins so that rise and fall slew at the pin agree within 5%. Every part has its own ideal supply, so the data driver, clock buffer and cell charges are measured apart, and an unloaded copy of each driver runs on the same stimulus so that the drivers' own charge is taken off e_input and e_clock. The load is four input capacitances of the flavour's INVx1, measured by charge over swing in every set-up job. Supplies ramp from 0 V, edges write the wanted state, and the event edge follows at 1000 ps. The energy window opens 20 ps before the event and has one length per cell, the least multiple of 100 ps whose doubling moves no energy by 0.01 fJ once the final state's leakage is taken off. The deck's own `.meas` total is compared with the sum made in Rust on every row.
 
 Cells with side pins are characterised over every input pin. A state is then the level of every input pin and the stored bit, and its code gives CLK, the data pin, IQ and the side pins in the cell's order (SE, SI). The study's columns are listed first. The side pins take their levels after the writing clock edge, and a side pin that the transition toggles is driven through a copy of the data driver on the data driver's supplies, so its draw is booked in e_input. SDFHx1 has 32 states and 128 transitions, and its D-to-Q delay is searched on D with SE low and on SI with SE high. ICGx1 has 12 states and 36 transitions over CLK, ENA and SE. Its output GCLK follows CLK while the latch holds a 1, so it has no D-to-Q delay. The study's activity classes hold the output still under a clock-only pattern, which an enabled gate does not, so the clock gate is run on classes of its own with SE held low: clock only with the gate enabled (GCLK toggles) and disabled (GCLK low), ENA toggling with CLK held low and with CLK held high, and ENA with CLK so that GCLK pulses come and go.
 
@@ -80,7 +80,7 @@ The ngspice decks open abstol to 100 pA, because at the 1 pA default the OSDI mo
 
 The Liberty tables are written from the solver, which runs the same timing and constraint decks as ngspice. `timing-sample` holds them to ngspice in `reports/timing_sample_R_tt.md`, and a miss fails the run. Every arc of every cell is run on both engines at eight points of the cell's index (the four corners and the middle of the grid, and three points between grid points), with each delay and slew held to 2% or 1 ps and each written energy to 2% or 0.01 fJ. Every hidden-power group is run on ngspice at the smallest, middle and largest slew of its index and held to its written value within 2% or 0.01 fJ. Every written setup and hold table is searched on both engines at its four corners, its middle entry and two fixed points between grid points in both axes (6.30 ps on the pin with 254.0 ps on the clock, and 100.8 ps with 15.87 ps), each figure the largest over the pin's conditions. A written entry, and the solver's direct search between grid points, must lie within 2% or 1 ps of ngspice's search, and the table's bilinear interpolation between grid points within 5% or 2 ps of it. The ngspice searches start from the solver's answer with a 1 ps spread, so most close in three or four runs. Liberty delay and slew tables use straight input ramps on the index of the cell's own kit tables, as `signoff` simulates them. The same runs give the internal power of the output. Each pin's rise_capacitance and fall_capacitance is the largest charge over swing of that edge over every state of the other pins and the stored bit, those where the edge moves the output included, because Liberty holds one capacitance per pin and edge: the ledger's writing edges set the state on ideal sources, the pin moves by a 20 ps (10 to 90%) ramp with the ledger's load on the output, and its source's charge is read from 50 ps before the edge to 450 ps after it. Every event has its own energy window, which opens 10 ps before the ramp leaves its rail and closes 10 ps before the next ramp of the bench, at least one cell window after the later of the ramp's end and the output's 90% point. rise_power is the energy from the cell's VDD pin less C V^2 of the load, fall_power the energy from the VDD pin, each less leakage times window. Hidden power comes from one run per transition and slew for every transition that leaves the output still, each under a `when` condition on the other pins and the output. Its from-state is written by set-up edges as in the ledger, because stack nodes that float while a latch is opaque keep the charge of any edge before, and a chain of hidden steps in one bench read the clock gate's enable groups about 8% low. Setup and hold use the ledger's load, and each entry is the passing end of a secant search on the data-to-clock offset, closed to 0.1 ps within 8 runs. Where the figure steps from pass to fail (the clock gate's blocked pulse), no run carries a slope and the search bisects, so such an entry may take the runs that found its bracket plus ceil(log2(W / 0.1 ps)) bisection runs from the bracket width W. The index starts at 5, 40 and 320 ps on both axes. Each pass adds the point of the kit's index (5, 10, 20, 40, 80, 160 and 320 ps) nearest the middle of every interval and solves the new entries, which are held to the coarser table's interpolation. While any of them lies more than 3% or 1 ps from it, the tables are split again. That bound is the 5% or 2 ps allowed between grid points against ngspice, less the 2% or 1 ps allowed between the engines. The finest index solved is written, with the kit's whole index in the template and each table's own index in the table. Inside a bracket the search steps by inverse quadratic interpolation through its three latest runs when they straddle the limit, and by the secant otherwise. A flip-flop fails a run when CLK-to-QN grows by more than 10% over a run with the data long settled, a latch's setup when D-to-Q grows by more than 10% over its transparent D-to-Q, and a latch's hold when Q leaves its held level by more than 10% of VDD. A latch's constraint bench opens the latch at 150 ps with the data at its old level, closes it at 250 ps and opens it again at 350 ps, and its event ramps start at 500 ps, because a node that floats while the latch is open keeps the charge of the last closed phase, and a latch never closed before its tested edge would start that edge from its power-up charge. On the scan flip-flop each pin is searched with the other inputs held where the pin reaches the master, in two conditions (D with SE low and SI low or high, SI with SE high and D low or high, SE with D and SI held apart both ways), and each entry is the larger limit. A search that runs out of runs bounds its limit from above by its lowest passing run, and the entry is settled only where another condition's limit lies at or above that bound. A table with an entry that no condition settles is left out of the store and the Liberty, the file names it on a `left_out` line, and the pin must stand in `signoff/pending` as `constraint:CELL/PIN`. The clock gate's ENA and SE are referred to the rising CLK, where its latch closes: an enabling edge must pass a GCLK pulse whose CLK-to-GCLK delay grows by at most 10%, a disabling edge must leave GCLK within 10% of VDD of ground, and a change after the edge must leave an enabled pulse whole, with no dip beyond 10% of VDD once the settled run's pulse has reached 99% of VDD and a CLK-to-GCLK delay at most 10% above the settled run's, or leave a blocked pulse within 10% of VDD of ground. Header values (units, thresholds, derate, operating conditions) are read from the kit's SEQ NLDM library of the flavour and corner at run time, and cell areas from the kit's LEF.
 
-The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares V (q_vdd + q_vss) / 2, less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason.
+The kit's NLDM books every power event twice, under VDD and under VSS, each with half of V times that rail's charge. The report therefore compares this rail-averaged booking, V (q_vdd + q_vss) / 2 less leakage times window and C V^2 / 2 of the load, with the sum of the kit's two groups, and gives the median with its measured reason. That median is not the written groups' agreement with the kit, because the written groups book V q_vdd less leakage times window and, where the cell charges the load, C V^2. The report therefore also reads the written groups against the same kit sums over the same entries and gives their median beside it, for all cells and per cell. The 40% limit holds the rail-averaged booking; the written groups' medians are reported and not held to it.
 
 OpenSTA's power of the written Liberty is checked on a one-flop design, the flavour's DFFHQNx1 with D from an input port and QN on an output port loaded with the ledger's load, at a 500 ps clock. `sta-power` runs two cases, with D toggling in 0.1 and in 0.5 of the cycles of a fixed-seed draw of 20 cycles, each D edge three quarters into its cycle, where the clock is low. Each case is run whole in ngspice on the ledger bench at a 1 ps step, which gives the slews at the cell's pins and the energy per cycle, the energy drawn from the cell's VDD pin less C V^2 for each rise of QN. `sta/power.tcl` is given the design's netlist, which the stage writes to `build/sta/FLAVOUR_CORNER/one_flop.v`, those slews, the load, D's activity and its duty, and runs `report_power`. Its internal and leakage power must agree within 1% with a hand calculation from the Liberty, which reads every group at the design's slew and load and weights each edge by half its pin's transition density and the probability of its condition, with each pin taken apart from the others as OpenSTA takes them. Its internal plus leakage power times the period must agree with the ngspice energy per cycle within 10%. The report also sums the Liberty over the exact trace of each case, which splits the difference into the tool's statistics and the Liberty against ngspice.
 
