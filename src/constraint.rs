@@ -842,8 +842,8 @@ fn flip_flop(kind: Kind, vdd: f64, entry: &Entry, run: Run) -> (Stimulus, bool) 
     (Stimulus { clock, data, stop_ps, measures }, out_high)
 }
 
-// Latch: opened at the start with the data at its old value; the reference
-// run never closes it.
+// Latch: opened with the data at its old value, closed and opened again as
+// the timeline gives; the reference run does not close it after that.
 fn latch(kind: Kind, vdd: f64, entry: &Entry, run: Run, open: bool, timeline: &LatchTimeline) -> (Stimulus, bool) {
     let (data_full, clock_full) = (entry.data_slew_ps / 0.8, entry.clock_slew_ps / 0.8);
     let (new, old) = (entry.data_rising, !entry.data_rising);
@@ -1007,10 +1007,6 @@ impl ConstraintBench<'_> {
 
     fn simulate(&self, entry: &Entry, run: Run, risen_ps: Option<f64>) -> Result<(Measures, bool)> {
         let (stimulus, out_high) = stimulus(self.spec.kind, self.vdd(), &self.stored(entry), run, risen_ps, &self.latch)?;
-        Ok((self.run_stimulus(entry, run, &stimulus)?, out_high))
-    }
-
-    fn run_stimulus(&self, entry: &Entry, run: Run, stimulus: &Stimulus) -> Result<Measures> {
         let edge = edge_word(entry.data_rising);
         let pin = toggle_pin(self.condition.pin, &self.spec);
         let (label, title) = match run {
@@ -1026,33 +1022,22 @@ impl ConstraintBench<'_> {
             entry.data_slew_ps,
             entry.clock_slew_ps
         );
-        let deck = self.deck(&title, stimulus)?;
-        self.runner.run_allowing(&name, &deck, &["delay"])
+        let deck = self.deck(&title, &stimulus)?;
+        let measures = self.runner.run_allowing(&name, &deck, &["delay"])?;
+        Ok((measures, out_high))
     }
 
-    // CLK-to-GCLK delay (ps) of a clock gate's settled run and of its run
-    // with the pin's edge at `offset`, None where GCLK has no rising edge.
-    // The run at the offset is the search's own, with a delay measure added
-    // where its criterion reads none.
+    // CLK-to-GCLK delay (ps) of a clock gate's settled run and of its
+    // pulse-whole run with the pin's edge at `offset`, None where GCLK has
+    // no rising edge
     pub fn gate_delays(&self, entry: &Entry, offset: f64) -> Result<(f64, Option<f64>)> {
-        if self.spec.kind != Kind::ClockGate {
-            bail!("{} is not a clock gate", self.spec.name);
+        if self.spec.kind != Kind::ClockGate || self.criterion(entry)? != Criterion::PulseWhole {
+            bail!("{} {entry:?} is not a clock gate's hold of an enabled pulse", self.spec.name);
         }
-        let vdd = self.vdd();
         let (settled, _) = self.simulate(entry, Run::Reference, None)?;
         let figure = |name: &str| settled.get(name).map(|v| v * 1e12).with_context(|| format!("{}: settled run without a {name} measure", self.spec.name));
         let (settled_ps, risen_ps) = (figure("delay")?, figure("risen")?);
-        let run = Run::Offset(offset);
-        let (mut stimulus, _) = stimulus(self.spec.kind, vdd, &self.stored(entry), run, Some(risen_ps), &self.latch)?;
-        if !stimulus.measures.iter().any(|m| m.starts_with(".meas tran delay ")) {
-            // the third clock edge is the event pulse's rise, its time the 50% point
-            let &(event, rising, slew) = stimulus.clock.get(2).context("clock gate stimulus without an event pulse")?;
-            if !rising {
-                bail!("the third clock edge of the clock gate stimulus does not rise");
-            }
-            stimulus.measures.push(delay_measure(vdd, "clock_pin", true, true, event - slew / 0.8 / 2.0 - MEASURE_LEAD_PS));
-        }
-        let measures = self.run_stimulus(entry, run, &stimulus)?;
+        let (measures, _) = self.simulate(entry, Run::Offset(offset), Some(risen_ps))?;
         Ok((settled_ps, measures.get("delay").map(|d| d * 1e12)))
     }
 

@@ -4,6 +4,7 @@
 
 use crate::bench::{cell_nets, edge_word, event_edges, held_sides, toggle_pin, SideDrive, instance_line, pwl, side_sources, CellSpec, Context, EVENT_PS, LEDGER_SLEW_PS, STOP_OFFSET_PS};
 use crate::engine::{Measures, Runner};
+use crate::ledger::largest;
 use crate::templates::{fill, template};
 use crate::states::{transitions, Kind, State, Toggle, Transition};
 use crate::files::write_text;
@@ -478,8 +479,8 @@ pub fn pin_cap(context: &Context, runner: &Runner, spec: &CellSpec, ports: &[Str
 
 // The largest figure of the rising and of the falling edges
 pub fn largest_per_edge(edges: &[(bool, f64)]) -> Option<(f64, f64)> {
-    let largest = |rising: bool| edges.iter().filter(|(r, _)| *r == rising).map(|(_, v)| *v).fold(None, |best: Option<f64>, v| Some(best.map_or(v, |b| b.max(v))));
-    Some((largest(true)?, largest(false)?))
+    let of_edge = |rising: bool| largest(&edges.iter().filter(|(r, _)| *r == rising).map(|(_, v)| *v).collect::<Vec<_>>()).map(|(_, value)| value);
+    Some((of_edge(true)?, of_edge(false)?))
 }
 
 // Charge over swing of one edge of a pin. The ledger's writing edges put the
@@ -777,6 +778,8 @@ mod tests {
         assert_eq!(largest_per_edge(&[(true, 0.5)]), None);
         assert_eq!(largest_per_edge(&[(false, 0.5)]), None);
         assert_eq!(largest_per_edge(&[]), None);
+        // a garbled figure gives none
+        assert_eq!(largest_per_edge(&[(true, f64::NAN), (false, 0.5)]), None);
     }
 
     fn sample() -> CellTiming {

@@ -2,8 +2,8 @@
 // probe.rs : the probe rows of tests/cases/probes.txt on ngspice
 // ============================================================================
 
-use crate::bench::toggle_pin;
-use crate::constraint::{conditions, constrained_pins, near_seed, sampling_edge_rising, timing_type, Check, ConstraintBench, Entry, Searcher, FIRST_DECAY_PS, LATCH_TIMELINE, PROBE_LATCH_TIMELINE};
+use crate::bench::{toggle_pin, CellSpec};
+use crate::constraint::{conditions, constrained_pins, Condition, near_seed, sampling_edge_rising, timing_type, Check, ConstraintBench, Entry, Searcher, FIRST_DECAY_PS, LATCH_TIMELINE, PROBE_LATCH_TIMELINE};
 use crate::liberty::parse::read_library;
 use crate::probe::{agreement, capacitance, parse, push_out, verdict, written_capacitance, written_constraint, Measured, Probe, Row};
 use crate::states::{State, Transition};
@@ -25,16 +25,22 @@ pub fn run(session: &Session, file: &Path) -> Result<()> {
     verdict(&results)
 }
 
+// The one condition under which `pin` reaches the storage (SE low for a
+// clock gate's ENA, ENA low for its SE); a pin searched under several is
+// not a probe's
+fn only_condition(spec: &CellSpec, pin: &str) -> Result<Condition> {
+    let toggle = constrained_pins(spec.kind).into_iter().find(|&p| toggle_pin(p, spec) == pin).with_context(|| format!("{} has no constrained pin {pin}", spec.name))?;
+    match conditions(spec.kind, toggle)?.as_slice() {
+        [one] => Ok(one.clone()),
+        list => bail!("{} pin {pin} has {} conditions, and a probe takes one", spec.name, list.len()),
+    }
+}
+
 fn measure(session: &Session, lib: &crate::liberty::parse::Group, row: &Row) -> Result<Measured> {
     match &row.probe {
         Probe::GateHoldPushOut { cell, pin, pin_slew_ps, clock_slew_ps } => {
             let spec = session.cell(cell)?;
-            let toggle = constrained_pins(spec.kind).into_iter().find(|&p| toggle_pin(p, &spec) == pin).with_context(|| format!("{} has no constrained pin {pin}", spec.name))?;
-            // the condition that lets the pin reach the latch (SE low for ENA, ENA low for SE)
-            let condition = match conditions(spec.kind, toggle)?.as_slice() {
-                [one] => one.clone(),
-                list => bail!("{} pin {pin} has {} conditions, and a probe takes one", spec.name, list.len()),
-            };
+            let condition = only_condition(&spec, pin)?;
             let kind = timing_type(Check::Hold, sampling_edge_rising(spec.kind));
             let written = written_constraint(lib, spec.name, pin, spec.clock, &kind, false, *pin_slew_ps, *clock_slew_ps)?;
             let setup = session.setup(&spec)?;
@@ -50,11 +56,7 @@ fn measure(session: &Session, lib: &crate::liberty::parse::Group, row: &Row) -> 
             if spec.kind.transparent_level().is_none() {
                 bail!("{} is not a latch", spec.name);
             }
-            let toggle = constrained_pins(spec.kind).into_iter().find(|&p| toggle_pin(p, &spec) == pin).with_context(|| format!("{} has no constrained pin {pin}", spec.name))?;
-            let condition = match conditions(spec.kind, toggle)?.as_slice() {
-                [one] => one.clone(),
-                list => bail!("{} pin {pin} has {} conditions, and a probe takes one", spec.name, list.len()),
-            };
+            let condition = only_condition(&spec, pin)?;
             let kind = timing_type(Check::Setup, sampling_edge_rising(spec.kind));
             let written = written_constraint(lib, spec.name, pin, spec.clock, &kind, *rising, *pin_slew_ps, *clock_slew_ps)?;
             let setup = session.setup(&spec)?;
