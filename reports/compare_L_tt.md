@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_L | 3 | 10.25 s | 0.89 s | 11.5 |
-| DFFHQNx2_ASAP7_75t_L | 1 | 4.40 s | 0.17 s | 25.6 |
-| DHLx1_ASAP7_75t_L | 1 | 3.48 s | 0.39 s | 9.0 |
-| DLLx1_ASAP7_75t_L | 1 | 2.25 s | 0.37 s | 6.0 |
-| ICGx1_ASAP7_75t_L | 1 | 2.99 s | 0.08 s | 37.3 |
-| SDFHx1_ASAP7_75t_L | 2 | 9.56 s | 0.97 s | 9.9 |
+| DFFHQNx1_ASAP7_75t_L | 3 | 11.86 s | 0.76 s | 15.6 |
+| DFFHQNx2_ASAP7_75t_L | 1 | 3.90 s | 0.14 s | 27.7 |
+| DHLx1_ASAP7_75t_L | 1 | 2.70 s | 0.38 s | 7.2 |
+| DLLx1_ASAP7_75t_L | 1 | 2.30 s | 0.40 s | 5.7 |
+| ICGx1_ASAP7_75t_L | 1 | 3.02 s | 0.08 s | 39.5 |
+| SDFHx1_ASAP7_75t_L | 2 | 10.10 s | 0.98 s | 10.3 |

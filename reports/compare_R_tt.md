@@ -46,9 +46,9 @@ Wall time of the ledger benches that ngspice ran in the run that wrote this repo
 
 | Cell | Benches | ngspice | Solver | Ratio |
 |---|---:|---:|---:|---:|
-| DFFHQNx1_ASAP7_75t_R | 3 | 10.54 s | 0.35 s | 29.8 |
-| DFFHQNx2_ASAP7_75t_R | 1 | 3.90 s | 0.15 s | 26.9 |
-| DHLx1_ASAP7_75t_R | 1 | 2.78 s | 0.07 s | 38.3 |
-| DLLx1_ASAP7_75t_R | 1 | 2.67 s | 0.06 s | 44.3 |
-| ICGx1_ASAP7_75t_R | 1 | 3.35 s | 0.10 s | 34.0 |
-| SDFHx1_ASAP7_75t_R | 2 | 9.59 s | 0.30 s | 32.4 |
+| DFFHQNx1_ASAP7_75t_R | 3 | 10.10 s | 0.33 s | 30.2 |
+| DFFHQNx2_ASAP7_75t_R | 1 | 3.65 s | 0.14 s | 25.4 |
+| DHLx1_ASAP7_75t_R | 1 | 2.47 s | 0.07 s | 34.1 |
+| DLLx1_ASAP7_75t_R | 1 | 2.53 s | 0.06 s | 43.8 |
+| ICGx1_ASAP7_75t_R | 1 | 3.25 s | 0.09 s | 34.4 |
+| SDFHx1_ASAP7_75t_R | 2 | 9.79 s | 0.30 s | 32.2 |

@@ -1,6 +1,6 @@
 # Flavours at TT
 
-Written by `charge-ledger all --flavour R --flavour L --corner tt` at commit bc48213 from the solver ledgers and timing of the flavours that this run wrote (R, L). Generated; do not edit.
+Written by `charge-ledger all --flavour R --flavour L --corner tt` at commit c611044 from the solver ledgers and timing of the flavours that this run wrote (R, L). Generated; do not edit.
 
 The run did not write SL, so its columns stand as a dash.
 

@@ -1,6 +1,6 @@
 # ngspice reference of L_tt and its sample
 
-Written by `charge-ledger all --flavour R --flavour L --corner tt` at commit bc48213. Generated; do not edit.
+Written by `charge-ledger all --flavour R --flavour L --corner tt` at commit c611044. Generated; do not edit.
 
 The ngspice figures of this run are served from `tests/cases/reference/L_tt`. The tables were made by `charge-ledger all --reference full --flavour R --flavour L --corner tt` at commit 0d1fe82, on a host whose ngspice DFFHQNx1 ledger bench took 3.37 s. Before any deck was served, ngspice's version line, the OSDI model and the `.spiceinit` text were held to each table's header. Every deck of the run was built and its digest held to its row.
 
@@ -16,21 +16,21 @@ Each deck of `tests/cases/reference/sample.txt` for L_tt ran again on ngspice. E
 
 | Deck | Table | ngspice time | Largest move | Measure |
 |---|---|---:|---:|---|
-| constraint_DFFHQNx1_ASAP7_75t_L_D_sample_hold_fall_100.7937_15.874_8071 | constraint | 0.56 s | 0.000 | delay |
-| hidden_DFFHQNx1_ASAP7_75t_L_CLK_000_100_1 | hidden | 0.68 s | 0.000 | q_vdd_s0 |
-| leakage_DHLx1_ASAP7_75t_L_010 | leakage | 0.27 s | 0.000 | i_pins |
-| ledger_DFFHQNx1_ASAP7_75t_L_000_010 | ledger | 3.36 s | 0.000 | e_deck |
-| ledger_DFFHQNx1_ASAP7_75t_L_000_100 | ledger | 3.31 s | 0.000 | e_deck |
-| ledger_DFFHQNx1_ASAP7_75t_L_010_111 | ledger | 3.58 s | 0.000 | e_deck |
-| ledger_DFFHQNx2_ASAP7_75t_L_001_100 | ledger | 4.40 s | 0.000 | e_deck |
-| ledger_DHLx1_ASAP7_75t_L_100_111 | ledger | 3.48 s | 0.000 | e_deck |
-| ledger_DLLx1_ASAP7_75t_L_000_011 | ledger | 2.25 s | 0.000 | e_deck |
-| ledger_ICGx1_ASAP7_75t_L_0110_1110 | ledger | 2.99 s | 0.000 | e_deck |
-| ledger_SDFHx1_ASAP7_75t_L_00000_00001 | ledger | 5.07 s | 0.000 | e_deck |
-| ledger_SDFHx1_ASAP7_75t_L_01000_11100 | ledger | 4.49 s | 0.000 | e_deck |
-| pattern_DLLx1_ASAP7_75t_L_test1 | patterns | 3.41 s | 0.000 | e_deck |
-| solver_ledger | proof | 3.48 s | 0.000 | e_deck |
-| state_write_DHLx1_ASAP7_75t_L_010 | leakage | 0.58 s | 0.000 | (no measure) |
+| constraint_DFFHQNx1_ASAP7_75t_L_D_sample_hold_fall_100.7937_15.874_8071 | constraint | 0.64 s | 0.000 | delay |
+| hidden_DFFHQNx1_ASAP7_75t_L_CLK_000_100_1 | hidden | 0.74 s | 0.000 | q_vdd_s0 |
+| leakage_DHLx1_ASAP7_75t_L_010 | leakage | 0.20 s | 0.000 | i_pins |
+| ledger_DFFHQNx1_ASAP7_75t_L_000_010 | ledger | 4.51 s | 0.000 | e_deck |
+| ledger_DFFHQNx1_ASAP7_75t_L_000_100 | ledger | 3.43 s | 0.000 | e_deck |
+| ledger_DFFHQNx1_ASAP7_75t_L_010_111 | ledger | 3.92 s | 0.000 | e_deck |
+| ledger_DFFHQNx2_ASAP7_75t_L_001_100 | ledger | 3.90 s | 0.000 | e_deck |
+| ledger_DHLx1_ASAP7_75t_L_100_111 | ledger | 2.70 s | 0.000 | e_deck |
+| ledger_DLLx1_ASAP7_75t_L_000_011 | ledger | 2.30 s | 0.000 | e_deck |
+| ledger_ICGx1_ASAP7_75t_L_0110_1110 | ledger | 3.02 s | 0.000 | e_deck |
+| ledger_SDFHx1_ASAP7_75t_L_00000_00001 | ledger | 5.16 s | 0.000 | e_deck |
+| ledger_SDFHx1_ASAP7_75t_L_01000_11100 | ledger | 4.94 s | 0.000 | e_deck |
+| pattern_DLLx1_ASAP7_75t_L_test1 | patterns | 3.20 s | 0.000 | e_deck |
+| solver_ledger | proof | 4.66 s | 0.000 | e_deck |
+| state_write_DHLx1_ASAP7_75t_L_010 | leakage | 0.56 s | 0.000 | (no measure) |
 | timing_DHLx1_ASAP7_75t_L_combinational_positive_unate_0_0 | timing | 1.07 s | 0.000 | delay_fall |
 
 Two more runs of ledger_DFFHQNx1_ASAP7_75t_L_000_100 at once, each on a thread and run folder of its own, gave the same value of every measure.
@@ -50,19 +50,19 @@ The solver measures the INVx1 input capacitance, sizes the clock buffer and doub
 
 ## 3. Solver work
 
-The solver's runs of this library took 1333 core-seconds, summed over every solver run of every stage, in 254 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
+The solver's runs of this library took 1328 core-seconds, summed over every solver run of every stage, in 265 s of wall time on 8 workers. By kind of deck (the words of its name before the cell):
 
 | Decks | Runs | Core-seconds | Share | Steps a run | Newton iterations a step | Milliseconds a step |
 |---|---:|---:|---:|---:|---:|---:|
-| constraint | 11319 | 787 | 59.0% | 337 | 3.30 | 0.21 |
-| timing | 456 | 159 | 11.9% | 2463 | 2.32 | 0.14 |
-| window | 220 | 115 | 8.6% | 2631 | 2.15 | 0.20 |
-| hidden | 1351 | 89 | 6.7% | 361 | 2.29 | 0.18 |
-| ledger | 220 | 72 | 5.4% | 1294 | 2.54 | 0.25 |
-| dq | 196 | 66 | 5.0% | 1144 | 2.70 | 0.30 |
-| pin_cap | 220 | 24 | 1.8% | 615 | 2.58 | 0.17 |
-| clock_buffer | 120 | 19 | 1.4% | 811 | 2.46 | 0.19 |
-| state_write | 72 | 2 | 0.1% | 83 | 5.33 | 0.30 |
-| solver_proof | 20 | 0 | 0.0% | 829 | 2.06 | 0.02 |
+| constraint | 11319 | 784 | 59.1% | 337 | 3.30 | 0.21 |
+| timing | 456 | 161 | 12.1% | 2463 | 2.32 | 0.14 |
+| window | 220 | 121 | 9.1% | 2635 | 2.16 | 0.21 |
+| hidden | 1351 | 81 | 6.1% | 365 | 2.32 | 0.16 |
+| ledger | 220 | 69 | 5.2% | 1294 | 2.54 | 0.24 |
+| dq | 196 | 69 | 5.2% | 1144 | 2.70 | 0.31 |
+| pin_cap | 220 | 22 | 1.7% | 614 | 2.58 | 0.16 |
+| clock_buffer | 120 | 18 | 1.4% | 811 | 2.46 | 0.19 |
+| state_write | 72 | 2 | 0.2% | 85 | 5.37 | 0.33 |
+| solver_proof | 20 | 1 | 0.0% | 829 | 2.06 | 0.03 |
 | leakage | 72 | 0 | 0.0% | 0 | - | - |
 | input | 6 | 0 | 0.0% | 1082 | 2.12 | 0.02 |

@@ -103,7 +103,7 @@ Wall time of one run on one core each, measured in the run that wrote this repor
 
 | Bench | ngspice | Solver | Ratio |
 |---|---:|---:|---:|
-| Five-stage chain | 0.999 s | 0.052 s | 19.2 |
-| DFFHQNx1 001>100, ledger bench | 3.478 s | 0.234 s | 14.9 |
+| Five-stage chain | 0.879 s | 0.053 s | 16.6 |
+| DFFHQNx1 001>100, ledger bench | 4.663 s | 0.366 s | 12.7 |
 
 ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 467 accepted steps and 1921 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.2882 fC against ngspice's 3.2883 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.

@@ -103,7 +103,7 @@ Wall time of one run on one core each, measured in the run that wrote this repor
 
 | Bench | ngspice | Solver | Ratio |
 |---|---:|---:|---:|
-| Five-stage chain | 0.963 s | 0.058 s | 16.7 |
-| DFFHQNx1 001>100, ledger bench | 3.575 s | 0.230 s | 15.5 |
+| Five-stage chain | 0.874 s | 0.054 s | 16.2 |
+| DFFHQNx1 001>100, ledger bench | 3.613 s | 0.234 s | 15.5 |
 
 ngspice runs the ledger bench at its 0.25 ps step. The solver ran the same deck text in 465 accepted steps and 1934 Newton iterations, with its step rules of the figure windows in the energy window and a 25 ps cap before it. Its VDD charge over the window is 3.1702 fC against ngspice's 3.1705 fC; the ledger comparison entry by entry belongs to the solver ledger and is not judged here.
