@@ -1034,11 +1034,9 @@ impl ConstraintBench<'_> {
         if self.spec.kind != Kind::ClockGate || self.criterion(entry)? != Criterion::PulseWhole {
             bail!("{} {entry:?} is not a clock gate's hold of an enabled pulse", self.spec.name);
         }
-        let (settled, _) = self.simulate(entry, Run::Reference, None)?;
-        let figure = |name: &str| settled.get(name).map(|v| v * 1e12).with_context(|| format!("{}: settled run without a {name} measure", self.spec.name));
-        let (settled_ps, risen_ps) = (figure("delay")?, figure("risen")?);
-        let (measures, _) = self.simulate(entry, Run::Offset(offset), Some(risen_ps))?;
-        Ok((settled_ps, measures.get("delay").map(|d| d * 1e12)))
+        let settled = self.reference(entry)?;
+        let (measures, _) = self.simulate(entry, Run::Offset(offset), settled.risen_ps)?;
+        Ok((settled.delay_ps, measures.get("delay").map(|d| d * 1e12)))
     }
 
     // figures of a reference run, which must store its value
